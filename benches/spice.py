@@ -1,0 +1,125 @@
+"""ngspice runs for the project's own benches, under signoff or by hand."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# CORNERS
+# The same three as the locked limits; signoff's header takes precedence when it is set.
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.20, temp=27, res="typ", cap="typ", hbt="typ", dio="tt"),
+    "slow": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs", dio="ss"),
+    "fast": dict(process="ff", vdd=1.26, temp=-20, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
+}
+
+LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "final_mux", "predrv_tap", "tap_main",
+          "seg_select", "sst_unit", "pad_esd"]
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file|"
+                   r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner():
+    name = corner_name()
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name}")
+    values = dict(CORNERS[name])
+    if "SIGNOFF_VDD" in os.environ:
+        values["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        values["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    return values
+
+
+def header():
+    """Model sections, temperature and vdd of the corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return f'.include "{given}"\n'
+    c = CORNERS[corner_name()]
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{c['dio']}",
+        f".option seed=1 reltol=1e-3",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def netlist():
+    """The leaf cells: signoff's netlist when it is set, else the schematics."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return f'.include "{given}"\n'
+    return "".join(f'.include "{ROOT / "circuits" / (leaf + ".spice")}"\n' for leaf in LEAVES)
+
+
+def level(name):
+    return f'.include "{ROOT / "circuits" / "levels" / (name + ".spice")}"\n'
+
+
+def _init_folder(folder):
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and Path(given, ".spiceinit").is_file():
+        return given
+    init = Path(folder) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (init / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return str(init)
+
+
+def run(deck, folder, name, timeout_steps=None):
+    """Write deck to folder/name.sp, run ngspice in batch mode there, and return the log text.
+
+    Raises SimulationError on any ngspice error, so a failed run never yields figures.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=_init_folder(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {path}")
+    found = ERROR.search(log)
+    if found:
+        raise SimulationError(f"ngspice on {path}: {found.group(0).strip()}")
+    return log
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into (time, [values...]) numpy arrays."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns or len(data) < 2:
+        raise SimulationError(f"waveform {path} has shape {data.shape}, expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
