@@ -1,5 +1,3 @@
-"""ngspice runs for the project's own benches, under signoff or by hand."""
-
 import os
 import re
 import subprocess
@@ -81,7 +79,7 @@ def _init_folder(folder):
     given = os.environ.get("SPICE_USERINIT_DIR")
     if given and Path(given, ".spiceinit").is_file():
         return given
-    init = Path(folder) / "spiceinit"
+    init = Path(folder).resolve() / "spiceinit"
     init.mkdir(parents=True, exist_ok=True)
     osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -95,7 +93,7 @@ def run(deck, folder, name, timeout_steps=None):
 
     Raises SimulationError on any ngspice error, so a failed run never yields figures.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIG := signoff/orcfirdriver.toml
+
+.PHONY: all build channels test lane model codes signoff plots clean
+
+all: build
+
+# BUILD
+build: channels
+
+channels:
+	$(PYTHON) -m channel.ladder
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB
+lane: build
+	signoff sim $(CONFIG) lane --corner tt
+
+model: build
+	signoff sim $(CONFIG) model --corner tt
+
+# Register values of both modes, solved on transistor pulses at the typical corner
+codes: build
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes
+
+signoff: build
+	signoff run $(CONFIG)
+
+plots: build
+	$(PYTHON) -m model.plot_channel
+	$(PYTHON) -m model.plot_sweep
+
+clean:
+	rm -rf build

@@ -1,0 +1,214 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import spice
+
+UI = 400e-12
+COMPARED_BITS = 128            # one PRBS7 period and a bit
+PAD_DELAY = 0.6e-9             # select edge to pad, about 0.5 ns at tt
+SPARE_BITS = 8
+CODES_FILE = spice.ROOT / "model" / "codes.json"
+
+
+def run_folder(name):
+    base = os.environ.get("SIGNOFF_DIR")
+    folder = Path(base) / name if base else spice.ROOT / "build" / "lane" / spice.corner_name() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def cpu_seconds():
+    own = os.times()
+    return own.user + own.system + own.children_user + own.children_system
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# CODES
+
+def register_codes(mode):
+    """The stored register values of one mode, as written by `make codes`."""
+    if not CODES_FILE.is_file():
+        raise SystemExit(f"missing {CODES_FILE}; run make codes")
+    stored = json.loads(CODES_FILE.read_text())
+    if mode not in stored:
+        raise SystemExit(f"{CODES_FILE} has no {mode} set")
+    return stored[mode]
+
+
+def code_pins(codes, trim):
+    """Static levels of the tap and trim pins of tx_slice, as {pin: 0 or 1}."""
+    from model import fir
+
+    pins = fir.pins(codes)
+    for side in ("zpu", "zpd"):
+        for bit in range(6):
+            pins[f"{side}{bit}"] = (trim[side] >> bit) & 1
+    pins["oe"] = 1
+    return pins
+
+
+# MODEL STEPS
+
+def far_end_pulses(folder):
+    """Driver pulses at this corner carried to the far end of both channels."""
+    from benches import driver_pulse
+    from model import fir
+
+    pulses = driver_pulse.tap_pulses(folder / "pulses")
+    return {name: fir.far_end_taps(name, pulses) for name in ("long", "short")}
+
+
+def model_codes(folder):
+    """tau2 sweep and codes of each mode from this corner's pulses."""
+    from model import fir
+
+    far = far_end_pulses(folder)
+    return far, {name: fir.choose_codes(taps, UI) for name, taps in far.items()}
+
+
+def model_bench():
+    from model import eye_model
+
+    folder = run_folder("model")
+    if spice.corner_name() == "tt":
+        from model import channel
+        for name in ("long", "short"):
+            figure("ladder_pulse_error_pct", channel.ladder_pulse_error_pct(name, folder / f"ladder_{name}"))
+
+    # STORED CODES AT THIS CORNER
+    far, solved = model_codes(folder)
+    vdd = spice.corner()["vdd"]
+    for name in ("long", "short"):
+        alone, crossed = eye_model.mode_eyes(name, far[name], register_codes(f"{name}_mode"), vdd)
+        figure(f"{name}_eye_mvppd", crossed * 1e3)
+        figure(f"{name}_eye_no_crosstalk_mvppd", alone * 1e3)
+
+    # THIS CORNER'S OWN SWEEP
+    # Printed for comparison only; every row uses the stored register values.
+    for name, codes in solved.items():
+        figure(f"{name}_corner_sum_abs", codes["S"])
+        figure(f"{name}_corner_tau2_ui", codes["tau2_ui"])
+
+
+# LANE DECK
+
+def lane_deck(codes, trim, byte_values, aggressors, t_stop):
+    from benches import sources
+
+    vdd = spice.corner()["vdd"]
+    pins = code_pins(codes, trim)
+    order = ([f"pre2_m{b}" for b in range(4)] + ["pre2_s"] + [f"pre1_m{b}" for b in range(4)] + ["pre1_s"]
+             + [f"post1_m{b}" for b in range(4)] + ["post1_s"] + [f"post2_m{b}" for b in range(5)] + ["post2_s"]
+             + [f"zpu{b}" for b in range(6)] + [f"zpd{b}" for b in range(6)] + ["oe"])
+
+    lines = [f"* orcfirdriver lane, long channel, corner {spice.corner_name()}",
+             spice.header(), spice.netlist(),
+             spice.level("ser_8to2"), spice.level("tap_retimer"), spice.level("sst_driver"), spice.level("tx_slice"),
+             f'.include "{spice.ROOT / "build" / "channel" / "long.spice"}"']
+
+    # SUPPLIES
+    # The slice has its own source so its energy excludes the bench buffers.
+    lines += [f"vslice vdd 0 {vdd}", f"vbench vddb 0 {vdd}"]
+
+    # CODES
+    lines += [f"vcode_{pin} {pin} 0 {vdd if level else 0}" for pin, level in pins.items()]
+    lines += ["vcal_en cal_en 0 0", "vcal_pu cal_pu 0 0", "vcal_ck cal_ck 0 0",
+              "rcal_out cal_out 0 1meg", "rzq zq vddb 600"]
+
+    # CLOCKS AND DATA
+    lines += sources.clock_sources(vdd)
+    lines += sources.data_sources(byte_values, vdd, supply="vddb")
+
+    # SLICE
+    ports = ([f"d{b}" for b in range(8)] + ["ck312", "ck625", "cki", "ckib", "ckq", "ckqb"] + order
+             + ["cal_en", "cal_pu", "cal_ck", "cal_out", "zq", "txp", "txn", "vdd", "0"])
+    lines.append("xslice " + " ".join(ports) + " tx_slice")
+
+    # CHANNEL AND FAR END
+    lines.append("xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel_long")
+    for pair in ("fa1", "fv", "fa2"):
+        lines += [f"rterm_{pair} {pair}p {pair}n 100", f"cterm_{pair}p {pair}p 0 200f", f"cterm_{pair}n {pair}n 0 200f"]
+
+    # AGGRESSORS
+    for index, bits in enumerate(aggressors, start=1):
+        start = sources.AGGRESSOR_T0
+        lines.append(sources.pwl_bits(f"sa{index}p", bits, UI, start, 0, vdd, 50e-12))
+        lines.append(sources.pwl_bits(f"sa{index}n", [1 - b for b in bits], UI, start, 0, vdd, 50e-12))
+        lines += [f"ra{index}p sa{index}p a{index}p 50", f"ra{index}n sa{index}n a{index}n 50"]
+
+    lines += [f".tran 10p {t_stop:.4g}",
+              ".control", "run",
+              "wrdata far.txt v(fvp)-v(fvn) i(vslice)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def channel_delay(name):
+    from model import channel
+
+    values = channel.parameters(name)
+    return values["length"] * np.sqrt(np.max(np.linalg.eigvals(values["inductance"] @ values["capacitance"]).real))
+
+
+def lane_bench():
+    from benches import driver_pulse, rtl_source, sources
+    from model import measure
+
+    folder = run_folder("lane")
+    codes = register_codes("long_mode")
+    zpu, zpd = driver_pulse.HAND_CODES[spice.corner_name()]
+    trim = {"zpu": zpu, "zpd": zpd}
+
+    # TIMING
+    # The compared bits start a few UI after the first bit reaches the far end.
+    first_far = sources.tap_bit_start(0, 2) + PAD_DELAY + channel_delay("long")
+    lead_in = int(np.ceil(first_far / UI)) + SPARE_BITS
+    byte_count = -(-(COMPARED_BITS + 2 * SPARE_BITS) // 8) + 1
+    t_stop = (lead_in + COMPARED_BITS + SPARE_BITS) * UI
+
+    # PATTERNS
+    byte_values = rtl_source.victim_bytes(byte_count, pattern="prbs7")
+    sent = rtl_source.serial_bits(byte_values)
+    aggressor_count = int(np.ceil((t_stop - sources.AGGRESSOR_T0) / UI)) + 1
+    aggressors = [rtl_source.aggressor_bits(seed, aggressor_count) for seed in rtl_source.AGGRESSOR_SEEDS]
+
+    # TRANSIENT
+    started = cpu_seconds()
+    spice.run(lane_deck(codes, trim, byte_values, aggressors, t_stop), folder, "lane")
+    cpu = cpu_seconds() - started
+    times, (far, current) = spice.read_wrdata(folder / "far.txt", 2)
+
+    # FIGURES
+    t_first, latency, errors, compared = measure.lane_alignment(times, far, sent, UI, lead_in, COMPARED_BITS)
+    window = (times >= t_first) & (times <= t_first + compared * UI)
+    vdd = spice.corner()["vdd"]
+    energy = -vdd * np.trapezoid(current[window], times[window]) / compared
+    aligned = sent[latency:latency + compared]
+    figure("errors", errors)
+    figure("bits", compared)
+    figure("eye_height_mvppd", 1e3 * measure.eye_height(times, far, aligned, UI, t_first))
+    figure("eye_width_ui", measure.eye_width(times[window], far[window], UI))
+    figure("energy_pj_per_bit", energy * 1e12)
+    figure("simulated_bits", t_stop / UI)
+    figure("cpu_s", cpu)
+    (folder / "alignment.json").write_text(json.dumps({"t_first": t_first, "latency": latency, "lead_in": lead_in}))
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "lane"):
+        raise SystemExit("usage: python3 -m benches.lane_bench model|lane")
+    if argv[1] == "model":
+        model_bench()
+    else:
+        lane_bench()
+
+
+if __name__ == "__main__":
+    main(sys.argv)

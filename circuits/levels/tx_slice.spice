@@ -1,0 +1,48 @@
+.subckt tx_slice d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 cki ckib ckq ckqb
++ pre2_m0 pre2_m1 pre2_m2 pre2_m3 pre2_s pre1_m0 pre1_m1 pre1_m2 pre1_m3 pre1_s
++ post1_m0 post1_m1 post1_m2 post1_m3 post1_s post2_m0 post2_m1 post2_m2 post2_m3 post2_m4 post2_s
++ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 oe
++ cal_en cal_pu cal_ck cal_out zq txp txn vdd vss
+
+* The calibration pins cal_en, cal_pu, cal_ck, cal_out and zq have no connection inside until the
+* calibration blocks are added.
+
+* QUADRATURE CLOCK BUFFERS
+xbuffer_i cki ci ci_n vdd vss clk_buf
+xbuffer_ib ckib cib cib_n vdd vss clk_buf
+xbuffer_q ckq cq cq_n vdd vss clk_buf
+xbuffer_qb ckqb cqb cqb_n vdd vss clk_buf
+
+* SERIALIZER
+xserializer d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck625 even odd vdd vss ser_8to2
+
+* RETIMER, FINAL MUXES AND PREDRIVERS
+xretimer even odd ci ci_n cib cib_n cq cq_n cqb cqb_n pre2_s pre1_s post1_s post2_s
++ p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 vdd vss tap_retimer
+
+* DRIVER
+xdriver p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 pre2_m0 pre2_m1 pre2_m2 pre2_m3 pre1_m0 pre1_m1 pre1_m2 pre1_m3
++ post1_m0 post1_m1 post1_m2 post1_m3 post2_m0 post2_m1 post2_m2 post2_m3 post2_m4
++ zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 oe txp txn vdd vss sst_driver
+
+* PADS
+xpad_p txp vdd vss pad_esd
+xpad_n txn vdd vss pad_esd
+
+* WIRE, CLOCK AND DATA PINS
+xwcki cki vss cparasitic c=10f $ 50 um from the slice edge to each buffer
+xwckib ckib vss cparasitic c=10f
+xwckq ckq vss cparasitic c=10f
+xwckqb ckqb vss cparasitic c=10f
+xwck625 ck625 vss cparasitic c=10f
+xwck312 ck312 vss cparasitic c=10f
+xwd0 d0 vss cparasitic c=10f
+xwd1 d1 vss cparasitic c=10f
+xwd2 d2 vss cparasitic c=10f
+xwd3 d3 vss cparasitic c=10f
+xwd4 d4 vss cparasitic c=10f
+xwd5 d5 vss cparasitic c=10f
+xwd6 d6 vss cparasitic c=10f
+xwd7 d7 vss cparasitic c=10f
+
+.ends
