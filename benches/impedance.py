@@ -1,5 +1,3 @@
-"""Static output impedance of both sst_driver legs against the trim code."""
-
 import argparse
 import sys
 from pathlib import Path

@@ -143,7 +143,9 @@ def lane_deck(codes, trim, byte_values, aggressors, t_stop):
         lines.append(sources.pwl_bits(f"sa{index}n", [1 - b for b in bits], UI, start, 0, vdd, 50e-12))
         lines += [f"ra{index}p sa{index}p a{index}p 50", f"ra{index}n sa{index}n a{index}n 50"]
 
-    lines += [f".tran 10p {t_stop:.4g}",
+    # KLU takes about a quarter off each step of the coupled ladder's large sparse matrix.
+    lines += [".option klu",
+              f".tran 10p {t_stop:.4g}",
               ".control", "run",
               "wrdata far.txt v(fvp)-v(fvn) i(vslice)",
               "quit", ".endc", ".end"]
@@ -157,14 +159,32 @@ def channel_delay(name):
     return values["length"] * np.sqrt(np.max(np.linalg.eigvals(values["inductance"] @ values["capacitance"]).real))
 
 
-def lane_bench():
-    from benches import driver_pulse, rtl_source, sources
-    from model import measure
+def model_lane_waveform(folder, codes, sent, aggressors, t_stop):
+    """The model's far-end waveform of the lane's own run: this corner's driver pulses through the
+    long channel, superposed over the victim bits at the lane's launch times, plus the crosstalk of
+    both aggressor waveforms, on a 1 ps grid of lane time."""
+    from benches import sources
+    from model import channel, eye_model, fir
 
-    folder = run_folder("lane")
-    codes = register_codes("long_mode")
-    zpu, zpd = driver_pulse.HAND_CODES[spice.corner_name()]
-    trim = {"zpu": zpu, "zpd": zpd}
+    vdd = spice.corner()["vdd"]
+    far = far_end_pulses(folder)["long"]
+    pulse_time, victim = eye_model.far_end_waveform(fir.ordered(far), fir.weights(codes), sent)
+    grid = np.arange(0.0, t_stop, 1e-12)
+
+    # Victim bit k leaves on the select clock of its pre2 tap at the source.
+    volts = np.interp(grid, pulse_time + sources.tap_bit_start(0, 0), victim, left=victim[0], right=victim[-1])
+
+    # Aggressors as driven, 0 to vdd a leg behind 50 Ohm
+    for index, bits in enumerate(aggressors, start=1):
+        legs = [np.interp(grid, *zip(*sources.pwl_points(pattern, UI, sources.AGGRESSOR_T0, 0, vdd, 50e-12)))
+                for pattern in (bits, [1 - bit for bit in bits])]
+        volts += channel.far_end_fext_pulse("long", index, grid, legs[0] - legs[1])
+    return grid, volts
+
+
+def lane_plan():
+    """Timing and patterns of the lane run: (byte_values, sent, aggressors, t_stop, lead_in)."""
+    from benches import rtl_source, sources
 
     # TIMING
     # The compared bits start a few UI after the first bit reaches the far end.
@@ -178,27 +198,52 @@ def lane_bench():
     sent = rtl_source.serial_bits(byte_values)
     aggressor_count = int(np.ceil((t_stop - sources.AGGRESSOR_T0) / UI)) + 1
     aggressors = [rtl_source.aggressor_bits(seed, aggressor_count) for seed in rtl_source.AGGRESSOR_SEEDS]
+    return byte_values, sent, aggressors, t_stop, lead_in
+
+
+def lane_bench():
+    from benches import driver_pulse
+
+    folder = run_folder("lane")
+    codes = register_codes("long_mode")
+    zpu, zpd = driver_pulse.HAND_CODES[spice.corner_name()]
+    trim = {"zpu": zpu, "zpd": zpd}
+    byte_values, sent, aggressors, t_stop, lead_in = lane_plan()
 
     # TRANSIENT
     started = cpu_seconds()
     spice.run(lane_deck(codes, trim, byte_values, aggressors, t_stop), folder, "lane")
-    cpu = cpu_seconds() - started
-    times, (far, current) = spice.read_wrdata(folder / "far.txt", 2)
+    figure("cpu_s", cpu_seconds() - started)
+    figure("simulated_bits", t_stop / UI)
+    lane_figures(folder, codes, sent, aggressors, t_stop, lead_in)
 
-    # FIGURES
+
+def lane_figures(folder, codes, sent, aggressors, t_stop, lead_in):
+    from model import measure
+
+    times, (far, current) = spice.read_wrdata(folder / "far.txt", 2)
     t_first, latency, errors, compared = measure.lane_alignment(times, far, sent, UI, lead_in, COMPARED_BITS)
+    (folder / "alignment.json").write_text(json.dumps({"t_first": t_first, "latency": latency, "lead_in": lead_in,
+                                                       "compared": compared}))
     window = (times >= t_first) & (times <= t_first + compared * UI)
-    vdd = spice.corner()["vdd"]
-    energy = -vdd * np.trapezoid(current[window], times[window]) / compared
-    aligned = sent[latency:latency + compared]
+    energy = measure.energy_per_bit(times, current, spice.corner()["vdd"], t_first, compared, UI)
+    height = measure.eye_height(times, far, sent[latency:latency + compared], UI, t_first)
     figure("errors", errors)
     figure("bits", compared)
-    figure("eye_height_mvppd", 1e3 * measure.eye_height(times, far, aligned, UI, t_first))
+    figure("eye_height_mvppd", 1e3 * height)
     figure("eye_width_ui", measure.eye_width(times[window], far[window], UI))
     figure("energy_pj_per_bit", energy * 1e12)
-    figure("simulated_bits", t_stop / UI)
-    figure("cpu_s", cpu)
-    (folder / "alignment.json").write_text(json.dumps({"t_first": t_first, "latency": latency, "lead_in": lead_in}))
+
+    # MODEL ON THE SAME BITS
+    # The lane's eye definition on the model's waveform of the same victim and aggressor bits.
+    grid, model_far = model_lane_waveform(folder, codes, sent, aggressors, t_stop)
+    model_first, model_latency, model_errors, _ = measure.lane_alignment(grid, model_far, sent, UI, lead_in,
+                                                                         COMPARED_BITS)
+    model_height = measure.eye_height(grid, model_far, sent[model_latency:model_latency + compared], UI,
+                                      model_first)
+    figure("model_eye_height_mvppd", model_height * 1e3)
+    figure("model_errors", model_errors)
+    figure("eye_agreement_pct", 100 * abs(model_height - height) / abs(height))
 
 
 def main(argv):

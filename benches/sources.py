@@ -66,24 +66,33 @@ AGGRESSOR_T0 = tap_bit_start(0, 2)
 
 
 # SOURCES
-def pwl_bits(node, bits, ui, t0, vlow, vhigh, edge):
-    """PWL source on `node` to ground, bit k held from t0 + k ui to t0 + (k + 1) ui.
+def pwl_points(bits, ui, t0, vlow, vhigh, edge):
+    """Corners of an NRZ waveform, bit k held from t0 + k ui to t0 + (k + 1) ui.
 
-    Edges are centred on the bit boundaries. The node sits at vlow before t0.
+    Edges are centred on the bit boundaries. The waveform sits at vlow before t0.
     """
-    if not bits:
-        raise ValueError(f"no bits for {node}")
+    if not len(bits):
+        raise ValueError("no bits")
     points = [(0.0, vlow)]
     level = vlow
     for k, bit in enumerate(bits):
         if bit not in (0, 1):
-            raise ValueError(f"bit {bit!r} of {node} is not 0 or 1")
+            raise ValueError(f"bit {bit!r} is not 0 or 1")
         target = vhigh if bit else vlow
         if target != level:
             middle = t0 + k * ui
             points.append((middle - edge / 2, level))
             points.append((middle + edge / 2, target))
             level = target
+    return points
+
+
+def pwl_bits(node, bits, ui, t0, vlow, vhigh, edge):
+    """PWL source on `node` to ground, with the corners of pwl_points."""
+    try:
+        points = pwl_points(bits, ui, t0, vlow, vhigh, edge)
+    except ValueError as error:
+        raise ValueError(f"{node}: {error}") from None
     text = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
     return f"v{node} {node} 0 pwl({text})"
 

@@ -56,7 +56,7 @@ def header():
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
         f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
         f".lib {MODELS}/cornerDIO.lib dio_{c['dio']}",
-        f".option seed=1 reltol=1e-3",
+        f".option seed=1 reltol=1e-3 rshunt=1e10",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]

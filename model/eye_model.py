@@ -5,7 +5,7 @@ UI = 400e-12
 
 # INPUT CHECKS
 
-def _pulse(time, volts, label):
+def checked_pulse(time, volts, label):
     if time is None or volts is None:
         raise ValueError(f"{label} is missing")
     time = np.asarray(time, dtype=float)
@@ -48,7 +48,7 @@ def equalised_pulse(tap_pulses, weights, tap_spacing=UI / 2):
             time, volts = pulse
         except (TypeError, ValueError):
             raise ValueError(f"pulse of tap {index} is missing or not a (time, volts) pair") from None
-        checked.append(_pulse(time, volts, f"pulse of tap {index}"))
+        checked.append(checked_pulse(time, volts, f"pulse of tap {index}"))
     step = checked[0][2]
     start = checked[0][0][0]
     for time, _, other in checked:
@@ -67,7 +67,7 @@ def equalised_pulse(tap_pulses, weights, tap_spacing=UI / 2):
 
 def settled_level(time, pulse, ui=UI):
     """Far-end level of a long run of ones above idle, from the periodic sum of the pulse."""
-    time, pulse, step = _pulse(time, pulse, "pulse")
+    time, pulse, step = checked_pulse(time, pulse, "pulse")
     period = _steps(ui, step, "UI")
     padded = np.concatenate([pulse, np.zeros(-pulse.size % period)])
     return float(padded.reshape(-1, period).sum(axis=0).mean())
@@ -77,7 +77,7 @@ def settled_level(time, pulse, ui=UI):
 
 def superpose(time, pulse, bits, ui=UI, delay=0.0):
     """Idle-referred waveform of a bit sequence: bit k adds the pulse delayed by delay + k UI."""
-    time, pulse, step = _pulse(time, pulse, "pulse")
+    time, pulse, step = checked_pulse(time, pulse, "pulse")
     bits = _bits(bits)
     period = _steps(ui, step, "UI")
     shift = 0 if delay == 0 else _steps(abs(delay), step, "delay") * int(np.sign(delay))
@@ -133,7 +133,7 @@ def peak_distortion(time, pulse, ui=UI, crosstalk=(), phases=64):
     The victim pulse is idle-referred (low to high, equalised). crosstalk holds
     (time, pulse, delay) for each aggressor, with time referred to the victim's grid.
     """
-    time, pulse, step = _pulse(time, pulse, "victim pulse")
+    time, pulse, step = checked_pulse(time, pulse, "victim pulse")
     if phases < 1:
         raise ValueError("at least one sampling phase is needed")
     aggressors = []
@@ -142,7 +142,7 @@ def peak_distortion(time, pulse, ui=UI, crosstalk=(), phases=64):
             other_time, other_pulse, delay = entry
         except (TypeError, ValueError):
             raise ValueError(f"crosstalk entry {index} is not (time, pulse, delay)") from None
-        other_time, other_pulse, _ = _pulse(other_time, other_pulse, f"crosstalk pulse {index}")
+        other_time, other_pulse, _ = checked_pulse(other_time, other_pulse, f"crosstalk pulse {index}")
         aggressors.append((other_time + delay, other_pulse))
 
     # Phases within the UI that holds the victim's peak

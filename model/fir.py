@@ -1,5 +1,7 @@
 import numpy as np
 
+from model import eye_model
+
 UI = 400e-12
 UNITS = 84
 MAIN_FIXED = 8
@@ -24,15 +26,7 @@ def _checked(pulse, index):
         time, volts = pulse
     except (TypeError, ValueError):
         raise ValueError(f"pulse of tap {index} is not a (time, volts) pair") from None
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or volts.shape != time.shape or time.size < 3:
-        raise ValueError(f"pulse of tap {index} needs matching 1-D time and volts of 3 or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise ValueError(f"pulse of tap {index} holds non-finite samples")
-    step = np.diff(time)
-    if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
-        raise ValueError(f"pulse of tap {index} is not on a uniform rising time grid")
+    time, volts, _ = eye_model.checked_pulse(time, volts, f"pulse of tap {index}")
 
     # A pulse per unit of weight rises from idle; an inverted one means swapped legs.
     peak = volts.max()

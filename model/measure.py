@@ -203,3 +203,25 @@ def lane_alignment(time, volts, sent, ui, lead_in, compared):
     received = sample(time, volts, ui, t_first, ui / 2, compared)
     latency, errors = align(received, sent, max_latency=sent.size - compared)
     return float(t_first), latency, errors, int(compared)
+
+
+# ENERGY
+def energy_per_bit(time, current, vdd, t_start, bits, ui):
+    """Energy drawn from a supply over bits UI from t_start, per bit.
+
+    current is the current of the supply's voltage source as ngspice gives it, negative while the
+    supply delivers power, so the energy is -vdd times its integral.
+    """
+    time, current = _waveform(time, current)
+    vdd = _positive("vdd", vdd)
+    ui = _positive("ui", ui)
+    t_start = _finite("t_start", t_start)
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
+        raise ValueError(f"bits must be a positive integer, got {bits!r}")
+    t_stop = t_start + bits * ui
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError("the energy window falls outside the waveform")
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate([[t_start], time[inside], [t_stop]])
+    samples = np.interp(grid, time, current)
+    return float(-vdd * np.trapezoid(samples, grid) / bits)

@@ -224,12 +224,9 @@ def test_codes_from_a_dict_of_named_taps():
 def test_far_end_taps_double_the_pad_voltage(monkeypatch):
     # A matched, lossless stand-in channel halves the open-circuit voltage, so the far end
     # must see the pad pulse unchanged.
-    import sys
-    import types
+    from model import channel
 
-    stand_in = types.ModuleType("model.channel")
-    stand_in.far_end_pulse = lambda name, time, volts: 0.5 * np.asarray(volts)
-    monkeypatch.setitem(sys.modules, "model.channel", stand_in)
+    monkeypatch.setattr(channel, "far_end_pulse", lambda name, time, volts: 0.5 * np.asarray(volts))
     time, volts = trapezoid(amplitude=0.01, length=2e-9)
     far = fir.far_end_taps("long", [(time, volts)] * 5, record=4e-9)
     assert far[2][1][:volts.size] == pytest.approx(volts)

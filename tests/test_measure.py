@@ -183,3 +183,36 @@ def test_missing_or_garbled_input_raises(case):
     time, volts = nrz(BITS)
     with pytest.raises(ValueError):
         BAD[case](time, volts)
+
+
+# ENERGY
+def test_energy_of_a_steady_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(time, -10e-3)             # 10 mA out of the source
+    energy = measure.energy_per_bit(time, current, 1.2, 1e-9, 10, 400e-12)
+    assert energy == pytest.approx(1.2 * 10e-3 * 400e-12, rel=1e-9)
+
+
+def test_energy_counts_only_its_window():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where(time < 5e-9, -10e-3, -30e-3)  # the second half draws three times as much
+    early = measure.energy_per_bit(time, current, 1.2, 1e-9, 5, 400e-12)
+    late = measure.energy_per_bit(time, current, 1.2, 6e-9, 5, 400e-12)
+    assert late == pytest.approx(3 * early, rel=1e-6)
+
+
+def test_energy_sign_follows_the_source_convention():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.energy_per_bit(time, np.full_like(time, 5e-3), 1.2, 0, 10, 400e-12) < 0
+
+
+@pytest.mark.parametrize("case", ["outside", "no bits", "nan", "missing"])
+def test_energy_rejects_bad_input(case):
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, -1e-3)
+    arguments = {"outside": (time, current, 1.2, 8e-9, 10, 400e-12),
+                 "no bits": (time, current, 1.2, 0, 0, 400e-12),
+                 "nan": (time, np.where(time > 5e-9, np.nan, current), 1.2, 0, 10, 400e-12),
+                 "missing": (None, current, 1.2, 0, 10, 400e-12)}[case]
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(*arguments)

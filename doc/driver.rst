@@ -100,35 +100,3 @@ Driver rows at the hand codes, from ``python3 -m benches.driver_pulse rows``:
      - 0.00 dB
 
 The tap and main inputs load their predriver with 2.2 fF and 1.9 fF a unit at 100 MHz.
-
-Design notes
-------------
-
-Switch trim behind one rppd
-   Symptom: a leg whose switch alone was trimmed behind a shared rppd (60 %) gave a first step of
-   about 3.4 % at the slow corner. Cause: the switch resistance moves 1.7 times (NMOS) to 1.9 times
-   (PMOS) from fast to slow, so the switch alone must cover a range of more than 4, and binary
-   conductance steps are largest at code 0. Fix: each trim step adds a whole branch with its own
-   rppd, so the range needed is that of the unit (about 1.8) and every step is near a.
-
-Narrow and long fingers
-   Symptom: the first sweep was not monotonic (31 to 32 raised the pull-up by 0.75 %) and odd codes
-   stepped 1.5 times more than the carries. Cause: switches at 0.15 um width conduct 1.5 to 1.7
-   times more per width than at 1 um, and long-L NMOS twice as much per square as at 0.13 um.
-   Fix: fingers stay at 0.5 to 1 um (PMOS) and 0.3 to 0.6 um (NMOS), and long switches are sized
-   from rho (L + dL) / W fitted at 0.1 V.
-
-Drop across the switching units
-   A tap of 15 units steps by 13.5 mV a unit against 14.3 mV for main (84 units, within 0.3 % of
-   the divider). The switching units of a small tap carry most of vdd, so their switches leave the
-   linear region. De-emphasis reads about 5 % of its dB value low for the same reason. The pulse
-   responses carry this, since the model takes them as simulated.
-
-Slow tail of the small branches
-   The node between a trim switch and its data switches loses charge at each edge and recovers
-   through the trim switch, so a unit reaches 98 % of its step 70 ps after the gate edge and the
-   rest within about 200 ps.
-
-Operating points per code
-   One op per code needed gmin stepping and took 8 s. Sweeping one source that is split into code
-   bits lets each point start from its neighbour, and 128 points take about 70 s.

@@ -170,25 +170,3 @@ align compares the same number of bits at every latency, and its window stays
 below the PRBS7 period so the match is unique. Bits whose UI is not wholly
 inside the waveform are left out of the eye height. Every function raises
 ValueError on missing, empty, non-finite, non-numeric or too short input.
-
-Design notes
-------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Symptom
-     - Cause
-     - Fix
-   * - The reset check fired on clean outputs.
-     - Icarus 13 evaluates ``$isunknown(...)`` as true inside an if condition, although it prints 0.
-     - The benches test the XOR reduction of the outputs against 1'bx.
-   * - yosys stopped with a syntax error in tx_prbs.
-     - ``read_verilog -sv`` does not accept ``return`` in a function.
-     - Results are assigned to the function name.
-   * - yosys inferred latches in tx_prbs.
-     - For-loop variables declared inside the if and else branches of a function.
-     - Both extensions are computed outside any branch and selected after.
-   * - A trial gearbox with its word clock reset low gave unknown outputs in tb_word_order.
-     - A reset net initialised to 0 in its declaration gives no edge, so asynchronous resets acted only on clock edges and the generator's clock never rose.
-     - The benches drive rst_n from unknown to 0 at 10 ps. The tests then reject that gearbox because it skips the seed word.

@@ -64,12 +64,11 @@ distributed line is the channel, because the lumped sections lag the
 distributed line by 2 ps at 1 GHz and 19 ps at 3 GHz on the short channel.
 The distributed line is kept for comparison (``channel_s(..., exact=True)``).
 
-``far_end_pulse`` and ``far_end_fext_pulse`` use these terminations, which a
-lane bench must copy to match the model:
+``far_end_pulse`` and ``far_end_fext_pulse`` use the lane's own terminations:
 
 * near end: the driven pair from an open-circuit differential source behind
   50 Ohm a side, every other line 50 Ohm to ground,
-* far end: every line 50 Ohm and 200 fF to ground.
+* far end: 100 Ohm across every pair and 200 fF from every line to ground.
 
 Results
 -------
@@ -103,31 +102,3 @@ alone, 50 Ohm sources and loads, 160 bits of NRZ.
 The model reads 0.3 dB more loss than the ladder on the long channel because
 the five-pole skin fit is 2 % low near 1.7 GHz. Rs is set for the ladder
 figure, which is the one judged.
-
-Design notes
-------------
-
-* Symptom: the short ladder (120 sections, 17 ps) differed by 8 % of the peak
-  from the distributed line. Cause: the lumped sections lag above 3 GHz, where
-  the short channel still passes the pulse's edges. Fix: the model evaluates
-  the ladder's own sections, and the difference to the distributed line is
-  stated above.
-* Symptom: the first short ladder (120 sections, loss every second section)
-  took 104 CPU seconds for 10 ns at 1 ps steps. Cause: 115 extra unknowns per
-  loss group. Fix: loss lumped every tenth section and 100 sections. The pulse
-  error rose from 0.9 % to 1.4 %.
-* Symptom: 64 ns of the long ladder alone costs 1076 CPU seconds at 1 ps
-  steps (16.7 ms a step), several times a transistor lane's own cost. Cause:
-  about 8000 unknowns, most of them in the sections' L, K and C. Not fixed:
-  fewer sections move the ladder further from the distributed line, and four
-  poles per loss term fail the pulse check. A lane run should let the step
-  grow where the transistors allow (282 s at 5 ps steps).
-* Symptom: four poles per loss term gave 5.8 % pulse error on the long
-  channel. Cause: 10 % ripple in the fitted loss tangent. Fix: five poles.
-* Symptom: every section logged an incomplete set of K couplings. Cause:
-  inductance terms under 0.01 nH/m are dropped. Fix: zero couplings are written
-  as K elements too.
-* Symptom: a step on the long channel settled 1 % short of the DC divider
-  at 20 us. Cause: band-edge ringing of the zero padding at coarse sampling,
-  and the slow skin-effect tail. Fix: the input is held for the settling time
-  before the padding.

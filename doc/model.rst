@@ -149,29 +149,3 @@ The half-baud set needs a larger S than the T-spaced set on both channels becaus
 target also holds the edge samples. The long channel's peak-distortion eye with both
 aggressors (39 mVppd) is below the 60 mVppd of the lane row, as the plan's budget expected
 for peak distortion. That row is judged on the lane's own 127 bits, not on this worst case.
-
-Design notes
-------------
-
-- The T-spaced target first came out with 0.5 at its neighbours, so the comparison curve
-  was the half-baud target on T-spaced taps. The cause was ``numpy.isclose`` with its
-  default absolute tolerance of 1e-8, under which 200 ps and 400 ps compare equal. The
-  spacing test now uses a relative tolerance alone, and a test checks both targets.
-- On an ideal channel two neighbouring taps at half weight meet the half-baud target as
-  exactly as main alone, so S ties at 1 over much of the sweep. Ranking by S alone would
-  then keep a set whose side tap needs 42 units. The choice walks up the sorted S until
-  a set fits the ranges, and a test covers the tie.
-- On a skin-effect-only stand-in line at 4 dB, the smallest S of the half-baud set came
-  with two neighbouring taps of nearly equal weight (pre1 of 40 units beside main at 34).
-  On the short channel model, with ideal driver pulses, such sets (post1 of 37 beside
-  main at 36) lie within 3 % of the smallest S. They do not fit the 15-unit range, and
-  the choice passes over them to the next set that fits.
-- In the driver pulses at tt the main tap crosses 50 % of its peak 72 ps later on the
-  rising edge and 97 ps later on the falling edge than pre2, pre1 and post1 (post2 lags
-  them by 10 to 16 ps). The model takes each tap's pulse as simulated, so this skew moves
-  the chosen codes. Whether it belongs to the driver or to the bench's input buffers,
-  which drive 84 units of gate load for main against 15 for a side tap, is open. If it is
-  the bench's, the codes chosen here will not match the lane.
-- ``model.channel.far_end_pulse`` returns only as many samples as its input. A driver
-  pulse of a few nanoseconds would lose the long channel's delay and tail, so the record
-  is padded before the channel is applied.

@@ -243,50 +243,3 @@ the first retiming latches: no errors at any corner, launch delay from ck625 232
 clear, so that main alone drives the pads (50 Ohm to vdd/2 a side). Two bytes (16 bits) reached
 the pads with no error, 587 to 599 mV each side of zero differential, 507 ps after the select
 edge at the clock source. It took 247 CPU s for 13.5 ns.
-
-Design notes
-------------
-
-Data-dependent final mux delay
-   Symptom: pad edges after an I rise came 20 ps later than after an I fall, and rising and
-   falling differential edges 40 ps apart. Cause: outb of clk_buf crossed 15 to 18 ps away from
-   out, and a final mux pulls y up on ckb and down on ck. Fix: pass gate of clk_buf sized to
-   0.7 um n and 1.5 um p (skew under 6 ps at every corner), and the final mux stack widened to
-   1.6 um n and 3.2 um p so y rises as fast as it falls.
-
-Slow qb through a pass gate
-   Symptom: qb of the final mux had a 137 ps edge at tt. Cause: qb was taken from the clocked
-   inverter output through an open pass gate, which the stacked devices drive weakly. Fix: qb from
-   an inverter on q.
-
-Sign set slowed a tap at slow
-   Symptom: at slow, pre2 with its sign set came 19 ps later than without, a 29 ps tap spread.
-   Cause: the qb inverter of rt_latch (0.4 um n) and the narrow pmos of sign_swap charged the mux
-   input with a tail that had not settled when the mux selected it. Fix: qb inverter equal to the
-   q inverter and the sign_swap pmos at 1.2 um. The sign now moves a tap by 4 ps or less.
-
-I-Q error from clock loads
-   Symptom: I-Q error of -6 to -8 ps at tt. Cause: ci carried three latches and three final muxes
-   against two and two on cq. Fix: the latches that close on the fall of I moved to cib_n.
-
-rt_latch clock-to-q over budget
-   The C2MOS latch and its q inverter take 155 to 160 ps at slow with a settled input, against
-   80 ps in the plan. Each latch drives the next latch, its qb inverter and, through a sign_swap,
-   a final mux input, and two stages into that load cannot reach 80 ps at slow in this process.
-   Every latch output still has about 200 ps or more to settle before its mux selects it, and no bit
-   is wrong at any corner. Meeting the figure would need the mux inputs buffered apart from the
-   latch chain, which adds a stage and devices to every tap.
-
-Main tap delay depends on the tap code
-   Symptom: with every magnitude bit set, main reached its predriver output 14 to 28 ps before
-   the other taps, against 5 ps with the 126 fF estimate. Cause: p2 and n2 load the main input of
-   a segment only while that segment carries main, so main drives 8 units with every bit set and
-   84 with none (about 31 to 95 fF of driver input besides the 40 fF of wire). Fix: tap_main
-   sized for the middle of that range (first predriver stage 2.8 um n, split inverters 1.5 um n),
-   which puts main within 7 ps of the other taps at tt for 71 and 135 fF of capacitive load, the
-   two ends. With the driver at the bench code main runs 4 to 9 ps late. A segment that loads its
-   main and tap inputs alike whatever its select would remove the dependence.
-
-Bench step
-   The first tap_retimer run with a 2 ps step took 277 CPU s. The benches now leave the step to
-   ngspice with a 20 ps ceiling, which moves tap delays by under 2 ps.
