@@ -40,8 +40,8 @@ def main(argv=None):
     axis.set_ylabel("far-end differential (mV)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
-    axis.set_title(f"Long channel, both aggressors, {options.corner}: schematic transistor lane, "
-                   f"{alignment['compared']} bits compared", fontsize=7)
+    axis.set_title(f"Long channel, both aggressors, {options.corner} corner\n"
+                   f"schematic transistor lane (lane bench), {alignment['compared']} bits compared", fontsize=7)
     figure.tight_layout()
     options.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.output)

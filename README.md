@@ -36,7 +36,60 @@ clk_buf x4 (cki, ckib, ckq, ckqb) feed the retimer; two more inside ser_8to2
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a transistor simulation of the schematic
+leaves (no layout is drawn yet) or from the model, as the source column
+says. Lane figures come from `signoff sim signoff/orcfirdriver.toml lane
+--corner C`, model figures from the same command with bench `model`, driver
+figures from bench `driver`, and channel figures from bench `channel`. The
+lane carries PRBS7 through the long channel with both aggressors switching,
+and compares 128 bits after its lead-in out of 180 simulated. A short run
+proves no low error rate, and ngspice's devices are silent in transient, so
+a count of zero errors is a count and not a rate.
+
+| row | figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|---|
+| lane_prbs_tt, lane_prbs | errors in 128 bits | 0 | 0 | 0 | 0 | schematic |
+| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 144 | 124 | 158 | schematic |
+| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.735 | 0.720 | 0.675 | schematic |
+| lane_energy | energy (pJ/bit), clock buffers included | 14 at tt | 5.91 | 5.07 | 6.76 | schematic |
+| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 4.9 | 15.9 | | model and schematic |
+| short_eye_model | short-channel eye, short-mode codes, both aggressors (mVppd) | 250 | 508 | 477 | 547 | model (peak distortion) |
+| return_loss | worst Sdd11 to 1.25 GHz (dB) | -12 | -16.2 | -16.9 | -15.6 | schematic |
+| deemphasis_max | largest post-tap de-emphasis (dB) | 9 | 11.18 | 10.97 | 11.34 | schematic |
+| deemphasis_step | largest step up to 9 dB (dB) | 1 | 0.58 | 0.63 | 0.59 | schematic |
+| deemphasis_zero | post tap off (dB) | ±0.2 | 0.00 | 0.00 | 0.00 | schematic |
+| channel_long_loss, channel_short_loss | Sdd21 loss at 1.25 GHz (dB) | 13.5 to 14.5, 3.5 to 4.5 | 14.01, 4.00 | | | ladder (.ac) |
+| channel_long_fext, channel_short_fext | FEXT of each aggressor (dB) | -31 to -29 | -30.12, -30.02 | | | ladder (.ac) |
+| channel_ladder_pulse | ladder pulse against FFT of S21 (% of peak) | 5 | 2.29 | | | ladder and model |
+
+The impedance rows wait for the calibration loop (see `signoff/pending`).
+Until then the trim is set by hand at each corner, the code nearest 50 Ohm
+in the impedance sweep (`python3 -m benches.impedance`):
+
+| corner | zpu | zpd | pull-up | pull-down |
+|---|---|---|---|---|
+| tt | 26 | 24 | 49.8 Ohm | 50.1 Ohm |
+| slow | 45 | 45 | | |
+| fast | 10 | 12 | | |
+
+The register values of both modes are solved once, at tt, and every corner
+loads them (`model/codes.json`, made by `make codes`):
+
+| mode | pre2 | pre1 | main | post1 | post2 | tau2 (UI) | S (1/V) |
+|---|---|---|---|---|---|---|---|
+| long | +3 | -11 | 49 | 0 | -21 | -0.0875 | 4.59 |
+| short | +1 | -4 | 67 | +1 | -11 | -0.0875 | 1.40 |
+
+The T/2 set needs a larger S than a T-spaced five-tap set on both channels,
+because its target also fixes the edge samples (`doc/plots/tau2_sweep.png`).
+The stretch rows (timing margin and edge-jitter spread) are not computed
+yet.
+
+Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
+`tau2_sweep.png` (model, fed by transistor driver pulses at tt, made by
+`make plots`), `lane_eye_tt.png` and `lane_eye_slow.png` (schematic
+transistor lane, 128 bits compared of 180 simulated, made by
+`python3 -m model.plot_eye` on the lane run folder).
 
 ## Use
 
