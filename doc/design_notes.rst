@@ -26,7 +26,7 @@ Tap pulses through bench buffers
 
 CPU time of the lane
    The transistor lane costs about 11 CPU seconds a simulated bit (1982 s for 180 bits at tt),
-   against about one in the plan. The slice alone is about 18 CPU seconds a simulated ns, and the
+   against about one in the CPU budget. The slice alone is about 18 CPU seconds a simulated ns, and the
    long ladder, with its 16525 elements, adds about 17 ms a time step. KLU takes about a quarter
    off the ladder's steps. The three corners run side by side in the sign-off, so CI takes about
    40 minutes against the 30 that it aims at.
@@ -58,7 +58,7 @@ I-Q error from clock loads
 
 rt_latch clock-to-q over budget
    The C2MOS latch and its q inverter take 155 to 160 ps at slow with a settled input, against
-   80 ps in the plan. Each latch drives the next latch, its qb inverter and, through a sign_swap,
+   80 ps in the block budget. Each latch drives the next latch, its qb inverter and, through a sign_swap,
    a final mux input, and two stages into that load cannot reach 80 ps at slow in this process.
    Every latch output still has about 200 ps or more to settle before its mux selects it, and no bit
    is wrong at any corner. Meeting the figure would need the mux inputs buffered apart from the

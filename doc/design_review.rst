@@ -71,7 +71,8 @@ Findings
      - The agreement row superposes the corner's pulses over the lane's own
        victim and aggressor bits, phase and latency, with the lane's eye
        definition. Peak distortion is kept for the budget and stretch rows.
-     - pending: model_agreement (slow corner lane not closed yet).
+     - model_agreement at slow (lane bench): the lane superposes this
+       corner's driver pulses over its own bits.
    * - R6
      - Two -30 dB aggressors at 0.57 V cost 92 to 125 mVppd by peak
        distortion against the 40 mVppd budgeted, which leaves 15 to
@@ -79,8 +80,9 @@ Findings
      - medium
      - The codes must leave 200 mVppd of cursor less residual ISI at slow,
        and crosstalk is budgeted from the ladder's own aggressor pulses.
-     - pending: model budget figures; lane_eye_height and lane_eye_width at
-       slow.
+     - lane_eye_height and lane_eye_width at slow (lane bench with both
+       aggressors); the crosstalk budget figures are pending with the model
+       budget.
    * - R7
      - Every in-range long-channel optimum clamps pre2 at full scale with 3
        units, while 15 units would give 27 % more eye.

@@ -129,23 +129,23 @@ common delay, swept in 25 ps steps over a UI, that gives the smallest eye.
      - eye, no crosstalk (mVppd)
      - eye, both aggressors (mVppd)
    * - long
-     - 4.26
-     - 3.67
-     - -0.1125
-     - 4.26
-     - +1, -7, 52, 0, -24
-     - 164
-     - 39
+     - 4.60
+     - 3.66
+     - -0.0875
+     - 4.60
+     - +3, -11, 49, 0, -21
+     - 157
+     - 31
    * - short
-     - 1.32
-     - 1.25
-     - -0.1125
-     - 1.32
-     - -1, +1, 70, +1, -11
-     - 664
-     - 549
+     - 1.40
+     - 1.26
+     - -0.0875
+     - 1.40
+     - +1, -4, 67, +1, -11
+     - 620
+     - 508
 
 The half-baud set needs a larger S than the T-spaced set on both channels because its
 target also holds the edge samples. The long channel's peak-distortion eye with both
-aggressors (39 mVppd) is below the 60 mVppd of the lane row, as the plan's budget expected
+aggressors (31 mVppd) is below the 60 mVppd of the lane row, as the eye budget expected
 for peak distortion. That row is judged on the lane's own 127 bits, not on this worst case.
