@@ -143,9 +143,7 @@ def lane_deck(codes, trim, byte_values, aggressors, t_stop):
         lines.append(sources.pwl_bits(f"sa{index}n", [1 - b for b in bits], UI, start, 0, vdd, 50e-12))
         lines += [f"ra{index}p sa{index}p a{index}p 50", f"ra{index}n sa{index}n a{index}n 50"]
 
-    # KLU takes about a quarter off each step of the coupled ladder's large sparse matrix.
-    lines += [".option klu",
-              f".tran 10p {t_stop:.4g}",
+    lines += [f".tran 10p {t_stop:.4g}",
               ".control", "run",
               "wrdata far.txt v(fvp)-v(fvn) i(vslice)",
               "quit", ".endc", ".end"]

@@ -27,9 +27,14 @@ Tap pulses through bench buffers
 CPU time of the lane
    The transistor lane costs about 11 CPU seconds a simulated bit (1982 s for 180 bits at tt),
    against about one in the CPU budget. The slice alone is about 18 CPU seconds a simulated ns, and the
-   long ladder, with its 16525 elements, adds about 17 ms a time step. KLU takes about a quarter
-   off the ladder's steps. The three corners run side by side in the sign-off, so CI takes about
-   40 minutes against the 30 that it aims at.
+   long ladder, with its 16525 elements, adds about 17 ms a time step. The three corners run side
+   by side in the sign-off, so CI takes about 50 minutes against the 30 that it aims at.
+
+KLU in the lane
+   Symptom: with ``.option klu`` the lane at tt took 1179 CPU seconds against 1982, but at slow it
+   ran past 40 minutes, and a short window of the slow deck reported a singular matrix at the gate
+   node of an enable switch and ran slower than the default solver. Cause: not found. Fix: the lane
+   keeps ngspice's default sparse solver.
 
 Data path
 ---------
