@@ -25,10 +25,11 @@ Tap pulses through bench buffers
    which the codes see, because the model takes the pulses as simulated.
 
 CPU time of the lane
-   The transistor lane costs about 11 CPU seconds a simulated bit (1982 s for 180 bits at tt),
-   against about one in the CPU budget. The slice alone is about 18 CPU seconds a simulated ns, and the
+   The transistor lane costs about 8 to 11 CPU seconds a simulated bit (1470 to 1982 s for
+   180 bits, depending on the corner and the load of the machine), against about one in the CPU
+   budget. The slice alone is about 18 CPU seconds a simulated ns, and the
    long ladder, with its 16525 elements, adds about 17 ms a time step. The three corners run side
-   by side in the sign-off, so CI takes about 50 minutes against the 30 that it aims at.
+   by side in the sign-off, so CI took 39 minutes against the 30 that it aims at.
 
 KLU in the lane
    Symptom: with ``.option klu`` the lane at tt took 1179 CPU seconds against 1982, but at slow it

@@ -38,9 +38,10 @@ clk_buf x4 (cki, ckib, ckq, ckqb) feed the retimer; two more inside ser_8to2
 
 Every figure below comes from a transistor simulation of the schematic
 leaves (no layout is drawn yet) or from the model, as the source column
-says. Lane figures come from `signoff sim signoff/orcfirdriver.toml lane
---corner C`, model figures from the same command with bench `model`, driver
-figures from bench `driver`, and channel figures from bench `channel`. The
+says. They are from one run of `signoff run signoff/orcfirdriver.toml` (as
+in `.ci/run`), which runs the benches lane, model and driver at every corner
+and channel at tt. `signoff sim signoff/orcfirdriver.toml BENCH --corner C`
+repeats one of them. The
 lane carries PRBS7 through the long channel with both aggressors switching,
 and compares 128 bits after its lead-in out of 180 simulated. A short run
 proves no low error rate, and ngspice's devices are silent in transient, so
@@ -49,10 +50,10 @@ a count of zero errors is a count and not a rate.
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
 | lane_prbs_tt, lane_prbs | errors in 128 bits | 0 | 0 | 0 | 0 | schematic |
-| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 144 | 124 | 158 | schematic |
-| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.735 | 0.720 | 0.675 | schematic |
-| lane_energy | energy (pJ/bit), clock buffers included | 14 at tt | 5.91 | 5.07 | 6.76 | schematic |
-| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 4.9 | 15.9 | | model and schematic |
+| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 159 | 128 | 175 | schematic |
+| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.733 | 0.676 | 0.691 | schematic |
+| lane_energy | energy (pJ/bit), clock buffers included | 14 at tt | 5.88 | 5.05 | 6.72 | schematic |
+| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 10.4 | 16.1 | 6.4 | model and schematic |
 | short_eye_model | short-channel eye, short-mode codes, both aggressors (mVppd) | 250 | 508 | 477 | 547 | model (peak distortion) |
 | return_loss | worst Sdd11 to 1.25 GHz (dB) | -12 | -16.2 | -16.9 | -15.6 | schematic |
 | deemphasis_max | largest post-tap de-emphasis (dB) | 9 | 11.18 | 10.97 | 11.34 | schematic |
