@@ -52,6 +52,12 @@ def _finite(name, value):
     return value
 
 
+def _whole(name, value, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ValueError(f"{name} must be an integer of at least {least}, got {value!r}")
+    return int(value)
+
+
 def _bits(name, bits):
     if bits is None:
         raise ValueError(f"{name} missing")
@@ -74,8 +80,7 @@ def eye_scan(time, volts, bits, ui, t_first, phases=PHASES):
     bits = _bits("bits", bits)
     ui = _positive("ui", ui)
     t_first = _finite("t_first", t_first)
-    if isinstance(phases, bool) or not isinstance(phases, (int, np.integer)) or phases < 1:
-        raise ValueError(f"phases must be a positive integer, got {phases!r}")
+    _whole("phases", phases, 1)
 
     starts = t_first + ui * np.arange(bits.size)
     inside = (starts >= time[0]) & (starts + ui <= time[-1])
@@ -142,8 +147,7 @@ def sample(time, volts, ui, t_first, phase, count):
     ui = _positive("ui", ui)
     t_first = _finite("t_first", t_first)
     phase = _finite("phase", phase)
-    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
-        raise ValueError(f"count must be a positive integer, got {count!r}")
+    _whole("count", count, 1)
     instants = t_first + phase + ui * np.arange(count)
     if instants[0] < time[0] or instants[-1] > time[-1]:
         raise ValueError("sampling instants fall outside the waveform")
@@ -158,8 +162,7 @@ def align(sent, received, max_latency=MAX_LATENCY):
     """
     sent = _bits("sent", sent)
     received = _bits("received", received)
-    if isinstance(max_latency, bool) or not isinstance(max_latency, (int, np.integer)) or max_latency < 0:
-        raise ValueError(f"max_latency must be a non-negative integer, got {max_latency!r}")
+    _whole("max_latency", max_latency, 0)
     compared = min(sent.size, received.size - max_latency)
     if compared < MIN_COMPARED:
         raise ValueError(f"{compared} bits to compare, at least {MIN_COMPARED} needed")
@@ -185,8 +188,7 @@ def lane_alignment(time, volts, sent, ui, lead_in, compared):
     sent = _bits("sent", sent)
     ui = _positive("ui", ui)
     for name, value, least in (("lead_in", lead_in, 0), ("compared", compared, MIN_COMPARED)):
-        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
-            raise ValueError(f"{name} must be an integer of at least {least}, got {value!r}")
+        _whole(name, value, least)
     if sent.size < compared:
         raise ValueError(f"{sent.size} bits sent, {compared} to compare")
 
@@ -216,8 +218,7 @@ def energy_per_bit(time, current, vdd, t_start, bits, ui):
     vdd = _positive("vdd", vdd)
     ui = _positive("ui", ui)
     t_start = _finite("t_start", t_start)
-    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
-        raise ValueError(f"bits must be a positive integer, got {bits!r}")
+    _whole("bits", bits, 1)
     t_stop = t_start + bits * ui
     if t_start < time[0] or t_stop > time[-1]:
         raise ValueError("the energy window falls outside the waveform")
