@@ -16,6 +16,16 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-20, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
 }
 
+# CROSSINGS
+# Combinations that the specification's ranges allow beside the three corners: slow and cold, fast
+# and hot at low supply, and transistors at one extreme against resistors and capacitors at the other.
+CROSSINGS = {
+    "slow_cold": dict(process="ss", vdd=1.14, temp=-20, res="wcs", cap="wcs", hbt="wcs", dio="ss"),
+    "fast_hot_low": dict(process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
+    "slow_passives_fast": dict(process="ss", vdd=1.14, temp=105, res="bcs", cap="bcs", hbt="bcs", dio="ss"),
+    "fast_passives_slow": dict(process="ff", vdd=1.26, temp=-20, res="wcs", cap="wcs", hbt="wcs", dio="ff"),
+}
+
 LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "final_mux", "predrv_tap", "tap_main",
           "seg_select", "sst_unit", "pad_esd"]
 
@@ -32,30 +42,41 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def corner():
-    name = corner_name()
-    if name not in CORNERS:
+def corner(name=None):
+    """Process, supply and temperature of a named corner, or of the one this run is at."""
+    name = name or corner_name()
+    known = {**CORNERS, **CROSSINGS}
+    if name in known:
+        values = dict(known[name])
+    elif "SIGNOFF_VDD" in os.environ and "SIGNOFF_PROCESS" in os.environ:
+        values = dict(process=os.environ["SIGNOFF_PROCESS"], res=os.environ.get("SIGNOFF_RES", "typ"),
+                      cap=os.environ.get("SIGNOFF_CAP", "typ"), hbt=os.environ.get("SIGNOFF_HBT", "typ"))
+    else:
         raise SimulationError(f"unknown corner {name}")
-    values = dict(CORNERS[name])
-    if "SIGNOFF_VDD" in os.environ:
+    if name == corner_name() and "SIGNOFF_VDD" in os.environ:
         values["vdd"] = float(os.environ["SIGNOFF_VDD"])
         values["temp"] = float(os.environ["SIGNOFF_TEMP"])
     return values
 
 
-def header():
-    """Model sections, temperature and vdd of the corner."""
+def header(name=None):
+    """Model sections, temperature and vdd of the corner.
+
+    Without a name this is the run's own corner, and signoff's header (with its mismatch sample,
+    where it draws one) takes precedence. A named corner always gets the kit's plain sections.
+    """
     given = os.environ.get("SIGNOFF_HEADER")
-    if given:
+    if given and name is None:
         return f'.include "{given}"\n'
-    c = CORNERS[corner_name()]
+    c = corner(name)
+    dio = c.get("dio", c["process"] if c["process"] in ("ss", "ff") else "tt")
     lines = [
         f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
         f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
         f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib dio_{c['dio']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{dio}",
         f".option seed=1 reltol=1e-3 rshunt=1e10",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
