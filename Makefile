@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels test lane model codes signoff plots clean
+.PHONY: all build channels test lane model codes signoff plots crossings clean
 
 all: build
 
@@ -28,6 +28,10 @@ codes: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Short benches once at each crossing of the corners, one run at a time
+crossings: build
+	$(PYTHON) -m benches.crossings
 
 plots: build
 	$(PYTHON) -m model.plot_channel
