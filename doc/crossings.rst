@@ -328,7 +328,12 @@ was added to the sign-off configuration. The closest margins are these:
 - The I-Q error from cib to cqb is -9.52 ps at slow_passives_fast against ±10 ps. At the slow
   corner the same bench gives -9.21 ps, so the crossing adds 0.3 ps to a margin that is already
   thin at the corner.
-- The final mux edge is 65.1 ps at slow_passives_fast against 70 ps (67.3 ps at slow).
+- The final mux edge is 65.1 ps at slow_passives_fast against 70 ps (67.3 ps at slow). Note
+  that the retimer bench lets the time step grow to 20 ps inside these edges, so the 20 % and
+  80 % points are interpolated between samples 20 ps apart and the figure can be off by a few ps.
+- The worst settling latch is E0 at slow_cold (172 ps) and slow_passives_fast (184 ps), because
+  its input arrives from ser_8to2 late in its open half. The latches after it settle 189 ps or
+  more before their mux selects them.
 - The spread of the five tap delays at the predriver outputs reaches 13.2 ps at fast_hot_low
   and 12.5 ps at slow_passives_fast. The 10 ps tap-timing rule applies at the pad, where it
   waits for the driver timing work.
