@@ -183,6 +183,9 @@ def driver_rows(crossing, return_loss, deemphasis):
 def run_impedance(crossing, folder, state):
     sweeps = impedance.sweep(folder / "impedance")
     rows, codes = impedance_rows(crossing, sweeps, spice.corner()["process"])
+
+    # The retimer and driver benches look their trim up by corner name in the hand-code table, so
+    # the crossing's own nearest codes are entered there.
     driver_pulse.HAND_CODES[crossing] = codes
     state["codes"] = codes
     return rows
