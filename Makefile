@@ -25,6 +25,12 @@ model: build
 # Register values of both modes, solved on transistor pulses at the typical corner
 codes: build
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes
+	$(MAKE) rtl_codes
+
+# Reset values of tx_regs's code sets, rtl/tx_codes.svh, generated from model/codes.json
+.PHONY: rtl_codes
+rtl_codes:
+	$(PYTHON) -m model.codes_rtl
 
 signoff: build
 	signoff run $(CONFIG)

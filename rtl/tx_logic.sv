@@ -1,0 +1,144 @@
+// Logic top: registers, calibration, sequencer, PRBS generator and checker, gearbox, cal_ck.
+`timescale 1ps/1ps
+
+// COMPARATOR CLOCK
+// The word clock is ck312 halved. cal_ck rises on the ck312 edge where the word clock falls, 3.2 ns
+// before the word-clock edge on which tx_zcal samples cal_out and cal_valid, and falls on the next
+// falling edge of ck312, 1.6 ns after that sample: cal_ck = ck312 | ~word_clock, gated by an enable
+// taken on the falling ck312 edge while the word clock is high, when that term is low, so the
+// gate never cuts a pulse.
+module tx_calck (
+    input  logic ck312,
+    input  logic rst_n,
+    input  logic word_clock,
+    input  logic cal_en,
+    output logic cal_ck
+);
+
+    logic enable;
+
+    always_ff @(negedge ck312 or negedge rst_n) begin
+        if (!rst_n)
+            enable <= 1'b0;
+        else if (word_clock)
+            enable <= cal_en;
+    end
+
+    assign cal_ck = enable & (ck312 | ~word_clock);
+
+endmodule
+
+
+module tx_logic (
+    input  logic        ck312,
+    input  logic        rst_n,          // release synchronous to ck312
+    // CORE
+    input  logic [15:0] word,           // core word, launched on the rising word clock
+    output logic        word_clock,
+    // REGISTER PORT (word clock)
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    // PRBS CHECKER INPUT (a received word, any bit offset)
+    input  logic [15:0] check_word,
+    // TO TX_SLICE
+    output logic [7:0]  d,
+    output logic [3:0]  pre2_m,
+    output logic        pre2_s,
+    output logic [3:0]  pre1_m,
+    output logic        pre1_s,
+    output logic [3:0]  post1_m,
+    output logic        post1_s,
+    output logic [4:0]  post2_m,
+    output logic        post2_s,
+    output logic [5:0]  zpu,
+    output logic [5:0]  zpd,
+    output logic        oe,
+    output logic        cal_en,
+    output logic        cal_pu,
+    output logic        cal_ck,
+    // FROM TX_SLICE
+    input  logic        cal_out,
+    input  logic        cal_valid
+);
+
+    localparam logic [14:0] PRBS_SEED = 15'h7fff;
+
+    // REGISTERS
+    logic        mode;
+    logic [20:0] long_set, short_set, taps;
+    logic        trim_override;
+    logic [5:0]  trim_zpu, trim_zpd;
+    logic        prbs_enable, prbs_pattern, check_clear;
+    logic        ready, step_timeout;
+    logic        check_lock;
+    logic [15:0] error_count;
+    logic [5:0]  zcal_zpu, zcal_zpd;
+    logic        cal_fail, cal_timeout;
+    logic        zcal_start, zcal_busy, zcal_done;
+    logic [2:0]  step;
+
+    tx_regs regs (
+        .clk(word_clock), .rst_n(rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
+        .rdata(reg_rdata), .mode(mode), .long_set(long_set), .short_set(short_set),
+        .trim_override(trim_override), .trim_zpu(trim_zpu), .trim_zpd(trim_zpd),
+        .prbs_enable(prbs_enable), .prbs_pattern(prbs_pattern), .check_clear(check_clear),
+        .ready(ready), .cal_fail(cal_fail), .cal_timeout(cal_timeout), .step_timeout(step_timeout),
+        .check_lock(check_lock), .error_count(error_count), .zpu_found(zcal_zpu),
+        .zpd_found(zcal_zpd)
+    );
+
+    // CALIBRATION AND SEQUENCE
+    tx_zcal zcal (
+        .clk(word_clock), .rst_n(rst_n), .start(zcal_start), .cal_out(cal_out),
+        .cal_valid(cal_valid), .zpu(zcal_zpu), .zpd(zcal_zpd), .cal_pu(cal_pu), .busy(zcal_busy),
+        .done(zcal_done), .cal_fail(cal_fail), .cal_timeout(cal_timeout)
+    );
+
+    tx_seq seq (
+        .clk(word_clock), .rst_n(rst_n), .mode(mode), .long_set(long_set), .short_set(short_set),
+        .zcal_done(zcal_done), .zcal_start(zcal_start), .cal_en(cal_en), .taps(taps), .oe(oe),
+        .ready(ready), .step_timeout(step_timeout), .step(step)
+    );
+
+    tx_calck calck (
+        .ck312(ck312), .rst_n(rst_n), .word_clock(word_clock), .cal_en(cal_en), .cal_ck(cal_ck)
+    );
+
+    // The trim override acts outside calibration only, since the replicas share the trim pins.
+    assign zpu = (trim_override && !cal_en) ? trim_zpu : zcal_zpu;
+    assign zpd = (trim_override && !cal_en) ? trim_zpd : zcal_zpd;
+
+    assign {post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m, pre2_s, pre2_m} = taps;
+
+    // DATA PATH
+    // The PRBS block is held in reset while it is off, so that each enable starts the generator
+    // from its seed and the checker from its hunt; change the pattern with the enable low.
+    logic        prbs_on;
+    logic        prbs_rst_n;
+    logic [15:0] prbs_word;
+    logic [15:0] line_word;
+
+    always_ff @(posedge word_clock or negedge rst_n) begin
+        if (!rst_n)
+            prbs_on <= 1'b0;
+        else
+            prbs_on <= prbs_enable;
+    end
+
+    assign prbs_rst_n = rst_n & prbs_on;
+
+    tx_prbs prbs (
+        .clk(word_clock), .rst_n(prbs_rst_n), .pattern(prbs_pattern), .seed(PRBS_SEED),
+        .word(prbs_word), .check_word(check_word), .check_clear(check_clear),
+        .check_lock(check_lock), .error_count(error_count)
+    );
+
+    assign line_word = prbs_on ? prbs_word : word;
+
+    tx_gearbox gearbox (
+        .ck312(ck312), .rst_n(rst_n), .word(line_word), .word_clock(word_clock), .d(d)
+    );
+
+endmodule

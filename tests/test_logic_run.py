@@ -1,0 +1,157 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from benches import logic_run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+RUNS = ROOT / "build/logic" / f"tests_{os.getpid()}"
+
+# Test input: hand-written replica tables in interface A's form (not simulation results)
+HAND = json.loads((CASES / "zq_params_hand.json").read_text())
+
+
+def sar(add):
+    """The search of the changed plan on a decision function add(code): code and cal_fail."""
+    code = 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        if add(trial):
+            code = trial
+    fail = (code == 63 and add(63)) or (code == 0 and not add(0))
+    return code, int(fail)
+
+
+def expected(params, r_pd=None, r_pu=None):
+    r_pd = r_pd or params["r_ext_ohm"]
+    r_pu = r_pu or params["r_ext_ohm"]
+    vdd = params["vdd"]
+
+    def add_pd(code):
+        r = params["pd_ohm"][code]
+        return vdd * r / (r + r_pd) - params["vref_lo"] > params["offset_lo_v"]
+
+    def add_pu(code):
+        r = params["pu_ohm"][code]
+        return not (vdd * r_pu / (r_pu + r) - params["vref_hi"] > params["offset_hi_v"])
+
+    (zpd, fail_pd), (zpu, fail_pu) = sar(add_pd), sar(add_pu)
+    return zpd, zpu, fail_pd | fail_pu
+
+
+def good_output(**changes):
+    figures = dict(zpd=29, zpu=33, cal_fail=0, cal_timeout=0, ready=1, word_clocks=110, decisions=200)
+    figures.update(changes)
+    lines = [f"{name} = {value}" for name, value in figures.items()]
+    lines += [f"pin {pin} = {int(pin in ('oe', 'zpd0', 'pre2_m0'))}" for pin in logic_run.PINS]
+    return "\n".join(lines + [logic_run.DONE]) + "\n"
+
+
+# PARSING
+def test_parse_good_output():
+    figures, pins = logic_run.parse_run(good_output())
+    assert figures["zpd"] == 29 and figures["word_clocks"] == 110
+    assert set(pins) == set(logic_run.PINS) and pins["oe"] == 1 and pins["cal_en"] == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    good_output().replace(logic_run.DONE, ""),                         # no end line
+    good_output().replace("pin oe = 1", "pin oe = x"),                  # unknown pin
+    good_output().replace("zpd = 29", "zpd = x"),                       # unknown code
+    good_output().replace("zpd = 29", "zpd = 64"),                      # not a 6-bit code
+    good_output().replace("cal_fail = 0", "cal_fail = 2"),
+    good_output().replace("pin cal_ck = 0\n", ""),                      # missing pin
+    good_output().replace("word_clocks = 110\n", ""),                   # missing figure
+    good_output().replace("zpu = 33", "zpu = 33\nzpu = 34"),            # printed twice
+    good_output().replace("pin oe = 1", "pin oe = 1\npin oe_b = 0"),    # unknown pin name
+    "garbage\n" * 20 + logic_run.DONE + "\n",
+])
+def test_garbled_output_raises(text):
+    with pytest.raises(logic_run.LogicError):
+        logic_run.parse_run(text)
+
+
+def test_codes_decoded_from_pins():
+    pins = {pin: 0 for pin in logic_run.PINS}
+    pins.update(pre2_m0=1, pre2_m1=1, pre1_m0=1, pre1_m1=1, pre1_m3=1, pre1_s=1, post2_m0=1,
+                post2_m2=1, post2_m4=1, post2_s=1)
+    assert logic_run.decode_codes(pins) == {"pre2": [3, False], "pre1": [11, True], "post1": [0, False],
+                                            "post2": [21, True], "main": 49}
+
+
+# PARAMETERS
+@pytest.mark.parametrize("change", [
+    {"pd_ohm": [200.0] * 63},
+    {"pu_ohm": [200.0] * 63 + [-1.0]},
+    {"pu_ohm": [200.0] * 63 + [float("nan")]},
+    {"vdd": "1.2"},
+    {"vref_lo": 0.9},
+    {"decision_ns": 0.0},
+    {"decision_ns": 4.0},
+])
+def test_bad_params_raise(change):
+    params = dict(HAND["tt"], **change)
+    with pytest.raises(ValueError):
+        logic_run.calibrate(params, RUNS / "bad")
+
+
+def test_missing_key_raises():
+    params = dict(HAND["tt"])
+    del params["offset_hi_v"]
+    with pytest.raises(ValueError):
+        logic_run.calibrate(params, RUNS / "bad")
+
+
+def test_bad_mode_raises():
+    with pytest.raises(ValueError):
+        logic_run.slice_codes(HAND["tt"], "medium", RUNS / "bad")
+
+
+# RUNS
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_calibrate_gives_the_search_result(corner):
+    found = logic_run.calibrate(HAND[corner], RUNS / corner)
+    zpd, zpu, fail = expected(HAND[corner])
+    assert (found["zpd"], found["zpu"], found["cal_fail"], found["cal_timeout"]) == (zpd, zpu, fail, 0)
+    assert 100 <= found["word_clocks"] <= 140
+
+
+def test_calibrate_beyond_range_sets_cal_fail():
+    params = HAND["tt"]
+    low = logic_run.calibrate(params, RUNS / "low", r_ext_pd_ohm=300.0, r_ext_pu_ohm=300.0)
+    high = logic_run.calibrate(params, RUNS / "high", r_ext_pd_ohm=1200.0, r_ext_pu_ohm=1200.0)
+    assert (low["zpd"], low["zpu"], low["cal_fail"]) == (63, 63, 1) == expected(params, 300.0, 300.0)
+    assert (high["zpd"], high["zpu"], high["cal_fail"]) == (0, 0, 1) == expected(params, 1200.0, 1200.0)
+
+
+def test_calibrate_without_valid_times_out():
+    found = logic_run.calibrate(HAND["tt"], RUNS / "novalid", valid=False)
+    assert found["cal_timeout"] == 1 and found["cal_fail"] == 0
+    assert (found["zpd"], found["zpu"]) == (32, 32)
+    assert 1024 < found["word_clocks"] < 1050
+
+
+@pytest.mark.parametrize("mode", ["long", "short"])
+def test_slice_codes_load_the_stored_set(mode):
+    stored = json.loads((ROOT / "model/codes.json").read_text())[f"{mode}_mode"]
+    found = logic_run.slice_codes(HAND["tt"], mode, RUNS / mode)
+    assert found["codes"] == {key: stored[key] for key in ("pre2", "pre1", "post1", "post2", "main")}
+    assert found["ready"] == 1 and found["pins"]["oe"] == 1
+    assert all(found["pins"][pin] == 0 for pin in ("cal_en", "cal_pu", "cal_ck"))
+    assert (found["zpd"], found["zpu"]) == expected(HAND["tt"])[:2]
+
+
+def test_failed_simulation_raises(monkeypatch):
+    monkeypatch.setattr(logic_run, "RUN_BENCH", [str(CASES / "broken_syntax.sv")])
+    with pytest.raises(logic_run.LogicError):
+        logic_run.calibrate(HAND["tt"], RUNS / "broken")
+
+
+def test_run_without_output_raises(monkeypatch):
+    monkeypatch.setattr(logic_run, "RUN_BENCH", [str(CASES / "logic_run_silent.sv")])
+    with pytest.raises(logic_run.LogicError):
+        logic_run.calibrate(HAND["tt"], RUNS / "silent")
