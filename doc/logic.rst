@@ -170,3 +170,311 @@ align compares the same number of bits at every latency, and its window stays
 below the PRBS7 period so the match is unique. Bits whose UI is not wholly
 inside the waveform are left out of the eye height. Every function raises
 ValueError on missing, empty, non-finite, non-numeric or too short input.
+
+Control logic
+-------------
+
+``tx_logic`` is the top of the logic. It holds ``tx_regs`` (register block),
+``tx_zcal`` (impedance calibration), ``tx_seq`` (bring-up sequencer),
+``tx_calck`` (comparator clock, in ``rtl/tx_logic.sv``), ``tx_prbs`` and
+``tx_gearbox``. Everything but the gearbox's byte register and the cal_ck
+gate runs on the word clock, ck312 halved (6.4 ns). Reset is asynchronous,
+active low, and its release must be synchronous to ck312.
+
+.. list-table:: tx_logic ports
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ck312, rst_n
+     - in
+     - 1, 1
+     - byte clock; asynchronous reset
+   * - word, word_clock
+     - in, out
+     - 16, 1
+     - core word launched on the rising word clock; the word clock
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - in, in, in, out
+     - 4, 16, 1, 16
+     - register port on the word clock: a write takes effect on the word-clock edge that sees
+       reg_we; reg_rdata is registered and shows reg_addr's register one word clock later
+   * - check_word
+     - in
+     - 16
+     - a received word for the PRBS checker, any bit offset
+   * - d
+     - out
+     - 8
+     - bytes to tx_slice, low byte of each word first
+   * - pre2_m[3:0] pre2_s pre1_m[3:0] pre1_s post1_m[3:0] post1_s post2_m[4:0] post2_s
+     - out
+     - 21
+     - tap code pins (magnitude, sign high for a negative tap)
+   * - zpu[5:0], zpd[5:0]
+     - out
+     - 6, 6
+     - pull-up and pull-down trim of the driver and the replicas
+   * - oe, cal_en, cal_pu, cal_ck
+     - out
+     - 1 each
+     - output enable; replicas and reference on; pull-up search; comparator clock
+   * - cal_out, cal_valid
+     - in
+     - 1, 1
+     - comparator decision (high: selected replica node above its reference) and its valid
+
+Register map
+~~~~~~~~~~~~
+
+Sixteen-bit registers. Bits not listed read 0 and ignore writes. The tap
+registers hold the magnitude in the low bits and the sign (1 = negative) in
+bit 7; main is what is left of 84 units and is not stored. The reset values
+of both code sets come from ``rtl/tx_codes.svh``, which
+``python3 -m model.codes_rtl`` (``make rtl_codes``, run by ``make codes``)
+generates from ``model/codes.json``; ``tests/test_logic_codes.py`` fails when
+the committed include differs from what the generator makes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0x0
+     - CTRL
+     - rw
+     - [0] mode (0 long, 1 short); [1] trim override; [2] PRBS generator on, replacing the core's
+       word; [3] pattern (0 PRBS7, 1 PRBS15); [4] checker clear (clears while set)
+     - 0
+   * - 0x1 to 0x4
+     - LONG_PRE2, LONG_PRE1, LONG_POST1, LONG_POST2
+     - rw
+     - [3:0] magnitude ([4:0] for post2), [7] sign
+     - long set of model/codes.json: +3, -11, 0, -21
+   * - 0x5 to 0x8
+     - SHORT_PRE2, SHORT_PRE1, SHORT_POST1, SHORT_POST2
+     - rw
+     - as the long set
+     - short set of model/codes.json: +1, -4, +1, -11
+   * - 0x9
+     - TRIM
+     - rw
+     - [5:0] zpu and [13:8] zpd used while the trim override is set (and cal_en is low)
+     - 32, 32
+   * - 0xA
+     - STATUS
+     - ro
+     - [0] ready, [1] cal_fail, [2] cal_timeout, [3] checker lock, [4] step time-out of the
+       sequencer
+     - 0
+   * - 0xB
+     - ERRORS
+     - ro
+     - [15:0] checker error count (saturates at 65535)
+     - 0
+   * - 0xC
+     - ZCAL
+     - ro
+     - [5:0] zpu and [13:8] zpd found by tx_zcal
+     - 32, 32
+
+The tap pins take the selected mode's set through the sequencer's own
+register, so a write of CTRL.mode, or of a tap register of the live set,
+reaches the pins on the next word-clock edge (a word boundary) and starts
+no calibration. The trim override acts only while cal_en is low, because
+the replicas share the trim pins. The PRBS block is held in reset while
+CTRL[2] is clear, so each enable restarts the generator from its seed
+(0x7fff) and the checker from its hunt; change the pattern with the
+generator off.
+
+Sequencer
+~~~~~~~~~
+
+.. list-table:: tx_seq steps
+   :header-rows: 1
+
+   * - Step
+     - Outputs
+     - Ends
+     - Time-out
+   * - RESET
+     - all off, tap pins 0
+     - after 8 word clocks
+     - 1024 word clocks (step_timeout, then on)
+   * - CALIBRATE
+     - cal_en high; tx_zcal started, cal_pu and cal_ck from it
+     - on tx_zcal's done, one word clock after its last decision or time-out
+     - each wait for cal_valid, in tx_zcal: 1024 word clocks, then cal_timeout and on
+   * - LOAD
+     - tap pins take the selected mode's set
+     - when the pins hold the set (2 word clocks)
+     - 1024 word clocks
+   * - ENABLE
+     - oe high
+     - after 8 word clocks
+     - 1024 word clocks
+   * - READY
+     - ready high; tap pins follow the selected set
+     - never
+     - none
+
+cal_fail and cal_timeout never stop the sequence: the tap codes are loaded
+and the output is enabled, and both stay readable in STATUS. A normal
+calibration takes 110 word clocks of cal_en (1 to start, 12 decisions of 9,
+1 for the sequencer), and 9 more for each extra compare at an end code.
+
+Calibration search
+~~~~~~~~~~~~~~~~~~
+
+cal_out is high when the selected replica node is above its reference. In
+both searches a higher code means more fingers and a lower replica
+resistance.
+
+.. list-table:: tx_zcal searches
+   :header-rows: 1
+
+   * - Search
+     - cal_pu
+     - Node and reference
+     - cal_out high means
+     - Trial bit on cal_out high
+   * - zpd, first
+     - 0
+     - zqd (replica against 600 Ohm to vdd) and vref_lo = vdd/4
+     - pull-down replica above 200 Ohm
+     - kept (adds fingers)
+   * - zpu, second
+     - 1
+     - zqu (replica against 600 Ohm to vss) and vref_hi = 3 vdd/4
+     - pull-up replica below 200 Ohm
+     - cleared (removes fingers)
+
+.. list-table:: One search
+   :header-rows: 1
+
+   * - Step
+     - Action
+   * - start
+     - code = 32 (trial bit 5); zpu and zpd rest at 32 from reset
+   * - each trial
+     - the trial code is applied, 8 word clocks pass, and the decision is taken on the first
+       word clock after that on which cal_valid is high; the trial bit is kept or cleared and the
+       next lower bit set; six decisions, MSB first
+   * - end
+     - the search keeps the code it ends on
+   * - end code 0 or 63
+     - one more compare at that code (8 word clocks and a decision). cal_fail is set if it
+       still shows the reference beyond the end: at 63 a decision to add fingers, at 0 one to
+       remove them. The code stays at the end, never at mid scale. (A search reaches 63 only if
+       its last trial was kept, so 63 always ends with cal_fail; 0 ends with it only when the
+       replica at code 0 is already below 200 Ohm.)
+   * - no cal_valid
+     - a wait of 1024 word clocks after the settling ends the calibration with cal_timeout set
+       and the codes as they are (a pending trial included; a search not begun keeps 32)
+
+Comparator clock
+~~~~~~~~~~~~~~~~
+
+``tx_calck`` makes cal_ck = ck312 | ~word_clock, gated by an enable that a
+falling ck312 edge takes from cal_en while the word clock is high (when that
+term is low, so the gate never cuts a pulse). While cal_en is high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time from the rising word clock (ns)
+     - Edge
+     - Use
+   * - 0
+     - word clock rises
+     - tx_zcal samples cal_out and cal_valid; trial codes change
+   * - 1.6
+     - ck312 falls, cal_ck falls
+     - comparator precharges (cal_valid falls), 1.6 ns of hold after the sample
+   * - 3.2
+     - ck312 rises, word clock falls, cal_ck rises
+     - comparator decides; 3.2 ns to the next sample
+   * - 6.4
+     - word clock rises
+     - next sample
+
+cal_ck first rises 3.2 ns after cal_en rises and its last pulse ends 1.6 ns
+after cal_en falls; it is low outside calibration.
+
+Loop model and benches
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tb/zq_loop_model.sv`` is a behavioural model of replica, reference,
+selector and comparator (never synthesised). It reads the figures of
+``benches.zq_sweep.measure`` from a plain text file of reals (64, vdd,
+r_ext_ohm, vref_lo, vref_hi, offset_lo_v, offset_hi_v, decision_ns, the 64
+pull-down and the 64 pull-up resistances), and takes the board resistors as
+parameters or variables: zqd = vdd R_pd/(R_pd + R_ext_pd), zqu = vdd
+R_ext_pu/(R_ext_pu + R_pu). decision_ns after each cal_ck rise with cal_en
+high, cal_out = (v(inp) - v(inn) > offset) and cal_valid rises; cal_valid
+falls with cal_ck. A switch keeps cal_valid low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Use
+   * - tb/tb_logic_run.sv
+     - tx_logic from reset to ready around the model; prints the codes, flags and every static
+       pin. ``benches/logic_run.py`` (calibrate, slice_codes) runs it for the zcal, driver, model
+       and lane benches.
+   * - tb/tb_logic_bench.sv
+     - the self-checking logic bench (below)
+   * - tb/tb_logic_reset.sv
+     - four copies of tx_logic from an unknown start and from registers forced to all ones, all
+       zeros and alternate bits; counts output bits unknown from one ck312 period into reset
+       through calibration to ready (reset_unknowns)
+
+``benches/logic_bench.py`` is the command bench ``logic`` (no_corners: logic
+simulation, which no corner changes). It takes each corner's figures from
+``benches.zq_sweep.measure(folder, corner=NAME)`` at tt, slow and fast, runs
+both benches, and prints failures, cal_fail_flagged, reset_unknowns, the
+codes found at each corner (zpd_code_slow and so on) and the word clocks
+calibration took. The Verilog checks itself; Python counts FAIL lines, cases
+that did not close and a bench that did not finish, each as a failure, and
+exits non-zero when a transistor run failed. ``--figures hand`` runs it on
+the hand-written test input ``tests/cases/zq_params_hand.json``.
+
+.. list-table:: Cases of tb_logic_bench
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - corner_tt, corner_slow, corner_fast
+     - codes equal to the search rule on the corner's table, the codes applied equal to the
+       successive approximation's trials, each held 8 word clocks and a decision, no cal_fail or
+       cal_timeout, duration, cal_ck edges in their slots and only with cal_en, long set loaded,
+       oe high, STATUS and ZCAL registers, quiet after ready
+   * - beyond_below, beyond_above (counted in cal_fail_flagged)
+     - references past each end for both searches: codes 63 and 0, cal_fail, output enabled
+   * - pd_below, pd_above, pu_below, pu_above
+     - one search past an end, the other at the board's resistor: cal_fail, the other code
+       unharmed
+   * - inside_low_r, inside_high_r
+     - references just inside each end (codes 62, and 0 after the extra compare): no cal_fail
+   * - valid_never, valid_stops_in_pullup
+     - cal_timeout after exactly 1024 word clocks of waiting, codes kept, output enabled
+   * - mode_change
+     - long to short and back at one word-clock edge, no calibration, trim held; live write;
+       register read-back, read-only registers; trim override and its release
+   * - prbs
+     - core word through the gearbox; PRBS7 and PRBS15 line bits obey their recurrence, the
+       checker locks on the looped-back line, counts a burst of flipped bits exactly, and clears
+
+``tests/faults/logic_pullup_polarity.patch`` is the planted logic fault: the
+pull-up search takes cal_out with the pull-down polarity. The logic bench
+counts failures on it. ``tests/test_logic_run.py`` checks the parsing of the
+run's output (garbled, unknown or missing lines raise), the parameter checks
+and the codes against a search computed in Python; ``tests/test_logic_synth.py``
+synthesises tx_logic in yosys and fails on a latch, an error, an undriven
+signal or a missing yosys.
