@@ -68,8 +68,6 @@ def check_params(params):
         raise ValueError("vdd, r_ext_ohm and decision_ns must be positive")
     if not 0 < scalars["vref_lo"] < scalars["vref_hi"] < scalars["vdd"]:
         raise ValueError("references must lie in 0 < vref_lo < vref_hi < vdd")
-    if scalars["decision_ns"] >= 3.2:
-        raise ValueError(f"decision_ns {scalars['decision_ns']} leaves no decision before the sample (3.2 ns)")
     return scalars, _table(params, "pd_ohm"), _table(params, "pu_ohm")
 
 

@@ -91,7 +91,6 @@ def test_codes_decoded_from_pins():
     {"vdd": "1.2"},
     {"vref_lo": 0.9},
     {"decision_ns": 0.0},
-    {"decision_ns": 4.0},
 ])
 def test_bad_params_raise(change):
     params = dict(HAND["tt"], **change)
@@ -155,3 +154,9 @@ def test_run_without_output_raises(monkeypatch):
     monkeypatch.setattr(logic_run, "RUN_BENCH", [str(CASES / "logic_run_silent.sv")])
     with pytest.raises(logic_run.LogicError):
         logic_run.calibrate(HAND["tt"], RUNS / "silent")
+
+
+def test_slow_comparator_times_out():
+    """A decision later than the 3.2 ns to the sample is never taken: the calibration times out."""
+    found = logic_run.calibrate(dict(HAND["tt"], decision_ns=3.5), RUNS / "slowcmp")
+    assert found["cal_timeout"] == 1 and (found["zpd"], found["zpu"]) == (32, 32)
