@@ -1,0 +1,59 @@
+Notes of the logic branch
+=========================
+
+Readings of the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Reading taken
+   * - Which timer ends a calibration without cal_valid
+     - tx_zcal's, 1024 word clocks of waiting counted after the 8 settling clocks of the trial
+       code. The sequencer's own 1024-clock timer covers RESET, LOAD and ENABLE, whose ends are
+       fixed counts, so it never fires today; a second timer on the calibrate step would only
+       race tx_zcal's. A calibration without any cal_valid takes 1034 word clocks of cal_en.
+   * - Codes kept at a time-out
+     - as they stand: the pending trial code (the first is 32) and 32 for a search not begun.
+       zpu and zpd reset to 32.
+   * - End compare
+     - made whenever a search ends at 0 or 63. A search ends at 63 only when its last trial was
+       kept, so 63 always sets cal_fail; "just inside" the low-resistance end is code 62, and
+       "just inside" the high-resistance end is code 0 with a passing extra compare.
+   * - Mode change
+     - the tap pins are the sequencer's register of the selected set, renewed every word clock in
+       ENABLE and READY, so a mode write (or a write of the live set) reaches the pins on the next
+       word-clock edge without a calibration.
+   * - PRBS pattern change
+     - tx_prbs keeps its state across a pattern change (a PRBS15 state whose low 7 bits are zero
+       would stick PRBS7 at zero), so tx_logic holds the PRBS block in reset while CTRL[2] is
+       clear; change the pattern with the generator off.
+   * - Trim override during calibration
+     - ignored: the replicas share the trim pins, so the override acts only with cal_en low.
+   * - Comparator slower than 3.2 ns
+     - simulated, not refused: cal_valid never stands at a sample, and calibrate() returns
+       cal_timeout = 1.
+
+Tool traps met
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - vvp 13 crashed (segmentation fault) while the loop model read its figures
+     - an automatic task with an inout argument, called from another automatic task with an
+       output argument bound to module variables
+     - static tasks and a module-level flag
+   * - ``$value$plusargs's second argument must be a variable, found a vpiMemoryWord``
+     - vvp refuses an array element as the target
+     - read into a plain string, then copy
+   * - Icarus "constant selects in always_* processes are not fully supported"
+     - part selects of registers inside an always_comb case
+     - the read images are continuous assigns; the case selects whole vectors
+   * - Icarus refuses an output argument of a function
+     - functions take inputs only in Icarus 13
+     - tasks
