@@ -226,6 +226,10 @@ active low, and its release must be synchronous to ck312.
      - 1, 1
      - comparator decision (high: selected replica node above its reference) and its valid
 
+``yosys`` (``read_verilog -sv -I rtl``, ``synth -flatten -top tx_logic``)
+gives 224 flip-flops, tx_prbs's 54 and tx_gearbox's 17 among them, one of
+them (the cal_ck gate) on the falling ck312 edge, and no latch.
+
 Register map
 ~~~~~~~~~~~~
 
