@@ -110,6 +110,9 @@ def count_reset(text):
 
 def run(folder, files, cases=CASES):
     """Run both benches; returns failures and the figures to print."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    files = {name: Path(path).resolve() for name, path in files.items()}
     failures = 0
     printed = {}
 

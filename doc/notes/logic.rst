@@ -57,3 +57,38 @@ Tool traps met
    * - Icarus refuses an output argument of a function
      - functions take inputs only in Icarus 13
      - tasks
+
+Runs on the transistor figures
+------------------------------
+
+After the merge of branch zq (commit 62617f9, "zq_sweep:"), ``python3 -m benches.logic_bench``
+took 3 min of one core (the three zq_sweep runs; the Icarus benches take about a second) and
+gave failures = 0 over 235 checks, cal_fail_flagged = 2, reset_unknowns = 0 from all four start
+states, and these codes, each what the search rule gives on that corner's table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - zpd
+     - zpu
+     - word clocks of cal_en
+   * - tt
+     - 23
+     - 25
+     - 110
+   * - slow
+     - 43
+     - 45
+     - 110
+   * - fast
+     - 11
+     - 9
+     - 110
+
+The planted fault (tests/faults/logic_pullup_polarity.patch) on the same figures gives 47
+failures. ``signoff sim signoff/orcfirdriver.toml logic --corner tt`` refuses the bench's cell
+list as long as zq_replica, zq_vref, zq_sel and zq_cmp are not in [library] cells (the zq
+commit merged here does not add them yet). With a copy of the configuration that adds them
+(build/orcfirdriver.toml, not committed), ``signoff sim`` met logic_bench (0),
+logic_cal_unreachable (2) and logic_reset (0) at tt in 3 min 23 s.
