@@ -120,7 +120,7 @@ def lane_deck(codes, trim, byte_values, aggressors, t_stop):
     # CODES
     lines += [f"vcode_{pin} {pin} 0 {vdd if level else 0}" for pin, level in pins.items()]
     lines += ["vcal_en cal_en 0 0", "vcal_pu cal_pu 0 0", "vcal_ck cal_ck 0 0",
-              "rcal_out cal_out 0 1meg", "rzq zq vddb 600"]
+              "rcal_out cal_out 0 1meg", "rcal_valid cal_valid 0 1meg", "rzqd zqd vddb 600", "rzqu zqu 0 600"]
 
     # CLOCKS AND DATA
     lines += sources.clock_sources(vdd)
@@ -128,7 +128,7 @@ def lane_deck(codes, trim, byte_values, aggressors, t_stop):
 
     # SLICE
     ports = ([f"d{b}" for b in range(8)] + ["ck312", "ck625", "cki", "ckib", "ckq", "ckqb"] + order
-             + ["cal_en", "cal_pu", "cal_ck", "cal_out", "zq", "txp", "txn", "vdd", "0"])
+             + ["cal_en", "cal_pu", "cal_ck", "cal_out", "cal_valid", "zqd", "zqu", "txp", "txn", "vdd", "0"])
     lines.append("xslice " + " ".join(ports) + " tx_slice")
 
     # CHANNEL AND FAR END
