@@ -87,8 +87,7 @@ states, and these codes, each what the search rule gives on that corner's table:
      - 110
 
 The planted fault (tests/faults/logic_pullup_polarity.patch) on the same figures gives 47
-failures. ``signoff sim signoff/orcfirdriver.toml logic --corner tt`` refuses the bench's cell
-list as long as zq_replica, zq_vref, zq_sel and zq_cmp are not in [library] cells (the zq
-commit merged here does not add them yet). With a copy of the configuration that adds them
-(build/orcfirdriver.toml, not committed), ``signoff sim`` met logic_bench (0),
-logic_cal_unreachable (2) and logic_reset (0) at tt in 3 min 23 s.
+failures. ``signoff sim signoff/orcfirdriver.toml logic --corner tt`` refused the bench's cell
+list until zq_replica, zq_vref, zq_sel and zq_cmp were in [library] cells. After the merge of
+zq's commit 14ada91, which adds them, it met logic_bench (0), logic_cal_unreachable (2) and
+logic_reset (0) at tt in 3 min 14 s, with the same codes as above.
