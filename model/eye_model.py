@@ -27,7 +27,7 @@ def _steps(interval, step, label):
     return int(round(count))
 
 
-def _bits(bits):
+def bits_checked(bits):
     if bits is None:
         raise ValueError("bit sequence is missing")
     bits = np.asarray(bits)
@@ -78,7 +78,7 @@ def settled_level(time, pulse, ui=UI):
 def superpose(time, pulse, bits, ui=UI, delay=0.0):
     """Idle-referred waveform of a bit sequence: bit k adds the pulse delayed by delay + k UI."""
     time, pulse, step = checked_pulse(time, pulse, "pulse")
-    bits = _bits(bits)
+    bits = bits_checked(bits)
     period = _steps(ui, step, "UI")
     shift = 0 if delay == 0 else _steps(abs(delay), step, "delay") * int(np.sign(delay))
 
@@ -96,7 +96,13 @@ def far_end_waveform(tap_pulses, weights, bits, ui=UI, tap_spacing=UI / 2, cross
     With centre set, each pattern is referred to the middle of its own NRZ levels.
     """
     time, pulse = equalised_pulse(tap_pulses, weights, tap_spacing)
-    patterns = [superpose(time, pulse, bits, ui) + (0.5 * settled_level(time, pulse, ui),)]
+    half = 0.5 * settled_level(time, pulse, ui)
+    return combine(*superpose(time, pulse, bits, ui), half, crosstalk, ui, centre)
+
+
+def combine(time, volts, half, crosstalk=(), ui=UI, centre=True):
+    """Victim pattern (idle-referred, half its settled one level given) plus each aggressor's pattern."""
+    patterns = [(time, volts, half)]
     for index, entry in enumerate(crosstalk):
         try:
             other_time, other_pulse, other_bits, delay = entry
