@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels test lane model codes signoff plots clean
+.PHONY: all build channels test lane model codes signoff plots bathtub clean
 
 all: build
 
@@ -32,6 +32,10 @@ signoff: build
 plots: build
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) -m model.plot_sweep
+
+# Worst-case eye and error-rate estimate of the long channel at the slow corner
+bathtub: build
+	$(PYTHON) -m model.plot_bathtub --corner slow
 
 clean:
 	rm -rf build

@@ -56,45 +56,70 @@ def code_pins(codes, trim):
 
 # MODEL STEPS
 
-def far_end_pulses(folder):
-    """Driver pulses at this corner carried to the far end of both channels."""
+MODES = ("long", "short")
+
+
+def corner_codes(folder):
+    """Tap code sets of both modes and the trim that this corner runs with."""
     from benches import driver_pulse
-    from model import fir
 
-    pulses = driver_pulse.tap_pulses(folder / "pulses")
-    return {name: fir.far_end_taps(name, pulses) for name in ("long", "short")}
+    zpu, zpd = driver_pulse.HAND_CODES[spice.corner_name()]
+    return {mode: register_codes(f"{mode}_mode") for mode in MODES}, {"zpu": zpu, "zpd": zpd}
 
 
-def model_codes(folder):
-    """tau2 sweep and codes of each mode from this corner's pulses."""
-    from model import fir
+def far_end_pulses(folder, codes, trim, channels=MODES):
+    """Rising and falling tap responses at this corner, simulated with the code set of the channel's
+    mode applied, as {channel: (pad edges, far-end edges)}."""
+    from benches import driver_pulse
+    from model import edges
 
-    far = far_end_pulses(folder)
-    return far, {name: fir.choose_codes(taps, UI) for name, taps in far.items()}
+    responses = {}
+    for name in channels:
+        pad = driver_pulse.tap_edges(folder / f"edges_{name}", codes[name], trim)
+        responses[name] = (pad, edges.far_end_edges(name, pad))
+    return responses
+
+
+def model_codes(folder, codes, trim):
+    """tau2 sweep and codes of each mode on the pulses rise(t) + fall(t - UI) of this corner's edges."""
+    from model import edges, fir
+
+    responses = far_end_pulses(folder, codes, trim)
+    return responses, {name: fir.choose_codes(edges.pulses(far), UI) for name, (_, far) in responses.items()}
 
 
 def model_bench():
-    from model import eye_model
+    from model import budget
 
     folder = run_folder("model")
+    results = []
     if spice.corner_name() == "tt":
         from model import channel
-        for name in ("long", "short"):
-            figure("ladder_pulse_error_pct", channel.ladder_pulse_error_pct(name, folder / f"ladder_{name}"))
+        for name in MODES:
+            results.append(("ladder_pulse_error_pct",
+                            channel.ladder_pulse_error_pct(name, folder / f"ladder_{name}")))
 
-    # STORED CODES AT THIS CORNER
-    far, solved = model_codes(folder)
+    # BUDGET WITH THE CORNER'S CODES
+    codes, trim = corner_codes(folder)
+    responses, solved = model_codes(folder, codes, trim)
     vdd = spice.corner()["vdd"]
-    for name in ("long", "short"):
-        alone, crossed = eye_model.mode_eyes(name, far[name], register_codes(f"{name}_mode"), vdd)
-        figure(f"{name}_eye_mvppd", crossed * 1e3)
-        figure(f"{name}_eye_no_crosstalk_mvppd", alone * 1e3)
+    for name in MODES:
+        pad, far = responses[name]
+        for key, value in budget.budget(name, pad, far, codes[name], vdd).items():
+            results.append((f"{name}_{key}", value))
+
+    # STRETCH
+    results += list(budget.stretch("long", responses["long"][1], codes["long"], vdd).items())
+    results += [("rj_tx_ps_rms", budget.RJ_TX * 1e12), ("rj_clock_ps_rms", budget.RJ_CLOCK * 1e12)]
 
     # THIS CORNER'S OWN SWEEP
-    # Printed for comparison only; every row uses the stored register values.
-    for name, codes in solved.items():
-        figure(f"{name}_corner_sum_abs", codes["S"])
-        figure(f"{name}_corner_tau2_ui", codes["tau2_ui"])
+    # Printed for comparison only; every row uses the corner's code sets.
+    for name, chosen in solved.items():
+        results += [(f"{name}_corner_sum_abs", chosen["S"]), (f"{name}_corner_tau2_ui", chosen["tau2_ui"])]
+
+    # Figures are printed only once every step has run.
+    for name, value in results:
+        figure(name, value)
 
 
 # LANE DECK
@@ -158,19 +183,21 @@ def channel_delay(name):
 
 
 def model_lane_waveform(folder, codes, sent, aggressors, t_stop):
-    """The model's far-end waveform of the lane's own run: this corner's driver pulses through the
-    long channel, superposed over the victim bits at the lane's launch times, plus the crosstalk of
-    both aggressor waveforms, on a 1 ps grid of lane time."""
+    """The model's far-end waveform of the lane's own run: this corner's rising and falling tap
+    responses, simulated with the lane's codes applied, through the long channel and superposed at
+    every transition of the victim bits at the lane's launch times, plus the crosstalk of both
+    aggressor waveforms, on a 1 ps grid of lane time."""
     from benches import sources
-    from model import channel, eye_model, fir
+    from model import channel, edges, fir
 
     vdd = spice.corner()["vdd"]
-    far = far_end_pulses(folder)["long"]
-    pulse_time, victim = eye_model.far_end_waveform(fir.ordered(far), fir.weights(codes), sent)
+    _, trim = corner_codes(folder)
+    _, far = far_end_pulses(folder, {"long": codes}, trim, channels=("long",))["long"]
+    victim_time, victim = edges.far_end_waveform(far, fir.weights(codes), sent)
     grid = np.arange(0.0, t_stop, 1e-12)
 
     # Victim bit k leaves on the select clock of its pre2 tap at the source.
-    volts = np.interp(grid, pulse_time + sources.tap_bit_start(0, 0), victim, left=victim[0], right=victim[-1])
+    volts = np.interp(grid, victim_time + sources.tap_bit_start(0, 0), victim, left=victim[0], right=victim[-1])
 
     # Aggressors as driven, 0 to vdd a leg behind 50 Ohm
     for index, bits in enumerate(aggressors, start=1):

@@ -15,16 +15,19 @@ OUTPUT = ROOT / "doc" / "plots" / "tau2_sweep.png"
 # INPUTS
 
 def transistor_pulses():
-    """Far-end pulses of every tap on both channels, from driver pulses simulated at the corner."""
+    """Far-end pulses of every tap on both channels, from the rising and falling tap edges simulated at
+    the corner with the code set of each channel's mode applied."""
     try:
-        from benches import driver_pulse, spice
-        from model import channel  # noqa: F401
+        from benches import lane_bench, spice
+        from model import edges
     except ImportError as error:
         raise SystemExit(f"cannot build the sweep from transistor pulses: {error}")
     corner = spice.corner_name()
-    pulses = driver_pulse.tap_pulses(ROOT / "build" / "model" / "pulses")
-    far = {name: fir.far_end_taps(name, pulses) for name in CHANNELS}
-    return far, spice.corner()["vdd"], f"model, fed by transistor driver pulses at the {corner} corner"
+    folder = ROOT / "build" / "model" / "sweep"
+    codes, trim = lane_bench.corner_codes(folder)
+    responses = lane_bench.far_end_pulses(folder, codes, trim)
+    far = {name: edges.pulses(responses[name][1]) for name in CHANNELS}
+    return far, spice.corner()["vdd"], f"model, fed by transistor tap edges at the {corner} corner"
 
 
 def ideal_driver_pulses():

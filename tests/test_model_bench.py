@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+import scipy.signal
+
+from benches import driver_pulse, lane_bench, make_codes, spice
+from model import channel
+
+STEP = 1e-12
+
+
+def ramp_edges(folder, codes, trim):
+    """Stand-in for the driver's tap edges: 50 ps ramps of 1.2/84 V a unit, fall 10 ps behind rise."""
+    time = np.arange(0.0, 1.6e-9, STEP)
+    rise = 1.2 / 84 * np.clip((time - 300e-12) / 50e-12, 0, 1)
+    fall = -1.2 / 84 * np.clip((time - 310e-12) / 50e-12, 0, 1)
+    return {tap: {"rise": (time, rise), "fall": (time, fall)} for tap in range(5)}
+
+
+def first_order(scale, tau):
+    a = np.exp(-STEP / tau)
+    return lambda *arguments: scale * scipy.signal.lfilter([1 - a], [1, -a], arguments[-1])
+
+
+@pytest.fixture
+def stand_in(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(driver_pulse, "tap_edges", ramp_edges, raising=False)
+    monkeypatch.setattr(channel, "far_end_pulse", first_order(0.5, 150e-12))
+    monkeypatch.setattr(channel, "far_end_fext_pulse", first_order(0.01, 30e-12))
+    return tmp_path
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_model_bench_prints_the_budget(stand_in, capsys):
+    lane_bench.model_bench()
+    found = figures(capsys.readouterr().out)
+    for name in ("long_cursor_less_isi_mvppd", "long_fext1_bench_mvppd", "long_fext2_worst_mvppd",
+                 "long_eye_mvppd", "long_duty_ps", "long_tap_timing_ps", "short_eye_mvppd",
+                 "timing_margin_ui", "edge_jitter_ui", "rj_tx_ps_rms", "rj_clock_ps_rms"):
+        assert np.isfinite(found[name]), name
+    assert found["long_duty_ps"] == pytest.approx(10.0, abs=1e-6)
+    assert found["long_tap_timing_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert found["long_eye_mvppd"] == pytest.approx(found["long_cursor_less_isi_mvppd"]
+                                                    - found["long_fext1_worst_mvppd"]
+                                                    - found["long_fext2_worst_mvppd"])
+    assert found["long_fext1_bench_mvppd"] <= found["long_fext1_worst_mvppd"] + 1e-9
+
+
+def test_model_bench_prints_nothing_when_a_simulation_fails(stand_in, capsys, monkeypatch):
+    def failed(folder, codes, trim):
+        raise spice.SimulationError("ngspice exited 1")
+
+    monkeypatch.setattr(driver_pulse, "tap_edges", failed, raising=False)
+    with pytest.raises(spice.SimulationError):
+        lane_bench.model_bench()
+    assert capsys.readouterr().out == ""
+
+
+def test_corner_codes_are_the_stored_sets_and_hand_trim(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    codes, trim = lane_bench.corner_codes(tmp_path)
+    assert codes["long"] == lane_bench.register_codes("long_mode")
+    assert codes["short"] == lane_bench.register_codes("short_mode")
+    assert trim == {"zpu": 10, "zpd": 12}
+
+
+# CODE ROUNDS
+
+def code_set(post2):
+    return {"pre2": [1, False], "pre1": [4, True], "post1": [0, False], "post2": [post2, True],
+            "main": 84 - 5 - post2}
+
+
+@pytest.mark.parametrize("answers, rounds, repeated", [
+    ([10], 1, True),
+    ([11, 11], 2, True),
+    ([11, 12, 12], 3, True),
+    ([11, 12, 13], 3, False),
+])
+def test_rounds_until_the_codes_repeat(tmp_path, answers, rounds, repeated):
+    # The applied set starts at post2 = 10; each round answers with the next post2 of the list.
+    given = []
+    stored = []
+
+    def solver(folder, applied, trim):
+        given.append(applied["long"]["post2"][0])
+        answer = code_set(answers[len(given) - 1])
+        return None, {"long": answer, "short": dict(answer)}
+
+    def store(solved, count, same):
+        stored.append((solved["long"]["post2"][0], count, same))
+
+    start = {"long": code_set(10), "short": code_set(10)}
+    assert make_codes.solve_rounds(tmp_path, start, {"zpu": 26, "zpd": 24}, store, solver=solver) == (rounds, repeated)
+    assert given == [10] + answers[:rounds - 1]
+    assert stored[-1] == (answers[rounds - 1], rounds, repeated)
+    assert len(stored) == rounds
+
+
+def test_same_codes_reads_json_and_solver_forms():
+    assert make_codes.same_codes(code_set(10), {**code_set(10), "pre2": (1, False), "S": 4.0})
+    assert not make_codes.same_codes(code_set(10), {**code_set(10), "pre1": [4, False]})
+    with pytest.raises(KeyError):
+        make_codes.same_codes(code_set(10), {"main": 69})
