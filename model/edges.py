@@ -103,10 +103,10 @@ def far_end_edges(channel_name, tap_edges, record=RECORD):
 
 def transitions(tap_edges, weights, tap_spacing=UI / 2):
     """Far-end response of the whole FIR to one data rise and to one data fall, with tap n delayed by n
-    tap spacings and weighted by its units. Both are held at their last value beyond the record.
+    tap spacings and weighted by its signed units. Both are held at their last value beyond the record.
 
-    A negative tap is driven by its complement, so its pad falls on a data rise and takes the falling
-    response there.
+    Each tap's responses are per signed unit, with the sign taken out, so a negative tap simulated
+    with its sign applied contributes its own falling pad edge on a data rise.
     """
     pairs = checked_edges(tap_edges)
     weights = np.asarray(weights, dtype=float)
@@ -119,11 +119,10 @@ def transitions(tap_edges, weights, tap_spacing=UI / 2):
     up = np.zeros(length)
     down = np.zeros(length)
     for index, ((_, rise), (_, fall)) in enumerate(pairs):
-        on_rise, on_fall = (rise, fall) if weights[index] >= 0 else (fall, rise)
         start = index * delay
-        for total, response in ((up, on_rise), (down, on_fall)):
-            total[start:start + response.size] += abs(weights[index]) * response
-            total[start + response.size:] += abs(weights[index]) * response[-1]
+        for total, response in ((up, rise), (down, fall)):
+            total[start:start + response.size] += weights[index] * response
+            total[start + response.size:] += weights[index] * response[-1]
     return time[0] + step * np.arange(length), up, down
 
 

@@ -107,13 +107,14 @@ def test_lone_one_takes_the_rise_and_the_fall():
     assert value(2 * UI + 100e-12 + 75e-12 / 2) == pytest.approx(84 * (1 - 0.25))
 
 
-def test_negative_tap_falls_on_a_data_rise():
-    # pre2 at -10 units takes the slow fall at the data rise and the fast rise at the data fall.
+def test_negative_tap_keeps_its_own_edges():
+    # The responses are per signed unit, so pre2 at -10 units takes its fast rise, negated, at the
+    # data rise and its slow fall, negated, at the data fall.
     tap_edges = uneven()
     time, volts = edges.victim_waveform(tap_edges, [-10, 0, 74, 0, 0], [1], centre=False)
     value = lambda instant: float(np.interp(instant, time, volts))
-    assert value(175e-12) == pytest.approx(-5.0)
-    assert value(UI + 100e-12 + 25e-12) == pytest.approx(-10.0 + 5.0 + 37.0)
+    assert value(125e-12) == pytest.approx(-5.0)
+    assert value(UI + 125e-12) == pytest.approx(-10.0 + 10.0 / 6 + 37.0)
 
 
 def test_centre_is_half_the_settled_one():
