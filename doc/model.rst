@@ -69,33 +69,168 @@ The set that is kept is the one with the smallest S whose rounded codes fit thes
 ranges. A magnitude of 0 is never marked negative. ``fir.pins`` gives the static levels of
 the tap pins of ``tx_slice`` for a code set.
 
-Far-end pulses
---------------
-
-``fir.far_end_taps`` takes the driver's tap pulses (pad voltage into a matched 100 Ohm
-load, per unit) through ``model.channel``. The channel model is driven by the open-circuit
-voltage behind 100 Ohm, so the pad pulse is doubled. Reflections from the channel input
-back onto the pad capacitance are not modelled. The driver record is padded with its idle
-level to 32 ns, because the channel model returns as many samples as it is given and the
-long channel's delay and tail would otherwise be cut off. A driver pulse that has not
-returned to within 2 % of its peak by the end of its record is refused.
-
-Eye model
+Tap edges
 ---------
 
-``eye_model.far_end_waveform`` sums the tap pulses, each delayed by its place in the line
-and weighted by its signed units, into one equalised pulse and adds it once for every 1 in
-the bit sequence. Bits before the sequence are taken as 0. The waveform is then referred
-to the middle of the NRZ levels by subtracting half of the settled level of a run of
-ones, so that a slicer at 0 V applies. Each aggressor pattern is superposed from its own
-far-end crosstalk pulse and bits, at its own delay after the victim's bit grid, and
-centred the same way.
+Each tap is described by two responses at the pad, per unit of weight: its response to a data
+rise and its response to a data fall, with the code set of the mode applied to the driver
+(``driver_pulse.tap_edges``). Time runs from the tap's own select-clock edge at its source, so
+each response carries that tap's clock-to-pad delay. A tap with its sign set is simulated with
+the complement at its mux, and its responses are divided by its signed units. Both responses of
+every tap therefore start near 0, the rising one settles at about +1 step a unit and the falling
+one at about -1 step, whatever the sign. A tap stored at zero is simulated with its 1-unit
+segment switched to it (one unit taken from main), so its responses are never zero and the sweep
+can give it a code again.
 
-``eye_model.peak_distortion`` gives the worst-case eye height of an equalised pulse: at
-each of 64 sampling phases over one UI around the peak, the cursor less the sum of the
-magnitudes of every other UI-spaced sample and of every crosstalk sample, with the
-largest over phases taken. It equals the lowest one less the highest zero over every bit
-pattern, which the tests check against an exhaustive superposition.
+We take the responses with the code set applied because a tap's delay depends on the load that
+the code gives it. Main drives 49 units in long mode and 67 in short mode, never the 84 of a
+pulse bench with every side tap off.
+
+Far-end edges
+-------------
+
+``edges.far_end_edges`` carries every rising and falling response through ``model.channel``.
+The channel model is driven by the open-circuit voltage behind 100 Ohm, so the pad response is
+doubled. Reflections from the channel input back onto the pad capacitance are not modelled.
+
+A step does not return to zero, and the channel model takes its input through an FFT with zero
+padding. To keep the settled level independent of that padding, the pad response is held at its
+last value out to 32 ns, passed through the channel as its sample-to-sample changes (which
+return to zero), and the far-end step is the running sum of the result. Beyond the 32 ns record
+each far-end response is held at its last value. The tests check this against a first-order
+channel with a known step response, and check that a far-end rise plus the far-end fall one UI
+later equals the far-end pulse of the same pad pulse through the long channel.
+
+The FIR solver still works on one-UI pulses, formed from the far-end edges as
+rise(t) + fall(t - UI) for every tap (``edges.pulses``).
+
+Edge superposition
+------------------
+
+For a code set with signed units w_n, the far-end response of the FIR to one data rise is
+
+   U(t) = sum over n of w_n R_n(t - n T/2)
+
+and to one data fall D(t) = sum over n of w_n F_n(t - n T/2), where R_n and F_n are the far-end
+rising and falling responses of tap n. The far-end waveform of a bit sequence b_k is
+
+   v(t) = sum over k of [b_k > b_(k-1)] U(t - k T) + [b_k < b_(k-1)] D(t - k T) - U(inf)/2
+
+with the bits before and after the sequence taken as 0. The last term refers the waveform to
+the middle of its NRZ levels, half the level that a long run of ones settles to, so that a
+slicer at 0 V applies. With a driver whose falling response is exactly the negative of its
+rising one, v(t) is the sum of one equalised pulse for every 1, as before, and a test checks
+that both give the same waveform to 1e-12 V.
+
+Crosstalk is added as before: each aggressor pattern is superposed from its own far-end
+crosstalk pulse and bits, at its own delay after the victim's bit grid.
+
+Lane comparison
+---------------
+
+``lane_bench.model_lane_waveform`` builds the model's waveform of the lane's own run. It
+simulates the tap edges at the corner with the lane's long-mode codes and trim applied
+(``lane_bench.corner_codes``), carries them through the long channel, and superposes them at
+every transition of the lane's victim bits, placed at the lane's launch time of bit 0 on the
+pre2 select clock. Both aggressor waveforms, as the lane drives them, go through the channel's
+crosstalk paths and are added. The lane's own eye definition and alignment are then applied to
+this waveform.
+
+Worst-case eye
+--------------
+
+The term of each transition depends only on a bit and the one before it. The lowest and highest
+far-end level at an instant over every bit pattern therefore come from a search along the bit
+chain with two states, the previous bit (``edges.extremes``). Bits more than the 32 ns record
+before the instant are taken as steady. The worst-case eye height of bit 0 at an instant is the
+lowest level with bit 0 at 1 less the highest level with bit 0 at 0. With symmetric edges this
+equals the usual peak distortion of the equalised pulse (cursor less the sum of every other
+UI-spaced sample), which a test checks, and a second test checks the search against every
+pattern of a short response with unequal edges.
+
+Budget
+------
+
+The model bench (``python3 -m benches.lane_bench model``, bench ``model``) gives the budget of
+both channels at every corner, each with the stored code set of its mode. Every figure is named
+with its channel (``long_`` or ``short_``) in front.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - how it is computed
+   * - ``cursor_less_isi_mvppd``
+     - mVppd
+     - the largest worst-case eye height without crosstalk, over instants 1 ps apart within a UI
+       either side of the peak of the data pulse U(t) + D(t - T)
+   * - ``fext1_bench_mvppd``, ``fext2_bench_mvppd``
+     - mVppd
+     - sum of |x(t + k T)| over k for the aggressor's far-end crosstalk pulse x, at the victim's
+       best instant, with the aggressor at the bench's phase
+   * - ``fext1_worst_mvppd``, ``fext2_worst_mvppd``
+     - mVppd
+     - the same sum at the aggressor's worst phase, over a UI in 1 ps steps
+   * - ``eye_mvppd``
+     - mVppd
+     - cursor less ISI less both worst-phase crosstalk costs
+   * - ``duty_ps``
+     - ps
+     - largest difference between the 50 % pad crossings of the rising and falling responses of
+       one tap
+   * - ``tap_timing_ps``
+     - ps
+     - largest distance of a tap's mean 50 % pad crossing (rise and fall) from the middle of the
+       five, where a common delay puts the T/2 slots
+
+The aggressor's crosstalk pulse is the far-end response to a one-UI pulse of 2 vdd (the bench
+drives each leg from 0 to vdd behind 50 Ohm) with 50 ps edges. At the bench's phase its
+transitions are centred on the select edges of the victim's main tap, as the lane places them.
+Because every aggressor phase is searched, the worst-phase cost does not depend on the victim's
+sampling instant, so the eye with both aggressors at their worst phase is exactly cursor less
+ISI less the two costs. Duty and tap timing are taken at the pad from the responses that the
+model uses, so they are the errors that the far-end figures already contain.
+
+``short_eye_mvppd`` (short channel, short-mode codes, both aggressors at their worst phase) is
+the figure of the row ``short_eye_model``, which needs at least 250 mVppd.
+
+Stretch figures
+---------------
+
+Both are for the long channel with the long-mode codes and are printed without a channel
+prefix, together with the random jitter they assume (``rj_tx_ps_rms`` and ``rj_clock_ps_rms``).
+
+``timing_margin_ui`` is an estimate of the timing margin at a bit error rate of 1e-12. It
+assumes 1 ps rms random jitter at the transmitter and 1 ps rms on the sampling clock, and no
+other noise. We take the worst-case eye height with both aggressors at their worst phase at
+every instant, find the stretch of instants around the best one where it is above 0, and
+subtract 2 Q sigma from its width, with Q = 7.03 for 1e-12 and sigma = 1.41 ps, the root sum
+of the two jitters (0.05 UI in all). A closed eye gives a width of 0, so the figure is then
+-0.05 UI. The estimate is pessimistic, because it takes every ISI and crosstalk term at its
+worst sign at once, which no bit pattern at 1e-12 needs to do.
+
+``edge_jitter_ui`` is the peak-to-peak spread of the far-end crossings of the slicer level,
+without crosstalk, over every bit pattern. Between the best instants of bit -1 and bit 0 we take
+the band of levels of all patterns with a rising transition there, and of all with a falling
+one. The earliest crossing is where the band's top first reaches the slicer level, the latest
+where its bottom last leaves it, and the figure spans both edges together. A band that already
+straddles the level at either end gives a whole UI.
+
+``python3 -m model.plot_bathtub`` (``make bathtub``) simulates the slow corner's tap edges with
+the long-mode codes and draws ``doc/plots/bathtub_long_slow.png``: the worst-case eye height
+against the sampling instant without crosstalk, with both aggressors at the bench phase and at
+their worst phase, and the error rate estimated from the last of these with the same random
+jitter.
+
+Register values
+---------------
+
+``make codes`` (``benches/make_codes.py``) solves both modes at tt. Each round simulates the
+tap edges with the stored code set of each mode applied, runs the tau2 sweep on the pulses of
+the far-end edges, and stores the new sets. A new round starts from the sets just stored, until
+a round gives back the sets it was simulated with, for three rounds at most. ``model/codes.json``
+records the number of rounds and whether the sets repeated.
 
 Results
 -------
@@ -103,14 +238,15 @@ Results
 ``python3 -m model.plot_sweep`` writes ``doc/plots/tau2_sweep.png`` (S against tau2 for
 both sets on both channels, with the chosen set marked) and prints the chosen codes.
 ``fir.choose_codes`` and the plot give S for full-scale taps, so 1/S is the cursor in
-volts. By default the script simulates the driver's tap pulses at the corner in
-``SIGNOFF_CORNER`` (tt when unset) and stops with an error when the driver bench is
-missing. ``--ideal-driver`` feeds it ideal pad pulses instead (1.2 Vppd for 84 units,
+volts. By default the script simulates the tap edges at the corner in ``SIGNOFF_CORNER`` (tt
+when unset), with the stored code set of each channel's mode applied, and stops with an error
+when the driver bench is missing. ``--ideal-driver`` feeds it ideal pad pulses instead (1.2 Vppd for 84 units,
 50 ps edges), and the plot title says which was used.
 
 A run of ``python3 -m model.plot_sweep`` at tt gave the figures below, from the model fed
-by transistor driver pulses. It simulates the five tap pulses of ``sst_driver`` in ngspice
-(about 4 CPU-minutes) and spends about 20 s in the model. The plot in
+by transistor driver pulses. That run came before the model took separate edges: it simulated
+one-UI pulses of ``sst_driver`` with each tap alone at full scale (main at 84 units), and its
+eyes are by peak distortion of the pulses. The script has not been run again since. The plot in
 ``doc/plots/tau2_sweep.png`` is from that run. The figures move whenever the channel
 parameters or the driver change. Eye heights are by
 peak distortion. The crosstalk column has both aggressors (a one-UI open-circuit pulse of
