@@ -12,12 +12,17 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
 EDGE = 50e-12
 GRID = 1e-12
-START = 300e-12  # first edge of the pulse source, after the operating point settles
-SPAN = 1.6e-9  # response kept from the pulse's start
-STEP = 4e-12  # largest simulator step, 12 points an edge
+START = 300e-12  # first select edge at the source, after the operating point settles
+SPAN = 1.6e-9  # record of one edge response
+STEP = 10e-12  # largest simulator step; crossings move by under 0.5 ps against 4 ps
 LOAD_OHM = 50.0
+SOURCE_OHM = 50.0
 TAPS = {0: "pre2", 1: "pre1", 2: "main", 3: "post1", 4: "post2"}
-UNITS = {0: 15, 1: 15, 2: 84, 3: 15, 4: 31}
+TAP_CLOCK = {0: "i", 1: "q", 2: "i", 3: "q", 4: "i"}
+MAIN = 2
+UNITS = 84
+MAIN_FIXED = 8
+WIDTH_TARGET = UI
 
 # HAND TRIM CODES
 # The codes closest to 50 Ohm in the impedance sweep of each corner (zpu, zpd), used until the
@@ -25,46 +30,180 @@ UNITS = {0: 15, 1: 15, 2: 84, 3: 15, 4: 31}
 HAND_CODES = {"tt": (26, 24), "slow": (45, 45), "fast": (10, 12)}
 
 
-def magnitude_levels(tap):
-    """Magnitude bits for a pulse on tap: all of its bits set, or none for main."""
-    name = TAPS[tap]
-    return {bit: name != "main" and bit.startswith(name + "_") for bit in MAGNITUDES}
+def hand_trim(corner=None):
+    zpu, zpd = HAND_CODES[corner or spice.corner_name()]
+    return {"zpu": zpu, "zpd": zpd}
 
 
-def deck(tap, width, folder):
+# CODE SET
+def applied_codes(codes):
+    """Magnitude, sign and units of every tap once the zero-tap rule is applied.
+
+    A side tap stored at zero gets its 1-unit segment, taken from main, so it still has a response.
+    """
+    from model import fir
+
+    fir.weights(codes)
+    applied = {}
+    for tap, name in TAPS.items():
+        if tap == MAIN:
+            continue
+        magnitude, negative = int(codes[name][0]), bool(codes[name][1])
+        if not 0 <= magnitude <= fir.MAGNITUDE_LIMIT[name]:
+            raise ValueError(f"{name} magnitude {magnitude} is out of range")
+        applied[name] = (max(magnitude, 1), negative and magnitude > 0)
+    main = UNITS - sum(magnitude for magnitude, _ in applied.values())
+    if main < MAIN_FIXED:
+        raise ValueError(f"main keeps only {main} units")
+    applied["main"] = (main, False)
+    return applied
+
+
+def magnitude_levels(applied):
+    """Magnitude pins of the driver for an applied code set, {pin: True for a set bit}."""
+    levels = {}
+    for bit in MAGNITUDES:
+        name, index = bit.split("_m")
+        levels[bit] = bool(applied[name][0] >> int(index) & 1)
+    return levels
+
+
+def main_only(units):
+    """Applied code set with every side tap off, so main drives 8 units (units=8) or all 84."""
+    if units not in (MAIN_FIXED, UNITS):
+        raise ValueError("main alone drives either 8 or 84 units")
+    full = {"pre2": 15, "pre1": 15, "post1": 15, "post2": 31}
+    applied = {name: (full[name] if units == MAIN_FIXED else 0, False) for name in full}
+    applied["main"] = (units, False)
+    return applied
+
+
+# SCHEDULES
+# Events of the pulsed tap as (time, ck, de, do) in data bits; the select clock ck is high while de
+# is selected. A response is named by its direction and the mux input that launches it. "model"
+# gives the two edges of a pulse with a record long enough for the channel's model. "full" gives all
+# four edges and both one-UI pulses, each edge with a shorter record, which is enough for crossings.
+# A data bit changes only while the mux does not select it.
+RECORDS = {"model": SPAN, "full": 1.0e-9}
+
+
+def schedule(kind):
+    """(events, {edge: time}, {pulse: time}, stop time, record of an edge)."""
+    if kind not in RECORDS:
+        raise ValueError(f"unknown schedule {kind}")
+    hold = RECORDS[kind]
+    events = [(0.0, 0, 1, 0)]
+    edges, pulses = {}, {}
+    t = START
+    events.append((t, 1, 1, 0))
+    edges["rise_de"] = t
+    t += hold
+    events.append((t, 0, 1, 0))
+    edges["fall_do"] = t
+    if kind == "full":
+        # quiet select of de, then the do and de edges
+        events.append((t + hold / 2, 0, 0, 0))
+        t += hold
+        events.append((t, 1, 0, 0))
+        events.append((t + hold / 4, 1, 0, 1))
+        t += hold / 2
+        events.append((t, 0, 0, 1))
+        edges["rise_do"] = t
+        t += hold
+        events.append((t, 1, 0, 1))
+        edges["fall_de"] = t
+
+        # pulse through do then de
+        t += hold
+        events.append((t, 0, 0, 1))
+        events.append((t + UI, 1, 0, 1))
+        pulses["width_do"] = t
+
+        # quiet select of do, then the pulse through de then do
+        t += UI + hold
+        events.append((t, 1, 0, 0))
+        t += hold / 4
+        events.append((t, 0, 0, 0))
+        events.append((t + hold / 4, 0, 1, 0))
+        t += hold / 2
+        events.append((t, 1, 1, 0))
+        events.append((t + UI, 0, 1, 0))
+        pulses["width_de"] = t
+        t += UI
+    return events, edges, pulses, t + hold, hold
+
+
+def pwl(points, name):
+    text = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+    return f"v{name} s{name} 0 pwl({text})"
+
+
+def waveform(events, column, vdd):
+    """Corners of one column of the events, edges of EDGE centred on each change."""
+    points = [(0.0, vdd * events[0][column])]
+    level = events[0][column]
+    for time, *bits in events[1:]:
+        bit = bits[column - 1]
+        if bit != level:
+            points += [(time - EDGE / 2, vdd * level), (time + EDGE / 2, vdd * bit)]
+            level = bit
+    return points
+
+
+# DECK
+def deck(tap, applied, trim, kind, folder):
     vdd = spice.corner()["vdd"]
-    zpu, zpd = HAND_CODES[spice.corner_name()]
-    lines = [f"* sst_driver pulse on tap {tap}", spice.header(), f'.include "{spice.STDCELLS}"',
-             spice.netlist(), spice.level("sst_driver")]
+    events, _, _, stop, _ = schedule(kind)
+    negative = applied[TAPS[tap]][1]
+    lines = [f"* sst_driver edges of tap {tap}", spice.header(), spice.netlist(), spice.level("sst_driver")]
 
     # SUPPLY AND TERMINATION
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", "vcm cm 0 {vdd/2}",
               f"rtp txp cm {LOAD_OHM}", f"rtn txn cm {LOAD_OHM}",
               "xesdp txp vdd vss pad_esd", "xesdn txn vdd vss pad_esd"]
 
-    # FINAL MUXES AND PREDRIVERS
-    # Every tap is driven through its own final mux and predriver, so the pulses carry the delay and
-    # edge of the predriver that drives them in the slice. As in the lane, the select clock times
-    # the pulse: the pulsed tap holds de high and do low, and its ck is high for one pulse width.
-    # Idle is txp low.
-    rise, fall = START, START + width
-    for name, (idle, active) in (("ck", (0, vdd)), ("ckb", (vdd, 0))):
-        points = [(0, idle), (rise, idle), (rise + EDGE, active), (fall, active), (fall + EDGE, idle)]
-        pwl = " ".join(f"{time:.4g} {level}" for time, level in points)
-        lines += [f"v{name} s{name} 0 pwl({pwl})", f"r{name} s{name} a{name} 50",
-                  f"xb2{name} b{name} a{name} vdd vss sg13g2_buf_2",
-                  f"xb8{name} {name} b{name} vdd vss sg13g2_buf_8"]
-    lines += ["rhigh high vdd 50", "rlow low vss 50"]
-    for other in TAPS:
-        pins = "high low ck ckb" if other == tap else "low low high low"
-        if other == 2:
-            lines.append(f"xmux2 {pins} p2 n2 vdd vss tap_main")
-        else:
-            lines += [f"xmux{other} {pins} m{other} mb{other} vdd vss final_mux",
-                      f"xpredriver{other} m{other} mb{other} p{other} n{other} vdd vss predrv_tap "
-                      f"units={UNITS[other]}"]
+    # SELECT CLOCKS
+    # The I and Q buffers carry their own muxes and wire as in the slice, and Q the two retiming
+    # latches that it clocks there. Both get the same source waveform, so only the pulsed tap's
+    # phase matters.
+    clock = waveform(events, 1, vdd)
+    for phase in ("i", "q"):
+        lines += [pwl(clock, f"ck{phase}"), f"rck{phase} sck{phase} ck{phase} {SOURCE_OHM}",
+                  f"xwck{phase} ck{phase} vss cparasitic c=10f",
+                  f"xbuffer_{phase} ck{phase} c{phase} c{phase}_n vdd vss clk_buf",
+                  f"xwc{phase} c{phase} vss cparasitic c=30f", f"xwc{phase}n c{phase}_n vss cparasitic c=30f"]
+    lines += ["rlatch llow vss 1k",
+              "xlatch0 llow cq cq_n l0 l0b vdd vss rt_latch", "xlatch1 llow cq cq_n l1 l1b vdd vss rt_latch"]
 
-    for bit, high in magnitude_levels(tap).items():
+    # MUX DATA
+    # The sign swap sits ahead of the mux, so a tap with its sign set sees the complement.
+    lines += ["rhigh high vdd 50", "rlow low vss 50"]
+    for column, name in ((2, "de"), (3, "do")):
+        points = [(time, level if not negative else vdd - level) for time, level in waveform(events, column, vdd)]
+        lines += [pwl(points, name), f"r{name} s{name} {name} {SOURCE_OHM}", f"xw{name} {name} vss cparasitic c=2f"]
+
+    # FINAL MUXES AND PREDRIVERS
+    # Idle taps hold data 0, which is a high mux output for a tap whose sign is set.
+    for other in TAPS:
+        phase = TAP_CLOCK[other]
+        clocks = f"c{phase} c{phase}_n"
+        if other == tap:
+            data = "de do"
+        else:
+            data = "high high" if applied[TAPS[other]][1] else "low low"
+        if other == MAIN:
+            lines.append(f"xmux2 {data} {clocks} p2 n2 vdd vss tap_main")
+        else:
+            units = 31 if other == 4 else 15
+            lines += [f"xmux{other} {data} {clocks} m{other} mb{other} vdd vss final_mux",
+                      f"xwm{other} m{other} vss cparasitic c=4f", f"xwmb{other} mb{other} vss cparasitic c=4f",
+                      f"xpredriver{other} m{other} mb{other} p{other} n{other} vdd vss predrv_tap units={units}"]
+        wire = 40 if other == MAIN else 20  # as in tap_retimer
+        lines += [f"xwp{other} p{other} vss cparasitic c={wire}f", f"xwn{other} n{other} vss cparasitic c={wire}f"]
+
+    # CODES
+    zpu, zpd = trim["zpu"], trim["zpd"]
+    for bit, high in magnitude_levels(applied).items():
         lines.append(f"r{bit} {bit} {'vdd' if high else 'vss'} 50")
     for bit in range(6):
         lines.append(f"rzpu{bit} zpu{bit} {'vdd' if zpu >> bit & 1 else 'vss'} 50")
@@ -73,37 +212,196 @@ def deck(tap, width, folder):
     lines.append("xdut " + " ".join(driver_ports()) + " sst_driver")
 
     # TRANSIENT
-    stop = START + SPAN
-    lines += [f".tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}", ".control", "run",
-              f"wrdata {Path(folder) / f'pulse_{tap}.txt'} v(txp)-v(txn)", ".endc", ".end"]
+    lines += [f".tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}", ".control", "run",
+              f"wrdata {Path(folder) / 'pad.txt'} v(txp)-v(txn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def response(path, units):
-    """Differential pad voltage less its idle level, per unit, on a 1 ps grid from the pulse's start."""
-    time, (volts,) = spice.read_wrdata(path, 1)
-    if time[0] > 0 or time[-1] < START + SPAN * 0.99:
-        raise spice.SimulationError(f"waveform {path} covers {time[0]:.3g} to {time[-1]:.3g} s")
-    idle_window = (time > START - 100e-12) & (time <= START)
-    if not np.any(idle_window):
-        raise spice.SimulationError(f"waveform {path} has no idle level")
-    idle = float(np.mean(volts[idle_window]))
-    grid = np.arange(0, SPAN, GRID)
-    return grid, (np.interp(grid + START, time, volts) - idle) / units
+# MEASUREMENTS
+def record(time, volts, edge, span=SPAN):
+    """Pad voltage after an edge less its level just before it, on a GRID from the edge over span."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or volts.shape != time.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise spice.SimulationError("pad waveform is not a rising time series")
+    if not np.all(np.isfinite(volts)):
+        raise spice.SimulationError("pad waveform holds non-finite samples")
+    if time[0] > edge - 100e-12 or time[-1] < edge + span * 0.999:
+        raise spice.SimulationError(f"pad waveform covers {time[0]:.3g} to {time[-1]:.3g} s, not the edge at {edge:.3g} s")
+    before = (time > edge - 100e-12) & (time <= edge)
+    if not np.any(before):
+        raise spice.SimulationError(f"no samples before the edge at {edge:.3g} s")
+    grid = np.arange(0, span - GRID / 2, GRID)
+    return grid, np.interp(grid + edge, time, volts) - float(np.mean(volts[before]))
 
 
-def tap_pulse(folder, tap, width=UI):
-    folder = Path(folder).resolve() / spice.corner_name()
-    path = folder / f"pulse_{tap}.txt"
+def settled(volts, tail=100):
+    volts = np.asarray(volts, dtype=float)
+    if volts.size < 2 * tail:
+        raise ValueError("record too short for a settled level")
+    return float(np.mean(volts[-tail:]))
+
+
+def first_crossing(time, volts, level, rising):
+    """First time volts passes level in the given direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    side = volts > level if rising else volts < level
+    found = np.nonzero(~side[:-1] & side[1:])[0]
+    if not found.size:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
+    k = found[0]
+    return float(time[k] + (level - volts[k]) / (volts[k + 1] - volts[k]) * (time[k + 1] - time[k]))
+
+
+def edge_delay(time, response, rising):
+    """50 % crossing of a step response referred to zero, from the start of its record."""
+    final = settled(response)
+    if (final > 0) != rising or abs(final) < 1e-6:
+        raise ValueError(f"a {'rising' if rising else 'falling'} response settles at {final:.4g} V")
+    return first_crossing(time, response, final / 2, rising)
+
+
+def pulse_width(time, pulse, step):
+    """Time between the rising and the falling crossing of half the step."""
+    if step <= 0:
+        raise ValueError("the step of a pulse must be positive")
+    up = first_crossing(time, pulse, step / 2, True)
+    after = np.asarray(time) > up
+    return first_crossing(np.asarray(time)[after], np.asarray(pulse)[after], step / 2, False) - up
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def slot_errors(delays):
+    """Every delay less the mean of all of them, the slot reference of one code set."""
+    if not delays:
+        raise ValueError("no delays")
+    slot = float(np.mean(list(delays.values())))
+    return slot, {key: delay - slot for key, delay in delays.items()}
+
+
+# SIMULATION
+def simulate(folder, tap, applied, trim, kind):
+    """Pad responses of one tap, per unit and with its sign taken out: ({edge: (time, volts)},
+    {pulse: (time, volts)}, step per unit)."""
+    folder = Path(folder).resolve()
+    path = folder / "pad.txt"
     if path.exists():
         path.unlink()
-    spice.run(deck(tap, width, folder), folder, f"pulse_{tap}")
-    return response(path, UNITS[tap])
+    spice.run(deck(tap, applied, trim, kind, folder), folder, "edges")
+    time, (volts,) = spice.read_wrdata(path, 1)
+    _, edges, pulses, _, hold = schedule(kind)
+    units, negative = applied[TAPS[tap]]
+    scale = (-1 if negative else 1) / units
+    responses = {name: record(time, volts, at, hold) for name, at in edges.items()}
+    responses = {name: (grid, scale * values) for name, (grid, values) in responses.items()}
+    shaped = {name: record(time, volts, at, UI + hold) for name, at in pulses.items()}
+    shaped = {name: (grid, scale * values) for name, (grid, values) in shaped.items()}
+    step = settled(responses["rise_de"][1])
+    return responses, shaped, step
 
 
-def tap_pulses(folder):
-    """dict tap -> (time, volts per unit) for a one-UI pulse on each tap."""
-    return {tap: tap_pulse(folder, tap) for tap in TAPS}
+def run_taps(folder, applied, trim, kind, taps=tuple(TAPS)):
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = Path(folder).resolve() / spice.corner_name()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = pool.map(lambda tap: simulate(folder / f"tap{tap}", tap, applied, trim, kind), taps)
+        return dict(zip(taps, results))
+
+
+def tap_edges(folder, codes, trim):
+    """{tap: {"rise": (time, volts), "fall": (time, volts)}} per unit, under the code set, with time
+    from the select-clock edge at its source. rise is launched by the select clock's rise and fall by
+    its fall, the two edges of a one-UI pulse."""
+    found = run_taps(folder, applied_codes(codes), trim, "model")
+    return {tap: {"rise": responses["rise_de"], "fall": responses["fall_do"]}
+            for tap, (responses, _, _) in found.items()}
+
+
+def tap_pulses(folder, codes, trim):
+    """{tap: (time, volts)}: the one-UI pulse rise(t) + fall(t - UI) of each tap, per unit."""
+    shift = int(round(UI / GRID))
+    pulses = {}
+    for tap, edges in tap_edges(folder, codes, trim).items():
+        time, rise = edges["rise"]
+        fall = np.zeros_like(rise)
+        fall[shift:] = edges["fall"][1][:-shift]
+        pulses[tap] = (time, rise + fall)
+    return pulses
+
+
+# TIMING FIGURES
+EDGE_KINDS = ("rise_de", "fall_do", "rise_do", "fall_de")
+
+
+def timing_figures(found):
+    """Slot errors of every edge and pulse widths of every tap from run_taps(..., "full")."""
+    delays = {}
+    widths = {}
+    for tap, (responses, shaped, step) in found.items():
+        for kind in EDGE_KINDS:
+            delays[(tap, kind)] = edge_delay(*responses[kind], kind.startswith("rise"))
+        for name, (time, pulse) in shaped.items():
+            widths[(tap, name)] = pulse_width(time, pulse, step)
+    slot, errors = slot_errors(delays)
+    return slot, delays, errors, widths
+
+
+def main_load_skew(found):
+    """Delay of main driving 84 units less that at 8, the worst over the four edges."""
+    delays = {units: {kind: edge_delay(*found[units][0][kind], kind.startswith("rise")) for kind in EDGE_KINDS}
+              for units in (MAIN_FIXED, UNITS)}
+    return worst(delays[UNITS][kind] - delays[MAIN_FIXED][kind] for kind in EDGE_KINDS), delays
+
+
+def stored_codes():
+    import json
+
+    path = ROOT / "model" / "codes.json"
+    if not path.is_file():
+        raise spice.SimulationError(f"missing {path}")
+    stored = json.loads(path.read_text())
+    return {mode: stored[f"{mode}_mode"] for mode in ("long", "short")}
+
+
+def timing_rows(folder, trim):
+    """Printed figures of tap timing at this corner for both stored code sets and main alone."""
+    figures = {}
+    skews, width_errors, main_errors = [], [], []
+    slots = {}
+    for mode, codes in stored_codes().items():
+        found = run_taps(Path(folder) / mode, applied_codes(codes), trim, "full")
+        slot, delays, errors, widths = timing_figures(found)
+        slots[mode] = slot
+        figures[f"{mode}_slot_ps"] = slot * 1e12
+        for (tap, kind), error in errors.items():
+            figures[f"{mode}_{TAPS[tap]}_{kind}_ps"] = error * 1e12
+        for (tap, name), width in widths.items():
+            figures[f"{mode}_{TAPS[tap]}_{name}_ps"] = width * 1e12
+        skews.append(worst(errors.values()))
+        width_errors.append(worst(width - WIDTH_TARGET for width in widths.values()))
+
+    # MAIN ALONE AT BOTH ENDS OF ITS LOAD
+    found = {units: run_taps(Path(folder) / f"main{units}", main_only(units), trim, "full", (MAIN,))[MAIN]
+             for units in (MAIN_FIXED, UNITS)}
+    skew, delays = main_load_skew(found)
+    figures["main_load_skew_ps"] = skew * 1e12
+    for units in (MAIN_FIXED, UNITS):
+        for kind, delay in delays[units].items():
+            for mode, slot in slots.items():
+                main_errors.append(delay - slot)
+    figures["main_extreme_slot_ps"] = worst(main_errors) * 1e12
+    figures["tap_skew_ps"] = abs(worst(skews)) * 1e12
+    figures["pulse_width_error_ps"] = abs(worst(width_errors)) * 1e12
+    return figures
 
 
 def divider_per_unit(vdd, source_ohm=LOAD_OHM):
@@ -236,19 +534,23 @@ def deemphasis(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("job", choices=["pulses", "rows"])
+    parser.add_argument("job", choices=["edges", "rows"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR",
                                                             str(ROOT / "build" / "driver" / "pulse")))
     args = parser.parse_args(argv)
     if args.job == "rows":
-        print(f"sdd11_db = {return_loss_db(args.folder):.2f}")
-        for name, value in deemphasis_figures(deemphasis(args.folder)).items():
+        figures = {"sdd11_db": return_loss_db(args.folder)}
+        figures.update(deemphasis_figures(deemphasis(args.folder)))
+        figures.update(timing_rows(Path(args.folder) / "timing", hand_trim()))
+        for name, value in figures.items():
             print(f"{name} = {value:.3f}")
         return 0
-    for tap, (time, volts) in tap_pulses(args.folder).items():
-        peak = int(np.argmax(volts))
-        print(f"tap{tap}_peak_mv_per_unit = {volts[peak] * 1e3:.3f}")
-        print(f"tap{tap}_peak_ps = {time[peak] * 1e12:.0f}")
+    for mode, codes in stored_codes().items():
+        for tap, edges in tap_edges(Path(args.folder) / mode, codes, hand_trim()).items():
+            for name, (time, volts) in edges.items():
+                rising = name == "rise"
+                print(f"{mode}_{TAPS[tap]}_{name}_delay_ps = {edge_delay(time, volts, rising) * 1e12:.1f}")
+                print(f"{mode}_{TAPS[tap]}_{name}_mv_per_unit = {settled(volts) * 1e3:.3f}")
     return 0
 
 

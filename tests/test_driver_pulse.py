@@ -3,40 +3,197 @@ import pytest
 
 from benches import driver_pulse, spice
 
-
-def write_wave(path, time, volts):
-    np.savetxt(path, np.column_stack([time, volts]))
+LONG = {"pre2": [3, False], "pre1": [11, True], "post1": [0, False], "post2": [21, True], "main": 49}
 
 
-def test_response_removes_idle_and_scales(tmp_path):
-    time = np.arange(0, driver_pulse.START + driver_pulse.SPAN + 10e-12, 2e-12)
-    volts = np.where(time > driver_pulse.START + 100e-12, 0.1, -0.5)
-    write_wave(tmp_path / "wave.txt", time, volts)
-    grid, per_unit = driver_pulse.response(tmp_path / "wave.txt", 15)
+def ramp(time, start, width, level):
+    return level * np.clip((time - start) / width, 0, 1)
+
+
+# CODE SET
+def test_zero_tap_takes_a_unit_from_main():
+    applied = driver_pulse.applied_codes(LONG)
+    assert applied["post1"] == (1, False)
+    assert applied["main"] == (48, False)
+    assert applied["pre1"] == (11, True)
+    assert sum(units for units, _ in applied.values()) == 84
+
+
+def test_zero_tap_drops_its_sign():
+    codes = dict(LONG, post1=[0, True])
+    assert driver_pulse.applied_codes(codes)["post1"] == (1, False)
+
+
+def test_magnitude_pins_follow_the_code():
+    levels = driver_pulse.magnitude_levels(driver_pulse.applied_codes(LONG))
+    assert [levels[f"pre1_m{bit}"] for bit in range(4)] == [True, True, False, True]
+    assert [levels[f"post2_m{bit}"] for bit in range(5)] == [True, False, True, False, True]
+    assert [levels[f"post1_m{bit}"] for bit in range(4)] == [True, False, False, False]
+
+
+def test_main_alone_at_both_ends():
+    assert driver_pulse.main_only(8)["main"] == (8, False)
+    assert all(driver_pulse.magnitude_levels(driver_pulse.main_only(8)).values())
+    assert not any(driver_pulse.magnitude_levels(driver_pulse.main_only(84)).values())
+    with pytest.raises(ValueError):
+        driver_pulse.main_only(49)
+
+
+@pytest.mark.parametrize("codes", [
+    {key: value for key, value in LONG.items() if key != "post2"},
+    dict(LONG, main=50),
+    dict(LONG, pre2=[16, False], main=36),
+    dict(LONG, pre2="three"),
+])
+def test_garbled_code_sets_raise(codes):
+    with pytest.raises(ValueError):
+        driver_pulse.applied_codes(codes)
+
+
+# SCHEDULE
+@pytest.mark.parametrize("kind", ["model", "full"])
+def test_schedule_changes_data_only_while_unselected(kind):
+    events, edges, pulses, stop, _ = driver_pulse.schedule(kind)
+    times = [event[0] for event in events]
+    assert times == sorted(times) and stop > times[-1]
+    output = []
+    for (_, ck, de, do), (_, next_ck, next_de, next_do) in zip(events, events[1:]):
+        if next_ck == ck:
+            assert (next_de if ck else next_do) == (de if ck else do)
+        output.append(next_de if next_ck else next_do)
+    launches = {time: (new, old) for time, new, old in
+                zip(times[1:], output, [events[0][3]] + output[:-1]) if new != old}
+    for name, time in edges.items():
+        new, old = launches[time]
+        assert (new > old) == name.startswith("rise")
+    for time in pulses.values():
+        assert launches[time] == (1, 0) and launches[time + driver_pulse.UI] == (0, 1)
+
+
+def test_unknown_schedule_raises():
+    with pytest.raises(ValueError):
+        driver_pulse.schedule("nokit")
+
+
+# MEASUREMENTS
+def test_record_refers_to_the_level_before_the_edge():
+    time = np.arange(0, 3e-9, 2e-12)
+    volts = -0.5 + ramp(time, 1.2e-9, 50e-12, 0.6)
+    grid, response = driver_pulse.record(time, volts, 1.0e-9, 1.0e-9)
     assert grid[1] - grid[0] == pytest.approx(1e-12)
-    assert per_unit[0] == pytest.approx(0.0)
-    assert per_unit[-1] == pytest.approx(0.6 / 15)
+    assert grid[0] == 0 and grid[-1] == pytest.approx(1.0e-9 - 1e-12)
+    assert response[0] == pytest.approx(0.0)
+    assert response[-1] == pytest.approx(0.6)
 
 
-def test_missing_waveform_raises(tmp_path):
+def test_record_too_short_or_garbled_raises():
+    time = np.arange(0, 1.5e-9, 2e-12)
     with pytest.raises(spice.SimulationError):
-        driver_pulse.response(tmp_path / "absent.txt", 15)
-
-
-def test_short_waveform_raises(tmp_path):
-    time = np.arange(0, driver_pulse.START + 200e-12, 2e-12)
-    write_wave(tmp_path / "wave.txt", time, np.zeros(time.size))
+        driver_pulse.record(time, np.zeros(time.size), 1.0e-9, 1.0e-9)
+    volts = np.zeros(time.size)
+    volts[10] = np.nan
     with pytest.raises(spice.SimulationError):
-        driver_pulse.response(tmp_path / "wave.txt", 15)
+        driver_pulse.record(time, volts, 0.2e-9, 1.0e-9)
 
 
-def test_magnitudes_of_each_tap():
-    assert not any(driver_pulse.magnitude_levels(2).values())
-    post2 = driver_pulse.magnitude_levels(4)
-    assert sum(post2.values()) == 5 and all(post2[f"post2_m{bit}"] for bit in range(5))
-    assert sum(driver_pulse.magnitude_levels(0).values()) == 4
+def test_edge_delay_known_answer():
+    time = np.arange(0, 1e-9, 1e-12)
+    assert driver_pulse.edge_delay(time, ramp(time, 400e-12, 60e-12, 0.015), True) == pytest.approx(430e-12)
+    assert driver_pulse.edge_delay(time, ramp(time, 450e-12, 40e-12, -0.015), False) == pytest.approx(470e-12)
 
 
+def test_edge_delay_of_swapped_or_missing_edge_raises():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        driver_pulse.edge_delay(time, ramp(time, 400e-12, 60e-12, 0.015), False)
+    with pytest.raises(ValueError):
+        driver_pulse.edge_delay(time, np.zeros(time.size), True)
+
+
+def test_pulse_width_known_answer():
+    time = np.arange(0, 1.5e-9, 1e-12)
+    pulse = ramp(time, 300e-12, 50e-12, 0.015) - ramp(time, 690e-12, 70e-12, 0.015)
+    assert driver_pulse.pulse_width(time, pulse, 0.015) == pytest.approx(400e-12)
+    with pytest.raises(ValueError):
+        driver_pulse.pulse_width(time, ramp(time, 300e-12, 50e-12, 0.015), 0.015)
+    with pytest.raises(ValueError):
+        driver_pulse.pulse_width(time, pulse, -0.015)
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert driver_pulse.worst([3.0, -7.0, 5.0]) == -7.0
+    assert driver_pulse.worst([5.0, -7.0, 3.0][::-1]) == -7.0
+    assert driver_pulse.worst([-2.0, 9.0]) == 9.0
+    with pytest.raises(ValueError):
+        driver_pulse.worst([])
+
+
+def test_slot_is_the_mean_delay():
+    slot, errors = driver_pulse.slot_errors({"a": 480e-12, "b": 500e-12, "c": 490e-12, "d": 470e-12})
+    assert slot == pytest.approx(485e-12)
+    assert errors["b"] == pytest.approx(15e-12) and errors["d"] == pytest.approx(-15e-12)
+    with pytest.raises(ValueError):
+        driver_pulse.slot_errors({})
+
+
+def synthetic_tap(rise_delay, fall_delay, step=0.015, width=60e-12):
+    """Responses of one tap as simulate() gives them, with the given 50 % delays."""
+    time = np.arange(0, 1e-9, 1e-12)
+    responses = {}
+    for kind in driver_pulse.EDGE_KINDS:
+        rising = kind.startswith("rise")
+        delay = rise_delay if rising else fall_delay
+        responses[kind] = (time, ramp(time, delay - width / 2, width, step if rising else -step))
+    pulse_time = np.arange(0, driver_pulse.UI + 1e-9, 1e-12)
+    pulse = (ramp(pulse_time, rise_delay - width / 2, width, step)
+             - ramp(pulse_time, driver_pulse.UI + fall_delay - width / 2, width, step))
+    return responses, {"width_de": (pulse_time, pulse), "width_do": (pulse_time, pulse)}, step
+
+
+def test_timing_figures_known_answer():
+    found = {tap: synthetic_tap(480e-12, 480e-12) for tap in driver_pulse.TAPS}
+    found[2] = synthetic_tap(470e-12, 500e-12)
+    slot, _, errors, widths = driver_pulse.timing_figures(found)
+    assert slot == pytest.approx(481e-12)
+    assert driver_pulse.worst(errors.values()) == pytest.approx(19e-12)
+    assert widths[(2, "width_de")] == pytest.approx(430e-12)
+    assert widths[(0, "width_do")] == pytest.approx(400e-12)
+
+
+def test_main_load_skew_both_orders():
+    late = {8: synthetic_tap(470e-12, 480e-12), 84: synthetic_tap(490e-12, 484e-12)}
+    assert driver_pulse.main_load_skew(late)[0] == pytest.approx(20e-12)
+    early = {8: late[84], 84: late[8]}
+    assert driver_pulse.main_load_skew(early)[0] == pytest.approx(-20e-12)
+
+
+def test_pulses_are_rise_plus_delayed_fall(monkeypatch):
+    time = np.arange(0, driver_pulse.SPAN, 1e-12)
+    rise = ramp(time, 450e-12, 60e-12, 0.015)
+    fall = -ramp(time, 470e-12, 60e-12, 0.015)
+    monkeypatch.setattr(driver_pulse, "tap_edges",
+                        lambda folder, codes, trim: {tap: {"rise": (time, rise), "fall": (time, fall)}
+                                                     for tap in driver_pulse.TAPS})
+    pulses = driver_pulse.tap_pulses("unused", LONG, {"zpu": 26, "zpd": 24})
+    grid, pulse = pulses[2]
+    assert np.array_equal(grid, time)
+    assert driver_pulse.pulse_width(grid, pulse, 0.015) == pytest.approx(420e-12)
+    assert pulse[-1] == pytest.approx(0.0)
+
+
+# TRANSISTORS
+def test_main_step_settles_to_divider(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    responses, _, step = driver_pulse.simulate(tmp_path, 2, driver_pulse.main_only(84), driver_pulse.hand_trim(),
+                                               "model")
+    assert step == pytest.approx(driver_pulse.divider_per_unit(spice.corner()["vdd"]), rel=0.05)
+    assert 300e-12 < driver_pulse.edge_delay(*responses["rise_de"], True) < 700e-12
+    assert driver_pulse.settled(responses["fall_do"][1]) == pytest.approx(-step, rel=0.02)
+
+
+# RETURN LOSS AND DE-EMPHASIS
 def test_divider_known_answer():
     assert driver_pulse.divider_per_unit(1.2) == pytest.approx(1.2 / 84)
     assert driver_pulse.divider_per_unit(1.2, 150.0) == pytest.approx(1.2 / 84 / 2)
@@ -77,10 +234,3 @@ def test_deemphasis_bad_levels_raise():
         driver_pulse.deemphasis_db(np.ones(3), np.ones(4))
     with pytest.raises(ValueError):
         driver_pulse.deemphasis_db(np.ones(3), np.array([1.0, -0.1, 1.0]))
-
-
-def test_step_settles_to_divider(tmp_path):
-    width = 1.1e-9
-    time, per_unit = driver_pulse.tap_pulse(tmp_path, 2, width=width)
-    settled = per_unit[np.searchsorted(time, width)]
-    assert settled == pytest.approx(driver_pulse.divider_per_unit(spice.corner()["vdd"]), rel=0.05)
