@@ -82,6 +82,11 @@ one at about -1 step, whatever the sign. A tap stored at zero is simulated with 
 segment switched to it (one unit taken from main), so its responses are never zero and the sweep
 can give it a code again.
 
+The rising response is the one launched by the select clock's rise (the even input of the final
+mux) and the falling one by its fall (the odd input), the two edges of a one-UI pulse. The model
+uses them for every data rise and fall, so a rise launched through the odd input is taken to
+have the timing of one launched through the even input.
+
 We take the responses with the code set applied because a tap's delay depends on the load that
 the code gives it. Main drives 49 units in long mode and 67 in short mode, never the 84 of a
 pulse bench with every side tap off.

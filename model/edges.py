@@ -83,12 +83,17 @@ def far_end_edge(channel_name, time, volts, record=RECORD, aggressor=None):
     held = np.full(length, volts[-1], dtype=float)
     held[:volts.size] = volts
     grid = time[0] + step * np.arange(length)
+
+    # One idle sample goes in front, because the channel model takes a first sample that is not
+    # 0 as a level held since long before, and the running sum would grow that into a ramp.
     change = np.diff(held, prepend=0.0)
+    source = np.concatenate([[0.0], 2 * change])
+    early = time[0] - step + step * np.arange(length + 1)
     if aggressor is None:
-        far = channel.far_end_pulse(channel_name, grid, 2 * change)
+        far = channel.far_end_pulse(channel_name, early, source)
     else:
-        far = channel.far_end_fext_pulse(channel_name, aggressor, grid, 2 * change)
-    return grid, np.cumsum(np.asarray(far, dtype=float))
+        far = channel.far_end_fext_pulse(channel_name, aggressor, early, source)
+    return grid, np.cumsum(np.asarray(far, dtype=float))[1:]
 
 
 def far_end_edges(channel_name, tap_edges, record=RECORD):

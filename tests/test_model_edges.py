@@ -84,6 +84,16 @@ def test_far_end_edges_build_the_far_end_pulse():
     assert reference.max() > 0.002
 
 
+def test_far_end_edge_that_starts_off_idle():
+    # A pad record whose first sample is not quite 0 is a small step at that sample, and must move
+    # the settled far-end level by the same share.
+    time, clean = exponential(100e-12, 30e-12, amplitude=0.01)
+    _, settled = edges.far_end_edge("long", time, clean, record=20e-9)
+    _, offset = edges.far_end_edge("long", time, clean + 1e-5, record=20e-9)
+    assert offset[-1] == pytest.approx(settled[-1] * 1.001, rel=1e-5)
+    assert settled[-1] > 0.004
+
+
 # WAVEFORMS
 
 @pytest.mark.parametrize("weights", [[3, -11, 49, 0, -21], [0, -4, 70, 0, -10]])
