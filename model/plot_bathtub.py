@@ -57,10 +57,11 @@ def plot(instants, heights, bench, worst, code, corner, path):
         axis.grid(alpha=0.3)
 
     weights = " ".join(f"{int(value):+d}" for value in fir.weights(code))
-    figure.suptitle(f"Long channel, {corner} corner, long-mode codes {weights}\n"
-                    "model: peak distortion over every pattern of the rising and falling tap edges "
-                    "(transistor sst_driver)\nrate with both aggressors at their worst phase and "
-                    "1 ps rms TX and 1 ps rms clock random jitter; python3 -m model.plot_bathtub", fontsize=7)
+    figure.suptitle(f"Long channel, {corner} corner, long-mode codes {weights} (python3 -m model.plot_bathtub)\n"
+                    "model: peak distortion over every bit pattern, rising and falling tap edges from\n"
+                    "transistor sst_driver; rate with both aggressors at their worst phase and random\n"
+                    "jitter of 1 ps rms TX and 1 ps rms clock (an estimate)", fontsize=7)
+    lower.set_xlim(-0.6, 0.6)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
