@@ -240,6 +240,86 @@ records the number of rounds and whether the sets repeated.
 Results
 -------
 
+The budget below is from one run of ``signoff sim signoff/orcfirdriver.toml model --corner C``
+at each corner, on today's circuits and stored codes (long +3, -11, 49, 0, -21 and short
++1, -4, 67, +1, -11), before the driver repairs and the codes solved after them are merged. The
+tap edges are transistor simulations of the schematic ``sst_driver`` with its final muxes and
+predrivers at the corner, with the hand trim of the corner. Every figure after the pad edges is
+from the model. The stretch figures assume 1 ps rms TX and 1 ps rms clock random jitter and no
+other noise. The lane, which gives the model agreement, was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - ``long_cursor_less_isi_mvppd`` (mVppd)
+     - 155.9
+     - 137.9
+     - 167.3
+   * - ``long_fext1_bench_mvppd``, ``long_fext2_bench_mvppd`` (mVppd)
+     - 41.6 each
+     - 43.4 each
+     - 30.5 each
+   * - ``long_fext1_worst_mvppd``, ``long_fext2_worst_mvppd`` (mVppd)
+     - 63.1 each
+     - 59.9 each
+     - 66.2 each
+   * - ``long_eye_mvppd`` (mVppd)
+     - 29.8
+     - 18.1
+     - 34.8
+   * - ``long_duty_ps`` (ps)
+     - 18.7
+     - 21.9
+     - 9.6
+   * - ``long_tap_timing_ps`` (ps)
+     - 9.5
+     - 16.7
+     - 6.5
+   * - ``timing_margin_ui`` (UI, at least 0.3, stretch)
+     - 0.248
+     - 0.177
+     - 0.270
+   * - ``edge_jitter_ui`` (UI, at most 0.15, stretch)
+     - 0.253
+     - 0.293
+     - 0.215
+   * - ``short_cursor_less_isi_mvppd`` (mVppd)
+     - 622.7
+     - 576.6
+     - 649.0
+   * - ``short_fext1_worst_mvppd``, ``short_fext2_worst_mvppd`` (mVppd)
+     - 83.0 each
+     - 78.8 each
+     - 87.1 each
+   * - ``short_eye_mvppd`` (mVppd, at least 250)
+     - 456.8
+     - 419.0
+     - 474.8
+   * - ``short_duty_ps`` (ps)
+     - 27.4
+     - 55.6
+     - 20.5
+   * - ``short_tap_timing_ps`` (ps)
+     - 14.4
+     - 22.8
+     - 13.1
+
+The long channel keeps 18 mVppd at slow with both aggressors at their worst phase, against the
+10 mVppd of the pulse model of the first lane. At the bench's phase each aggressor costs
+43 mVppd at slow, about 17 less than at its worst. Crosstalk at its worst phase takes 120 of the
+138 mVppd that the codes leave, so the timing margin estimate falls short of 0.3 UI at every
+corner and the worst-case edge spread is above 0.15 UI. Duty error of up to 56 ps (short mode,
+slow) and tap timing of up to 23 ps are above the 10 ps of the tap-timing rules, and the
+codes are to be solved again once the driver repairs are merged.
+
+``doc/plots/bathtub_long_slow.png`` is from one run of ``python3 -m model.plot_bathtub`` at the
+slow corner with the same codes. It gave the same cursor less ISI (137.9 mVppd), eye (18.1
+mVppd) and timing margin (0.177 UI) as the model bench at slow.
+
 ``python3 -m model.plot_sweep`` writes ``doc/plots/tau2_sweep.png`` (S against tau2 for
 both sets on both channels, with the chosen set marked) and prints the chosen codes.
 ``fir.choose_codes`` and the plot give S for full-scale taps, so 1/S is the cursor in
