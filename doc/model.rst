@@ -4,13 +4,16 @@ Equaliser model
 The tap codes come from a time-domain solution of the target response, repeated over a
 sweep of the relative offset tau2, following Chen et al., "Transmitter Equalizer
 Optimization for 10-Gb/s Data Transmission through Lossy Backplane" (sections III and
-IV). The code lives in ``model/fir.py`` and the superposed eye in ``model/eye_model.py``.
+IV). The solver lives in ``model/fir.py``, the tap edges and their superposition in
+``model/edges.py``, the budget in ``model/budget.py`` and the pulse superposition in
+``model/eye_model.py``.
 
 Tap solution
 ------------
 
 Each tap is described by its far-end pulse per unit of weight: a one-UI pulse on that tap
-at the pad, through the channel to the far-end termination. Tap n of the five-tap line is
+at the pad, through the channel to the far-end termination, formed from the tap's rising and
+falling responses (see below). Tap n of the five-tap line is
 delayed by n T/2 (pre2, pre1, main, post1, post2). The cursor is placed tau2 after the peak
 of the main tap's own pulse, and the equalised pulse is sampled every T/2 from the cursor.
 
@@ -101,7 +104,9 @@ doubled. Reflections from the channel input back onto the pad capacitance are no
 A step does not return to zero, and the channel model takes its input through an FFT with zero
 padding. To keep the settled level independent of that padding, the pad response is held at its
 last value out to 32 ns, passed through the channel as its sample-to-sample changes (which
-return to zero), and the far-end step is the running sum of the result. Beyond the 32 ns record
+return to zero), and the far-end step is the running sum of the result. One idle sample goes
+ahead of the changes, because the channel model takes a first sample that is not 0 as a level
+held since long before, which the running sum would turn into a ramp. Beyond the 32 ns record
 each far-end response is held at its last value. The tests check this against a first-order
 channel with a known step response, and check that a far-end rise plus the far-end fall one UI
 later equals the far-end pulse of the same pad pulse through the long channel.
