@@ -242,6 +242,35 @@ the far-end edges, and stores the new sets. A new round starts from the sets jus
 a round gives back the sets it was simulated with, for three rounds at most. ``model/codes.json``
 records the number of rounds and whether the sets repeated.
 
+One run of ``make codes`` on today's circuits (with the tt hand trim, zpu 26 and zpd 24) took
+all three rounds and did not repeat. Its sets were not stored, because the codes are to be
+solved again after the driver repairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - round
+     - long (pre2, pre1, main, post1, post2)
+     - short (pre2, pre1, main, post1, post2)
+   * - applied in round 1 (stored)
+     - +3, -11, 49, 0, -21
+     - +1, -4, 67, +1, -11
+   * - 1
+     - +3, -15, 47, +1, -18
+     - +2, -4, 67, -1, -10
+   * - 2
+     - +3, -15, 46, +2, -18
+     - +1, -3, 67, +1, -12
+   * - 3
+     - +3, -15, 47, +1, -18
+     - +2, -5, 66, -1, -10
+
+The long set moves between two sets that differ by one unit of post1 (with main), and the short
+set moves its 1-unit taps, post1 changing sign from round to round. Each of these taps sits near
+a rounding boundary, and its own unit changes the load and so the timing that the next round
+solves on. Post1 of the long set, stored at 0, gets a code from the first round, because its
+1-unit segment gives it a response.
+
 Results
 -------
 
