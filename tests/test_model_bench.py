@@ -112,3 +112,19 @@ def test_same_codes_reads_json_and_solver_forms():
     assert not make_codes.same_codes(code_set(10), {**code_set(10), "pre1": [4, False]})
     with pytest.raises(KeyError):
         make_codes.same_codes(code_set(10), {"main": 69})
+
+
+def test_model_lane_waveform_places_bit_0_at_its_launch(stand_in, monkeypatch):
+    # With the crosstalk paths silenced, a lone one on main crosses 0 V ln 2 times the stand-in's
+    # 150 ps after the middle of main's pad edge, which is 325 ps after its select edge.
+    from benches import sources
+
+    monkeypatch.setattr(channel, "far_end_fext_pulse", lambda *arguments: np.zeros(np.size(arguments[-1])))
+    code = {"pre2": [0, False], "pre1": [0, False], "post1": [0, False], "post2": [0, False], "main": 84}
+    t_stop = sources.tap_bit_start(0, 0) + 6e-9
+    grid, volts = lane_bench.model_lane_waveform(stand_in, code, [1, 0, 0, 0], [[0] * 4, [0] * 4], t_stop)
+    assert grid[1] - grid[0] == pytest.approx(1e-12)
+    assert volts[0] == pytest.approx(-0.6, rel=1e-6)
+    half = grid[np.flatnonzero(volts > 0)[0]]
+    launch = sources.tap_bit_start(0, 0) + 400e-12 + 325e-12
+    assert half == pytest.approx(launch + np.log(2) * 150e-12, abs=2e-12)
