@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels test lane model codes signoff plots crossings clean
+.PHONY: all build channels test lane model codes signoff plots crossings bathtub clean
 
 all: build
 
@@ -42,6 +42,10 @@ crossings: build
 plots: build
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) -m model.plot_sweep
+
+# Worst-case eye and error-rate estimate of the long channel at the slow corner
+bathtub: build
+	$(PYTHON) -m model.plot_bathtub --corner slow
 
 clean:
 	rm -rf build
