@@ -22,9 +22,6 @@ RESOLUTION_PS = 10
 COARSE_PS = 160  # grid on which a passing shift is sought when the bench phase fails
 LIMIT_PS = 800  # one I period: further out a whole pair moves to another capture edge
 
-# The first retiming latches take their bit about this long before cib falls (from a scan at tt).
-# With the setup and hold measured at the bench phase it places the first trial at each edge.
-SAMPLE_LEAD_PS = 105
 
 
 class NoWindow(RuntimeError):
@@ -125,6 +122,11 @@ def stop_time(shift):
     return max(taps, streams)
 
 
+def buffer_delay(times, ci, vdd):
+    instants, directions = crossings(times, ci, vdd / 2)
+    return circular_delay(instants[directions > 0], sources.I_RISE, sources.I_PERIOD, 0.0)
+
+
 def check(times, waves, shift, vdd):
     """Errors in even and odd and at the five final muxes, the tap bits read on the unshifted grid."""
     _, even, odd = measure_streams(times, waves["even"], waves["odd"], BYTES, vdd)
@@ -133,14 +135,13 @@ def check(times, waves, shift, vdd):
 
     # Time as seen by the quadrature clocks, on which the tap grid is laid.
     local = times + shift
-    instants, directions = crossings(local, waves["ci"], vdd / 2)
-    buffer_delay = circular_delay(instants[directions > 0], sources.I_RISE, sources.I_PERIOD, 0.0)
+    clock_delay = buffer_delay(local, waves["ci"], vdd)
     bits = sources.serial_bits(BYTES)[:TAP_BITS]
     tap_errors, delays = 0, []
     for tap in range(5):
         try:
             delay, received = tap_retimer.tap_bits(local, waves[f"tap{tap}"], tap, len(bits),
-                                                   buffer_delay + 50e-12, vdd)
+                                                   clock_delay + 50e-12, vdd)
         except spice.SimulationError:
             # A tap output that never switches carries no bits.
             tap_errors += len(bits)
@@ -165,7 +166,8 @@ def simulate(shift, folder):
         instants, directions = crossings(times, waves["cib"], vdd / 2)
         setup, hold = tap_retimer.first_latch_margins(data_edges[data_edges > sources.pair_start(0, 0)],
                                                       instants[directions < 0])
-        figures = {"setup_ps": setup * 1e12, "hold_ps": hold * 1e12}
+        figures = {"setup_ps": setup * 1e12, "hold_ps": hold * 1e12,
+                   "clk_buf_delay_ps": buffer_delay(times, waves["ci"], vdd) * 1e12}
     return check(times, waves, shift * 1e-12, vdd), figures
 
 
@@ -184,9 +186,12 @@ def run(folder=None):
                   flush=True)
         return results[shift] == 0
 
+    # The first retiming latches take their bit about one clk_buf delay before cib falls (tt, slow
+    # and fast), so the first trial at each edge is the margin at the bench phase less that delay.
     passes(0)
-    early, late = find_window(passes, early_guess=round(-extra["hold_ps"] - SAMPLE_LEAD_PS),
-                              late_guess=round(extra["setup_ps"] - SAMPLE_LEAD_PS))
+    lead = extra["clk_buf_delay_ps"]
+    early, late = find_window(passes, early_guess=round(-extra["hold_ps"] - lead),
+                              late_guess=round(extra["setup_ps"] - lead))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = window_figures(early, late)
     figures.update(extra)
