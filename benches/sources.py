@@ -11,11 +11,11 @@ SOURCE_OHMS = 50
 I_RISE = 1.0e-9  # first rising edge of I at its source
 PHASE_Q = 200e-12  # Q after I
 
-# One setting for every corner. With it even and odd change about 400 ps from the closing edge of
-# the first retiming latches at tt (at least 340 ps at slow and fast), and the first ser_mux2 stage
-# switches about half a ck625 period from the rise that samples it.
-PHASE_625 = 260e-12  # a ck625 rise after an I rise
-PHASE_312 = 990e-12  # a ck312 rise after an I rise
+# One setting for every corner, in the middle of the window in which ck625 and ck312 can move
+# together against cki at tt, slow, fast and the four crossings (clock window bench). The first
+# ser_mux2 stage switches about half a ck625 period from the rise that samples it.
+PHASE_625 = 110e-12  # a ck625 rise after an I rise
+PHASE_312 = 840e-12  # a ck312 rise after an I rise
 
 # The data buffers take about this long at tt, so a byte is applied this much ahead of the middle
 # of the ck312 period that the first ser_mux2 latches sample it in.
