@@ -186,8 +186,9 @@ def run(folder=None):
                   flush=True)
         return results[shift] == 0
 
-    # The first retiming latches take their bit about one clk_buf delay before cib falls (tt, slow
-    # and fast), so the first trial at each edge is the margin at the bench phase less that delay.
+    # The first retiming latches take their bit roughly one clk_buf delay before cib falls, so the
+    # first trial at each edge is the margin at the bench phase less that delay. The late edge at
+    # slow lies further in and costs a few more runs.
     passes(0)
     lead = extra["clk_buf_delay_ps"]
     early, late = find_window(passes, early_guess=round(-extra["hold_ps"] - lead),
