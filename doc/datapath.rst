@@ -243,3 +243,127 @@ the first retiming latches: no errors at any corner, launch delay from ck625 232
 clear, so that main alone drives the pads (50 Ohm to vdd/2 a side). Two bytes (16 bits) reached
 the pads with no error, 587 to 599 mV each side of zero differential, 507 ps after the select
 edge at the clock source. It took 247 CPU s for 13.5 ns.
+
+Clock interface
+---------------
+
+ck625 and ck312 come from one divider outside the slice, so they keep their phase to each other
+and move together against cki. The gearbox launches the bytes on ck312, so the bytes move with
+them. Nothing inside ser_8to2 changes when this phase moves. It moves the even and odd edges
+against the first retiming latches (E0 and O0) and against the muxes that select the latches
+behind them.
+
+The window is the range of the common phase in which ser_8to2 and tap_retimer keep the bit
+order. Its early edge comes where E0 and O0 take the next pair. At tt the late edge comes where
+they miss the pair. At slow it comes earlier, about 230 ps before cib falls against about 110 ps
+at tt, because a late pair still passes through E0 while the pre2, pre1 and post1 muxes already
+select the even latches, so taps 0, 1 and 3 read the old bit. The tap timing degrades before the
+bits fail. Within 10 ps of the late edge, taps 0 and 1 run about 60 and 40 ps late at tt, and the
+five tap delays spread over 33 ps at slow_cold against 5 ps at the bench phase, so the phase must
+stay well inside the window.
+
+Bench
+~~~~~
+
+``python3 -m benches.clock_window`` (sign-off bench clock) runs the deck
+``benches/clock_window.sp``: ser_8to2 and tap_retimer from the clock and data sources, the four
+clk_buf on the quadrature phases and the pin wires as tx_slice connects them, and the driver's
+segment gates as 1.5 fF a unit on the predriver outputs. The script writes only the corner, the
+sources and the stop time into an include beside the deck. Two bytes (0x4B, then its complement
+0xB4) switch every data pin and give unlike even and odd bits.
+
+- A run moves the quadrature clocks against ck625, ck312 and the bytes, which is the same as
+  moving ck625 and ck312 together against cki.
+- A run passes when the 16 even and odd bits and the first 12 bits at each of the five
+  predriver outputs are right. The tap bits are read on the grid of the bench phase, so a pair
+  taken on the neighbouring I edge counts as errors.
+- The bench phase is run first. Its first-latch setup and hold, less the clk_buf delay, give the
+  first trial at each edge. The step starts at 10 ps and doubles until the verdict changes, and
+  the last interval is then halved down to 10 ps.
+- An edge is the last passing shift, so the true edge lies less than 10 ps beyond it. A negative
+  shift is ck625 and ck312 earlier. The margin is the smaller distance from the bench phase to an
+  edge.
+- If the bench phase fails, a passing shift is first sought on a 160 ps grid within one I period.
+  A scan with no passing shift, or with no failing shift within one I period, stops with an error
+  and prints no figure.
+
+Window
+~~~~~~
+
+The bench phase is 110 ps (ck625) and 840 ps (ck312) after an I rise at the clock sources. The
+figures below are transistor simulations of the schematic leaves. tt, slow and fast come from
+``signoff sim signoff/orcfirdriver.toml clock --corner C``, which judges the row clock_margin
+(at least 150 ps). The crossings of ``benches/spice.py`` come from
+``SIGNOFF_CORNER=C python3 -m benches.clock_window``, outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - early edge (ps)
+     - late edge (ps)
+     - window (ps)
+     - margin (ps)
+     - runs
+     - CPU (s)
+   * - tt
+     - -321
+     - +448
+     - 769
+     - 321
+     - 5
+     - 170
+   * - slow
+     - -428
+     - +264
+     - 692
+     - 264
+     - 11
+     - 442
+   * - fast
+     - -256
+     - +523
+     - 779
+     - 256
+     - 9
+     - 402
+   * - slow_cold
+     - -421
+     - +286
+     - 707
+     - 286
+     - 11
+     - 380
+   * - fast_hot_low
+     - -298
+     - +469
+     - 767
+     - 298
+     - 7
+     - 275
+   * - slow_passives_fast
+     - -414
+     - +298
+     - 712
+     - 298
+     - 9
+     - 327
+   * - fast_passives_slow
+     - -264
+     - +515
+     - 779
+     - 264
+     - 9
+     - 377
+
+The window common to every corner and crossing runs from -256 to +264 ps about the bench phase,
+so a ck625 rise at the clock sources may lie from 146 ps before to 374 ps after an I rise, with
+ck312 rising 730 ps after ck625. This is the figure for the datasheet. The bench phase lies
+256 ps inside its nearer edge.
+
+Until this bench ran, the phases were 260 ps and 990 ps. The late edge then lay 110 ps after the
+bench phase at slow (138 ps at slow_cold, 149 ps at slow_passives_fast), while the early edge lay
+410 ps or more before it at every corner and crossing. Both phases were moved by -150 ps to the
+middle of that common window (-410 to +110 ps). The ser_8to2 and tap_retimer figures under
+Results were taken at the former phases. At the new phases both benches still give every bit in
+order at tt, with at least 150 ps of setup and hold at the first latches (554 and 225 ps).
