@@ -366,4 +366,5 @@ bench phase at slow (138 ps at slow_cold, 149 ps at slow_passives_fast), while t
 410 ps or more before it at every corner and crossing. Both phases were moved by -150 ps to the
 middle of that common window (-410 to +110 ps). The ser_8to2 and tap_retimer figures under
 Results were taken at the former phases. At the new phases both benches still give every bit in
-order at tt, with at least 150 ps of setup and hold at the first latches (554 and 225 ps).
+order at tt, with at least 150 ps of setup and hold at the first latches (554 and 225 ps in the
+clock bench).
