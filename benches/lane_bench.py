@@ -42,29 +42,18 @@ def register_codes(mode):
     return stored[mode]
 
 
-def code_pins(codes, trim):
-    """Static levels of the tap and trim pins of tx_slice, as {pin: 0 or 1}."""
-    from model import fir
-
-    pins = fir.pins(codes)
-    for side in ("zpu", "zpd"):
-        for bit in range(6):
-            pins[f"{side}{bit}"] = (trim[side] >> bit) & 1
-    pins["oe"] = 1
-    return pins
-
-
 # MODEL STEPS
 
 MODES = ("long", "short")
 
 
 def corner_codes(folder):
-    """Tap code sets of both modes and the trim that this corner runs with."""
-    from benches import driver_pulse
+    """Tap code sets of both modes as tx_regs loads them, and the trim that tx_zcal finds at this
+    corner, both from tx_logic's own run against this corner's replica and comparator."""
+    from benches import slice_setup
 
-    zpu, zpd = driver_pulse.HAND_CODES[spice.corner_name()]
-    return {mode: register_codes(f"{mode}_mode") for mode in MODES}, {"zpu": zpu, "zpd": zpd}
+    found = slice_setup.calibrated(folder / "setup")
+    return found["codes"], found["trim"]
 
 
 def far_end_pulses(folder, codes, trim, channels=MODES):
@@ -124,14 +113,16 @@ def model_bench():
 
 # LANE DECK
 
-def lane_deck(codes, trim, byte_values, aggressors, t_stop):
+def lane_deck(pins, byte_values, aggressors, t_stop):
     from benches import sources
 
     vdd = spice.corner()["vdd"]
-    pins = code_pins(codes, trim)
     order = ([f"pre2_m{b}" for b in range(4)] + ["pre2_s"] + [f"pre1_m{b}" for b in range(4)] + ["pre1_s"]
              + [f"post1_m{b}" for b in range(4)] + ["post1_s"] + [f"post2_m{b}" for b in range(5)] + ["post2_s"]
              + [f"zpu{b}" for b in range(6)] + [f"zpd{b}" for b in range(6)] + ["oe"])
+    missing = [pin for pin in order + ["cal_en", "cal_pu", "cal_ck"] if pin not in pins]
+    if missing:
+        raise ValueError(f"no level for {', '.join(missing)}")
 
     lines = [f"* orcfirdriver lane, long channel, corner {spice.corner_name()}",
              spice.header(), spice.netlist(),
@@ -143,9 +134,10 @@ def lane_deck(codes, trim, byte_values, aggressors, t_stop):
     lines += [f"vslice vdd 0 {vdd}", f"vbench vddb 0 {vdd}"]
 
     # CODES
-    lines += [f"vcode_{pin} {pin} 0 {vdd if level else 0}" for pin, level in pins.items()]
-    lines += ["vcal_en cal_en 0 0", "vcal_pu cal_pu 0 0", "vcal_ck cal_ck 0 0",
-              "rcal_out cal_out 0 1meg", "rcal_valid cal_valid 0 1meg", "rzqd zqd vddb 600", "rzqu zqu 0 600"]
+    # tx_logic leaves cal_en, cal_pu and cal_ck low after ready, so the energy is taken with the
+    # replicas, reference and comparator off.
+    lines += [f"vcode_{pin} {pin} 0 {vdd if pins[pin] else 0}" for pin in order + ["cal_en", "cal_pu", "cal_ck"]]
+    lines += ["rcal_out cal_out 0 1meg", "rcal_valid cal_valid 0 1meg", "rzqd zqd vddb 600", "rzqu zqu 0 600"]
 
     # CLOCKS AND DATA
     lines += sources.clock_sources(vdd)
@@ -182,7 +174,7 @@ def channel_delay(name):
     return values["length"] * np.sqrt(np.max(np.linalg.eigvals(values["inductance"] @ values["capacitance"]).real))
 
 
-def model_lane_waveform(folder, codes, sent, aggressors, t_stop):
+def model_lane_waveform(folder, codes, trim, sent, aggressors, t_stop):
     """The model's far-end waveform of the lane's own run: this corner's rising and falling tap
     responses, simulated with the lane's codes applied, through the long channel and superposed at
     every transition of the victim bits at the lane's launch times, plus the crosstalk of both
@@ -191,7 +183,6 @@ def model_lane_waveform(folder, codes, sent, aggressors, t_stop):
     from model import channel, edges, fir
 
     vdd = spice.corner()["vdd"]
-    _, trim = corner_codes(folder)
     _, far = far_end_pulses(folder, {"long": codes}, trim, channels=("long",))["long"]
     victim_time, victim = edges.far_end_waveform(far, fir.weights(codes), sent)
     grid = np.arange(0.0, t_stop, 1e-12)
@@ -227,23 +218,28 @@ def lane_plan():
 
 
 def lane_bench():
-    from benches import driver_pulse
+    from benches import slice_setup
 
     folder = run_folder("lane")
-    codes = register_codes("long_mode")
-    zpu, zpd = driver_pulse.HAND_CODES[spice.corner_name()]
-    trim = {"zpu": zpu, "zpd": zpd}
+    setup = slice_setup.calibrated(folder / "setup")
+    codes, pins, trim = setup["codes"]["long"], setup["pins"]["long"], setup["trim"]
     byte_values, sent, aggressors, t_stop, lead_in = lane_plan()
 
     # TRANSIENT
     started = cpu_seconds()
-    spice.run(lane_deck(codes, trim, byte_values, aggressors, t_stop), folder, "lane")
-    figure("cpu_s", cpu_seconds() - started)
+    spice.run(lane_deck(pins, byte_values, aggressors, t_stop), folder, "lane")
+    lane_cpu = cpu_seconds() - started
+    figure("zpu_code", trim["zpu"])
+    figure("zpd_code", trim["zpd"])
+    figure("cal_fail", setup["flags"]["cal_fail"])
+    figure("cal_timeout", setup["flags"]["cal_timeout"])
+    figure("cpu_s", lane_cpu)
     figure("simulated_bits", t_stop / UI)
-    lane_figures(folder, codes, sent, aggressors, t_stop, lead_in)
+    figure("cpu_s_per_bit", lane_cpu / (t_stop / UI))
+    lane_figures(folder, codes, trim, sent, aggressors, t_stop, lead_in)
 
 
-def lane_figures(folder, codes, sent, aggressors, t_stop, lead_in):
+def lane_figures(folder, codes, trim, sent, aggressors, t_stop, lead_in):
     from model import measure
 
     times, (far, current) = spice.read_wrdata(folder / "far.txt", 2)
@@ -261,7 +257,7 @@ def lane_figures(folder, codes, sent, aggressors, t_stop, lead_in):
 
     # MODEL ON THE SAME BITS
     # The lane's eye definition on the model's waveform of the same victim and aggressor bits.
-    grid, model_far = model_lane_waveform(folder, codes, sent, aggressors, t_stop)
+    grid, model_far = model_lane_waveform(folder, codes, trim, sent, aggressors, t_stop)
     model_first, model_latency, model_errors, _ = measure.lane_alignment(grid, model_far, sent, UI, lead_in,
                                                                          COMPARED_BITS)
     model_height = measure.eye_height(grid, model_far, sent[model_latency:model_latency + compared], UI,

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import scipy.signal
 
-from benches import driver_pulse, lane_bench, make_codes, spice
+from benches import driver_pulse, lane_bench, make_codes, slice_setup, spice
 from model import channel
 
 STEP = 1e-12
@@ -30,6 +30,9 @@ def stand_in(monkeypatch, tmp_path):
     monkeypatch.setattr(driver_pulse, "tap_edges", ramp_edges, raising=False)
     monkeypatch.setattr(channel, "far_end_pulse", first_order(0.5, 150e-12))
     monkeypatch.setattr(channel, "far_end_fext_pulse", first_order(0.01, 30e-12))
+    stored = {mode: lane_bench.register_codes(f"{mode}_mode") for mode in lane_bench.MODES}
+    monkeypatch.setattr(slice_setup, "calibrated",
+                        lambda folder, corner=None: {"codes": stored, "trim": {"zpu": 45, "zpd": 45}})
     return tmp_path
 
 
@@ -66,12 +69,32 @@ def test_model_bench_prints_nothing_when_a_simulation_fails(stand_in, capsys, mo
     assert capsys.readouterr().out == ""
 
 
-def test_corner_codes_are_the_stored_sets_and_hand_trim(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+def test_corner_codes_come_from_the_logic_run(monkeypatch, tmp_path):
+    from benches import slice_setup
+
+    stored = {mode: lane_bench.register_codes(f"{mode}_mode") for mode in lane_bench.MODES}
+    calls = []
+
+    def calibrated(folder, corner=None):
+        calls.append(folder)
+        return {"codes": stored, "trim": {"zpu": 11, "zpd": 9}}
+
+    monkeypatch.setattr(slice_setup, "calibrated", calibrated)
     codes, trim = lane_bench.corner_codes(tmp_path)
-    assert codes["long"] == lane_bench.register_codes("long_mode")
-    assert codes["short"] == lane_bench.register_codes("short_mode")
-    assert trim == {"zpu": 10, "zpd": 12}
+    assert codes == stored
+    assert trim == {"zpu": 11, "zpd": 9}
+    assert calls == [tmp_path / "setup"]
+
+
+def test_corner_codes_fail_with_the_logic_run(monkeypatch, tmp_path):
+    from benches import logic_run, slice_setup
+
+    def calibrated(folder, corner=None):
+        raise logic_run.LogicError("the sequence did not reach ready")
+
+    monkeypatch.setattr(slice_setup, "calibrated", calibrated)
+    with pytest.raises(logic_run.LogicError):
+        lane_bench.corner_codes(tmp_path)
 
 
 # CODE ROUNDS
@@ -122,7 +145,8 @@ def test_model_lane_waveform_places_bit_0_at_its_launch(stand_in, monkeypatch):
     monkeypatch.setattr(channel, "far_end_fext_pulse", lambda *arguments: np.zeros(np.size(arguments[-1])))
     code = {"pre2": [0, False], "pre1": [0, False], "post1": [0, False], "post2": [0, False], "main": 84}
     t_stop = sources.tap_bit_start(0, 0) + 6e-9
-    grid, volts = lane_bench.model_lane_waveform(stand_in, code, [1, 0, 0, 0], [[0] * 4, [0] * 4], t_stop)
+    grid, volts = lane_bench.model_lane_waveform(stand_in, code, {"zpu": 45, "zpd": 45}, [1, 0, 0, 0],
+                                                 [[0] * 4, [0] * 4], t_stop)
     assert grid[1] - grid[0] == pytest.approx(1e-12)
     assert volts[0] == pytest.approx(-0.6, rel=1e-6)
     half = grid[np.flatnonzero(volts > 0)[0]]
