@@ -1,14 +1,14 @@
 .subckt zq_cmp inp inn ck out valid vdd vss
 
 * An NMOS pair alone has about 0.28 V of gate drive at vdd/4 and a PMOS pair alone as little at
-* 3 vdd/4, so both act at once. The NMOS pair discharges the StrongARM's tail nodes p and q directly.
+* 3 vdd/4, so both act at once. The NMOS pair discharges p and q, the sources of the latch, directly.
 * The PMOS pair charges a and b from ground, and a and b pull q and p down through mx and my. A high
 * inp thus discharges p first through either pair, xp falls and out is set.
 
 * CLOCK
-xc1p ck1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xc1p ck1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u $ small load on cal_ck
 xc1n ck1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u
-xc2p ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xc2p ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ fanout of 2 to 3 each stage
 xc2n ck2 ck1 vss vss sg13_lv_nmos w=1u l=0.13u
 xc3p ckb ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ PMOS tail and the a, b resets
 xc3n ckb ck2 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -48,13 +48,13 @@ xmx q a vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ WL 2 um2, its offset divided by 
 xmy p b vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
 * LATCH
-xm3 xp xn p vss sg13_lv_nmos w=2u l=0.26u
+xm3 xp xn p vss sg13_lv_nmos w=2u l=0.26u $ twice minimum L for matching, behind the pairs' gain
 xm4 xn xp q vss sg13_lv_nmos w=2u l=0.26u
-xm5 xp xn vdd vdd sg13_lv_pmos w=2u l=0.26u
+xm5 xp xn vdd vdd sg13_lv_pmos w=2u l=0.26u $ restores the losing side within 0.3 ns at slow
 xm6 xn xp vdd vdd sg13_lv_pmos w=2u l=0.26u
 
 * PRECHARGE
-xpp p ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpp p ckd vdd vdd sg13_lv_pmos w=1u l=0.13u $ all four reset within the 1.6 ns low time at slow
 xpq q ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpx xp ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpy xn ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -62,14 +62,14 @@ xpy xn ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
 * SIDE BUFFERS
 * Equal inverters isolate xp and xn from the latch, whose gate loads depend on the last decision
 * and otherwise pull the next one towards it.
-xbp ip xp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbp ip xp vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ light, equal loads on xp and xn
 xbn ip xp vss vss sg13_lv_nmos w=0.3u l=0.13u
 xcp in xn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xcn in xn vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * SET-RESET LATCH
 * NOR pair, set by ip and reset by in. It holds through the precharge, when both are low.
-xs1 set in s1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xs1 set in s1 vdd sg13_lv_pmos w=1.2u l=0.13u $ stacked PMOS at twice the width
 xs2 s1 hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xs3 set in vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs4 set hold vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -92,12 +92,12 @@ xo3 out outb vdd vdd sg13_lv_pmos w=2u l=0.13u $ 100 um of wire to the logic
 xo4 out outb vss vss sg13_lv_nmos w=1u l=0.13u
 xd1 valid dif vdd vdd sg13_lv_pmos w=2u l=0.13u $ dif is low once decided
 xd2 valid dif vss vss sg13_lv_nmos w=1u l=0.13u
-xw1 set vss cparasitic c=0.5f
-xw2 hold vss cparasitic c=0.5f
 
 * WIRES
 xwxp xp vss cparasitic c=1f
 xwxn xn vss cparasitic c=1f
+xws set vss cparasitic c=0.5f
+xwh hold vss cparasitic c=0.5f
 xwo out vss cparasitic c=20f
 xwv valid vss cparasitic c=20f
 
