@@ -154,3 +154,13 @@ def test_driver_figures_bad_input_raises():
         zcal_bench.driver_figures(short, 1, 1)
     with pytest.raises(KeyError):
         zcal_bench.driver_figures({"z_pu_txp": tables["z_pu_txp"]}, 1, 1)
+
+
+def test_failed_simulation_prints_no_figure(tmp_path, monkeypatch, capsys):
+    def fail(folder):
+        raise spice.SimulationError("ngspice exited 1")
+
+    monkeypatch.setattr(zq_sweep, "measure", fail)
+    with pytest.raises(spice.SimulationError):
+        zcal_bench.main(["--folder", str(tmp_path)])
+    assert capsys.readouterr().out == ""
