@@ -8,10 +8,10 @@
 * CLOCK
 xc1p ck1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u $ small load on cal_ck
 xc1n ck1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u
-xc2p ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ fanout of 2 to 3 each stage
-xc2n ck2 ck1 vss vss sg13_lv_nmos w=1u l=0.13u
-xc3p ckb ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ PMOS tail and the a, b resets
-xc3n ckb ck2 vss vss sg13_lv_nmos w=1u l=0.13u
+xc2p ck2 ck1 vdd vdd sg13_lv_pmos w=3u l=0.13u $ fanout of 3 to 4 each stage
+xc2n ck2 ck1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xc3p ckb ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ PMOS tail, a and b resets, dummy clock
+xc3n ckb ck2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xc4p ckd ckb vdd vdd sg13_lv_pmos w=4u l=0.13u $ NMOS tail and four precharge gates
 xc4n ckd ckb vss vss sg13_lv_nmos w=2u l=0.13u
 xwck ck vss cparasitic c=2f
@@ -33,7 +33,7 @@ xk8 dsp inn dsp vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * NMOS INPUT PAIR
 * WL = 24 um2 gives 1.1 mV sigma of pair offset with the kit's 3.9 mV um.
-xtn tn ckd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ tail, 4x the pair's saturation current
+xtn tn ckd vss vss sg13_lv_nmos w=1.5u l=0.13u $ tail, limits the pairs' current for gain
 xm1 p inp tn vss sg13_lv_nmos w=24u l=1u ng=6
 xm2 q inn tn vss sg13_lv_nmos w=24u l=1u ng=6
 
@@ -48,10 +48,10 @@ xmx q a vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ WL 2 um2, its offset divided by 
 xmy p b vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
 * LATCH
-xm3 xp xn p vss sg13_lv_nmos w=2u l=0.26u $ twice minimum L for matching, behind the pairs' gain
-xm4 xn xp q vss sg13_lv_nmos w=2u l=0.26u
-xm5 xp xn vdd vdd sg13_lv_pmos w=2u l=0.26u $ restores the losing side within 0.3 ns at slow
-xm6 xn xp vdd vdd sg13_lv_pmos w=2u l=0.26u
+xm3 xp xn p vss sg13_lv_nmos w=4u l=0.5u ng=2 $ WL 2 um2 for matching, behind the pairs' gain
+xm4 xn xp q vss sg13_lv_nmos w=4u l=0.5u ng=2
+xm5 xp xn vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 $ 3 mV sigma with the PMOS coefficient, and faster
+xm6 xn xp vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
 
 * PRECHARGE
 xpp p ckd vdd vdd sg13_lv_pmos w=1u l=0.13u $ all four reset within the 1.6 ns low time at slow
@@ -82,8 +82,8 @@ xh4 hold set vss vss sg13_lv_nmos w=0.3u l=0.13u
 * Rises as soon as either side has fallen, through the same buffers that set the latch.
 xv1 dif ip v1 vdd sg13_lv_pmos w=1.2u l=0.13u
 xv2 v1 in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xv3 dif ip vss vss sg13_lv_nmos w=0.3u l=0.13u
-xv4 dif in vss vss sg13_lv_nmos w=0.3u l=0.13u
+xv3 dif ip vss vss sg13_lv_nmos w=0.6u l=0.13u $ falls first, on the decision
+xv4 dif in vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * OUTPUT BUFFERS
 xo1 outb set vdd vdd sg13_lv_pmos w=0.6u l=0.13u
