@@ -32,8 +32,10 @@ xk7 dsp inp dsp vdd sg13_lv_pmos w=16u l=1u ng=4 $ as xm7
 xk8 dsp inn dsp vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * NMOS INPUT PAIR
-* WL = 24 um2 gives 1.1 mV sigma of pair offset with the kit's 3.9 mV um.
-xtn tn ckd vss vss sg13_lv_nmos w=1.5u l=0.13u $ tail, limits the pairs' current for gain
+* WL = 24 um2 gives 1.1 mV sigma of pair offset with the kit's 3.9 mV um. The tail is kept small on
+* purpose. A full-size one emptied p and q before the latch woke, and in one mismatch sample the
+* latch's own offset then came through as 27 mV.
+xtn tn ckd vss vss sg13_lv_nmos w=1.5u l=0.13u $ 1.9 ns to valid at slow, 1 mV overdrive
 xm1 p inp tn vss sg13_lv_nmos w=24u l=1u ng=6
 xm2 q inn tn vss sg13_lv_nmos w=24u l=1u ng=6
 
