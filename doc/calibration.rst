@@ -93,7 +93,7 @@ Clocking
 tx_logic makes cal_ck from ck312 while cal_en is high. cal_ck rises 3.2 ns before the word-clock
 edge on which tx_zcal samples cal_out and cal_valid, and falls 1.6 ns after it, so the comparator
 has 3.2 ns to decide and 1.6 ns to precharge. Four inverters take cal_ck to the tails. The
-replicas and the reference are off while cal_en is low.
+replicas and the reference are off while cal_en is low (by construction, not simulated by the bench).
 
 Note that the first decision after cal_en rises is taken on inputs that are still settling. The
 logic waits 8 word clocks (51 ns) before it uses one.
@@ -155,8 +155,8 @@ about 8 CPU-min.
      - 8 samples at tt
 
 The planted fault ``tests/faults/zq_vref_top_resistor.patch`` draws the top resistor of zq_vref
-83 um long, so vref_hi sits near 0.79 vdd and the pull-up search should end near 40 Ohm. Its row
-is zcal_pullup. The patch has been checked to apply, but the bench has not been run with it yet.
+83 um long, so vref_hi sits near 0.79 vdd. Its row is zcal_pullup. Applied to a copy and run at tt
+only (``--samples 0``), it gave Z_pu = 40.6 Ohm at zpu = 47, so the row failed.
 
 Figures
 -------
