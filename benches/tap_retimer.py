@@ -120,7 +120,7 @@ def expected_tap(bits, sign):
 
 
 # BENCH
-def deck(byte_values, negative, t_stop):
+def deck(byte_values, negative, t_stop, trim):
     vdd = spice.corner()["vdd"]
     lines = [f"* tap_retimer bench, corner {spice.corner_name()}", spice.header(), leaf_netlist(),
              spice.level("ser_8to2"), spice.level("tap_retimer"), f"vdd vdd 0 {vdd}",
@@ -141,7 +141,7 @@ def deck(byte_values, negative, t_stop):
               "xretimer even odd ci ci_n cib cib_n cq cq_n cqb cqb_n " + " ".join(SIGN_PINS)
               + " p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 tap_retimer"]
 
-    lines += driver_load(vdd)
+    lines += driver_load(vdd, trim)
 
     vectors = ["v(even)", "v(odd)"] + [f"v({clock})" for clock in CLOCKS]
     vectors += [f"v(p{tap})-v(n{tap})" for tap in range(5)]
@@ -153,8 +153,9 @@ def deck(byte_values, negative, t_stop):
     return "\n".join(lines) + "\n", names
 
 
-def driver_load(vdd):
-    """The sst_driver at BENCH_MAGNITUDES, or 1.5 fF a unit each predriver can drive without it."""
+def driver_load(vdd, trim):
+    """The sst_driver at BENCH_MAGNITUDES and the trim given, or 1.5 fF a unit each predriver can
+    drive without it."""
     if not DRIVER.is_file():
         lines = ["* DRIVER INPUTS"]
         for tap, units in enumerate(TAP_UNITS):
@@ -162,9 +163,7 @@ def driver_load(vdd):
             lines += [f"xload_p{tap} p{tap} 0 cparasitic c={load:.4g}", f"xload_n{tap} n{tap} 0 cparasitic c={load:.4g}"]
         return lines
 
-    from benches.driver_pulse import HAND_CODES
-
-    zpu, zpd = HAND_CODES[spice.corner_name()]
+    zpu, zpd = trim["zpu"], trim["zpd"]
     lines = ["* DRIVER", spice.level("sst_driver"), f"vcommon common 0 {vdd / 2}",
              f"rtxp txp common {PAD_OHMS}", f"rtxn txn common {PAD_OHMS}",
              "xpad_p txp vdd 0 pad_esd", "xpad_n txn vdd 0 pad_esd"]
@@ -237,11 +236,11 @@ def measure(waves, times, byte_values, negative, vdd):
     return figures
 
 
-def simulate(setting, byte_values, folder):
+def simulate(setting, byte_values, folder, trim):
     negative = SIGN_SETTINGS[setting]
     vdd = spice.corner()["vdd"]
     t_stop = sources.tap_bit_start(8 * len(byte_values), 4) + 2 * sources.UI
-    text, names = deck(byte_values, negative, t_stop)
+    text, names = deck(byte_values, negative, t_stop, trim)
     log = spice.run(text, folder / setting, "retimer")
     del log
     times, columns = spice.read_wrdata(folder / setting / "retimer.data", len(names))
@@ -250,10 +249,13 @@ def simulate(setting, byte_values, folder):
 
 def run(byte_values=BYTES[:3], folder=None):
     """Both sign settings, simulated side by side; figures of each under its setting's name."""
+    from benches import slice_setup
+
     folder = folder or run_folder("tap_retimer")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    trim = slice_setup.calibrated(folder / "setup")["trim"]
     with ThreadPoolExecutor(max_workers=len(SIGN_SETTINGS)) as pool:
-        results = dict(zip(SIGN_SETTINGS, pool.map(lambda setting: simulate(setting, byte_values, folder),
+        results = dict(zip(SIGN_SETTINGS, pool.map(lambda setting: simulate(setting, byte_values, folder, trim),
                                                    SIGN_SETTINGS)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {f"{setting}_{name}": value for setting, found in results.items() for name, value in found.items()}
@@ -265,16 +267,12 @@ def run(byte_values=BYTES[:3], folder=None):
 
 
 # TX_SLICE
-def slice_deck(byte_values, t_stop):
-    """tx_slice with every magnitude bit and sign clear, so main alone drives both pads."""
-    from benches.driver_pulse import HAND_CODES
-
+def slice_deck(byte_values, t_stop, pins):
+    """tx_slice with every magnitude bit and sign clear, so main alone drives both pads, at the
+    trim and calibration levels that tx_logic leaves after ready."""
     vdd = spice.corner()["vdd"]
-    zpu, zpd = HAND_CODES[spice.corner_name()]
-    codes = {bit: 0 for bit in MAGNITUDE_BITS + list(SIGN_PINS)}
-    codes.update({f"zpu{bit}": zpu >> bit & 1 for bit in range(6)})
-    codes.update({f"zpd{bit}": zpd >> bit & 1 for bit in range(6)})
-    codes["oe"] = 1
+    codes = dict(pins)
+    codes.update({bit: 0 for bit in MAGNITUDE_BITS + list(SIGN_PINS)})
     code_pins = ([f"pre2_m{bit}" for bit in range(4)] + ["pre2_s"] + [f"pre1_m{bit}" for bit in range(4)]
                  + ["pre1_s"] + [f"post1_m{bit}" for bit in range(4)] + ["post1_s"]
                  + [f"post2_m{bit}" for bit in range(5)] + ["post2_s"]
@@ -283,12 +281,11 @@ def slice_deck(byte_values, t_stop):
              spice.level("ser_8to2"), spice.level("tap_retimer"), spice.level("sst_driver"),
              spice.level("tx_slice"), f"vdd vdd 0 {vdd}",
              *sources.clock_sources(vdd), *sources.data_sources(byte_values, vdd)]
-    lines += [f"v{pin} {pin} 0 {vdd if codes[pin] else 0}" for pin in code_pins]
-    lines += ["vcal_en cal_en 0 0", "vcal_pu cal_pu 0 0", "vcal_ck cal_ck 0 0",
-              "rcal_out cal_out 0 1meg", "rzq zq vdd 600",
+    lines += [f"v{pin} {pin} 0 {vdd if codes[pin] else 0}" for pin in code_pins + ["cal_en", "cal_pu", "cal_ck"]]
+    lines += ["rcal_out cal_out 0 1meg", "rcal_valid cal_valid 0 1meg", "rzqd zqd vdd 600", "rzqu zqu 0 600",
               f"vcommon common 0 {vdd / 2}", f"rtxp txp common {PAD_OHMS}", f"rtxn txn common {PAD_OHMS}"]
     ports = ([f"d{bit}" for bit in range(8)] + ["ck312", "ck625", "cki", "ckib", "ckq", "ckqb"] + code_pins
-             + ["cal_en", "cal_pu", "cal_ck", "cal_out", "zq", "txp", "txn", "vdd", "0"])
+             + ["cal_en", "cal_pu", "cal_ck", "cal_out", "cal_valid", "zqd", "zqu", "txp", "txn", "vdd", "0"])
     lines.append("xslice " + " ".join(ports) + " tx_slice")
     lines += [f".tran 20p {t_stop:.6e}", ".control", "run",
               "wrdata slice.data v(txp)-v(txn) v(xslice.ci)", "quit", ".endc", ".end"]
@@ -300,8 +297,11 @@ def slice_run(byte_values=BYTES[:2], folder=None):
     vdd = spice.corner()["vdd"]
     bits = sources.serial_bits(byte_values)
     t_stop = sources.tap_bit_start(len(bits), 2) + 2 * sources.UI
+    from benches import slice_setup
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(slice_deck(byte_values, t_stop), folder, "slice")
+    pins = slice_setup.calibrated(folder / "setup")["pins"]["long"]
+    spice.run(slice_deck(byte_values, t_stop, pins), folder, "slice")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     times, (pad, clock) = spice.read_wrdata(folder / "slice.data", 2)
     instants, directions = crossings(times, clock, vdd / 2)

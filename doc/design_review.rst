@@ -4,6 +4,13 @@ Design review
 The plan was read against the specification before any circuit was drawn, by
 readers who had no part in it, looking for faults they could show with a
 concrete case. A second reading of the plan later added four cases (C1 to C4).
+After the first transistor lane its netlist and far-end waveforms were read
+against the model at each corner, and the changed parts of the plan were read
+once more (L1 to L5, E1 to E3). The calibration front end as built (selector,
+comparator input stage, comparator clock) was then read by one reader who had
+only the specification and that part of the plan, and who worked concrete cases
+through it (V1 to V4).
+
 Each finding below states the case that fails, how much it matters, what the
 design does about it, and the test or run that covers it. A cover marked
 pending names a part that is not built yet, and the same item stands in
