@@ -94,7 +94,11 @@ def schedule(kind):
     hold = RECORDS[kind]
     events = [(0.0, 0, 1, 0)]
     edges, pulses = {}, {}
-    t = START
+
+    # One pulse before the first edge that is kept, because an edge from the operating point came
+    # 8 ps late at the slow corner and no edge in the slice follows a rest.
+    events += [(START, 1, 1, 0), (START + UI, 0, 1, 0)]
+    t = START + UI + hold
     events.append((t, 1, 1, 0))
     edges["rise_de"] = t
     t += hold

@@ -41,22 +41,42 @@ xv3 zpd3 vss cparasitic c=0.4f
 xv4 zpd4 vss cparasitic c=0.4f
 xv5 zpd5 vss cparasitic c=0.4f
 
+* DRIVE
+* The small segments carry more gate than their weight, because the trim switches of a unit keep
+* their minimum widths, and a small unit reaches the pad later through its long trim resistors. The
+* drive of each weight is set so that all five weights cross at the pad within 3 ps at every corner.
+.param drive={weight<1.5 ? 3.5 : weight<3 ? 4.2 : weight<6 ? 5.8 : weight<12 ? 8 : 14}
+
 * TXP HALF
-xtpn tap sel dp vss sg13_lv_nmos w={max(0.15u,0.15u*weight)} l=0.13u $ 3 ps into the gate driver
-xtpp tap selb dp vdd sg13_lv_pmos w={max(0.15u,0.2u*weight)} l=0.13u
-xmpn main selb dp vss sg13_lv_nmos w={max(0.15u,0.15u*weight)} l=0.13u
-xmpp main sel dp vdd sg13_lv_pmos w={max(0.15u,0.2u*weight)} l=0.13u
-xgpp gp dp vdd vdd sg13_lv_pmos w={0.5u*weight} l=0.13u $ fanout of about 5 into the data switches
-xgpn gp dp vss vss sg13_lv_nmos w={0.25u*weight} l=0.13u
+* A tristate inverter on each input, then the gate driver. The inputs see the same gate whatever the
+* select, so a predriver's load does not change with the code. gp must be the complement of tap,
+* so this half takes tapn and mainn. The data device sits at the supply and the static select at
+* the output, so the idle input does not couple into xp.
+xtpd tph tapn vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u $ fanout of about 3.5 into the gate driver
+xtps xp selb tph vdd sg13_lv_pmos w={1.08u*drive} l=0.13u $ twice the data device, static
+xtnd tnl tapn vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
+xtns xp sel tnl vss sg13_lv_nmos w={0.54u*drive} l=0.13u
+xmpd mph mainn vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u
+xmps xp sel mph vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
+xmnd mnl mainn vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
+xmns xp selb mnl vss sg13_lv_nmos w={0.54u*drive} l=0.13u
+xgpp gp xp vdd vdd sg13_lv_pmos w={1.07u*drive} l=0.13u $ fanout of 2.5 into the data switches, for fast gate edges
+xgpn gp xp vss vss sg13_lv_nmos w={0.53u*drive} l=0.13u
+xwx xp vss cparasitic c=0.2f $ 1 um
 xwp gp vss cparasitic c={0.4f+0.8f*weight} $ 2 um and 4 um a unit
 
 * TXN HALF
-xtnn tapn sel dn vss sg13_lv_nmos w={max(0.15u,0.15u*weight)} l=0.13u $ as the txp half
-xtnp tapn selb dn vdd sg13_lv_pmos w={max(0.15u,0.2u*weight)} l=0.13u
-xmnn mainn selb dn vss sg13_lv_nmos w={max(0.15u,0.15u*weight)} l=0.13u
-xmnp mainn sel dn vdd sg13_lv_pmos w={max(0.15u,0.2u*weight)} l=0.13u
-xgnp gn dn vdd vdd sg13_lv_pmos w={0.5u*weight} l=0.13u
-xgnn gn dn vss vss sg13_lv_nmos w={0.25u*weight} l=0.13u
+xtpdn tnh tap vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u $ as the txp half, from tap and main
+xtpsn xn selb tnh vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
+xtndn tnln tap vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
+xtnsn xn sel tnln vss sg13_lv_nmos w={0.54u*drive} l=0.13u
+xmpdn mnh main vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u
+xmpsn xn sel mnh vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
+xmndn mnln main vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
+xmnsn xn selb mnln vss sg13_lv_nmos w={0.54u*drive} l=0.13u
+xgnp gn xn vdd vdd sg13_lv_pmos w={1.07u*drive} l=0.13u
+xgnn gn xn vss vss sg13_lv_nmos w={0.53u*drive} l=0.13u
+xwxn xn vss cparasitic c=0.2f
 xwn gn vss cparasitic c={0.4f+0.8f*weight}
 
 .ends

@@ -8,7 +8,7 @@ Each leg (txp, txn) is 84 units of 4.2 kOhm in 18 segments, and each segment is 
 and one sst_unit scaled by its weight. The txp and txn halves of a segment share one instance of
 each, because their data is complementary: a shared static switch carries the current of one half
 at a time, which halves the trim and enable switches and the code inverters. The whole driver holds
-1260 transistors and 252 rppd.
+1404 transistors and 252 rppd.
 
 A unit leg is a base branch and six binary trim branches in parallel. Each branch is its own rppd
 (60 %) with a pull-up and a pull-down switch (40 %), and trim branch k has 2^k a of the base
@@ -17,8 +17,36 @@ by zpu (inverted in seg_select) or zpd. The enable switches in series with the s
 branch off when oe is low. Branches that would need a resistor longer than 60 um keep that length
 and put the rest of their resistance in the trim switch with a longer L, never in the data switch.
 
-seg_select selects tap or main with transmission gates and drives both the pull-up and pull-down
-data switches of its half from one inverter.
+seg_select selects tap or main with two tristate inverters, one on each input, and drives both
+the pull-up and pull-down data switches of its half from one inverter (gate driver). The select
+is static, so it sits at the output of each tristate and the idle input does not couple into the
+gate driver. Because every input of a segment sees the same gate whatever the select, a predriver
+carries all of its segments at every tap code (main about 150 fF with its wire, a 15-unit tap about
+40 fF). The txp half takes tapn and mainn, so that its gate driver, which inverts, turns the pull-up
+on while tap is high.
+
+Tap timing
+----------
+
+The FIR needs every tap's pad edges in their T/2 slots, whatever the code, the edge direction and
+the clock edge that launches them. The path from the select clock to the pad is clk_buf, the final
+mux (tap_main for main), the q and qb split, two predriver stages, the tristate and the gate driver
+of seg_select, and the unit. The design rests on four points:
+
+- The predriver load does not depend on the code, so a tap's delay does not move with its own
+  code or with main's share of the units.
+- A switch that turns on against the rest of the leg sees most of vdd and saturates, so it reaches
+  half of its current late in its gate edge, and one that turns off reaches it early. The error
+  scales with the gate edge, so the gate drivers run at a fanout of about 2.5.
+- A 1-unit segment carries more gate than its weight (minimum-width trim switches) and reaches the
+  pad later through its long trim resistors. The gate driver of each weight is sized so that the
+  five weights cross at the pad within 3 ps of each other at every corner.
+- The clocked devices of the final mux and tap_main sit at the supplies. With them at y, a node
+  inside a stack kept an earlier bit and was dumped onto y at the select edge, which moved the edge
+  with the data history.
+
+predrv_tap follows units + 21 (20 fF of wire and the tap's segments), and its scale and the sizes of
+tap_main set main into the same slot as the side taps.
 
 Ports
 -----
@@ -99,4 +127,4 @@ Driver rows at the hand codes, from ``python3 -m benches.driver_pulse rows``:
      - 0.59 dB
      - 0.00 dB
 
-The tap and main inputs load their predriver with 2.2 fF and 1.9 fF a unit at 100 MHz.
+TIMING_TABLE_HERE
