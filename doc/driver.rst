@@ -117,7 +117,7 @@ Driver rows at the hand codes, from ``python3 -m benches.driver_pulse rows``:
      - 0.58 dB
      - 0.00 dB
    * - slow
-     - -16.9 dB
+     - -17.0 dB
      - 10.97 dB
      - 0.63 dB
      - 0.00 dB
@@ -127,4 +127,44 @@ Driver rows at the hand codes, from ``python3 -m benches.driver_pulse rows``:
      - 0.59 dB
      - 0.00 dB
 
-TIMING_TABLE_HERE
+Tap timing at the hand trim codes, from ``python3 -m benches.driver_pulse rows`` (the driver
+bench, ``signoff sim signoff/orcfirdriver.toml driver --corner C``), schematic transistors. Every
+tap is switched alone through its own final mux and predriver from a clk_buf fed through 50 Ohm
+with 50 ps edges, with the stored code set of each mode applied (a tap stored at zero gets its
+1-unit segment from main). The slot of a code set is the mean of all five taps' rising and falling
+delays from their select edge, both mux inputs included. The skew is the worst distance of any
+edge from that slot, and the pulse width is taken at half the step on a one-UI pulse, through each
+mux input first. Main alone is run at 8 and at 84 units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tap skew (limit 10 ps)
+     - pulse width error (limit 10 ps)
+     - main, 84 less 8 units
+     - main at 8 or 84 units from the slot
+   * - tt
+     - 10.5 ps
+     - 7.2 ps
+     - 14.2 ps
+     - 14.9 ps
+   * - slow
+     - 13.6 ps
+     - 16.8 ps
+     - 20.2 ps
+     - 20.4 ps
+   * - fast
+     - not run
+     - not run
+     - not run
+     - not run
+
+The figures include the clk_buf of the bench, whose outb rises 5 to 7 ps later after the source than
+out does, so a tap's edges launched by ckb come that much later than those launched by ck. Main at
+8 units is a minority of the leg and at 84 the whole of it, so its pad edge differs by the switch
+saturation described above even with a constant predriver load.
+
+The worst edges are main's, launched through do, in short mode (main 67 units, 8.7 to 13.6 ps late at
+tt and slow), and the worst pulses those launched through do of the positive side taps at slow
+(383 ps). Neither limit is met at tt or slow.
