@@ -122,7 +122,7 @@ Driver rows at the hand codes, from ``python3 -m benches.driver_pulse rows``:
      - 0.63 dB
      - 0.00 dB
    * - fast
-     - -15.6 dB
+     - -15.7 dB
      - 11.34 dB
      - 0.59 dB
      - 0.00 dB
@@ -155,10 +155,10 @@ mux input first. Main alone is run at 8 and at 84 units.
      - 20.2 ps
      - 20.4 ps
    * - fast
-     - not run
-     - not run
-     - not run
-     - not run
+     - 12.2 ps
+     - 8.7 ps
+     - 8.1 ps
+     - 14.6 ps
 
 The figures include the clk_buf of the bench, whose outb rises 5 to 7 ps later after the source than
 out does, so a tap's edges launched by ckb come that much later than those launched by ck. Main at
@@ -167,4 +167,4 @@ saturation described above even with a constant predriver load.
 
 The worst edges are main's, launched through do, in short mode (main 67 units, 8.7 to 13.6 ps late at
 tt and slow), and the worst pulses those launched through do of the positive side taps at slow
-(383 ps). Neither limit is met at tt or slow.
+(383 ps). The skew limit is met at no corner, the pulse width limit at tt and fast.
