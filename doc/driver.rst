@@ -165,6 +165,6 @@ out does, so a tap's edges launched by ckb come that much later than those launc
 8 units is a minority of the leg and at 84 the whole of it, so its pad edge differs by the switch
 saturation described above even with a constant predriver load.
 
-The worst edges are main's, launched through do, in short mode (main 67 units, 8.7 to 13.6 ps late at
-tt and slow), and the worst pulses those launched through do of the positive side taps at slow
+The worst edges are main's in short mode (main 67 units, 10.5 to 13.6 ps late at the three
+corners), and the worst pulses those launched through do of the positive side taps at slow
 (383 ps). The skew limit is met at no corner, the pulse width limit at tt and fast.
