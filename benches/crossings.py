@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import driver_pulse, impedance, ser_8to2, sources, spice, tap_retimer
+from benches import driver_pulse, impedance, ser_8to2, slice_setup, sources, spice, tap_retimer, zcal_bench
 
 FOLDER = spice.ROOT / "build" / "crossings"
 
@@ -182,13 +182,31 @@ def driver_rows(crossing, return_loss, deemphasis):
 # BENCHES
 def run_impedance(crossing, folder, state):
     sweeps = impedance.sweep(folder / "impedance")
-    rows, codes = impedance_rows(crossing, sweeps, spice.corner()["process"])
-
-    # The retimer and driver benches look their trim up by corner name in the hand-code table, so
-    # the crossing's own nearest codes are entered there.
-    driver_pulse.HAND_CODES[crossing] = codes
-    state["codes"] = codes
+    rows, _ = impedance_rows(crossing, sweeps, spice.corner()["process"])
+    state["sweeps"] = sweeps
     return rows
+
+
+def run_calibration(crossing, folder, state):
+    """tx_logic's calibration against the replica, reference and comparator at the crossing, and
+    the driver's own impedance at the codes it finds."""
+    if "sweeps" not in state:
+        raise spice.SimulationError("no driver sweep, since the impedance sweep did not finish")
+    setup = slice_setup.calibrated(folder / "setup")
+    trim = setup["trim"]
+    state["trim"] = trim
+    found = zcal_bench.driver_figures(state["sweeps"], trim["zpu"], trim["zpd"])
+    blocks = "zq_replica zq_vref zq_sel zq_cmp"
+    return [
+        row(blocks, "calibration", crossing, "cal_fail", setup["flags"]["cal_fail"], high=0),
+        row(blocks, "calibration", crossing, "cal_timeout", setup["flags"]["cal_timeout"], high=0),
+        row(blocks, "calibration", crossing, "zpu found", trim["zpu"], info=True),
+        row(blocks, "calibration", crossing, "zpd found", trim["zpd"], info=True),
+        row(blocks, "calibration", crossing, "pull-up at the found code, worse leg (Ohm)", found["z_pu_ohm"],
+            low=BAND_OHM[0], high=BAND_OHM[1]),
+        row(blocks, "calibration", crossing, "pull-down at the found code, worse leg (Ohm)", found["z_pd_ohm"],
+            low=BAND_OHM[0], high=BAND_OHM[1]),
+    ]
 
 
 def run_ser_8to2(crossing, folder, state):
@@ -198,13 +216,13 @@ def run_ser_8to2(crossing, folder, state):
 
 
 def run_tap_retimer(crossing, folder, state):
-    if "codes" not in state:
-        raise spice.SimulationError("no trim code, since the impedance sweep did not finish")
+    if "trim" not in state:
+        raise spice.SimulationError("no trim code, since the calibration did not finish")
     byte_values = ser_8to2.BYTES[:3]
     negative = tap_retimer.SIGN_SETTINGS[RETIMER_SETTING]
     vdd = spice.corner()["vdd"]
     t_stop = sources.tap_bit_start(8 * len(byte_values), 4) + 2 * sources.UI
-    text, names = tap_retimer.deck(byte_values, negative, t_stop)
+    text, names = tap_retimer.deck(byte_values, negative, t_stop, state["trim"])
     run_folder = folder / "tap_retimer" / RETIMER_SETTING
     spice.run(text, run_folder, "retimer")
     times, columns = spice.read_wrdata(run_folder / "retimer.data", len(names))
@@ -215,17 +233,18 @@ def run_tap_retimer(crossing, folder, state):
 
 
 def run_driver(crossing, folder, state):
-    if "codes" not in state:
-        raise spice.SimulationError("no trim code, since the impedance sweep did not finish")
-    return driver_rows(crossing, driver_pulse.return_loss_db(folder / "driver"),
-                       driver_pulse.deemphasis(folder / "driver"))
+    if "trim" not in state:
+        raise spice.SimulationError("no trim code, since the calibration did not finish")
+    return driver_rows(crossing, driver_pulse.return_loss_db(folder / "driver", state["trim"]),
+                       driver_pulse.deemphasis(folder / "driver", state["trim"]))
 
 
-# The impedance sweep runs first, because the other driver-loaded benches use its nearest codes.
-# The calibration blocks (zq_replica, zq_vref, zq_cmp) and the driver's tap timing at the pad join
-# this list as (bench, blocks, function) once their benches exist.
+# The impedance sweep runs first and the calibration second, because the other driver-loaded
+# benches run at the trim that tx_logic finds there. The driver's tap timing at the pad is judged
+# by the driver bench at the three corners alone.
 BENCHES = [
     ("impedance", "sst_unit", run_impedance),
+    ("calibration", "zq_replica zq_vref zq_sel zq_cmp", run_calibration),
     ("ser_8to2", "ser_mux2", run_ser_8to2),
     ("tap_retimer", "clk_buf rt_latch sign_swap final_mux predrv_tap tap_main", run_tap_retimer),
     ("driver", "pad_esd seg_select", run_driver),

@@ -24,17 +24,6 @@ UNITS = 84
 MAIN_FIXED = 8
 WIDTH_TARGET = UI
 
-# HAND TRIM CODES
-# The codes closest to 50 Ohm in the impedance sweep of each corner (zpu, zpd), used until the
-# calibration loop sets them.
-HAND_CODES = {"tt": (26, 24), "slow": (45, 45), "fast": (10, 12)}
-
-
-def hand_trim(corner=None):
-    zpu, zpd = HAND_CODES[corner or spice.corner_name()]
-    return {"zpu": zpu, "zpd": zpd}
-
-
 # CODE SET
 def applied_codes(codes):
     """Magnitude, sign and units of every tap once the zero-tap rule is applied.
@@ -366,22 +355,12 @@ def main_load_skew(found):
     return worst(delays[UNITS][kind] - delays[MAIN_FIXED][kind] for kind in EDGE_KINDS), delays
 
 
-def stored_codes():
-    import json
-
-    path = ROOT / "model" / "codes.json"
-    if not path.is_file():
-        raise spice.SimulationError(f"missing {path}")
-    stored = json.loads(path.read_text())
-    return {mode: stored[f"{mode}_mode"] for mode in ("long", "short")}
-
-
-def timing_rows(folder, trim):
-    """Printed figures of tap timing at this corner for both stored code sets and main alone."""
+def timing_rows(folder, trim, code_sets):
+    """Printed figures of tap timing at this corner for the code sets of both modes and main alone."""
     figures = {}
     skews, width_errors, main_errors = [], [], []
     slots = {}
-    for mode, codes in stored_codes().items():
+    for mode, codes in code_sets.items():
         found = run_taps(Path(folder) / mode, applied_codes(codes), trim, "full")
         slot, delays, errors, widths = timing_figures(found)
         slots[mode] = slot
@@ -431,8 +410,8 @@ IDLE = {name: 0 if name.startswith("p") else 1 for name in DATA}
 RETURN_LOSS_BAND = (10e6, 1.25e9)
 
 
-def return_loss_deck(folder):
-    zpu, zpd = HAND_CODES[spice.corner_name()]
+def return_loss_deck(folder, trim):
+    zpu, zpd = trim["zpu"], trim["zpd"]
     lines = ["* sst_driver differential return loss", spice.header(), spice.netlist(), spice.level("sst_driver"),
              "vdd vdd 0 {vdd}", "vss vss 0 0",
              "vpp sp 0 dc {vdd/2} ac 0.5", f"rpp sp txp {LOAD_OHM}",
@@ -458,12 +437,12 @@ def worst_return_loss_db(frequency, real, imaginary, band=RETURN_LOSS_BAND):
     return float(20 * np.log10(magnitude.max()))
 
 
-def return_loss_db(folder):
+def return_loss_db(folder, trim):
     folder = Path(folder).resolve() / spice.corner_name()
     path = folder / "sdd11.txt"
     if path.exists():
         path.unlink()
-    spice.run(return_loss_deck(folder), folder, "return_loss")
+    spice.run(return_loss_deck(folder, trim), folder, "return_loss")
     frequency, (real, imaginary) = spice.read_wrdata(path, 2)
     return worst_return_loss_db(frequency, real, imaginary)
 
@@ -475,8 +454,8 @@ POST2_CODES = 32
 POST2_BITS = [f"post2_m{bit}" for bit in range(5)]
 
 
-def deemphasis_deck(folder):
-    zpu, zpd = HAND_CODES[spice.corner_name()]
+def deemphasis_deck(folder, trim):
+    zpu, zpd = trim["zpu"], trim["zpd"]
     vdd = spice.corner()["vdd"]
     lines = ["* sst_driver de-emphasis levels", spice.header(), spice.netlist(), spice.level("sst_driver"),
              "vdd vdd 0 {vdd}", "vss vss 0 0", "vcm cm 0 {vdd/2}",
@@ -522,11 +501,11 @@ def deemphasis_figures(decibels, limit_db=9.0):
                 deemph_min_db=float(decibels[0]))
 
 
-def deemphasis(folder):
+def deemphasis(folder, trim):
     folder = Path(folder).resolve() / spice.corner_name()
     for old in folder.glob("deemph_*.txt"):
         old.unlink()
-    spice.run(deemphasis_deck(folder), folder, "deemphasis")
+    spice.run(deemphasis_deck(folder, trim), folder, "deemphasis")
     levels = {}
     for state in ("transition", "held"):
         code, (volts,) = spice.read_wrdata(folder / f"deemph_{state}.txt", 1)
@@ -542,15 +521,20 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR",
                                                             str(ROOT / "build" / "driver" / "pulse")))
     args = parser.parse_args(argv)
+    from benches import slice_setup
+
+    setup = slice_setup.calibrated(Path(args.folder) / "setup")
+    trim, code_sets = setup["trim"], setup["codes"]
     if args.job == "rows":
-        figures = {"sdd11_db": return_loss_db(args.folder)}
-        figures.update(deemphasis_figures(deemphasis(args.folder)))
-        figures.update(timing_rows(Path(args.folder) / "timing", hand_trim()))
+        figures = {"zpu_code": trim["zpu"], "zpd_code": trim["zpd"]}
+        figures["sdd11_db"] = return_loss_db(args.folder, trim)
+        figures.update(deemphasis_figures(deemphasis(args.folder, trim)))
+        figures.update(timing_rows(Path(args.folder) / "timing", trim, code_sets))
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")
         return 0
-    for mode, codes in stored_codes().items():
-        for tap, edges in tap_edges(Path(args.folder) / mode, codes, hand_trim()).items():
+    for mode, codes in code_sets.items():
+        for tap, edges in tap_edges(Path(args.folder) / mode, codes, trim).items():
             for name, (time, volts) in edges.items():
                 rising = name == "rise"
                 print(f"{mode}_{TAPS[tap]}_{name}_delay_ps = {edge_delay(time, volts, rising) * 1e12:.1f}")

@@ -9,7 +9,7 @@ from benches import spice
 
 UI = 400e-12
 COMPARED_BITS = 128            # one PRBS7 period and a bit
-PAD_DELAY = 0.6e-9             # select edge to pad, about 0.5 ns at tt
+PAD_DELAY = 0.8e-9             # select edge to pad, 0.56 ns at tt and 0.78 ns at slow
 SPARE_BITS = 8
 CODES_FILE = spice.ROOT / "model" / "codes.json"
 

@@ -15,16 +15,37 @@ def same_codes(first, second):
 
 def solve_rounds(folder, applied, trim, store, rounds=ROUNDS, solver=lane_bench.model_codes):
     """Solve both modes on edges simulated with the applied sets, store them, and solve again with the
-    new sets until a round gives back the sets it was simulated with. Returns (rounds run, repeated)."""
+    new sets until each mode has settled. Returns (rounds run, every mode settled).
+
+    A mode settles when a round gives back the set it was simulated with. When a round gives back a
+    set that was applied in an earlier round instead, the two sets alternate for ever, so the one of
+    the cycle with the smaller S (sum of |c_n| before scaling) is kept.
+    """
+    history = {mode: [applied[mode]] for mode in lane_bench.MODES}
+    settled = {mode: None for mode in lane_bench.MODES}
     for count in range(1, rounds + 1):
         _, solved = solver(folder / f"round_{count}", applied, trim)
-        repeated = all(same_codes(solved[mode], applied[mode]) for mode in lane_bench.MODES)
-        applied = {mode: solved[mode] for mode in lane_bench.MODES}
+        for mode in lane_bench.MODES:
+            if settled[mode]:
+                continue
+            if same_codes(solved[mode], applied[mode]):
+                settled[mode] = "repeated"
+                applied[mode] = solved[mode]
+                continue
+            earlier = [index for index, old in enumerate(history[mode][:-1]) if same_codes(old, solved[mode])]
+            if earlier:
+                cycle = history[mode][earlier[0] + 1:] + [solved[mode]]
+                applied[mode] = min(cycle, key=lambda code: code.get("S", float("inf")))
+                settled[mode] = "cycle"
+                continue
+            applied[mode] = solved[mode]
+            history[mode].append(solved[mode])
+        applied = dict(applied)
         print(f"round {count}: " + ", ".join(f"{mode} {fir.weights(applied[mode]).astype(int).tolist()}"
-                                             for mode in lane_bench.MODES)
-              + (" (same as the set applied)" if repeated else ""))
-        store(applied, count, repeated)
-        if repeated:
+                                             f" ({settled[mode] or 'changed'})" for mode in lane_bench.MODES))
+        done = all(settled.values())
+        store(applied, count, done)
+        if done:
             return count, True
     return rounds, False
 

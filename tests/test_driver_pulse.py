@@ -186,8 +186,9 @@ def test_main_step_settles_to_divider(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    responses, _, step = driver_pulse.simulate(tmp_path, 2, driver_pulse.main_only(84), driver_pulse.hand_trim(),
-                                               "model")
+    # The trim that tx_zcal finds at tt in the zcal bench
+    trim = {"zpu": 25, "zpd": 24}
+    responses, _, step = driver_pulse.simulate(tmp_path, 2, driver_pulse.main_only(84), trim, "model")
     assert step == pytest.approx(driver_pulse.divider_per_unit(spice.corner()["vdd"]), rel=0.05)
     assert 300e-12 < driver_pulse.edge_delay(*responses["rise_de"], True) < 700e-12
     assert driver_pulse.settled(responses["fall_do"][1]) == pytest.approx(-step, rel=0.02)

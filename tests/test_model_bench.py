@@ -130,6 +130,25 @@ def test_rounds_until_the_codes_repeat(tmp_path, answers, rounds, repeated):
     assert len(stored) == rounds
 
 
+def test_a_cycle_of_two_sets_keeps_the_smaller_sum(tmp_path):
+    # post2 = 10 gives 11 (S 4.2), and 11 gives 10 (S 4.1): the sets alternate, so the round that
+    # gives back 10 ends the search and 10, the smaller S, is kept. The other order keeps 11.
+    for first, second, kept in ((4.2, 4.1, 10), (4.0, 4.1, 11)):
+        answers = {10: {**code_set(11), "S": first}, 11: {**code_set(10), "S": second}}
+        stored = []
+
+        def solver(folder, applied, trim):
+            answer = answers[applied["long"]["post2"][0]]
+            return None, {"long": answer, "short": dict(code_set(10), S=1.0)}
+
+        start = {"long": code_set(10), "short": code_set(10)}
+        result = make_codes.solve_rounds(tmp_path, start, {"zpu": 25, "zpd": 24},
+                                         lambda solved, count, done: stored.append((solved, count, done)),
+                                         solver=solver)
+        assert result == (2, True)
+        assert stored[-1][0]["long"]["post2"][0] == kept
+
+
 def test_same_codes_reads_json_and_solver_forms():
     assert make_codes.same_codes(code_set(10), {**code_set(10), "pre2": (1, False), "S": 4.0})
     assert not make_codes.same_codes(code_set(10), {**code_set(10), "pre1": [4, False]})
