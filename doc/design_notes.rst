@@ -191,3 +191,197 @@ Pattern logic and measurements
    * - A trial gearbox with its word clock reset low gave unknown outputs in tb_word_order.
      - A reset net initialised to 0 in its declaration gives no edge, so asynchronous resets acted only on clock edges and the generator's clock never rose.
      - The benches drive rst_n from unknown to 0 at 10 ps. The tests then reject that gearbox because it skips the seed word.
+   * - vvp 13 crashed with a segmentation fault while the loop model read its figures.
+     - An automatic task with an inout argument, called from another automatic task with an output argument bound to module variables.
+     - Static tasks and a module-level flag.
+   * - vvp refused a plusarg read into an array element (vpiMemoryWord).
+     - ``$value$plusargs`` takes a plain variable as its target.
+     - The value is read into a plain string and copied.
+   * - Icarus warned that constant selects in always_* processes are not fully supported.
+     - Part selects of registers inside an always_comb case.
+     - The read images are continuous assigns, and the case selects whole vectors.
+   * - Icarus refused an output argument of a function.
+     - Icarus 13 functions take inputs only.
+     - Tasks.
+
+Tap timing
+----------
+
+Small segments switched late
+   Symptom: at slow a 1-unit tap crossed 50 % at the pad 20 to 50 ps after main and the 8-unit
+   segments, and its rising edge came 35 to 55 ps after its falling edge, so its pulse was 332 to
+   340 ps wide (short mode). Cause: the trim switches of a unit keep their minimum widths, so a
+   1-unit segment carried 8.4 times the gate of its seg_select inverter against 4.3 for 8 units,
+   and slow gate edges move the pad crossing with the state of the rest of the leg: a switch that
+   turns on against the majority of the leg sees most of vdd and saturates, so it reaches half its
+   current late in its gate edge, and one that turns off reaches it early. Fix: seg_select drives
+   every weight in proportion to its own load, with a fanout of 2.5 into the data switches.
+
+Predriver load followed the code
+   Symptom: main's delay moved by 87 ps at slow between 8 and 84 units driven. Cause: a
+   transmission-gate select loaded its input only while selected. Fix: each input of a segment
+   drives its own tristate inverter, so every predriver carries all of its segments whatever the
+   code, and predrv_tap is sized for its wire and that load.
+
+Final mux delay followed the data history
+   Symptom: the same y edge of a final mux came up to 10 ps apart with the bit before last. Cause:
+   with the clock devices at y, the node inside a stack kept the level of an earlier bit and was
+   dumped onto y at the select edge. Fix: clock devices at the supplies, data devices at y.
+
+Edges from the operating point
+   Symptom: the first edge of a bench run from its operating point came 8 ps later than the same
+   edge 6 ns on at slow. Fix: the edge benches send one pulse before the edges they keep.
+
+Tap skew and main's load, still open
+   Symptom: after the fixes above the worst tap edge sits 10.5 ps (tt) and 13.6 ps (slow) from its
+   slot (main, short mode, launched through do) against 10 ps, the pulses launched through do of
+   the positive side taps are 383 ps wide at slow, and main alone lies up to 15 ps (tt) and 20 ps
+   (slow) from the slot when it drives 8 units against 84. Cause: two parts remain. The bench's clk_buf lets outb rise 5 to
+   7 ps later after the source than out, so every edge launched by ckb comes late, and a tap that is
+   a minority of the leg switches against it while one that is the whole leg does not, so main's
+   pad edge moves with its share of the units through the switch saturation even though its
+   predriver load no longer does. Attempts, driver bench (long mode where stated, figures in ps):
+
+   - Attempt 1, tristate select with gate drivers at a fanout of 2.5, predrv_tap on units + 21,
+     clock devices at the rails: slow, long mode, worst edge 28.4 from the slot (main), worst pulse
+     width error 16.7. tt and fast were not run.
+   - Attempt 2, gate drive of each weight matched at the pad and one pulse before the kept edges:
+     slow, long mode, worst edge 18.3 (main), width 10.4. tt and fast were not run.
+   - Attempt 3, tap_main resized (split 4u and 5.5u, first stage 6.5u and 3.5u, last stage 30u and
+     10u) and the side predrivers scaled to 0.7: slow, long mode, worst edge 11.1 (post1), width
+     10.7, tt long mode 10.5 and 7.4.
+   - Final (txn first stage of tap_main at 4.2u, 1-unit drive 3.5), both modes and main alone:
+     tt tap skew 10.5, pulse width error 7.2, main 84 less 8 units 14.2; slow 13.6, 16.8, 20.2;
+     fast 12.2, 8.7, 8.1.
+
+   Before these changes (same bench): tt tap skew 33.3, pulse width error 32.9; slow 54.8, 67.7,
+   main 84 less 8 units 87.2. fast was not run.
+
+Calibration front end
+---------------------
+
+Comparator decided towards its last decision
+   Symptom: with ideal, equal inputs the first StrongARM gave a 1 at -2 mV at both common modes,
+   and the threshold moved with the state the set-reset latch started in. Cause: the NAND latch
+   and the valid gate loaded xp and xn with gates whose capacitance depended on the last decision
+   (Miller through a stack whose other device was on or off). Fix: xp and xn each drive one equal
+   inverter, and the NOR latch and valid gate hang on those. Ideal-input threshold since then:
+   0.04 mV at 0.3 V common mode (tt).
+
+Kickback held the reference off its level
+   Symptom: the measured offset grew with the number of clocks at one input: at fast, pull-up
+   search, 3 mV after 3 clocks and 16 to 18 mV after 8, while ideal sources gave under 1 mV.
+   Cause: the input pairs' channels form when the tails turn on and vanish when they turn off,
+   about 0.2 pC a decision at each input. The replica node (150 Ohm) gives it back within a
+   nanosecond, the 5 kOhm reference does not, so at each decision vref_hi sat 25 mV above its DC
+   level. Tried and dropped: 5 pF on the reference alone (a 12 mV fast-kick difference against
+   the replica node), 5 pF on both (the same drift, 16 mV), wider selector switches (no change),
+   switching the pairs' drains instead of their sources (too little gain, wrong decisions at
+   27 mV), sampling switches ahead of the gates (the held gates kicked above vdd). Fix: each input
+   also drives a dummy of its pair's size whose source and drain follow a clock of the opposite
+   sense, so the channel charges cancel at any common mode, and zq_sel gives the replica path a
+   5 kOhm rppd and both comparator inputs 1 pF, so what is left settles alike on both sides.
+   Fast, pull-up search after the fix: 0.4 mV after 3 clocks, 0.8 mV after 8.
+
+Offset bench too slow
+   Symptom: one offset trial (a few clocks of the whole front end) took 12 CPU-s with a 10 ps
+   step, about 340 CPU-s for both searches. Fix: 50 ps largest step (the step control still
+   resolves the decision), two clocks a trial, a 7-step bisection from a 25 mV bracket at the
+   node, and the node difference read from the transient's own operating point: about 70 CPU-s.
+
+Reference switches
+   Note: the cut switches (about 37 Ohm each) put vref_lo 0.8 mV high and vref_hi 0.9 mV low at
+   tt (0.07 % of vdd). Left as is: the calibration follows them by 0.7 Ohm of 200.
+
+Latch offset came through at 3 vdd/4
+   Symptom: in the first mismatch sample at tt the pull-up search's offset was 26.8 mV, so the
+   logic stopped at zpu = 37 and the driver's pull-up came out at 44.7 Ohm (zcal_pullup_mismatch
+   missed). Cause: the 8 um tail emptied p and q within about 100 ps, before the latch
+   regenerated, so the input pair gave little gain and the 2 um by 0.26 um latch devices (7.6 mV
+   sigma) decided. Fix: tail 1.5 um, latch NMOS 4 um by 0.5 um and PMOS 4 um by 0.26 um, and
+   wider clock and valid stages to win back speed. Same sample afterwards: -2.4 mV at 3 vdd/4,
+   -1.0 mV at vdd/4 (tail 2 um and latch L 0.5 um gave -5.0 mV). Decision time at slow with 1 mV
+   overdrive: 1.9 ns (tail 1 um: 2.6 ns).
+
+Driver sweep under mismatch
+   Symptom: the driver's impedance sweep (benches.impedance, 128 DC points) took about 8 CPU-min
+   in a mismatch sample against 52 CPU-s without. Cause: 96 of the 128 points needed dynamic gmin
+   stepping with the kit's mismatch sections. Not changed here: the zcal bench reuses that sweep,
+   and its time-out is 30 minutes.
+
+Comparator offset row missed (three attempts)
+   Row zcal_comparator_offset: mean and 3 sigma of the larger offset of each of 8 mismatch samples
+   at tt must lie within 5 mV. Attempts, all on the same seeds:
+
+   1. 8 um tail, latch 2 um by 0.26 um: sample 1 alone gave 26.8 mV at 3 vdd/4 (run stopped).
+   2. 2 um tail, latch 4 um by 0.5 um (NMOS and PMOS): sample 1 gave -5.0 mV at 3 vdd/4 and
+      -1.0 mV at vdd/4 (one sample, offset bisection only).
+   3. 1.5 um tail, latch NMOS 4 um by 0.5 um, PMOS 4 um by 0.26 um, faster clock and valid stages
+      (the design as committed): 8 samples, mean -1.1 mV, 3 sigma band -8.5 to 6.3 mV. Missed.
+   A fourth try, latch and mx, my all 8 um wide, moved the two worst samples from -3.84 to
+   -2.03 mV (sample 1, 3 vdd/4) and from -3.80 to -3.37 mV (sample 4, vdd/4) in the offset
+   bisection alone. It was not run over 8 samples or the corners, so it is not in the design.
+   The impedance rows under mismatch hold with margin (49.0 to 51.6 Ohm).
+
+Clock interface
+---------------
+
+Bench phase of ck625 and ck312 near the late edge at slow
+   Symptom: the clock window bench put the late edge of the ck625 and ck312 phase only 110 ps
+   after the bench phase at slow and 138 ps at slow_cold, against the 150 ps that the interface
+   needs, while the early edge lay 410 to 584 ps before it. Cause: the phase of 260 ps (ck625)
+   and 990 ps (ck312) after an I rise put the even and odd edges about 400 ps from the closing
+   edge of the first latches at tt, on both sides, but the late edge is not set by capture alone. At slow a late pair
+   still passes through E0 while the pre2, pre1 and post1 muxes already select the even latches,
+   so the late edge comes about 230 ps before cib falls, against about 110 ps at tt. Fix: both
+   phases were moved by -150 ps, to 110 ps and 840 ps, the middle of the window common to tt,
+   slow, fast and the four crossings (-410 to +110 ps about the former phase).
+
+Tap timing ahead of the late edge
+   Near the late edge the bits are still in order while the even taps already run late. 10 ps
+   inside it, taps 0 and 1 are about 60 and 40 ps late at tt, and the five tap delays spread over
+   33 ps at slow_cold against 5 ps at the bench phase. The clock bench judges the bit order only,
+   so the 150 ps margin must cover this. No fix was needed at the new phase.
+
+Edge model
+----------
+
+Far-end falling edges settled at the wrong level
+   Symptom: the first model bench on separate tap edges gave -351 mVppd of cursor less ISI on the
+   long channel at tt, where the pulse model gave 157. The far-end falling response of pre1
+   settled at -7.4 mV a unit against +12.6 mV for its rise. Cause: the channel model takes the
+   first sample of its input as a level held since long before. The pad edge went in as its
+   sample-to-sample changes, whose first sample was the record's small start value (0.6 uV a
+   unit), and the running sum that rebuilds the far-end step turned it into a ramp over the
+   32 ns record. Fix: one idle sample is put ahead of the changes; a model test now feeds a
+   record that starts off idle through the long channel.
+
+Stretch rows of the model missed with today's driver and codes
+   Symptom: with separate tap edges and the stored codes, the long channel's estimated 1e-12
+   timing margin is 0.248, 0.177 and 0.270 UI at tt, slow and fast (at least 0.3 needed), and
+   the worst-case edge spread 0.253, 0.293 and 0.215 UI (at most 0.15). Cause: the codes leave
+   138 mVppd of cursor less ISI at slow and the two aggressors at their worst phase take 120 of
+   it, so only 18 mVppd and about 0.23 UI of worst-case eye remain. The pad edges add duty error
+   of up to 22 ps in long mode and 56 ps in short mode at slow, and tap timing of up to 23 ps,
+   against 10 ps in the tap-timing rules. Fix: none in the model. The driver repairs and the
+   codes solved again after them (make codes) are to recover cursor; the rows are measured again
+   then.
+
+Code rounds that did not settle
+   Symptom: make codes at tt on the circuits before the tap-timing repairs did not repeat in three
+   rounds. Long mode went from +3 -11 49 0 -21 to +3 -15 47 +1 -18, then +3 -15 46 +2 -18, then
+   back to +3 -15 47 +1 -18. Short mode changed its 1-unit taps every round, post1 from -1 to +1
+   and back. Cause: these taps sit near a rounding boundary, and one unit more or less on a tap
+   changes its load and timing, and with it the pulses that the next round solves on. Fix: a mode
+   settles when a round gives back the set it was simulated with, or gives back a set applied in
+   an earlier round, in which case the set of that cycle with the smaller S is kept.
+
+Crossed corners
+---------------
+
+No design failure at the crossings
+   The short benches (impedance sweep, ser_8to2, tap_retimer with signs, driver rows) were run
+   once at slow_cold, fast_hot_low, slow_passives_fast and fast_passives_slow with
+   ``make crossings``, and every judged figure passed, so no circuit was changed. The thinnest
+   margin is the I-Q error from cib to cqb, -9.52 ps at slow_passives_fast against 10 ps
+   (-9.21 ps at slow).

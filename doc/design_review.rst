@@ -49,8 +49,9 @@ Findings
      - The search keeps the code it ends on. cal_fail is set only if one more
        compare at the end code still shows the reference beyond it, and the
        code stays at that end.
-     - pending: the calibration logic is not built yet (logic bench cases
-       beyond and just inside each end).
+     - logic bench (logic_cal_unreachable: references below and above the
+       range set cal_fail; references just inside each end, codes 62 and 0,
+       do not); zcal rows at fast.
    * - R3
      - Binary conductance fingers over a 3:1 switch span give steps from 7 %
        down to 1 %, and code 0 reaches only 48 Ohm at fast. A successive
@@ -60,15 +61,17 @@ Findings
      - Six trim bits with every step at 2 % or less, code 0 at least 55 Ohm
        at fast, code 63 at most 45 Ohm at slow, every segment within 3 % of
        the code.
-     - impedance bench (trim sweep, hand-set code at tt); zcal rows pending
-       with the calibration loop.
+     - zcal bench at every corner: zcal_trim_step, zcal_code0 (fast),
+       zcal_code63 (slow); zcal_pullup and zcal_pulldown, and their mismatch
+       rows over 8 samples.
    * - R4
      - A 200 Ohm replica against 200 Ohm sits at vdd/2 while a driving leg
        drops vdd/4, so the switch is calibrated at the wrong drop, about 3 %
        of the unit with one sign in every sample.
      - medium
      - Calibrate at the driver's own drop (see C1 for the pull-up).
-     - pending: replica, reference and comparator are not built yet.
+     - zcal_pullup and zcal_pulldown (each leg of the driver measured at the
+       found codes with its pad loaded by 50 Ohm to vdd/2).
    * - R5
      - Slow corner, long channel: peak distortion gives 79 to 100 mVppd
        while the same pulses over the lane's 127 bits give 157 to 233 mVppd,
@@ -88,8 +91,8 @@ Findings
      - The codes must leave 200 mVppd of cursor less residual ISI at slow,
        and crosstalk is budgeted from the ladder's own aggressor pulses.
      - lane_eye_height and lane_eye_width at slow (lane bench with both
-       aggressors); the crosstalk budget figures are pending with the model
-       budget.
+       aggressors); model bench budget figures (each aggressor at the bench's
+       phase and at its worst) at every corner.
    * - R7
      - Every in-range long-channel optimum clamps pre2 at full scale with 3
        units, while 15 units would give 27 % more eye.
@@ -110,7 +113,8 @@ Findings
      - medium
      - Faults aim at short benches (zcal, driver, model, the drawn block's
        row), never at the lane.
-     - pending: the planted faults are not written yet.
+     - the logic fault (logic bench) and the calibration-circuit fault (zcal
+       row) aim at short benches; the model and layout faults are pending.
    * - C1
      - The pull-up replica is calibrated against the 7-unit pull-down
        replica, which then carries 3 vdd/4, three times its calibrated drop.
@@ -120,8 +124,7 @@ Findings
      - The pull-up replica is calibrated against its own off-chip 600 Ohm
        to vss, compared with 3 vdd/4. The 7-unit pull-down replica is
        dropped, and the pull-up budget carries no inherited pull-down error.
-     - pending: zq_replica, zq_vref and zq_cmp are not built yet; the rule is
-       part of their description in the README.
+     - zcal_pullup at every corner and over 8 mismatch samples.
    * - C2
      - cal_out has no stated polarity. If the RTL keeps a bit whenever
        cal_out is 1 but the comparator gives the raw comparison, the pull-up
@@ -132,7 +135,9 @@ Findings
        searches. tx_zcal adds fingers on a high cal_out in the pull-down
        search and removes them on a high cal_out in the pull-up search. At
        each corner the RTL runs on the simulated replica and comparator.
-     - pending: tx_zcal and the comparator are not built yet.
+     - logic bench (calibration on each corner's transistor figures, and the
+       planted fault that takes the pull-up search with the pull-down polarity);
+       zcal rows.
    * - C3
      - Each corner solving its own taps lets every corner pass with codes
        fitted to it, while a shipped part holds one set per mode.
@@ -149,3 +154,118 @@ Findings
        layout and uses that netlist at every corner, fails if the extraction
        is missing, and labels its figures as extracted.
      - pending: tap_main is not drawn yet.
+   * - L1
+     - At slow the pad pulse of each 15-unit tap was 370 ps wide and main's
+       414 ps. Over PRBS7 the lane's far end averaged -10.9 mV against the
+       model's -1.0, and the model read 148.5 mVppd against the lane's 128.0
+       (16.1 % apart).
+     - high
+     - Rising and falling pad crossings of every tap within 10 ps of its
+       slot. The final mux has its clock devices at the rails, seg_select
+       drives every weight in proportion to its own load, and the model
+       superposes separate rising and falling responses.
+     - tap_skew and pulse_width_error (driver bench, every corner, both
+       modes' codes; still missed, see the design notes); model_agreement at
+       slow.
+   * - L2
+     - The pulse bench drove main with all 84 units while the lane runs it
+       with 49. Main's pad crossings came 36 ps (rise) and 66 ps (fall) after
+       the side taps at tt, and 87 ps of main's delay moved with its load at
+       slow.
+     - high
+     - Responses are simulated with the mode's code set applied, and every
+       segment input drives its own tristate inverter, so a predriver carries
+       all of its segments whatever the code.
+     - main_load_skew_ps and tap_skew (driver bench); the model's edges with
+       the codes applied; model_agreement.
+   * - L3
+     - ck625 and ck312 were set once against cki. At slow the late edge of
+       the window lay 110 ps from the bench phase, so a crossing could move
+       the data edge into a latch aperture unseen.
+     - medium
+     - Both phases moved 150 ps earlier, to the middle of the window common
+       to the three corners and four crossings.
+     - clock bench and clock_margin at every corner (at least 150 ps); the
+       window at the crossings in the clock interface section of the data
+       path notes.
+   * - L4
+     - The lane costs 918 to 1080 CPU-s for 180 bits at each corner on a
+       quiet machine, five to six times the plan.
+     - medium
+     - Lane at most 4 CPU-s a simulated bit with the ladder still within 5 %.
+     - pending: cpu_s and cpu_s_per_bit are printed by the lane; the cost is
+       not reduced yet.
+   * - L5
+     - At slow the codes left 129 mVppd of cursor less residual ISI against
+       200 planned, and peak distortion with both aggressors at their worst
+       phase left 10 mVppd.
+     - high
+     - The model states the budget at every corner, and the codes are solved
+       again after the tap-timing repairs.
+     - model bench budget figures at every corner; timing_margin_model and
+       edge_jitter_model (stretch rows, printed).
+   * - E1
+     - Long mode stores post1 at 0, so with the stored codes applied post1
+       drove no unit, its response was zero and the sweep kept it at 0.
+     - medium
+     - A tap stored at zero is simulated with its 1-unit segment, taken from
+       main.
+     - tap_edges with the zero-tap rule; a model test with a zero tap.
+   * - E2
+     - Every calibration step was fixed in word clocks, so a stuck comparator
+       only drove the search to an end code and the time-outs could not be
+       reached from the ports.
+     - medium
+     - zq_cmp gives cal_valid; each decision waits for it, and a wait past
+       1024 word clocks sets cal_timeout, keeps the codes and still enables
+       the output.
+     - logic bench case with cal_valid never rising.
+   * - E3
+     - Two always-on 21-unit replicas against 600 Ohm draw about 3.6 mW, or
+       1.4 pJ/bit.
+     - medium
+     - cal_en cuts the replicas and the reference string; tx_logic leaves it
+       low after ready.
+     - lane_energy (the lane drives cal_en at the logic's level after ready).
+   * - V1
+     - The replica node sits behind 150 Ohm and the reference behind about
+       5 kOhm. The comparator's kickback recovers on one side in a fraction
+       of a nanosecond and on the other in several, which reads as offset
+       (at fast, 16 to 18 mV after 8 clocks at one input in the first
+       comparator).
+     - high
+     - Each input pair has a dummy of its size clocked in the opposite sense,
+       so the channel charges cancel, and zq_sel gives the replica path a
+       5 kOhm rppd like the reference's source and both comparator inputs
+       1 pF.
+     - zcal bench: the offset is measured on the whole front end (replica
+       path, selector, reference and comparator, clocked) at each common
+       mode; zcal_pullup, zcal_pulldown and their mismatch rows.
+   * - V2
+     - The sequencer's 1024-clock step timer on the calibrate step would
+       expire before tx_zcal's own wait for cal_valid, so cal_timeout could
+       not be reached as planned.
+     - medium
+     - tx_zcal's wait alone ends a calibration without cal_valid. The
+       sequencer's step timer covers its other steps, whose lengths are
+       fixed, and the codes stand at a time-out (trim registers reset to
+       32).
+     - logic bench case with cal_valid never rising (cal_timeout after 1024
+       word clocks of waiting, codes kept, output enabled).
+   * - V3
+     - The search ends on the last code still above 200 Ohm, so its error is
+       0 to +2 % and never centred. With 2.3 % of comparator offset, 1 % of
+       board resistor and 0.7 % for the nearest standard value, the budget
+       is about 6 % of the 10 %.
+     - medium
+     - Kept, and budgeted as it is.
+     - zcal rows at every corner (50.0 to 50.5 Ohm found) and over 8 samples
+       (49.0 to 51.6 Ohm).
+   * - V4
+     - The 600 Ohm resistors return to the board's vdd and vss while the
+       references come from the die's rails. 10 mV of drop between them
+       moves the pull-down result by 1.2 %.
+     - low
+     - Budgeted: the board resistors must return to the slice's own supply
+       pins. Not simulated.
+     - none; the bench ties both to one supply.
