@@ -4,23 +4,14 @@ import numpy as np
 import pytest
 
 from model import eye_model
+from tests.signals import STEP, triangles
 
 UI = 400e-12
-STEP = 1e-12
 
 
 def rect(amplitude=1.0, length=3e-9):
     time = np.arange(0.0, length, STEP)
     return time, np.where(time < UI, amplitude, 0.0)
-
-
-def triangles(heights, at, width=100e-12, length=4e-9):
-    """Narrow triangles of given heights at given times, so samples at those times are exact."""
-    time = np.arange(0.0, length, STEP)
-    volts = np.zeros_like(time)
-    for height, centre in zip(heights, at):
-        volts += height * np.clip(1 - np.abs(time - centre) / width, 0, None)
-    return time, volts
 
 
 # SUPERPOSITION

@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from model import budget, edges, eye_model
+from tests.signals import STEP, triangles
 
 UI = 400e-12
-STEP = 1e-12
 
 
 def ramp(start, width, amplitude=1.0, length=3e-9):
@@ -19,14 +19,6 @@ def tap_edges(rise_start=(100e-12,) * 5, fall_start=(100e-12,) * 5, width=50e-12
         _, fall = ramp(fall_start[tap], width, amplitude)
         found[tap] = {"rise": (time, rise), "fall": (time, -fall)}
     return found
-
-
-def triangles(heights, at, width=100e-12, length=4e-9):
-    time = np.arange(0.0, length, STEP)
-    volts = np.zeros_like(time)
-    for height, centre in zip(heights, at):
-        volts += height * np.clip(1 - np.abs(time - centre) / width, 0, None)
-    return time, volts
 
 
 # PAD TIMING

@@ -1,0 +1,12 @@
+import numpy as np
+
+STEP = 1e-12
+
+
+def triangles(heights, at, width=100e-12, length=4e-9):
+    """Narrow triangles of given heights at given times, so samples at those times are exact."""
+    time = np.arange(0.0, length, STEP)
+    volts = np.zeros_like(time)
+    for height, centre in zip(heights, at):
+        volts += height * np.clip(1 - np.abs(time - centre) / width, 0, None)
+    return time, volts
