@@ -1,14 +1,3 @@
-"""Logic bench: the self-checking Icarus benches of tx_logic, loops closed around the model.
-
-    python3 -m benches.logic_bench [--figures zq|hand] [--folder DIR]
-
-Each corner's loop figures come from benches.zq_sweep.measure(folder, corner=NAME) at tt, slow and
-fast (transistor runs of zq_replica, zq_vref, zq_sel and zq_cmp), unless --figures hand takes the
-hand-written test input tests/cases/zq_params_hand.json. The Verilog checks itself; this script
-only runs it and counts. It prints the bench's figures, cal_fail_flagged, reset_unknowns and
-failures = N, where a check or case that did not run counts as failed. It exits non-zero when a
-transistor run failed.
-"""
 import argparse
 import json
 import os

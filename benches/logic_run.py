@@ -1,11 +1,3 @@
-"""Codes from the logic: tx_logic in Icarus around the behavioural loop model (interface B).
-
-    calibrate(params, folder, r_ext_pd_ohm=None, r_ext_pu_ohm=None, valid=True) -> dict
-    slice_codes(params, mode, folder) -> dict
-
-params is the dict of benches.zq_sweep.measure (interface A). Each call compiles the RTL and the
-bench once into folder, runs vvp there and reads what it prints. Anything odd raises LogicError.
-"""
 import math
 import re
 import subprocess
@@ -21,7 +13,7 @@ MODES = {"long": 0, "short": 1}
 TAPS = {"pre2": 4, "pre1": 4, "post1": 4, "post2": 5}
 UNITS = 84
 
-# Every static pin of tx_slice that tx_logic drives, in interface B's names
+# Static pins of tx_slice that tx_logic drives
 PINS = ([f"pre2_m{k}" for k in range(4)] + ["pre2_s"] + [f"pre1_m{k}" for k in range(4)] + ["pre1_s"]
         + [f"post1_m{k}" for k in range(4)] + ["post1_s"] + [f"post2_m{k}" for k in range(5)]
         + ["post2_s"] + [f"zpu{k}" for k in range(6)] + [f"zpd{k}" for k in range(6)]
@@ -59,7 +51,7 @@ def _table(params, key):
 
 
 def check_params(params):
-    """The figures of interface A as floats, in the order of the model's file; raises ValueError."""
+    """The figures of zq_sweep.measure as floats, in the order of the model's file; raises ValueError."""
     if not isinstance(params, dict):
         raise ValueError("params must be the dict of benches.zq_sweep.measure")
     scalars = {key: _real(params, key) for key in ("vdd", "r_ext_ohm", "vref_lo", "vref_hi",

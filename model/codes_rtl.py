@@ -1,8 +1,3 @@
-"""Write rtl/tx_codes.svh, the reset values of tx_regs's two tap code sets, from model/codes.json.
-
-    python3 -m model.codes_rtl            writes rtl/tx_codes.svh
-    python3 -m model.codes_rtl --check    exits 1 when the committed include differs
-"""
 import argparse
 import json
 import sys

@@ -2,7 +2,7 @@
 // For benches only, never synthesised.
 `timescale 1ps/1ps
 
-// The figures are those of benches.zq_sweep.measure (interface A), read from a plain text file of
+// The figures are those of benches.zq_sweep.measure, read from a plain text file of
 // reals, one a line, in this order (benches/logic_run.py writes it):
 //   64 (the number of codes), vdd, r_ext_ohm, vref_lo, vref_hi, offset_lo_v, offset_hi_v,
 //   decision_ns, pd_ohm[0..63], pu_ohm[0..63]

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 RUNS = ROOT / "build/logic" / f"tests_{os.getpid()}"
 
-# Test input: hand-written replica tables in interface A's form (not simulation results)
+# Test input: hand-written replica tables in the form of zq_sweep.measure (not simulation results)
 HAND = json.loads((CASES / "zq_params_hand.json").read_text())
 
 
