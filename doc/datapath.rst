@@ -83,8 +83,9 @@ of a signed tap passes the latch's qb instead of q when the sign bit is set. Eve
 changes in the half before its mux selects it, so the delay from the select clock to the pad does
 not depend on the data path ahead of the mux.
 
-The final mux is two clocked inverters with the clock devices at the output, then an inverter for
-q and one more for qb. The one-inverter skew between q and qb is the same on both edges, so it
+The final mux is two clocked inverters with the clock devices at the supplies and the data devices
+at the output, so a select edge does not depend on the level an inner node kept from an earlier
+bit, then an inverter for q and one more for qb. The one-inverter skew between q and qb is the same on both edges, so it
 shifts the differential crossing by half of it and adds no duty error. predrv_tap is two
 inverters per leg, both stages in proportion to the units the tap can drive (parameter units, 15
 or 31). tap_main holds the main final mux and predriver, sized so its delay matches the other taps.
@@ -143,16 +144,19 @@ Ports
    * - tx_slice
      - as the slice interface
      - 1736
-     - four clk_buf, ser_8to2, tap_retimer, sst_driver (1260), two pad_esd
+     - four clk_buf, ser_8to2, tap_retimer, sst_driver, two pad_esd, and since the calibration was
+       added zq_replica, zq_vref, zq_sel and zq_cmp
 
-The data path of tx_slice, the driver left out, holds 476 transistors.
+The counts above were taken before the tap-timing repairs, which brought the driver from 1260 to
+1404 transistors, and before the calibration blocks were added. The data path of tx_slice, the
+driver left out, held 476 transistors then.
 
 Clock and data sources
 ----------------------
 
 benches/sources.py sets one timing for every corner. I rises first at 1 ns, Q follows by 200 ps,
-ck625 rises 260 ps and ck312 990 ps after an I rise. At tt the even and odd streams then change
-about 400 ps after the first latch closes. The bytes are applied half a ck312 period ahead of the
+ck625 rises 110 ps and ck312 840 ps after an I rise, the middle of the clock window common to every
+corner and crossing (see the clock interface below). The bytes are applied half a ck312 period ahead of the
 ck312 rise that samples them, less 60 ps for the kit buffers. sample_312, sample_625, pair_start,
 retime_edge and tap_bit_start give the edges of this plan, and AGGRESSOR_T0 is the start of the
 first main bit at the clock sources. data_sources takes a supply net for its buffers (vdd unless
