@@ -50,12 +50,13 @@ def solve_rounds(folder, applied, trim, store, rounds=ROUNDS, solver=lane_bench.
     return rounds, False
 
 
-def store(solved, rounds, repeated):
+def store(solved, rounds, settled):
     stored = {
         "generated_by": "make codes (benches/make_codes.py): tau2 sweep at tt on transistor tap edges "
-                        "simulated with the stored set of each mode applied, repeated with each new set",
+                        "simulated with the stored set of each mode applied, repeated with each new set until "
+                        "each mode gives back its set or a cycle (then the smaller S is kept)",
         "rounds": rounds,
-        "repeated": repeated,
+        "settled": settled,
         "long_mode": solved["long"],
         "short_mode": solved["short"],
     }
@@ -67,10 +68,10 @@ def main():
         raise SystemExit("the register values are solved at the typical corner")
     folder = spice.ROOT / "build" / "codes"
     applied, trim = lane_bench.corner_codes(folder)
-    rounds, repeated = solve_rounds(folder, applied, trim, store)
+    rounds, settled = solve_rounds(folder, applied, trim, store)
     print(lane_bench.CODES_FILE.read_text(), end="")
     print(f"rounds = {rounds}")
-    print(f"repeated = {int(repeated)}")
+    print(f"settled = {int(settled)}")
 
 
 if __name__ == "__main__":

@@ -259,12 +259,12 @@ the committed include differs from what the generator makes.
      - LONG_PRE2, LONG_PRE1, LONG_POST1, LONG_POST2
      - rw
      - [3:0] magnitude ([4:0] for post2), [7] sign
-     - long set of model/codes.json: +3, -11, 0, -21
+     - long set of model/codes.json: +2, -12, 0, -19
    * - 0x5 to 0x8
      - SHORT_PRE2, SHORT_PRE1, SHORT_POST1, SHORT_POST2
      - rw
      - as the long set
-     - short set of model/codes.json: +1, -4, +1, -11
+     - short set of model/codes.json: 0, 0, -1, -10
    * - 0x9
      - TRIM
      - rw
