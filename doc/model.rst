@@ -274,13 +274,13 @@ solves on. Post1 of the long set, stored at 0, gets a code from the first round,
 Results
 -------
 
-The budget below is from one run of ``signoff sim signoff/orcfirdriver.toml model --corner C``
-at each corner, on today's circuits and stored codes (long +3, -11, 49, 0, -21 and short
-+1, -4, 67, +1, -11), before the driver repairs and the codes solved after them are merged. The
-tap edges are transistor simulations of the schematic ``sst_driver`` with its final muxes and
-predrivers at the corner, with the hand trim of the corner. Every figure after the pad edges is
-from the model. The stretch figures assume 1 ps rms TX and 1 ps rms clock random jitter and no
-other noise. The lane, which gives the model agreement, was not run.
+The budget below is from the model bench (``signoff run signoff/orcfirdriver.toml`` in one
+clean-clone run of ``.ci/run``) at each corner, with the codes tx_regs loads (long +2, -12, 51,
+0, -19 and short 0, 0, 73, -1, -10, solved by ``make codes`` after the tap-timing repairs) and
+the trim tx_logic finds at the corner. The tap edges are transistor simulations of the schematic
+``sst_driver`` with its final muxes and predrivers. Every figure after the pad edges is from the
+model. The stretch figures are estimates that assume 1 ps rms TX and 1 ps rms clock random
+jitter and no other noise.
 
 .. list-table::
    :header-rows: 1
@@ -290,87 +290,59 @@ other noise. The lane, which gives the model agreement, was not run.
      - slow
      - fast
    * - ``long_cursor_less_isi_mvppd`` (mVppd)
-     - 155.9
-     - 137.9
-     - 167.3
+     - 163.0
+     - 157.3
+     - 169.4
    * - ``long_fext1_bench_mvppd``, ``long_fext2_bench_mvppd`` (mVppd)
-     - 41.6 each
-     - 43.4 each
-     - 30.5 each
+     - 63.1 each
+     - 23.1 each
+     - 33.6 each
    * - ``long_fext1_worst_mvppd``, ``long_fext2_worst_mvppd`` (mVppd)
      - 63.1 each
      - 59.9 each
      - 66.2 each
-   * - ``long_eye_mvppd`` (mVppd)
-     - 29.8
-     - 18.1
-     - 34.8
-   * - ``long_duty_ps`` (ps)
-     - 18.7
-     - 21.9
-     - 9.6
-   * - ``long_tap_timing_ps`` (ps)
-     - 9.5
-     - 16.7
-     - 6.5
-   * - ``timing_margin_ui`` (UI, at least 0.3, stretch)
-     - 0.248
-     - 0.177
-     - 0.270
-   * - ``edge_jitter_ui`` (UI, at most 0.15, stretch)
-     - 0.253
-     - 0.293
-     - 0.215
-   * - ``short_cursor_less_isi_mvppd`` (mVppd)
-     - 622.7
-     - 576.6
-     - 649.0
-   * - ``short_fext1_worst_mvppd``, ``short_fext2_worst_mvppd`` (mVppd)
-     - 83.0 each
-     - 78.8 each
-     - 87.1 each
-   * - ``short_eye_mvppd`` (mVppd, at least 250)
-     - 456.8
-     - 419.0
-     - 474.8
-   * - ``short_duty_ps`` (ps)
-     - 27.4
-     - 55.6
-     - 20.5
-   * - ``short_tap_timing_ps`` (ps)
-     - 14.4
-     - 22.8
-     - 13.1
+   * - ``long_eye_mvppd``, both aggressors at their worst phase (mVppd)
+     - 36.9
+     - 37.5
+     - 37.0
+   * - ``long_duty_ps``, ``long_tap_timing_ps`` (ps)
+     - 7.2, 4.3
+     - 7.3, 4.2
+     - 4.6, 5.6
+   * - ``short_eye_mvppd``, both aggressors (mVppd, row short_eye_model)
+     - 535.4
+     - 514.5
+     - 555.8
+   * - ``short_duty_ps``, ``short_tap_timing_ps`` (ps)
+     - 7.3, 5.6
+     - 14.4, 6.6
+     - 7.9, 5.9
+   * - ``timing_margin_ui`` (estimate, stretch row, at least 0.3)
+     - 0.271
+     - 0.268
+     - 0.271
+   * - ``edge_jitter_ui`` (stretch row, at most 0.15)
+     - 0.201
+     - 0.206
+     - 0.213
 
-The long channel keeps 18 mVppd at slow with both aggressors at their worst phase, against the
-10 mVppd of the pulse model of the first lane. At the bench's phase each aggressor costs
-43 mVppd at slow, about 17 less than at its worst. Crosstalk at its worst phase takes 120 of the
-138 mVppd that the codes leave, so the timing margin estimate falls short of 0.3 UI at every
-corner and the worst-case edge spread is above 0.15 UI. Duty error of up to 56 ps (short mode,
-slow) and tap timing of up to 23 ps are above the 10 ps of the tap-timing rules, and the
-codes are to be solved again once the driver repairs are merged.
+The repairs and the codes solved after them recovered cursor: at slow, cursor less residual ISI
+is 157 mVppd against 138 before the repairs and the 200 mVppd of the plan, and the worst-phase
+eye is 37 mVppd against 18. Crosstalk at its worst phase still takes 120 mVppd, so both stretch
+rows are missed (printed, gating nothing). Duty and tap timing of the pad edges, as the model
+reads them, are 7 ps and 4 ps in long mode at slow.
 
-``doc/plots/bathtub_long_slow.png`` is from one run of ``python3 -m model.plot_bathtub`` at the
-slow corner with the same codes. It gave the same cursor less ISI (137.9 mVppd), eye (18.1
-mVppd) and timing margin (0.177 UI) as the model bench at slow.
+``doc/plots/bathtub_long_slow.png`` is from one run of ``make bathtub`` (``python3 -m
+model.plot_bathtub --corner slow``) with the same codes. It gave the same cursor less ISI
+(157.3 mVppd), eye (37.5 mVppd) and timing margin (0.268 UI) as the model bench at slow.
 
-``python3 -m model.plot_sweep`` writes ``doc/plots/tau2_sweep.png`` (S against tau2 for
-both sets on both channels, with the chosen set marked) and prints the chosen codes.
-``fir.choose_codes`` and the plot give S for full-scale taps, so 1/S is the cursor in
-volts. By default the script simulates the tap edges at the corner in ``SIGNOFF_CORNER`` (tt
-when unset), with the stored code set of each channel's mode applied, and stops with an error
-when the driver bench is missing. ``--ideal-driver`` feeds it ideal pad pulses instead (1.2 Vppd for 84 units,
-50 ps edges), and the plot title says which was used.
-
-A run of ``python3 -m model.plot_sweep`` at tt gave the figures below, from the model fed
-by transistor driver pulses. That run came before the model took separate edges: it simulated
-one-UI pulses of ``sst_driver`` with each tap alone at full scale (main at 84 units), and its
-eyes are by peak distortion of the pulses. The script has not been run again since. The plot in
-``doc/plots/tau2_sweep.png`` is from that run. The figures move whenever the channel
-parameters or the driver change. Eye heights are by
-peak distortion. The crosstalk column has both aggressors (a one-UI open-circuit pulse of
-2 vdd behind 100 Ohm, as the bench's 0 to vdd sources behind 50 Ohm a leg give) at the
-common delay, swept in 25 ps steps over a UI, that gives the smallest eye.
+``make plots`` (``python3 -m model.plot_sweep``) writes ``doc/plots/tau2_sweep.png`` (S against
+tau2 for both sets on both channels, with the chosen set marked) from tap edges simulated at tt
+with the stored set of each mode applied and the trim tx_logic finds there, and prints the
+figures below. ``--ideal-driver`` feeds it ideal pad pulses instead (1.2 Vppd for 84 units,
+50 ps edges), and the plot title says which was used. Eye heights are by peak distortion of the
+model; the crosstalk column has both aggressors at the common delay, swept in 25 ps steps over a
+UI, that gives the smallest eye.
 
 .. list-table::
    :header-rows: 1
@@ -379,28 +351,24 @@ common delay, swept in 25 ps steps over a UI, that gives the smallest eye.
      - smallest S, T/2 set (1/V)
      - smallest S, T-spaced set (1/V)
      - chosen tau2 (UI)
-     - chosen S (1/V)
-     - codes (pre2, pre1, main, post1, post2)
+     - codes of the solve on the stored set (pre2, pre1, main, post1, post2)
      - eye, no crosstalk (mVppd)
      - eye, both aggressors (mVppd)
    * - long
-     - 4.60
-     - 3.66
-     - -0.0875
-     - 4.60
-     - +3, -11, 49, 0, -21
-     - 157
-     - 31
+     - 4.51
+     - 3.59
+     - -0.050
+     - +2, -12, 51, -1, -18
+     - 164.8
+     - 39.7
    * - short
-     - 1.40
-     - 1.26
-     - -0.0875
-     - 1.40
-     - +1, -4, 67, +1, -11
-     - 620
-     - 508
+     - 1.28
+     - 1.23
+     - -0.100
+     - 0, 0, 73, -1, -10
+     - 693.8
+     - 562.3
 
-The half-baud set needs a larger S than the T-spaced set on both channels because its
-target also holds the edge samples. The long channel's peak-distortion eye with both
-aggressors (31 mVppd) is below the 60 mVppd of the lane row, as the eye budget expected
-for peak distortion. That row is judged on the lane's own 127 bits, not on this worst case.
+The long solve gives the other set of the cycle that ``make codes`` met (post1 -1, post2 -18),
+since the plot solves once on the stored set. The half-baud set needs a larger S than the
+T-spaced set on both channels because its target also holds the edge samples.

@@ -13,17 +13,23 @@ offset tau2 that keeps the set with the smallest sum of |c_n| (Chen et al.,
 "Transmitter Equalizer Optimization for 10-Gb/s Data Transmission through
 Lossy Backplane", sections III and IV). The taps drive a segmented
 source-series-terminated driver of 84 units of 4.2 kOhm a leg with 6-bit
-impedance trim.
+impedance trim, which the slice calibrates itself against two off-chip
+600 Ohm resistors.
 
 ## Block diagram
 
 ```
-word[15:0] @156.25M -> tx_prbs / tx_gearbox (RTL, 16:8) -> d[7:0] @312.5 Mb/s
+word[15:0] @156.25M -> tx_logic (tx_prbs, tx_gearbox 16:8) -> d[7:0] @312.5 Mb/s
   -> sg13g2_buf_2 x8 -> ser_8to2 (ser_mux2 at 312.5 and 625 MHz) -> even, odd @1.25 Gb/s
   -> tap_retimer (rt_latch on I, Ib, Q, Qb; sign_swap) -> final_mux / tap_main x5
   -> predrv_tap -> sst_driver (seg_select, sst_unit x18 pairs) -> pad_esd -> txp, txn
   -> coupled RLGC channel with two aggressor pairs -> 100 Ohm, 200 fF a side
 clk_buf x4 (cki, ckib, ckq, ckqb) feed the retimer; two more inside ser_8to2
+
+tx_logic (tx_regs, tx_zcal, tx_seq) -> tap codes, zpu[5:0], zpd[5:0], oe, cal_en, cal_pu, cal_ck
+  zq_replica (21 units, zqd pulled down, zqu pulled up) -> zq_sel <- zq_vref (vdd/4, 3 vdd/4)
+  zq_sel -> zq_cmp (StrongARM, NMOS and PMOS pairs) -> cal_out, cal_valid -> tx_zcal
+  board: 600 Ohm from zqd to vdd, 600 Ohm from zqu to vss
 ```
 
 | tap | delay | phase | name | code | segments (units) |
@@ -34,63 +40,127 @@ clk_buf x4 (cki, ckib, ckq, ckqb) feed the retimer; two more inside ser_8to2
 | 3 | 3T/2 | Q | post1 | 4 bit + sign | 1, 2, 4, 8 |
 | 4 | 2T | I | post2 | 5 bit + sign | 1, 2, 4, 8, 16 |
 
+ck625 and ck312 come from outside the slice with a fixed phase to cki. In
+the benches a ck625 rise comes 110 ps and a ck312 rise 840 ps after an I
+rise. The data path keeps its bit order for ck625 rises from 146 ps before
+to 374 ps after an I rise at every corner and crossing (clock interface
+section of the data path notes).
+
+## Calibration and bring-up
+
+tx_seq resets the slice, calibrates, loads the tap codes of the selected
+mode from tx_regs, enables the output and raises ready. Each step is timed
+out at 1024 word clocks. tx_zcal searches zpd and then zpu, MSB first, six
+decisions each taken 8 word clocks after the trial code and only on
+cal_valid, so a calibration takes 110 word clocks.
+
+- The pull-down replica pulls zqd against 600 Ohm to vdd and is compared
+  with vdd/4. The pull-up replica pulls zqu against 600 Ohm to vss and is
+  compared with 3 vdd/4, so each replica works at the driver's own drop.
+- cal_out is high when the replica node is above its reference, in both
+  searches. tx_zcal adds pull-down fingers and removes pull-up fingers on a
+  high cal_out.
+- A search keeps the code it ends on. cal_fail is set only if one more
+  compare at an end code still shows the reference beyond it. A wait of
+  1024 word clocks for cal_valid sets cal_timeout and keeps the codes.
+  Neither stops the sequence, so the output is still enabled.
+- cal_en is low outside calibration, which cuts the replicas and the
+  reference string (about 3.6 mW while on).
+
+The lane, driver, model and zcal benches take their trim from tx_logic
+itself at each corner: the replica, reference, selector and comparator are
+simulated as transistors at the corner, and tx_logic then runs in Icarus
+from reset to ready against a model with exactly those figures. The tap
+codes are tx_regs's reset values for the mode. No bench sets a code by
+hand. The register map and the sequencer are in `doc/logic.rst`.
+
 ## Results
 
 Every figure below comes from a transistor simulation of the schematic
-leaves (no layout is drawn yet) or from the model, as the source column
-says. They are from one run of `signoff run signoff/orcfirdriver.toml` (as
-in `.ci/run`), which runs the benches lane, model and driver at every corner
-and channel at tt. `signoff sim signoff/orcfirdriver.toml BENCH --corner C`
-repeats one of them. The
-lane carries PRBS7 through the long channel with both aggressors switching,
-and compares 128 bits after its lead-in out of 180 simulated. A short run
-proves no low error rate, and ngspice's devices are silent in transient, so
-a count of zero errors is a count and not a rate.
+leaves (no layout is drawn yet), from the model, or from logic simulation,
+as the source column says. They are from one run of `.ci/run` on a clean
+clone, whose `signoff run signoff/orcfirdriver.toml` runs every bench at
+tt, slow and fast (channel at tt, logic once, mismatch rows over 8 samples
+at tt). In that run the driver bench stopped at its time-out of 20 minutes
+at every corner, so its figures here come from `signoff sim
+signoff/orcfirdriver.toml driver` on a clean clone of the next commit,
+which gives the bench 60 minutes and took 19. `signoff sim
+signoff/orcfirdriver.toml BENCH --corner C` repeats one of them. The lane carries PRBS7 through the long channel with both
+aggressors switching, and compares 128 bits after its lead-in out of 180
+simulated. A short run proves no low error rate, and ngspice's devices are
+silent in transient, so a count of zero errors is a count and not a rate.
+Rows marked own are the project's own, beside the specification's.
 
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| lane_prbs_tt, lane_prbs | errors in 128 bits | 0 | 0 | 0 | 0 | schematic |
-| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 159 | 128 | 175 | schematic |
-| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.733 | 0.676 | 0.691 | schematic |
-| lane_energy | energy (pJ/bit), clock buffers included | 14 at tt | 5.88 | 5.05 | 6.72 | schematic |
-| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 10.4 | 16.1 | 6.4 | model and schematic |
-| short_eye_model | short-channel eye, short-mode codes, both aggressors (mVppd) | 250 | 508 | 477 | 547 | model (peak distortion) |
-| return_loss | worst Sdd11 to 1.25 GHz (dB) | -12 | -16.2 | -16.9 | -15.6 | schematic |
-| deemphasis_max | largest post-tap de-emphasis (dB) | 9 | 11.18 | 10.97 | 11.34 | schematic |
-| deemphasis_step | largest step up to 9 dB (dB) | 1 | 0.58 | 0.63 | 0.59 | schematic |
-| deemphasis_zero | post tap off (dB) | ±0.2 | 0.00 | 0.00 | 0.00 | schematic |
-| channel_long_loss, channel_short_loss | Sdd21 loss at 1.25 GHz (dB) | 13.5 to 14.5, 3.5 to 4.5 | 14.01, 4.00 | | | ladder (.ac) |
-| channel_long_fext, channel_short_fext | FEXT of each aggressor (dB) | -31 to -29 | -30.12, -30.02 | | | ladder (.ac) |
-| channel_ladder_pulse | ladder pulse against FFT of S21 (% of peak) | 5 | 2.29 | | | ladder and model |
+| lane_prbs_tt, lane_prbs | errors in 128 bits, PRBS7, long channel, both aggressors | 0 | 0 | 0 | 0 | schematic, lane |
+| lane_bits | bits compared (of 180 simulated) | 127 | 128 | 128 | 128 | schematic, lane |
+| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 140 | 169 | 187 | schematic, lane |
+| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.844 | 0.678 | 0.736 | schematic, lane |
+| lane_energy | energy (pJ/bit), clock buffers included, calibration off | 14 at tt | 6.72 | 5.83 | 7.63 | schematic, lane |
+| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 4.9 | 2.2 | 1.2 | model and schematic |
+| zcal_pullup | pull-up impedance at the found code, worse leg (Ohm) | 45 to 55 | 50.35 | 50.16 | 50.36 | schematic, zcal |
+| zcal_pulldown | pull-down impedance at the found code, worse leg (Ohm) | 45 to 55 | 50.12 | 50.45 | 49.97 | schematic, zcal |
+| zcal_pullup_mismatch, zcal_pulldown_mismatch | 8 mismatch samples at tt (Ohm) | 45 to 55 | 49.90 to 51.66, 49.05 to 50.82 |  |  | schematic, zcal |
+| zcal_trim_step (own) | largest trim step, either leg (%) | 2 | 1.56 | 1.73 | 1.63 | schematic, zcal |
+| zcal_code0, zcal_code63 (own) | code 0 at fast, code 63 at slow (Ohm) | at least 55, at most 45 |  | 43.1 | 57.3 | schematic, zcal |
+| zcal_comparator_offset (own) | comparator offset, mean and 3 sigma of 8 samples (mV) | ±5 | -8.5 to +6.3 (missed) |  |  | schematic, zcal |
+| return_loss | worst Sdd11 to 1.25 GHz (dB) | -12 | -16.2 | -16.8 | -15.6 | schematic, driver |
+| deemphasis_max | largest post-tap de-emphasis (dB) | 9 | 11.18 | 10.98 | 11.34 | schematic, driver |
+| deemphasis_step | largest step up to 9 dB (dB) | 1 | 0.58 | 0.63 | 0.58 | schematic, driver |
+| deemphasis_zero | post tap off (dB) | ±0.2 | 0.00 | 0.00 | 0.00 | schematic, driver |
+| tap_skew (own) | worst tap edge from its T/2 slot, both modes (ps) | 10 | 10.5 (missed) | 14.6 (missed) | 12.1 (missed) | schematic, driver |
+| pulse_width_error (own) | worst one-UI pad pulse from 400 ps, both modes (ps) | 10 | 8.4 | 18.4 (missed) | 9.3 | schematic, driver |
+| clock_margin (own) | bench phase of ck625 and ck312 from the nearer window edge (ps) | 150 | 322 | 262 | 258 | schematic, clock |
+| short_eye_model | short-channel eye, short-mode codes, both aggressors (mVppd) | 250 | 535 | 514 | 556 | model (peak distortion) |
+| timing_margin_model (stretch) | estimated timing margin at 1e-12, long channel, crosstalk (UI) | 0.3 | 0.271 | 0.268 | 0.271 | model (estimate) |
+| edge_jitter_model (stretch) | spread of far-end edge crossings, long channel (UI) | 0.15 | 0.201 | 0.206 | 0.213 | model |
+| logic_bench | failed checks of the logic bench, 235 checks | 0 | 0 |  |  | logic simulation |
+| logic_cal_unreachable | references beyond the trim range that set cal_fail | 2 | 2 |  |  | logic simulation |
+| logic_reset | output bits unknown after reset, four start states | 0 | 0 |  |  | logic simulation |
+| channel_long_loss, channel_short_loss | Sdd21 loss at 1.25 GHz (dB) | 13.5 to 14.5, 3.5 to 4.5 | 14.01, 4.00 |  |  | ladder (.ac) |
+| channel_long_fext, channel_short_fext | FEXT of each aggressor (dB) | -31 to -29 | -30.12, -30.02 |  |  | ladder (.ac) |
+| channel_ladder_pulse | ladder pulse against FFT of S21, long and short (% of peak) | 5 | 2.29, 1.46 |  |  | ladder and model |
 
-The impedance rows wait for the calibration loop (see `signoff/pending`).
-Until then the trim is set by hand at each corner, the code nearest 50 Ohm
-in the impedance sweep (`python3 -m benches.impedance`):
+The model's stretch figures are estimates. The timing margin at 1e-12
+assumes 1 ps rms of random jitter at the transmitter and 1 ps rms on the
+clock, and takes every ISI and crosstalk term at its worst sign at once.
+Three rows are missed after three recorded attempts each and stand in
+`signoff/pending` with their best figures (design notes): tap_skew,
+pulse_width_error at slow, and the comparator offset.
+
+The trim that tx_logic finds at each corner (zcal bench, on the
+transistor figures of that corner):
 
 | corner | zpu | zpd | pull-up | pull-down |
 |---|---|---|---|---|
-| tt | 26 | 24 | 49.8 Ohm | 50.1 Ohm |
-| slow | 45 | 45 | | |
-| fast | 10 | 12 | | |
+| tt | 25 | 24 | 50.35 Ohm | 50.12 Ohm |
+| slow | 45 | 44 | 50.16 Ohm | 50.45 Ohm |
+| fast | 9 | 12 | 50.36 Ohm | 49.97 Ohm |
 
-The register values of both modes are solved once, at tt, and every corner
-loads them (`model/codes.json`, made by `make codes`):
+The register values of both modes are solved once, at tt, on tap edges
+simulated with each mode's own set applied, and every corner loads them
+from tx_regs (`model/codes.json` and `rtl/tx_codes.svh`, made by
+`make codes`, which took three rounds: the short set repeated, and the long
+set alternated with +2 -12 51 -1 -18, so the one of smaller S was kept):
 
 | mode | pre2 | pre1 | main | post1 | post2 | tau2 (UI) | S (1/V) |
 |---|---|---|---|---|---|---|---|
-| long | +3 | -11 | 49 | 0 | -21 | -0.0875 | 4.59 |
-| short | +1 | -4 | 67 | +1 | -11 | -0.0875 | 1.40 |
+| long | +2 | -12 | 51 | 0 | -19 | -0.050 | 4.46 |
+| short | 0 | 0 | 73 | -1 | -10 | -0.100 | 1.28 |
 
-The T/2 set needs a larger S than a T-spaced five-tap set on both channels,
-because its target also fixes the edge samples (`doc/plots/tau2_sweep.png`).
-The stretch rows (timing margin and edge-jitter spread) are not computed
-yet.
+Long mode stores post1 at 0 and short mode pre2 and pre1, so their
+responses are simulated with the 1-unit segment switched to them. The T/2
+set needs a larger S than a T-spaced five-tap set on both channels, because
+its target also fixes the edge samples (`doc/plots/tau2_sweep.png`).
 
 Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
-`tau2_sweep.png` (model, fed by transistor driver pulses at tt, made by
-`make plots`), `lane_eye_tt.png` and `lane_eye_slow.png` (schematic
-transistor lane, 128 bits compared of 180 simulated, made by
-`python3 -m model.plot_eye` on the lane run folder).
+`tau2_sweep.png` (model, fed by transistor tap edges at tt, made by
+`make plots`), `bathtub_long_slow.png` (model, peak distortion over every
+bit pattern on transistor tap edges at slow, made by `make bathtub`),
+`lane_eye_tt.png` and `lane_eye_slow.png` (schematic transistor lane, 128
+bits compared of 180 simulated, made by `python3 -m model.plot_eye` on the
+lane run folder).
 
 ## Use
 
@@ -103,8 +173,13 @@ make test
 ```
 
 `make test` is the test command. `make codes` solves the register values of
-both modes on transistor driver pulses at the typical corner and writes
-`model/codes.json` (a generated file, committed with its generator).
+both modes at the typical corner on transistor tap edges simulated with each
+mode's stored set applied, repeats with the new sets until each mode settles
+(three rounds at most), writes `model/codes.json` and regenerates
+`rtl/tx_codes.svh`, the reset values of tx_regs (both generated files,
+committed with their generators). `make crossings` runs each block's
+shortest bench at the four corner crossings (`doc/crossings.rst`),
+`make bathtub` and `make plots` remake the model's plots, and
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`).
 
 The project needs these tools on the PATH: ngspice (45), Icarus Verilog,
@@ -120,23 +195,9 @@ OPEN. The IHP SG13G2 kit is read from `$PDK_ROOT`.
 | circuits | leaf subcircuits, one a file |
 | circuits/levels | ser_8to2, tap_retimer, sst_driver, tx_slice (they only connect leaves) |
 | channel | channel parameter files and the ladder generator |
-| rtl, tb | SystemVerilog logic and its Icarus benches |
-| model | channel S-parameters, tau2 sweep and codes, eye and lane measurements |
+| rtl, tb | SystemVerilog logic, its generated code include, and its Icarus benches with the calibration loop model |
+| model | channel S-parameters, tap edges, tau2 sweep and codes, budget, eye and lane measurements |
 | benches | ngspice benches and the scripts behind the sign-off benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | pytest tests; tests/cases holds inputs written here |
-| doc | design review, design notes, plots |
-
-## Calibration, as it will be built
-
-The calibration blocks are not built yet. These rules bind them:
-
-- The pull-down replica pulls zq against an off-chip 600 Ohm to vdd and is
-  compared with vdd/4. The pull-up replica pulls its own pin against a
-  second off-chip 600 Ohm to vss and is compared with 3 vdd/4, so each
-  replica works at the driver's own drop.
-- cal_out is high when the replica node is above its reference, in both
-  searches. tx_zcal adds pull-down fingers on a high cal_out and removes
-  pull-up fingers on a high cal_out.
-- A search keeps the code it ends on. cal_fail is set only if one more
-  compare at an end code still shows the reference beyond it.
+| tests | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
+| doc | design review, design notes, block notes (calibration, logic, driver, data path, model, channel, crossings), plots |
