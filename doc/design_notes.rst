@@ -25,11 +25,21 @@ Tap pulses through bench buffers
    which the codes see, because the model takes the pulses as simulated.
 
 CPU time of the lane
-   The transistor lane costs about 8 to 11 CPU seconds a simulated bit (1470 to 1982 s for
-   180 bits, depending on the corner and the load of the machine), against about one in the CPU
-   budget. The slice alone is about 18 CPU seconds a simulated ns, and the
-   long ladder, with its 16525 elements, adds about 17 ms a time step. The three corners run side
-   by side in the sign-off, so CI took 39 minutes against the 30 that it aims at.
+   The transistor lane costs about 10 to 11 CPU seconds a simulated bit. In the clean-clone run
+   after the tap-timing repairs and with the calibration blocks in tx_slice it took 1874, 2021
+   and 2021 CPU seconds for 180 bits at tt, slow and fast (10.4, 11.2 and 11.2 a bit), against
+   about one in the plan's CPU budget. The three corners run side by side in the sign-off, which
+   took 74.5 minutes of wall time in all against the 30 that CI aims at. The lane's cost is not
+   reduced yet.
+
+Driver bench past its time-out
+   Symptom: in a clean-clone run every corner of the driver bench printed nothing and the four
+   driver rows had no value, with the bench stopped after 20 minutes. Cause: the bench now runs
+   the calibration (about 65 CPU seconds) and simulates every tap's four edges for both modes' code
+   sets and main alone at 8 and 84 units, two ngspice runs at a time, and under the sign-off's
+   load it needs about 19 minutes. Fix: the bench's time-out is 60 minutes, the zcal bench's 45
+   (a mismatch sample took up to 21 minutes) and the lane's 90. A clean-clone run of the driver
+   bench alone then finished all three corners in 19 minutes.
 
 KLU in the lane
    Symptom: with ``.option klu`` the lane at tt took 1179 CPU seconds against 1982, but at slow it
