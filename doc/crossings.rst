@@ -56,8 +56,10 @@ of crossings on its command line restrict it to those. It calls the existing ben
 with SIGNOFF_CORNER set to the crossing and the sign-off variables cleared, so every deck takes
 the crossing's model sections from the benches' own header. At each crossing it runs:
 
-- the impedance sweep of the sst_driver (both legs, codes 0 to 63), whose codes nearest 50 Ohm
-  on txp then trim the driver in the benches that follow,
+- the impedance sweep of the sst_driver (both legs, codes 0 to 63),
+- the calibration: zq_replica, zq_vref, zq_sel and zq_cmp as transistors at the crossing, then
+  tx_logic in Icarus against a model with exactly those figures, and the driver's own impedance
+  at the codes it finds (from the sweep above); the benches that follow run at that trim,
 - ser_8to2 with four bytes (32 bits) into the first retiming latches,
 - tap_retimer into the sst_driver, once, with pre2 and post1 negative and pre1 and post2
   positive, so that every sign_swap is met in both states (120 bits at the five predriver
@@ -66,20 +68,18 @@ the crossing's model sections from the benches' own header. At each crossing it 
 
 The run without signs is left out, because the signed run covers every block that it does.
 Any bench that stops is a failed row with its error, and the runner exits non-zero on any failed
-row. The calibration blocks and the driver's tap timing at the pad are not built yet and have
-no rows. The runner's bench list is where they join.
-
-The latch settling figure is new in this runner. It is taken from the same waveforms as the
-bench's own figures, at the five latch outputs that the bench records (E0, O1, E1, O2, E2). Each
-output edge is set against the nearest edge of its mux's select clock that selects it, so a late
-edge is negative. These five cover the four clock phases of the retimer.
+row. The latch settling figure is taken from the same waveforms as the retimer bench's own
+figures, at the five latch outputs that the bench records (E0, O1, E1, O2, E2). Each output edge
+is set against the nearest edge of its mux's select clock that selects it, so a late edge is
+negative.
 
 Results
 -------
 
-The figures are from the schematic, from one run of ``make crossings``, whose ngspice runs took
-1246 CPU seconds for all four crossings. Every judged figure passes at every crossing. Rows
-marked info carry no limit of their own.
+The figures are from the schematic after the tap-timing repairs and with the calibration blocks,
+from one run of ``make crossings``, whose ngspice runs took 1756 CPU seconds for all four
+crossings. Every judged figure passes at every crossing (0 of 100 fail). Rows marked info carry
+no limit of their own.
 
 .. list-table::
    :header-rows: 1
@@ -93,16 +93,8 @@ marked info carry no limit of their own.
      - fast_passives_slow
      - result
    * - sst_unit
-     - code 0, lowest leg (Ohm)
-     - 55 or more
-     -
-     - 63.05
-     -
-     - 65.46
-     - pass
-   * - sst_unit
      - code 63, highest leg (Ohm)
-     - 45 or less
+     - <= 45
      - 40.48
      -
      - 38.92
@@ -110,14 +102,14 @@ marked info carry no limit of their own.
      - pass
    * - sst_unit
      - largest trim step (%)
-     - 2
+     - <= 2
      - 1.78
      - 1.72
      - 1.82
      - 1.65
      - pass
    * - sst_unit
-     - pull-up, code nearest 50 Ohm (Ohm)
+     - pull-up code nearest 50 Ohm (Ohm)
      - 45 to 55
      - 49.83
      - 50.12
@@ -125,16 +117,64 @@ marked info carry no limit of their own.
      - 50.17
      - pass
    * - sst_unit
-     - pull-down, code nearest 50 Ohm (Ohm)
+     - pull-down code nearest 50 Ohm (Ohm)
      - 45 to 55
      - 49.80
      - 49.81
      - 50.05
      - 50.30
      - pass
+   * - zq_replica zq_vref zq_sel zq_cmp
+     - cal_fail
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - pass
+   * - zq_replica zq_vref zq_sel zq_cmp
+     - cal_timeout
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - pass
+   * - zq_replica zq_vref zq_sel zq_cmp
+     - zpu found
+     -
+     - 38
+     - 17
+     - 34
+     - 20
+     - info
+   * - zq_replica zq_vref zq_sel zq_cmp
+     - zpd found
+     -
+     - 35
+     - 25
+     - 34
+     - 22
+     - info
+   * - zq_replica zq_vref zq_sel zq_cmp
+     - pull-up at the found code, worse leg (Ohm)
+     - 45 to 55
+     - 50.35
+     - 50.12
+     - 50.40
+     - 50.17
+     - pass
+   * - zq_replica zq_vref zq_sel zq_cmp
+     - pull-down at the found code, worse leg (Ohm)
+     - 45 to 55
+     - 50.24
+     - 50.37
+     - 50.52
+     - 50.30
+     - pass
    * - ser_mux2
      - bits out of order, of 32
-     - 0
+     - <= 0
      - 0
      - 0
      - 0
@@ -142,63 +182,63 @@ marked info carry no limit of their own.
      - pass
    * - clk_buf
      - I-Q error, ci to cq (ps)
-     - ±10
-     - -6.40
-     - -6.56
-     - -7.56
-     - -4.63
+     - -10 to 10
+     - -5.42
+     - -3.82
+     - -5.50
+     - -3.13
      - pass
    * - clk_buf
      - I-Q error, cib to cqb (ps)
-     - ±10
-     - -8.31
-     - -7.47
-     - -9.52
-     - -5.07
+     - -10 to 10
+     - -8.92
+     - -7.03
+     - -9.98
+     - -5.24
      - pass
    * - clk_buf
      - duty error (ps)
-     - ±10
-     - 3.63
-     - -5.22
-     - -3.35
-     - -2.39
+     - -10 to 10
+     - 4.55
+     - -4.28
+     - -2.92
+     - -1.69
      - pass
    * - rt_latch
      - first latch setup (ps)
-     - 150 or more
-     - 349
-     - 418
-     - 353
-     - 439
+     - >= 150
+     - 497.08
+     - 567.44
+     - 501.14
+     - 589.28
      - pass
    * - rt_latch
      - first latch hold (ps)
-     - 150 or more
-     - 420
-     - 368
-     - 420
-     - 349
+     - >= 150
+     - 269.71
+     - 218.47
+     - 269.64
+     - 199.74
      - pass
    * - rt_latch
-     - settled before its mux selects it, worst latch (ps)
-     - 100 or more
-     - 172
-     - 292
-     - 184
-     - 314
+     - settled before select, worst latch (ps)
+     - >= 100
+     - 210.87
+     - 282.09
+     - 204.32
+     - 306.90
      - pass
    * - rt_latch
      - clock-to-q (ps)
      -
-     - 172
-     - 112
-     - 176
-     - 90
+     - 188.27
+     - 122.85
+     - 196.46
+     - 97.33
      - info
    * - sign_swap
-     - errors, negated taps (pre2, post1)
-     - 0
+     - errors, negated taps
+     - <= 0
      - 0
      - 0
      - 0
@@ -206,7 +246,7 @@ marked info carry no limit of their own.
      - pass
    * - predrv_tap
      - errors, pre2 pre1 post1 post2
-     - 0
+     - <= 0
      - 0
      - 0
      - 0
@@ -214,138 +254,110 @@ marked info carry no limit of their own.
      - pass
    * - tap_main
      - errors, main
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - pass
-   * - final_mux
-     - errors at the five muxes, of 120
-     - 0
+     - <= 0
      - 0
      - 0
      - 0
      - 0
      - pass
    * - final_mux
-     - taps off their T/2 slot by more than UI/4
-     - 0
+     - errors at five muxes, 120 bits
+     - <= 0
      - 0
      - 0
      - 0
      - 0
      - pass
    * - final_mux
-     - tap delay spread at the predriver outputs (ps)
+     - taps off their T/2 slot
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - pass
+   * - final_mux
+     - tap delay spread (ps)
      -
-     - 4.0
-     - 13.2
-     - 12.5
-     - 5.9
+     - 8.44
+     - 16.32
+     - 17.79
+     - 7.98
      - info
    * - final_mux
      - output edge 20-80 % (ps)
-     - 70
-     - 60.0
-     - 51.1
-     - 65.1
-     - 39.1
+     - <= 70
+     - 57.53
+     - 46.58
+     - 62.08
+     - 38.58
      - pass
    * - pad_esd
-     - worst Sdd11, 10 MHz to 1.25 GHz (dB)
-     - -12
-     - -16.51
-     - -16.00
-     - -16.26
-     - -16.11
+     - worst Sdd11 to 1.25 GHz (dB)
+     - <= -12
+     - -16.55
+     - -16.02
+     - -16.01
+     - -16.13
      - pass
    * - seg_select
      - largest de-emphasis (dB)
-     - 9 or more
+     - >= 9
      - 10.92
      - 11.26
      - 10.86
      - 11.42
      - pass
    * - seg_select
-     - largest step up to 9 dB (dB)
-     - 1
+     - largest step to 9 dB (dB)
+     - <= 1
      - 0.63
-     - 0.60
+     - 0.59
      - 0.63
      - 0.58
      - pass
    * - seg_select
      - post2 off (dB)
-     - ±0.2
+     - -0.2 to 0.2
      - 0.00
      - 0.00
      - 0.00
      - 0.00
      - pass
-
-The trim codes nearest 50 Ohm in each crossing's own sweep, used by the driver rows and the
-retimer's driver load, lie well inside the range:
-
-.. list-table::
-   :header-rows: 1
-
-   * - crossing
-     - zpu
-     - zpd
-     - pull-up code 0 / 63 (Ohm)
-     - pull-down code 0 / 63 (Ohm)
-   * - slow_cold
-     - 39
-     - 36
-     - 79.9 / 40.5
-     - 78.7 / 39.0
-   * - fast_hot_low
-     - 17
-     - 26
-     - 63.1 / 32.3
-     - 69.8 / 35.5
-   * - slow_passives_fast
-     - 35
-     - 35
-     - 77.0 / 38.9
-     - 78.8 / 38.8
-   * - fast_passives_slow
-     - 20
-     - 22
-     - 65.5 / 33.5
-     - 67.4 / 34.3
-
-Both legs (txp and txn) gave the same figures at every crossing.
+   * - sst_unit
+     - code 0, lowest leg (Ohm)
+     - >= 55
+     -
+     - 63.05
+     -
+     - 65.46
+     - pass
 
 Failures and margins
 --------------------
 
-No block stopped working and no judged figure was missed, so no circuit was changed and no row
-was added to the sign-off configuration. The closest margins are these:
+No block stopped working and no judged figure was missed, so no circuit was changed for the
+crossings and no row was added to the sign-off configuration. The closest margins are these:
 
-- The I-Q error from cib to cqb is -9.52 ps at slow_passives_fast against ±10 ps. At the slow
-  corner the same bench gives -9.21 ps, so the crossing adds 0.3 ps to a margin that is already
-  thin at the corner.
-- The final mux edge is 65.1 ps at slow_passives_fast against 70 ps (67.3 ps at slow). Note
-  that the retimer bench lets the time step grow to 20 ps inside these edges, so the 20 % and
-  80 % points are interpolated between samples 20 ps apart and the figure can be off by a few ps.
-- The worst settling latch is E0 at slow_cold (172 ps) and slow_passives_fast (184 ps), because
-  its input arrives from ser_8to2 late in its open half. The latches after it settle 189 ps or
-  more before their mux selects them.
-- The spread of the five tap delays at the predriver outputs reaches 13.2 ps at fast_hot_low
-  and 12.5 ps at slow_passives_fast. The 10 ps tap-timing rule applies at the pad, where it
-  waits for the driver timing work.
+- The I-Q error from cib to cqb is -9.98 ps at slow_passives_fast against 10 ps, a pass by
+  0.02 ps. It is -8.9 ps at slow_cold. This is clk_buf's outb lag, which also sets most of the
+  driver's remaining pulse-width error at the slow corner.
+- The final mux edge is 62.1 ps at slow_passives_fast against 70 ps. The retimer bench lets the
+  time step grow to 20 ps inside these edges, so the 20 % and 80 % points are interpolated
+  between samples 20 ps apart and the figure can be off by a few ps.
+- The worst settling latch leaves 204 ps at slow_passives_fast and 211 ps at slow_cold against
+  100 ps.
+- The spread of the five tap delays at the predriver outputs reaches 17.8 ps at
+  slow_passives_fast and 16.3 ps at fast_hot_low. It has no limit of its own. The 10 ps
+  tap-timing rule applies at the pad, where the driver bench judges it at the three corners.
 
-For comparison, the runner's retimer function was also called at the locked corners with their
-hand trim codes. It gives a worst settling margin of 165 ps at slow, 280 ps at tt and 315 ps at
-fast, and a tap delay spread of 4.8 ps, 8.6 ps and 10.3 ps.
+The window of the ck625 and ck312 phase against cki at the crossings is in the clock interface
+section of the data path notes (from ``python3 -m benches.clock_window`` with SIGNOFF_CORNER set
+to each crossing): the bench phase lies at least 264 ps inside it at every crossing.
 
 Not run
 -------
 
-- The unsigned tap_retimer run, the tx_slice run and the driver pulses at the crossings.
+- The unsigned tap_retimer run, the tx_slice run and the driver's tap timing at the pad at the
+  crossings.
 - The lane and the model at the crossings, and any mismatch sample.
-- Calibration (zq_replica, zq_vref, zq_cmp) and the tap timing at the pad, which are not built
-  yet.
