@@ -390,8 +390,9 @@ Crossed corners
 ---------------
 
 No design failure at the crossings
-   The short benches (impedance sweep, ser_8to2, tap_retimer with signs, driver rows) were run
-   once at slow_cold, fast_hot_low, slow_passives_fast and fast_passives_slow with
-   ``make crossings``, and every judged figure passed, so no circuit was changed. The thinnest
-   margin is the I-Q error from cib to cqb, -9.52 ps at slow_passives_fast against 10 ps
-   (-9.21 ps at slow).
+   The short benches (impedance sweep, calibration, ser_8to2, tap_retimer with signs, driver
+   rows) were run once at slow_cold, fast_hot_low, slow_passives_fast and fast_passives_slow with
+   ``make crossings``, first on the blocks before the tap-timing repairs and then on the repaired
+   driver with the calibration blocks. Every judged figure passed both times, so no circuit was
+   changed for the crossings. The thinnest margin is the I-Q error from cib to cqb, -9.98 ps at
+   slow_passives_fast against 10 ps (-9.52 ps before the repairs), which is clk_buf's outb lag.
