@@ -326,9 +326,7 @@ module tb_logic_bench;
         model.load(corner_files[index], ok);
         check("figures", ok, {"cannot read ", corner_files[index]});
         if (ok) begin
-            model.r_ext_pd = model.r_ext_file;
-            model.r_ext_pu = model.r_ext_file;
-            model.valid_on = 1'b1;
+            nominal_loop();
             reset_dut();
             run_to_ready();
             check_search_result(1'b1, 1'b0);
@@ -401,12 +399,23 @@ module tb_logic_bench;
         endcase
     endfunction
 
+    // TYPICAL FIGURES AND NOMINAL LOOP
+    task load_typical(output bit ok);
+        model.load(corner_files[0], ok);
+        check("figures", ok, {"cannot read ", corner_files[0]});
+    endtask
+
+    task nominal_loop;
+        model.r_ext_pd = model.r_ext_file;
+        model.r_ext_pu = model.r_ext_file;
+        model.valid_on = 1'b1;
+    endtask
+
     task range_case(input string name, input int where_pd, input int where_pu, input bit want_fail,
                     input logic [5:0] want_zpd, input logic [5:0] want_zpu, input bit counted);
         bit ok;
         case_begin(name);
-        model.load(corner_files[0], ok);
-        check("figures", ok, {"cannot read ", corner_files[0]});
+        load_typical(ok);
         if (ok) begin
             model.r_ext_pd = (where_pd == 4) ? model.r_ext_file : r_ext_pd_for(target_for(1'b0, where_pd));
             model.r_ext_pu = (where_pu == 4) ? model.r_ext_file : r_ext_pu_for(target_for(1'b1, where_pu));
@@ -433,8 +442,7 @@ module tb_logic_bench;
         bit ok;
         logic [5:0] held_zpd, held_zpu;
         case_begin(name);
-        model.load(corner_files[0], ok);
-        check("figures", ok, {"cannot read ", corner_files[0]});
+        load_typical(ok);
         if (ok) begin
             model.r_ext_pd = model.r_ext_file;
             model.r_ext_pu = model.r_ext_file;
@@ -484,12 +492,9 @@ module tb_logic_bench;
         logic [5:0] held_zpd, held_zpu;
         time t_write;
         case_begin("mode_change");
-        model.load(corner_files[0], ok);
-        check("figures", ok, {"cannot read ", corner_files[0]});
+        load_typical(ok);
         if (ok) begin
-            model.r_ext_pd = model.r_ext_file;
-            model.r_ext_pu = model.r_ext_file;
-            model.valid_on = 1'b1;
+            nominal_loop();
             reset_dut();
             run_to_ready();
             check("long_codes", expect_ok && taps === long_set, $sformatf("tap pins %h", taps));
@@ -652,12 +657,9 @@ module tb_logic_bench;
         bit ok;
         integer bad;
         case_begin("prbs");
-        model.load(corner_files[0], ok);
-        check("figures", ok, {"cannot read ", corner_files[0]});
+        load_typical(ok);
         if (ok) begin
-            model.r_ext_pd = model.r_ext_file;
-            model.r_ext_pu = model.r_ext_file;
-            model.valid_on = 1'b1;
+            nominal_loop();
             reset_dut();
             run_to_ready();
             rx_on = 1'b1;
