@@ -220,6 +220,8 @@ def lane_plan():
 def lane_bench():
     from benches import slice_setup
 
+    # The binding lane runs the drawn blocks as extracted, so a netlist without them is refused.
+    spice.require_extracted()
     folder = run_folder("lane")
     setup = slice_setup.calibrated(folder / "setup")
     codes, pins, trim = setup["codes"]["long"], setup["pins"]["long"], setup["trim"]

@@ -142,3 +142,37 @@ def read_wrdata(path, columns):
     if data.ndim != 2 or data.shape[1] != 2 * columns or len(data) < 2:
         raise SimulationError(f"waveform {path} has shape {data.shape}, expected {2 * columns} columns")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+# DRAWN BLOCKS
+# signoff writes an extracted cell under a comment line "* NAME, extracted by ...", and a cell's
+# schematic never carries one.
+DRAWN = ["tap_main"]
+EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by [^\n]*\n(?:(?:\*|\.global)[^\n]*\n|\s*\n)*\.subckt\s+(\S+)", re.M | re.I)
+
+
+def extracted_cells(text):
+    """Names of the subcircuits in a netlist text that come from an extracted layout."""
+    return {cell for label, cell in EXTRACTED.findall(text) if label == cell}
+
+
+def require_extracted(cells=None, path=None):
+    """Fail unless the netlist this run was given holds every drawn cell as extracted from its layout."""
+    cells = DRAWN if cells is None else cells
+    path = path or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise SimulationError("no netlist was given (SIGNOFF_NETLIST is unset), so no extracted block is in it")
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing netlist {path}")
+    text = path.read_text(errors="replace")
+    for included in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M | re.I):
+        included = Path(included) if Path(included).is_absolute() else path.parent / included
+        if not included.is_file():
+            raise SimulationError(f"netlist {path} includes a missing file {included}")
+        text += "\n" + included.read_text(errors="replace")
+    found = extracted_cells(text)
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise SimulationError(f"netlist {path} holds no extracted {', '.join(missing)}")
+    return sorted(found)

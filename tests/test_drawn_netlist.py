@@ -1,0 +1,71 @@
+import pytest
+
+from benches import spice
+
+EXTRACTED = """* tap_main, extracted by Magic
+.global vdd
+.subckt tap_main de do ck ckb outp outn vdd vss
+X0 y de eh vdd sg13_lv_pmos w=4.8u l=0.13u
+Cw0 outp 0 1.2e-14
+.ends tap_main
+"""
+SCHEMATIC = """.subckt tap_main de do ck ckb outp outn vdd vss
+xepd y de eh vdd sg13_lv_pmos w=4.8u l=0.13u
+.ends
+"""
+OTHER = """* final_mux, extracted by Magic
+.subckt final_mux de do ck ckb q qb vdd vss
+.ends final_mux
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_extracted_cell_is_found():
+    assert spice.extracted_cells("* The cells of bench lane\n" + EXTRACTED + SCHEMATIC.replace("tap_main", "final_mux")) == {"tap_main"}
+
+
+def test_schematic_alone_is_not_extracted():
+    assert spice.extracted_cells(SCHEMATIC) == set()
+
+
+def test_comment_of_another_cell_does_not_count():
+    mislabelled = OTHER.replace(".subckt final_mux", ".subckt tap_main")
+    assert spice.extracted_cells(mislabelled) == set()
+
+
+def test_netlist_with_extracted_block_passes(tmp_path):
+    path = write(tmp_path, "cells.spice", "* The cells of bench lane\n" + EXTRACTED + OTHER)
+    assert spice.require_extracted(["tap_main"], path) == ["final_mux", "tap_main"]
+
+
+def test_netlist_with_schematic_block_fails(tmp_path):
+    path = write(tmp_path, "cells.spice", "* The cells of bench lane\n" + OTHER + SCHEMATIC)
+    with pytest.raises(spice.SimulationError, match="no extracted tap_main"):
+        spice.require_extracted(["tap_main"], path)
+
+
+def test_included_extraction_is_followed(tmp_path):
+    write(tmp_path, "tap_main.spice", EXTRACTED)
+    path = write(tmp_path, "cells.spice", '.include "tap_main.spice"\n' + SCHEMATIC.replace("tap_main", "final_mux"))
+    assert spice.require_extracted(["tap_main"], path) == ["tap_main"]
+
+
+def test_missing_include_fails(tmp_path):
+    path = write(tmp_path, "cells.spice", '.include "gone.spice"\n')
+    with pytest.raises(spice.SimulationError, match="missing file"):
+        spice.require_extracted(["tap_main"], path)
+
+
+def test_missing_or_empty_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimulationError, match="unset"):
+        spice.require_extracted(["tap_main"])
+    with pytest.raises(spice.SimulationError, match="missing netlist"):
+        spice.require_extracted(["tap_main"], tmp_path / "none.spice")
+    with pytest.raises(spice.SimulationError, match="no extracted"):
+        spice.require_extracted(["tap_main"], write(tmp_path, "empty.spice", ""))
