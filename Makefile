@@ -1,12 +1,18 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels test lane model codes signoff plots crossings bathtub clean
+.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub clean
 
 all: build
 
 # BUILD
-build: channels
+build: channels layout
+
+# Drawn tap_main, with the kit's PCells
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
 
 channels:
 	$(PYTHON) -m channel.ladder
