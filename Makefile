@@ -14,6 +14,9 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
 
+layout_plot: layout
+	$(PYTHON) -m layout.plot_tap_main
+
 channels:
 	$(PYTHON) -m channel.ladder
 

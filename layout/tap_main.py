@@ -81,7 +81,7 @@ class Device:
 
     def strap(self, strips, height=290, offset=0):
         """Joins strips on Metal2 across the diffusion, offset from its middle, and returns its y."""
-        y = (self.bottom + self.top) // 2 + offset
+        y = (self.bottom + self.top) // 10 * 5 + offset  # on the 5 nm grid
         for index in strips:
             via(1, self.strip(index), y)
         x1, x2 = self.strip(strips[0]), self.strip(strips[-1])
@@ -214,8 +214,8 @@ mn_out = joined_drains(p, n, drains, T1)
 # OUTPUT STAGES
 # 30 um and 10 um in ten fingers each. The drains are strapped on wide Metal2 and joined by a
 # Metal3 plate that carries the port, because each output drives about 190 fF.
-def output_stage(x, input_y, name):
-    p, n, centre, drains = inverter(x, 10, 3000, 1000, input_y)
+def output_stage(x, input_y, n_finger, name):
+    p, n, centre, drains = inverter(x, 10, 3000, n_finger, input_y)
     top_y = p.strap(drains, 660)
     bottom_y = n.strap(drains, 660)
     x1, x2 = p.strip(drains[0]) - 145, p.strip(drains[-1]) + 145
@@ -229,11 +229,11 @@ def output_stage(x, input_y, name):
 
 
 x = p.right + GAP
-p, outp_in = output_stage(x, T2, "outp")
+p, outp_in = output_stage(x, T2, 1000, "outp")
 track(T2, mp_out, outp_in)
 
 x = p.right + GAP
-p, outn_in = output_stage(x, T1, "outn")
+p, outn_in = output_stage(x, T1, 1000, "outn")
 track(T1, mn_out, outn_in)
 
 # SUPPLY RAILS AND TAPS
