@@ -23,6 +23,8 @@ xwire_p outp 0 cparasitic c=40f
 xwire_n outn 0 cparasitic c=40f
 
 * DRIVER SELECTS AT THE LONG-MODE CODES
+* seg_select is read from its own schematic, because it is the load here and not a cell of this block.
+.include "$ROOT/circuits/seg_select.spice"
 * pre2 +2, pre1 -12, main 51, post1 0, post2 -19, and the trim found at tt (zpu 25, zpd 24).
 * The other taps' inputs are held static, because only the main inputs load this block.
 .subckt load_segment tap main tapn mainn sel vdd vss weight=1

@@ -1,0 +1,213 @@
+Drawn tap_main
+==============
+
+Design
+------
+
+tap_main (the final 2:1 mux of the main tap and its predriver, 20 transistors) is the first block
+of the slice that we draw. The layout is a short KLayout script, ``layout/tap_main.py``, that
+places the kit's nmos and pmos PCells (library SG13_dev) and draws every wire, contact and via
+itself. ``make layout`` writes ``build/gds/tap_main.gds``, and ``make build`` runs it.
+
+Floorplan
+---------
+
+The block is one row of pmos above one row of nmos, with a 3 um channel between them for the
+gates and the signal tracks. The supply rails run along the top (vdd) and the bottom (vss), and
+each carries its own tap along the whole block, an n+ well tap under vdd and a p+ substrate tap
+under vss, so the block ties its own well and substrate. The stages are placed from left to
+right in signal order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - pmos (fingers x um)
+     - nmos (fingers x um)
+     - input track
+   * - mux, de and do sides
+     - 8 x 2.4 in one diffusion
+     - 8 x 1.2 in one diffusion
+     - de, do, ck, ckb
+   * - q inverter
+     - 2 x 2.0
+     - 2 x 1.0
+     - y
+   * - mp inverter (txp leg)
+     - 2 x 3.25
+     - 2 x 1.75
+     - q
+   * - qb inverter
+     - 2 x 2.75
+     - 2 x 1.0
+     - q
+   * - mn inverter (txn leg)
+     - 2 x 3.25
+     - 2 x 2.1
+     - qb
+   * - outp stage
+     - 10 x 3.0
+     - 10 x 1.0
+     - mp
+   * - outn stage
+     - 10 x 3.0
+     - 10 x 1.0
+     - mn
+
+The mux shares one diffusion per type between its eight devices, two fingers each, in the
+order vdd, ckb, eh, de, y, de, eh, ckb, vdd, ck, oh, do, y, do, oh, ck, vdd for the pmos. The
+nmos row has the same clock columns, so the clock poly runs straight across the channel, and de
+and do change columns in the channel on Metal1 and Metal2.
+
+The block is 25.86 um by 12.95 um, 335 um2 (``make layout`` prints it, and the sign-off's
+``tap_main.area_um2`` agrees).
+
+Wiring
+------
+
+- Every inverter's poly fingers run across the channel and are joined by a poly bar at the level
+  of their input track, with one contact and one Via1 to that track.
+- Drains are joined on Metal2 straps across the middle of each diffusion, and the pmos and nmos
+  straps of a stage by a Metal3 strip, which also carries the output to its track.
+- The channel holds three Metal2 tracks at 0.5 um pitch, and no net needs more than one of them
+  at any place.
+- The output stages carry about 190 fF each. Their drains are strapped on 0.66 um Metal2 with two
+  Via2 a drain, and joined by a Metal3 plate over the whole stage, which is also the port.
+- The rails are 1.5 um of Metal1 and Metal2 with a Via1 every 0.48 um. Every source strip runs
+  straight into its rail on Metal1.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - de
+     - Metal2
+     - upper channel track over the mux
+   * - do
+     - Metal2
+     - lower channel track over the mux
+   * - ckb, ck
+     - Metal1
+     - pads on the clock poly bars at the left and right ends of the mux
+   * - outp, outn
+     - Metal3
+     - plates over the two output stages
+   * - vdd, vss
+     - Metal2 (and Metal1)
+     - top and bottom rails
+
+``doc/plots/tap_main_layout.png`` shows the drawn layers (``make layout_plot``).
+
+Sizes and fingers
+-----------------
+
+The drawn devices have exactly the schematic's total widths, so LVS matches the schematic as it
+stands, and the schematic is unchanged. The kit's model, however, takes a single 30 um finger as
+much slower than ten fingers of 3 um. At slow, into 200 fF from a 50 ps input, a 48 um pmos of one
+finger gave a 91 ps rising edge and ten fingers of 4.8 um gave 35 ps. The schematic simulates every
+device as one finger, so its 3:1 output stage balances a slow pmos against a fast nmos. Drawn in
+fingers, the same sizes rise fast and fall slowly, and the extracted block misses both rows at
+slow (figures below).
+
+A resize on the drawn fingers was tried and not kept, because it moved main at the pad:
+
+- Output nmos 16 and 17 um, first predriver pmos 9 and 10 um, q inverter 2 and 1 um, with ``ng``
+  in the schematic. On the bench with a lumped 170 fF load in place of the segments, and the first
+  predriver in two fingers, this gave edges of 60, 44 and 32 ps and duty errors of 6, 5 and 5 ps
+  at slow, tt and fast, with the clock to output delay within 7 ps of the single-finger figures.
+  With the first predriver in four fingers, as it went to the driver bench, slow gave 61 ps and
+  10.8 ps. The driver bench at slow (``signoff sim
+  signoff/orcfirdriver.toml driver --corner slow``), however, put main's four long-mode pad edges
+  18 to 23 ps early, and tap_skew went from 14.6 to 22.7 ps (pulse_width_error stayed 18.4 ps).
+- Smaller q inverters or mux stacks to win back that delay gave duty errors of 13 to 16 ps on the
+  lumped bench at slow and were not taken further.
+
+Testbench and load
+------------------
+
+``benches/tap_main.sp`` loads outp and outn with their real next stage, the main inputs of the
+18 seg_select instances of the driver at their weights (84 units; the main segment takes each
+output on both of its inputs), and 40 fF of wire a side. The selects are set at the long-mode
+codes (pre2 +2, pre1 -12, main 51, post1 0, post2 -19) with the trim found at tt (zpu 25, zpd 24),
+and the other taps' inputs are held static, because only the main inputs load this block. An AC
+check of that load at slow gave 162 to 178 fF a side with the wire (outp at 0 V and at vdd). seg_select comes from its own
+schematic by an include, because it is not a cell of this block and has no layout.
+
+de, do, ck and ckb are driven from 1.25 GHz sources with 45 ps edges behind 150 Ohm, ck and ckb
+complementary. outp repeats 0 1 1 0 1 1 0 0 on the bit slots, so each select edge launches a
+rising and a falling output edge, and the figures are taken in the third repetition (from 6.4 ns):
+
+- edge_ps is the worst 20-80 % edge of outp and outn, rising and falling.
+- duty_error_ps compares every rising delay of an output with every falling one, each from the
+  50 % crossing of the clock that launched it, and takes the largest difference of either output.
+  A difference between the de and do paths is counted as well as one between the edges.
+
+Results
+-------
+
+Schematic figures come from ``signoff sim signoff/tap_main.toml tap_main --schematic --corner C``
+(single-finger devices as in ``circuits/tap_main.spice``). Extracted figures come from the last
+``signoff run signoff/tap_main.toml``, on the netlist that Magic extracts from the drawn layout
+(devices in fingers, wire capacitance included, about 7 fF on each output).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit (ps)
+     - netlist
+     - tt
+     - slow
+     - fast
+   * - tap_main_edge
+     - 70
+     - schematic
+     - 72.0 (missed)
+     - 103.4 (missed)
+     - 52.5
+   * - tap_main_edge
+     - 70
+     - extracted
+     - 58.0
+     - 81.2 (missed)
+     - 44.2
+   * - tap_main_duty
+     - 10
+     - schematic
+     - 3.3
+     - 3.7
+     - 7.4
+   * - tap_main_duty
+     - 10
+     - extracted
+     - 33.6 (missed)
+     - 46.6 (missed)
+     - 27.3 (missed)
+
+The run ends SIGNOFF FAIL on these two rows only. Lock, DRC, LVS, pex and the planted fault
+pass.
+
+On the extracted layout outp rises in 58 ps and falls in 81 ps at slow, and its falling delay from
+the select clock is 42 ps longer than its rising one, for the reason given under sizes and fingers.
+
+The extracted netlist (``signoff extract signoff/tap_main.toml tap_main`` writes
+``build/extracted/tap_main.spice``) keeps the schematic's subcircuit name and port order. It begins
+with the line ``* tap_main, extracted by Magic`` and holds 72 flat devices (X0 to X71, one for
+each finger) and 81 wire capacitors (Cw0 onwards), where the schematic has 20 named devices.
+
+DRC and LVS
+-----------
+
+The same run gives zero errors in the kit's KLayout DRC deck (antenna and density rules are not
+run on this block), an LVS match of the drawn block against ``circuits/tap_main.spice`` (Magic and
+Netgen, 20 devices after parallel fingers are merged), and the extraction.
+
+Planted fault
+-------------
+
+``tests/faults/tap_main_output_via.patch`` places the Via2 pairs of both output stages twice on
+the pmos drain strap and never on the nmos strap, so the pull-downs of outp and outn are left off
+their Metal3 plates. The sign-off run plants it in a copy, remakes the GDS with ``make layout`` and
+expects LVS to fail, which it does.
