@@ -195,6 +195,7 @@ OPEN. The IHP SG13G2 kit is read from `$PDK_ROOT`.
 | circuits | leaf subcircuits, one a file |
 | circuits/levels | ser_8to2, tap_retimer, sst_driver, tx_slice (they only connect leaves) |
 | channel | channel parameter files and the ladder generator |
+| layout | the drawn tap_main (KLayout script on the kit's PCells) and its plot |
 | rtl, tb | SystemVerilog logic, its generated code include, and its Icarus benches with the calibration loop model |
 | model | channel S-parameters, tap edges, tau2 sweep and codes, budget, eye and lane measurements |
 | benches | ngspice benches and the scripts behind the sign-off benches |
