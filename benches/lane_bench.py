@@ -160,7 +160,10 @@ def lane_deck(pins, byte_values, aggressors, t_stop):
         lines.append(sources.pwl_bits(f"sa{index}n", [1 - b for b in bits], UI, start, 0, vdd, 50e-12))
         lines += [f"ra{index}p sa{index}p a{index}p 50", f"ra{index}n sa{index}n a{index}n 50"]
 
-    lines += [f".tran 10p {t_stop:.4g}",
+    # Only the vectors that the figures use are kept, because saving every node of the slice and
+    # the ladder at each time point costs CPU time and memory.
+    lines += [".save v(fvp) v(fvn) i(vslice)",
+              f".tran 10p {t_stop:.4g}",
               ".control", "run",
               "wrdata far.txt v(fvp)-v(fvn) i(vslice)",
               "quit", ".endc", ".end"]
