@@ -160,8 +160,8 @@ def lane_deck(pins, byte_values, aggressors, t_stop):
         lines.append(sources.pwl_bits(f"sa{index}n", [1 - b for b in bits], UI, start, 0, vdd, 50e-12))
         lines += [f"ra{index}p sa{index}p a{index}p 50", f"ra{index}n sa{index}n a{index}n 50"]
 
-    # Only the vectors that the figures use are kept, because saving every node of the slice and
-    # the ladder at each time point costs CPU time and memory.
+    # Only the vectors that the figures read are saved, because every node of the slice and the
+    # ladder at every time point would take about 1.4 GB of memory.
     lines += [".save v(fvp) v(fvn) i(vslice)",
               f".tran 10p {t_stop:.4g}",
               ".control", "run",
