@@ -172,10 +172,7 @@ def subcircuit(name, values):
                 writer.add("R", point, end, "1e-6")
         for i in range(conductors):
             for j in range(i + 1, conductors):
-                # Couplings that are exactly zero are left out. ngspice then notes an incomplete
-                # K set for every section and takes the missing ones as zero, as intended.
-                if inductance[i, j] == 0:
-                    continue
+                # Zero couplings are written too, because ngspice notes every incomplete K set
                 coupling = inductance[i, j] / math.sqrt(inductance[i, i] * inductance[j, j])
                 writer.add("K", names[i], names[j], _number(coupling))
 

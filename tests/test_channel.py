@@ -137,15 +137,6 @@ def test_missing_or_stale_ladder_raises(tmp_path, monkeypatch):
 
 # NETLIST AGAINST THE MODEL
 
-def test_ladder_writes_only_the_nonzero_couplings():
-    raw = matched_line(length=0.1, sections=10)
-    raw["line"]["inductance_nh_per_m"][2][1] = raw["line"]["inductance_nh_per_m"][1][2] = 20.0
-    text = ladder.subcircuit("test", channel.check(raw))
-    couplings = [line.split() for line in text.splitlines() if line.startswith("K")]
-    assert len(couplings) == 10
-    assert all(float(fields[3]) == pytest.approx(0.08) for fields in couplings)
-
-
 def test_small_ladder_matches_the_model_in_ngspice(tmp_path):
     raw = matched_line(length=0.1, sections=10, rdc_ohm_per_m=10.0, rs_ohm_per_m_sqrt_ghz=80.0, tan_delta=0.02)
     raw["line"]["inductance_nh_per_m"][2][1] = raw["line"]["inductance_nh_per_m"][1][2] = 20.0
