@@ -28,9 +28,94 @@ CPU time of the lane
    The transistor lane costs about 10 to 11 CPU seconds a simulated bit. In the clean-clone run
    after the tap-timing repairs and with the calibration blocks in tx_slice it took 1874, 2021
    and 2021 CPU seconds for 180 bits at tt, slow and fast (10.4, 11.2 and 11.2 a bit), against
-   about one in the plan's CPU budget. The three corners run side by side in the sign-off, which
-   took 74.5 minutes of wall time in all against the 30 that CI aims at. The lane's cost is not
-   reduced yet.
+   the 4 a bit that the design review set (finding L4). What follows records where that time
+   goes and the attempts to cut it. The lane stays over the figure.
+
+Where the lane's time goes
+   We split the lane deck at tt over its first 20 ns (50 bits), each part run alone with ngspice's
+   ``rusage``. The whole deck took 510 CPU-s, the slice into a plain 100 Ohm load 301 CPU-s and the
+   330-section ladder alone, driven by ideal 50 ps edges of the same PRBS behind 50 Ohm with both
+   aggressors, 27 to 33 CPU-s. The slice has 8875 unknowns and spends 84 % of its time loading its
+   devices (1738 MOSFETs and 271 rppd, all OSDI models), about 23 ms an iteration, with 3.6
+   iterations a time point and no rejected step. The ladder costs far more inside the lane than
+   alone, because its section resonances add time points and rejected steps to the slice's own
+   (3719 points and 442 rejected in the lane against 2845 and none for the slice alone) and the
+   joined matrix factors three times slower than the slice's.
+
+Source breakpoints set most of the slice's steps
+   The clock, data and aggressor sources put 279 breakpoints in the 20 ns window. After each one
+   ngspice cuts the step to a tenth of the smaller of the last step and the gap to the next
+   breakpoint. 1532 of the slice's 1929 steps (20 ps largest step) fall within 60 ps after a
+   breakpoint. In a small test deck a behavioural source with the same corners took 170 time
+   points against 180. No setting was found that changes this. The slice alone took 301 CPU-s for
+   the window (213 with a 20 ps largest step), which scales to roughly 1000 (730) CPU-s for the
+   180 bits at tt, above the 720 that the lane may cost with the ladder.
+
+Fewer ladder sections
+   Symptom: the ladder's time steps follow its section count, not its losses (a lossless
+   330-section ladder took as many time points as the lossy one). Tried: 250 sections of 29 ps,
+   losses still lumped every tenth section (12557 elements against 16525), with the zero
+   couplings left out. In a 20 ns window at tt the lane took 422 CPU-s against 539 for the old
+   ladder, run side by side (11566 iterations against 12919, 220 rejected steps against 442), and
+   the ladder alone 18 CPU-s against 27. The whole lane at tt then took 1489.7 CPU-s (8.28 a bit,
+   load average 5 to 6) with 0 errors in 128 bits and 6.72 pJ/bit, but the eye moved: height
+   144.3 mVppd against 140.4, width 0.824 UI against 0.844, and agreement with the model 7.3 %
+   against 4.9 %. Fix: none. The ladder keeps 330 sections, because the lane's figures must not
+   get worse, and slow and fast were not run with 250.
+
+   ======================  ============  =============  ===========  ===============
+   ladder                  long loss dB  long FEXT dB   pulse error  against old
+   ======================  ============  =============  ===========  ===============
+   330, every 10th         14.01         -30.12         2.29 %       reference
+   250, every 10th         14.11         -30.16         2.22 %       2.6 %
+   220, every 10th         14.20         -30.10         4.0 %        4.3 %
+   220, every 5th          14.09         -30.16         4.1 %        4.2 %
+   165, every 10th         14.37         -30.50         6.8 %        7.2 %
+   165, every 15th         14.94         -30.82         8.3 %        8.6 %
+   250, every 25th         14.76         -30.63         2.2 %        2.8 %
+   250, every 50th         16.17         -32.32         4.9 %        5.0 %
+   ======================  ============  =============  ===========  ===============
+
+   The pulse error of 250 sections is the model bench's figure (without the zero couplings), the
+   rest are our own runs of the same comparison, and the last column compares each ladder's pulse
+   with that of the 330-section ladder. Lumping losses every 25th section misses the 14.5 dB loss
+   limit.
+
+Operating point at slow with zero couplings left out
+   Symptom: with the K couplings that are exactly zero left out of the 250-section ladder (ngspice
+   takes missing ones as zero and notes an incomplete set for each section), the lane at slow
+   failed its operating point after about 10 minutes: dynamic gmin stepping, true gmin stepping
+   and source stepping failed in turn, then "Transient op failed, timestep too small". Cause: not
+   found. The circuit is the same, so the solver's pivot order is the likely difference. As a
+   plain .op at slow, the 250-section ladder with the zero couplings converged directly in
+   64 CPU-s, while the old 330-section ladder went into gmin stepping too (stopped after two
+   minutes), so the slice's operating point at slow stays fragile. Fix: the zero couplings are
+   written again. Leaving them out had cut the ladder alone by about 10 % (12.9 against 14.4 CPU-s
+   for a 220-section ladder).
+
+Simulator settings that did not help
+   - A largest step of 20 ps or 40 ps cut the slice alone from 301 to 213 and 206 CPU-s, but with
+     the ladder it raised the rejected steps from 220 to 508 for the same iterations, so the lane
+     keeps ngspice's default of the 10 ps output step.
+   - Gear integration gave the slice alone 2852 points and 10365 iterations, no gain.
+   - KLU cut the 20 ns window to 347 CPU-s at tt and 364 at fast, but at slow the operating point
+     hit singular matrices (a PSP noise node in the retimer, an rppd inner node in the driver),
+     true gmin stepping failed and source stepping was still running after 10 minutes, so the
+     lane keeps the default solver.
+   - Without rshunt the operating point of the slice failed at tt, so rshunt stays.
+   - The lane deck now saves only the three vectors that it reads. Its effect on CPU time was not
+     measured alone.
+
+Lane cost still over the limit
+   Symptom: with the 330-section ladder and only the three read vectors saved, the lane took
+   1701.2, 1845.1 and 1817.2 CPU-s at tt, slow and fast (9.45, 10.25 and 10.10 a bit), run side
+   by side with one-minute load averages of 2.0 to 9.3, against at most 720. Every lane figure was as
+   before: 0 errors in 128 bits, eye height 140.4, 169.0 and 186.8 mVppd, eye width 0.844, 0.678
+   and 0.736 UI, 6.72, 5.83 and 7.63 pJ/bit, and agreement 4.9, 2.2 and 1.2 %. Cause: the slice's
+   own device load at the time steps that the source breakpoints set, see above. Attempts: 250
+   ladder sections (1489.7 CPU-s at tt, eye moved), a 20 ps and a 40 ps largest step (no fewer
+   iterations with the ladder), KLU (operating point failed at slow) and Gear integration (no
+   gain). Not fixed.
 
 Driver bench past its time-out
    Symptom: in a clean-clone run every corner of the driver bench printed nothing and the four
@@ -396,3 +481,62 @@ No design failure at the crossings
    driver with the calibration blocks. Every judged figure passed both times, so no circuit was
    changed for the crossings. The thinnest margin is the I-Q error from cib to cqb, -9.98 ps at
    slow_passives_fast against 10 ps (-9.52 ps before the repairs), which is clk_buf's outb lag.
+
+Drawn tap_main
+--------------
+
+Split diffusion nodes in the mux
+   Symptom: the first LVS of the drawn tap_main found 14 nmos and 14 pmos against 10 and 10, and
+   21 nets against 17. Cause: each mux device is drawn as two fingers on either side of the y strip
+   in one diffusion, so eh, oh, el and ol each have two strips, and they were not joined. Fix: a
+   Metal2 strap joins the two strips of each of these nodes, on a second track below the y strap.
+
+First DRC of the drawn tap_main
+   Symptom: 38 errors in four rules (NW.e, M1.d, M2.d, V2.b). Causes and fixes: the well tap
+   diffusion came 0.2 um from the end of the NWell and is now 0.4 um in; the Metal1 pads of the
+   poly contacts (0.29 um square) were under 0.09 um2 and are now 0.29 by 0.32 um; a strap on a
+   single drain strip was a 0.29 um square of Metal2, under 0.144 um2, and is now at least 0.5 um
+   long; the Via2 pairs on the output drain straps were 0.11 um apart and are now 0.23 um apart
+   on 0.66 um straps.
+
+Off-grid straps
+   Symptom: DRC reported Metal2, Via1, Via2 and Metal3 off the 5 nm grid on one inverter. Cause:
+   a 0.875 um finger put the middle of the diffusion, where the drain strap sits, on a 2.5 nm
+   point. Fix: the strap is placed on the 5 nm grid.
+
+tap_main edges and duty in the drawn fingers
+   Symptom: the schematic bench of tap_main (``signoff sim signoff/tap_main.toml tap_main
+   --schematic``) missed the 70 ps edge at tt (72.0 ps) and slow (103.4 ps), and met it at fast
+   (52.5 ps), with the duty error at 3.3, 3.7 and 7.4 ps. The first extracted layout, at the same
+   total widths in fingers, gave 81.2 ps and 46.6 ps at slow. Cause: the kit's model takes a
+   single wide finger as much slower than the same width in fingers (at slow, into 200 fF, a
+   48 um pmos rose in 91 ps as one finger and in 35 ps as ten). The schematic's 3:1 output stage
+   balances a slow single-finger pmos against its nmos, and the drawn fingers do not. Attempts:
+
+   - Attempt 1, drawn at the schematic's widths (output stage in ten fingers): extracted, slow,
+     edge 81.2 ps (outp falling), duty error 46.6 ps.
+   - Attempt 2, ``ng`` in the schematic and a resize on the fingers (output nmos 16 and 17 um,
+     first predriver pmos 9 and 10 um in four fingers, q inverter 2 and 1 um): lumped 170 fF
+     bench at slow, edge 60.9 ps and duty error 10.8 ps (59.9 and 5.8 ps with the first
+     predriver in two fingers, and 43.5 and 4.6 at tt, 32.3 and 5.0 at fast). The driver bench at
+     slow put main's pad edges 18 to 23 ps early and tap_skew at 22.7 ps against 14.6 ps, with
+     pulse_width_error unchanged at 18.4 ps, so the resize was not kept.
+   - Attempt 3, attempt 2 with the delay won back by a smaller q inverter (1.5 and 0.75 um), a
+     narrower mux (0.7 times) or narrower first predrivers (0.78 times): lumped bench at slow,
+     duty error 13.0 to 16.5 ps, edges 61 to 66 ps, not taken to the driver bench.
+
+   - Fix, sized on the drawn fingers against the single-finger block's delays: the eleven widths
+     were fitted by least squares on the schematic with ``ng`` and a lumped 140 fF load, so that
+     every rising and falling delay from the select clock to outp and outn at tt, slow and fast
+     equals the single-finger block's mean delay of that output. The extracted layout of the
+     first fit came 12 to 20 ps earlier than the schematic (smaller drain areas on shared
+     diffusion) and missed the duty error at slow by 0.5 ps, so the fit was run once more with
+     that difference added back. The extracted block then gives edges of 45.5, 62.1 and 34.4 ps
+     and duty errors of 2.9, 9.4 and 4.0 ps at tt, slow and fast (``signoff run
+     signoff/tap_main.toml``), with its delays within 7 ps of the single-finger block.
+
+Mux straps too close to the gate contacts
+   Symptom: after the resize, four Metal1 space errors (M1.b) in the mux. Cause: the 0.74 and
+   0.37 um mux fingers are too short for the straps' offsets, which put the Via1 pads 15 to 80 nm
+   from the gate contact pads. Fix: the pmos straps are moved inside the diffusion, and the nmos
+   y strap below it, reached by Metal1 on the y strips.

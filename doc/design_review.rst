@@ -150,10 +150,13 @@ Findings
      - The lane could meet its rows with the schematic tap_main while the
        binding row asks for the extracted block in the lane.
      - high
-     - Once tap_main is drawn, the lane extracts it from the generated
-       layout and uses that netlist at every corner, fails if the extraction
-       is missing, and labels its figures as extracted.
-     - pending: tap_main is not drawn yet.
+     - tap_main is drawn and named by its layout in the slice's
+       configuration, so the lane, model, driver and clock benches simulate
+       its extracted netlist at every corner. The lane refuses a netlist
+       without it, and its figures are labelled as from the extracted block.
+     - lane bench at every corner in the sign-off run (extracted tap_main);
+       ``tests/test_drawn_netlist.py`` for the refusal; ``signoff run
+       signoff/tap_main.toml`` for the block's own rows, DRC and LVS.
    * - L1
      - At slow the pad pulse of each 15-unit tap was 370 ps wide and main's
        414 ps. Over PRBS7 the lane's far end averaged -10.9 mV against the
@@ -193,8 +196,11 @@ Findings
        quiet machine, five to six times the plan.
      - medium
      - Lane at most 4 CPU-s a simulated bit with the ladder still within 5 %.
-     - pending: cpu_s and cpu_s_per_bit are printed by the lane; the cost is
-       not reduced yet.
+       Not reached after three recorded attempts (fewer ladder sections,
+       simulator settings, a sparser coupling set). The slice alone needs
+       about 5.5 CPU-s a bit, and the lane 9.5 to 10.3.
+     - pending (``lane_cpu_per_bit``): cpu_s and cpu_s_per_bit are printed by
+       the lane at every corner; the attempts are in the design notes.
    * - L5
      - At slow the codes left 129 mVppd of cursor less residual ISI against
        200 planned, and peak distortion with both aggressors at their worst

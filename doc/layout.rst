@@ -26,32 +26,32 @@ right in signal order:
      - nmos (fingers x um)
      - input track
    * - mux, de and do sides
-     - 8 x 2.4 in one diffusion
-     - 8 x 1.2 in one diffusion
+     - 8 x 0.74 in one diffusion
+     - 8 x 0.37 in one diffusion
      - de, do, ck, ckb
    * - q inverter
-     - 2 x 2.0
-     - 2 x 1.0
+     - 2 x 2.8
+     - 2 x 0.98
      - y
    * - mp inverter (txp leg)
-     - 2 x 3.25
-     - 2 x 1.75
+     - 2 x 6.12
+     - 2 x 1.55
      - q
    * - qb inverter
-     - 2 x 2.75
-     - 2 x 1.0
+     - 2 x 4.75
+     - 2 x 1.36
      - q
    * - mn inverter (txn leg)
-     - 2 x 3.25
-     - 2 x 2.1
+     - 2 x 2.65
+     - 2 x 1.61
      - qb
    * - outp stage
      - 10 x 3.0
-     - 10 x 1.0
+     - 10 x 1.32
      - mp
    * - outn stage
      - 10 x 3.0
-     - 10 x 1.0
+     - 10 x 1.96
      - mn
 
 The mux shares one diffusion per type between its eight devices, two fingers each, in the
@@ -59,7 +59,7 @@ order vdd, ckb, eh, de, y, de, eh, ckb, vdd, ck, oh, do, y, do, oh, ck, vdd for 
 nmos row has the same clock columns, so the clock poly runs straight across the channel, and de
 and do change columns in the channel on Metal1 and Metal2.
 
-The block is 25.86 um by 12.95 um, 335 um2 (``make layout`` prints it, and the sign-off's
+The block is 25.86 um by 15.68 um, 405 um2 (``make layout`` prints it, and the sign-off's
 ``tap_main.area_um2`` agrees).
 
 Wiring
@@ -68,7 +68,9 @@ Wiring
 - Every inverter's poly fingers run across the channel and are joined by a poly bar at the level
   of their input track, with one contact and one Via1 to that track.
 - Drains are joined on Metal2 straps across the middle of each diffusion, and the pmos and nmos
-  straps of a stage by a Metal3 strip, which also carries the output to its track.
+  straps of a stage by a Metal3 strip, which also carries the output to its track. The mux
+  fingers are too short for two straps on the nmos side, so its y strap sits just below the
+  diffusion and is reached by Metal1 on the y strips.
 - The channel holds three Metal2 tracks at 0.5 um pitch, and no net needs more than one of them
   at any place.
 - The output stages carry about 190 fF each. Their drains are strapped on 0.66 um Metal2 with two
@@ -103,26 +105,24 @@ Wiring
 Sizes and fingers
 -----------------
 
-The drawn devices have exactly the schematic's total widths, so LVS matches the schematic as it
-stands, and the schematic is unchanged. The kit's model, however, takes a single 30 um finger as
-much slower than ten fingers of 3 um. At slow, into 200 fF from a 50 ps input, a 48 um pmos of one
-finger gave a 91 ps rising edge and ten fingers of 4.8 um gave 35 ps. The schematic simulates every
-device as one finger, so its 3:1 output stage balances a slow pmos against a fast nmos. Drawn in
-fingers, the same sizes rise fast and fall slowly, and the extracted block misses both rows at
-slow (figures below).
+The kit's model takes a single wide finger as much slower than the same width in fingers. At
+slow, into 200 fF from a 50 ps input, a 48 um pmos of one finger gave a 91 ps rising edge and ten
+fingers of 4.8 um gave 35 ps. The schematic therefore carries the finger count of every drawn
+device (``ng``), and the sizes are set on those fingers.
 
-A resize on the drawn fingers was tried and not kept, because it moved main at the pad:
+The other taps' final muxes and predrivers are still schematics with single-finger devices, and
+the tap timing of the slice was matched on them. We sized the drawn block so that its rising and
+falling delays from the select clock to outp and outn stay at those of the single-finger block,
+with each output's rising and falling delays equal. The sizes came from a least-squares fit of
+the eleven widths on the schematic with a lumped 140 fF load at tt, slow and fast, once against the
+schematic and once more with the difference between the extracted layout and the schematic
+added back. On the extracted layout the delays are within 7 ps of the single-finger block at
+every corner (0 to 8 ps early at slow, 3 to 6 at tt, 4 to 8 at fast).
 
-- Output nmos 16 and 17 um, first predriver pmos 9 and 10 um, q inverter 2 and 1 um, with ``ng``
-  in the schematic. On the bench with a lumped 170 fF load in place of the segments, and the first
-  predriver in two fingers, this gave edges of 60, 44 and 32 ps and duty errors of 6, 5 and 5 ps
-  at slow, tt and fast, with the clock to output delay within 7 ps of the single-finger figures.
-  With the first predriver in four fingers, as it went to the driver bench, slow gave 61 ps and
-  10.8 ps. The driver bench at slow (``signoff sim
-  signoff/orcfirdriver.toml driver --corner slow``), however, put main's four long-mode pad edges
-  18 to 23 ps early, and tap_skew went from 14.6 to 22.7 ps (pulse_width_error stayed 18.4 ps).
-- Smaller q inverters or mux stacks to win back that delay gave duty errors of 13 to 16 ps on the
-  lumped bench at slow and were not taken further.
+Drawn at the single-finger block's widths, the extracted layout missed both rows (81 ps edge and
+47 ps duty error at slow), because its pmos stages became much stronger than its nmos stages.
+A first resize on the fingers met both rows but put main's pad edges 18 to 23 ps early in the
+driver bench (design notes, drawn tap_main).
 
 Testbench and load
 ------------------
@@ -147,10 +147,10 @@ rising and a falling output edge, and the figures are taken in the third repetit
 Results
 -------
 
-Schematic figures come from ``signoff sim signoff/tap_main.toml tap_main --schematic --corner C``
-(single-finger devices as in ``circuits/tap_main.spice``). Extracted figures come from the last
-``signoff run signoff/tap_main.toml``, on the netlist that Magic extracts from the drawn layout
-(devices in fingers, wire capacitance included, about 7 fF on each output).
+Extracted figures come from ``signoff run signoff/tap_main.toml`` on the netlist that Magic
+extracts from the drawn layout (devices in fingers, wire capacitance included). Schematic figures
+of the single-finger block, before the resize, come from ``signoff sim signoff/tap_main.toml
+tap_main --schematic --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -163,39 +163,47 @@ Schematic figures come from ``signoff sim signoff/tap_main.toml tap_main --schem
      - fast
    * - tap_main_edge
      - 70
-     - schematic
+     - extracted
+     - 45.5
+     - 62.1
+     - 34.4
+   * - tap_main_duty
+     - 10
+     - extracted
+     - 2.9
+     - 9.4
+     - 4.0
+   * - tap_main_edge
+     - 70
+     - schematic, single-finger block
      - 72.0 (missed)
      - 103.4 (missed)
      - 52.5
-   * - tap_main_edge
-     - 70
-     - extracted
-     - 58.0
-     - 81.2 (missed)
-     - 44.2
    * - tap_main_duty
      - 10
-     - schematic
-     - 3.3
-     - 3.7
-     - 7.4
-   * - tap_main_duty
-     - 10
-     - extracted
-     - 33.6 (missed)
-     - 46.6 (missed)
-     - 27.3 (missed)
+     - schematic, single-finger block
+     - 4.9
+     - 9.5
+     - 10.0
 
-The run ends SIGNOFF FAIL on these two rows only. Lock, DRC, LVS, pex and the planted fault
-pass.
-
-On the extracted layout outp rises in 58 ps and falls in 81 ps at slow, and its falling delay from
-the select clock is 42 ps longer than its rising one, for the reason given under sizes and fingers.
+The duty error at slow is set by the de and do paths rather than by the edges. outp falls 9.4 ps
+sooner after ckb than it rises after ckb (369.6 against 379.0 ps), while after ck the two are
+within 1.4 ps. The single-finger block shows the same difference.
 
 The extracted netlist (``signoff extract signoff/tap_main.toml tap_main`` writes
 ``build/extracted/tap_main.spice``) keeps the schematic's subcircuit name and port order. It begins
-with the line ``* tap_main, extracted by Magic`` and holds 72 flat devices (X0 to X71, one for
-each finger) and 81 wire capacitors (Cw0 onwards), where the schematic has 20 named devices.
+with the line ``* tap_main, extracted by Magic`` and holds one flat device for
+each finger and its wire capacitors (Cw0 onwards), where the schematic has 20 named devices.
+
+In the slice
+------------
+
+``signoff/orcfirdriver.toml`` names the layout of tap_main, so every bench of that configuration
+that holds tap_main (lane, model, driver, clock) simulates the extracted block, at every corner.
+The lane checks the netlist that it is given before it simulates, and stops with an error and no
+figure if tap_main is not in it as extracted. The 40 fF a side of wire from tap_main to the 18
+segments stays in tap_retimer as an estimate, because that wire is routed at the slice level and
+not in this block.
 
 DRC and LVS
 -----------
