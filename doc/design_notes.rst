@@ -525,18 +525,24 @@ tap_main edges and duty in the drawn fingers
      narrower mux (0.7 times) or narrower first predrivers (0.78 times): lumped bench at slow,
      duty error 13.0 to 16.5 ps, edges 61 to 66 ps, not taken to the driver bench.
 
-   - Fix, sized on the drawn fingers against the single-finger block's delays: the eleven widths
-     were fitted by least squares on the schematic with ``ng`` and a lumped 140 fF load, so that
-     every rising and falling delay from the select clock to outp and outn at tt, slow and fast
-     equals the single-finger block's mean delay of that output. The extracted layout of the
-     first fit came 12 to 20 ps earlier than the schematic (smaller drain areas on shared
-     diffusion) and missed the duty error at slow by 0.5 ps, so the fit was run once more with
-     that difference added back. The extracted block then gives edges of 45.5, 62.1 and 34.4 ps
-     and duty errors of 2.9, 9.4 and 4.0 ps at tt, slow and fast (``signoff run
-     signoff/tap_main.toml``), with its delays within 7 ps of the single-finger block.
+   - Attempt 4, sized on the drawn fingers against the single-finger block's delays in the
+     tap_main bench (least-squares fit of eleven widths on the schematic with ``ng`` and a lumped
+     140 fF load, then once more with the extracted layout's offset added back): both rows met
+     on the extracted layout (edges 45.5, 62.1 and 34.4 ps, duty 2.9, 9.4 and 4.0 ps), but the
+     driver bench at slow put main 15 to 27 ps late and tap_skew at 27.3 ps, with the mux at 0.62
+     of its old width.
+   - Fix: the two resizes bracket the answer, and the difference comes from the clock. In the
+     driver bench clk_buf drives the select clocks, and a narrow mux stack follows its slower edge,
+     so main's delay there moves about 120 ps for the full mux width while the tap_main bench
+     with 45 ps clock edges shows far less. The mux width was set on main's own pad edges in the
+     driver bench's setting (main alone, long codes, 1.3 minutes a run), at 0.74 of its old width,
+     and the later stages fitted again for equal rising and falling delays. Extracted, main's mean
+     pad delay lies -4.0, +0.2 and +1.3 ps from the side taps' mean at slow, tt and fast, and the
+     block gives edges of 45.1, 61.7 and 34.1 ps and duty errors of 4.2, 5.5 and 2.3 ps
+     (``signoff run signoff/tap_main.toml``).
 
 Mux straps too close to the gate contacts
-   Symptom: after the resize, four Metal1 space errors (M1.b) in the mux. Cause: the 0.74 and
-   0.37 um mux fingers are too short for the straps' offsets, which put the Via1 pads 15 to 80 nm
+   Symptom: after the resize, four Metal1 space errors (M1.b) in the mux. Cause: mux fingers of
+   0.74 and 0.37 um are too short for the straps' offsets, which put the Via1 pads 15 to 80 nm
    from the gate contact pads. Fix: the pmos straps are moved inside the diffusion, and the nmos
    y strap below it, reached by Metal1 on the y strips.

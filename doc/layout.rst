@@ -26,32 +26,32 @@ right in signal order:
      - nmos (fingers x um)
      - input track
    * - mux, de and do sides
-     - 8 x 0.74 in one diffusion
-     - 8 x 0.37 in one diffusion
+     - 8 x 0.89 in one diffusion
+     - 8 x 0.45 in one diffusion
      - de, do, ck, ckb
    * - q inverter
-     - 2 x 2.8
-     - 2 x 0.98
+     - 2 x 2.67
+     - 2 x 0.97
      - y
    * - mp inverter (txp leg)
-     - 2 x 6.12
-     - 2 x 1.55
+     - 2 x 5.71
+     - 2 x 1.56
      - q
    * - qb inverter
-     - 2 x 4.75
-     - 2 x 1.36
+     - 2 x 4.31
+     - 2 x 1.37
      - q
    * - mn inverter (txn leg)
-     - 2 x 2.65
+     - 2 x 2.74
      - 2 x 1.61
      - qb
    * - outp stage
      - 10 x 3.0
-     - 10 x 1.32
+     - 10 x 1.28
      - mp
    * - outn stage
      - 10 x 3.0
-     - 10 x 1.96
+     - 10 x 1.89
      - mn
 
 The mux shares one diffusion per type between its eight devices, two fingers each, in the
@@ -59,7 +59,7 @@ order vdd, ckb, eh, de, y, de, eh, ckb, vdd, ck, oh, do, y, do, oh, ck, vdd for 
 nmos row has the same clock columns, so the clock poly runs straight across the channel, and de
 and do change columns in the channel on Metal1 and Metal2.
 
-The block is 25.86 um by 15.68 um, 405 um2 (``make layout`` prints it, and the sign-off's
+The block is 25.86 um by 15.20 um, 393 um2 (``make layout`` prints it, and the sign-off's
 ``tap_main.area_um2`` agrees).
 
 Wiring
@@ -111,18 +111,19 @@ fingers of 4.8 um gave 35 ps. The schematic therefore carries the finger count o
 device (``ng``), and the sizes are set on those fingers.
 
 The other taps' final muxes and predrivers are still schematics with single-finger devices, and
-the tap timing of the slice was matched on them. We sized the drawn block so that its rising and
-falling delays from the select clock to outp and outn stay at those of the single-finger block,
-with each output's rising and falling delays equal. The sizes came from a least-squares fit of
-the eleven widths on the schematic with a lumped 140 fF load at tt, slow and fast, once against the
-schematic and once more with the difference between the extracted layout and the schematic
-added back. On the extracted layout the delays are within 7 ps of the single-finger block at
-every corner (0 to 8 ps early at slow, 3 to 6 at tt, 4 to 8 at fast).
+main must reach the pad at the same time as they do. Its delay in the driver bench, where clk_buf
+drives the select clocks of main and the side taps, depends far more on the mux width than the
+tap_main bench (45 ps clock edges) shows, because a narrow mux stack follows the slower clk_buf
+edge. We therefore set the mux width on main's pad edges in the driver bench's setting (long
+codes, main alone), and fitted the later stages by least squares on the schematic with ``ng`` and
+a lumped 140 fF load at tt, slow and fast so that each output's rising and falling delays are
+equal. With the extracted layout, main's mean pad delay then lies -4.0, +0.2 and +1.3 ps from the
+mean of the side taps at slow, tt and fast in long mode (+0.2 ps at slow in short mode).
 
 Drawn at the single-finger block's widths, the extracted layout missed both rows (81 ps edge and
 47 ps duty error at slow), because its pmos stages became much stronger than its nmos stages.
-A first resize on the fingers met both rows but put main's pad edges 18 to 23 ps early in the
-driver bench (design notes, drawn tap_main).
+Two resizes met both rows but put main's pad edges 18 to 23 ps early (mux at full width) and
+about 20 ps late (mux at 0.62 of it) in the driver bench (design notes, drawn tap_main).
 
 Testbench and load
 ------------------
@@ -164,15 +165,15 @@ tap_main --schematic --corner C``.
    * - tap_main_edge
      - 70
      - extracted
-     - 45.5
-     - 62.1
-     - 34.4
+     - 45.1
+     - 61.7
+     - 34.1
    * - tap_main_duty
      - 10
      - extracted
-     - 2.9
-     - 9.4
-     - 4.0
+     - 4.2
+     - 5.5
+     - 2.3
    * - tap_main_edge
      - 70
      - schematic, single-finger block
@@ -186,9 +187,9 @@ tap_main --schematic --corner C``.
      - 9.5
      - 10.0
 
-The duty error at slow is set by the de and do paths rather than by the edges. outp falls 9.4 ps
-sooner after ckb than it rises after ckb (369.6 against 379.0 ps), while after ck the two are
-within 1.4 ps. The single-finger block shows the same difference.
+The worst duty error is that of outn at slow, whose rise after ck comes 5.5 ps after its fall
+after ck. The delays from the select clock are 246 to 277 ps at tt, 348 to 391 ps at slow and 181
+to 203 ps at fast.
 
 The extracted netlist (``signoff extract signoff/tap_main.toml tap_main`` writes
 ``build/extracted/tap_main.spice``) keeps the schematic's subcircuit name and port order. It begins

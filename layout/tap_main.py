@@ -114,8 +114,8 @@ GAP = 700  # diffusion to diffusion between devices
 # One diffusion for each type. pmos: vdd ckb eh de y de eh ckb vdd ck oh do y do oh ck vdd.
 # nmos: vss ckb ol do y do ol ckb vss ck el de y de el ck vss. The clocks keep their columns,
 # so their poly runs straight across, and de and do change columns in the channel.
-mux_p = Device("pmos", 740, 8, 0, Y_PMOS)
-mux_n = Device("nmos", 370, 8, 0, Y_NMOS)
+mux_p = Device("pmos", 890, 8, 0, Y_PMOS)
+mux_n = Device("nmos", 450, 8, 0, Y_NMOS)
 
 for column in (0, 3, 4, 7):
     gate_poly(mux_p, column, Y_NMOS, Y_PMOS)
@@ -196,27 +196,27 @@ def joined_drains(p, n, drains, output_y=None):
 
 
 x = mux_p.right + GAP
-p, n, q_in, drains = inverter(x, 2, 2800, 980, T2)  # q
+p, n, q_in, drains = inverter(x, 2, 2670, 970, T2)  # q
 track(T2, y_x, q_in)
 q_out = joined_drains(p, n, drains, T1)
 
 x = p.right + GAP
-p, n, p1_in, drains = inverter(x, 2, 6120, 1550, T1)  # mp
+p, n, p1_in, drains = inverter(x, 2, 5710, 1560, T1)  # mp
 mp_out = joined_drains(p, n, drains, T2)
 
 x = p.right + GAP
-p, n, qb_in, drains = inverter(x, 2, 4750, 1360, T1)  # qb
+p, n, qb_in, drains = inverter(x, 2, 4310, 1370, T1)  # qb
 track(T1, q_out, qb_in)
 qb_out = joined_drains(p, n, drains, T3)
 
 x = p.right + GAP
-p, n, n1_in, drains = inverter(x, 2, 2650, 1610, T3)  # mn
+p, n, n1_in, drains = inverter(x, 2, 2740, 1610, T3)  # mn
 track(T3, qb_out, n1_in)
 mn_out = joined_drains(p, n, drains, T1)
 
 
 # OUTPUT STAGES
-# 30 um of pmos and 13.2 or 19.6 um of nmos in ten fingers each. The drains are strapped on wide
+# 30 um of pmos and 12.8 or 18.9 um of nmos in ten fingers each. The drains are strapped on wide
 # Metal2 and joined by a Metal3 plate that carries the port, because each output drives about 190 fF.
 def output_stage(x, input_y, n_finger, name):
     p, n, centre, drains = inverter(x, 10, 3000, n_finger, input_y)
@@ -233,11 +233,11 @@ def output_stage(x, input_y, n_finger, name):
 
 
 x = p.right + GAP
-p, outp_in = output_stage(x, T2, 1320, "outp")
+p, outp_in = output_stage(x, T2, 1280, "outp")
 track(T2, mp_out, outp_in)
 
 x = p.right + GAP
-p, outn_in = output_stage(x, T1, 1960, "outn")
+p, outn_in = output_stage(x, T1, 1890, "outn")
 track(T1, mn_out, outn_in)
 
 # SUPPLY RAILS AND TAPS
