@@ -41,7 +41,8 @@ def main(argv=None):
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.set_title(f"Long channel, both aggressors, {options.corner} corner\n"
-                   f"schematic transistor lane (lane bench), {alignment['compared']} bits compared", fontsize=7)
+                   f"transistor lane, extracted tap_main (lane bench), {alignment['compared']} bits compared",
+                   fontsize=7)
     figure.tight_layout()
     options.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.output)

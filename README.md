@@ -67,6 +67,19 @@ cal_valid, so a calibration takes 110 word clocks.
 - cal_en is low outside calibration, which cuts the replicas and the
   reference string (about 3.6 mW while on).
 
+## Drawn block
+
+tap_main (main's final 2:1 mux and predriver, 20 devices in 72 fingers) is
+drawn by a KLayout script on the kit's PCells (`layout/tap_main.py`, built
+by `make layout` as part of `make build`). `signoff/tap_main.toml` signs it
+off alone: DRC in the kit's deck, LVS against `circuits/tap_main.spice`,
+extraction, and its edge and duty rows into the main inputs of all 84
+driver units and 40 fF of wire a side. `signoff/orcfirdriver.toml` names its
+layout, so the lane, model, driver and clock benches simulate the extracted
+block at every corner, and the lane refuses a netlist that does not hold it.
+The block is 25.86 by 15.20 um (393 um2). Floorplan, sizes and figures are
+in `doc/layout.rst`.
+
 The lane, driver, model and zcal benches take their trim from tx_logic
 itself at each corner: the replica, reference, selector and comparator are
 simulated as transistors at the corner, and tx_logic then runs in Icarus
@@ -183,9 +196,9 @@ shortest bench at the four corner crossings (`doc/crossings.rst`),
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`).
 
 The project needs these tools on the PATH: ngspice (45), Icarus Verilog,
-Yosys, and `signoff`, the sign-off command of this machine. Only a run of
-`signoff run signoff/orcfirdriver.toml` whose last line is SIGNOFF PASS is
-signed off. While any item stands in `signoff/pending` the run ends SIGNOFF
+Yosys, KLayout (and its Python module), Magic and Netgen, and `signoff`,
+the sign-off command of this machine. Only a run of `signoff run` on a
+configuration whose last line is SIGNOFF PASS is signed off. While any item stands in `signoff/pending` the run ends SIGNOFF
 OPEN. The IHP SG13G2 kit is read from `$PDK_ROOT`.
 
 ## Layout of the repository
