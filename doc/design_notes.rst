@@ -115,7 +115,8 @@ Lane cost still over the limit
    own device load at the time steps that the source breakpoints set, see above. Attempts: 250
    ladder sections (1489.7 CPU-s at tt, eye moved), a 20 ps and a 40 ps largest step (no fewer
    iterations with the ladder), KLU (operating point failed at slow) and Gear integration (no
-   gain). Not fixed.
+   gain). Not fixed. In the clean-clone run with the extracted tap_main the lane took 1788, 1667
+   and 1860 CPU-s at tt, slow and fast.
 
 Driver bench past its time-out
    Symptom: in a clean-clone run every corner of the driver bench printed nothing and the four

@@ -148,8 +148,9 @@ rising and a falling output edge, and the figures are taken in the third repetit
 Results
 -------
 
-Extracted figures come from ``signoff run signoff/tap_main.toml`` on the netlist that Magic
-extracts from the drawn layout (devices in fingers, wire capacitance included). Schematic figures
+Extracted figures come from ``signoff run signoff/tap_main.toml`` in a run of ``.ci/run`` on a
+clean clone, on the netlist that Magic extracts from the drawn layout (devices in fingers, wire
+capacitance included). Schematic figures
 of the single-finger block, before the resize, come from ``signoff sim signoff/tap_main.toml
 tap_main --schematic --corner C``.
 

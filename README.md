@@ -89,58 +89,64 @@ hand. The register map and the sequencer are in `doc/logic.rst`.
 
 ## Results
 
-Every figure below comes from a transistor simulation of the schematic
-leaves (no layout is drawn yet), from the model, or from logic simulation,
-as the source column says. They are from one run of `.ci/run` on a clean
-clone, whose `signoff run signoff/orcfirdriver.toml` runs every bench at
-tt, slow and fast (channel at tt, logic once, mismatch rows over 8 samples
-at tt). In that run the driver bench stopped at its time-out of 20 minutes
-at every corner, so its figures here come from `signoff sim
-signoff/orcfirdriver.toml driver` on a clean clone of the next commit,
-which gives the bench 60 minutes and took 19. `signoff sim
-signoff/orcfirdriver.toml BENCH --corner C` repeats one of them. The lane carries PRBS7 through the long channel with both
-aggressors switching, and compares 128 bits after its lead-in out of 180
-simulated. A short run proves no low error rate, and ngspice's devices are
-silent in transient, so a count of zero errors is a count and not a rate.
-Rows marked own are the project's own, beside the specification's.
+Every figure below comes from a transistor simulation, from the model, or
+from logic simulation, as the source column says. Transistor figures of the
+slice configuration use the schematic leaves and the extracted layout of
+tap_main, which is the only drawn block (signoff's own table calls such a
+run schematic, because the other leaves have no layout). They are from one
+run of `.ci/run` on a clean clone, whose `signoff run` runs every bench of
+both configurations at tt, slow and fast (channel at tt, logic once,
+mismatch rows over 8 samples at tt), and took 69.7 minutes.
+`signoff sim signoff/orcfirdriver.toml BENCH --corner C` repeats one of
+them. The lane carries PRBS7 through the long channel with both aggressors
+switching, and compares 128 bits after its lead-in out of 180 simulated. A
+short run proves no low error rate, and ngspice's devices are silent in
+transient, so a count of zero errors is a count and not a rate. Rows marked
+own are the project's own, beside the specification's.
 
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| lane_prbs_tt, lane_prbs | errors in 128 bits, PRBS7, long channel, both aggressors | 0 | 0 | 0 | 0 | schematic, lane |
-| lane_bits | bits compared (of 180 simulated) | 127 | 128 | 128 | 128 | schematic, lane |
-| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 140 | 169 | 187 | schematic, lane |
-| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.844 | 0.678 | 0.736 | schematic, lane |
-| lane_energy | energy (pJ/bit), clock buffers included, calibration off | 14 at tt | 6.72 | 5.83 | 7.63 | schematic, lane |
-| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 4.9 | 2.2 | 1.2 | model and schematic |
+| lane_prbs_tt, lane_prbs | errors in 128 bits, PRBS7, long channel, both aggressors | 0 | 0 | 0 | 0 | transistors, extracted tap_main, lane |
+| lane_bits | bits compared (of 180 simulated) | 127 | 128 | 128 | 128 | transistors, extracted tap_main, lane |
+| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 141 | 159 | 189 | transistors, extracted tap_main, lane |
+| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.811 | 0.640 | 0.732 | transistors, extracted tap_main, lane |
+| lane_energy | energy (pJ/bit), clock buffers included, calibration off | 14 at tt | 6.69 | 5.81 | 7.60 | transistors, extracted tap_main, lane |
+| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 8.4 | 5.6 | 0.6 | model and lane |
 | zcal_pullup | pull-up impedance at the found code, worse leg (Ohm) | 45 to 55 | 50.35 | 50.16 | 50.36 | schematic, zcal |
 | zcal_pulldown | pull-down impedance at the found code, worse leg (Ohm) | 45 to 55 | 50.12 | 50.45 | 49.97 | schematic, zcal |
 | zcal_pullup_mismatch, zcal_pulldown_mismatch | 8 mismatch samples at tt (Ohm) | 45 to 55 | 49.90 to 51.66, 49.05 to 50.82 |  |  | schematic, zcal |
 | zcal_trim_step (own) | largest trim step, either leg (%) | 2 | 1.56 | 1.73 | 1.63 | schematic, zcal |
 | zcal_code0, zcal_code63 (own) | code 0 at fast, code 63 at slow (Ohm) | at least 55, at most 45 |  | 43.1 | 57.3 | schematic, zcal |
 | zcal_comparator_offset (own) | comparator offset, mean and 3 sigma of 8 samples (mV) | ±5 | -8.5 to +6.3 (missed) |  |  | schematic, zcal |
-| return_loss | worst Sdd11 to 1.25 GHz (dB) | -12 | -16.2 | -16.8 | -15.6 | schematic, driver |
-| deemphasis_max | largest post-tap de-emphasis (dB) | 9 | 11.18 | 10.98 | 11.34 | schematic, driver |
-| deemphasis_step | largest step up to 9 dB (dB) | 1 | 0.58 | 0.63 | 0.58 | schematic, driver |
-| deemphasis_zero | post tap off (dB) | ±0.2 | 0.00 | 0.00 | 0.00 | schematic, driver |
-| tap_skew (own) | worst tap edge from its T/2 slot, both modes (ps) | 10 | 10.5 (missed) | 14.6 (missed) | 12.1 (missed) | schematic, driver |
-| pulse_width_error (own) | worst one-UI pad pulse from 400 ps, both modes (ps) | 10 | 8.4 | 18.4 (missed) | 9.3 | schematic, driver |
-| clock_margin (own) | bench phase of ck625 and ck312 from the nearer window edge (ps) | 150 | 322 | 262 | 258 | schematic, clock |
-| short_eye_model | short-channel eye, short-mode codes, both aggressors (mVppd) | 250 | 535 | 514 | 556 | model (peak distortion) |
-| timing_margin_model (stretch) | estimated timing margin at 1e-12, long channel, crosstalk (UI) | 0.3 | 0.271 | 0.268 | 0.271 | model (estimate) |
-| edge_jitter_model (stretch) | spread of far-end edge crossings, long channel (UI) | 0.15 | 0.201 | 0.206 | 0.213 | model |
+| return_loss | worst Sdd11 to 1.25 GHz (dB) | -12 | -16.2 | -16.8 | -15.6 | transistors, extracted tap_main, driver |
+| deemphasis_max | largest post-tap de-emphasis (dB) | 9 | 11.18 | 10.98 | 11.34 | transistors, extracted tap_main, driver |
+| deemphasis_step | largest step up to 9 dB (dB) | 1 | 0.58 | 0.63 | 0.58 | transistors, extracted tap_main, driver |
+| deemphasis_zero | post tap off (dB) | ±0.2 | 0.00 | 0.00 | 0.00 | transistors, extracted tap_main, driver |
+| tap_skew (own) | worst tap edge from its T/2 slot, both modes (ps) | 10 | 6.4 | 11.1 (missed) | 4.3 | transistors, extracted tap_main, driver |
+| pulse_width_error (own) | worst one-UI pad pulse from 400 ps, both modes (ps) | 10 | 6.7 | 18.4 (missed) | 5.7 | transistors, extracted tap_main, driver |
+| clock_margin (own) | bench phase of ck625 and ck312 from the nearer window edge (ps) | 150 | 320 | 256 | 255 | transistors, extracted tap_main, clock |
+| short_eye_model | short-channel eye, short-mode codes, both aggressors (mVppd) | 250 | 537 | 516 | 557 | model (peak distortion) |
+| timing_margin_model (stretch) | estimated timing margin at 1e-12, long channel, crosstalk (UI) | 0.3 | 0.269 | 0.266 | 0.274 | model (estimate) |
+| edge_jitter_model (stretch) | spread of far-end edge crossings, long channel (UI) | 0.15 | 0.220 | 0.219 | 0.201 | model |
 | logic_bench | failed checks of the logic bench, 235 checks | 0 | 0 |  |  | logic simulation |
 | logic_cal_unreachable | references beyond the trim range that set cal_fail | 2 | 2 |  |  | logic simulation |
 | logic_reset | output bits unknown after reset, four start states | 0 | 0 |  |  | logic simulation |
 | channel_long_loss, channel_short_loss | Sdd21 loss at 1.25 GHz (dB) | 13.5 to 14.5, 3.5 to 4.5 | 14.01, 4.00 |  |  | ladder (.ac) |
 | channel_long_fext, channel_short_fext | FEXT of each aggressor (dB) | -31 to -29 | -30.12, -30.02 |  |  | ladder (.ac) |
 | channel_ladder_pulse | ladder pulse against FFT of S21, long and short (% of peak) | 5 | 2.29, 1.46 |  |  | ladder and model |
+| tap_main_edge | 20-80 % edge of outp and outn into 84 units and 40 fF (ps) | 70 | 45.1 | 61.7 | 34.1 | extracted layout, tap_main |
+| tap_main_duty | rising less falling delay from the select clock (ps) | 10 | 4.2 | 5.5 | 2.3 | extracted layout, tap_main |
 
 The model's stretch figures are estimates. The timing margin at 1e-12
 assumes 1 ps rms of random jitter at the transmitter and 1 ps rms on the
 clock, and takes every ISI and crosstalk term at its worst sign at once.
 Three rows are missed after three recorded attempts each and stand in
-`signoff/pending` with their best figures (design notes): tap_skew,
-pulse_width_error at slow, and the comparator offset.
+`signoff/pending` with their best figures (design notes): tap_skew and
+pulse_width_error at slow, and the comparator offset. The lane's cost also
+stays over the 4 CPU-s a simulated bit that the design review set: in the
+run above it took 1788, 1667 and 1860 CPU-s for 180 bits at tt, slow and
+fast (9.9, 9.3 and 10.3 a bit), of which the slice alone needs about 5.5 a
+bit (design notes, CPU time of the lane).
 
 The trim that tx_logic finds at each corner (zcal bench, on the
 transistor figures of that corner):
@@ -162,18 +168,21 @@ set alternated with +2 -12 51 -1 -18, so the one of smaller S was kept):
 | long | +2 | -12 | 51 | 0 | -19 | -0.050 | 4.46 |
 | short | 0 | 0 | 73 | -1 | -10 | -0.100 | 1.28 |
 
-Long mode stores post1 at 0 and short mode pre2 and pre1, so their
-responses are simulated with the 1-unit segment switched to them. The T/2
-set needs a larger S than a T-spaced five-tap set on both channels, because
-its target also fixes the edge samples (`doc/plots/tau2_sweep.png`).
+These sets were solved before tap_main was drawn, and were not solved again
+on the extracted block. Long mode stores post1 at 0 and short mode pre2 and
+pre1, so their responses are simulated with the 1-unit segment switched
+to them. The T/2 set needs a larger S than a T-spaced five-tap set on both
+channels, because its target also fixes the edge samples (`doc/plots/tau2_sweep.png`).
 
 Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
 `tau2_sweep.png` (model, fed by transistor tap edges at tt, made by
 `make plots`), `bathtub_long_slow.png` (model, peak distortion over every
 bit pattern on transistor tap edges at slow, made by `make bathtub`),
-`lane_eye_tt.png` and `lane_eye_slow.png` (schematic transistor lane, 128
-bits compared of 180 simulated, made by `python3 -m model.plot_eye` on the
-lane run folder).
+`lane_eye_tt.png` and `lane_eye_slow.png` (transistor lane with the
+extracted tap_main, 128 bits compared of 180 simulated, made by
+`python3 -m model.plot_eye` on the lane run folders of the clean-clone run),
+and `tap_main_layout.png` (the drawn block, from the built GDS by
+`make layout_plot`).
 
 ## Use
 
