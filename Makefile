@@ -6,7 +6,12 @@ CONFIG := signoff/orcfirdriver.toml
 all: build
 
 # BUILD
-build: channels layout
+# The built files are real targets, so a test run after the build leaves them untouched while
+# sign-off reads them.
+CHANNELS := build/channel/long.spice build/channel/short.spice
+GDS := build/gds/tap_main.gds
+
+build: $(CHANNELS) $(GDS)
 
 # Drawn tap_main, with the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -14,10 +19,16 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
 
+$(GDS): layout/tap_main.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
+
 layout_plot: layout
 	$(PYTHON) -m layout.plot_tap_main
 
 channels:
+	$(PYTHON) -m channel.ladder
+
+$(CHANNELS) &: channel/ladder.py channel/long.toml channel/short.toml model/channel.py
 	$(PYTHON) -m channel.ladder
 
 # TESTS
