@@ -12,6 +12,7 @@ COMPARED_BITS = 128            # one PRBS7 period and a bit
 PAD_DELAY = 0.8e-9             # select edge to pad, 0.56 ns at tt and 0.78 ns at slow
 SPARE_BITS = 8
 CODES_FILE = spice.ROOT / "model" / "codes.json"
+LANES = {"lane": "long", "lane_short": "short"}    # bench name and the channel and mode it runs
 
 
 def run_folder(name):
@@ -113,9 +114,11 @@ def model_bench():
 
 # LANE DECK
 
-def lane_deck(pins, byte_values, aggressors, t_stop):
+def lane_deck(pins, byte_values, aggressors, t_stop, channel="long"):
     from benches import sources
 
+    if channel not in MODES:
+        raise ValueError(f"no channel named {channel!r}")
     vdd = spice.corner()["vdd"]
     order = ([f"pre2_m{b}" for b in range(4)] + ["pre2_s"] + [f"pre1_m{b}" for b in range(4)] + ["pre1_s"]
              + [f"post1_m{b}" for b in range(4)] + ["post1_s"] + [f"post2_m{b}" for b in range(5)] + ["post2_s"]
@@ -124,10 +127,10 @@ def lane_deck(pins, byte_values, aggressors, t_stop):
     if missing:
         raise ValueError(f"no level for {', '.join(missing)}")
 
-    lines = [f"* orcfirdriver lane, long channel, corner {spice.corner_name()}",
+    lines = [f"* orcfirdriver lane, {channel} channel, corner {spice.corner_name()}",
              spice.header(), spice.netlist(),
              spice.level("ser_8to2"), spice.level("tap_retimer"), spice.level("sst_driver"), spice.level("tx_slice"),
-             f'.include "{spice.ROOT / "build" / "channel" / "long.spice"}"']
+             f'.include "{spice.ROOT / "build" / "channel" / (channel + ".spice")}"']
 
     # SUPPLIES
     # The slice has its own source so its energy excludes the bench buffers.
@@ -149,7 +152,7 @@ def lane_deck(pins, byte_values, aggressors, t_stop):
     lines.append("xslice " + " ".join(ports) + " tx_slice")
 
     # CHANNEL AND FAR END
-    lines.append("xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel_long")
+    lines.append(f"xchannel a1p a1n txp txn a2p a2n fa1p fa1n fvp fvn fa2p fa2n channel_{channel}")
     for pair in ("fa1", "fv", "fa2"):
         lines += [f"rterm_{pair} {pair}p {pair}n 100", f"cterm_{pair}p {pair}p 0 200f", f"cterm_{pair}n {pair}n 0 200f"]
 
@@ -201,13 +204,14 @@ def model_lane_waveform(folder, codes, trim, sent, aggressors, t_stop):
     return grid, volts
 
 
-def lane_plan():
-    """Timing and patterns of the lane run: (byte_values, sent, aggressors, t_stop, lead_in)."""
+def lane_plan(channel="long"):
+    """Timing and patterns of the lane run through a channel: (byte_values, sent, aggressors, t_stop,
+    lead_in)."""
     from benches import rtl_source, sources
 
     # TIMING
     # The compared bits start a few UI after the first bit reaches the far end.
-    first_far = sources.tap_bit_start(0, 2) + PAD_DELAY + channel_delay("long")
+    first_far = sources.tap_bit_start(0, 2) + PAD_DELAY + channel_delay(channel)
     lead_in = int(np.ceil(first_far / UI)) + SPARE_BITS
     byte_count = -(-(COMPARED_BITS + 2 * SPARE_BITS) // 8) + 1
     t_stop = (lead_in + COMPARED_BITS + SPARE_BITS) * UI
@@ -220,19 +224,20 @@ def lane_plan():
     return byte_values, sent, aggressors, t_stop, lead_in
 
 
-def lane_bench():
+def lane_bench(name="lane"):
     from benches import slice_setup
 
     # The binding lane runs the drawn blocks as extracted, so a netlist without them is refused.
     spice.require_extracted()
-    folder = run_folder("lane")
+    channel = LANES[name]
+    folder = run_folder(name)
     setup = slice_setup.calibrated(folder / "setup")
-    codes, pins, trim = setup["codes"]["long"], setup["pins"]["long"], setup["trim"]
-    byte_values, sent, aggressors, t_stop, lead_in = lane_plan()
+    codes, pins, trim = setup["codes"][channel], setup["pins"][channel], setup["trim"]
+    byte_values, sent, aggressors, t_stop, lead_in = lane_plan(channel)
 
     # TRANSIENT
     started = cpu_seconds()
-    spice.run(lane_deck(pins, byte_values, aggressors, t_stop), folder, "lane")
+    spice.run(lane_deck(pins, byte_values, aggressors, t_stop, channel), folder, "lane")
     lane_cpu = cpu_seconds() - started
     figure("zpu_code", trim["zpu"])
     figure("zpd_code", trim["zpd"])
@@ -241,10 +246,13 @@ def lane_bench():
     figure("cpu_s", lane_cpu)
     figure("simulated_bits", t_stop / UI)
     figure("cpu_s_per_bit", lane_cpu / (t_stop / UI))
-    lane_figures(folder, codes, trim, sent, aggressors, t_stop, lead_in)
+    height = lane_figures(folder, sent, lead_in)
+    if channel == "long":
+        model_agreement(folder, codes, trim, sent, aggressors, t_stop, lead_in, height)
 
 
-def lane_figures(folder, codes, trim, sent, aggressors, t_stop, lead_in):
+def lane_figures(folder, sent, lead_in):
+    """Print the lane's errors, bits, eye and energy, and return its eye height (V)."""
     from model import measure
 
     times, (far, current) = spice.read_wrdata(folder / "far.txt", 2)
@@ -259,13 +267,18 @@ def lane_figures(folder, codes, trim, sent, aggressors, t_stop, lead_in):
     figure("eye_height_mvppd", 1e3 * height)
     figure("eye_width_ui", measure.eye_width(times[window], far[window], UI))
     figure("energy_pj_per_bit", energy * 1e12)
+    return height
 
-    # MODEL ON THE SAME BITS
-    # The lane's eye definition on the model's waveform of the same victim and aggressor bits.
+
+def model_agreement(folder, codes, trim, sent, aggressors, t_stop, lead_in, height):
+    """The lane's eye definition on the model's waveform of the same victim and aggressor bits, long
+    channel only."""
+    from model import measure
+
     grid, model_far = model_lane_waveform(folder, codes, trim, sent, aggressors, t_stop)
     model_first, model_latency, model_errors, _ = measure.lane_alignment(grid, model_far, sent, UI, lead_in,
                                                                          COMPARED_BITS)
-    model_height = measure.eye_height(grid, model_far, sent[model_latency:model_latency + compared], UI,
+    model_height = measure.eye_height(grid, model_far, sent[model_latency:model_latency + COMPARED_BITS], UI,
                                       model_first)
     figure("model_eye_height_mvppd", model_height * 1e3)
     figure("model_errors", model_errors)
@@ -273,12 +286,12 @@ def lane_figures(folder, codes, trim, sent, aggressors, t_stop, lead_in):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "lane"):
-        raise SystemExit("usage: python3 -m benches.lane_bench model|lane")
+    if len(argv) != 2 or argv[1] not in ("model", *LANES):
+        raise SystemExit("usage: python3 -m benches.lane_bench model|lane|lane_short")
     if argv[1] == "model":
         model_bench()
     else:
-        lane_bench()
+        lane_bench(argv[1])
 
 
 if __name__ == "__main__":
