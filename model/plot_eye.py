@@ -9,6 +9,13 @@ from benches import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
+TITLES = {
+    "long": "Long channel, both aggressors, {corner} corner\n"
+            "transistor lane, extracted tap_main (lane bench), {bits} bits compared",
+    "short": "Short channel, both aggressors, short-mode codes, {corner} corner\n"
+             "transistor lane, short channel, extracted tap_main\n"
+             "lane_short bench, {bits} bits compared",
+}
 
 
 def folded(time, volts, ui, t_first, count):
@@ -22,8 +29,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="lane run folder holding far.txt and alignment.json")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots" / "lane_eye_tt.png")
+    parser.add_argument("--channel", choices=sorted(TITLES), default="long")
+    parser.add_argument("--output", type=Path)
     options = parser.parse_args(argv)
+    if options.output is None:
+        stem = "lane_eye" if options.channel == "long" else "lane_short_eye"
+        options.output = ROOT / "doc" / "plots" / f"{stem}_{options.corner}.png"
 
     time, (far, _) = spice.read_wrdata(options.folder / "far.txt", 2)
     alignment = json.loads((options.folder / "alignment.json").read_text())
@@ -40,9 +51,7 @@ def main(argv=None):
     axis.set_ylabel("far-end differential (mV)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
-    axis.set_title(f"Long channel, both aggressors, {options.corner} corner\n"
-                   f"transistor lane, extracted tap_main (lane bench), {alignment['compared']} bits compared",
-                   fontsize=7)
+    axis.set_title(TITLES[options.channel].format(corner=options.corner, bits=alignment["compared"]), fontsize=7)
     figure.tight_layout()
     options.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.output)
