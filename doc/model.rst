@@ -146,6 +146,26 @@ pre2 select clock. Both aggressor waveforms, as the lane drives them, go through
 crosstalk paths and are added. The lane's own eye definition and alignment are then applied to
 this waveform.
 
+Short-channel lane
+------------------
+
+The ``lane_short`` bench (``python3 -m benches.lane_bench lane_short``) proves the short mode
+on transistors. It runs the same slice as the lane, with the extracted tap_main, through the
+short ladder (``channel_short``) with both aggressors switching, and it refuses a netlist
+without the extracted block in the same way. The short-mode tap pins and the trim come from the
+same tx_logic run at the corner that gives the lane its long-mode pins. One function writes the
+deck of both benches, so the two decks differ only in the title line, the ladder and the length
+of the run.
+
+The lead-in is set by each channel's own delay: the first bit's select edge, 0.8 ns to the pad,
+the ladder's delay and 8 spare bits. This gives 31 bits on the short channel against 44 on the
+long one. Both compare 128 bits, so the short lane simulates 167 bits and the long one 180. The
+short lane prints errors, bits, eye height, eye width, energy and its CPU time. The comparison
+with the model is made on the long lane alone.
+
+Its rows are the project's own and apply at every corner: no errors, at least 127 bits compared,
+an eye height of at least 250 mVppd and an eye width of at least 0.45 UI.
+
 Worst-case eye
 --------------
 
