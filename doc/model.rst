@@ -166,6 +166,41 @@ with the model is made on the long lane alone.
 Its rows are the project's own and apply at every corner: no errors, at least 127 bits compared,
 an eye height of at least 250 mVppd and an eye width of at least 0.45 UI.
 
+Each corner below is one run of ``signoff sim signoff/orcfirdriver.toml lane_short --corner C``
+with the extracted tap_main, 128 bits compared of 167 simulated. Energy covers every supply of
+the slice with the short-mode codes and calibration off. CPU time is the transient alone, with
+other simulations sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - zpu, zpd
+     - errors
+     - eye height (mVppd)
+     - eye width (UI)
+     - energy (pJ/bit)
+     - CPU-s (a bit)
+   * - tt
+     - 25, 24
+     - 0
+     - 678.8
+     - 0.957
+     - 5.80
+     - 1320 (7.9)
+   * - slow
+     - 45, 44
+     - 0
+     - 691.3
+     - 0.905
+     - 5.10
+     - 1218 (7.3)
+
+The lane's eye is larger than the model's ``short_eye_mvppd`` (535 mVppd at tt, 515 at slow),
+because the model takes every pattern and both aggressors at their worst phase, while the lane
+sees 128 bits of PRBS7 with the aggressors at the bench's phase. ``doc/plots/lane_short_eye_slow.png``
+is drawn from the slow run by ``python3 -m model.plot_eye FOLDER --corner slow --channel short``.
+
 Worst-case eye
 --------------
 
