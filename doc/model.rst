@@ -195,11 +195,19 @@ other simulations sharing the machine.
      - 0.905
      - 5.10
      - 1218 (7.3)
+   * - fast
+     - 9, 12
+     - 0
+     - 771.4
+     - 0.912
+     - 6.55
+     - 1548 (9.3)
 
-The lane's eye is larger than the model's ``short_eye_mvppd`` (535 mVppd at tt, 515 at slow),
-because the model takes every pattern and both aggressors at their worst phase, while the lane
-sees 128 bits of PRBS7 with the aggressors at the bench's phase. ``doc/plots/lane_short_eye_slow.png``
-is drawn from the slow run by ``python3 -m model.plot_eye FOLDER --corner slow --channel short``.
+The lane's eye is larger than the model's ``short_eye_mvppd`` (535, 515 and 556 mVppd at tt,
+slow and fast), because the model takes every pattern and both aggressors at their worst phase,
+while the lane sees 128 bits of PRBS7 with the aggressors at the bench's phase.
+``doc/plots/lane_short_eye_slow.png`` is drawn from the slow run by ``python3 -m model.plot_eye
+FOLDER --corner slow --channel short``.
 
 Worst-case eye
 --------------
