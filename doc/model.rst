@@ -146,6 +146,69 @@ pre2 select clock. Both aggressor waveforms, as the lane drives them, go through
 crosstalk paths and are added. The lane's own eye definition and alignment are then applied to
 this waveform.
 
+Short-channel lane
+------------------
+
+The ``lane_short`` bench (``python3 -m benches.lane_bench lane_short``) proves the short mode
+on transistors. It runs the same slice as the lane, with the extracted tap_main, through the
+short ladder (``channel_short``) with both aggressors switching, and it refuses a netlist
+without the extracted block in the same way. The short-mode tap pins and the trim come from the
+same tx_logic run at the corner that gives the lane its long-mode pins. One function writes the
+deck of both benches, so the two decks differ only in the title line, the ladder and the length
+of the run.
+
+The lead-in is set by each channel's own delay: the first bit's select edge, 0.8 ns to the pad,
+the ladder's delay and 8 spare bits. This gives 31 bits on the short channel against 44 on the
+long one. Both compare 128 bits, so the short lane simulates 167 bits and the long one 180. The
+short lane prints errors, bits, eye height, eye width, energy and its CPU time. The comparison
+with the model is made on the long lane alone.
+
+Its rows are the project's own and apply at every corner: no errors, at least 127 bits compared,
+an eye height of at least 250 mVppd and an eye width of at least 0.45 UI.
+
+Each corner below is one run of ``signoff sim signoff/orcfirdriver.toml lane_short --corner C``
+with the extracted tap_main, 128 bits compared of 167 simulated. Energy covers every supply of
+the slice with the short-mode codes and calibration off. CPU time is the transient alone, with
+other simulations sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - zpu, zpd
+     - errors
+     - eye height (mVppd)
+     - eye width (UI)
+     - energy (pJ/bit)
+     - CPU-s (a bit)
+   * - tt
+     - 25, 24
+     - 0
+     - 678.8
+     - 0.957
+     - 5.80
+     - 1320 (7.9)
+   * - slow
+     - 45, 44
+     - 0
+     - 691.3
+     - 0.905
+     - 5.10
+     - 1218 (7.3)
+   * - fast
+     - 9, 12
+     - 0
+     - 771.4
+     - 0.912
+     - 6.55
+     - 1548 (9.3)
+
+The lane's eye is larger than the model's ``short_eye_mvppd`` (535, 515 and 556 mVppd at tt,
+slow and fast), because the model takes every pattern and both aggressors at their worst phase,
+while the lane sees 128 bits of PRBS7 with the aggressors at the bench's phase.
+``doc/plots/lane_short_eye_slow.png`` is drawn from the slow run by ``python3 -m model.plot_eye
+FOLDER --corner slow --channel short``.
+
 Worst-case eye
 --------------
 
