@@ -6,20 +6,33 @@ module tx_gearbox (
     input  logic        rst_n,
     input  logic [15:0] word,          // launched on the rising word clock
     output logic        word_clock,    // ck312 halved
+    output logic        word_phase,    // the divider itself, ahead of the word clock's tree
     output logic [7:0]  d              // one byte a ck312 period
 );
 
     logic [7:0] high_byte;
+    logic       divider;
 
     // WORD CLOCK
     // Reset leaves the word clock high, so the first ck312 edge after reset
     // takes the seed word and the word clock rises only after both its bytes.
     always_ff @(posedge ck312 or negedge rst_n) begin
         if (!rst_n)
-            word_clock <= 1'b1;
+            divider <= 1'b1;
         else
-            word_clock <= ~word_clock;
+            divider <= ~divider;
     end
+
+    // The layout flow puts its generated clock on a named kit buffer behind the divider,
+    // because the clock tree builder fails on one defined at a register's own output. A
+    // second buffer serves the logic that reads the phase, so that the clock path stays short.
+`ifdef TX_FLOW
+    sg13g2_buf_4 word_clock_buffer (.A(divider), .X(word_clock));
+    sg13g2_buf_2 word_phase_buffer (.A(divider), .X(word_phase));
+`else
+    assign word_clock = divider;
+    assign word_phase = divider;
+`endif
 
     // BYTE SELECT
     // The word is taken on the edge where the word clock falls, a whole ck312
@@ -28,7 +41,7 @@ module tx_gearbox (
         if (!rst_n) begin
             d         <= '0;
             high_byte <= '0;
-        end else if (word_clock) begin
+        end else if (word_phase) begin
             d         <= word[7:0];
             high_byte <= word[15:8];
         end else begin

@@ -5,26 +5,34 @@
 // The word clock is ck312 halved. cal_ck rises on the ck312 edge where the word clock falls, 3.2 ns
 // before the word-clock edge on which tx_zcal samples cal_out and cal_valid, and falls on the next
 // falling edge of ck312, 1.6 ns after that sample: cal_ck = ck312 | ~word_clock, gated by an enable
-// taken on the falling ck312 edge while the word clock is high, when that term is low, so the
-// gate never cuts a pulse.
+// that changes on the falling ck312 edge while the word clock is high, when that term is low, so
+// the gate never cuts a pulse. The enable takes cal_en as it stands after the word clock rose.
+// cal_en itself comes from behind the word clock tree, too late for a falling edge 1.6 ns after
+// the rise, so its next value is taken one ck312 period earlier, while the word clock is low, and
+// passed on. The divider's own output stands for the word clock here for the same reason.
 module tx_calck (
     input  logic ck312,
     input  logic rst_n,
-    input  logic word_clock,
-    input  logic cal_en,
+    input  logic word_phase,
+    input  logic cal_en_next,
     output logic cal_ck
 );
 
+    logic armed;
     logic enable;
 
     always_ff @(negedge ck312 or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            armed  <= 1'b0;
             enable <= 1'b0;
-        else if (word_clock)
-            enable <= cal_en;
+        end else if (word_phase) begin
+            enable <= armed;
+        end else begin
+            armed <= cal_en_next;
+        end
     end
 
-    assign cal_ck = enable & (ck312 | ~word_clock);
+    assign cal_ck = enable & (ck312 | ~word_phase);
 
 endmodule
 
@@ -78,6 +86,8 @@ module tx_logic (
     logic        cal_fail, cal_timeout;
     logic        zcal_start, zcal_busy, zcal_done;
     logic [2:0]  step;
+    logic        cal_en_next;
+    logic        word_phase;
 
     tx_regs regs (
         .clk(word_clock), .rst_n(rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
@@ -98,12 +108,14 @@ module tx_logic (
 
     tx_seq seq (
         .clk(word_clock), .rst_n(rst_n), .mode(mode), .long_set(long_set), .short_set(short_set),
-        .zcal_done(zcal_done), .zcal_start(zcal_start), .cal_en(cal_en), .taps(taps), .oe(oe),
+        .zcal_done(zcal_done), .zcal_start(zcal_start), .cal_en(cal_en), .cal_en_next(cal_en_next),
+        .taps(taps), .oe(oe),
         .ready(ready), .step_timeout(step_timeout), .step(step)
     );
 
     tx_calck calck (
-        .ck312(ck312), .rst_n(rst_n), .word_clock(word_clock), .cal_en(cal_en), .cal_ck(cal_ck)
+        .ck312(ck312), .rst_n(rst_n), .word_phase(word_phase), .cal_en_next(cal_en_next),
+        .cal_ck(cal_ck)
     );
 
     // The trim override acts outside calibration only, since the replicas share the trim pins.
@@ -138,7 +150,8 @@ module tx_logic (
     assign line_word = prbs_on ? prbs_word : word;
 
     tx_gearbox gearbox (
-        .ck312(ck312), .rst_n(rst_n), .word(line_word), .word_clock(word_clock), .d(d)
+        .ck312(ck312), .rst_n(rst_n), .word(line_word), .word_clock(word_clock),
+        .word_phase(word_phase), .d(d)
     );
 
 endmodule

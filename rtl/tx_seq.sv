@@ -23,6 +23,7 @@ module tx_seq #(
     input  logic        zcal_done,
     output logic        zcal_start,
     output logic        cal_en,
+    output logic        cal_en_next,    // cal_en after the next word clock, for tx_calck
     output logic [20:0] taps,
     output logic        oe,
     output logic        ready,
@@ -43,6 +44,16 @@ module tx_seq #(
     assign selected  = mode ? short_set : long_set;
     assign timed_out = count == 11'(TIMEOUT_CLOCKS - 1);
 
+    // CAL_EN
+    always_comb begin
+        cal_en_next = cal_en;
+        case (step)
+            S_RESET:     if (count == 11'(RESET_CLOCKS - 1) || timed_out) cal_en_next = 1'b1;
+            S_CALIBRATE: if (zcal_done) cal_en_next = 1'b0;
+            default: ;
+        endcase
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step         <= S_RESET;
@@ -56,23 +67,21 @@ module tx_seq #(
         end else begin
             zcal_start <= 1'b0;
             count      <= count + 11'd1;
+            cal_en     <= cal_en_next;
             case (step)
                 S_RESET: begin
                     if (count == 11'(RESET_CLOCKS - 1) || timed_out) begin
                         step_timeout <= step_timeout | timed_out;
                         step         <= S_CALIBRATE;
                         count        <= '0;
-                        cal_en       <= 1'b1;
                         zcal_start   <= 1'b1;
                     end
                 end
 
                 S_CALIBRATE: begin
                     count <= '0;
-                    if (zcal_done) begin
-                        cal_en <= 1'b0;
-                        step   <= S_LOAD;
-                    end
+                    if (zcal_done)
+                        step <= S_LOAD;
                 end
 
                 S_LOAD: begin
