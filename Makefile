@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub clean
+.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub flow clean
 
 all: build
 
@@ -55,6 +55,10 @@ plots: build
 # Worst-case eye and error-rate estimate of the long channel at the slow corner
 bathtub: build
 	$(PYTHON) -m model.plot_bathtub --corner slow
+
+# The logic through the kit's OpenROAD flow, into build/flow
+flow:
+	flow/run_flow.sh build/flow
 
 clean:
 	rm -rf build
