@@ -87,6 +87,10 @@ asynchronous load of a variable value, which synthesis would map poorly.
      - out
      - 1
      - ck312 halved, high during reset
+   * - word_phase
+     - out
+     - 1
+     - the same level from its own buffer, ahead of the word-clock tree, for the byte select and tx_calck
    * - d
      - out
      - 8
@@ -227,8 +231,8 @@ active low, and its release must be synchronous to ck312.
      - comparator decision (high: selected replica node above its reference) and its valid
 
 ``yosys`` (``read_verilog -sv -I rtl``, ``synth -flatten -top tx_logic``)
-gives 224 flip-flops, tx_prbs's 54 and tx_gearbox's 17 among them, one of
-them (the cal_ck gate) on the falling ck312 edge, and no latch.
+gives 225 flip-flops, tx_prbs's 54 and tx_gearbox's 17 among them, two of
+them (the cal_ck gate's) on the falling ck312 edge, and no latch.
 
 Register map
 ~~~~~~~~~~~~
@@ -384,9 +388,16 @@ resistance.
 Comparator clock
 ~~~~~~~~~~~~~~~~
 
-``tx_calck`` makes cal_ck = ck312 | ~word_clock, gated by an enable that a
-falling ck312 edge takes from cal_en while the word clock is high (when that
-term is low, so the gate never cuts a pulse). While cal_en is high:
+``tx_calck`` makes cal_ck = ck312 | ~word_clock, gated by an enable that
+changes on a falling ck312 edge while the word clock is high (when that term
+is low, so the gate never cuts a pulse) and then takes the value cal_en holds
+since the word clock rose. cal_en leaves a word-clock register, behind the
+divider and the word-clock tree, and would reach that edge too late at the
+slow corner. ``tx_seq`` therefore also gives cal_en's next value, which
+``tx_calck`` takes one ck312 period earlier, on the falling edge while the
+word clock is low, and passes on. The gate and both registers read the
+divider (word_phase from ``tx_gearbox``) rather than the word clock. While
+cal_en is high:
 
 .. list-table::
    :header-rows: 1
@@ -482,3 +493,132 @@ run's output (garbled, unknown or missing lines raise), the parameter checks
 and the codes against a search computed in Python; ``tests/test_logic_synth.py``
 synthesises tx_logic in yosys and fails on a latch, an error, an undriven
 signal or a missing yosys.
+
+Layout flow
+-----------
+
+tx_logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2). ``flow/run_flow.sh [FOLDER]`` runs ``make finish`` of ORFS with
+``flow/config.mk`` and two threads into FOLDER (build/flow by default, ``make
+flow``), so nothing is written into ORFS or the project tree outside build/.
+The flow synthesises the RTL with ``TX_FLOW`` defined, which puts named kit
+buffers behind the divider of ``tx_gearbox`` (below). Without the define
+the same signals are plain assignments, which Icarus and the yosys test use.
+
+Floorplan and settings
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 30 %, 0.60
+     - about 24,000 um2 of cells after synthesis, with room for the repair buffers and fast detailed routing
+   * - CORNERS
+     - slow fast (the platform's SLOW_LIB_FILES and FAST_LIB_FILES)
+     - the flow repairs both corners, not only the typical one
+   * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
+     - 0.1 ns, 0.05 ns
+     - margin over the repair, so that routing and extraction keep the slack positive
+   * - SETUP_MOVE_SEQUENCE
+     - unbuffer, sizeup, swap, clone, split
+     - no rebuffering (design notes)
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the kit's fanout limit of 8 binds the clock tree too
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - the SDC is read again once the tree is built, so that the port delays count from the tree's mean arrival, and timing is repaired then
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - ``flow/tracks.tcl``, ``flow/fastroute.tcl``
+     - tracks of 0.48 um across and 0.42 um up on Metal1 to Metal5, on the cells' pin grid; 0.3 layer adjustment
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells among the fillers
+   * - GPL_TIMING_DRIVEN
+     - 0
+     - timing-driven global placement stopped in OpenSTA on this design (design notes)
+   * - DONT_BUFFER_PORTS, PRE_GLOBAL_PLACE_TCL, PRE_CTS_TCL
+     - 1, ``flow/port_buffers.tcl``, ``flow/pre_cts.tcl``
+     - every port is buffered, and the buffers on word_clock and cal_ck are held at their size and handed to CTS as netlist cells, so that CTS builds the word-clock tree
+
+Clocks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Defined on
+     - Waveform
+   * - ck312
+     - port ck312
+     - 3.2 ns
+   * - word_clock
+     - gearbox.word_clock_buffer/X, the buffer behind the divider register
+     - generated, ck312 divided by 2
+   * - cal_ck
+     - port cal_ck
+     - generated, -combinational from ck312
+
+A generated clock on the divider register's own output stops the tree builder,
+so it sits on the kit buffer that drives the word clock. The byte select and
+``tx_calck`` read the divider through buffers of their own, so the word
+clock's path to its tree is short. A kit inverter in that place is cloned by
+the flow's repair of clock inverters, which takes the generated clock's pin
+away and stops the tree builder. cal_ck is ck312
+through the gate in ``tx_calck``; as a -combinational clock its latency is
+not traced through the gate's enable register. Only cal_ck's rises at the
+falling word clock are real, which the comparator's input delays take into
+account. Every clock carries 0.1 ns of setup and 0.05 ns of hold uncertainty.
+
+Derate and ports
+~~~~~~~~~~~~~~~~
+
+``flow/constraint.sdc`` sets ``set_timing_derate -early 0.95 -late 1.05`` on
+cells and nets, so every slack the flow reports carries the 5 % derate. Port
+delays count from the mean clock arrival at the registers (``at_mean_arrival``
+of the sign-off tools), which is the bare clock edge until the tree is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Delay (ns)
+     - Reason
+   * - word, reg_addr, reg_wdata, reg_we, check_word
+     - word_clock
+     - 1.0 max, 0.2 min
+     - the core's registers on the word_clock output, their clock to output and wiring
+   * - reg_rdata
+     - word_clock
+     - 2.0 max, 0.0 min
+     - sampled by the core on the next word clock
+   * - cal_out, cal_valid
+     - cal_ck, from the cal_ck port
+     - 2.0 max, 1.6 min
+     - the comparator decides within 2 ns and holds until cal_ck falls 1.6 ns after a rise; sampled on the next word clock without a synchroniser
+   * - rst_n
+     - ck312
+     - 0.5 max, 0.1 min
+     - asserted asynchronously, released by a register on ck312
+   * - d[7:0]
+     - ck312
+     - 1.6 max, -0.1 min
+     - ser_8to2 samples on the next ck312 rise; the slice benches apply the bytes half a period ahead, and 100 ps of hold covers the slice's clock buffers
+   * - tap codes, zpu, zpd, oe, cal_en, cal_pu
+     - word_clock
+     - 2.0 max, 0.0 min
+     - static levels for the slice's analog parts, bounded on the word clock that changes them
+
+Three exceptions carry their proof in the SDC. The removal check from rst_n
+to the word-clock registers is void because the word clock is held high in
+reset and first rises two ck312 periods after the release. The recovery check
+from rst_n to the two registers of the cal_ck gate, half a period after the
+release, is void because both take their reset value on that edge. The path
+from the word clock to ``calck.armed`` has one more ck312 period, because that
+register loads only on the falling edge while the word clock is low.

@@ -32,14 +32,11 @@ set_load 0.01 [all_outputs]
 set on_ck312 [at_mean_arrival ck312]
 set on_word [at_mean_arrival word_clock]
 
-# Core word, launched by the core on the rising word clock at this block's port and taken on ck312
-# a period later, which leaves the core 1 ns for its register and wiring
-set_input_delay {*}$on_word -max 1.0 [get_ports {word[*]}]
-set_input_delay {*}$on_word -min 0.2 [get_ports {word[*]}]
-
-# Register port and received word on the word clock
-set word_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we check_word[*]}]
-set_input_delay {*}$on_word -max 2.0 $word_inputs
+# Core side, on the word clock. The core's registers run on the word_clock output and get 1 ns
+# for their clock to output and wiring. The core word is taken on ck312 a period after it was
+# launched, the register port and the received word on the next word clock.
+set word_inputs [get_ports {word[*] reg_addr[*] reg_wdata[*] reg_we check_word[*]}]
+set_input_delay {*}$on_word -max 1.0 $word_inputs
 set_input_delay {*}$on_word -min 0.2 $word_inputs
 set_output_delay {*}$on_word -max 2.0 [get_ports {reg_rdata[*]}]
 set_output_delay {*}$on_word -min 0.0 [get_ports {reg_rdata[*]}]

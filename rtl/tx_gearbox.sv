@@ -6,12 +6,13 @@ module tx_gearbox (
     input  logic        rst_n,
     input  logic [15:0] word,          // launched on the rising word clock
     output logic        word_clock,    // ck312 halved
-    output logic        word_phase,    // the divider itself, ahead of the word clock's tree
+    output logic        word_phase,    // the word clock level, ahead of its tree
     output logic [7:0]  d              // one byte a ck312 period
 );
 
     logic [7:0] high_byte;
     logic       divider;
+    logic       select;             // high while the word clock is high
 
     // WORD CLOCK
     // Reset leaves the word clock high, so the first ck312 edge after reset
@@ -24,14 +25,17 @@ module tx_gearbox (
     end
 
     // The layout flow puts its generated clock on a named kit buffer behind the divider,
-    // because the clock tree builder fails on one defined at a register's own output. A
-    // second buffer serves the logic that reads the phase, so that the clock path stays short.
+    // because the clock tree builder fails on one defined at a register's own output. The byte
+    // select and tx_calck read the divider through buffers of their own, so that the clock
+    // path stays short.
 `ifdef TX_FLOW
     sg13g2_buf_4 word_clock_buffer (.A(divider), .X(word_clock));
     sg13g2_buf_2 word_phase_buffer (.A(divider), .X(word_phase));
+    sg13g2_buf_4 select_buffer (.A(divider), .X(select));
 `else
     assign word_clock = divider;
     assign word_phase = divider;
+    assign select     = divider;
 `endif
 
     // BYTE SELECT
@@ -41,7 +45,7 @@ module tx_gearbox (
         if (!rst_n) begin
             d         <= '0;
             high_byte <= '0;
-        end else if (word_phase) begin
+        end else if (select) begin
             d         <= word[7:0];
             high_byte <= word[15:8];
         end else begin

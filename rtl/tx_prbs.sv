@@ -37,12 +37,18 @@ module tx_prbs (
         next_state = long_pattern ? bits[30:16] : {8'd0, bits[22:16]};
     endfunction
 
+    // Summed as a tree, so that the error count closes within a word clock at the slow corner
     function automatic logic [4:0] popcount(input logic [15:0] value);
-        logic [4:0] total;
-        total = '0;
-        for (int i = 0; i < 16; i++)
-            total = total + value[i];
-        popcount = total;
+        logic [15:0] pairs;             // eight 2-bit sums
+        logic [11:0] quads;             // four 3-bit sums
+        logic [7:0]  octets;            // two 4-bit sums
+        for (int i = 0; i < 8; i++)
+            pairs[2*i +: 2] = 2'(value[2*i]) + 2'(value[2*i+1]);
+        for (int i = 0; i < 4; i++)
+            quads[3*i +: 3] = 3'(pairs[4*i +: 2]) + 3'(pairs[4*i+2 +: 2]);
+        for (int i = 0; i < 2; i++)
+            octets[4*i +: 4] = 4'(quads[6*i +: 3]) + 4'(quads[6*i+3 +: 3]);
+        popcount = 5'(octets[3:0]) + 5'(octets[7:4]);
     endfunction
 
     // GENERATOR
@@ -80,11 +86,13 @@ module tx_prbs (
     logic [4:0]  bit_errors;
     logic [2:0]  good_words;
     logic [2:0]  bad_words;
+    logic [16:0] error_sum;
 
     assign expect_run   = extend(expect_state, pattern);
     assign received_run = extend(pattern ? check_word[14:0] : {8'd0, check_word[6:0]}, pattern);
     assign mismatch     = check_word ^ expect_run[15:0];
     assign bit_errors   = popcount(mismatch);
+    assign error_sum    = {1'b0, error_count} + 17'(bit_errors);
 
     // While hunting, each word reseeds the local copy and the next word is
     // compared in full, so lock needs LOCK_WORDS clean words in a row.
@@ -127,12 +135,8 @@ module tx_prbs (
             // Error count saturates
             if (check_clear)
                 error_count <= '0;
-            else if (check_lock && error_count != 16'hffff) begin
-                if ({11'd0, bit_errors} > 16'hffff - error_count)
-                    error_count <= 16'hffff;
-                else
-                    error_count <= error_count + {11'd0, bit_errors};
-            end
+            else if (check_lock && error_count != 16'hffff)
+                error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
         end
     end
 

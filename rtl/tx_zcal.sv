@@ -46,13 +46,18 @@ module tx_zcal #(
     logic       end_code;
     logic       beyond;
 
+    // Each outcome is prepared from the registers for both values of add, which only selects at
+    // the end, because cal_out arrives up to 2 ns after the cal_ck rise, late in the word clock.
+    logic [5:0] kept;                   // code with the trial bit cleared
+
     assign add        = cal_pu ? ~cal_out : cal_out;
     assign code       = cal_pu ? zpu : zpd;
     assign mask       = 6'd1 << trial_bit;
-    assign resolved   = add ? code : (code & ~mask);
-    assign next_trial = resolved | (mask >> 1);
-    assign end_code   = (resolved == 6'd0) || (resolved == 6'd63);
-    assign beyond     = (code == 6'd63) ? add : ~add;
+    assign kept       = code & ~mask;
+    assign resolved   = add ? code : kept;
+    assign next_trial = add ? (code | (mask >> 1)) : (kept | (mask >> 1));
+    assign end_code   = add ? ((code == 6'd0) || (code == 6'd63)) : ((kept == 6'd0) || (kept == 6'd63));
+    assign beyond     = add ? (code == 6'd63) : (code != 6'd63);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -23,11 +23,11 @@
     force top.seq.step = value; force top.seq.count = value; force top.seq.zcal_start = value; \
     force top.seq.cal_en = value; force top.seq.taps = value; force top.seq.oe = value; \
     force top.seq.ready = value; force top.seq.step_timeout = value; \
-    force top.calck.enable = value; force top.prbs_on = value; \
+    force top.calck.armed = value; force top.calck.enable = value; force top.prbs_on = value; \
     force top.prbs.state = value; force top.prbs.seeded = value; force top.prbs.expect_state = value; \
     force top.prbs.check_lock = value; force top.prbs.good_words = value; \
     force top.prbs.bad_words = value; force top.prbs.error_count = value; \
-    force top.gearbox.word_clock = value; force top.gearbox.d = value; force top.gearbox.high_byte = value;
+    force top.gearbox.divider = value; force top.gearbox.d = value; force top.gearbox.high_byte = value;
 
 `define RELEASE_REGISTERS(top) \
     release top.regs.ctrl; release top.regs.long_pre2; release top.regs.long_pre1; \
@@ -39,11 +39,11 @@
     release top.zcal.busy; release top.zcal.done; release top.zcal.cal_fail; release top.zcal.cal_timeout; \
     release top.seq.step; release top.seq.count; release top.seq.zcal_start; release top.seq.cal_en; \
     release top.seq.taps; release top.seq.oe; release top.seq.ready; release top.seq.step_timeout; \
-    release top.calck.enable; release top.prbs_on; \
+    release top.calck.armed; release top.calck.enable; release top.prbs_on; \
     release top.prbs.state; release top.prbs.seeded; release top.prbs.expect_state; \
     release top.prbs.check_lock; release top.prbs.good_words; release top.prbs.bad_words; \
     release top.prbs.error_count; \
-    release top.gearbox.word_clock; release top.gearbox.d; release top.gearbox.high_byte;
+    release top.gearbox.divider; release top.gearbox.d; release top.gearbox.high_byte;
 
 // One copy of tx_logic with its model, its outputs packed into one vector of 62 bits
 module reset_copy (
