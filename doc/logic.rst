@@ -523,9 +523,6 @@ Floorplan and settings
    * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
      - 0.1 ns, 0.05 ns
      - margin over the repair, so that routing and extraction keep the slack positive
-   * - SETUP_MOVE_SEQUENCE
-     - unbuffer, sizeup, swap, clone, split
-     - no rebuffering (design notes)
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
      - the kit's fanout limit of 8 binds the clock tree too
@@ -622,3 +619,59 @@ from rst_n to the two registers of the cal_ck gate, half a period after the
 release, is void because both take their reset value on that edge. The path
 from the word clock to ``calck.armed`` has one more ck312 period, because that
 register loads only on the falling edge while the word clock is low.
+
+Bench and figures
+~~~~~~~~~~~~~~~~~
+
+``benches/flow_bench.py`` is the command bench ``flow`` (no_corners: the flow
+times its own slow and fast corners). It runs the flow into $SIGNOFF_DIR/flow
+(build/flow by hand; ``--read FOLDER`` only reads a finished run) and prints
+route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns
+and hold_slack_fast_ns. The violations are the detailed router's count after
+its last iteration, which must agree with the route step's metrics. The slacks
+are the worst of ``reports/.../6_finish_corners.rpt``, which the flow's final
+step writes (``flow/corner_report.tcl``): each corner is timed in an OpenROAD
+session of its own, with that corner's Liberty, the final database, its
+extracted parasitics and the final constraints, because a session with both
+corners mixes their latencies on the generated word clock. Both corners use
+the flow's one extraction. A missing report, corner, section or path, an
+unreadable slack or count, a verdict against its sign, or final constraints
+without the 5 % derates make the bench exit non-zero with no figure printed.
+``tests/test_flow_bench.py`` checks the parser on report excerpts typed in
+``tests/cases/flow/``.
+
+.. list-table:: ``signoff sim signoff/orcfirdriver.toml flow`` (bench run at tt; the flow times slow and fast)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - route_violations
+     - 0
+     - 0 at most
+   * - setup_slack_slow_ns
+     - 0.05
+     - 0 at least
+   * - hold_slack_slow_ns
+     - 0.32
+     - 0 at least
+   * - setup_slack_fast_ns
+     - 0.69
+     - 0 at least
+   * - hold_slack_fast_ns
+     - 0.10
+     - 0 at least
+
+The worst setup path at both corners runs from cal_out to tx_zcal's trial bit,
+which the comparator's 2 ns leave about 1.7 ns of logic at slow. The crossing
+from the word clock into the gearbox's byte registers was within 0.02 ns of
+zero at slow at the tree stage, because the word clock reaches its
+registers about 1.3 ns after ck312 (divider, its buffer and a five-level tree
+under the fanout limit of 8). The worst hold paths are the register read data
+to reg_rdata. The placed design holds 29,548 um2 of cells at 37 % of the core.
+
+The run took 18 minutes of wall time (981 s in the flow, 622 s of them in
+detailed routing and 207 s in global routing with its repair) and 23 CPU
+minutes with two threads, far over the few minutes CI can spend on it. A run
+with one thread was not completed (it had reached global routing after 5.5
+minutes when it was stopped).

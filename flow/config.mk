@@ -19,10 +19,6 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
-# Setup repair without rebuffering. With both corners loaded the word clock's latency is mixed
-# between them, and rebuffering against those phantom paths strung chains of up to 45 buffers
-# into real ones (check_word to the checker, -2.7 ns at slow timed alone).
-export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 
 # FLOORPLAN
 export CORE_UTILIZATION = 30
