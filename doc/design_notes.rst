@@ -133,6 +133,12 @@ KLU in the lane
    node of an enable switch and ran slower than the default solver. Cause: not found. Fix: the lane
    keeps ngspice's default sparse solver.
 
+Short-channel lane
+   No design failure was met. The short lane met its four rows at tt, slow and fast, with
+   the short-mode codes and trim that tx_logic sets at the corner and the extracted tap_main. Its
+   cost was 1218 to 1548 CPU seconds for 167 bits (7.3 to 9.3 a bit) with other simulations
+   sharing the machine, still over the 4 a bit that the design review set for the lane.
+
 Data path
 ---------
 
@@ -211,6 +217,64 @@ Slow tail of the small branches
 Operating points per code
    One op per code needed gmin stepping and took 8 s. Sweeping one source that is split into code
    bits lets each point start from its neighbour, and 128 points take about 70 s.
+
+Planted fault on the short-channel model eye
+   The planted circuit fault ``tests/faults/seg_select_port_order.patch`` lists the ports of
+   seg_select as main, tap, mainn, tapn instead of tap, main, tapn, mainn. The driver level
+   connects every segment by position, side tap first, so each segment now carries its side tap
+   while its magnitude bit is clear and main while it is set. The main segment has main on both
+   inputs and does not change. The slip is easy to make, because a designer who thinks of a segment
+   as main until its tap takes it over writes main first, and every deck still runs without an
+   error.
+
+   With the short-mode codes (pre2 0, pre1 0, main 73, post1 -1, post2 -10) main drives its own 8
+   units and the 13 units of the set bits, 21 units where the tap-response bench divides by the 71
+   it applies. Post1 drives 14 units for its code of 1, post2 21 units for its code of 10, and pre2
+   and pre1 14 units each, which the model weights by their codes of 0. In the model bench's tap
+   responses at slow the pad steps were 22.5 units for main, 15.1 for pre2 and pre1, 14.6 for post1
+   and 21.5 for post2 (units of vdd/84, 13.57 mV at slow). Main's cursor falls to about a third of
+   its value and the post taps take away more than it keeps, so the short-channel eye closes at
+   every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (mVppd)
+        - tt
+        - slow
+        - fast
+      * - ``short_eye_mvppd``, with the fault
+        - -347.0
+        - -331.6
+        - -365.7
+      * - ``short_cursor_less_isi_mvppd``, with the fault
+        - -181.0
+        - -173.9
+        - -191.4
+      * - ``long_eye_mvppd``, with the fault
+        - -154.1
+        - -152.0
+        - -157.3
+      * - ``short_eye_mvppd``, without the fault
+        - 537
+        - 516
+        - 557
+
+   The faulted figures are from ``signoff sim signoff/orcfirdriver.toml model --corner C`` in a
+   copy of the project with the patch applied, one corner at a time. The bench ran to its end and
+   printed its figures at each corner, and the row short_eye_model was missed by 582 to 616 mVppd.
+   The figures without the fault are those of the clean-clone sign-off run and were not run again.
+   The faulted bench took 13.6, 8.4 and 9.4 minutes of wall time (17.0, 12.0 and 12.9 CPU-minutes)
+   at tt, slow and fast on a shared machine.
+
+   The lane rows were not the target. The lane was not run with the fault. It would most likely
+   fail too, since the model's long-channel eye with it is -152 to -157 mVppd, but it runs only the
+   long channel with the long-mode codes and takes about half an hour of CPU time a corner, and a
+   fault reruns its row at every corner. short_eye_model is the one row on the short channel, and
+   its bench is the model bench alone. The slip leaves every static state with all data inputs at
+   one level unchanged, so the calibration bench (every magnitude bit clear, every tap at the same
+   level) and the return loss at idle should not see it. The de-emphasis sweep of the driver bench
+   holds post2 against main and should see it. Neither bench was run with the fault.
 
 Channels
 --------
@@ -547,3 +611,90 @@ Mux straps too close to the gate contacts
    0.74 and 0.37 um are too short for the straps' offsets, which put the Via1 pads 15 to 80 nm
    from the gate contact pads. Fix: the pmos straps are moved inside the diffusion, and the nmos
    y strap below it, reached by Metal1 on the y strips.
+
+Logic flow
+----------
+
+Clock tree builder crashes on the cal_ck output
+   Symptom: with no buffer on the cal_ck output port, clock_tree_synthesis stopped with signal
+   11 in TritonCTS::separateMacroRegSinks. Cause: an inverter then drives cal_ck and nothing
+   else, and CTS looks for the first sink behind every inverter of a clock net. Fix: the flow
+   keeps the port buffers that buffer_ports inserts on word_clock and cal_ck (flow/port_buffers.tcl).
+
+No word-clock tree
+   Symptom: the first run had no tree behind the word clock; the kit buffer after the divider
+   drove all 206 word-clock registers, 1.4 ns at slow, and CTS logged CTS-0105 ("already has clock
+   buffer output88"). Cause: CTS skips a clock net that carries a buffer the resizer inserted,
+   and buffer_ports had put one on the word_clock output on the same net. Fix: the two clock port
+   buffers are held at their size through placement (set_dont_touch) and handed to CTS as netlist
+   cells (flow/pre_cts.tcl), after which CTS builds a 48-buffer tree for the word clock.
+
+Timing-driven global placement aborts
+   Symptom: the first run stopped in 3_3_place_gp with an assertion in OpenSTA's
+   RequiredCmp::requiredsSave (two threads). Fix: GPL_TIMING_DRIVEN = 0; the block is small and
+   timing is repaired after the tree.
+
+cal_ck enable one word-clock tree too late
+   Symptom: after the tree, setup slack of -1.8 ns at slow from seq.cal_en to the cal_ck gate's
+   enable register, which samples on the falling ck312 edge 1.6 ns after the word clock rises.
+   Cause: cal_en leaves a word-clock register, behind the divider and the whole word-clock tree
+   (about 1.2 ns later than ck312 at the registers at slow). The same register also read the
+   word clock itself as data. Fix (function unchanged, logic bench passes): tx_seq gives cal_en's
+   next value, tx_calck takes it on the falling ck312 edge while the word clock is low and passes
+   it on at the edge where cal_en was taken before, and tx_calck and the byte select read the
+   divider through their own buffer instead of the word clock.
+
+Setup repair strings buffer chains into real paths
+   Symptom: after the post-CTS repair, check_word to the checker's expect_state carried up to 45
+   buffers (sg13g2_buf_1, named rebuffer*) in series, -2.68 ns at slow timed with that corner
+   alone. Cause: with both corners in one session, OpenSTA mixes the word clock's latency between
+   them (a slow launch against a fast capture in the same check), so repair_timing chases paths
+   that are not late, and check_word to error_count was then really late by over 1 ns, so
+   rebuffering isolated the checker's other loads behind ever longer chains. Fix: the flow bench
+   times each corner in a session of its own (flow/corner_report.tcl), and once the checker's
+   error count was shortened (below) the stock move sequence, rebuffering included, no longer
+   strung chains. A run without the buffer move (SETUP_MOVE_SEQUENCE unbuffer, sizeup, swap,
+   clone, split) left the cal_out paths at -0.60 ns, because the platform's MATCH_CELL_FOOTPRINT
+   forbids sizing the weak gates up.
+
+Checker error count a word clock too long at slow
+   Symptom: check_word to prbs.error_count at -1.50 ns (slow, timed alone, after the tree), 24
+   cells deep. Cause: popcount was written as a chain of 16 adds, and the saturation compared
+   against 0xffff - error_count in series with the add. Fix (function unchanged): popcount as a
+   tree of 2-, 3-, 4- and 5-bit sums (checked against $countones on all 65536 words), and the
+   saturation taken from the carry of one 17-bit add.
+
+Word-clock tree crossing back to ck312
+   Symptom: at slow, timed alone after the tree, the paths from word-clock registers to the
+   gearbox's byte registers on ck312 missed by up to 0.37 ns (regs.ctrl[3], the PRBS pattern,
+   through the generator to gearbox.d[7]), and the divider to calck.armed by 0.32 ns. Cause: the
+   word clock reaches its registers about 1.3 ns after ck312 (the divider, its buffer and a
+   five-level tree under the kit's fanout limit of 8) and the crossing has one ck312 period; the
+   divider's output also fed the byte select and tx_calck through a fanout tree of its own.
+   Fix: the byte select, tx_calck and the word clock each take the divider through their own
+   kit buffer.
+
+Generated clock on a kit inverter
+   Symptom: with the word clock driven by a kit inverter (sg13g2_inv_4) from a divider reset to
+   0, clock_tree_synthesis stopped with signal 11 in sta::Sta::checkFanoutPreamble. Cause: the
+   flow's repair_clock_inverters clones an inverter that drives clock pins next to its loads and
+   removes it, and the generated clock was defined on its pin. Fix: a kit buffer, as before.
+
+flow_setup_slow attempts (worst setup slack at slow with 5 % derate, at least 0 ns, met at the fourth)
+   1. Stock settings with the corners, tree and port fixes above, the cal_ck enable armed early,
+      check_word budgeted at 2 ns: -2.68 ns (check_word to the checker, behind a chain of 45
+      buffers that rebuffering strung in).
+   2. Repair without rebuffering, popcount as a tree and the saturation from the carry: -0.69 ns
+      (check_word to error_count) at the tree stage; the core-side inputs then got the 1 ns of the
+      core word, and the byte select and tx_calck their own divider buffers.
+   3. tx_zcal with the late select of cal_out, full flow through
+      ``signoff sim signoff/orcfirdriver.toml flow``: route_violations 0, setup slow -0.60 ns,
+      hold slow 0.32, setup fast 0.43, hold fast 0.10. The miss is cal_out to zcal.trial_bit and
+      zcal.zpu: the comparator's 2 ns after the cal_ck rise leave about 1.7 ns to the next word
+      clock at slow, and the decision logic (five gates of drive 1, slews up to 0.6 ns) takes
+      2.2 ns. The platform's MATCH_CELL_FOOTPRINT keeps repair_timing from sizing those gates up.
+      The word clock to ck312 crossing into the gearbox stands at -0.01 ns.
+   4. The same with the stock repair move sequence (rebuffering again allowed):
+      route_violations 0, setup slow 0.05 ns, hold slow 0.32, setup fast 0.69, hold fast 0.10,
+      every row met. 18 minutes of wall time, 23 CPU minutes with two threads; detailed routing
+      took 622 s of the flow's 981 s.
