@@ -478,6 +478,7 @@ Comparator offset row missed (three attempts)
       -1.0 mV at vdd/4 (one sample, offset bisection only).
    3. 1.5 um tail, latch NMOS 4 um by 0.5 um, PMOS 4 um by 0.26 um, faster clock and valid stages
       (the design as committed): 8 samples, mean -1.1 mV, 3 sigma band -8.5 to 6.3 mV. Missed.
+
    A fourth try, latch and mx, my all 8 um wide, moved the two worst samples from -3.84 to
    -2.03 mV (sample 1, 3 vdd/4) and from -3.80 to -3.37 mV (sample 4, vdd/4) in the offset
    bisection alone. It was not run over 8 samples or the corners, so it is not in the design.

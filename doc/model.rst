@@ -240,7 +240,7 @@ with its channel (``long_`` or ``short_``) in front.
        either side of the peak of the data pulse U(t) + D(t - T)
    * - ``fext1_bench_mvppd``, ``fext2_bench_mvppd``
      - mVppd
-     - sum of |x(t + k T)| over k for the aggressor's far-end crosstalk pulse x, at the victim's
+     - sum of \|x(t + k T)\| over k for the aggressor's far-end crosstalk pulse x, at the victim's
        best instant, with the aggressor at the bench's phase
    * - ``fext1_worst_mvppd``, ``fext2_worst_mvppd``
      - mVppd
