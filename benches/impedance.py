@@ -20,6 +20,22 @@ def driver_ports():
     return DATA + MAGNITUDES + codes + ["oe", "txp", "txn", "vdd", "vss"]
 
 
+def sweep_points():
+    """Points of the code sweep as (level of each code bit, code or None).
+
+    A step that sets any bit above bit 0 first stops with every changing bit 3/4 of the way.
+    """
+    def bits(code):
+        return [(code >> bit) & 1 for bit in range(6)]
+
+    points = []
+    for code in range(CODES):
+        if code and any(new > old for old, new in zip(bits(code - 1)[1:], bits(code)[1:])):
+            points.append(([old + 0.75 * (new - old) for old, new in zip(bits(code - 1), bits(code))], None))
+        points.append((bits(code), code))
+    return points
+
+
 def deck(folder):
     """Two DC sweeps of the trim code, txp high then txp low, pads loaded with 50 Ohm to vdd/2."""
     lines = ["* sst_driver output impedance", spice.header(), spice.netlist(), spice.level("sst_driver")]
@@ -31,14 +47,18 @@ def deck(folder):
 
     # STATIC INPUTS THROUGH 50 OHM
     # The code is one swept source, split into bits, so each point starts from its neighbour's solution.
+    # Under the mismatch sections a step that sets a pull-up bit above bit 0 failed to converge from
+    # its neighbour, which cost a gmin-stepping operating point at about half the codes. The stop
+    # on the way lets every step converge directly.
     for name in DATA:
         lines += [f"v{name} s{name} 0 0", f"r{name} s{name} {name} 50"]
     for name in MAGNITUDES:
         lines += [f"r{name} {name} vss 50"]
     lines.append("vcode code 0 0")
+    points = sweep_points()
     for bit in range(6):
-        lines += [f"bcode{bit} scode{bit} 0 v={{vdd}}*(floor(v(code)/{2 ** bit}+0.01)"
-                  f"-2*floor(v(code)/{2 ** (bit + 1)}+0.01))",
+        table = ",".join(f"{index},{levels[bit]:g}" for index, (levels, _) in enumerate(points))
+        lines += [f"bcode{bit} scode{bit} 0 v={{vdd}}*pwl(v(code),{table})",
                   f"rzpu{bit} scode{bit} zpu{bit} 50", f"rzpd{bit} scode{bit} zpd{bit} 50"]
     lines += ["voe soe 0 {vdd}", "roe soe oe 50"]
     lines.append("xdut " + " ".join(driver_ports()) + " sst_driver")
@@ -49,19 +69,21 @@ def deck(folder):
     for high in (1, 0):
         for name in DATA:
             control.append(f"alter v{name} dc = {vdd if name.startswith('p') == bool(high) else 0}")
-        control += [f"dc vcode 0 {CODES - 1} 1", f"wrdata {Path(folder) / f'pads_{high}.txt'} v(txp) v(txn)"]
+        control += [f"dc vcode 0 {len(points) - 1} 1", f"wrdata {Path(folder) / f'pads_{high}.txt'} v(txp) v(txn)"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def parse(folder, vdd):
     """Impedances from the swept pad levels: dict of arrays z_pu_txp, z_pd_txp, z_pu_txn, z_pd_txn."""
+    points = sweep_points()
+    rows = [index for index, (_, code) in enumerate(points) if code is not None]
     result = {}
     for high, up, down in ((1, "txp", "txn"), (0, "txn", "txp")):
-        code, (txp, txn) = spice.read_wrdata(Path(folder) / f"pads_{high}.txt", 2)
-        if len(code) != CODES or not np.allclose(code, np.arange(CODES)):
-            raise spice.SimulationError(f"sweep {high} does not hold the {CODES} codes")
-        pads = {"txp": txp, "txn": txn}
+        index, (txp, txn) = spice.read_wrdata(Path(folder) / f"pads_{high}.txt", 2)
+        if len(index) != len(points) or not np.allclose(index, np.arange(len(points))):
+            raise spice.SimulationError(f"sweep {high} does not hold the {len(points)} points of the {CODES} codes")
+        pads = {"txp": txp[rows], "txn": txn[rows]}
         result[f"z_pu_{up}"] = pull_up_ohm(pads[up], vdd)
         result[f"z_pd_{down}"] = pull_down_ohm(pads[down], vdd)
     return {key: result[key] for key in ("z_pu_txp", "z_pd_txp", "z_pu_txn", "z_pd_txn")}

@@ -52,13 +52,27 @@ def test_short_sweep_raises(tmp_path):
 
 
 def test_parse_assigns_legs(tmp_path):
-    codes = np.arange(impedance.CODES)
-    high = np.column_stack([codes, np.full(codes.size, 0.9), codes, np.full(codes.size, 0.4)])
-    low = np.column_stack([codes, np.full(codes.size, 0.3), codes, np.full(codes.size, 0.8)])
-    np.savetxt(tmp_path / "pads_1.txt", high)
-    np.savetxt(tmp_path / "pads_0.txt", low)
+    # Intermediate points sit at vdd/2, which no impedance can be read from, so reading one raises.
+    points = impedance.sweep_points()
+    index = np.arange(len(points))
+    code = np.array([point[1] is not None for point in points])
+
+    def rows(first, second):
+        return np.column_stack([index, np.where(code, first, 0.6), index, np.where(code, second, 0.6)])
+
+    np.savetxt(tmp_path / "pads_1.txt", rows(0.9, 0.4))
+    np.savetxt(tmp_path / "pads_0.txt", rows(0.3, 0.8))
     result = impedance.parse(tmp_path, 1.2)
+    codes = np.arange(impedance.CODES)
     assert result["z_pu_txp"] == pytest.approx(np.full(codes.size, 50.0))
     assert result["z_pd_txn"] == pytest.approx(np.full(codes.size, 100.0))
     assert result["z_pd_txp"] == pytest.approx(np.full(codes.size, 50.0))
     assert result["z_pu_txn"] == pytest.approx(np.full(codes.size, 100.0))
+
+
+def test_sweep_points_hold_every_code_once():
+    points = impedance.sweep_points()
+    assert [code for _, code in points if code is not None] == list(range(impedance.CODES))
+    for (before, previous), (after, code) in zip(points, points[1:]):
+        if None not in (previous, code) and any(new > old for old, new in zip(before[1:], after[1:])):
+            pytest.fail(f"code {code} sets a bit above bit 0 without a stop on the way")
