@@ -205,7 +205,11 @@ def deck(tap, applied, trim, kind, folder):
     lines.append("xdut " + " ".join(driver_ports()) + " sst_driver")
 
     # TRANSIENT
-    lines += [f".tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}", ".control", "run",
+    # Newton from the initial guess did not converge in 400 iterations at tt, and gmin stepping took
+    # three times as many iterations as source stepping, so the operating point goes straight to
+    # source stepping.
+    lines += [".option noopiter gminsteps=0",
+              f".tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}", ".control", "run",
               f"wrdata {Path(folder) / 'pad.txt'} v(txp)-v(txn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
