@@ -165,7 +165,10 @@ def lane_deck(pins, byte_values, aggressors, t_stop, channel="long"):
 
     # Only the vectors that the figures read are saved, because every node of the slice and the
     # ladder at every time point would take about 1.4 GB of memory.
+    # trtol at twice its default drops most of the steps that the ladder's section resonances get
+    # rejected; over the first 50 bits at tt the far end moved by 1.2 mV at most.
     lines += [".save v(fvp) v(fvn) i(vslice)",
+              ".options trtol=14",
               f".tran 10p {t_stop:.4g}",
               ".control", "run",
               "wrdata far.txt v(fvp)-v(fvn) i(vslice)",
