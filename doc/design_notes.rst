@@ -613,6 +613,61 @@ Mux straps too close to the gate contacts
    from the gate contact pads. Fix: the pmos straps are moved inside the diffusion, and the nmos
    y strap below it, reached by Metal1 on the y strips.
 
+Sign-off time
+-------------
+
+Impedance sweep under mismatch
+   Symptom: in a mismatch sample the zcal bench took 400 to 1100 s against about 110 s at a plain
+   corner, because the two 64-point trim sweeps of the impedance deck fell back to dynamic gmin
+   stepping at 44 to 124 of their 128 points. Cause: the mismatch of the seg_select inverters that
+   make cpu[k] from zpu[k]. Only a step that sets a pull-up trim bit above bit 0 failed, and Newton
+   did not converge from the previous code in any number of iterations (itl2=1000 still failed in a
+   40-inverter test deck), so it is a limit cycle and not a slow approach. itl2, abstol, vntol,
+   gmin, rshunt, nodedamping, KLU, Gray-code order and half-step ramps did not help, and source
+   stepping was five times slower. Fix: the sweep is driven by a table of bit levels, and a step
+   that sets a bit above bit 0 first stops with every changing bit 3/4 of the way (95 points a sweep,
+   only the 64 code points read). The largest change of any of the 4 x 64 impedances at tt and in two
+   samples was 5e-6 Ohm. tt with two samples went from 1236 to 451 CPU-s.
+
+Operating point of the tap edge decks
+   Symptom: each tap edge run of the driver and model benches spent 16 s of its 139 s in the
+   operating point, where direct Newton failed and dynamic gmin stepping took 462 iterations.
+   Fix: the deck goes straight to source stepping (noopiter, gminsteps=0), 94 to 116 iterations and
+   5 s at tt, slow and fast. All 72 figures of the driver bench at tt were unchanged to the printed
+   digits. The transient (1079 points, all at the 10 ps largest step) was not cut, because a 20 ps
+   step moved the crossings by 1.7 to 3.2 ps and shorter records move the settled level.
+
+Ladder pulse step
+   The ladder pulse of the long channel runs at a 1 ps largest step (274 CPU-s). A 5 ps step took 53
+   CPU-s but moved the ladder pulse error from 2.290 to 2.375 %, and a 2 ps step 142 CPU-s for 2.300 %,
+   so the step stays at 1 ps.
+
+Time points of the lane
+   Over the first 50 bits at tt, on our own copy of the lane deck, the default took 3770 time points
+   with 477 rejected and 13101 iterations. trtol=14 gave 3002 points, 86 rejected and 10743
+   iterations (13 % less CPU), trtol=25 2893, 30 and 10450, both with the far end within 1.2 mV of
+   the default. xmu=0.3 moved the far end by 63 mV. The lane deck now runs at trtol=14.
+
+Whole CI against its 30-minute aim (three attempts)
+   Symptom: ``.ci/run`` took 69.7 minutes of wall time on 8 cores before the short-channel lane,
+   the logic flow and the model's planted fault were added, which cost about 75, 23 and 40
+   CPU-minutes more. Attempts: (1) the impedance sweeps under mismatch and the tap-edge operating
+   point above, which took the 8 zcal samples from 394 to 1127 s each to a few minutes; (2) the
+   tests and the drawn block's sign-off run beside the slice's sign-off instead of before and after
+   it; (3) trtol at twice its default in the lane, and the benches listed longest first. The run
+   after all three took 82.7 minutes (clean clone, exit 0), its last 18 minutes beside a release
+   run. Cause: signoff starts its jobs in the order of the locked rows, so the long lanes (28 to 30
+   CPU-minutes a corner) started 16 minutes in and the short lanes 30 to 35 minutes in, whatever
+   the order of the benches, and the three faults then ran one after another for 17 minutes, the
+   model's fault rerunning the model bench at every corner. The aim stays unmet and stands in the
+   pending list. Getting there needs a lane of about a third of today's cost (fewer devices in the
+   driver, finding L4) more than any setting.
+
+Out-of-reach records written as text
+   Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
+   Cause: out_of_reach names the files that record the three attempts, not the attempts themselves.
+   Fix: one short record a file in signoff/attempts, named from the rows.
+
 Logic flow
 ----------
 

@@ -198,8 +198,9 @@ Findings
      - Lane at most 4 CPU-s a simulated bit with the ladder still within 5 %.
        Not reached after three recorded attempts (fewer ladder sections,
        simulator settings, a sparser coupling set). The slice alone needs
-       about 5.5 CPU-s a bit, and the lane 9.3 to 10.3 in the
-       clean-clone run with the extracted tap_main.
+       about 5.5 CPU-s a bit, and the lane 9.2 to 9.8 in the last
+       clean-clone run with the extracted tap_main and trtol at twice its
+       default (the short-channel lane 8.0).
      - pending (``lane_cpu_per_bit``): cpu_s and cpu_s_per_bit are printed by
        the lane at every corner; the attempts are in the design notes.
    * - L5

@@ -1,0 +1,764 @@
+orcfirdriver datasheet
+======================
+
+orcfirdriver is a 2.5 GBd NRZ transmitter slice for IHP SG13G2 at 1.2 V. It
+takes a 16-bit word on a 156.25 MHz word clock, serialises it on quadrature
+1.25 GHz clocks, and drives a differential pad through a five-tap FIR whose
+taps are T/2 apart. The driver is source-series terminated, 84 units a leg
+of 4.2 kOhm each, and trims its own impedance to 50 Ohm against two
+off-chip 600 Ohm resistors. One port serves a short trace (4 dB at
+1.25 GHz) and a long one (14 dB) with one stored code set for each.
+
+The slice is made of transistors throughout. Its control logic (register
+block, calibration, sequencer, PRBS generator and checker, gearbox) is
+synthesisable SystemVerilog. tap_main, main's final mux and predriver, is
+drawn. Every other block is a schematic with estimated wire loads. No
+compliance with a standard is claimed, and the channels are the project's
+own models.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply (vdd)
+     - 1.14 to 1.26 V, 1.20 V typical, one supply for core and driver
+   * - Junction temperature
+     - -20 to 105 °C
+   * - Corners signed off
+     - tt (1.20 V, 27 °C), slow (ss, 1.14 V, 105 °C, resistors, capacitors and HBT at wcs),
+       fast (ff, 1.26 V, -20 °C, bcs)
+   * - Line rate
+     - 2.5 Gb/s NRZ (UI 400 ps)
+   * - Calibration resistors
+     - 600 Ohm from zqd to vdd and 600 Ohm from zqu to vss, on the board
+   * - Far-end load in every figure
+     - 100 Ohm differential with 200 fF a side
+
+Ports
+-----
+
+tx_slice is the analog part. Every digital input is a full-swing CMOS level
+from tx_logic or from the clock source.
+
+.. list-table:: tx_slice
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Function
+   * - d[7:0]
+     - in
+     - byte from tx_logic, first line bit in d[0], sampled on the rising ck312
+   * - ck312, ck625
+     - in
+     - byte clock (312.5 MHz) and second serialiser stage clock (625 MHz), in a fixed phase to cki
+   * - cki, ckib, ckq, ckqb
+     - in
+     - 1.25 GHz quadrature clocks (I, Ib, Q, Qb); the taps are launched on them
+   * - pre2_m[3:0], pre2_s, pre1_m[3:0], pre1_s, post1_m[3:0], post1_s, post2_m[4:0], post2_s
+     - in
+     - tap codes (magnitude in units, sign high for a negative tap); main takes the remaining units
+   * - zpu[5:0], zpd[5:0]
+     - in
+     - pull-up and pull-down trim of the driver and the replicas
+   * - oe
+     - in
+     - output enable; low turns every driver branch off
+   * - cal_en, cal_pu, cal_ck
+     - in
+     - replicas and reference on; pull-up search selected; comparator clock
+   * - cal_out, cal_valid
+     - out
+     - comparator decision (high: selected replica node above its reference) and its valid
+   * - zqd, zqu
+     - analog
+     - calibration pins to the board resistors
+   * - txp, txn
+     - analog
+     - differential pad, with the pad's ESD diodes
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+.. list-table:: tx_logic
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Function
+   * - ck312, rst_n
+     - in
+     - byte clock; asynchronous reset, active low, released synchronously to ck312
+   * - word[15:0], word_clock
+     - in, out
+     - core word, launched on the rising word clock (ck312 halved); word bit 0 goes first
+   * - reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
+     - in, in, in, out
+     - register port on the word clock; reg_rdata shows the addressed register one word clock later
+   * - check_word[15:0]
+     - in
+     - a received word for the PRBS checker, at any bit offset
+   * - d[7:0] and every code, trim and calibration pin of tx_slice
+     - out, in
+     - to and from tx_slice
+
+Registers
+---------
+
+Sixteen-bit registers on the word clock. Bits not listed read 0 and ignore
+writes. A tap register holds the magnitude in its low bits and the sign in
+bit 7 (1 for a negative tap).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0x0
+     - CTRL
+     - rw
+     - [0] mode (0 long, 1 short); [1] trim override; [2] PRBS generator on, in place of the core's
+       word; [3] pattern (0 PRBS7, 1 PRBS15); [4] checker clear
+     - 0
+   * - 0x1 to 0x4
+     - LONG_PRE2, LONG_PRE1, LONG_POST1, LONG_POST2
+     - rw
+     - [3:0] magnitude ([4:0] for post2), [7] sign
+     - long-mode set (below)
+   * - 0x5 to 0x8
+     - SHORT_PRE2, SHORT_PRE1, SHORT_POST1, SHORT_POST2
+     - rw
+     - as the long set
+     - short-mode set (below)
+   * - 0x9
+     - TRIM
+     - rw
+     - [5:0] zpu and [13:8] zpd, used while the trim override is set and cal_en is low
+     - 32, 32
+   * - 0xA
+     - STATUS
+     - ro
+     - [0] ready, [1] cal_fail, [2] cal_timeout, [3] checker lock, [4] sequencer step time-out
+     - 0
+   * - 0xB
+     - ERRORS
+     - ro
+     - checker error count, saturating at 65535
+     - 0
+   * - 0xC
+     - ZCAL
+     - ro
+     - [5:0] zpu and [13:8] zpd found by the calibration
+     - 32, 32
+
+A write of CTRL.mode or of a tap register of the live set reaches the tap
+pins at the next word-clock edge and starts no calibration.
+
+Modes and codes
+---------------
+
+Each mode has one stored code set, the reset value of its four registers.
+Both were solved once at the typical corner on transistor tap edges
+simulated with the set applied (``make codes``), and every corner and every
+bench loads them from tx_regs. The tap delays are 0, T/2, T, 3T/2 and 2T,
+and tau2 is the relative offset of the sweep that chose the set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - pre2
+     - pre1
+     - main
+     - post1
+     - post2
+     - tau2 (UI)
+   * - long (CTRL.mode 0)
+     - +2
+     - -12
+     - 51
+     - 0
+     - -19
+     - -0.050
+   * - short (CTRL.mode 1)
+     - 0
+     - 0
+     - 73
+     - -1
+     - -10
+     - -0.100
+
+A tap stored at zero keeps its 1-unit segment on main. Post-tap
+de-emphasis can be programmed from 0 to 11 dB in steps of at most 0.63 dB
+(driver figures below).
+
+Clock interface
+---------------
+
+cki, ckib, ckq and ckqb are 1.25 GHz clocks a quarter period apart, and
+ck625 and ck312 come in a fixed phase to cki.
+The data path keeps its bit order while a ck625 rise lies from 146 ps
+before to 374 ps after an I rise, with ck312 rising 730 ps after ck625. This
+window is common to every corner and to the four crossings of process,
+supply and temperature against the passives. The benches put ck625 110 ps
+and ck312 840 ps after an I rise, at least 255 ps inside the window at
+every corner (clock_margin below). The benches feed every clock and data
+input through 50 Ohm with real edges.
+
+Power-up and calibration
+------------------------
+
+After rst_n is released, tx_seq brings the slice up on its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What happens
+     - Length (word clocks)
+   * - RESET
+     - every output off, tap pins at 0
+     - 8
+   * - CALIBRATE
+     - cal_en high; the pull-down search, then the pull-up search, six decisions each, MSB first
+     - 110 (9 more for each extra compare at an end code)
+   * - LOAD
+     - the tap pins take the selected mode's set
+     - 2
+   * - ENABLE
+     - oe high
+     - 8
+   * - READY
+     - STATUS.ready high; cal_en low, which turns the replicas and the reference off
+     - 
+
+Each step is timed out at 1024 word clocks, and so is every wait for
+cal_valid. cal_fail (a reference beyond the trim range) and cal_timeout are
+flags in STATUS and never stop the sequence, so the output is always
+enabled with the codes that were reached. A new calibration needs a reset.
+The trim override in CTRL and TRIM lets the core set the codes by hand once
+the slice is ready.
+
+Figures
+-------
+
+Every figure below comes from one run of ``.ci/run`` on a clean clone
+(82.7 minutes of wall time on 8 cores), whose ``signoff run`` runs every
+bench of both configurations at tt, slow and fast. The channel bench, the logic bench and the flow run once,
+and the mismatch rows run over 8 fixed-seed samples at tt.
+``signoff sim signoff/orcfirdriver.toml BENCH --corner C`` repeats one bench.
+
+The source column says where a figure comes from:
+
+- transistors: ngspice on the schematic leaves with estimated wire loads and
+  the extracted layout of tap_main, the one drawn block;
+- extracted layout: tap_main alone, from its own configuration;
+- model: the equaliser model, built at the corner from transistor tap edges
+  simulated with the mode's codes applied, through the channel's own model;
+- logic: Icarus simulation of the RTL, with the calibration loop closed
+  around a model that carries the corner's transistor figures;
+- flow: the kit's stock OpenROAD flow on tx_logic, each corner timed alone.
+
+The two lanes compare 128 bits of PRBS7 after their lead-in, out of 180
+simulated bits on the long channel and 167 on the short one, with both
+aggressors switching. A short run proves no low error rate, and ngspice's
+devices are silent in transient, so a count of zero errors is a count and
+not a rate. Rows marked own are the project's own, beside the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Bench
+     - Bits
+     - Status
+   * - channel_long_loss
+     - long channel differential insertion loss at 1.25 GHz, 100 Ohm reference, channel alone (dB)
+     - 13.50 to 14.50
+     - 14.01
+     - 
+     - 
+     - channel model
+     - channel
+     - 
+     - met
+   * - channel_short_loss
+     - short channel differential insertion loss at 1.25 GHz, 100 Ohm reference, channel alone (dB)
+     - 3.50 to 4.50
+     - 4.00
+     - 
+     - 
+     - channel model
+     - channel
+     - 
+     - met
+   * - channel_long_fext
+     - far-end crosstalk of each aggressor pair into the victim pair at 1.25 GHz, long channel (dB)
+     - -31 to -29
+     - -30.12
+     - 
+     - 
+     - channel model
+     - channel
+     - 
+     - met
+   * - channel_short_fext
+     - far-end crosstalk of each aggressor pair into the victim pair at 1.25 GHz, short channel (dB)
+     - -31 to -29
+     - -30.02
+     - 
+     - 
+     - channel model
+     - channel
+     - 
+     - met
+   * - channel_ladder_pulse
+     - largest error of each ladder's simulated pulse response against the FFT of its S21, share of the peak (%)
+     - at most 5
+     - 2.29, 1.46
+     - 
+     - 
+     - model
+     - model
+     - 
+     - met
+   * - zcal_pullup
+     - pull-up output impedance of each leg after calibration, transistors (Ohm)
+     - 45 to 55
+     - 50.35
+     - 50.16
+     - 50.36
+     - transistors, then logic
+     - zcal
+     - 
+     - met
+   * - zcal_pulldown
+     - pull-down output impedance of each leg after calibration, transistors (Ohm)
+     - 45 to 55
+     - 50.12
+     - 50.45
+     - 49.97
+     - transistors, then logic
+     - zcal
+     - 
+     - met
+   * - zcal_pullup_mismatch
+     - pull-up impedance after calibration under mismatch, fixed seeds, transistors (Ohm)
+     - 45 to 55
+     - 49.90 to 51.66 over 8 samples
+     - 
+     - 
+     - transistors, then logic
+     - zcal
+     - 
+     - met
+   * - zcal_pulldown_mismatch
+     - pull-down impedance after calibration under mismatch, fixed seeds, transistors (Ohm)
+     - 45 to 55
+     - 49.05 to 50.82 over 8 samples
+     - 
+     - 
+     - transistors, then logic
+     - zcal
+     - 
+     - met
+   * - return_loss
+     - worst differential return loss at the pad from 10 MHz to 1.25 GHz, transistors (dB)
+     - at most -12
+     - -16.17
+     - -16.84
+     - -15.61
+     - transistors, extracted tap_main
+     - driver
+     - 
+     - met
+   * - deemphasis_max
+     - largest post-tap de-emphasis, transistors (dB)
+     - at least 9
+     - 11.18
+     - 10.98
+     - 11.34
+     - transistors, extracted tap_main
+     - driver
+     - 
+     - met
+   * - deemphasis_step
+     - largest step between neighbouring post-tap codes up to the first code past 9 dB, transistors (dB)
+     - at most 1
+     - 0.581
+     - 0.629
+     - 0.584
+     - transistors, extracted tap_main
+     - driver
+     - 
+     - met
+   * - deemphasis_zero
+     - de-emphasis with the post tap off, transistors (dB)
+     - -0.200 to 0.200
+     - 0
+     - 0
+     - 0
+     - transistors, extracted tap_main
+     - driver
+     - 
+     - met
+   * - lane_prbs_tt
+     - PRBS7 errors over the long channel with both aggressors, whole transistor lane, typical corner
+     - at most 0
+     - 0
+     - 
+     - 
+     - transistors, extracted tap_main
+     - lane
+     - 128 of 180
+     - met
+   * - lane_prbs
+     - PRBS7 errors over the long channel with both aggressors, whole transistor lane, every corner
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - transistors, extracted tap_main
+     - lane
+     - 128 of 180
+     - met
+   * - lane_bits
+     - bits compared in the transistor lane run
+     - at least 127
+     - 128
+     - 128
+     - 128
+     - transistors, extracted tap_main
+     - lane
+     - 128 of 180
+     - met
+   * - lane_eye_height
+     - far-end eye height, long channel with both aggressors, transistors (mVppd)
+     - at least 60
+     - 
+     - 158.7
+     - 
+     - transistors, extracted tap_main
+     - lane
+     - 128 of 180
+     - met
+   * - lane_eye_width
+     - far-end eye width, long channel with both aggressors, transistors (UI)
+     - at least 0.450
+     - 
+     - 0.642
+     - 
+     - transistors, extracted tap_main
+     - lane
+     - 128 of 180
+     - met
+   * - lane_energy
+     - energy from every supply of the slice, clock buffers included, long-mode codes, transistors (pJ/bit)
+     - at most 14
+     - 6.69
+     - 
+     - 
+     - transistors, extracted tap_main
+     - lane
+     - 128 of 180
+     - met
+   * - model_agreement
+     - model against transistor far-end eye height, long channel, same pattern (%)
+     - at most 20
+     - 
+     - 5.89
+     - 
+     - transistors, extracted tap_main
+     - lane
+     - 128 of 180
+     - met
+   * - short_eye_model
+     - far-end eye height, short channel with short-mode codes and both aggressors, model (mVppd)
+     - at least 250
+     - 536.7
+     - 515.8
+     - 557.4
+     - model
+     - model
+     - 
+     - met
+   * - timing_margin_model (stretch)
+     - estimated timing margin at 1e-12, long channel with crosstalk, model (UI)
+     - at least 0.300
+     - 0.269
+     - 0.266
+     - 0.274
+     - model
+     - model
+     - 
+     - missed (stretch)
+   * - edge_jitter_model (stretch)
+     - spread of far-end edge crossings, long channel, model (UI)
+     - at most 0.150
+     - 0.220
+     - 0.219
+     - 0.201
+     - model
+     - model
+     - 
+     - missed (stretch)
+   * - logic_bench
+     - failed checks of the self-checking logic bench, loops closed around the model
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic
+     - logic
+     - 
+     - met
+   * - logic_cal_unreachable
+     - bench cases with a reference beyond the trim range, one below and one above, that end with cal_fail set
+     - at least 2
+     - 2
+     - 
+     - 
+     - logic
+     - logic
+     - 
+     - met
+   * - logic_reset
+     - output bits unknown after reset in the Icarus reset test
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic
+     - logic
+     - 
+     - met
+   * - flow_route
+     - router violations of the logic in the kit's stock OpenROAD flow
+     - at most 0
+     - 0
+     - 
+     - 
+     - flow
+     - flow
+     - 
+     - met
+   * - flow_setup_slow
+     - worst setup slack at the slow corner with 5 % derate (ns)
+     - at least 0
+     - 0.050
+     - 
+     - 
+     - flow
+     - flow
+     - 
+     - met
+   * - flow_hold_slow
+     - worst hold slack at the slow corner with 5 % derate (ns)
+     - at least 0
+     - 0.320
+     - 
+     - 
+     - flow
+     - flow
+     - 
+     - met
+   * - flow_setup_fast
+     - worst setup slack at the fast corner with 5 % derate (ns)
+     - at least 0
+     - 0.690
+     - 
+     - 
+     - flow
+     - flow
+     - 
+     - met
+   * - flow_hold_fast
+     - worst hold slack at the fast corner with 5 % derate (ns)
+     - at least 0
+     - 0.100
+     - 
+     - 
+     - flow
+     - flow
+     - 
+     - met
+   * - zcal_trim_step (own)
+     - largest change of either driver leg between neighbouring trim codes, share of the lower code's impedance, transistors (%)
+     - at most 2
+     - 1.56
+     - 1.73
+     - 1.63
+     - transistors
+     - zcal
+     - 
+     - met
+   * - zcal_code0 (own)
+     - lower of the pull-up and pull-down driver impedance at trim code 0, transistors (Ohm)
+     - at least 55
+     - 
+     - 
+     - 57.31
+     - transistors
+     - zcal
+     - 
+     - met
+   * - zcal_code63 (own)
+     - higher of the pull-up and pull-down driver impedance at trim code 63, transistors (Ohm)
+     - at most 45
+     - 
+     - 43.12
+     - 
+     - transistors
+     - zcal
+     - 
+     - met
+   * - zcal_comparator_offset (own)
+     - comparator offset of the larger of the two searches with the selector and reference, 3 sigma over mismatch (mV)
+     - -5 to 5
+     - mean -1.1, 3-sigma band -8.50 to +6.34 over 8 samples
+     - 
+     - 
+     - transistors
+     - zcal
+     - 
+     - missed (pending)
+   * - tap_skew (own)
+     - worst 50 % crossing of any tap's rising or falling pad edge from its T/2 slot, stored codes of both modes, transistors (ps)
+     - at most 10
+     - 6.42
+     - 11.13
+     - 4.28
+     - transistors, extracted tap_main
+     - driver
+     - 
+     - missed (pending)
+   * - pulse_width_error (own)
+     - worst error of any tap's one-UI pad pulse width from 400 ps, stored codes of both modes, transistors (ps)
+     - at most 10
+     - 6.73
+     - 18.42
+     - 5.73
+     - transistors, extracted tap_main
+     - driver
+     - 
+     - missed (pending)
+   * - clock_margin (own)
+     - distance of the bench's ck625 and ck312 phase from the nearer edge of the window against cki in which ser_8to2 and tap_retimer keep the bit order, transistors (ps)
+     - at least 150
+     - 320
+     - 256
+     - 255
+     - transistors, extracted tap_main
+     - clock
+     - 
+     - met
+   * - lane_short_prbs (own)
+     - PRBS7 errors over the short channel with both aggressors, short-mode codes, whole transistor lane
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - transistors, extracted tap_main
+     - lane_short
+     - 128 of 167
+     - met
+   * - lane_short_bits (own)
+     - bits compared, PRBS7 over the short channel with both aggressors, short-mode codes, whole transistor lane
+     - at least 127
+     - 128
+     - 128
+     - 128
+     - transistors, extracted tap_main
+     - lane_short
+     - 128 of 167
+     - met
+   * - lane_short_eye_height (own)
+     - far-end eye height, short channel with both aggressors, short-mode codes, whole transistor lane (mVppd)
+     - at least 250
+     - 678.7
+     - 691.4
+     - 771.4
+     - transistors, extracted tap_main
+     - lane_short
+     - 128 of 167
+     - met
+   * - lane_short_eye_width (own)
+     - far-end eye width, short channel with both aggressors, short-mode codes, whole transistor lane (UI)
+     - at least 0.450
+     - 0.957
+     - 0.905
+     - 0.912
+     - transistors, extracted tap_main
+     - lane_short
+     - 128 of 167
+     - met
+   * - tap_main_edge
+     - 20-80 % edge of outp and outn into the main inputs of all 84 driver units and 40 fF of wire a side, worst of rise and fall, extracted layout (ps)
+     - at most 70
+     - 45.13
+     - 61.71
+     - 34.10
+     - extracted layout
+     - tap_main
+     - 
+     - met
+   * - tap_main_duty
+     - largest difference between the rising and the falling delay from the select clock to outp and to outn, same load, extracted layout (ps)
+     - at most 10
+     - 4.20
+     - 5.50
+     - 2.28
+     - extracted layout
+     - tap_main
+     - 
+     - met
+
+Estimates
+---------
+
+The stretch rows are model estimates and gate nothing. The timing margin
+at 1e-12 assumes 1 ps rms of random jitter at the transmitter and 1 ps rms
+on the clock, and takes every ISI and crosstalk term at its worst sign at
+once. The edge spread is that of the far-end crossings over every bit
+pattern. Both are missed (the table gives the figures).
+
+Power
+-----
+
+The lane's energy covers every supply of the slice, the clock buffers
+included, with the calibration off as it is after ready. At tt it takes 6.69 pJ a bit with the long-mode codes, 16.7 mW at
+2.5 Gb/s, and 5.80 pJ a bit with the short-mode codes. The
+replicas and the reference draw about 3.6 mW while cal_en is high, for the
+110 word clocks of a calibration.
+
+Open items
+----------
+
+These items are unmet and stand in the pending list with their figures.
+
+- tap_skew and pulse_width_error (own rows) are missed at the slow corner
+  after three recorded attempts (design notes, tap timing). Both come mostly
+  from the clock buffer's inverted output, which lags the true one by 5 to
+  7 ps, so edges launched through ckb come late.
+- zcal_comparator_offset (own row) is missed after three recorded attempts
+  (3-sigma band -8.5 to +6.3 mV against ±5 mV). 4 mV at the replica node is
+  1.8 % of the impedance, and the impedance rows under mismatch hold with
+  margin.
+- The transistor lane costs 8.0 to 9.8 CPU seconds a simulated bit against the
+  4 that the design review set, and the whole CI run takes longer than its
+  30-minute aim (82.7 minutes in the run above, design notes, sign-off time).
+- Both stretch rows of the model.

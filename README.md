@@ -80,6 +80,20 @@ block at every corner, and the lane refuses a netlist that does not hold it.
 The block is 25.86 by 15.20 um (393 um2). Floorplan, sizes and figures are
 in `doc/layout.rst`.
 
+## Logic flow
+
+tx_logic goes through the kit's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2) by one short script, `flow/run_flow.sh`, with the design
+settings, constraints and hooks beside it in `flow/`. ck312 (3.2 ns) is the
+input clock, the word clock is generated behind the divider in tx_gearbox,
+and cal_ck is a generated clock on its output port. The flow repairs and
+times the slow and fast corners with a 5 % derate, and its last step times
+each corner in a session of its own. The sign-off bench `flow` runs the
+script and reads route violations and the four slacks from the flow's own
+reports; `make flow` runs it by hand into `build/flow`. Nothing of the
+flow's output is committed. Settings, clocks and exceptions are in
+`doc/logic.rst`.
+
 The lane, driver, model and zcal benches take their trim from tx_logic
 itself at each corner: the replica, reference, selector and comparator are
 simulated as transistors at the corner, and tx_logic then runs in Icarus
@@ -89,64 +103,46 @@ hand. The register map and the sequencer are in `doc/logic.rst`.
 
 ## Results
 
-Every figure below comes from a transistor simulation, from the model, or
-from logic simulation, as the source column says. Transistor figures of the
-slice configuration use the schematic leaves and the extracted layout of
-tap_main, which is the only drawn block (signoff's own table calls such a
-run schematic, because the other leaves have no layout). They are from one
-run of `.ci/run` on a clean clone, whose `signoff run` runs every bench of
-both configurations at tt, slow and fast (channel at tt, logic once,
-mismatch rows over 8 samples at tt), and took 69.7 minutes.
-`signoff sim signoff/orcfirdriver.toml BENCH --corner C` repeats one of
-them. The lane carries PRBS7 through the long channel with both aggressors
-switching, and compares 128 bits after its lead-in out of 180 simulated. A
-short run proves no low error rate, and ngspice's devices are silent in
-transient, so a count of zero errors is a count and not a rate. Rows marked
-own are the project's own, beside the specification's.
+`doc/datasheet.rst` holds every figure with its limit, its value at each
+corner, its source (transistors, extracted layout, model, logic or flow),
+its bench and, for the lanes, the bits simulated. The headline figures
+below come from the same run, one `.ci/run` on a clean clone, whose
+`signoff run` runs every bench of both configurations at tt, slow and fast.
+Transistor figures of the slice use the schematic leaves and the extracted
+layout of tap_main (signoff's own table calls such a run schematic, because
+the other leaves have no layout). Both lanes compare 128 bits of PRBS7 after
+their lead-in, with both aggressors switching, out of 180 simulated bits on
+the long channel and 167 on the short one. A short run proves no low error
+rate, and ngspice's devices are silent in transient, so a count of zero
+errors is a count and not a rate.
 
-| row | figure | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|---|
-| lane_prbs_tt, lane_prbs | errors in 128 bits, PRBS7, long channel, both aggressors | 0 | 0 | 0 | 0 | transistors, extracted tap_main, lane |
-| lane_bits | bits compared (of 180 simulated) | 127 | 128 | 128 | 128 | transistors, extracted tap_main, lane |
-| lane_eye_height | far-end eye height (mVppd) | 60 at slow | 141 | 159 | 189 | transistors, extracted tap_main, lane |
-| lane_eye_width | far-end eye width (UI) | 0.45 at slow | 0.811 | 0.640 | 0.732 | transistors, extracted tap_main, lane |
-| lane_energy | energy (pJ/bit), clock buffers included, calibration off | 14 at tt | 6.69 | 5.81 | 7.60 | transistors, extracted tap_main, lane |
-| model_agreement | model against lane eye height on the same bits (%) | 20 at slow | 8.4 | 5.6 | 0.6 | model and lane |
-| zcal_pullup | pull-up impedance at the found code, worse leg (Ohm) | 45 to 55 | 50.35 | 50.16 | 50.36 | schematic, zcal |
-| zcal_pulldown | pull-down impedance at the found code, worse leg (Ohm) | 45 to 55 | 50.12 | 50.45 | 49.97 | schematic, zcal |
-| zcal_pullup_mismatch, zcal_pulldown_mismatch | 8 mismatch samples at tt (Ohm) | 45 to 55 | 49.90 to 51.66, 49.05 to 50.82 |  |  | schematic, zcal |
-| zcal_trim_step (own) | largest trim step, either leg (%) | 2 | 1.56 | 1.73 | 1.63 | schematic, zcal |
-| zcal_code0, zcal_code63 (own) | code 0 at fast, code 63 at slow (Ohm) | at least 55, at most 45 |  | 43.1 | 57.3 | schematic, zcal |
-| zcal_comparator_offset (own) | comparator offset, mean and 3 sigma of 8 samples (mV) | ±5 | -8.5 to +6.3 (missed) |  |  | schematic, zcal |
-| return_loss | worst Sdd11 to 1.25 GHz (dB) | -12 | -16.2 | -16.8 | -15.6 | transistors, extracted tap_main, driver |
-| deemphasis_max | largest post-tap de-emphasis (dB) | 9 | 11.18 | 10.98 | 11.34 | transistors, extracted tap_main, driver |
-| deemphasis_step | largest step up to 9 dB (dB) | 1 | 0.58 | 0.63 | 0.58 | transistors, extracted tap_main, driver |
-| deemphasis_zero | post tap off (dB) | ±0.2 | 0.00 | 0.00 | 0.00 | transistors, extracted tap_main, driver |
-| tap_skew (own) | worst tap edge from its T/2 slot, both modes (ps) | 10 | 6.4 | 11.1 (missed) | 4.3 | transistors, extracted tap_main, driver |
-| pulse_width_error (own) | worst one-UI pad pulse from 400 ps, both modes (ps) | 10 | 6.7 | 18.4 (missed) | 5.7 | transistors, extracted tap_main, driver |
-| clock_margin (own) | bench phase of ck625 and ck312 from the nearer window edge (ps) | 150 | 320 | 256 | 255 | transistors, extracted tap_main, clock |
-| short_eye_model | short-channel eye, short-mode codes, both aggressors (mVppd) | 250 | 537 | 516 | 557 | model (peak distortion) |
-| timing_margin_model (stretch) | estimated timing margin at 1e-12, long channel, crosstalk (UI) | 0.3 | 0.269 | 0.266 | 0.274 | model (estimate) |
-| edge_jitter_model (stretch) | spread of far-end edge crossings, long channel (UI) | 0.15 | 0.220 | 0.219 | 0.201 | model |
-| logic_bench | failed checks of the logic bench, 235 checks | 0 | 0 |  |  | logic simulation |
-| logic_cal_unreachable | references beyond the trim range that set cal_fail | 2 | 2 |  |  | logic simulation |
-| logic_reset | output bits unknown after reset, four start states | 0 | 0 |  |  | logic simulation |
-| channel_long_loss, channel_short_loss | Sdd21 loss at 1.25 GHz (dB) | 13.5 to 14.5, 3.5 to 4.5 | 14.01, 4.00 |  |  | ladder (.ac) |
-| channel_long_fext, channel_short_fext | FEXT of each aggressor (dB) | -31 to -29 | -30.12, -30.02 |  |  | ladder (.ac) |
-| channel_ladder_pulse | ladder pulse against FFT of S21, long and short (% of peak) | 5 | 2.29, 1.46 |  |  | ladder and model |
-| tap_main_edge | 20-80 % edge of outp and outn into 84 units and 40 fF (ps) | 70 | 45.1 | 61.7 | 34.1 | extracted layout, tap_main |
-| tap_main_duty | rising less falling delay from the select clock (ps) | 10 | 4.2 | 5.5 | 2.3 | extracted layout, tap_main |
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| long lane errors in 128 bits, long-mode codes | 0 | 0 | 0 | 0 | transistors |
+| long lane eye height (mVppd) | 60 at slow | 141 | 159 | 189 | transistors |
+| long lane eye width (UI) | 0.45 at slow | 0.811 | 0.642 | 0.732 | transistors |
+| model against long lane eye height (%) | 20 at slow | 8.4 | 5.9 | 0.6 | model and transistors |
+| short lane errors in 128 bits, short-mode codes (own) | 0 | 0 | 0 | 0 | transistors |
+| short lane eye height (mVppd, own) | 250 | 679 | 691 | 771 | transistors |
+| short lane eye width (UI, own) | 0.45 | 0.957 | 0.905 | 0.912 | transistors |
+| short-channel eye, short-mode codes (mVppd) | 250 | 537 | 516 | 557 | model |
+| energy, long-mode codes (pJ/bit) | 14 at tt | 6.69 | 5.81 | 7.60 | transistors |
+| pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.35, 50.12 | 50.16, 50.45 | 50.36, 49.97 | transistors, then logic |
+| return loss to 1.25 GHz (dB) | -12 | -16.2 | -16.8 | -15.6 | transistors |
+| largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.18, 0.58 | 10.98, 0.63 | 11.34, 0.58 | transistors |
+| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.050, 0.320, 0.690, 0.100 | | | flow |
 
-The model's stretch figures are estimates. The timing margin at 1e-12
-assumes 1 ps rms of random jitter at the transmitter and 1 ps rms on the
-clock, and takes every ISI and crosstalk term at its worst sign at once.
-Three rows are missed after three recorded attempts each and stand in
-`signoff/pending` with their best figures (design notes): tap_skew and
-pulse_width_error at slow, and the comparator offset. The lane's cost also
-stays over the 4 CPU-s a simulated bit that the design review set: in the
-run above it took 1788, 1667 and 1860 CPU-s for 180 bits at tt, slow and
-fast (9.9, 9.3 and 10.3 a bit), of which the slice alone needs about 5.5 a
-bit (design notes, CPU time of the lane).
+Every figure of the specification is met except three of the project's own
+rows, which stand in `signoff/pending` with their best figures and three
+recorded attempts each: tap_skew (11.1 ps at slow against 10) and
+pulse_width_error (18.4 ps at slow against 10), both mostly from the clock
+buffer's inverted output lagging by 5 to 7 ps, and the comparator offset
+(3-sigma band -8.5 to +6.3 mV against ±5). The model's two stretch rows are
+missed (timing margin 0.266 UI at slow against 0.3, edge spread 0.220 UI
+against 0.15). The transistor lane costs 9.2 to 9.8 CPU-s a simulated bit on
+the long channel and 8.0 on the short one, against the 4 that the design
+review set, and the whole of CI takes over the 30 minutes it aims at (design
+notes, sign-off time).
 
 The trim that tx_logic finds at each corner (zcal bench, on the
 transistor figures of that corner):
@@ -178,9 +174,10 @@ Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
 `tau2_sweep.png` (model, fed by transistor tap edges at tt, made by
 `make plots`), `bathtub_long_slow.png` (model, peak distortion over every
 bit pattern on transistor tap edges at slow, made by `make bathtub`),
-`lane_eye_tt.png` and `lane_eye_slow.png` (transistor lane with the
-extracted tap_main, 128 bits compared of 180 simulated, made by
-`python3 -m model.plot_eye` on the lane run folders of the clean-clone run),
+`lane_eye_tt.png` and `lane_eye_slow.png` (long-channel transistor lane
+with the extracted tap_main, 128 bits compared of 180 simulated) and
+`lane_short_eye_slow.png` (short-channel lane, 128 of 167), made by
+`python3 -m model.plot_eye` on lane run folders,
 and `tap_main_layout.png` (the drawn block, from the built GDS by
 `make layout_plot`).
 
@@ -201,11 +198,14 @@ mode's stored set applied, repeats with the new sets until each mode settles
 `rtl/tx_codes.svh`, the reset values of tx_regs (both generated files,
 committed with their generators). `make crossings` runs each block's
 shortest bench at the four corner crossings (`doc/crossings.rst`),
-`make bathtub` and `make plots` remake the model's plots, and
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+`make bathtub` and `make plots` remake the model's plots, `make flow` runs
+the logic's OpenROAD flow into `build/flow`, and `make signoff` runs the
+whole sign-off of the slice, as CI does (`.ci/run`, which also runs the
+tests and the drawn block's configuration beside it).
 
 The project needs these tools on the PATH: ngspice (45), Icarus Verilog,
-Yosys, KLayout (and its Python module), Magic and Netgen, and `signoff`,
+Yosys, OpenROAD with its flow in `$FLOW_HOME`, KLayout (and its Python
+module), Magic and Netgen, and `signoff`,
 the sign-off command of this machine. Only a run of `signoff run` on a
 configuration whose last line is SIGNOFF PASS is signed off. While any item stands in `signoff/pending` the run ends SIGNOFF
 OPEN. The IHP SG13G2 kit is read from `$PDK_ROOT`.
@@ -222,5 +222,6 @@ OPEN. The IHP SG13G2 kit is read from `$PDK_ROOT`.
 | model | channel S-parameters, tap edges, tau2 sweep and codes, budget, eye and lane measurements |
 | benches | ngspice benches and the scripts behind the sign-off benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
+| flow | OpenROAD flow settings, constraints and hooks of tx_logic, and the script that runs it |
 | tests | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc | design review, design notes, block notes (calibration, logic, driver, data path, model, channel, crossings), plots |
+| doc | datasheet, design review, design notes, block notes (calibration, logic, driver, data path, model, channel, crossings, layout), plots |
