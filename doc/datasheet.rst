@@ -748,7 +748,11 @@ replicas and the reference draw about 3.6 mW while cal_en is high, for the
 Open items
 ----------
 
-These items are unmet and stand in the pending list with their figures.
+These items are unmet and stand in the pending list with their figures. A
+release run of both configurations (``signoff run --release``) ended
+SIGNOFF PASS for tap_main and SIGNOFF OPEN for the slice, because the three
+own rows below stand there as out of reach, each with the records of its
+three attempts.
 
 - tap_skew and pulse_width_error (own rows) are missed at the slow corner
   after three recorded attempts (design notes, tap timing). Both come mostly
