@@ -200,7 +200,7 @@ Findings
        simulator settings, a sparser coupling set). The slice alone needs
        about 5.5 CPU-s a bit, and the lane 9.2 to 9.8 in the last
        clean-clone run with the extracted tap_main and trtol at twice its
-       default (the short-channel lane 8.0).
+       default (the short-channel lane 8.0 to 8.2).
      - pending (``lane_cpu_per_bit``): cpu_s and cpu_s_per_bit are printed by
        the lane at every corner; the attempts are in the design notes.
    * - L5

@@ -140,7 +140,7 @@ buffer's inverted output lagging by 5 to 7 ps, and the comparator offset
 (3-sigma band -8.5 to +6.3 mV against ±5). The model's two stretch rows are
 missed (timing margin 0.266 UI at slow against 0.3, edge spread 0.220 UI
 against 0.15). The transistor lane costs 9.2 to 9.8 CPU-s a simulated bit on
-the long channel and 8.0 on the short one, against the 4 that the design
+the long channel and 8.0 to 8.2 on the short one, against the 4 that the design
 review set, and the whole of CI takes over the 30 minutes it aims at (design
 notes, sign-off time).
 
