@@ -655,7 +655,7 @@ Whole CI against its 30-minute aim (three attempts)
    point above, which took the 8 zcal samples from 394 to 1127 s each to a few minutes; (2) the
    tests and the drawn block's sign-off run beside the slice's sign-off instead of before and after
    it; (3) trtol at twice its default in the lane, and the benches listed longest first. The run
-   after all three took 82.7 minutes (clean clone, exit 0), its last 18 minutes beside a release
+   after all three took 82.7 minutes (clean clone, exit 0), its last 12 minutes beside a release
    run. Cause: signoff starts its jobs in the order of the locked rows, so the long lanes (28 to 30
    CPU-minutes a corner) started 16 minutes in and the short lanes 30 to 35 minutes in, whatever
    the order of the benches, and the three faults then ran one after another for 17 minutes, the
