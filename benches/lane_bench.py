@@ -10,7 +10,8 @@ from benches import spice
 UI = 400e-12
 COMPARED_BITS = 128            # one PRBS7 period and a bit
 PAD_DELAY = 0.8e-9             # select edge to pad, 0.56 ns at tt and 0.78 ns at slow
-SPARE_BITS = 8
+LEAD_SPARE_BITS = 3          # first compared bit after the first bit's arrival at the far end
+TAIL_SPARE_BITS = 2          # the alignment reads one UI past the compared bits
 CODES_FILE = spice.ROOT / "model" / "codes.json"
 LANES = {"lane": "long", "lane_short": "short"}    # bench name and the channel and mode it runs
 
@@ -213,11 +214,12 @@ def lane_plan(channel="long"):
     from benches import rtl_source, sources
 
     # TIMING
-    # The compared bits start a few UI after the first bit reaches the far end.
+    # The compared bits start a few UI after the first bit reaches the far end, because every
+    # simulated bit costs about as much as a compared one.
     first_far = sources.tap_bit_start(0, 2) + PAD_DELAY + channel_delay(channel)
-    lead_in = int(np.ceil(first_far / UI)) + SPARE_BITS
-    byte_count = -(-(COMPARED_BITS + 2 * SPARE_BITS) // 8) + 1
-    t_stop = (lead_in + COMPARED_BITS + SPARE_BITS) * UI
+    lead_in = int(np.ceil(first_far / UI)) + LEAD_SPARE_BITS
+    byte_count = -(-(COMPARED_BITS + LEAD_SPARE_BITS + TAIL_SPARE_BITS) // 8) + 1
+    t_stop = (lead_in + COMPARED_BITS + TAIL_SPARE_BITS) * UI
 
     # PATTERNS
     byte_values = rtl_source.victim_bytes(byte_count, pattern="prbs7")

@@ -30,17 +30,17 @@ def figures(text):
 
 # PLAN
 
-def test_long_plan_is_unchanged():
+def test_long_plan_starts_three_bits_after_the_first_far_end_bit():
     _, sent, _, t_stop, lead_in = lane_bench.lane_plan()
-    assert (lead_in, round(t_stop / UI), len(sent)) == (44, 180, 152)
+    assert (lead_in, round(t_stop / UI), len(sent)) == (39, 169, 144)
 
 
 def test_short_plan_has_a_shorter_lead_in_and_the_same_compared_bits():
     _, sent, aggressors, t_stop, lead_in = lane_bench.lane_plan("short")
     first_far = sources.tap_bit_start(0, 2) + lane_bench.PAD_DELAY + lane_bench.channel_delay("short")
-    assert lead_in == int(np.ceil(first_far / UI)) + lane_bench.SPARE_BITS == 31
-    assert round(t_stop / UI) == lead_in + lane_bench.COMPARED_BITS + lane_bench.SPARE_BITS == 167
-    assert len(sent) >= lane_bench.COMPARED_BITS + 16
+    assert lead_in == int(np.ceil(first_far / UI)) + lane_bench.LEAD_SPARE_BITS == 26
+    assert round(t_stop / UI) == lead_in + lane_bench.COMPARED_BITS + lane_bench.TAIL_SPARE_BITS == 156
+    assert len(sent) >= lane_bench.COMPARED_BITS + lane_bench.LEAD_SPARE_BITS + lane_bench.TAIL_SPARE_BITS
     assert all(len(bits) * UI + sources.AGGRESSOR_T0 >= t_stop for bits in aggressors)
 
 
@@ -80,10 +80,11 @@ def test_deck_refuses_an_unknown_channel_or_a_missing_pin(slow):
 
 # BENCH
 
-def clean_far_end(folder, sent, t_stop, offset=0.37 * UI, swing=0.3, current=-10e-3):
-    """NRZ at +-swing with 40 ps edges, bit k from 20 UI + offset, and a steady supply current."""
+def clean_far_end(folder, sent, t_stop, lead_in, offset=0.37 * UI, swing=0.3, current=-10e-3):
+    """NRZ at +-swing with 40 ps edges, bit 0 arriving where the plan expects it less offset, and a
+    steady supply current."""
     time = np.arange(0.0, t_stop, 5e-12)
-    start = 20 * UI + offset
+    start = (lead_in - lane_bench.LEAD_SPARE_BITS) * UI - offset
     levels = np.where(np.asarray(sent) == 1, swing, -swing)
     corners = np.repeat(start + UI * np.arange(len(sent)), 2) + np.tile([20e-12, UI - 20e-12], len(sent))
     volts = np.interp(time, corners, np.repeat(levels, 2))
@@ -103,8 +104,8 @@ def stand_in(slow, monkeypatch):
     def run(deck, folder, name):
         decks.append(deck)
         channel = "short" if "channel_short" in deck else "long"
-        _, sent, _, t_stop, _ = lane_bench.lane_plan(channel)
-        clean_far_end(folder, sent, t_stop)
+        _, sent, _, t_stop, lead_in = lane_bench.lane_plan(channel)
+        clean_far_end(folder, sent, t_stop, lead_in)
         return ""
 
     monkeypatch.setattr(spice, "run", run)
@@ -119,7 +120,7 @@ def test_short_lane_reads_a_clean_eye_without_the_model(stand_in, slow, capsys):
     assert len(decks) == 1 and "channel_short" in decks[0] and "vcode_pre2_m0 pre2_m0 0 1.14" in decks[0]
     assert (slow / "lane_short" / "far.txt").is_file()
     assert compared == []
-    assert found["errors"] == 0 and found["bits"] == 128 and found["simulated_bits"] == 167
+    assert found["errors"] == 0 and found["bits"] == 128 and found["simulated_bits"] == 156
     assert found["eye_height_mvppd"] == pytest.approx(600, abs=0.5)
     assert found["eye_width_ui"] == pytest.approx(1.0, abs=1e-6)
     assert found["energy_pj_per_bit"] == pytest.approx(1.14 * 10e-3 * UI * 1e12, rel=1e-6)
@@ -132,16 +133,16 @@ def test_long_lane_still_compares_with_the_model(stand_in, capsys):
     lane_bench.main(["lane_bench", "lane"])
     found = figures(capsys.readouterr().out)
     assert "channel_long" in decks[0] and "vcode_pre2_m0 pre2_m0 0 0" in decks[0]
-    assert found["simulated_bits"] == 180
+    assert found["simulated_bits"] == 169
     assert compared == [pytest.approx(0.6, abs=5e-4)]
 
 
 def test_short_lane_counts_a_flipped_bit(stand_in, monkeypatch, capsys):
     def run(deck, folder, name):
-        _, sent, _, t_stop, _ = lane_bench.lane_plan("short")
+        _, sent, _, t_stop, lead_in = lane_bench.lane_plan("short")
         flipped = list(sent)
         flipped[60] = 1 - flipped[60]
-        clean_far_end(folder, flipped, t_stop)
+        clean_far_end(folder, flipped, t_stop, lead_in)
         return ""
 
     monkeypatch.setattr(spice, "run", run)
