@@ -27,7 +27,8 @@ CROSSINGS = {
 }
 
 LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "final_mux", "predrv_tap", "tap_main",
-          "seg_select", "sst_unit", "pad_esd", "zq_replica", "zq_vref", "zq_sel", "zq_cmp"]
+          "code_bus", "seg_select", "sst_unit1", "sst_unit2", "sst_unit4", "sst_unit8", "sst_unit16", "pad_esd",
+          "zq_replica", "zq_vref", "zq_sel", "zq_cmp"]
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"

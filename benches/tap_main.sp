@@ -25,31 +25,31 @@ xwire_n outn 0 cparasitic c=40f
 * DRIVER SELECTS AT THE LONG-MODE CODES
 * seg_select is read from its own schematic, because it is the load here and not a cell of this block.
 .include "$ROOT/circuits/seg_select.spice"
-* pre2 +2, pre1 -12, main 51, post1 0, post2 -19, and the trim found at tt (zpu 25, zpd 24).
+* pre2 +2, pre1 -12, main 51, post1 0, post2 -19, each select with its complement as the code bus
+* makes it.
 * The other taps' inputs are held static, because only the main inputs load this block.
-.subckt load_segment tap main tapn mainn sel vdd vss weight=1
-xselect tap main tapn mainn sel vdd vss vss vdd vdd vss vss vss vss vdd vdd vss
-+ vdd gp gn cpu0 cpu1 cpu2 cpu3 cpu4 cpu5 oeb vdd vss seg_select weight={weight}
+.subckt load_segment tap main tapn mainn sel selb vdd vss weight=1
+xselect tap main tapn mainn sel selb gp gn vdd vss seg_select weight={weight}
 .ends
-xpre2_0 0 outp vdd outn 0 vdd 0 load_segment weight=1
-xpre2_1 0 outp vdd outn vdd vdd 0 load_segment weight=2
-xpre2_2 0 outp vdd outn 0 vdd 0 load_segment weight=4
-xpre2_3 0 outp vdd outn 0 vdd 0 load_segment weight=8
-xpre1_0 0 outp vdd outn 0 vdd 0 load_segment weight=1
-xpre1_1 0 outp vdd outn 0 vdd 0 load_segment weight=2
-xpre1_2 0 outp vdd outn vdd vdd 0 load_segment weight=4
-xpre1_3 0 outp vdd outn vdd vdd 0 load_segment weight=8
-xpost1_0 0 outp vdd outn 0 vdd 0 load_segment weight=1
-xpost1_1 0 outp vdd outn 0 vdd 0 load_segment weight=2
-xpost1_2 0 outp vdd outn 0 vdd 0 load_segment weight=4
-xpost1_3 0 outp vdd outn 0 vdd 0 load_segment weight=8
-xpost2_0 0 outp vdd outn vdd vdd 0 load_segment weight=1
-xpost2_1 0 outp vdd outn vdd vdd 0 load_segment weight=2
-xpost2_2 0 outp vdd outn 0 vdd 0 load_segment weight=4
-xpost2_3 0 outp vdd outn 0 vdd 0 load_segment weight=8
-xpost2_4 0 outp vdd outn vdd vdd 0 load_segment weight=16
+xpre2_0 0 outp vdd outn 0 vdd vdd 0 load_segment weight=1
+xpre2_1 0 outp vdd outn vdd 0 vdd 0 load_segment weight=2
+xpre2_2 0 outp vdd outn 0 vdd vdd 0 load_segment weight=4
+xpre2_3 0 outp vdd outn 0 vdd vdd 0 load_segment weight=8
+xpre1_0 0 outp vdd outn 0 vdd vdd 0 load_segment weight=1
+xpre1_1 0 outp vdd outn 0 vdd vdd 0 load_segment weight=2
+xpre1_2 0 outp vdd outn vdd 0 vdd 0 load_segment weight=4
+xpre1_3 0 outp vdd outn vdd 0 vdd 0 load_segment weight=8
+xpost1_0 0 outp vdd outn 0 vdd vdd 0 load_segment weight=1
+xpost1_1 0 outp vdd outn 0 vdd vdd 0 load_segment weight=2
+xpost1_2 0 outp vdd outn 0 vdd vdd 0 load_segment weight=4
+xpost1_3 0 outp vdd outn 0 vdd vdd 0 load_segment weight=8
+xpost2_0 0 outp vdd outn vdd 0 vdd 0 load_segment weight=1
+xpost2_1 0 outp vdd outn vdd 0 vdd 0 load_segment weight=2
+xpost2_2 0 outp vdd outn 0 vdd vdd 0 load_segment weight=4
+xpost2_3 0 outp vdd outn 0 vdd vdd 0 load_segment weight=8
+xpost2_4 0 outp vdd outn vdd 0 vdd 0 load_segment weight=16
 * The main segment takes outp and outn on both of its inputs and is always selected, as in sst_driver.
-xmain outp outp outn outn vdd vdd 0 load_segment weight=8
+xmain outp outp outn outn vdd 0 vdd 0 load_segment weight=8
 
 .tran 1p 10n
 

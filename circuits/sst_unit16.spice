@@ -1,0 +1,86 @@
+.subckt sst_unit16 gp gn cpu0 cpu1 cpu2 cpu3 cpu4 cpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 oe oeb padp padn
++ vdd vss
+
+* ENABLE
+* The txp and txn halves share the enable and trim switches. Their data is complementary, so only
+* one half draws current through a shared switch at a time.
+xpoe vp oeb vdd vdd sg13_lv_pmos w=502u l=0.13u ng=502 $ 32 times the base switch, about 1 % drop
+xnoe vn oe vss vss sg13_lv_nmos w=210u l=0.13u ng=350
+
+* BASE BRANCH
+xppb pb gp vp vdd sg13_lv_pmos w=15.68u l=0.13u ng=16 $ 2.0 kOhm a unit, 36 % of the base branch
+xnpb pb gp vn vss sg13_lv_nmos w=6.545u l=0.13u ng=11
+xrpb pb padp vss rppd w=8u l=6.75u $ 3.57 kOhm a unit
+xpnb nb gn vp vdd sg13_lv_pmos w=15.68u l=0.13u ng=16
+xnnb nb gn vn vss sg13_lv_nmos w=6.545u l=0.13u ng=11
+xrnb nb padn vss rppd w=8u l=6.75u
+
+* TRIM BRANCHES
+* Branch k has 2^k a of the base conductance (a = 1.5 %). The five weights share one ladder of
+* ten drawn branch sizes, so branches 0 to 4 here are drawn as branches 1 to 5 of sst_unit8.
+
+* BRANCH 0
+xpc0 up0 cpu0 vp vdd sg13_lv_pmos w=0.5u l=0.15u $ static, minimum width, L for the rest of the switch share
+xnc0 dn0 zpd0 vn vss sg13_lv_nmos w=0.5u l=0.795u
+xpp0 p0 gp up0 vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum finger
+xnp0 p0 gp dn0 vss sg13_lv_nmos w=0.3u l=0.13u
+xrp0 p0 padp vss rppd w=0.5u l=28.125u $ 60 % of the branch at minimum width
+xpn0 n0 gn up0 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnn0 n0 gn dn0 vss sg13_lv_nmos w=0.3u l=0.13u
+xrn0 n0 padn vss rppd w=0.5u l=28.125u
+
+* BRANCH 1
+xpc1 up1 cpu1 vp vdd sg13_lv_pmos w=1.88u l=0.13u ng=2 $ static, a quarter of the switch share
+xnc1 dn1 zpd1 vn vss sg13_lv_nmos w=0.57u l=0.13u
+xpp1 p1 gp up1 vdd sg13_lv_pmos w=0.625u l=0.13u $ three quarters of the switch share
+xnp1 p1 gp dn1 vss sg13_lv_nmos w=0.3u l=0.13u $ minimum finger, the trim switch takes the rest
+xrp1 p1 padp vss rppd w=0.5u l=14.065u $ 60 % of the branch at minimum width
+xpn1 n1 gn up1 vdd sg13_lv_pmos w=0.625u l=0.13u
+xnn1 n1 gn dn1 vss sg13_lv_nmos w=0.3u l=0.13u
+xrn1 n1 padn vss rppd w=0.5u l=14.065u
+
+* BRANCH 2
+xpc2 up2 cpu2 vp vdd sg13_lv_pmos w=3.76u l=0.13u ng=4 $ static, a quarter of the switch share
+xnc2 dn2 zpd2 vn vss sg13_lv_nmos w=1.575u l=0.13u ng=3
+xpp2 p2 gp up2 vdd sg13_lv_pmos w=1.25u l=0.13u ng=2 $ three quarters of the switch share
+xnp2 p2 gp dn2 vss sg13_lv_nmos w=0.525u l=0.13u
+xrp2 p2 padp vss rppd w=0.5u l=7.03u $ 60 % of the branch at minimum width
+xpn2 n2 gn up2 vdd sg13_lv_pmos w=1.25u l=0.13u ng=2
+xnn2 n2 gn dn2 vss sg13_lv_nmos w=0.525u l=0.13u
+xrn2 n2 padn vss rppd w=0.5u l=7.03u
+
+* BRANCH 3
+xpc3 up3 cpu3 vp vdd sg13_lv_pmos w=7.52u l=0.13u ng=8 $ static, a quarter of the switch share
+xnc3 dn3 zpd3 vn vss sg13_lv_nmos w=3.15u l=0.13u ng=6
+xpp3 p3 gp up3 vdd sg13_lv_pmos w=2.505u l=0.13u ng=3 $ three quarters of the switch share
+xnp3 p3 gp dn3 vss sg13_lv_nmos w=1.05u l=0.13u ng=2
+xrp3 p3 padp vss rppd w=0.96u l=6.75u $ 60 % of the branch at the base length
+xpn3 n3 gn up3 vdd sg13_lv_pmos w=2.505u l=0.13u ng=3
+xnn3 n3 gn dn3 vss sg13_lv_nmos w=1.05u l=0.13u ng=2
+xrn3 n3 padn vss rppd w=0.96u l=6.75u
+
+* BRANCH 4
+xpc4 up4 cpu4 vp vdd sg13_lv_pmos w=15.04u l=0.13u ng=16 $ static, a quarter of the switch share
+xnc4 dn4 zpd4 vn vss sg13_lv_nmos w=6.325u l=0.13u ng=11
+xpp4 p4 gp up4 vdd sg13_lv_pmos w=5.01u l=0.13u ng=6 $ three quarters of the switch share
+xnp4 p4 gp dn4 vss sg13_lv_nmos w=2.1u l=0.13u ng=4
+xrp4 p4 padp vss rppd w=1.92u l=6.75u $ 60 % of the branch at the base length
+xpn4 n4 gn up4 vdd sg13_lv_pmos w=5.01u l=0.13u ng=6
+xnn4 n4 gn dn4 vss sg13_lv_nmos w=2.1u l=0.13u ng=4
+xrn4 n4 padn vss rppd w=1.92u l=6.75u
+
+* BRANCH 5
+xpc5 up5 cpu5 vp vdd sg13_lv_pmos w=30.07u l=0.13u ng=31 $ static, a quarter of the switch share
+xnc5 dn5 zpd5 vn vss sg13_lv_nmos w=12.6u l=0.13u ng=21
+xpp5 p5 gp up5 vdd sg13_lv_pmos w=10.01u l=0.13u ng=11 $ three quarters of the switch share
+xnp5 p5 gp dn5 vss sg13_lv_nmos w=4.2u l=0.13u ng=7
+xrp5 p5 padp vss rppd w=3.84u l=6.75u $ 60 % of the branch at the base length
+xpn5 n5 gn up5 vdd sg13_lv_pmos w=10.01u l=0.13u ng=11
+xnn5 n5 gn dn5 vss sg13_lv_nmos w=4.2u l=0.13u ng=7
+xrn5 n5 padn vss rppd w=3.84u l=6.75u
+
+* OUTPUT STRAPS
+xwp padp vss cparasitic c=12.8f $ 4 um a unit
+xwn padn vss cparasitic c=12.8f
+
+.ends
