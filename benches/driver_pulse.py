@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import spice
+from benches import devices, spice
 from benches.impedance import DATA, MAGNITUDES, driver_ports
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -532,10 +532,13 @@ def main(argv=None):
     if args.job == "rows":
         figures = {"zpu_code": trim["zpu"], "zpd_code": trim["zpd"]}
         figures["sdd11_db"] = return_loss_db(args.folder, trim)
+        mosfets = devices.deck_mosfets(Path(args.folder).resolve() / spice.corner_name() / "return_loss.sp",
+                                       "sst_driver")
         figures.update(deemphasis_figures(deemphasis(args.folder, trim)))
         figures.update(timing_rows(Path(args.folder) / "timing", trim, code_sets))
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")
+        print(f"mosfets = {mosfets}")
         return 0
     for mode, codes in code_sets.items():
         for tap, edges in tap_edges(Path(args.folder) / mode, codes, trim).items():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import spice
+from benches import devices, spice
 
 UI = 400e-12
 COMPARED_BITS = 128            # one PRBS7 period and a bit
@@ -238,14 +238,21 @@ def lane_bench(name="lane"):
     codes, pins, trim = setup["codes"][channel], setup["pins"][channel], setup["trim"]
     byte_values, sent, aggressors, t_stop, lead_in = lane_plan(channel)
 
+    # DEVICES
+    # Counted in the deck as written, so a subcircuit that the netlist lacks stops the bench here.
+    deck = lane_deck(pins, byte_values, aggressors, t_stop, channel)
+    (folder / "lane.sp").write_text(deck)
+    mosfets = devices.deck_mosfets(folder / "lane.sp", "tx_slice")
+
     # TRANSIENT
     started = cpu_seconds()
-    spice.run(lane_deck(pins, byte_values, aggressors, t_stop, channel), folder, "lane")
+    spice.run(deck, folder, "lane")
     lane_cpu = cpu_seconds() - started
     figure("zpu_code", trim["zpu"])
     figure("zpd_code", trim["zpd"])
     figure("cal_fail", setup["flags"]["cal_fail"])
     figure("cal_timeout", setup["flags"]["cal_timeout"])
+    figure("mosfets", mosfets)
     figure("cpu_s", lane_cpu)
     figure("simulated_bits", t_stop / UI)
     figure("cpu_s_per_bit", lane_cpu / (t_stop / UI))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import lane_bench, slice_setup, sources, spice
+from benches import devices, lane_bench, slice_setup, sources, spice
 
 UI = lane_bench.UI
 PINS = ([f"{tap}_m{b}" for tap in ("pre2", "pre1", "post1") for b in range(4)] + [f"post2_m{b}" for b in range(5)]
@@ -9,6 +9,11 @@ PINS = ([f"{tap}_m{b}" for tap in ("pre2", "pre1", "post1") for b in range(4)] +
         + [f"{side}{b}" for side in ("zpu", "zpd") for b in range(6)] + ["oe", "cal_en", "cal_pu", "cal_ck"])
 SCHEMATIC = ".subckt tap_main de do ck ckb outp outn vdd vss\n.ends\n"
 EXTRACTED = "* tap_main, extracted by Magic\n.subckt tap_main de do ck ckb outp outn vdd vss\n.ends tap_main\n"
+
+
+def leaves(*left_out):
+    return "".join(f'.include "{spice.ROOT / "circuits" / (leaf + ".spice")}"\n' for leaf in spice.LEAVES
+                   if leaf not in ("tap_main",) + left_out)
 
 
 @pytest.fixture
@@ -93,7 +98,7 @@ def clean_far_end(folder, sent, t_stop, offset=0.37 * UI, swing=0.3, current=-10
 @pytest.fixture
 def stand_in(slow, monkeypatch):
     netlist = slow / "cells.spice"
-    netlist.write_text(EXTRACTED)
+    netlist.write_text(EXTRACTED + leaves())
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setattr(slice_setup, "calibrated", lambda folder, corner=None: {
         "codes": {"long": {"main": 51}, "short": {"main": 73}}, "pins": {"long": pins("long"), "short": pins("short")},
@@ -124,6 +129,7 @@ def test_short_lane_reads_a_clean_eye_without_the_model(stand_in, slow, capsys):
     assert found["eye_width_ui"] == pytest.approx(1.0, abs=1e-6)
     assert found["energy_pj_per_bit"] == pytest.approx(1.14 * 10e-3 * UI * 1e12, rel=1e-6)
     assert (found["zpu_code"], found["zpd_code"]) == (45, 44)
+    assert found["mosfets"] == devices.deck_mosfets(slow / "lane_short" / "lane.sp", "tx_slice") > 1000
     assert not any(name.startswith("model") or name == "eye_agreement_pct" for name in found)
 
 
@@ -158,6 +164,14 @@ def test_short_lane_refuses_a_netlist_without_the_extracted_block(slow, monkeypa
     monkeypatch.setattr(slice_setup, "calibrated", lambda *arguments, **options: pytest.fail("calibrated"))
     monkeypatch.setattr(spice, "run", lambda *arguments, **options: pytest.fail("simulated"))
     with pytest.raises(spice.SimulationError):
+        lane_bench.main(["lane_bench", "lane_short"])
+    assert capsys.readouterr().out == ""
+
+
+def test_short_lane_stops_on_a_missing_block(stand_in, slow, monkeypatch, capsys):
+    (slow / "cells.spice").write_text(EXTRACTED + leaves("sst_unit8"))
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: pytest.fail("simulated"))
+    with pytest.raises(spice.SimulationError, match="no subcircuit sst_unit8"):
         lane_bench.main(["lane_bench", "lane_short"])
     assert capsys.readouterr().out == ""
 
