@@ -18,8 +18,8 @@ comparator, and tx_zcal searches zpd, then zpu, on the comparator's decisions.
      - contents
    * - zq_replica
      - zqd zqu zpu0..zpu5 zpd0..zpd5 cal_en vdd vss
-     - one sst_unit of weight 21, its txp half held low on zqd and its txn half held high on zqu,
-       with the code inverters and enable of seg_select
+     - the driver's sst_unit16, sst_unit4 and sst_unit1 (21 units), their txp halves held low on zqd
+       and their txn halves held high on zqu, with their own code and enable inverters
    * - zq_vref
      - vref_lo vref_hi cal_en vdd vss
      - four equal rppd of 6.7 kOhm between a PMOS and an NMOS cut switch
@@ -37,11 +37,13 @@ first search and removes pull-up fingers in the second.
 Replica
 ~~~~~~~
 
-The replica is one 21-unit segment of the driver's own unit, with the branch sizes and trim
-gating of the driver. A driver segment carries a held bit by pulling one half up and the other
-down, and the replica does exactly that, so each shared trim and enable switch carries one replica
-current as in the driver. cal_en low turns off the enable switches and the data switches of both
-halves. The code inverters and enable inverter are the sizes of seg_select.
+The replica is three of the driver's own unit cells side by side, of weights 16, 4 and 1, so every
+replica branch is one of the driver's drawn branch sizes with its trim gating. A driver segment
+carries a held bit by pulling one half up and the other down, and the replica does exactly that,
+so each shared trim and enable switch carries one replica current as in the driver. cal_en low
+turns off the enable switches and the data switches of both halves. The replica makes its own
+code and enable inversions with minimum inverters, because its code lines reach it 100 um from the
+driver's code bus.
 
 Reference
 ~~~~~~~~~

@@ -276,6 +276,110 @@ Planted fault on the short-channel model eye
    level) and the return loss at idle should not see it. The de-emphasis sweep of the driver bench
    holds post2 against main and should see it. Neither bench was run with the fault.
 
+   Since the select complements come from code_bus, the patch swaps the same four ports in the new
+   port list of seg_select. It was checked to apply with ``patch -p1 --dry-run``, and the faulted
+   model bench was not run again.
+
+Static inversions in every segment
+   Symptom: seg_select made selb, oeb and cpu0..cpu5 from sel, oe and zpu0..zpu5 with eight
+   minimum inverters in each of the 18 segments, 288 of the driver's 1404 MOSFETs. All of them are
+   static, and the lane evaluated every one at every time point. Fix: code_bus makes each
+   inversion once for the driver (48 MOSFETs), and the main segment's select is tied to the
+   rails. The trim and enable switches, the tristate selects and main's idle tristate stay in each
+   segment (SST driver document, static gates).
+
+   MOSFETs as ``benches.devices`` counts them in the decks that the benches write, through the
+   subcircuit hierarchy, with tap_main as extracted:
+
+   ======================  ======  =====
+   cell                    before  after
+   ======================  ======  =====
+   sst_driver              1404    1164
+   zq_replica              58      142
+   tx_slice (lane deck)    2060    1904
+   ======================  ======  =====
+
+   CPU seconds (user and system), tt unless stated:
+
+   =============================================================  ======  =====
+   run                                                            before  after
+   =============================================================  ======  =====
+   one tap-edge run (main, long mode, full schedule), alone        53.0
+   the same, before and after side by side (load average 7)        75.0    64.2
+   driver bench, ``signoff sim ... driver``                        775     764
+   zcal bench at slow, before and after side by side              78.8    102.0
+   zcal, driver impedance sweep at slow, side by side             32.1    28.8
+   zcal, replica sweep at slow, side by side                      2.0     4.2
+   zcal, one comparator trial at slow, side by side               2.1     3.2
+   zcal bench, tt, slow and fast, one run each                    67, 67, 65  75, 106, 99
+   =============================================================  ======  =====
+
+   The driver's own decks got 10 to 14 % faster. The zcal bench got slower, because the replica
+   now holds three unit cells (see below) and every comparator trial simulates it. The tt, slow and
+   fast zcal runs in the last row ran at different machine loads, so only the side-by-side rows
+   compare like with like.
+
+Select complements held by their wire
+   Symptom: with code_bus in place the tap timing moved. At tt (driver bench) the worst pulse width
+   error went from 6.73 to 9.10 ps and the tap skew from 6.42 to 7.08 ps, single edges moved by up to
+   2.1 ps and pulse widths by up to 3.8 ps (post2, whose 16-unit segment is farthest from code_bus).
+   At slow the rows read 20.58 and 12.85 ps against the 18.4 and 11.1 ps of the pending list
+   (clean-clone run before the change). Cause: each segment's own minimum inverter held selb with
+   no wire, so selb followed the tristate outputs. In pre1's 1-unit segment at slow it moved by
+   -50 to +83 mV, and the half that switches first (xn, 30 to 45 ps ahead of xp at slow) biased the
+   select of the other half. Now the select pair runs from code_bus to its segment (0.8 to 61 fF),
+   and selb moves by -24 to +39 mV. Runs of single tap-edge decks sorted it out (post2 short mode
+   at tt, pre1 short mode at slow):
+
+   - old seg_select with its inverters and the new unit cells: every edge within 0.02 ps of before,
+     so the drawn unit sizes move no edge;
+   - code_bus at minimum size without wires: within 0.1 ps of before;
+   - code_bus at minimum size with only the trim and enable wires: within 0.1 ps;
+   - code_bus at minimum size with only the select wires: within 0.6 ps of after;
+   - code_bus as drawn without the select complement wires at slow: as after, so a firm driver
+     alone does it too;
+   - the pre1 deck at a 2.5 ps largest step instead of 10 ps: the same 1.5 ps difference, so it is
+     not the simulator's step.
+
+   Fix: none yet. The wires are the layout's, and a weaker inverter would still be held by them.
+   The timing had been set with a select complement that nothing held firmly. The gate drive of
+   seg_select is to be set again together with the clk_buf repair, which moves the same edges.
+
+Unit cells of fixed sizes
+   The five segment weights are now cells of fixed drawn sizes (sst_unit1 to sst_unit16), written
+   from what the parameter arithmetic of the old sst_unit gave, every width and length on the 5 nm
+   grid and every finger count kept. A first version held the five weights and the ten shared
+   branch sizes as subcircuits of one file. signoff keeps of a cell's file only the subcircuits that
+   the cell's own subcircuit reaches, so zcal stopped with "the schematic of zq_replica has no
+   .subckt sst_unit16", and ngspice's .if in a subcircuit does not see the instance's parameters
+   (a test deck took the .else branch for every weight), so one cell per weight was the way left.
+
+   Against the old arithmetic (zcal, driver sweep, all 64 codes at each corner) the pull-up moved
+   by -0.003 to +0.033 % and the pull-down by +0.04 to +0.15 %, which the base NMOS of weights 4, 8
+   and 16 explains (three fingers of 0.545 um for 1.64 um, and so on). No trim step moved by more
+   than 0.006 points, and code 0 at fast and code 63 at slow are within 0.15 Ohm of before.
+
+Replica from the driver's own cells
+   zq_replica was one unit of weight 21, whose trim branches (21 2^k a) are none of the driver's ten
+   drawn sizes. It is now the driver's sst_unit16, sst_unit4 and sst_unit1 side by side, so every
+   replica branch is drawn and gated exactly as a driver branch. The replica's resistance at the
+   code nearest 200 Ohm against four times the driver leg at that code (zcal, schematic):
+
+   ======  ================  ================
+   corner  before pd / pu    after pd / pu
+   ======  ================  ================
+   tt      +0.33 / +0.53 %   +0.05 / +0.22 %
+   slow    -0.03 / +0.44 %   -0.23 / +0.21 %
+   fast    +0.55 / +0.40 %   +0.19 / +0.19 %
+   ======  ================  ================
+
+   The cost is 84 more MOSFETs in the slice, which are static while cal_en is low, and about 23
+   CPU-s more for each zcal run. The replica's devices come ahead of the comparator's in every
+   deck, so each mismatch sample now gives the comparator other random figures. With two samples
+   at tt the offsets at vdd/4 and 3 vdd/4 were -0.38 and -2.85 mV (sample 1) and +7.75 and
+   +3.33 mV (sample 2), against -0.49 and -3.84 mV and -0.80 and +1.11 mV before. Sample 2 then
+   found zpd 21 (Z_pd 52.02 Ohm). Both mismatch impedance rows held in both samples.
+
 Channels
 --------
 

@@ -4,18 +4,125 @@ SST driver
 Design
 ------
 
-Each leg (txp, txn) is 84 units of 4.2 kOhm in 18 segments, and each segment is one seg_select
-and one sst_unit scaled by its weight. The txp and txn halves of a segment share one instance of
-each, because their data is complementary: a shared static switch carries the current of one half
-at a time, which halves the trim and enable switches and the code inverters. The whole driver holds
-1404 transistors and 252 rppd.
+Each leg (txp, txn) is 84 units of 4.2 kOhm in 18 segments. Each segment is one seg_select and one
+unit cell of its weight (sst_unit1, sst_unit2, sst_unit4, sst_unit8 or sst_unit16), and one code_bus
+serves all 18. The txp and txn halves of a segment share one instance of each, because their data is
+complementary: a shared static switch carries the current of one half at a time, which halves the
+trim and enable switches. The whole driver holds 1164 MOSFETs and 252 rppd.
 
 A unit leg is a base branch and six binary trim branches in parallel. Each branch is its own rppd
 (60 %) with a pull-up and a pull-down switch (40 %), and trim branch k has 2^k a of the base
 conductance (a = 1.5 %). A trim branch is a data switch in series with a static trim switch gated
-by zpu (inverted in seg_select) or zpd. The enable switches in series with the supplies turn every
-branch off when oe is low. Branches that would need a resistor longer than 60 um keep that length
-and put the rest of their resistance in the trim switch with a longer L, never in the data switch.
+by cpu (zpu inverted once in code_bus) or zpd. The enable switches in series with the supplies turn
+every branch off when oe is low. Branches that would need a resistor longer than 60 um keep that
+length and put the rest of their resistance in the trim switch with a longer L, never in the data
+switch.
+
+Trim branch k of a segment of weight w has w 2^k a of one unit's base conductance, so the trim
+branches of the five weights form one binary ladder of ten drawn sizes, and branch k of weight w is
+drawn exactly as branch k + 1 of weight w/2. A switch at 0.1 V behaves as rho (L + dL) / W (1575 Ohm
+and dL = 0.033 um for PMOS, 392 Ohm and dL = 0.145 um for NMOS, per 0.13 um of L and 1 um of W),
+and the fingers are kept at 0.5 to 1 um (PMOS) and 0.3 to 0.6 um (NMOS), where the resistance per
+width is flat within 3 %. The data switch takes 3/4 of the branch switch resistance or less, and the
+trim switch the rest. Every width and length lies on the 5 nm grid.
+
+.. list-table:: Drawn trim branch sizes (um; w/l, and fingers where more than one)
+   :header-rows: 1
+
+   * - size
+     - conductance
+     - weights (branch)
+     - rppd
+     - PMOS trim
+     - PMOS data
+     - NMOS trim
+     - NMOS data
+   * - 0
+     - a
+     - 1 (0)
+     - 0.5/60
+     - 0.5/13.855
+     - 0.5
+     - 0.5/55.93
+     - 0.3
+   * - 1
+     - 2 a
+     - 1 (1), 2 (0)
+     - 0.5/60
+     - 0.5/6.175
+     - 0.5
+     - 0.5/25.035
+     - 0.3
+   * - 2
+     - 4 a
+     - 1 (2), 2 (1), 4 (0)
+     - 0.5/60
+     - 0.5/2.335
+     - 0.5
+     - 0.5/9.585
+     - 0.3
+   * - 3
+     - 8 a
+     - 1 to 8
+     - 0.5/56.25
+     - 0.5/0.495
+     - 0.5
+     - 0.5/2.19
+     - 0.3
+   * - 4
+     - 16 a
+     - 1 to 16
+     - 0.5/28.125
+     - 0.5/0.15
+     - 0.5
+     - 0.5/0.795
+     - 0.3
+   * - 5
+     - 32 a
+     - 1 to 16
+     - 0.5/14.065
+     - 1.88, 2 fingers
+     - 0.625
+     - 0.57
+     - 0.3
+   * - 6
+     - 64 a
+     - 2 to 16
+     - 0.5/7.03
+     - 3.76, 4 fingers
+     - 1.25, 2 fingers
+     - 1.575, 3 fingers
+     - 0.525
+   * - 7
+     - 128 a
+     - 4 (5), 8 (4), 16 (3)
+     - 0.96/6.75
+     - 7.52, 8 fingers
+     - 2.505, 3 fingers
+     - 3.15, 6 fingers
+     - 1.05, 2 fingers
+   * - 8
+     - 256 a
+     - 8 (5), 16 (4)
+     - 1.92/6.75
+     - 15.04, 16 fingers
+     - 5.01, 6 fingers
+     - 6.325, 11 fingers
+     - 2.1, 4 fingers
+   * - 9
+     - 512 a
+     - 16 (5)
+     - 3.84/6.75
+     - 30.07, 31 fingers
+     - 10.01, 11 fingers
+     - 12.6, 21 fingers
+     - 4.2, 7 fingers
+
+Switches without a length are at 0.13 um. The base branch of weight w has w times the widths of
+one unit's base (PMOS 0.98 um, NMOS 0.41 um, rppd 0.5 um by 6.75 um), rounded to the grid, and the
+enable switches are 32 times the base switch. Each weight is its own cell, because signoff keeps of a cell's file only the
+subcircuits that its own subcircuit reaches, so the ladder sizes are written out in each of the five
+files.
 
 seg_select selects tap or main with two tristate inverters, one on each input, and drives both
 the pull-up and pull-down data switches of its half from one inverter (gate driver). The select
@@ -24,6 +131,33 @@ gate driver. Because every input of a segment sees the same gate whatever the se
 carries all of its segments at every tap code (main about 150 fF with its wire, a 15-unit tap about
 40 fF). The txp half takes tapn and mainn, so that its gate driver, which inverts, turns the pull-up
 on while tap is high.
+
+Static gates
+------------
+
+code_bus makes every static inversion of the driver once: cpu0..cpu5 from zpu0..zpu5, oeb from oe,
+and the complement of each of the 17 magnitude bits, which its segment's tristate selects take
+beside the bit itself. The main segment's select is tied high and its complement low, so it needs
+no inverter. code_bus also carries the estimated wire of each line: the trim, zpd and enable lines
+run along the 84 units at 4 um a unit and drop 2 um into each segment (74 fF each), and each
+select pair runs from code_bus, at the pre2 end, to the middle of its segment (0.8 fF for pre2's
+1-unit segment to 61 fF for post2's 16-unit one). Its inverters are 1 um PMOS and 0.5 um NMOS (2 um
+and 1 um for oeb, which drives 2.6 mm of enable gate), so each static line is held firmly against
+the coupling of the gates that switch beside it. Before, seg_select held eight minimum inverters
+(selb, oeb and cpu0..cpu5) in each of the 18 segments, 288 MOSFETs that the lane evaluated at every
+time point. code_bus has 48.
+
+The other static gates that repeat in each segment stay there:
+
+- The trim and enable switches carry their own segment's current. A switch shared between
+  segments would carry the sum of the currents of taps that switch at different times, so the drop
+  across it would move one tap's level with another tap's data.
+- The select devices of the two tristates sit in series with the segment's own data path, between
+  its predriver input and its gate driver.
+- The main segment's idle tristate carries no signal, but it loads the main predriver exactly as the
+  main input of a side segment does, and tap_main is sized for that load.
+- zq_replica keeps its own code inverters, because it is a block of its own with code lines that
+  reach it 100 um from the driver's bus.
 
 Tap timing
 ----------
@@ -57,23 +191,29 @@ Ports
    * - cell
      - ports
      - parameter
+   * - code_bus
+     - zpu0..zpu5 zpd0..zpd5 oe pre2_m0..pre2_m3 pre1_m0..pre1_m3 post1_m0..post1_m3 post2_m0..post2_m4
+       cpu0..cpu5 oeb pre2_m0b..post2_m4b vdd vss
+     -
    * - seg_select
-     - tap main tapn mainn sel zpu0..zpu5 zpd0..zpd5 oe gp gn cpu0..cpu5 oeb vdd vss
+     - tap main tapn mainn sel selb gp gn vdd vss
      - weight
-   * - sst_unit
+   * - sst_unit1, sst_unit2, sst_unit4, sst_unit8, sst_unit16
      - gp gn cpu0..cpu5 zpd0..zpd5 oe oeb padp padn vdd vss
-     - weight
+     -
    * - pad_esd
      - pad vdd vss
      -
 
 tap and main feed the txp half and tapn and mainn the txn half. gp and gn are the data gates
-(low pulls the pad up), cpu the inverted pull-up codes. zpd passes through seg_select to the unit.
+(low pulls the pad up), cpu the inverted pull-up codes, and each magnitude bit's complement
+(pre2_m0b and so on) is the selb of its segment.
 
 Figures
 -------
 
-Impedance with the pad loaded by 50 Ohm to vdd/2, from ``python3 -m benches.impedance``:
+Impedance with the pad loaded by 50 Ohm to vdd/2, from the driver sweep of the zcal bench
+(``signoff sim signoff/orcfirdriver.toml zcal --corner C --samples 0``), schematic:
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +225,13 @@ Impedance with the pad loaded by 50 Ohm to vdd/2, from ``python3 -m benches.impe
      - code nearest 50 Ohm (zpu, zpd)
    * - tt
      - 69.7 / 35.6
-     - 68.9 / 34.8
+     - 69.0 / 34.9
      - 1.53 % / 1.56 %
-     - 26 (49.8 Ohm), 24 (50.1 Ohm)
+     - 26 (49.8 Ohm), 24 (50.2 Ohm)
    * - slow
      - 84.9 / 43.1
-     - 86.2 / 42.9
-     - 1.56 % / 1.73 %
+     - 86.3 / 42.9
+     - 1.56 % / 1.74 %
      - 45, 45
    * - fast
      - 57.3 / 29.3
@@ -99,9 +239,13 @@ Impedance with the pad loaded by 50 Ohm to vdd/2, from ``python3 -m benches.impe
      - 1.52 % / 1.63 %
      - 10, 12
 
-Both legs give the same figures, and every sweep falls with the code.
+Both legs give the same figures, and every sweep falls with the code. The calibration found
+zpu 25, 45 and 9 and zpd 24, 44 and 11 at tt, slow and fast, where the driver reads 50.36, 50.17
+and 50.36 Ohm pulling up and 50.16, 50.49 and 50.62 Ohm pulling down.
 
-Driver rows at the hand codes, from ``python3 -m benches.driver_pulse rows``:
+Driver rows at the codes that tx_logic sets at the corner, from ``signoff sim
+signoff/orcfirdriver.toml driver --corner C`` (``python3 -m benches.driver_pulse rows``), schematic
+with the extracted tap_main:
 
 .. list-table::
    :header-rows: 1
@@ -117,24 +261,23 @@ Driver rows at the hand codes, from ``python3 -m benches.driver_pulse rows``:
      - 0.58 dB
      - 0.00 dB
    * - slow
-     - -17.0 dB
-     - 10.97 dB
+     - -16.8 dB
+     - 10.98 dB
      - 0.63 dB
      - 0.00 dB
    * - fast
-     - -15.7 dB
-     - 11.34 dB
+     - -15.8 dB
+     - 11.35 dB
      - 0.59 dB
      - 0.00 dB
 
-Tap timing at the hand trim codes, from ``python3 -m benches.driver_pulse rows`` (the driver
-bench, ``signoff sim signoff/orcfirdriver.toml driver --corner C``), schematic transistors. Every
-tap is switched alone through its own final mux and predriver from a clk_buf fed through 50 Ohm
-with 50 ps edges, with the stored code set of each mode applied (a tap stored at zero gets its
-1-unit segment from main). The slot of a code set is the mean of all five taps' rising and falling
-delays from their select edge, both mux inputs included. The skew is the worst distance of any
-edge from that slot, and the pulse width is taken at half the step on a one-UI pulse, through each
-mux input first. Main alone is run at 8 and at 84 units.
+The same bench prints the driver's MOSFET count (1164). Every tap is switched alone through its
+own final mux and predriver from a clk_buf fed through 50 Ohm with 50 ps edges, with the stored
+code set of each mode applied (a tap stored at zero gets its 1-unit segment from main). The slot
+of a code set is the mean of all five taps' rising and falling delays from their select edge, both
+mux inputs included. The skew is the worst distance of any edge from that slot, and the pulse width
+is taken at half the step on a one-UI pulse, through each mux input first. Main alone is run at 8
+and at 84 units.
 
 .. list-table::
    :header-rows: 1
@@ -145,26 +288,31 @@ mux input first. Main alone is run at 8 and at 84 units.
      - main, 84 less 8 units
      - main at 8 or 84 units from the slot
    * - tt
-     - 10.5 ps
-     - 7.2 ps
-     - 14.2 ps
-     - 14.9 ps
+     - 7.1 ps
+     - 9.1 ps
+     - 15.8 ps
+     - 15.7 ps
    * - slow
-     - 13.6 ps
-     - 16.8 ps
-     - 20.2 ps
-     - 20.4 ps
+     - 12.9 ps
+     - 20.6 ps
+     - 23.6 ps
+     - 26.3 ps
    * - fast
-     - 12.2 ps
-     - 8.7 ps
-     - 8.1 ps
-     - 14.6 ps
+     - 4.2 ps
+     - 6.1 ps
+     - 8.5 ps
+     - 9.8 ps
 
-The figures include the clk_buf of the bench, whose outb rises 5 to 7 ps later after the source than
-out does, so a tap's edges launched by ckb come that much later than those launched by ck. Main at
-8 units is a minority of the leg and at 84 the whole of it, so its pad edge differs by the switch
-saturation described above even with a constant predriver load.
+Before code_bus the same bench at tt gave 6.4, 6.7, 13.3 and 13.5 ps, and the return loss and
+de-emphasis within 0.01 dB of the figures above. The select complements now run on wires from
+code_bus, which hold them where each segment's minimum inverter let them follow the tristate
+outputs, and the gate drive had been set with that (design notes, select complements held by
+their wire). The figures include the clk_buf of the bench, whose outb rises 5 to 7 ps later after
+the source than out does, so a tap's edges launched by ckb come that much later than those
+launched by ck. Main at 8 units is a minority of the leg and at 84 the whole of it, so its pad edge
+differs by the switch saturation described above even with a constant predriver load.
 
-The worst edges are main's in short mode (main 67 units, 10.5 to 13.6 ps late at the three
-corners), and the worst pulses those launched through do of the positive side taps at slow
-(383 ps). The skew limit is met at no corner, the pulse width limit at tt and fast.
+The worst edges are post2's rising edges in short mode at tt and fast (7.1 and 4.2 ps early) and
+post1's falling edge through do in short mode at slow (12.9 ps late). The worst pulses are post2's
+through de in short mode at tt and fast (409.1 and 406.1 ps) and pre1's through do in short mode at
+slow (379.4 ps). Both limits are met at tt and fast and missed at slow.

@@ -131,8 +131,8 @@ Testbench and load
 ``benches/tap_main.sp`` loads outp and outn with their real next stage, the main inputs of the
 18 seg_select instances of the driver at their weights (84 units; the main segment takes each
 output on both of its inputs), and 40 fF of wire a side. The selects are set at the long-mode
-codes (pre2 +2, pre1 -12, main 51, post1 0, post2 -19) with the trim found at tt (zpu 25, zpd 24),
-and the other taps' inputs are held static, because only the main inputs load this block. An AC
+codes (pre2 +2, pre1 -12, main 51, post1 0, post2 -19), each with its select complement as
+code_bus makes it, and the other taps' inputs are held static, because only the main inputs load this block. An AC
 check of that load at slow gave 162 to 178 fF a side with the wire (outp at 0 V and at vdd). seg_select comes from its own
 schematic by an include, because it is not a cell of this block and has no layout.
 
