@@ -82,17 +82,25 @@ def model_codes(folder, codes, trim):
 def model_bench():
     from model import budget
 
+    from concurrent.futures import ThreadPoolExecutor
+
     folder = run_folder("model")
     results = []
+
+    # LADDER PULSES
+    # Run beside the tap edges, because a planted fault reruns this bench alone at every corner.
+    ladders = ThreadPoolExecutor(max_workers=len(MODES))
+    pulses = []
     if spice.corner_name() == "tt":
         from model import channel
-        for name in MODES:
-            results.append(("ladder_pulse_error_pct",
-                            channel.ladder_pulse_error_pct(name, folder / f"ladder_{name}")))
-
-    # BUDGET WITH THE CORNER'S CODES
-    codes, trim = corner_codes(folder)
-    responses, solved = model_codes(folder, codes, trim)
+        pulses = [ladders.submit(channel.ladder_pulse_error_pct, name, folder / f"ladder_{name}") for name in MODES]
+    try:
+        # BUDGET WITH THE CORNER'S CODES
+        codes, trim = corner_codes(folder)
+        responses, solved = model_codes(folder, codes, trim)
+    finally:
+        ladders.shutdown(wait=True)
+    results += [("ladder_pulse_error_pct", pulse.result()) for pulse in pulses]
     vdd = spice.corner()["vdd"]
     for name in MODES:
         pad, far = responses[name]
@@ -109,6 +117,7 @@ def model_bench():
         results += [(f"{name}_corner_sum_abs", chosen["S"]), (f"{name}_corner_tau2_ui", chosen["tau2_ui"])]
 
     # Figures are printed only once every step has run.
+    results.append(("cpu_s", cpu_seconds()))
     for name, value in results:
         figure(name, value)
 

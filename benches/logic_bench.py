@@ -35,16 +35,25 @@ def run_folder():
 
 def corner_figures(folder, source):
     """{corner: figures file} for the corners whose figures could be had, and the errors."""
-    files, errors = {}, {}
+    from concurrent.futures import ThreadPoolExecutor
+
     hand = json.loads(HAND_FIGURES.read_text()) if source == "hand" else None
-    for name in CORNERS:
+
+    def figures(name):
+        if hand is not None:
+            params = hand[name]
+        else:
+            from benches import zq_sweep
+            params = zq_sweep.measure(folder / f"zq_{name}", corner=name)
+        return logic_run.write_figures(params, folder / f"zq_figures_{name}.txt")
+
+    # The three corners are simulated side by side, because a planted fault reruns this bench alone.
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        pending = {name: pool.submit(figures, name) for name in CORNERS}
+    files, errors = {}, {}
+    for name, future in pending.items():
         try:
-            if hand is not None:
-                params = hand[name]
-            else:
-                from benches import zq_sweep
-                params = zq_sweep.measure(folder / f"zq_{name}", corner=name)
-            files[name] = logic_run.write_figures(params, folder / f"zq_figures_{name}.txt")
+            files[name] = future.result()
             print(f"# {name}: figures from {'hand-written test input' if hand else 'zq_sweep'}")
         except Exception as error:           # counted: the corner's case cannot run
             errors[name] = f"{type(error).__name__}: {error}"
@@ -157,6 +166,8 @@ def main(argv=None):
     for name, value in printed.items():
         print(f"{name} = {value}")
     print(f"failures = {failures}")
+    own = os.times()
+    print(f"cpu_s = {own.user + own.system + own.children_user + own.children_system:.1f}")
     if errors:
         print(f"# transistor runs failed at {', '.join(errors)}")
         return 1
