@@ -100,6 +100,7 @@ def subcircuit(name, values):
     inductance = values["inductance"]
     conductors = channel.CONDUCTORS
     places = channel.connector_boundaries(values)
+    damping = channel.damper(values)
 
     def node(boundary, i, side=""):
         if boundary == 0:
@@ -155,6 +156,10 @@ def subcircuit(name, values):
             middle = f"s{boundary}_{i}_0" if lossy else end
             writer.add("L", start, middle, _number(inductance[i, i] * piece))
             names.append(f"L{writer.count}")
+            if damping is not None:
+                inner = f"r{boundary}_{i}"
+                writer.add("R", start, inner, _number(damping[0]))
+                writer.add("C", inner, middle, _number(damping[1]))
             if not lossy:
                 continue
             length = every * piece

@@ -45,6 +45,8 @@ def check(raw, source="parameters"):
             skin_poles=int(raw["ladder"]["skin_poles"]),
             dielectric_poles=int(raw["ladder"]["dielectric_poles"]),
             fit_band=tuple(float(f) for f in raw["ladder"]["fit_band_hz"]),
+            damper_resistance=float(raw["ladder"]["damper_ohm"]),
+            damper_corner=float(raw["ladder"]["damper_corner"]),
             inductance=np.array(line["inductance_nh_per_m"], dtype=float) * 1e-9,
             capacitance=np.array(line["capacitance_pf_per_m"], dtype=float) * 1e-12,
             rdc=float(line["rdc_ohm_per_m"]),
@@ -70,6 +72,8 @@ def check(raw, source="parameters"):
         raise ValueError(f"{source}: sections must be a multiple of loss_every")
     if min(values["rdc"], values["rs"], values["tan_delta"]) < 0:
         raise ValueError(f"{source}: negative loss parameter")
+    if values["damper_resistance"] < 0 or (values["damper_resistance"] > 0 and not values["damper_corner"] > 0):
+        raise ValueError(f"{source}: a damper needs a positive resistance and corner")
     for connector in values["connectors"]:
         if not 0 < connector["position"] < values["length"]:
             raise ValueError(f"{source}: connector outside the line")
@@ -177,10 +181,46 @@ def lumped_s(freq, series_inductance, shunt_capacitance):
     return chain_to_s(chain)
 
 
+# DAMPERS
+
+def section_cutoff(values):
+    """Cutoff frequency of the ladder's sections, 1 / (pi sqrt(L C)) from the largest self
+    inductance and capacitance of a section, where an undamped ladder rings after every edge."""
+    piece = values["length"] / values["sections"]
+    inductance = np.max(np.diag(values["inductance"])) * piece
+    capacitance = np.max(np.diag(values["capacitance"])) * piece
+    return 1 / (math.pi * math.sqrt(inductance * capacitance))
+
+
+def damper(values):
+    """(ohms, farads) of the series R-C across each section's inductance, or None without one."""
+    ohms = values["damper_resistance"]
+    if ohms == 0:
+        return None
+    corner = values["damper_corner"] * section_cutoff(values)
+    return ohms, 1 / (2 * math.pi * corner * ohms)
+
+
+def section_series_impedance(values, freq, piece):
+    """Series impedance of one section: the coupled inductance with a damper across each
+    conductor's, then the skin and DC resistance."""
+    freq = np.asarray(freq, dtype=float)
+    omega = 2 * np.pi * freq
+    loss = (values["rdc"] + skin_impedance(values, freq)) * piece
+    inductive = 1j * omega[:, None, None] * values["inductance"] * piece
+    parts = damper(values)
+    if parts is not None:
+        ohms, farads = parts
+        branch = 1j * omega * farads / (1 + 1j * omega * ohms * farads)
+        admittance = np.linalg.inv(inductive) + branch[:, None, None] * np.eye(CONDUCTORS)
+        inductive = np.linalg.inv(admittance)
+    return inductive + loss[:, None, None] * np.eye(CONDUCTORS)
+
+
 def section_s(values, freq, piece):
     """One symmetric (pi) section of the ladder: shunt Y/2, series Z, shunt Y/2, with the continuous
     skin and dielectric terms evaluated at each frequency."""
-    z = series_impedance(values, freq) * piece
+    z = section_series_impedance(values, freq, piece)
     y = shunt_admittance(values, freq) * piece
     one = np.broadcast_to(np.eye(CONDUCTORS), z.shape)
     chain = np.block([[one + z @ y / 2, z], [y + y @ z @ y / 4, one + y @ z / 2]])

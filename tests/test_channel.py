@@ -8,8 +8,8 @@ from channel import ladder
 from model import channel
 
 
-def matched_line(length=0.3, sections=300, **changes):
-    """Six uncoupled 50 Ohm lines of 5 ns/m, lossless unless changed."""
+def matched_line(length=0.3, sections=300, damper_ohm=0.0, damper_corner=1.0, **changes):
+    """Six uncoupled 50 Ohm lines of 5 ns/m, lossless and undamped unless changed."""
     raw = {
         "length_m": length,
         "line": {
@@ -20,7 +20,7 @@ def matched_line(length=0.3, sections=300, **changes):
             "tan_delta": 0.0,
         },
         "ladder": {"sections": sections, "loss_every": 2, "skin_poles": 5, "dielectric_poles": 5,
-                   "fit_band_hz": [1e7, 1e10]},
+                   "fit_band_hz": [1e7, 1e10], "damper_ohm": damper_ohm, "damper_corner": damper_corner},
     }
     raw["line"].update(changes)
     return raw
@@ -101,6 +101,49 @@ def test_aggressor_pulse_is_small_and_the_index_is_checked():
         channel.far_end_fext_pulse("short", 3, time, volts)
 
 
+# DAMPERS
+
+def test_damper_of_twice_z0_at_the_cutoff_is_a_quarter_of_the_section_capacitance():
+    values = channel.check(matched_line(damper_ohm=100.0))
+    # 1 mm sections of 0.25 nH and 0.1 pF: 5 ps, so the cutoff is 1 / (pi 5 ps)
+    assert channel.section_cutoff(values) == pytest.approx(1 / (math.pi * 5e-12), rel=1e-9)
+    ohms, farads = channel.damper(values)
+    assert ohms == 100.0
+    assert farads == pytest.approx(0.1e-12 / 4, rel=1e-9)
+
+    later = channel.check(matched_line(damper_ohm=100.0, damper_corner=2.0))
+    assert channel.damper(later)[1] == pytest.approx(0.1e-12 / 8, rel=1e-9)
+    assert channel.damper(channel.check(matched_line())) is None
+
+
+def test_damper_loss_grows_as_the_fourth_power_of_frequency():
+    # Per section the damper adds 2 Z0 (f / f_cutoff)^4 in series, so N (f / f_cutoff)^4 nepers
+    values = channel.check(matched_line(damper_ohm=100.0))
+    freq = np.array([3e9, 6e9])
+    loss = channel.loss_db(values, freq)
+    expected = 20 / math.log(10) * 300 * (freq / channel.section_cutoff(values)) ** 4
+    assert np.allclose(loss, expected, rtol=0.05)
+    assert loss[1] / loss[0] == pytest.approx(16, rel=0.05)
+    assert channel.loss_db(channel.check(matched_line()), freq) == pytest.approx(0, abs=1e-6)
+
+
+def test_damper_is_written_across_every_inductance():
+    values = channel.check(matched_line(length=0.1, sections=10, damper_ohm=100.0))
+    text = ladder.subcircuit("test", values)
+    ohms, farads = channel.damper(values)
+    inductors = [line.split() for line in text.splitlines() if line.startswith("L")]
+    resistors = {(f[1], f[2]): f[3] for f in (line.split() for line in text.splitlines()) if f[0].startswith("R")}
+    capacitors = {(f[1], f[2]): f[3] for f in (line.split() for line in text.splitlines()) if f[0].startswith("C")}
+    assert len(inductors) == 60
+    for _, start, end, _ in inductors:
+        inner = [b for (a, b), value in resistors.items() if a == start and b.startswith("r")]
+        assert len(inner) == 1
+        assert float(resistors[(start, inner[0])]) == pytest.approx(ohms, rel=1e-5)
+        assert float(capacitors[(inner[0], end)]) == pytest.approx(farads, rel=1e-5)
+    undamped = ladder.subcircuit("test", channel.check(matched_line(length=0.1, sections=10)))
+    assert len(text.splitlines()) == len(undamped.splitlines()) + 2 * 60
+
+
 # BAD INPUTS
 
 def test_missing_parameter_file_raises():
@@ -122,6 +165,13 @@ def test_bad_matrix_and_time_grid_raise():
     raw["line"]["inductance_nh_per_m"][0][1] = 10.0
     with pytest.raises(ValueError):
         channel.check(raw)
+    for ohms, corner in ((-100.0, 1.0), (100.0, 0.0)):
+        with pytest.raises(ValueError):
+            channel.check(matched_line(damper_ohm=ohms, damper_corner=corner))
+    raw = matched_line()
+    del raw["ladder"]["damper_ohm"]
+    with pytest.raises(ValueError):
+        channel.check(raw)
     with pytest.raises(ValueError):
         channel.far_end_pulse("short", np.array([0.0, 1e-12, 3e-12]), np.zeros(3))
 
@@ -137,8 +187,12 @@ def test_missing_or_stale_ladder_raises(tmp_path, monkeypatch):
 
 # NETLIST AGAINST THE MODEL
 
-def test_small_ladder_matches_the_model_in_ngspice(tmp_path):
-    raw = matched_line(length=0.1, sections=10, rdc_ohm_per_m=10.0, rs_ohm_per_m_sqrt_ghz=80.0, tan_delta=0.02)
+# The damped case lumps no loss, because lumping alone puts the ladder 2 % off the model at 3 GHz
+@pytest.mark.parametrize("damper_ohm, loss_every, tolerance", [(0.0, 2, 0.02), (100.0, 1, 0.01)])
+def test_small_ladder_matches_the_model_in_ngspice(tmp_path, damper_ohm, loss_every, tolerance):
+    raw = matched_line(length=0.1, sections=10, damper_ohm=damper_ohm, rdc_ohm_per_m=10.0, rs_ohm_per_m_sqrt_ghz=80.0,
+                       tan_delta=0.02)
+    raw["ladder"]["loss_every"] = loss_every
     raw["line"]["inductance_nh_per_m"][2][1] = raw["line"]["inductance_nh_per_m"][1][2] = 20.0
     raw["line"]["capacitance_pf_per_m"][2][1] = raw["line"]["capacitance_pf_per_m"][1][2] = -5.0
     values = channel.check(raw)
@@ -158,5 +212,5 @@ def test_small_ladder_matches_the_model_in_ngspice(tmp_path):
     s = channel.channel_s(values, np.array([1e9, 2e9, 3e9]))
     thru = channel._differential(s, (2, 3), (2, 3))
     crosstalk = channel._differential(s, (0, 1), (2, 3))
-    assert np.all(np.abs(simulated[0] - thru) < 0.02 * np.abs(thru))
-    assert np.all(np.abs(simulated[1] - crosstalk) < 0.1 * np.abs(crosstalk))
+    assert np.all(np.abs(simulated[0] - thru) < tolerance * np.abs(thru))
+    assert np.all(np.abs(simulated[1] - crosstalk) < 5 * tolerance * np.abs(crosstalk))
