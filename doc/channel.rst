@@ -28,6 +28,20 @@ above the homogeneous value C^-1/v^2 (kL 0.035 to 0.037 against kC 0.024).
 The long channel adds two connectors (1 nH series, 0.25 pF each side per pin)
 at 0.15 m and 0.95 m.
 
+An LC ladder passes frequencies up to its section cutoff 1/(pi sqrt(LC)) and
+rings there after every edge, which holds the simulator's time step down in
+every lane run. Each section's inductance therefore carries a damper on every
+conductor, 100 Ohm (about 2 Z0) in series with a capacitor that puts the
+damper's corner at the section cutoff. At the cutoff the inductance's
+reactance is 2 Z0 too, so the capacitor is a quarter of the section's
+capacitance. Well below the cutoff the damper adds 2 Z0 (f/fc)^4 of series
+resistance to a section, so N sections cost N (f/fc)^4 nepers: 0.19 dB at
+1.25 GHz on the long channel, 3.3 dB at 2.5 GHz and 48 dB at 5 GHz, where the
+channel already loses 49 dB. A plain resistor k Z0 across each inductance
+would cost about 51/k dB at 1.25 GHz on the long channel whatever the section
+count. The skin term and the coupling between neighbouring pairs are set with
+the dampers in, so the loss and FEXT figures below include them.
+
 Ports of ``channel_long`` and ``channel_short`` (``build/channel/NAME.spice``,
 written by ``python3 -m channel.ladder``):
 
@@ -48,21 +62,25 @@ length                            1.1 m         0.3 m
 delay                             7.38 ns       2.01 ns
 sections (section delay)          330 (22 ps)   100 (20 ps)
 Rdc                               10 Ohm/m      10 Ohm/m
-Rs at 1 GHz                       74.8 Ohm/m    83.6 Ohm/m
+Rs at 1 GHz                       73.0 Ohm/m    82.4 Ohm/m
 tan_delta                         0.02          0.02
-SPICE elements                    16525         5081
+section cutoff                    14.1 GHz      15.7 GHz
+damper on each conductor          100 Ohm,      100 Ohm,
+                                  113 fF        102 fF
+SPICE elements                    20485         6281
 ================================  ============  ============
 
 Model
 -----
 
 ``model/channel.py`` evaluates the same sections as the netlist (symmetric pi
-sections, connectors at the same boundaries) with the continuous loss terms in
-every section, cascades them as S-parameters and returns a 12-port
+sections, connectors at the same boundaries, the damper across each
+inductance) with the continuous loss terms in every section, cascades them as S-parameters and returns a 12-port
 ``skrf.Network`` (ports as in the table, 50 Ohm a line). The ladder and not the
 distributed line is the channel, because the lumped sections lag the
 distributed line by 2 ps at 1 GHz and 19 ps at 3 GHz on the short channel.
-The distributed line is kept for comparison (``channel_s(..., exact=True)``).
+The distributed line, without dampers, is kept for comparison
+(``channel_s(..., exact=True)``).
 
 ``far_end_pulse`` and ``far_end_fext_pulse`` use the lane's own terminations:
 
@@ -78,15 +96,13 @@ All figures at tt (the channel has no corner).
 =====================================  =========  =========  ======================
 figure                                 long       short      limit
 =====================================  =========  =========  ======================
-Sdd21 loss at 1.25 GHz, ladder         14.01 dB   4.00 dB    13.5 to 14.5, 3.5 to 4.5
-FEXT each aggressor, ladder            -30.12 dB  -30.02 dB  -31 to -29
-Sdd21 loss at 1.25 GHz, model          14.31 dB   4.09 dB
-FEXT each aggressor, model             -30.46 dB  -30.15 dB
-ladder pulse against model             2.29 %     1.45 %     5 %
-model ladder against distributed line  3.8 %      10.1 %
-CPU, pulse check (1 ps steps)          331 s      30 s
-CPU, 64 ns alone, 1 ps steps           1076 s     201 s
-CPU, 64 ns alone, 5 ps steps           282 s      99 s
+Sdd21 loss at 1.25 GHz, ladder         13.99 dB   3.99 dB    13.5 to 14.5, 3.5 to 4.5
+FEXT each aggressor, ladder            -30.10 dB  -30.00 dB  -31 to -29
+Sdd21 loss at 1.25 GHz, model          14.28 dB   4.08 dB
+FEXT each aggressor, model             -30.44 dB  -30.13 dB
+ladder pulse against model             1.91 %     1.05 %     5 %
+model ladder against distributed line  9.8 %      17.4 %
+CPU, pulse check (1 ps steps)          305 s      24 s
 =====================================  =========  =========  ======================
 
 The ladder figures come from ``signoff sim signoff/orcfirdriver.toml channel
@@ -94,10 +110,12 @@ The ladder figures come from ``signoff sim signoff/orcfirdriver.toml channel
 check is ``ladder_pulse_error_pct``: a 400 ps pulse with 50 ps edges from a
 100 Ohm differential source through the ngspice ladder, against the same
 pulse from the model's S-parameters, largest difference over twice the delay
-plus 6 ns, as a share of the model's peak. The distributed-line row compares
-the model's pulse with the same pulse through ``channel_s(..., exact=True)``
-by the same measure. The CPU rows are ngspice's analysis time for each ladder
-alone, 50 Ohm sources and loads, 160 bits of NRZ.
+plus 6 ns, as a share of the model's peak. The CPU row is the whole check,
+ngspice and model, for each channel. The distributed-line row compares the
+model's pulse with the same pulse through ``channel_s(..., exact=True)`` by
+the same measure. The distributed line has no dampers. Without them the row
+was 3.8 % and 10.1 %, and they add most on the short channel, whose pulse
+keeps more of the band above 2.5 GHz where the dampers cost.
 
 The model reads 0.3 dB more loss than the ladder on the long channel because
 the five-pole skin fit is 2 % low near 1.7 GHz. Rs is set for the ladder
