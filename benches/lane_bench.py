@@ -165,11 +165,15 @@ def lane_deck(pins, byte_values, aggressors, t_stop, channel="long"):
 
     # Only the vectors that the figures read are saved, because every node of the slice and the
     # ladder at every time point would take about 1.4 GB of memory.
-    # trtol at twice its default drops most of the steps that the ladder's section resonances get
-    # rejected; over the first 50 bits at tt the far end moved by 1.2 mV at most.
+    # trtol at twice its default drops the steps that the ladder's dampers leave rejected. On the
+    # long lane KLU, no gmin stepping and a 12 ps largest step kept the far end within 1.9 mV of
+    # the default solver and 10 ps over the first 50 bits at tt, slow and fast. The short lane
+    # keeps both, because its steeper far end moved 5.8 mV at 12 ps, and at slow KLU found
+    # another operating point.
+    options, step = (("trtol=14 klu gminsteps=0", "12p") if channel == "long" else ("trtol=14", "10p"))
     lines += [".save v(fvp) v(fvn) i(vslice)",
-              ".options trtol=14",
-              f".tran 10p {t_stop:.4g}",
+              f".options {options}",
+              f".tran {step} {t_stop:.4g}",
               ".control", "run",
               "wrdata far.txt v(fvp)-v(fvn) i(vslice)",
               "quit", ".endc", ".end"]
