@@ -133,6 +133,139 @@ KLU in the lane
    node of an enable switch and ran slower than the default solver. Cause: not found. Fix: the lane
    keeps ngspice's default sparse solver.
 
+Ringing of the long ladder
+   Symptom: over the first 50 bits at tt the undamped 330-section ladder took the lane from 2845
+   time points (the slice into a plain 100 Ohm load) to 3749, with 469 rejected steps, and from
+   10300 to 13040 iterations, at ngspice's default trtol. Cause: the LC sections ring at the
+   ladder's cutoff, 14.1 GHz, after every edge. Fix: a 100 Ohm and 113 fF damper across every
+   section inductance (see the channel document), with the skin term and the coupling between
+   neighbouring pairs set again for the same loss and FEXT.
+
+   The tables in this note and the next give ngspice's own statistics (``rusage all``) for our
+   copy of the lane deck (``lane_deck`` with ``lane_plan``), stopped after 50 bits (20 ns), with
+   the extracted tap_main (``signoff extract``) and the schematic leaves. "op its" are the
+   iterations of the operating point and "tran s" the transient's analysis time, which leaves the
+   operating point out. The machine was shared with other simulations (load average 4 to 7 on 8
+   cores), so the same deck's time scattered by about 20 % between runs, and the iterations are
+   the firmer figure.
+
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+   setting                                 corner  points  rejected  iterations  op its   tran s  far end
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+   slice into plain 100 Ohm, trtol=14      tt      2845    0         10300       385      204
+   undamped ladder, default trtol          tt      3749    469       13040       389      382
+   damped ladder, default trtol            tt      2970    65        10643       389      351
+   undamped ladder, trtol=14               tt      3020    94        10791       389      264
+   damped ladder, trtol=14                 tt      2868    12        10349       389      264
+   damped ladder as committed, trtol=14    tt      2865    12        10336       389      314
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+
+   The two trtol=14 runs of the ladders ran side by side. The first damped ladder had the
+   undamped skin term and coupling (74.8 Ohm/m, 12.72 nH/m). At the lane's settings the ladder
+   now adds 20 points and 36 iterations to the slice's own, but the time per iteration did not
+   fall, because the dampers add 1980 nodes (19037 equations against 17057) and the factored
+   matrix grows from 51381 to 60841 fill-ins. What the damping buys is a longer step (next note).
+   Against the undamped ladder the far end moved by up to 24.6 mV, because the dampers change the
+   channel above 2 GHz.
+
+Lane settings on the damped ladder
+   Each setting was tried alone on the same 50-bit window against the damped ladder at the deck's
+   settings (trtol=14, 10 ps largest step, sparse solver), at tt first and then at slow and fast.
+   The far-end column is the largest difference from the reference of the same corner (and
+   ladder) over the whole window, point by point on a 1 ps grid. The rows down to the second
+   reference used the first damped ladder.
+
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+   setting                                 corner  points  rejected  iterations  op its   tran s  far end
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+   reference, first damped ladder          tt      2868    12        10349       389      264
+   20 ps largest step                      tt      2034    80        7593        389      161     6.7 mV
+   40 ps largest step                      tt      1961    163       7433        389      161     13 mV
+   15 ps largest step                      tt      2279    45        8372        389      253     3.4 mV
+   20 ps, default trtol                    tt      2437    207       8838        389      274     5.0 mV
+   damper corner 1.5 fc                    tt      2872    15        10365       389      299
+   damper corner 1.5 fc, 20 ps             tt      2140    117       7924        389      239     6.4 mV
+   trtol=25                                tt      2845    0         10293       389      332     0.04 mV
+   KLU                                     tt      2868    12        10349       381      247     0
+   zero couplings left out                 tt      2868    12        10349       390      888     0
+   reference                               tt      2865    12        10336       389      314
+   reference                               slow    2860    19        9752        5420     268
+   reference                               fast    2867    14        10548       541      341
+   KLU                                     tt      2865    12        10336       381      240     0
+   KLU                                     slow    2860    19        9751        5289     235     1.9 mV
+   KLU                                     fast    2867    14        10548       1505     245     0
+   KLU, zero couplings left out            tt      2865    12        10336       381      235     0
+   KLU, 250 sections                       tt      2856    6         10329       380      273     23 mV
+   KLU, 12 ps                              tt      2518    28        9192        381      253     1.4 mV
+   KLU, 12 ps                              slow    2507    29        8821        5289     225     1.9 mV
+   KLU, 12 ps                              fast    2523    26        9371        1505     239     1.3 mV
+   KLU, no gmin stepping, 12 ps            tt      2518    28        9192        647      214     1.4 mV
+   KLU, no gmin stepping, 12 ps            slow    2507    29        8821        2906     192     1.9 mV
+   KLU, no gmin stepping, 12 ps            fast    2523    26        9371        590      218     1.3 mV
+   KLU, no source stepping, 12 ps          slow    failed
+   KLU, transient operating point only     tt      failed
+   KLU, transient operating point only     slow    failed
+   KLU, transient operating point only     fast    failed
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+
+   - A longer step cuts the iterations by a quarter, but the far end moves, and more than the pad
+     does. The far-end crossings came up to 3, 7 and 11 ps late at 15, 20 and 40 ps, while the
+     pad crossings of the slice into a plain load moved by 1 to 2 ps at 20 ps. The trapezoidal
+     rule slows the ladder's waves by about (2 pi f h)^2 / 12 of the delay, some 10 ps of the
+     7.4 ns at 1 GHz and a 20 ps step. A 12 ps step keeps the far end within 1.4 mV at tt.
+     Without the dampers a 20 ps step saved nothing (2782 points, 326 rejected).
+   - A damper corner at 1.5 times the cutoff damps less: 117 rejected steps at 20 ps against 80.
+   - trtol=25 removes the last rejected steps for 0.5 % fewer iterations. Not taken.
+   - KLU takes the same steps and halves the factor time (21 against 44 s). With the damped ladder
+     the long lane's operating point converged at slow with KLU. With either solver at slow,
+     dynamic gmin, true gmin and source stepping fail in turn and ngspice's transient operating
+     point then succeeds, so both land on the same state (1.9 mV at the start of the window,
+     under 0.05 mV after 8 ns). The earlier failure of KLU at slow (note above) came from the
+     whole lane with the undamped ladder.
+   - Without gmin stepping the operating point goes straight to source stepping, which succeeds at
+     tt and fast and fails at slow before the transient operating point. It takes 2906 iterations
+     at slow against 5289, 590 at fast against 1505 and 647 at tt against 381, and lands on the
+     same state at every corner (0.002 mV at most against KLU at 12 ps). Without source stepping,
+     or with the transient operating point alone, it failed (time step too small at a pad ESD
+     diode).
+   - With the zero K couplings left out the sparse solver's fill-in grew from 60841 to 222955 and
+     its factor time from 44 to 387 s, which may also explain the failed operating point at slow
+     recorded above. Under KLU it saved 2 %, no more than the scatter, so the zero couplings stay.
+   - 250 sections saved nothing in iterations and moved the far end by 23 mV. The dampers' cost in
+     band grows as the cube of the section length (about 0.43 dB at 1.25 GHz against 0.19 dB), so
+     the skin term had to drop to 70.3 Ohm/m for the same loss, and the ladder's pulse differs from
+     the 330-section ladder's by 6.6 % of the peak (its own pulse error is 1.8 %, loss 14.06 dB).
+     The ladder keeps 330 sections.
+
+   The long lane now runs with KLU, no gmin stepping and a 12 ps largest step. Run side by side at
+   tt, the undamped ladder at the old settings took 292 s for the whole window and the damped
+   ladder with KLU and 12 ps 229 s. A second pair, the damped ladder at the old settings and with
+   KLU and 12 ps, took 409 and 273 s under more load.
+
+   The short lane keeps trtol=14, 10 ps and the sparse solver. Its far end is steeper, so a 12 ps
+   step moved it by 5.8 mV at tt and 7.1 mV at fast. KLU alone gave the same waveform at tt and
+   fast, but at slow it found another operating point, with latches in the retimer, the
+   comparator and a post2 segment in the other state. The far end then starts 118 mV away, and
+   the channel's slow tail still leaves 2 mV after 20 ns. The sparse solver finds this lane's
+   operating point at slow by dynamic gmin stepping. Short-lane windows, damped short ladder:
+
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+   setting                                 corner  points  rejected  iterations  op its   tran s  far end
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+   reference                               tt      2845    0         10265       379      294
+   reference                               slow    2845    0         9676        1442     264
+   reference                               fast    2855    3         10501       582      246
+   KLU, 12 ps                              tt      2471    5         9039        1493     184     5.8 mV
+   KLU, 12 ps                              slow    2471    6         8703        4849     150     118 mV
+   KLU, 12 ps                              fast    2473    5         9226        1874     171     7.1 mV
+   KLU                                     tt      2845    0         10265       1493     204     0
+   KLU                                     slow    2845    1         9689        4849     206     118 mV
+   KLU                                     fast    2855    3         10501       1874     234     0
+   KLU, no gmin stepping                   tt      2845    0         10265       622      186     0.023 mV
+   KLU, no gmin stepping                   slow    2845    1         9689        2344     178     118 mV
+   KLU, no gmin stepping                   fast    2855    3         10501       1074     205     0
+   ======================================  ======  ======  ========  ==========  =======  ======  =======
+
 Short-channel lane
    No design failure was met. The short lane met its four rows at tt, slow and fast, with
    the short-mode codes and trim that tx_logic sets at the corner and the extracted tap_main. Its
@@ -299,6 +432,14 @@ Channels
 * Symptom: every section logged an incomplete set of K couplings. Cause:
   inductance terms under 0.01 nH/m are dropped. Fix: zero couplings are written
   as K elements too.
+* Symptom: with the dampers the model's loss at 1.25 GHz rose by 0.19 dB
+  (long) and 0.03 dB (short) and its FEXT by 0.28 and 0.20 dB. Cause: the
+  dampers' series resistance, and their capacitance across each
+  inductance. Fix: Rs set to 73.0 and 82.4 Ohm/m (from 74.8 and 83.6),
+  which gave 14.01 and 4.00 dB but FEXT of -29.84 and -29.82 dB on the
+  ladder, and then the inductance between neighbouring pairs set to 12.61
+  and 13.41 nH/m (from 12.72 and 13.50), which gives 13.99 and 3.99 dB and
+  -30.10 and -30.00 dB (channel bench, tt).
 * Symptom: a step on the long channel settled 1 % short of the DC divider
   at 20 us. Cause: band-edge ringing of the zero padding at coarse sampling,
   and the slow skin-effect tail. Fix: the input is held for the settling time
