@@ -33,13 +33,13 @@ rings there after every edge, which holds the simulator's time step down in
 every lane run. Each section's inductance therefore carries a damper on every
 conductor, 100 Ohm (about 2 Z0) in series with a capacitor that puts the
 damper's corner at the section cutoff. At the cutoff the inductance's
-reactance is 2 Z0 too, so the capacitor is a quarter of the section's
+reactance is 2 Z0 too, so the capacitor is about a quarter of the section's
 capacitance. Well below the cutoff the damper adds 2 Z0 (f/fc)^4 of series
-resistance to a section, so N sections cost N (f/fc)^4 nepers: 0.19 dB at
-1.25 GHz on the long channel, 3.3 dB at 2.5 GHz and 48 dB at 5 GHz, where the
-channel already loses 49 dB. A plain resistor k Z0 across each inductance
-would cost about 51/k dB at 1.25 GHz on the long channel whatever the section
-count. The skin term and the coupling between neighbouring pairs are set with
+resistance to a section, so N sections cost N (f/fc)^4 nepers. On the long
+channel the model gives 0.19 dB at 1.25 GHz, 3.3 dB at 2.5 GHz and 48 dB at
+5 GHz, where the channel already loses 49 dB. A plain 100 Ohm resistor across each inductance,
+without the capacitor, would cost 21.5 dB at 1.25 GHz on the long channel
+(model). The skin term and the coupling between neighbouring pairs are set with
 the dampers in, so the loss and FEXT figures below include them.
 
 Ports of ``channel_long`` and ``channel_short`` (``build/channel/NAME.spice``,
