@@ -266,6 +266,30 @@ Lane settings on the damped ladder
    KLU, no gmin stepping                   fast    2855    3         10501       1074     205     0
    ======================================  ======  ======  ========  ==========  =======  ======  =======
 
+Long lane with the damped ladder
+   With the damped ladder and the settings above, ``signoff sim signoff/orcfirdriver.toml lane``
+   took 705.2 CPU-s at tt and 688.6 at slow for 180 bits (3.92 and 3.83 a bit), one run at a
+   time with other members' simulations on the machine (load average 3 to 5). Both corners
+   compared 128 bits with 0 errors. The eye and the model's agreement against the datasheet's
+   clean-clone run with the undamped ladder:
+
+   ==================  ============  ============  ============  ============
+   figure              tt, before    tt, damped    slow, before  slow, damped
+   ==================  ============  ============  ============  ============
+   CPU-s               1690          705.2         1655          688.6
+   eye height mVppd    141.0         142.0         158.7         147.4
+   eye width UI        0.811         0.745         0.642         0.655
+   energy pJ/bit       6.69          6.69          5.81          5.81
+   model agreement     8.4 %         4.1 %         5.9 %         3.4 %
+   ==================  ============  ============  ============  ============
+
+   These are the schematic leaves with the extracted tap_main, and the model's figures use the
+   same damped channel. The dampers' cost above 2 GHz takes 0.066 UI of width at tt and 11 mVppd
+   of height at slow, with the stored codes, which were solved on the undamped channel. The fast
+   corner was not run as a whole lane. Its window took 9371 iterations against 9192 at tt. The
+   margin to 720 CPU-s is 2 % at tt, less than the scatter of a shared machine, so the lane meets
+   the figure only on a machine with free cores.
+
 Short-channel lane
    No design failure was met. The short lane met its four rows at tt, slow and fast, with
    the short-mode codes and trim that tx_logic sets at the corner and the extracted tap_main. Its
