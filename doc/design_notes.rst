@@ -287,8 +287,8 @@ Long lane with the damped ladder
    same damped channel. The dampers' cost above 2 GHz takes 0.066 UI of width at tt and 11 mVppd
    of height at slow, with the stored codes, which were solved on the undamped channel. The fast
    corner was not run as a whole lane. Its window took 9371 iterations against 9192 at tt. The
-   margin to 720 CPU-s is 2 % at tt, less than the scatter of a shared machine, so the lane meets
-   the figure only on a machine with free cores.
+   margin to 720 CPU-s is 2 % at tt, less than the scatter of a shared machine, so a run on a
+   busier machine, as in CI with seven lanes at once, may still go over it.
 
 Short-channel lane
    No design failure was met. The short lane met its four rows at tt, slow and fast, with
