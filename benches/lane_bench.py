@@ -175,12 +175,12 @@ def lane_deck(pins, byte_values, aggressors, t_stop, channel="long"):
 
     # Only the vectors that the figures read are saved, because every node of the slice and the
     # ladder at every time point would take about 1.4 GB of memory.
-    # trtol at twice its default drops the steps that the ladder's dampers leave rejected. On the
-    # long lane KLU, no gmin stepping and a 12 ps largest step kept the far end within 1.9 mV of
-    # the default solver and 10 ps over the first 50 bits at tt, slow and fast. The short lane
-    # keeps both, because its steeper far end moved 5.8 mV at 12 ps, and at slow KLU found
-    # another operating point.
-    options, step = (("trtol=14 klu gminsteps=0", "12p") if channel == "long" else ("trtol=14", "10p"))
+    # trtol at twice its default drops the steps that the ladder's dampers leave rejected. KLU, no
+    # gmin stepping and a 12 ps largest step kept the far end within 1.9 mV of the default solver
+    # and 10 ps over the first 50 bits of the long lane at tt, slow and fast, and within 7.1 mV, about
+    # 1 % of its eye, on the short lane. At slow KLU starts the short lane from another state of
+    # its latches, which the lead-in flushes.
+    options, step = "trtol=14 klu gminsteps=0", "12p"
     lines += [".save v(fvp) v(fvn) i(vslice)",
               f".options {options}",
               f".tran {step} {t_stop:.4g}",
