@@ -296,6 +296,20 @@ Short-channel lane
    cost was 1218 to 1548 CPU seconds for 167 bits (7.3 to 9.3 a bit) with other simulations
    sharing the machine, still over the 4 a bit that the design review set for the lane.
 
+Short lane on the long lane's settings
+   Symptom: with trtol=14, the sparse solver and a 10 ps step the short lane's 50-bit window took
+   246 to 294 CPU-s, which scales to about 900 CPU-s for the whole run against 720. Cause: the
+   step, as on the long lane. Fix: the short lane runs with the long lane's KLU, no gmin stepping
+   and 12 ps. Its far end moved by 5.8 mV at tt and 7.1 mV at fast in the window, about 1 % of its
+   680 mVppd eye, where the long lane's 1.9 mV is 1.3 % of its eye. At slow KLU starts it from
+   another state of the latches in the retimer, the comparator and one post2 segment, which the
+   lead-in flushes. The whole short lane at slow (``signoff sim signoff/orcfirdriver.toml
+   lane_short --corner slow``, 156 bits simulated with the shorter lead-in, code_bus in the
+   driver) then took 497.7 CPU-s (3.19 a bit) and compared 128 bits with 0 errors, eye height
+   679.5 mVppd and width 0.905 UI against 691.4 mVppd and 0.905 UI in the last clean-clone run.
+   The whole long lane at fast on the same commit took 608.4 CPU-s for 169 bits (3.60 a bit),
+   0 errors in 128 bits, 170.1 mVppd, 0.712 UI, 7.59 pJ/bit and 3.1 % against the model.
+
 Data path
 ---------
 
