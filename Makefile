@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub flow clean
+.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings clk_buf_mismatch bathtub flow clean
 
 all: build
 
@@ -58,6 +58,12 @@ signoff: build
 # Short benches once at each crossing of the corners, one run at a time
 crossings: build
 	$(PYTHON) -m benches.crossings
+
+# clk_buf crossing over 64 fixed-seed mismatch samples at tt, two runs at a time
+CLK_BUF_RUNS := build/signoff/orcfirdriver.sim.clk_buf/spec/clk_buf
+clk_buf_mismatch: build
+	/usr/bin/time -f "%U %S" -o build/clk_buf_mismatch.cpu signoff sim $(CONFIG) clk_buf --corner tt --samples 64 -j 2
+	$(PYTHON) -m benches.clk_buf_spread $(CLK_BUF_RUNS) --samples 64 --cpu build/clk_buf_mismatch.cpu
 
 plots: build
 	$(PYTHON) -m model.plot_channel

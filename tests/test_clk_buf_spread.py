@@ -1,0 +1,116 @@
+import statistics
+
+import pytest
+
+from benches import clk_buf_spread
+
+
+def write_run(folder, sample, rise, fall, extra=""):
+    place = folder / f"tt_sample_{sample}"
+    place.mkdir(parents=True)
+    worst = max(abs(rise), abs(fall))
+    text = (f"i_crossing_rise_ps = {rise}\ncrossing_rise_ps = {rise}\ncrossing_fall_ps = {fall}\n"
+            f"crossing_ps = {worst}\nduty_error_ps = 1.5\n{extra}")
+    (place / "run.log").write_text(text)
+    return place / "run.log"
+
+
+def write_runs(folder, pairs):
+    for sample, (rise, fall) in enumerate(pairs, start=1):
+        write_run(folder, sample, rise, fall)
+
+
+# KNOWN ANSWER
+def test_spread_of_known_samples(tmp_path):
+    pairs = [(0.5, -1.0), (1.5, -0.2), (-0.5, 0.4), (0.3, -2.6)]
+    write_runs(tmp_path, pairs)
+    figures = clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 4))
+    rises = [rise for rise, _ in pairs]
+    falls = [fall for _, fall in pairs]
+    assert figures["samples"] == 4
+    assert figures["crossing_rise_ps_mean"] == pytest.approx(0.45)
+    assert figures["crossing_rise_ps_sigma"] == pytest.approx(statistics.stdev(rises))
+    assert figures["crossing_fall_ps_mean"] == pytest.approx(-0.85)
+    assert figures["crossing_fall_ps_sigma"] == pytest.approx(statistics.stdev(falls))
+    assert figures["crossing_ps_worst"] == pytest.approx(2.6)
+    assert figures["worst_sample"] == 4
+
+
+def test_rise_and_fall_are_not_swapped(tmp_path):
+    write_runs(tmp_path, [(3.0, -1.0), (3.2, -1.2)])
+    figures = clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 2))
+    assert figures["crossing_rise_ps_mean"] == pytest.approx(3.1)
+    assert figures["crossing_fall_ps_mean"] == pytest.approx(-1.1)
+
+
+@pytest.mark.parametrize("pairs, sample", [([(4.0, 0.1), (0.2, -1.0)], 1), ([(0.2, -1.0), (4.0, 0.1)], 2)])
+def test_worst_sample_in_either_order(tmp_path, pairs, sample):
+    write_runs(tmp_path, pairs)
+    figures = clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 2))
+    assert figures["crossing_ps_worst"] == pytest.approx(4.0)
+    assert figures["worst_sample"] == sample
+
+
+def test_cpu_seconds(tmp_path):
+    path = tmp_path / "cpu"
+    path.write_text("Command exited with non-zero status 1\n812.40 3.61\n")
+    assert clk_buf_spread.read_cpu(path) == pytest.approx(816.01)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    write_runs(tmp_path, [(1.0, -1.0), (2.0, -3.0)])
+    (tmp_path / "cpu").write_text("10.0 0.5\n")
+    assert clk_buf_spread.main([str(tmp_path), "--samples", "2", "--cpu", str(tmp_path / "cpu")]) == 0
+    printed = capsys.readouterr().out
+    assert "crossing_ps_worst = 3\n" in printed
+    assert "cpu_s = 10.5\n" in printed
+
+
+# BROKEN INPUT
+def test_missing_sample_fails(tmp_path):
+    write_runs(tmp_path, [(1.0, -1.0), (2.0, -3.0)])
+    with pytest.raises(ValueError, match="missing"):
+        clk_buf_spread.read_samples(tmp_path, 3)
+
+
+def test_missing_log_fails(tmp_path):
+    write_runs(tmp_path, [(1.0, -1.0), (2.0, -3.0)])
+    (tmp_path / "tt_sample_2" / "run.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        clk_buf_spread.read_samples(tmp_path, 2)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        clk_buf_spread.read_samples(tmp_path / "absent", 2)
+
+
+def test_failed_measure_fails(tmp_path):
+    path = write_run(tmp_path, 1, 1.0, -1.0, " meas tran out_up when v(ci)=0.6 rise=1 td=1e-9 failed!\n")
+    with pytest.raises(ValueError, match="failed"):
+        clk_buf_spread.read_run(path)
+
+
+@pytest.mark.parametrize("text", ["crossing_rise_ps = 1.0\ncrossing_fall_ps = -1.0\n",
+                                  "crossing_rise_ps = 1.0\ncrossing_fall_ps = x\ncrossing_ps = 1.0\n",
+                                  "crossing_rise_ps = 1.0\ncrossing_fall_ps = nan\ncrossing_ps = 1.0\n",
+                                  "crossing_rise_ps = 1.0\ncrossing_rise_ps = 2.0\ncrossing_fall_ps = 1\ncrossing_ps = 2\n"])
+def test_garbled_log_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        clk_buf_spread.read_run(path)
+
+
+def test_one_sample_has_no_spread(tmp_path):
+    write_runs(tmp_path, [(1.0, -1.0)])
+    with pytest.raises(ValueError):
+        clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 1))
+
+
+@pytest.mark.parametrize("text", ["", "12.5\n", "a b\n"])
+def test_garbled_cpu_file_fails(tmp_path, text):
+    path = tmp_path / "cpu"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        clk_buf_spread.read_cpu(path)
