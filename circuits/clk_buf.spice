@@ -27,8 +27,8 @@ xlbn a2 b2 vss vss sg13_lv_nmos w=3.08u l=0.13u ng=2
 * OUTPUTS
 * Each output carries up to seven latches or three muxes and 30 fF of spine. Their clock devices
 * load out and outb unequally and kick them with the data, and the output stage is wide enough that
-* this moves the crossing by under 1 ps.
-x3bp out b2 vdd vdd sg13_lv_pmos w=30.56u l=0.13u ng=15 $ 1.91 times the nmos, duty error under 2 ps at every corner
+* this moves the crossing by 1.5 ps or less.
+x3bp out b2 vdd vdd sg13_lv_pmos w=30.56u l=0.13u ng=15 $ 1.91 times the nmos, duty error -2.1 to -0.3 ps over the corners
 x3bn out b2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 $ 20-80 % edge of 27 ps at slow into 60 fF
 x3ap outb a2 vdd vdd sg13_lv_pmos w=30.56u l=0.13u ng=15 $ as out
 x3an outb a2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8

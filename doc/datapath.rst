@@ -90,10 +90,44 @@ shifts the differential crossing by half of it and adds no duty error. predrv_ta
 inverters per leg, both stages in proportion to the units the tap can drive (parameter units, 15
 or 31). tap_main holds the main final mux and predriver, sized so its delay matches the other taps.
 
-clk_buf makes out through two inverters and outb through an open pass gate and one inverter. The
-pass gate (0.7 um n, 1.5 um p) is sized so that out and outb cross within 6 ps of each other at
-every corner, since skew between ck and ckb of a final mux turns directly into a data-dependent
-delay.
+clk_buf makes out through an always-on pass gate and two inverters and outb through three
+inverters, so both paths have three stages. A latch of cross-coupled inverters between the two
+second stages pulls them into step. The output stages (16 um nmos and 30.6 um pmos, in fingers of
+2 um or less) are wide enough that the unequal and data-dependent clock loads of the latches move
+the crossing by about 1 ps. Skew between ck and ckb of a final mux turns directly into a
+data-dependent delay, so out and outb must cross within 2 ps of each other at every corner.
+
+The clk_buf bench (``benches/clk_buf.sp``, sign-off bench clk_buf, row clk_buf_crossing) drives
+each of the six buffers of the slice from its own source through 50 Ohm with 50 ps edges and the
+10 fF pin wire, at the slice's clock phases, into the leaf cells and wire it carries in the slice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - buffer
+     - out and outb carry
+   * - I
+     - pre2 and post2 final muxes and tap_main, 30 fF each
+   * - Ib
+     - E0, E4, O0 and O3 closing on cib, E2, O1 and O5 on cib_n, 30 fF each
+   * - Q
+     - pre1 and post1 final muxes, E3 and O2, 30 fF each
+   * - Qb
+     - E1 and O4, 30 fF each
+   * - ck625
+     - two ser_mux2, 16 fF each
+   * - ck312
+     - four ser_mux2, 30 fF each
+
+Every mux and latch input changes while it is not passed, from sources that take all four pairs of
+levels over four periods, and every output of the load carries its wire and the input of the
+next stage as a capacitor. Each period after the first is measured. The bench prints, for each
+buffer and as the worst over all of them, outb's 50 % time less out's on the edge where out rises
+and on the one where it falls (signed, so a late outb is positive), the largest of their
+magnitudes (crossing_ps), the duty error of out (its high time less half the period), out's
+slowest 20-80 % edge and the buffers' power with the loads they charge. It gives 1.08, 1.43 and
+1.30 ps at slow, tt and fast, from 40 to 52 CPU s a run (design notes, Clock buffer).
+``make clk_buf_mismatch`` runs it over 64 fixed-seed mismatch samples at tt.
 
 Ports
 -----
@@ -107,7 +141,7 @@ Ports
      - behaviour
    * - clk_buf
      - in out outb vdd vss
-     - 8
+     - 16
      - out follows in, outb its complement
    * - ser_mux2
      - d0 d1 ck ckb q vdd vss
@@ -148,7 +182,8 @@ Ports
        added zq_replica, zq_vref, zq_sel and zq_cmp
 
 The counts above were taken before the tap-timing repairs, which brought the driver from 1260 to
-1404 transistors, and before the calibration blocks were added. The data path of tx_slice, the
+1404 transistors, before the calibration blocks were added, and, but for clk_buf itself, before
+clk_buf grew from 8 to 16 transistors (48 more in tx_slice, 16 of them in ser_8to2). The data path of tx_slice, the
 driver left out, held 476 transistors then.
 
 Clock and data sources
@@ -164,6 +199,9 @@ given).
 
 Results
 -------
+
+These figures were taken with the first clk_buf (pass gate and one inverter for outb) and were
+not taken again after it was replaced.
 
 ``python3 -m benches.tap_retimer`` drives three bytes through the clock and data sources,
 ser_8to2 and tap_retimer into the sst_driver, with pads through 50 Ohm to vdd/2 and the trim at
@@ -297,8 +335,9 @@ Window
 The bench phase is 110 ps (ck625) and 840 ps (ck312) after an I rise at the clock sources. The
 figures below are transistor simulations of the schematic leaves. tt, slow and fast come from
 ``signoff sim signoff/orcfirdriver.toml clock --corner C``, which judges the row clock_margin
-(at least 150 ps). The crossings of ``benches/spice.py`` come from
-``SIGNOFF_CORNER=C python3 -m benches.clock_window``, outside sign-off.
+(at least 150 ps), run again with the present clk_buf and the drawn tap_main. The crossings of
+``benches/spice.py`` come from ``SIGNOFF_CORNER=C python3 -m benches.clock_window``, outside
+sign-off, and were run with the first clk_buf only.
 
 .. list-table::
    :header-rows: 1
@@ -311,26 +350,26 @@ figures below are transistor simulations of the schematic leaves. tt, slow and f
      - runs
      - CPU (s)
    * - tt
-     - -321
-     - +448
-     - 769
-     - 321
-     - 5
-     - 170
-   * - slow
-     - -428
-     - +264
-     - 692
-     - 264
-     - 11
-     - 442
-   * - fast
-     - -256
-     - +523
+     - -316
+     - +463
      - 779
-     - 256
+     - 316
      - 9
-     - 402
+     - 228
+   * - slow
+     - -406
+     - +274
+     - 680
+     - 274
+     - 11
+     - 249
+   * - fast
+     - -248
+     - +530
+     - 778
+     - 248
+     - 9
+     - 224
    * - slow_cold
      - -421
      - +286
@@ -360,10 +399,12 @@ figures below are transistor simulations of the schematic leaves. tt, slow and f
      - 9
      - 377
 
-The window common to every corner and crossing runs from -256 to +264 ps about the bench phase,
-so a ck625 rise at the clock sources may lie from 146 ps before to 374 ps after an I rise, with
-ck312 rising 730 ps after ck625. This is the figure for the datasheet. The bench phase lies
-256 ps inside its nearer edge.
+With the first clk_buf at every corner (tt -321 to +448 ps, slow -428 to +264 ps, fast -256 to
++523 ps), the window common to every corner and crossing ran from -256 to +264 ps about the bench
+phase, so a ck625 rise at the clock sources could lie from 146 ps before to 374 ps after an I
+rise, with ck312 rising 730 ps after ck625, and the bench phase lay 256 ps inside its nearer edge.
+This is the figure in the datasheet. With the present clk_buf, tt, slow and fast alone give a
+common window of -248 to +274 ps, and the crossings have not been run again.
 
 Until this bench ran, the phases were 260 ps and 990 ps. The late edge then lay 110 ps after the
 bench phase at slow (138 ps at slow_cold, 149 ps at slow_passives_fast), while the early edge lay

@@ -417,6 +417,133 @@ Tap skew and main's load, still open
    Before these changes (same bench): tt tap skew 33.3, pulse width error 32.9; slow 54.8, 67.7,
    main 84 less 8 units 87.2. fast was not run.
 
+Late select edges through ckb, and the long-mode pulses
+   Symptom: with the drawn tap_main the driver bench gave tap skew 11.1 ps and pulse width error
+   18.4 ps at slow against 10 ps (6.4 and 6.7 at tt, 4.3 and 5.7 at fast). Cause: outb of clk_buf
+   crossed 5 to 7 ps after out at slow, so every edge launched through ckb came late. The new
+   clk_buf (see Clock buffer) cured that, and what remained at slow is a difference between the
+   modes. In long mode the pad pulse of a high mux output comes 8.5 to 9 ps long and that of a low
+   one 9 to 11 ps short, while in short mode both are within 2 ps. The leg carries 54 units one way
+   and 31 the other in long mode and 73 against 11 in short mode, so the pulsed tap's switches work
+   against a different share of the leg in each, which is the likely cause. Attempts, ``signoff sim
+   signoff/orcfirdriver.toml driver --corner C`` (schematic leaves, extracted tap_main, stored codes
+   of both modes, figures in ps, CPU s of the run):
+
+   - Attempt 1, clk_buf redesigned alone: slow tap skew 11.34 and pulse width error 11.91 (786 CPU
+     s), tt 7.19 and 8.19 (829 CPU s). fast was not run. The worst edge was main's long-mode rise
+     through do, 11.3 ps early, because the faster select edges moved main, whose mux is narrower,
+     about 4 ps ahead of the side taps.
+   - Attempt 2, side-tap predriver 5 % wider, which puts the side taps back about 3 ps earlier, and
+     its two legs skewed by 1.2 % so that the pad pulse of a high mux output is about 2.5 ps
+     shorter: slow 8.41 and 10.07 (812 CPU s). The width error is main's long-mode pulse through
+     do, 410.1 ps, which the side taps do not touch.
+   - Attempt 3, clk_buf output stage at 1.91 times its nmos and its split set again, so the select
+     clocks' high time at slow grows by about 0.6 ps: slow 8.45 and 10.04 (796 CPU s), tt 6.91 and
+     8.17 (749 CPU s), fast 4.08 and 3.63 (705 CPU s).
+
+   Still open: pulse width error at slow, 10.04 ps against 10 ps, set by main's long-mode pulse
+   through do (410.0 ps against 407.9 ps through de). That pulse lasts for the high time of ci_n at
+   main's mux plus main's own rise and fall difference at the pad, about 8.5 ps in long mode and
+   -1.6 ps in short mode at slow. The clock can move it by 1 to 2 ps at most before the short-mode
+   pulses of pre2 and pre1 through do (392 ps at slow) leave their window, so the remedy lies in
+   the drawn tap_main or in the code dependence of the driver's edges. The clock bench still gives
+   clock_margin of 274, 316 and 248 ps at slow, tt and fast with the final blocks (250, 229 and 227
+   CPU s).
+
+Clock buffer
+------------
+
+The figures below come from ``signoff sim signoff/orcfirdriver.toml clk_buf --corner C``, the six
+clk_buf of the slice each into its own latches, muxes and wire with the data switching (schematic
+leaves, extracted tap_main), unless a note says otherwise.
+
+Pass gate against an inverter
+   Symptom: the first clk_buf put outb up to 5.7, 5.1 and 4.6 ps from out at slow, tt and fast,
+   with the two edges on opposite sides at slow (the same deck run by hand). Cause: outb came
+   through an always-on pass gate that drove the 12 um output stage straight from the input pin,
+   against an inverter for out, and the two delays follow the corner and the edge differently.
+   Fix: the pass gate and an inverter of like strength each drive an equal second stage, a latch
+   of cross-coupled inverters joins the two second stages, and equal output stages follow.
+
+Wide single fingers at slow
+   Symptom: output stages with 16 to 24 um of pmos in one finger split the crossings of the two
+   edges by 5 to 8 ps at slow and by 1 to 2 ps at fast. Cause: the kit's model makes one wide
+   finger much slower at the slow corner than the same width in fingers, as tap_main showed. The
+   8 um pmos of the first clk_buf was a single finger too. Fix: every device wider than 2 um is
+   drawn in fingers of 2 um or less.
+
+Weak pass gate
+   Symptom: with a 0.4 um pass gate into 4.5 um of second stage, a third more width moved the
+   crossing by 24 ps at slow. Cause: the pass gate's RC delay was most of its path, and the edge it
+   gave the second stage was slow. Fix: the pass gate and the first inverter drive the second stage
+   at a fanout of about 2.5, so that both delays are short.
+
+Cross-coupled outputs
+   Symptom: cross-coupled inverters across out and outb put the falling output 3 to 6 ps ahead of
+   the rising one at slow, and up to 23 ps when the pair was as strong as the output stage.
+   Cause: the pair makes the outputs cross each other well below vdd/2, so their 50 % points part.
+   Fix: the latch joins the second stages instead, and the output stages follow their crossing.
+
+Crossing moved with the data
+   Symptom: with the first clk_buf the crossing of the Ib buffer at slow moved by 4.1 ps (rising
+   edge) and 5.4 ps (falling edge) with the data held in its seven latches. Cause: a latch's clock
+   devices pass its output swing into ck and ckb, and Ib carries four latches on cib and three on
+   cib_n, so the kicks do not cancel. Fix: output stages of 16 um nmos and 30.6 um pmos. The
+   crossing of Ib now moves by 1.1 and 1.5 ps with the data at slow (0.7 and 0.9 ps at fast), and
+   that of every other buffer by 1.05 ps or less.
+
+Results of the final clk_buf (crossing is outb's 50 % time less out's on the edge where out
+rises or falls, the signed worst over the six buffers and every measured period; the 20-80 % edge
+is the slowest of out; power is the buffers' supply with the clock loads they charge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - crossing, rise (ps)
+     - crossing, fall (ps)
+     - clk_buf_crossing (ps)
+     - duty error (ps)
+     - 20-80 % edge (ps)
+     - power (mW)
+     - CPU (s)
+   * - slow
+     - -0.67
+     - +1.08
+     - 1.08
+     - -2.11
+     - 29.4
+     - 3.42
+     - 52
+   * - tt
+     - +0.86
+     - -1.43
+     - 1.43
+     - -0.33
+     - 21.5
+     - 3.89
+     - 44
+   * - fast
+     - +1.10
+     - -1.30
+     - 1.30
+     - -0.27
+     - 16.2
+     - 4.42
+     - 39
+
+The first clk_buf in the same deck (run by hand) gave 5.65, 5.07 and 4.59 ps, duty errors of
+-2.2, +2.9 and -1.3 ps, edges of 67, 47 and 35 ps and 1.13, 1.22 and 1.32 mW. At 2.5 Gb/s the new
+buffers cost about 1.1 pJ/bit more at tt. The lane's energy was not run again.
+
+Crossing under mismatch
+   ``make clk_buf_mismatch`` runs the same bench over 64 fixed-seed mismatch samples at tt (2567
+   CPU s on two cores). The worst crossing of the six buffers averaged +1.43 ps on the rising edge
+   (sigma 2.19 ps) and -1.37 ps on the falling edge (sigma 2.37 ps), and the worst sample (54)
+   reached 4.74 ps. Each buffer alone has a sigma of 1.2 to 1.7 ps on either edge and of 1.4 to
+   1.8 ps in its duty error, so mismatch, not the corners, now sets how far out and outb part. The
+   row clk_buf_crossing is judged without mismatch, and no row judges the crossing under it.
+
 Calibration front end
 ---------------------
 
