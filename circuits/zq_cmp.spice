@@ -1,59 +1,86 @@
 .subckt zq_cmp inp inn ck out valid vdd vss
 
-* An NMOS pair alone has about 0.28 V of gate drive at vdd/4 and a PMOS pair alone as little at
-* 3 vdd/4, so both act at once. The NMOS pair discharges p and q, the sources of the latch, directly.
-* The PMOS pair charges a and b from ground, and a and b pull q and p down through mx and my. A high
-* inp thus discharges p first through either pair, xp falls and out is set.
+* The comparator must decide at vdd/4, where only a PMOS pair has gate drive, and at 3 vdd/4, where
+* only an NMOS pair has. Each pair therefore drives its own clocked, integrating preamplifier, and
+* both preamplifiers discharge p and q, the sources of the StrongARM latch, through NMOS pairs that
+* stay off until the preamplifier has built up gain. A high inp discharges p first through either
+* path, xp falls and out is set.
 
 * CLOCK
-xc1p ck1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u $ small load on cal_ck
-xc1n ck1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u
+xc1p ck1 ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ small load on cal_ck, also drives the enable
+xc1n ck1 ck vss vss sg13_lv_nmos w=1u l=0.13u
 xc2p ck2 ck1 vdd vdd sg13_lv_pmos w=3u l=0.13u $ fanout of 3 to 4 each stage
 xc2n ck2 ck1 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xc3p ckb ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ PMOS tail, a and b resets, dummy clock
+xc3p ckb ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ resets, dummy clock
 xc3n ckb ck2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xc4p ckd ckb vdd vdd sg13_lv_pmos w=4u l=0.13u $ NMOS tail and four precharge gates
+xc4p ckd ckb vdd vdd sg13_lv_pmos w=4u l=0.13u $ six precharge gates
 xc4n ckd ckb vss vss sg13_lv_nmos w=2u l=0.13u
 xwck ck vss cparasitic c=2f
 
 * KICKBACK CANCELLATION
-* The input pairs' channels form when the tails turn on and vanish when they turn off, which drew
-* about 0.2 pC from each input a decision and held the 5 kOhm reference up to 25 mV off its level
-* at the next one. Each input also drives a dummy of its pair's size with source and drain tied to
-* a clock of the opposite sense, whose channel vanishes as the pair's forms, so the two charges
-* cancel at any common mode.
-xdsp dsn ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 0.7 pF of dummy channel in 100 ps
+* The input pairs' channels form when the tails turn on and vanish when they turn off, and without
+* countermeasures the 5 kOhm reference sat tens of mV off its level at the next decision. Each input
+* also drives a dummy whose source and drain follow a clock of the opposite sense, so its channel
+* vanishes as the pair's forms. The pairs run near threshold, so they gain far less channel charge
+* than their area suggests, and the dummies are sized to that charge rather than to the pairs.
+xdsp dsn ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdsn dsn ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdpp dsp ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdpn dsp ck2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xk1 dsn inp dsn vss sg13_lv_nmos w=24u l=1u ng=6 $ as xm1
-xk2 dsn inn dsn vss sg13_lv_nmos w=24u l=1u ng=6
-xk7 dsp inp dsp vdd sg13_lv_pmos w=16u l=1u ng=4 $ as xm7
-xk8 dsp inn dsp vdd sg13_lv_pmos w=16u l=1u ng=4
+xk1 dsn inp dsn vss sg13_lv_nmos w=20u l=2u ng=8 $ inputs within 8 mV of their level at the decision, tt
+xk2 dsn inn dsn vss sg13_lv_nmos w=20u l=2u ng=8
+xk7 dsp inp dsp vdd sg13_lv_pmos w=14u l=1u ng=8
+xk8 dsp inn dsp vdd sg13_lv_pmos w=14u l=1u ng=8
 
-* NMOS INPUT PAIR
-* WL = 24 um2 gives 1.1 mV sigma of pair offset with the kit's 3.9 mV um. The tail is kept small on
-* purpose. A full-size one emptied p and q before the latch woke, and in one mismatch sample the
-* latch's own offset then came through as 27 mV.
-xtn tn ckd vss vss sg13_lv_nmos w=1.5u l=0.13u $ 1.9 ns to valid at slow, 1 mV overdrive
-xm1 p inp tn vss sg13_lv_nmos w=24u l=1u ng=6
-xm2 q inn tn vss sg13_lv_nmos w=24u l=1u ng=6
+* PREAMPLIFIER ENABLE
+* Both tails turn off once valid rises. Left on, the NMOS pair's sources fell to ground after the
+* decision and drew a charge from the inputs that the 5 kOhm sides returned at different rates, a
+* 1.5 mV offset at 3 vdd/4 for a 4 % difference between the two sources. en rises two stages after
+* cal_ck, ahead of the precharge release, so tn is already falling when na and nb are let go.
+xg1 g1 ck1 vdd vdd sg13_lv_pmos w=3u l=0.13u $ NOR of ck1 and valid
+xg2 en valid g1 vdd sg13_lv_pmos w=3u l=0.13u
+xg3 en ck1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xg4 en valid vss vss sg13_lv_nmos w=0.5u l=0.13u
+xg5 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xg6 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* PMOS INPUT PAIR
-* WL = 16 um2 gives 0.8 mV sigma with 2.2 mV um. The a and b loads are the gates of mx and my.
-xtp tp ckb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ tail
-xm7 a inp tp vdd sg13_lv_pmos w=16u l=1u ng=4
-xm8 b inn tp vdd sg13_lv_pmos w=16u l=1u ng=4
-xra a ckb vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset to ground while ck is low
-xrb b ckb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmx q a vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ WL 2 um2, its offset divided by the pair's gain
-xmy p b vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+* NMOS PREAMPLIFIER
+* na and nb start at vdd and integrate the pair's current. At 3 vdd/4 the pair's sources sit near
+* 0.45 V, so the pair only stays saturated while na and nb are above about 0.55 V.
+xtn tn en vss vss sg13_lv_nmos w=2u l=0.13u $ 1 um gave more gain but 2.5 ns to valid at slow
+xm1 na inp tn vss sg13_lv_nmos w=48u l=2u ng=8 $ 96 um2, 0.56 mV sigma of pair offset
+xm2 nb inn tn vss sg13_lv_nmos w=48u l=2u ng=8
+xpa na ckd vdd vdd sg13_lv_pmos w=4u l=0.13u $ also recharges tn, about 1.8 pF of pair gate
+xpb nb ckd vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* The NMOS preamplifier's outputs fall, so PMOS devices turn them into rising nodes ha and hb. They
+* start to conduct once na or nb is a PMOS threshold below vdd, which leaves them about 0.25 V of
+* swing at tt before the pair above loses its headroom.
+xmx hb na vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ wide, so ha and hb cross the NMOS threshold in time
+xmy ha nb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xrha ha ckb vss vss sg13_lv_nmos w=2u l=0.13u $ reset to ground while ck is low
+xrhb hb ckb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* PMOS PREAMPLIFIER
+xtp tp enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ small, so the pair runs near weak inversion
+xm7 pa inp tp vdd sg13_lv_pmos w=48u l=1u ng=8 $ 48 um2, 0.45 mV sigma with 2.2 mV um
+xm8 pb inn tp vdd sg13_lv_pmos w=48u l=1u ng=8
+xra pa ckb vss vss sg13_lv_nmos w=2u l=0.13u $ reset to ground while ck is low
+xrb pb ckb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* SECOND STAGE
+* Both pairs stay off until their gates pass the NMOS threshold, by which time the preamplifiers have
+* a gain of about 5, and divide their own offset by it.
+xmx2 p pb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ WL 4 um2, 2.8 mV sigma of pair offset
+xmy2 q pa vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmx3 p hb vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmy3 q ha vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 
 * LATCH
-xm3 xp xn p vss sg13_lv_nmos w=4u l=0.5u ng=2 $ WL 2 um2 for matching, behind the pairs' gain
-xm4 xn xp q vss sg13_lv_nmos w=4u l=0.5u ng=2
-xm5 xp xn vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 $ 3 mV sigma with the PMOS coefficient, and faster
-xm6 xn xp vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
+xm3 xp xn p vss sg13_lv_nmos w=2u l=0.26u ng=2 $ behind both stages' gain, so sized for speed
+xm4 xn xp q vss sg13_lv_nmos w=2u l=0.26u ng=2
+xm5 xp xn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2
+xm6 xn xp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2
 
 * PRECHARGE
 xpp p ckd vdd vdd sg13_lv_pmos w=1u l=0.13u $ all four reset within the 1.6 ns low time at slow
