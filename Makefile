@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub flow clean
+.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub flow clean \
+        cmp_offset_mismatch
 
 all: build
 
@@ -54,6 +55,17 @@ rtl_codes:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Comparator offset over fixed-seed mismatch samples, two runs at a time. The locked row takes 8
+# samples, which bound sigma only loosely, so this run takes 64 (CMP_CORNERS=tt,slow,fast for the
+# corner ends as well).
+CMP_SAMPLES ?= 64
+CMP_CORNERS ?= tt
+CMP_SPEC := build/signoff/orcfirdriver.sim.cmp_offset/spec
+
+cmp_offset_mismatch:
+	signoff sim $(CONFIG) cmp_offset --corner $(CMP_CORNERS) --samples $(CMP_SAMPLES) -j 2
+	$(PYTHON) -m benches.cmp_offset --summary $(CMP_SPEC)
 
 # Short benches once at each crossing of the corners, one run at a time
 crossings: build

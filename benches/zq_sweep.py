@@ -90,12 +90,14 @@ def sweep_control(folder):
 
 
 def trial_control(folder, search, code, board_v):
+    # Gear integration: with the trapezoidal rule a test deck of the comparator alone stopped on a
+    # too small time step at its input in one mismatch sample.
     settings = SEARCHES[search]
     vdd = "{vdd}"
     stop = FIRST_RISE + (CYCLES - 1) * WORD_PERIOD + SAMPLE_AFTER + 0.5e-9
     return [f"alter vcode dc = {code}", f"alter vpu dc = {settings['select'] * 1.0}",
             f"alter {settings['board']} dc = {board_v:.9f}",
-            f"tran 50p {stop:.4g}",
+            "option method=gear", f"tran 50p {stop:.4g}",
             f"wrdata {Path(folder) / 'trial.txt'} v(cal_ck) v(cal_out) v(cal_valid) v(inp) v(inn)"]
 
 
