@@ -29,7 +29,7 @@ xdpp dsp ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdpn dsp ck2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xk1 dsn inp dsn vss sg13_lv_nmos w=20u l=2u ng=8 $ inputs within 8 mV of their level at the decision, tt
 xk2 dsn inn dsn vss sg13_lv_nmos w=20u l=2u ng=8
-xk7 dsp inp dsp vdd sg13_lv_pmos w=14u l=1u ng=8
+xk7 dsp inp dsp vdd sg13_lv_pmos w=14u l=1u ng=8 $ a third of the pair, set at tt the same way
 xk8 dsp inn dsp vdd sg13_lv_pmos w=14u l=1u ng=8
 
 * PREAMPLIFIER ENABLE
@@ -37,11 +37,11 @@ xk8 dsp inn dsp vdd sg13_lv_pmos w=14u l=1u ng=8
 * decision and drew a charge from the inputs that the 5 kOhm sides returned at different rates, a
 * 1.5 mV offset at 3 vdd/4 for a 4 % difference between the two sources. en rises two stages after
 * cal_ck, ahead of the precharge release, so tn is already falling when na and nb are let go.
-xg1 g1 ck1 vdd vdd sg13_lv_pmos w=3u l=0.13u $ NOR of ck1 and valid
+xg1 g1 ck1 vdd vdd sg13_lv_pmos w=3u l=0.13u $ NOR of ck1 and valid, stack at 6x so en rises fast
 xg2 en valid g1 vdd sg13_lv_pmos w=3u l=0.13u
 xg3 en ck1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xg4 en valid vss vss sg13_lv_nmos w=0.5u l=0.13u
-xg5 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xg5 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ only the PMOS tail's gate
 xg6 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS PREAMPLIFIER
@@ -69,8 +69,8 @@ xra pa ckb vss vss sg13_lv_nmos w=2u l=0.13u $ reset to ground while ck is low
 xrb pb ckb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * SECOND STAGE
-* Both pairs stay off until their gates pass the NMOS threshold, by which time the preamplifiers have
-* a gain of about 5, and divide their own offset by it.
+* Both pairs stay off until their gates pass the NMOS threshold. By then the preamplifier ahead of
+* each has a gain of about 5, which divides the pair's own offset.
 xmx2 p pb vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ WL 4 um2, 2.8 mV sigma of pair offset
 xmy2 q pa vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 xmx3 p hb vss vss sg13_lv_nmos w=8u l=0.5u ng=2

@@ -54,22 +54,56 @@ follows that by 0.7 Ohm of 200, and we left it.
 Comparator
 ~~~~~~~~~~
 
-The comparator must decide at a common mode of vdd/4 (0.285 V at 1.14 V) and of 3 vdd/4, where an
-NMOS or a PMOS pair alone has about 0.28 V of gate drive. The NMOS pair (24 um by 1 um) discharges
-the latch sources p and q directly. The PMOS pair (16 um by 1 um) charges a and b from ground, and
-a and b pull q and p down through two 4 um by 0.5 um devices. A high inp therefore discharges p
-first through either pair. The gate areas give 1.1 mV (NMOS) and 0.8 mV (PMOS) sigma of pair offset
-with the kit's Pelgrom coefficients.
+The comparator must decide at a common mode of vdd/4 (0.285 V at 1.14 V), where only a PMOS pair has
+gate drive, and at 3 vdd/4, where only an NMOS pair has. Each pair therefore drives its own clocked,
+integrating preamplifier, and both preamplifiers feed one StrongARM latch through NMOS pairs that stay
+off until the preamplifier has built up gain. The latch's offset is then divided by that gain instead
+of adding to the input pairs'.
 
-The NMOS tail is only 1.5 um wide, so p and q fall slowly enough for the pairs to build up a
-difference before the latch (4 um by 0.5 um NMOS, 4 um by 0.26 um PMOS) regenerates. With an 8 um
-tail and a minimum latch, the latch's own mismatch decided, and one mismatch sample showed
-27 mV of offset at 3 vdd/4.
+.. list-table:: Comparator stages
+   :header-rows: 1
+
+   * - stage
+     - devices
+     - nodes
+   * - PMOS preamplifier
+     - 48 um by 1 um pair on a 1.5 um tail, resets to ground
+     - pa, pb rise from ground
+   * - NMOS preamplifier
+     - 48 um by 2 um pair on a 2 um tail, precharge to vdd
+     - na, nb fall from vdd
+   * - followers
+     - 32 um by 0.5 um PMOS gated by na, nb, resets to ground
+     - ha, hb rise from ground
+   * - second stage
+     - two 8 um by 0.5 um NMOS pairs gated by pa, pb and by ha, hb
+     - discharge p and q, the latch sources
+   * - latch
+     - 2 um by 0.26 um NMOS and PMOS, precharge to vdd
+     - xp, xn
+
+A high inp slows pa and speeds pb, and speeds the fall of na and so the rise of hb. Either way p falls
+first, xp falls and out is set. The gate areas give 0.45 mV (PMOS) and 0.56 mV (NMOS) sigma of pair
+offset with the kit's Pelgrom coefficients. Each second-stage pair (2.8 mV) turns on only when its
+gates have risen by an NMOS threshold, when the preamplifier ahead of it has a gain of about 5.
+
+The NMOS pair's sources sit near 0.45 V at 3 vdd/4, so na and nb keep the pair saturated only down
+to about 0.55 V, while the followers start to conduct only a PMOS threshold below vdd. The followers
+are wide so that ha and hb reach the NMOS threshold within that window. Their own nodes keep them
+apart from the PMOS pair's large drains.
+
+en is a NOR of the first clock inverter and valid. It drives the NMOS tail and, inverted, the PMOS
+tail, so both preamplifiers start two inverter delays after cal_ck and stop once valid rises. Nothing
+draws current while cal_ck is low: both tails are off, and the precharged and reset nodes hold the
+second stage off.
 
 xp and xn each drive one equal inverter, and the NOR latch and the valid gate hang on those
 inverters. Loading xp and xn with the latch directly pulled each decision towards the last one by
 about 2 mV. out holds through the precharge. valid rises once either side has fallen and falls in
 the precharge.
+
+The comparator has 70 MOSFETs (56 before the preamplifiers). The 14 added are the NMOS
+preamplifier's precharge, the followers and their resets, the second NMOS pair and the enable gate.
 
 Kickback
 ~~~~~~~~
@@ -77,23 +111,27 @@ Kickback
 The input pairs' channels form when the tails turn on and vanish when they turn off. Without
 countermeasures that drew about 0.2 pC from each input a decision. The replica node (150 Ohm)
 recovers within a nanosecond, but the 5 kOhm reference does not, and at the next decision it sat
-up to 25 mV off its level. Two measures keep the error under 1 mV:
+up to 25 mV off its level. Three measures keep the error under 1 mV:
 
-- Each input also drives a dummy of its pair's size, with source and drain tied to a clock of the
-  opposite sense. The dummy's channel vanishes as the pair's forms, so the two charges cancel at
-  any common mode.
+- Each input also drives a dummy with source and drain tied to a clock of the opposite sense. The
+  dummy's channel vanishes as the pair's forms. The pairs run near threshold and gain far less
+  channel charge than their area suggests, so the dummies are smaller than the pairs (20 um by 2 um
+  NMOS, 14 um by 1 um PMOS).
 - zq_sel puts 5 kOhm (a rppd of 0.75 of a string resistor) between each board pin and its switch,
   and 1 pF on each comparator input, so both inputs see the same source and what is left of the
   kickback settles alike on both. A change of cal_pu moves both inputs with the same 11 ns time
   constant. A code change settles to 1 % within the 8 word clocks before a decision.
+- The tails stop once valid rises. Left on, the NMOS pair's sources fell to ground after the
+  decision and drew a charge that the two sides returned at slightly different rates.
 
 Clocking
 --------
 
 tx_logic makes cal_ck from ck312 while cal_en is high. cal_ck rises 3.2 ns before the word-clock
 edge on which tx_zcal samples cal_out and cal_valid, and falls 1.6 ns after it, so the comparator
-has 3.2 ns to decide and 1.6 ns to precharge. Four inverters take cal_ck to the tails. The
-replicas and the reference are off while cal_en is low (by construction, not simulated by the bench).
+has 3.2 ns to decide and 1.6 ns to precharge. One inverter and the enable gate take cal_ck to the
+NMOS tail, a further inverter to the PMOS tail, three inverters to the resets and four to the
+precharge. The replicas and the reference are off while cal_en is low (by construction, not simulated by the bench).
 
 Note that the first decision after cal_en rises is taken on inputs that are still settling. The
 logic waits 8 word clocks (51 ns) before it uses one.
@@ -111,16 +149,25 @@ sample:
    with the replica at the code nearest 200 Ohm. Each trial clocks the comparator twice at one input
    and reads the second decision at the sample time, and the offset is the node minus the reference
    at the trial's operating point. The decision time is the later of the delays from cal_ck to
-   cal_valid at 1 mV either side of the threshold. A bisection resolves 0.2 mV at the node.
+   cal_valid at 1 mV either side of the threshold. A bisection resolves 0.2 mV at the node. The
+   trials use Gear integration, because a test deck of the comparator stopped on a too small time
+   step with the trapezoidal rule.
 2. ``benches.logic_run.calibrate`` runs tx_zcal in Icarus against the loop model with those figures.
 3. ``benches.impedance`` sweeps the driver over all 64 codes with each pad loaded by 50 Ohm to
    vdd/2. Z_pu = (vdd - V_pad)/I and Z_pd = V_pad/I are read at the codes found, and the worse
    (farther from 50 Ohm) of txp and txn is reported.
 
 Every deck of one run is built from the same netlist, so a mismatch sample draws the same devices
-in each of them. The bench costs about 70 CPU-s for the front end and 52 CPU-s for the driver
-sweep at tt. In a mismatch sample the driver sweep needs gmin stepping at most points and takes
-about 8 CPU-min.
+in each of them. The bench took 77 CPU-s at tt without mismatch, and the tt run with its 8 mismatch
+samples 1765 CPU-s (``signoff sim``, two runs at a time).
+
+The offset bench cmp_offset (``python3 -m benches.cmp_offset``) runs step 1 alone and prints
+offset_lo_mv, offset_hi_mv, their larger (cmp_offset_mv), decision_ns and cpu_s. 8 samples bound
+sigma only to about 1.8 times their own spread, so ``make cmp_offset_mismatch`` runs it over 64
+fixed-seed samples at tt, two at a time, and prints mean, sigma and the band of mean plus or minus
+3 sigma of each offset (``CMP_CORNERS=tt,slow,fast`` adds the corner ends). It carries no row.
+Note that a mismatch sample draws its devices in netlist order, so the cmp_offset and zcal benches,
+whose netlists differ, draw different devices for the same seed.
 
 .. list-table:: Rows of the zcal bench
    :header-rows: 1
@@ -162,7 +209,8 @@ Figures
 -------
 
 From the schematic (no layout is drawn), made by
-``signoff sim signoff/orcfirdriver.toml zcal --corner C --samples 0``:
+``signoff sim signoff/orcfirdriver.toml zcal --corner C --samples 0`` with the preamplifiers in
+place:
 
 .. list-table:: Nominal figures
    :header-rows: 1
@@ -174,7 +222,7 @@ From the schematic (no layout is drawn), made by
    * - zpu, zpd found
      - 25, 24
      - 45, 44
-     - 9, 12
+     - 9, 11
    * - Z_pu, worse leg (Ohm)
      - 50.35
      - 50.16
@@ -182,22 +230,22 @@ From the schematic (no layout is drawn), made by
    * - Z_pd, worse leg (Ohm)
      - 50.12
      - 50.46
-     - 49.97
+     - 50.58
    * - cal_fail, cal_timeout
      - 0, 0
      - 0, 0
      - 0, 0
    * - offset at vdd/4 (mV)
-     - -0.02
-     - -0.13
-     - -0.22
+     - 0.39
+     - 0.29
+     - 0.38
    * - offset at 3 vdd/4 (mV)
-     - -0.25
+     - -0.05
      - 0.03
-     - -0.39
+     - -0.19
    * - decision time at 1 mV (ns)
      - 1.32
-     - 1.91
+     - 1.79
      - 0.97
    * - vref_lo, vref_hi against vdd/4, 3 vdd/4 (mV)
      - 0.80, -0.88
@@ -218,8 +266,8 @@ From the schematic (no layout is drawn), made by
 
 Every search took 110 word clocks, and no corner set cal_fail or cal_timeout.
 
-Mismatch samples at tt, from ``signoff sim signoff/orcfirdriver.toml zcal --corner tt`` (8 samples,
-fixed seeds):
+Mismatch samples at tt, from ``signoff sim signoff/orcfirdriver.toml zcal --corner tt --samples 8``
+(fixed seeds):
 
 .. list-table:: Mismatch figures at tt
    :header-rows: 1
@@ -231,60 +279,86 @@ fixed seeds):
      - offset at vdd/4 (mV)
      - offset at 3 vdd/4 (mV)
    * - 1
+     - 25, 23
+     - 50.70
+     - 50.80
+     - 0.94
+     - -0.02
+   * - 2
      - 24, 24
      - 51.14
-     - 50.20
-     - -0.49
-     - -3.84
-   * - 2
-     - 25, 24
-     - 50.49
-     - 50.18
-     - -0.80
-     - 1.11
+     - 50.29
+     - -1.00
+     - -1.69
    * - 3
-     - 25, 24
-     - 50.54
-     - 50.18
-     - -1.03
-     - 0.44
-   * - 4
-     - 25, 26
-     - 50.45
-     - 49.01
-     - -3.80
-     - -0.55
-   * - 5
-     - 26, 23
-     - 49.83
-     - 50.81
-     - 3.08
-     - 1.48
-   * - 6
-     - 23, 25
-     - 51.62
-     - 49.66
-     - -1.66
-     - -1.85
-   * - 7
      - 24, 24
-     - 51.23
-     - 50.23
-     - -1.70
-     - -2.76
-   * - 8
-     - 26, 23
-     - 49.92
      - 50.91
-     - 0.44
-     - -0.04
+     - 50.23
+     - 0.20
+     - -1.76
+   * - 4
+     - 26, 24
+     - 49.92
+     - 50.25
+     - 1.12
+     - 1.65
+   * - 5
+     - 26, 24
+     - 49.90
+     - 50.29
+     - -0.20
+     - 1.68
+   * - 6
+     - 24, 24
+     - 51.10
+     - 50.27
+     - 0.79
+     - -1.45
+   * - 7
+     - 26, 23
+     - 49.89
+     - 50.80
+     - 0.35
+     - 1.06
+   * - 8
+     - 25, 24
+     - 50.50
+     - 50.20
+     - -0.17
+     - -1.66
 
-Both impedance rows hold in every sample (Z_pu 49.8 to 51.6 Ohm, Z_pd 49.0 to 50.9 Ohm). The
-comparator offset row does not. The larger offset of each sample gives a mean of -1.1 mV and a
-3 sigma band from -8.5 to 6.3 mV against 5 mV. The nominal offsets are under 0.4 mV, so the spread
-comes from the devices' mismatch, and about 2.6 mV of sigma is twice what the input pairs alone
-give. The latch and the second path through mx and my still add their own offset behind too
-little gain. The calibration absorbs it well (4 mV at the node is about 1.8 % of the replica), but
-the row is unmet.
+Both impedance rows hold in every sample (Z_pu 49.9 to 51.1 Ohm, Z_pd 50.2 to 50.8 Ohm). The larger
+offset of each sample stays within 1.8 mV, but the eight values split into two groups of opposite
+sign, so their mean is -0.15 mV and their sigma 1.61 mV. The band of mean plus or minus 3 sigma,
+-4.99 to 4.68 mV, meets the 5 mV of zcal_comparator_offset by 0.01 mV only. Decision times under
+mismatch were 1.30 to 1.34 ns at tt.
 
-Decision times under mismatch were 1.29 to 1.35 ns at tt.
+The 64-sample run (``make cmp_offset_mismatch``, schematic, tt) gives a firmer figure:
+
+.. list-table:: Offset over 64 fixed-seed samples at tt
+   :header-rows: 1
+
+   * - offset
+     - mean (mV)
+     - sigma (mV)
+     - 3 sigma band (mV)
+   * - at vdd/4
+     - 0.17
+     - 0.72
+     - -2.00 to 2.34
+   * - at 3 vdd/4
+     - 0.15
+     - 1.22
+     - -3.52 to 3.82
+   * - larger of the two
+     - 0.21
+     - 1.30
+     - -3.70 to 4.12
+
+The decision time was at most 1.36 ns, and the run took 2656 CPU-s (22 minutes on two cores).
+3 vdd/4 keeps the larger sigma, because the NMOS preamplifier's gain has mostly collapsed by the
+time its followers conduct (Design notes, section Calibration front end). The zcal and cmp_offset
+benches draw different devices for the same seed, and a change to another cell of the zcal netlist
+can redraw them, because the draws follow the order of the devices in the netlist. The 8-sample row
+should therefore be expected anywhere in a band like the 64-sample one, and another draw can miss
+it by a little.

@@ -477,12 +477,92 @@ Comparator offset row missed (three attempts)
    2. 2 um tail, latch 4 um by 0.5 um (NMOS and PMOS): sample 1 gave -5.0 mV at 3 vdd/4 and
       -1.0 mV at vdd/4 (one sample, offset bisection only).
    3. 1.5 um tail, latch NMOS 4 um by 0.5 um, PMOS 4 um by 0.26 um, faster clock and valid stages
-      (the design as committed): 8 samples, mean -1.1 mV, 3 sigma band -8.5 to 6.3 mV. Missed.
+      (the StrongARM without preamplifiers): 8 samples, mean -1.1 mV, 3 sigma band -8.5 to 6.3 mV.
+      Missed.
 
    A fourth try, latch and mx, my all 8 um wide, moved the two worst samples from -3.84 to
    -2.03 mV (sample 1, 3 vdd/4) and from -3.80 to -3.37 mV (sample 4, vdd/4) in the offset
    bisection alone. It was not run over 8 samples or the corners, so it is not in the design.
    The impedance rows under mismatch hold with margin (49.0 to 51.6 Ohm).
+
+Preamplifier design in a test deck
+   The preamplifiers were sized in a test deck of zq_cmp alone (schematic, not kept in the project),
+   fed from two ideal sources through 5 kOhm and 1 pF each as zq_sel presents them, with the
+   offset bisected to 0.08 mV over two clocks. Its figures below are over 8 to 24 fixed seeds at
+   tt, so their sigmas are good to about 20 %. A split by device group switched the kit's
+   mismatch off (mm_ok=0) on every device outside the group. The StrongARM without preamplifiers
+   gave 2.3 mV (vdd/4) and 3.6 mV (3 vdd/4) of sigma over 16 seeds there.
+
+Double-tail second stage decided backwards
+   Symptom: with a double-tail latch (outputs held by devices gated from the preamplifiers) the
+   decision was reversed at vdd/4, with PMOS holding devices also at both common modes at fast.
+   Cause: the holding devices' gates moved by 0.8 V in 0.2 ns, and their gate-drain charge on the
+   latch outputs outweighed the difference of their currents. With small NMOS holding devices the
+   polarity was right, but over 8 seeds they gave 3.6 mV and the latch PMOS, which act as that
+   stage's current sources, 4.6 mV of sigma at 3 vdd/4. Dropped: the StrongARM stays as the second
+   stage, entered through NMOS pairs that turn on from off.
+
+NMOS preamplifier ran out of headroom
+   Symptom: at 3 vdd/4 the PMOS followers contributed 0.8 mV (24 seeds, 32 um by 0.5 um) and 1.0 mV
+   (16 seeds, 16 um by 0.5 um) of sigma, as if the NMOS preamplifier ahead of them had no gain.
+   Cause: the NMOS pair's sources sit near 0.45 V, so na and nb keep it saturated only down to
+   about 0.55 V, and the followers conduct only below vdd less a PMOS threshold (0.8 V at tt, 0.65
+   V at slow). The preamplifier's gain peaked at about 4.5 and had fallen to 1.5 by the time ha and
+   hb reached the NMOS threshold. Wider followers added their gate capacitance to na and nb just as
+   they turned on. Not fixed: followers on their own nodes ha and hb (instead of the PMOS pair's)
+   and a 2 um tail are the best found, and 3 vdd/4 keeps the larger sigma (1.2 mV against 0.7 mV at
+   vdd/4 over 64 samples, below). A longer and narrower NMOS pair, a 1 um tail (0.77 mV over 12
+   seeds but 2.5 ns to valid at slow), always-on loads on na and nb and a capacitive kick on tn
+   were each worse on offset or time.
+
+StrongARM on a weak tail
+   Symptom: the NMOS pair directly on p and q with a 0.5 um tail left xp and xn near 0.8 V for
+   about 1 ns at 3 vdd/4. With a second, delayed tail for the regeneration, 12 seeds gave 2.3 to
+   2.5 mV of sigma at 3 vdd/4. Cause: the latch current runs through the pair's own tail, and
+   under the latch NMOS the pair goes into triode, where the latch NMOS mismatch passes almost
+   one to one. Dropped.
+
+NMOS preamplifier not reset
+   Symptom: with 1.5 um precharge devices on na and nb, the nominal offset at 3 vdd/4 moved to
+   -1.4 mV and some trials never raised cal_valid. Weak always-on loads in place of the precharge
+   left na at 0.38 V at the next clock. Cause: the precharge also recharges tn through the pair,
+   and tn holds about 1.8 pF of pair gate. Fix: 4 um precharge devices.
+
+Kickback after the decision
+   Symptom: in zq_sweep (tt, slow, fast, no mismatch) the nominal offset at 3 vdd/4 was -1.46,
+   -0.58 and -2.18 mV, against under 0.4 mV before, and did not move with the dummy size. In the
+   test deck, 5.2 kOhm against 5 kOhm gave +1.45 mV at 3 vdd/4 (old comparator: -0.20 mV). Cause:
+   the NMOS tail kept pulling tn to ground after the decision, so the pair drew up to 140 mV of
+   common mode from both inputs, which the replica and reference sides returned at slightly
+   different rates before the next decision. Fix: the tails stop once valid rises (enable gate, 6
+   devices). Test deck with 5.2 and 5 kOhm and smaller dummies: +0.27 to +0.51 mV at 3 vdd/4, -0.27
+   to -0.35 mV at vdd/4 over the three corners. zcal bench afterwards: -0.05 (tt), +0.03 (slow) and
+   -0.19 mV (fast) at 3 vdd/4. Before Gear integration (below), fast gave -0.39 mV after 2, 3 and 8
+   clocks alike, so nothing builds up from one decision to the next. Driving the enable from the
+   first clock inverter won back the time it cost (1.94 to 1.78 ns to valid at slow in the test
+   deck).
+
+Time step too small in an offset trial
+   Symptom: one trial of the test deck (seed 8, 3 vdd/4, 1 mV below threshold) stopped with
+   "Timestep too small" at inp. Fix: the offset trials of zq_sweep run with Gear integration. On
+   zq_sweep the offsets stayed within one bisection step (0.2 mV) at tt and fast, and the decision
+   time fell by 0.02 ns.
+
+Comparator offset row with the preamplifiers
+   Row zcal_comparator_offset, as above. Attempts on the design with preamplifiers:
+
+   1. The design as committed (NMOS pair 48 um by 2 um on a 2 um tail, PMOS pair 48 um by 1 um,
+      followers 32 um by 0.5 um, tails released on valid): 8 samples at tt, larger offsets from
+      -1.76 to 1.68 mV, mean -0.15 mV, sigma 1.61 mV, band -4.99 to 4.68 mV. Met, by 0.01 mV.
+      The 64-sample run of cmp_offset at tt gave mean 0.21 mV, sigma 1.30 mV and a band of -3.70
+      to 4.12 mV (at vdd/4 sigma 0.72 mV, at 3 vdd/4 1.22 mV), in 2656 CPU-s. The impedance rows
+      under mismatch held (Z_pu 49.9 to 51.1 Ohm, Z_pd 50.2 to 50.8 Ohm), and every zcal row held
+      at tt, slow and fast with decision times of 1.32, 1.79 and 0.97 ns.
+
+   The margin on the 8 samples is set by the draw: the eight larger offsets fall in two groups
+   near plus and minus 1.6 mV, which gives a sigma above the 64-sample one. 3 vdd/4 carries most of
+   it (see NMOS preamplifier ran out of headroom, above), and the NMOS pair alone gives 0.56 mV
+   of it.
 
 Clock interface
 ---------------
