@@ -203,9 +203,17 @@ whose netlists differ, draw different devices for the same seed.
      - mean and 3 sigma within 5 mV
      - 8 samples at tt
 
+The reference string has a bench of its own (``benches/zq_vref.sp``), an operating point that reads
+both taps against vdd/4 and 3 vdd/4 with the string on and the supply current with it cut. Its row
+zq_vref_level allows 3 mV, about 1.4 % of the impedance that the search finds. The schematic gave
+-0.88, -1.00 and +0.85 mV at tt, slow and fast (``signoff sim signoff/orcfirdriver.toml zq_vref
+--corner C``), with 44.7, 38.0 and 52.5 uA on and 1.6 to 2.9 nA cut.
+
 The planted fault ``tests/faults/zq_vref_top_resistor.patch`` draws the top resistor of zq_vref
-83 um long, so vref_hi sits near 0.79 vdd. Its row is zcal_pullup. Applied to a copy and run at tt
-only (``--samples 0``), it gave Z_pu = 40.6 Ohm at zpu = 47, so the row failed.
+83 um long, so vref_hi sits near 0.79 vdd. Applied to a copy and run at tt only (``--samples 0``),
+it gave Z_pu = 40.6 Ohm at zpu = 47 in the zcal bench, and vref_hi 44.7 mV high in the zq_vref
+bench, whose row zq_vref_level is now the fault's target because it decides in an operating point
+instead of two impedance sweeps.
 
 Figures
 -------
