@@ -451,16 +451,6 @@ Planted fault on the short-channel model eye
    port list of seg_select. It was checked to apply with ``patch -p1 --dry-run``, and the faulted
    model bench was not run again.
 
-Planted fault on a bench of its own
-   Symptom: the seg_select fault reran the model bench at every corner, 8 to 14 minutes of wall
-   time a corner, and signoff runs the faults one after another once every other check is done.
-   Fix: the seg_select bench (``benches/seg_select.sp``) holds segments of weight 1 and 16 with
-   each select set and clear under both data cases and prints the worst distance of gp and gn from
-   the level of the input that the select passes (row seg_select_route, at most 50 mV). The
-   operating point alone decides it. Without the fault it gave 0.0001 mV at tt, and with the patch
-   applied to a copy 1140 mV at slow (``signoff sim ... seg_select --corner slow``), in under a
-   second of CPU time each. The fault now aims at that row.
-
 Static inversions in every segment
    Symptom: seg_select made selb, oeb and cpu0..cpu5 from sel, oe and zpu0..zpu5 with eight
    minimum inverters in each of the 18 segments, 288 of the driver's 1404 MOSFETs. All of them are
