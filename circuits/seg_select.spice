@@ -19,9 +19,12 @@ xtpd tph tapn vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u $ fanout of about 3.5
 xtps xp selb tph vdd sg13_lv_pmos w={1.08u*drive} l=0.13u $ twice the data device, static
 xtnd tnl tapn vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
 xtns xp sel tnl vss sg13_lv_nmos w={0.54u*drive} l=0.13u
-xmpd mph mainn vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u
+* Main's data devices are skewed by 3 %, the txp half's pmos narrower and nmos wider and the txn
+* half's the other way. That makes main's pad pulse about 6 ps shorter at slow, where the drawn
+* tap_main left it up to 12 ps long in long mode.
+xmpd mph mainn vdd vdd sg13_lv_pmos w={0.5238u*drive} l=0.13u
 xmps xp sel mph vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
-xmnd mnl mainn vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
+xmnd mnl mainn vss vss sg13_lv_nmos w={0.2781u*drive} l=0.13u
 xmns xp selb mnl vss sg13_lv_nmos w={0.54u*drive} l=0.13u
 xgpp gp xp vdd vdd sg13_lv_pmos w={1.07u*drive} l=0.13u $ fanout of 2.5 into the data switches, for fast gate edges
 xgpn gp xp vss vss sg13_lv_nmos w={0.53u*drive} l=0.13u
@@ -33,9 +36,9 @@ xtpdn tnh tap vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u $ as the txp half, fr
 xtpsn xn selb tnh vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
 xtndn tnln tap vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
 xtnsn xn sel tnln vss sg13_lv_nmos w={0.54u*drive} l=0.13u
-xmpdn mnh main vdd vdd sg13_lv_pmos w={0.54u*drive} l=0.13u
+xmpdn mnh main vdd vdd sg13_lv_pmos w={0.5562u*drive} l=0.13u
 xmpsn xn sel mnh vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
-xmndn mnln main vss vss sg13_lv_nmos w={0.27u*drive} l=0.13u
+xmndn mnln main vss vss sg13_lv_nmos w={0.2619u*drive} l=0.13u
 xmnsn xn selb mnln vss sg13_lv_nmos w={0.54u*drive} l=0.13u
 xgnp gn xn vdd vdd sg13_lv_pmos w={1.07u*drive} l=0.13u
 xgnn gn xn vss vss sg13_lv_nmos w={0.53u*drive} l=0.13u

@@ -724,14 +724,28 @@ Late select edges through ckb, and the long-mode pulses
      clocks' high time at slow grows by about 0.6 ps: slow 8.45 and 10.04 (796 CPU s), tt 6.91 and
      8.17 (749 CPU s), fast 4.08 and 3.63 (705 CPU s).
 
-   Still open: pulse width error at slow, 10.04 ps against 10 ps, set by main's long-mode pulse
-   through do (410.0 ps against 407.9 ps through de). That pulse lasts for the high time of ci_n at
-   main's mux plus main's own rise and fall difference at the pad, about 8.5 ps in long mode and
-   -1.6 ps in short mode at slow. The clock can move it by 1 to 2 ps at most before the short-mode
-   pulses of pre2 and pre1 through do (392 ps at slow) leave their window, so the remedy lies in
-   the drawn tap_main or in the code dependence of the driver's edges. The clock bench still gives
-   clock_margin of 274, 316 and 248 ps at slow, tt and fast with the final blocks (250, 229 and 227
-   CPU s).
+   The clock bench still gave clock_margin of 274, 316 and 248 ps at slow, tt and fast with these
+   blocks (250, 229 and 227 CPU s).
+
+   Attempts 4 and 5 are on the merged design, with code_bus, the damped ladder and the comparator's
+   preamplifiers in the slice:
+
+   - Attempt 4, attempt 3 with code_bus: slow 9.99 and 11.89 (tt 5.98 and 9.04). The worst widths
+     at slow were main's long-mode pulses (411.9 ps through do, 409.9 ps through de) and the
+     short-mode pre1 and pre2 through do (389.9 and 390.1 ps). Widths at slow by mode and sign
+     showed the pattern: in long mode the taps of positive sign came 2 to 12 ps long and those of
+     negative sign 0 to 5 ps short, in short mode the other way round, by 2 to 10 ps. The idle taps
+     hold the pad at a level that depends on the mode, and the pulsed tap's switches work from it.
+   - Attempt 5, main's data devices in seg_select skewed by 3 % (the txp half's pmos narrower and
+     nmos wider, the txn half's the other way), which shortens main's pad pulse alone, and the
+     side-tap predriver's skew cut from 1.2 % to 0.5 %, which lengthens the pulse of a high mux
+     output by 1.5 ps and shortens that of a low one. Two trials at slow first gave main's pulse
+     19 to 20 ps shorter with a 10 % skew and 35 to 37 ps with 18 %, so 3 % was taken. Slow 8.41 and
+     8.93 (869 CPU s), tt 6.26 and 6.22 (903 CPU s), fast 4.58 and 5.04 (903 CPU s). Met at every
+     corner, with return loss and de-emphasis unchanged to the printed digits at slow.
+
+   The worst width at slow is now long-mode post1 through de (408.9 ps), and the worst edge the
+   short-mode post2 rise through do.
 
 Clock buffer
 ------------
