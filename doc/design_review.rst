@@ -9,12 +9,17 @@ against the model at each corner, and the changed parts of the plan were read
 once more (L1 to L5, E1 to E3). The calibration front end as built (selector,
 comparator input stage, comparator clock) was then read by one reader who had
 only the specification and that part of the plan, and who worked concrete cases
-through it (V1 to V4).
+through it (V1 to V4). After the drawn lane, the slice as built and a
+clean-clone run were read once more (D1 to D6), and the plan's changed parts
+(sign-off order, the damped ladder, clk_buf alignment, the comparator's
+preamplifier, training, more drawn blocks) by one reader who had no part in
+them (T1 to T5).
 
 Each finding below states the case that fails, how much it matters, what the
 design does about it, and the test or run that covers it. A cover marked
-pending names a part that is not built yet, and the same item stands in
-``signoff/pending``.
+pending names a part that is not built yet. Where that part is a figure of the
+specification, the same item stands in ``signoff/pending``. Training, which
+the specification names as later work, is not built yet.
 
 Findings
 --------
@@ -113,8 +118,9 @@ Findings
      - medium
      - Faults aim at short benches (zcal, driver, model, the drawn block's
        row), never at the lane.
-     - the logic fault (logic bench) and the calibration-circuit fault (zcal
-       row) aim at short benches; the model and layout faults are pending.
+     - the logic fault (logic bench), the reference fault (zq_vref bench),
+       the circuit fault that moves a model row (short_eye_model, model
+       bench) and the layout fault (tap_main's lvs).
    * - C1
      - The pull-up replica is calibrated against the 7-unit pull-down
        replica, which then carries 3 vdd/4, three times its calibrated drop.
@@ -277,3 +283,98 @@ Findings
      - Budgeted: the board resistors must return to the slice's own supply
        pins. Not simulated.
      - none; the bench ties both to one supply.
+   * - D1
+     - clk_buf made outb through a pass gate and one inverter, so it crossed
+       5 to 7 ps after out at slow. Edges launched through ckb came late: tap
+       skew 11.1 ps and pulse width error 18.4 ps at slow against 10.
+     - high
+     - The pass gate and an inverter each drive an equal second stage, a
+       latch joins the two, and equal output stages in fingers follow. out
+       and outb cross within 2 ps at every corner into the slice's loads.
+     - clk_buf_crossing at every corner (1.43, 1.08 and 1.30 ps at tt, slow
+       and fast); ``make clk_buf_mismatch`` (64 samples, worst 4.74 ps, in
+       the design notes); tap_skew and pulse_width_error at every corner.
+   * - D2
+     - seg_select made its static code inversions (zpu, oe, sel) in each of
+       the 18 segments, 288 of the driver's 1404 MOSFETs, and the lane
+       evaluated every one at every time point.
+     - medium
+     - code_bus makes each inversion once for the driver. The unit is drawn
+       as five fixed cells (sst_unit1 to sst_unit16) with the sizes that the
+       parameter arithmetic gave.
+     - the lane prints the slice's MOSFETs (2060 before, 1904 after);
+       tests/test_devices.py; every zcal row and the trim rows at every
+       corner.
+   * - D3
+     - The lanes started last, 16 and 30 to 35 minutes into sign-off, since
+       signoff starts its runs in the order of the rows.
+     - high
+     - The locked rows list the lanes first, then the flow, then the short
+       benches. Each planted fault aims at the cheapest row that catches it.
+     - the clean-clone CI run and its timeline in the design notes
+       (sign-off time).
+   * - D4
+     - The ladder rang at its section resonance, which added 874 time points
+       and 442 rejected steps to 50 bits of lane.
+     - medium
+     - A series R-C damper (100 Ohm with 113 fF long, 102 fF short) across
+       every section's inductance, with the model's S21 built from the
+       same file and the skin term refitted.
+     - channel rows and channel_ladder_pulse (1.91 % long, 1.05 % short);
+       the lane's cpu_s at every corner.
+   * - D5
+     - The comparator's 3-sigma offset band was -8.5 to +6.3 mV against
+       5 mV, and no preamplifier had been tried.
+     - medium
+     - Complementary clocked, integrating preamplifiers ahead of the
+       StrongARM, tails released once valid rises.
+     - zcal_comparator_offset (8 samples at tt); ``make
+       cmp_offset_mismatch`` (64 samples, in the design notes).
+   * - D6
+     - The T/2 set's price (S of 4.46 against 3.59 for a T-spaced set on the
+       long channel) is printed, but not what it buys in eye, edge spread
+       and timing margin. The codes were solved before tap_main was drawn.
+     - medium
+     - The two sets side by side at every corner, and the codes solved
+       again on the extracted block.
+     - pending, with training (later work).
+   * - T1
+     - A plain resistor k Z0 across each section's inductance adds about
+       51/k dB at 1.25 GHz on the long channel, so damping to a Q of 2 would
+       add about 13 dB of loss.
+     - high
+     - A series R-C damper with its corner near the section resonance, in
+       the model's S21 too, skin and dielectric terms fitted with it.
+     - channel rows (long 13.99 dB, short 3.99 dB at 1.25 GHz; crosstalk
+       -30.1 and -30.0 dB) and channel_ladder_pulse.
+   * - T2
+     - Trained sets differ by corner, so a trained set proves no single
+       code set on both channels.
+     - high
+     - The binding lanes run the stored set (preset 0) at every corner, and
+       one lane of the project's own runs the trained set at slow.
+     - the binding lanes run the stored sets at every corner; the trained
+       lane is pending, with training (later work).
+   * - T3
+     - A PRBS15 period does not fit the training wait, and a one-sided
+       count ranks an asymmetric eye above a larger one.
+     - medium
+     - 4096-bit window inside the wait, a two-sided count and a failing
+       count.
+     - pending, with training (later work).
+   * - T4
+     - One preamplifier cannot serve both common modes, and 8 samples do
+       not show 3 sigma.
+     - medium
+     - A preamplifier for each search, offsets at both common modes, and a
+       64-sample make run.
+     - zcal_comparator_offset (the larger of the two searches per sample);
+       ``make cmp_offset_mismatch`` (both searches, 64 samples).
+   * - T5
+     - If every preset needed tap responses of its own, each corner would
+       need 16 more driver runs.
+     - medium
+     - Counts reuse the mode's responses, the binding lanes need no counts,
+       and the model's planted fault aims at a row without presets.
+     - the binding lanes and the model fault's row (short_eye_model) need no
+       presets; the counts are pending, with training (later work).
