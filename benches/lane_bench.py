@@ -180,11 +180,15 @@ def lane_deck(pins, byte_values, aggressors, t_stop, channel="long"):
     # and 10 ps over the first 50 bits of the long lane at tt, slow and fast, and within 7.1 mV, about
     # 1 % of its eye, on the short lane. At slow KLU starts the short lane from another state of
     # its latches, which the lead-in flushes.
+    # The operating point comes from a 100 ns ramp in 1 ns steps (optran), without gmin or source
+    # stepping. Source stepping failed on the long lane at slow and fast after about 2100
+    # iterations, each refactoring the KLU matrix, and cost 250 to 300 CPU-s before ngspice's own
+    # ramp took over.
     options, step = "trtol=14 klu gminsteps=0", "12p"
     lines += [".save v(fvp) v(fvn) i(vslice)",
               f".options {options}",
               f".tran {step} {t_stop:.4g}",
-              ".control", "run",
+              ".control", "optran 0 0 0 1n 100n 0", "run",
               "wrdata far.txt v(fvp)-v(fvn) i(vslice)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

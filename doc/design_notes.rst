@@ -290,6 +290,31 @@ Long lane with the damped ladder
    margin to 720 CPU-s is 2 % at tt, less than the scatter of a shared machine, so a run on a
    busier machine, as in CI with seven lanes at once, may still go over it.
 
+Operating point of the long lane at slow and fast
+   Symptom: with the new clk_buf and the comparator's preamplifiers the long lane took 731 CPU-s at
+   slow and 771 at fast for 169 bits (``signoff sim signoff/orcfirdriver.toml lane --corner C``,
+   other simulations on the machine), over the 720 it may cost. In our copy of the slow deck, cut
+   to 20 ns and run with ``rusage all``, the whole run took 461 s of analysis, the transient only
+   146 s. Cause: source stepping failed after about 2100 iterations, and under KLU each of them
+   refactored the matrix (274 s of factor time against 11 s for the 9866 transient iterations).
+   ngspice's own transient operating point, a 10 us ramp in 100 ns steps, then succeeded. The fast
+   deck did the same (297 s to its first time point). Fix: the lane deck goes straight to a 100 ns
+   ramp in 1 ns steps (``optran 0 0 0 1n 100n 0``). Its operating point took 61 s at slow, 75 s at
+   fast and 75 s at tt on the long lane and 21 to 28 s on the short lane, against 326, 297 and, for
+   the short lane at slow, 30 s. The default ramp alone (100 ns steps) failed with a time step too
+   small, and so did the default path with trtol at its default of 7, in the transient operating
+   point.
+
+   The two operating points hold different states in the serializer, retimer and comparator
+   latches and in floating nodes of idle stacks, which the data replace within the lead-in. Run side
+   by side over 40 ns at slow, the far ends then differ by a slowly falling offset, 9.3 mV at 16 ns
+   and 4.6 mV at 36 ns, and a 1 us ramp gave the same offset within 0.5 mV. A whole slow lane with
+   the ramp gave 717 CPU-s under heavier load (load average near 8, where a lane iteration costs
+   17 to 19 ms against 12.5), 0 errors, eye 148.0 mVppd and 0.675 UI (166.5 mVppd and 0.690 UI
+   without it) and a model agreement of 1.8 % (9.6 %). The same deck with a different stop time
+   moved the far end by up to 30 mV after 8 ns, so the eye height of this lane is good to about
+   that much at trtol=14, whatever the operating point.
+
 Short-channel lane
    No design failure was met. The short lane met its four rows at tt, slow and fast, with
    the short-mode codes and trim that tx_logic sets at the corner and the extracted tap_main. Its
