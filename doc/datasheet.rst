@@ -626,7 +626,27 @@ specification's.
      - zcal
      - 
      - met
-   * - zcal_comparator_offset (own)
+   * - zq_vref_level (own)
+     - error of the farther reference tap from vdd/4 or 3 vdd/4 with the string on, transistors (mV)
+     - -3 to 3
+     - -0.88
+     - -1.00
+     - 0.85
+     - transistors
+     - zq_vref
+     - 
+     - met
+   * - clk_buf_crossing (own)
+     - worst 50 % crossing of clk_buf's outb from out on either edge, each of the slice's six buffers into its loads, transistors (ps)
+     - at most 2
+     - 1.43
+     - 1.08
+     - 1.30
+     - transistors
+     - clk_buf
+     - 
+     - met
+   * - zcal_comparator_offset
      - comparator offset of the larger of the two searches with the selector and reference, 3 sigma over mismatch (mV)
      - -5 to 5
      - mean -1.1, 3-sigma band -8.50 to +6.34 over 8 samples
@@ -636,7 +656,7 @@ specification's.
      - zcal
      - 
      - missed (pending)
-   * - tap_skew (own)
+   * - tap_skew
      - worst 50 % crossing of any tap's rising or falling pad edge from its T/2 slot, stored codes of both modes, transistors (ps)
      - at most 10
      - 6.42
@@ -646,7 +666,7 @@ specification's.
      - driver
      - 
      - missed (pending)
-   * - pulse_width_error (own)
+   * - pulse_width_error
      - worst error of any tap's one-UI pad pulse width from 400 ps, stored codes of both modes, transistors (ps)
      - at most 10
      - 6.73
@@ -656,7 +676,7 @@ specification's.
      - driver
      - 
      - missed (pending)
-   * - clock_margin (own)
+   * - clock_margin
      - distance of the bench's ck625 and ck312 phase from the nearer edge of the window against cki in which ser_8to2 and tap_retimer keep the bit order, transistors (ps)
      - at least 150
      - 320
@@ -666,7 +686,7 @@ specification's.
      - clock
      - 
      - met
-   * - lane_short_prbs (own)
+   * - lane_short_prbs
      - PRBS7 errors over the short channel with both aggressors, short-mode codes, whole transistor lane
      - at most 0
      - 0
@@ -676,7 +696,7 @@ specification's.
      - lane_short
      - 128 of 167
      - met
-   * - lane_short_bits (own)
+   * - lane_short_bits
      - bits compared, PRBS7 over the short channel with both aggressors, short-mode codes, whole transistor lane
      - at least 127
      - 128
@@ -686,7 +706,7 @@ specification's.
      - lane_short
      - 128 of 167
      - met
-   * - lane_short_eye_height (own)
+   * - lane_short_eye_height
      - far-end eye height, short channel with both aggressors, short-mode codes, whole transistor lane (mVppd)
      - at least 250
      - 678.7
@@ -696,7 +716,7 @@ specification's.
      - lane_short
      - 128 of 167
      - met
-   * - lane_short_eye_width (own)
+   * - lane_short_eye_width
      - far-end eye width, short channel with both aggressors, short-mode codes, whole transistor lane (UI)
      - at least 0.450
      - 0.957
