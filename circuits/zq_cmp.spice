@@ -27,8 +27,8 @@ xdsp dsn ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdsn dsn ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdpp dsp ck2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdpn dsp ck2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xk1 dsn inp dsn vss sg13_lv_nmos w=20u l=2u ng=8 $ inputs within 8 mV of their level at the decision, tt
-xk2 dsn inn dsn vss sg13_lv_nmos w=20u l=2u ng=8
+xk1 dsn inp dsn vss sg13_lv_nmos w=30u l=2u ng=8 $ set on the 192 um pair, 0.2 mV nominal offset at 3 vdd/4, tt
+xk2 dsn inn dsn vss sg13_lv_nmos w=30u l=2u ng=8
 xk7 dsp inp dsp vdd sg13_lv_pmos w=14u l=1u ng=8 $ a third of the pair, set at tt the same way
 xk8 dsp inn dsp vdd sg13_lv_pmos w=14u l=1u ng=8
 
@@ -45,19 +45,21 @@ xg5 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ only the PMOS tail's gate
 xg6 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS PREAMPLIFIER
-* na and nb start at vdd and integrate the pair's current. At 3 vdd/4 the pair's sources sit near
-* 0.45 V, so the pair only stays saturated while na and nb are above about 0.55 V.
-xtn tn en vss vss sg13_lv_nmos w=2u l=0.13u $ 1 um gave more gain but 2.5 ns to valid at slow
-xm1 na inp tn vss sg13_lv_nmos w=48u l=2u ng=8 $ 96 um2, 0.56 mV sigma of pair offset
-xm2 nb inn tn vss sg13_lv_nmos w=48u l=2u ng=8
-xpa na ckd vdd vdd sg13_lv_pmos w=4u l=0.13u $ also recharges tn, about 1.8 pF of pair gate
+* na and nb start at vdd and integrate the pair's current, and the gain at a given fall of na and nb
+* grows with the pair's gm/I. The pair is therefore wide and short enough to run near weak inversion
+* on the tail's current. Its sources then sit above 0.5 V at 3 vdd/4, so it stays saturated only
+* while na and nb are above about 0.65 V.
+xtn tn en vss vss sg13_lv_nmos w=2u l=0.13u $ 1.5 um gave more gain but 2.03 ns to valid at slow
+xm1 na inp tn vss sg13_lv_nmos w=192u l=1u ng=24 $ 192 um2, 0.40 mV sigma of pair offset
+xm2 nb inn tn vss sg13_lv_nmos w=192u l=1u ng=24
+xpa na ckd vdd vdd sg13_lv_pmos w=4u l=0.13u $ also recharges tn through the pair's gate
 xpb nb ckd vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * The NMOS preamplifier's outputs fall, so PMOS devices turn them into rising nodes ha and hb. They
-* start to conduct once na or nb is a PMOS threshold below vdd, which leaves them about 0.25 V of
-* swing at tt before the pair above loses its headroom.
-xmx hb na vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ wide, so ha and hb cross the NMOS threshold in time
-xmy ha nb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+* start to conduct once na or nb is a PMOS threshold below vdd, which leaves them little swing
+* before the pair above loses its headroom.
+xmx hb na vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4 $ wide, so ha and hb rise while the pair still has gain
+xmy ha nb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=4
 xrha ha ckb vss vss sg13_lv_nmos w=2u l=0.13u $ reset to ground while ck is low
 xrhb hb ckb vss vss sg13_lv_nmos w=2u l=0.13u
 
