@@ -974,6 +974,58 @@ Comparator offset row with the preamplifiers
    it (see NMOS preamplifier ran out of headroom, above), and the NMOS pair alone gives 0.56 mV
    of it.
 
+   With the driver cells of today's netlist the 8 samples draw other devices, and the same design
+   gave a band of -5.22 to +4.94 mV (mean -0.14 mV, sigma 1.56 mV at 3 vdd/4 and 0.73 mV at vdd/4),
+   so the row was missed by 0.22 mV (``signoff sim signoff/orcfirdriver.toml zcal --corner tt
+   --samples 8``, schematic).
+
+   2. NMOS pair 192 um by 1 um, followers 48 um by 0.5 um, NMOS kickback dummies 30 um by 2 um
+      (NMOS preamplifier gain at 3 vdd/4, below): band -3.93 to +3.63 mV over the same 8 samples,
+      mean -0.15 mV and sigma 1.26 mV of the larger offset (1.09 mV at 3 vdd/4, 0.69 mV at vdd/4).
+      Met, by 1.07 mV. The larger offsets lie between -1.98 mV (sample 5, 3 vdd/4) and +1.50 mV
+      (sample 7, vdd/4), so vdd/4 now sets some of them. Figures of every zcal row at the three
+      corners are in the Comparator section of the calibration document.
+
+NMOS preamplifier gain at 3 vdd/4
+   Symptom: at 3 vdd/4 the test deck (Preamplifier design in a test deck, above, seeds 1 to 16 at
+   tt, trapezoidal rule) gave 0.85 mV of sigma, of which the followers alone gave 0.77 mV, the NMOS
+   pair alone 0.60 mV and the second pair on ha and hb 0.26 mV. Cause: with 2 mV at its inputs the
+   48 um by 2 um pair's gain on na and nb peaked near 4 with na at 1.0 V and had fallen to 1.1 when
+   ha reached the NMOS threshold. The followers' gate capacitance grows as they turn on, and the
+   pair leaves saturation about 0.2 V above its sources, so the followers see little of that gain.
+   Fix: a wider, shorter pair of twice the area, nearer weak inversion, with wider followers.
+   Figures of the test deck at 3 vdd/4 (sigma of all devices, of the followers alone and of the
+   pair alone, then the delay to valid at slow with 1 mV):
+
+   - as committed: 0.85, 0.77, 0.60 mV, 1.77 ns
+   - followers 32 um by 0.35 um: 0.94 mV, 1.64 ns; by 1 um: 0.78 mV, 2.21 ns
+   - second pair on ha and hb 4 um wide: 0.93 mV, 1.76 ns
+   - tail 1.5 um: 0.77, 0.62, 0.58 mV, 1.94 ns
+   - precharge of na and nb released by ck2, two stages earlier: 0.82 mV, 1.77 ns (the tail still
+     has to pull tn down against the pair's gate, so na does not fall sooner)
+   - pair 96 um by 1 um: 0.87, 0.69, 0.62 mV, 1.62 ns; 128 um by 1 um: 0.81, 0.68, 0.55 mV, 1.71 ns;
+     96 um by 1.5 um: 0.79 mV, 1.80 ns
+   - pair 128 um by 1 um on a 1.5 um tail: 0.67, 0.53, 0.51 mV, 1.89 ns; on 1.25 um: 0.61 mV,
+     2.01 ns; with 48 um followers: 0.55, 0.43, 0.50 mV, 1.93 ns; with 64 um followers: 0.51 mV, 1.97 ns
+   - pair 192 um by 1 um on a 1.5 um tail: 0.55, 0.45, 0.40 mV, 2.03 ns; on the 2 um tail: 0.69,
+     0.58, 0.44 mV, 1.83 ns; with 48 um followers: 0.55, 0.45, 0.41 mV, 1.85 ns (taken, here
+     still with the 20 um dummies)
+   - 128 um by 1.5 um pair on a 1.5 um tail: 0.57 mV, 2.09 ns
+
+   Over seeds 1 to 24 the same deck gave 0.61 mV at 3 vdd/4 against 1.00 mV before, and 0.97
+   against 0.99 mV at vdd/4, whose path did not change. Two changes of topology were tried in probe
+   runs only. Diode-connected PMOS loads of 8 um by 0.5 um on na and nb did not hold them up (na
+   still fell to 0.49 V by 1.2 ns at tt), and a load strong enough would add its gate to na and
+   nb. PMOS cascodes with their gates on vss between the followers and ha, hb moved the followers'
+   Miller step from ha and hb onto the cascode sources, and ha then started to rise later.
+
+Kickback of the wider NMOS pair
+   Symptom: with the 192 um pair and the old 20 um dummies the nominal offset at 3 vdd/4 moved from
+   -0.05 to -0.40 mV in the cmp_offset bench at tt (lo +0.35 mV). Cause: twice the pair's gate area
+   draws more channel charge when the tail turns on. Fix: NMOS dummies 30 um by 2 um, which gave
+   -0.20 mV at 3 vdd/4 and +0.15 mV at vdd/4, one bisection step from zero. They cost about 0.05 ns
+   of decision time at tt (1.32 to 1.36 ns).
+
 Clock interface
 ---------------
 
