@@ -72,10 +72,10 @@ of adding to the input pairs'.
      - 48 um by 1 um pair on a 1.5 um tail, resets to ground
      - pa, pb rise from ground
    * - NMOS preamplifier
-     - 48 um by 2 um pair on a 2 um tail, precharge to vdd
+     - 192 um by 1 um pair on a 2 um tail, precharge to vdd
      - na, nb fall from vdd
    * - followers
-     - 32 um by 0.5 um PMOS gated by na, nb, resets to ground
+     - 48 um by 0.5 um PMOS gated by na, nb, resets to ground
      - ha, hb rise from ground
    * - second stage
      - two 8 um by 0.5 um NMOS pairs gated by pa, pb and by ha, hb
@@ -85,14 +85,15 @@ of adding to the input pairs'.
      - xp, xn
 
 A high inp slows pa and speeds pb, and speeds the fall of na and so the rise of hb. Either way p falls
-first, xp falls and out is set. The gate areas give 0.45 mV (PMOS) and 0.56 mV (NMOS) sigma of pair
+first, xp falls and out is set. The gate areas give 0.45 mV (PMOS) and 0.40 mV (NMOS) sigma of pair
 offset with the kit's Pelgrom coefficients. Each second-stage pair (2.8 mV) turns on only when its
 gates have risen by an NMOS threshold, when the preamplifier ahead of it has a gain of about 5.
 
-The NMOS pair's sources sit near 0.45 V at 3 vdd/4, so na and nb keep the pair saturated only down
-to about 0.55 V, while the followers start to conduct only a PMOS threshold below vdd. The followers
-are wide so that ha and hb reach the NMOS threshold within that window. Their own nodes keep them
-apart from the PMOS pair's large drains.
+The gain that na and nb build up for a given fall grows with the NMOS pair's gm/I, so the pair is
+wide and short and runs near weak inversion on the tail's current. Its sources then sit above 0.5 V
+at 3 vdd/4, and na and nb keep it saturated only down to about 0.65 V, while the followers start to
+conduct only a PMOS threshold below vdd. The followers are wide so that ha and hb rise while the pair
+still has gain. Their own nodes keep them apart from the PMOS pair's large drains.
 
 en is a NOR of the first clock inverter and valid. It drives the NMOS tail and, inverted, the PMOS
 tail, so both preamplifiers start two inverter delays after cal_ck and stop once valid rises. Nothing
@@ -105,7 +106,8 @@ about 2 mV. out holds through the precharge. valid rises once either side has fa
 the precharge.
 
 The comparator has 70 MOSFETs (56 before the preamplifiers). The 14 added are the NMOS
-preamplifier's precharge, the followers and their resets, the second NMOS pair and the enable gate.
+preamplifier's precharge, the followers and their resets, the second NMOS pair and the enable gate. The wider NMOS pair
+and followers added no device.
 
 Kickback
 ~~~~~~~~
@@ -117,7 +119,7 @@ up to 25 mV off its level. Three measures keep the error under 1 mV:
 
 - Each input also drives a dummy with source and drain tied to a clock of the opposite sense. The
   dummy's channel vanishes as the pair's forms. The pairs run near threshold and gain far less
-  channel charge than their area suggests, so the dummies are smaller than the pairs (20 um by 2 um
+  channel charge than their area suggests, so the dummies are smaller than the pairs (30 um by 2 um
   NMOS, 14 um by 1 um PMOS).
 - zq_sel puts 5 kOhm (a rppd of 0.75 of a string resistor) between each board pin and its switch,
   and 1 pF on each comparator input, so both inputs see the same source and what is left of the
@@ -211,8 +213,8 @@ Figures
 -------
 
 From the schematic (no layout is drawn), made by
-``signoff sim signoff/orcfirdriver.toml zcal --corner C --samples 0`` with the preamplifiers in
-place:
+``signoff sim signoff/orcfirdriver.toml zcal --corner C`` with the NMOS pair of 192 um by 1 um and
+the followers of 48 um. Each of these runs also took the 8 mismatch samples at its corner.
 
 .. list-table:: Nominal figures
    :header-rows: 1
@@ -222,54 +224,53 @@ place:
      - slow
      - fast
    * - zpu, zpd found
-     - 25, 24
+     - 25, 23
      - 45, 44
      - 9, 11
    * - Z_pu, worse leg (Ohm)
-     - 50.35
-     - 50.16
+     - 50.36
+     - 50.17
      - 50.36
    * - Z_pd, worse leg (Ohm)
-     - 50.12
-     - 50.46
-     - 50.58
+     - 50.71
+     - 50.49
+     - 50.62
    * - cal_fail, cal_timeout
      - 0, 0
      - 0, 0
      - 0, 0
    * - offset at vdd/4 (mV)
-     - 0.39
-     - 0.29
-     - 0.38
+     - 0.15
+     - 0.23
+     - 0.33
    * - offset at 3 vdd/4 (mV)
-     - -0.05
-     - 0.03
-     - -0.19
+     - -0.20
+     - -0.13
+     - -0.30
    * - decision time at 1 mV (ns)
-     - 1.32
-     - 1.79
-     - 0.97
+     - 1.36
+     - 1.92
+     - 1.01
    * - vref_lo, vref_hi against vdd/4, 3 vdd/4 (mV)
      - 0.80, -0.88
      - 0.93, -0.99
      - 0.86, -0.68
    * - largest trim step, both legs (%)
      - 1.56
-     - 1.73
+     - 1.74
      - 1.63
    * - code 0, lower leg (Ohm)
-     - 68.9
+     - 69.0
      - 84.9
      - 57.3
    * - code 63, higher leg (Ohm)
-     - 35.5
+     - 35.6
      - 43.1
      - 30.2
 
 Every search took 110 word clocks, and no corner set cal_fail or cal_timeout.
 
-Mismatch samples at tt, from ``signoff sim signoff/orcfirdriver.toml zcal --corner tt --samples 8``
-(fixed seeds):
+Mismatch samples at tt (fixed seeds):
 
 .. list-table:: Mismatch figures at tt
    :header-rows: 1
@@ -281,59 +282,61 @@ Mismatch samples at tt, from ``signoff sim signoff/orcfirdriver.toml zcal --corn
      - offset at vdd/4 (mV)
      - offset at 3 vdd/4 (mV)
    * - 1
-     - 25, 23
-     - 50.70
-     - 50.80
-     - 0.94
-     - -0.02
+     - 25, 24
+     - 50.46
+     - 50.24
+     - 0.03
+     - 0.96
    * - 2
-     - 24, 24
-     - 51.14
-     - 50.29
-     - -1.00
-     - -1.69
-   * - 3
-     - 24, 24
-     - 50.91
-     - 50.23
-     - 0.20
-     - -1.76
-   * - 4
-     - 26, 24
-     - 49.92
-     - 50.25
-     - 1.12
-     - 1.65
-   * - 5
-     - 26, 24
-     - 49.90
-     - 50.29
-     - -0.20
-     - 1.68
-   * - 6
-     - 24, 24
-     - 51.10
+     - 25, 24
+     - 50.60
      - 50.27
-     - 0.79
-     - -1.45
-   * - 7
+     - -0.48
+     - -0.89
+   * - 3
+     - 25, 24
+     - 50.48
+     - 50.26
+     - 0.13
+     - -1.04
+   * - 4
+     - 25, 24
+     - 50.42
+     - 50.32
+     - 0.46
+     - -0.90
+   * - 5
+     - 25, 23
+     - 50.45
+     - 50.79
+     - 0.84
+     - -1.98
+   * - 6
      - 26, 23
-     - 49.89
-     - 50.80
-     - 0.35
-     - 1.06
+     - 49.80
+     - 50.76
+     - -0.07
+     - -0.05
+   * - 7
+     - 25, 23
+     - 50.35
+     - 50.75
+     - 1.50
+     - 0.24
    * - 8
      - 25, 24
-     - 50.50
-     - 50.20
-     - -0.17
-     - -1.66
+     - 50.42
+     - 50.24
+     - -0.56
+     - 1.24
 
-Both impedance rows hold in every sample (Z_pu 49.9 to 51.1 Ohm, Z_pd 50.2 to 50.8 Ohm). The larger
-offset of each sample stays within 1.8 mV, but the eight values split into two groups of opposite
-sign, so their mean is -0.15 mV and their sigma 1.61 mV. The band of mean plus or minus 3 sigma,
--4.99 to 4.68 mV, meets the 5 mV of zcal_comparator_offset by 0.01 mV only. Decision times under
-mismatch were 1.30 to 1.34 ns at tt.
+Both impedance rows hold in every sample (Z_pu 49.8 to 50.6 Ohm, Z_pd 50.2 to 50.8 Ohm). The larger
+offset of each sample lies between -1.98 and +1.50 mV, with a mean of -0.15 mV and a sigma of 1.26
+mV, so the band of mean plus or minus 3 sigma is -3.93 to 3.63 mV, 1.07 mV inside the 5 mV of
+zcal_comparator_offset. The sigma is 1.09 mV at 3 vdd/4 and 0.69 mV at vdd/4. Decision times under
+mismatch were 1.34 to 1.38 ns at tt. The same 8 samples at slow gave 1.06 and 0.72 mV of sigma
+(3 vdd/4 and vdd/4) and 1.90 to 1.93 ns, and at fast 1.08 and 0.72 mV and 1.01 to 1.02 ns. Z_pu and
+Z_pd stayed within 50.1 to 51.2 Ohm at both.
 
 The 64-sample run (``make cmp_offset_mismatch``, schematic, tt) gives a firmer figure:
 
