@@ -348,22 +348,21 @@ The 64-sample run (``make cmp_offset_mismatch``, schematic, tt) gives a firmer f
      - sigma (mV)
      - 3 sigma band (mV)
    * - at vdd/4
-     - 0.17
-     - 0.72
-     - -2.00 to 2.34
+     - 0.16
+     - 0.89
+     - -2.51 to 2.83
    * - at 3 vdd/4
-     - 0.15
-     - 1.22
-     - -3.52 to 3.82
+     - -0.07
+     - 0.94
+     - -2.90 to 2.76
    * - larger of the two
-     - 0.21
-     - 1.30
-     - -3.70 to 4.12
+     - 0.01
+     - 1.19
+     - -3.56 to 3.58
 
-The decision time was at most 1.36 ns, and the run took 2656 CPU-s (22 minutes on two cores).
-3 vdd/4 keeps the larger sigma, because the NMOS preamplifier's gain has mostly collapsed by the
-time its followers conduct (Design notes, section Calibration front end). The zcal and cmp_offset
-benches draw different devices for the same seed, and a change to another cell of the zcal netlist
-can redraw them, because the draws follow the order of the devices in the netlist. The 8-sample row
-should therefore be expected anywhere in a band like the 64-sample one, and another draw can miss
-it by a little.
+The decision time was at most 1.40 ns, and the run took 5583 CPU-s (47 minutes on two cores, beside
+other simulations on the machine). With the 48 um by 2 um pair the same run gave 1.22 mV at 3 vdd/4
+and 0.72 mV at vdd/4. The vdd/4 path did not change, and its rise to 0.89 mV is not explained yet.
+The zcal and cmp_offset benches draw different devices for the same seed, and a change to another
+cell of the zcal netlist can redraw them, because the draws follow the order of the devices in the
+netlist. The 8-sample row should therefore be expected anywhere in a band like the 64-sample one.

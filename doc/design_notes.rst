@@ -983,8 +983,14 @@ Comparator offset row with the preamplifiers
       (NMOS preamplifier gain at 3 vdd/4, below): band -3.93 to +3.63 mV over the same 8 samples,
       mean -0.15 mV and sigma 1.26 mV of the larger offset (1.09 mV at 3 vdd/4, 0.69 mV at vdd/4).
       Met, by 1.07 mV. The larger offsets lie between -1.98 mV (sample 5, 3 vdd/4) and +1.50 mV
-      (sample 7, vdd/4), so vdd/4 now sets some of them. Figures of every zcal row at the three
-      corners are in the Comparator section of the calibration document.
+      (sample 7, vdd/4), so vdd/4 now sets some of them. Every zcal row held at tt, slow and fast,
+      with decision times of 1.36, 1.92 and 1.01 ns (figures in the Comparator section of the
+      calibration document). The 64-sample run of cmp_offset at tt gave mean 0.01 mV, sigma
+      1.19 mV and a band of -3.56 to 3.58 mV (at vdd/4 sigma 0.89 mV, at 3 vdd/4 0.94 mV), in
+      5583 CPU-s. The sigma at vdd/4 rose from 0.72 mV, though its path did not change and the test
+      deck showed no change there (0.97 against 0.99 mV over 24 seeds). The NMOS dummies, now
+      30 um, switch at vdd/4 as well while the NMOS pair beside them is off, which makes them the
+      first suspect, but no run has separated them yet.
 
 NMOS preamplifier gain at 3 vdd/4
    Symptom: at 3 vdd/4 the test deck (Preamplifier design in a test deck, above, seeds 1 to 16 at
