@@ -1253,7 +1253,27 @@ Whole CI against its 30-minute aim (three attempts)
 Out-of-reach records written as text
    Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
    Cause: out_of_reach names the files that record the three attempts, not the attempts themselves.
-   Fix: one short record a file in signoff/attempts, named from the rows.
+   Fix: one short record a file in signoff/attempts, named from the rows. Which rows are out of
+   reach is now decided in the locked limits, which carry none, so the records are gone and the
+   attempts stay in these notes.
+
+Pending row met
+   Symptom: the first CI run after the locked rows came in failed with "nothing fails under the
+   pending row orcfirdriver:spec:tap_skew: remove the row". Cause: the new clk_buf had brought
+   tap_skew under 10 ps at every corner (9.99 ps at slow) while its row still stood in the
+   pending list. Fix: a row leaves the pending list in the same change that meets it.
+
+Faults aimed at the shortest bench
+   A fault reruns its row at every corner after every other check. The reference fault moved only
+   the two taps of zq_vref but was caught by zcal_pullup, which reran the whole zcal bench (two
+   impedance sweeps, the search and the offset trials, 100 to 160 s of wall time a corner). The
+   zq_vref bench, one operating point of the string, now carries it with the row zq_vref_level,
+   and decides it in under a second. The seg_select fault stays on short_eye_model: the
+   specification asks for one circuit fault that moves a row of the model, and the model bench is
+   the shortest bench with such a row. A bench of seg_select alone caught the same patch in an
+   operating point (1140 mV of error at slow) and was taken out again for that reason. The logic
+   fault reruns the logic bench once, and the layout fault tap_main's lvs in its own
+   configuration.
 
 Logic flow
 ----------
