@@ -250,7 +250,7 @@ Figures
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(82.7 minutes of wall time on 8 cores), whose ``signoff run`` runs every
+(44.1 minutes of wall time on 8 cores, SIGNOFF PASS for both configurations), whose ``signoff run`` runs every
 bench of both configurations at tt, slow and fast. The channel bench, the logic bench and the flow run once,
 and the mismatch rows run over 8 fixed-seed samples at tt.
 ``signoff sim signoff/orcfirdriver.toml BENCH --corner C`` repeats one bench.
@@ -266,8 +266,8 @@ The source column says where a figure comes from:
   around a model that carries the corner's transistor figures;
 - flow: the kit's stock OpenROAD flow on tx_logic, each corner timed alone.
 
-The two lanes compare 128 bits of PRBS7 after their lead-in, out of 180
-simulated bits on the long channel and 167 on the short one, with both
+The two lanes compare 128 bits of PRBS7 after their lead-in, out of 169
+simulated bits on the long channel and 156 on the short one, with both
 aggressors switching. A short run proves no low error rate, and ngspice's
 devices are silent in transient, so a count of zero errors is a count and
 not a rate. Rows marked own are the project's own, beside the
@@ -289,7 +289,7 @@ specification's.
    * - channel_long_loss
      - long channel differential insertion loss at 1.25 GHz, 100 Ohm reference, channel alone (dB)
      - 13.50 to 14.50
-     - 14.01
+     - 13.99
      - 
      - 
      - channel model
@@ -299,7 +299,7 @@ specification's.
    * - channel_short_loss
      - short channel differential insertion loss at 1.25 GHz, 100 Ohm reference, channel alone (dB)
      - 3.50 to 4.50
-     - 4.00
+     - 3.99
      - 
      - 
      - channel model
@@ -309,7 +309,7 @@ specification's.
    * - channel_long_fext
      - far-end crosstalk of each aggressor pair into the victim pair at 1.25 GHz, long channel (dB)
      - -31 to -29
-     - -30.12
+     - -30.10
      - 
      - 
      - channel model
@@ -319,7 +319,7 @@ specification's.
    * - channel_short_fext
      - far-end crosstalk of each aggressor pair into the victim pair at 1.25 GHz, short channel (dB)
      - -31 to -29
-     - -30.02
+     - -30.00
      - 
      - 
      - channel model
@@ -329,7 +329,7 @@ specification's.
    * - channel_ladder_pulse
      - largest error of each ladder's simulated pulse response against the FFT of its S21, share of the peak (%)
      - at most 5
-     - 2.29, 1.46
+     - 1.91, 1.05
      - 
      - 
      - model
@@ -339,8 +339,8 @@ specification's.
    * - zcal_pullup
      - pull-up output impedance of each leg after calibration, transistors (Ohm)
      - 45 to 55
-     - 50.35
-     - 50.16
+     - 50.36
+     - 50.17
      - 50.36
      - transistors, then logic
      - zcal
@@ -349,9 +349,9 @@ specification's.
    * - zcal_pulldown
      - pull-down output impedance of each leg after calibration, transistors (Ohm)
      - 45 to 55
-     - 50.12
-     - 50.45
-     - 49.97
+     - 50.71
+     - 50.49
+     - 50.62
      - transistors, then logic
      - zcal
      - 
@@ -359,7 +359,7 @@ specification's.
    * - zcal_pullup_mismatch
      - pull-up impedance after calibration under mismatch, fixed seeds, transistors (Ohm)
      - 45 to 55
-     - 49.90 to 51.66 over 8 samples
+     - 49.80 to 50.60 over 8 samples
      - 
      - 
      - transistors, then logic
@@ -369,7 +369,7 @@ specification's.
    * - zcal_pulldown_mismatch
      - pull-down impedance after calibration under mismatch, fixed seeds, transistors (Ohm)
      - 45 to 55
-     - 49.05 to 50.82 over 8 samples
+     - 50.24 to 50.79 over 8 samples
      - 
      - 
      - transistors, then logic
@@ -379,9 +379,9 @@ specification's.
    * - return_loss
      - worst differential return loss at the pad from 10 MHz to 1.25 GHz, transistors (dB)
      - at most -12
-     - -16.17
+     - -16.42
      - -16.84
-     - -15.61
+     - -15.80
      - transistors, extracted tap_main
      - driver
      - 
@@ -389,9 +389,9 @@ specification's.
    * - deemphasis_max
      - largest post-tap de-emphasis, transistors (dB)
      - at least 9
-     - 11.18
+     - 11.19
      - 10.98
-     - 11.34
+     - 11.35
      - transistors, extracted tap_main
      - driver
      - 
@@ -399,9 +399,9 @@ specification's.
    * - deemphasis_step
      - largest step between neighbouring post-tap codes up to the first code past 9 dB, transistors (dB)
      - at most 1
-     - 0.581
+     - 0.589
      - 0.629
-     - 0.584
+     - 0.585
      - transistors, extracted tap_main
      - driver
      - 
@@ -424,7 +424,7 @@ specification's.
      - 
      - transistors, extracted tap_main
      - lane
-     - 128 of 180
+     - 128 of 169
      - met
    * - lane_prbs
      - PRBS7 errors over the long channel with both aggressors, whole transistor lane, every corner
@@ -434,7 +434,7 @@ specification's.
      - 0
      - transistors, extracted tap_main
      - lane
-     - 128 of 180
+     - 128 of 169
      - met
    * - lane_bits
      - bits compared in the transistor lane run
@@ -444,54 +444,54 @@ specification's.
      - 128
      - transistors, extracted tap_main
      - lane
-     - 128 of 180
+     - 128 of 169
      - met
    * - lane_eye_height
      - far-end eye height, long channel with both aggressors, transistors (mVppd)
      - at least 60
-     - 
-     - 158.7
-     - 
+     - 133.2
+     - 148.0
+     - 171.6
      - transistors, extracted tap_main
      - lane
-     - 128 of 180
+     - 128 of 169
      - met
    * - lane_eye_width
      - far-end eye width, long channel with both aggressors, transistors (UI)
      - at least 0.450
-     - 
-     - 0.642
-     - 
+     - 0.766
+     - 0.675
+     - 0.673
      - transistors, extracted tap_main
      - lane
-     - 128 of 180
+     - 128 of 169
      - met
    * - lane_energy
      - energy from every supply of the slice, clock buffers included, long-mode codes, transistors (pJ/bit)
      - at most 14
-     - 6.69
-     - 
-     - 
+     - 7.77
+     - 6.74
+     - 8.85
      - transistors, extracted tap_main
      - lane
-     - 128 of 180
+     - 128 of 169
      - met
    * - model_agreement
      - model against transistor far-end eye height, long channel, same pattern (%)
      - at most 20
-     - 
-     - 5.89
-     - 
+     - 5.33
+     - 1.77
+     - 2.04
      - transistors, extracted tap_main
      - lane
-     - 128 of 180
+     - 128 of 169
      - met
    * - short_eye_model
      - far-end eye height, short channel with short-mode codes and both aggressors, model (mVppd)
      - at least 250
-     - 536.7
-     - 515.8
-     - 557.4
+     - 538.9
+     - 529.2
+     - 558.9
      - model
      - model
      - 
@@ -499,7 +499,7 @@ specification's.
    * - timing_margin_model (stretch)
      - estimated timing margin at 1e-12, long channel with crosstalk, model (UI)
      - at least 0.300
-     - 0.269
+     - 0.270
      - 0.266
      - 0.274
      - model
@@ -509,9 +509,9 @@ specification's.
    * - edge_jitter_model (stretch)
      - spread of far-end edge crossings, long channel, model (UI)
      - at most 0.150
-     - 0.220
-     - 0.219
-     - 0.201
+     - 0.235
+     - 0.246
+     - 0.216
      - model
      - model
      - 
@@ -600,7 +600,7 @@ specification's.
      - largest change of either driver leg between neighbouring trim codes, share of the lower code's impedance, transistors (%)
      - at most 2
      - 1.56
-     - 1.73
+     - 1.74
      - 1.63
      - transistors
      - zcal
@@ -620,7 +620,7 @@ specification's.
      - higher of the pull-up and pull-down driver impedance at trim code 63, transistors (Ohm)
      - at most 45
      - 
-     - 43.12
+     - 43.13
      - 
      - transistors
      - zcal
@@ -649,39 +649,39 @@ specification's.
    * - zcal_comparator_offset
      - comparator offset of the larger of the two searches with the selector and reference, 3 sigma over mismatch (mV)
      - -5 to 5
-     - mean -1.1, 3-sigma band -8.50 to +6.34 over 8 samples
+     - mean -0.15, 3-sigma band -3.93 to +3.63 over 8 samples
      - 
      - 
      - transistors
      - zcal
      - 
-     - missed (pending)
+     - met
    * - tap_skew
      - worst 50 % crossing of any tap's rising or falling pad edge from its T/2 slot, stored codes of both modes, transistors (ps)
      - at most 10
-     - 6.42
-     - 11.13
-     - 4.28
+     - 6.26
+     - 8.41
+     - 4.58
      - transistors, extracted tap_main
      - driver
      - 
-     - missed (pending)
+     - met
    * - pulse_width_error
      - worst error of any tap's one-UI pad pulse width from 400 ps, stored codes of both modes, transistors (ps)
      - at most 10
-     - 6.73
-     - 18.42
-     - 5.73
+     - 6.22
+     - 8.93
+     - 5.04
      - transistors, extracted tap_main
      - driver
      - 
-     - missed (pending)
+     - met
    * - clock_margin
      - distance of the bench's ck625 and ck312 phase from the nearer edge of the window against cki in which ser_8to2 and tap_retimer keep the bit order, transistors (ps)
      - at least 150
-     - 320
-     - 256
-     - 255
+     - 317
+     - 274
+     - 248
      - transistors, extracted tap_main
      - clock
      - 
@@ -694,7 +694,7 @@ specification's.
      - 0
      - transistors, extracted tap_main
      - lane_short
-     - 128 of 167
+     - 128 of 156
      - met
    * - lane_short_bits
      - bits compared, PRBS7 over the short channel with both aggressors, short-mode codes, whole transistor lane
@@ -704,27 +704,27 @@ specification's.
      - 128
      - transistors, extracted tap_main
      - lane_short
-     - 128 of 167
+     - 128 of 156
      - met
    * - lane_short_eye_height
      - far-end eye height, short channel with both aggressors, short-mode codes, whole transistor lane (mVppd)
      - at least 250
-     - 678.7
-     - 691.4
-     - 771.4
+     - 701.9
+     - 675.8
+     - 736.8
      - transistors, extracted tap_main
      - lane_short
-     - 128 of 167
+     - 128 of 156
      - met
    * - lane_short_eye_width
      - far-end eye width, short channel with both aggressors, short-mode codes, whole transistor lane (UI)
      - at least 0.450
-     - 0.957
-     - 0.905
-     - 0.912
+     - 0.945
+     - 0.919
+     - 0.901
      - transistors, extracted tap_main
      - lane_short
-     - 128 of 167
+     - 128 of 156
      - met
    * - tap_main_edge
      - 20-80 % edge of outp and outn into the main inputs of all 84 driver units and 40 fF of wire a side, worst of rise and fall, extracted layout (ps)
@@ -760,29 +760,23 @@ Power
 -----
 
 The lane's energy covers every supply of the slice, the clock buffers
-included, with the calibration off as it is after ready. At tt it takes 6.69 pJ a bit with the long-mode codes, 16.7 mW at
-2.5 Gb/s, and 5.80 pJ a bit with the short-mode codes. The
-replicas and the reference draw about 3.6 mW while cal_en is high, for the
-110 word clocks of a calibration.
+included, with the calibration off as it is after ready. At tt it takes 7.77 pJ a bit with the long-mode codes, 19.4 mW at
+2.5 Gb/s, and 6.87 pJ a bit with the short-mode codes. The six clock
+buffers take about 2.7 mW of that at tt. The replicas and the reference draw
+about 3.6 mW while cal_en is high, for the 110 word clocks of a calibration.
 
 Open items
 ----------
 
-These items are unmet and stand in the pending list with their figures. A
-release run of both configurations (``signoff run --release``) ended
-SIGNOFF PASS for tap_main and SIGNOFF OPEN for the slice, because the three
-own rows below stand there as out of reach, each with the records of its
-three attempts.
+Every row of the specification and every row of the project's own is met in
+the run above, and both configurations end SIGNOFF PASS. Two figures of the
+project's own stand in the pending list, and the model's two stretch rows are
+missed:
 
-- tap_skew and pulse_width_error (own rows) are missed at the slow corner
-  after three recorded attempts (design notes, tap timing). Both come mostly
-  from the clock buffer's inverted output, which lags the true one by 5 to
-  7 ps, so edges launched through ckb come late.
-- zcal_comparator_offset (own row) is missed after three recorded attempts
-  (3-sigma band -8.5 to +6.3 mV against ±5 mV). 4 mV at the replica node is
-  1.8 % of the impedance, and the impedance rows under mismatch hold with
-  margin.
-- The transistor lane costs 8.0 to 9.8 CPU seconds a simulated bit against the
-  4 that the design review set, and the whole CI run takes longer than its
-  30-minute aim (82.7 minutes in the run above, design notes, sign-off time).
+- The long lane costs 784 to 881 CPU seconds for 169 bits (4.6 to 5.2 a
+  bit) in the run above, with all 8 cores loaded, against the 720 (4 a bit
+  over 180) that the design review set. Run alone at slow, with other
+  simulations on the machine, it took 717 CPU seconds (design notes, lane).
+- The whole CI run takes 44.1 minutes against its 30-minute aim (design
+  notes, sign-off time, with the run's timeline).
 - Both stretch rows of the model.
