@@ -106,52 +106,53 @@ hand. The register map and the sequencer are in `doc/logic.rst`.
 `doc/datasheet.rst` holds every figure with its limit, its value at each
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
-below come from the same run, one `.ci/run` on a clean clone, whose
-`signoff run` runs every bench of both configurations at tt, slow and fast.
+below come from the same run, one `.ci/run` on a clean clone (44.1 minutes
+on 8 cores, SIGNOFF PASS for both configurations), whose `signoff run` runs
+every bench of both configurations at tt, slow and fast.
 Transistor figures of the slice use the schematic leaves and the extracted
 layout of tap_main (signoff's own table calls such a run schematic, because
 the other leaves have no layout). Both lanes compare 128 bits of PRBS7 after
-their lead-in, with both aggressors switching, out of 180 simulated bits on
-the long channel and 167 on the short one. A short run proves no low error
+their lead-in, with both aggressors switching, out of 169 simulated bits on
+the long channel and 156 on the short one. A short run proves no low error
 rate, and ngspice's devices are silent in transient, so a count of zero
 errors is a count and not a rate.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | long lane errors in 128 bits, long-mode codes | 0 | 0 | 0 | 0 | transistors |
-| long lane eye height (mVppd) | 60 at slow | 141 | 159 | 189 | transistors |
-| long lane eye width (UI) | 0.45 at slow | 0.811 | 0.642 | 0.732 | transistors |
-| model against long lane eye height (%) | 20 at slow | 8.4 | 5.9 | 0.6 | model and transistors |
-| short lane errors in 128 bits, short-mode codes (own) | 0 | 0 | 0 | 0 | transistors |
-| short lane eye height (mVppd, own) | 250 | 679 | 691 | 771 | transistors |
-| short lane eye width (UI, own) | 0.45 | 0.957 | 0.905 | 0.912 | transistors |
-| short-channel eye, short-mode codes (mVppd) | 250 | 537 | 516 | 557 | model |
-| energy, long-mode codes (pJ/bit) | 14 at tt | 6.69 | 5.81 | 7.60 | transistors |
-| pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.35, 50.12 | 50.16, 50.45 | 50.36, 49.97 | transistors, then logic |
-| return loss to 1.25 GHz (dB) | -12 | -16.2 | -16.8 | -15.6 | transistors |
-| largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.18, 0.58 | 10.98, 0.63 | 11.34, 0.58 | transistors |
+| long lane eye height (mVppd) | 60 at slow | 133 | 148 | 172 | transistors |
+| long lane eye width (UI) | 0.45 at slow | 0.766 | 0.675 | 0.673 | transistors |
+| model against long lane eye height (%) | 20 at slow | 5.3 | 1.8 | 2.0 | model and transistors |
+| short lane errors in 128 bits, short-mode codes | 0 | 0 | 0 | 0 | transistors |
+| short lane eye height (mVppd) | 250 | 702 | 676 | 737 | transistors |
+| short lane eye width (UI) | 0.45 | 0.945 | 0.919 | 0.901 | transistors |
+| short-channel eye, short-mode codes (mVppd) | 250 | 539 | 529 | 559 | model |
+| energy, long-mode codes (pJ/bit) | 14 at tt | 7.77 | 6.74 | 8.85 | transistors |
+| pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.36, 50.71 | 50.17, 50.49 | 50.36, 50.62 | transistors, then logic |
+| comparator offset, 3-sigma band over 8 samples (mV) | ±5 | -3.93 to +3.63 | | | transistors |
+| tap skew, pulse width error (ps) | 10, 10 | 6.26, 6.22 | 8.41, 8.93 | 4.58, 5.04 | transistors |
+| clk_buf out to outb crossing (ps, own) | 2 | 1.43 | 1.08 | 1.30 | transistors |
+| return loss to 1.25 GHz (dB) | -12 | -16.4 | -16.8 | -15.8 | transistors |
+| largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.19, 0.59 | 10.98, 0.63 | 11.35, 0.59 | transistors |
 | logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.050, 0.320, 0.690, 0.100 | | | flow |
 
-Every figure of the specification is met except three of the project's own
-rows, which stand in `signoff/pending` with their best figures and three
-recorded attempts each: tap_skew (11.1 ps at slow against 10) and
-pulse_width_error (18.4 ps at slow against 10), both mostly from the clock
-buffer's inverted output lagging by 5 to 7 ps, and the comparator offset
-(3-sigma band -8.5 to +6.3 mV against ±5). The model's two stretch rows are
-missed (timing margin 0.266 UI at slow against 0.3, edge spread 0.220 UI
-against 0.15). The transistor lane costs 9.2 to 9.8 CPU-s a simulated bit on
-the long channel and 8.0 to 8.2 on the short one, against the 4 that the design
-review set, and the whole of CI takes over the 30 minutes it aims at (design
-notes, sign-off time).
+Every row of the specification and every row of the project's own is met.
+The model's two stretch rows are missed (timing margin 0.266 UI at slow
+against 0.3, edge spread 0.246 UI against 0.15). Two figures of the
+project's own stand in `signoff/pending`: the long transistor lane costs 784
+to 881 CPU-s for 169 bits (4.6 to 5.2 a bit) with all 8 cores loaded,
+against the 4 a bit that the design review set, and the whole of CI takes
+44.1 minutes against its 30-minute aim (design notes, lane and sign-off
+time). The slice has 1966 MOSFETs, as the lane counts them.
 
 The trim that tx_logic finds at each corner (zcal bench, on the
 transistor figures of that corner):
 
 | corner | zpu | zpd | pull-up | pull-down |
 |---|---|---|---|---|
-| tt | 25 | 24 | 50.35 Ohm | 50.12 Ohm |
-| slow | 45 | 44 | 50.16 Ohm | 50.45 Ohm |
-| fast | 9 | 12 | 50.36 Ohm | 49.97 Ohm |
+| tt | 25 | 23 | 50.36 Ohm | 50.71 Ohm |
+| slow | 45 | 44 | 50.17 Ohm | 50.49 Ohm |
+| fast | 9 | 11 | 50.36 Ohm | 50.62 Ohm |
 
 The register values of both modes are solved once, at tt, on tap edges
 simulated with each mode's own set applied, and every corner loads them
@@ -175,9 +176,9 @@ Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
 `make plots`), `bathtub_long_slow.png` (model, peak distortion over every
 bit pattern on transistor tap edges at slow, made by `make bathtub`),
 `lane_eye_tt.png` and `lane_eye_slow.png` (long-channel transistor lane
-with the extracted tap_main, 128 bits compared of 180 simulated) and
-`lane_short_eye_slow.png` (short-channel lane, 128 of 167), made by
-`python3 -m model.plot_eye` on lane run folders,
+with the extracted tap_main, 128 bits compared of 169 simulated) and
+`lane_short_eye_slow.png` (short-channel lane, 128 of 156), made by
+`python3 -m model.plot_eye` on the lane run folders of the clean-clone run,
 and `tap_main_layout.png` (the drawn block, from the built GDS by
 `make layout_plot`).
 
@@ -198,7 +199,10 @@ mode's stored set applied, repeats with the new sets until each mode settles
 `rtl/tx_codes.svh`, the reset values of tx_regs (both generated files,
 committed with their generators). `make crossings` runs each block's
 shortest bench at the four corner crossings (`doc/crossings.rst`),
-`make bathtub` and `make plots` remake the model's plots, `make flow` runs
+`make clk_buf_mismatch` and `make cmp_offset_mismatch` run the clock
+buffer's crossing and the comparator's offset over 64 fixed-seed mismatch
+samples (results in the design notes), `make bathtub` and `make plots`
+remake the model's plots, `make flow` runs
 the logic's OpenROAD flow into `build/flow`, and `make signoff` runs the
 whole sign-off of the slice, as CI does (`.ci/run`, which also runs the
 tests and the drawn block's configuration beside it).
