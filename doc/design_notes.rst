@@ -1250,6 +1250,51 @@ Whole CI against its 30-minute aim (three attempts)
    pending list. Getting there needs a lane of about a third of today's cost (fewer devices in the
    driver, finding L4) more than any setting.
 
+Whole CI after the lane's cost (clean clone)
+   One run of ``.ci/run`` on a clean clone (empty HOME, CI=true, the shared folder beside it read
+   only) exited 0 after 44.1 minutes on 8 cores, with nothing else on the machine. Both
+   configurations ended SIGNOFF PASS. ``make test`` (454 tests) took 6.1 minutes beside the
+   sign-off. The spec check of the slice took 2043 s and its faults 589 s. Its runs, in minutes from
+   the start of ``.ci/run`` (the start is the run folder's first file, the end its log), with the
+   CPU seconds that each bench prints (the lane's figure is its transient alone):
+
+   ======================  =====  =====  =====  ======
+   run                     start  end    wall   cpu_s
+   ======================  =====  =====  =====  ======
+   lane tt, slow, fast     3.8    24.3   20.4   809
+                                  24.2   20.3   784
+                                  25.9   22.1   881
+   lane_short tt, slow     3.8    17.8   14.0   653, 635
+   lane_short fast         3.8    19.7   15.8   725
+   flow                    3.8    13.0   9.2
+   driver tt               3.8    16.9   13.1   952
+   driver slow             13.0   27.0   14.0   892
+   driver fast             16.9   30.7   13.7   897
+   model tt, slow          17.8   26.6   8.8    784, 414
+   model fast              19.7   26.6   6.9    416
+   zcal, 3 corners         24.2   27.2   2.5
+   zcal, 8 samples at tt   25.9   30.4   2.3
+   clock, 3 corners        28.9   34.2   5.3    279 to 301
+   logic                   29.3   30.7   1.4    190
+   faults (three)          34.3   44.0   9.7
+   ======================  =====  =====  =====  ======
+
+   The first 3.8 minutes are pip, the build (ladders and the tap_main GDS) and signoff's own set-up
+   before its first run. The long lanes run 20 to 22 minutes each against about 12 on a lighter
+   machine, because the driver and model benches and the lane's own model step each run two
+   simulations at once, so the load stays near 12 on 8 cores for the first 20 minutes. In the
+   fault check the logic fault took 1.5 minutes, and the model fault ran the model bench at tt and
+   slow together and at fast after slow, 9.7 minutes in all (805, 463 and 385 CPU-s). The aim of
+   30 minutes stays unmet. The attempts in this issue's work were the lanes first in the locked
+   rows (finding D3), static code inversions once and the damped ladder (fewer iterations in every
+   lane), the shorter lead-in, the reference fault on an operating point of its own, and the
+   lane's operating point from a 100 ns ramp (a fourth to a fifth of each long lane's CPU time at
+   slow and fast). The previous clean-clone run took 82.7 minutes, and a run of the previous
+   commit, before the new comparator, the driver's tap-timing skews and the lane's ramp, 34.6
+   minutes (its sign-off failed on a pending row that had been met). What would reach 30 minutes
+   is less CPU time in all, about 14000 CPU-s now against about 10000 that 8 cores give in the
+   time left after build and faults, and faults that run their corners at once.
+
 Out-of-reach records written as text
    Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
    Cause: out_of_reach names the files that record the three attempts, not the attempts themselves.
