@@ -1261,9 +1261,9 @@ Whole CI after the lane's cost (clean clone)
    ======================  =====  =====  =====  ======
    run                     start  end    wall   cpu_s
    ======================  =====  =====  =====  ======
-   lane tt, slow, fast     3.8    24.3   20.4   809
-                                  24.2   20.3   784
-                                  25.9   22.1   881
+   lane tt                 3.8    24.3   20.4   809
+   lane slow               3.8    24.2   20.3   784
+   lane fast               3.8    25.9   22.1   881
    lane_short tt, slow     3.8    17.8   14.0   653, 635
    lane_short fast         3.8    19.7   15.8   725
    flow                    3.8    13.0   9.2
@@ -1280,20 +1280,22 @@ Whole CI after the lane's cost (clean clone)
    ======================  =====  =====  =====  ======
 
    The first 3.8 minutes are pip, the build (ladders and the tap_main GDS) and signoff's own set-up
-   before its first run. The long lanes run 20 to 22 minutes each against about 12 on a lighter
-   machine, because the driver and model benches and the lane's own model step each run two
+   before its first run. The long lanes run 20 to 22 minutes each against about 17 with fewer
+   runs beside them, because the driver and model benches and the lane's own model step each run two
    simulations at once, so the load stays near 12 on 8 cores for the first 20 minutes. In the
    fault check the logic fault took 1.5 minutes, and the model fault ran the model bench at tt and
    slow together and at fast after slow, 9.7 minutes in all (805, 463 and 385 CPU-s). The aim of
-   30 minutes stays unmet. The attempts in this issue's work were the lanes first in the locked
+   30 minutes stays unmet. The attempts since the 82.7-minute run were the lanes first in the locked
    rows (finding D3), static code inversions once and the damped ladder (fewer iterations in every
    lane), the shorter lead-in, the reference fault on an operating point of its own, and the
    lane's operating point from a 100 ns ramp (a fourth to a fifth of each long lane's CPU time at
-   slow and fast). The previous clean-clone run took 82.7 minutes, and a run of the previous
-   commit, before the new comparator, the driver's tap-timing skews and the lane's ramp, 34.6
-   minutes (its sign-off failed on a pending row that had been met). What would reach 30 minutes
-   is less CPU time in all, about 14000 CPU-s now against about 10000 that 8 cores give in the
-   time left after build and faults, and faults that run their corners at once.
+   slow and fast). A run of an earlier commit, before the new comparator, the driver's tap-timing
+   skews and the lane's ramp, took 34.6 minutes (its sign-off failed on a pending row that had
+   been met), and the scatter of the lanes' CPU time with the load on the machine is as large as
+   that difference. What would reach 30 minutes is less CPU time in all. The figures that the
+   benches print add up to about 9900 CPU-s (the lanes' transients, the driver, model, clock and
+   logic benches), without the lanes' set-up and model steps, the zcal bench, the flow and the
+   tests, while 8 cores give about 7900 CPU-s in the 16.5 minutes left after build and faults.
 
 Out-of-reach records written as text
    Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
