@@ -1291,8 +1291,8 @@ Whole CI after the lane's cost (clean clone)
    lane's operating point from a 100 ns ramp (a fourth to a fifth of each long lane's CPU time at
    slow and fast). A run of an earlier commit, before the new comparator, the driver's tap-timing
    skews and the lane's ramp, took 34.6 minutes (its sign-off failed on a pending row that had
-   been met), and the scatter of the lanes' CPU time with the load on the machine is as large as
-   that difference. What would reach 30 minutes is less CPU time in all. The figures that the
+   been met). Its runs were not timed one by one, so that difference is not explained here. What
+   would reach 30 minutes is less CPU time in all. The figures that the
    benches print add up to about 9900 CPU-s (the lanes' transients, the driver, model, clock and
    logic benches), without the lanes' set-up and model steps, the zcal bench, the flow and the
    tests, while 8 cores give about 7900 CPU-s in the 16.5 minutes left after build and faults.
