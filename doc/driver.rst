@@ -288,31 +288,32 @@ and at 84 units.
      - main, 84 less 8 units
      - main at 8 or 84 units from the slot
    * - tt
-     - 7.1 ps
-     - 9.1 ps
-     - 15.8 ps
-     - 15.7 ps
+     - 6.3 ps
+     - 6.2 ps
+     - 13.7 ps
+     - 11.3 ps
    * - slow
-     - 12.9 ps
-     - 20.6 ps
-     - 23.6 ps
-     - 26.3 ps
+     - 8.4 ps
+     - 8.9 ps
+     - 20.7 ps
+     - 20.0 ps
    * - fast
-     - 4.2 ps
-     - 6.1 ps
-     - 8.5 ps
-     - 9.8 ps
+     - 4.6 ps
+     - 5.0 ps
+     - 7.0 ps
+     - 7.1 ps
 
-Before code_bus the same bench at tt gave 6.4, 6.7, 13.3 and 13.5 ps, and the return loss and
-de-emphasis within 0.01 dB of the figures above. The select complements now run on wires from
-code_bus, which hold them where each segment's minimum inverter let them follow the tristate
-outputs, and the gate drive had been set with that (design notes, select complements held by
-their wire). The figures include the clk_buf of the bench, whose outb rises 5 to 7 ps later after
-the source than out does, so a tap's edges launched by ckb come that much later than those
-launched by ck. Main at 8 units is a minority of the leg and at 84 the whole of it, so its pad edge
-differs by the switch saturation described above even with a constant predriver load.
+These figures come from the clean-clone sign-off run (``signoff sim signoff/orcfirdriver.toml
+driver --corner C`` repeats them), with the clk_buf whose out and outb cross within 1.5 ps. Main's
+data devices in seg_select are skewed by 3 % and the side-tap predriver's last stage by 0.5 %, the
+txp half one way and the txn half the other. The idle taps hold the pad at a level that depends on
+the mode, and at slow that made the pulses of positive taps long and those of negative taps short
+in long mode and the other way round in short mode, by up to 12 ps. The two skews set main and the
+side taps of both modes either side of the target. Main at 8 units is a minority of the leg and at
+84 the whole of it, so its pad edge differs by the switch saturation described above even with a
+constant predriver load.
 
-The worst edges are post2's rising edges in short mode at tt and fast (7.1 and 4.2 ps early) and
-post1's falling edge through do in short mode at slow (12.9 ps late). The worst pulses are post2's
-through de in short mode at tt and fast (409.1 and 406.1 ps) and pre1's through do in short mode at
-slow (379.4 ps). Both limits are met at tt and fast and missed at slow.
+The worst edges are long-mode pre2's rise through do at tt and fast (6.3 and 4.2 ps early, with
+short-mode main's rise through de 4.6 ps late at fast) and short-mode post2's rise through do at slow
+(8.4 ps early). The worst pulses are short-mode post2's through do at tt and fast (406.2 and
+404.7 ps) and long-mode post1's through de at slow (408.9 ps). Both limits are met at every corner.
