@@ -313,7 +313,6 @@ side taps of both modes either side of the target. Main at 8 units is a minority
 84 the whole of it, so its pad edge differs by the switch saturation described above even with a
 constant predriver load.
 
-The worst edges are long-mode pre2's rise through do at tt and fast (6.3 and 4.2 ps early, with
-short-mode main's rise through de 4.6 ps late at fast) and short-mode post2's rise through do at slow
-(8.4 ps early). The worst pulses are short-mode post2's through do at tt and fast (406.2 and
+The worst edges are long-mode pre2's rise through do at tt (6.3 ps early), short-mode main's rise
+through de at fast (4.6 ps late) and short-mode post2's rise through do at slow (8.4 ps early). The worst pulses are short-mode post2's through do at tt and fast (406.2 and
 404.7 ps) and long-mode post1's through de at slow (408.9 ps). Both limits are met at every corner.
