@@ -202,11 +202,11 @@ Findings
        quiet machine, five to six times the plan.
      - medium
      - Lane at most 4 CPU-s a simulated bit with the ladder still within 5 %.
-       Not reached after three recorded attempts (fewer ladder sections,
-       simulator settings, a sparser coupling set). The slice alone needs
-       about 5.5 CPU-s a bit, and the lane 9.2 to 9.8 in the last
-       clean-clone run with the extracted tap_main and trtol at twice its
-       default (the short-channel lane 8.0 to 8.2).
+       Not reached. The damped ladder with KLU and a 12 ps step, the static
+       inversions made once, the shorter lead-in and the operating point
+       from a ramp brought the long lane from 1655 to 1767 CPU-s to 784 to
+       881 for 169 bits (4.6 to 5.2 a bit) in the last clean-clone run, with
+       all 8 cores loaded (the short-channel lane 635 to 725 for 156 bits).
      - pending (``lane_cpu_per_bit``): cpu_s and cpu_s_per_bit are printed by
        the lane at every corner; the attempts are in the design notes.
    * - L5
@@ -293,7 +293,8 @@ Findings
        and outb cross within 2 ps at every corner into the slice's loads.
      - clk_buf_crossing at every corner (1.43, 1.08 and 1.30 ps at tt, slow
        and fast); ``make clk_buf_mismatch`` (64 samples, worst 4.74 ps, in
-       the design notes); tap_skew and pulse_width_error at every corner.
+       the design notes); tap_skew and pulse_width_error at every corner
+       (8.41 and 8.93 ps at slow).
    * - D2
      - seg_select made its static code inversions (zpu, oe, sel) in each of
        the 18 segments, 288 of the driver's 1404 MOSFETs, and the lane
@@ -311,8 +312,9 @@ Findings
      - high
      - The locked rows list the lanes first, then the flow, then the short
        benches. Each planted fault aims at the cheapest row that catches it.
-     - the clean-clone CI run and its timeline in the design notes
-       (sign-off time).
+     - the clean-clone CI run (44.1 minutes, against 82.7 before) and its
+       timeline in the design notes (sign-off time); the 30-minute aim is
+       pending (``ci_wall_time``).
    * - D4
      - The ladder rang at its section resonance, which added 874 time points
        and 442 rejected steps to 50 bits of lane.
@@ -321,15 +323,17 @@ Findings
        every section's inductance, with the model's S21 built from the
        same file and the skin term refitted.
      - channel rows and channel_ladder_pulse (1.91 % long, 1.05 % short);
-       the lane's cpu_s at every corner.
+       the lane's cpu_s at every corner (784 to 881 for 169 bits in the
+       clean-clone run, against 1655 to 1767 for 180 bits before).
    * - D5
      - The comparator's 3-sigma offset band was -8.5 to +6.3 mV against
        5 mV, and no preamplifier had been tried.
      - medium
      - Complementary clocked, integrating preamplifiers ahead of the
        StrongARM, tails released once valid rises.
-     - zcal_comparator_offset (8 samples at tt); ``make
-       cmp_offset_mismatch`` (64 samples, in the design notes).
+     - zcal_comparator_offset (8 samples at tt, band -3.93 to +3.63 mV);
+       ``make cmp_offset_mismatch`` (64 samples, band -3.56 to +3.58 mV, in
+       the design notes).
    * - D6
      - The T/2 set's price (S of 4.46 against 3.59 for a T-spaced set on the
        long channel) is printed, but not what it buys in eye, edge spread
