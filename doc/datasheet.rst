@@ -729,9 +729,9 @@ specification's.
    * - tap_main_edge
      - 20-80 % edge of outp and outn into the main inputs of all 84 driver units and 40 fF of wire a side, worst of rise and fall, extracted layout (ps)
      - at most 70
-     - 45.13
-     - 61.71
-     - 34.10
+     - 45.11
+     - 61.68
+     - 34.09
      - extracted layout
      - tap_main
      - 
@@ -739,9 +739,9 @@ specification's.
    * - tap_main_duty
      - largest difference between the rising and the falling delay from the select clock to outp and to outn, same load, extracted layout (ps)
      - at most 10
-     - 4.20
-     - 5.50
-     - 2.28
+     - 4.00
+     - 5.26
+     - 2.43
      - extracted layout
      - tap_main
      - 
