@@ -190,9 +190,9 @@ def run(folder=None):
     # first trial at each edge is the margin at the bench phase less that delay. The late edge at
     # slow lies further in and costs a few more runs.
     passes(0)
-    lead = extra["clk_buf_delay_ps"]
-    early, late = find_window(passes, early_guess=round(-extra["hold_ps"] - lead),
-                              late_guess=round(extra["setup_ps"] - lead))
+    buffer_delay = extra["clk_buf_delay_ps"]
+    early, late = find_window(passes, early_guess=round(-extra["hold_ps"] - buffer_delay),
+                              late_guess=round(extra["setup_ps"] - buffer_delay))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = window_figures(early, late)
     figures.update(extra)

@@ -10,7 +10,7 @@ from benches import devices, spice
 UI = 400e-12
 COMPARED_BITS = 128            # one PRBS7 period and a bit
 PAD_DELAY = 0.8e-9             # select edge to pad, 0.56 ns at tt and 0.78 ns at slow
-LEAD_SPARE_BITS = 3          # first compared bit after the first bit's arrival at the far end
+RUN_IN_SPARE_BITS = 3          # first compared bit after the first bit's arrival at the far end
 TAIL_SPARE_BITS = 2          # the alignment reads one UI past the compared bits
 CODES_FILE = spice.ROOT / "model" / "codes.json"
 LANES = {"lane": "long", "lane_short": "short"}    # bench name and the channel and mode it runs
@@ -179,7 +179,7 @@ def lane_deck(pins, byte_values, aggressors, t_stop, channel="long"):
     # gmin stepping and a 12 ps largest step kept the far end within 1.9 mV of the default solver
     # and 10 ps over the first 50 bits of the long lane at tt, slow and fast, and within 7.1 mV, about
     # 1 % of its eye, on the short lane. At slow KLU starts the short lane from another state of
-    # its latches, which the lead-in flushes.
+    # its latches, which the run-in flushes.
     # The operating point comes from a 100 ns ramp in 1 ns steps (optran), without gmin or source
     # stepping. Source stepping failed on the long lane at slow and fast after about 2100
     # iterations, each refactoring the KLU matrix, and cost 250 to 300 CPU-s before ngspice's own
@@ -227,23 +227,23 @@ def model_lane_waveform(folder, codes, trim, sent, aggressors, t_stop):
 
 def lane_plan(channel="long"):
     """Timing and patterns of the lane run through a channel: (byte_values, sent, aggressors, t_stop,
-    lead_in)."""
+    run_in)."""
     from benches import rtl_source, sources
 
     # TIMING
     # The compared bits start a few UI after the first bit reaches the far end, because every
     # simulated bit costs about as much as a compared one.
     first_far = sources.tap_bit_start(0, 2) + PAD_DELAY + channel_delay(channel)
-    lead_in = int(np.ceil(first_far / UI)) + LEAD_SPARE_BITS
-    byte_count = -(-(COMPARED_BITS + LEAD_SPARE_BITS + TAIL_SPARE_BITS) // 8) + 1
-    t_stop = (lead_in + COMPARED_BITS + TAIL_SPARE_BITS) * UI
+    run_in = int(np.ceil(first_far / UI)) + RUN_IN_SPARE_BITS
+    byte_count = -(-(COMPARED_BITS + RUN_IN_SPARE_BITS + TAIL_SPARE_BITS) // 8) + 1
+    t_stop = (run_in + COMPARED_BITS + TAIL_SPARE_BITS) * UI
 
     # PATTERNS
     byte_values = rtl_source.victim_bytes(byte_count, pattern="prbs7")
     sent = rtl_source.serial_bits(byte_values)
     aggressor_count = int(np.ceil((t_stop - sources.AGGRESSOR_T0) / UI)) + 1
     aggressors = [rtl_source.aggressor_bits(seed, aggressor_count) for seed in rtl_source.AGGRESSOR_SEEDS]
-    return byte_values, sent, aggressors, t_stop, lead_in
+    return byte_values, sent, aggressors, t_stop, run_in
 
 
 def lane_bench(name="lane"):
@@ -255,7 +255,7 @@ def lane_bench(name="lane"):
     folder = run_folder(name)
     setup = slice_setup.calibrated(folder / "setup")
     codes, pins, trim = setup["codes"][channel], setup["pins"][channel], setup["trim"]
-    byte_values, sent, aggressors, t_stop, lead_in = lane_plan(channel)
+    byte_values, sent, aggressors, t_stop, run_in = lane_plan(channel)
 
     # DEVICES
     # Counted in the deck as written, so a subcircuit that the netlist lacks stops the bench here.
@@ -275,18 +275,18 @@ def lane_bench(name="lane"):
     figure("cpu_s", lane_cpu)
     figure("simulated_bits", t_stop / UI)
     figure("cpu_s_per_bit", lane_cpu / (t_stop / UI))
-    height = lane_figures(folder, sent, lead_in)
+    height = lane_figures(folder, sent, run_in)
     if channel == "long":
-        model_agreement(folder, codes, trim, sent, aggressors, t_stop, lead_in, height)
+        model_agreement(folder, codes, trim, sent, aggressors, t_stop, run_in, height)
 
 
-def lane_figures(folder, sent, lead_in):
+def lane_figures(folder, sent, run_in):
     """Print the lane's errors, bits, eye and energy, and return its eye height (V)."""
     from model import measure
 
     times, (far, current) = spice.read_wrdata(folder / "far.txt", 2)
-    t_first, latency, errors, compared = measure.lane_alignment(times, far, sent, UI, lead_in, COMPARED_BITS)
-    (folder / "alignment.json").write_text(json.dumps({"t_first": t_first, "latency": latency, "lead_in": lead_in,
+    t_first, latency, errors, compared = measure.lane_alignment(times, far, sent, UI, run_in, COMPARED_BITS)
+    (folder / "alignment.json").write_text(json.dumps({"t_first": t_first, "latency": latency, "run_in": run_in,
                                                        "compared": compared}))
     window = (times >= t_first) & (times <= t_first + compared * UI)
     energy = measure.energy_per_bit(times, current, spice.corner()["vdd"], t_first, compared, UI)
@@ -299,13 +299,13 @@ def lane_figures(folder, sent, lead_in):
     return height
 
 
-def model_agreement(folder, codes, trim, sent, aggressors, t_stop, lead_in, height):
+def model_agreement(folder, codes, trim, sent, aggressors, t_stop, run_in, height):
     """The lane's eye definition on the model's waveform of the same victim and aggressor bits, long
     channel only."""
     from model import measure
 
     grid, model_far = model_lane_waveform(folder, codes, trim, sent, aggressors, t_stop)
-    model_first, model_latency, model_errors, _ = measure.lane_alignment(grid, model_far, sent, UI, lead_in,
+    model_first, model_latency, model_errors, _ = measure.lane_alignment(grid, model_far, sent, UI, run_in,
                                                                          COMPARED_BITS)
     model_height = measure.eye_height(grid, model_far, sent[model_latency:model_latency + COMPARED_BITS], UI,
                                       model_first)

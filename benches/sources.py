@@ -19,8 +19,8 @@ PHASE_312 = 840e-12  # a ck312 rise after an I rise
 
 # The data buffers take about this long at tt, so a byte is applied this much ahead of the middle
 # of the ck312 period that the first ser_mux2 latches sample it in.
-BUFFER_LEAD = 60e-12
-FIRST_BYTE_TIME = I_RISE + PHASE_312 - PERIOD_312 / 2 - BUFFER_LEAD
+BUFFER_ADVANCE = 60e-12
+FIRST_BYTE_TIME = I_RISE + PHASE_312 - PERIOD_312 / 2 - BUFFER_ADVANCE
 
 
 # SAMPLING PLAN

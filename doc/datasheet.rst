@@ -266,7 +266,7 @@ The source column says where a figure comes from:
   around a model that carries the corner's transistor figures;
 - flow: the kit's stock OpenROAD flow on tx_logic, each corner timed alone.
 
-The two lanes compare 128 bits of PRBS7 after their lead-in, out of 169
+The two lanes compare 128 bits of PRBS7 after their run-in, out of 169
 simulated bits on the long channel and 156 on the short one, with both
 aggressors switching. A short run proves no low error rate, and ngspice's
 devices are silent in transient, so a count of zero errors is a count and

@@ -306,7 +306,7 @@ Operating point of the long lane at slow and fast
    point.
 
    The two operating points hold different states in the serializer, retimer and comparator
-   latches and in floating nodes of idle stacks, which the data replace within the lead-in. Run side
+   latches and in floating nodes of idle stacks, which the data replace within the run-in. Run side
    by side over 40 ns at slow, the far ends then differ by a slowly falling offset, 9.3 mV at 16 ns
    and 4.6 mV at 36 ns, and a 1 us ramp gave the same offset within 0.5 mV. A whole slow lane with
    the ramp gave 717 CPU-s under heavier load (load average near 8, where a lane iteration costs
@@ -328,8 +328,8 @@ Short lane on the long lane's settings
    and 12 ps. Its far end moved by 5.8 mV at tt and 7.1 mV at fast in the window, about 1 % of its
    680 mVppd eye, where the long lane's 1.9 mV is 1.3 % of its eye. At slow KLU starts it from
    another state of the latches in the retimer, the comparator and one post2 segment, which the
-   lead-in flushes. The whole short lane at slow (``signoff sim signoff/orcfirdriver.toml
-   lane_short --corner slow``, 156 bits simulated with the shorter lead-in, code_bus in the
+   run-in flushes. The whole short lane at slow (``signoff sim signoff/orcfirdriver.toml
+   lane_short --corner slow``, 156 bits simulated with the shorter run-in, code_bus in the
    driver) then took 497.7 CPU-s (3.19 a bit) and compared 128 bits with 0 errors, eye height
    679.5 mVppd and width 0.905 UI against 691.4 mVppd and 0.905 UI in the last clean-clone run.
    The whole long lane at fast on the same commit took 608.4 CPU-s for 169 bits (3.60 a bit),
@@ -1287,7 +1287,7 @@ Whole CI after the lane's cost (clean clone)
    slow together and at fast after slow, 9.7 minutes in all (805, 463 and 385 CPU-s). The aim of
    30 minutes stays unmet. The attempts since the 82.7-minute run were the lanes first in the locked
    rows (finding D3), static code inversions once and the damped ladder (fewer iterations in every
-   lane), the shorter lead-in, the reference fault on an operating point of its own, and the
+   lane), the shorter run-in, the reference fault on an operating point of its own, and the
    lane's operating point from a 100 ns ramp (a fourth to a fifth of each long lane's CPU time at
    slow and fast). A run of an earlier commit, before the new comparator, the driver's tap-timing
    skews and the lane's ramp, took 34.6 minutes (its sign-off failed on a pending row that had

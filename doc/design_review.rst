@@ -203,7 +203,7 @@ Findings
      - medium
      - Lane at most 4 CPU-s a simulated bit with the ladder still within 5 %.
        Not reached. The damped ladder with KLU and a 12 ps step, the static
-       inversions made once, the shorter lead-in and the operating point
+       inversions made once, the shorter run-in and the operating point
        from a ramp brought the long lane from 1655 to 1767 CPU-s to 784 to
        881 for 169 bits (4.6 to 5.2 a bit) in the last clean-clone run, with
        all 8 cores loaded (the short-channel lane 635 to 725 for 156 bits).

@@ -157,7 +157,7 @@ same tx_logic run at the corner that gives the lane its long-mode pins. One func
 deck of both benches, so the two decks differ only in the title line, the ladder and the length
 of the run.
 
-Each channel's own delay sets the lead-in: the first bit's select edge, 0.8 ns to the pad,
+Each channel's own delay sets the run-in: the first bit's select edge, 0.8 ns to the pad,
 the ladder's delay and 8 spare bits. This gives 31 bits on the short channel against 44 on the
 long one. Both compare 128 bits, so the short lane simulates 167 bits and the long one 180. The
 short lane prints errors, bits, eye height, eye width, energy and its CPU time. The comparison

@@ -173,11 +173,11 @@ def align(sent, received, max_latency=MAX_LATENCY):
     return latency, int(errors[latency])
 
 
-def lane_alignment(time, volts, sent, ui, lead_in, compared):
+def lane_alignment(time, volts, sent, ui, run_in, compared):
     """Bit grid, latency and errors of a far-end waveform against the bits sent.
 
     The grid is set by the centre of the zero crossings, and t_first is the
-    first bit boundary at least lead_in UI after the waveform starts. The
+    first bit boundary at least run_in UI after the waveform starts. The
     slicer samples compared bits half a UI after each boundary. latency is
     the index of the sent bit that occupies [t_first, t_first + ui), searched
     over every index that leaves compared bits to compare.
@@ -187,12 +187,12 @@ def lane_alignment(time, volts, sent, ui, lead_in, compared):
     time, volts = _waveform(time, volts)
     sent = _bits("sent", sent)
     ui = _positive("ui", ui)
-    for name, value, least in (("lead_in", lead_in, 0), ("compared", compared, MIN_COMPARED)):
+    for name, value, least in (("run_in", run_in, 0), ("compared", compared, MIN_COMPARED)):
         _whole(name, value, least)
     if sent.size < compared:
         raise ValueError(f"{sent.size} bits sent, {compared} to compare")
 
-    start = time[0] + lead_in * ui
+    start = time[0] + run_in * ui
     if start + (compared + 1) * ui > time[-1]:
         raise ValueError("the waveform ends before the compared bits")
     times = crossings(time, volts)

@@ -45,7 +45,7 @@ def test_centred_nrz_levels_and_main_delay():
 
 
 def test_negative_tap_and_tap_spacing():
-    # pre2 at -20 units leads main by one UI, so a lone one dips before its cursor.
+    # pre2 at -20 units comes one UI ahead of main, so a lone one dips before its cursor.
     pulse = rect(1.0)
     time, volts = eye_model.far_end_waveform([pulse] * 5, [-20, 0, 64, 0, 0], [1], centre=False)
     value = lambda instant: float(np.interp(instant, time, volts))

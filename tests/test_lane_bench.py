@@ -36,16 +36,16 @@ def figures(text):
 # PLAN
 
 def test_long_plan_starts_three_bits_after_the_first_far_end_bit():
-    _, sent, _, t_stop, lead_in = lane_bench.lane_plan()
-    assert (lead_in, round(t_stop / UI), len(sent)) == (39, 169, 144)
+    _, sent, _, t_stop, run_in = lane_bench.lane_plan()
+    assert (run_in, round(t_stop / UI), len(sent)) == (39, 169, 144)
 
 
-def test_short_plan_has_a_shorter_lead_in_and_the_same_compared_bits():
-    _, sent, aggressors, t_stop, lead_in = lane_bench.lane_plan("short")
+def test_short_plan_has_a_shorter_run_in_and_the_same_compared_bits():
+    _, sent, aggressors, t_stop, run_in = lane_bench.lane_plan("short")
     first_far = sources.tap_bit_start(0, 2) + lane_bench.PAD_DELAY + lane_bench.channel_delay("short")
-    assert lead_in == int(np.ceil(first_far / UI)) + lane_bench.LEAD_SPARE_BITS == 26
-    assert round(t_stop / UI) == lead_in + lane_bench.COMPARED_BITS + lane_bench.TAIL_SPARE_BITS == 156
-    assert len(sent) >= lane_bench.COMPARED_BITS + lane_bench.LEAD_SPARE_BITS + lane_bench.TAIL_SPARE_BITS
+    assert run_in == int(np.ceil(first_far / UI)) + lane_bench.RUN_IN_SPARE_BITS == 26
+    assert round(t_stop / UI) == run_in + lane_bench.COMPARED_BITS + lane_bench.TAIL_SPARE_BITS == 156
+    assert len(sent) >= lane_bench.COMPARED_BITS + lane_bench.RUN_IN_SPARE_BITS + lane_bench.TAIL_SPARE_BITS
     assert all(len(bits) * UI + sources.AGGRESSOR_T0 >= t_stop for bits in aggressors)
 
 
@@ -85,11 +85,11 @@ def test_deck_refuses_an_unknown_channel_or_a_missing_pin(slow):
 
 # BENCH
 
-def clean_far_end(folder, sent, t_stop, lead_in, offset=0.37 * UI, swing=0.3, current=-10e-3):
+def clean_far_end(folder, sent, t_stop, run_in, offset=0.37 * UI, swing=0.3, current=-10e-3):
     """NRZ at +-swing with 40 ps edges, bit 0 arriving where the plan expects it less offset, and a
     steady supply current."""
     time = np.arange(0.0, t_stop, 5e-12)
-    start = (lead_in - lane_bench.LEAD_SPARE_BITS) * UI - offset
+    start = (run_in - lane_bench.RUN_IN_SPARE_BITS) * UI - offset
     levels = np.where(np.asarray(sent) == 1, swing, -swing)
     corners = np.repeat(start + UI * np.arange(len(sent)), 2) + np.tile([20e-12, UI - 20e-12], len(sent))
     volts = np.interp(time, corners, np.repeat(levels, 2))
@@ -109,8 +109,8 @@ def stand_in(slow, monkeypatch):
     def run(deck, folder, name):
         decks.append(deck)
         channel = "short" if "channel_short" in deck else "long"
-        _, sent, _, t_stop, lead_in = lane_bench.lane_plan(channel)
-        clean_far_end(folder, sent, t_stop, lead_in)
+        _, sent, _, t_stop, run_in = lane_bench.lane_plan(channel)
+        clean_far_end(folder, sent, t_stop, run_in)
         return ""
 
     monkeypatch.setattr(spice, "run", run)
@@ -145,10 +145,10 @@ def test_long_lane_still_compares_with_the_model(stand_in, capsys):
 
 def test_short_lane_counts_a_flipped_bit(stand_in, monkeypatch, capsys):
     def run(deck, folder, name):
-        _, sent, _, t_stop, lead_in = lane_bench.lane_plan("short")
+        _, sent, _, t_stop, run_in = lane_bench.lane_plan("short")
         flipped = list(sent)
         flipped[60] = 1 - flipped[60]
-        clean_far_end(folder, flipped, t_stop, lead_in)
+        clean_far_end(folder, flipped, t_stop, run_in)
         return ""
 
     monkeypatch.setattr(spice, "run", run)

@@ -112,7 +112,7 @@ every bench of both configurations at tt, slow and fast.
 Transistor figures of the slice use the schematic leaves and the extracted
 layout of tap_main (signoff's own table calls such a run schematic, because
 the other leaves have no layout). Both lanes compare 128 bits of PRBS7 after
-their lead-in, with both aggressors switching, out of 169 simulated bits on
+their run-in, with both aggressors switching, out of 169 simulated bits on
 the long channel and 156 on the short one. A short run proves no low error
 rate, and ngspice's devices are silent in transient, so a count of zero
 errors is a count and not a rate.
