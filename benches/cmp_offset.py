@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import statistics
 import sys
 from pathlib import Path
@@ -19,11 +18,6 @@ def figures(params, cpu_s):
     lo, hi = params["offset_lo_v"] * 1e3, params["offset_hi_v"] * 1e3
     return {"offset_lo_mv": lo, "offset_hi_mv": hi, "cmp_offset_mv": zcal_bench.larger_magnitude(lo, hi),
             "decision_ns": params["decision_ns"], "cpu_s": cpu_s}
-
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # SPREAD OVER SAMPLES
@@ -87,7 +81,7 @@ def main(argv=None):
         print(summary(args.summary))
         return 0
     params = zq_sweep.measure(Path(args.folder).resolve())
-    for name, value in figures(params, cpu_seconds()).items():
+    for name, value in figures(params, spice.cpu_seconds()).items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -536,8 +536,7 @@ def main(argv=None):
                                        "sst_driver")
         figures.update(deemphasis_figures(deemphasis(args.folder, trim)))
         figures.update(timing_rows(Path(args.folder) / "timing", trim, code_sets))
-        own = os.times()
-        figures["cpu_s"] = own.user + own.system + own.children_user + own.children_system
+        figures["cpu_s"] = spice.cpu_seconds()
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")
         print(f"mosfets = {mosfets}")

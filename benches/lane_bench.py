@@ -23,11 +23,6 @@ def run_folder(name):
     return folder
 
 
-def cpu_seconds():
-    own = os.times()
-    return own.user + own.system + own.children_user + own.children_system
-
-
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -117,7 +112,7 @@ def model_bench():
         results += [(f"{name}_corner_sum_abs", chosen["S"]), (f"{name}_corner_tau2_ui", chosen["tau2_ui"])]
 
     # Figures are printed only once every step has run.
-    results.append(("cpu_s", cpu_seconds()))
+    results.append(("cpu_s", spice.cpu_seconds()))
     for name, value in results:
         figure(name, value)
 
@@ -264,9 +259,9 @@ def lane_bench(name="lane"):
     mosfets = devices.deck_mosfets(folder / "lane.sp", "tx_slice")
 
     # TRANSIENT
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     spice.run(deck, folder, "lane")
-    lane_cpu = cpu_seconds() - started
+    lane_cpu = spice.cpu_seconds() - started
     figure("zpu_code", trim["zpu"])
     figure("zpd_code", trim["zpd"])
     figure("cal_fail", setup["flags"]["cal_fail"])

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from benches import logic_run
+from benches import logic_run, spice
 
 ROOT = logic_run.ROOT
 CORNERS = ("tt", "slow", "fast")
@@ -166,8 +166,7 @@ def main(argv=None):
     for name, value in printed.items():
         print(f"{name} = {value}")
     print(f"failures = {failures}")
-    own = os.times()
-    print(f"cpu_s = {own.user + own.system + own.children_user + own.children_system:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if errors:
         print(f"# transistor runs failed at {', '.join(errors)}")
         return 1

@@ -110,6 +110,12 @@ def _init_folder(folder):
     return str(init)
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every simulator run it has waited for."""
+    own = os.times()
+    return own.user + own.system + own.children_user + own.children_system
+
+
 def run(deck, folder, name, timeout_steps=None):
     """Write deck to folder/name.sp, run ngspice in batch mode there, and return the log text.
 
