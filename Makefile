@@ -43,9 +43,11 @@ lane: build
 model: build
 	signoff sim $(CONFIG) model --corner tt
 
-# Register values of both modes, solved on transistor pulses at the typical corner
+# Register values of both modes, solved on transistor pulses at the typical corner with the drawn
+# blocks as extracted
 codes: build
-	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes
+	signoff extract $(CONFIG) tap_main
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes build/extracted/tap_main.spice
 	$(MAKE) rtl_codes
 
 # Reset values of tx_regs's code sets, rtl/tx_codes.svh, generated from model/codes.json

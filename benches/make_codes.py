@@ -1,5 +1,7 @@
 import json
+import os
 import sys
+from pathlib import Path
 
 from benches import lane_bench, spice
 from model import fir
@@ -52,8 +54,8 @@ def solve_rounds(folder, applied, trim, store, rounds=ROUNDS, solver=lane_bench.
 
 def store(solved, rounds, settled):
     stored = {
-        "generated_by": "make codes (benches/make_codes.py): tau2 sweep at tt on transistor tap edges "
-                        "simulated with the stored set of each mode applied, repeated with each new set until "
+        "generated_by": "make codes (benches/make_codes.py): tau2 sweep at tt on transistor tap edges, "
+                        "extracted tap_main, simulated with the stored set of each mode applied, repeated with each new set until "
                         "each mode gives back its set or a cycle (then the smaller S is kept)",
         "rounds": rounds,
         "settled": settled,
@@ -63,10 +65,30 @@ def store(solved, rounds, settled):
     lane_bench.CODES_FILE.write_text(json.dumps(stored, indent=1) + "\n")
 
 
-def main():
+def extracted_netlist(folder, extracted):
+    """Leaf cells with every drawn block as extracted from its layout and the rest as schematics."""
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        raise SystemExit(f"missing {extracted}; run signoff extract")
+    lines = [f'.include "{extracted.resolve()}"']
+    lines += [f'.include "{spice.ROOT / "circuits" / (leaf + ".spice")}"' for leaf in spice.LEAVES
+              if leaf not in spice.DRAWN]
+    path = Path(folder) / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv):
     if spice.corner_name() != "tt":
         raise SystemExit("the register values are solved at the typical corner")
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m benches.make_codes EXTRACTED_NETLIST")
     folder = spice.ROOT / "build" / "codes"
+
+    # The sets are solved on the drawn blocks as extracted.
+    os.environ["SIGNOFF_NETLIST"] = str(extracted_netlist(folder, argv[1]))
+    spice.require_extracted()
     applied, trim = lane_bench.corner_codes(folder)
     rounds, settled = solve_rounds(folder, applied, trim, store)
     print(lane_bench.CODES_FILE.read_text(), end="")
@@ -75,4 +97,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
