@@ -13,7 +13,9 @@ PAD_DELAY = 0.8e-9             # select edge to pad, 0.56 ns at tt and 0.78 ns a
 RUN_IN_SPARE_BITS = 3          # first compared bit after the first bit's arrival at the far end
 TAIL_SPARE_BITS = 2          # the alignment reads one UI past the compared bits
 CODES_FILE = spice.ROOT / "model" / "codes.json"
-LANES = {"lane": "long", "lane_short": "short"}    # bench name and the channel and mode it runs
+LANES = {"lane": "long", "lane_short": "short", "lane_trained": "long"}    # bench, channel and mode
+COUNTS_FILE = spice.ROOT / "model" / "train_counts.json"
+AGREEMENT_CORNER = "slow"     # the corner of the agreement row
 
 
 def run_folder(name):
@@ -248,7 +250,10 @@ def lane_bench(name="lane"):
     spice.require_extracted()
     channel = LANES[name]
     folder = run_folder(name)
-    setup = slice_setup.calibrated(folder / "setup")
+    if name == "lane_trained":
+        setup = slice_setup.trained(folder / "setup", trained_counts(channel))
+    else:
+        setup = slice_setup.calibrated(folder / "setup")
     codes, pins, trim = setup["codes"][channel], setup["pins"][channel], setup["trim"]
     byte_values, sent, aggressors, t_stop, run_in = lane_plan(channel)
 
@@ -266,13 +271,34 @@ def lane_bench(name="lane"):
     figure("zpd_code", trim["zpd"])
     figure("cal_fail", setup["flags"]["cal_fail"])
     figure("cal_timeout", setup["flags"]["cal_timeout"])
+    for key in ("train_preset", "train_done", "train_fail", "train_timeout"):
+        if key in setup:
+            figure(key, setup[key])
     figure("mosfets", mosfets)
     figure("cpu_s", lane_cpu)
     figure("simulated_bits", t_stop / UI)
     figure("cpu_s_per_bit", lane_cpu / (t_stop / UI))
     height = lane_figures(folder, sent, run_in)
-    if channel == "long":
+
+    # The agreement row is judged at slow alone, and its tap edges cost about three minutes.
+    if name == "lane" and spice.corner_name() == AGREEMENT_CORNER:
         model_agreement(folder, codes, trim, sent, aggressors, t_stop, run_in, height)
+
+
+def trained_counts(mode, path=COUNTS_FILE):
+    """The model's back-channel count of every preset of a mode at this corner, from `make counts`."""
+    if not Path(path).is_file():
+        raise SystemExit(f"missing {path}; run make counts")
+    table = json.loads(Path(path).read_text())
+    corner = spice.corner_name()
+    try:
+        counts = table["corners"][corner][mode]
+    except (KeyError, TypeError):
+        raise SystemExit(f"{path} has no {mode} counts at {corner}")
+    if not isinstance(counts, list) or not counts or not all(isinstance(count, int) and not isinstance(count, bool)
+                                                             and count >= 0 for count in counts):
+        raise SystemExit(f"{path}: the {mode} counts at {corner} are not a list of counts")
+    return counts
 
 
 def lane_figures(folder, sent, run_in):
@@ -311,7 +337,7 @@ def model_agreement(folder, codes, trim, sent, aggressors, t_stop, run_in, heigh
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", *LANES):
-        raise SystemExit("usage: python3 -m benches.lane_bench model|lane|lane_short")
+        raise SystemExit("usage: python3 -m benches.lane_bench model|lane|lane_short|lane_trained")
     if argv[1] == "model":
         model_bench()
     else:

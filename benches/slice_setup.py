@@ -30,6 +30,25 @@ def calibrated(folder, corner=None):
     }
 
 
+def trained(folder, counts, mode="long", corner=None):
+    """As calibrated, for one mode, then tx_train run around the model's count of every preset at
+    the corner, with the far end answering by the code set on the slice's pins. The codes and pins
+    are those of the set that training leaves loaded."""
+    from benches import logic_run, zq_sweep
+
+    folder = Path(folder)
+    params = zq_sweep.measure(folder / "zq", corner)
+    result = logic_run.trained_codes(params, mode, counts, folder / f"logic_{mode}_trained")
+    return {
+        "trim": {"zpu": result["zpu"], "zpd": result["zpd"]},
+        "codes": {mode: result["codes"]},
+        "pins": {mode: result["pins"]},
+        "flags": {key: result[key] for key in ("cal_fail", "cal_timeout")},
+        "params": params,
+        **{key: result[key] for key in ("train_preset", "train_done", "train_fail", "train_timeout")},
+    }
+
+
 def trim_pins(trim):
     """Static levels of zpu0..5 and zpd0..5 for a trim."""
     return {f"{side}{bit}": (trim[side] >> bit) & 1 for side in ("zpu", "zpd") for bit in range(6)}

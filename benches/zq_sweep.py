@@ -244,10 +244,15 @@ def measure(folder, corner=None):
     # Each search is taken at the code nearest the node's balance point.
     codes = {"lo": int(np.argmin(np.abs(pd_ohm - BOARD_OHM / 3))),
              "hi": int(np.argmin(np.abs(pu_ohm - BOARD_OHM / 3)))}
-    offsets, delays = {}, []
-    for search in SEARCHES:
-        offsets[search], delay = offset(work, corner, search, codes[search], vdd)
-        delays.append(delay)
+    # The two searches run side by side, each in its own folder, because every bench that
+    # calibrates waits on them.
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=len(SEARCHES)) as pool:
+        found = dict(zip(SEARCHES, pool.map(lambda search: offset(work / search, corner, search, codes[search], vdd),
+                                            SEARCHES)))
+    offsets = {search: found[search][0] for search in SEARCHES}
+    delays = [found[search][1] for search in SEARCHES]
 
     params = {"corner": name, "vdd": vdd, "r_ext_ohm": BOARD_OHM,
               "pd_ohm": [float(value) for value in pd_ohm], "pu_ohm": [float(value) for value in pu_ohm],

@@ -200,3 +200,33 @@ def test_short_lane_fails_on_a_garbled_waveform(stand_in, monkeypatch):
 def test_unknown_bench_is_refused():
     with pytest.raises(SystemExit, match="lane_short"):
         lane_bench.main(["lane_bench", "lane_medium"])
+
+
+# TRAINED COUNTS
+
+def counts_file(tmp_path, table):
+    import json
+
+    path = tmp_path / "train_counts.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+def test_trained_counts_are_the_corner_and_mode_of_the_table(slow, tmp_path):
+    table = {"corners": {"tt": {"long": [9, 8]}, "slow": {"long": [40, 12, 30], "short": [3]}}}
+    assert lane_bench.trained_counts("long", counts_file(tmp_path, table)) == [40, 12, 30]
+    assert lane_bench.trained_counts("short", counts_file(tmp_path, table)) == [3]
+
+
+@pytest.mark.parametrize("table", [{"corners": {"tt": {"long": [9]}}}, {"corners": {"slow": {"short": [1]}}},
+                                   {"corners": {"slow": {"long": []}}}, {"corners": {"slow": {"long": [4, -1]}}},
+                                   {"corners": {"slow": {"long": [4, 2.5]}}}, {"corners": {"slow": {"long": "12"}}},
+                                   {"slow": {"long": [4]}}])
+def test_trained_counts_refuse_a_table_without_the_corner_s_counts(slow, tmp_path, table):
+    with pytest.raises(SystemExit):
+        lane_bench.trained_counts("long", counts_file(tmp_path, table))
+
+
+def test_trained_counts_refuse_a_missing_file(slow, tmp_path):
+    with pytest.raises(SystemExit, match="make counts"):
+        lane_bench.trained_counts("long", tmp_path / "none.json")
