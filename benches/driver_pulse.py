@@ -308,8 +308,10 @@ def simulate(folder, tap, applied, trim, kind):
 def run_taps(folder, applied, trim, kind, taps=tuple(TAPS)):
     from concurrent.futures import ThreadPoolExecutor
 
+    # Every tap at once: the planted model fault reruns these runs after every other check, when
+    # most cores are free.
     folder = Path(folder).resolve() / spice.corner_name()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(taps)) as pool:
         results = pool.map(lambda tap: simulate(folder / f"tap{tap}", tap, applied, trim, kind), taps)
         return dict(zip(taps, results))
 

@@ -58,14 +58,17 @@ def corner_codes(folder):
 def far_end_pulses(folder, codes, trim, channels=MODES):
     """Rising and falling tap responses at this corner, simulated with the code set of the channel's
     mode applied, as {channel: (pad edges, far-end edges)}."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from benches import driver_pulse
     from model import edges
 
-    responses = {}
-    for name in channels:
+    def simulated(name):
         pad = driver_pulse.tap_edges(folder / f"edges_{name}", codes[name], trim)
-        responses[name] = (pad, edges.far_end_edges(name, pad))
-    return responses
+        return pad, edges.far_end_edges(name, pad)
+
+    with ThreadPoolExecutor(max_workers=len(channels)) as pool:
+        return dict(zip(channels, pool.map(simulated, channels)))
 
 
 def model_codes(folder, codes, trim):
