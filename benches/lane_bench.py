@@ -106,6 +106,15 @@ def model_bench():
     results += list(budget.stretch("long", responses["long"][1], codes["long"], vdd).items())
     results += [("rj_tx_ps_rms", budget.RJ_TX * 1e12), ("rj_clock_ps_rms", budget.RJ_CLOCK * 1e12)]
 
+    # T/2 AGAINST T-SPACED
+    # Printed only. The T-spaced set is solved on this corner's edges, with each T/2 tap standing
+    # in for the T-spaced tap of its place.
+    from model import compare
+    for name in MODES:
+        tau2 = register_codes(compare.MODE_OF[name])["tau2_ui"]
+        found, _ = compare.comparison(name, responses[name][1], codes[name], tau2, vdd)
+        results += [(f"{name}_{key}", value) for key, value in found.items()]
+
     # THIS CORNER'S OWN SWEEP
     # Printed for comparison only; every row uses the corner's code sets.
     for name, chosen in solved.items():

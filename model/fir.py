@@ -196,9 +196,10 @@ def half_baud_set(tap_pulses, ui=UI):
 
 
 def baud_set(tap_pulses, ui=UI):
-    """The comparison set: the main tap's pulse at five places one UI apart."""
-    time, volts = ordered(tap_pulses)[MAIN]
-    return tap_set(time, [volts] * len(TAP_NAMES), ui)
+    """The T-spaced comparison set: each tap's own pulse, tap n delayed by n UI, so main sits in
+    the middle. The driver has no T-spaced taps, so the T/2 taps stand in for them."""
+    return [None if pulse is None else (np.asarray(pulse[0], dtype=float) + index * ui, pulse[1])
+            for index, pulse in enumerate(ordered(tap_pulses))]
 
 
 def full_scale(tap_pulses):

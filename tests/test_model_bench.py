@@ -59,6 +59,21 @@ def test_model_bench_prints_the_budget(stand_in, capsys):
     assert found["long_fext1_bench_mvppd"] <= found["long_fext1_worst_mvppd"] + 1e-9
 
 
+def test_model_bench_prints_both_sets_on_both_channels(stand_in, capsys):
+    lane_bench.model_bench()
+    found = figures(capsys.readouterr().out)
+    for channel_name in lane_bench.MODES:
+        for name in ("half_baud", "baud"):
+            for key in ("cursor_less_isi_mvppd", "eye_mvppd", "edge_spread_ui", "timing_margin_ui", "sum_abs"):
+                assert np.isfinite(found[f"{channel_name}_{name}_{key}"]), (channel_name, name, key)
+        units = [found[f"{channel_name}_baud_{tap}_units"] for tap in ("pre2", "pre1", "main", "post1", "post2")]
+        assert sum(abs(value) for value in units) == 84
+    assert found["long_half_baud_cursor_less_isi_mvppd"] == pytest.approx(found["long_cursor_less_isi_mvppd"])
+    assert found["long_half_baud_eye_mvppd"] == pytest.approx(found["long_eye_mvppd"])
+    assert found["long_half_baud_timing_margin_ui"] == pytest.approx(found["timing_margin_ui"])
+    assert found["long_half_baud_edge_spread_ui"] == pytest.approx(found["edge_jitter_ui"])
+
+
 def test_model_bench_prints_nothing_when_a_simulation_fails(stand_in, capsys, monkeypatch):
     def failed(folder, codes, trim):
         raise spice.SimulationError("ngspice exited 1")
