@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
-.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub flow clean \
+.PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
         clk_buf_mismatch cmp_offset_mismatch
 
 all: build
@@ -84,6 +84,14 @@ plots: build
 # Worst-case eye and error-rate estimate of the long channel at the slow corner
 bathtub: build
 	$(PYTHON) -m model.plot_bathtub --corner slow
+
+# T/2 against T-spaced codes at the slow corner, drawn from the tap edges of one model run, which
+# is made first when its folder is missing. signoff exits 1 on the missed stretch rows, so its
+# status is ignored and the plot step fails on its own if the run left no tap edges.
+COMPARE_RUN ?= build/runs/model_slow
+compare: build
+	-test -d $(COMPARE_RUN)/spec/model/slow/model || signoff sim $(CONFIG) model --corner slow --out $(COMPARE_RUN)
+	$(PYTHON) -m model.plot_compare $(COMPARE_RUN) --corner slow
 
 # The logic through the kit's OpenROAD flow, into build/flow
 flow:

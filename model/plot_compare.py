@@ -10,6 +10,7 @@ UI = fir.UI
 ROOT = Path(__file__).resolve().parent.parent
 LABELS = {"half_baud": "T/2 set (stored)", "baud": "T-spaced set"}
 STYLES = {"half_baud": "-", "baud": "--"}
+COLOURS = {"half_baud": "tab:blue", "baud": "tab:orange"}
 
 
 def model_folder(run, corner):
@@ -44,19 +45,25 @@ def plot(found, run, corner, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, len(found), figsize=(7.5, 5.6), dpi=100, sharex=True)
+    figure, axes = plt.subplots(2, len(found), figsize=(7.5, 5.6), dpi=100)
     for column, (name, (sets, crosstalk, figures)) in enumerate(found.items()):
         upper, lower = axes[0, column], axes[1, column]
+        reach = 0.6
         for label, (instants, heights, weights) in sets.items():
-            phase = (instants - instants[int(np.argmax(heights))]) / UI
+            best = instants[int(np.argmax(heights))]
+            phase = (instants - best) / UI
             units = " ".join(f"{int(value):+d}" for value in weights)
-            upper.plot(phase, 1e3 * heights, STYLES[label], label=f"{LABELS[label]}, no crosstalk")
-            upper.plot(phase, 1e3 * (heights - crosstalk), STYLES[label], alpha=0.5,
+            style = dict(linestyle=STYLES[label], color=COLOURS[label])
+            upper.plot(phase, 1e3 * heights, **style, label=f"{LABELS[label]}, no crosstalk")
+            upper.plot(phase, 1e3 * (heights - crosstalk), **style, alpha=0.45,
                        label=f"{LABELS[label]}, both aggressors")
             margin = figures[f"{label}_timing_margin_ui"]
-            lower.semilogy(phase, budget.bathtub(instants, heights - crosstalk), STYLES[label],
+            lower.semilogy(phase, budget.bathtub(instants, heights - crosstalk), **style,
                            label=f"{LABELS[label]} {units}, S {figures[f'{label}_sum_abs']:.2f}, "
                                  f"margin {margin:.3f} UI")
+            _, bounds = budget.open_width(instants, heights - crosstalk)
+            if bounds is not None:
+                reach = max(reach, max(abs(edge - best) for edge in bounds) / UI + 0.1)
         upper.axhline(0, color="black", linewidth=0.6)
         upper.set_title(f"{name} channel", fontsize=9)
         upper.set_ylabel("worst-case eye (mVppd)", fontsize=8)
@@ -69,8 +76,9 @@ def plot(found, run, corner, path):
         for axis in (upper, lower):
             axis.tick_params(labelsize=7)
             axis.grid(alpha=0.3)
-            axis.set_xlim(-0.6, 0.6)
-    figure.suptitle(f"T/2 against T-spaced codes, {corner} corner, tap edges of the model run {run}\n"
+            axis.set_xlim(-reach, reach)
+    figure.suptitle(f"T/2 against T-spaced codes, {corner} corner, tap edges of the run of signoff sim "
+                    f"signoff/orcfirdriver.toml model --corner {corner} --out {run}\n"
                     "model: peak distortion over every bit pattern on transistor sst_driver edges, "
                     "aggressors at their worst phase;\nrate estimated with 1 ps rms TX and 1 ps rms "
                     "clock random jitter (python3 -m model.plot_compare)", fontsize=7)

@@ -204,3 +204,14 @@ def test_run_edges_fail_on_a_damaged_run(tmp_path, monkeypatch, damage):
 def test_magnitudes_in_a_deck_without_every_pin_raise():
     with pytest.raises(ValueError):
         compare.applied_in_deck("rpre2_m0 pre2_m0 vdd 50\n")
+
+
+def test_plot_finds_the_model_folder_of_a_run(tmp_path):
+    from model import plot_compare
+
+    inner = tmp_path / "spec" / "model" / "slow" / "model"
+    (inner / "edges_long").mkdir(parents=True)
+    assert plot_compare.model_folder(tmp_path, "slow") == inner
+    assert plot_compare.model_folder(inner, "slow") == inner
+    with pytest.raises(SystemExit):
+        plot_compare.model_folder(tmp_path, "tt")
