@@ -1124,6 +1124,69 @@ Code rounds that did not settle
    settles when a round gives back the set it was simulated with, or gives back a set applied in
    an earlier round, in which case the set of that cycle with the smaller S is kept.
 
+Stretch rows
+------------
+
+Both stretch rows stay missed at slow with the stored long set (+2, -12, 51, 0, -19). The
+model bench at slow (``signoff sim signoff/orcfirdriver.toml model --corner slow``, tap edges
+of the schematic sst_driver with the extracted tap_main) gives a timing margin of 0.266 UI
+(at least 0.3) and an edge spread of 0.246 UI (at most 0.15). The figures below are from the
+model, by peak distortion over every bit pattern, with 1 ps rms TX and 1 ps rms clock random
+jitter in the margin.
+
+What sets the two figures
+   Without crosstalk the worst-case eye is 0.73 UI wide after random jitter. The two aggressors
+   at their worst phase take 108 mVppd of the 147 mVppd of cursor less ISI, and that is what
+   narrows the eye to 0.266 UI. With the duty of every tap taken out (each tap's rise and fall
+   replaced by their mean shape) the spread falls only to 0.216 UI and the margin moves to
+   0.267 UI, so the spread comes from residual ISI at the edges and not from the driver.
+
+Today's solver on today's edges
+   The solver as it stands, run on the tt tap edges of the model bench (the step that ``make
+   codes`` repeats), gives the long set -1, -9, 52, -15, -7 (tau2 -0.0875 UI, S 5.00). At slow
+   that set has 123.5 mVppd of cursor less ISI, a worst-phase eye of 15.5 mVppd, a margin of
+   0.161 UI and a spread of 0.242 UI, far below the stored set's 147.0, 39.0 and 0.266. Of 41
+   points from -0.25 to +0.25 UI, the sets that fit the ranges lie between tau2 -0.0875 and
+   -0.0125 UI, and at slow each gives 8.8 to 16.5 mVppd and 0.148 to 0.179 UI. The sets of
+   smaller S (down to 4.67 at -0.1625 UI) need post1 of 16 to 23 units. The stored set was
+   solved before tap_main was drawn. A first round of ``make codes`` on these edges would store a
+   set with far less eye at slow than the stored one. The later rounds, which simulate the edges
+   with the new set applied, were not run here.
+
+Attempts (none met a row, so the solver is unchanged)
+   Each set was solved on the tt tap edges of one model run, as ``make codes`` would solve it,
+   and judged on the slow tap edges of another, both read back from the runs' ``pad.txt`` files
+   (``signoff sim signoff/orcfirdriver.toml model --corner C --out build/runs/model_C``). An
+   attempt costs seconds this way. The edges are those simulated with the stored set applied, so
+   the load of an attempt's own codes is not simulated.
+
+   1. Edge samples weighted 0.25, 0.5, 2 and 4 in the least squares, against 1: long sets
+      +2 -15 50 -5 -12, -1 -9 51 -15 -8 and (2 and 4) -1 -9 52 -15 -7. At slow their margins are
+      0.174, 0.181 and 0.161 UI, their spreads 0.228, 0.216 and 0.242 UI, and their worst-phase
+      eyes 17.4, 11.7 and 15.5 mVppd. Solved on the slow edges instead, weights of 2 and 4
+      give -1 -10 51 -15 -7, with a spread of 0.227 UI, a margin of 0.150 UI and an eye of
+      6.3 mVppd.
+   2. A finer tau2 grid, 161, 321 and 641 points over the same span against 81: 161 points gave
+      the same long set, and 321 and 641 points lowered the smallest S from 5.001 to 4.994 with
+      the set -1 -8 53 -15 -7, which has a margin of 0.170 UI, a spread of 0.256 UI and an eye
+      of 20.7 mVppd at slow.
+   3. Rounding that keeps, of the floor and the ceiling of each side tap, the codes whose own
+      response is nearest the target: the long set did not change (-1 -9 52 -15 -7), and the
+      short set moved by one unit on four taps (-1 -1 73 -2 -7), with 539 mVppd of eye
+      against 515.
+   4. A solve that holds each side tap within its code range at the set's own S, in place of
+      skipping the sets that do not fit. Over the whole sweep it kept -5 -15 48 +15 +1 at tau2
+      +0.4375 UI, which puts the cursor on another tap and closes the eye (-145 mVppd), so the
+      span was cut to -0.25 to
+      +0.25 UI: long set -5 0 54 -15 -10 (tau2 -0.131 UI, S 4.25, 161 points), with a margin of
+      0.271 UI, a spread of 0.255 UI and an eye of 46.9 mVppd at slow. This is the best margin
+      of the attempts and still 0.029 UI short.
+
+   The smallest-S T-spaced set meets the margin at slow (0.335 UI, Equaliser model, section T/2
+   against T-spaced), because its smaller S leaves a larger cursor above the crosstalk, but it
+   spreads the edges further (0.269 UI). No attempt brought the spread within 0.06 UI of its
+   limit.
+
 Crossed corners
 ---------------
 

@@ -36,6 +36,13 @@ of the main tap's own pulse, and the equalised pulse is sampled every T/2 from t
      - 1 at the cursor, 0 elsewhere
      - 2, 4
 
+The driver has T/2 taps only, so the T-spaced set is modelled from the same simulated taps:
+tap n of the T-spaced set is tap n of the driver, with its own rising and falling responses and
+its own code range, delayed by n T in place of n T/2. Each T-spaced tap therefore keeps the
+clock-to-pad delay, duty and step per unit of the driver tap in its place. The responses are
+those simulated with the mode's stored T/2 set applied, so the load of a T-spaced set's own
+codes is not modelled.
+
 Both windows span 2 UI before the cursor and 4 UI after it. The cursor row is an equality
 constraint, so every solution has exactly 1 at the cursor. The other samples of the window
 are met in the least-squares sense. S is the sum of the coefficient magnitudes before any
@@ -296,6 +303,116 @@ against the sampling instant without crosstalk, with both aggressors at the benc
 their worst phase, and the error rate estimated from the last of these with the same random
 jitter.
 
+T/2 against T-spaced
+--------------------
+
+The model bench sets the stored T/2 set of each mode beside the smallest-S T-spaced set, on
+both channels and at every corner (``model/compare.py``). The T-spaced set is solved on the
+corner's own tap edges with its own target and window, the same code ranges, and the same
+scaling by 84/S and rounding (see Tap solution), so each set has its own smallest-S codes.
+Both sets are then judged as the budget and the stretch figures judge the stored set, each with
+its taps at its own spacing. The figures are printed only and have no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (CH is long or short, SET is half_baud or baud)
+     - unit
+     - how it is computed
+   * - ``CH_SET_cursor_less_isi_mvppd``
+     - mVppd
+     - worst-case eye height without crosstalk, as ``cursor_less_isi_mvppd``
+   * - ``CH_SET_eye_mvppd``
+     - mVppd
+     - the same less both aggressors at their worst phase, as ``eye_mvppd``
+   * - ``CH_SET_edge_spread_ui``
+     - UI
+     - spread of the far-end crossings over every pattern, as ``edge_jitter_ui``
+   * - ``CH_SET_timing_margin_ui``
+     - UI
+     - the 1e-12 estimate with 1 ps rms TX and 1 ps rms clock jitter, as ``timing_margin_ui``
+   * - ``CH_SET_sum_abs``
+     - 1/V
+     - S. For the T/2 set it is the S of the solve at the stored tau2 on the corner's edges,
+       for the T-spaced set the smallest S that fits the ranges
+   * - ``CH_baud_tau2_ui``, ``CH_baud_TAP_units``
+     - UI, units
+     - tau2 and the signed units of the T-spaced set
+
+The long channel's T/2 figures are the budget's ``long_cursor_less_isi_mvppd`` and
+``long_eye_mvppd`` and the two stretch figures. The table below is from one run of ``signoff sim
+signoff/orcfirdriver.toml model --corner C`` at each corner, with the stored sets (long +2, -12,
+51, 0, -19 and short 0, 0, 73, -1, -10) and the trim tx_logic finds there. The tap edges are
+transistor simulations of the schematic ``sst_driver`` with the extracted tap_main, and every
+figure after them is from the model, by peak distortion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel, set
+     - corner
+     - eye, no crosstalk (mVppd)
+     - eye, both aggressors (mVppd)
+     - edge spread (UI)
+     - timing margin (UI)
+     - S (1/V)
+     - codes (pre2, pre1, main, post1, post2)
+   * - long, T/2
+     - tt, slow, fast
+     - 154.6, 147.0, 162.1
+     - 40.9, 39.0, 42.8
+     - 0.235, 0.246, 0.216
+     - 0.270, 0.266, 0.274
+     - 5.07, 5.45, 4.67
+     - +2, -12, 51, 0, -19
+   * - long, T-spaced
+     - tt, slow, fast
+     - 185.4, 183.7, 193.1
+     - 71.8, 75.7, 73.8
+     - 0.300, 0.269, 0.318
+     - 0.303, 0.335, 0.314
+     - 3.80, 4.02, 3.59
+     - +2, -11, 53, -15, -3 (tt and slow); +2, -10, 54, -15, -3 (fast)
+   * - short, T/2
+     - tt, slow, fast
+     - 677.2, 660.7, 704.1
+     - 538.9, 529.2, 558.9
+     - 0.062, 0.057, 0.062
+     - 0.808, 0.810, 0.808
+     - 1.50, 1.63, 1.40
+     - 0, 0, 73, -1, -10
+   * - short, T-spaced
+     - tt, slow, fast
+     - 739.9, 710.3, 783.9
+     - 601.6, 578.9, 638.6
+     - 0.067, 0.050, 0.059
+     - 0.811, 0.814, 0.812
+     - 1.20, 1.28, 1.14
+     - 0, -1, 74, -6, -3 (tt); 0, -1, 73, -7, -3 (slow); 0, 0, 75, -6, -3 (fast)
+
+At slow on the long channel the T/2 set buys 0.023 UI of edge spread (0.246 against 0.269 UI)
+and pays for it with S. Its S of 5.45 against 4.02 leaves 37 mVppd less eye both without
+crosstalk and with both aggressors (39.0 against 75.7 mVppd), and because the aggressors take
+108 mVppd of either eye, the narrower T/2 eye gives 0.266 UI of timing margin against 0.335 UI.
+The T-spaced set would meet the timing-margin stretch row at every corner and the T/2 set at
+none, while neither set meets the edge-spread row. The T/2 set's gain in spread grows at tt
+(0.065 UI) and fast (0.102 UI). On the short channel both sets leave eyes far above the
+specification's 250 mVppd and spreads of 0.05 to 0.07 UI. Note that the T-spaced set takes
+post1 at the end of its 15-unit range at every corner.
+
+The T-spaced taps are the driver's own, placed T apart and simulated with the stored T/2 set
+applied (see Tap solution). A driver built with T-spaced taps would load and time them
+differently, which these figures do not include.
+
+``make compare`` (``python3 -m model.plot_compare RUN --corner slow``) draws
+``doc/plots/t2_against_t_slow.png`` from the tap edges of one model run, read back from the
+run folder's ``pad.txt`` files (``compare.run_far_edges``, which refuses edges simulated with
+another code set). It shows the worst-case eye height of both sets on both channels against the
+sampling instant, without crosstalk and with both aggressors at their worst phase, and the
+error rate estimated from the latter with the same random jitter. The plot in the folder is
+from the slow run of the table (``--out build/runs/model_slow``), and its figures are the
+table's.
+
 Register values
 ---------------
 
@@ -434,4 +551,6 @@ UI, that gives the smallest eye.
 
 The long solve gives the other set of the cycle that ``make codes`` met (post1 -1, post2 -18),
 since the plot solves once on the stored set. The half-baud set needs a larger S than the
-T-spaced set on both channels because its target also holds the edge samples.
+T-spaced set on both channels because its target also holds the edge samples. This plot and
+its table were made while the T-spaced set still took main's pulse at all five places, before
+each driver tap stood in for the T-spaced tap of its place.

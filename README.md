@@ -138,7 +138,11 @@ errors is a count and not a rate.
 
 Every row of the specification and every row of the project's own is met.
 The model's two stretch rows are missed (timing margin 0.266 UI at slow
-against 0.3, edge spread 0.246 UI against 0.15). Two figures of the
+against 0.3, edge spread 0.246 UI against 0.15). Beside the smallest-S
+T-spaced five-tap set at slow (model, peak distortion), the stored T/2 set
+spreads the long channel's edges 0.023 UI less (0.246 against 0.269 UI) and
+leaves 37 mVppd less eye with both aggressors (39.0 against 75.7) and less
+timing margin (0.266 against 0.335 UI). Two figures of the
 project's own stand in `signoff/pending`: the long transistor lane costs 784
 to 881 CPU-s for 169 bits (4.6 to 5.2 a bit) with all 8 cores loaded,
 against the 4 a bit that the design review set, and the whole of CI takes
@@ -175,6 +179,9 @@ Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
 `tau2_sweep.png` (model, fed by transistor tap edges at tt, made by
 `make plots`), `bathtub_long_slow.png` (model, peak distortion over every
 bit pattern on transistor tap edges at slow, made by `make bathtub`),
+`t2_against_t_slow.png` (model, peak distortion, the T/2 and T-spaced sets
+on both channels from the tap edges of one model run at slow, made by
+`make compare`),
 `lane_eye_tt.png` and `lane_eye_slow.png` (long-channel transistor lane
 with the extracted tap_main, 128 bits compared of 169 simulated) and
 `lane_short_eye_slow.png` (short-channel lane, 128 of 156), made by
@@ -201,7 +208,7 @@ committed with their generators). `make crossings` runs each block's
 shortest bench at the four corner crossings (`doc/crossings.rst`),
 `make clk_buf_mismatch` and `make cmp_offset_mismatch` run the clock
 buffer's crossing and the comparator's offset over 64 fixed-seed mismatch
-samples (results in the design notes), `make bathtub` and `make plots`
+samples (results in the design notes), `make bathtub`, `make compare` and `make plots`
 remake the model's plots, `make flow` runs
 the logic's OpenROAD flow into `build/flow`, and `make signoff` runs the
 whole sign-off of the slice, as CI does (`.ci/run`, which also runs the
