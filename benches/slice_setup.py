@@ -45,7 +45,8 @@ def trained(folder, counts, mode="long", corner=None):
         "pins": {mode: result["pins"]},
         "flags": {key: result[key] for key in ("cal_fail", "cal_timeout")},
         "params": params,
-        **{key: result[key] for key in ("train_preset", "train_done", "train_fail", "train_timeout")},
+        "train_preset": result["preset"],
+        **{key: result[key] for key in ("train_done", "train_fail", "train_timeout")},
     }
 
 

@@ -166,7 +166,7 @@ Modes and codes
 
 Each mode has one stored code set, the reset value of its four registers.
 Both were solved once at the typical corner on transistor tap edges
-simulated with the set applied (``make codes``), and every corner and every
+simulated with the extracted tap_main and the set applied (``make codes``), and every corner and every
 bench loads them from tx_regs. The tap delays are 0, T/2, T, 3T/2 and 2T,
 and tau2 is the relative offset of the sweep that chose the set.
 
@@ -181,19 +181,19 @@ and tau2 is the relative offset of the sweep that chose the set.
      - post2
      - tau2 (UI)
    * - long (CTRL.mode 0)
-     - +2
-     - -12
-     - 51
-     - 0
-     - -19
-     - -0.050
-   * - short (CTRL.mode 1)
-     - 0
-     - 0
-     - 73
-     - -1
-     - -10
+     - -2
+     - -6
+     - 52
+     - -15
+     - -9
      - -0.100
+   * - short (CTRL.mode 1)
+     - -1
+     - 0
+     - 72
+     - -6
+     - -5
+     - +0.088
 
 A tap stored at zero keeps its 1-unit segment on main. Post-tap
 de-emphasis can be programmed from 0 to 11 dB in steps of at most 0.63 dB

@@ -13,13 +13,14 @@ through it (V1 to V4). After the drawn lane, the slice as built and a
 clean-clone run were read once more (D1 to D6), and the plan's changed parts
 (sign-off order, the damped ladder, clk_buf alignment, the comparator's
 preamplifier, training, more drawn blocks) by one reader who had no part in
-them (T1 to T5).
+them (T1 to T5). The training mode as built (presets, the count model, tx_train,
+the trained lane) was read by one more reader with only the specification and
+that part of the plan (K1 to K5).
 
 Each finding below states the case that fails, how much it matters, what the
 design does about it, and the test or run that covers it. A cover marked
 pending names a part that is not built yet. Where that part is a figure of the
-specification, the same item stands in ``signoff/pending``. Training, which
-the specification names as later work, is not built yet.
+specification, the same item stands in ``signoff/pending``.
 
 Findings
 --------

@@ -159,21 +159,22 @@ transistor figures of that corner):
 | fast | 9 | 11 | 50.36 Ohm | 50.62 Ohm |
 
 The register values of both modes are solved once, at tt, on tap edges
-simulated with each mode's own set applied, and every corner loads them
-from tx_regs (`model/codes.json` and `rtl/tx_codes.svh`, made by
-`make codes`, which took three rounds: the short set repeated, and the long
-set alternated with +2 -12 51 -1 -18, so the one of smaller S was kept):
+simulated with the extracted tap_main and each mode's own set applied, and
+every corner loads them from tx_regs (`model/codes.json` and
+`rtl/tx_codes.svh`, made by `make codes`). The sets were solved again once
+tap_main was drawn. It took four rounds over two runs of `make codes`. The
+long set repeated in the third round, and the short set moved by one unit in
+the third and repeated in the fourth:
 
 | mode | pre2 | pre1 | main | post1 | post2 | tau2 (UI) | S (1/V) |
 |---|---|---|---|---|---|---|---|
-| long | +2 | -12 | 51 | 0 | -19 | -0.050 | 4.46 |
-| short | 0 | 0 | 73 | -1 | -10 | -0.100 | 1.28 |
+| long | -2 | -6 | 52 | -15 | -9 | -0.100 | 4.85 |
+| short | -1 | 0 | 72 | -6 | -5 | +0.088 | 1.32 |
 
-These sets were solved before tap_main was drawn, and were not solved again
-on the extracted block. Long mode stores post1 at 0 and short mode pre2 and
-pre1, so their responses are simulated with the 1-unit segment switched
-to them. The T/2 set needs a larger S than a T-spaced five-tap set on both
-channels, because its target also fixes the edge samples (`doc/plots/tau2_sweep.png`).
+Short mode stores pre1 at 0, so its response is simulated with the 1-unit
+segment switched to it. The T/2 set needs a larger S than a T-spaced
+five-tap set on both channels, because its target also fixes the edge
+samples (`doc/plots/tau2_sweep.png`).
 
 Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
 `tau2_sweep.png` (model, fed by transistor tap edges at tt, made by
