@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/tx_prbs.sv", "rtl/tx_gearbox.sv", "rtl/tx_regs.sv", "rtl/tx_zcal.sv", "rtl/tx_seq.sv",
+RTL = ["rtl/tx_prbs.sv", "rtl/tx_gearbox.sv", "rtl/tx_regs.sv", "rtl/tx_zcal.sv", "rtl/tx_seq.sv", "rtl/tx_train.sv",
        "rtl/tx_logic.sv"]
 MODEL = ["tb/zq_loop_model.sv"]
 RUN_BENCH = ["tb/tb_logic_run.sv"]

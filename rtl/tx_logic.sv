@@ -1,4 +1,4 @@
-// Logic top: registers, calibration, sequencer, PRBS generator and checker, gearbox, cal_ck.
+// Logic top: registers, calibration, sequencer, training, PRBS generator and checker, gearbox, cal_ck.
 `timescale 1ps/1ps
 
 // COMPARATOR CLOCK
@@ -44,7 +44,7 @@ module tx_logic (
     input  logic [15:0] word,           // core word, launched on the rising word clock
     output logic        word_clock,
     // REGISTER PORT (word clock)
-    input  logic [3:0]  reg_addr,
+    input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
     output logic [15:0] reg_rdata,
@@ -68,7 +68,11 @@ module tx_logic (
     output logic        cal_ck,
     // FROM TX_SLICE
     input  logic        cal_out,
-    input  logic        cal_valid
+    input  logic        cal_valid,
+    // BACK CHANNEL (word clock)
+    output logic        bc_req,
+    input  logic        bc_valid,
+    input  logic [15:0] bc_count
 );
 
     localparam logic [14:0] PRBS_SEED = 15'h7fff;
@@ -88,6 +92,12 @@ module tx_logic (
     logic [2:0]  step;
     logic        cal_en_next;
     logic        word_phase;
+    logic        mode_next, train_start;
+    logic [3:0]  presets_long, presets_short;
+    logic [15:0] fail_count_long, fail_count_short;
+    logic        load_long, load_short, count_clear, count_we;
+    logic [2:0]  load_preset, train_preset;
+    logic        train_busy, train_done, train_timeout, train_fail;
 
     tx_regs regs (
         .clk(word_clock), .rst_n(rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
@@ -96,7 +106,24 @@ module tx_logic (
         .prbs_enable(prbs_enable), .prbs_pattern(prbs_pattern), .check_clear(check_clear),
         .ready(ready), .cal_fail(cal_fail), .cal_timeout(cal_timeout), .step_timeout(step_timeout),
         .check_lock(check_lock), .error_count(error_count), .zpu_found(zcal_zpu),
-        .zpd_found(zcal_zpd)
+        .zpd_found(zcal_zpd), .mode_next(mode_next), .train_start(train_start),
+        .presets_long(presets_long), .presets_short(presets_short),
+        .fail_count_long(fail_count_long), .fail_count_short(fail_count_short),
+        .load_long(load_long), .load_short(load_short), .load_preset(load_preset),
+        .count_clear(count_clear), .count_we(count_we), .count_index(train_preset),
+        .count_value(bc_count), .train_busy(train_busy), .train_done(train_done),
+        .train_timeout(train_timeout), .train_fail(train_fail), .train_preset(train_preset)
+    );
+
+    // TRAINING
+    tx_train train (
+        .clk(word_clock), .rst_n(rst_n), .start(train_start), .ready(ready), .mode_next(mode_next),
+        .presets_long(presets_long), .presets_short(presets_short),
+        .fail_count_long(fail_count_long), .fail_count_short(fail_count_short), .bc_req(bc_req),
+        .bc_valid(bc_valid), .bc_count(bc_count), .load_long(load_long), .load_short(load_short),
+        .load_preset(load_preset), .count_clear(count_clear), .count_we(count_we),
+        .busy(train_busy), .done(train_done), .timeout(train_timeout), .fail(train_fail),
+        .preset(train_preset)
     );
 
     // CALIBRATION AND SEQUENCE

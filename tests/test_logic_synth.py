@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/tx_prbs.sv", "rtl/tx_gearbox.sv", "rtl/tx_regs.sv", "rtl/tx_zcal.sv", "rtl/tx_seq.sv",
+RTL = ["rtl/tx_prbs.sv", "rtl/tx_gearbox.sv", "rtl/tx_regs.sv", "rtl/tx_zcal.sv", "rtl/tx_seq.sv", "rtl/tx_train.sv",
        "rtl/tx_logic.sv"]
 SCRIPT = ("read_verilog -sv -I rtl {sources}; hierarchy -check -top tx_logic; proc; check -assert; synth -top tx_logic; "
           "check -assert; stat; select -assert-none t:$*latch* t:$_DLATCH*; write_verilog -noattr {netlist}")

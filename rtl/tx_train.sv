@@ -1,0 +1,183 @@
+// Training: tries each preset of the mode against the far end's back-channel count and keeps the best.
+`timescale 1ps/1ps
+
+// A code set is loaded into tx_regs by load_long or load_short with load_preset, which takes the
+// preset's set from the mode's table into the mode's active set on the same word-clock edge.
+module tx_train #(
+    parameter int SETTLE_CLOCKS  = 64,
+    parameter int TIMEOUT_CLOCKS = 1024
+) (
+    input  logic        clk,            // word clock
+    input  logic        rst_n,
+    input  logic        start,          // one word clock, from a write of TRAIN
+    input  logic        ready,
+    input  logic        mode_next,      // the mode after this word clock, 0 long, 1 short
+    input  logic [3:0]  presets_long,   // preset count of each mode, 1 to 8
+    input  logic [3:0]  presets_short,
+    input  logic [15:0] fail_count_long,
+    input  logic [15:0] fail_count_short,
+    // BACK CHANNEL
+    output logic        bc_req,
+    input  logic        bc_valid,
+    input  logic [15:0] bc_count,
+    // TO TX_REGS
+    output logic        load_long,
+    output logic        load_short,
+    output logic [2:0]  load_preset,
+    output logic        count_clear,
+    output logic        count_we,       // stores bc_count as the count of preset
+    // STATUS
+    output logic        busy,
+    output logic        done,
+    output logic        timeout,
+    output logic        fail,
+    output logic [2:0]  preset          // on trial while busy, then the one kept
+);
+
+    localparam logic [2:0] S_IDLE    = 3'd0;
+    localparam logic [2:0] S_LOAD    = 3'd1;
+    localparam logic [2:0] S_SETTLE  = 3'd2;
+    localparam logic [2:0] S_RELEASE = 3'd3;     // waits for bc_valid low before the request
+    localparam logic [2:0] S_REQUEST = 3'd4;
+    localparam logic [2:0] S_CHOOSE  = 3'd5;
+
+    logic [2:0]  state;
+    logic [10:0] count;
+    logic        trained_mode;
+    logic [15:0] best_count;
+    logic [2:0]  best_preset;
+
+    logic        begin_run;
+    logic        abort;
+    logic        waited_out;
+    logic        answer;
+    logic        last_preset;
+    logic        better;
+    logic        too_high;
+    logic [3:0]  preset_total;
+    logic [15:0] fail_count;
+
+    assign busy         = state != S_IDLE;
+    assign begin_run    = start && ready;
+    assign abort        = busy && (mode_next != trained_mode);
+    assign waited_out   = count == 11'(TIMEOUT_CLOCKS - 1);
+    assign answer       = bc_req && bc_valid;
+    assign preset_total = trained_mode ? presets_short : presets_long;
+    assign fail_count   = trained_mode ? fail_count_short : fail_count_long;
+    assign last_preset  = {1'b0, preset} + 4'd1 >= preset_total;
+    assign better       = bc_count < best_count;
+    assign too_high     = best_count > fail_count;
+
+    // LOADS
+    // A mode change loads preset 0 into both modes on the edge that changes the mode, so the pins
+    // never show the new mode's previous set. A time-out loads preset 0 into the trained mode.
+    logic load;
+    always_comb begin
+        load        = 1'b0;
+        load_preset = 3'd0;
+        if (abort) begin
+            load = 1'b1;
+        end else begin
+            case (state)
+                S_LOAD: begin
+                    load        = 1'b1;
+                    load_preset = preset;
+                end
+                S_RELEASE, S_REQUEST: load = waited_out && !answer;
+                S_CHOOSE: begin
+                    load        = 1'b1;
+                    load_preset = too_high ? 3'd0 : best_preset;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    assign load_long   = load && (abort || !trained_mode);
+    assign load_short  = load && (abort || trained_mode);
+    assign count_clear = begin_run;
+    assign count_we    = !abort && !begin_run && state == S_REQUEST && answer;
+
+    // SEQUENCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= S_IDLE;
+            count        <= '0;
+            trained_mode <= 1'b0;
+            best_count   <= '0;
+            best_preset  <= '0;
+            preset       <= '0;
+            bc_req       <= 1'b0;
+            done         <= 1'b0;
+            timeout      <= 1'b0;
+            fail         <= 1'b0;
+        end else if (begin_run) begin
+            // A start during training begins again from preset 0
+            state        <= S_LOAD;
+            count        <= '0;
+            trained_mode <= mode_next;
+            preset       <= '0;
+            bc_req       <= 1'b0;
+            done         <= 1'b0;
+            timeout      <= 1'b0;
+            fail         <= 1'b0;
+        end else if (abort) begin
+            state  <= S_IDLE;
+            preset <= '0;
+            bc_req <= 1'b0;
+        end else begin
+            case (state)
+                S_LOAD: begin
+                    count <= '0;
+                    state <= S_SETTLE;
+                end
+
+                S_SETTLE: begin
+                    if (count == 11'(SETTLE_CLOCKS)) begin
+                        count <= '0;
+                        state <= S_RELEASE;
+                    end else begin
+                        count <= count + 11'd1;
+                    end
+                end
+
+                // One time-out covers the wait for the previous answer to drop and the new answer.
+                S_RELEASE, S_REQUEST: begin
+                    count <= count + 11'd1;
+                    if (state == S_RELEASE && !bc_valid) begin
+                        bc_req <= 1'b1;
+                        state  <= S_REQUEST;
+                    end
+                    if (answer) begin
+                        bc_req <= 1'b0;
+                        if (preset == 3'd0 || better) begin
+                            best_count  <= bc_count;
+                            best_preset <= preset;
+                        end
+                        if (last_preset) begin
+                            state <= S_CHOOSE;
+                        end else begin
+                            preset <= preset + 3'd1;
+                            state  <= S_LOAD;
+                        end
+                    end else if (waited_out) begin
+                        bc_req  <= 1'b0;
+                        timeout <= 1'b1;
+                        preset  <= '0;
+                        state   <= S_IDLE;
+                    end
+                end
+
+                S_CHOOSE: begin
+                    done   <= 1'b1;
+                    fail   <= too_high;
+                    preset <= too_high ? 3'd0 : best_preset;
+                    state  <= S_IDLE;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,603 @@
+// Self-checking training bench: tx_train closed around the far end's count tables of each corner.
+// Run by benches/logic_bench.py, which only starts it and counts what it prints.
+`timescale 1ps/1ps
+
+// Plusargs: +figures=PATH (the typical corner's calibration figures), +table_tt=PATH,
+// +table_slow=PATH, +table_fast=PATH (count tables; a missing or unreadable one fails its cases).
+// A table file holds, for the long mode and then the short mode, a line "presets fail_count" and
+// one line a preset: "pre2_m pre2_s pre1_m pre1_s post1_m post1_s post2_m post2_s count".
+// Output as tb_logic_bench: "case NAME begin", "check NAME pass|FAIL: why", "case NAME end",
+// figures "NAME = N", and "bench done" last.
+module tb_train_bench;
+
+    localparam time HALF_PERIOD = 1600;     // ck312 at 312.5 MHz
+    localparam int  MAX_WORDS   = 4000;     // to ready
+    localparam int  TRAIN_WORDS = 40000;    // to the end of a training
+
+    localparam logic [4:0] A_CTRL         = 5'h00;
+    localparam logic [4:0] A_LONG_PRE2    = 5'h01;
+    localparam logic [4:0] A_SHORT_PRE2   = 5'h05;
+    localparam logic [4:0] A_TRAIN        = 5'h0D;
+    localparam logic [4:0] A_TRAIN_STATUS = 5'h0E;
+    localparam logic [4:0] A_PRESETS      = 5'h0F;
+    localparam logic [4:0] A_LONG_FAIL    = 5'h10;
+    localparam logic [4:0] A_SHORT_FAIL   = 5'h11;
+    localparam logic [4:0] A_TABLE_INDEX  = 5'h12;
+    localparam logic [4:0] A_TABLE_DATA   = 5'h13;
+
+    // DUT, CALIBRATION MODEL AND FAR END
+    logic        ck312 = 1'b0;
+    logic        rst_n;
+    logic        word_clock;
+    logic [4:0]  reg_addr = 5'h00;
+    logic [15:0] reg_wdata = 16'h0000;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic [7:0]  d;
+    logic [3:0]  pre2_m, pre1_m, post1_m;
+    logic [4:0]  post2_m;
+    logic        pre2_s, pre1_s, post1_s, post2_s;
+    logic [5:0]  zpu, zpd;
+    logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
+    logic        bc_req, bc_valid;
+    logic [15:0] bc_count;
+    logic [20:0] taps;
+
+    tx_logic dut (
+        .ck312(ck312), .rst_n(rst_n), .word(16'h0000), .word_clock(word_clock), .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata), .check_word(16'h0000),
+        .d(d), .pre2_m(pre2_m), .pre2_s(pre2_s), .pre1_m(pre1_m), .pre1_s(pre1_s),
+        .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
+        .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
+        .cal_valid(cal_valid), .bc_req(bc_req), .bc_valid(bc_valid), .bc_count(bc_count)
+    );
+
+    zq_loop_model model (
+        .zpu(zpu), .zpd(zpd), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck),
+        .cal_out(cal_out), .cal_valid(cal_valid)
+    );
+
+    assign taps = {post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m, pre2_s, pre2_m};
+
+    bc_far_end far_end (
+        .clk(word_clock), .bc_req(bc_req), .taps(taps), .bc_valid(bc_valid), .bc_count(bc_count)
+    );
+
+    always #HALF_PERIOD ck312 = ~ck312;
+
+    // CHECKS
+    integer failures = 0;
+    integer checks = 0;
+    string  case_name = "";
+
+    task check(input string name, input bit ok, input string why);
+        checks = checks + 1;
+        if (ok) begin
+            $display("check %s.%s pass", case_name, name);
+        end else begin
+            failures = failures + 1;
+            $display("check %s.%s FAIL: %s", case_name, name, why);
+        end
+    endtask
+
+    task case_begin(input string name);
+        case_name = name;
+        $display("case %s begin", name);
+    endtask
+
+    task case_end;
+        $display("case %s end", case_name);
+    endtask
+
+    // MONITORS
+    time    t_word_rise = 0;
+    integer tap_changes = 0;
+    integer tap_misaligned = 0;
+    integer oe_drops = 0;
+    integer cal_en_rises = 0;
+
+    always @(posedge word_clock) t_word_rise = $time;
+
+    always @(taps) begin
+        if (rst_n === 1'b1) begin
+            tap_changes = tap_changes + 1;
+            if ($time != t_word_rise) tap_misaligned = tap_misaligned + 1;
+        end
+    end
+
+    always @(negedge oe) if (rst_n === 1'b1) oe_drops = oe_drops + 1;
+    always @(posedge cal_en) cal_en_rises = cal_en_rises + 1;
+
+    task clear_monitors;
+        tap_changes = 0;
+        tap_misaligned = 0;
+        oe_drops = 0;
+        cal_en_rises = 0;
+        far_end.clear_records();
+    endtask
+
+    // REGISTER PORT
+    logic [15:0] read_value;
+
+    task write_reg(input logic [4:0] address, input logic [15:0] value);
+        @(negedge word_clock);
+        reg_addr  = address;
+        reg_wdata = value;
+        reg_we    = 1'b1;
+        @(negedge word_clock);
+        reg_we = 1'b0;
+    endtask
+
+    task read_reg(input logic [4:0] address);
+        @(negedge word_clock);
+        reg_addr = address;
+        reg_we   = 1'b0;
+        @(negedge word_clock);
+        read_value = reg_rdata;
+    endtask
+
+    // Tap registers of a mode's active set, read back as one packed set
+    logic [20:0] active_value;
+
+    task read_active(input bit short_mode);
+        logic [4:0] base;
+        base = short_mode ? A_SHORT_PRE2 : A_LONG_PRE2;
+        active_value = '0;
+        for (int tap = 0; tap < 4; tap++) begin
+            read_reg(base + 5'(tap));
+            if (tap < 3) active_value[5 * tap +: 5] = {read_value[7], read_value[3:0]};
+            else         active_value[15 +: 6]      = {read_value[7], read_value[4:0]};
+        end
+    endtask
+
+    task read_count(input integer preset);
+        write_reg(A_TABLE_INDEX, 16'((preset << 4) | 4));
+        read_reg(A_TABLE_DATA);
+    endtask
+
+    // Tap fields of a packed set in the register format
+    function automatic logic [15:0] field_value(input logic [20:0] set, input integer tap);
+        if (tap < 3) field_value = {8'd0, set[5 * tap + 4], 3'd0, set[5 * tap +: 4]};
+        else         field_value = {8'd0, set[20], 2'd0, set[19:15]};
+    endfunction
+
+    task write_preset(input bit short_mode, input integer preset, input logic [20:0] set);
+        for (int tap = 0; tap < 4; tap++) begin
+            write_reg(A_TABLE_INDEX, 16'((short_mode << 8) | (preset << 4) | tap));
+            write_reg(A_TABLE_DATA, field_value(set, tap));
+        end
+    endtask
+
+    // RESET AND RUN
+    integer ready_words;
+    integer train_words;
+
+    task reset_dut;
+        @(negedge ck312);
+        rst_n = 1'b0;
+        repeat (4) @(negedge ck312);
+        far_end.latency = 300;
+        far_end.release_latency = 80;
+        far_end.answers_left = -1;
+        far_end.answer_count = -1;
+        clear_monitors();
+        #(HALF_PERIOD / 2) rst_n = 1'b1;
+    endtask
+
+    task run_to_ready;
+        ready_words = 0;
+        while (dut.ready !== 1'b1 && ready_words < MAX_WORDS) begin
+            @(negedge word_clock);
+            ready_words = ready_words + 1;
+        end
+        repeat (4) @(negedge word_clock);
+    endtask
+
+    task train;
+        write_reg(A_TRAIN, 16'h0001);
+        @(negedge word_clock);
+        train_words = 0;
+        while (dut.train_busy === 1'b1 && train_words < TRAIN_WORDS) begin
+            @(negedge word_clock);
+            train_words = train_words + 1;
+        end
+        repeat (2) @(negedge word_clock);
+    endtask
+
+    // COUNT TABLES
+    // tables[corner][mode]: code sets, counts, preset count and failing count
+    string       corner_names [0:2];
+    bit          table_ok [0:2];
+    logic [20:0] table_set [0:2][0:1][0:7];
+    integer      table_count [0:2][0:1][0:7];
+    integer      table_n [0:2][0:1];
+    integer      table_fail [0:2][0:1];
+
+    task read_table(input integer corner, input string path);
+        integer fd, got, n, fail_count, count;
+        integer m [0:3];
+        integer s [0:3];
+        table_ok[corner] = 1'b0;
+        fd = $fopen(path, "r");
+        table_ok[corner] = fd != 0;
+        for (int mode = 0; mode < 2 && fd != 0; mode++) begin
+            got = $fscanf(fd, " %d %d", n, fail_count);
+            if (got != 2 || n < 1 || n > 8 || fail_count < 0 || fail_count > 65535) begin
+                table_ok[corner] = 1'b0;
+                n = 0;
+            end
+            table_n[corner][mode]    = n;
+            table_fail[corner][mode] = fail_count;
+            for (int k = 0; k < n; k++) begin
+                got = $fscanf(fd, " %d %d %d %d %d %d %d %d %d", m[0], s[0], m[1], s[1], m[2], s[2],
+                              m[3], s[3], count);
+                if (got != 9 || count < 0 || count > 65535) table_ok[corner] = 1'b0;
+                for (int tap = 0; tap < 4; tap++)
+                    if (m[tap] < 0 || m[tap] > (tap == 3 ? 31 : 15) || s[tap] < 0 || s[tap] > 1)
+                        table_ok[corner] = 1'b0;
+                table_set[corner][mode][k] = {s[3][0], m[3][4:0], s[2][0], m[2][3:0], s[1][0], m[1][3:0],
+                                              s[0][0], m[0][3:0]};
+                table_count[corner][mode][k] = count;
+            end
+        end
+        if (fd != 0) $fclose(fd);
+    endtask
+
+    // Far end loaded with one mode's table of a corner, its counts replaced where the case says
+    integer case_counts [0:7];
+
+    task load_far_end(input integer corner, input integer mode);
+        far_end.clear_table();
+        for (int k = 0; k < table_n[corner][mode]; k++)
+            far_end.add_entry(table_set[corner][mode][k], case_counts[k]);
+    endtask
+
+    task take_counts(input integer corner, input integer mode);
+        for (int k = 0; k < 8; k++)
+            case_counts[k] = (k < table_n[corner][mode]) ? table_count[corner][mode][k] : 0;
+    endtask
+
+    // EXPECTED OUTCOME
+    // The preset of the smallest count, the lower index on a tie, and preset 0 with train_fail
+    // when that count is above the failing count.
+    integer exp_best, exp_preset;
+    bit     exp_fail;
+
+    task expected_pick(input integer n, input integer fail_count);
+        exp_best = 0;
+        for (int k = 1; k < n; k++)
+            if (case_counts[k] < case_counts[exp_best]) exp_best = k;
+        exp_fail   = case_counts[exp_best] > fail_count;
+        exp_preset = exp_fail ? 0 : exp_best;
+    endtask
+
+    // Checks after a training that ran to its end
+    task check_trained(input integer corner, input integer mode, input integer n, input integer fail_count,
+                       input integer first_asked);
+        bit ok;
+        logic [20:0] want, other;
+        expected_pick(n, fail_count);
+        want  = table_set[corner][mode][exp_preset];
+        other = table_set[corner][1 - mode][0];
+        check("finished", dut.train_busy === 1'b0,
+              $sformatf("still busy after %0d word clocks", train_words));
+        read_reg(A_TRAIN_STATUS);
+        check("status", read_value === 16'({exp_preset[2:0], exp_fail, 1'b0, 1'b1, 1'b0}),
+              $sformatf("TRAIN_STATUS %h, preset %0d done fail %b wanted", read_value, exp_preset, exp_fail));
+        check("pins", taps === want, $sformatf("tap pins %h, preset %0d %h", taps, exp_preset, want));
+        read_active(mode[0]);
+        check("active_set", active_value === want, $sformatf("active set %h, preset %0d %h", active_value,
+              exp_preset, want));
+        read_active(!mode[0]);
+        check("other_mode", active_value === other, $sformatf("other mode's set %h, its preset 0 %h",
+              active_value, other));
+        // Every preset in turn, each answered from the table by its own code set
+        ok = far_end.asked_n == first_asked + n;
+        for (int k = 0; k < n && ok; k++) ok = far_end.asked[first_asked + k] == k;
+        check("order", ok, $sformatf("%0d requests, presets 0 to %0d wanted in turn", far_end.asked_n - first_asked, n - 1));
+        check("lookups", far_end.misses == 0, $sformatf("%0d code sets not in the table", far_end.misses));
+        check("settle", far_end.settle_breaks == 0,
+              $sformatf("a request came %0d word clocks after the pins changed", far_end.fewest_settle));
+        check("window", far_end.window_breaks == 0, "the pins changed between a request and its answer");
+        check("handshake", far_end.handshake_breaks == 0, "a request rose while bc_valid was high");
+        check("request_low", bc_req === 1'b0, "bc_req high after training");
+        check("output_enabled", oe === 1'b1 && oe_drops == 0 && cal_en === 1'b0 && cal_en_rises == 0,
+              $sformatf("oe %b, %0d drops, %0d calibrations", oe, oe_drops, cal_en_rises));
+        check("word_boundary", tap_misaligned == 0, $sformatf("%0d tap changes off a word-clock edge", tap_misaligned));
+        ok = 1'b1;
+        for (int k = 0; k < 8; k++) begin
+            read_count(k);
+            if (read_value !== 16'(k < n ? case_counts[k] : 0)) ok = 1'b0;
+        end
+        check("counts", ok, "a count register differs from the far end's answer");
+    endtask
+
+    // CASES: EACH CORNER'S TABLE, BOTH MODES
+    task corner_case(input integer corner, input integer mode);
+        string name, mode_name;
+        mode_name = "long";
+        if (mode) mode_name = "short";
+        name = {"train_", corner_names[corner], "_", mode_name};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            reset_dut();
+            run_to_ready();
+            check("ready", dut.ready === 1'b1, "no ready");
+            if (mode) write_reg(A_CTRL, 16'h0001);
+            repeat (4) @(negedge word_clock);
+            take_counts(corner, mode);
+            load_far_end(corner, mode);
+            clear_monitors();
+            train();
+            check_trained(corner, mode, table_n[corner][mode], table_fail[corner][mode], 0);
+            $display("%s_preset = %0d", name, exp_preset);
+            $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // Training of the typical long table with the far end's timing or counts changed
+    task timing_case(input string name, input integer latency, input integer release_latency,
+                     input integer count_shift);
+        integer n, lowest;
+        case_begin(name);
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            reset_dut();
+            run_to_ready();
+            n = table_n[0][0];
+            take_counts(0, 0);
+            if (count_shift > -1000000) begin
+                // counts moved so the smallest sits count_shift above the failing count
+                lowest = case_counts[0];
+                for (int k = 1; k < n; k++) if (case_counts[k] < lowest) lowest = case_counts[k];
+                for (int k = 0; k < n; k++) begin
+                    case_counts[k] = table_fail[0][0] + count_shift + case_counts[k] - lowest;
+                    if (case_counts[k] > 65535) case_counts[k] = 65535;
+                end
+            end
+            load_far_end(0, 0);
+            clear_monitors();
+            far_end.latency = latency;
+            far_end.release_latency = release_latency;
+            train();
+            check_trained(0, 0, n, table_fail[0][0], 0);
+            $display("%s_preset = %0d", name, exp_preset);
+            $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // Checks after training that stopped with preset 0 loaded
+    task check_stopped(input string why, input bit want_timeout, input integer mode);
+        logic [20:0] want;
+        want = table_set[0][mode][0];
+        check("finished", dut.train_busy === 1'b0, {"still busy: ", why});
+        read_reg(A_TRAIN_STATUS);
+        check("status", read_value === 16'({3'd0, 1'b0, want_timeout, 1'b0, 1'b0}),
+              $sformatf("TRAIN_STATUS %h, timeout %b alone wanted", read_value, want_timeout));
+        check("pins", taps === want, $sformatf("tap pins %h, preset 0 %h", taps, want));
+        read_active(mode[0]);
+        check("active_set", active_value === want, $sformatf("active set %h, preset 0 %h", active_value, want));
+        check("request_low", bc_req === 1'b0, "bc_req high after training stopped");
+        check("output_enabled", oe === 1'b1 && oe_drops == 0, "oe fell");
+    endtask
+
+    // CASE: NO ANSWER IN TIME, FROM THE START OR AFTER answered ANSWERS (negative: every answer late)
+    task silent_case(input string name, input integer answered, input integer latency);
+        case_begin(name);
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            reset_dut();
+            run_to_ready();
+            take_counts(0, 0);
+            load_far_end(0, 0);
+            clear_monitors();
+            far_end.answers_left = answered;
+            far_end.latency = latency;
+            far_end.release_latency = 0;
+            train();
+            check_stopped("no time-out", 1'b1, 0);
+            check("requests", far_end.requests == (answered > 0 ? answered : 0) + 1 && far_end.withdrawn == 1,
+                  $sformatf("%0d requests, %0d withdrawn", far_end.requests, far_end.withdrawn));
+            $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // CASE: TIE AND TABLE REGISTERS
+    // Four sets written through the index and data registers, counts 9, 5, 7, 5: preset 1 wins.
+    task tie_case;
+        logic [20:0] sets [0:3];
+        logic [20:0] kept [0:3];
+        bit ok;
+        case_begin("tie");
+        reset_dut();
+        run_to_ready();
+        sets[0] = table_set[0][0][0];
+        sets[1] = {1'b1, 5'd21, 1'b0, 4'd0, 1'b1, 4'd9, 1'b0, 4'd1};
+        sets[2] = {1'b1, 5'd16, 1'b1, 4'd4, 1'b1, 4'd11, 1'b1, 4'd3};
+        sets[3] = {1'b0, 5'd2, 1'b0, 4'd15, 1'b1, 4'd15, 1'b0, 4'd15};
+        for (int k = 1; k < 4; k++) write_preset(1'b0, k, sets[k]);
+        ok = 1'b1;
+        for (int k = 0; k < 4; k++)
+            for (int tap = 0; tap < 4; tap++) begin
+                write_reg(A_TABLE_INDEX, 16'((k << 4) | tap));
+                read_reg(A_TABLE_DATA);
+                if (read_value !== field_value(sets[k], tap)) ok = 1'b0;
+            end
+        check("table_read_back", ok, "a written preset reads back otherwise");
+        // Preset counts are held to 1 to 8
+        write_reg(A_PRESETS, 16'h0c00);
+        read_reg(A_PRESETS);
+        check("presets_clamped", read_value === 16'h0801, $sformatf("PRESETS %h after writing 0c00", read_value));
+        write_reg(A_PRESETS, 16'h0004 | 16'(table_n[0][1] << 8));
+        read_reg(A_PRESETS);
+        check("presets", read_value === (16'h0004 | 16'(table_n[0][1] << 8)), $sformatf("PRESETS %h", read_value));
+        write_reg(A_LONG_FAIL, 16'd1000);
+        read_reg(A_LONG_FAIL);
+        check("fail_count", read_value === 16'd1000, $sformatf("LONG_FAIL %h", read_value));
+        far_end.clear_table();
+        case_counts[0] = 9;
+        case_counts[1] = 5;
+        case_counts[2] = 7;
+        case_counts[3] = 5;
+        for (int k = 0; k < 4; k++) far_end.add_entry(sets[k], case_counts[k]);
+        // check_trained takes the wanted sets from the table
+        for (int k = 0; k < 4; k++) kept[k] = table_set[0][0][k];
+        for (int k = 0; k < 4; k++) table_set[0][0][k] = sets[k];
+        clear_monitors();
+        train();
+        check_trained(0, 0, 4, 1000, 0);
+        for (int k = 0; k < 4; k++) table_set[0][0][k] = kept[k];
+        $display("tie_preset = %0d", exp_preset);
+        case_end();
+    endtask
+
+    // CASE: MODE CHANGE DURING TRAINING
+    // The short set holds another set beforehand, so only a load of its preset 0 puts it on the pins.
+    task mode_case;
+        logic [20:0] stale;
+        case_begin("mode_change");
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            reset_dut();
+            run_to_ready();
+            stale = {1'b1, 5'd3, 1'b0, 4'd2, 1'b1, 4'd1, 1'b0, 4'd0};
+            for (int tap = 0; tap < 4; tap++) write_reg(A_SHORT_PRE2 + 5'(tap), field_value(stale, tap));
+            take_counts(0, 0);
+            load_far_end(0, 0);
+            clear_monitors();
+            write_reg(A_TRAIN, 16'h0001);
+            train_words = 0;
+            while (far_end.answers < 1 && train_words < TRAIN_WORDS) begin
+                @(negedge word_clock);
+                train_words = train_words + 1;
+            end
+            repeat (10) @(negedge word_clock);
+            check("busy", dut.train_busy === 1'b1, "training not running when the mode changed");
+            tap_changes = 0;
+            write_reg(A_CTRL, 16'h0001);
+            repeat (4) @(negedge word_clock);
+            check("one_change", tap_changes == 1 && tap_misaligned == 0,
+                  $sformatf("%0d changes of the tap pins, %0d off a word-clock edge", tap_changes, tap_misaligned));
+            check_stopped("mode change", 1'b0, 1);
+            read_active(1'b0);
+            check("trained_mode_preset0", active_value === table_set[0][0][0],
+                  $sformatf("long set %h, its preset 0 %h", active_value, table_set[0][0][0]));
+            repeat (1200) @(negedge word_clock);
+            check("no_more_requests", far_end.requests == 1 && far_end.answers == 1,
+                  $sformatf("%0d requests and %0d answers", far_end.requests, far_end.answers));
+            write_reg(A_CTRL, 16'h0000);
+            repeat (3) @(negedge word_clock);
+            check("long_again", taps === table_set[0][0][0], $sformatf("tap pins %h", taps));
+        end
+        case_end();
+    endtask
+
+    // CASE: A NEW START DURING TRAINING BEGINS AGAIN FROM PRESET 0
+    task restart_case;
+        integer n;
+        case_begin("restart");
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            reset_dut();
+            run_to_ready();
+            n = table_n[0][0];
+            take_counts(0, 0);
+            load_far_end(0, 0);
+            clear_monitors();
+            write_reg(A_TRAIN, 16'h0001);
+            train_words = 0;
+            while (far_end.answers < (n > 2 ? 2 : 1) && train_words < TRAIN_WORDS) begin
+                @(negedge word_clock);
+                train_words = train_words + 1;
+            end
+            repeat (20) @(negedge word_clock);
+            train();
+            check_trained(0, 0, n, table_fail[0][0], n > 2 ? 2 : 1);
+        end
+        case_end();
+    endtask
+
+    // CASE: START BEFORE READY
+    // A start written before ready is dropped: no request follows, and training needs a new start.
+    task early_case;
+        case_begin("before_ready");
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            take_counts(0, 0);
+            reset_dut();
+            load_far_end(0, 0);
+            repeat (20) @(negedge word_clock);
+            check("calibrating", cal_en === 1'b1 && dut.ready === 1'b0, "not in calibration");
+            write_reg(A_TRAIN, 16'h0001);
+            run_to_ready();
+            repeat (600) @(negedge word_clock);
+            check("ready", dut.ready === 1'b1, "no ready");
+            check("no_request", far_end.requests == 0 && bc_req === 1'b0,
+                  $sformatf("%0d requests", far_end.requests));
+            read_reg(A_TRAIN_STATUS);
+            check("status", read_value === 16'h0000, $sformatf("TRAIN_STATUS %h", read_value));
+            check("pins", taps === table_set[0][0][0], $sformatf("tap pins %h", taps));
+            clear_monitors();
+            train();
+            check_trained(0, 0, table_n[0][0], table_fail[0][0], 0);
+        end
+        case_end();
+    endtask
+
+    // MAIN
+    initial #10 rst_n = 1'b0;
+
+    initial begin
+        string path;
+        bit ok;
+        corner_names[0] = "tt";
+        corner_names[1] = "slow";
+        corner_names[2] = "fast";
+        case_begin("train_setup");
+        ok = $value$plusargs("figures=%s", path);
+        if (ok) model.load(path, ok);
+        check("figures", ok, "no readable +figures file");
+        model.r_ext_pd = model.r_ext_file;
+        model.r_ext_pu = model.r_ext_file;
+        model.valid_on = 1'b1;
+        for (int k = 0; k < 3; k++) begin
+            table_ok[k] = 1'b0;
+            if ($value$plusargs({"table_", corner_names[k], "=%s"}, path)) read_table(k, path);
+            check({"table_", corner_names[k]}, table_ok[k], {"no readable count table of ", corner_names[k]});
+        end
+        case_end();
+
+        for (int k = 0; k < 3; k++) begin
+            corner_case(k, 0);
+            corner_case(k, 1);
+        end
+        timing_case("late", 1023, 0, -1000000);
+        timing_case("stale", 300, 600, -1000000);
+        timing_case("fail", 300, 80, 1);
+        timing_case("fail_edge", 300, 80, 0);
+        silent_case("silent", 0, 300);
+        silent_case("too_late", -1, 1024);
+        silent_case("stops_answering", 2, 300);
+        tie_case();
+        mode_case();
+        restart_case();
+        early_case();
+
+        $display("checks = %0d", checks);
+        $display("bench_failures = %0d", failures);
+        $display("bench done");
+        $finish;
+    end
+
+    // Watchdog: a hang is a failure, never a pass
+    initial begin
+        #(2_000_000_000);
+        $display("FATAL bench hung at %0t ps in case %s", $time, case_name);
+        $finish;
+    end
+
+endmodule
