@@ -11,14 +11,21 @@ ROOT = logic_run.ROOT
 CORNERS = ("tt", "slow", "fast")
 HAND_FIGURES = ROOT / "tests/cases/zq_params_hand.json"
 CODES_FILE = ROOT / "model/codes.json"
+PRESETS_FILE = ROOT / "model/presets.json"
+COUNTS_FILE = ROOT / "model/train_counts.json"
 BENCH = ["tb/tb_logic_bench.sv"]
-RESET_BENCH = ["tb/tb_logic_reset.sv"]
+TRAIN_BENCH = ["tb/bc_far_end.sv", "tb/tb_train_bench.sv"]
+RESET_BENCH = ["tb/bc_far_end.sv", "tb/tb_logic_reset.sv"]
+MODES = ("long", "short")
 
 # Every case the bench must open and close; one that does not close counts as a failure.
 CASES = (["setup"] + [f"corner_{name}" for name in CORNERS]
          + ["beyond_below", "beyond_above", "pd_below", "pd_above", "pu_below", "pu_above",
             "inside_low_r", "inside_high_r", "valid_never", "valid_stops_in_pullup", "mode_change",
             "prbs"])
+TRAIN_CASES = (["train_setup"] + [f"train_{corner}_{mode}" for corner in CORNERS for mode in MODES]
+               + ["late", "stale", "fail", "fail_edge", "silent", "too_late", "stops_answering", "tie",
+                  "mode_change", "restart", "before_ready"])
 RESET_STARTS = ("x", "ones", "zeros", "alternate")
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.M)
@@ -73,6 +80,71 @@ def expected_codes(path):
     return path
 
 
+# COUNT TABLES
+
+def _count(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 0xFFFF:
+        raise ValueError(f"{where}: {value!r} is not a 16-bit count")
+    return value
+
+
+def read_tables(presets_file=PRESETS_FILE, counts_file=COUNTS_FILE, codes_file=CODES_FILE):
+    """{corner: {mode: (fail_count, [(code set, count), ...])}}; raises ValueError on a missing or garbled file."""
+    from model import codes_rtl
+
+    files = {}
+    for name, path in (("presets", presets_file), ("counts", counts_file), ("codes", codes_file)):
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"no {name} file {path}")
+        try:
+            files[name] = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path} is not JSON: {error}") from None
+    presets, counts = files["presets"], files["counts"]
+    codes_rtl.check_presets(presets, files["codes"])
+    if not isinstance(counts, dict) or not isinstance(counts.get("generated_by"), str):
+        raise ValueError("the count table names no generator")
+    if counts.get("window_bits") != presets["window_bits"]:
+        raise ValueError(f"the count table's window_bits {counts.get('window_bits')!r} is not the presets' "
+                         f"{presets['window_bits']}")
+    corners = counts.get("corners")
+    if not isinstance(corners, dict):
+        raise ValueError("the count table has no corners")
+    tables = {}
+    for corner in CORNERS:
+        if not isinstance(corners.get(corner), dict):
+            raise ValueError(f"the count table has no corner {corner}")
+        tables[corner] = {}
+        for mode in MODES:
+            sets = presets[f"{mode}_mode"]["presets"]
+            values = corners[corner].get(mode)
+            if not isinstance(values, list) or len(values) != len(sets):
+                raise ValueError(f"{corner}.{mode}: {len(sets)} counts wanted, one a preset")
+            values = [_count(value, f"{corner}.{mode}[{index}]") for index, value in enumerate(values)]
+            tables[corner][mode] = (presets[f"{mode}_mode"]["fail_count"], list(zip(sets, values)))
+    return tables
+
+
+def write_table(table, path):
+    """The testbench's count table of one corner (see tb/tb_train_bench.sv)."""
+    lines = []
+    for mode in MODES:
+        fail_count, entries = table[mode]
+        lines.append(f"{len(entries)} {fail_count}")
+        for codes, count in entries:
+            fields = [f"{codes[tap][0]} {int(codes[tap][1])}" for tap in ("pre2", "pre1", "post1", "post2")]
+            lines.append(" ".join(fields + [str(count)]))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def expected_pick(fail_count, counts):
+    """Preset that training keeps: the smallest count (lower index on a tie), preset 0 above fail_count."""
+    best = min(range(len(counts)), key=lambda index: (counts[index], index))
+    return (0, True) if counts[best] > fail_count else (best, False)
+
+
 # COUNTING
 
 def count_bench(text, cases=CASES):
@@ -106,8 +178,10 @@ def count_reset(text):
     return problems, figures
 
 
-def run(folder, files, cases=CASES):
-    """Run both benches; returns failures and the figures to print."""
+def run(folder, files, tables=None, cases=CASES, train_cases=TRAIN_CASES):
+    """Run the benches; returns failures and the figures to print.
+
+    tables is read_tables()'s result, or the error that reading the count tables raised."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = {name: Path(path).resolve() for name, path in files.items()}
@@ -135,6 +209,47 @@ def run(folder, files, cases=CASES):
                     if key.startswith(("zpd_code_", "zpu_code_", "cal_word_clocks_")) or key == "checks"
                     or key == "cal_fail_flagged" or key.endswith("_word_clocks")})
 
+    # TRAINING BENCH
+    if isinstance(tables, dict):
+        arguments = [f"+table_{corner}={write_table(tables[corner], folder / f'count_table_{corner}.txt')}"
+                     for corner in CORNERS if corner in tables]
+    else:
+        print(f"# no count tables: {tables}")
+        failures += 1
+        arguments = []
+    if "tt" in files:
+        arguments.append(f"+figures={files['tt']}")
+    try:
+        image = logic_run.compile_bench(folder, TRAIN_BENCH, "tb_train_bench")
+        text = logic_run.run_image(image, arguments)
+    except logic_run.LogicError as error:
+        print(f"# training bench did not run clean: {error}")
+        text = str(error)
+        failures += 1
+    for line in text.splitlines():
+        if line.startswith("check ") and " FAIL" in line:
+            print(f"# {line}")
+    problems, unclosed, figures = count_bench(text, train_cases)
+    failures += problems
+    for name in unclosed:
+        print(f"# case {name} did not run to its end")
+    printed["train_checks"] = figures.get("checks", 0)
+    printed.update({key: value for key, value in figures.items() if key.endswith("_preset")})
+    if isinstance(tables, dict):
+        # The testbench's pick against the rule computed here from the same table
+        for corner in CORNERS:
+            for mode in MODES:
+                name = f"train_{corner}_{mode}_preset"
+                if corner not in tables:
+                    print(f"# no count table of {corner}")
+                    failures += 1
+                    continue
+                fail_count, entries = tables[corner][mode]
+                wanted, _ = expected_pick(fail_count, [count for _, count in entries])
+                if figures.get(name) != wanted:
+                    print(f"# {name} = {figures.get(name)}, the rule gives {wanted}")
+                    failures += 1
+
     # RESET TEST
     arguments = [f"+figures={files['tt']}"] if "tt" in files else []
     try:
@@ -156,19 +271,30 @@ def run(folder, files, cases=CASES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--figures", choices=["zq", "hand"], default="zq")
+    parser.add_argument("--presets", default=str(PRESETS_FILE), help="preset file (model/presets.json)")
+    parser.add_argument("--counts", default=str(COUNTS_FILE), help="count table (model/train_counts.json)")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve() if args.folder else run_folder()
     folder.mkdir(parents=True, exist_ok=True)
 
+    # A missing or garbled table is a failure of the bench, never a skipped case
+    try:
+        tables = read_tables(args.presets, args.counts)
+        print(f"# count tables from {args.counts}, presets from {args.presets}")
+    except ValueError as error:
+        tables = error
+
     files, errors = corner_figures(folder, args.figures)
-    failures, printed = run(folder, files)
+    failures, printed = run(folder, files, tables)
     for name, value in printed.items():
         print(f"{name} = {value}")
     print(f"failures = {failures}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if errors:
         print(f"# transistor runs failed at {', '.join(errors)}")
+        return 1
+    if not isinstance(tables, dict):
         return 1
     return 0
 

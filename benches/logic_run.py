@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -7,7 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/tx_prbs.sv", "rtl/tx_gearbox.sv", "rtl/tx_regs.sv", "rtl/tx_zcal.sv", "rtl/tx_seq.sv", "rtl/tx_train.sv",
        "rtl/tx_logic.sv"]
 MODEL = ["tb/zq_loop_model.sv"]
-RUN_BENCH = ["tb/tb_logic_run.sv"]
+RUN_BENCH = ["tb/bc_far_end.sv", "tb/tb_logic_run.sv"]
+PRESETS_FILE = ROOT / "model/presets.json"
+CODES_FILE = ROOT / "model/codes.json"
+TABLE_SIZE = 8
 CODES = 64
 MODES = {"long": 0, "short": 1}
 TAPS = {"pre2": 4, "pre1": 4, "post1": 4, "post2": 5}
@@ -156,7 +160,7 @@ def decode_codes(pins):
     return codes
 
 
-def _run(params, folder, r_ext_pd_ohm, r_ext_pu_ohm, valid, mode):
+def _run(params, folder, r_ext_pd_ohm, r_ext_pu_ohm, valid, mode, extra=()):
     check_params(params)
     r_pd = params["r_ext_ohm"] if r_ext_pd_ohm is None else r_ext_pd_ohm
     r_pu = params["r_ext_ohm"] if r_ext_pu_ohm is None else r_ext_pu_ohm
@@ -171,7 +175,8 @@ def _run(params, folder, r_ext_pd_ohm, r_ext_pu_ohm, valid, mode):
     figures_file = write_figures(params, folder / "zq_figures.txt")
     image = compile_bench(folder, RUN_BENCH, "tb_logic_run")
     text = run_image(image, [f"+figures={figures_file}", f"+r_pd={float(r_pd)!r}",
-                             f"+r_pu={float(r_pu)!r}", f"+valid={int(valid)}", f"+mode={MODES[mode]}"])
+                             f"+r_pu={float(r_pu)!r}", f"+valid={int(valid)}", f"+mode={MODES[mode]}",
+                             *extra])
     figures, pins = parse_run(text)
     if figures["ready"] != 1:
         raise LogicError("the sequence did not reach ready")
@@ -189,6 +194,10 @@ def slice_codes(params, mode, folder):
     if mode not in MODES:
         raise ValueError(f"mode must be 'long' or 'short', got {mode!r}")
     figures, pins = _run(params, folder, None, None, True, mode)
+    return _slice_result(figures, pins)
+
+
+def _slice_result(figures, pins):
     for pin in ("cal_en", "cal_pu", "cal_ck"):
         if pins[pin] != 0:
             raise LogicError(f"{pin} is high after ready")
@@ -201,3 +210,62 @@ def slice_codes(params, mode, folder):
     return {"zpu": zpu, "zpd": zpd, "cal_fail": figures["cal_fail"],
             "cal_timeout": figures["cal_timeout"], "ready": figures["ready"], "pins": pins,
             "codes": decode_codes(pins)}
+
+
+# TRAINING
+
+def mode_presets(mode, presets=None):
+    """The mode's preset code sets from a preset file (model/presets.json) or its parsed dict."""
+    from model import codes_rtl
+
+    if presets is None or isinstance(presets, (str, Path)):
+        path = Path(presets) if presets is not None else PRESETS_FILE
+        if not path.is_file():
+            raise ValueError(f"no preset file {path}")
+        presets = json.loads(path.read_text())
+    codes_rtl.check_presets(presets, json.loads(CODES_FILE.read_text()))
+    return presets[f"{mode}_mode"]["presets"]
+
+
+def trained_codes(params, mode, counts, folder, presets=None):
+    """tx_logic from reset to ready in mode, then training against a far end that answers each code
+    set with its count from counts (one a preset of the mode, in preset order).
+
+    Returns slice_codes's result with the kept preset, train_done, train_timeout, train_fail and
+    the counts read back from the count registers."""
+    if mode not in MODES:
+        raise ValueError(f"mode must be 'long' or 'short', got {mode!r}")
+    sets = mode_presets(mode, presets)
+    if not isinstance(counts, (list, tuple)) or len(counts) != len(sets):
+        raise ValueError(f"{len(sets)} counts wanted for the {mode} presets, got {counts!r}")
+    for count in counts:
+        if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= 0xFFFF:
+            raise ValueError(f"count {count!r} is not a 16-bit count")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [str(len(sets))]
+    for codes, count in zip(sets, counts):
+        lines.append(" ".join([f"{codes[tap][0]} {int(codes[tap][1])}" for tap in TAPS] + [str(count)]))
+    table = folder / "far_end_table.txt"
+    table.write_text("\n".join(lines) + "\n")
+
+    figures, pins = _run(params, folder, None, None, True, mode, [f"+train={table}"])
+    names = ["train_busy", "train_done", "train_timeout", "train_fail", "train_preset", "far_end_requests",
+             "far_end_misses", "bc_req"] + [f"count_{k}" for k in range(TABLE_SIZE)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise LogicError(f"the training run printed no {', '.join(missing)}")
+    if figures["train_busy"] or figures["bc_req"]:
+        raise LogicError("training still running at the end of the run")
+    if figures["far_end_misses"]:
+        raise LogicError(f"{figures['far_end_misses']} code sets on the pins are not presets of the {mode} table")
+    found = _slice_result(figures, pins)
+    preset = figures["train_preset"]
+    if preset >= len(sets):
+        raise LogicError(f"training kept preset {preset} of {len(sets)}")
+    wanted = {key: sets[preset][key] for key in ("pre2", "pre1", "post1", "post2", "main")}
+    if found["codes"] != wanted:
+        raise LogicError(f"the pins hold {found['codes']}, not preset {preset} {wanted}")
+    found.update(preset=preset, train_done=figures["train_done"], train_timeout=figures["train_timeout"],
+                 train_fail=figures["train_fail"], counts=[figures[f"count_{k}"] for k in range(len(sets))])
+    return found

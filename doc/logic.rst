@@ -180,8 +180,8 @@ Control logic
 
 ``tx_logic`` is the top of the logic. It holds ``tx_regs`` (register block),
 ``tx_zcal`` (impedance calibration), ``tx_seq`` (bring-up sequencer),
-``tx_calck`` (comparator clock, in ``rtl/tx_logic.sv``), ``tx_prbs`` and
-``tx_gearbox``. Everything but the gearbox's byte register and the cal_ck
+``tx_train`` (preset training on the back channel), ``tx_calck`` (comparator
+clock, in ``rtl/tx_logic.sv``), ``tx_prbs`` and ``tx_gearbox``. Everything but the gearbox's byte register and the cal_ck
 gate runs on the word clock, ck312 halved (6.4 ns). Reset is asynchronous,
 active low, and its release must be synchronous to ck312.
 
@@ -202,7 +202,7 @@ active low, and its release must be synchronous to ck312.
      - core word launched on the rising word clock; the word clock
    * - reg_addr, reg_wdata, reg_we, reg_rdata
      - in, in, in, out
-     - 4, 16, 1, 16
+     - 5, 16, 1, 16
      - register port on the word clock: a write takes effect on the word-clock edge that sees
        reg_we; reg_rdata is registered and shows reg_addr's register one word clock later
    * - check_word
@@ -229,15 +229,20 @@ active low, and its release must be synchronous to ck312.
      - in
      - 1, 1
      - comparator decision (high: selected replica node above its reference) and its valid
+   * - bc_req, bc_valid, bc_count
+     - out, in, in
+     - 1, 1, 16
+     - back channel on the word clock: count request; the far end's answer and its count
 
 ``yosys`` (``read_verilog -sv -I rtl``, ``synth -flatten -top tx_logic``)
-gives 225 flip-flops, tx_prbs's 54 and tx_gearbox's 17 among them, two of
-them (the cal_ck gate's) on the falling ck312 edge, and no latch.
+gives 778 flip-flops, two of them (the cal_ck gate's) on the falling ck312
+edge, and no latch. The preset tables hold 336 of them, the counts 128,
+tx_prbs 54 and tx_gearbox 17.
 
 Register map
 ~~~~~~~~~~~~
 
-Sixteen-bit registers. Bits not listed read 0 and ignore writes. The tap
+Sixteen-bit registers at 5-bit addresses. Bits and addresses not listed read 0 and ignore writes. The tap
 registers hold the magnitude in the low bits and the sign (1 = negative) in
 bit 7; main is what is left of 84 units and is not stored. The reset values
 of both code sets come from ``rtl/tx_codes.svh``, which
@@ -290,6 +295,11 @@ the committed include differs from what the generator makes.
      - ro
      - [5:0] zpu and [13:8] zpd found by tx_zcal
      - 32, 32
+   * - 0xD to 0x13
+     - training registers
+     - 
+     - listed under Training
+     - 
 
 The tap pins take the selected mode's set through the sequencer's own
 register, so a write of CTRL.mode, or of a tap register of the live set,
@@ -421,6 +431,95 @@ cal_en is high:
 cal_ck first rises 3.2 ns after cal_en rises and its last pulse ends 1.6 ns
 after cal_en falls; it is low outside calibration.
 
+Training
+~~~~~~~~
+
+Each mode has a table of up to eight preset code sets. Preset 0 is the
+mode's stored set, the one the sequencer loads, and the other presets are
+the model's further sets for that mode. After ready, a write of 1 to
+TRAIN[0] starts ``tx_train``, which tries the presets of the selected mode
+in turn against the far end's count and keeps the best one in the mode's
+active set (the tap registers at 0x1 to 0x8). The reset values of the
+tables, the preset counts and the failing counts are in ``rtl/tx_presets.svh``,
+which ``python3 -m model.codes_rtl`` (``make rtl_codes``) generates from
+``model/presets.json`` beside ``rtl/tx_codes.svh``. Until that file exists
+the generator takes the hand-written stand-in
+``tests/cases/presets_stand_in.json`` and says so, and the include's first
+line names the file it came from.
+
+.. list-table:: Training registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0xD
+     - TRAIN
+     - w
+     - [0] a write of 1 starts training (reads 0)
+     - 0
+   * - 0xE
+     - TRAIN_STATUS
+     - ro
+     - [0] train_busy, [1] train_done, [2] train_timeout, [3] train_fail, [6:4] preset on trial
+       while busy, then the preset loaded (0 after a time-out, a failure or a mode change)
+     - 0
+   * - 0xF
+     - PRESETS
+     - rw
+     - [3:0] long and [11:8] short preset count, a written value held to 1 to 8
+     - from the preset file
+   * - 0x10, 0x11
+     - LONG_FAIL, SHORT_FAIL
+     - rw
+     - [15:0] failing count of the mode
+     - from the preset file
+   * - 0x12
+     - TABLE_INDEX
+     - rw
+     - [2:0] field (0 pre2, 1 pre1, 2 post1, 3 post2, 4 count), [6:4] preset, [8] mode (0 long, 1 short,
+       not used for counts)
+     - 0
+   * - 0x13
+     - TABLE_DATA
+     - rw, counts ro
+     - the indexed tap field in the tap register format, or the indexed preset's last count
+     - tables from the preset file, counts 0
+
+A training run goes as follows. Every step is on the word clock.
+
+#. The start clears the eight counts and the status bits, and the mode is
+   taken as the trained mode.
+#. The preset is loaded into the trained mode's active set, and the tap pins
+   take it on the next word clock.
+#. 64 word clocks pass for the line to settle.
+#. bc_req is raised once bc_valid is low, so that the previous answer can
+   never be taken for this preset.
+#. On the first word clock with bc_valid high, bc_count is stored as the
+   preset's count and bc_req drops. A smaller count than the best so far
+   (the first preset's count in any case) becomes the best, so a tie keeps the
+   lower index.
+#. The next preset follows from step 2 until the mode's preset count is
+   reached.
+#. The best preset is loaded, train_done is set and the preset number is
+   shown in TRAIN_STATUS. If its count is above the mode's failing count,
+   preset 0 is loaded instead and train_fail is set as well.
+
+Steps 4 and 5 share one time-out of 1024 word clocks, counted from the end
+of the settling. When it runs out, bc_req drops, preset 0 is loaded into the
+trained mode and train_timeout is set. oe stays high and no calibration
+runs in any of these steps.
+
+A change of CTRL.mode during training stops it. Preset 0 of both modes is
+loaded on the same word-clock edge that changes the mode, so the pins go
+straight to the new mode's preset 0 and never show a set that training left
+in the new mode earlier. The status bits then show neither train_done nor
+train_timeout. A new start during training begins again from preset 0. A
+start written before ready is dropped: no request follows, TRAIN_STATUS stays
+0, and software must write the start again once STATUS.ready is set.
+
 Loop model and benches
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -440,24 +539,66 @@ falls with cal_ck. A switch keeps cal_valid low.
    * - Bench
      - Use
    * - tb/tb_logic_run.sv
-     - tx_logic from reset to ready around the model; prints the codes, flags and every static
-       pin. ``benches/logic_run.py`` (calibrate, slice_codes) runs it for the zcal, driver, model
-       and lane benches.
+     - tx_logic from reset to ready around the model, and training after ready if a far-end
+       table is given; prints the codes, flags, counts and every static pin.
+       ``benches/logic_run.py`` (calibrate, slice_codes, trained_codes) runs it for the zcal,
+       driver, model and lane benches.
    * - tb/tb_logic_bench.sv
      - the self-checking logic bench (below)
+   * - tb/tb_train_bench.sv
+     - the self-checking training bench (below)
+   * - tb/bc_far_end.sv
+     - behavioural far end of the back channel (never synthesised), below
    * - tb/tb_logic_reset.sv
      - four copies of tx_logic from an unknown start and from registers forced to all ones, all
        zeros and alternate bits; counts output bits unknown from one ck312 period into reset
-       through calibration to ready (reset_unknowns)
+       through calibration to ready, a training run and a read of every address and table field
+       (reset_unknowns)
+
+``tb/bc_far_end.sv`` answers on the word clock and in the level style. It
+sees a request, and after its latency (300 word clocks unless a case sets
+another, the 256 of the 4096-bit window and the back channel's own delay) it
+raises bc_valid with the count that its table gives the code set on the tap
+pins. The count is looked up by the code set and never by the preset number,
+so a preset that the logic loads wrongly, or a table in tx_regs that differs
+from the preset file, finds no entry and is counted as a miss. bc_valid stays
+high until bc_req has been seen low for the release latency (80 word clocks
+unless a case sets another). That is longer than the 64 word clocks of
+settling, so every normal run also shows that no answer is taken twice.
+Outside an answer bc_count holds 0xdead. The far end also counts a request
+raised less than 64 word clocks after the pins changed, pins that change
+between a request and its answer, and a request raised while bc_valid was
+still high.
+
+``logic_run.trained_codes(params, mode, counts, folder, presets=None)`` runs
+tx_logic to ready against a corner's calibration figures, as slice_codes
+does, and then trains it against a far end that answers each preset's code
+set with its entry of counts (one a preset, in the order of the preset file,
+``model/presets.json`` unless another is given). It returns slice_codes's
+result with the kept preset, train_done, train_timeout, train_fail and the
+counts read back from the count registers. It raises when the pins do not
+hold the kept preset's set, when the far end met a code set that is not in
+the mode's table, or on a missing or malformed preset file or count list.
 
 ``benches/logic_bench.py`` is the command bench ``logic`` (no_corners: logic
 simulation, which no corner changes). It takes each corner's figures from
 ``benches.zq_sweep.measure(folder, corner=NAME)`` at tt, slow and fast, runs
 both benches, and prints failures, cal_fail_flagged, reset_unknowns, the
-codes found at each corner (zpd_code_slow and so on) and the word clocks
-calibration took. The Verilog checks itself; Python counts FAIL lines, cases
-that did not close and a bench that did not finish, each as a failure, and
-exits non-zero when a transistor run failed. ``--figures hand`` runs it on
+codes found at each corner (zpd_code_slow and so on), the word clocks
+calibration took and the preset that training kept in each case
+(train_slow_long_preset and so on). The Verilog checks itself; Python counts
+FAIL lines, cases that did not close and a bench that did not finish, each as
+a failure, and compares each corner's pick with the rule computed from the
+same table. It exits non-zero when a transistor run failed or the count
+tables could not be read.
+
+The training bench reads ``model/presets.json`` and
+``model/train_counts.json`` (``--presets`` and ``--counts`` name others). A
+missing or malformed file, a missing corner or mode, a count list whose
+length differs from the mode's preset count, a count that is not a 16-bit
+integer, or a preset 0 that is not the stored set raises in
+``logic_bench.read_tables``, and the bench then counts a failure and exits
+non-zero, so it never passes without its tables. ``--figures hand`` runs it on
 the hand-written test input ``tests/cases/zq_params_hand.json``.
 
 .. list-table:: Cases of tb_logic_bench
@@ -486,9 +627,62 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
      - core word through the gearbox; PRBS7 and PRBS15 line bits obey their recurrence, the
        checker locks on the looped-back line, counts a burst of flipped bits exactly, and clears
 
-``tests/faults/logic_pullup_polarity.patch`` is the planted logic fault: the
+.. list-table:: Cases of tb_train_bench (the far end at 300 and 80 word clocks unless stated)
+   :header-rows: 1
+
+   * - Case
+     - Far end and table
+     - Checks
+   * - train_tt_long, train_tt_short, train_slow_long, train_slow_short, train_fast_long,
+       train_fast_short
+     - the corner's committed counts of the mode
+     - the smallest count's preset (lower index on a tie) kept, or preset 0 with train_fail when
+       that count is above the failing count; TRAIN_STATUS; pins and active set hold the kept
+       preset; the other mode's set untouched; presets 0 to n-1 asked in turn, each found in the
+       table, settled 64 word clocks, pins still during the window, no request while bc_valid
+       is high; bc_req low at the end; oe high and no calibration throughout; tap changes at
+       word-clock edges; the eight count registers
+   * - late
+     - answer 1023 word clocks after each request, release at once
+     - as a corner case: the last word clock of the 1024-clock wait still takes the answer
+   * - stale
+     - release 600 word clocks after the request drops
+     - as a corner case: every preset waits for bc_valid low, no answer is taken twice
+   * - fail
+     - typical long counts moved so the smallest is one above the failing count
+     - train_done and train_fail, preset 0 loaded, preset 0 in TRAIN_STATUS
+   * - fail_edge
+     - the smallest count equal to the failing count
+     - the smallest count's preset kept, no train_fail
+   * - silent, too_late
+     - no answer, or every answer 1024 word clocks late
+     - train_timeout alone, preset 0 on the pins and in the active set, one request withdrawn,
+       bc_req low, oe high
+   * - stops_answering
+     - two answers, then none
+     - train_timeout with preset 0 loaded from the third preset, three requests
+   * - tie
+     - four long presets written through TABLE_INDEX and TABLE_DATA, counts 9, 5, 7, 5
+     - table read-back, PRESETS held to 1 to 8, LONG_FAIL read-back, preset 1 kept
+   * - mode_change
+     - typical long counts, the short set written to another set beforehand; CTRL.mode set while
+       the second preset settles
+     - training stops with no flag, one change of the pins straight to short preset 0, long and
+       short active sets at their preset 0, no further request, long preset 0 back with the mode
+   * - restart
+     - a new start after two answers
+     - presets asked again from 0, then as a corner case
+   * - before_ready
+     - a start written during calibration
+     - no request and TRAIN_STATUS 0 at ready and 600 word clocks on, preset 0 on the pins; a
+       start after ready then trains as a corner case
+
+``tests/faults/logic_pullup_polarity.patch`` is a planted logic fault: the
 pull-up search takes cal_out with the pull-down polarity. The logic bench
-counts failures on it. ``tests/test_logic_run.py`` checks the parsing of the
+counts failures on it. ``tests/faults/tx_train_largest_count.patch`` is the
+other: tx_train keeps the largest count in place of the smallest. With the
+stand-in tables it fails the pick of four of the six corner cases and the
+tie case. Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
 run's output (garbled, unknown or missing lines raise), the parameter checks
 and the codes against a search computed in Python; ``tests/test_logic_synth.py``
 synthesises tx_logic in yosys and fails on a latch, an error, an undriven

@@ -95,7 +95,7 @@ module tx_logic (
     logic        mode_next, train_start;
     logic [3:0]  presets_long, presets_short;
     logic [15:0] fail_count_long, fail_count_short;
-    logic        load_long, load_short, count_clear, count_we;
+    logic        load_long, load_short, load_first, count_clear, count_we;
     logic [2:0]  load_preset, train_preset;
     logic        train_busy, train_done, train_timeout, train_fail;
 
@@ -109,8 +109,8 @@ module tx_logic (
         .zpd_found(zcal_zpd), .mode_next(mode_next), .train_start(train_start),
         .presets_long(presets_long), .presets_short(presets_short),
         .fail_count_long(fail_count_long), .fail_count_short(fail_count_short),
-        .load_long(load_long), .load_short(load_short), .load_preset(load_preset),
-        .count_clear(count_clear), .count_we(count_we), .count_index(train_preset),
+        .load_long(load_long), .load_short(load_short), .load_first(load_first),
+        .load_preset(load_preset), .count_clear(count_clear), .count_we(count_we), .count_index(train_preset),
         .count_value(bc_count), .train_busy(train_busy), .train_done(train_done),
         .train_timeout(train_timeout), .train_fail(train_fail), .train_preset(train_preset)
     );
@@ -121,7 +121,7 @@ module tx_logic (
         .presets_long(presets_long), .presets_short(presets_short),
         .fail_count_long(fail_count_long), .fail_count_short(fail_count_short), .bc_req(bc_req),
         .bc_valid(bc_valid), .bc_count(bc_count), .load_long(load_long), .load_short(load_short),
-        .load_preset(load_preset), .count_clear(count_clear), .count_we(count_we),
+        .load_first(load_first), .load_preset(load_preset), .count_clear(count_clear), .count_we(count_we),
         .busy(train_busy), .done(train_done), .timeout(train_timeout), .fail(train_fail),
         .preset(train_preset)
     );
@@ -174,7 +174,15 @@ module tx_logic (
         .check_lock(check_lock), .error_count(error_count)
     );
 
-    assign line_word = prbs_on ? prbs_word : word;
+    // The line word is registered on the word clock, so that the crossing into the gearbox on
+    // ck312 starts at a register. The word-clock tree reaches its registers about 2 ns after ck312
+    // at the slow corner, and that crossing has one ck312 period.
+    always_ff @(posedge word_clock or negedge rst_n) begin
+        if (!rst_n)
+            line_word <= '0;
+        else
+            line_word <= prbs_on ? prbs_word : word;
+    end
 
     tx_gearbox gearbox (
         .ck312(ck312), .rst_n(rst_n), .word(line_word), .word_clock(word_clock),

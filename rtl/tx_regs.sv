@@ -31,6 +31,7 @@ module tx_regs (
     output logic [15:0] fail_count_short,
     input  logic        load_long,      // preset load_preset of the table into the active set
     input  logic        load_short,
+    input  logic        load_first,     // preset 0, in place of load_preset
     input  logic [2:0]  load_preset,
     input  logic        count_clear,
     input  logic        count_we,
@@ -175,9 +176,11 @@ module tx_regs (
             // TRAINING LOADS
             // They come after the register write, so they win over a write in the same word clock.
             if (load_long)
-                {long_post2, long_post1, long_pre1, long_pre2} <= long_set_of(load_preset);
+                {long_post2, long_post1, long_pre1, long_pre2} <= load_first ? long_table[20:0]
+                                                                             : long_set_of(load_preset);
             if (load_short)
-                {short_post2, short_post1, short_pre1, short_pre2} <= short_set_of(load_preset);
+                {short_post2, short_post1, short_pre1, short_pre2} <= load_first ? short_table[20:0]
+                                                                               : short_set_of(load_preset);
         end
     end
 

@@ -1,8 +1,9 @@
 // Training: tries each preset of the mode against the far end's back-channel count and keeps the best.
 `timescale 1ps/1ps
 
-// A code set is loaded into tx_regs by load_long or load_short with load_preset, which takes the
-// preset's set from the mode's table into the mode's active set on the same word-clock edge.
+// A code set is loaded into tx_regs by load_long or load_short with load_preset (or load_first for
+// preset 0), which takes the preset's set from the mode's table into the mode's active set on the
+// same word-clock edge.
 module tx_train #(
     parameter int SETTLE_CLOCKS  = 64,
     parameter int TIMEOUT_CLOCKS = 1024
@@ -23,6 +24,7 @@ module tx_train #(
     // TO TX_REGS
     output logic        load_long,
     output logic        load_short,
+    output logic        load_first,     // preset 0, in place of load_preset
     output logic [2:0]  load_preset,
     output logic        count_clear,
     output logic        count_we,       // stores bc_count as the count of preset
@@ -70,31 +72,18 @@ module tx_train #(
 
     // LOADS
     // A mode change loads preset 0 into both modes on the edge that changes the mode, so the pins
-    // never show the new mode's previous set. A time-out loads preset 0 into the trained mode.
-    logic load;
-    always_comb begin
-        load        = 1'b0;
-        load_preset = 3'd0;
-        if (abort) begin
-            load = 1'b1;
-        end else begin
-            case (state)
-                S_LOAD: begin
-                    load        = 1'b1;
-                    load_preset = preset;
-                end
-                S_RELEASE, S_REQUEST: load = waited_out && !answer;
-                S_CHOOSE: begin
-                    load        = 1'b1;
-                    load_preset = too_high ? 3'd0 : best_preset;
-                end
-                default: ;
-            endcase
-        end
-    end
+    // never show the new mode's previous set. A time-out loads preset 0 into the trained mode. Both
+    // come late in the word clock from the register port or bc_valid, so they select preset 0
+    // through load_first, behind the table's own multiplexer.
+    logic stepped;
+    logic timed_out;
 
-    assign load_long   = load && (abort || !trained_mode);
-    assign load_short  = load && (abort || trained_mode);
+    assign stepped     = !abort && (state == S_LOAD || state == S_CHOOSE);
+    assign timed_out   = !abort && (state == S_RELEASE || state == S_REQUEST) && waited_out && !answer;
+    assign load_first  = abort || timed_out;
+    assign load_long   = abort || ((stepped || timed_out) && !trained_mode);
+    assign load_short  = abort || ((stepped || timed_out) && trained_mode);
+    assign load_preset = (state != S_CHOOSE) ? preset : too_high ? 3'd0 : best_preset;
     assign count_clear = begin_run;
     assign count_we    = !abort && !begin_run && state == S_REQUEST && answer;
 

@@ -1,20 +1,23 @@
-// tx_logic from reset to ready around the loop model; prints the codes and the static pins.
-// Run by benches/logic_run.py (calibrate and slice_codes).
+// tx_logic from reset to ready around the loop model, and training if asked; prints codes and static pins.
+// Run by benches/logic_run.py (calibrate, slice_codes and trained_codes).
 `timescale 1ps/1ps
 
 // Plusargs: +figures=PATH (the model's figures file), +r_pd=OHM +r_pu=OHM (board resistors),
-// +valid=0|1 (0: cal_valid never rises), +mode=0|1 (0 long, 1 short, written before the load).
+// +valid=0|1 (0: cal_valid never rises), +mode=0|1 (0 long, 1 short, written before the load),
+// +train=PATH (optional: train after ready against the far end's table of the mode, a line "presets"
+// and one line a preset "pre2_m pre2_s pre1_m pre1_s post1_m post1_s post2_m post2_s count").
 // Prints "NAME = VALUE" lines, "pin NAME = 0|1|x" for every static pin, and "logic_run done" last.
 module tb_logic_run;
 
     localparam time HALF_PERIOD = 1600;     // ck312 at 312.5 MHz
     localparam int  MAX_WORDS   = 6000;
+    localparam int  TRAIN_WORDS = 40000;
 
     logic        ck312 = 1'b0;
     logic        rst_n;
     logic [15:0] word = 16'h0000;
     logic        word_clock;
-    logic [3:0]  reg_addr = 4'h0;
+    logic [4:0]  reg_addr = 5'h00;
     logic [15:0] reg_wdata = 16'h0000;
     logic        reg_we = 1'b0;
     logic [15:0] reg_rdata;
@@ -24,6 +27,9 @@ module tb_logic_run;
     logic        pre2_s, pre1_s, post1_s, post2_s;
     logic [5:0]  zpu, zpd;
     logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
+    logic        bc_req, bc_valid;
+    logic [15:0] bc_count;
+    logic [20:0] taps;
 
     tx_logic dut (
         .ck312(ck312), .rst_n(rst_n), .word(word), .word_clock(word_clock), .reg_addr(reg_addr),
@@ -31,7 +37,13 @@ module tb_logic_run;
         .d(d), .pre2_m(pre2_m), .pre2_s(pre2_s), .pre1_m(pre1_m), .pre1_s(pre1_s),
         .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
         .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
-        .cal_valid(cal_valid)
+        .cal_valid(cal_valid), .bc_req(bc_req), .bc_valid(bc_valid), .bc_count(bc_count)
+    );
+
+    assign taps = {post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m, pre2_s, pre2_m};
+
+    bc_far_end far_end (
+        .clk(word_clock), .bc_req(bc_req), .taps(taps), .bc_valid(bc_valid), .bc_count(bc_count)
     );
 
     zq_loop_model model (
@@ -48,10 +60,44 @@ module tb_logic_run;
         $display("pin %s = %b", name, value);
     endtask
 
-    string  path;
+    string  path, table_path;
     real    r_pd, r_pu;
     integer valid_value, mode_value, waited;
     bit     ok;
+
+    task write_reg(input logic [4:0] address, input logic [15:0] value);
+        @(negedge word_clock);
+        reg_addr  = address;
+        reg_wdata = value;
+        reg_we    = 1'b1;
+        @(negedge word_clock);
+        reg_we = 1'b0;
+    endtask
+
+    task read_reg(input logic [4:0] address);
+        @(negedge word_clock);
+        reg_addr = address;
+        reg_we   = 1'b0;
+        @(negedge word_clock);
+    endtask
+
+    // The far end's table of the trained mode
+    task read_table(input string name);
+        integer fd, got, n, count;
+        integer m [0:3];
+        integer s [0:3];
+        fd = $fopen(name, "r");
+        if (fd == 0) $fatal(1, "FATAL unreadable table %s", name);
+        got = $fscanf(fd, " %d", n);
+        if (got != 1 || n < 1 || n > 8) $fatal(1, "FATAL bad preset count in %s", name);
+        far_end.clear_table();
+        for (int k = 0; k < n; k++) begin
+            got = $fscanf(fd, " %d %d %d %d %d %d %d %d %d", m[0], s[0], m[1], s[1], m[2], s[2], m[3], s[3], count);
+            if (got != 9 || count < 0 || count > 65535) $fatal(1, "FATAL bad line %0d in %s", k, name);
+            far_end.add_entry({s[3][0], m[3][4:0], s[2][0], m[2][3:0], s[1][0], m[1][3:0], s[0][0], m[0][3:0]}, count);
+        end
+        $fclose(fd);
+    endtask
 
     initial #10 rst_n = 1'b0;
 
@@ -72,12 +118,7 @@ module tb_logic_run;
         #(HALF_PERIOD / 2) rst_n = 1'b1;
 
         // Mode, written before the load step
-        @(negedge word_clock);
-        reg_addr  = 4'h0;
-        reg_wdata = {15'd0, mode_value[0]};
-        reg_we    = 1'b1;
-        @(negedge word_clock);
-        reg_we = 1'b0;
+        write_reg(5'h00, {15'd0, mode_value[0]});
 
         waited = 0;
         while (dut.ready !== 1'b1 && waited < MAX_WORDS) begin
@@ -86,6 +127,35 @@ module tb_logic_run;
         end
         if (dut.ready !== 1'b1) $fatal(1, "FATAL no ready after %0d word clocks", MAX_WORDS);
         repeat (4) @(negedge word_clock);
+
+        // Training
+        if ($value$plusargs("train=%s", table_path)) begin
+            read_table(table_path);
+            write_reg(5'h0D, 16'h0001);
+            @(negedge word_clock);
+            waited = 0;
+            while (dut.train_busy === 1'b1 && waited < TRAIN_WORDS) begin
+                @(negedge word_clock);
+                waited = waited + 1;
+            end
+            if (dut.train_busy !== 1'b0) $fatal(1, "FATAL training still busy after %0d word clocks", TRAIN_WORDS);
+            repeat (4) @(negedge word_clock);
+            read_reg(5'h0E);
+            $display("train_busy = %b", reg_rdata[0]);
+            $display("train_done = %b", reg_rdata[1]);
+            $display("train_timeout = %b", reg_rdata[2]);
+            $display("train_fail = %b", reg_rdata[3]);
+            $display("train_preset = %0d", reg_rdata[6:4]);
+            for (int k = 0; k < 8; k++) begin
+                write_reg(5'h12, 16'((k << 4) | 4));
+                read_reg(5'h13);
+                $display("count_%0d = %0d", k, reg_rdata);
+            end
+            $display("far_end_requests = %0d", far_end.requests);
+            $display("far_end_misses = %0d", far_end.misses);
+            $display("train_word_clocks = %0d", waited);
+        end
+        $display("bc_req = %b", bc_req);
         @(negedge ck312);
 
         $display("zpd = %0d", zpd);

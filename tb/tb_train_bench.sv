@@ -262,6 +262,7 @@ module tb_train_bench;
     // when that count is above the failing count.
     integer exp_best, exp_preset;
     bit     exp_fail;
+    integer kept_preset;                // the preset in TRAIN_STATUS after the training
 
     task expected_pick(input integer n, input integer fail_count);
         exp_best = 0;
@@ -282,6 +283,7 @@ module tb_train_bench;
         check("finished", dut.train_busy === 1'b0,
               $sformatf("still busy after %0d word clocks", train_words));
         read_reg(A_TRAIN_STATUS);
+        kept_preset = read_value[6:4];
         check("status", read_value === 16'({exp_preset[2:0], exp_fail, 1'b0, 1'b1, 1'b0}),
               $sformatf("TRAIN_STATUS %h, preset %0d done fail %b wanted", read_value, exp_preset, exp_fail));
         check("pins", taps === want, $sformatf("tap pins %h, preset %0d %h", taps, exp_preset, want));
@@ -331,7 +333,7 @@ module tb_train_bench;
             clear_monitors();
             train();
             check_trained(corner, mode, table_n[corner][mode], table_fail[corner][mode], 0);
-            $display("%s_preset = %0d", name, exp_preset);
+            $display("%s_preset = %0d", name, kept_preset);
             $display("%s_word_clocks = %0d", name, train_words);
         end
         case_end();
@@ -363,7 +365,7 @@ module tb_train_bench;
             far_end.release_latency = release_latency;
             train();
             check_trained(0, 0, n, table_fail[0][0], 0);
-            $display("%s_preset = %0d", name, exp_preset);
+            $display("%s_preset = %0d", name, kept_preset);
             $display("%s_word_clocks = %0d", name, train_words);
         end
         case_end();
@@ -451,7 +453,7 @@ module tb_train_bench;
         train();
         check_trained(0, 0, 4, 1000, 0);
         for (int k = 0; k < 4; k++) table_set[0][0][k] = kept[k];
-        $display("tie_preset = %0d", exp_preset);
+        $display("tie_preset = %0d", kept_preset);
         case_end();
     endtask
 

@@ -11,6 +11,12 @@ from benches import logic_bench, logic_run
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/logic" / f"bench_tests_{os.getpid()}"
 HAND = json.loads((ROOT / "tests/cases/zq_params_hand.json").read_text())
+PRESETS = ROOT / "tests/cases/presets_stand_in.json"
+COUNTS = ROOT / "tests/cases/train_counts_stand_in.json"
+
+
+def tables():
+    return logic_bench.read_tables(PRESETS, COUNTS)
 
 
 def hand_files(folder):
@@ -19,9 +25,9 @@ def hand_files(folder):
             for name in logic_bench.CORNERS}
 
 
-def clean_output():
+def clean_output(cases=logic_bench.CASES):
     lines = []
-    for name in logic_bench.CASES:
+    for name in cases:
         lines += [f"case {name} begin", f"check {name}.a pass", f"case {name} end"]
     return "\n".join(lines + ["bench_failures = 0", "bench done"]) + "\n"
 
@@ -58,38 +64,166 @@ def test_reset_counting():
     assert logic_bench.count_reset("")[0] >= len(starts) + 2
 
 
-# RUNS ON THE HAND-WRITTEN FIGURES
+def test_clean_training_output_counts_nothing():
+    problems, unclosed, _ = logic_bench.count_bench(clean_output(logic_bench.TRAIN_CASES), logic_bench.TRAIN_CASES)
+    assert problems == 0 and unclosed == []
+    cut = clean_output(logic_bench.TRAIN_CASES).replace("case tie end\n", "")
+    assert logic_bench.count_bench(cut, logic_bench.TRAIN_CASES)[0] == 1
+
+
+# COUNT TABLES
+def test_tables_pair_each_preset_with_its_count():
+    read = tables()
+    counts = json.loads(COUNTS.read_text())["corners"]
+    presets = json.loads(PRESETS.read_text())
+    for corner in logic_bench.CORNERS:
+        for mode in logic_bench.MODES:
+            fail_count, entries = read[corner][mode]
+            assert fail_count == presets[f"{mode}_mode"]["fail_count"]
+            assert [count for _, count in entries] == counts[corner][mode]
+            assert [codes for codes, _ in entries] == presets[f"{mode}_mode"]["presets"]
+
+
+def test_table_file_lines():
+    folder = RUNS / "table"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = logic_bench.write_table(tables()["slow"], folder / "t.txt").read_text().splitlines()
+    assert lines[0] == "5 900" and lines[1] == "2 0 12 1 0 0 19 1 520"
+    assert lines[6] == "3 300" and lines[9] == "1 0 0 0 2 1 9 1 88"
+    assert len(lines) == 1 + 5 + 1 + 3
+
+
+@pytest.mark.parametrize("fail_count, counts, pick", [
+    (900, [310, 280, 355], (1, False)),
+    (900, [280, 310, 355], (0, False)),         # the same counts in another order
+    (900, [355, 310, 280], (2, False)),
+    (900, [9, 5, 7, 5], (1, False)),            # tie: the lower index
+    (900, [901, 950, 902], (0, True)),          # every count above the failing count
+    (900, [950, 900, 902], (1, False)),         # equal to the failing count is not above it
+    (0, [0], (0, False)),
+])
+def test_expected_pick(fail_count, counts, pick):
+    assert logic_bench.expected_pick(fail_count, counts) == pick
+
+
+def _write(tmp_path, name, data):
+    path = tmp_path / name
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def _counts(change):
+    data = json.loads(COUNTS.read_text())
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("counts", [
+    _counts(lambda d: d["corners"].pop("fast")),                        # missing corner
+    _counts(lambda d: d["corners"]["tt"].pop("short")),                 # missing mode
+    _counts(lambda d: d["corners"]["slow"]["long"].pop()),              # one count short
+    _counts(lambda d: d["corners"]["slow"]["long"].append(3)),          # one count over
+    _counts(lambda d: d["corners"]["tt"]["long"].__setitem__(0, 65536)),
+    _counts(lambda d: d["corners"]["tt"]["long"].__setitem__(0, -1)),
+    _counts(lambda d: d["corners"]["tt"]["long"].__setitem__(0, 12.0)),
+    _counts(lambda d: d["corners"]["tt"]["long"].__setitem__(0, True)),
+    _counts(lambda d: d.update(window_bits=2048)),
+    _counts(lambda d: d.pop("generated_by")),
+    _counts(lambda d: d.pop("corners")),
+    "{ not json",
+    "[]",
+])
+def test_garbled_count_table_raises(tmp_path, counts):
+    with pytest.raises(ValueError):
+        logic_bench.read_tables(PRESETS, _write(tmp_path, "counts.json", counts))
+
+
+def test_missing_files_raise(tmp_path):
+    with pytest.raises(ValueError):
+        logic_bench.read_tables(PRESETS, tmp_path / "none.json")
+    with pytest.raises(ValueError):
+        logic_bench.read_tables(tmp_path / "none.json", COUNTS)
+
+
+def test_presets_not_starting_with_the_stored_set_raise(tmp_path):
+    presets = json.loads(PRESETS.read_text())
+    presets["short_mode"]["presets"].reverse()
+    with pytest.raises(ValueError):
+        logic_bench.read_tables(_write(tmp_path, "presets.json", presets), COUNTS)
+
+
+# RUNS ON THE HAND-WRITTEN FIGURES AND TABLES
 def test_bench_passes_on_hand_figures(capsys):
     folder = RUNS / "clean"
-    failures, printed = logic_bench.run(folder, hand_files(folder))
+    failures, printed = logic_bench.run(folder, hand_files(folder), tables())
     assert failures == 0
     assert printed["cal_fail_flagged"] == 2
     assert printed["reset_unknowns"] == 0
     assert {f"zpd_code_{name}" for name in logic_bench.CORNERS} <= set(printed)
+    # Picks of the stand-in tables: smallest counts at 1, 2, 0 (long) and 0, 1, 2 (short)
+    picks = {f"train_{corner}_{mode}_preset": printed[f"train_{corner}_{mode}_preset"]
+             for corner in logic_bench.CORNERS for mode in logic_bench.MODES}
+    assert picks == {"train_tt_long_preset": 1, "train_slow_long_preset": 2, "train_fast_long_preset": 0,
+                     "train_tt_short_preset": 0, "train_slow_short_preset": 1, "train_fast_short_preset": 2}
+    assert printed["fail_preset"] == 0 and printed["fail_edge_preset"] == 1 and printed["tie_preset"] == 1
+    assert printed["train_checks"] > 200
 
 
 def test_bench_counts_a_missing_corner():
     folder = RUNS / "missing"
     files = hand_files(folder)
     del files["slow"]
-    failures, printed = logic_bench.run(folder, files)
+    failures, printed = logic_bench.run(folder, files, tables())
     assert failures >= 1 and "zpd_code_slow" not in printed
 
 
-def test_planted_fault_is_caught(monkeypatch):
-    """The committed fault patch, applied to a copy of the RTL, makes the bench fail."""
-    copy = RUNS / "fault_copy"
+def test_bench_counts_a_missing_count_table():
+    folder = RUNS / "no_table"
+    failures, printed = logic_bench.run(folder, hand_files(folder), ValueError("no counts file"))
+    assert failures >= len(logic_bench.TRAIN_CASES)
+    assert "train_tt_long_preset" not in printed
+
+
+def test_bench_counts_a_missing_corner_table():
+    folder = RUNS / "no_slow_table"
+    read = tables()
+    del read["slow"]
+    failures, _ = logic_bench.run(folder, hand_files(folder), read)
+    assert failures >= 2
+
+
+def test_main_fails_without_count_table(tmp_path, capsys):
+    code = logic_bench.main(["--figures", "hand", "--folder", str(RUNS / "main_no_table"),
+                             "--presets", str(PRESETS), "--counts", str(tmp_path / "none.json")])
+    out = capsys.readouterr().out
+    assert code != 0
+    assert "failures = 0" not in out
+
+
+def _fault_copy(patch, name):
+    copy = RUNS / name
     if copy.exists():
         shutil.rmtree(copy)
     for part in ("rtl", "tb", "tests/faults"):
         shutil.copytree(ROOT / part, copy / part)
-    patches = sorted((ROOT / "tests/faults").glob("logic_*.patch"))
-    assert patches
-    for patch in patches:
-        assert "deliberate test bug" in patch.read_text().splitlines()[0]
-        done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
+    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
+
+
+PATCHES = sorted((ROOT / "tests/faults").glob("logic_*.patch")) + sorted((ROOT / "tests/faults").glob("tx_train_*.patch"))
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[patch.stem for patch in PATCHES])
+def test_planted_fault_is_caught(monkeypatch, patch):
+    """Each committed logic fault patch, applied to a copy of the RTL, makes the bench fail."""
+    copy = _fault_copy(patch, f"fault_copy_{patch.stem}")
     monkeypatch.setattr(logic_run, "ROOT", copy)
-    folder = RUNS / "fault"
-    failures, _ = logic_bench.run(folder, hand_files(folder))
+    folder = RUNS / f"fault_{patch.stem}"
+    failures, _ = logic_bench.run(folder, hand_files(folder), tables())
     assert failures > 0
+
+
+def test_training_fault_patch_is_listed():
+    assert (ROOT / "tests/faults/tx_train_largest_count.patch") in PATCHES

@@ -160,3 +160,84 @@ def test_slow_comparator_times_out():
     """A decision later than the 3.2 ns to the sample is never taken: the calibration times out."""
     found = logic_run.calibrate(dict(HAND["tt"], decision_ns=3.5), RUNS / "slowcmp")
     assert found["cal_timeout"] == 1 and (found["zpd"], found["zpu"]) == (32, 32)
+
+
+# TRAINING
+# Test input: the hand-written stand-in presets (tests/cases), not model output
+PRESETS = CASES / "presets_stand_in.json"
+STAND_IN = json.loads(PRESETS.read_text())
+
+
+def preset_codes(mode, index):
+    codes = STAND_IN[f"{mode}_mode"]["presets"][index]
+    return {key: codes[key] for key in ("pre2", "pre1", "post1", "post2", "main")}
+
+
+@pytest.mark.parametrize("mode, counts, preset", [
+    ("long", [310, 280, 355, 402, 298], 1),
+    ("long", [402, 355, 310, 298, 280], 4),     # the same counts in the reverse order
+    ("long", [280, 355, 310, 402, 298], 0),
+    ("short", [40, 55, 21], 2),
+    ("short", [47, 40, 40], 1),                 # tie: the lower index
+])
+def test_trained_codes_keep_the_smallest_count(mode, counts, preset):
+    found = logic_run.trained_codes(HAND["tt"], mode, counts, RUNS / f"train_{mode}_{preset}", presets=PRESETS)
+    assert found["preset"] == preset
+    assert (found["train_done"], found["train_timeout"], found["train_fail"]) == (1, 0, 0)
+    assert found["codes"] == preset_codes(mode, preset)
+    assert found["counts"] == counts
+    assert found["pins"]["oe"] == 1 and found["ready"] == 1
+    assert (found["zpd"], found["zpu"]) == expected(HAND["tt"])[:2]
+
+
+def test_trained_codes_fall_back_to_preset_0_above_the_failing_count():
+    fail_count = STAND_IN["long_mode"]["fail_count"]
+    counts = [fail_count + 40, fail_count + 1, fail_count + 90, fail_count + 7, fail_count + 3]
+    found = logic_run.trained_codes(HAND["slow"], "long", counts, RUNS / "train_fail", presets=PRESETS)
+    assert found["preset"] == 0 and found["train_done"] == 1 and found["train_fail"] == 1
+    assert found["codes"] == preset_codes("long", 0)
+
+
+def test_trained_codes_at_the_failing_count_keep_the_pick():
+    fail_count = STAND_IN["short_mode"]["fail_count"]
+    found = logic_run.trained_codes(HAND["fast"], "short", [fail_count + 5, fail_count, fail_count + 2],
+                                    RUNS / "train_edge", presets=PRESETS)
+    assert found["preset"] == 1 and found["train_fail"] == 0
+
+
+@pytest.mark.parametrize("counts", [
+    [310, 280, 355, 402],               # one short of the long presets
+    [310, 280, 355, 402, 298, 1],
+    [310, 280, 355, 402, 65536],
+    [310, 280, 355, 402, -1],
+    [310, 280, 355, 402, 2.5],
+    "310 280 355 402 298",
+])
+def test_trained_codes_bad_counts_raise(counts):
+    with pytest.raises(ValueError):
+        logic_run.trained_codes(HAND["tt"], "long", counts, RUNS / "train_bad", presets=PRESETS)
+
+
+def test_trained_codes_bad_mode_or_presets_raise(tmp_path):
+    with pytest.raises(ValueError):
+        logic_run.trained_codes(HAND["tt"], "medium", [1, 2, 3], RUNS / "train_bad", presets=PRESETS)
+    with pytest.raises(ValueError):
+        logic_run.trained_codes(HAND["tt"], "short", [1, 2, 3], RUNS / "train_bad",
+                                presets=tmp_path / "none.json")
+    garbled = dict(STAND_IN, short_mode=dict(STAND_IN["short_mode"], presets=[]))
+    with pytest.raises(ValueError):
+        logic_run.trained_codes(HAND["tt"], "short", [1, 2, 3], RUNS / "train_bad", presets=garbled)
+
+
+def test_trained_codes_with_other_presets_than_the_logic_raise():
+    """The far end answers by code set: presets that tx_regs does not hold are never found."""
+    other = json.loads(PRESETS.read_text())
+    other["short_mode"]["presets"][2] = dict(other["short_mode"]["presets"][2], pre2=[2, False], main=71)
+    with pytest.raises(logic_run.LogicError):
+        logic_run.trained_codes(HAND["tt"], "short", [40, 55, 21], RUNS / "train_other", presets=other)
+
+
+def test_trained_codes_without_output_raise(monkeypatch):
+    monkeypatch.setattr(logic_run, "RUN_BENCH", [str(CASES / "logic_run_silent.sv")])
+    with pytest.raises(logic_run.LogicError):
+        logic_run.trained_codes(HAND["tt"], "short", [40, 55, 21], RUNS / "train_silent", presets=PRESETS)
