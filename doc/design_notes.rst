@@ -671,6 +671,12 @@ Pattern logic and measurements
    * - Icarus refused an output argument of a function.
      - Icarus 13 functions take inputs only.
      - Tasks.
+   * - Icarus stopped on the generated preset tables ("packed array parameters are not supported yet"), and ``read_verilog -sv`` gave a syntax error on the same line.
+     - A localparam of type ``logic [7:0][20:0]``.
+     - Each table is one 168-bit vector, preset k in bits [21 k +: 21], and the count registers one 128-bit vector.
+   * - A training case was printed as ``train_tt_ long``.
+     - A conditional between the string literals "short" and "long" is a packed value of the longer width, so the shorter came out padded with a space.
+     - The mode's name is assigned to a string variable first.
 
 Tap timing
 ----------
@@ -1408,3 +1414,17 @@ flow_setup_slow attempts (worst setup slack at slow with 5 % derate, at least 0 
       route_violations 0, setup slow 0.05 ns, hold slow 0.32, setup fast 0.69, hold fast 0.10,
       every row met. 18 minutes of wall time, 23 CPU minutes with two threads; detailed routing
       took 622 s of the flow's 981 s.
+
+Word-clock tree deeper with the training registers
+   Symptom: the first flow run of the logic with tx_train (759 word-clock registers against 206,
+   84,391 um2 placed at 32 %) routed clean, but setup slack at slow was -0.55 ns. Every path into
+   the gearbox's byte registers on ck312 missed: regs.ctrl[3] (the PRBS pattern) through the
+   generator by 0.55 ns, prbs.state by 0.33 ns and the core word port by 0.35 ns. Hold slow 0.31,
+   setup fast 0.74 and hold fast 0.10 ns were met. Cause: CTS built the word clock from 184
+   buffers in seven levels, so the word clock reached its registers 1.95 ns after ck312 at slow
+   against about 1.3 ns before, and the crossing into the gearbox has one ck312 period (3.2 ns)
+   with the generator's logic in it. Fix (function unchanged, logic bench passes): tx_logic
+   registers the line word on the word clock ahead of the gearbox, so the crossing starts at a
+   register. This costs 16 flip-flops and one word clock more from the core word to the line.
+   The run took 1272 s of wall time and 2324 CPU-s with two threads, detailed routing 904 s of
+   them.

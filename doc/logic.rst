@@ -199,7 +199,9 @@ active low, and its release must be synchronous to ck312.
    * - word, word_clock
      - in, out
      - 16, 1
-     - core word launched on the rising word clock; the word clock
+     - core word launched on the rising word clock; the word clock. The core word (or the PRBS
+       word) is registered on the next word clock and then goes to the gearbox, so the crossing
+       to ck312 starts at a register
    * - reg_addr, reg_wdata, reg_we, reg_rdata
      - in, in, in, out
      - 5, 16, 1, 16
@@ -297,9 +299,9 @@ the committed include differs from what the generator makes.
      - 32, 32
    * - 0xD to 0x13
      - training registers
-     - 
+     - w, ro, rw
      - listed under Training
-     - 
+     - listed under Training
 
 The tap pins take the selected mode's set through the sequencer's own
 register, so a write of CTRL.mode, or of a tap register of the live set,
@@ -583,7 +585,7 @@ the mode's table, or on a missing or malformed preset file or count list.
 ``benches/logic_bench.py`` is the command bench ``logic`` (no_corners: logic
 simulation, which no corner changes). It takes each corner's figures from
 ``benches.zq_sweep.measure(folder, corner=NAME)`` at tt, slow and fast, runs
-both benches, and prints failures, cal_fail_flagged, reset_unknowns, the
+the logic bench, the training bench and the reset test, and prints failures, cal_fail_flagged, reset_unknowns, the
 codes found at each corner (zpd_code_slow and so on), the word clocks
 calibration took and the preset that training kept in each case
 (train_slow_long_preset and so on). The Verilog checks itself; Python counts
@@ -681,10 +683,18 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
 pull-up search takes cal_out with the pull-down polarity. The logic bench
 counts failures on it. ``tests/faults/tx_train_largest_count.patch`` is the
 other: tx_train keeps the largest count in place of the smallest. With the
-stand-in tables it fails the pick of four of the six corner cases and the
-tie case. Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
+stand-in tables it fails every case that ends in a pick (the six corner
+cases, late, stale, fail_edge, tie, restart and before_ready). Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
 run's output (garbled, unknown or missing lines raise), the parameter checks
-and the codes against a search computed in Python; ``tests/test_logic_synth.py``
+and the codes against a search computed in Python, and runs trained_codes on hand-made count
+lists over the stand-in presets (the smallest count in several orders, a tie, every count
+above and one equal to the failing count, bad counts, presets that tx_regs does not hold).
+``tests/test_logic_bench.py`` checks the reading of the count tables (a missing corner or
+mode, a list of the wrong length, a count that is not a 16-bit integer, garbled JSON and
+missing files raise), the rule of the pick in both orders, the bench on the hand-written
+figures and stand-in tables, and each planted logic fault on a copy.
+``tests/test_logic_codes.py`` compares both generated includes with a fresh generation and
+rejects malformed preset files. ``tests/test_logic_synth.py``
 synthesises tx_logic in yosys and fails on a latch, an error, an undriven
 signal or a missing yosys.
 

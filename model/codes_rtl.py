@@ -131,7 +131,7 @@ def presets_text(presets, stored, source="model/presets.json"):
     for mode, prefix in MODES.items():
         table = presets[mode]
         sets = table["presets"]
-        lines.append(f"// {mode}: {len(sets)} presets, failing count {table['fail_count']}, "
+        lines.append(f"// {mode}: {len(sets)} preset{'s' if len(sets) > 1 else ''}, failing count {table['fail_count']}, "
                      f"threshold {table['threshold_mv']:g} mV")
         lines.append(f"localparam logic [3:0] {prefix}_PRESETS = 4'd{len(sets)};")
         lines.append(f"localparam logic [15:0] {prefix}_FAIL_COUNT = 16'd{table['fail_count']};")

@@ -1,9 +1,6 @@
 // Training: tries each preset of the mode against the far end's back-channel count and keeps the best.
 `timescale 1ps/1ps
 
-// A code set is loaded into tx_regs by load_long or load_short with load_preset (or load_first for
-// preset 0), which takes the preset's set from the mode's table into the mode's active set on the
-// same word-clock edge.
 module tx_train #(
     parameter int SETTLE_CLOCKS  = 64,
     parameter int TIMEOUT_CLOCKS = 1024
@@ -22,7 +19,7 @@ module tx_train #(
     input  logic        bc_valid,
     input  logic [15:0] bc_count,
     // TO TX_REGS
-    output logic        load_long,
+    output logic        load_long,      // table entry into the mode's active set
     output logic        load_short,
     output logic        load_first,     // preset 0, in place of load_preset
     output logic [2:0]  load_preset,

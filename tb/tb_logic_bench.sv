@@ -18,7 +18,7 @@ module tb_logic_bench;
     logic        rst_n;
     logic [15:0] word = 16'h0000;
     logic        word_clock;
-    logic [3:0]  reg_addr = 4'h0;
+    logic [4:0]  reg_addr = 5'h00;
     logic [15:0] reg_wdata = 16'h0000;
     logic        reg_we = 1'b0;
     logic [15:0] reg_rdata;
@@ -37,7 +37,7 @@ module tb_logic_bench;
         .d(d), .pre2_m(pre2_m), .pre2_s(pre2_s), .pre1_m(pre1_m), .pre1_s(pre1_s),
         .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
         .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
-        .cal_valid(cal_valid)
+        .cal_valid(cal_valid), .bc_req(), .bc_valid(1'b0), .bc_count(16'h0000)
     );
 
     zq_loop_model model (
@@ -198,7 +198,7 @@ module tb_logic_bench;
     // REGISTER PORT
     logic [15:0] read_value;
 
-    task write_reg(input logic [3:0] address, input logic [15:0] value);
+    task write_reg(input logic [4:0] address, input logic [15:0] value);
         @(negedge word_clock);
         reg_addr  = address;
         reg_wdata = value;
@@ -207,7 +207,7 @@ module tb_logic_bench;
         reg_we = 1'b0;
     endtask
 
-    task read_reg(input logic [3:0] address);
+    task read_reg(input logic [4:0] address);
         @(negedge word_clock);
         reg_addr = address;
         reg_we   = 1'b0;
@@ -337,10 +337,10 @@ module tb_logic_bench;
             check("long_codes", expect_ok && taps === long_set,
                   $sformatf("tap pins %h, long set %h", taps, long_set));
             check("decisions", pd_n + pu_n >= 12, "fewer than 12 codes applied");
-            read_reg(4'hA);
+            read_reg(5'h0A);
             check("status", read_value[2:0] === {dut.cal_timeout, dut.cal_fail, 1'b1},
                   $sformatf("status %h", read_value));
-            read_reg(4'hC);
+            read_reg(5'h0C);
             check("zcal_register", read_value === {2'd0, zpd, 2'd0, zpu}, $sformatf("zcal register %h", read_value));
             // Quiet after ready: no cal_ck, no new calibration, codes held
             clear_monitors();
@@ -428,7 +428,7 @@ module tb_logic_bench;
             check("zpu_end", want_zpu === 6'bxxxxxx || zpu === want_zpu,
                   $sformatf("zpu %0d, %0d wanted", zpu, want_zpu));
             compare_sequences();
-            read_reg(4'hA);
+            read_reg(5'h0A);
             check("status", read_value[1] === want_fail, $sformatf("status %h", read_value));
             if (counted && dut.cal_fail === 1'b1) cal_fail_flagged = cal_fail_flagged + 1;
             $display("%s_zpd = %0d", name, zpd);
@@ -479,7 +479,7 @@ module tb_logic_bench;
                 check("wait", cal_clocks_last == 1 + 8 + 1024 + 1,
                       $sformatf("calibration lasted %0d word clocks", cal_clocks_last));
             end
-            read_reg(4'hA);
+            read_reg(5'h0A);
             check("status", read_value[2:0] === 3'b101, $sformatf("status %h", read_value));
             $display("%s_word_clocks = %0d", name, cal_clocks_last);
         end
@@ -502,7 +502,7 @@ module tb_logic_bench;
             held_zpu = zpu;
             clear_monitors();
             // Long to short
-            write_reg(4'h0, 16'h0001);
+            write_reg(5'h00, 16'h0001);
             repeat (3) @(negedge word_clock);
             check("short_codes", expect_ok && taps === short_set,
                   $sformatf("tap pins %h, short set %h", taps, short_set));
@@ -510,7 +510,7 @@ module tb_logic_bench;
                   $sformatf("%0d changes of the tap pins, %0d off a word-clock edge", tap_changes, tap_misaligned));
             // Short back to long
             clear_monitors();
-            write_reg(4'h0, 16'h0000);
+            write_reg(5'h00, 16'h0000);
             repeat (3) @(negedge word_clock);
             check("long_again", expect_ok && taps === long_set, $sformatf("tap pins %h", taps));
             check("at_word_boundary_again", tap_changes == 1 && tap_misaligned == 0,
@@ -519,10 +519,10 @@ module tb_logic_bench;
                   zpu === held_zpu && dut.ready === 1'b1 && oe === 1'b1,
                   "a mode change started a calibration or moved the trim");
             // A write to the live set reaches the pins one word clock later
-            write_reg(4'h3, 16'h0085);
+            write_reg(5'h03, 16'h0085);
             repeat (2) @(negedge word_clock);
             check("live_write", post1_m === 4'd5 && post1_s === 1'b1, $sformatf("post1 %b %0d", post1_s, post1_m));
-            write_reg(4'h3, {8'd0, long_set[14], 3'd0, long_set[13:10]});
+            write_reg(5'h03, {8'd0, long_set[14], 3'd0, long_set[13:10]});
             // Read back of every tap register and the stored sets
             ok = 1'b1;
             for (int k = 0; k < 8; k++) begin
@@ -530,7 +530,7 @@ module tb_logic_bench;
                 logic [5:0]  field;
                 set   = (k < 4) ? long_set : short_set;
                 field = ((k % 4) == 3) ? set[20:15] : {1'b0, set[(k % 4) * 5 +: 5]};
-                read_reg(4'(k + 1));
+                read_reg(5'(k + 1));
                 if ((k % 4) == 3) begin
                     if (read_value !== {8'd0, field[5], 2'd0, field[4:0]}) ok = 1'b0;
                 end else begin
@@ -539,20 +539,20 @@ module tb_logic_bench;
             end
             check("tap_registers", expect_ok && ok, "a tap register reads back other than its stored value");
             // Read-only registers ignore writes
-            write_reg(4'hA, 16'hffff);
-            write_reg(4'hC, 16'h0000);
-            read_reg(4'hA);
+            write_reg(5'h0A, 16'hffff);
+            write_reg(5'h0C, 16'h0000);
+            read_reg(5'h0A);
             check("status_read_only", read_value === 16'h0001, $sformatf("status %h", read_value));
-            read_reg(4'hC);
+            read_reg(5'h0C);
             check("zcal_read_only", read_value === {2'd0, held_zpd, 2'd0, held_zpu}, $sformatf("zcal %h", read_value));
             // Trim override and back
-            write_reg(4'h9, {2'd0, 6'd10, 2'd0, 6'd20});
-            write_reg(4'h0, 16'h0002);
+            write_reg(5'h09, {2'd0, 6'd10, 2'd0, 6'd20});
+            write_reg(5'h00, 16'h0002);
             repeat (2) @(negedge word_clock);
             check("trim_override", zpu === 6'd20 && zpd === 6'd10, $sformatf("zpu %0d zpd %0d", zpu, zpd));
-            read_reg(4'h9);
+            read_reg(5'h09);
             check("trim_register", read_value === 16'h0a14, $sformatf("trim %h", read_value));
-            write_reg(4'h0, 16'h0000);
+            write_reg(5'h00, 16'h0000);
             repeat (2) @(negedge word_clock);
             check("trim_released", zpu === held_zpu && zpd === held_zpd, $sformatf("zpu %0d zpd %0d", zpu, zpd));
         end
@@ -623,7 +623,7 @@ module tb_logic_bench;
         integer waited;
         logic [15:0] ctrl;
         ctrl = {12'd0, long_pattern, 1'b1, 2'b00};
-        write_reg(4'h0, ctrl);
+        write_reg(5'h00, ctrl);
         line_recurrence({name, "_line"}, degree);
         waited = 0;
         while (dut.check_lock !== 1'b1 && waited < 40) begin
@@ -632,24 +632,24 @@ module tb_logic_bench;
         end
         check({name, "_lock"}, dut.check_lock === 1'b1, $sformatf("no lock in %0d words", waited));
         repeat (8) @(negedge word_clock);
-        read_reg(4'hB);
+        read_reg(5'h0B);
         check({name, "_clean"}, read_value === 16'd0, $sformatf("%0d errors on clean words", read_value));
         error_burst(m1, m2, m3);
         repeat (8) @(negedge word_clock);
-        read_reg(4'hB);
+        read_reg(5'h0B);
         check({name, "_burst"}, read_value === 16'(flips),
               $sformatf("%0d errors counted of %0d flipped", read_value, flips));
         $display("%s_errors_counted = %0d", name, read_value);
-        read_reg(4'hA);
+        read_reg(5'h0A);
         check({name, "_lock_held"}, read_value[3] === 1'b1, $sformatf("status %h", read_value));
         // Clear
-        write_reg(4'h0, ctrl | 16'h0010);
-        write_reg(4'h0, ctrl);
+        write_reg(5'h00, ctrl | 16'h0010);
+        write_reg(5'h00, ctrl);
         repeat (4) @(negedge word_clock);
-        read_reg(4'hB);
+        read_reg(5'h0B);
         check({name, "_cleared"}, read_value === 16'd0, $sformatf("%0d errors after the clear", read_value));
         // Off: the PRBS block rests in reset
-        write_reg(4'h0, 16'h0000);
+        write_reg(5'h00, 16'h0000);
         repeat (4) @(negedge word_clock);
     endtask
 
