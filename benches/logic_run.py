@@ -9,6 +9,7 @@ RTL = ["rtl/tx_prbs.sv", "rtl/tx_gearbox.sv", "rtl/tx_regs.sv", "rtl/tx_zcal.sv"
        "rtl/tx_logic.sv"]
 MODEL = ["tb/zq_loop_model.sv"]
 RUN_BENCH = ["tb/bc_far_end.sv", "tb/tb_logic_run.sv"]
+INCLUDE_DIRS = []                       # searched ahead of rtl/, for an include of test input
 PRESETS_FILE = ROOT / "model/presets.json"
 CODES_FILE = ROOT / "model/codes.json"
 TABLE_SIZE = 8
@@ -87,7 +88,8 @@ def compile_bench(folder, bench, name):
     if image.exists():
         image.unlink()
     sources = [str(ROOT / source) for source in RTL + MODEL + bench]
-    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), *sources],
+    includes = [argument for folder in [*INCLUDE_DIRS, ROOT / "rtl"] for argument in ("-I", str(folder))]
+    done = subprocess.run(["iverilog", "-g2012", *includes, "-o", str(image), *sources],
                           capture_output=True, text=True)
     (folder / f"{name}_iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.is_file():

@@ -246,6 +246,14 @@ module tb_train_bench;
     // Far end loaded with one mode's table of a corner, its counts replaced where the case says
     integer case_counts [0:7];
 
+    // The cases below the corner cases train the mode with more presets in the typical table
+    integer train_mode = 0;
+
+    task select_mode;
+        write_reg(A_CTRL, 16'(train_mode));
+        repeat (3) @(negedge word_clock);
+    endtask
+
     task load_far_end(input integer corner, input integer mode);
         far_end.clear_table();
         for (int k = 0; k < table_n[corner][mode]; k++)
@@ -339,7 +347,7 @@ module tb_train_bench;
         case_end();
     endtask
 
-    // Training of the typical long table with the far end's timing or counts changed
+    // Training of the typical table with the far end's timing or counts changed
     task timing_case(input string name, input integer latency, input integer release_latency,
                      input integer count_shift);
         integer n, lowest;
@@ -348,23 +356,24 @@ module tb_train_bench;
         if (table_ok[0]) begin
             reset_dut();
             run_to_ready();
-            n = table_n[0][0];
-            take_counts(0, 0);
+            select_mode();
+            n = table_n[0][train_mode];
+            take_counts(0, train_mode);
             if (count_shift > -1000000) begin
                 // counts moved so the smallest sits count_shift above the failing count
                 lowest = case_counts[0];
                 for (int k = 1; k < n; k++) if (case_counts[k] < lowest) lowest = case_counts[k];
                 for (int k = 0; k < n; k++) begin
-                    case_counts[k] = table_fail[0][0] + count_shift + case_counts[k] - lowest;
+                    case_counts[k] = table_fail[0][train_mode] + count_shift + case_counts[k] - lowest;
                     if (case_counts[k] > 65535) case_counts[k] = 65535;
                 end
             end
-            load_far_end(0, 0);
+            load_far_end(0, train_mode);
             clear_monitors();
             far_end.latency = latency;
             far_end.release_latency = release_latency;
             train();
-            check_trained(0, 0, n, table_fail[0][0], 0);
+            check_trained(0, train_mode, n, table_fail[0][train_mode], 0);
             $display("%s_preset = %0d", name, kept_preset);
             $display("%s_word_clocks = %0d", name, train_words);
         end
@@ -387,20 +396,23 @@ module tb_train_bench;
     endtask
 
     // CASE: NO ANSWER IN TIME, FROM THE START OR AFTER answered ANSWERS (negative: every answer late)
+    // A table of n presets stops answering after n - 1 answers at most.
     task silent_case(input string name, input integer answered, input integer latency);
         case_begin(name);
         check("table", table_ok[0], "no readable count table of tt");
         if (table_ok[0]) begin
+            if (answered >= table_n[0][train_mode]) answered = table_n[0][train_mode] - 1;
             reset_dut();
             run_to_ready();
-            take_counts(0, 0);
-            load_far_end(0, 0);
+            select_mode();
+            take_counts(0, train_mode);
+            load_far_end(0, train_mode);
             clear_monitors();
             far_end.answers_left = answered;
             far_end.latency = latency;
             far_end.release_latency = 0;
             train();
-            check_stopped("no time-out", 1'b1, 0);
+            check_stopped("no time-out", 1'b1, train_mode);
             check("requests", far_end.requests == (answered > 0 ? answered : 0) + 1 && far_end.withdrawn == 1,
                   $sformatf("%0d requests, %0d withdrawn", far_end.requests, far_end.withdrawn));
             $display("%s_word_clocks = %0d", name, train_words);
@@ -458,67 +470,82 @@ module tb_train_bench;
     endtask
 
     // CASE: MODE CHANGE DURING TRAINING
-    // The short set holds another set beforehand, so only a load of its preset 0 puts it on the pins.
+    // The other mode's set holds another set beforehand, so only a load of its preset 0 puts it on
+    // the pins. The mode changes while the second preset settles, or with the first request open
+    // when the mode holds one preset.
     task mode_case;
         logic [20:0] stale;
+        integer n, other;
         case_begin("mode_change");
         check("table", table_ok[0], "no readable count table of tt");
         if (table_ok[0]) begin
+            n = table_n[0][train_mode];
+            other = 1 - train_mode;
             reset_dut();
             run_to_ready();
+            select_mode();
             stale = {1'b1, 5'd3, 1'b0, 4'd2, 1'b1, 4'd1, 1'b0, 4'd0};
-            for (int tap = 0; tap < 4; tap++) write_reg(A_SHORT_PRE2 + 5'(tap), field_value(stale, tap));
-            take_counts(0, 0);
-            load_far_end(0, 0);
+            for (int tap = 0; tap < 4; tap++)
+                write_reg((other ? A_SHORT_PRE2 : A_LONG_PRE2) + 5'(tap), field_value(stale, tap));
+            take_counts(0, train_mode);
+            load_far_end(0, train_mode);
             clear_monitors();
             write_reg(A_TRAIN, 16'h0001);
             train_words = 0;
-            while (far_end.answers < 1 && train_words < TRAIN_WORDS) begin
+            while (far_end.answers < (n > 1 ? 1 : 0) && train_words < TRAIN_WORDS) begin
+                @(negedge word_clock);
+                train_words = train_words + 1;
+            end
+            while (far_end.requests < 1 && train_words < TRAIN_WORDS) begin
                 @(negedge word_clock);
                 train_words = train_words + 1;
             end
             repeat (10) @(negedge word_clock);
             check("busy", dut.train_busy === 1'b1, "training not running when the mode changed");
             tap_changes = 0;
-            write_reg(A_CTRL, 16'h0001);
+            write_reg(A_CTRL, 16'(other));
             repeat (4) @(negedge word_clock);
             check("one_change", tap_changes == 1 && tap_misaligned == 0,
                   $sformatf("%0d changes of the tap pins, %0d off a word-clock edge", tap_changes, tap_misaligned));
-            check_stopped("mode change", 1'b0, 1);
-            read_active(1'b0);
-            check("trained_mode_preset0", active_value === table_set[0][0][0],
-                  $sformatf("long set %h, its preset 0 %h", active_value, table_set[0][0][0]));
+            check_stopped("mode change", 1'b0, other);
+            read_active(train_mode[0]);
+            check("trained_mode_preset0", active_value === table_set[0][train_mode][0],
+                  $sformatf("trained mode's set %h, its preset 0 %h", active_value, table_set[0][train_mode][0]));
             repeat (1200) @(negedge word_clock);
-            check("no_more_requests", far_end.requests == 1 && far_end.answers == 1,
+            check("no_more_requests", far_end.requests == 1 && far_end.answers == (n > 1 ? 1 : 0),
                   $sformatf("%0d requests and %0d answers", far_end.requests, far_end.answers));
-            write_reg(A_CTRL, 16'h0000);
+            write_reg(A_CTRL, 16'(train_mode));
             repeat (3) @(negedge word_clock);
-            check("long_again", taps === table_set[0][0][0], $sformatf("tap pins %h", taps));
+            check("trained_mode_again", taps === table_set[0][train_mode][0], $sformatf("tap pins %h", taps));
         end
         case_end();
     endtask
 
     // CASE: A NEW START DURING TRAINING BEGINS AGAIN FROM PRESET 0
+    // The start comes with a request open, after two answers at most.
     task restart_case;
-        integer n;
+        integer n, answered;
         case_begin("restart");
         check("table", table_ok[0], "no readable count table of tt");
         if (table_ok[0]) begin
             reset_dut();
             run_to_ready();
-            n = table_n[0][0];
-            take_counts(0, 0);
-            load_far_end(0, 0);
+            select_mode();
+            n = table_n[0][train_mode];
+            answered = (n > 2) ? 2 : n - 1;
+            take_counts(0, train_mode);
+            load_far_end(0, train_mode);
             clear_monitors();
             write_reg(A_TRAIN, 16'h0001);
             train_words = 0;
-            while (far_end.answers < (n > 2 ? 2 : 1) && train_words < TRAIN_WORDS) begin
+            while ((far_end.answers < answered || far_end.requests <= answered) && train_words < TRAIN_WORDS) begin
                 @(negedge word_clock);
                 train_words = train_words + 1;
             end
-            repeat (20) @(negedge word_clock);
+            repeat (10) @(negedge word_clock);
+            check("busy", dut.train_busy === 1'b1, "training not running at the new start");
             train();
-            check_trained(0, 0, n, table_fail[0][0], n > 2 ? 2 : 1);
+            check_trained(0, train_mode, n, table_fail[0][train_mode], answered);
         end
         case_end();
     endtask
@@ -571,6 +598,8 @@ module tb_train_bench;
             if ($value$plusargs({"table_", corner_names[k], "=%s"}, path)) read_table(k, path);
             check({"table_", corner_names[k]}, table_ok[k], {"no readable count table of ", corner_names[k]});
         end
+        if (table_ok[0] && table_n[0][1] > table_n[0][0]) train_mode = 1;
+        $display("train_mode = %0d", train_mode);
         case_end();
 
         for (int k = 0; k < 3; k++) begin

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from benches import logic_bench, logic_run
+from model import codes_rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/logic" / f"bench_tests_{os.getpid()}"
@@ -17,6 +18,15 @@ COUNTS = ROOT / "tests/cases/train_counts_stand_in.json"
 
 def tables():
     return logic_bench.read_tables(PRESETS, COUNTS)
+
+
+@pytest.fixture(autouse=True)
+def stand_in_rtl(monkeypatch):
+    """tx_logic built with the stand-in's preset tables, which the stand-in count tables pair with."""
+    folder = RUNS / "stand_in_rtl"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tx_presets.svh").write_text(codes_rtl.generate_presets(PRESETS))
+    monkeypatch.setattr(logic_run, "INCLUDE_DIRS", [folder])
 
 
 def hand_files(folder):
@@ -167,6 +177,27 @@ def test_bench_passes_on_hand_figures(capsys):
                      "train_tt_short_preset": 0, "train_slow_short_preset": 1, "train_fast_short_preset": 2}
     assert printed["fail_preset"] == 0 and printed["fail_edge_preset"] == 1 and printed["tie_preset"] == 1
     assert printed["train_checks"] > 200
+
+
+def test_bench_passes_on_the_committed_presets(monkeypatch):
+    """The committed preset include against model/presets.json, with hand-made counts: each mode's
+    counts fall from the first preset to the last, so the last preset is kept."""
+    monkeypatch.setattr(logic_run, "INCLUDE_DIRS", [])
+    presets_file = ROOT / "model/presets.json"
+    presets = json.loads(presets_file.read_text())
+    counts = {"generated_by": "hand-made counts for a test", "window_bits": presets["window_bits"],
+              "corners": {corner: {mode: [10 + 3 * (len(presets[f"{mode}_mode"]["presets"]) - k) + shift
+                                          for k in range(len(presets[f"{mode}_mode"]["presets"]))]
+                                   for mode in logic_bench.MODES}
+                          for corner, shift in (("tt", 0), ("slow", 7), ("fast", 3))}}
+    counts_file = RUNS / "committed_counts.json"
+    counts_file.parent.mkdir(parents=True, exist_ok=True)
+    counts_file.write_text(json.dumps(counts))
+    folder = RUNS / "committed"
+    failures, printed = logic_bench.run(folder, hand_files(folder), logic_bench.read_tables(presets_file, counts_file))
+    assert failures == 0
+    for mode in logic_bench.MODES:
+        assert printed[f"train_slow_{mode}_preset"] == len(presets[f"{mode}_mode"]["presets"]) - 1
 
 
 def test_bench_counts_a_missing_corner():

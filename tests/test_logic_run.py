@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from benches import logic_run
+from model import codes_rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -168,6 +169,15 @@ PRESETS = CASES / "presets_stand_in.json"
 STAND_IN = json.loads(PRESETS.read_text())
 
 
+@pytest.fixture
+def stand_in_rtl(monkeypatch):
+    """tx_logic built with the stand-in's preset tables."""
+    folder = RUNS / "stand_in_rtl"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tx_presets.svh").write_text(codes_rtl.generate_presets(PRESETS))
+    monkeypatch.setattr(logic_run, "INCLUDE_DIRS", [folder])
+
+
 def preset_codes(mode, index):
     codes = STAND_IN[f"{mode}_mode"]["presets"][index]
     return {key: codes[key] for key in ("pre2", "pre1", "post1", "post2", "main")}
@@ -180,7 +190,7 @@ def preset_codes(mode, index):
     ("short", [40, 55, 21], 2),
     ("short", [47, 40, 40], 1),                 # tie: the lower index
 ])
-def test_trained_codes_keep_the_smallest_count(mode, counts, preset):
+def test_trained_codes_keep_the_smallest_count(mode, counts, preset, stand_in_rtl):
     found = logic_run.trained_codes(HAND["tt"], mode, counts, RUNS / f"train_{mode}_{preset}", presets=PRESETS)
     assert found["preset"] == preset
     assert (found["train_done"], found["train_timeout"], found["train_fail"]) == (1, 0, 0)
@@ -190,7 +200,7 @@ def test_trained_codes_keep_the_smallest_count(mode, counts, preset):
     assert (found["zpd"], found["zpu"]) == expected(HAND["tt"])[:2]
 
 
-def test_trained_codes_fall_back_to_preset_0_above_the_failing_count():
+def test_trained_codes_fall_back_to_preset_0_above_the_failing_count(stand_in_rtl):
     fail_count = STAND_IN["long_mode"]["fail_count"]
     counts = [fail_count + 40, fail_count + 1, fail_count + 90, fail_count + 7, fail_count + 3]
     found = logic_run.trained_codes(HAND["slow"], "long", counts, RUNS / "train_fail", presets=PRESETS)
@@ -198,7 +208,7 @@ def test_trained_codes_fall_back_to_preset_0_above_the_failing_count():
     assert found["codes"] == preset_codes("long", 0)
 
 
-def test_trained_codes_at_the_failing_count_keep_the_pick():
+def test_trained_codes_at_the_failing_count_keep_the_pick(stand_in_rtl):
     fail_count = STAND_IN["short_mode"]["fail_count"]
     found = logic_run.trained_codes(HAND["fast"], "short", [fail_count + 5, fail_count, fail_count + 2],
                                     RUNS / "train_edge", presets=PRESETS)
@@ -229,7 +239,7 @@ def test_trained_codes_bad_mode_or_presets_raise(tmp_path):
         logic_run.trained_codes(HAND["tt"], "short", [1, 2, 3], RUNS / "train_bad", presets=garbled)
 
 
-def test_trained_codes_with_other_presets_than_the_logic_raise():
+def test_trained_codes_with_other_presets_than_the_logic_raise(stand_in_rtl):
     """The far end answers by code set: presets that tx_regs does not hold are never found."""
     other = json.loads(PRESETS.read_text())
     other["short_mode"]["presets"][2] = dict(other["short_mode"]["presets"][2], pre2=[2, False], main=71)
@@ -237,7 +247,17 @@ def test_trained_codes_with_other_presets_than_the_logic_raise():
         logic_run.trained_codes(HAND["tt"], "short", [40, 55, 21], RUNS / "train_other", presets=other)
 
 
-def test_trained_codes_without_output_raise(monkeypatch):
+def test_trained_codes_without_output_raise(monkeypatch, stand_in_rtl):
     monkeypatch.setattr(logic_run, "RUN_BENCH", [str(CASES / "logic_run_silent.sv")])
     with pytest.raises(logic_run.LogicError):
         logic_run.trained_codes(HAND["tt"], "short", [40, 55, 21], RUNS / "train_silent", presets=PRESETS)
+
+
+def test_trained_codes_on_the_committed_presets():
+    """model/presets.json with counts that fall to the last preset: the last one is kept."""
+    sets = logic_run.mode_presets("short")
+    counts = [900 - 50 * k for k in range(len(sets))]
+    found = logic_run.trained_codes(HAND["tt"], "short", counts, RUNS / "train_committed")
+    assert found["preset"] == len(sets) - 1 and found["train_done"] == 1
+    last = sets[-1]
+    assert found["codes"] == {key: last[key] for key in ("pre2", "pre1", "post1", "post2", "main")}
