@@ -1428,3 +1428,14 @@ Word-clock tree deeper with the training registers
    register. This costs 16 flip-flops and one word clock more from the core word to the line.
    The run took 1272 s of wall time and 2324 CPU-s with two threads, detailed routing 904 s of
    them.
+
+flow_setup_slow attempts on the logic with tx_train (at least 0 ns, met at the second)
+   1. Stand-in preset tables, line word straight into the gearbox, ``signoff sim
+      signoff/orcfirdriver.toml flow``: route_violations 0, setup slow -0.55 ns, hold slow 0.31,
+      setup fast 0.74, hold fast 0.10 (above).
+   2. Line word registered ahead of the gearbox, the preset-0 loads of a time-out or a mode
+      change selected behind the table's multiplexer, the tables of the first
+      ``model/presets.json``: route_violations 0, setup slow 0.11 ns (divider to calck.armed),
+      hold slow 0.31, setup fast 0.84, hold fast 0.10, every row met. 1022 s of wall time and
+      1855 CPU-s with two threads; detailed routing took 747 s. A run of the second design with
+      the stand-in tables was stopped in clock tree synthesis to run this one.

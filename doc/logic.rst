@@ -444,10 +444,13 @@ in turn against the far end's count and keeps the best one in the mode's
 active set (the tap registers at 0x1 to 0x8). The reset values of the
 tables, the preset counts and the failing counts are in ``rtl/tx_presets.svh``,
 which ``python3 -m model.codes_rtl`` (``make rtl_codes``) generates from
-``model/presets.json`` beside ``rtl/tx_codes.svh``. Until that file exists
-the generator takes the hand-written stand-in
-``tests/cases/presets_stand_in.json`` and says so, and the include's first
-line names the file it came from.
+``model/presets.json`` beside ``rtl/tx_codes.svh``. The generator checks that
+each mode holds 1 to 8 distinct sets that fit the code fields and that
+preset 0 is the mode's stored set in ``model/codes.json``, and
+``tests/test_logic_codes.py`` fails when a committed include differs from a
+fresh generation. The tests build tx_logic with an include generated from
+the hand-written ``tests/cases/presets_stand_in.json`` (five long and three
+short presets) so that they do not follow the model's table.
 
 .. list-table:: Training registers
    :header-rows: 1
@@ -629,6 +632,12 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
      - core word through the gearbox; PRBS7 and PRBS15 line bits obey their recurrence, the
        checker locks on the looped-back line, counts a burst of flipped bits exactly, and clears
 
+The cases after the corner cases train the mode that holds more presets in
+the typical table (the short mode with the committed presets, which hold one
+long preset and four short ones), so that a stale answer, a restart and a
+mode change meet more than one preset wherever the table allows it. The tie
+case writes its own presets.
+
 .. list-table:: Cases of tb_train_bench (the far end at 300 and 80 word clocks unless stated)
    :header-rows: 1
 
@@ -651,7 +660,7 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
      - release 600 word clocks after the request drops
      - as a corner case: every preset waits for bc_valid low, no answer is taken twice
    * - fail
-     - typical long counts moved so the smallest is one above the failing count
+     - typical counts moved so the smallest is one above the failing count
      - train_done and train_fail, preset 0 loaded, preset 0 in TRAIN_STATUS
    * - fail_edge
      - the smallest count equal to the failing count
@@ -661,18 +670,19 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
      - train_timeout alone, preset 0 on the pins and in the active set, one request withdrawn,
        bc_req low, oe high
    * - stops_answering
-     - two answers, then none
-     - train_timeout with preset 0 loaded from the third preset, three requests
+     - two answers (at most one less than the presets), then none
+     - train_timeout with preset 0 loaded from the preset that got no answer
    * - tie
      - four long presets written through TABLE_INDEX and TABLE_DATA, counts 9, 5, 7, 5
      - table read-back, PRESETS held to 1 to 8, LONG_FAIL read-back, preset 1 kept
    * - mode_change
-     - typical long counts, the short set written to another set beforehand; CTRL.mode set while
-       the second preset settles
-     - training stops with no flag, one change of the pins straight to short preset 0, long and
-       short active sets at their preset 0, no further request, long preset 0 back with the mode
+     - typical counts, the other mode's set written to another set beforehand; CTRL.mode changed
+       while the second preset settles (with the first request open in a mode of one preset)
+     - training stops with no flag, one change of the pins straight to the other mode's preset 0,
+       both active sets at their preset 0, no further request, the trained mode's preset 0 back
+       with the mode
    * - restart
-     - a new start after two answers
+     - a new start with a request open, after two answers at most
      - presets asked again from 0, then as a corner case
    * - before_ready
      - a start written during calibration
@@ -684,7 +694,10 @@ pull-up search takes cal_out with the pull-down polarity. The logic bench
 counts failures on it. ``tests/faults/tx_train_largest_count.patch`` is the
 other: tx_train keeps the largest count in place of the smallest. With the
 stand-in tables it fails every case that ends in a pick (the six corner
-cases, late, stale, fail_edge, tie, restart and before_ready). Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
+cases, late, stale, fail_edge, tie, restart and before_ready), 36 checks in
+all. With the committed presets and the first count table (one long preset)
+it fails the three short corner cases, late, stale, fail_edge, tie and
+restart, 25 failures in all. Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
 run's output (garbled, unknown or missing lines raise), the parameter checks
 and the codes against a search computed in Python, and runs trained_codes on hand-made count
 lists over the stand-in presets (the smallest count in several orders, a tie, every count
@@ -693,8 +706,7 @@ above and one equal to the failing count, bad counts, presets that tx_regs does 
 mode, a list of the wrong length, a count that is not a 16-bit integer, garbled JSON and
 missing files raise), the rule of the pick in both orders, the bench on the hand-written
 figures and stand-in tables, and each planted logic fault on a copy.
-``tests/test_logic_codes.py`` compares both generated includes with a fresh generation and
-rejects malformed preset files. ``tests/test_logic_synth.py``
+``tests/test_logic_codes.py`` also rejects malformed preset files. ``tests/test_logic_synth.py``
 synthesises tx_logic in yosys and fails on a latch, an error, an undriven
 signal or a missing yosys.
 
@@ -720,7 +732,7 @@ Floorplan and settings
      - Why
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 30 %, 0.60
-     - about 24,000 um2 of cells after synthesis, with room for the repair buffers and fast detailed routing
+     - about 80,000 um2 of cells after synthesis, with room for the repair buffers and fast detailed routing
    * - CORNERS
      - slow fast (the platform's SLOW_LIB_FILES and FAST_LIB_FILES)
      - the flow repairs both corners, not only the typical one
@@ -854,28 +866,28 @@ without the 5 % derates make the bench exit non-zero with no figure printed.
      - 0
      - 0 at most
    * - setup_slack_slow_ns
-     - 0.05
+     - 0.11
      - 0 at least
    * - hold_slack_slow_ns
-     - 0.32
+     - 0.31
      - 0 at least
    * - setup_slack_fast_ns
-     - 0.69
+     - 0.84
      - 0 at least
    * - hold_slack_fast_ns
      - 0.10
      - 0 at least
 
-The worst setup path at both corners runs from cal_out to tx_zcal's trial bit,
-which the comparator's 2 ns leave about 1.7 ns of logic at slow. The crossing
-from the word clock into the gearbox's byte registers was within 0.02 ns of
-zero at slow at the tree stage, because the word clock reaches its
-registers about 1.3 ns after ck312 (divider, its buffer and a five-level tree
-under the fanout limit of 8). The worst hold paths are the register read data
-to reg_rdata. The placed design holds 29,548 um2 of cells at 37 % of the core.
+These are the figures of the logic with tx_train and the preset tables of the
+first ``model/presets.json`` (794 flip-flops, 775 of them on the word
+clock). The worst setup path at slow runs from the divider to ``calck.armed``
+through the divider's own buffer, and at fast from cal_out to tx_zcal's zpu.
+The word clock reaches its registers about 2 ns after ck312 at slow through a
+tree of 171 buffers, so the line word is registered on the word clock ahead of
+the gearbox (design notes). The worst hold paths are the register read data to
+reg_rdata. The placed design holds 95,646 um2 of cells at 36 % of the core.
 
-The run took 18 minutes of wall time (981 s in the flow, 622 s of them in
-detailed routing and 207 s in global routing with its repair) and 23 CPU
-minutes with two threads, far over the few minutes CI can spend on it. A run
-with one thread was not completed (it had reached global routing after 5.5
-minutes when it was stopped).
+The run took 1022 s of wall time and 1855 CPU-s with two threads, 747 s of
+the wall time in detailed routing and 98 s in global routing with its repair.
+That is over the few minutes CI can spend on it. The logic before training
+took 18 minutes in the same flow (981 s, 622 s in detailed routing).

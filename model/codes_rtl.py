@@ -7,7 +7,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES_FILE = ROOT / "model" / "codes.json"
 INCLUDE_FILE = ROOT / "rtl" / "tx_codes.svh"
 PRESETS_FILE = ROOT / "model" / "presets.json"
-PRESETS_STAND_IN = ROOT / "tests" / "cases" / "presets_stand_in.json"
 PRESETS_INCLUDE = ROOT / "rtl" / "tx_presets.svh"
 
 # Magnitude bits of each stored tap; main is what is left of 84 units and is not stored.
@@ -149,17 +148,12 @@ def presets_text(presets, stored, source="model/presets.json"):
     return "\n".join(lines) + "\n"
 
 
-def presets_source():
-    """The preset file: model/presets.json, or the hand-written stand-in while the model has none."""
-    return PRESETS_FILE if PRESETS_FILE.is_file() else PRESETS_STAND_IN
-
-
 def generate(codes_file=CODES_FILE):
     return include_text(json.loads(Path(codes_file).read_text()))
 
 
-def generate_presets(presets_file=None, codes_file=CODES_FILE):
-    presets_file = Path(presets_file) if presets_file else presets_source()
+def generate_presets(presets_file=PRESETS_FILE, codes_file=CODES_FILE):
+    presets_file = Path(presets_file)
     try:
         source = presets_file.resolve().relative_to(ROOT).as_posix()
     except ValueError:
@@ -171,8 +165,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--check", action="store_true", help="compare with the committed includes")
     args = parser.parse_args(argv)
-    if presets_source() != PRESETS_FILE:
-        print(f"# {PRESETS_FILE.relative_to(ROOT)} is missing: presets from {PRESETS_STAND_IN.relative_to(ROOT)}")
     wanted = {INCLUDE_FILE: generate(), PRESETS_INCLUDE: generate_presets()}
     if args.check:
         stale = [path for path, text in wanted.items() if not path.is_file() or path.read_text() != text]
