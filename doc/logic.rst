@@ -689,6 +689,16 @@ case writes its own presets.
      - no request and TRAIN_STATUS 0 at ready and 600 word clocks on, preset 0 on the pins; a
        start after ready then trains as a corner case
 
+A run of ``signoff sim signoff/orcfirdriver.toml logic`` with the first
+``model/train_counts.json`` (the model's counts on the tap edges of the first
+preset run) and the transistor calibration figures of zq_sweep at
+tt, slow and fast gave failures 0, checks 235 and train_checks 250. Training
+kept preset 0 in both modes at every corner, because preset 0 has the smallest
+count everywhere in that table, and the tie case kept preset 1. The late
+case took 4361 word clocks for four presets, stale 3071 and a normal short
+training 1511. The bench printed cpu_s 262.5, most of it in the three
+zq_sweep runs.
+
 ``tests/faults/logic_pullup_polarity.patch`` is a planted logic fault: the
 pull-up search takes cal_out with the pull-down polarity. The logic bench
 counts failures on it. ``tests/faults/tx_train_largest_count.patch`` is the
