@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub flow clean \
-        clk_buf_mismatch cmp_offset_mismatch
+        clk_buf_mismatch cmp_offset_mismatch presets counts counts_plot
 
 all: build
 
@@ -54,6 +54,24 @@ codes: build
 .PHONY: rtl_codes
 rtl_codes:
 	$(PYTHON) -m model.codes_rtl
+
+# Training presets of both modes, admitted on the model's window eye at tt, slow and fast with the
+# drawn blocks as extracted
+presets: build
+	signoff extract $(CONFIG) tap_main
+	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted/tap_main.spice
+	@awk '{ printf "make presets: %.0f CPU-s\n", $$1 + $$2 }' build/presets.cpu
+
+# Back-channel count table from the model bench at every corner
+COUNTS_OUT := build/counts
+counts: build
+	/usr/bin/time -f "%U %S" -o build/counts.cpu signoff sim $(CONFIG) model --corner tt,slow,fast --out $(COUNTS_OUT)
+	$(PYTHON) -m benches.make_counts $(COUNTS_OUT)
+	@awk '{ printf "make counts: %.0f CPU-s\n", $$1 + $$2 }' build/counts.cpu
+
+# Training trace, drawn from model/train_counts.json
+counts_plot:
+	$(PYTHON) -m model.plot_counts
 
 signoff: build
 	signoff run $(CONFIG)

@@ -111,6 +111,12 @@ def model_bench():
     for name, chosen in solved.items():
         results += [(f"{name}_corner_sum_abs", chosen["S"]), (f"{name}_corner_tau2_ui", chosen["tau2_ui"])]
 
+    # PRESET COUNTS
+    # Every preset reuses the edges simulated with preset 0, each with its own weights.
+    from model import counts
+    results += counts.corner_figures({name: far for name, (_, far) in responses.items()}, codes, vdd,
+                                     spice.corner_name(), folder)
+
     # Figures are printed only once every step has run.
     results.append(("cpu_s", spice.cpu_seconds()))
     for name, value in results:

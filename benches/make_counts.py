@@ -1,0 +1,74 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+from model import counts
+
+GENERATED_BY = ("make counts (benches/make_counts.py): model bench at tt, slow and fast (signoff sim "
+                "signoff/orcfirdriver.toml model --corner tt,slow,fast), the expected count of every preset "
+                "over the 4096-bit PRBS15 window with both aggressors at the bench phase")
+FIGURE = re.compile(r"^(long|short)_preset(\d+)_count = (\S+)$", re.M)
+
+
+def corner_counts(folder):
+    """{corner: {mode: [count, ...]}} from the counts.json that each model run wrote in its folder,
+    checked against the counts the run printed where it printed any."""
+    found = {}
+    for path in sorted(Path(folder).rglob("counts.json")):
+        try:
+            entry = json.loads(path.read_text())
+            corner, values = entry["corner"], entry["counts"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ValueError(f"{path} is not a corner's counts: {error}") from None
+        if corner in found:
+            raise ValueError(f"two runs in {folder} hold counts at {corner}")
+        if set(values) != set(counts.MODES):
+            raise ValueError(f"{path} does not hold both modes")
+        for mode in counts.MODES:
+            if not values[mode] or any(isinstance(count, bool) or not isinstance(count, int) for count in values[mode]):
+                raise ValueError(f"{path}: {mode} counts are not whole numbers")
+        printed = printed_counts(path.parent.parent)
+        if printed and printed != values:
+            raise ValueError(f"the counts printed at {corner} differ from {path}")
+        found[corner] = values
+    missing = [corner for corner in counts.CORNERS if corner not in found]
+    if missing:
+        raise ValueError(f"no model run in {folder} holds counts at {', '.join(missing)}")
+    return found
+
+
+def printed_counts(folder):
+    """{mode: [count, ...]} that the run's own log printed, or {} if it printed none."""
+    found = {}
+    for log in sorted(Path(folder).glob("*.log")):
+        for mode, index, value in FIGURE.findall(log.read_text(errors="replace")):
+            found.setdefault(mode, {})[int(index)] = int(float(value))
+    return {mode: [values[index] for index in sorted(values)] for mode, values in found.items()}
+
+
+def table_text(found):
+    table = {"generated_by": GENERATED_BY, "window_bits": counts.WINDOW_BITS,
+             "corners": {corner: found[corner] for corner in counts.CORNERS}}
+    return json.dumps(table, indent=1) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m benches.make_counts SIGNOFF_OUT_FOLDER")
+    found = corner_counts(argv[1])
+    stored = counts.read_presets()
+    for corner, values in found.items():
+        for mode in counts.MODES:
+            if len(values[mode]) != len(stored[f"{mode}_mode"]["presets"]):
+                raise SystemExit(f"{corner}: {len(values[mode])} {mode} counts for "
+                                 f"{len(stored[f'{mode}_mode']['presets'])} presets; run make counts on this table")
+    counts.TABLE_FILE.write_text(table_text(found))
+    for corner in counts.CORNERS:
+        print(f"{corner}: " + ", ".join(f"{mode} {found[corner][mode]} pick {counts.pick(found[corner][mode])}"
+                                        for mode in counts.MODES))
+    print(f"wrote {counts.TABLE_FILE}")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,152 @@
+import json
+import os
+import sys
+
+import numpy as np
+
+from benches import lane_bench, make_codes, slice_setup, spice
+from model import counts, edges, fir, presets
+
+FOLDER = spice.ROOT / "build" / "presets"
+GENERATED_BY = ("make presets (benches/make_presets.py): tt tau2 sweep on transistor tap edges with the extracted "
+                "tap_main and the stored set of each mode applied, presets admitted on the model's 4096-bit "
+                "PRBS15 window eye with both aggressors at the bench phase at tt, slow and fast")
+
+
+# CORNER RESPONSES
+
+def corner_context(corner, stored):
+    """Far-end edges of both modes at a corner, simulated with the stored sets and the corner's trim,
+    and the crosstalk pulses of both aggressors."""
+    os.environ["SIGNOFF_CORNER"] = corner
+    folder = FOLDER / corner
+    setup = slice_setup.calibrated(folder / "setup")
+    for mode in lane_bench.MODES:
+        if not presets.same_codes(setup["codes"][mode], stored[mode]):
+            raise SystemExit(f"tx_logic loads {presets.code_text(setup['codes'][mode])} in {mode} mode at {corner}, "
+                             f"not the stored {presets.code_text(stored[mode])}; run make rtl_codes")
+    responses = lane_bench.far_end_pulses(folder, stored, setup["trim"])
+    vdd = spice.corner()["vdd"]
+    context = {}
+    for mode, (_, far) in responses.items():
+        time, pulses = counts.crosstalk_pulses(mode, far, vdd)
+        context[mode] = {"far": far, "crosstalk_time": time, "crosstalk": pulses}
+    print(f"{corner}: trim zpu {setup['trim']['zpu']}, zpd {setup['trim']['zpd']}, cpu_s {spice.cpu_seconds():.0f}")
+    return context
+
+
+class Judge:
+    """Window eye of a code set at every corner, kept for the counts."""
+
+    def __init__(self, mode, contexts, victim, aggressors):
+        self.mode = mode
+        self.contexts = contexts
+        self.victim = victim
+        self.aggressors = aggressors
+        self.windows = {}
+
+    def window(self, code, corner):
+        key = (tuple(fir.weights(code).astype(int)), corner)
+        if key not in self.windows:
+            context = self.contexts[corner][self.mode]
+            self.windows[key] = counts.window(context["far"], fir.weights(code), self.victim,
+                                              context["crosstalk_time"], context["crosstalk"], self.aggressors)
+        return self.windows[key]
+
+    def __call__(self, code):
+        found = {corner: self.window(code, corner) for corner in self.contexts}
+        figures = {"eye_mvppd": {corner: 1e3 * window.height_v for corner, window in found.items()},
+                   "eye_width_ui": {corner: window.width_ui for corner, window in found.items()}}
+        return presets.meets(self.mode, figures), figures
+
+
+# REPORT
+
+def eye_text(figures):
+    return ", ".join(f"{corner} {figures['eye_mvppd'][corner]:.1f} mVppd {figures['eye_width_ui'][corner]:.3f} UI"
+                     for corner in figures["eye_mvppd"])
+
+
+def report(mode, admitted, refused):
+    for index, code in enumerate(admitted):
+        print(f"{mode} preset {index}: {presets.code_text(code)}, tau2 {code['tau2_ui']:+.4f} UI, S {code['S']:.4g}, "
+              f"{eye_text(code)}")
+    for code, reason, figures in refused:
+        text = f", {eye_text(figures)}" if figures else ""
+        print(f"{mode} rejected ({reason}): {presets.code_text(code)}, tau2 {code['tau2_ui']:+.4f} UI, "
+              f"S {code['S']:.4g}{text}")
+
+
+# TABLE
+
+def mode_table(mode, admitted, judge):
+    """Threshold, failing count and presets of one mode."""
+    sigma = counts.NOISE_MV_RMS * 1e-3
+    threshold_mv = counts.threshold_mv([judge.window(code, corner).margins for code in admitted
+                                        for corner in judge.contexts], sigma)
+    threshold = threshold_mv * 1e-3
+    found = {corner: [counts.expected_count(judge.window(code, corner).margins, threshold, sigma) for code in admitted]
+             for corner in judge.contexts}
+    failing = counts.fail_count(judge.window(admitted[0], "slow"), counts.LIMIT_EYE_MVPPD[mode] * 1e-3, threshold,
+                                sigma)
+    for corner, values in found.items():
+        print(f"{mode} counts at {corner}: {values}, pick {counts.pick(values)}")
+    print(f"{mode} failing count {failing} (threshold {threshold_mv:g} mV, "
+          f"noise {counts.NOISE_MV_RMS} mV rms)")
+    if failing >= counts.WINDOW_BITS:
+        print(f"{mode}: every bit of the limit eye's window counts, so train_fail cannot be set in this mode")
+    return {"threshold_mv": threshold_mv, "fail_count": failing,
+            "presets": [presets.stored_form(code) for code in admitted]}
+
+
+def save_windows(judges):
+    arrays = {}
+    for mode, judge in judges.items():
+        for (weights, corner), window in judge.windows.items():
+            name = f"{mode}_{corner}_" + "_".join(str(value) for value in weights)
+            arrays[name] = np.append(window.margins, [window.height_v, window.width_ui])
+    np.savez_compressed(FOLDER / "windows.npz", **arrays)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m benches.make_presets EXTRACTED_NETLIST")
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_NETLIST"] = str(make_codes.extracted_netlist(FOLDER, argv[1]))
+    spice.require_extracted()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        os.environ.pop(name, None)
+    stored = {mode: lane_bench.register_codes(f"{mode}_mode") for mode in lane_bench.MODES}
+    for mode, code in stored.items():
+        fir.weights(code)
+
+    # TAP EDGES AT EVERY CORNER
+    contexts = {corner: corner_context(corner, stored) for corner in counts.CORNERS}
+    victim, aggressors = counts.window_patterns()
+
+    # ADMISSION ON THE TT SWEEP
+    table = {"generated_by": GENERATED_BY, "window_bits": counts.WINDOW_BITS, "noise_mv_rms": counts.NOISE_MV_RMS}
+    judges, admitted = {}, {}
+    for mode in lane_bench.MODES:
+        far = contexts["tt"][mode]["far"]
+        sweep = fir.sweep(fir.half_baud_set(fir.full_scale(edges.pulses(far))), fir.UI, fir.UI / 2,
+                          fir.HALF_BAUD_WINDOW)
+        judges[mode] = Judge(mode, contexts, victim, aggressors)
+        admitted[mode], refused = presets.admit(stored[mode], presets.candidates(*sweep), judges[mode])
+        report(mode, admitted[mode], refused)
+        if not presets.meets(mode, admitted[mode][0]):
+            print(f"{mode} preset 0 (the stored set) is below the admission eye: {eye_text(admitted[mode][0])}")
+    save_windows(judges)
+
+    # COUNT MODEL
+    for mode in lane_bench.MODES:
+        table[f"{mode}_mode"] = mode_table(mode, admitted[mode], judges[mode])
+
+    counts.PRESETS_FILE.write_text(json.dumps(table, indent=1) + "\n")
+    counts.read_presets()
+    print(f"wrote {counts.PRESETS_FILE}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
