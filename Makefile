@@ -60,14 +60,16 @@ rtl_codes:
 presets: build
 	signoff extract $(CONFIG) tap_main
 	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted/tap_main.spice
-	@awk '{ printf "make presets: %.0f CPU-s\n", $$1 + $$2 }' build/presets.cpu
+	@tail -1 build/presets.cpu | awk '{ printf "make presets: %.0f CPU-s\n", $$1 + $$2 }'
 
-# Back-channel count table from the model bench at every corner
+# Back-channel count table from the model bench at every corner. The model runs fail while the
+# committed table has another number of presets, so signoff's verdict is ignored here. Each run
+# writes its counts before it reads the table, and make_counts fails if a corner left none.
 COUNTS_OUT := build/counts
 counts: build
-	/usr/bin/time -f "%U %S" -o build/counts.cpu signoff sim $(CONFIG) model --corner tt,slow,fast --out $(COUNTS_OUT)
+	-/usr/bin/time -f "%U %S" -o build/counts.cpu signoff sim $(CONFIG) model --corner tt,slow,fast -j 1 --out $(COUNTS_OUT)
 	$(PYTHON) -m benches.make_counts $(COUNTS_OUT)
-	@awk '{ printf "make counts: %.0f CPU-s\n", $$1 + $$2 }' build/counts.cpu
+	@tail -1 build/counts.cpu | awk '{ printf "make counts: %.0f CPU-s\n", $$1 + $$2 }'
 
 # Training trace, drawn from model/train_counts.json
 counts_plot:

@@ -1408,3 +1408,35 @@ flow_setup_slow attempts (worst setup slack at slow with 5 % derate, at least 0 
       route_violations 0, setup slow 0.05 ns, hold slow 0.32, setup fast 0.69, hold fast 0.10,
       every row met. 18 minutes of wall time, 23 CPU minutes with two threads; detailed routing
       took 622 s of the flow's 981 s.
+
+Training presets and counts
+---------------------------
+
+Window level drifting away
+   Symptom: the first run of ``make presets`` gave the stored long set a window eye of -60.8
+   mVppd at tt and widths of 0.001 to 0.005 UI at most corners, below the peak-distortion eye of
+   the same edges (154.6 mVppd without crosstalk), which no pattern can be. Cause: each tap's
+   simulated rising and falling responses settle 0.1 to 0.5 mV apart at the far end (the full
+   sets of both modes, every corner), and the superposition holds both at their last value, so
+   the level moved by that much at every pair of transitions, about 1000 pairs over the 4200
+   bits. Fix: the count model scales each tap's rise and fall to the mean of their settled
+   levels before it superposes the window (``counts.balanced``). The stored long set then gave
+   100.0, 117.7 and 148.6 mVppd at tt, slow and fast, above its peak-distortion eye at each.
+   The lane comparison superposes 180 bits the same way and was not changed.
+
+Threshold above every half eye
+   Symptom: with th at the largest half window eye of a mode's presets over the corners plus
+   5 sigma (95 mV long, 384 mV short, on the sets stored before the codes were solved again),
+   the stored long set counted 1198 bits at tt and its failing count was 4096, and two of four
+   short presets counted 4096 or 4095 at some corner, so those counts no longer ranked.
+   Cause: the fast corner's eye is the largest, and a threshold above it takes in most of the
+   bits of the tt and slow windows and every bit of the window scaled to the limit eye. Fix: th
+   is the smallest whole mV at which every preset counts at least one bit at every corner
+   (69 and 358 mV on the same sets), which put the long failing count at 3909.
+
+Short-mode failing count
+   Still open. The short limit eye (250 mVppd) is far below the window eye of every short
+   preset (546 to 702 mVppd), so a threshold that gives every short preset a count lies above
+   every margin of preset 0's slow window scaled to 250 mVppd. The failing count of short mode
+   is then 4096, every bit of the window, and train_fail can never be set in short mode. No
+   threshold and noise of a few mV rms can meet both rules.

@@ -435,3 +435,202 @@ UI, that gives the smallest eye.
 The long solve gives the other set of the cycle that ``make codes`` met (post1 -1, post2 -18),
 since the plot solves once on the stored set. The half-baud set needs a larger S than the
 T-spaced set on both channels because its target also holds the edge samples.
+
+Training presets
+----------------
+
+tx_regs holds a table of up to eight code sets for each mode. Training loads each in turn, the
+far end answers with its count over a window of 4096 bits, and the preset with the smallest count
+is kept (the lower index on a tie). The preset table, ``model/presets.json``, is written by ``make
+presets`` (``benches/make_presets.py``), and the model's count of every preset at every corner,
+``model/train_counts.json``, by ``make counts``. Both are generated and committed with their
+generator named in them.
+
+The table of a mode is built as follows:
+
+- Preset 0 is the stored set of the mode (``model/codes.json``), the set that the sequencer loads
+  and that the binding lanes prove at every corner. It enters whatever its window eye.
+- The other presets come from the tt sweep of tau2 (81 points from -0.5 to +0.5 UI) on tap
+  edges simulated at tt with preset 0 applied and tap_main as extracted. Every point whose set,
+  scaled by 84/S and rounded, fits the code ranges is a candidate.
+- Candidates are taken in order of rising S. A candidate whose tau2 lies less than 0.05 UI from a
+  preset already taken is rejected, and one whose codes equal a preset already taken is skipped.
+- A candidate then enters only if the model's window eye (below), with both aggressors at the
+  bench phase, is at least 75 mVppd and 0.5 UI at tt, slow and fast in long mode, or at least
+  250 mVppd and 0.5 UI at all three in short mode.
+- A mode holds at most eight presets, and fewer if fewer candidates pass.
+
+``make presets`` simulates the tap edges of both modes at tt, slow and fast with preset 0 applied
+and the trim that tx_logic finds at the corner, and refuses to run if tx_logic loads another set
+than ``model/codes.json``. Each preset in the file carries its codes, tau2, S and its window eye
+height and width at each corner (``slow_eye_mvppd`` is the slow one).
+
+Count model
+-----------
+
+The window is 4096 victim bits of PRBS15 from tx_prbs's generator with its reset seed 0x7fff,
+after 96 bits of run-in from the same generator, which puts every counted bit beyond the 32 ns
+reach of the responses. Both aggressors run PRBS15 from the bench's two seeds at the bench phase.
+The victim is superposed from the corner's rising and falling far-end tap responses of the mode,
+simulated with preset 0 applied. Every other preset reuses those responses with its own weights.
+This is an approximation, because a tap's delay depends on the load that its code gives it, and
+the counts of presets other than 0 carry it.
+
+Before the superposition each tap's rising and falling responses are scaled to the mean of their
+settled levels. The simulated pair settles 0.1 to 0.5 mV apart, and over the window this would
+otherwise move the level at every pair of transitions.
+
+The far end looks at each bit over one UI centred on the peak of the data pulse, in 400 instants
+1 ps apart. The window eye height at an instant is the lowest one less the highest zero, and every
+bit is sampled at the instant of the largest height. The window eye width is the UI less the
+peak-to-peak spread of the zero crossings over the window, as in the lane. With v_k the noiseless
+sample and s_k = +1 for a sent one and -1 for a zero, the margin of bit k is s_k v_k, and the count
+is the expected number of bits whose margin with Gaussian noise added lies below th:
+
+   N = sum over the 4096 bits of Phi((th - s_k v_k) / sigma), rounded half up.
+
+The far end counts against the sent bit, which its PRBS checker knows, so a bit decided wrong
+counts as well, and the count never falls as the eye closes. No random draw is made.
+
+- sigma is 4 mV rms at the far-end input. This is the order of a CMOS slicer's input-referred
+  noise, and it spreads each bit's share over about 12 mV either side of th, so that a change of
+  the model well under a mV moves a count by a fraction of a bit.
+- th is set for each mode by ``make presets``, as the smallest whole mV at which every preset of
+  the mode counts at least one bit at every corner. This puts th near the half eye of the best
+  preset at its best corner (fast) and above the half eye of the others, so the count of every
+  preset is non-zero and grows as its eye closes.
+- The failing count of a mode is the count of preset 0's slow window with its samples scaled
+  about zero until the window eye is the limit eye (60 mVppd long, 250 mVppd short), with the
+  same th and sigma. tx_train sets train_fail when the smallest count is above it.
+
+The flag is an approximation. A count ranks presets, and the failing count catches a gross loss of
+eye, not every eye under the limit. In short mode the limit eye is far below the window eye of
+every short preset, so every margin of the scaled window lies below th, the failing count is 4096
+and train_fail cannot be set in short mode (design notes, training presets and counts).
+
+Model bench counts
+------------------
+
+The model bench prints, at every corner, the count of every preset of both modes from the same
+tap edges that its budget uses, with the codes that tx_logic loads. Those must equal preset 0 of
+each mode, or the bench stops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``long_preset0_count`` ... , ``short_preset0_count`` ...
+     - count of each preset over the 4096-bit window
+   * - ``long_train_preset``, ``short_train_preset``
+     - index that the smallest count picks, the lower index on a tie
+   * - ``long_fail_count``, ``short_fail_count``
+     - failing count from the bench's own slow window (slow only)
+   * - ``train_table_diff``
+     - largest absolute difference between the bench's counts and ``model/train_counts.json`` at
+       its corner over both modes, and at slow also between its failing counts and those of
+       ``model/presets.json``
+
+The project's own row ``train_counts_current`` holds ``train_table_diff`` to at most 2 counts at
+every corner, so a table that was not generated again after a change of the circuits, the codes
+or the model fails sign-off. A table without the corner or a mode, or with another number of
+counts than the mode has presets, stops the bench. ``make counts`` runs ``signoff sim
+signoff/orcfirdriver.toml model --corner tt,slow,fast -j 1 --out build/counts``. Each model run
+writes its counts into its run folder before it reads the table, so a table of another length can
+be written again, and ``benches/make_counts.py`` checks them against the counts the run printed
+where it printed any.
+
+Training results
+----------------
+
+The tables below are from one run of ``make presets`` and one of ``make counts`` on the stored sets
+solved at tt with tap_main as extracted (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6, -5). The
+tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted tap_main at
+each corner, and every figure after the pad edges is from the model, over the 4096-bit window.
+``make presets`` took 1421 CPU-s and ``make counts`` 1988 CPU-s (three model bench runs).
+
+.. list-table:: Presets (window eye height in mVppd and width in UI, both aggressors at the bench phase)
+   :header-rows: 1
+
+   * - mode, preset
+     - codes (pre2, pre1, main, post1, post2)
+     - tau2 (UI)
+     - S (1/V)
+     - tt
+     - slow
+     - fast
+   * - long 0
+     - -2, -6, 52, -15, -9
+     - -0.1000
+     - 4.847
+     - 95.1, 0.606
+     - 97.1, 0.583
+     - 130.1, 0.548
+   * - long 1
+     - 0, -11, 52, -10, -11
+     - -0.0500
+     - 4.907
+     - 83.8, 0.630
+     - 99.9, 0.571
+     - 127.4, 0.543
+   * - short 0
+     - -1, 0, 72, -6, -5
+     - +0.0875
+     - 1.321
+     - 660.8, 0.953
+     - 660.2, 0.900
+     - 702.2, 0.877
+   * - short 1
+     - -5, +12, 57, -7, -3
+     - +0.0375
+     - 1.450
+     - 595.5, 0.910
+     - 583.8, 0.869
+     - 634.4, 0.852
+   * - short 2
+     - +1, -6, 60, +7, -10
+     - +0.1375
+     - 1.512
+     - 545.3, 0.949
+     - 566.8, 0.885
+     - 613.4, 0.864
+
+Nine points of the long sweep fit the code ranges. One was taken, seven lie within 0.05 UI of a
+preset (one of them gives the stored set itself), and the one at tau2 0 was rejected on its tt eye
+(71.6 mVppd against 75). Of the twelve short candidates two were taken and the other ten lie within
+0.05 UI of a preset. Long mode therefore holds two presets and short mode three. The thresholds are 58 mV (long) and 346 mV (short), and the failing
+counts 1940 (long) and 4096 (short, see above).
+
+.. list-table:: Counts over the 4096-bit window (model, make counts)
+   :header-rows: 1
+
+   * - corner
+     - long presets 0, 1
+     - long pick
+     - short presets 0, 1, 2
+     - short pick
+   * - tt
+     - 87, 148
+     - 0
+     - 178, 1472, 3468
+     - 0
+   * - slow
+     - 27, 32
+     - 0
+     - 275, 3390, 4066
+     - 0
+   * - fast
+     - 1, 1
+     - 0 (tie)
+     - 1, 430, 2070
+     - 0
+
+Training picks preset 0 in both modes at every corner, so the trained lane at slow runs the same
+long set as the binding lanes. Long preset 1 has the larger slow window eye (99.9 against 97.1
+mVppd) and still the larger count (32 against 27), because the count weighs the whole lower tail
+of the margins and not only the worst bit. At fast both long presets count one bit, and the tie
+goes to preset 0.
+
+``doc/plots/train_counts.png`` (``make counts_plot``, ``python3 -m model.plot_counts``) draws these
+counts from ``model/train_counts.json`` with the chosen preset of each corner marked and the
+failing count of each mode.

@@ -36,6 +36,8 @@ def plot(table, stored, path):
         axis.set_xlabel("preset", fontsize=8)
         axis.set_ylabel(f"count of {counts.WINDOW_BITS} bits", fontsize=8)
         axis.set_xticks(range(len(entry["presets"])))
+        axis.set_yscale("symlog", linthresh=1)
+        axis.set_ylim(0, 2 * counts.WINDOW_BITS)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
