@@ -1434,6 +1434,15 @@ Threshold above every half eye
    is the smallest whole mV at which every preset counts at least one bit at every corner
    (69 and 358 mV on the same sets), which put the long failing count at 3909.
 
+Count run stopped on its own table
+   Symptom: the first ``make counts`` after the presets were generated again stopped after
+   ``signoff sim`` with every model row unmeasured, because each run raised on the committed
+   count table, which still held one long preset against two. Cause: the bench must refuse a
+   table of another length, and the table can only be written from the bench's own counts.
+   Fix: each model run writes its counts into its run folder before it reads the table, and
+   ``make counts`` goes on past signoff's verdict to ``benches/make_counts.py``, which fails
+   when a corner's run left no counts.
+
 Short-mode failing count
    Still open. The short limit eye (250 mVppd) is far below the window eye of every short
    preset (546 to 702 mVppd), so a threshold that gives every short preset a count lies above
