@@ -96,9 +96,15 @@ from tx_logic or from the clock source.
    * - word[15:0], word_clock
      - in, out
      - core word, launched on the rising word clock (ck312 halved); word bit 0 goes first
-   * - reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
+   * - reg_addr[4:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
      - in, in, in, out
      - register port on the word clock; reg_rdata shows the addressed register one word clock later
+   * - bc_req
+     - out
+     - back-channel request for the count of the set now on the line, held until bc_valid
+   * - bc_valid, bc_count[15:0]
+     - in
+     - the far end's answer on the word clock, held until it has seen bc_req low
    * - check_word[15:0]
      - in
      - a received word for the PRBS checker, at any bit offset
@@ -109,8 +115,8 @@ from tx_logic or from the clock source.
 Registers
 ---------
 
-Sixteen-bit registers on the word clock. Bits not listed read 0 and ignore
-writes. A tap register holds the magnitude in its low bits and the sign in
+Sixteen-bit registers on the word clock at 5-bit addresses. Bits not listed
+read 0 and ignore writes. A tap register holds the magnitude in its low bits and the sign in
 bit 7 (1 for a negative tap).
 
 .. list-table::
@@ -157,6 +163,37 @@ bit 7 (1 for a negative tap).
      - ro
      - [5:0] zpu and [13:8] zpd found by the calibration
      - 32, 32
+   * - 0xD
+     - TRAIN
+     - w
+     - [0] a write of 1 after ready starts training (reads 0)
+     - 0
+   * - 0xE
+     - TRAIN_STATUS
+     - ro
+     - [0] train_busy, [1] train_done, [2] train_timeout, [3] train_fail, [6:4] the preset on trial
+       while busy, then the preset loaded
+     - 0
+   * - 0xF
+     - PRESETS
+     - rw
+     - [3:0] long and [11:8] short preset count, a written value held to 1 to 8
+     - from the preset table
+   * - 0x10, 0x11
+     - LONG_FAIL, SHORT_FAIL
+     - rw
+     - [15:0] failing count of the mode
+     - from the preset table
+   * - 0x12
+     - TABLE_INDEX
+     - rw
+     - [2:0] field (0 pre2, 1 pre1, 2 post1, 3 post2, 4 count), [6:4] preset, [8] mode (0 long, 1 short)
+     - 0
+   * - 0x13
+     - TABLE_DATA
+     - rw, counts ro
+     - the indexed preset's tap field in the tap register format, or its last count
+     - preset table, counts 0
 
 A write of CTRL.mode or of a tap register of the live set reaches the tap
 pins at the next word-clock edge and starts no calibration.

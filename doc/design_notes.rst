@@ -1502,3 +1502,44 @@ flow_setup_slow attempts on the logic with tx_train (at least 0 ns, met at the s
       hold slow 0.31, setup fast 0.84, hold fast 0.10, every row met. 1022 s of wall time and
       1855 CPU-s with two threads; detailed routing took 747 s. A run of the second design with
       the stand-in tables was stopped in clock tree synthesis to run this one.
+
+Training presets and counts
+---------------------------
+
+Window level drifting away
+   Symptom: the first run of ``make presets`` gave the stored long set a window eye of -60.8
+   mVppd at tt and widths of 0.001 to 0.005 UI at most corners, below the peak-distortion eye of
+   the same edges (154.6 mVppd without crosstalk), which no pattern can be. Cause: each tap's
+   simulated rising and falling responses settle 0.1 to 0.5 mV apart at the far end (the full
+   sets of both modes, every corner), and the superposition holds both at their last value, so
+   the level moved by that much at every pair of transitions, about 1000 pairs over the 4200
+   bits. Fix: the count model scales each tap's rise and fall to the mean of their settled
+   levels before it superposes the window (``counts.balanced``). The stored long set then gave
+   100.0, 117.7 and 148.6 mVppd at tt, slow and fast, above its peak-distortion eye at each.
+   The lane comparison superposes 180 bits the same way and was not changed.
+
+Threshold above every half eye
+   Symptom: with th at the largest half window eye of a mode's presets over the corners plus
+   5 sigma (95 mV long, 384 mV short, on the sets stored before the codes were solved again),
+   the stored long set counted 1198 bits at tt and its failing count was 4096, and two of four
+   short presets counted 4096 or 4095 at some corner, so those counts no longer ranked.
+   Cause: the fast corner's eye is the largest, and a threshold above it takes in most of the
+   bits of the tt and slow windows and every bit of the window scaled to the limit eye. Fix: th
+   is the smallest whole mV at which every preset counts at least one bit at every corner
+   (69 and 358 mV on the same sets), which put the long failing count at 3909.
+
+Count run stopped on its own table
+   Symptom: the first ``make counts`` after the presets were generated again stopped after
+   ``signoff sim`` with every model row unmeasured, because each run raised on the committed
+   count table, which still held one long preset against two. Cause: the bench must refuse a
+   table of another length, and the table can only be written from the bench's own counts.
+   Fix: each model run writes its counts into its run folder before it reads the table, and
+   ``make counts`` goes on past signoff's verdict to ``benches/make_counts.py``, which fails
+   when a corner's run left no counts.
+
+Short-mode failing count
+   Still open. The short limit eye (250 mVppd) is far below the window eye of every short
+   preset (546 to 702 mVppd), so a threshold that gives every short preset a count lies above
+   every margin of preset 0's slow window scaled to 250 mVppd. The failing count of short mode
+   is then 4096, every bit of the window, and train_fail can never be set in short mode. No
+   threshold and noise of a few mV rms can meet both rules.

@@ -2,29 +2,29 @@
 // Reset values of tx_regs's preset tables, preset counts and failing counts. A table holds
 // preset k in bits [21 k +: 21], packed as the code pins; entries past the count repeat preset 0.
 // Source: make presets (benches/make_presets.py): tt tau2 sweep on transistor tap edges with the extracted tap_main and the stored set of each mode applied, presets admitted on the model's 4096-bit PRBS15 window eye with both aggressors at the bench phase at tt, slow and fast
-// long_mode: 1 preset, failing count 3909, threshold 69 mV
-localparam logic [3:0] LONG_PRESETS = 4'd1;
-localparam logic [15:0] LONG_FAIL_COUNT = 16'd3909;
+// long_mode: 2 presets, failing count 1940, threshold 58 mV
+localparam logic [3:0] LONG_PRESETS = 4'd2;
+localparam logic [15:0] LONG_FAIL_COUNT = 16'd1940;
 localparam logic [167:0] LONG_PRESET_TABLE = {
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2},    // preset 7: unused, preset 0
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2},    // preset 6: unused, preset 0
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2},    // preset 5: unused, preset 0
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2},    // preset 4: unused, preset 0
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2},    // preset 3: unused, preset 0
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2},    // preset 2: unused, preset 0
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2},    // preset 1: unused, preset 0
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b1, 4'd12, 1'b0, 4'd2}    // preset 0: +2 -12 +0 -19, main 51, tau2 -0.050 UI, S 4.456, slow eye 117.7 mVppd
+    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 7: unused, preset 0
+    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 6: unused, preset 0
+    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 5: unused, preset 0
+    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 4: unused, preset 0
+    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 3: unused, preset 0
+    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 2: unused, preset 0
+    {1'b1, 5'd11, 1'b1, 4'd10, 1'b1, 4'd11, 1'b0, 4'd0},    // preset 1: +0 -11 -10 -11, main 52, tau2 -0.050 UI, S 4.907, slow eye 99.9 mVppd
+    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2}    // preset 0: -2 -6 -15 -9, main 52, tau2 -0.100 UI, S 4.847, slow eye 97.1 mVppd
 };
-// short_mode: 4 presets, failing count 4096, threshold 358 mV
-localparam logic [3:0] SHORT_PRESETS = 4'd4;
+// short_mode: 3 presets, failing count 4096, threshold 346 mV
+localparam logic [3:0] SHORT_PRESETS = 4'd3;
 localparam logic [15:0] SHORT_FAIL_COUNT = 16'd4096;
 localparam logic [167:0] SHORT_PRESET_TABLE = {
-    {1'b1, 5'd10, 1'b1, 4'd1, 1'b0, 4'd0, 1'b0, 4'd0},    // preset 7: unused, preset 0
-    {1'b1, 5'd10, 1'b1, 4'd1, 1'b0, 4'd0, 1'b0, 4'd0},    // preset 6: unused, preset 0
-    {1'b1, 5'd10, 1'b1, 4'd1, 1'b0, 4'd0, 1'b0, 4'd0},    // preset 5: unused, preset 0
-    {1'b1, 5'd10, 1'b1, 4'd1, 1'b0, 4'd0, 1'b0, 4'd0},    // preset 4: unused, preset 0
-    {1'b1, 5'd11, 1'b0, 4'd11, 1'b1, 4'd6, 1'b0, 4'd1},    // preset 3: +1 -6 +11 -11, main 55, tau2 +0.150 UI, S 1.584, slow eye 535.3 mVppd
-    {1'b1, 5'd4, 1'b1, 4'd6, 1'b0, 4'd11, 1'b1, 4'd4},    // preset 2: -4 +11 -6 -4, main 59, tau2 +0.050 UI, S 1.423, slow eye 598.1 mVppd
-    {1'b1, 5'd7, 1'b1, 4'd3, 1'b1, 4'd2, 1'b0, 4'd0},    // preset 1: +0 -2 -3 -7, main 72, tau2 +0.100 UI, S 1.302, slow eye 660.6 mVppd
-    {1'b1, 5'd10, 1'b1, 4'd1, 1'b0, 4'd0, 1'b0, 4'd0}    // preset 0: +0 +0 -1 -10, main 73, tau2 -0.100 UI, S 1.280, slow eye 672.4 mVppd
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 7: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 6: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 5: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 4: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 3: unused, preset 0
+    {1'b1, 5'd10, 1'b0, 4'd7, 1'b1, 4'd6, 1'b0, 4'd1},    // preset 2: +1 -6 +7 -10, main 60, tau2 +0.138 UI, S 1.512, slow eye 566.8 mVppd
+    {1'b1, 5'd3, 1'b1, 4'd7, 1'b0, 4'd12, 1'b1, 4'd5},    // preset 1: -5 +12 -7 -3, main 57, tau2 +0.037 UI, S 1.450, slow eye 583.8 mVppd
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1}    // preset 0: -1 +0 -6 -5, main 72, tau2 +0.088 UI, S 1.321, slow eye 660.2 mVppd
 };
