@@ -283,6 +283,138 @@ enabled with the codes that were reached. A new calibration needs a reset.
 The trim override in CTRL and TRIM lets the core set the codes by hand once
 the slice is ready.
 
+Training
+--------
+
+A deployed lane cannot tell from its own side whether the stored set suits
+its board, so tx_regs holds a table of up to eight preset sets a mode and
+tx_train tries them against a count from the far end. Preset 0 is the
+stored set, the one the sequencer loads, and every binding figure of this
+datasheet is taken with it. After ready, a write of 1 to TRAIN[0] starts
+training in the selected mode. For each preset in turn the set is loaded
+at a word boundary, 64 word clocks pass for the line to settle, bc_req is
+raised once bc_valid is low, and bc_count is stored when bc_valid comes.
+The preset with the smallest count is kept (the lower index on a tie) and
+train_done is set. If that count is above the mode's failing count, preset
+0 is loaded and train_fail is set as well. A wait of more than 1024 word
+clocks ends training with train_timeout and preset 0, and a change of
+CTRL.mode stops it and loads preset 0 in both modes. oe stays high
+throughout and no calibration runs.
+
+The far end counts, over 4096 bits of PRBS15 (256 word clocks), the bits
+whose sampled margin against the sent bit is less than a threshold, errors
+included. The presets and the expected counts come from the model
+(``make presets`` and ``make counts``, both generated files committed with
+their generators). A preset enters the table only if the model gives it a
+window eye of at least 75 mVppd (long mode) or 250 mVppd (short mode) and
+0.5 UI at tt, slow and fast, with both aggressors at the bench phase, and
+its tau2 lies at least 0.05 UI from every other preset.
+
+.. list-table:: Presets (model, 4096-bit window, eye at tt / slow / fast)
+   :header-rows: 1
+
+   * - Preset
+     - pre2
+     - pre1
+     - main
+     - post1
+     - post2
+     - tau2 (UI)
+     - S (1/V)
+     - eye (mVppd)
+     - width (UI)
+   * - long 0
+     - -2
+     - -6
+     - 52
+     - -15
+     - -9
+     - -0.1000
+     - 4.85
+     - 95.1 / 97.1 / 130.1
+     - 0.606 / 0.583 / 0.548
+   * - long 1
+     - 0
+     - -11
+     - 52
+     - -10
+     - -11
+     - -0.0500
+     - 4.91
+     - 83.8 / 99.9 / 127.4
+     - 0.630 / 0.571 / 0.543
+   * - short 0
+     - -1
+     - 0
+     - 72
+     - -6
+     - -5
+     - +0.0875
+     - 1.32
+     - 660.8 / 660.2 / 702.2
+     - 0.953 / 0.900 / 0.877
+   * - short 1
+     - -5
+     - +12
+     - 57
+     - -7
+     - -3
+     - +0.0375
+     - 1.45
+     - 595.5 / 583.8 / 634.4
+     - 0.910 / 0.869 / 0.852
+   * - short 2
+     - +1
+     - -6
+     - 60
+     - +7
+     - -10
+     - +0.1375
+     - 1.51
+     - 545.3 / 566.8 / 613.4
+     - 0.949 / 0.885 / 0.864
+
+The count model takes the corner's rising and falling tap responses
+simulated with preset 0 applied, and reuses them for the other presets with
+their own weights. Its threshold is 58 mV in long mode and
+346 mV in short mode, with 4 mV rms of Gaussian noise at the far
+end's input. The failing counts are 1940 (long) and 4096 (short), the counts
+of preset 0's slow window scaled to a 60 mVppd and a 250 mVppd eye. The
+short failing count is the whole window, so train_fail cannot be set in
+short mode: a threshold that gives every short preset a count puts every
+bit of a 250 mVppd eye under it.
+
+.. list-table:: Expected counts (model, 4096 bits) and the preset kept
+   :header-rows: 1
+
+   * - Corner
+     - long counts
+     - long kept
+     - short counts
+     - short kept
+   * - tt
+     - 87, 148
+     - 0
+     - 178, 1472, 3468
+     - 0
+   * - slow
+     - 27, 32
+     - 0
+     - 275, 3390, 4066
+     - 0
+   * - fast
+     - 1, 1
+     - 0
+     - 1, 430, 2070
+     - 0
+
+Training keeps preset 0 in both modes at every corner (at fast the two long
+presets tie and the lower index is kept). The logic bench closes training in
+Icarus around each corner's table, and one transistor lane at slow runs the
+set that training picks there (lane_trained, below). Since that set is
+preset 0, that lane repeats the binding lane's set with its own run.
+``doc/plots/train_counts.png`` plots the counts.
+
 Figures
 -------
 

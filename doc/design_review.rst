@@ -342,7 +342,10 @@ Findings
      - medium
      - The two sets side by side at every corner, and the codes solved
        again on the extracted block.
-     - pending, with training (later work).
+     - model bench figures at every corner on both channels (eye without
+       and with both aggressors at their worst phase, edge spread, timing
+       margin, S); ``doc/plots/t2_against_t_slow.png`` (``make compare``);
+       ``make codes`` on the extracted tap_main.
    * - T1
      - A plain resistor k Z0 across each section's inductance adds about
        51/k dB at 1.25 GHz on the long channel, so damping to a Q of 2 would
@@ -358,15 +361,18 @@ Findings
      - high
      - The binding lanes run the stored set (preset 0) at every corner, and
        one lane of the project's own runs the trained set at slow.
-     - the binding lanes run the stored sets at every corner; the trained
-       lane is pending, with training (later work).
+     - the binding lanes run preset 0 at every corner; lane_trained (a
+       configuration of its own) runs the set that training picks at slow;
+       presets enter only with the model eye of K2.
    * - T3
      - A PRBS15 period does not fit the training wait, and a one-sided
        count ranks an asymmetric eye above a larger one.
      - medium
      - 4096-bit window inside the wait, a two-sided count and a failing
        count.
-     - pending, with training (later work).
+     - the count model (``tests/test_counts.py``); logic bench cases at
+       each corner's table, late answer, silent back channel, failing
+       table, tie and mode change.
    * - T4
      - One preamplifier cannot serve both common modes, and 8 samples do
        not show 3 sigma.
@@ -382,4 +388,49 @@ Findings
      - Counts reuse the mode's responses, the binding lanes need no counts,
        and the model's planted fault aims at a row without presets.
      - the binding lanes and the model fault's row (short_eye_model) need no
-       presets; the counts are pending, with training (later work).
+       presets; the model bench computes every preset's count from the
+       edges it already simulates (cpu_s of the model bench).
+   * - K1
+     - A count of the samples within th of zero on the decided side drops
+       a bit that is decided wrong by more than th, so the count falls once
+       errors appear, and a narrow eye can rank below a wide one.
+     - high
+     - The far end counts against the sent bit, errors included (expected
+       count is the sum of Phi((th - s v)/sigma)). One failing count a mode,
+       the count of preset 0's slow window scaled to the limit eye, is
+       stated as an approximation.
+     - ``tests/test_counts.py`` (known answer, a wrong bit counts); the
+       model bench's preset counts at every corner.
+   * - K2
+     - A long-mode preset admitted on its slow eye height alone can lack
+       width, and tt and fast, where training also picks, were not checked.
+     - medium
+     - A preset enters only with at least 75 mVppd (250 short) and 0.5 UI
+       of window eye at tt, slow and fast.
+     - ``make presets`` (admitted and rejected sets printed);
+       ``tests/test_presets.py``.
+   * - K3
+     - A signed guard passes a stale table, and an exact match fails on one
+       rounding flip.
+     - medium
+     - train_table_diff is the largest absolute difference, with the
+       failing counts at slow; the row allows 2 counts. The generated
+       include is compared with a fresh generation.
+     - train_counts_current (every corner); ``tests/test_logic_codes.py``.
+   * - K4
+     - Eight 21-bit presets in two modes, eight counts and the training
+       registers do not fit 5-bit addresses one field each.
+     - medium
+     - Tables and counts are reached through TABLE_INDEX and TABLE_DATA;
+       the preset count is held to 1 to 8.
+     - the reset test reads every address and table field; logic bench.
+   * - K5
+     - With a level bc_valid and a latency above 64 word clocks, the next
+       request can take the previous answer; an abort left the trained
+       mode at a set training never chose.
+     - medium
+     - Four-phase handshake on the word clock inside the 1024-clock
+       time-out; an abort loads preset 0 into both modes.
+     - logic bench cases stale, late, silent, stops_answering, mode_change
+       and restart, with a level-style far end (300-clock answer,
+       80-clock release).

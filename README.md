@@ -67,6 +67,28 @@ cal_valid, so a calibration takes 110 word clocks.
 - cal_en is low outside calibration, which cuts the replicas and the
   reference string (about 3.6 mW while on).
 
+## Training
+
+Each mode has a table of presets in tx_regs: preset 0 is the stored set,
+which the sequencer loads and every binding row is proven on, and the
+others are further sets of small S from the same tau2 sweep, at least
+0.05 UI of tau2 apart, each admitted only with a model eye of at least
+75 mVppd (250 mVppd in short mode) and 0.5 UI at tt, slow and fast. After
+ready, a write to TRAIN starts tx_train, which loads each preset in turn,
+lets the line settle for 64 word clocks, asks the far end over the back
+channel (bc_req, bc_valid, bc_count[15:0]) for its count of bits with too
+little margin over 4096 bits, and keeps the preset of the smallest count.
+train_done, train_timeout, train_fail, the kept preset and every preset's
+last count can be read back. The presets (`model/presets.json`,
+`make presets`) and the model's count of every preset at each corner
+(`model/train_counts.json`, `make counts`) are generated files, committed
+with their generators, and the model bench fails sign-off
+(train_counts_current) when the counts it computes move more than 2 from
+the committed table. The logic bench closes training in Icarus around the
+table of each corner, and a configuration of its own
+(`signoff/lane_trained.toml`) runs the long transistor lane at slow with the
+set that training picks there.
+
 ## Drawn block
 
 tap_main (main's final 2:1 mux and predriver, 20 devices in 72 fingers) is
