@@ -178,6 +178,26 @@ def count_reset(text):
     return problems, figures
 
 
+
+def checked_run(folder, sources, top, arguments, cases, label):
+    """Compile and run one self-checking testbench: (misses, figures). A bench that does not run
+    clean counts as one miss, and so does every failed check and every case left unclosed."""
+    failures = 0
+    try:
+        image = logic_run.compile_bench(folder, sources, top)
+        text = logic_run.run_image(image, arguments)
+    except logic_run.LogicError as error:
+        print(f"# {label} did not run clean: {error}")
+        text = str(error)
+        failures += 1
+    for line in text.splitlines():
+        if line.startswith("check ") and " FAIL" in line:
+            print(f"# {line}")
+    problems, unclosed, figures = count_bench(text, cases)
+    for name in unclosed:
+        print(f"# case {name} did not run to its end")
+    return failures + problems, figures
+
 def run(folder, files, tables=None, cases=CASES, train_cases=TRAIN_CASES):
     """Run the benches; returns failures and the figures to print.
 
@@ -191,20 +211,8 @@ def run(folder, files, tables=None, cases=CASES, train_cases=TRAIN_CASES):
     # MAIN BENCH
     arguments = [f"+figures_{name}={path}" for name, path in files.items()]
     arguments.append(f"+expect={expected_codes(folder / 'expected_codes.txt')}")
-    try:
-        image = logic_run.compile_bench(folder, BENCH, "tb_logic_bench")
-        text = logic_run.run_image(image, arguments)
-    except logic_run.LogicError as error:
-        print(f"# logic bench did not run clean: {error}")
-        text = str(error)
-        failures += 1
-    for line in text.splitlines():
-        if line.startswith("check ") and " FAIL" in line:
-            print(f"# {line}")
-    problems, unclosed, figures = count_bench(text, cases)
+    problems, figures = checked_run(folder, BENCH, "tb_logic_bench", arguments, cases, "logic bench")
     failures += problems
-    for name in unclosed:
-        print(f"# case {name} did not run to its end")
     printed.update({key: value for key, value in figures.items()
                     if key.startswith(("zpd_code_", "zpu_code_", "cal_word_clocks_")) or key == "checks"
                     or key == "cal_fail_flagged" or key.endswith("_word_clocks")})
@@ -219,20 +227,8 @@ def run(folder, files, tables=None, cases=CASES, train_cases=TRAIN_CASES):
         arguments = []
     if "tt" in files:
         arguments.append(f"+figures={files['tt']}")
-    try:
-        image = logic_run.compile_bench(folder, TRAIN_BENCH, "tb_train_bench")
-        text = logic_run.run_image(image, arguments)
-    except logic_run.LogicError as error:
-        print(f"# training bench did not run clean: {error}")
-        text = str(error)
-        failures += 1
-    for line in text.splitlines():
-        if line.startswith("check ") and " FAIL" in line:
-            print(f"# {line}")
-    problems, unclosed, figures = count_bench(text, train_cases)
+    problems, figures = checked_run(folder, TRAIN_BENCH, "tb_train_bench", arguments, train_cases, "training bench")
     failures += problems
-    for name in unclosed:
-        print(f"# case {name} did not run to its end")
     printed["train_checks"] = figures.get("checks", 0)
     printed.update({key: value for key, value in figures.items() if key.endswith("_preset")})
     if isinstance(tables, dict):

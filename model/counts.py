@@ -174,17 +174,23 @@ def _mode(stored, mode, source):
     return entry
 
 
-def read_presets(path=PRESETS_FILE):
-    """The preset table, checked; raises on a missing or garbled file."""
-    path = Path(path)
+
+def _window_file(path, generator):
+    """A generated JSON table of this window; raises on a missing, unreadable or other file."""
     if not path.is_file():
-        raise FileNotFoundError(f"missing {path}; run make presets")
+        raise FileNotFoundError(f"missing {path}; run {generator}")
     try:
         stored = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path} is not JSON: {error}") from None
     if not isinstance(stored, dict) or stored.get("window_bits") != WINDOW_BITS:
         raise ValueError(f"{path} is not a table of {WINDOW_BITS}-bit windows")
+    return stored
+
+def read_presets(path=PRESETS_FILE):
+    """The preset table, checked; raises on a missing or garbled file."""
+    path = Path(path)
+    stored = _window_file(path, "make presets")
     noise = stored.get("noise_mv_rms")
     if isinstance(noise, bool) or not isinstance(noise, (int, float)) or not noise > 0:
         raise ValueError(f"{path}: noise_mv_rms is {noise!r}")
@@ -197,14 +203,7 @@ def read_table(path, corner, lengths):
     """{mode: [count, ...]} of one corner from the committed count table, each list as long as
     lengths[mode]; raises on a missing file, corner or mode or a list of another length."""
     path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"missing {path}; run make counts")
-    try:
-        stored = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path} is not JSON: {error}") from None
-    if not isinstance(stored, dict) or stored.get("window_bits") != WINDOW_BITS:
-        raise ValueError(f"{path} is not a table of {WINDOW_BITS}-bit windows")
+    stored = _window_file(path, "make counts")
     corners = stored.get("corners")
     if not isinstance(corners, dict) or not isinstance(corners.get(corner), dict):
         raise ValueError(f"{path} has no counts at {corner}")
