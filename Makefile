@@ -50,7 +50,8 @@ codes: build
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes build/extracted/tap_main.spice
 	$(MAKE) rtl_codes
 
-# Reset values of tx_regs's code sets, rtl/tx_codes.svh, generated from model/codes.json
+# Reset values of tx_regs: the stored sets (rtl/tx_codes.svh, from model/codes.json) and the preset
+# tables (rtl/tx_presets.svh, from model/presets.json)
 .PHONY: rtl_codes
 rtl_codes:
 	$(PYTHON) -m model.codes_rtl
