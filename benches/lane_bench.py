@@ -79,6 +79,23 @@ def model_codes(folder, codes, trim):
     return responses, {name: fir.choose_codes(edges.pulses(far), UI) for name, (_, far) in responses.items()}
 
 
+def usable_responses(folder, codes, trim):
+    """far_end_pulses of each mode, both simulated at once: ({mode: (pad, far)} of the modes whose
+    edges the model takes, {mode: error} of those it refuses). A simulation that fails still raises."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def simulated(name):
+        try:
+            return far_end_pulses(folder, codes, trim, channels=(name,))[name], None
+        except ValueError as error:
+            return None, error
+
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        found = dict(zip(MODES, pool.map(simulated, MODES)))
+    return ({name: response for name, (response, _) in found.items() if response is not None},
+            {name: error for name, (_, error) in found.items() if error is not None})
+
+
 def model_bench():
     from model import budget
 
@@ -97,25 +114,35 @@ def model_bench():
     try:
         # BUDGET WITH THE CORNER'S CODES
         codes, trim = corner_codes(folder)
-        responses, solved = model_codes(folder, codes, trim)
+        responses, refused = usable_responses(folder, codes, trim)
     finally:
         ladders.shutdown(wait=True)
+
+    # A mode whose tap edges the model refuses is left out with its reason, so that the other
+    # mode's rows are still judged. The rows of the mode left out get no figure and fail.
+    for name, error in refused.items():
+        print(f"# {name} mode left out: {error}", file=sys.stderr)
+    if not responses:
+        raise SystemExit("the model refused the tap edges of every mode")
+    from model import edges, fir
+    solved = {name: fir.choose_codes(edges.pulses(far), UI) for name, (_, far) in responses.items()}
     results += [("ladder_pulse_error_pct", pulse.result()) for pulse in pulses]
     vdd = spice.corner()["vdd"]
-    for name in MODES:
+    for name in responses:
         pad, far = responses[name]
         for key, value in budget.budget(name, pad, far, codes[name], vdd).items():
             results.append((f"{name}_{key}", value))
 
     # STRETCH
-    results += list(budget.stretch("long", responses["long"][1], codes["long"], vdd).items())
+    if "long" in responses:
+        results += list(budget.stretch("long", responses["long"][1], codes["long"], vdd).items())
     results += [("rj_tx_ps_rms", budget.RJ_TX * 1e12), ("rj_clock_ps_rms", budget.RJ_CLOCK * 1e12)]
 
     # T/2 AGAINST T-SPACED
     # Printed only. The T-spaced set is solved on this corner's edges, with each T/2 tap standing
     # in for the T-spaced tap of its place.
     from model import compare
-    for name in MODES:
+    for name in responses:
         tau2 = register_codes(compare.MODE_OF[name])["tau2_ui"]
         found, _ = compare.comparison(name, responses[name][1], codes[name], tau2, vdd)
         results += [(f"{name}_{key}", value) for key, value in found.items()]
@@ -128,10 +155,11 @@ def model_bench():
     # PRESET COUNTS
     # Every preset reuses the edges simulated with preset 0, each with its own weights.
     from model import counts
-    results += counts.corner_figures({name: far for name, (_, far) in responses.items()}, codes, vdd,
-                                     spice.corner_name(), folder)
+    if not refused:
+        results += counts.corner_figures({name: far for name, (_, far) in responses.items()}, codes, vdd,
+                                         spice.corner_name(), folder)
 
-    # Figures are printed only once every step has run.
+    # Figures are printed only once every step that could run has run.
     results.append(("cpu_s", spice.cpu_seconds()))
     for name, value in results:
         figure(name, value)

@@ -84,6 +84,35 @@ def test_model_bench_prints_nothing_when_a_simulation_fails(stand_in, capsys, mo
     assert capsys.readouterr().out == ""
 
 
+def flat_tap(channels):
+    """Ramp edges, but tap 3 of the named channels' edges has no response at all."""
+    def edges(folder, codes, trim):
+        found = ramp_edges(folder, codes, trim)
+        if any(f"edges_{name}" in str(folder) for name in channels):
+            time = found[3]["rise"][0]
+            found[3] = {"rise": (time, np.zeros_like(time)), "fall": (time, np.zeros_like(time))}
+        return found
+    return edges
+
+
+def test_model_bench_leaves_out_a_mode_whose_edges_it_refuses(stand_in, capsys, monkeypatch):
+    monkeypatch.setattr(driver_pulse, "tap_edges", flat_tap(["long"]), raising=False)
+    lane_bench.model_bench()
+    printed = capsys.readouterr()
+    found = figures(printed.out)
+    assert "long mode left out" in printed.err and "tap 3" in printed.err
+    assert np.isfinite(found["short_eye_mvppd"])
+    assert not [name for name in found if name.startswith("long_") or name.endswith("_count")]
+    assert "timing_margin_ui" not in found and "train_table_diff" not in found
+
+
+def test_model_bench_stops_when_every_mode_is_refused(stand_in, capsys, monkeypatch):
+    monkeypatch.setattr(driver_pulse, "tap_edges", flat_tap(["long", "short"]), raising=False)
+    with pytest.raises(SystemExit, match="every mode"):
+        lane_bench.model_bench()
+    assert capsys.readouterr().out == ""
+
+
 def test_corner_codes_come_from_the_logic_run(monkeypatch, tmp_path):
     from benches import slice_setup
 
