@@ -498,7 +498,7 @@ specification's.
    * - channel_ladder_pulse
      - largest error of each ladder's simulated pulse response against the FFT of its S21, share of the peak (%)
      - at most 5
-     - 1.91, 1.05
+     - 1.047
      - 
      - 
      - model
@@ -619,7 +619,7 @@ specification's.
      - far-end eye height, long channel with both aggressors, transistors (mVppd)
      - at least 60
      - 133.2
-     - 148.0
+     - 135.4
      - 171.6
      - transistors, extracted tap_main
      - lane
@@ -629,7 +629,7 @@ specification's.
      - far-end eye width, long channel with both aggressors, transistors (UI)
      - at least 0.450
      - 0.766
-     - 0.675
+     - 0.695
      - 0.673
      - transistors, extracted tap_main
      - lane
@@ -638,7 +638,7 @@ specification's.
    * - lane_energy
      - energy from every supply of the slice, clock buffers included, long-mode codes, transistors (pJ/bit)
      - at most 14
-     - 7.77
+     - 7.86
      - 6.74
      - 8.85
      - transistors, extracted tap_main
@@ -649,7 +649,7 @@ specification's.
      - model against transistor far-end eye height, long channel, same pattern (%)
      - at most 20
      - 5.33
-     - 1.77
+     - 5.69
      - 2.04
      - transistors, extracted tap_main
      - lane
@@ -658,9 +658,9 @@ specification's.
    * - short_eye_model
      - far-end eye height, short channel with short-mode codes and both aggressors, model (mVppd)
      - at least 250
-     - 538.9
-     - 529.2
-     - 558.9
+     - 518.6
+     - 512.1
+     - 539.5
      - model
      - model
      - 
@@ -668,9 +668,9 @@ specification's.
    * - timing_margin_model (stretch)
      - estimated timing margin at 1e-12, long channel with crosstalk, model (UI)
      - at least 0.300
-     - 0.270
-     - 0.266
-     - 0.274
+     - 0.221
+     - 0.232
+     - 0.222
      - model
      - model
      - 
@@ -678,9 +678,9 @@ specification's.
    * - edge_jitter_model (stretch)
      - spread of far-end edge crossings, long channel, model (UI)
      - at most 0.150
-     - 0.235
-     - 0.246
-     - 0.216
+     - 0.251
+     - 0.254
+     - 0.213
      - model
      - model
      - 
@@ -728,7 +728,7 @@ specification's.
    * - flow_setup_slow
      - worst setup slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.050
+     - 0.160
      - 
      - 
      - flow
@@ -738,7 +738,7 @@ specification's.
    * - flow_hold_slow
      - worst hold slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.320
+     - 0.300
      - 
      - 
      - flow
@@ -748,7 +748,7 @@ specification's.
    * - flow_setup_fast
      - worst setup slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.690
+     - 0.750
      - 
      - 
      - flow
@@ -758,7 +758,7 @@ specification's.
    * - flow_hold_fast
      - worst hold slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.100
+     - 0.090
      - 
      - 
      - flow
@@ -828,9 +828,9 @@ specification's.
    * - tap_skew
      - worst 50 % crossing of any tap's rising or falling pad edge from its T/2 slot, stored codes of both modes, transistors (ps)
      - at most 10
-     - 6.26
-     - 8.41
-     - 4.58
+     - 5.71
+     - 7.98
+     - 5.41
      - transistors, extracted tap_main
      - driver
      - 
@@ -838,9 +838,9 @@ specification's.
    * - pulse_width_error
      - worst error of any tap's one-UI pad pulse width from 400 ps, stored codes of both modes, transistors (ps)
      - at most 10
-     - 6.22
-     - 8.93
-     - 5.04
+     - 6.62
+     - 9.41
+     - 4.87
      - transistors, extracted tap_main
      - driver
      - 
@@ -878,9 +878,9 @@ specification's.
    * - lane_short_eye_height
      - far-end eye height, short channel with both aggressors, short-mode codes, whole transistor lane (mVppd)
      - at least 250
-     - 701.9
-     - 675.8
-     - 736.8
+     - 686.5
+     - 660.8
+     - 711.3
      - transistors, extracted tap_main
      - lane_short
      - 128 of 156
@@ -888,9 +888,9 @@ specification's.
    * - lane_short_eye_width
      - far-end eye width, short channel with both aggressors, short-mode codes, whole transistor lane (UI)
      - at least 0.450
-     - 0.945
-     - 0.919
-     - 0.901
+     - 0.946
+     - 0.924
+     - 0.906
      - transistors, extracted tap_main
      - lane_short
      - 128 of 156

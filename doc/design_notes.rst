@@ -463,6 +463,18 @@ Planted fault on the short-channel model eye
    The faulted bench took 13.6, 8.4 and 9.4 minutes of wall time (17.0, 12.0 and 12.9 CPU-minutes)
    at tt, slow and fast on a shared machine.
 
+   Symptom, once the sets were solved again on the extracted tap_main: the fault check of the
+   clean-clone run failed. The faulted model bench stopped at every corner on "rise of tap 3
+   does not settle above its start", so short_eye_model gave no value instead of a miss. Cause:
+   the new long set stores post1 at -15, every magnitude bit set, so under the fault all 15 of
+   post1's units carry main and post1 has no response at all, which the model refuses. Fix: the
+   model bench leaves out a mode whose tap edges the model refuses, prints the reason, and still
+   prints the other mode's figures. The rows of the mode left out get no figure and fail. With
+   the new short set (pre2 -1, pre1 0, main 72, post1 -6, post2 -5) main drives 20 units under
+   the fault, and a copy of the project with the patch applied gave short_eye_mvppd -563.2 mVppd
+   at tt (``signoff sim signoff/orcfirdriver.toml model --corner tt``, 812 CPU-s), the row missed
+   by 813 mVppd. The long rows of that run were not measured, as they must not be.
+
    The lane rows were not the target. The lane was not run with the fault. It would most likely
    fail too, since the model's long-channel eye with it is -152 to -157 mVppd, but it runs only the
    long channel with the long-mode codes and takes about half an hour of CPU time a corner, and a

@@ -128,9 +128,9 @@ hand. The register map and the sequencer are in `doc/logic.rst`.
 `doc/datasheet.rst` holds every figure with its limit, its value at each
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
-below come from the same run, one `.ci/run` on a clean clone (44.1 minutes
-on 8 cores, SIGNOFF PASS for both configurations), whose `signoff run` runs
-every bench of both configurations at tt, slow and fast.
+below come from the same run, one `.ci/run` on a clean clone (47.1 minutes
+on 8 cores, SIGNOFF PASS for all three configurations), whose `signoff run` runs
+every bench of the three configurations at its corners.
 Transistor figures of the slice use the schematic leaves and the extracted
 layout of tap_main (signoff's own table calls such a run schematic, because
 the other leaves have no layout). Both lanes compare 128 bits of PRBS7 after
@@ -142,34 +142,39 @@ errors is a count and not a rate.
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | long lane errors in 128 bits, long-mode codes | 0 | 0 | 0 | 0 | transistors |
-| long lane eye height (mVppd) | 60 at slow | 133 | 148 | 172 | transistors |
-| long lane eye width (UI) | 0.45 at slow | 0.766 | 0.675 | 0.673 | transistors |
-| model against long lane eye height (%) | 20 at slow | 5.3 | 1.8 | 2.0 | model and transistors |
+| long lane eye height (mVppd) | 60 at slow | 132 | 135 | 154 | transistors |
+| long lane eye width (UI) | 0.45 at slow | 0.764 | 0.695 | 0.678 | transistors |
+| model against long lane eye height (%) | 20 at slow | | 5.7 | | model and transistors |
 | short lane errors in 128 bits, short-mode codes | 0 | 0 | 0 | 0 | transistors |
-| short lane eye height (mVppd) | 250 | 702 | 676 | 737 | transistors |
-| short lane eye width (UI) | 0.45 | 0.945 | 0.919 | 0.901 | transistors |
-| short-channel eye, short-mode codes (mVppd) | 250 | 539 | 529 | 559 | model |
-| energy, long-mode codes (pJ/bit) | 14 at tt | 7.77 | 6.74 | 8.85 | transistors |
+| short lane eye height (mVppd) | 250 | 687 | 661 | 711 | transistors |
+| short lane eye width (UI) | 0.45 | 0.946 | 0.924 | 0.906 | transistors |
+| short-channel eye, short-mode codes (mVppd) | 250 | 519 | 512 | 539 | model |
+| trained long lane at slow (preset 0 kept): errors, eye (mVppd), width (UI) (own) | 0, 60, 0.45 | | 0, 135, 0.695 | | transistors |
+| back-channel count difference from the committed table (own) | 2 | 0 | 0 | 0 | model |
+| energy, long-mode codes (pJ/bit) | 14 at tt | 7.86 | 6.81 | 8.97 | transistors |
 | pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.36, 50.71 | 50.17, 50.49 | 50.36, 50.62 | transistors, then logic |
 | comparator offset, 3-sigma band over 8 samples (mV) | ±5 | -3.93 to +3.63 | | | transistors |
-| tap skew, pulse width error (ps) | 10, 10 | 6.26, 6.22 | 8.41, 8.93 | 4.58, 5.04 | transistors |
+| tap skew, pulse width error (ps) | 10, 10 | 5.71, 6.62 | 7.98, 9.41 | 5.41, 4.87 | transistors |
 | clk_buf out to outb crossing (ps, own) | 2 | 1.43 | 1.08 | 1.30 | transistors |
 | return loss to 1.25 GHz (dB) | -12 | -16.4 | -16.8 | -15.8 | transistors |
 | largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.19, 0.59 | 10.98, 0.63 | 11.35, 0.59 | transistors |
-| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.050, 0.320, 0.690, 0.100 | | | flow |
+| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.16, 0.30, 0.75, 0.09 | | | flow |
 
 Every row of the specification and every row of the project's own is met.
-The model's two stretch rows are missed (timing margin 0.266 UI at slow
-against 0.3, edge spread 0.246 UI against 0.15). Beside the smallest-S
+The model's two stretch rows are missed (timing margin 0.232 UI at slow
+against 0.3, edge spread 0.254 UI against 0.15). Beside the smallest-S
 T-spaced five-tap set at slow (model, peak distortion), the stored T/2 set
-spreads the long channel's edges 0.023 UI less (0.246 against 0.269 UI) and
-leaves 37 mVppd less eye with both aggressors (39.0 against 75.7) and less
-timing margin (0.266 against 0.335 UI). Two figures of the
-project's own stand in `signoff/pending`: the long transistor lane costs 784
-to 881 CPU-s for 169 bits (4.6 to 5.2 a bit) with all 8 cores loaded,
-against the 4 a bit that the design review set, and the whole of CI takes
-44.1 minutes against its 30-minute aim (design notes, lane and sign-off
-time). The slice has 1966 MOSFETs, as the lane counts them.
+spreads the long channel's edges 0.035 UI less (0.254 against 0.289 UI), and
+that is all it buys: it leaves 49 mVppd less eye with both aggressors at
+their worst phase (24.8 against 73.6 mVppd) and 0.10 UI less timing margin
+(0.232 against 0.333 UI), because its larger S (5.22 against 4.12 at slow)
+leaves less cursor above the crosstalk. On the short channel both sets
+leave over 500 mVppd. Training keeps preset 0 in both modes at every
+corner. Two figures of the project's own stand in `signoff/pending`: the
+long transistor lane costs 780 to 842 CPU-s for 169 bits (4.6 to 5.0 a bit)
+with all 8 cores loaded, against the 4 a bit that the design review set,
+and the whole of CI takes 47.1 minutes against its 30-minute aim (design
+notes, lane and sign-off time). The slice has 1966 MOSFETs, as the lane counts them.
 
 The trim that tx_logic finds at each corner (zcal bench, on the
 transistor figures of that corner):
