@@ -421,7 +421,10 @@ Figures
 Every figure below comes from one run of ``.ci/run`` on a clean clone
 (44.1 minutes of wall time on 8 cores, SIGNOFF PASS for both configurations), whose ``signoff run`` runs every
 bench of both configurations at tt, slow and fast. The channel bench, the logic bench and the flow run once,
-and the mismatch rows run over 8 fixed-seed samples at tt.
+and the mismatch rows run over 8 fixed-seed samples at tt. The long lane
+compares the model with its own far end only at slow, where that row is
+judged, because the model's tap edges add about three minutes to a lane run,
+so the agreement at tt and fast is marked not run.
 ``signoff sim signoff/orcfirdriver.toml BENCH --corner C`` repeats one bench.
 
 The source column says where a figure comes from:
@@ -618,9 +621,9 @@ specification's.
    * - lane_eye_height
      - far-end eye height, long channel with both aggressors, transistors (mVppd)
      - at least 60
-     - 133.2
+     - 131.7
      - 135.4
-     - 171.6
+     - 154.4
      - transistors, extracted tap_main
      - lane
      - 128 of 169
@@ -628,9 +631,9 @@ specification's.
    * - lane_eye_width
      - far-end eye width, long channel with both aggressors, transistors (UI)
      - at least 0.450
-     - 0.766
+     - 0.764
      - 0.695
-     - 0.673
+     - 0.678
      - transistors, extracted tap_main
      - lane
      - 128 of 169
@@ -639,8 +642,8 @@ specification's.
      - energy from every supply of the slice, clock buffers included, long-mode codes, transistors (pJ/bit)
      - at most 14
      - 7.86
-     - 6.74
-     - 8.85
+     - 6.81
+     - 8.97
      - transistors, extracted tap_main
      - lane
      - 128 of 169
@@ -648,9 +651,9 @@ specification's.
    * - model_agreement
      - model against transistor far-end eye height, long channel, same pattern (%)
      - at most 20
-     - 5.33
+     - not run
      - 5.69
-     - 2.04
+     - not run
      - transistors, extracted tap_main
      - lane
      - 128 of 169
@@ -815,6 +818,36 @@ specification's.
      - clk_buf
      - 
      - met
+   * - train_counts_current (own)
+     - largest difference of the model's back-channel counts of every preset of both modes (and at slow the failing counts) from the committed tables, 4096-bit window, model (counts)
+     - at most 2
+     - 0
+     - 0
+     - 0
+     - model
+     - model
+     - 4096 (window)
+     - met
+   * - lane_trained_prbs, lane_trained_bits (own)
+     - PRBS7 errors and bits compared over the long channel with both aggressors, the set that training picks at slow (preset 0), whole transistor lane
+     - at most 0, at least 127
+     - 
+     - 0, 128
+     - 
+     - transistors, extracted tap_main
+     - lane_trained
+     - 128 of 169
+     - met
+   * - lane_trained_eye_height, lane_trained_eye_width (own)
+     - far-end eye height (mVppd) and width (UI), long channel with both aggressors, the set that training picks at slow (preset 0), transistors
+     - at least 60, at least 0.450
+     - 
+     - 135.4, 0.695
+     - 
+     - transistors, extracted tap_main
+     - lane_trained
+     - 128 of 169
+     - met
    * - zcal_comparator_offset
      - comparator offset of the larger of the two searches with the selector and reference, 3 sigma over mismatch (mV)
      - -5 to 5
@@ -925,12 +958,45 @@ on the clock, and takes every ISI and crosstalk term at its worst sign at
 once. The edge spread is that of the far-end crossings over every bit
 pattern. Both are missed (the table gives the figures).
 
+The model bench sets the stored T/2 set beside the smallest-S T-spaced
+five-tap set, each with its own codes, at every corner. The table gives the
+long channel at slow (model, peak distortion over every bit pattern). The
+T/2 set spreads the edges less, and the T-spaced set keeps more eye and
+timing margin, because its smaller S leaves more cursor above the
+crosstalk. On the short channel both sets leave over 500 mVppd with both
+aggressors (512 and 582 mVppd at slow).
+
+.. list-table:: Long channel at slow, model
+   :header-rows: 1
+
+   * - Figure
+     - T/2 (stored)
+     - T-spaced
+   * - codes (pre2, pre1, main, post1, post2)
+     - -2, -6, 52, -15, -9
+     - +2, -11, 53, -15, -3
+   * - S (1/V)
+     - 5.22
+     - 4.12
+   * - cursor less ISI, no crosstalk (mVppd)
+     - 132.8
+     - 181.6
+   * - eye with both aggressors at their worst phase (mVppd)
+     - 24.8
+     - 73.6
+   * - edge spread (UI)
+     - 0.254
+     - 0.289
+   * - timing margin at 1e-12 (UI)
+     - 0.232
+     - 0.333
+
 Power
 -----
 
 The lane's energy covers every supply of the slice, the clock buffers
-included, with the calibration off as it is after ready. At tt it takes 7.77 pJ a bit with the long-mode codes, 19.4 mW at
-2.5 Gb/s, and 6.87 pJ a bit with the short-mode codes. The six clock
+included, with the calibration off as it is after ready. At tt it takes 7.86 pJ a bit with the long-mode codes, 19.7 mW at
+2.5 Gb/s, and 7.03 pJ a bit with the short-mode codes. The six clock
 buffers take about 2.7 mW of that at tt. The replicas and the reference draw
 about 3.6 mW while cal_en is high, for the 110 word clocks of a calibration.
 
