@@ -1205,6 +1205,31 @@ Attempts (none met a row, so the solver is unchanged)
    spreads the edges further (0.269 UI). No attempt brought the spread within 0.06 UI of its
    limit.
 
+Sets solved again on the extracted tap_main
+   ``make codes`` was then run on the extracted tap_main, as the attempts above foresaw. The
+   first round gave the long set -1 -9 52 -15 -7, the second -2 -6 52 -15 -9, which the third
+   gave back, and the short set moved from 0 0 73 -1 -10 to -1 0 72 -6 -5 over three rounds and
+   a fourth (a second run of ``make codes``) gave it back. The long set's S rose from 4.46 to
+   4.85 at tt. In the clean-clone run on these sets the long lane at slow has 135.4 mVppd and
+   0.695 UI (148.0 and 0.675 on the old set), and the model at slow gives a timing margin of
+   0.232 UI and an edge spread of 0.254 UI (0.266 and 0.246 on the old set), with 24.8 mVppd of
+   worst-phase eye (39.0). The binding rows hold and the stretch rows are further from their
+   limits. The smallest-S rule of the specification is kept, so the stored sets are those it
+   gives.
+
+   The four attempts were then repeated on the new set's tap edges, those of the clean-clone
+   run's model bench at tt and slow (the same scratch scripts, a second each), solved at tt and
+   judged at slow on the long channel. None meets a row:
+
+   1. Edge samples weighted 0.25, 0.5, 2 and 4: margins 0.245, 0.236, 0.199 and 0.199 UI,
+      spreads 0.242, 0.260, 0.249 and 0.249 UI, worst-phase eyes 28.1, 31.8, 19.7 and 19.7 mVppd.
+   2. tau2 grids of 161, 321 and 641 points: the same long set as 81 points, 0.232 UI and
+      0.254 UI.
+   3. Rounding to the nearest-target neighbour: the same long set.
+   4. Side taps held within range, tau2 span -0.25 to +0.25 UI, 161 points: -5 0 54 -15 -10
+      (S 4.33), margin 0.275 UI, spread 0.276 UI, eye 46.0 mVppd, again the best margin and
+      0.025 UI short, with a wider spread.
+
 Crossed corners
 ---------------
 
