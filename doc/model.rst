@@ -340,9 +340,10 @@ its taps at its own spacing. The figures are printed only and have no row.
      - tau2 and the signed units of the T-spaced set
 
 The long channel's T/2 figures are the budget's ``long_cursor_less_isi_mvppd`` and
-``long_eye_mvppd`` and the two stretch figures. The table below is from one run of ``signoff sim
-signoff/orcfirdriver.toml model --corner C`` at each corner, with the stored sets (long +2, -12,
-51, 0, -19 and short 0, 0, 73, -1, -10) and the trim tx_logic finds there. The tap edges are
+``long_eye_mvppd`` and the two stretch figures. The table below is from the model bench of the
+clean-clone run of ``.ci/run`` at each corner, with the stored sets solved on the extracted
+tap_main (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6, -5) and the trim tx_logic finds
+there. The tap edges are
 transistor simulations of the schematic ``sst_driver`` with the extracted tap_main, and every
 figure after them is from the model, by peak distortion.
 
@@ -359,46 +360,46 @@ figure after them is from the model, by peak distortion.
      - codes (pre2, pre1, main, post1, post2)
    * - long, T/2
      - tt, slow, fast
-     - 154.6, 147.0, 162.1
-     - 40.9, 39.0, 42.8
-     - 0.235, 0.246, 0.216
-     - 0.270, 0.266, 0.274
-     - 5.07, 5.45, 4.67
-     - +2, -12, 51, 0, -19
+     - 136.6, 132.8, 144.2
+     - 23.0, 24.8, 24.8
+     - 0.251, 0.254, 0.213
+     - 0.221, 0.232, 0.222
+     - 4.85, 5.22, 4.49
+     - -2, -6, 52, -15, -9
    * - long, T-spaced
      - tt, slow, fast
-     - 185.4, 183.7, 193.1
-     - 71.8, 75.7, 73.8
-     - 0.300, 0.269, 0.318
-     - 0.303, 0.335, 0.314
-     - 3.80, 4.02, 3.59
+     - 190.9, 181.6, 202.7
+     - 77.2, 73.6, 83.3
+     - 0.284, 0.289, 0.253
+     - 0.333, 0.333, 0.344
+     - 3.93, 4.12, 3.70
      - +2, -11, 53, -15, -3 (tt and slow); +2, -10, 54, -15, -3 (fast)
    * - short, T/2
      - tt, slow, fast
-     - 677.2, 660.7, 704.1
-     - 538.9, 529.2, 558.9
-     - 0.062, 0.057, 0.062
-     - 0.808, 0.810, 0.808
-     - 1.50, 1.63, 1.40
-     - 0, 0, 73, -1, -10
+     - 656.9, 643.6, 684.7
+     - 518.6, 512.1, 539.5
+     - 0.071, 0.058, 0.059
+     - 0.798, 0.799, 0.801
+     - 1.32, 1.36, 1.25
+     - -1, 0, 72, -6, -5
    * - short, T-spaced
      - tt, slow, fast
-     - 739.9, 710.3, 783.9
-     - 601.6, 578.9, 638.6
-     - 0.067, 0.050, 0.059
-     - 0.811, 0.814, 0.812
-     - 1.20, 1.28, 1.14
-     - 0, -1, 74, -6, -3 (tt); 0, -1, 73, -7, -3 (slow); 0, 0, 75, -6, -3 (fast)
+     - 751.6, 713.0, 798.5
+     - 613.2, 581.6, 653.3
+     - 0.053, 0.047, 0.047
+     - 0.820, 0.817, 0.822
+     - 1.20, 1.27, 1.13
+     - +0, -1, 74, -6, -3 (tt); +0, -1, 73, -7, -3 (slow); +0, +0, 75, -6, -3 (fast)
 
-At slow on the long channel the T/2 set buys 0.023 UI of edge spread (0.246 against 0.269 UI)
-and pays for it with S. Its S of 5.45 against 4.02 leaves 37 mVppd less eye both without
-crosstalk and with both aggressors (39.0 against 75.7 mVppd), and because the aggressors take
-108 mVppd of either eye, the narrower T/2 eye gives 0.266 UI of timing margin against 0.335 UI.
-The T-spaced set would meet the timing-margin stretch row at every corner and the T/2 set at
-none, while neither set meets the edge-spread row. The T/2 set's gain in spread grows at tt
-(0.065 UI) and fast (0.102 UI). On the short channel both sets leave eyes far above the
-specification's 250 mVppd and spreads of 0.05 to 0.07 UI. Note that the T-spaced set takes
-post1 at the end of its 15-unit range at every corner.
+At slow on the long channel the T/2 set buys 0.035 UI of edge spread (0.254 against 0.289 UI)
+and pays for it with S. Its S of 5.22 against 4.12 leaves 49 mVppd less eye without crosstalk
+(132.8 against 181.6 mVppd) and with both aggressors at their worst phase (24.8 against 73.6
+mVppd), and the narrower T/2 eye gives 0.232 UI of timing margin against 0.333 UI. The T-spaced
+set would meet the timing-margin stretch row at every corner and the T/2 set at none, while
+neither set meets the edge-spread row. The T/2 set's gain in spread is 0.033 UI at tt and
+0.040 UI at fast. On the short channel both sets leave eyes far above the specification's
+250 mVppd and spreads of 0.05 to 0.07 UI. Note that both long sets take post1 at the end of
+its 15-unit range.
 
 The T-spaced taps are the driver's own, placed T apart and simulated with the stored T/2 set
 applied (see Tap solution). A driver built with T-spaced taps would load and time them
@@ -410,8 +411,8 @@ run folder's ``pad.txt`` files (``compare.run_far_edges``, which refuses edges s
 another code set). It shows the worst-case eye height of both sets on both channels against the
 sampling instant, without crosstalk and with both aggressors at their worst phase, and the
 error rate estimated from the latter with the same random jitter. The plot in the folder is
-from the slow run of the table (``--out build/runs/model_slow``), and its figures are the
-table's.
+drawn from the slow model run of the same clean-clone run (``make compare COMPARE_RUN=`` its
+``build/signoff/orcfirdriver`` folder), and its figures are the table's.
 
 Register values
 ---------------
@@ -422,9 +423,13 @@ the far-end edges, and stores the new sets. A new round starts from the sets jus
 a round gives back the sets it was simulated with, for three rounds at most. ``model/codes.json``
 records the number of rounds and whether the sets repeated.
 
-One run of ``make codes`` on today's circuits (with the tt hand trim, zpu 26 and zpd 24) took
-all three rounds and did not repeat. Its sets were not stored, because the codes are to be
-solved again after the driver repairs.
+The stored sets were solved on the extracted tap_main in four rounds over two runs of ``make
+codes``. The long set went from +2, -12, 51, 0, -19 (solved before tap_main was drawn) to -1,
+-9, 52, -15, -7 and then -2, -6, 52, -15, -9, which the third round gave back. The short set went
+from 0, 0, 73, -1, -10 to 0, -2, 72, -3, -7, -1, +1, 72, -5, -5 and -1, 0, 72, -6, -5, which the
+first round of the second run gave back. The table below is an earlier run, on the circuits
+before the tap-timing repairs (with the tt hand trim, zpu 26 and zpd 24), which took all three
+rounds and did not repeat. Its sets were not stored.
 
 .. list-table::
    :header-rows: 1
@@ -455,12 +460,12 @@ Results
 -------
 
 The budget below is from the model bench (``signoff run signoff/orcfirdriver.toml`` in one
-clean-clone run of ``.ci/run``) at each corner, with the codes tx_regs loads (long +2, -12, 51,
-0, -19 and short 0, 0, 73, -1, -10, solved by ``make codes`` after the tap-timing repairs) and
-the trim tx_logic finds at the corner. The tap edges are transistor simulations of the schematic
-``sst_driver`` with its final muxes and predrivers. Every figure after the pad edges is from the
-model. The stretch figures are estimates that assume 1 ps rms TX and 1 ps rms clock random
-jitter and no other noise.
+clean-clone run of ``.ci/run``) at each corner, with the codes tx_regs loads (long -2, -6, 52,
+-15, -9 and short -1, 0, 72, -6, -5, solved by ``make codes`` on the extracted tap_main) and the
+trim tx_logic finds at the corner. The tap edges are transistor simulations of the schematic
+``sst_driver`` with its final muxes and predrivers and the extracted tap_main. Every figure after
+the pad edges is from the model. The stretch figures are estimates that assume 1 ps rms TX and
+1 ps rms clock random jitter and no other noise.
 
 .. list-table::
    :header-rows: 1
@@ -470,51 +475,53 @@ jitter and no other noise.
      - slow
      - fast
    * - ``long_cursor_less_isi_mvppd`` (mVppd)
-     - 163.0
-     - 157.3
-     - 169.4
+     - 136.6
+     - 132.8
+     - 144.2
    * - ``long_fext1_bench_mvppd``, ``long_fext2_bench_mvppd`` (mVppd)
-     - 63.1 each
-     - 23.1 each
-     - 33.6 each
+     - 46.3 each
+     - 42.2 each
+     - 29.6 each
    * - ``long_fext1_worst_mvppd``, ``long_fext2_worst_mvppd`` (mVppd)
-     - 63.1 each
-     - 59.9 each
-     - 66.2 each
+     - 56.8 each
+     - 54.0 each
+     - 59.7 each
    * - ``long_eye_mvppd``, both aggressors at their worst phase (mVppd)
-     - 36.9
-     - 37.5
-     - 37.0
+     - 23.0
+     - 24.8
+     - 24.8
    * - ``long_duty_ps``, ``long_tap_timing_ps`` (ps)
-     - 7.2, 4.3
-     - 7.3, 4.2
-     - 4.6, 5.6
+     - 5.9, 2.4
+     - 9.0, 3.3
+     - 2.6, 2.4
    * - ``short_eye_mvppd``, both aggressors (mVppd, row short_eye_model)
-     - 535.4
-     - 514.5
-     - 555.8
+     - 518.6
+     - 512.1
+     - 539.5
    * - ``short_duty_ps``, ``short_tap_timing_ps`` (ps)
-     - 7.3, 5.6
-     - 14.4, 6.6
-     - 7.9, 5.9
+     - 3.0, 3.1
+     - 4.7, 3.0
+     - 4.2, 2.8
    * - ``timing_margin_ui`` (estimate, stretch row, at least 0.3)
-     - 0.271
-     - 0.268
-     - 0.271
+     - 0.221
+     - 0.232
+     - 0.222
    * - ``edge_jitter_ui`` (stretch row, at most 0.15)
-     - 0.201
-     - 0.206
+     - 0.251
+     - 0.254
      - 0.213
 
-The repairs and the codes solved after them recovered cursor: at slow, cursor less residual ISI
-is 157 mVppd against 138 before the repairs and the 200 mVppd of the plan, and the worst-phase
-eye is 37 mVppd against 18. Crosstalk at its worst phase still takes 120 mVppd, so both stretch
-rows are missed (printed, gating nothing). Duty and tap timing of the pad edges, as the model
-reads them, are 7 ps and 4 ps in long mode at slow.
+The sets solved on the extracted tap_main leave less cursor than those solved before it was
+drawn: at slow, cursor less residual ISI is 133 mVppd against 157 and the worst-phase eye
+25 mVppd against 37. Crosstalk at its worst phase takes 108 mVppd, so both stretch rows are
+missed (printed, gating nothing). The smallest-S rule chose these sets, and the binding lane
+rows hold with them. Duty and tap timing of the pad edges, as the model reads them, are 9 ps
+and 3 ps in long mode at slow.
 
 ``doc/plots/bathtub_long_slow.png`` is from one run of ``make bathtub`` (``python3 -m
-model.plot_bathtub --corner slow``) with the same codes. It gave the same cursor less ISI
-(157.3 mVppd), eye (37.5 mVppd) and timing margin (0.268 UI) as the model bench at slow.
+model.plot_bathtub --corner slow``) with the sets stored before tap_main was drawn (+2, -12,
+51, 0, -19 long). It gave the same cursor less ISI (157.3 mVppd), eye (37.5 mVppd) and timing
+margin (0.268 UI) as the model bench at slow did then.
 
 ``make plots`` (``python3 -m model.plot_sweep``) writes ``doc/plots/tau2_sweep.png`` (S against
 tau2 for both sets on both channels, with the chosen set marked) from tap edges simulated at tt
