@@ -633,8 +633,8 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
        checker locks on the looped-back line, counts a burst of flipped bits exactly, and clears
 
 The cases after the corner cases train the mode that holds more presets in
-the typical table (the short mode with the committed presets, which hold one
-long preset and four short ones), so that a stale answer, a restart and a
+the typical table (the short mode with the committed presets, which hold two
+long presets and three short ones), so that a stale answer, a restart and a
 mode change meet more than one preset wherever the table allows it. The tie
 case writes its own presets.
 
@@ -689,15 +689,15 @@ case writes its own presets.
      - no request and TRAIN_STATUS 0 at ready and 600 word clocks on, preset 0 on the pins; a
        start after ready then trains as a corner case
 
-A run of ``signoff sim signoff/orcfirdriver.toml logic`` with the first
-``model/train_counts.json`` (the model's counts on the tap edges of the first
-preset run) and the transistor calibration figures of zq_sweep at
-tt, slow and fast gave failures 0, checks 235 and train_checks 250. Training
-kept preset 0 in both modes at every corner, because preset 0 has the smallest
-count everywhere in that table, and the tie case kept preset 1. The late
-case took 4361 word clocks for four presets, stale 3071 and a normal short
-training 1511. The bench printed cpu_s 262.5, most of it in the three
-zq_sweep runs.
+The logic bench of the clean-clone run of ``.ci/run``, with the committed
+``model/presets.json`` and ``model/train_counts.json`` and the transistor
+calibration figures of zq_sweep at tt, slow and fast, gave failures 0, checks
+235 and train_checks 250. Training kept preset 0 in both modes at every
+corner, because preset 0 has the smallest count everywhere in that table (at
+fast the two long presets tie at 1 and the lower index is kept), and the tie
+case kept preset 1. The bench printed cpu_s 275.7, most of it in the three
+zq_sweep runs. An earlier run on the first tables (one long preset and four
+short ones) gave the same failures and checks.
 
 ``tests/faults/logic_pullup_polarity.patch`` is a planted logic fault: the
 pull-up search takes cal_out with the pull-down polarity. The logic bench
@@ -705,9 +705,10 @@ counts failures on it. ``tests/faults/tx_train_largest_count.patch`` is the
 other: tx_train keeps the largest count in place of the smallest. With the
 stand-in tables it fails every case that ends in a pick (the six corner
 cases, late, stale, fail_edge, tie, restart and before_ready), 36 checks in
-all. With the committed presets and the first count table (one long preset)
-it fails the three short corner cases, late, stale, fail_edge, tie and
-restart, 25 failures in all. Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
+all. With the committed presets and count table it fails the corner cases
+of the tt and slow long tables and of every short table, late, stale,
+fail_edge, tie and restart, 36 failures in all in the fault check of the
+clean-clone run (the fast long table ties, so its pick does not change). Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
 run's output (garbled, unknown or missing lines raise), the parameter checks
 and the codes against a search computed in Python, and runs trained_codes on hand-made count
 lists over the stand-in presets (the smallest count in several orders, a tie, every count
@@ -890,7 +891,9 @@ without the 5 % derates make the bench exit non-zero with no figure printed.
 
 These are the figures of the logic with tx_train and the preset tables of the
 first ``model/presets.json`` (794 flip-flops, 775 of them on the word
-clock). The worst setup path at slow runs from the divider to ``calck.armed``
+clock). With the committed tables the flow of the clean-clone run gave 0
+violations and slacks of 0.16 and 0.30 ns (setup and hold at slow) and 0.75
+and 0.09 ns (fast), and took 29.5 minutes of wall time beside the lanes. The worst setup path at slow runs from the divider to ``calck.armed``
 through the divider's own buffer, and at fast from cal_out to tx_zcal's zpu.
 The word clock reaches its registers about 2 ns after ck312 at slow through a
 tree of 171 buffers, so the line word is registered on the word clock ahead of
