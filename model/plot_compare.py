@@ -77,8 +77,8 @@ def plot(found, run, corner, path):
             axis.tick_params(labelsize=7)
             axis.grid(alpha=0.3)
             axis.set_xlim(-reach, reach)
-    figure.suptitle(f"T/2 against T-spaced codes, {corner} corner, tap edges of the run of signoff sim "
-                    f"signoff/orcfirdriver.toml model --corner {corner} --out {run}\n"
+    figure.suptitle(f"T/2 against T-spaced codes, {corner} corner, tap edges of the model bench run in\n"
+                    f"{run}\n"
                     "model: peak distortion over every bit pattern on transistor sst_driver edges, "
                     "aggressors at their worst phase;\nrate estimated with 1 ps rms TX and 1 ps rms "
                     "clock random jitter (python3 -m model.plot_compare)", fontsize=7)
