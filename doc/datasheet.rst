@@ -419,8 +419,8 @@ Figures
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(44.1 minutes of wall time on 8 cores, SIGNOFF PASS for both configurations), whose ``signoff run`` runs every
-bench of both configurations at tt, slow and fast. The channel bench, the logic bench and the flow run once,
+(43.4 minutes of wall time on 8 cores, SIGNOFF PASS for all three configurations), whose ``signoff run`` runs every
+bench of the slice's configuration at tt, slow and fast, and the trained lane at slow in a configuration of its own. The channel bench, the logic bench and the flow run once,
 and the mismatch rows run over 8 fixed-seed samples at tt. The long lane
 compares the model with its own far end only at slow, where that row is
 judged, because the model's tap edges add about three minutes to a lane run,
@@ -1004,14 +1004,16 @@ Open items
 ----------
 
 Every row of the specification and every row of the project's own is met in
-the run above, and both configurations end SIGNOFF PASS. Two figures of the
+the run above, and all three configurations end SIGNOFF PASS. Two figures of the
 project's own stand in the pending list, and the model's two stretch rows are
 missed:
 
-- The long lane costs 784 to 881 CPU seconds for 169 bits (4.6 to 5.2 a
+- The long lane costs 732 to 824 CPU seconds for 169 bits (4.3 to 4.9 a
   bit) in the run above, with all 8 cores loaded, against the 720 (4 a bit
   over 180) that the design review set. Run alone at slow, with other
   simulations on the machine, it took 717 CPU seconds (design notes, lane).
-- The whole CI run takes 44.1 minutes against its 30-minute aim (design
+- The whole CI run takes 43.4 minutes against its 30-minute aim (design
   notes, sign-off time, with the run's timeline).
 - Both stretch rows of the model.
+- In short mode train_fail cannot be set, because the failing count is the
+  whole 4096-bit window (Training, above).

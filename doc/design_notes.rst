@@ -1403,6 +1403,48 @@ Whole CI after the lane's cost (clean clone)
    logic benches), without the lanes' set-up and model steps, the zcal bench, the flow and the
    tests, while 8 cores give about 7900 CPU-s in the 16.5 minutes left after build and faults.
 
+Whole CI with training (clean clone)
+   One run of ``.ci/run`` on a clean clone (empty HOME, CI=true, the shared folder beside it read
+   only) exited 0 after 43.4 minutes on 8 cores, with nothing else on the machine. All three
+   configurations ended SIGNOFF PASS, and ``make test`` (631 tests) took 7.7 minutes beside the
+   sign-off. The slice's spec check took 2138 s and its four faults 456 s. Its runs, in minutes
+   from the start of ``.ci/run``, with the CPU seconds that each bench prints (a lane's figure
+   is its transient alone):
+
+   ======================  =====  =====  =====  ======
+   run                     start  end    wall   cpu_s
+   ======================  =====  =====  =====  ======
+   lane_trained slow       0.2    19.0   18.8   753
+   lane tt                 3.5    25.3   21.9   749
+   lane slow               3.5    26.1   22.7   732
+   lane fast               3.5    27.9   24.4   824
+   lane_short tt, slow     3.5    19.1   15.6   588, 570
+   lane_short fast         3.5    20.5   17.0   628
+   flow                    3.5    31.1   27.6
+   driver tt               3.5    13.0   9.5    898
+   driver slow             13.0   21.9   8.9    844
+   driver fast             19.0   30.3   11.3   898
+   model tt                19.1   31.6   12.4   848
+   model slow, fast        20.5   26.2   4.3    488, 418
+   zcal, 3 corners         24.9   28.0   2.5
+   zcal, 8 samples at tt   26.2   31.1   1.9
+   clock, 3 corners        29.6   35.8   5.5    287 to 316
+   logic                   30.5   31.7   1.2    237
+   faults (four)           35.8   43.4   7.6
+   ======================  =====  =====  =====  ======
+
+   The trained lane's configuration needs no set-up of signoff's own beyond its one bench, so it
+   starts 3.3 minutes before the slice's runs. The long lanes at tt and fast no longer run the
+   model's tap edges after their transient (the agreement row is judged at slow alone), the two
+   comparator searches of every calibration run side by side, and every tap's edges are
+   simulated at once, so the model fault ran its three corners in 7.5 minutes against 9.7. The
+   flow of the logic with the preset tables (794 flip-flops against 206) now takes 27.6 minutes
+   with its two threads under load and ends after the lanes. The CPU time of the spec check is
+   the limit. The runs add up to about 16000 CPU-s (the printed figures, the lanes' set-up and
+   agreement steps, the zcal bench, the flow at about 2000 CPU-s and the tests, which are
+   estimates where a run prints no figure), while 8 cores give about 15500 CPU-s in the 32
+   minutes between the set-up and the faults. The 30-minute aim stays unmet.
+
 Out-of-reach records written as text
    Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
    Cause: out_of_reach names the files that record the three attempts, not the attempts themselves.

@@ -313,7 +313,7 @@ Findings
      - high
      - The locked rows list the lanes first, then the flow, then the short
        benches. Each planted fault aims at the cheapest row that catches it.
-     - the clean-clone CI run (44.1 minutes, against 82.7 before) and its
+     - the clean-clone CI run (43.4 minutes with the trained lane and training, against 82.7 before) and its
        timeline in the design notes (sign-off time); the 30-minute aim is
        pending (``ci_wall_time``).
    * - D4
@@ -324,7 +324,7 @@ Findings
        every section's inductance, with the model's S21 built from the
        same file and the skin term refitted.
      - channel rows and channel_ladder_pulse (1.91 % long, 1.05 % short);
-       the lane's cpu_s at every corner (784 to 881 for 169 bits in the
+       the lane's cpu_s at every corner (732 to 824 for 169 bits in the
        clean-clone run, against 1655 to 1767 for 180 bits before).
    * - D5
      - The comparator's 3-sigma offset band was -8.5 to +6.3 mV against

@@ -519,9 +519,10 @@ rows hold with them. Duty and tap timing of the pad edges, as the model reads th
 and 3 ps in long mode at slow.
 
 ``doc/plots/bathtub_long_slow.png`` is from one run of ``make bathtub`` (``python3 -m
-model.plot_bathtub --corner slow``) with the sets stored before tap_main was drawn (+2, -12,
-51, 0, -19 long). It gave the same cursor less ISI (157.3 mVppd), eye (37.5 mVppd) and timing
-margin (0.268 UI) as the model bench at slow did then.
+model.plot_bathtub --corner slow``) with the stored sets, its tap edges simulated with the
+extracted tap_main (``SIGNOFF_NETLIST`` set to the netlist that ``make codes`` writes,
+``build/codes/cells.spice``). It gave the same cursor less ISI (132.8 mVppd), eye (24.8 mVppd)
+and timing margin (0.232 UI) as the model bench of the clean-clone run at slow.
 
 ``make plots`` (``python3 -m model.plot_sweep``) writes ``doc/plots/tau2_sweep.png`` (S against
 tau2 for both sets on both channels, with the chosen set marked) from tap edges simulated at tt
@@ -542,25 +543,25 @@ UI, that gives the smallest eye.
      - eye, no crosstalk (mVppd)
      - eye, both aggressors (mVppd)
    * - long
-     - 4.51
-     - 3.59
-     - -0.050
-     - +2, -12, 51, -1, -18
-     - 164.8
-     - 39.7
-   * - short
-     - 1.28
-     - 1.23
+     - 4.85 (4.45 at -0.450 UI does not fit the ranges)
+     - 3.68
      - -0.100
-     - 0, 0, 73, -1, -10
-     - 693.8
-     - 562.3
+     - -2, -6, 52, -15, -9
+     - 129.7
+     - 16.5
+   * - short
+     - 1.32
+     - 1.20
+     - +0.088
+     - -1, 0, 72, -6, -5
+     - 622.3
+     - 504.8
 
-The long solve gives the other set of the cycle that ``make codes`` met (post1 -1, post2 -18),
-since the plot solves once on the stored set. The half-baud set needs a larger S than the
-T-spaced set on both channels because its target also holds the edge samples. This plot and
-its table were made while the T-spaced set still took main's pulse at all five places, before
-each driver tap stood in for the T-spaced tap of its place.
+The figures are from one run of ``make plots`` with the tap edges simulated with the extracted
+tap_main (``SIGNOFF_NETLIST`` set to ``build/codes/cells.spice``), and the solve gives back the
+stored sets. The half-baud set needs a larger S than the T-spaced set on both channels because
+its target also holds the edge samples. Each driver tap stands in for the T-spaced tap of its
+place.
 
 Training presets
 ----------------

@@ -128,7 +128,7 @@ hand. The register map and the sequencer are in `doc/logic.rst`.
 `doc/datasheet.rst` holds every figure with its limit, its value at each
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
-below come from the same run, one `.ci/run` on a clean clone (47.1 minutes
+below come from the same run, one `.ci/run` on a clean clone (43.4 minutes
 on 8 cores, SIGNOFF PASS for all three configurations), whose `signoff run` runs
 every bench of the three configurations at its corners.
 Transistor figures of the slice use the schematic leaves and the extracted
@@ -171,9 +171,9 @@ their worst phase (24.8 against 73.6 mVppd) and 0.10 UI less timing margin
 leaves less cursor above the crosstalk. On the short channel both sets
 leave over 500 mVppd. Training keeps preset 0 in both modes at every
 corner. Two figures of the project's own stand in `signoff/pending`: the
-long transistor lane costs 780 to 842 CPU-s for 169 bits (4.6 to 5.0 a bit)
+long transistor lane costs 732 to 824 CPU-s for 169 bits (4.3 to 4.9 a bit)
 with all 8 cores loaded, against the 4 a bit that the design review set,
-and the whole of CI takes 47.1 minutes against its 30-minute aim (design
+and the whole of CI takes 43.4 minutes against its 30-minute aim (design
 notes, lane and sign-off time). The slice has 1966 MOSFETs, as the lane counts them.
 
 The trim that tx_logic finds at each corner (zcal bench, on the
@@ -208,8 +208,10 @@ Plots in `doc/plots`: `channel_loss.png` (model, from the channel files),
 `make plots`), `bathtub_long_slow.png` (model, peak distortion over every
 bit pattern on transistor tap edges at slow, made by `make bathtub`),
 `t2_against_t_slow.png` (model, peak distortion, the T/2 and T-spaced sets
-on both channels from the tap edges of one model run at slow, made by
-`make compare`),
+on both channels from the tap edges of the clean-clone run's model bench at
+slow, made by `make compare`), `train_counts.png` (model, each preset's
+expected count over the 4096-bit window at each corner, from
+`model/train_counts.json`, made by `make counts_plot`),
 `lane_eye_tt.png` and `lane_eye_slow.png` (long-channel transistor lane
 with the extracted tap_main, 128 bits compared of 169 simulated) and
 `lane_short_eye_slow.png` (short-channel lane, 128 of 156), made by
@@ -228,11 +230,15 @@ make test
 ```
 
 `make test` is the test command. `make codes` solves the register values of
-both modes at the typical corner on transistor tap edges simulated with each
-mode's stored set applied, repeats with the new sets until each mode settles
-(three rounds at most), writes `model/codes.json` and regenerates
-`rtl/tx_codes.svh`, the reset values of tx_regs (both generated files,
-committed with their generators). `make crossings` runs each block's
+both modes at the typical corner on transistor tap edges simulated with the
+extracted tap_main and each mode's stored set applied, repeats with the new
+sets until each mode settles (three rounds at most), writes
+`model/codes.json` and regenerates `rtl/tx_codes.svh`, the reset values of
+tx_regs (both generated files, committed with their generators). After it,
+`make presets` writes the preset table `model/presets.json` (and, through
+`make rtl_codes`, `rtl/tx_presets.svh`), `make counts` runs the model bench
+at the three corners and writes `model/train_counts.json`, and
+`make counts_plot` draws `doc/plots/train_counts.png`. `make crossings` runs each block's
 shortest bench at the four corner crossings (`doc/crossings.rst`),
 `make clk_buf_mismatch` and `make cmp_offset_mismatch` run the clock
 buffer's crossing and the comparator's offset over 64 fixed-seed mismatch
@@ -240,7 +246,7 @@ samples (results in the design notes), `make bathtub`, `make compare` and `make 
 remake the model's plots, `make flow` runs
 the logic's OpenROAD flow into `build/flow`, and `make signoff` runs the
 whole sign-off of the slice, as CI does (`.ci/run`, which also runs the
-tests and the drawn block's configuration beside it).
+tests, the trained lane's and the drawn block's configurations beside it).
 
 The project needs these tools on the PATH: ngspice (45), Icarus Verilog,
 Yosys, OpenROAD with its flow in `$FLOW_HOME`, KLayout (and its Python
