@@ -88,7 +88,7 @@ def compile_bench(folder, bench, name):
     if image.exists():
         image.unlink()
     sources = [str(ROOT / source) for source in RTL + MODEL + bench]
-    includes = [argument for folder in [*INCLUDE_DIRS, ROOT / "rtl"] for argument in ("-I", str(folder))]
+    includes = [argument for folder in [*INCLUDE_DIRS, ROOT / "rtl", ROOT / "tb"] for argument in ("-I", str(folder))]
     done = subprocess.run(["iverilog", "-g2012", *includes, "-o", str(image), *sources],
                           capture_output=True, text=True)
     (folder / f"{name}_iverilog.log").write_text(done.stdout + done.stderr)
