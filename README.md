@@ -27,6 +27,7 @@ word[15:0] @156.25M -> tx_logic (tx_prbs, tx_gearbox 16:8) -> d[7:0] @312.5 Mb/s
 clk_buf x4 (cki, ckib, ckq, ckqb) feed the retimer; two more inside ser_8to2
 
 tx_logic (tx_regs, tx_zcal, tx_seq) -> tap codes, zpu[5:0], zpd[5:0], oe, cal_en, cal_pu, cal_ck
+tx_logic (tx_train, preset tables in tx_regs) <-> far end: bc_req out, bc_valid and bc_count[15:0] in
   zq_replica (21 units, zqd pulled down, zqu pulled up) -> zq_sel <- zq_vref (vdd/4, 3 vdd/4)
   zq_sel -> zq_cmp (NMOS and PMOS integrating preamplifiers, StrongARM) -> cal_out, cal_valid -> tx_zcal
   board: 600 Ohm from zqd to vdd, 600 Ohm from zqu to vss
