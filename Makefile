@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
+DRAWN := tap_main
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
         clk_buf_mismatch cmp_offset_mismatch presets counts counts_plot
@@ -24,7 +25,7 @@ $(GDS): layout/tap_main.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
 
 layout_plot: layout
-	$(PYTHON) -m layout.plot_tap_main
+	for cell in $(DRAWN); do $(PYTHON) -m layout.plot_layout $$cell || exit 1; done
 
 channels:
 	$(PYTHON) -m channel.ladder
@@ -46,8 +47,8 @@ model: build
 # Register values of both modes, solved on transistor pulses at the typical corner with the drawn
 # blocks as extracted
 codes: build
-	signoff extract $(CONFIG) tap_main
-	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes build/extracted/tap_main.spice
+	signoff extract $(CONFIG) $(DRAWN)
+	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes build/extracted
 	$(MAKE) rtl_codes
 
 # Reset values of tx_regs: the stored sets (rtl/tx_codes.svh, from model/codes.json) and the preset
@@ -59,8 +60,8 @@ rtl_codes:
 # Training presets of both modes, admitted on the model's window eye at tt, slow and fast with the
 # drawn blocks as extracted
 presets: build
-	signoff extract $(CONFIG) tap_main
-	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted/tap_main.spice
+	signoff extract $(CONFIG) $(DRAWN)
+	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted
 	@tail -1 build/presets.cpu | awk '{ printf "make presets: %.0f CPU-s\n", $$1 + $$2 }'
 
 # Back-channel count table from the model bench at every corner. The model runs fail while the

@@ -1,6 +1,7 @@
 orcfirdriver clk_buf: crossing of out and outb and duty of out, each buffer into its load in the slice
 .include "$ROOT/circuits/clk_buf.spice"
-.include "$ROOT/circuits/final_mux.spice"
+.include "$ROOT/circuits/tap_side.spice"
+.include "$ROOT/circuits/tap_post2.spice"
 .include "$ROOT/circuits/tap_main.spice"
 .include "$ROOT/circuits/rt_latch.spice"
 .include "$ROOT/circuits/ser_mux2.spice"
@@ -61,10 +62,10 @@ v625_high c625_high 0 pulse(0 {vdd} 1.585n 50p 50p 3.15n 6.4n)
 v312_low c312_low 0 pulse(0 {vdd} 4.315n 50p 50p 3.15n 6.4n)
 v312_high c312_high 0 pulse(0 {vdd} 2.715n 50p 50p 6.35n 12.8n)
 
-* I: PRE2 AND POST2 MUXES, MAIN
-xmux0 i_low i_high ci ci_n m0 m0b vdd vss final_mux
+* I: PRE2, POST2 AND MAIN
+xmux0 i_low i_high ci ci_n p0 n0 vdd vss tap_side
 xmux2 i_low ib_low ci ci_n p2 n2 vdd vss tap_main
-xmux4 ib_high ib_low ci ci_n m4 m4b vdd vss final_mux
+xmux4 ib_high ib_low ci ci_n p4 n4 vdd vss tap_post2
 xwci ci vss cparasitic c=30f $ 150 um spine along the latch row
 xwcin ci_n vss cparasitic c=30f
 
@@ -79,9 +80,9 @@ xo5 ib_high cib_n cib o5 o5b vdd vss rt_latch
 xwcib cib vss cparasitic c=30f
 xwcibn cib_n vss cparasitic c=30f
 
-* Q: PRE1 AND POST1 MUXES, TWO LATCHES
-xmux1 q_low q_high cq cq_n m1 m1b vdd vss final_mux
-xmux3 q_low q_high cq cq_n m3 m3b vdd vss final_mux
+* Q: PRE1, POST1, TWO LATCHES
+xmux1 q_low q_high cq cq_n p1 n1 vdd vss tap_side
+xmux3 q_low q_high cq cq_n p3 n3 vdd vss tap_side
 xe3 q_low cq cq_n e3 e3b vdd vss rt_latch
 xo2 qb_high cq cq_n o2 o2b vdd vss rt_latch
 xwcq cq vss cparasitic c=30f
@@ -109,14 +110,14 @@ xw312n c312_n vss cparasitic c=30f
 
 * OUTPUTS OF THE LOAD
 * Each carries its wire in the slice and the input of the stage after it.
-xwm0 m0 vss cparasitic c=6f $ 4 fF of wire and a predriver input
-xwm0b m0b vss cparasitic c=6f
-xwm1 m1 vss cparasitic c=6f
-xwm1b m1b vss cparasitic c=6f
-xwm3 m3 vss cparasitic c=6f
-xwm3b m3b vss cparasitic c=6f
-xwm4 m4 vss cparasitic c=8f $ the post2 predriver is twice as wide
-xwm4b m4b vss cparasitic c=8f
+xwp0 p0 vss cparasitic c=43f $ 20 fF of wire and the tap inputs of 15 units
+xwn0 n0 vss cparasitic c=43f
+xwp1 p1 vss cparasitic c=43f
+xwn1 n1 vss cparasitic c=43f
+xwp3 p3 vss cparasitic c=43f
+xwn3 n3 vss cparasitic c=43f
+xwp4 p4 vss cparasitic c=67f $ post2 has 31 units
+xwn4 n4 vss cparasitic c=67f
 xwp2 p2 vss cparasitic c=170f $ wire and the main inputs of every segment
 xwn2 n2 vss cparasitic c=170f
 xwe0 e0 vss cparasitic c=5f $ wire and the next latch

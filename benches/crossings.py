@@ -153,14 +153,14 @@ def retimer_rows(crossing, figures, settle):
         row("rt_latch", bench, crossing, "clock-to-q (ps)", figures["clock_to_q_ps"], info=True),
         row("sign_swap", bench, crossing, "errors, negated taps",
             sum(figures[f"{tap}_errors"] for tap in negative), high=0),
-        row("predrv_tap", bench, crossing, "errors, pre2 pre1 post1 post2",
+        row("tap_side", bench, crossing, "errors, pre2 pre1 post1 post2",
             sum(figures[f"{tap}_errors"] for tap in taps if tap != "main"), high=0),
         row("tap_main", bench, crossing, "errors, main", figures["main_errors"], high=0),
-        row("final_mux", bench, crossing, f"errors at five muxes, {figures['bits']} bits", figures["errors"],
+        row("tap_side", bench, crossing, f"errors at five taps, {figures['bits']} bits", figures["errors"],
             high=0),
-        row("final_mux", bench, crossing, "taps off their T/2 slot", figures["misplaced_taps"], high=0),
-        row("final_mux", bench, crossing, "tap delay spread (ps)", figures["tap_spread_ps"], info=True),
-        row("final_mux", bench, crossing, "output edge 20-80 % (ps)", figures["mux_edge_ps"],
+        row("tap_side", bench, crossing, "taps off their T/2 slot", figures["misplaced_taps"], high=0),
+        row("tap_side", bench, crossing, "tap delay spread (ps)", figures["tap_spread_ps"], info=True),
+        row("tap_side", bench, crossing, "mux split edge 20-80 % (ps)", figures["mux_edge_ps"],
             high=MUX_EDGE_LIMIT_PS),
     ]
     return rows
@@ -246,7 +246,7 @@ BENCHES = [
     ("impedance", "sst_unit", run_impedance),
     ("calibration", "zq_replica zq_vref zq_sel zq_cmp", run_calibration),
     ("ser_8to2", "ser_mux2", run_ser_8to2),
-    ("tap_retimer", "clk_buf rt_latch sign_swap final_mux predrv_tap tap_main", run_tap_retimer),
+    ("tap_retimer", "clk_buf rt_latch sign_swap tap_side tap_post2 tap_main", run_tap_retimer),
     ("driver", "pad_esd seg_select", run_driver),
 ]
 

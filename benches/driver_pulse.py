@@ -187,10 +187,8 @@ def deck(tap, applied, trim, kind, folder):
         if other == MAIN:
             lines.append(f"xmux2 {data} {clocks} p2 n2 vdd vss tap_main")
         else:
-            units = 31 if other == 4 else 15
-            lines += [f"xmux{other} {data} {clocks} m{other} mb{other} vdd vss final_mux",
-                      f"xwm{other} m{other} vss cparasitic c=4f", f"xwmb{other} mb{other} vss cparasitic c=4f",
-                      f"xpredriver{other} m{other} mb{other} p{other} n{other} vdd vss predrv_tap units={units}"]
+            cell = "tap_post2" if other == 4 else "tap_side"
+            lines.append(f"xmux{other} {data} {clocks} p{other} n{other} vdd vss {cell}")
         wire = 40 if other == MAIN else 20  # as in tap_retimer
         lines += [f"xwp{other} p{other} vss cparasitic c={wire}f", f"xwn{other} n{other} vss cparasitic c={wire}f"]
 

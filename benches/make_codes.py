@@ -55,7 +55,7 @@ def solve_rounds(folder, applied, trim, store, rounds=ROUNDS, solver=lane_bench.
 def store(solved, rounds, settled):
     stored = {
         "generated_by": "make codes (benches/make_codes.py): tau2 sweep at tt on transistor tap edges, "
-                        "extracted tap_main, simulated with the stored set of each mode applied, repeated with each new set until "
+                        "the drawn blocks as extracted, simulated with the stored set of each mode applied, repeated with each new set until "
                         "each mode gives back its set or a cycle (then the smaller S is kept)",
         "rounds": rounds,
         "settled": settled,
@@ -66,11 +66,15 @@ def store(solved, rounds, settled):
 
 
 def extracted_netlist(folder, extracted):
-    """Leaf cells with every drawn block as extracted from its layout and the rest as schematics."""
+    """Leaf cells with every drawn block as extracted from its layout (extracted/CELL.spice) and the
+    rest as schematics."""
     extracted = Path(extracted)
-    if not extracted.is_file():
-        raise SystemExit(f"missing {extracted}; run signoff extract")
-    lines = [f'.include "{extracted.resolve()}"']
+    lines = []
+    for cell in spice.DRAWN:
+        path = extracted / f"{cell}.spice"
+        if not path.is_file():
+            raise SystemExit(f"missing {path}; run signoff extract")
+        lines.append(f'.include "{path.resolve()}"')
     lines += [f'.include "{spice.ROOT / "circuits" / (leaf + ".spice")}"' for leaf in spice.LEAVES
               if leaf not in spice.DRAWN]
     path = Path(folder) / "cells.spice"
@@ -83,7 +87,7 @@ def main(argv):
     if spice.corner_name() != "tt":
         raise SystemExit("the register values are solved at the typical corner")
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m benches.make_codes EXTRACTED_NETLIST")
+        raise SystemExit("usage: python3 -m benches.make_codes EXTRACTED_FOLDER")
     folder = spice.ROOT / "build" / "codes"
 
     # The sets are solved on the drawn blocks as extracted.

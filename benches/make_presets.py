@@ -8,8 +8,8 @@ from benches import lane_bench, make_codes, slice_setup, spice
 from model import counts, edges, fir, presets
 
 FOLDER = spice.ROOT / "build" / "presets"
-GENERATED_BY = ("make presets (benches/make_presets.py): tt tau2 sweep on transistor tap edges with the extracted "
-                "tap_main and the stored set of each mode applied, presets admitted on the model's 4096-bit "
+GENERATED_BY = ("make presets (benches/make_presets.py): tt tau2 sweep on transistor tap edges with the drawn "
+                "blocks as extracted and the stored set of each mode applied, presets admitted on the model's 4096-bit "
                 "PRBS15 window eye with both aggressors at the bench phase at tt, slow and fast")
 
 
@@ -110,7 +110,7 @@ def save_windows(judges):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m benches.make_presets EXTRACTED_NETLIST")
+        raise SystemExit("usage: python3 -m benches.make_presets EXTRACTED_FOLDER")
     FOLDER.mkdir(parents=True, exist_ok=True)
     os.environ["SIGNOFF_NETLIST"] = str(make_codes.extracted_netlist(FOLDER, argv[1]))
     spice.require_extracted()

@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import sources, spice
 
-DATAPATH_LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "final_mux", "predrv_tap", "tap_main"]
+DATAPATH_LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "tap_side", "tap_post2", "tap_main"]
 
 # Every byte has even and odd bits that differ in at least two places, and no byte repeats, so a
 # swap of the streams, a lost pair or a shift by one byte shows up as errors.

@@ -26,7 +26,7 @@ CROSSINGS = {
     "fast_passives_slow": dict(process="ff", vdd=1.26, temp=-20, res="wcs", cap="wcs", hbt="wcs", dio="ff"),
 }
 
-LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "final_mux", "predrv_tap", "tap_main",
+LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "tap_side", "tap_post2", "tap_main",
           "code_bus", "seg_select", "sst_unit1", "sst_unit2", "sst_unit4", "sst_unit8", "sst_unit16", "pad_esd",
           "zq_replica", "zq_vref", "zq_sel", "zq_cmp"]
 

@@ -28,7 +28,7 @@ SETTLED = 30e-12
 
 # Latches whose clock-to-q is measured, with their input and their clock net.
 TIMED_LATCHES = {"e1": ("e0", "cqb"), "e2": ("e1", "cib_n"), "o1": ("o0", "cib_n"), "o2": ("o1", "cq")}
-MUX_OUTPUTS = ("m0", "m0b", "m1", "m1b", "m3", "m3b", "m4", "m4b")
+MUX_OUTPUTS = tuple(f"xm{tap}.{net}" for tap in (0, 1, 3, 4) for net in ("q", "qb"))  # inside tap_side and tap_post2
 CLOCKS = ("ci", "ci_n", "cib", "cib_n", "cq", "cqb")
 
 

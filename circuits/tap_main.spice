@@ -9,7 +9,7 @@
 * main's delay against the side taps, whose final muxes see the same clk_buf edges. The later
 * stages balance the rising and falling delays of each output.
 
-* The clock devices sit at the supplies for the reason given in final_mux.
+* The clock devices sit at the supplies for the reason given in tap_side.
 
 * DE WHILE CK HIGH
 xepd y de eh vdd sg13_lv_pmos w=1.78u l=0.13u ng=2 $ puts main's pad edges at the side taps' mean

@@ -6,7 +6,7 @@ from benches import spice
 
 DECK = spice.ROOT / "benches" / "clk_buf.sp"
 CASES = spice.ROOT / "tests" / "cases"
-LOADS = ("final_mux", "tap_main", "rt_latch", "ser_mux2")
+LOADS = ("tap_side", "tap_post2", "tap_main", "rt_latch", "ser_mux2")
 BUFFERS = ("i", "ib", "q", "qb", "625", "312")
 EDGE = 50e-12  # of the bench's clock sources, 0 to 100 %
 

@@ -13,9 +13,9 @@ SCHEMATIC = """.subckt tap_main de do ck ckb outp outn vdd vss
 xepd y de eh vdd sg13_lv_pmos w=4.8u l=0.13u
 .ends
 """
-OTHER = """* final_mux, extracted by Magic
-.subckt final_mux de do ck ckb q qb vdd vss
-.ends final_mux
+OTHER = """* sign_swap, extracted by Magic
+.subckt sign_swap d db s q vdd vss
+.ends sign_swap
 """
 
 
@@ -26,7 +26,7 @@ def write(tmp_path, name, text):
 
 
 def test_extracted_cell_is_found():
-    assert spice.extracted_cells("* The cells of bench lane\n" + EXTRACTED + SCHEMATIC.replace("tap_main", "final_mux")) == {"tap_main"}
+    assert spice.extracted_cells("* The cells of bench lane\n" + EXTRACTED + SCHEMATIC.replace("tap_main", "sign_swap")) == {"tap_main"}
 
 
 def test_schematic_alone_is_not_extracted():
@@ -34,13 +34,13 @@ def test_schematic_alone_is_not_extracted():
 
 
 def test_comment_of_another_cell_does_not_count():
-    mislabelled = OTHER.replace(".subckt final_mux", ".subckt tap_main")
+    mislabelled = OTHER.replace(".subckt sign_swap", ".subckt tap_main")
     assert spice.extracted_cells(mislabelled) == set()
 
 
 def test_netlist_with_extracted_block_passes(tmp_path):
     path = write(tmp_path, "cells.spice", "* The cells of bench lane\n" + EXTRACTED + OTHER)
-    assert spice.require_extracted(["tap_main"], path) == ["final_mux", "tap_main"]
+    assert spice.require_extracted(["tap_main"], path) == ["sign_swap", "tap_main"]
 
 
 def test_netlist_with_schematic_block_fails(tmp_path):
@@ -51,7 +51,7 @@ def test_netlist_with_schematic_block_fails(tmp_path):
 
 def test_included_extraction_is_followed(tmp_path):
     write(tmp_path, "tap_main.spice", EXTRACTED)
-    path = write(tmp_path, "cells.spice", '.include "tap_main.spice"\n' + SCHEMATIC.replace("tap_main", "final_mux"))
+    path = write(tmp_path, "cells.spice", '.include "tap_main.spice"\n' + SCHEMATIC.replace("tap_main", "sign_swap"))
     assert spice.require_extracted(["tap_main"], path) == ["tap_main"]
 
 
@@ -69,3 +69,17 @@ def test_missing_or_empty_netlist_fails(tmp_path, monkeypatch):
         spice.require_extracted(["tap_main"], tmp_path / "none.spice")
     with pytest.raises(spice.SimulationError, match="no extracted"):
         spice.require_extracted(["tap_main"], write(tmp_path, "empty.spice", ""))
+
+
+# DRAWN BLOCKS
+def test_drawn_blocks_agree_across_makefile_and_slice():
+    import re
+    import tomllib
+
+    makefile = (spice.ROOT / "Makefile").read_text()
+    listed = re.search(r"(?m)^DRAWN := (.+)$", makefile).group(1).split()
+    config = tomllib.loads((spice.ROOT / "signoff" / "orcfirdriver.toml").read_text())
+    laid_out = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    assert sorted(listed) == sorted(spice.DRAWN) == sorted(laid_out)
+    for cell in spice.DRAWN:
+        assert cell in config["library"]["cells"]

@@ -33,15 +33,11 @@ xs4o o5 o5b post2_s t4o vdd vss sign_swap
 * FINAL MUXES AND PREDRIVERS
 * Taps 2 and 3 pass their odd latch in the high half of their clock. A further T is even and odd
 * swapped and half a clock period added, which keeps every tap T/2 after the one before.
-xm0 t0e t0o ci ci_n m0 m0b vdd vss final_mux
-xd0 m0 m0b p0 n0 vdd vss predrv_tap units=15
-xm1 t1e t1o cq cq_n m1 m1b vdd vss final_mux
-xd1 m1 m1b p1 n1 vdd vss predrv_tap units=15
+xm0 t0e t0o ci ci_n p0 n0 vdd vss tap_side
+xm1 t1e t1o cq cq_n p1 n1 vdd vss tap_side
 xm2 o3 e2 ci ci_n p2 n2 vdd vss tap_main
-xm3 t3o t3e cq cq_n m3 m3b vdd vss final_mux
-xd3 m3 m3b p3 n3 vdd vss predrv_tap units=15
-xm4 t4e t4o ci ci_n m4 m4b vdd vss final_mux
-xd4 m4 m4b p4 n4 vdd vss predrv_tap units=31
+xm3 t3o t3e cq cq_n p3 n3 vdd vss tap_side
+xm4 t4e t4o ci ci_n p4 n4 vdd vss tap_post2
 
 * WIRE, CLOCKS
 xwci ci vss cparasitic c=30f $ 150 um spines along the latch row
@@ -75,16 +71,6 @@ xwt3e t3e vss cparasitic c=2f
 xwt3o t3o vss cparasitic c=2f
 xwt4e t4e vss cparasitic c=2f
 xwt4o t4o vss cparasitic c=2f
-
-* WIRE, PREDRIVER INPUTS
-xwm0 m0 vss cparasitic c=4f $ 20 um from mux to predriver
-xwm0b m0b vss cparasitic c=4f
-xwm1 m1 vss cparasitic c=4f
-xwm1b m1b vss cparasitic c=4f
-xwm3 m3 vss cparasitic c=4f
-xwm3b m3b vss cparasitic c=4f
-xwm4 m4 vss cparasitic c=4f
-xwm4b m4b vss cparasitic c=4f
 
 * WIRE, TO THE DRIVER
 xwp0 p0 vss cparasitic c=20f $ 100 um to the segments of one tap

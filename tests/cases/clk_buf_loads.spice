@@ -1,4 +1,9 @@
-.subckt final_mux de do ck ckb q qb vdd vss
+.subckt tap_side de do ck ckb outp outn vdd vss
+cck ck vss 8f
+cckb ckb vss 8f
+.ends
+
+.subckt tap_post2 de do ck ckb outp outn vdd vss
 cck ck vss 8f
 cckb ckb vss 8f
 .ends

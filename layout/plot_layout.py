@@ -7,8 +7,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
-GDS = "build/gds/tap_main.gds"
-PNG = "doc/plots/tap_main_layout.png"
 
 # layer, colour, opacity, name in the legend
 LAYERS = [
@@ -22,7 +20,9 @@ LAYERS = [
 ]
 
 
-def main(gds=GDS, png=PNG):
+def main(cell):
+    gds = f"build/gds/{cell}.gds"
+    png = f"doc/plots/{cell}_layout.png"
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -59,4 +59,6 @@ def main(gds=GDS, png=PNG):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 -m layout.plot_layout CELL")
+    main(sys.argv[1])
