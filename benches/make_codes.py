@@ -57,6 +57,7 @@ def store(solved, rounds, settled):
         "generated_by": "make codes (benches/make_codes.py): tau2 sweep at tt on transistor tap edges, "
                         "the drawn blocks as extracted, simulated with the stored set of each mode applied, repeated with each new set until "
                         "each mode gives back its set or a cycle (then the smaller S is kept)",
+        "drawn_sources_sha256": spice.drawn_digest(),
         "rounds": rounds,
         "settled": settled,
         "long_mode": solved["long"],

@@ -125,7 +125,8 @@ def main(argv):
     victim, aggressors = counts.window_patterns()
 
     # ADMISSION ON THE TT SWEEP
-    table = {"generated_by": GENERATED_BY, "window_bits": counts.WINDOW_BITS, "noise_mv_rms": counts.NOISE_MV_RMS}
+    table = {"generated_by": GENERATED_BY, "drawn_sources_sha256": spice.drawn_digest(),
+             "window_bits": counts.WINDOW_BITS, "noise_mv_rms": counts.NOISE_MV_RMS}
     judges, admitted = {}, {}
     for mode in lane_bench.MODES:
         far = contexts["tt"][mode]["far"]

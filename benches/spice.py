@@ -158,6 +158,28 @@ DRAWN = ["tap_main"]
 EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by [^\n]*\n(?:(?:\*|\.global)[^\n]*\n|\s*\n)*\.subckt\s+(\S+)", re.M | re.I)
 
 
+def drawn_sources(root=None):
+    """Files that make the drawn blocks: their schematics and the drawing scripts."""
+    root = Path(root) if root else ROOT
+    files = [root / "circuits" / f"{cell}.spice" for cell in DRAWN]
+    files += sorted(path for path in (root / "layout").glob("*.py")
+                    if path.name not in ("__init__.py", "plot_layout.py"))
+    return files
+
+
+def drawn_digest(root=None):
+    """SHA-256 of the drawn blocks' sources, which the stored codes and presets were solved on."""
+    import hashlib
+
+    root = Path(root) if root else ROOT
+    digest = hashlib.sha256()
+    for path in drawn_sources(root):
+        if not path.is_file():
+            raise SimulationError(f"missing source of a drawn block {path}")
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def extracted_cells(text):
     """Names of the subcircuits in a netlist text that come from an extracted layout."""
     return {cell for label, cell in EXTRACTED.findall(text) if label == cell}

@@ -79,7 +79,9 @@ Results
 The figures are from the schematic after the tap-timing repairs and with the calibration blocks,
 from one run of ``make crossings``, whose ngspice runs took 1756 CPU seconds for all four
 crossings. Every judged figure passes at every crossing (0 of 100 fail). Rows marked info carry
-no limit of their own.
+no limit of their own. The run came before the side taps' final mux and predriver (then the
+leaves final_mux and predrv_tap) became the drawn leaves tap_side and tap_post2, so the table keeps
+the old names. It was not run again after that change.
 
 .. list-table::
    :header-rows: 1

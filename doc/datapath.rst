@@ -86,9 +86,10 @@ not depend on the data path ahead of the mux.
 The final mux is two clocked inverters with the clock devices at the supplies and the data devices
 at the output, so a select edge does not depend on the level an inner node kept from an earlier
 bit, then an inverter for q and one more for qb. The one-inverter skew between q and qb is the same on both edges, so it
-shifts the differential crossing by half of it and adds no duty error. predrv_tap is two
-inverters per leg, both stages in proportion to the units the tap can drive (parameter units, 15
-or 31). tap_main holds the main final mux and predriver, sized so its delay matches the other taps.
+shifts the differential crossing by half of it and adds no duty error. The predriver is two
+inverters per leg, both stages in proportion to the units the tap can drive. Each tap's final mux
+and predriver form one drawn leaf: tap_side for pre2, pre1 and post1 (15 units), tap_post2 for
+post2 (31 units) and tap_main for main, sized so its delay matches the side taps.
 
 clk_buf makes out through an always-on pass gate and two inverters and outb through three
 inverters, so both paths have three stages. A latch of cross-coupled inverters between the two
@@ -155,14 +156,14 @@ Ports
      - d db sign q vdd vss
      - 6
      - q = db when sign is set, else d
-   * - final_mux
-     - de do ck ckb q qb vdd vss
-     - 12
-     - de while ck is high, do while low
-   * - predrv_tap
-     - in inb outp outn vdd vss
-     - 8
-     - outp follows in, outn follows inb
+   * - tap_side
+     - de do ck ckb outp outn vdd vss
+     - 20
+     - final mux and predriver of pre2, pre1 and post1
+   * - tap_post2
+     - de do ck ckb outp outn vdd vss
+     - 20
+     - final mux and predriver of post2
    * - tap_main
      - de do ck ckb outp outn vdd vss
      - 20
@@ -200,8 +201,9 @@ given).
 Results
 -------
 
-These figures were taken with the first clk_buf (pass gate and one inverter for outb) and were
-not taken again after it was replaced.
+These figures were taken with the first clk_buf (pass gate and one inverter for outb), and with
+the side taps' mux and predriver as separate schematic leaves (final_mux, predrv_tap). They were
+not taken again after either change.
 
 ``python3 -m benches.tap_retimer`` drives three bytes through the clock and data sources,
 ser_8to2 and tap_retimer into the sst_driver, with pads through 50 Ohm to vdd/2 and the trim at

@@ -15,7 +15,10 @@ clean-clone run were read once more (D1 to D6), and the plan's changed parts
 preamplifier, training, more drawn blocks) by one reader who had no part in
 them (T1 to T5). The training mode as built (presets, the count model, tx_train,
 the trained lane) was read by one more reader with only the specification and
-that part of the plan (K1 to K5).
+that part of the plan (K1 to K5). The plan to draw the rest of the tap timing
+path (the side taps' mux and predriver as the leaves tap_side and tap_post2,
+and clk_buf) was read by one more reader with only the specification and that
+part of the plan (G1 to G5).
 
 Each finding below states the case that fails, how much it matters, what the
 design does about it, and the test or run that covers it. A cover marked
@@ -434,3 +437,54 @@ Findings
      - logic bench cases stale, late, silent, stops_answering, mode_change
        and restart, with a level-style far end (300-clock answer,
        80-clock release).
+   * - G1
+     - tap_skew and the block benches time the taps only at the stored
+       sets, so a tap stored at 0 has no pad edge to time, and the full
+       code, where every segment follows the tap, is timed nowhere.
+     - medium
+     - A tap stored at 0 keeps its 1-unit segment (taken from main), so it
+       is timed like any other. The side-tap block bench loads each cell
+       with every segment of its tap selected (15 or 31 units), which does
+       not depend on the stored sets.
+     - tap_skew and pulse_width_error (the zero-tap rule in the driver
+       bench); tap_side_edge and tap_side_duty (signoff/tap_side.toml).
+   * - G2
+     - Sizing the side taps to the pad edges of their single-finger
+       schematics misses the shift that the extracted clk_buf gives the I
+       and Q select clocks, whose loads differ.
+     - medium
+     - The side taps are sized against the driver bench's tap timing, in
+       which the I and Q buffers carry their own muxes, latches and wire,
+       and the rows are judged with all four blocks extracted.
+     - tap_skew and pulse_width_error at tt, slow and fast with tap_main,
+       tap_side, tap_post2 and clk_buf extracted.
+   * - G3
+     - A netlist that holds every drawn cell passes the lane's check even
+       when post2 is wired to the 15-unit cell, which moves post2 by a few
+       ps, under the 10 ps limit.
+     - low
+     - Tests read the retimer level, the clock levels and the driver
+       bench's deck and require tap_main at main, tap_side at pre2, pre1
+       and post1, tap_post2 at post2, and clk_buf at all six buffers. The
+       lane and model benches refuse a netlist that lacks any extracted
+       drawn cell.
+     - ``tests/test_drawn_sources.py``; ``tests/test_drawn_netlist.py``.
+   * - G4
+     - A circuit fault planted in the schematic of a drawn block no longer
+       reaches the slice, which simulates the extraction.
+     - low
+     - No circuit fault sits in a drawn block: seg_select and zq_vref stay
+       schematics, and the model fault (seg_select) still moves
+       short_eye_model. Each drawing script gets its own layout slip.
+     - the [[fault]] entries of signoff/orcfirdriver.toml,
+       signoff/tap_side.toml and signoff/clk_buf.toml.
+   * - G5
+     - After a drawing script or a drawn schematic changes, the stored
+       codes and presets stay as they were, and nothing says they are
+       stale.
+     - medium
+     - ``make codes`` and ``make presets`` store a SHA-256 of the drawn
+       blocks' schematics and drawing scripts, and a test compares it with
+       the files as they are. The count tables are held by
+       train_counts_current.
+     - ``tests/test_drawn_sources.py``; train_counts_current.

@@ -175,12 +175,12 @@ of seg_select, and the unit. The design rests on four points:
 - A 1-unit segment carries more gate than its weight (minimum-width trim switches) and reaches the
   pad later through its long trim resistors. The gate driver of each weight is sized so that the
   five weights cross at the pad within 3 ps of each other at every corner.
-- The clocked devices of the final mux and tap_main sit at the supplies. With them at y, a node
+- The clocked devices of every final mux sit at the supplies. With them at y, a node
   inside a stack kept an earlier bit and was dumped onto y at the select edge, which moved the edge
   with the data history.
 
-predrv_tap follows units + 21 (20 fF of wire and the tap's segments), and its scale and the sizes of
-tap_main set main into the same slot as the side taps.
+The predrivers of tap_side and tap_post2 follow units + 21 (20 fF of wire and the tap's segments),
+and the sizes of tap_main set main into the same slot as the side taps.
 
 Ports
 -----

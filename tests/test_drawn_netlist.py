@@ -72,14 +72,16 @@ def test_missing_or_empty_netlist_fails(tmp_path, monkeypatch):
 
 
 # DRAWN BLOCKS
-def test_drawn_blocks_agree_across_makefile_and_slice():
+def test_drawn_blocks_agree_across_makefile_and_slice_configurations():
     import re
     import tomllib
 
     makefile = (spice.ROOT / "Makefile").read_text()
     listed = re.search(r"(?m)^DRAWN := (.+)$", makefile).group(1).split()
-    config = tomllib.loads((spice.ROOT / "signoff" / "orcfirdriver.toml").read_text())
-    laid_out = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    assert sorted(listed) == sorted(spice.DRAWN) == sorted(laid_out)
-    for cell in spice.DRAWN:
-        assert cell in config["library"]["cells"]
+    assert sorted(listed) == sorted(spice.DRAWN)
+    for name in ("orcfirdriver", "lane_trained"):
+        config = tomllib.loads((spice.ROOT / "signoff" / f"{name}.toml").read_text())
+        laid_out = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+        assert sorted(laid_out) == sorted(spice.DRAWN), name
+        for cell in spice.DRAWN:
+            assert cell in config["library"]["cells"], name

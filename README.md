@@ -21,8 +21,8 @@ impedance trim, which the slice calibrates itself against two off-chip
 ```
 word[15:0] @156.25M -> tx_logic (tx_prbs, tx_gearbox 16:8) -> d[7:0] @312.5 Mb/s
   -> sg13g2_buf_2 x8 -> ser_8to2 (ser_mux2 at 312.5 and 625 MHz) -> even, odd @1.25 Gb/s
-  -> tap_retimer (rt_latch on I, Ib, Q, Qb; sign_swap) -> final_mux / tap_main x5
-  -> predrv_tap -> sst_driver (code_bus, seg_select and sst_unit1..16 x18 pairs) -> pad_esd -> txp, txn
+  -> tap_retimer (rt_latch on I, Ib, Q, Qb; sign_swap) -> tap_side x3, tap_main, tap_post2
+  (final mux and predriver) -> sst_driver (code_bus, seg_select and sst_unit1..16 x18 pairs) -> pad_esd -> txp, txn
   -> coupled RLGC channel with two aggressor pairs -> 100 Ohm, 200 fF a side
 clk_buf x4 (cki, ckib, ckq, ckqb) feed the retimer; two more inside ser_8to2
 
