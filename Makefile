@@ -10,21 +10,26 @@ all: build
 # The built files are real targets, so a test run after the build leaves them untouched while
 # sign-off reads them.
 CHANNELS := build/channel/long.spice build/channel/short.spice
-GDS := build/gds/tap_main.gds
+GDS := build/gds/tap_main.gds build/gds/clk_buf.gds
+DRAWN := tap_main clk_buf
 
 build: $(CHANNELS) $(GDS)
 
-# Drawn tap_main, with the kit's PCells
+# Drawn tap_main and clk_buf, with the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/clk_buf.py
 
-$(GDS): layout/tap_main.py
+build/gds/tap_main.gds: layout/tap_main.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
 
+build/gds/clk_buf.gds: layout/clk_buf.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/clk_buf.py
+
 layout_plot: layout
-	$(PYTHON) -m layout.plot_tap_main
+	for cell in $(DRAWN); do $(PYTHON) -m layout.plot_layout $$cell || exit 1; done
 
 channels:
 	$(PYTHON) -m channel.ladder
