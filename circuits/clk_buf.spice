@@ -7,10 +7,10 @@
 * than the same width in fingers at the slow corner.
 
 * SPLIT
-x1p a1 in vdd vdd sg13_lv_pmos w=3.86u l=0.13u ng=3 $ 1.54 times the nmos, sets outb against out when in falls
+x1p a1 in vdd vdd sg13_lv_pmos w=3.96u l=0.13u ng=3 $ 1.58 times the nmos, sets outb against out when in falls, 3.86 before the drawn layout put outb 1.5 ps late at slow
 x1n a1 in vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ fanout of about 2.5 into the second stage
 xtn b1 vdd in vss sg13_lv_nmos w=2.26u l=0.13u ng=2 $ sets the pass gate's delay against the inverter's
-xtp b1 vss in vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 $ 1.1 times the nmos, sets outb against out when in rises
+xtp b1 vss in vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 $ 1.15 times the nmos, sets outb against out when in rises, 2.5 before the drawn layout put out 2 ps late at slow
 
 * SECOND STAGE
 x2ap a2 a1 vdd vdd sg13_lv_pmos w=10.44u l=0.13u ng=6 $ 1.74 times the nmos, equal rise and fall into the output stage

@@ -192,7 +192,7 @@ for side in (-1, 1):
 # PASS GATE (LEFT)
 # Always on: the pmos gate goes to vss and the nmos gate to vdd, each by a Metal3 column to its
 # rail. in is on strips 0 and 2 of both devices, b1 on strip 1.
-pass_p = Device("pmos", 1250, 2, -1, U_FIRST, Y_PMOS)
+pass_p = Device("pmos", 1300, 2, -1, U_FIRST, Y_PMOS)
 pass_n = Device("nmos", 1130, 2, -1, U_FIRST, Y_NMOS)
 in_top = pass_p.strap([0, 2], offset=270)
 b1_top = pass_p.strap([1], offset=-270)
@@ -219,7 +219,7 @@ for x, y in ((tie_vss_x, T3), (tie_vdd_x, T4)):
     ties.append((x, y))
 
 # FIRST INVERTER (RIGHT)
-p, n, in_gate_x = inverter(1, U_FIRST, (1285, 3), (1250, 2), T3)
+p, n, in_gate_x = inverter(1, U_FIRST, (1320, 3), (1250, 2), T3)
 track(T3, in_x, in_gate_x)
 label(2, 0, T3, "in")
 a1_x = joined_drains(p, n, (T2,))
