@@ -1306,6 +1306,40 @@ Mux straps too close to the gate contacts
    from the gate contact pads. Fix: the pmos straps are moved inside the diffusion, and the nmos
    y strap below it, reached by Metal1 on the y strips.
 
+Drawn clk_buf
+-------------
+
+The figures below come from ``signoff sim signoff/clk_buf.toml clk_buf_block --corner C``, one
+clk_buf (extracted layout unless a note says otherwise) into the seven latches of the Ib clock,
+5 to 8 CPU s a run. Crossings are given as the signed worst on the edge where out rises, then on
+the edge where it falls.
+
+Crossing of the extracted clk_buf at slow
+   Symptom: the first extracted layout, drawn at the schematic's sizes, missed the 2 ps crossing
+   at slow (out's rise 2.09 ps after outb's fall), where the schematic gives -0.63 and +0.86 ps
+   in the same bench. Cause: b1 carries 5.0 fF of wire against 3.7 fF on a1, 1.75 fF of it to in
+   between the pass gate's interleaved strips, and in coupled 0.79 fF into b2 against 0.19 fF
+   into a2, because in ran beside b2's latch crossing only. Fix: in moved between the two
+   crossings, then the pass gate pmos and the first inverter's pmos were resized on their fingers.
+   Attempts:
+
+   - Attempt 1, schematic sizes, in on the track next to b2's crossing: slow -2.086 and +1.312
+     (duty 3.47), tt 0.91 worst (duty 1.18), fast 0.62 worst (duty 0.71).
+   - Attempt 2, in moved between the crossings (b2 to in 0.83 fF, a2 to in 0.57 fF): slow -2.003
+     and +1.486 (duty 3.54), tt -0.853 and -0.641. Still missed at slow.
+   - Two trials for the sensitivities at slow: the pass gate pmos at 2 x 1.40 um gave +1.807 and
+     +1.579, the first inverter's pmos at 3 x 1.385 um gave -1.805 and -1.620 (duty 5.17). Both
+     together at 2 x 1.325 and 3 x 1.335 um gave +0.584 and -0.778 at slow, +1.074 and -1.207 at
+     tt, +1.188 and -0.968 at fast.
+   - Attempt 3, kept: pass gate pmos 2 x 1.30 um (2.6 um, from 2.5) and first inverter pmos
+     3 x 1.32 um (3.96 um, from 3.86): slow -0.943 and +0.904 (duty 2.69), tt +0.715 and -1.045
+     (duty 0.67), fast +0.954 and -0.842 (duty 0.39), repeated by ``signoff run
+     signoff/clk_buf.toml``. The remaining spread follows the corner (outb early on out's rise at
+     slow, late at tt and fast), which these two widths cannot take out together.
+
+   In the slice's clock-buffer bench the extracted clk_buf gives clk_buf_crossing of 1.251, 1.12
+   and 1.11 ps at tt, slow and fast, against 1.43, 1.08 and 1.30 ps with the schematic.
+
 Sign-off time
 -------------
 

@@ -221,3 +221,205 @@ Planted fault
 the pmos drain strap and never on the nmos strap, so the pull-downs of outp and outn are left off
 their Metal3 plates. The sign-off run plants it in a copy, remakes the GDS with ``make layout`` and
 expects LVS to fail, which it does.
+
+Drawn clk_buf
+=============
+
+Design
+------
+
+clk_buf (the slice's clock buffer, 16 transistors) is the second drawn block. Like tap_main it is
+a short KLayout script, ``layout/clk_buf.py``, on the kit's nmos and pmos PCells, with every wire,
+contact and via drawn by the script. ``make layout`` and ``make build`` write
+``build/gds/clk_buf.gds``. The crossing of out and outb is the figure that matters, so the two
+paths are drawn as mirror images about the middle of the block.
+
+Floorplan
+---------
+
+The block is one row of pmos over one row of nmos with a 3.5 um channel between them, and a rail
+with its own tap along the top (vdd, n+ well tap) and the bottom (vss, p+ substrate tap), so the
+block ties its own well and substrate. out's path (pass gate, second stage, output stage) lies
+left of the axis and outb's path (first inverter, second stage, output stage) right of it, at
+mirrored places. The two latch inverters sit on either side of the axis, and the output stages
+at the two ends, so out and outb have the same wire and the same neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage, from the axis outwards
+     - pmos (fingers x um)
+     - nmos (fingers x um)
+     - input
+     - output
+   * - latch inverter, left
+     - 3 x 1.34
+     - 2 x 1.54
+     - a2 (T2)
+     - b2
+   * - latch inverter, right
+     - 3 x 1.34
+     - 2 x 1.54
+     - b2 (T4)
+     - a2
+   * - pass gate, left (gates to vss and vdd)
+     - 2 x 1.30
+     - 2 x 1.13
+     - in (T3)
+     - b1
+   * - first inverter, right
+     - 3 x 1.32
+     - 2 x 1.25
+     - in (T3)
+     - a1
+   * - second stages, left and right
+     - 6 x 1.74
+     - 3 x 2.0
+     - b1 and a1 (T2)
+     - b2 and a2
+   * - output stages, left and right
+     - 15 x 2.035
+     - 8 x 2.0
+     - b2 and a2 (T1)
+     - out and outb
+
+The output pmos is drawn at 15 x 2.035 um (30.525 um), the nearest finger on the 5 nm grid to the
+schematic's 30.56 um, which LVS accepts within its 1 %. Every other drawn width equals the
+schematic's.
+
+The block is 36.04 um by 12.13 um, 437.3 um2 (``make layout`` prints it, and the sign-off's
+``clk_buf.area_um2`` gives 437.35).
+
+Wiring
+------
+
+- The channel holds four Metal2 tracks at 0.5 um pitch. T1 carries b2 and a2 from the latch to
+  the output stages, T2 carries b1 and a1 to the second stages, and T3 carries in from the pass
+  gate across the axis to the first inverter.
+- Each latch output crosses the axis to the other latch gate, a2 on T2 and b2 on T4. The two
+  crossings are equally long, and in runs on T3 between them so that it couples into both.
+- The drains of each stage are strapped on Metal2 across the middle of each diffusion and joined
+  by a Metal3 column, which also carries the output to its tracks. Where the nmos row has fewer
+  fingers than the pmos row it is centred under it, and the gates of both rows meet on a poly bar
+  at the input track.
+- The pass gate has in on its outer strips and b1 on its middle strip in both rows. Its pmos gate
+  is tied to vss and its nmos gate to vdd, each by a Metal3 column from a contact in the channel
+  to its rail.
+- The output stages' drains are strapped on 0.66 um Metal2 with two Via2 a drain and joined by a
+  Metal3 plate over the stage, which is also the port.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - in
+     - Metal2
+     - track T3 at the axis
+   * - out
+     - Metal3
+     - plate over the left output stage
+   * - outb
+     - Metal3
+     - plate over the right output stage
+   * - vdd, vss
+     - Metal2 (and Metal1)
+     - top and bottom rails
+
+``doc/plots/clk_buf_layout.png`` shows the drawn layers (``make layout_plot``).
+
+Testbench and load
+------------------
+
+``benches/clk_buf_block.sp`` drives one clk_buf into the load of the Ib buffer in the slice:
+seven rt_latch instances (four clocked by out, three by outb, each output with 5 fF of wire and
+the next latch) and 30 fF of spine a side. rt_latch is read from its own schematic, because it is
+not a cell of this block. Each latch's data changes about the middle of the phase in which it
+holds, every period or every second period. The input comes from a 1.25 GHz source with 50 ps
+edges behind 50 Ohm and 10 fF of pin wire. Every period after the first is measured:
+
+- crossing_ps is the worst magnitude of outb's 50 % time less out's, over both edges
+  (crossing_rise_ps and crossing_fall_ps give the signed worst of each).
+- duty_error_ps is the worst magnitude of out's high time less half the period.
+
+Results
+-------
+
+Figures come from ``signoff run signoff/clk_buf.toml`` on the extracted layout (devices in
+fingers, wire capacitance included), which ended SIGNOFF PASS with zero DRC errors and an LVS
+match against ``circuits/clk_buf.spice``. The extracted netlist holds 83 finger devices and gives
+out and outb 8.83 fF of wire each, equal to within 0.1 aF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit (ps)
+     - tt
+     - slow
+     - fast
+   * - clk_buf_block_crossing
+     - 2
+     - 1.045
+     - 0.943
+     - 0.954
+   * - clk_buf_block_duty
+     - 10
+     - 0.669
+     - 2.688
+     - 0.393
+
+The signed crossings are +0.715 and -1.045 ps at tt, -0.943 and +0.904 ps at slow and +0.954
+and -0.842 ps at fast (edge where out rises, then where it falls). Drawn at the schematic's
+first sizes, the extracted block put out 2 ps late on its rise at slow, and the pass gate pmos and
+the first inverter's pmos were widened on the drawn layout (design notes, drawn clk_buf).
+
+In the slice
+------------
+
+``signoff/orcfirdriver.toml`` names the layout of clk_buf beside tap_main's, so every slice bench
+that holds clk_buf simulates the extracted block. The slice's clock-buffer bench
+(``signoff sim signoff/orcfirdriver.toml clk_buf --corner C``, six extracted clk_buf with
+extracted tap_main and the schematics of final_mux, rt_latch and ser_mux2) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - netlist
+     - tt
+     - slow
+     - fast
+   * - clk_buf_crossing (ps, at most 2)
+     - extracted clk_buf
+     - 1.251
+     - 1.12
+     - 1.11
+   * - clk_buf_crossing (ps, at most 2)
+     - schematic clk_buf
+     - 1.43
+     - 1.08
+     - 1.30
+   * - duty error (ps)
+     - extracted clk_buf
+     - -0.83
+     - -2.93
+     - -0.52
+   * - 20-80 % edge (ps)
+     - extracted clk_buf
+     - 22.4
+     - 31.5
+     - 16.5
+
+The schematic figures are those of the design notes (clock buffer). The 20-80 % edge of out is
+0.3 to 2.1 ps slower than on the schematic (21.5, 29.4 and 16.2 ps), because the block's own wire
+adds 8.8 fF to each output.
+
+Planted fault
+-------------
+
+``tests/faults/clk_buf_latch_crossing.patch`` draws the left latch's crossing on T2 in place of
+T4, so b2 and a2 are shorted across the axis and the right latch gate is left open. The sign-off
+run plants it in a copy, remakes the GDS with ``make layout`` and expects LVS to fail, which it
+does.
