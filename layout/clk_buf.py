@@ -151,7 +151,7 @@ rails_n = []
 
 
 # INVERTERS
-def inverter(side, u, p_size, n_size, input_y, contact_gate=0, drain_height=290):
+def inverter(side, u, p_size, n_size, input_y, contact_gate=0):
     """pmos and nmos with their own finger counts, the narrower row centred under the wider."""
     (p_finger, p_fingers), (n_finger, n_fingers) = p_size, n_size
     shift = (PITCH * (p_fingers - n_fingers)) // 2
@@ -225,11 +225,10 @@ label(2, 0, T3, "in")
 a1_x = joined_drains(p, n, (T2,))
 
 # SECOND STAGES
-second = {}
 for side, input_x in ((-1, b1_x), (1, a1_x)):
     p, n, contact_x = inverter(side, U_SECOND, (1740, 6), (2000, 3), T2)
     track(T2, input_x, contact_x)
-    second[side] = joined_drains(p, n, (T1,))
+    joined_drains(p, n, (T1,))
 
 
 # OUTPUT STAGES
