@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
-DRAWN := tap_main
+DRAWN := tap_main clk_buf
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
         clk_buf_mismatch cmp_offset_mismatch presets counts counts_plot
@@ -12,7 +12,6 @@ all: build
 # sign-off reads them.
 CHANNELS := build/channel/long.spice build/channel/short.spice
 GDS := build/gds/tap_main.gds build/gds/clk_buf.gds
-DRAWN := tap_main clk_buf
 
 build: $(CHANNELS) $(GDS)
 
