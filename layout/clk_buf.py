@@ -1,51 +1,12 @@
 import os
-import klayout.db as db
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (ACTIV, CONT, FIRST_GATE, FIRST_STRIP, METAL, NWELL, PITCH, POLY, PSD, RAIL, STRIP_WIDTH, VIA,  # noqa: E402
+                  box, label, place, poly_contact, rail, square, start, transistor, via, write)
 
 OUTPUT = os.environ.get("CLK_BUF_GDS", "build/gds/clk_buf.gds")
-
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("clk_buf")
-
-ACTIV = layout.layer(1, 0)
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NWELL = layout.layer(31, 0)
-METAL = {1: layout.layer(8, 0), 2: layout.layer(10, 0), 3: layout.layer(30, 0)}
-VIA = {1: layout.layer(19, 0), 2: layout.layer(29, 0)}
-LABEL = {1: layout.layer(8, 25), 2: layout.layer(10, 25), 3: layout.layer(30, 25)}
-
-# PCELL GEOMETRY (nm)
-PITCH = 510  # gate to gate
-FIRST_GATE = 405  # centre of gate 0 from the left edge of the diffusion
-FIRST_STRIP = 150  # centre of source or drain strip 0
-STRIP_WIDTH = 160
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
-def poly_contact(x, y):
-    square(POLY, x, y, 300)
-    square(CONT, x, y, 160)
-    box(METAL[1], x - 145, y - 160, x + 145, y + 160)
-
-
-def via(level, x, y):
-    square(VIA[level], x, y, 190)
-    square(METAL[level], x, y, 290)
-    square(METAL[level + 1], x, y, 290)
-
-
-def label(level, x, y, name):
-    top.shapes(LABEL[level]).insert(db.Text(name, db.Trans(db.Vector(x, y))))
+top = start("clk_buf")
 
 
 def track(y, x1, x2):
@@ -70,13 +31,12 @@ class Device:
         self.side = side
         self.u = u
         self.width = PITCH * fingers + 300
-        cell = layout.create_cell(kind, "SG13_dev", {
-            "w": f"{finger * fingers / 1000:.3f}u", "l": "0.13u", "ng": str(fingers)})
+        cell = transistor(kind, finger, fingers)
         # pmos rows hang from the channel upwards, nmos rows downwards
         self.bottom = y_edge if kind == "pmos" else y_edge - finger
         self.top = self.bottom + finger
         x = u if side > 0 else -(u + self.width)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x, self.bottom))))
+        place(cell, x, self.bottom)
 
     def gate(self, index):
         return self.side * (self.u + FIRST_GATE + PITCH * index)
@@ -253,8 +213,6 @@ output_stage(-1, "out")
 p = output_stage(1, "outb")
 
 # SUPPLY RAILS AND TAPS
-# The rails carry their well and substrate taps along the whole block, on Metal1 and Metal2.
-RAIL = 1500
 right = p.side * (p.u + p.width) + 600
 left = -right
 p_top = max(device.top for device, _ in rails_p + [(pass_p, None)])
@@ -273,25 +231,8 @@ for (x, y), rail_y in zip(ties, (vss_y, vdd_y)):
     via(2, x, rail_y + RAIL // 2)
 
 
-def rail(y, name, tap_is_p):
-    box(METAL[1], left, y, right, y + RAIL)
-    box(METAL[2], left, y, right, y + RAIL)
-    box(ACTIV, left + 400, y + 250, right - 400, y + RAIL - 250)
-    if tap_is_p:
-        box(PSD, left + 370, y + 220, right - 370, y + RAIL - 220)
-    for column_x in range(left + 600, right - 550, 360):
-        for row_y in (y + 500, y + RAIL - 500):
-            square(CONT, column_x, row_y, 160)
-    for column_x in range(left + 400, right - 350, 480):
-        square(VIA[1], column_x, y + RAIL // 2, 190)
-    label(2, 0, y + RAIL // 2, name)
-
-
-rail(vdd_y, "vdd", False)
-rail(vss_y, "vss", True)
+rail(left, right, vdd_y, "vdd", False, 0)
+rail(left, right, vss_y, "vss", True, 0)
 box(NWELL, left, Y_PMOS - 310, right, vdd_y + RAIL + 400)
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-bounds = top.dbbox()
-print(f"clk_buf: {bounds.width():.2f} x {bounds.height():.2f} um = {bounds.area():.1f} um2")
+write(OUTPUT)
