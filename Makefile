@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
-DRAWN := tap_main
+DRAWN := tap_main tap_side tap_post2
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
         clk_buf_mismatch cmp_offset_mismatch presets counts counts_plot
@@ -11,18 +11,19 @@ all: build
 # The built files are real targets, so a test run after the build leaves them untouched while
 # sign-off reads them.
 CHANNELS := build/channel/long.spice build/channel/short.spice
-GDS := build/gds/tap_main.gds
+TAPS := tap_main tap_side tap_post2
+GDS := $(TAPS:%=build/gds/%.gds)
 
 build: $(CHANNELS) $(GDS)
 
-# Drawn tap_main, with the kit's PCells
+# Drawn tap leaves, with the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
+	for cell in $(TAPS); do KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$$cell -r layout/tap.py || exit 1; done
 
-$(GDS): layout/tap_main.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/tap_main.py
+$(GDS): build/gds/%.gds: layout/tap.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$* -r layout/tap.py
 
 layout_plot: layout
 	for cell in $(DRAWN); do $(PYTHON) -m layout.plot_layout $$cell || exit 1; done

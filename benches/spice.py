@@ -154,7 +154,7 @@ def read_wrdata(path, columns):
 # DRAWN BLOCKS
 # signoff writes an extracted cell under a comment line "* NAME, extracted by ...", and a cell's
 # schematic never carries one.
-DRAWN = ["tap_main"]
+DRAWN = ["tap_main", "tap_side", "tap_post2"]
 EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by [^\n]*\n(?:(?:\*|\.global)[^\n]*\n|\s*\n)*\.subckt\s+(\S+)", re.M | re.I)
 
 

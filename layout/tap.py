@@ -1,12 +1,29 @@
 import os
 import klayout.db as db
 
-OUTPUT = os.environ.get("TAP_MAIN_GDS", "build/gds/tap_main.gds")
+# SIZES (fingers, pmos finger, nmos finger; nm)
+# The mux devices take two fingers each in its shared diffusions.
+SIZES = {
+    "tap_main": {"mux": (2, 890, 450), "q": (2, 2670, 970), "mp": (2, 5710, 1560), "qb": (2, 4310, 1370),
+                 "mn": (2, 2740, 1610), "outp": (10, 3000, 1280), "outn": (10, 3000, 1890)},
+    "tap_side": {"mux": (2, 1600, 800), "q": (1, 440, 220), "mp": (2, 1150, 570), "qb": (2, 450, 430),
+                 "mn": (2, 890, 740), "outp": (10, 1000, 500), "outn": (10, 1000, 500)},
+    "tap_post2": {"mux": (2, 1600, 800), "q": (1, 660, 360), "mp": (2, 1650, 800), "qb": (2, 670, 600),
+                  "mn": (2, 1360, 1000), "outp": (14, 1000, 500), "outn": (14, 1000, 500)},
+}
+
+CELL = globals().get("cell")
+if CELL not in SIZES:
+    raise SystemExit(f"usage: klayout -zz -n sg13g2 -rd cell=NAME -r layout/tap.py, NAME one of {', '.join(SIZES)}")
+SIZE = SIZES[CELL]
+if SIZE["mux"][0] != 2:
+    raise SystemExit(f"{CELL}: the mux floorplan takes exactly two fingers a device")
+OUTPUT = os.path.join(os.environ.get("TAP_GDS_DIR", "build/gds"), f"{CELL}.gds")
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-top = layout.create_cell("tap_main")
+top = layout.create_cell(CELL)
 
 ACTIV = layout.layer(1, 0)
 POLY = layout.layer(5, 0)
@@ -57,33 +74,46 @@ class Device:
         self.fingers = fingers
         cell = layout.create_cell(kind, "SG13_dev", {
             "w": f"{finger * fingers / 1000:.3f}u", "l": "0.13u", "ng": str(fingers)})
+        # A finger under 0.3 um comes as a dog bone, 0.3 um high at its contacts and 60 nm wider on
+        # each side of the gate. It is shifted left so that its gate lines up with a normal device.
+        self.narrow = finger < 300
+        if self.narrow and fingers != 1:
+            raise SystemExit(f"{CELL}: a finger under 0.3 um must be a single finger")
+        height = 300 if self.narrow else finger
+        self.spacing = PITCH + 60 if self.narrow else PITCH
+        self.first_gate = FIRST_GATE + 30 if self.narrow else FIRST_GATE
         # pmos rows hang from the channel upwards, nmos rows downwards
-        self.bottom = y_edge if kind == "pmos" else y_edge - finger
-        self.top = self.bottom + finger
-        self.x = x
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x, self.bottom))))
+        self.bottom = y_edge if kind == "pmos" else y_edge - height
+        self.top = self.bottom + height
+        self.x = x - 30 if self.narrow else x
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(self.x, self.bottom))))
 
     def gate(self, index):
-        return self.x + FIRST_GATE + PITCH * index
+        return self.x + self.first_gate + self.spacing * index
 
     def strip(self, index):
-        return self.x + FIRST_STRIP + PITCH * index
+        return self.x + FIRST_STRIP + self.spacing * index
 
     @property
     def right(self):
-        return self.x + PITCH * self.fingers + 300
+        return self.x + self.spacing * self.fingers + 300
 
     def to_rail(self, strips, rail_y):
         for index in strips:
             x = self.strip(index)
             edge = self.top if self.kind == "pmos" else self.bottom
+            if self.narrow:  # its strips stop 20 nm inside the diffusion
+                edge += -40 if self.kind == "pmos" else 40
             box(METAL[1], x - STRIP_WIDTH // 2, edge, x + STRIP_WIDTH // 2, rail_y)
 
-    def strap(self, strips, height=290, offset=0):
-        """Joins strips on Metal2 across the diffusion, offset from its middle, and returns its y."""
-        y = (self.bottom + self.top) // 10 * 5 + offset  # on the 5 nm grid
+    def strap(self, strips, height=290, y=None):
+        """Joins strips on Metal2 at y, by default across the middle of the diffusion, and returns y."""
+        if y is None:
+            y = (self.bottom + self.top) // 10 * 5  # on the 5 nm grid
         for index in strips:
             via(1, self.strip(index), y)
+            if self.narrow:  # Metal1 minimum area on a short strip
+                box(METAL[1], self.strip(index) - 145, self.bottom - 10, self.strip(index) + 145, self.top + 10)
         x1, x2 = self.strip(strips[0]), self.strip(strips[-1])
         reach = max(145, 250 - (x2 - x1) // 2)  # Metal2 minimum area
         box(METAL[2], x1 - reach, y - height // 2, x2 + reach, y + height // 2)
@@ -114,8 +144,8 @@ GAP = 700  # diffusion to diffusion between devices
 # One diffusion for each type. pmos: vdd ckb eh de y de eh ckb vdd ck oh do y do oh ck vdd.
 # nmos: vss ckb ol do y do ol ckb vss ck el de y de el ck vss. The clocks keep their columns,
 # so their poly runs straight across, and de and do change columns in the channel.
-mux_p = Device("pmos", 890, 8, 0, Y_PMOS)
-mux_n = Device("nmos", 450, 8, 0, Y_NMOS)
+mux_p = Device("pmos", SIZE["mux"][1], 8, 0, Y_PMOS)
+mux_n = Device("nmos", SIZE["mux"][2], 8, 0, Y_NMOS)
 
 for column in (0, 3, 4, 7):
     gate_poly(mux_p, column, Y_NMOS, Y_PMOS)
@@ -149,15 +179,16 @@ track(T3, mux_n.gate(2), mux_p.gate(5))
 label(2, mux_p.gate(1), T1, "de")
 label(2, mux_n.gate(2), T3, "do")
 
-# The mux fingers are short, so the inner straps keep 0.18 um of Metal1 from the gate contacts and
-# the nmos y strap sits below its diffusion, reached by Metal1 on the y strips.
-y_top = mux_p.strap([2, 6], offset=230)
-y_bottom = mux_n.strap([2, 6], offset=-375)
+# The mux fingers can be short, so the inner straps are placed from the diffusion edges to keep
+# 0.18 um of Metal1 from the gate contacts, and the nmos y strap sits below its diffusion, reached
+# by Metal1 on the y strips.
+y_top = mux_p.strap([2, 6], y=mux_p.top - 215)
+y_bottom = mux_n.strap([2, 6], y=mux_n.bottom - 150)
 for index in (2, 6):
     box(METAL[1], mux_n.strip(index) - STRIP_WIDTH // 2, y_bottom, mux_n.strip(index) + STRIP_WIDTH // 2, mux_n.top)
-for device, offset in ((mux_p, -270), (mux_n, 150)):
-    device.strap([1, 3], offset=offset)
-    device.strap([5, 7], offset=offset)
+for device, y in ((mux_p, mux_p.bottom + 175), (mux_n, mux_n.top - 75)):
+    device.strap([1, 3], y=y)
+    device.strap([5, 7], y=y)
 y_x = mux_p.strip(6)
 box(METAL[3], y_x - 145, y_bottom - 145, y_x + 145, y_top + 145)
 for y in (y_top, y_bottom, T2):
@@ -167,7 +198,8 @@ rails_n = [(mux_n, [0, 4, 8])]
 
 
 # INVERTERS
-def inverter(x, fingers, p_finger, n_finger, input_y):
+def inverter(x, stage, input_y):
+    fingers, p_finger, n_finger = SIZE[stage]
     p = Device("pmos", p_finger, fingers, x, Y_PMOS)
     n = Device("nmos", n_finger, fingers, x, Y_NMOS)
     for column in range(fingers):
@@ -196,30 +228,30 @@ def joined_drains(p, n, drains, output_y=None):
 
 
 x = mux_p.right + GAP
-p, n, q_in, drains = inverter(x, 2, 2670, 970, T2)  # q
+p, n, q_in, drains = inverter(x, "q", T2)
 track(T2, y_x, q_in)
 q_out = joined_drains(p, n, drains, T1)
 
 x = p.right + GAP
-p, n, p1_in, drains = inverter(x, 2, 5710, 1560, T1)  # mp
+p, n, p1_in, drains = inverter(x, "mp", T1)
 mp_out = joined_drains(p, n, drains, T2)
 
 x = p.right + GAP
-p, n, qb_in, drains = inverter(x, 2, 4310, 1370, T1)  # qb
+p, n, qb_in, drains = inverter(x, "qb", T1)
 track(T1, q_out, qb_in)
 qb_out = joined_drains(p, n, drains, T3)
 
 x = p.right + GAP
-p, n, n1_in, drains = inverter(x, 2, 2740, 1610, T3)  # mn
+p, n, n1_in, drains = inverter(x, "mn", T3)
 track(T3, qb_out, n1_in)
 mn_out = joined_drains(p, n, drains, T1)
 
 
 # OUTPUT STAGES
-# 30 um of pmos and 12.8 or 18.9 um of nmos in ten fingers each. The drains are strapped on wide
-# Metal2 and joined by a Metal3 plate that carries the port, because each output drives about 190 fF.
-def output_stage(x, input_y, n_finger, name):
-    p, n, centre, drains = inverter(x, 10, 3000, n_finger, input_y)
+# The drains are strapped on wide Metal2 and joined by a Metal3 plate that carries the port,
+# because each output drives up to 190 fF.
+def output_stage(x, input_y, name):
+    p, n, centre, drains = inverter(x, name, input_y)
     top_y = p.strap(drains, 660)
     bottom_y = n.strap(drains, 660)
     x1, x2 = p.strip(drains[0]) - 145, p.strip(drains[-1]) + 145
@@ -233,11 +265,11 @@ def output_stage(x, input_y, n_finger, name):
 
 
 x = p.right + GAP
-p, outp_in = output_stage(x, T2, 1280, "outp")
+p, outp_in = output_stage(x, T2, "outp")
 track(T2, mp_out, outp_in)
 
 x = p.right + GAP
-p, outn_in = output_stage(x, T1, 1890, "outn")
+p, outn_in = output_stage(x, T1, "outn")
 track(T1, mn_out, outn_in)
 
 # SUPPLY RAILS AND TAPS
@@ -277,4 +309,4 @@ box(NWELL, left, Y_PMOS - 310, right, vdd_y + RAIL + 400)
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
 bounds = top.dbbox()
-print(f"tap_main: {bounds.width():.2f} x {bounds.height():.2f} um = {bounds.area():.1f} um2")
+print(f"{CELL}: {bounds.width():.2f} x {bounds.height():.2f} um = {bounds.area():.1f} um2")

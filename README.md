@@ -93,7 +93,7 @@ set that training picks there.
 ## Drawn block
 
 tap_main (main's final 2:1 mux and predriver, 20 devices in 72 fingers) is
-drawn by a KLayout script on the kit's PCells (`layout/tap_main.py`, built
+drawn by a KLayout script on the kit's PCells (`layout/tap.py`, built
 by `make layout` as part of `make build`). `signoff/tap_main.toml` signs it
 off alone: DRC in the kit's deck, LVS against `circuits/tap_main.spice`,
 extraction, and its edge and duty rows into the main inputs of all 84
