@@ -24,8 +24,8 @@ xonc ol ckb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 xond y do ol vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 
 * SPLIT
-xqp q y vdd vdd sg13_lv_pmos w=0.66u l=0.13u ng=1 $ larger than tap_side's, for its wider first stages
-xqn q y vss vss sg13_lv_nmos w=0.36u l=0.13u ng=1
+xqp q y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ larger than tap_side's, for its wider first stages
+xqn q y vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1
 xbp qb q vdd vdd sg13_lv_pmos w=1.34u l=0.13u ng=2
 xbn qb q vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 

@@ -24,8 +24,8 @@ xonc ol ckb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 xond y do ol vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 
 * SPLIT
-xqp q y vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=1 $ small, it holds the delay that the faster last stages win
-xqn q y vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
+xqp q y vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ small, it holds the delay that the faster last stages win
+xqn q y vss vss sg13_lv_nmos w=0.34u l=0.13u ng=1
 xbp qb q vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2 $ light load on q
 xbn qb q vss vss sg13_lv_nmos w=0.86u l=0.13u ng=2
 

@@ -6,9 +6,9 @@ import klayout.db as db
 SIZES = {
     "tap_main": {"mux": (2, 890, 450), "q": (2, 2670, 970), "mp": (2, 5710, 1560), "qb": (2, 4310, 1370),
                  "mn": (2, 2740, 1610), "outp": (10, 3000, 1280), "outn": (10, 3000, 1890)},
-    "tap_side": {"mux": (2, 1600, 800), "q": (1, 440, 220), "mp": (2, 1150, 570), "qb": (2, 450, 430),
+    "tap_side": {"mux": (2, 1600, 800), "q": (1, 640, 340), "mp": (2, 1150, 570), "qb": (2, 450, 430),
                  "mn": (2, 890, 740), "outp": (10, 1000, 500), "outn": (10, 1000, 500)},
-    "tap_post2": {"mux": (2, 1600, 800), "q": (1, 660, 360), "mp": (2, 1650, 800), "qb": (2, 670, 600),
+    "tap_post2": {"mux": (2, 1600, 800), "q": (1, 800, 440), "mp": (2, 1650, 800), "qb": (2, 670, 600),
                   "mn": (2, 1360, 1000), "outp": (14, 1000, 500), "outn": (14, 1000, 500)},
 }
 
@@ -112,7 +112,7 @@ class Device:
             y = (self.bottom + self.top) // 10 * 5  # on the 5 nm grid
         for index in strips:
             via(1, self.strip(index), y)
-            if self.narrow:  # Metal1 minimum area on a short strip
+            if self.finger < 400:  # Metal1 minimum area on a short strip
                 box(METAL[1], self.strip(index) - 145, self.bottom - 10, self.strip(index) + 145, self.top + 10)
         x1, x2 = self.strip(strips[0]), self.strip(strips[-1])
         reach = max(145, 250 - (x2 - x1) // 2)  # Metal2 minimum area
