@@ -30,14 +30,14 @@ xbp qb q vdd vdd sg13_lv_pmos w=1.34u l=0.13u ng=2
 xbn qb q vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 
 * TXP LEG
-xp1p mp q vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 $ fanout of about 6.5 into the last stage
-xp1n mp q vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 $ sets outp's rise against its fall
+xp1p mp q vdd vdd sg13_lv_pmos w=3.22u l=0.13u ng=2 $ fanout of about 6.5 into the last stage
+xp1n mp q vss vss sg13_lv_nmos w=1.64u l=0.13u ng=2 $ sets outp's rise against its fall
 xp2p outp mp vdd vdd sg13_lv_pmos w=14u l=0.13u ng=14 $ 20-80 % edge about 59 ps at slow into wire and segments
 xp2n outp mp vss vss sg13_lv_nmos w=7u l=0.13u ng=14
 
 * TXN LEG
-xn1p mn qb vdd vdd sg13_lv_pmos w=2.72u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
-xn1n mn qb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 $ sets outn's rise against its fall
+xn1p mn qb vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
+xn1n mn qb vss vss sg13_lv_nmos w=1.96u l=0.13u ng=2 $ sets outn's rise against its fall
 xn2p outn mn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=14 $ as the txp leg
 xn2n outn mn vss vss sg13_lv_nmos w=7u l=0.13u ng=14
 

@@ -30,14 +30,14 @@ xbp qb q vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2 $ light load on q
 xbn qb q vss vss sg13_lv_nmos w=0.86u l=0.13u ng=2
 
 * TXP LEG
-xp1p mp q vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=2 $ fanout of about 7 into the last stage
-xp1n mp q vss vss sg13_lv_nmos w=1.14u l=0.13u ng=2 $ sets outp's rise against its fall
+xp1p mp q vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ fanout of about 7 into the last stage
+xp1n mp q vss vss sg13_lv_nmos w=1.16u l=0.13u ng=2 $ sets outp's rise against its fall
 xp2p outp mp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 $ 20-80 % edge about 62 ps at slow into wire and segments
 xp2n outp mp vss vss sg13_lv_nmos w=5u l=0.13u ng=10
 
 * TXN LEG
-xn1p mn qb vdd vdd sg13_lv_pmos w=1.78u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
-xn1n mn qb vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ sets outn's rise against its fall
+xn1p mn qb vdd vdd sg13_lv_pmos w=1.82u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
+xn1n mn qb vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2 $ sets outn's rise against its fall
 xn2p outn mn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 $ as the txp leg
 xn2n outn mn vss vss sg13_lv_nmos w=5u l=0.13u ng=10
 

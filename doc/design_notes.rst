@@ -1306,6 +1306,60 @@ Mux straps too close to the gate contacts
    from the gate contact pads. Fix: the pmos straps are moved inside the diffusion, and the nmos
    y strap below it, reached by Metal1 on the y strips.
 
+Drawn side taps
+---------------
+
+The figures below in "schematic" come from our own sizing deck (each block alone into its tap's
+segments and 20 fF, as ``benches/tap_side.sp``, against a copy of the former single-finger
+block in the same deck), and those in "extracted" from ``signoff run signoff/tap_side.toml``.
+
+Single-finger side taps missed the edge limit
+   Symptom: the former single-finger tap_side gave 20-80 % edges of 91 to 100 ps at slow into its
+   segments (tap_post2 86 to 96 ps), and 71 ps at tt, against 70 ps. Drawn in fingers at the same
+   widths, tap_side came 20 to 31 ps earlier at tt with edges of 65 to 68 ps. Cause: the kit's
+   model makes the fingered devices faster, and the single-finger blocks were sized for their
+   timing and not for this limit. Fix: wider last stages in 10 and 14 fingers (see below).
+
+Main late in the driver bench before the side taps were drawn
+   Symptom: ``signoff sim signoff/orcfirdriver.toml driver --corner slow`` with the single-finger
+   side taps as one leaf and the extracted tap_main gave tap_skew 28.96 ps and pulse_width_error
+   9.37 ps at slow. main's edges lay 16 to 29 ps after the slot and the side taps' 1 to 14 ps before
+   it. Cause: not traced here. The leaf lost the 4 fF of estimated wire between mux and predriver
+   that the former schematics carried. Fix: the side taps' delays were aimed 29, 21 and 15 ps later
+   than those of the single-finger blocks at slow, tt and fast, measured at the gate-driver
+   outputs of the 8-unit segment, so that the pad edges and not only the block's outputs follow.
+
+Delay against edge in the predriver (attempts, schematic)
+   - Attempt 1, least-squares fit of the first and last stage widths of each leg (four a leg, ref
+     widths in 2, 4 and 6 fingers to start, last stages at 1.8 times): after two steps the delays
+     were 3 to 18 ps early against the aim at tt and slow, but the edges stayed at 70 to 80 ps at slow,
+     because the fit bought delay with a weaker first stage, whose slow output then set the edge.
+   - Attempt 2, last stages in 8 fingers (8 um and 4 um, 12 um and 6 um for tap_post2) and first
+     stages at a fanout of about 4: edges 61 to 63 ps at slow, but 14 to 52 ps early.
+   - Attempt 3, the delay moved into a single-finger q inverter (0.4 um and 0.2 um): within 5 ps
+     of the aim at slow, with each output's rise and fall up to 36 ps apart, then the first
+     stages' pmos to nmos ratios set on one-sided trials: duty error 3.2 to 13.5 ps, edges 59.5
+     to 61 ps at slow, delays between 27 ps early and 21 ps late against the aim by edge at slow.
+     Taken to the layout.
+
+Narrow q nmos as a dog bone
+   Symptom: the first drawn tap_side failed DRC (Act.c, Gat.f, Gat.d, M1.d, M1.b) and LVS (the q
+   nmos source open). Cause: the kit's PCell draws a finger under 0.3 um as a dog bone, with 0.3 um
+   high contacts and a wider gate pitch, and the script assumed the normal pitch and height. Fix:
+   the script places such a finger 30 nm to the left and reaches its strips from inside the
+   diffusion. A single finger of 0.34 um also fell under the Metal1 minimum area at its drain
+   strap, so the pad now covers the whole strip on fingers under 0.4 um.
+
+q inverter sized on the extracted layout
+   Symptom: extracted, tap_side came about 45 ps later than its schematic at slow (outp near
+   400 ps against 355 ps), and its duty error was 14.3 ps at slow (outn rising 14 ps after its
+   fall, through ck). Cause: with a 0.44 um and 0.22 um q inverter, the wire on q and y carried more
+   than the gates, and the slow q edge let the two mux halves launch y differently. Attempts
+   (extracted, slow): q at 0.64 um and 0.32 um (0.8 um and 0.44 um in tap_post2), delays back
+   within 6 ps of the schematic's, duty error 14.1 ps (both y-rising paths 8 to 12 ps late),
+   edge 67.0 ps; q nmos at 0.34 um, duty error 5.2 ps and edge 67.0 ps, both rows met at every
+   corner. Final figures are in the layout document (drawn tap_side and tap_post2).
+
 Sign-off time
 -------------
 

@@ -5,9 +5,12 @@ Design
 ------
 
 tap_main (the final 2:1 mux of the main tap and its predriver, 20 transistors) is the first block
-of the slice that we draw. The layout is a short KLayout script, ``layout/tap_main.py``, that
-places the kit's nmos and pmos PCells (library SG13_dev) and draws every wire, contact and via
-itself. ``make layout`` writes ``build/gds/tap_main.gds``, and ``make build`` runs it.
+of the slice that we draw. The layout is a short KLayout script, ``layout/tap.py``, that places
+the kit's nmos and pmos PCells (library SG13_dev) and draws every wire, contact and via itself.
+The same script draws the side taps (see below) from a size table at its top, and the cell is
+named on the command line (``klayout -zz -n sg13g2 -rd cell=tap_main -r layout/tap.py``).
+``make layout`` writes ``build/gds/tap_main.gds`` with the side taps' files, and ``make build``
+runs it.
 
 Floorplan
 ---------
@@ -221,3 +224,164 @@ Planted fault
 the pmos drain strap and never on the nmos strap, so the pull-downs of outp and outn are left off
 their Metal3 plates. The sign-off run plants it in a copy, remakes the GDS with ``make layout`` and
 expects LVS to fail, which it does.
+
+Drawn tap_side and tap_post2
+============================
+
+Design
+------
+
+tap_side (the final mux and predriver of pre2, pre1 and post1) and tap_post2 (those of post2) have
+tap_main's topology and its floorplan, so ``layout/tap.py`` draws them too. Only the size table
+differs: the fingers and finger widths of each device group. ``make layout`` writes
+``build/gds/tap_side.gds`` and ``build/gds/tap_post2.gds``.
+
+Floorplan
+---------
+
+The stages sit in tap_main's order, with the same channel, tracks and rails. Each mux device is
+drawn as two fingers in the shared diffusions, at the width of the former single-finger device,
+so the select clocks see the same gate as before. The q inverter is a single finger on each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - tap_side pmos
+     - tap_side nmos
+     - tap_post2 pmos
+     - tap_post2 nmos
+   * - mux (fingers x um, one diffusion)
+     - 8 x 1.6
+     - 8 x 0.8
+     - 8 x 1.6
+     - 8 x 0.8
+   * - q inverter
+     - 1 x 0.64
+     - 1 x 0.34
+     - 1 x 0.80
+     - 1 x 0.44
+   * - mp inverter (txp leg)
+     - 2 x 1.15
+     - 2 x 0.57
+     - 2 x 1.65
+     - 2 x 0.80
+   * - qb inverter
+     - 2 x 0.45
+     - 2 x 0.43
+     - 2 x 0.67
+     - 2 x 0.60
+   * - mn inverter (txn leg)
+     - 2 x 0.89
+     - 2 x 0.74
+     - 2 x 1.36
+     - 2 x 1.00
+   * - outp stage
+     - 10 x 1.0
+     - 10 x 0.5
+     - 14 x 1.0
+     - 14 x 0.5
+   * - outn stage
+     - 10 x 1.0
+     - 10 x 0.5
+     - 14 x 1.0
+     - 14 x 0.5
+
+tap_side is 25.35 um by 10.00 um (253.5 um2) and tap_post2 29.43 um by 10.25 um (301.7 um2), as
+``make layout`` prints them. The sign-off's ``tap_side.area_um2`` and ``tap_post2.area_um2`` give
+253.5 and 301.66 um2. The ports are those of tap_main, on the same layers and in the same
+places. ``doc/plots/tap_side_layout.png`` and ``doc/plots/tap_post2_layout.png`` show the drawn
+layers (``make layout_plot``).
+
+Two details of the script matter only for these cells:
+
+- A finger under 0.3 um comes from the kit's PCell as a dog bone (0.3 um high at its contacts,
+  with a wider gate pitch). The script places such a device 30 nm to the left, so that its gate
+  lines up with the pmos above, and takes its source strip into the rail from inside the
+  diffusion. Only a single finger may be that narrow. The final sizes have none, and the
+  handling stays for the next resize.
+- On a finger under 0.4 um the drain strap's Via1 pad and the strip together are under the
+  Metal1 minimum area, so the pad is drawn over the whole strip.
+
+Sizes
+-----
+
+The former single-finger schematics of these blocks gave 20-80 % edges of 91 to 100 ps at slow
+into their segments, above the 70 ps limit, so the last stages are wider (10 and 14 fingers of
+1 um pmos and 0.5 um nmos). The faster edges and the drawn fingers made the blocks earlier, and
+the driver bench showed main late against the side taps already with the single-finger blocks,
+so the delay is put back in a small q inverter and the first predriver stages set each output's
+rise against its fall. The attempts are in the design notes (drawn side taps).
+
+Testbench and load
+------------------
+
+``benches/tap_side.sp`` holds both blocks, each with its own sources: ck, ckb, de and do at
+1.25 GHz with 45 ps edges behind 150 Ohm, with the pattern and measurements of the tap_main
+bench. Each output drives its real next stage, the tap inputs of every seg_select of its tap at
+the full code (weights 1, 2, 4 and 8 for tap_side, and 16 more for tap_post2), each select and
+its complement set as the code bus makes them, plus 20 fF of wire a side. The main inputs are
+held static. The rows take the worst of both blocks:
+
+- tap_side_edge (``tap_side.edge_ps``, at most 70 ps) is the worst 20-80 % edge of outp and outn.
+- tap_side_duty (``tap_side.duty_error_ps``, at most 10 ps) is tap_main's duty figure.
+
+The bench prints each block's own figures too (``side_edge_ps``, ``post2_edge_ps``,
+``side_duty_error_ps`` and ``post2_duty_error_ps``).
+
+Results
+-------
+
+Extracted figures from ``signoff run signoff/tap_side.toml`` (SIGNOFF PASS), on the netlists
+that Magic extracts from the drawn layouts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - limit
+     - tt
+     - slow
+     - fast
+   * - tap_side_edge, worst of both
+     - 70
+     - 47.5
+     - 67.0
+     - 34.8
+   * - tap_side_duty, worst of both
+     - 10
+     - 5.1
+     - 5.2
+     - 5.3
+   * - side_edge_ps
+     -
+     - 47.5
+     - 67.0
+     - 34.8
+   * - post2_edge_ps
+     -
+     - 45.8
+     - 64.4
+     - 34.1
+   * - side_duty_error_ps
+     -
+     - 4.7
+     - 5.2
+     - 4.1
+   * - post2_duty_error_ps
+     -
+     - 5.1
+     - 4.9
+     - 5.3
+
+The same run gives zero DRC errors in the kit's KLayout deck for both cells, an LVS match of
+each against its schematic (Magic and Netgen, "Circuits match uniquely"), and the extraction.
+The slow edge, that of tap_side, leaves 3 ps of margin.
+
+Planted fault
+-------------
+
+``tests/faults/tap_side_mux_strap.patch`` draws the strap of oh and ol in the mux's do half from
+strip 5 to strip 6 instead of strip 7, which shorts both nodes to y and leaves their second
+strips open. The sign-off run plants it in a copy, remakes the GDS with ``make layout`` and
+expects LVS of the side taps to fail, which it does.
