@@ -1360,6 +1360,36 @@ q inverter sized on the extracted layout
    edge 67.0 ps; q nmos at 0.34 um, duty error 5.2 ps and edge 67.0 ps, both rows met at every
    corner. Final figures are in the layout document (drawn tap_side and tap_post2).
 
+Side-tap pulses in the driver bench, still open
+   Symptom: with all three tap leaves extracted, ``signoff sim signoff/orcfirdriver.toml driver
+   --corner slow`` misses tap_skew and pulse_width_error (10 ps each). With the single-finger side
+   taps the same bench gave 28.96 and 9.37 ps, main's edges then lying 16 to 29 ps after the slot.
+   Attempts at slow (figures in ps, CPU s of the run):
+
+   - Attempt 1, block as first drawn (tap_side duty error 5.2 ps at slow): tap_skew 23.16,
+     pulse_width_error 26.59, main_extreme_slot -15.12 (678 CPU s). main now lies -3.6 to +8.6 ps
+     from the slot, so the aim of the delays held. The side-tap pulses were 406 to 412 ps wide in
+     long mode, 420 to 423 ps in short mode, and pre1's 373 to 380 ps in short mode.
+   - Attempt 2, first predriver ratios moved so that each output rises about 4 ps later and falls
+     4 ps earlier (block duty error 13.0 ps at slow, missed): 27.50 and 35.67 (616 CPU s). The
+     widths grew by 9 ps, so the direction was wrong.
+   - Attempt 3, half of that step the other way (block duty error 9.5 ps at slow, met): 20.89 and
+     22.01, main_extreme_slot -14.75 (525 CPU s). Long mode nearly holds (widths 401.5 to 408.2 ps with
+     main's, edges -10.7 to +9.3 ps from the slot). In short mode the positive side taps' pulses are 415 to 418 ps
+     and pre1's 378 to 385 ps, and the worst edge is post2's rise through do, 20.9 ps early. The same sizes gave 15.00 and
+     16.27 at tt (585 CPU s) and 9.04 and 9.39 at fast (576 CPU s), so only fast meets both rows.
+
+   Cause, as far as traced: against the single-finger blocks, every side-tap pulse came about
+   10 ps longer in long mode whatever its sign, and in short mode those of positive taps about
+   13 ps longer and pre1's 12 ps shorter. The part that follows the sign is each output's rise
+   against its fall, and the tap_side duty row bounds it at slow: the single-finger blocks reached
+   their pad widths with outn rising 20 ps after its fall at slow, which that row does not allow.
+   The part that does not follow the sign was not traced. A likely next step is a q inverter
+   large enough that the two mux halves launch y alike at slow (the same output edge through ck
+   and through ckb differs by up to 4.8 ps there against 0.3 ps at tt), which frees the duty row for the skew that the pulses need,
+   with the delay that this loses taken back in the mux's data devices. Both slice rows stay open
+   at slow and tt.
+
 Sign-off time
 -------------
 

@@ -113,8 +113,8 @@ slow, into 200 fF from a 50 ps input, a 48 um pmos of one finger gave a 91 ps ri
 fingers of 4.8 um gave 35 ps. The schematic therefore carries the finger count of every drawn
 device (``ng``), and the sizes are set on those fingers.
 
-The other taps' final muxes and predrivers are still schematics with single-finger devices, and
-main must reach the pad at the same time as they do. Its delay in the driver bench, where clk_buf
+main was sized while the other taps' final muxes and predrivers were still schematics with
+single-finger devices, and it must reach the pad at the same time as they do. Its delay in the driver bench, where clk_buf
 drives the select clocks of main and the side taps, depends far more on the mux width than the
 tap_main bench (45 ps clock edges) shows, because a narrow mux stack follows the slower clk_buf
 edge. We therefore set the mux width on main's pad edges in the driver bench's setting (long
@@ -262,20 +262,20 @@ so the select clocks see the same gate as before. The q inverter is a single fin
      - 1 x 0.80
      - 1 x 0.44
    * - mp inverter (txp leg)
-     - 2 x 1.15
-     - 2 x 0.57
-     - 2 x 1.65
-     - 2 x 0.80
+     - 2 x 1.12
+     - 2 x 0.58
+     - 2 x 1.61
+     - 2 x 0.82
    * - qb inverter
      - 2 x 0.45
      - 2 x 0.43
      - 2 x 0.67
      - 2 x 0.60
    * - mn inverter (txn leg)
-     - 2 x 0.89
-     - 2 x 0.74
-     - 2 x 1.36
-     - 2 x 1.00
+     - 2 x 0.91
+     - 2 x 0.72
+     - 2 x 1.40
+     - 2 x 0.98
    * - outp stage
      - 10 x 1.0
      - 10 x 0.5
@@ -287,9 +287,9 @@ so the select clocks see the same gate as before. The q inverter is a single fin
      - 14 x 1.0
      - 14 x 0.5
 
-tap_side is 25.35 um by 10.00 um (253.5 um2) and tap_post2 29.43 um by 10.25 um (301.7 um2), as
+tap_side is 25.35 um by 10.00 um (253.5 um2) and tap_post2 29.43 um by 10.19 um (299.9 um2), as
 ``make layout`` prints them. The sign-off's ``tap_side.area_um2`` and ``tap_post2.area_um2`` give
-253.5 and 301.66 um2. The ports are those of tap_main, on the same layers and in the same
+253.5 and 299.89 um2. The ports are those of tap_main, on the same layers and in the same
 places. ``doc/plots/tap_side_layout.png`` and ``doc/plots/tap_post2_layout.png`` show the drawn
 layers (``make layout_plot``).
 
@@ -310,8 +310,9 @@ The former single-finger schematics of these blocks gave 20-80 % edges of 91 to 
 into their segments, above the 70 ps limit, so the last stages are wider (10 and 14 fingers of
 1 um pmos and 0.5 um nmos). The faster edges and the drawn fingers made the blocks earlier, and
 the driver bench showed main late against the side taps already with the single-finger blocks,
-so the delay is put back in a small q inverter and the first predriver stages set each output's
-rise against its fall. The attempts are in the design notes (drawn side taps).
+so the delay is put back in a small q inverter. The first predriver stages set each output's
+rise against its fall, as far toward shorter pad pulses as the duty row allows at slow. The
+attempts are in the design notes (drawn side taps).
 
 Testbench and load
 ------------------
@@ -332,8 +333,8 @@ The bench prints each block's own figures too (``side_edge_ps``, ``post2_edge_ps
 Results
 -------
 
-Extracted figures from ``signoff run signoff/tap_side.toml`` (SIGNOFF PASS), on the netlists
-that Magic extracts from the drawn layouts:
+Extracted figures from ``signoff run signoff/tap_side.toml --out build/signoff/tap_side_c``
+(SIGNOFF PASS), on the netlists that Magic extracts from the drawn layouts:
 
 .. list-table::
    :header-rows: 1
@@ -345,38 +346,86 @@ that Magic extracts from the drawn layouts:
      - fast
    * - tap_side_edge, worst of both
      - 70
-     - 47.5
-     - 67.0
-     - 34.8
+     - 47.0
+     - 66.5
+     - 34.5
    * - tap_side_duty, worst of both
      - 10
-     - 5.1
-     - 5.2
-     - 5.3
+     - 1.8
+     - 9.5
+     - 3.0
    * - side_edge_ps
      -
-     - 47.5
-     - 67.0
-     - 34.8
+     - 47.0
+     - 66.5
+     - 34.5
    * - post2_edge_ps
      -
-     - 45.8
-     - 64.4
-     - 34.1
+     - 46.2
+     - 65.0
+     - 34.4
    * - side_duty_error_ps
      -
-     - 4.7
-     - 5.2
-     - 4.1
+     - 1.8
+     - 9.5
+     - 2.1
    * - post2_duty_error_ps
      -
-     - 5.1
-     - 4.9
-     - 5.3
+     - 1.7
+     - 6.9
+     - 3.0
 
 The same run gives zero DRC errors in the kit's KLayout deck for both cells, an LVS match of
 each against its schematic (Magic and Netgen, "Circuits match uniquely"), and the extraction.
-The slow edge, that of tap_side, leaves 3 ps of margin.
+Both rows are tight at slow: the edge of tap_side leaves 3.5 ps and its duty error 0.5 ps. The
+duty error is that of outp through ck, whose fall comes 9.5 ps after its rise through the same
+clock edge pair, and is kept there on purpose (see In the slice).
+
+In the slice
+------------
+
+``signoff/orcfirdriver.toml`` and ``signoff/lane_trained.toml`` name the layouts of tap_side and
+tap_post2 beside tap_main's, so every bench that holds them simulates the extracted blocks, and
+the lane stops with an error if any of the three is not in its netlist as extracted. The 20 fF a
+side of wire from each side tap to its segments stays in tap_retimer as an estimate.
+
+Driver bench with the three tap leaves extracted (``signoff sim signoff/orcfirdriver.toml driver
+--corner C --out build/runs/driver_C_c``, figures in ps, stored codes of both modes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - tap_skew_ps
+     - 10
+     - 15.00 (missed)
+     - 20.89 (missed)
+     - 9.04
+   * - pulse_width_error_ps
+     - 10
+     - 16.27 (missed)
+     - 22.01 (missed)
+     - 9.39
+   * - main_extreme_slot_ps
+     -
+     - 10.79
+     - -14.75
+     - 10.83
+   * - CPU s of the run
+     -
+     - 585
+     - 525
+     - 576
+
+main's edges lie between -3.3 and +9.0 ps from the slot at every corner, so the side taps' delays
+sit where main's are. What misses is the width of the side taps' pulses in short mode: 412 to 418 ps
+for the positive taps and 378 to 386 ps for pre1 at slow and tt, against 400 ps. The design notes
+(drawn side taps) give the attempts and what is known of the cause. Return loss and de-emphasis at
+slow were unchanged to the printed digits.
 
 Planted fault
 -------------
