@@ -8,8 +8,10 @@
 * which moved the edge by up to 10 ps with the data history.
 
 * Every device carries the finger count it is drawn with (ng), and the sizes are set on those
-* fingers (see tap_main). The last stages are wide enough for a 20-80 % edge near 60 ps at slow,
+* fingers (see tap_main). The last stages are wide enough for a 20-80 % edge under 70 ps at slow,
 * and the delay that this wins is spent in a small q inverter, so the pad edges come with main's.
+* The first stages' ratios put outp's fall after its rise and outn's rise after its fall, which
+* shortens the pad pulses, as far as the 10 ps duty limit allows at slow.
 
 * DE WHILE CK HIGH
 xepd y de eh vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ the single-finger width, so the select clock load is unchanged
@@ -30,9 +32,9 @@ xbp qb q vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2 $ light load on q
 xbn qb q vss vss sg13_lv_nmos w=0.86u l=0.13u ng=2
 
 * TXP LEG
-xp1p mp q vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ fanout of about 7 into the last stage
+xp1p mp q vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ fanout of about 4.5 into the last stage
 xp1n mp q vss vss sg13_lv_nmos w=1.16u l=0.13u ng=2 $ sets outp's rise against its fall
-xp2p outp mp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 $ 20-80 % edge about 62 ps at slow into wire and segments
+xp2p outp mp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 $ 20-80 % edge 66.5 ps at slow, extracted, into wire and segments
 xp2n outp mp vss vss sg13_lv_nmos w=5u l=0.13u ng=10
 
 * TXN LEG

@@ -241,7 +241,7 @@ Floorplan
 
 The stages sit in tap_main's order, with the same channel, tracks and rails. Each mux device is
 drawn as two fingers in the shared diffusions, at the width of the former single-finger device,
-so the select clocks see the same gate as before. The q inverter is a single finger on each side.
+so the select clocks drive the same gate width as before. The q inverter is a single finger on each side.
 
 .. list-table::
    :header-rows: 1
