@@ -10,7 +10,8 @@ the kit's nmos and pmos PCells (library SG13_dev) and draws every wire, contact 
 The same script draws the side taps (see below) from a size table at its top, and the cell is
 named on the command line (``klayout -zz -n sg13g2 -rd cell=tap_main -r layout/tap.py``).
 ``make layout`` writes ``build/gds/tap_main.gds`` with the side taps' files, and ``make build``
-runs it.
+runs it. tap_main's GDS from this script has the same geometry as that of the earlier script for
+tap_main alone (``strmxor`` finds no differences).
 
 Floorplan
 ---------
@@ -333,8 +334,8 @@ The bench prints each block's own figures too (``side_edge_ps``, ``post2_edge_ps
 Results
 -------
 
-Extracted figures from ``signoff run signoff/tap_side.toml --out build/signoff/tap_side_c``
-(SIGNOFF PASS), on the netlists that Magic extracts from the drawn layouts:
+Extracted figures from ``signoff run signoff/tap_side.toml`` (SIGNOFF PASS, 125 CPU s), on the
+netlists that Magic extracts from the drawn layouts:
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,6 @@
 import os
+import sys
+
 import klayout.db as db
 
 # SIZES (fingers, pmos finger, nmos finger; nm)
@@ -12,12 +14,20 @@ SIZES = {
                   "mn": (2, 1400, 980), "outp": (14, 1000, 500), "outn": (14, 1000, 500)},
 }
 
+
+
+def fail(message):
+    # klayout exits with status 0 on a SystemExit that carries a message
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 CELL = globals().get("cell")
 if CELL not in SIZES:
-    raise SystemExit(f"usage: klayout -zz -n sg13g2 -rd cell=NAME -r layout/tap.py, NAME one of {', '.join(SIZES)}")
+    fail(f"usage: klayout -zz -n sg13g2 -rd cell=NAME -r layout/tap.py, NAME one of {', '.join(SIZES)}")
 SIZE = SIZES[CELL]
 if SIZE["mux"][0] != 2:
-    raise SystemExit(f"{CELL}: the mux floorplan takes exactly two fingers a device")
+    fail(f"{CELL}: the mux floorplan takes exactly two fingers a device")
 OUTPUT = os.path.join(os.environ.get("TAP_GDS_DIR", "build/gds"), f"{CELL}.gds")
 
 layout = db.Layout()
@@ -78,7 +88,7 @@ class Device:
         # each side of the gate. It is shifted left so that its gate lines up with a normal device.
         self.narrow = finger < 300
         if self.narrow and fingers != 1:
-            raise SystemExit(f"{CELL}: a finger under 0.3 um must be a single finger")
+            fail(f"{CELL}: a finger under 0.3 um must be a single finger")
         height = 300 if self.narrow else finger
         self.spacing = PITCH + 60 if self.narrow else PITCH
         self.first_gate = FIRST_GATE + 30 if self.narrow else FIRST_GATE
