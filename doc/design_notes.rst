@@ -1384,11 +1384,14 @@ Side-tap pulses in the driver bench, still open
    13 ps longer and pre1's 12 ps shorter. The part that follows the sign is each output's rise
    against its fall, and the tap_side duty row bounds it at slow: the single-finger blocks reached
    their pad widths with outn rising 20 ps after its fall at slow, which that row does not allow.
-   The part that does not follow the sign was not traced. A likely next step is a q inverter
-   large enough that the two mux halves launch y alike at slow (the same output edge through ck
-   and through ckb differs by up to 4.8 ps there against 0.3 ps at tt), which frees the duty row for the skew that the pulses need,
-   with the delay that this loses taken back in the mux's data devices. Both slice rows stay open
-   at slow and tt.
+   The part that does not follow the sign was not traced. Over attempts 1 to 3 the pad widths
+   moved by about 1.1 ps for each ps by which the outputs' falls (outp) and rises (outn) moved
+   against the other edge, in the opposite sense. Bringing the short-mode pulses within 10 ps
+   that way needs about 11 ps more of that skew at slow, which puts the duty error near 20 ps
+   against its 10 ps row, and still near 16 ps if the 4.8 ps between the same edge through ck and
+   through ckb at slow (0.3 ps at tt) were removed. The two rows therefore cannot both be met by the first
+   stages' ratios alone, and the sign-independent part has to be found first. Both slice rows stay
+   open at slow and tt.
 
 Sign-off time
 -------------
