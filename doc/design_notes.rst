@@ -1340,6 +1340,93 @@ Crossing of the extracted clk_buf at slow
    In the slice's clock-buffer bench the extracted clk_buf gives clk_buf_crossing of 1.251, 1.12
    and 1.11 ps at tt, slow and fast, against 1.43, 1.08 and 1.30 ps with the schematic.
 
+Drawn side taps
+---------------
+
+The figures below in "schematic" come from our own sizing deck (each block alone into its tap's
+segments and 20 fF, as ``benches/tap_side.sp``, against a copy of the former single-finger
+block in the same deck), and those in "extracted" from ``signoff run signoff/tap_side.toml``.
+
+Single-finger side taps missed the edge limit
+   Symptom: the former single-finger tap_side gave 20-80 % edges of 91 to 100 ps at slow into its
+   segments (tap_post2 86 to 96 ps), and 71 ps at tt, against 70 ps. Drawn in fingers at the same
+   widths, tap_side came 20 to 31 ps earlier at tt with edges of 65 to 68 ps. Cause: the kit's
+   model makes the fingered devices faster, and the single-finger blocks were sized for their
+   timing and not for this limit. Fix: wider last stages in 10 and 14 fingers (see below).
+
+Main late in the driver bench before the side taps were drawn
+   Symptom: ``signoff sim signoff/orcfirdriver.toml driver --corner slow`` with the single-finger
+   side taps as one leaf and the extracted tap_main gave tap_skew 28.96 ps and pulse_width_error
+   9.37 ps at slow. main's edges lay 16 to 29 ps after the slot and the side taps' 1 to 14 ps before
+   it. Cause: not traced here. The leaf lost the 4 fF of estimated wire between mux and predriver
+   that the former schematics carried. Fix: the side taps' delays were aimed 29, 21 and 15 ps later
+   than those of the single-finger blocks at slow, tt and fast, measured at the gate-driver
+   outputs of the 8-unit segment, so that the pad edges and not only the block's outputs follow.
+
+Delay against edge in the predriver (attempts, schematic)
+   - Attempt 1, least-squares fit of the first and last stage widths of each leg (four a leg, ref
+     widths in 2, 4 and 6 fingers to start, last stages at 1.8 times): after two steps the delays
+     were 3 to 18 ps early against the aim at tt and slow, but the edges stayed at 70 to 80 ps at slow,
+     because the fit bought delay with a weaker first stage, whose slow output then set the edge.
+   - Attempt 2, last stages in 8 fingers (8 um and 4 um, 12 um and 6 um for tap_post2) and first
+     stages at a fanout of about 4: edges 61 to 63 ps at slow, but 14 to 52 ps early.
+   - Attempt 3, the delay moved into a single-finger q inverter (0.4 um and 0.2 um): within 5 ps
+     of the aim at slow, with each output's rise and fall up to 36 ps apart, then the first
+     stages' pmos to nmos ratios set on one-sided trials: duty error 3.2 to 13.5 ps, edges 59.5
+     to 61 ps at slow, delays between 27 ps early and 21 ps late against the aim by edge at slow.
+     Taken to the layout.
+
+Narrow q nmos as a dog bone
+   Symptom: the first drawn tap_side failed DRC (Act.c, Gat.f, Gat.d, M1.d, M1.b) and LVS (the q
+   nmos source open). Cause: the kit's PCell draws a finger under 0.3 um as a dog bone, with 0.3 um
+   high contacts and a wider gate pitch, and the script assumed the normal pitch and height. Fix:
+   the script places such a finger 30 nm to the left and reaches its strips from inside the
+   diffusion. A single finger of 0.34 um also fell under the Metal1 minimum area at its drain
+   strap, so the pad now covers the whole strip on fingers under 0.4 um.
+
+q inverter sized on the extracted layout
+   Symptom: extracted, tap_side came about 45 ps later than its schematic at slow (outp near
+   400 ps against 355 ps), and its duty error was 14.3 ps at slow (outn rising 14 ps after its
+   fall, through ck). Cause: with a 0.44 um and 0.22 um q inverter, the wire on q and y carried more
+   than the gates, and the slow q edge let the two mux halves launch y differently. Attempts
+   (extracted, slow): q at 0.64 um and 0.32 um (0.8 um and 0.44 um in tap_post2), delays back
+   within 6 ps of the schematic's, duty error 14.1 ps (both y-rising paths 8 to 12 ps late),
+   edge 67.0 ps; q nmos at 0.34 um, duty error 5.2 ps and edge 67.0 ps, both rows met at every
+   corner. Final figures are in the layout document (drawn tap_side and tap_post2).
+
+Side-tap pulses in the driver bench, still open
+   Symptom: with all three tap leaves extracted, ``signoff sim signoff/orcfirdriver.toml driver
+   --corner slow`` misses tap_skew and pulse_width_error (10 ps each). With the single-finger side
+   taps the same bench gave 28.96 and 9.37 ps, main's edges then lying 16 to 29 ps after the slot.
+   Attempts at slow (figures in ps, CPU s of the run):
+
+   - Attempt 1, block as first drawn (tap_side duty error 5.2 ps at slow): tap_skew 23.16,
+     pulse_width_error 26.59, main_extreme_slot -15.12 (678 CPU s). main now lies -3.6 to +8.6 ps
+     from the slot, so the aim of the delays held. The side-tap pulses were 406 to 412 ps wide in
+     long mode, 420 to 423 ps in short mode, and pre1's 373 to 380 ps in short mode.
+   - Attempt 2, first predriver ratios moved so that each output rises about 4 ps later and falls
+     4 ps earlier (block duty error 13.0 ps at slow, missed): 27.50 and 35.67 (616 CPU s). The
+     widths grew by 9 ps, so the direction was wrong.
+   - Attempt 3, half of that step the other way (block duty error 9.5 ps at slow, met): 20.89 and
+     22.01, main_extreme_slot -14.75 (525 CPU s). Long mode nearly holds (widths 401.5 to 408.2 ps with
+     main's, edges -10.7 to +9.3 ps from the slot). In short mode the positive side taps' pulses are 415 to 418 ps
+     and pre1's 378 to 385 ps, and the worst edge is post2's rise through do, 20.9 ps early. The same sizes gave 15.00 and
+     16.27 at tt (585 CPU s) and 9.04 and 9.39 at fast (576 CPU s), so only fast meets both rows.
+
+   Cause, as far as traced: against the single-finger blocks, every side-tap pulse came about
+   10 ps longer in long mode whatever its sign, and in short mode those of positive taps about
+   13 ps longer and pre1's 12 ps shorter. The part that follows the sign is each output's rise
+   against its fall, and the tap_side duty row bounds it at slow: the single-finger blocks reached
+   their pad widths with outn rising 20 ps after its fall at slow, which that row does not allow.
+   The part that does not follow the sign was not traced. Over attempts 1 to 3 the pad widths
+   moved by about 1.1 ps for each ps by which the outputs' falls (outp) and rises (outn) moved
+   against the other edge, in the opposite sense. Bringing the short-mode pulses within 10 ps
+   that way needs about 11 ps more of that skew at slow, which puts the duty error near 20 ps
+   against its 10 ps row, and still near 16 ps if the 4.8 ps between the same edge through ck and
+   through ckb at slow (0.3 ps at tt) were removed. The two rows therefore cannot both be met by the first
+   stages' ratios alone, and the sign-independent part has to be found first. Both slice rows stay
+   open at slow and tt.
+
 Sign-off time
 -------------
 
