@@ -26,20 +26,20 @@ xonc ol ckb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 xond y do ol vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 
 * SPLIT
-xqp q y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ larger than tap_side's, for its wider first stages
-xqn q y vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1
+xqp q y vdd vdd sg13_lv_pmos w=0.73u l=0.13u ng=1 $ larger than tap_side's for its wider first stages, and sets post2 against main
+xqn q y vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xbp qb q vdd vdd sg13_lv_pmos w=1.34u l=0.13u ng=2
 xbn qb q vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 
 * TXP LEG
-xp1p mp q vdd vdd sg13_lv_pmos w=3.22u l=0.13u ng=2 $ fanout of about 4.5 into the last stage
-xp1n mp q vss vss sg13_lv_nmos w=1.64u l=0.13u ng=2 $ sets outp's rise against its fall
-xp2p outp mp vdd vdd sg13_lv_pmos w=14u l=0.13u ng=14 $ 20-80 % edge 65 ps at slow, extracted, into wire and segments
+xp1p mp q vdd vdd sg13_lv_pmos w=2.9u l=0.13u ng=2 $ fanout of about 4.8 into the last stage, 0.9 of the first drawn size for the duty row
+xp1n mp q vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ sets outp's rise against its fall
+xp2p outp mp vdd vdd sg13_lv_pmos w=14u l=0.13u ng=14 $ 20-80 % edge 66.9 ps at slow, extracted, into wire and segments
 xp2n outp mp vss vss sg13_lv_nmos w=7u l=0.13u ng=14
 
 * TXN LEG
-xn1p mn qb vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
-xn1n mn qb vss vss sg13_lv_nmos w=1.96u l=0.13u ng=2 $ sets outn's rise against its fall
+xn1p mn qb vdd vdd sg13_lv_pmos w=2.52u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
+xn1n mn qb vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 $ sets outn's rise against its fall, 0.9 of the first drawn size as the txp leg
 xn2p outn mn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=14 $ as the txp leg
 xn2n outn mn vss vss sg13_lv_nmos w=7u l=0.13u ng=14
 

@@ -26,20 +26,20 @@ xonc ol ckb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 xond y do ol vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 
 * SPLIT
-xqp q y vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ small, it holds the delay that the faster last stages win
-xqn q y vss vss sg13_lv_nmos w=0.34u l=0.13u ng=1
+xqp q y vdd vdd sg13_lv_pmos w=0.62u l=0.13u ng=1 $ small, it holds the delay that the faster last stages win and sets the side taps against main
+xqn q y vss vss sg13_lv_nmos w=0.33u l=0.13u ng=1
 xbp qb q vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2 $ light load on q
 xbn qb q vss vss sg13_lv_nmos w=0.86u l=0.13u ng=2
 
 * TXP LEG
-xp1p mp q vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 $ fanout of about 4.5 into the last stage
+xp1p mp q vdd vdd sg13_lv_pmos w=2.36u l=0.13u ng=2 $ fanout of about 4.2 into the last stage, wide enough for outp's fall
 xp1n mp q vss vss sg13_lv_nmos w=1.16u l=0.13u ng=2 $ sets outp's rise against its fall
-xp2p outp mp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 $ 20-80 % edge 66.5 ps at slow, extracted, into wire and segments
+xp2p outp mp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 $ 20-80 % edge 67.9 ps at slow, extracted, into wire and segments
 xp2n outp mp vss vss sg13_lv_nmos w=5u l=0.13u ng=10
 
 * TXN LEG
-xn1p mn qb vdd vdd sg13_lv_pmos w=1.82u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
-xn1n mn qb vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2 $ sets outn's rise against its fall
+xn1p mn qb vdd vdd sg13_lv_pmos w=1.76u l=0.13u ng=2 $ narrower than the txp leg, because qb comes later
+xn1n mn qb vss vss sg13_lv_nmos w=1.4u l=0.13u ng=2 $ sets outn's rise against its fall, 0.97 of the first drawn size for the duty row
 xn2p outn mn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 $ as the txp leg
 xn2n outn mn vss vss sg13_lv_nmos w=5u l=0.13u ng=10
 

@@ -11,8 +11,9 @@ off-chip 600 Ohm resistors. One port serves a short trace (4 dB at
 
 The slice is made of transistors throughout. Its control logic (register
 block, calibration, sequencer, PRBS generator and checker, gearbox) is
-synthesisable SystemVerilog. tap_main, main's final mux and predriver, is
-drawn. Every other block is a schematic with estimated wire loads. No
+synthesisable SystemVerilog. Four blocks are drawn: the final mux and
+predriver of every tap (tap_main, tap_side and tap_post2) and the clock
+buffer (clk_buf). Every other block is a schematic with estimated wire loads. No
 compliance with a standard is claimed, and the channels are the project's
 own models.
 
@@ -203,7 +204,7 @@ Modes and codes
 
 Each mode has one stored code set, the reset value of its four registers.
 Both were solved once at the typical corner on transistor tap edges
-simulated with the extracted tap_main and the set applied (``make codes``), and every corner and every
+simulated with the drawn blocks as extracted and the set applied (``make codes``), and every corner and every
 bench loads them from tx_regs. The tap delays are 0, T/2, T, 3T/2 and 2T,
 and tau2 is the relative offset of the sweep that chose the set.
 
@@ -429,9 +430,12 @@ so the agreement at tt and fast is marked not run.
 
 The source column says where a figure comes from:
 
-- transistors: ngspice on the schematic leaves with estimated wire loads and
-  the extracted layout of tap_main, the one drawn block;
-- extracted layout: tap_main alone, from its own configuration;
+- transistors: ngspice on the schematic leaves with estimated wire loads
+  (the calibration, comparator and zq_vref benches hold nothing else);
+- transistors, extracted blocks: the same, with the extracted layouts of the
+  four drawn blocks, tap_main, tap_side, tap_post2 and clk_buf, wherever a
+  bench holds them;
+- extracted layout: one drawn block alone, from its own configuration;
 - model: the equaliser model, built at the corner from transistor tap edges
   simulated with the mode's codes applied, through the channel's own model;
 - logic: Icarus simulation of the RTL, with the calibration loop closed
@@ -554,7 +558,7 @@ specification's.
      - -16.42
      - -16.84
      - -15.80
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - driver
      - 
      - met
@@ -564,7 +568,7 @@ specification's.
      - 11.19
      - 10.98
      - 11.35
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - driver
      - 
      - met
@@ -574,7 +578,7 @@ specification's.
      - 0.589
      - 0.629
      - 0.585
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - driver
      - 
      - met
@@ -584,7 +588,7 @@ specification's.
      - 0
      - 0
      - 0
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - driver
      - 
      - met
@@ -594,7 +598,7 @@ specification's.
      - 0
      - 
      - 
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane
      - 128 of 169
      - met
@@ -604,7 +608,7 @@ specification's.
      - 0
      - 0
      - 0
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane
      - 128 of 169
      - met
@@ -614,7 +618,7 @@ specification's.
      - 128
      - 128
      - 128
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane
      - 128 of 169
      - met
@@ -624,7 +628,7 @@ specification's.
      - 131.7
      - 135.4
      - 154.4
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane
      - 128 of 169
      - met
@@ -634,7 +638,7 @@ specification's.
      - 0.764
      - 0.695
      - 0.678
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane
      - 128 of 169
      - met
@@ -644,7 +648,7 @@ specification's.
      - 7.86
      - 6.81
      - 8.97
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane
      - 128 of 169
      - met
@@ -654,7 +658,7 @@ specification's.
      - not run
      - 5.69
      - not run
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane
      - 128 of 169
      - met
@@ -814,7 +818,7 @@ specification's.
      - 1.43
      - 1.08
      - 1.30
-     - transistors
+     - transistors, extracted blocks
      - clk_buf
      - 
      - met
@@ -834,7 +838,7 @@ specification's.
      - 
      - 0, 128
      - 
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane_trained
      - 128 of 169
      - met
@@ -844,7 +848,7 @@ specification's.
      - 
      - 135.4, 0.695
      - 
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane_trained
      - 128 of 169
      - met
@@ -864,7 +868,7 @@ specification's.
      - 5.71
      - 7.98
      - 5.41
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - driver
      - 
      - met
@@ -874,7 +878,7 @@ specification's.
      - 6.62
      - 9.41
      - 4.87
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - driver
      - 
      - met
@@ -884,7 +888,7 @@ specification's.
      - 317
      - 274
      - 248
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - clock
      - 
      - met
@@ -894,7 +898,7 @@ specification's.
      - 0
      - 0
      - 0
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane_short
      - 128 of 156
      - met
@@ -904,7 +908,7 @@ specification's.
      - 128
      - 128
      - 128
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane_short
      - 128 of 156
      - met
@@ -914,7 +918,7 @@ specification's.
      - 686.5
      - 660.8
      - 711.3
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane_short
      - 128 of 156
      - met
@@ -924,16 +928,16 @@ specification's.
      - 0.946
      - 0.924
      - 0.906
-     - transistors, extracted tap_main
+     - transistors, extracted blocks
      - lane_short
      - 128 of 156
      - met
    * - tap_main_edge
      - 20-80 % edge of outp and outn into the main inputs of all 84 driver units and 40 fF of wire a side, worst of rise and fall, extracted layout (ps)
      - at most 70
-     - 45.11
-     - 61.68
-     - 34.09
+     - 45.08
+     - 61.65
+     - 34.08
      - extracted layout
      - tap_main
      - 
@@ -941,11 +945,51 @@ specification's.
    * - tap_main_duty
      - largest difference between the rising and the falling delay from the select clock to outp and to outn, same load, extracted layout (ps)
      - at most 10
-     - 4.00
-     - 5.26
-     - 2.43
+     - 3.94
+     - 5.18
+     - 2.48
      - extracted layout
      - tap_main
+     - 
+     - met
+   * - tap_side_edge (own)
+     - 20-80 % edge of outp and outn of tap_side and tap_post2, each into the tap inputs of its own segments at the full code and 20 fF of wire a side, worst of both blocks, extracted layout (ps)
+     - at most 70
+     - 48.14
+     - 67.93
+     - 35.43
+     - extracted layout
+     - tap_side
+     - 
+     - met
+   * - tap_side_duty (own)
+     - largest difference between the rising and the falling delay from the select clock to outp and to outn, same load, worst of both blocks, extracted layout (ps)
+     - at most 10
+     - 3.45
+     - 7.84
+     - 3.91
+     - extracted layout
+     - tap_side
+     - 
+     - met
+   * - clk_buf_block_crossing (own)
+     - worst 50 % crossing of outb from out on either edge, one clk_buf into the seven retiming latches of the Ib clock and 30 fF of spine a side, data switching, extracted layout (ps)
+     - at most 2
+     - 1.05
+     - 0.94
+     - 0.95
+     - extracted layout
+     - clk_buf_block
+     - 
+     - met
+   * - clk_buf_block_duty (own)
+     - worst high time of out less half the period, same load, extracted layout (ps)
+     - at most 10
+     - 0.67
+     - 2.69
+     - 0.39
+     - extracted layout
+     - clk_buf_block
      - 
      - met
 

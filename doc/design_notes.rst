@@ -1394,7 +1394,7 @@ q inverter sized on the extracted layout
    edge 67.0 ps; q nmos at 0.34 um, duty error 5.2 ps and edge 67.0 ps, both rows met at every
    corner. Final figures are in the layout document (drawn tap_side and tap_post2).
 
-Side-tap pulses in the driver bench, still open
+Side-tap pulses in the driver bench
    Symptom: with all three tap leaves extracted, ``signoff sim signoff/orcfirdriver.toml driver
    --corner slow`` misses tap_skew and pulse_width_error (10 ps each). With the single-finger side
    taps the same bench gave 28.96 and 9.37 ps, main's edges then lying 16 to 29 ps after the slot.
@@ -1424,8 +1424,41 @@ Side-tap pulses in the driver bench, still open
    that way needs about 11 ps more of that skew at slow, which puts the duty error near 20 ps
    against its 10 ps row, and still near 16 ps if the 4.8 ps between the same edge through ck and
    through ckb at slow (0.3 ps at tt) were removed. The two rows therefore cannot both be met by the first
-   stages' ratios alone, and the sign-independent part has to be found first. Both slice rows stay
-   open at slow and tt.
+   stages' ratios alone.
+
+   The attempts below were run with clk_buf extracted as well (all four drawn blocks), by the driver
+   bench's own tap timing (``benches.driver_pulse.timing_rows``, twelve tap runs, about 560 CPU s a
+   corner) from a script in the build folder at the trim that tx_logic finds at the corner (zpu
+   and zpd 25 and 23 at tt, 45 and 44 at slow, 9 and 11 at fast). That starting point gave 21.10
+   and 21.34 ps at slow.
+
+   - Attempt 4, the tap inputs' data devices in seg_select skewed as main's are (the txp half's
+     pmos wider and nmos narrower by 5.5 %, the txn half's the other way), which sets a tap's pad
+     pulse in the driver and leaves the block's outputs and its duty row alone: tap_skew 15.27 and
+     pulse_width_error 11.11 at slow, 11.04 and 8.32 at tt, 8.08 and 3.98 at fast. The positive
+     pulses grew and the negative ones shrank by about 12 ps at slow. main was now 3 to 7 ps late
+     and post2 2 to 10 ps early at every corner, and main's long-mode pulse 10.6 ps long.
+   - Attempt 5, main's skew from 3 to 4.5 %, the q inverters smaller (tap_side 0.61 and 0.325 um,
+     tap_post2 0.73 and 0.40 um) to move the side taps later: tap_skew 9.29, pulse_width_error
+     11.08 at slow, but tap_post2's duty row went to 10.54 ps at slow. Its first stages at 0.9 of
+     their width, tap_side's mp pmos 5 % wider and mn at 0.97, and the tap skew at 6.65 % brought
+     both block rows back (duty 7.66 and 7.84 ps at slow) and gave 8.73 and 10.93 at slow, 8.08 and
+     8.87 at tt, 6.28 and 5.43 at fast. The two narrowest pulses at slow were pre1's in short mode
+     (positive, its 1-unit segment alone, -10.9 ps) and pre2's in long mode (negative, -10.3 ps).
+     A skew that moves positive against negative pulses moves these two the other way, and their
+     sum stayed at -21 ps.
+   - Attempt 6, clk_buf's pass gate pmos at 2.75 um and its first inverter's nmos at 2.6 um, which
+     took the slice buffers' duty error at slow from -2.9 to +0.5 ps and lined up every tap's edges
+     through de and do: tap_skew 7.50, but pulse_width_error 13.10 at slow, because the clock's
+     duty error had been shortening the pulses through de and lengthening those through do, and
+     pre1's short-mode pulse through do fell to -13.1 ps. Not kept.
+   - Attempt 7, the side taps' last stages 10 % wider with smaller q inverters: tap_skew 12.86,
+     pulse_width_error 13.07 at slow. Not kept.
+   - Fix: the tap skew differs by weight, 7.55 % for the 1-unit segment (which alone carries a tap
+     stored at 0, as pre1 in short mode), 6.2 % for weights 2 and 4 and 6.65 % for 8 and 16. With
+     the sizes of attempt 5 it gives tap_skew 8.49, 8.88 and 6.27 ps and pulse_width_error 9.56,
+     9.27 and 5.43 ps at tt, slow and fast. The margins are small (0.4 ps of pulse width at tt),
+     and the skews are set on the stored sets, so a new set can move a pulse past the row.
 
 Sign-off time
 -------------

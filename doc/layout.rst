@@ -258,25 +258,25 @@ so the select clocks drive the same gate width as before. The q inverter is a si
      - 8 x 1.6
      - 8 x 0.8
    * - q inverter
-     - 1 x 0.64
-     - 1 x 0.34
-     - 1 x 0.80
-     - 1 x 0.44
+     - 1 x 0.62
+     - 1 x 0.33
+     - 1 x 0.73
+     - 1 x 0.40
    * - mp inverter (txp leg)
-     - 2 x 1.12
+     - 2 x 1.18
      - 2 x 0.58
-     - 2 x 1.61
-     - 2 x 0.82
+     - 2 x 1.45
+     - 2 x 0.74
    * - qb inverter
      - 2 x 0.45
      - 2 x 0.43
      - 2 x 0.67
      - 2 x 0.60
    * - mn inverter (txn leg)
-     - 2 x 0.91
-     - 2 x 0.72
-     - 2 x 1.40
-     - 2 x 0.98
+     - 2 x 0.88
+     - 2 x 0.70
+     - 2 x 1.26
+     - 2 x 0.90
    * - outp stage
      - 10 x 1.0
      - 10 x 0.5
@@ -288,9 +288,9 @@ so the select clocks drive the same gate width as before. The q inverter is a si
      - 14 x 1.0
      - 14 x 0.5
 
-tap_side is 25.35 um by 10.00 um (253.5 um2) and tap_post2 29.43 um by 10.19 um (299.9 um2), as
-``make layout`` prints them. The sign-off's ``tap_side.area_um2`` and ``tap_post2.area_um2`` give
-253.5 and 299.89 um2. The ports are those of tap_main, on the same layers and in the same
+tap_side is 25.35 um by 10.00 um (253.5 um2) and tap_post2 29.43 um by 10.10 um (297.2 um2), as
+``make layout`` prints them, and the sign-off's ``tap_side.area_um2`` and ``tap_post2.area_um2``
+agree. The ports are those of tap_main, on the same layers and in the same
 places. ``doc/plots/tap_side_layout.png`` and ``doc/plots/tap_post2_layout.png`` show the drawn
 layers (``make layout_plot``).
 
@@ -311,9 +311,11 @@ The former single-finger schematics of these blocks gave 20-80 % edges of 91 to 
 into their segments, above the 70 ps limit, so the last stages are wider (10 and 14 fingers of
 1 um pmos and 0.5 um nmos). The faster edges and the drawn fingers made the blocks earlier, and
 the driver bench showed main late against the side taps already with the single-finger blocks,
-so the delay is put back in a small q inverter. The first predriver stages set each output's
-rise against its fall, as far toward shorter pad pulses as the duty row allows at slow. The
-attempts are in the design notes (drawn side taps).
+so the delay is put back in a small q inverter, which also sets each block against main in the
+driver bench. The first predriver stages set each output's rise against its fall within the duty
+row. The pad pulse of a side tap is set in the driver instead, by the skew of the tap inputs' data
+devices in seg_select (see In the slice). The attempts are in the design notes (drawn side
+taps).
 
 Testbench and load
 ------------------
@@ -334,8 +336,8 @@ The bench prints each block's own figures too (``side_edge_ps``, ``post2_edge_ps
 Results
 -------
 
-Extracted figures from ``signoff run signoff/tap_side.toml`` (SIGNOFF PASS, 125 CPU s), on the
-netlists that Magic extracts from the drawn layouts:
+Extracted figures from ``signoff run signoff/tap_side.toml`` (SIGNOFF PASS), on the netlists
+that Magic extracts from the drawn layouts:
 
 .. list-table::
    :header-rows: 1
@@ -347,51 +349,52 @@ netlists that Magic extracts from the drawn layouts:
      - fast
    * - tap_side_edge, worst of both
      - 70
-     - 47.0
-     - 66.5
-     - 34.5
+     - 48.1
+     - 67.9
+     - 35.4
    * - tap_side_duty, worst of both
      - 10
-     - 1.8
-     - 9.5
-     - 3.0
+     - 3.5
+     - 7.8
+     - 3.9
    * - side_edge_ps
      -
-     - 47.0
-     - 66.5
-     - 34.5
+     - 48.1
+     - 67.9
+     - 35.3
    * - post2_edge_ps
      -
-     - 46.2
-     - 65.0
-     - 34.4
+     - 47.8
+     - 66.9
+     - 35.4
    * - side_duty_error_ps
      -
-     - 1.8
-     - 9.5
-     - 2.1
+     - 3.0
+     - 7.7
+     - 3.9
    * - post2_duty_error_ps
      -
-     - 1.7
-     - 6.9
-     - 3.0
+     - 3.5
+     - 7.8
+     - 2.8
 
 The same run gives zero DRC errors in the kit's KLayout deck for both cells, an LVS match of
 each against its schematic (Magic and Netgen, "Circuits match uniquely"), and the extraction.
-Both rows are tight at slow: the edge of tap_side leaves 3.5 ps and its duty error 0.5 ps. The
-duty error is that of outp through ck, whose fall comes 9.5 ps after its rise through the same
-clock edge pair, and is kept there on purpose (see In the slice).
+The edge at slow leaves 2.1 ps. Most of the duty error at slow is the difference between the
+same edge launched through ck and through ckb (about 5 ps), which the layout's two mux halves
+give.
 
 In the slice
 ------------
 
 ``signoff/orcfirdriver.toml`` and ``signoff/lane_trained.toml`` name the layouts of tap_side and
 tap_post2 beside tap_main's, so every bench that holds them simulates the extracted blocks, and
-the lane stops with an error if any of the three is not in its netlist as extracted. The 20 fF a
+the lane stops with an error if any drawn block is not in its netlist as extracted. The 20 fF a
 side of wire from each side tap to its segments stays in tap_retimer as an estimate.
 
-Driver bench with the three tap leaves extracted (``signoff sim signoff/orcfirdriver.toml driver
---corner C --out build/runs/driver_C_c``, figures in ps, stored codes of both modes):
+Tap timing with tap_main, tap_side, tap_post2 and clk_buf extracted, stored codes of both modes
+(the driver bench's tap timing, ``benches.driver_pulse.timing_rows``, at the trim that tx_logic
+finds at the corner; figures in ps):
 
 .. list-table::
    :header-rows: 1
@@ -403,30 +406,25 @@ Driver bench with the three tap leaves extracted (``signoff sim signoff/orcfirdr
      - fast
    * - tap_skew_ps
      - 10
-     - 15.00 (missed)
-     - 20.89 (missed)
-     - 9.04
+     - 8.49
+     - 8.88
+     - 6.27
    * - pulse_width_error_ps
      - 10
-     - 16.27 (missed)
-     - 22.01 (missed)
-     - 9.39
+     - 9.56
+     - 9.27
+     - 5.43
    * - main_extreme_slot_ps
      -
-     - 10.79
-     - -14.75
-     - 10.83
-   * - CPU s of the run
-     -
-     - 585
-     - 525
-     - 576
+     - 7.75
+     - -13.18
+     - 8.57
 
-main's edges lie between -3.3 and +9.0 ps from the slot at every corner, so the side taps' delays
-sit where main's are. What misses is the width of the side taps' pulses in short mode: 412 to 418 ps
-for the positive taps and 378 to 386 ps for pre1 at slow and tt, against 400 ps. The design notes
-(drawn side taps) give the attempts and what is known of the cause. Return loss and de-emphasis at
-slow were unchanged to the printed digits.
+The side taps' pad pulses are set by the skew of the tap inputs' data devices in seg_select
+(7.55 % for the 1-unit segment, 6.2 % for weights 2 and 4, 6.65 % for 8 and 16) and main's by
+its own (4.5 %). Without them the drawn side taps gave pulses of 378 to 418 ps at slow. The
+margins are small (0.44 ps of pulse width at tt and 0.73 ps at slow), and the skews were set on
+the stored sets.
 
 Planted fault
 -------------

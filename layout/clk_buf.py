@@ -2,8 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (ACTIV, CONT, FIRST_GATE, FIRST_STRIP, METAL, NWELL, PITCH, POLY, PSD, RAIL, STRIP_WIDTH, VIA,  # noqa: E402
-                  box, label, place, poly_contact, rail, square, start, transistor, via, write)
+from draw import (FIRST_GATE, FIRST_STRIP, METAL, PITCH, POLY, RAIL, STRIP_WIDTH, box, label, place,  # noqa: E402
+                  poly_contact, start, supplies, transistor, via, write)
 
 OUTPUT = os.environ.get("CLK_BUF_GDS", "build/gds/clk_buf.gds")
 top = start("clk_buf")
@@ -214,25 +214,11 @@ p = output_stage(1, "outb")
 
 # SUPPLY RAILS AND TAPS
 right = p.side * (p.u + p.width) + 600
-left = -right
-p_top = max(device.top for device, _ in rails_p + [(pass_p, None)])
-n_bottom = min(device.bottom for device, _ in rails_n + [(pass_n, None)])
-vdd_y = p_top + 600
-vss_y = n_bottom - 600 - RAIL
-
-for device, strips in rails_p:
-    device.to_rail(strips, vdd_y + RAIL // 2)
-for device, strips in rails_n:
-    device.to_rail(strips, vss_y + RAIL // 2)
+vdd_y, vss_y = supplies(-right, right, rails_p + [(pass_p, [])], rails_n + [(pass_n, [])], Y_PMOS - 310, 0)
 
 # pass gate ties
 for (x, y), rail_y in zip(ties, (vss_y, vdd_y)):
     column(x, y, rail_y + RAIL // 2)
     via(2, x, rail_y + RAIL // 2)
-
-
-rail(left, right, vdd_y, "vdd", False, 0)
-rail(left, right, vss_y, "vss", True, 0)
-box(NWELL, left, Y_PMOS - 310, right, vdd_y + RAIL + 400)
 
 write(OUTPUT)

@@ -80,6 +80,22 @@ def rail(left, right, y, name, tap_is_p, label_x):
     label(2, label_x, y + RAIL // 2, name)
 
 
+def supplies(left, right, pmos_rows, nmos_rows, well_bottom, label_x):
+    """vdd above the highest pmos and vss below the lowest nmos, every listed source strip run into
+    its rail, and the NWell from well_bottom to above vdd. A row is (device, strips), with no strips
+    for a device that only sets the rail's place. Returns the rails' bottom edges."""
+    vdd_y = max(device.top for device, _ in pmos_rows) + 600
+    vss_y = min(device.bottom for device, _ in nmos_rows) - 600 - RAIL
+    for device, strips in pmos_rows:
+        device.to_rail(strips, vdd_y + RAIL // 2)
+    for device, strips in nmos_rows:
+        device.to_rail(strips, vss_y + RAIL // 2)
+    rail(left, right, vdd_y, "vdd", False, label_x)
+    rail(left, right, vss_y, "vss", True, label_x)
+    box(NWELL, left, well_bottom, right, vdd_y + RAIL + 400)
+    return vdd_y, vss_y
+
+
 def write(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)

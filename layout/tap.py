@@ -1,17 +1,20 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (FIRST_GATE, FIRST_STRIP, METAL, PITCH, POLY, STRIP_WIDTH, box, label, place, poly_contact,  # noqa: E402
+                  start, supplies, transistor, via, write)
+
 
 # SIZES (fingers, pmos finger, nmos finger; nm)
 # The mux devices take two fingers each in its shared diffusions.
 SIZES = {
     "tap_main": {"mux": (2, 890, 450), "q": (2, 2670, 970), "mp": (2, 5710, 1560), "qb": (2, 4310, 1370),
                  "mn": (2, 2740, 1610), "outp": (10, 3000, 1280), "outn": (10, 3000, 1890)},
-    "tap_side": {"mux": (2, 1600, 800), "q": (1, 640, 340), "mp": (2, 1120, 580), "qb": (2, 450, 430),
-                 "mn": (2, 910, 720), "outp": (10, 1000, 500), "outn": (10, 1000, 500)},
-    "tap_post2": {"mux": (2, 1600, 800), "q": (1, 800, 440), "mp": (2, 1610, 820), "qb": (2, 670, 600),
-                  "mn": (2, 1400, 980), "outp": (14, 1000, 500), "outn": (14, 1000, 500)},
+    "tap_side": {"mux": (2, 1600, 800), "q": (1, 620, 330), "mp": (2, 1180, 580), "qb": (2, 450, 430),
+                 "mn": (2, 880, 700), "outp": (10, 1000, 500), "outn": (10, 1000, 500)},
+    "tap_post2": {"mux": (2, 1600, 800), "q": (1, 730, 400), "mp": (2, 1450, 740), "qb": (2, 670, 600),
+                  "mn": (2, 1260, 900), "outp": (14, 1000, 500), "outn": (14, 1000, 500)},
 }
 
 
@@ -30,49 +33,7 @@ if SIZE["mux"][0] != 2:
     fail(f"{CELL}: the mux floorplan takes exactly two fingers a device")
 OUTPUT = os.path.join(os.environ.get("TAP_GDS_DIR", "build/gds"), f"{CELL}.gds")
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-
-ACTIV = layout.layer(1, 0)
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NWELL = layout.layer(31, 0)
-METAL = {1: layout.layer(8, 0), 2: layout.layer(10, 0), 3: layout.layer(30, 0)}
-VIA = {1: layout.layer(19, 0), 2: layout.layer(29, 0)}
-LABEL = {1: layout.layer(8, 25), 2: layout.layer(10, 25), 3: layout.layer(30, 25)}
-
-# PCELL GEOMETRY (nm)
-PITCH = 510  # gate to gate
-FIRST_GATE = 405  # centre of gate 0 from the left edge of the diffusion
-FIRST_STRIP = 150  # centre of source or drain strip 0
-STRIP_WIDTH = 160
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
-def poly_contact(x, y):
-    square(POLY, x, y, 300)
-    square(CONT, x, y, 160)
-    box(METAL[1], x - 145, y - 160, x + 145, y + 160)
-
-
-def via(level, x, y):
-    square(VIA[level], x, y, 190)
-    square(METAL[level], x, y, 290)
-    square(METAL[level + 1], x, y, 290)
-
-
-def label(level, x, y, name):
-    top.shapes(LABEL[level]).insert(db.Text(name, db.Trans(db.Vector(x, y))))
+top = start(CELL)
 
 
 class Device:
@@ -82,8 +43,7 @@ class Device:
         self.kind = kind
         self.finger = finger
         self.fingers = fingers
-        cell = layout.create_cell(kind, "SG13_dev", {
-            "w": f"{finger * fingers / 1000:.3f}u", "l": "0.13u", "ng": str(fingers)})
+        cell = transistor(kind, finger, fingers)
         # A finger under 0.3 um comes as a dog bone, 0.3 um high at its contacts and 60 nm wider on
         # each side of the gate. It is shifted left so that its gate lines up with a normal device.
         self.narrow = finger < 300
@@ -96,7 +56,7 @@ class Device:
         self.bottom = y_edge if kind == "pmos" else y_edge - height
         self.top = self.bottom + height
         self.x = x - 30 if self.narrow else x
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(self.x, self.bottom))))
+        place(cell, self.x, self.bottom)
 
     def gate(self, index):
         return self.x + self.first_gate + self.spacing * index
@@ -283,40 +243,6 @@ p, outn_in = output_stage(x, T1, "outn")
 track(T1, mn_out, outn_in)
 
 # SUPPLY RAILS AND TAPS
-# The rails carry their well and substrate taps along the whole block, on Metal1 and Metal2.
-RAIL = 1500
-left = -600
-right = p.right + 600
-p_top = max(device.top for device, _ in rails_p)
-n_bottom = min(device.bottom for device, _ in rails_n)
-vdd_y = p_top + 600
-vss_y = n_bottom - 600 - RAIL
+supplies(-600, p.right + 600, rails_p, rails_n, Y_PMOS - 310, p.right // 2)
 
-for device, strips in rails_p:
-    device.to_rail(strips, vdd_y + RAIL // 2)
-for device, strips in rails_n:
-    device.to_rail(strips, vss_y + RAIL // 2)
-
-
-def rail(y, name, tap_is_p):
-    box(METAL[1], left, y, right, y + RAIL)
-    box(METAL[2], left, y, right, y + RAIL)
-    box(ACTIV, left + 400, y + 250, right - 400, y + RAIL - 250)
-    if tap_is_p:
-        box(PSD, left + 370, y + 220, right - 370, y + RAIL - 220)
-    for column_x in range(left + 600, right - 550, 360):
-        for row_y in (y + 500, y + RAIL - 500):
-            square(CONT, column_x, row_y, 160)
-    for column_x in range(left + 400, right - 350, 480):
-        square(VIA[1], column_x, y + RAIL // 2, 190)
-    label(2, (left + right) // 2, y + RAIL // 2, name)
-
-
-rail(vdd_y, "vdd", False)
-rail(vss_y, "vss", True)
-box(NWELL, left, Y_PMOS - 310, right, vdd_y + RAIL + 400)
-
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-bounds = top.dbbox()
-print(f"{CELL}: {bounds.width():.2f} x {bounds.height():.2f} um = {bounds.area():.1f} um2")
+write(OUTPUT)

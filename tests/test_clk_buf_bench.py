@@ -3,6 +3,7 @@ import re
 import pytest
 
 from benches import spice
+from tests.signals import deck_figures
 
 DECK = spice.ROOT / "benches" / "clk_buf.sp"
 CASES = spice.ROOT / "tests" / "cases"
@@ -21,9 +22,7 @@ def bench_with_ideal_buffers(folder, settings):
     for buffer, setting in settings.items():
         text, count = re.subn(rf"(?m)^(xbuffer_{buffer} .* clk_buf)$", rf"\1 {setting}", text)
         assert count == 1
-    title, body = text.split("\n", 1)
-    log = spice.run(f"{title}\n{spice.header('tt')}{body}", folder, "clk_buf")
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    return deck_figures(text, folder, "clk_buf")
 
 
 # KNOWN ANSWERS

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from benches import spice
+from tests.signals import deck_figures
 
 DECK = spice.ROOT / "benches" / "clk_buf_block.sp"
 CASES = spice.ROOT / "tests" / "cases"
@@ -15,9 +16,7 @@ def bench_with_ideal_buffer(folder, setting):
     text = text.replace(f'.include "{spice.ROOT}/circuits/rt_latch.spice"\n', includes)
     text, count = re.subn(r"(?m)^(xdut .* clk_buf)$", rf"\1 {setting}", text)
     assert count == 1
-    title, body = text.split("\n", 1)
-    log = spice.run(f"{title}\n{spice.header('tt')}{body}", folder, "clk_buf_block")
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    return deck_figures(text, folder, "clk_buf_block")
 
 
 # KNOWN ANSWERS

@@ -90,18 +90,33 @@ table of each corner, and a configuration of its own
 (`signoff/lane_trained.toml`) runs the long transistor lane at slow with the
 set that training picks there.
 
-## Drawn block
+## Drawn blocks
 
-tap_main (main's final 2:1 mux and predriver, 20 devices in 72 fingers) is
-drawn by a KLayout script on the kit's PCells (`layout/tap.py`, built
-by `make layout` as part of `make build`). `signoff/tap_main.toml` signs it
-off alone: DRC in the kit's deck, LVS against `circuits/tap_main.spice`,
-extraction, and its edge and duty rows into the main inputs of all 84
-driver units and 40 fF of wire a side. `signoff/orcfirdriver.toml` names its
-layout, so the lane, model, driver and clock benches simulate the extracted
-block at every corner, and the lane refuses a netlist that does not hold it.
-The block is 25.86 by 15.20 um (393 um2). Floorplan, sizes and figures are
-in `doc/layout.rst`.
+Four leaves are drawn by short KLayout scripts on the kit's PCells and built
+by `make layout` as part of `make build`: tap_main (main's final 2:1 mux
+and predriver), tap_side (those of pre2, pre1 and post1) and tap_post2
+(those of post2), all three from `layout/tap.py` and its size table, and
+clk_buf (`layout/clk_buf.py`), whose out and outb paths are drawn as mirror
+images. The kit layers, contacts, vias and rails of both scripts are in
+`layout/draw.py`. Each block is signed off alone in its own configuration
+of kind analog (`signoff/tap_main.toml`, `signoff/tap_side.toml`,
+`signoff/clk_buf.toml`): DRC in the kit's deck, LVS against its schematic,
+extraction, and its rows into its real next stage (the tap leaves' 20-80 %
+edge at most 70 ps and duty error at most 10 ps; clk_buf's out to outb
+crossing at most 2 ps and duty error at most 10 ps). Each has a planted
+layout slip that its LVS catches. Both slice configurations name all four
+layouts, so every bench that holds a drawn block simulates its extracted
+netlist at every corner, and the lane and model benches refuse a netlist
+without all four.
+
+| block | size (um) | area (um2) |
+|---|---|---|
+| tap_main | 25.86 x 15.20 | 393.1 |
+| tap_side | 25.35 x 10.00 | 253.5 |
+| tap_post2 | 29.43 x 10.10 | 297.2 |
+| clk_buf | 36.04 x 12.13 | 437.3 |
+
+Floorplans, sizes and figures are in `doc/layout.rst`.
 
 ## Logic flow
 
@@ -132,9 +147,11 @@ its bench and, for the lanes, the bits simulated. The headline figures
 below come from the same run, one `.ci/run` on a clean clone (43.4 minutes
 on 8 cores, SIGNOFF PASS for all three configurations), whose `signoff run` runs
 every bench of the three configurations at its corners.
-Transistor figures of the slice use the schematic leaves and the extracted
-layout of tap_main (signoff's own table calls such a run schematic, because
-the other leaves have no layout). Both lanes compare 128 bits of PRBS7 after
+Transistor figures of the slice use the extracted layouts of tap_main,
+tap_side, tap_post2 and clk_buf and the schematics of the other leaves
+(signoff's own table calls such a run schematic, because those leaves have
+no layout). The calibration, comparator and zq_vref benches hold no drawn
+block. Both lanes compare 128 bits of PRBS7 after
 their run-in, with both aggressors switching, out of 169 simulated bits on
 the long channel and 156 on the short one. A short run proves no low error
 rate, and ngspice's devices are silent in transient, so a count of zero
@@ -187,12 +204,12 @@ transistor figures of that corner):
 | fast | 9 | 11 | 50.36 Ohm | 50.62 Ohm |
 
 The register values of both modes are solved once, at tt, on tap edges
-simulated with the extracted tap_main and each mode's own set applied, and
-every corner loads them from tx_regs (`model/codes.json` and
+simulated with the drawn blocks as extracted and each mode's own set applied,
+and every corner loads them from tx_regs (`model/codes.json` and
 `rtl/tx_codes.svh`, made by `make codes`). The sets were solved again once
-tap_main was drawn. It took four rounds over two runs of `make codes`. The
-long set repeated in the third round, and the short set moved by one unit in
-the third and repeated in the fourth:
+tap_main was drawn, in four rounds over two runs of `make codes`, and again
+once tap_side, tap_post2 and clk_buf were drawn, where each mode gave back
+its stored set in the first round:
 
 | mode | pre2 | pre1 | main | post1 | post2 | tau2 (UI) | S (1/V) |
 |---|---|---|---|---|---|---|---|
@@ -214,10 +231,11 @@ slow, made by `make compare`), `train_counts.png` (model, each preset's
 expected count over the 4096-bit window at each corner, from
 `model/train_counts.json`, made by `make counts_plot`),
 `lane_eye_tt.png` and `lane_eye_slow.png` (long-channel transistor lane
-with the extracted tap_main, 128 bits compared of 169 simulated) and
+with the four drawn blocks extracted, 128 bits compared of 169 simulated) and
 `lane_short_eye_slow.png` (short-channel lane, 128 of 156), made by
 `python3 -m model.plot_eye` on the lane run folders of the clean-clone run,
-and `tap_main_layout.png` (the drawn block, from the built GDS by
+and `tap_main_layout.png`, `tap_side_layout.png`, `tap_post2_layout.png` and
+`clk_buf_layout.png` (the drawn blocks, from the built GDS by
 `make layout_plot`).
 
 ## Use
@@ -232,7 +250,7 @@ make test
 
 `make test` is the test command. `make codes` solves the register values of
 both modes at the typical corner on transistor tap edges simulated with the
-extracted tap_main and each mode's stored set applied, repeats with the new
+drawn blocks as extracted and each mode's stored set applied, repeats with the new
 sets until each mode settles (three rounds at most), writes
 `model/codes.json` and regenerates `rtl/tx_codes.svh`, the reset values of
 tx_regs (both generated files, committed with their generators). After it,
@@ -263,7 +281,7 @@ OPEN. The IHP SG13G2 kit is read from `$PDK_ROOT`.
 | circuits | leaf subcircuits, one a file |
 | circuits/levels | ser_8to2, tap_retimer, sst_driver, tx_slice (they only connect leaves) |
 | channel | channel parameter files and the ladder generator |
-| layout | the drawn tap_main (KLayout script on the kit's PCells) and its plot |
+| layout | the drawing scripts of the drawn blocks (KLayout on the kit's PCells) and their plot |
 | rtl, tb | SystemVerilog logic, its generated code include, and its Icarus benches with the calibration loop model |
 | model | channel S-parameters, tap edges, tau2 sweep and codes, budget, eye and lane measurements |
 | benches | ngspice benches and the scripts behind the sign-off benches |
