@@ -331,9 +331,9 @@ its tau2 lies at least 0.05 UI from every other preset.
      - -15
      - -9
      - -0.1000
-     - 4.85
-     - 95.1 / 97.1 / 130.1
-     - 0.606 / 0.583 / 0.548
+     - 4.86
+     - 96.2 / 97.0 / 129.6
+     - 0.599 / 0.582 / 0.549
    * - long 1
      - 0
      - -11
@@ -341,9 +341,9 @@ its tau2 lies at least 0.05 UI from every other preset.
      - -10
      - -11
      - -0.0500
-     - 4.91
-     - 83.8 / 99.9 / 127.4
-     - 0.630 / 0.571 / 0.543
+     - 4.92
+     - 84.9 / 99.8 / 127.3
+     - 0.621 / 0.572 / 0.544
    * - short 0
      - -1
      - 0
@@ -351,19 +351,19 @@ its tau2 lies at least 0.05 UI from every other preset.
      - -6
      - -5
      - +0.0875
-     - 1.32
-     - 660.8 / 660.2 / 702.2
-     - 0.953 / 0.900 / 0.877
+     - 1.31
+     - 661.0 / 660.0 / 702.7
+     - 0.956 / 0.895 / 0.875
    * - short 1
      - -5
-     - +12
-     - 57
+     - +13
+     - 56
      - -7
      - -3
      - +0.0375
      - 1.45
-     - 595.5 / 583.8 / 634.4
-     - 0.910 / 0.869 / 0.852
+     - 596.1 / 580.7 / 635.3
+     - 0.911 / 0.868 / 0.850
    * - short 2
      - +1
      - -6
@@ -371,15 +371,15 @@ its tau2 lies at least 0.05 UI from every other preset.
      - +7
      - -10
      - +0.1375
-     - 1.51
-     - 545.3 / 566.8 / 613.4
-     - 0.949 / 0.885 / 0.864
+     - 1.50
+     - 546.7 / 567.0 / 613.1
+     - 0.949 / 0.880 / 0.862
 
 The count model takes the corner's rising and falling tap responses
 simulated with preset 0 applied, and reuses them for the other presets with
 their own weights. Its threshold is 58 mV in long mode and
 346 mV in short mode, with 4 mV rms of Gaussian noise at the far
-end's input. The failing counts are 1940 (long) and 4096 (short), the counts
+end's input. The failing counts are 1948 (long) and 4096 (short), the counts
 of preset 0's slow window scaled to a 60 mVppd and a 250 mVppd eye. The
 short failing count is the whole window, so train_fail cannot be set in
 short mode: a threshold that gives every short preset a count puts every
@@ -394,19 +394,19 @@ bit of a 250 mVppd eye under it.
      - short counts
      - short kept
    * - tt
-     - 87, 148
+     - 80, 142
      - 0
-     - 178, 1472, 3468
+     - 164, 1470, 3483
      - 0
    * - slow
-     - 27, 32
+     - 27, 31
      - 0
-     - 275, 3390, 4066
+     - 279, 3372, 4066
      - 0
    * - fast
      - 1, 1
      - 0
-     - 1, 430, 2070
+     - 1, 458, 2056
      - 0
 
 Training keeps preset 0 in both modes at every corner (at fast the two long

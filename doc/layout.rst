@@ -11,7 +11,9 @@ The same script draws the side taps (see below) from a size table at its top, an
 named on the command line (``klayout -zz -n sg13g2 -rd cell=tap_main -r layout/tap.py``).
 ``make layout`` writes ``build/gds/tap_main.gds`` with the side taps' files, and ``make build``
 runs it. tap_main's GDS from this script has the same geometry as that of the earlier script for
-tap_main alone (``strmxor`` finds no differences).
+tap_main alone (``strmxor`` finds no differences). The kit layers, contacts, vias and supply rails
+of this script and of clk_buf's are in ``layout/draw.py``, which changed no shape of either block
+(a KLayout XOR of every layer before and after gives zero differences for all four cells).
 
 Floorplan
 ---------

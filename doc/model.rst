@@ -671,10 +671,11 @@ Training results
 ----------------
 
 The tables below are from one run of ``make presets`` and one of ``make counts`` on the stored sets
-solved at tt with tap_main as extracted (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6, -5). The
-tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted tap_main at
-each corner, and every figure after the pad edges is from the model, over the 4096-bit window.
-``make presets`` took 1421 CPU-s and ``make counts`` 1988 CPU-s (three model bench runs).
+solved at tt with the drawn blocks as extracted (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6,
+-5). The tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted
+tap_main, tap_side, tap_post2 and clk_buf at each corner, and every figure after the pad edges is
+from the model, over the 4096-bit window. ``make presets`` took 1045 CPU-s and ``make counts`` 1209
+CPU-s (three model bench runs).
 
 .. list-table:: Presets (window eye height in mVppd and width in UI, both aggressors at the bench phase)
    :header-rows: 1
@@ -689,44 +690,44 @@ each corner, and every figure after the pad edges is from the model, over the 40
    * - long 0
      - -2, -6, 52, -15, -9
      - -0.1000
-     - 4.847
-     - 95.1, 0.606
-     - 97.1, 0.583
-     - 130.1, 0.548
+     - 4.863
+     - 96.2, 0.599
+     - 97.0, 0.582
+     - 129.6, 0.549
    * - long 1
      - 0, -11, 52, -10, -11
      - -0.0500
-     - 4.907
-     - 83.8, 0.630
-     - 99.9, 0.571
-     - 127.4, 0.543
+     - 4.920
+     - 84.9, 0.621
+     - 99.8, 0.572
+     - 127.3, 0.544
    * - short 0
      - -1, 0, 72, -6, -5
      - +0.0875
-     - 1.321
-     - 660.8, 0.953
-     - 660.2, 0.900
-     - 702.2, 0.877
+     - 1.309
+     - 661.0, 0.956
+     - 660.0, 0.895
+     - 702.7, 0.875
    * - short 1
-     - -5, +12, 57, -7, -3
+     - -5, +13, 56, -7, -3
      - +0.0375
-     - 1.450
-     - 595.5, 0.910
-     - 583.8, 0.869
-     - 634.4, 0.852
+     - 1.447
+     - 596.1, 0.911
+     - 580.7, 0.868
+     - 635.3, 0.850
    * - short 2
      - +1, -6, 60, +7, -10
      - +0.1375
-     - 1.512
-     - 545.3, 0.949
-     - 566.8, 0.885
-     - 613.4, 0.864
+     - 1.502
+     - 546.7, 0.949
+     - 567.0, 0.880
+     - 613.1, 0.862
 
 Nine points of the long sweep fit the code ranges. One was taken, seven lie within 0.05 UI of a
 preset (one of them gives the stored set itself), and the one at tau2 0 was rejected on its tt eye
 (71.6 mVppd against 75). Of the twelve short candidates two were taken and the other ten lie within
 0.05 UI of a preset. Long mode therefore holds two presets and short mode three. The thresholds are 58 mV (long) and 346 mV (short), and the failing
-counts 1940 (long) and 4096 (short, see above).
+counts 1948 (long) and 4096 (short, see above).
 
 .. list-table:: Counts over the 4096-bit window (model, make counts)
    :header-rows: 1
@@ -737,24 +738,24 @@ counts 1940 (long) and 4096 (short, see above).
      - short presets 0, 1, 2
      - short pick
    * - tt
-     - 87, 148
+     - 80, 142
      - 0
-     - 178, 1472, 3468
+     - 164, 1470, 3483
      - 0
    * - slow
-     - 27, 32
+     - 27, 31
      - 0
-     - 275, 3390, 4066
+     - 279, 3372, 4066
      - 0
    * - fast
      - 1, 1
      - 0 (tie)
-     - 1, 430, 2070
+     - 1, 458, 2056
      - 0
 
 Training picks preset 0 in both modes at every corner, so the trained lane at slow runs the same
-long set as the binding lanes. Long preset 1 has the larger slow window eye (99.9 against 97.1
-mVppd) and still the larger count (32 against 27), because the count weighs the whole lower tail
+long set as the binding lanes. Long preset 1 has the larger slow window eye (99.8 against 97.0
+mVppd) and still the larger count (31 against 27), because the count weighs the whole lower tail
 of the margins and not only the worst bit. At fast both long presets count one bit, and the tie
 goes to preset 0.
 

@@ -8,12 +8,20 @@ PINS = ([f"{tap}_m{b}" for tap in ("pre2", "pre1", "post1") for b in range(4)] +
         + [f"{tap}_s" for tap in ("pre2", "pre1", "post1", "post2")]
         + [f"{side}{b}" for side in ("zpu", "zpd") for b in range(6)] + ["oe", "cal_en", "cal_pu", "cal_ck"])
 SCHEMATIC = ".subckt tap_main de do ck ckb outp outn vdd vss\n.ends\n"
-EXTRACTED = "* tap_main, extracted by Magic\n.subckt tap_main de do ck ckb outp outn vdd vss\n.ends tap_main\n"
+
+
+def extracted_stand_in(cell):
+    """An empty subcircuit of a drawn cell under the comment that signoff writes above an extraction."""
+    ports = (spice.ROOT / "circuits" / f"{cell}.spice").read_text().split("\n", 1)[0].split()[2:]
+    return f"* {cell}, extracted by Magic\n.subckt {cell} {' '.join(ports)}\n.ends {cell}\n"
+
+
+EXTRACTED = "".join(extracted_stand_in(cell) for cell in spice.DRAWN)
 
 
 def leaves(*left_out):
     return "".join(f'.include "{spice.ROOT / "circuits" / (leaf + ".spice")}"\n' for leaf in spice.LEAVES
-                   if leaf not in ("tap_main",) + left_out)
+                   if leaf not in tuple(spice.DRAWN) + left_out)
 
 
 @pytest.fixture
