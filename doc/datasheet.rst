@@ -420,8 +420,9 @@ Figures
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(43.4 minutes of wall time on 8 cores, SIGNOFF PASS for all three configurations), whose ``signoff run`` runs every
-bench of the slice's configuration at tt, slow and fast, and the trained lane at slow in a configuration of its own. The channel bench, the logic bench and the flow run once,
+(38.2 minutes of wall time on 8 cores, SIGNOFF PASS for all five configurations), whose ``signoff run`` runs every
+bench of the slice's configuration at tt, slow and fast, the trained lane at slow in a configuration of its own, and
+each drawn block alone in its own configuration at tt, slow and fast. The channel bench, the logic bench and the flow run once,
 and the mismatch rows run over 8 fixed-seed samples at tt. The long lane
 compares the model with its own far end only at slow, where that row is
 judged, because the model's tap edges add about three minutes to a lane run,
@@ -625,9 +626,9 @@ specification's.
    * - lane_eye_height
      - far-end eye height, long channel with both aggressors, transistors (mVppd)
      - at least 60
-     - 131.7
-     - 135.4
-     - 154.4
+     - 131.4
+     - 134.9
+     - 153.9
      - transistors, extracted blocks
      - lane
      - 128 of 169
@@ -635,9 +636,9 @@ specification's.
    * - lane_eye_width
      - far-end eye width, long channel with both aggressors, transistors (UI)
      - at least 0.450
-     - 0.764
-     - 0.695
-     - 0.678
+     - 0.758
+     - 0.693
+     - 0.679
      - transistors, extracted blocks
      - lane
      - 128 of 169
@@ -645,9 +646,9 @@ specification's.
    * - lane_energy
      - energy from every supply of the slice, clock buffers included, long-mode codes, transistors (pJ/bit)
      - at most 14
-     - 7.86
-     - 6.81
-     - 8.97
+     - 7.94
+     - 6.90
+     - 9.04
      - transistors, extracted blocks
      - lane
      - 128 of 169
@@ -656,7 +657,7 @@ specification's.
      - model against transistor far-end eye height, long channel, same pattern (%)
      - at most 20
      - not run
-     - 5.69
+     - 5.30
      - not run
      - transistors, extracted blocks
      - lane
@@ -665,9 +666,9 @@ specification's.
    * - short_eye_model
      - far-end eye height, short channel with short-mode codes and both aggressors, model (mVppd)
      - at least 250
-     - 518.6
-     - 512.1
-     - 539.5
+     - 518.7
+     - 512.2
+     - 539.6
      - model
      - model
      - 
@@ -675,9 +676,9 @@ specification's.
    * - timing_margin_model (stretch)
      - estimated timing margin at 1e-12, long channel with crosstalk, model (UI)
      - at least 0.300
-     - 0.221
-     - 0.232
-     - 0.222
+     - 0.220
+     - 0.230
+     - 0.220
      - model
      - model
      - 
@@ -685,9 +686,9 @@ specification's.
    * - edge_jitter_model (stretch)
      - spread of far-end edge crossings, long channel, model (UI)
      - at most 0.150
-     - 0.251
-     - 0.254
-     - 0.213
+     - 0.246
+     - 0.253
+     - 0.214
      - model
      - model
      - 
@@ -735,7 +736,7 @@ specification's.
    * - flow_setup_slow
      - worst setup slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.160
+     - 0.010
      - 
      - 
      - flow
@@ -745,7 +746,7 @@ specification's.
    * - flow_hold_slow
      - worst hold slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.300
+     - 0.320
      - 
      - 
      - flow
@@ -755,7 +756,7 @@ specification's.
    * - flow_setup_fast
      - worst setup slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.750
+     - 0.720
      - 
      - 
      - flow
@@ -765,7 +766,7 @@ specification's.
    * - flow_hold_fast
      - worst hold slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.090
+     - 0.100
      - 
      - 
      - flow
@@ -815,9 +816,9 @@ specification's.
    * - clk_buf_crossing (own)
      - worst 50 % crossing of clk_buf's outb from out on either edge, each of the slice's six buffers into its loads, transistors (ps)
      - at most 2
-     - 1.43
-     - 1.08
-     - 1.30
+     - 1.25
+     - 1.12
+     - 1.11
      - transistors, extracted blocks
      - clk_buf
      - 
@@ -846,7 +847,7 @@ specification's.
      - far-end eye height (mVppd) and width (UI), long channel with both aggressors, the set that training picks at slow (preset 0), transistors
      - at least 60, at least 0.450
      - 
-     - 135.4, 0.695
+     - 134.9, 0.693
      - 
      - transistors, extracted blocks
      - lane_trained
@@ -865,9 +866,9 @@ specification's.
    * - tap_skew
      - worst 50 % crossing of any tap's rising or falling pad edge from its T/2 slot, stored codes of both modes, transistors (ps)
      - at most 10
-     - 5.71
-     - 7.98
-     - 5.41
+     - 8.49
+     - 8.88
+     - 6.27
      - transistors, extracted blocks
      - driver
      - 
@@ -875,9 +876,9 @@ specification's.
    * - pulse_width_error
      - worst error of any tap's one-UI pad pulse width from 400 ps, stored codes of both modes, transistors (ps)
      - at most 10
-     - 6.62
-     - 9.41
-     - 4.87
+     - 9.56
+     - 9.27
+     - 5.43
      - transistors, extracted blocks
      - driver
      - 
@@ -885,9 +886,9 @@ specification's.
    * - clock_margin
      - distance of the bench's ck625 and ck312 phase from the nearer edge of the window against cki in which ser_8to2 and tap_retimer keep the bit order, transistors (ps)
      - at least 150
-     - 317
-     - 274
-     - 248
+     - 315
+     - 253
+     - 254
      - transistors, extracted blocks
      - clock
      - 
@@ -915,9 +916,9 @@ specification's.
    * - lane_short_eye_height
      - far-end eye height, short channel with both aggressors, short-mode codes, whole transistor lane (mVppd)
      - at least 250
-     - 686.5
-     - 660.8
-     - 711.3
+     - 686.6
+     - 660.3
+     - 711.4
      - transistors, extracted blocks
      - lane_short
      - 128 of 156
@@ -925,8 +926,8 @@ specification's.
    * - lane_short_eye_width
      - far-end eye width, short channel with both aggressors, short-mode codes, whole transistor lane (UI)
      - at least 0.450
-     - 0.946
-     - 0.924
+     - 0.943
+     - 0.920
      - 0.906
      - transistors, extracted blocks
      - lane_short
@@ -1048,15 +1049,15 @@ Open items
 ----------
 
 Every row of the specification and every row of the project's own is met in
-the run above, and all three configurations end SIGNOFF PASS. Two figures of the
+the run above, and all five configurations end SIGNOFF PASS. Two figures of the
 project's own stand in the pending list, and the model's two stretch rows are
 missed:
 
-- The long lane costs 732 to 824 CPU seconds for 169 bits (4.3 to 4.9 a
+- The long lane costs 635 to 694 CPU seconds for 169 bits (3.76 to 4.10 a
   bit) in the run above, with all 8 cores loaded, against the 720 (4 a bit
-  over 180) that the design review set. Run alone at slow, with other
-  simulations on the machine, it took 717 CPU seconds (design notes, lane).
-- The whole CI run takes 43.4 minutes against its 30-minute aim (design
+  over 180) that the design review set. Only the fast corner is over
+  (design notes, lane).
+- The whole CI run takes 38.2 minutes against its 30-minute aim (design
   notes, sign-off time, with the run's timeline).
 - Both stretch rows of the model.
 - In short mode train_fail cannot be set, because the failing count is the

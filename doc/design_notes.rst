@@ -1599,6 +1599,43 @@ Whole CI with training (clean clone)
    estimates where a run prints no figure), while 8 cores give about 15500 CPU-s in the 32
    minutes between the set-up and the faults. The 30-minute aim stays unmet.
 
+Whole CI with the drawn tap path (clean clone)
+   One run of ``.ci/run`` on a clean clone (empty HOME, CI=true, the shared folder beside it read
+   only) exited 0 after 38.2 minutes on 8 cores, with nothing else on the machine. All five
+   configurations ended SIGNOFF PASS, and ``make test`` (651 tests) took 5.8 minutes beside the
+   sign-off. The slice's spec check took 1995 s and its four faults 285 s. Its runs, in minutes
+   from the start of ``.ci/run``, with the CPU seconds that each bench prints:
+
+   ======================  =====  =====  =====  ======
+   run                     start  end    wall   cpu_s
+   ======================  =====  =====  =====  ======
+   lane_trained slow       0.3    16.0   15.7   650
+   lane tt                 3.0    21.3   18.3   651
+   lane slow               3.0    22.8   19.8   635
+   lane fast               3.0    23.1   20.1   694
+   lane_short tt, slow     3.0    16.4   13.4   508, 491
+   lane_short fast         3.0    17.0   14.0   546
+   flow                    3.0    26.0   23.0
+   driver tt               3.0    10.1   7.1    703
+   driver slow             10.1   16.1   5.9    631
+   driver fast             15.8   25.7   9.9    763
+   model tt                16.1   24.3   8.2    602
+   model slow, fast        16.4   20.2   3.2    352, 373
+   zcal, 3 corners         19.3   22.4   1.6
+   zcal, 8 samples at tt   21.3   25.1   1.5
+   clock, 3 corners        24.1   33.4   9.1    387 to 523
+   logic                   24.5   25.5   1.0    193
+   faults (four)           33.5   38.2   4.7
+   ======================  =====  =====  =====  ======
+
+   Against the run before the side taps and clk_buf were drawn, the lanes took about 14 % less CPU
+   time and the driver bench about 21 % less, while the clock benches took 35 to 65 % more, because
+   their tap_retimer holds the extracted tap leaves and all six clk_buf in fingers. The clock
+   benches start late, in the order of the locked rows, and now set the end of the spec check.
+   The faults took 4.7 minutes against 7.6, the model fault's three corners 4.6 minutes. The
+   30-minute aim stays unmet. What would reach it is still less CPU time in all (the lane, the
+   flow and the clock benches).
+
 Out-of-reach records written as text
    Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
    Cause: out_of_reach names the files that record the three attempts, not the attempts themselves.

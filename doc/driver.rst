@@ -288,31 +288,36 @@ and at 84 units.
      - main, 84 less 8 units
      - main at 8 or 84 units from the slot
    * - tt
-     - 6.3 ps
-     - 6.2 ps
-     - 13.7 ps
-     - 11.3 ps
+     - 8.5 ps
+     - 9.6 ps
+     - 7.8 ps
+     - 7.7 ps
    * - slow
-     - 8.4 ps
      - 8.9 ps
-     - 20.7 ps
-     - 20.0 ps
+     - 9.3 ps
+     - 12.7 ps
+     - 13.2 ps
    * - fast
-     - 4.6 ps
-     - 5.0 ps
-     - 7.0 ps
-     - 7.1 ps
+     - 6.3 ps
+     - 5.4 ps
+     - 4.2 ps
+     - 8.6 ps
 
 These figures come from the clean-clone sign-off run (``signoff sim signoff/orcfirdriver.toml
-driver --corner C`` repeats them), with the clk_buf whose out and outb cross within 1.5 ps. Main's
-data devices in seg_select are skewed by 3 % and the side-tap predriver's last stage by 0.5 %, the
-txp half one way and the txn half the other. The idle taps hold the pad at a level that depends on
-the mode, and at slow that made the pulses of positive taps long and those of negative taps short
-in long mode and the other way round in short mode, by up to 12 ps. The two skews set main and the
-side taps of both modes either side of the target. Main at 8 units is a minority of the leg and at
-84 the whole of it, so its pad edge differs by the switch saturation described above even with a
-constant predriver load.
+driver --corner C`` repeats them), with tap_main, tap_side, tap_post2 and clk_buf as extracted
+from their layouts. The data devices of each seg_select input are skewed, the txp half's pmos one
+way and nmos the other and the txn half's the other way round: main's by 4.5 % and the tap
+input's by 7.55 % in the 1-unit segment, 6.2 % in weights 2 and 4 and 6.65 % in 8 and 16. The
+idle taps hold the pad at a level that depends on the mode, and at slow that makes the pulses of
+positive taps long and those of negative taps short in long mode and the other way round in short
+mode, by up to 15 ps. The skews set main and the side taps of both modes either side of the
+target, and the q inverters of tap_side and tap_post2 set the side taps' delays against main's.
+Main at 8 units is a minority of the leg and at 84 the whole of it, so its pad edge differs by
+the switch saturation described above even with a constant predriver load.
 
-The worst edges are long-mode pre2's rise through do at tt (6.3 ps early), short-mode main's rise
-through de at fast (4.6 ps late) and short-mode post2's rise through do at slow (8.4 ps early). The worst pulses are short-mode post2's through do at tt and fast (406.2 and
-404.7 ps) and long-mode post1's through de at slow (408.9 ps). Both limits are met at every corner.
+The worst edges are short-mode post1's rise through do at tt (8.5 ps early), short-mode post2's
+rise through do at slow (8.9 ps early) and short-mode main's rise through de at fast (6.3 ps
+late). The worst pulses are short-mode post1's through do at tt (409.6 ps), short-mode pre1's
+through do at slow (390.9 ps, pre1 stored at 0 and carried by its 1-unit segment) and short-mode
+main's through de at fast (394.6 ps). Both limits are met at every corner, with 0.4 ps of margin
+on the pulse width at tt and 0.7 ps at slow.

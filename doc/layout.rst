@@ -178,9 +178,9 @@ tap_main --schematic --corner C``.
    * - tap_main_duty
      - 10
      - extracted
-     - 4.2
-     - 5.5
-     - 2.3
+     - 3.9
+     - 5.2
+     - 2.5
    * - tap_main_edge
      - 70
      - schematic, single-finger block
@@ -194,8 +194,10 @@ tap_main --schematic --corner C``.
      - 9.5
      - 10.0
 
-The worst duty error is that of outn at slow, whose rise after ck comes 5.5 ps after its fall
-after ck. The delays from the select clock are 246 to 277 ps at tt, 348 to 391 ps at slow and 181
+The worst duty error is that of an output at slow, whose rise and fall after the select clock
+lie 5.2 ps apart. The load's main-input data devices carry the pulse-width skew of the driver
+(4.5 %, see the side taps below), which moved the duty error by up to 0.3 ps against the first
+extracted run. The delays from the select clock are 246 to 277 ps at tt, 348 to 391 ps at slow and 181
 to 203 ps at fast.
 
 The extracted netlist (``signoff extract signoff/tap_main.toml tap_main`` writes
@@ -394,9 +396,8 @@ tap_post2 beside tap_main's, so every bench that holds them simulates the extrac
 the lane stops with an error if any drawn block is not in its netlist as extracted. The 20 fF a
 side of wire from each side tap to its segments stays in tap_retimer as an estimate.
 
-Tap timing with tap_main, tap_side, tap_post2 and clk_buf extracted, stored codes of both modes
-(the driver bench's tap timing, ``benches.driver_pulse.timing_rows``, at the trim that tx_logic
-finds at the corner; figures in ps):
+Tap timing with tap_main, tap_side, tap_post2 and clk_buf extracted, stored codes of both modes,
+from the driver bench of the clean-clone sign-off run (figures in ps):
 
 .. list-table::
    :header-rows: 1
@@ -592,10 +593,10 @@ the first inverter's pmos were widened on the drawn layout (design notes, drawn 
 In the slice
 ------------
 
-``signoff/orcfirdriver.toml`` names the layout of clk_buf beside tap_main's, so every slice bench
-that holds clk_buf simulates the extracted block. The slice's clock-buffer bench
-(``signoff sim signoff/orcfirdriver.toml clk_buf --corner C``, six extracted clk_buf with
-extracted tap_main and the schematics of final_mux, rt_latch and ser_mux2) gave:
+``signoff/orcfirdriver.toml`` names the layout of clk_buf beside those of the tap leaves, so every
+slice bench that holds clk_buf simulates the extracted block. The slice's clock-buffer bench (six
+extracted clk_buf with the extracted tap leaves and the schematics of rt_latch and ser_mux2, in
+the clean-clone sign-off run) gave:
 
 .. list-table::
    :header-rows: 1
@@ -626,7 +627,10 @@ extracted tap_main and the schematics of final_mux, rt_latch and ser_mux2) gave:
      - 31.5
      - 16.5
 
-The schematic figures are those of the design notes (clock buffer). The 20-80 % edge of out is
+The schematic figures are those of the design notes (clock buffer). The duty error of -2.9 ps at
+slow (out's high time short) shortens every tap's pad pulse through de and lengthens those through
+do by about as much. A first-stage resize that took it to +0.5 ps lined up the taps' edges but
+widened the spread of the side taps' pulses, so it was not kept (design notes, drawn side taps). The 20-80 % edge of out is
 0.3 to 2.1 ps slower than on the schematic (21.5, 29.4 and 16.2 ps), because the block's own wire
 adds 8.8 fF to each output.
 

@@ -144,9 +144,9 @@ hand. The register map and the sequencer are in `doc/logic.rst`.
 `doc/datasheet.rst` holds every figure with its limit, its value at each
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
-below come from the same run, one `.ci/run` on a clean clone (43.4 minutes
-on 8 cores, SIGNOFF PASS for all three configurations), whose `signoff run` runs
-every bench of the three configurations at its corners.
+below come from the same run, one `.ci/run` on a clean clone (38.2 minutes
+on 8 cores, SIGNOFF PASS for all five configurations), whose `signoff run` runs
+every bench of the five configurations at its corners.
 Transistor figures of the slice use the extracted layouts of tap_main,
 tap_side, tap_post2 and clk_buf and the schematics of the other leaves
 (signoff's own table calls such a run schematic, because those leaves have
@@ -160,39 +160,41 @@ errors is a count and not a rate.
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | long lane errors in 128 bits, long-mode codes | 0 | 0 | 0 | 0 | transistors |
-| long lane eye height (mVppd) | 60 at slow | 132 | 135 | 154 | transistors |
-| long lane eye width (UI) | 0.45 at slow | 0.764 | 0.695 | 0.678 | transistors |
-| model against long lane eye height (%) | 20 at slow | | 5.7 | | model and transistors |
+| long lane eye height (mVppd) | 60 at slow | 131 | 135 | 154 | transistors |
+| long lane eye width (UI) | 0.45 at slow | 0.758 | 0.693 | 0.679 | transistors |
+| model against long lane eye height (%) | 20 at slow | | 5.3 | | model and transistors |
 | short lane errors in 128 bits, short-mode codes | 0 | 0 | 0 | 0 | transistors |
-| short lane eye height (mVppd) | 250 | 687 | 661 | 711 | transistors |
-| short lane eye width (UI) | 0.45 | 0.946 | 0.924 | 0.906 | transistors |
-| short-channel eye, short-mode codes (mVppd) | 250 | 519 | 512 | 539 | model |
-| trained long lane at slow (preset 0 kept): errors, eye (mVppd), width (UI) (own) | 0, 60, 0.45 | | 0, 135, 0.695 | | transistors |
+| short lane eye height (mVppd) | 250 | 687 | 660 | 711 | transistors |
+| short lane eye width (UI) | 0.45 | 0.943 | 0.920 | 0.906 | transistors |
+| short-channel eye, short-mode codes (mVppd) | 250 | 519 | 512 | 540 | model |
+| trained long lane at slow (preset 0 kept): errors, eye (mVppd), width (UI) (own) | 0, 60, 0.45 | | 0, 135, 0.693 | | transistors |
 | back-channel count difference from the committed table (own) | 2 | 0 | 0 | 0 | model |
-| energy, long-mode codes (pJ/bit) | 14 at tt | 7.86 | 6.81 | 8.97 | transistors |
+| energy, long-mode codes (pJ/bit) | 14 at tt | 7.94 | 6.90 | 9.04 | transistors |
 | pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.36, 50.71 | 50.17, 50.49 | 50.36, 50.62 | transistors, then logic |
 | comparator offset, 3-sigma band over 8 samples (mV) | ±5 | -3.93 to +3.63 | | | transistors |
-| tap skew, pulse width error (ps) | 10, 10 | 5.71, 6.62 | 7.98, 9.41 | 5.41, 4.87 | transistors |
-| clk_buf out to outb crossing (ps, own) | 2 | 1.43 | 1.08 | 1.30 | transistors |
+| tap skew, pulse width error (ps) | 10, 10 | 8.49, 9.56 | 8.88, 9.27 | 6.27, 5.43 | transistors |
+| clk_buf out to outb crossing, six buffers in the slice (ps, own) | 2 | 1.25 | 1.12 | 1.11 | transistors |
 | return loss to 1.25 GHz (dB) | -12 | -16.4 | -16.8 | -15.8 | transistors |
 | largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.19, 0.59 | 10.98, 0.63 | 11.35, 0.59 | transistors |
-| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.16, 0.30, 0.75, 0.09 | | | flow |
+| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.01, 0.32, 0.72, 0.10 | | | flow |
 
 Every row of the specification and every row of the project's own is met.
-The model's two stretch rows are missed (timing margin 0.232 UI at slow
-against 0.3, edge spread 0.254 UI against 0.15). Beside the smallest-S
+The model's two stretch rows are missed (timing margin 0.230 UI at slow
+against 0.3, edge spread 0.253 UI against 0.15). Beside the smallest-S
 T-spaced five-tap set at slow (model, peak distortion), the stored T/2 set
-spreads the long channel's edges 0.035 UI less (0.254 against 0.289 UI), and
+spreads the long channel's edges 0.034 UI less (0.253 against 0.287 UI), and
 that is all it buys: it leaves 49 mVppd less eye with both aggressors at
-their worst phase (24.8 against 73.6 mVppd) and 0.10 UI less timing margin
-(0.232 against 0.333 UI), because its larger S (5.22 against 4.12 at slow)
+their worst phase (24.7 against 73.3 mVppd) and 0.10 UI less timing margin
+(0.230 against 0.333 UI), because its larger S (5.25 against 4.13 at slow)
 leaves less cursor above the crosstalk. On the short channel both sets
 leave over 500 mVppd. Training keeps preset 0 in both modes at every
 corner. Two figures of the project's own stand in `signoff/pending`: the
-long transistor lane costs 732 to 824 CPU-s for 169 bits (4.3 to 4.9 a bit)
-with all 8 cores loaded, against the 4 a bit that the design review set,
-and the whole of CI takes 43.4 minutes against its 30-minute aim (design
-notes, lane and sign-off time). The slice has 1966 MOSFETs, as the lane counts them.
+long transistor lane costs 635 to 694 CPU-s for 169 bits (3.76 to 4.10 a
+bit, over 4 at fast) with all 8 cores loaded, against the 4 a bit that the
+design review set, and the whole of CI takes 38.2 minutes against its
+30-minute aim (design notes, lane and sign-off time). The slice has 2584
+MOSFETs as the lane counts them, each drawn finger of an extracted block
+counting as one.
 
 The trim that tx_logic finds at each corner (zcal bench, on the
 transistor figures of that corner):
