@@ -157,9 +157,9 @@ Short-channel lane
 ------------------
 
 The ``lane_short`` bench (``python3 -m benches.lane_bench lane_short``) proves the short mode
-on transistors. It runs the same slice as the lane, with the extracted tap_main, through the
+on transistors. It runs the same slice as the lane, with the drawn blocks extracted, through the
 short ladder (``channel_short``) with both aggressors switching, and it refuses a netlist
-without the extracted block in the same way. The short-mode tap pins and the trim come from the
+without every extracted block in the same way. The short-mode tap pins and the trim come from the
 same tx_logic run at the corner that gives the lane its long-mode pins. One function writes the
 deck of both benches, so the two decks differ only in the title line, the ladder and the length
 of the run.
@@ -341,11 +341,11 @@ its taps at its own spacing. The figures are printed only and have no row.
 
 The long channel's T/2 figures are the budget's ``long_cursor_less_isi_mvppd`` and
 ``long_eye_mvppd`` and the two stretch figures. The table below is from the model bench of the
-clean-clone run of ``.ci/run`` at each corner, with the stored sets solved on the extracted
-tap_main (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6, -5) and the trim tx_logic finds
-there. The tap edges are
-transistor simulations of the schematic ``sst_driver`` with the extracted tap_main, and every
-figure after them is from the model, by peak distortion.
+clean-clone run of ``.ci/run`` at each corner, with the stored sets solved on the drawn blocks as
+extracted (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6, -5) and the trim tx_logic finds
+there. The tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted
+tap_main, tap_side, tap_post2 and clk_buf, and every figure after them is from the model, by peak
+distortion.
 
 .. list-table::
    :header-rows: 1
@@ -360,43 +360,43 @@ figure after them is from the model, by peak distortion.
      - codes (pre2, pre1, main, post1, post2)
    * - long, T/2
      - tt, slow, fast
-     - 136.6, 132.8, 144.2
-     - 23.0, 24.8, 24.8
-     - 0.251, 0.254, 0.213
-     - 0.221, 0.232, 0.222
-     - 4.85, 5.22, 4.49
+     - 136.8, 132.7, 143.8
+     - 23.1, 24.7, 24.5
+     - 0.246, 0.253, 0.214
+     - 0.220, 0.230, 0.220
+     - 4.86, 5.25, 4.50
      - -2, -6, 52, -15, -9
    * - long, T-spaced
      - tt, slow, fast
-     - 190.9, 181.6, 202.7
-     - 77.2, 73.6, 83.3
-     - 0.284, 0.289, 0.253
-     - 0.333, 0.333, 0.344
-     - 3.93, 4.12, 3.70
+     - 191.3, 181.3, 202.1
+     - 77.6, 73.3, 82.8
+     - 0.280, 0.287, 0.254
+     - 0.334, 0.333, 0.343
+     - 3.93, 4.13, 3.70
      - +2, -11, 53, -15, -3 (tt and slow); +2, -10, 54, -15, -3 (fast)
    * - short, T/2
      - tt, slow, fast
-     - 656.9, 643.6, 684.7
-     - 518.6, 512.1, 539.5
-     - 0.071, 0.058, 0.059
+     - 657.1, 643.6, 684.9
+     - 518.7, 512.2, 539.6
+     - 0.068, 0.062, 0.060
      - 0.798, 0.799, 0.801
-     - 1.32, 1.36, 1.25
+     - 1.31, 1.34, 1.25
      - -1, 0, 72, -6, -5
    * - short, T-spaced
      - tt, slow, fast
-     - 751.6, 713.0, 798.5
-     - 613.2, 581.6, 653.3
-     - 0.053, 0.047, 0.047
+     - 751.3, 712.6, 798.3
+     - 613.0, 581.2, 653.1
+     - 0.049, 0.051, 0.048
      - 0.820, 0.817, 0.822
      - 1.20, 1.27, 1.13
      - +0, -1, 74, -6, -3 (tt); +0, -1, 73, -7, -3 (slow); +0, +0, 75, -6, -3 (fast)
 
-At slow on the long channel the T/2 set buys 0.035 UI of edge spread (0.254 against 0.289 UI)
-and pays for it with S. Its S of 5.22 against 4.12 leaves 49 mVppd less eye without crosstalk
-(132.8 against 181.6 mVppd) and with both aggressors at their worst phase (24.8 against 73.6
-mVppd), and the narrower T/2 eye gives 0.232 UI of timing margin against 0.333 UI. The T-spaced
+At slow on the long channel the T/2 set buys 0.034 UI of edge spread (0.253 against 0.287 UI)
+and pays for it with S. Its S of 5.25 against 4.13 leaves 49 mVppd less eye without crosstalk
+(132.7 against 181.3 mVppd) and with both aggressors at their worst phase (24.7 against 73.3
+mVppd), and the narrower T/2 eye gives 0.230 UI of timing margin against 0.333 UI. The T-spaced
 set would meet the timing-margin stretch row at every corner and the T/2 set at none, while
-neither set meets the edge-spread row. The T/2 set's gain in spread is 0.033 UI at tt and
+neither set meets the edge-spread row. The T/2 set's gain in spread is 0.034 UI at tt and
 0.040 UI at fast. On the short channel both sets leave eyes far above the specification's
 250 mVppd and spreads of 0.05 to 0.07 UI. Note that both long sets take post1 at the end of
 its 15-unit range.
@@ -461,11 +461,11 @@ Results
 
 The budget below is from the model bench (``signoff run signoff/orcfirdriver.toml`` in one
 clean-clone run of ``.ci/run``) at each corner, with the codes tx_regs loads (long -2, -6, 52,
--15, -9 and short -1, 0, 72, -6, -5, solved by ``make codes`` on the extracted tap_main) and the
-trim tx_logic finds at the corner. The tap edges are transistor simulations of the schematic
-``sst_driver`` with its final muxes and predrivers and the extracted tap_main. Every figure after
-the pad edges is from the model. The stretch figures are estimates that assume 1 ps rms TX and
-1 ps rms clock random jitter and no other noise.
+-15, -9 and short -1, 0, 72, -6, -5, solved by ``make codes`` on the drawn blocks as extracted)
+and the trim tx_logic finds at the corner. The tap edges are transistor simulations of the
+schematic ``sst_driver`` with the extracted tap_main, tap_side, tap_post2 and clk_buf. Every
+figure after the pad edges is from the model. The stretch figures are estimates that assume 1 ps
+rms TX and 1 ps rms clock random jitter and no other noise.
 
 .. list-table::
    :header-rows: 1
@@ -475,48 +475,49 @@ the pad edges is from the model. The stretch figures are estimates that assume 1
      - slow
      - fast
    * - ``long_cursor_less_isi_mvppd`` (mVppd)
-     - 136.6
-     - 132.8
-     - 144.2
+     - 136.8
+     - 132.7
+     - 143.8
    * - ``long_fext1_bench_mvppd``, ``long_fext2_bench_mvppd`` (mVppd)
-     - 46.3 each
-     - 42.2 each
-     - 29.6 each
+     - 46.1 each
+     - 45.3 each
+     - 30.4 each
    * - ``long_fext1_worst_mvppd``, ``long_fext2_worst_mvppd`` (mVppd)
      - 56.8 each
      - 54.0 each
      - 59.7 each
    * - ``long_eye_mvppd``, both aggressors at their worst phase (mVppd)
-     - 23.0
-     - 24.8
-     - 24.8
+     - 23.1
+     - 24.7
+     - 24.5
    * - ``long_duty_ps``, ``long_tap_timing_ps`` (ps)
-     - 5.9, 2.4
-     - 9.0, 3.3
-     - 2.6, 2.4
+     - 5.1, 1.6
+     - 8.5, 2.3
+     - 2.3, 2.6
    * - ``short_eye_mvppd``, both aggressors (mVppd, row short_eye_model)
-     - 518.6
-     - 512.1
-     - 539.5
+     - 518.7
+     - 512.2
+     - 539.6
    * - ``short_duty_ps``, ``short_tap_timing_ps`` (ps)
-     - 3.0, 3.1
-     - 4.7, 3.0
-     - 4.2, 2.8
+     - 8.1, 2.8
+     - 6.1, 3.0
+     - 4.8, 3.2
    * - ``timing_margin_ui`` (estimate, stretch row, at least 0.3)
-     - 0.221
-     - 0.232
-     - 0.222
+     - 0.220
+     - 0.230
+     - 0.220
    * - ``edge_jitter_ui`` (stretch row, at most 0.15)
-     - 0.251
-     - 0.254
-     - 0.213
+     - 0.246
+     - 0.253
+     - 0.214
 
 The sets solved on the extracted tap_main leave less cursor than those solved before it was
 drawn: at slow, cursor less residual ISI is 133 mVppd against 157 and the worst-phase eye
 25 mVppd against 37. Crosstalk at its worst phase takes 108 mVppd, so both stretch rows are
 missed (printed, gating nothing). The smallest-S rule chose these sets, and the binding lane
-rows hold with them. Duty and tap timing of the pad edges, as the model reads them, are 9 ps
-and 3 ps in long mode at slow.
+rows hold with them. Drawing the side taps and clk_buf left every figure within 1.5 mVppd and
+0.006 UI. Duty and tap timing of the pad edges, as the model reads them, are 8.5 ps and 2.3 ps in
+long mode at slow.
 
 ``doc/plots/bathtub_long_slow.png`` is from one run of ``make bathtub`` (``python3 -m
 model.plot_bathtub --corner slow``) with the stored sets, its tap edges simulated with the

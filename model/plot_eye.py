@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
 TITLES = {
     "long": "Long channel, both aggressors, {corner} corner\n"
-            "transistor lane, extracted tap_main (lane bench), {bits} bits compared",
+            "transistor lane, extracted drawn blocks (lane bench), {bits} bits compared",
     "short": "Short channel, both aggressors, short-mode codes, {corner} corner\n"
-             "transistor lane, short channel, extracted tap_main\n"
+             "transistor lane, short channel, extracted drawn blocks\n"
              "lane_short bench, {bits} bits compared",
 }
 
