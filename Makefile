@@ -3,7 +3,7 @@ CONFIG := signoff/orcfirdriver.toml
 DRAWN := tap_main tap_side tap_post2 clk_buf
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
-        clk_buf_mismatch cmp_offset_mismatch presets counts counts_plot
+        clk_buf_mismatch cmp_offset_mismatch tap_timing_mismatch presets counts counts_plot
 
 all: build
 
@@ -86,14 +86,13 @@ signoff: build
 	signoff run $(CONFIG)
 
 # Comparator offset over fixed-seed mismatch samples, two runs at a time. The locked row takes 8
-# samples, which bound sigma only loosely, so this run takes 64 (CMP_CORNERS=tt,slow,fast for the
-# corner ends as well).
-CMP_SAMPLES ?= 64
+# samples, which bound sigma only loosely, so this run takes the 64 of its own configuration's row
+# (CMP_CORNERS=tt,slow,fast for the corner ends as well).
 CMP_CORNERS ?= tt
-CMP_SPEC := build/signoff/orcfirdriver.sim.cmp_offset/spec
+CMP_SPEC := build/runs/cmp_offset_mismatch/spec
 
-cmp_offset_mismatch:
-	signoff sim $(CONFIG) cmp_offset --corner $(CMP_CORNERS) --samples $(CMP_SAMPLES) -j 2
+cmp_offset_mismatch: build
+	signoff sim benches/cmp_offset.toml cmp_offset --corner $(CMP_CORNERS) -j 2 --out build/runs/cmp_offset_mismatch
 	$(PYTHON) -m benches.cmp_offset --summary $(CMP_SPEC)
 
 # Short benches once at each crossing of the corners, one run at a time
@@ -104,7 +103,21 @@ crossings: build
 CLK_BUF_RUNS := build/signoff/orcfirdriver.sim.clk_buf/spec/clk_buf
 clk_buf_mismatch: build
 	/usr/bin/time -f "%U %S" -o build/clk_buf_mismatch.cpu signoff sim $(CONFIG) clk_buf --corner tt --samples 64 -j 2
-	$(PYTHON) -m benches.clk_buf_spread $(CLK_BUF_RUNS) --samples 64 --cpu build/clk_buf_mismatch.cpu
+	$(PYTHON) -m benches.sample_spread $(CLK_BUF_RUNS) --samples 64 --cpu build/clk_buf_mismatch.cpu \
+	  --figure crossing_rise_ps --figure crossing_fall_ps --figure crossing_ps
+
+# Tap timing of the driver bench, both modes' stored sets, over 64 fixed-seed mismatch samples at
+# tt. Each sample is a whole driver run of about 700 CPU-s with its twelve tap runs at once, so
+# TIMING_JOBS runs at a time share the cores. signoff's verdict is ignored, because a sample
+# over a row is a result to record here, and the spread step fails on its own if a run is missing.
+TIMING_JOBS ?= 2
+TIMING_SAMPLES ?= 64
+TIMING_RUNS := build/runs/tap_timing_mismatch
+tap_timing_mismatch: build
+	-/usr/bin/time -f "%U %S" -o build/tap_timing_mismatch.cpu signoff sim $(CONFIG) driver --corner tt --samples $(TIMING_SAMPLES) \
+	  -j $(TIMING_JOBS) --out $(TIMING_RUNS)
+	$(PYTHON) -m benches.sample_spread $(TIMING_RUNS)/spec/driver --samples $(TIMING_SAMPLES) --log command.log --limit 10 \
+	  --cpu build/tap_timing_mismatch.cpu --figure tap_skew_ps --figure pulse_width_error_ps --figure main_extreme_slot_ps
 
 plots: build
 	$(PYTHON) -m model.plot_channel

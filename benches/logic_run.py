@@ -97,8 +97,12 @@ def compile_bench(folder, bench, name):
     return image
 
 
-def run_image(image, arguments, timeout=600):
-    """Run vvp on a compiled bench; returns its output, raises LogicError on any failure."""
+def run_image(image, arguments, timeout=1200):
+    """Run vvp on a compiled bench; returns its output, raises LogicError on any failure.
+
+    The time-out is a third of the logic bench's own, because under CI the bench runs at the lowest
+    priority and can wait for the lanes' cores.
+    """
     image = Path(image)
     try:
         done = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True,

@@ -169,7 +169,10 @@ The offset bench cmp_offset (``python3 -m benches.cmp_offset``) runs step 1 alon
 offset_lo_mv, offset_hi_mv, their larger (cmp_offset_mv), decision_ns and cpu_s. 8 samples bound
 sigma only to about 1.8 times their own spread, so ``make cmp_offset_mismatch`` runs it over 64
 fixed-seed samples at tt, two at a time, and prints mean, sigma and the band of mean plus or minus
-3 sigma of each offset (``CMP_CORNERS=tt,slow,fast`` adds the corner ends). It carries no row.
+3 sigma of each offset (``CMP_CORNERS=tt,slow,fast`` adds the corner ends). The bench is listed
+only in the configuration of that make run (``benches/cmp_offset.toml``), whose one row
+(cmp_offset_sampled) holds the 3-sigma band of the 64 samples to the same 5 mV. CI does not start
+it, and the slice's configuration lists no bench without a row.
 Note that a mismatch sample draws its devices in netlist order, so the cmp_offset and zcal benches,
 whose netlists differ, draw different devices for the same seed.
 

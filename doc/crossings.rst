@@ -94,7 +94,7 @@ the old names. It was not run again after that change.
      - slow_passives_fast
      - fast_passives_slow
      - result
-   * - sst_unit
+   * - sst_unit1, 2, 4, 8 and 16
      - code 63, highest leg (Ohm)
      - <= 45
      - 40.48
@@ -102,7 +102,7 @@ the old names. It was not run again after that change.
      - 38.92
      -
      - pass
-   * - sst_unit
+   * - sst_unit1, 2, 4, 8 and 16
      - largest trim step (%)
      - <= 2
      - 1.78
@@ -110,7 +110,7 @@ the old names. It was not run again after that change.
      - 1.82
      - 1.65
      - pass
-   * - sst_unit
+   * - sst_unit1, 2, 4, 8 and 16
      - pull-up code nearest 50 Ohm (Ohm)
      - 45 to 55
      - 49.83
@@ -118,7 +118,7 @@ the old names. It was not run again after that change.
      - 49.91
      - 50.17
      - pass
-   * - sst_unit
+   * - sst_unit1, 2, 4, 8 and 16
      - pull-down code nearest 50 Ohm (Ohm)
      - 45 to 55
      - 49.80
@@ -326,7 +326,7 @@ the old names. It was not run again after that change.
      - 0.00
      - 0.00
      - pass
-   * - sst_unit
+   * - sst_unit1, 2, 4, 8 and 16
      - code 0, lowest leg (Ohm)
      - >= 55
      -

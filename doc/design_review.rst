@@ -9,7 +9,7 @@ against the model at each corner, and the changed parts of the plan were read
 once more (L1 to L5, E1 to E3). The calibration front end as built (selector,
 comparator input stage, comparator clock) was then read by one reader who had
 only the specification and that part of the plan, and who worked concrete cases
-through it (V1 to V4). After the drawn lane, the slice as built and a
+through it (F1 to F4). After the drawn lane, the slice as built and a
 clean-clone run were read once more (D1 to D6), and the plan's changed parts
 (sign-off order, the damped ladder, clk_buf alignment, the comparator's
 preamplifier, training, more drawn blocks) by one reader who had no part in
@@ -18,7 +18,13 @@ the trained lane) was read by one more reader with only the specification and
 that part of the plan (K1 to K5). The plan to draw the rest of the tap timing
 path (the side taps' mux and predriver as the leaves tap_side and tap_post2,
 and clk_buf) was read by one more reader with only the specification and that
-part of the plan (G1 to G5).
+part of the plan (G1 to G5). The slice with the drawn tap path and training
+was then read as netlists and from a clean-clone run on a slower machine, the
+drawn blocks were run at the temperature crossings, and the model was run on
+the sign-off's own tap edges with other code sets of the same taps (V1 to V5).
+The plan's changed parts (preset families, the three-phase count, the tagged
+back channel, sign-off priorities, the drawn blocks' crossings and the drawn
+output stage) were read by one reader who had no part in them (W1 to W5).
 
 Each finding below states the case that fails, how much it matters, what the
 design does about it, and the test or run that covers it. A cover marked
@@ -245,7 +251,7 @@ Findings
      - cal_en cuts the replicas and the reference string; tx_logic leaves it
        low after ready.
      - lane_energy (the lane drives cal_en at the logic's level after ready).
-   * - V1
+   * - F1
      - The replica node sits behind 150 Ohm and the reference behind about
        5 kOhm. The comparator's kickback recovers on one side in a fraction
        of a nanosecond and on the other in several, which reads as offset
@@ -259,7 +265,7 @@ Findings
      - zcal bench: the offset is measured on the whole front end (replica
        path, selector, reference and comparator, clocked) at each common
        mode; zcal_pullup, zcal_pulldown and their mismatch rows.
-   * - V2
+   * - F2
      - The sequencer's 1024-clock step timer on the calibrate step would
        expire before tx_zcal's own wait for cal_valid, so cal_timeout could
        not be reached as planned.
@@ -270,7 +276,7 @@ Findings
        32).
      - logic bench case with cal_valid never rising (cal_timeout after 1024
        word clocks of waiting, codes kept, output enabled).
-   * - V3
+   * - F3
      - The search ends on the last code still above 200 Ohm, so its error is
        0 to +2 % and never centred. With 2.3 % of comparator offset, 1 % of
        board resistor and 0.7 % for the nearest standard value, the budget
@@ -279,7 +285,7 @@ Findings
      - Kept, and budgeted as it is.
      - zcal rows at every corner (50.0 to 50.5 Ohm found) and over 8 samples
        (49.0 to 51.6 Ohm).
-   * - V4
+   * - F4
      - The 600 Ohm resistors return to the board's vdd and vss while the
        references come from the die's rails. 10 mV of drop between them
        moves the pull-down result by 1.2 %.
@@ -488,3 +494,98 @@ Findings
        the files as they are. The count tables are held by
        train_counts_current.
      - ``tests/test_drawn_sources.py``; train_counts_current.
+   * - V1
+     - Slow, model on the sign-off's own tap edges: the stored T/2 set
+       leaves 133 mVppd without crosstalk, 25 mVppd with both aggressors at
+       their worst phase and 0.23 UI of timing margin at 1e-12, while a
+       T-spaced three-tap set on pre2, main and post2 of the same driver
+       (smallest S of its own tau2 sweep) leaves 177 mVppd, 69 mVppd and
+       0.34 UI. Every preset is a T/2 set, so training keeps preset 0 at
+       every corner and the trained lane repeats the binding one.
+     - high
+     - Presets from four families (T/2 or T target, five taps or the three
+       I taps), each from its own tau2 sweep; the model prints every
+       preset's figures and the pick at each corner; the trained lane gets
+       rows of its own.
+     - pending: the preset families, their model figures and the trained
+       lane's own rows are the next part of training.
+   * - V2
+     - A clean clone on 8 cores about 1.5 times slower per CPU-second: five
+       sign-off runs, the tests and the model bench's tap runs at once put
+       the load at 13 to 28, the clock bench at slow ran past its 15-minute
+       time-out, and CI failed after 69 minutes.
+     - high
+     - The lanes and the flow start first at normal priority. Every other
+       command bench, the tests and the drawn blocks' configurations run at
+       the lowest priority. Every time-out is at least three times the
+       bench's wall time in the clean-clone run.
+     - ``.ci/run`` on a clean clone; the run's timeline and the idle slow
+       lane's CPU time in the design notes (sign-off time).
+   * - V3
+     - Extracted, slow_cold (ss, 1.14 V, -20 C): tap_main's duty error is
+       10.9 ps and clk_buf's crossing 2.16 ps against 10 and 2, and
+       tap_main's duty error is 9.5 ps at fast_hot_low, while the drawn
+       blocks were signed off at the three corners only.
+     - medium
+     - The two temperature crossings are in each drawn block's locked
+       limits, and tap_main and clk_buf were mended for them.
+     - tap_main_edge, tap_main_duty, tap_side_edge, tap_side_duty,
+       clk_buf_block_crossing and clk_buf_block_duty at five corners;
+       tap_skew, pulse_width_error and clk_buf_crossing in the slice.
+   * - V4
+     - The slice's configuration lists the cmp_offset bench, which no row
+       runs, so its sign-off reports a bench that was never run.
+     - low
+     - The bench is listed only in the configuration of the 64-sample make
+       run, whose row holds its 3-sigma band.
+     - ``make cmp_offset_mismatch`` (``benches/cmp_offset.toml``).
+   * - V5
+     - pulse_width_error is 9.56 ps at tt against 10, set by per-weight
+       device skews in seg_select, and the tap timing was never run under
+       mismatch.
+     - medium
+     - A 64-sample fixed-seed run of the driver bench's tap timing at tt,
+       both modes' stored sets, recorded with its mean, sigma and worst.
+     - ``make tap_timing_mismatch``; its figures in the design notes (tap
+       timing under mismatch).
+   * - W1
+     - A trained-lane width row of 0.6 UI leaves about 0.05 UI against the
+       three-tap set's larger edge spread, and if training kept preset 0 its
+       135 mVppd would miss a 150 mVppd row.
+     - high
+     - Rows of 150 mVppd and 0.55 UI, set from the measured lane of preset 0
+       and the model's figures of the three-tap set, with a budget line.
+     - pending: the trained lane's own rows come with the preset families.
+   * - W2
+     - The three-tap family moves every unit of pre1 and post1 to main, whose
+       delay follows its load, yet its count reuses preset 0's responses,
+       and the tap timing rows run on the stored sets only.
+     - medium
+     - A make run simulates every preset's own responses and tap timing at
+       slow and records how far the reused counts and eyes are from them.
+     - pending: the make run comes with the preset families.
+   * - W3
+     - The pad bus across the 18 segments and each tap's nets to its
+       seg_selects lie in no leaf, so a drawn output stage without them
+       shows the pad lighter than it is.
+     - medium
+     - Those nets keep estimated loads in the level above, computed from the
+       drawn floorplan's lengths.
+     - pending: return loss and tap timing once the output stage is drawn.
+   * - W4
+     - train_timeout fires, the late bc_valid arrives near 1100 word clocks
+       after a new run has raised bc_req, and the old preset's count is
+       booked to preset 0; the same after a mode change in mid-window.
+     - medium
+     - Each request carries a tag (mode and preset) that the far end
+       returns, and tx_train ignores an answer whose tag does not match.
+     - pending: logic bench cases of a late answer after a time-out and a
+       restart, and of a mode change mid-window.
+   * - W5
+     - A count at the best instant alone always ranks the three-tap family
+       above the T/2 sets at slow, so training reduces to the largest eye
+       and the T/2 target's edge gain weighs nothing.
+     - medium
+     - The far end counts at its best instant and 0.1 UI either side and
+       returns the sum.
+     - pending: the count model's tests and the counts at every corner.

@@ -2,7 +2,10 @@ import statistics
 
 import pytest
 
-from benches import clk_buf_spread
+from benches import sample_spread
+
+CROSSINGS = ["crossing_rise_ps", "crossing_fall_ps", "crossing_ps"]
+TIMING = ["tap_skew_ps", "pulse_width_error_ps"]
 
 
 def write_run(folder, sample, rise, fall, extra=""):
@@ -20,11 +23,23 @@ def write_runs(folder, pairs):
         write_run(folder, sample, rise, fall)
 
 
+def write_driver_run(folder, sample, skew, width):
+    place = folder / f"tt_sample_{sample}"
+    place.mkdir(parents=True)
+    text = (f"zpu_code = 25.000\nlong_main_rise_de_ps = -3.100\ntap_skew_ps = {skew:.3f}\n"
+            f"pulse_width_error_ps = {width:.3f}\ncpu_s = 701.000\nmosfets = 1200\n")
+    (place / "command.log").write_text(text)
+
+
+def spread_of(folder, count, names=CROSSINGS, log="run.log", limit=None):
+    return sample_spread.spread(sample_spread.read_samples(folder, count, names, log), names, limit)
+
+
 # KNOWN ANSWER
 def test_spread_of_known_samples(tmp_path):
     pairs = [(0.5, -1.0), (1.5, -0.2), (-0.5, 0.4), (0.3, -2.6)]
     write_runs(tmp_path, pairs)
-    figures = clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 4))
+    figures = spread_of(tmp_path, 4)
     rises = [rise for rise, _ in pairs]
     falls = [fall for _, fall in pairs]
     assert figures["samples"] == 4
@@ -32,13 +47,14 @@ def test_spread_of_known_samples(tmp_path):
     assert figures["crossing_rise_ps_sigma"] == pytest.approx(statistics.stdev(rises))
     assert figures["crossing_fall_ps_mean"] == pytest.approx(-0.85)
     assert figures["crossing_fall_ps_sigma"] == pytest.approx(statistics.stdev(falls))
+    assert figures["crossing_fall_ps_worst"] == pytest.approx(-2.6)
     assert figures["crossing_ps_worst"] == pytest.approx(2.6)
-    assert figures["worst_sample"] == 4
+    assert figures["crossing_ps_worst_sample"] == 4
 
 
 def test_rise_and_fall_are_not_swapped(tmp_path):
     write_runs(tmp_path, [(3.0, -1.0), (3.2, -1.2)])
-    figures = clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 2))
+    figures = spread_of(tmp_path, 2)
     assert figures["crossing_rise_ps_mean"] == pytest.approx(3.1)
     assert figures["crossing_fall_ps_mean"] == pytest.approx(-1.1)
 
@@ -46,23 +62,47 @@ def test_rise_and_fall_are_not_swapped(tmp_path):
 @pytest.mark.parametrize("pairs, sample", [([(4.0, 0.1), (0.2, -1.0)], 1), ([(0.2, -1.0), (4.0, 0.1)], 2)])
 def test_worst_sample_in_either_order(tmp_path, pairs, sample):
     write_runs(tmp_path, pairs)
-    figures = clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 2))
+    figures = spread_of(tmp_path, 2)
     assert figures["crossing_ps_worst"] == pytest.approx(4.0)
-    assert figures["worst_sample"] == sample
+    assert figures["crossing_ps_worst_sample"] == sample
+
+
+@pytest.mark.parametrize("pairs, sample", [([(-5.0, 0.1), (4.0, -1.0)], 1), ([(4.0, -1.0), (-5.0, 0.1)], 2)])
+def test_worst_keeps_its_sign(tmp_path, pairs, sample):
+    write_runs(tmp_path, pairs)
+    figures = spread_of(tmp_path, 2)
+    assert figures["crossing_rise_ps_worst"] == pytest.approx(-5.0)
+    assert figures["crossing_rise_ps_worst_sample"] == sample
+
+
+def test_driver_timing_over_the_limit(tmp_path):
+    for sample, (skew, width) in enumerate([(8.5, 9.9), (10.5, 9.0), (7.0, 12.25), (9.0, 10.0)], start=1):
+        write_driver_run(tmp_path, sample, skew, width)
+    figures = spread_of(tmp_path, 4, TIMING, "command.log", limit=10)
+    assert figures["tap_skew_ps_mean"] == pytest.approx(8.75)
+    assert figures["tap_skew_ps_worst"] == pytest.approx(10.5)
+    assert figures["tap_skew_ps_worst_sample"] == 2
+    assert figures["tap_skew_ps_over_limit"] == 1
+    assert figures["pulse_width_error_ps_worst"] == pytest.approx(12.25)
+    assert figures["pulse_width_error_ps_worst_sample"] == 3
+    assert figures["pulse_width_error_ps_over_limit"] == 1
 
 
 def test_cpu_seconds(tmp_path):
     path = tmp_path / "cpu"
     path.write_text("Command exited with non-zero status 1\n812.40 3.61\n")
-    assert clk_buf_spread.read_cpu(path) == pytest.approx(816.01)
+    assert sample_spread.read_cpu(path) == pytest.approx(816.01)
 
 
 def test_main_prints_figures(tmp_path, capsys):
     write_runs(tmp_path, [(1.0, -1.0), (2.0, -3.0)])
     (tmp_path / "cpu").write_text("10.0 0.5\n")
-    assert clk_buf_spread.main([str(tmp_path), "--samples", "2", "--cpu", str(tmp_path / "cpu")]) == 0
+    arguments = [str(tmp_path), "--samples", "2", "--cpu", str(tmp_path / "cpu")]
+    arguments += [word for name in CROSSINGS for word in ("--figure", name)]
+    assert sample_spread.main(arguments) == 0
     printed = capsys.readouterr().out
     assert "crossing_ps_worst = 3\n" in printed
+    assert "crossing_ps_worst_sample = 2\n" in printed
     assert "cpu_s = 10.5\n" in printed
 
 
@@ -70,25 +110,25 @@ def test_main_prints_figures(tmp_path, capsys):
 def test_missing_sample_fails(tmp_path):
     write_runs(tmp_path, [(1.0, -1.0), (2.0, -3.0)])
     with pytest.raises(ValueError, match="missing"):
-        clk_buf_spread.read_samples(tmp_path, 3)
+        sample_spread.read_samples(tmp_path, 3, CROSSINGS)
 
 
 def test_missing_log_fails(tmp_path):
     write_runs(tmp_path, [(1.0, -1.0), (2.0, -3.0)])
     (tmp_path / "tt_sample_2" / "run.log").unlink()
     with pytest.raises(FileNotFoundError):
-        clk_buf_spread.read_samples(tmp_path, 2)
+        sample_spread.read_samples(tmp_path, 2, CROSSINGS)
 
 
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        clk_buf_spread.read_samples(tmp_path / "absent", 2)
+        sample_spread.read_samples(tmp_path / "absent", 2, CROSSINGS)
 
 
 def test_failed_measure_fails(tmp_path):
     path = write_run(tmp_path, 1, 1.0, -1.0, " meas tran out_up when v(ci)=0.6 rise=1 td=1e-9 failed!\n")
     with pytest.raises(ValueError, match="failed"):
-        clk_buf_spread.read_run(path)
+        sample_spread.read_run(path, CROSSINGS)
 
 
 @pytest.mark.parametrize("text", ["crossing_rise_ps = 1.0\ncrossing_fall_ps = -1.0\n",
@@ -99,13 +139,13 @@ def test_garbled_log_fails(tmp_path, text):
     path = tmp_path / "run.log"
     path.write_text(text)
     with pytest.raises(ValueError):
-        clk_buf_spread.read_run(path)
+        sample_spread.read_run(path, CROSSINGS)
 
 
 def test_one_sample_has_no_spread(tmp_path):
     write_runs(tmp_path, [(1.0, -1.0)])
     with pytest.raises(ValueError):
-        clk_buf_spread.spread(clk_buf_spread.read_samples(tmp_path, 1))
+        spread_of(tmp_path, 1)
 
 
 @pytest.mark.parametrize("text", ["", "12.5\n", "a b\n"])
@@ -113,4 +153,4 @@ def test_garbled_cpu_file_fails(tmp_path, text):
     path = tmp_path / "cpu"
     path.write_text(text)
     with pytest.raises(ValueError):
-        clk_buf_spread.read_cpu(path)
+        sample_spread.read_cpu(path)

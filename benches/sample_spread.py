@@ -6,23 +6,21 @@ import sys
 from pathlib import Path
 
 SAMPLE = re.compile(r"_sample_(\d+)$")
-SIGNED = ("crossing_rise_ps", "crossing_fall_ps")
-WORST = "crossing_ps"
 ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|failed!|simulation\(s\) aborted")
 
 
-def read_run(path):
-    """The crossing figures that one run of the clk_buf bench printed, each exactly once."""
+def read_run(path, names):
+    """{name: value} of the figures that one run printed as 'name = value', each exactly once."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"missing run log {path}")
     text = path.read_text(errors="replace")
     found = ERROR.search(text)
     if found:
-        raise ValueError(f"{path}: ngspice reported '{found.group(0).strip()}'")
+        raise ValueError(f"{path}: the run reported '{found.group(0).strip()}'")
     figures = {}
-    for name in (*SIGNED, WORST):
-        values = re.findall(rf"(?m)^{name} = (\S+)[ \t]*$", text)
+    for name in names:
+        values = re.findall(rf"(?m)^{re.escape(name)} = (\S+)[ \t]*$", text)
         if len(values) != 1:
             raise ValueError(f"{path}: {name} is printed {len(values)} times, not once")
         try:
@@ -31,13 +29,11 @@ def read_run(path):
             raise ValueError(f"{path}: {name} = {values[0]} is not a number") from None
         if not math.isfinite(figures[name]):
             raise ValueError(f"{path}: {name} is not finite")
-    if figures[WORST] < 0:
-        raise ValueError(f"{path}: {WORST} is negative")
     return figures
 
 
-def read_samples(folder, count):
-    """{sample: figures} of the runs sample 1 to count in the bench's run folder, every one present."""
+def read_samples(folder, count, names, log="run.log"):
+    """{sample: figures} of the runs sample 1 to count in a bench's run folder, every one present."""
     folder = Path(folder)
     if not folder.is_dir():
         raise FileNotFoundError(f"missing run folder {folder}")
@@ -45,27 +41,30 @@ def read_samples(folder, count):
     for place in folder.iterdir():
         match = SAMPLE.search(place.name)
         if match:
-            runs[int(match.group(1))] = place / "run.log"
+            runs[int(match.group(1))] = place / log
     wanted = set(range(1, count + 1))
     if set(runs) != wanted:
         missing = sorted(wanted - set(runs))
         extra = sorted(set(runs) - wanted)
         raise ValueError(f"{folder} holds samples {sorted(runs)[:3]}...: missing {missing[:5]}, unexpected {extra[:5]}")
-    return {sample: read_run(path) for sample, path in sorted(runs.items())}
+    return {sample: read_run(path, names) for sample, path in sorted(runs.items())}
 
 
-def spread(samples):
-    """Mean and sigma of each signed crossing, and the worst magnitude with its sample."""
+def spread(samples, names, limit=None):
+    """Mean and sigma of each figure, its value of largest magnitude with the sample, and with a
+    limit the count of samples whose magnitude lies beyond it."""
     if len(samples) < 2:
         raise ValueError("a spread needs two samples or more")
     figures = {"samples": len(samples)}
-    for name in SIGNED:
-        values = [run[name] for run in samples.values()]
-        figures[f"{name}_mean"] = statistics.fmean(values)
-        figures[f"{name}_sigma"] = statistics.stdev(values)
-    sample, run = max(samples.items(), key=lambda item: item[1][WORST])
-    figures[f"{WORST}_worst"] = run[WORST]
-    figures["worst_sample"] = sample
+    for name in names:
+        values = {sample: run[name] for sample, run in samples.items()}
+        figures[f"{name}_mean"] = statistics.fmean(values.values())
+        figures[f"{name}_sigma"] = statistics.stdev(values.values())
+        sample, value = max(values.items(), key=lambda item: abs(item[1]))
+        figures[f"{name}_worst"] = value
+        figures[f"{name}_worst_sample"] = sample
+        if limit is not None:
+            figures[f"{name}_over_limit"] = sum(abs(value) > limit for value in values.values())
     return figures
 
 
@@ -86,12 +85,15 @@ def read_cpu(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Spread of the clk_buf crossing over mismatch samples.")
-    parser.add_argument("folder", help="run folder of the clk_buf bench")
+    parser = argparse.ArgumentParser(description="Spread of a bench's printed figures over mismatch samples.")
+    parser.add_argument("folder", help="run folder of the bench, holding CORNER_sample_N folders")
+    parser.add_argument("--figure", action="append", required=True, help="a printed figure, once for each")
     parser.add_argument("--samples", type=int, default=64)
+    parser.add_argument("--log", default="run.log", help="log of each run (command.log for a command bench)")
+    parser.add_argument("--limit", type=float, help="count the samples whose magnitude lies beyond this")
     parser.add_argument("--cpu", help="output of /usr/bin/time -f '%%U %%S' for the runs")
     args = parser.parse_args(argv)
-    figures = spread(read_samples(args.folder, args.samples))
+    figures = spread(read_samples(args.folder, args.samples, args.figure, args.log), args.figure, args.limit)
     if args.cpu:
         figures["cpu_s"] = read_cpu(args.cpu)
     for name, value in figures.items():

@@ -47,98 +47,6 @@ rise. The data path keeps its bit order for ck625 rises from 146 ps before
 to 374 ps after an I rise at every corner and crossing (clock interface
 section of the data path notes).
 
-## Calibration and bring-up
-
-tx_seq resets the slice, calibrates, loads the tap codes of the selected
-mode from tx_regs, enables the output and raises ready. Each step is timed
-out at 1024 word clocks. tx_zcal searches zpd and then zpu, MSB first, six
-decisions each taken 8 word clocks after the trial code and only on
-cal_valid, so a calibration takes 110 word clocks.
-
-- The pull-down replica pulls zqd against 600 Ohm to vdd and is compared
-  with vdd/4. The pull-up replica pulls zqu against 600 Ohm to vss and is
-  compared with 3 vdd/4, so each replica works at the driver's own drop.
-- cal_out is high when the replica node is above its reference, in both
-  searches. tx_zcal adds pull-down fingers and removes pull-up fingers on a
-  high cal_out.
-- A search keeps the code it ends on. cal_fail is set only if one more
-  compare at an end code still shows the reference beyond it. A wait of
-  1024 word clocks for cal_valid sets cal_timeout and keeps the codes.
-  Neither stops the sequence, so the output is still enabled.
-- cal_en is low outside calibration, which cuts the replicas and the
-  reference string (about 3.6 mW while on).
-
-## Training
-
-Each mode has a table of presets in tx_regs: preset 0 is the stored set,
-which the sequencer loads and every binding row is proven on, and the
-others are further sets of small S from the same tau2 sweep, at least
-0.05 UI of tau2 apart, each admitted only with a model eye of at least
-75 mVppd (250 mVppd in short mode) and 0.5 UI at tt, slow and fast. After
-ready, a write to TRAIN starts tx_train, which loads each preset in turn,
-lets the line settle for 64 word clocks, asks the far end over the back
-channel (bc_req, bc_valid, bc_count[15:0]) for its count of bits with too
-little margin over 4096 bits, and keeps the preset of the smallest count.
-train_done, train_timeout, train_fail, the kept preset and every preset's
-last count can be read back. The presets (`model/presets.json`,
-`make presets`) and the model's count of every preset at each corner
-(`model/train_counts.json`, `make counts`) are generated files, committed
-with their generators, and the model bench fails sign-off
-(train_counts_current) when the counts it computes move more than 2 from
-the committed table. The logic bench closes training in Icarus around the
-table of each corner, and a configuration of its own
-(`signoff/lane_trained.toml`) runs the long transistor lane at slow with the
-set that training picks there.
-
-## Drawn blocks
-
-Four leaves are drawn by short KLayout scripts on the kit's PCells and built
-by `make layout` as part of `make build`: tap_main (main's final 2:1 mux
-and predriver), tap_side (those of pre2, pre1 and post1) and tap_post2
-(those of post2), all three from `layout/tap.py` and its size table, and
-clk_buf (`layout/clk_buf.py`), whose out and outb paths are drawn as mirror
-images. The kit layers, contacts, vias and rails of both scripts are in
-`layout/draw.py`. Each block is signed off alone in its own configuration
-of kind analog (`signoff/tap_main.toml`, `signoff/tap_side.toml`,
-`signoff/clk_buf.toml`): DRC in the kit's deck, LVS against its schematic,
-extraction, and its rows into its real next stage (the tap leaves' 20-80 %
-edge at most 70 ps and duty error at most 10 ps; clk_buf's out to outb
-crossing at most 2 ps and duty error at most 10 ps). Each has a planted
-layout slip that its LVS catches. Both slice configurations name all four
-layouts, so every bench that holds a drawn block simulates its extracted
-netlist at every corner, and the lane and model benches refuse a netlist
-without all four.
-
-| block | size (um) | area (um2) |
-|---|---|---|
-| tap_main | 25.86 x 15.20 | 393.1 |
-| tap_side | 25.35 x 10.00 | 253.5 |
-| tap_post2 | 29.43 x 10.10 | 297.2 |
-| clk_buf | 36.04 x 12.13 | 437.3 |
-
-Floorplans, sizes and figures are in `doc/layout.rst`.
-
-## Logic flow
-
-tx_logic goes through the kit's stock OpenROAD flow (ORFS, platform
-ihp-sg13g2) by one short script, `flow/run_flow.sh`, with the design
-settings, constraints and hooks beside it in `flow/`. ck312 (3.2 ns) is the
-input clock, the word clock is generated behind the divider in tx_gearbox,
-and cal_ck is a generated clock on its output port. The flow repairs and
-times the slow and fast corners with a 5 % derate, and its last step times
-each corner in a session of its own. The sign-off bench `flow` runs the
-script and reads route violations and the four slacks from the flow's own
-reports; `make flow` runs it by hand into `build/flow`. Nothing of the
-flow's output is committed. Settings, clocks and exceptions are in
-`doc/logic.rst`.
-
-The lane, driver, model and zcal benches take their trim from tx_logic
-itself at each corner: the replica, reference, selector and comparator are
-simulated as transistors at the corner, and tx_logic then runs in Icarus
-from reset to ready against a model with exactly those figures. The tap
-codes are tx_regs's reset values for the mode. No bench sets a code by
-hand. The register map and the sequencer are in `doc/logic.rst`.
-
 ## Results
 
 `doc/datasheet.rst` holds every figure with its limit, its value at each
@@ -239,6 +147,98 @@ with the four drawn blocks extracted, 128 bits compared of 169 simulated) and
 and `tap_main_layout.png`, `tap_side_layout.png`, `tap_post2_layout.png` and
 `clk_buf_layout.png` (the drawn blocks, from the built GDS by
 `make layout_plot`).
+
+## Calibration and bring-up
+
+tx_seq resets the slice, calibrates, loads the tap codes of the selected
+mode from tx_regs, enables the output and raises ready. Each step is timed
+out at 1024 word clocks. tx_zcal searches zpd and then zpu, MSB first, six
+decisions each taken 8 word clocks after the trial code and only on
+cal_valid, so a calibration takes 110 word clocks.
+
+- The pull-down replica pulls zqd against 600 Ohm to vdd and is compared
+  with vdd/4. The pull-up replica pulls zqu against 600 Ohm to vss and is
+  compared with 3 vdd/4, so each replica works at the driver's own drop.
+- cal_out is high when the replica node is above its reference, in both
+  searches. tx_zcal adds pull-down fingers and removes pull-up fingers on a
+  high cal_out.
+- A search keeps the code it ends on. cal_fail is set only if one more
+  compare at an end code still shows the reference beyond it. A wait of
+  1024 word clocks for cal_valid sets cal_timeout and keeps the codes.
+  Neither stops the sequence, so the output is still enabled.
+- cal_en is low outside calibration, which cuts the replicas and the
+  reference string (about 3.6 mW while on).
+
+## Training
+
+Each mode has a table of presets in tx_regs: preset 0 is the stored set,
+which the sequencer loads and every binding row is proven on, and the
+others are further sets of small S from the same tau2 sweep, at least
+0.05 UI of tau2 apart, each admitted only with a model eye of at least
+75 mVppd (250 mVppd in short mode) and 0.5 UI at tt, slow and fast. After
+ready, a write to TRAIN starts tx_train, which loads each preset in turn,
+lets the line settle for 64 word clocks, asks the far end over the back
+channel (bc_req, bc_valid, bc_count[15:0]) for its count of bits with too
+little margin over 4096 bits, and keeps the preset of the smallest count.
+train_done, train_timeout, train_fail, the kept preset and every preset's
+last count can be read back. The presets (`model/presets.json`,
+`make presets`) and the model's count of every preset at each corner
+(`model/train_counts.json`, `make counts`) are generated files, committed
+with their generators, and the model bench fails sign-off
+(train_counts_current) when the counts it computes move more than 2 from
+the committed table. The logic bench closes training in Icarus around the
+table of each corner, and a configuration of its own
+(`signoff/lane_trained.toml`) runs the long transistor lane at slow with the
+set that training picks there.
+
+## Drawn blocks
+
+Four leaves are drawn by short KLayout scripts on the kit's PCells and built
+by `make layout` as part of `make build`: tap_main (main's final 2:1 mux
+and predriver), tap_side (those of pre2, pre1 and post1) and tap_post2
+(those of post2), all three from `layout/tap.py` and its size table, and
+clk_buf (`layout/clk_buf.py`), whose out and outb paths are drawn as mirror
+images. The kit layers, contacts, vias and rails of both scripts are in
+`layout/draw.py`. Each block is signed off alone in its own configuration
+of kind analog (`signoff/tap_main.toml`, `signoff/tap_side.toml`,
+`signoff/clk_buf.toml`): DRC in the kit's deck, LVS against its schematic,
+extraction, and its rows into its real next stage (the tap leaves' 20-80 %
+edge at most 70 ps and duty error at most 10 ps; clk_buf's out to outb
+crossing at most 2 ps and duty error at most 10 ps). Each has a planted
+layout slip that its LVS catches. Both slice configurations name all four
+layouts, so every bench that holds a drawn block simulates its extracted
+netlist at every corner, and the lane and model benches refuse a netlist
+without all four.
+
+| block | size (um) | area (um2) |
+|---|---|---|
+| tap_main | 25.86 x 15.20 | 393.1 |
+| tap_side | 25.35 x 10.00 | 253.5 |
+| tap_post2 | 29.43 x 10.10 | 297.2 |
+| clk_buf | 36.04 x 12.13 | 437.3 |
+
+Floorplans, sizes and figures are in `doc/layout.rst`.
+
+## Logic flow
+
+tx_logic goes through the kit's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2) by one short script, `flow/run_flow.sh`, with the design
+settings, constraints and hooks beside it in `flow/`. ck312 (3.2 ns) is the
+input clock, the word clock is generated behind the divider in tx_gearbox,
+and cal_ck is a generated clock on its output port. The flow repairs and
+times the slow and fast corners with a 5 % derate, and its last step times
+each corner in a session of its own. The sign-off bench `flow` runs the
+script and reads route violations and the four slacks from the flow's own
+reports; `make flow` runs it by hand into `build/flow`. Nothing of the
+flow's output is committed. Settings, clocks and exceptions are in
+`doc/logic.rst`.
+
+The lane, driver, model and zcal benches take their trim from tx_logic
+itself at each corner: the replica, reference, selector and comparator are
+simulated as transistors at the corner, and tx_logic then runs in Icarus
+from reset to ready against a model with exactly those figures. The tap
+codes are tx_regs's reset values for the mode. No bench sets a code by
+hand. The register map and the sequencer are in `doc/logic.rst`.
 
 ## Use
 
