@@ -119,13 +119,16 @@ tap_timing_mismatch: build
 	$(PYTHON) -m benches.sample_spread $(TIMING_RUNS)/spec/driver --samples $(TIMING_SAMPLES) --log command.log --limit 10 \
 	  --cpu build/tap_timing_mismatch.cpu --figure tap_skew_ps --figure pulse_width_error_ps --figure main_extreme_slot_ps
 
+# PLOT_RUN names a signoff run folder whose model bench edges the sweep and the bathtub take
+# (tt and slow), in place of simulating their own.
+PLOT_RUN ?=
 plots: build
 	$(PYTHON) -m model.plot_channel
-	$(PYTHON) -m model.plot_sweep
+	$(PYTHON) -m model.plot_sweep $(if $(PLOT_RUN),--run $(PLOT_RUN) --corner tt)
 
 # Worst-case eye and error-rate estimate of the long channel at the slow corner
 bathtub: build
-	$(PYTHON) -m model.plot_bathtub --corner slow
+	$(PYTHON) -m model.plot_bathtub --corner slow $(if $(PLOT_RUN),--run $(PLOT_RUN))
 
 # T/2 against T-spaced codes at the slow corner, drawn from the tap edges of one model run, which
 # is made first when its folder is missing. signoff exits 1 on the missed stretch rows, so its

@@ -11,25 +11,30 @@ UI = fir.UI
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def scan(corner):
+def scan(corner, run=None):
     """Worst-case eye of the long channel at each sampling instant, with the long-mode codes of the
-    corner applied to transistor tap edges simulated there."""
+    corner applied to transistor tap edges simulated there, or taken from a model bench run there."""
     os.environ["SIGNOFF_CORNER"] = corner
     from benches import lane_bench, spice
 
-    folder = ROOT / "build" / "model" / "bathtub" / corner
-    codes, trim = lane_bench.corner_codes(folder)
-    _, far = lane_bench.far_end_pulses(folder, codes, trim, channels=("long",))["long"]
-    instants, heights, _ = budget.eye_scan(far, fir.weights(codes["long"]))
+    if run:
+        from model import compare, plot_compare
+        code, _, _, far = compare.run_far_edges(plot_compare.model_folder(run, corner), corner, ("long",))["long"]
+    else:
+        folder = ROOT / "build" / "model" / "bathtub" / corner
+        codes, trim = lane_bench.corner_codes(folder)
+        _, far = lane_bench.far_end_pulses(folder, codes, trim, channels=("long",))["long"]
+        code = codes["long"]
+    instants, heights, _ = budget.eye_scan(far, fir.weights(code))
     time = far[fir.MAIN]["rise"][0]
     costs = budget.aggressor_costs("long", time, spice.corner()["vdd"])
     bench = sum(np.array([budget.cost_at(time, cost, instant, budget.BENCH_DELAY) for instant in instants])
                 for cost in costs.values())
     worst = sum(float(cost.max()) for cost in costs.values())
-    return instants, heights, bench, worst, codes["long"]
+    return instants, heights, bench, worst, code
 
 
-def plot(instants, heights, bench, worst, code, corner, path):
+def plot(instants, heights, bench, worst, code, corner, path, source="simulated by this script"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -58,8 +63,8 @@ def plot(instants, heights, bench, worst, code, corner, path):
 
     weights = " ".join(f"{int(value):+d}" for value in fir.weights(code))
     figure.suptitle(f"Long channel, {corner} corner, long-mode codes {weights} (python3 -m model.plot_bathtub)\n"
-                    "model: peak distortion over every bit pattern, rising and falling tap edges from\n"
-                    "transistor sst_driver; rate with both aggressors at their worst phase and random\n"
+                    "model: peak distortion over every bit pattern, rising and falling transistor tap edges\n"
+                    f"{source}; rate with both aggressors at their worst phase and random\n"
                     "jitter of 1 ps rms TX and 1 ps rms clock (an estimate)", fontsize=7)
     lower.set_xlim(-0.6, 0.6)
     figure.tight_layout()
@@ -71,16 +76,18 @@ def plot(instants, heights, bench, worst, code, corner, path):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="slow")
+    parser.add_argument("--run", help="take the tap edges of this model bench run instead of simulating them")
     parser.add_argument("--output", type=Path, default=None)
     options = parser.parse_args(argv)
     output = options.output or ROOT / "doc" / "plots" / f"bathtub_long_{options.corner}.png"
 
-    instants, heights, bench, worst, code = scan(options.corner)
+    instants, heights, bench, worst, code = scan(options.corner, options.run)
     width, _ = budget.open_width(instants, heights - worst)
     print(f"cursor_less_isi_mvppd = {1e3 * heights.max():.6g}")
     print(f"eye_worst_mvppd = {1e3 * (heights.max() - worst):.6g}")
     print(f"timing_margin_ui = {(width - budget.rj_width()) / UI:.6g}")
-    plot(instants, heights, bench, worst, code, options.corner, output)
+    source = f"of the model run in {options.run}" if options.run else "simulated by this script"
+    plot(instants, heights, bench, worst, code, options.corner, output, source)
     print(f"wrote {output}")
 
 

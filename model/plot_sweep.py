@@ -30,6 +30,17 @@ def transistor_pulses():
     return far, spice.corner()["vdd"], f"model, fed by transistor tap edges at the {corner} corner"
 
 
+def run_pulses(run, corner):
+    """Far-end pulses of every tap on both channels from the tap edges of one model bench run at the
+    corner (a signoff run folder or the model bench's own folder)."""
+    from benches import spice
+    from model import compare, edges, plot_compare
+
+    found = compare.run_far_edges(plot_compare.model_folder(run, corner), corner)
+    far = {name: edges.pulses(found[name][3]) for name in CHANNELS}
+    return far, spice.corner(corner)["vdd"], f"model, fed by the transistor tap edges of the model run in {run} at {corner}"
+
+
 def ideal_driver_pulses():
     """Stand-in for the transistor pulses: a one-UI pad pulse of 1.2 V full scale per 84 units,
     with 50 ps edges, the same for every tap, through the channel model."""
@@ -97,10 +108,17 @@ def report(results, far, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--ideal-driver", action="store_true", help="ideal pad pulses instead of transistor pulses")
+    parser.add_argument("--run", help="take the tap edges of this model bench run instead of simulating them")
+    parser.add_argument("--corner", default="tt", help="corner of the run's edges, with --run")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     options = parser.parse_args(argv)
 
-    far, vdd, caption = ideal_driver_pulses() if options.ideal_driver else transistor_pulses()
+    if options.ideal_driver:
+        far, vdd, caption = ideal_driver_pulses()
+    elif options.run:
+        far, vdd, caption = run_pulses(options.run, options.corner)
+    else:
+        far, vdd, caption = transistor_pulses()
     results = {name: sweeps(far[name]) for name in CHANNELS}
     report(results, far, vdd)
     plot(results, caption, options.output)
