@@ -9,19 +9,24 @@
 * main's delay against the side taps, whose final muxes see the same clk_buf edges. The later
 * stages balance the rising and falling delays of each output.
 
-* The clock devices sit at the supplies for the reason given in tap_side.
+* Each mux input is a data inverter that drives y through a pass gate, its data devices at the
+* supplies and its clock devices at y. In a clocked inverter with the data devices at y (as in
+* tap_side), the idle input, which changes half a phase after the select edge, kicked y through
+* their gates while y was still settling, and moved that edge by 7 ps at slow_cold (11 ps on the
+* schematic). The node between inverter and pass gate is always driven, so it stores no earlier
+* bit either.
 
 * DE WHILE CK HIGH
-xepd y de eh vdd sg13_lv_pmos w=1.78u l=0.13u ng=2 $ puts main's pad edges at the side taps' mean
-xepc eh ckb vdd vdd sg13_lv_pmos w=1.78u l=0.13u ng=2
-xenc el ck vss vss sg13_lv_nmos w=0.9u l=0.13u ng=2
-xend y de el vss sg13_lv_nmos w=0.9u l=0.13u ng=2
+xepd deb de vdd vdd sg13_lv_pmos w=1.36u l=0.13u ng=2 $ sets main's pad edges at the side taps' mean with the clk_buf edges
+xend deb de vss vss sg13_lv_nmos w=0.63u l=0.13u ng=2 $ sets y's fall against its rise over the five corners
+xepc y ckb deb vdd sg13_lv_pmos w=1.36u l=0.13u ng=2 $ the data devices' fingers, in the same diffusion
+xenc y ck deb vss sg13_lv_nmos w=0.63u l=0.13u ng=2
 
 * DO WHILE CK LOW
-xopd y do oh vdd sg13_lv_pmos w=1.78u l=0.13u ng=2 $ as the de side
-xopc oh ck vdd vdd sg13_lv_pmos w=1.78u l=0.13u ng=2
-xonc ol ckb vss vss sg13_lv_nmos w=0.9u l=0.13u ng=2
-xond y do ol vss sg13_lv_nmos w=0.9u l=0.13u ng=2
+xopd dob do vdd vdd sg13_lv_pmos w=1.36u l=0.13u ng=2 $ as the de side
+xond dob do vss vss sg13_lv_nmos w=0.63u l=0.13u ng=2
+xopc y ck dob vdd sg13_lv_pmos w=1.36u l=0.13u ng=2
+xonc y ckb dob vss sg13_lv_nmos w=0.63u l=0.13u ng=2
 
 * SPLIT
 xqp q y vdd vdd sg13_lv_pmos w=5.34u l=0.13u ng=2 $ drives both first stages and qb

@@ -9,7 +9,7 @@ from draw import (FIRST_GATE, FIRST_STRIP, METAL, PITCH, POLY, STRIP_WIDTH, box,
 # SIZES (fingers, pmos finger, nmos finger; nm)
 # The mux devices take two fingers each in its shared diffusions.
 SIZES = {
-    "tap_main": {"mux": (2, 890, 450), "q": (2, 2670, 970), "mp": (2, 5710, 1560), "qb": (2, 4310, 1370),
+    "tap_main": {"mux": (2, 680, 315), "q": (2, 2670, 970), "mp": (2, 5710, 1560), "qb": (2, 4310, 1370),
                  "mn": (2, 2740, 1610), "outp": (10, 3000, 1280), "outn": (10, 3000, 1890)},
     "tap_side": {"mux": (2, 1600, 800), "q": (1, 620, 330), "mp": (2, 1180, 580), "qb": (2, 450, 430),
                  "mn": (2, 880, 700), "outp": (10, 1000, 500), "outn": (10, 1000, 500)},
@@ -17,6 +17,8 @@ SIZES = {
                   "mn": (2, 1260, 900), "outp": (14, 1000, 500), "outn": (14, 1000, 500)},
 }
 
+# Cells whose mux is a data inverter and a pass gate on each input, not a clocked inverter
+PASS_GATE_MUX = {"tap_main"}
 
 
 def fail(message):
@@ -111,9 +113,14 @@ C_NMOS = Y_NMOS + 450
 GAP = 700  # diffusion to diffusion between devices
 
 # MUX
-# One diffusion for each type. pmos: vdd ckb eh de y de eh ckb vdd ck oh do y do oh ck vdd.
-# nmos: vss ckb ol do y do ol ckb vss ck el de y de el ck vss. The clocks keep their columns,
-# so their poly runs straight across, and de and do change columns in the channel.
+# One diffusion for each type. The outer gates of each half keep their columns, so their poly runs
+# straight across, and the inner gates change columns in the channel.
+# Clocked inverters, pmos: vdd ckb eh de y de eh ckb vdd ck oh do y do oh ck vdd,
+# nmos: vss ckb ol do y do ol ckb vss ck el de y de el ck vss.
+# Pass gates, pmos: vdd de deb ckb y ckb deb de vdd do dob ck y ck dob do vdd,
+# nmos: vss de deb ck y ck deb de vss do dob ckb y ckb dob do vss.
+PASS_GATE = CELL in PASS_GATE_MUX
+straight, crossing = (("de", "do"), ("ckb", "ck")) if PASS_GATE else (("ckb", "ck"), ("de", "do"))
 mux_p = Device("pmos", SIZE["mux"][1], 8, 0, Y_PMOS)
 mux_n = Device("nmos", SIZE["mux"][2], 8, 0, Y_NMOS)
 
@@ -123,8 +130,8 @@ box(POLY, mux_p.gate(0) - 65, T2 - 150, mux_p.gate(3) + 65, T2 + 150)
 box(POLY, mux_p.gate(4) - 65, T2 - 150, mux_p.gate(7) + 65, T2 + 150)
 poly_contact(mux_p.gate(0), T2)
 poly_contact(mux_p.gate(7), T2)
-label(1, mux_p.gate(0), T2, "ckb")
-label(1, mux_p.gate(7), T2, "ck")
+label(1, mux_p.gate(0), T2, straight[0])
+label(1, mux_p.gate(7), T2, straight[1])
 
 for device, contact_y, columns in ((mux_p, C_PMOS, (1, 2)), (mux_p, C_PMOS, (5, 6)),
                                    (mux_n, C_NMOS, (1, 2)), (mux_n, C_NMOS, (5, 6))):
@@ -134,35 +141,61 @@ for device, contact_y, columns in ((mux_p, C_PMOS, (1, 2)), (mux_p, C_PMOS, (5, 
     box(POLY, device.gate(columns[0]) - 65, contact_y - 150, device.gate(columns[1]) + 65, contact_y + 150)
 
 
-def data_stub(x, contact_y, track_y):
+def gate_stub(x, contact_y, track_y):
     poly_contact(x, contact_y)
     box(METAL[1], x - 145, contact_y, x + 145, track_y)
     via(1, x, track_y)
 
 
-data_stub(mux_p.gate(1), C_PMOS, T1)  # de, pmos
-data_stub(mux_n.gate(6), C_NMOS, T1)  # de, nmos
-data_stub(mux_n.gate(2), C_NMOS, T3)  # do, nmos
-data_stub(mux_p.gate(5), C_PMOS, T3)  # do, pmos
+gate_stub(mux_p.gate(1), C_PMOS, T1)
+gate_stub(mux_n.gate(6), C_NMOS, T1)
+gate_stub(mux_n.gate(2), C_NMOS, T3)
+gate_stub(mux_p.gate(5), C_PMOS, T3)
 track(T1, mux_p.gate(1), mux_n.gate(6))
-track(T3, mux_n.gate(2), mux_p.gate(5))
-label(2, mux_p.gate(1), T1, "de")
-label(2, mux_n.gate(2), T3, "do")
+if PASS_GATE:  # ck's track as long as ckb's, so that y crosses both alike
+    track(T3, mux_p.gate(1), mux_n.gate(6))
+else:
+    track(T3, mux_n.gate(2), mux_p.gate(5))
+label(2, mux_p.gate(1), T1, crossing[0])
+label(2, mux_n.gate(2), T3, crossing[1])
+
+
+def outer_y_strap(device, y):
+    """y strap outside the diffusion, reached by Metal1 on the y strips. On a finger under 0.4 um
+    the strap draws pads over the whole strips, and the Metal1 is as wide, to leave no notch."""
+    half = 145 if device.finger < 400 else STRIP_WIDTH // 2
+    edge = device.top if device.kind == "nmos" else device.bottom
+    for index in (2, 6):
+        box(METAL[1], device.strip(index) - half, y, device.strip(index) + half, edge)
+    return device.strap([2, 6], y=y)
+
 
 # The mux fingers can be short, so the inner straps are placed from the diffusion edges to keep
-# 0.18 um of Metal1 from the gate contacts, and the nmos y strap sits below its diffusion, reached
-# by Metal1 on the y strips.
-y_top = mux_p.strap([2, 6], y=mux_p.top - 215)
-y_bottom = mux_n.strap([2, 6], y=mux_n.bottom - 150)
-for index in (2, 6):
-    box(METAL[1], mux_n.strip(index) - STRIP_WIDTH // 2, y_bottom, mux_n.strip(index) + STRIP_WIDTH // 2, mux_n.top)
-for device, y in ((mux_p, mux_p.bottom + 175), (mux_n, mux_n.top - 75)):
+# 0.18 um of Metal1 from the gate contacts, and the nmos y strap sits below its diffusion, 0.21 um
+# of Metal2 from the inner strap. A pmos finger under 0.89 um leaves no room for both of its
+# straps, so its y strap then sits above the diffusion.
+inner_p, inner_n = mux_p.bottom + 175, mux_n.top - 75
+y_bottom = outer_y_strap(mux_n, min(mux_n.bottom - 150, inner_n - 500))
+if mux_p.finger >= 890:
+    y_top = mux_p.strap([2, 6], y=mux_p.top - 215)
+else:
+    y_top = outer_y_strap(mux_p, mux_p.top + 150)
+for device, y in ((mux_p, inner_p), (mux_n, inner_n)):
     device.strap([1, 3], y=y)
     device.strap([5, 7], y=y)
-y_x = mux_p.strip(6)
+y_x = mux_p.strip(4 if PASS_GATE else 6)
 box(METAL[3], y_x - 145, y_bottom - 145, y_x + 145, y_top + 145)
 for y in (y_top, y_bottom, T2):
     via(2, y_x, y)
+if PASS_GATE:
+    # deb and dob swing whenever their data changes, and each couples into y. The two halves are
+    # therefore wired as mirror images about the middle supply strip: y rises on a column over that
+    # strip, the deb and dob columns lie at the outer ends, and y leaves for q past one clock stub
+    # of each phase.
+    for x in (mux_p.strip(1) - 100, mux_p.strip(7) + 100):
+        box(METAL[3], x - 145, inner_n - 145, x + 145, inner_p + 145)
+        via(2, x, inner_n)
+        via(2, x, inner_p)
 rails_p = [(mux_p, [0, 4, 8])]
 rails_n = [(mux_n, [0, 4, 8])]
 
