@@ -83,9 +83,12 @@ of a signed tap passes the latch's qb instead of q when the sign bit is set. Eve
 changes in the half before its mux selects it, so the delay from the select clock to the pad does
 not depend on the data path ahead of the mux.
 
-The final mux is two clocked inverters with the clock devices at the supplies and the data devices
-at the output, so a select edge does not depend on the level an inner node kept from an earlier
-bit, then an inverter for q and one more for qb. The one-inverter skew between q and qb is the same on both edges, so it
+The final mux of a side tap is two clocked inverters with the clock devices at the supplies and the
+data devices at the output, so a select edge does not depend on the level an inner node kept from
+an earlier bit. Main's is two inverters, each driving the output through a pass gate, so that
+neither holds an earlier bit and the idle input, which changes while the output still settles
+from the select edge, does not kick it through its data devices. Then comes an inverter for q and
+one more for qb. The one-inverter skew between q and qb is the same on both edges, so it
 shifts the differential crossing by half of it and adds no duty error. The predriver is two
 inverters per leg, both stages in proportion to the units the tap can drive. Each tap's final mux
 and predriver form one drawn leaf: tap_side for pre2, pre1 and post1 (15 units), tap_post2 for

@@ -10,10 +10,11 @@ the kit's nmos and pmos PCells (library SG13_dev) and draws every wire, contact 
 The same script draws the side taps (see below) from a size table at its top, and the cell is
 named on the command line (``klayout -zz -n sg13g2 -rd cell=tap_main -r layout/tap.py``).
 ``make layout`` writes ``build/gds/tap_main.gds`` with the side taps' files, and ``make build``
-runs it. tap_main's GDS from this script has the same geometry as that of the earlier script for
-tap_main alone (``strmxor`` finds no differences). The kit layers, contacts, vias and supply rails
-of this script and of clk_buf's are in ``layout/draw.py``, which changed no shape of either block
-(a KLayout XOR of every layer before and after gives zero differences for all four cells).
+runs it. When the side taps were added, tap_main's GDS from this script had the same geometry as
+that of the earlier script for tap_main alone (``strmxor`` found no differences). The kit layers,
+contacts, vias and supply rails of this script and of clk_buf's are in ``layout/draw.py``, which
+changed no shape of either block (a KLayout XOR of every layer before and after gives zero
+differences for all four cells).
 
 Floorplan
 ---------
@@ -32,8 +33,8 @@ right in signal order:
      - nmos (fingers x um)
      - input track
    * - mux, de and do sides
-     - 8 x 0.89 in one diffusion
-     - 8 x 0.45 in one diffusion
+     - 8 x 0.68 in one diffusion
+     - 8 x 0.315 in one diffusion
      - de, do, ck, ckb
    * - q inverter
      - 2 x 2.67
@@ -60,10 +61,19 @@ right in signal order:
      - 10 x 1.89
      - mn
 
-The mux shares one diffusion per type between its eight devices, two fingers each, in the
-order vdd, ckb, eh, de, y, de, eh, ckb, vdd, ck, oh, do, y, do, oh, ck, vdd for the pmos. The
-nmos row has the same clock columns, so the clock poly runs straight across the channel, and de
-and do change columns in the channel on Metal1 and Metal2.
+Each mux input is an inverter (the data devices, at the supplies) that drives y through a pass
+gate (the clock devices, at y). The mux shares one diffusion per type between its eight devices,
+two fingers each, in the order vdd, de, deb, ckb, y, ckb, deb, de, vdd, do, dob, ck, y, ck, dob,
+do, vdd for the pmos and with ck and ckb exchanged for the nmos. The data columns are the same in
+both rows, so the de and do poly runs straight across the channel, and the clocks change columns
+in the channel on Metal1 and Metal2, as the data do in the side taps' clocked inverters.
+
+The two halves are wired as mirror images about the middle supply strip, because the inverter
+outputs deb and dob swing whenever their data change and each couples into y. y rises from its
+straps to the channel on one Metal3 column over that strip, deb and dob each join their pmos and
+nmos straps on a Metal3 column at the outer end of their half, the ck track is drawn as long as the
+ckb track, and the y track leaves for the q inverter past one clock stub of each phase. The
+extracted netlist gives y 0.71 fF to deb and 0.76 fF to dob, and 0.38 and 0.37 fF to ck and ckb.
 
 The block is 25.86 um by 15.20 um, 393 um2 (``make layout`` prints it, and the sign-off's
 ``tap_main.area_um2`` agrees).
@@ -75,8 +85,9 @@ Wiring
   of their input track, with one contact and one Via1 to that track.
 - Drains are joined on Metal2 straps across the middle of each diffusion, and the pmos and nmos
   straps of a stage by a Metal3 strip, which also carries the output to its track. The mux
-  fingers are too short for two straps on the nmos side, so its y strap sits just below the
-  diffusion and is reached by Metal1 on the y strips.
+  fingers are too short for two straps in a diffusion, so the y straps sit just below the nmos
+  and just above the pmos diffusion and are reached by Metal1 on the y strips, which on the
+  0.315 um nmos fingers are as wide as the strap pads.
 - The channel holds three Metal2 tracks at 0.5 um pitch, and no net needs more than one of them
   at any place.
 - The output stages carry about 190 fF each. Their drains are strapped on 0.66 um Metal2 with two
@@ -90,15 +101,15 @@ Wiring
    * - port
      - layer
      - place
-   * - de
+   * - ckb
      - Metal2
      - upper channel track over the mux
-   * - do
+   * - ck
      - Metal2
      - lower channel track over the mux
-   * - ckb, ck
+   * - de, do
      - Metal1
-     - pads on the clock poly bars at the left and right ends of the mux
+     - pads on the data poly bars at the left and right ends of the mux
    * - outp, outn
      - Metal3
      - plates over the two output stages
@@ -123,8 +134,18 @@ tap_main bench (45 ps clock edges) shows, because a narrow mux stack follows the
 edge. We therefore set the mux width on main's pad edges in the driver bench's setting (long
 codes, main alone), and fitted the later stages by least squares on the schematic with ``ng`` and
 a lumped 140 fF load at tt, slow and fast so that each output's rising and falling delays are
-equal. With the extracted layout, main's mean pad delay then lies -4.0, +0.2 and +1.3 ps from the
-mean of the side taps at slow, tt and fast in long mode (+0.2 ps at slow in short mode).
+equal.
+
+The pass-gate mux replaced a pair of clocked inverters with their data devices at y. There the
+idle input, which changes half a phase after the select edge, kicked y through the gates of its
+data devices while y was still settling, and the y rise through ck came 6 to 7 ps after the same
+edge through ckb at slow and slow_cold (design notes, tap_main duty at the temperature
+crossings). The pass gates are stronger than the clocked inverters at the same width, so the mux
+was narrowed to 0.76 of the pmos and 0.70 of the nmos finger, which puts main's pad edges back
+with the side taps in the driver bench, and the pmos to nmos ratio of the mux sets each output's
+rise against its fall over the five corners. The later stages kept their sizes. In the driver
+bench main's pad edges lie -4.5 to +2.0 ps from the slot at tt, -8.7 to +2.9 ps at slow and -1.3
+to +2.6 ps at fast.
 
 Drawn at the single-finger block's widths, the extracted layout missed both rows (81 ps edge and
 47 ps duty error at slow), because its pmos stages became much stronger than its nmos stages.
@@ -154,11 +175,11 @@ rising and a falling output edge, and the figures are taken in the third repetit
 Results
 -------
 
-Extracted figures come from ``signoff run signoff/tap_main.toml`` in a run of ``.ci/run`` on a
-clean clone, on the netlist that Magic extracts from the drawn layout (devices in fingers, wire
-capacitance included). Schematic figures
-of the single-finger block, before the resize, come from ``signoff sim signoff/tap_main.toml
-tap_main --schematic --corner C``.
+Extracted figures come from ``signoff run signoff/tap_main.toml`` (SIGNOFF PASS), on the netlist
+that Magic extracts from the drawn layout (devices in fingers, wire capacitance included), at the
+three sign-off corners and the two temperature crossings of the locked limits (slow_cold: ss,
+1.14 V, -20 C; fast_hot_low: ff, 1.14 V, 105 C). Schematic figures of the single-finger block,
+before the resize, come from ``signoff sim signoff/tap_main.toml tap_main --schematic --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -169,36 +190,49 @@ tap_main --schematic --corner C``.
      - tt
      - slow
      - fast
+     - slow_cold
+     - fast_hot_low
    * - tap_main_edge
      - 70
      - extracted
      - 45.1
-     - 61.7
+     - 61.6
      - 34.1
+     - 55.2
+     - 45.4
    * - tap_main_duty
      - 10
      - extracted
-     - 3.9
-     - 5.2
-     - 2.5
+     - 3.0
+     - 2.7
+     - 0.8
+     - 4.4
+     - 4.9
    * - tap_main_edge
      - 70
      - schematic, single-finger block
      - 72.0 (missed)
      - 103.4 (missed)
      - 52.5
+     -
+     -
    * - tap_main_duty
      - 10
      - schematic, single-finger block
      - 4.9
      - 9.5
      - 10.0
+     -
+     -
 
-The worst duty error is that of an output at slow, whose rise and fall after the select clock
-lie 5.2 ps apart. The load's main-input data devices carry the pulse-width skew of the driver
-(4.5 %, see the side taps below), which moved the duty error by up to 0.3 ps against the first
-extracted run. The delays from the select clock are 246 to 277 ps at tt, 348 to 391 ps at slow and 181
-to 203 ps at fast.
+The worst duty error is that of outp at fast_hot_low, which rises 4.9 ps after it falls. The
+rise/fall balance moves with the corner (outp falls 2 to 4 ps after its rise at tt and
+slow_cold), and the mux's pmos to nmos ratio centres that spread. The same edge through ck and
+through ckb lies at most 2.8 ps apart (slow_cold), because the idle input's change still reaches y
+through about 0.7 fF of wire from its inverter output. The load's main-input data devices carry the pulse-width skew of the driver
+(4.5 %, see the side taps below). The delays from the select clock are 244 to 273 ps at tt, 343 to
+382 ps at slow, 179 to 198 ps at fast, 341 to 381 ps at slow_cold and 219 to 244 ps at
+fast_hot_low.
 
 The extracted netlist (``signoff extract signoff/tap_main.toml tap_main`` writes
 ``build/extracted/tap_main.spice``) keeps the schematic's subcircuit name and port order. It begins
@@ -237,8 +271,11 @@ Design
 ------
 
 tap_side (the final mux and predriver of pre2, pre1 and post1) and tap_post2 (those of post2) have
-tap_main's topology and its floorplan, so ``layout/tap.py`` draws them too. Only the size table
-differs: the fingers and finger widths of each device group. ``make layout`` writes
+tap_main's stages and floorplan, so ``layout/tap.py`` draws them too. Their mux is a pair of
+clocked inverters with the data devices at y, in the order vdd, ckb, eh, de, y, de, eh, ckb, vdd,
+ck, oh, do, y, do, oh, ck, vdd for the pmos, with the clock poly straight across the channel and de
+and do changing columns in it. Otherwise only the size table differs: the fingers and finger
+widths of each device group. ``make layout`` writes
 ``build/gds/tap_side.gds`` and ``build/gds/tap_post2.gds``.
 
 Floorplan
@@ -385,8 +422,9 @@ that Magic extracts from the drawn layouts:
 The same run gives zero DRC errors in the kit's KLayout deck for both cells, an LVS match of
 each against its schematic (Magic and Netgen, "Circuits match uniquely"), and the extraction.
 The edge at slow leaves 2.1 ps. Most of the duty error at slow is the difference between the
-same edge launched through ck and through ckb (about 5 ps), which the layout's two mux halves
-give.
+same edge launched through ck and through ckb (about 5 ps). It is the idle input's kick through
+its data devices that tap_main had (design notes, tap_main duty at the temperature crossings):
+with de and do changing 100 ps later in the bench, the two lie within 0.5 ps.
 
 In the slice
 ------------
