@@ -91,7 +91,7 @@ def poly_bar(devices, y, contact_x):
 
 # FLOORPLAN
 # out's path (pass gate, second stage, output stage) is drawn left of x = 0 and outb's path
-# (inverter, second stage, output stage) right of it, as mirror images, with the latch in the
+# (inverter, second stage, output stage) right of it, at mirrored places, with the latch in the
 # middle. The channel between the rows holds four Metal2 tracks at 0.5 um pitch.
 Y_PMOS = 3500  # bottom of the pmos diffusions
 Y_NMOS = 0  # top of the nmos diffusions
@@ -101,10 +101,25 @@ T3 = Y_PMOS - 2000  # in, pass gate pmos to vss
 T4 = Y_PMOS - 2500  # b2 to the right latch gate, pass gate nmos to vdd
 GAP = 700  # diffusion to diffusion between stages
 
+# SIZES
+# (finger width in nm, fingers) of the pmos and the nmos, as in the schematic. The two second
+# stages have sizes of their own.
+LATCH = ((1330, 5), (1830, 3))
+PASS = ((1690, 2), (1385, 2))
+FIRST = ((1420, 3), (1535, 3))
+SECOND_B = ((1825, 8), (1800, 4))
+SECOND_A = ((1715, 7), (1955, 5))
+OUTPUT_STAGE = ((2035, 15), (2000, 8))
+
+
+def span(*sizes):
+    return max(fingers for size in sizes for _, fingers in size) * PITCH + 300 + GAP
+
+
 U_LATCH = 350
-U_FIRST = U_LATCH + 3 * PITCH + 300 + GAP
-U_SECOND = U_FIRST + 3 * PITCH + 300 + GAP
-U_OUTPUT = U_SECOND + 6 * PITCH + 300 + GAP
+U_FIRST = U_LATCH + span(LATCH)
+U_SECOND = U_FIRST + span(PASS, FIRST)
+U_OUTPUT = U_SECOND + span(SECOND_B, SECOND_A)
 
 rails_p = []
 rails_n = []
@@ -142,7 +157,7 @@ def joined_drains(p, n, track_ys):
 # crossings, so that it couples equally into both.
 latch = {}
 for side, gate_y, cross_y in ((-1, T2, T4), (1, T4, T2)):
-    p, n, contact_x = inverter(side, U_LATCH, (1340, 3), (1540, 2), gate_y)
+    p, n, contact_x = inverter(side, U_LATCH, *LATCH, gate_y)
     output_x = joined_drains(p, n, (T1, cross_y))
     latch[side] = (contact_x, output_x, cross_y)
 for side in (-1, 1):
@@ -152,8 +167,8 @@ for side in (-1, 1):
 # PASS GATE (LEFT)
 # Always on: the pmos gate goes to vss and the nmos gate to vdd, each by a Metal3 column to its
 # rail. in is on strips 0 and 2 of both devices, b1 on strip 1.
-pass_p = Device("pmos", 1300, 2, -1, U_FIRST, Y_PMOS)
-pass_n = Device("nmos", 1130, 2, -1, U_FIRST, Y_NMOS)
+pass_p = Device("pmos", *PASS[0], -1, U_FIRST, Y_PMOS)
+pass_n = Device("nmos", *PASS[1], -1, U_FIRST, Y_NMOS)
 in_top = pass_p.strap([0, 2], offset=270)
 b1_top = pass_p.strap([1], offset=-270)
 b1_bottom = pass_n.strap([1], offset=250)
@@ -179,14 +194,14 @@ for x, y in ((tie_vss_x, T3), (tie_vdd_x, T4)):
     ties.append((x, y))
 
 # FIRST INVERTER (RIGHT)
-p, n, in_gate_x = inverter(1, U_FIRST, (1320, 3), (1250, 2), T3)
+p, n, in_gate_x = inverter(1, U_FIRST, *FIRST, T3)
 track(T3, in_x, in_gate_x)
 label(2, 0, T3, "in")
 a1_x = joined_drains(p, n, (T2,))
 
 # SECOND STAGES
-for side, input_x in ((-1, b1_x), (1, a1_x)):
-    p, n, contact_x = inverter(side, U_SECOND, (1740, 6), (2000, 3), T2)
+for side, input_x, sizes in ((-1, b1_x, SECOND_B), (1, a1_x, SECOND_A)):
+    p, n, contact_x = inverter(side, U_SECOND, *sizes, T2)
     track(T2, input_x, contact_x)
     joined_drains(p, n, (T1,))
 
@@ -195,7 +210,7 @@ for side, input_x in ((-1, b1_x), (1, a1_x)):
 # 15 pmos fingers of 2.035 um over 8 nmos fingers of 2 um. The drains are strapped on wide Metal2
 # and joined by a Metal3 plate that carries the port, as each output drives about 60 fF.
 def output_stage(side, name):
-    p, n, contact_x = inverter(side, U_OUTPUT, (2035, 15), (2000, 8), T1, contact_gate=7)
+    p, n, contact_x = inverter(side, U_OUTPUT, *OUTPUT_STAGE, T1, contact_gate=7)
     track(T1, latch[side][1], contact_x)
     top_y = p.strap(p.drains, 660)
     bottom_y = n.strap(n.drains, 660)
