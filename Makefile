@@ -54,7 +54,8 @@ model: build
 codes: build
 	signoff extract $(CONFIG) $(DRAWN)
 	SIGNOFF_CORNER=tt $(PYTHON) -m benches.make_codes build/extracted
-	$(MAKE) rtl_codes
+	$(PYTHON) -m model.codes_rtl --codes-only
+	@echo "make codes: run make presets when a stored set has changed; it writes the preset table's include"
 
 # Reset values of tx_regs: the stored sets (rtl/tx_codes.svh, from model/codes.json) and the preset
 # tables (rtl/tx_presets.svh, from model/presets.json)
@@ -68,6 +69,7 @@ presets: build
 	signoff extract $(CONFIG) $(DRAWN)
 	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted
 	@tail -1 build/presets.cpu | awk '{ printf "make presets: %.0f CPU-s\n", $$1 + $$2 }'
+	$(MAKE) rtl_codes
 
 # Back-channel count table from the model bench at every corner. The model runs fail while the
 # committed table has another number of presets, so signoff's verdict is ignored here. Each run

@@ -1306,6 +1306,46 @@ Mux straps too close to the gate contacts
    from the gate contact pads. Fix: the pmos straps are moved inside the diffusion, and the nmos
    y strap below it, reached by Metal1 on the y strips.
 
+tap_main duty at the temperature crossings
+   Symptom: with the locked limits at five corners, the extracted tap_main missed the duty row at
+   slow_cold (10.95 ps against 10), and reached 9.50 ps at fast_hot_low. At slow_cold the y rise
+   launched through ck came 6 to 7 ps after the same edge through ckb, and at fast_hot_low the
+   outputs rose about 9 ps after they fell. Cause: in the clocked inverters the data devices sat at
+   y. The idle input changes half a phase after the select edge, while y is still settling at the
+   slow corners, and its change kicked y through the gates of those devices. y crossed vdd/2
+   102.4 ps after either clock on the schematic at slow_cold, but 178 ps after ck's rise do fell,
+   y (at 0.97 V) dipped by about 0.04 V, and q and mp lost 3.2 and 7.3 ps. In the bench's pattern
+   no data change follows the ckb-launched rise. The floorplan was not the cause: the extracted
+   block has 0.073 fF from y to ck and 0.019 fF to ckb, the split stayed with both taken out
+   (349.1 against 341.5 ps), and the schematic, with no wire, split by 11.1 ps (duty 17.1 ps).
+   With de and do changing 100 ps later in the bench, the split fell to 0.3 ps on both. Attempts
+   (slow_cold unless said):
+
+   - Attempt 1, clock devices moved to y (data devices at the supplies), schematic: the y rise
+     through ck and ckb agreed, but the y fall through ck came 12 ps early (318.4 against
+     330.3 ps), because the inner node kept the bit before last, as in tap_side. Duty 22.1 ps.
+   - Attempt 2, the inner nodes of attempt 1 joined, so each input is an inverter driving y
+     through a pass gate, schematic at the old widths: ck and ckb within 0.6 ps, the same with
+     the late data, duty 15.3 ps from rise against fall, delays 35 to 45 ps shorter.
+   - Attempt 3, attempt 2 drawn with the deb column at the left end and the dob column beside
+     y's: y had 0.76 fF to deb and 1.29 fF to dob, 0.10 fF to ck and 0.22 fF to ckb, and the
+     split came back at 2.3 ps. With the halves drawn as mirror images, the couplings agreed
+     within 0.06 fF and the split fell under 1 ps, but duty was 11.8 ps. In the driver bench's
+     setting (main alone, the other taps as in the clean-clone run), main came 18 to 29 ps early,
+     its long-mode pulses 8 ps wide at slow, and tap_skew 38.4 ps at slow.
+   - Attempt 4, mux fingers at 0.67 and 0.32 um: main back within 2 ps of the slot, but the pmos
+     y strap shorted the inner strap (LVS), and later the nmos y strap gave M2.b and M1.b errors.
+     Both y straps now sit outside the diffusion, 0.21 um of Metal2 from the inner strap, reached
+     by Metal1 as wide as the strap pads.
+
+   Fix: mux fingers of 0.68 um (pmos) and 0.315 um (nmos), 0.76 and 0.70 of the former, with the
+   later stages unchanged. Extracted duty error 3.01, 2.67, 0.84, 4.39 and 4.90 ps at tt, slow,
+   fast, slow_cold and fast_hot_low, edge 45.1, 61.6, 34.1, 55.2 and 45.4 ps. The same edge
+   through ck and ckb still lies up to 2.8 ps apart at slow_cold, through about 0.7 fF of wire
+   from each inverter output to y. Driver bench: tap_skew 7.93, 8.70 and 4.52 ps and
+   pulse_width_error 9.56, 9.25 and 4.47 ps at tt, slow and fast (8.49, 8.88, 6.27 and 9.56,
+   9.27, 5.43 before).
+
 Drawn clk_buf
 -------------
 
@@ -1339,6 +1379,41 @@ Crossing of the extracted clk_buf at slow
 
    In the slice's clock-buffer bench the extracted clk_buf gives clk_buf_crossing of 1.251, 1.12
    and 1.11 ps at tt, slow and fast, against 1.43, 1.08 and 1.30 ps with the schematic.
+
+clk_buf crossing at the temperature crossings
+   Symptom: with the locked limits at five corners, the extracted clk_buf missed the crossing row at
+   slow_cold (2.162 ps against 2, outb 2.16 ps early on out's rise and 1.30 ps early on its fall)
+   and reached 1.53 ps at fast_hot_low. Cause: outb came early on both edges at slow_cold, so the
+   two paths drift apart with temperature rather than by edge. The pass gate, and the second stage
+   that switches on its slow edge, run near their threshold at 1.14 V, so out's path slows at
+   cold against outb's inverter path, and a latch of a third of the second stage could not hold
+   the two second stages together against that drift. Fix: the latch at about half the second
+   stage's pmos and 0.65 of its nmos, the pass gate's second stage weighted to its pmos (2.03
+   times its nmos) and the inverter's to its nmos (1.23 times), the first inverter at 0.93 of its
+   nmos, and the pass gate at 3.38 and 2.77 um. The widths were fitted on the extracted netlist,
+   aiming the crossing at zero at all five corners while the duty error and out's high time in
+   the driver's single select pulses stayed at their former values, then drawn. The drawing script now takes its sizes from one table, and the second stages of the
+   two paths have sizes of their own, so the two halves are drawn at mirrored places rather than as
+   mirror images. Drawn layouts, extracted block bench, crossing at tt, slow, fast, slow_cold and
+   fast_hot_low (ps):
+
+   - Before: 1.045, 0.943, 0.954, 2.162, 1.530 (duty up to 3.49 ps at slow_cold).
+   - Attempt 1: 1.969, 2.914, 1.159, 2.493, 1.580. Worse at slow.
+   - Attempt 2: 0.700, 1.070, 0.599, 0.832, 0.496, but the slice's clk_buf_crossing rose to
+     1.29 ps at slow and the driver bench was not yet within its rows.
+   - Attempts 3 and 4: 1.048, 1.430, 0.597, 0.894, 0.671 and 0.747, 1.088, 0.621, 0.782, 0.566.
+   - Attempt 5: 0.768, 0.908, 0.682, 1.247, 0.486; driver bench at slow tap_skew 9.18 and
+     pulse_width_error 9.53 ps (8.88 and 9.27 before), with the former tap_main.
+   - Attempt 6: 0.814, 0.875, 0.703, 1.074, 0.509; pulse_width_error 10.07 ps at slow, missed,
+     because the slice buffers' duty error at slow shrank and no longer offset the side taps'
+     pulse spread.
+   - Attempt 7, kept: 0.739, 1.004, 0.648, 1.094, 0.480, duty at most 2.28 ps (slow_cold).
+     With the former tap_main the driver bench gave tap_skew 8.59, 9.08 and 6.39 ps and
+     pulse_width_error 9.65, 9.35 and 5.49 ps at tt, slow and fast, and the clock bench 252 ps
+     of clock_margin at slow (253 before).
+
+   The block is 40.12 by 12.13 um (486.9 um2), 4.1 um longer than before for the wider latch and
+   second stages.
 
 Drawn side taps
 ---------------
@@ -1459,6 +1534,50 @@ Side-tap pulses in the driver bench
      the sizes of attempt 5 it gives tap_skew 8.49, 8.88 and 6.27 ps and pulse_width_error 9.56,
      9.27 and 5.43 ps at tt, slow and fast. The margins are small (0.4 ps of pulse width at tt),
      and the skews are set on the stored sets, so a new set can move a pulse past the row.
+
+Drawn blocks at the temperature crossings
+-----------------------------------------
+
+The drawn blocks' locked limits hold their rows at slow_cold (ss, 1.14 V, -20 C) and fast_hot_low
+(ff, 1.14 V, 105 C) beside the three corners. Extracted, each block in its own configuration
+(``signoff run signoff/NAME.toml``), before and after the two fixes above (tap_main's pass-gate mux
+and clk_buf's latch and second stages); tap_side and tap_post2 were not changed. Figures in ps at
+tt, slow, fast, slow_cold and fast_hot_low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - before
+     - after
+   * - tap_main_edge (70)
+     - 45.08, 61.65, 34.08, 55.23, 45.23
+     - 45.08, 61.65, 34.08, 55.24, 45.36
+   * - tap_main_duty (10)
+     - 3.94, 5.18, 2.48, **10.95**, 9.50
+     - 3.01, 2.67, 0.84, 4.39, 4.90
+   * - tap_side_edge (70)
+     - 48.14, 67.93, 35.43, 62.30, 47.04
+     - unchanged
+   * - tap_side_duty (10)
+     - 3.45, 7.84, 3.91, 5.33, 4.60
+     - unchanged
+   * - clk_buf_block_crossing (2)
+     - 1.045, 0.943, 0.954, **2.162**, 1.530
+     - 0.739, 1.004, 0.648, 1.094, 0.480
+   * - clk_buf_block_duty (10)
+     - 0.67, 2.69, 0.39, 3.49, 1.28
+     - 0.41, 2.20, 0.42, 2.28, 1.59
+
+tap_main's duty error at the crossings came from the idle mux input kicking y through the data
+devices of its clocked inverters while y settled, and clk_buf's crossing from out's pass-gate
+path slowing against outb's inverter path at cold. With both fixes in the slice (driver bench,
+``signoff sim signoff/orcfirdriver.toml driver --corner C``, all four blocks extracted), tap_skew
+is 8.02, 8.79 and 4.61 ps and pulse_width_error 9.65, 9.35 and 4.60 ps at tt, slow and fast
+(8.49, 8.88, 6.27 and 9.56, 9.27, 5.43 before), and the slice's clk_buf_crossing is 0.878, 1.254
+and 0.978 ps (1.251, 1.12 and 1.11 before). tap_side keeps the clocked-inverter mux, and about
+5 ps of its 7.84 ps duty error at slow comes from the same kick that tap_main had. Changing it
+would move every side tap in the slice, so it was left as it is.
 
 Sign-off time
 -------------
@@ -1806,6 +1925,16 @@ Count run stopped on its own table
    Fix: each model run writes its counts into its run folder before it reads the table, and
    ``make counts`` goes on past signoff's verdict to ``benches/make_counts.py``, which fails
    when a corner's run left no counts.
+
+Stored set and preset table waiting on each other
+   Symptom: after the drawn tap_main and clk_buf changed, ``make codes`` settled on a new long set
+   (-2, -6, +53, -15, -8 in place of -2, -6, +52, -15, -9; short unchanged) but stopped in
+   ``make rtl_codes``, because the committed preset table's preset 0 was the former set, and
+   ``make presets`` then stopped because tx_logic still loaded the former set. Cause: one command
+   wrote both includes of tx_regs, and each refused the other's stale file. Fix: ``make codes``
+   writes only the stored sets' include (``python3 -m model.codes_rtl --codes-only``), and
+   ``make presets`` writes the preset table's include once it has solved the table on the new
+   sets.
 
 Short-mode failing count
    Still open. The short limit eye (250 mVppd) is far below the window eye of every short

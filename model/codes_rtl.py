@@ -164,8 +164,13 @@ def generate_presets(presets_file=PRESETS_FILE, codes_file=CODES_FILE):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--check", action="store_true", help="compare with the committed includes")
+    parser.add_argument("--codes-only", action="store_true",
+                        help="write only the stored sets' include; make presets needs it before it solves "
+                             "a preset table whose preset 0 is a new stored set")
     args = parser.parse_args(argv)
-    wanted = {INCLUDE_FILE: generate(), PRESETS_INCLUDE: generate_presets()}
+    wanted = {INCLUDE_FILE: generate()}
+    if not args.codes_only:
+        wanted[PRESETS_INCLUDE] = generate_presets()
     if args.check:
         stale = [path for path, text in wanted.items() if not path.is_file() or path.read_text() != text]
         for path in stale:

@@ -2,20 +2,20 @@
 // Reset values of tx_regs's preset tables, preset counts and failing counts. A table holds
 // preset k in bits [21 k +: 21], packed as the code pins; entries past the count repeat preset 0.
 // Source: make presets (benches/make_presets.py): tt tau2 sweep on transistor tap edges with the drawn blocks as extracted and the stored set of each mode applied, presets admitted on the model's 4096-bit PRBS15 window eye with both aggressors at the bench phase at tt, slow and fast
-// long_mode: 2 presets, failing count 1948, threshold 58 mV
+// long_mode: 2 presets, failing count 2692, threshold 62 mV
 localparam logic [3:0] LONG_PRESETS = 4'd2;
-localparam logic [15:0] LONG_FAIL_COUNT = 16'd1948;
+localparam logic [15:0] LONG_FAIL_COUNT = 16'd2692;
 localparam logic [167:0] LONG_PRESET_TABLE = {
-    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 7: unused, preset 0
-    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 6: unused, preset 0
-    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 5: unused, preset 0
-    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 4: unused, preset 0
-    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 3: unused, preset 0
-    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 2: unused, preset 0
-    {1'b1, 5'd11, 1'b1, 4'd10, 1'b1, 4'd11, 1'b0, 4'd0},    // preset 1: +0 -11 -10 -11, main 52, tau2 -0.050 UI, S 4.920, slow eye 99.8 mVppd
-    {1'b1, 5'd9, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2}    // preset 0: -2 -6 -15 -9, main 52, tau2 -0.100 UI, S 4.863, slow eye 97.0 mVppd
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 7: unused, preset 0
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 6: unused, preset 0
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 5: unused, preset 0
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 4: unused, preset 0
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 3: unused, preset 0
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 2: unused, preset 0
+    {1'b1, 5'd10, 1'b1, 4'd10, 1'b1, 4'd11, 1'b0, 4'd0},    // preset 1: +0 -11 -10 -10, main 53, tau2 -0.050 UI, S 4.909, slow eye 105.4 mVppd
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2}    // preset 0: -2 -6 -15 -8, main 53, tau2 -0.100 UI, S 4.822, slow eye 102.4 mVppd
 };
-// short_mode: 3 presets, failing count 4096, threshold 346 mV
+// short_mode: 3 presets, failing count 4096, threshold 347 mV
 localparam logic [3:0] SHORT_PRESETS = 4'd3;
 localparam logic [15:0] SHORT_FAIL_COUNT = 16'd4096;
 localparam logic [167:0] SHORT_PRESET_TABLE = {
@@ -24,7 +24,7 @@ localparam logic [167:0] SHORT_PRESET_TABLE = {
     {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 5: unused, preset 0
     {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 4: unused, preset 0
     {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 3: unused, preset 0
-    {1'b1, 5'd10, 1'b0, 4'd7, 1'b1, 4'd6, 1'b0, 4'd1},    // preset 2: +1 -6 +7 -10, main 60, tau2 +0.138 UI, S 1.502, slow eye 567.0 mVppd
-    {1'b1, 5'd3, 1'b1, 4'd7, 1'b0, 4'd13, 1'b1, 4'd5},    // preset 1: -5 +13 -7 -3, main 56, tau2 +0.037 UI, S 1.447, slow eye 580.7 mVppd
-    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1}    // preset 0: -1 +0 -6 -5, main 72, tau2 +0.088 UI, S 1.309, slow eye 660.0 mVppd
+    {1'b1, 5'd10, 1'b0, 4'd7, 1'b1, 4'd6, 1'b0, 4'd1},    // preset 2: +1 -6 +7 -10, main 60, tau2 +0.138 UI, S 1.521, slow eye 566.4 mVppd
+    {1'b1, 5'd3, 1'b1, 4'd7, 1'b0, 4'd13, 1'b1, 4'd5},    // preset 1: -5 +13 -7 -3, main 56, tau2 +0.037 UI, S 1.433, slow eye 580.7 mVppd
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1}    // preset 0: -1 +0 -6 -5, main 72, tau2 +0.088 UI, S 1.296, slow eye 659.7 mVppd
 };
