@@ -790,6 +790,20 @@ Late select edges through ckb, and the long-mode pulses
    The worst width at slow is now long-mode post1 through de (408.9 ps), and the worst edge the
    short-mode post2 rise through do.
 
+Tap timing under mismatch
+   ``make tap_timing_mismatch`` runs the driver bench at tt over 64 fixed-seed mismatch samples
+   (``signoff sim --samples 64``), both modes' stored sets, and prints the mean, sigma and worst of
+   tap_skew and pulse_width_error and the count over 10 ps. The 64-sample run has not been run on
+   the design as it now stands: at about 780 CPU-s a sample it takes about 14 CPU-hours, and it is
+   still open in the list of open items. A trial of two samples (``TIMING_SAMPLES=2``), with the
+   former tap_main and clk_buf and the former long set, took 2338 CPU-s for the nominal run and the
+   two samples. Nominal: tap_skew 8.49 ps, pulse_width_error 9.56 ps. Both samples had
+   pulse_width_error over 10 ps (mean 18.3 ps) and tap_skew reached 16.6 ps. Two samples give no
+   sigma, but they show that device mismatch in the small segments' seg_select and trim switches
+   moves a pulse by more than the whole margin: the 10 ps rows are judged on nominal devices, and
+   on silicon they would not hold without a per-tap timing trim or larger devices in the 1- and
+   2-unit segments.
+
 Clock buffer
 ------------
 
