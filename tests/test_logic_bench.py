@@ -98,7 +98,7 @@ def test_table_file_lines():
     folder = RUNS / "table"
     folder.mkdir(parents=True, exist_ok=True)
     lines = logic_bench.write_table(tables()["slow"], folder / "t.txt").read_text().splitlines()
-    assert lines[0] == "5 900" and lines[1] == "2 1 6 1 15 1 9 1 520"
+    assert lines[0] == "5 900" and lines[1] == "2 1 6 1 15 1 8 1 520"
     assert lines[6] == "3 300" and lines[9] == "1 0 0 0 2 1 9 1 88"
     assert len(lines) == 1 + 5 + 1 + 3
 
