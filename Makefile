@@ -109,10 +109,11 @@ clk_buf_mismatch: build
 	  --figure crossing_rise_ps --figure crossing_fall_ps --figure crossing_ps
 
 # Tap timing of the driver bench, both modes' stored sets, over 64 fixed-seed mismatch samples at
-# tt. Each sample is a whole driver run of about 700 CPU-s with its twelve tap runs at once, so
-# TIMING_JOBS runs at a time share the cores. signoff's verdict is ignored, because a sample
-# over a row is a result to record here, and the spread step fails on its own if a run is missing.
-TIMING_JOBS ?= 2
+# tt. Each sample is a whole driver run of about 700 CPU-s whose steps run one to five
+# simulations at once, so four runs at a time keep 8 cores busy (two left the load near 5).
+# signoff's verdict is ignored, because a sample over a row is a result to record here, and the
+# spread step fails on its own if a run is missing.
+TIMING_JOBS ?= 4
 TIMING_SAMPLES ?= 64
 TIMING_RUNS := build/runs/tap_timing_mismatch
 tap_timing_mismatch: build

@@ -327,23 +327,23 @@ its tau2 lies at least 0.05 UI from every other preset.
    * - long 0
      - -2
      - -6
-     - 52
+     - 53
      - -15
-     - -9
+     - -8
      - -0.1000
-     - 4.86
-     - 96.2 / 97.0 / 129.6
-     - 0.599 / 0.582 / 0.549
+     - 4.82
+     - 97.8 / 102.4 / 134.5
+     - 0.590 / 0.602 / 0.541
    * - long 1
      - 0
      - -11
-     - 52
+     - 53
      - -10
-     - -11
+     - -10
      - -0.0500
-     - 4.92
-     - 84.9 / 99.8 / 127.3
-     - 0.621 / 0.572 / 0.544
+     - 4.91
+     - 86.1 / 105.4 / 132.0
+     - 0.610 / 0.591 / 0.537
    * - short 0
      - -1
      - 0
@@ -351,9 +351,9 @@ its tau2 lies at least 0.05 UI from every other preset.
      - -6
      - -5
      - +0.0875
-     - 1.31
-     - 661.0 / 660.0 / 702.7
-     - 0.956 / 0.895 / 0.875
+     - 1.30
+     - 662.5 / 659.7 / 704.3
+     - 0.956 / 0.892 / 0.878
    * - short 1
      - -5
      - +13
@@ -361,9 +361,9 @@ its tau2 lies at least 0.05 UI from every other preset.
      - -7
      - -3
      - +0.0375
-     - 1.45
-     - 596.1 / 580.7 / 635.3
-     - 0.911 / 0.868 / 0.850
+     - 1.43
+     - 597.1 / 580.7 / 636.6
+     - 0.914 / 0.872 / 0.854
    * - short 2
      - +1
      - -6
@@ -371,15 +371,15 @@ its tau2 lies at least 0.05 UI from every other preset.
      - +7
      - -10
      - +0.1375
-     - 1.50
-     - 546.7 / 567.0 / 613.1
-     - 0.949 / 0.880 / 0.862
+     - 1.52
+     - 547.5 / 566.4 / 611.7
+     - 0.946 / 0.876 / 0.864
 
 The count model takes the corner's rising and falling tap responses
 simulated with preset 0 applied, and reuses them for the other presets with
-their own weights. Its threshold is 58 mV in long mode and
-346 mV in short mode, with 4 mV rms of Gaussian noise at the far
-end's input. The failing counts are 1948 (long) and 4096 (short), the counts
+their own weights. Its threshold is 62 mV in long mode and
+347 mV in short mode, with 4 mV rms of Gaussian noise at the far
+end's input. The failing counts are 2692 (long) and 4096 (short), the counts
 of preset 0's slow window scaled to a 60 mVppd and a 250 mVppd eye. The
 short failing count is the whole window, so train_fail cannot be set in
 short mode: a threshold that gives every short preset a count puts every
@@ -394,19 +394,19 @@ bit of a 250 mVppd eye under it.
      - short counts
      - short kept
    * - tt
-     - 80, 142
+     - 94, 155
      - 0
-     - 164, 1470, 3483
+     - 177, 1441, 3588
      - 0
    * - slow
-     - 27, 31
+     - 24, 30
      - 0
-     - 279, 3372, 4066
+     - 313, 3445, 4081
      - 0
    * - fast
      - 1, 1
      - 0
-     - 1, 458, 2056
+     - 1, 474, 2273
      - 0
 
 Training keeps preset 0 in both modes at every corner (at fast the two long
@@ -422,7 +422,7 @@ Figures
 Every figure below comes from one run of ``.ci/run`` on a clean clone
 (38.2 minutes of wall time on 8 cores, SIGNOFF PASS for all five configurations), whose ``signoff run`` runs every
 bench of the slice's configuration at tt, slow and fast, the trained lane at slow in a configuration of its own, and
-each drawn block alone in its own configuration at tt, slow and fast. The channel bench, the logic bench and the flow run once,
+each drawn block alone in its own configuration at tt, slow, fast, slow_cold and fast_hot_low. The channel bench, the logic bench and the flow run once,
 and the mismatch rows run over 8 fixed-seed samples at tt. The long lane
 compares the model with its own far end only at slow, where that row is
 judged, because the model's tap edges add about three minutes to a lane run,
@@ -626,9 +626,9 @@ specification's.
    * - lane_eye_height
      - far-end eye height, long channel with both aggressors, transistors (mVppd)
      - at least 60
-     - 131.4
-     - 134.9
-     - 153.9
+     - 130.4
+     - 129.6
+     - 166.2
      - transistors, extracted blocks
      - lane
      - 128 of 169
@@ -636,9 +636,9 @@ specification's.
    * - lane_eye_width
      - far-end eye width, long channel with both aggressors, transistors (UI)
      - at least 0.450
-     - 0.758
+     - 0.750
+     - 0.655
      - 0.693
-     - 0.679
      - transistors, extracted blocks
      - lane
      - 128 of 169
@@ -646,9 +646,9 @@ specification's.
    * - lane_energy
      - energy from every supply of the slice, clock buffers included, long-mode codes, transistors (pJ/bit)
      - at most 14
-     - 7.94
-     - 6.90
-     - 9.04
+     - 8.22
+     - 7.15
+     - 9.35
      - transistors, extracted blocks
      - lane
      - 128 of 169
@@ -657,7 +657,7 @@ specification's.
      - model against transistor far-end eye height, long channel, same pattern (%)
      - at most 20
      - not run
-     - 5.30
+     - 8.25
      - not run
      - transistors, extracted blocks
      - lane
@@ -666,8 +666,8 @@ specification's.
    * - short_eye_model
      - far-end eye height, short channel with short-mode codes and both aggressors, model (mVppd)
      - at least 250
-     - 518.7
-     - 512.2
+     - 519.0
+     - 512.5
      - 539.6
      - model
      - model
@@ -677,7 +677,7 @@ specification's.
      - estimated timing margin at 1e-12, long channel with crosstalk, model (UI)
      - at least 0.300
      - 0.220
-     - 0.230
+     - 0.210
      - 0.220
      - model
      - model
@@ -687,7 +687,7 @@ specification's.
      - spread of far-end edge crossings, long channel, model (UI)
      - at most 0.150
      - 0.246
-     - 0.253
+     - 0.256
      - 0.214
      - model
      - model
@@ -736,7 +736,7 @@ specification's.
    * - flow_setup_slow
      - worst setup slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.010
+     - 0.160
      - 
      - 
      - flow
@@ -746,7 +746,7 @@ specification's.
    * - flow_hold_slow
      - worst hold slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.320
+     - 0.310
      - 
      - 
      - flow
@@ -756,7 +756,7 @@ specification's.
    * - flow_setup_fast
      - worst setup slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.720
+     - 0.760
      - 
      - 
      - flow
@@ -816,9 +816,9 @@ specification's.
    * - clk_buf_crossing (own)
      - worst 50 % crossing of clk_buf's outb from out on either edge, each of the slice's six buffers into its loads, transistors (ps)
      - at most 2
+     - 0.88
      - 1.25
-     - 1.12
-     - 1.11
+     - 0.98
      - transistors, extracted blocks
      - clk_buf
      - 
@@ -847,7 +847,7 @@ specification's.
      - far-end eye height (mVppd) and width (UI), long channel with both aggressors, the set that training picks at slow (preset 0), transistors
      - at least 60, at least 0.450
      - 
-     - 134.9, 0.693
+     - 129.6, 0.655
      - 
      - transistors, extracted blocks
      - lane_trained
@@ -866,9 +866,9 @@ specification's.
    * - tap_skew
      - worst 50 % crossing of any tap's rising or falling pad edge from its T/2 slot, stored codes of both modes, transistors (ps)
      - at most 10
-     - 8.49
-     - 8.88
-     - 6.27
+     - 8.02
+     - 8.75
+     - 4.61
      - transistors, extracted blocks
      - driver
      - 
@@ -876,9 +876,9 @@ specification's.
    * - pulse_width_error
      - worst error of any tap's one-UI pad pulse width from 400 ps, stored codes of both modes, transistors (ps)
      - at most 10
-     - 9.56
-     - 9.27
-     - 5.43
+     - 9.65
+     - 8.96
+     - 4.60
      - transistors, extracted blocks
      - driver
      - 
@@ -886,9 +886,9 @@ specification's.
    * - clock_margin
      - distance of the bench's ck625 and ck312 phase from the nearer edge of the window against cki in which ser_8to2 and tap_retimer keep the bit order, transistors (ps)
      - at least 150
-     - 315
+     - 314
      - 253
-     - 254
+     - 255
      - transistors, extracted blocks
      - clock
      - 
@@ -916,9 +916,9 @@ specification's.
    * - lane_short_eye_height
      - far-end eye height, short channel with both aggressors, short-mode codes, whole transistor lane (mVppd)
      - at least 250
-     - 686.6
-     - 660.3
-     - 711.4
+     - 689.4
+     - 662.2
+     - 714.7
      - transistors, extracted blocks
      - lane_short
      - 128 of 156
@@ -926,9 +926,9 @@ specification's.
    * - lane_short_eye_width
      - far-end eye width, short channel with both aggressors, short-mode codes, whole transistor lane (UI)
      - at least 0.450
-     - 0.943
-     - 0.920
+     - 0.947
      - 0.906
+     - 0.908
      - transistors, extracted blocks
      - lane_short
      - 128 of 156
@@ -946,9 +946,9 @@ specification's.
    * - tap_main_duty
      - largest difference between the rising and the falling delay from the select clock to outp and to outn, same load, extracted layout (ps)
      - at most 10
-     - 3.94
-     - 5.18
-     - 2.48
+     - 3.01
+     - 2.67
+     - 0.84
      - extracted layout
      - tap_main
      - 
@@ -976,9 +976,9 @@ specification's.
    * - clk_buf_block_crossing (own)
      - worst 50 % crossing of outb from out on either edge, one clk_buf into the seven retiming latches of the Ib clock and 30 fF of spine a side, data switching, extracted layout (ps)
      - at most 2
-     - 1.05
-     - 0.94
-     - 0.95
+     - 0.74
+     - 1.00
+     - 0.65
      - extracted layout
      - clk_buf_block
      - 
@@ -986,13 +986,50 @@ specification's.
    * - clk_buf_block_duty (own)
      - worst high time of out less half the period, same load, extracted layout (ps)
      - at most 10
-     - 0.67
-     - 2.69
-     - 0.39
+     - 0.41
+     - 2.20
+     - 0.42
      - extracted layout
      - clk_buf_block
      - 
      - met
+
+The drawn blocks' own configurations also run at the two temperature
+crossings of their locked limits, slow_cold (ss, 1.14 V, -20 C) and
+fast_hot_low (ff, 1.14 V, 105 C), in the same run (extracted layout, every
+row met):
+
+.. list-table:: Drawn blocks at the temperature crossings, extracted layout (ps)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold
+     - fast_hot_low
+   * - tap_main_edge
+     - at most 70
+     - 55.24
+     - 45.36
+   * - tap_main_duty
+     - at most 10
+     - 4.39
+     - 4.90
+   * - tap_side_edge (own)
+     - at most 70
+     - 62.30
+     - 47.04
+   * - tap_side_duty (own)
+     - at most 10
+     - 5.33
+     - 4.60
+   * - clk_buf_block_crossing (own)
+     - at most 2
+     - 1.09
+     - 0.48
+   * - clk_buf_block_duty (own)
+     - at most 10
+     - 2.28
+     - 1.59
 
 Estimates
 ---------

@@ -793,16 +793,33 @@ Late select edges through ckb, and the long-mode pulses
 Tap timing under mismatch
    ``make tap_timing_mismatch`` runs the driver bench at tt over 64 fixed-seed mismatch samples
    (``signoff sim --samples 64``), both modes' stored sets, and prints the mean, sigma and worst of
-   tap_skew and pulse_width_error and the count over 10 ps. The 64-sample run has not been run on
-   the design as it now stands: at about 780 CPU-s a sample it takes about 14 CPU-hours, and it is
-   still open in the list of open items. A trial of two samples (``TIMING_SAMPLES=2``), with the
-   former tap_main and clk_buf and the former long set, took 2338 CPU-s for the nominal run and the
-   two samples. Nominal: tap_skew 8.49 ps, pulse_width_error 9.56 ps. Both samples had
-   pulse_width_error over 10 ps (mean 18.3 ps) and tap_skew reached 16.6 ps. Two samples give no
-   sigma, but they show that device mismatch in the small segments' seg_select and trim switches
-   moves a pulse by more than the whole margin: the 10 ps rows are judged on nominal devices, and
-   on silicon they would not hold without a per-tap timing trim or larger devices in the 1- and
-   2-unit segments.
+   tap_skew and pulse_width_error and the count over 10 ps. One run on the design as it stands
+   (four runs at a time, 129 minutes of wall time, 55590 CPU-s for the nominal run and the 64
+   samples) gave:
+
+   ======================  =======  =====  =====  ===============  ===========
+   figure (ps)             nominal  mean   sigma  worst (sample)   over 10 ps
+   ======================  =======  =====  =====  ===============  ===========
+   tap_skew                8.02     11.69  2.81   22.05 (31)       44 of 64
+   pulse_width_error       9.65     14.58  3.66   23.94 (6)        59 of 64
+   main_extreme_slot       -9.21    -5.73  9.17   -15.99 (24)      34 of 64
+   ======================  =======  =====  =====  ===============  ===========
+
+   main_extreme_slot has no row and is listed for comparison. The calibration found zpu 24 to 26
+   and zpd 22 to 25 in the samples (25 and 23 nominal). Over the samples, each side tap's pad pulse
+   width has a sigma of 5.7 to 6.7 ps (largest for pre2 in short mode, on its 1-unit segment), main's
+   3.0 to 3.9 ps, and each side tap's edges 4.5 to 5.0 ps. The worst edge was most often post1's or
+   post2's rise in short mode, whose nominal edges already lie 5.7 to 8.0 ps early.
+
+   What it means for the 10 ps rows: they are judged on nominal devices, and at tt the nominal
+   figures leave 2.0 ps (tap_skew) and 0.35 ps (pulse_width_error). One side tap's sigma alone is
+   larger than either margin, and the worst of twenty pulse widths lies over 10 ps in 59 of 64
+   samples, so the rows do not hold on silicon with these devices. Sigma falls with the square root
+   of gate area, so halving it needs four times the area of the seg_select and trim switches of the
+   small segments, which adds pad capacitance against the return-loss budget. A per-tap pulse-width
+   trim set at calibration would take out each die's offsets instead; it is not built, and the
+   figure stands in the list of open items. An earlier trial of two samples, on the former tap_main
+   and clk_buf and the former long set, gave pulse_width_error over 10 ps in both (mean 18.3 ps).
 
 Clock buffer
 ------------

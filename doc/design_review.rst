@@ -546,9 +546,9 @@ Findings
      - medium
      - A 64-sample fixed-seed run of the driver bench's tap timing at tt,
        both modes' stored sets, recorded with its mean, sigma and worst.
-     - pending: ``make tap_timing_mismatch`` (64 samples, about 14
-       CPU-hours) is built but not yet run on the design as it stands; a
-       two-sample trial is in the design notes (tap timing under mismatch).
+     - ``make tap_timing_mismatch``, run once over 64 samples (design
+       notes, tap timing under mismatch): both rows lie over 10 ps in most
+       samples, so the figure stands unmet in the list of open items.
    * - W1
      - A trained-lane width row of 0.6 UI leaves about 0.05 UI against the
        three-tap set's larger edge spread, and if training kept preset 0 its

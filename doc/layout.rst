@@ -419,6 +419,9 @@ that Magic extracts from the drawn layouts:
      - 7.8
      - 2.8
 
+At the two temperature crossings of the locked limits the same run gives tap_side_edge 62.3 and
+47.0 ps and tap_side_duty 5.3 and 4.6 ps (slow_cold, fast_hot_low), against 70 and 10.
+
 The same run gives zero DRC errors in the kit's KLayout deck for both cells, an LVS match of
 each against its schematic (Magic and Netgen, "Circuits match uniquely"), and the extraction.
 The edge at slow leaves 2.1 ps. Most of the duty error at slow is the difference between the
@@ -447,25 +450,23 @@ from the driver bench of the clean-clone sign-off run (figures in ps):
      - fast
    * - tap_skew_ps
      - 10
-     - 8.49
-     - 8.88
-     - 6.27
+     - 8.02
+     - 8.75
+     - 4.61
    * - pulse_width_error_ps
      - 10
-     - 9.56
-     - 9.27
-     - 5.43
-   * - main_extreme_slot_ps
-     -
-     - 7.75
-     - -13.18
-     - 8.57
+     - 9.65
+     - 8.96
+     - 4.60
 
 The side taps' pad pulses are set by the skew of the tap inputs' data devices in seg_select
 (7.55 % for the 1-unit segment, 6.2 % for weights 2 and 4, 6.65 % for 8 and 16) and main's by
 its own (4.5 %). Without them the drawn side taps gave pulses of 378 to 418 ps at slow. The
-margins are small (0.44 ps of pulse width at tt and 0.73 ps at slow), and the skews were set on
-the stored sets.
+margins are small (0.35 ps of pulse width at tt and 1.04 ps at slow), and the skews were set on
+the stored sets. The bench also prints main_extreme_slot_ps (main's edge furthest from its slot),
+which has no row. It is -9.21 ps at tt in the nominal run of ``make tap_timing_mismatch``,
+whose 64 mismatch samples put tap_skew over 10 ps in 44 and pulse_width_error in 59 (design
+notes, tap timing under mismatch).
 
 Planted fault
 -------------
@@ -495,7 +496,10 @@ with its own tap along the top (vdd, n+ well tap) and the bottom (vss, p+ substr
 block ties its own well and substrate. out's path (pass gate, second stage, output stage) lies
 left of the axis and outb's path (first inverter, second stage, output stage) right of it, at
 mirrored places. The two latch inverters sit on either side of the axis, and the output stages
-at the two ends, so out and outb have the same wire and the same neighbours.
+at the two ends, so out and outb have the same wire and the same neighbours. The two second
+stages have sizes of their own (the pass gate's path weighted to its pmos, the inverter's to its
+nmos), so the halves are drawn at mirrored places rather than as exact mirror images. The
+drawing script takes every size from one table.
 
 .. list-table::
    :header-rows: 1
@@ -506,30 +510,35 @@ at the two ends, so out and outb have the same wire and the same neighbours.
      - input
      - output
    * - latch inverter, left
-     - 3 x 1.34
-     - 2 x 1.54
+     - 5 x 1.33
+     - 3 x 1.83
      - a2 (T2)
      - b2
    * - latch inverter, right
-     - 3 x 1.34
-     - 2 x 1.54
+     - 5 x 1.33
+     - 3 x 1.83
      - b2 (T4)
      - a2
    * - pass gate, left (gates to vss and vdd)
-     - 2 x 1.30
-     - 2 x 1.13
+     - 2 x 1.69
+     - 2 x 1.385
      - in (T3)
      - b1
    * - first inverter, right
-     - 3 x 1.32
-     - 2 x 1.25
+     - 3 x 1.42
+     - 3 x 1.535
      - in (T3)
      - a1
-   * - second stages, left and right
-     - 6 x 1.74
-     - 3 x 2.0
-     - b1 and a1 (T2)
-     - b2 and a2
+   * - second stage, left
+     - 8 x 1.825
+     - 4 x 1.80
+     - b1 (T2)
+     - b2
+   * - second stage, right
+     - 7 x 1.715
+     - 5 x 1.955
+     - a1 (T2)
+     - a2
    * - output stages, left and right
      - 15 x 2.035
      - 8 x 2.0
@@ -540,8 +549,8 @@ The output pmos is drawn at 15 x 2.035 um (30.525 um), the nearest finger on the
 schematic's 30.56 um, which LVS accepts within its 1 %. Every other drawn width equals the
 schematic's.
 
-The block is 36.04 um by 12.13 um, 437.3 um2 (``make layout`` prints it, and the sign-off's
-``clk_buf.area_um2`` gives 437.35).
+The block is 40.12 um by 12.13 um, 486.9 um2 (``make layout`` prints it, and the sign-off's
+``clk_buf.area_um2`` gives 486.86).
 
 Wiring
 ------
@@ -600,9 +609,10 @@ Results
 -------
 
 Figures come from ``signoff run signoff/clk_buf.toml`` on the extracted layout (devices in
-fingers, wire capacitance included), which ended SIGNOFF PASS with zero DRC errors and an LVS
-match against ``circuits/clk_buf.spice``. The extracted netlist holds 83 finger devices and gives
-out and outb 8.83 fF of wire each, equal to within 0.1 aF.
+fingers, wire capacitance included) in the clean-clone CI run, which ended SIGNOFF PASS at its
+five corners with zero DRC errors and an LVS match against ``circuits/clk_buf.spice``. The
+extracted netlist holds 96 finger devices and gives out and outb 8.82 fF of wire each, equal to
+within 1 aF.
 
 .. list-table::
    :header-rows: 1
@@ -612,21 +622,28 @@ out and outb 8.83 fF of wire each, equal to within 0.1 aF.
      - tt
      - slow
      - fast
+     - slow_cold
+     - fast_hot_low
    * - clk_buf_block_crossing
      - 2
-     - 1.045
-     - 0.943
-     - 0.954
+     - 0.739
+     - 1.004
+     - 0.648
+     - 1.094
+     - 0.480
    * - clk_buf_block_duty
      - 10
-     - 0.669
-     - 2.688
-     - 0.393
+     - 0.408
+     - 2.203
+     - 0.419
+     - 2.283
+     - 1.59
 
-The signed crossings are +0.715 and -1.045 ps at tt, -0.943 and +0.904 ps at slow and +0.954
-and -0.842 ps at fast (edge where out rises, then where it falls). Drawn at the schematic's
-first sizes, the extracted block put out 2 ps late on its rise at slow, and the pass gate pmos and
-the first inverter's pmos were widened on the drawn layout (design notes, drawn clk_buf).
+Drawn at the schematic's first sizes, the extracted block put out 2 ps late on its rise at
+slow, and the pass gate pmos and the first inverter's pmos were widened on the drawn layout
+(design notes, drawn clk_buf). The first drawn latch then missed the crossing at slow_cold
+(2.162 ps); the seven attempts that led to the present sizes, with each one's crossings at the
+five corners, are in the design notes (clk_buf crossing at the temperature crossings).
 
 In the slice
 ------------
@@ -634,7 +651,7 @@ In the slice
 ``signoff/orcfirdriver.toml`` names the layout of clk_buf beside those of the tap leaves, so every
 slice bench that holds clk_buf simulates the extracted block. The slice's clock-buffer bench (six
 extracted clk_buf with the extracted tap leaves and the schematics of rt_latch and ser_mux2, in
-the clean-clone sign-off run) gave:
+the clean-clone sign-off run, 63 clock periods a corner) gave:
 
 .. list-table::
    :header-rows: 1
@@ -646,31 +663,27 @@ the clean-clone sign-off run) gave:
      - fast
    * - clk_buf_crossing (ps, at most 2)
      - extracted clk_buf
-     - 1.251
-     - 1.12
-     - 1.11
-   * - clk_buf_crossing (ps, at most 2)
-     - schematic clk_buf
-     - 1.43
-     - 1.08
-     - 1.30
-   * - duty error (ps)
+     - 0.878
+     - 1.254
+     - 0.978
+   * - worst duty error (ps)
      - extracted clk_buf
-     - -0.83
-     - -2.93
-     - -0.52
-   * - 20-80 % edge (ps)
+     - -0.56
+     - -2.40
+     - -0.54
+   * - largest 20-80 % edge (ps)
      - extracted clk_buf
-     - 22.4
-     - 31.5
-     - 16.5
+     - 21.1
+     - 28.8
+     - 15.5
 
-The schematic figures are those of the design notes (clock buffer). The duty error of -2.9 ps at
-slow (out's high time short) shortens every tap's pad pulse through de and lengthens those through
-do by about as much. A first-stage resize that took it to +0.5 ps lined up the taps' edges but
-widened the spread of the side taps' pulses, so it was not kept (design notes, drawn side taps). The 20-80 % edge of out is
-0.3 to 2.1 ps slower than on the schematic (21.5, 29.4 and 16.2 ps), because the block's own wire
-adds 8.8 fF to each output.
+The duty error of -2.4 ps at slow (out's high time short) shortens every tap's pad pulse through
+de and lengthens those through do by about as much. A first-stage resize of the first drawn block
+that took it to +0.5 ps lined up the taps' edges but widened the spread of the side taps' pulses,
+so it was not kept (design notes, drawn side taps), and the latch and second stages sized for the
+temperature crossings were fitted with the duty error held near its former value. The mean 20-80 %
+edge of out is 18.8, 25.9 and 13.9 ps at tt, slow and fast; the block's own wire adds 8.8 fF to
+each output.
 
 Planted fault
 -------------

@@ -672,11 +672,10 @@ Training results
 ----------------
 
 The tables below are from one run of ``make presets`` and one of ``make counts`` on the stored sets
-solved at tt with the drawn blocks as extracted (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6,
+solved at tt with the drawn blocks as extracted (long -2, -6, 53, -15, -8 and short -1, 0, 72, -6,
 -5). The tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted
 tap_main, tap_side, tap_post2 and clk_buf at each corner, and every figure after the pad edges is
-from the model, over the 4096-bit window. ``make presets`` took 1045 CPU-s and ``make counts`` 1209
-CPU-s (three model bench runs).
+from the model, over the 4096-bit window.
 
 .. list-table:: Presets (window eye height in mVppd and width in UI, both aggressors at the bench phase)
    :header-rows: 1
@@ -689,46 +688,44 @@ CPU-s (three model bench runs).
      - slow
      - fast
    * - long 0
-     - -2, -6, 52, -15, -9
+     - -2, -6, 53, -15, -8
      - -0.1000
-     - 4.863
-     - 96.2, 0.599
-     - 97.0, 0.582
-     - 129.6, 0.549
+     - 4.822
+     - 97.8, 0.590
+     - 102.4, 0.602
+     - 134.5, 0.541
    * - long 1
-     - 0, -11, 52, -10, -11
+     - 0, -11, 53, -10, -10
      - -0.0500
-     - 4.920
-     - 84.9, 0.621
-     - 99.8, 0.572
-     - 127.3, 0.544
+     - 4.909
+     - 86.1, 0.610
+     - 105.4, 0.591
+     - 132.0, 0.537
    * - short 0
      - -1, 0, 72, -6, -5
      - +0.0875
-     - 1.309
-     - 661.0, 0.956
-     - 660.0, 0.895
-     - 702.7, 0.875
+     - 1.296
+     - 662.5, 0.956
+     - 659.7, 0.892
+     - 704.3, 0.878
    * - short 1
      - -5, +13, 56, -7, -3
      - +0.0375
-     - 1.447
-     - 596.1, 0.911
-     - 580.7, 0.868
-     - 635.3, 0.850
+     - 1.433
+     - 597.1, 0.914
+     - 580.7, 0.872
+     - 636.6, 0.854
    * - short 2
      - +1, -6, 60, +7, -10
      - +0.1375
-     - 1.502
-     - 546.7, 0.949
-     - 567.0, 0.880
-     - 613.1, 0.862
+     - 1.521
+     - 547.5, 0.946
+     - 566.4, 0.876
+     - 611.7, 0.864
 
-Nine points of the long sweep fit the code ranges. One was taken, seven lie within 0.05 UI of a
-preset (one of them gives the stored set itself), and the one at tau2 0 was rejected on its tt eye
-(71.6 mVppd against 75). Of the twelve short candidates two were taken and the other ten lie within
-0.05 UI of a preset. Long mode therefore holds two presets and short mode three. The thresholds are 58 mV (long) and 346 mV (short), and the failing
-counts 1948 (long) and 4096 (short, see above).
+Long mode holds two presets and short mode three. Every other point of each sweep fell outside
+the code ranges, lay within 0.05 UI of a preset or missed the eye limits. The thresholds are
+62 mV (long) and 347 mV (short), and the failing counts 2692 (long) and 4096 (short, see above).
 
 .. list-table:: Counts over the 4096-bit window (model, make counts)
    :header-rows: 1
@@ -739,24 +736,24 @@ counts 1948 (long) and 4096 (short, see above).
      - short presets 0, 1, 2
      - short pick
    * - tt
-     - 80, 142
+     - 94, 155
      - 0
-     - 164, 1470, 3483
+     - 177, 1441, 3588
      - 0
    * - slow
-     - 27, 31
+     - 24, 30
      - 0
-     - 279, 3372, 4066
+     - 313, 3445, 4081
      - 0
    * - fast
      - 1, 1
      - 0 (tie)
-     - 1, 458, 2056
+     - 1, 474, 2273
      - 0
 
 Training picks preset 0 in both modes at every corner, so the trained lane at slow runs the same
-long set as the binding lanes. Long preset 1 has the larger slow window eye (99.8 against 97.0
-mVppd) and still the larger count (31 against 27), because the count weighs the whole lower tail
+long set as the binding lanes. Long preset 1 has the larger slow window eye (105.4 against 102.4
+mVppd) and still the larger count (30 against 24), because the count weighs the whole lower tail
 of the margins and not only the worst bit. At fast both long presets count one bit, and the tie
 goes to preset 0.
 

@@ -52,7 +52,7 @@ section of the data path notes).
 `doc/datasheet.rst` holds every figure with its limit, its value at each
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
-below come from the same run, one `.ci/run` on a clean clone (38.2 minutes
+below come from the same run, one `.ci/run` on a clean clone (38.5 minutes
 on 8 cores, SIGNOFF PASS for all five configurations), whose `signoff run` runs
 every bench of the five configurations at its corners.
 Transistor figures of the slice use the extracted layouts of tap_main,
@@ -68,41 +68,44 @@ errors is a count and not a rate.
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | long lane errors in 128 bits, long-mode codes | 0 | 0 | 0 | 0 | transistors |
-| long lane eye height (mVppd) | 60 at slow | 131 | 135 | 154 | transistors |
-| long lane eye width (UI) | 0.45 at slow | 0.758 | 0.693 | 0.679 | transistors |
-| model against long lane eye height (%) | 20 at slow | | 5.3 | | model and transistors |
+| long lane eye height (mVppd) | 60 at slow | 130 | 130 | 166 | transistors |
+| long lane eye width (UI) | 0.45 at slow | 0.750 | 0.655 | 0.693 | transistors |
+| model against long lane eye height (%) | 20 at slow | | 8.2 | | model and transistors |
 | short lane errors in 128 bits, short-mode codes | 0 | 0 | 0 | 0 | transistors |
-| short lane eye height (mVppd) | 250 | 687 | 660 | 711 | transistors |
-| short lane eye width (UI) | 0.45 | 0.943 | 0.920 | 0.906 | transistors |
+| short lane eye height (mVppd) | 250 | 689 | 662 | 715 | transistors |
+| short lane eye width (UI) | 0.45 | 0.947 | 0.906 | 0.908 | transistors |
 | short-channel eye, short-mode codes (mVppd) | 250 | 519 | 512 | 540 | model |
-| trained long lane at slow (preset 0 kept): errors, eye (mVppd), width (UI) (own) | 0, 60, 0.45 | | 0, 135, 0.693 | | transistors |
+| trained long lane at slow (preset 0 kept): errors, eye (mVppd), width (UI) (own) | 0, 60, 0.45 | | 0, 130, 0.655 | | transistors |
 | back-channel count difference from the committed table (own) | 2 | 0 | 0 | 0 | model |
-| energy, long-mode codes (pJ/bit) | 14 at tt | 7.94 | 6.90 | 9.04 | transistors |
+| energy, long-mode codes (pJ/bit) | 14 at tt | 8.22 | 7.15 | 9.35 | transistors |
 | pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.36, 50.71 | 50.17, 50.49 | 50.36, 50.62 | transistors, then logic |
 | comparator offset, 3-sigma band over 8 samples (mV) | ±5 | -3.93 to +3.63 | | | transistors |
-| tap skew, pulse width error (ps) | 10, 10 | 8.49, 9.56 | 8.88, 9.27 | 6.27, 5.43 | transistors |
-| clk_buf out to outb crossing, six buffers in the slice (ps, own) | 2 | 1.25 | 1.12 | 1.11 | transistors |
+| tap skew, pulse width error (ps) | 10, 10 | 8.02, 9.65 | 8.75, 8.96 | 4.61, 4.60 | transistors |
+| clk_buf out to outb crossing, six buffers in the slice (ps, own) | 2 | 0.88 | 1.25 | 0.98 | transistors |
 | return loss to 1.25 GHz (dB) | -12 | -16.4 | -16.8 | -15.8 | transistors |
 | largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.19, 0.59 | 10.98, 0.63 | 11.35, 0.59 | transistors |
-| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.01, 0.32, 0.72, 0.10 | | | flow |
+| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.16, 0.31, 0.76, 0.10 | | | flow |
 
 Every row of the specification and every row of the project's own is met.
-The model's two stretch rows are missed (timing margin 0.230 UI at slow
-against 0.3, edge spread 0.253 UI against 0.15). Beside the smallest-S
+The model's two stretch rows are missed (timing margin 0.210 UI at slow
+against 0.3, edge spread 0.256 UI against 0.15). Beside the smallest-S
 T-spaced five-tap set at slow (model, peak distortion), the stored T/2 set
-spreads the long channel's edges 0.034 UI less (0.253 against 0.287 UI), and
-that is all it buys: it leaves 49 mVppd less eye with both aggressors at
-their worst phase (24.7 against 73.3 mVppd) and 0.10 UI less timing margin
-(0.230 against 0.333 UI), because its larger S (5.25 against 4.13 at slow)
+spreads the long channel's edges 0.021 UI less (0.256 against 0.277 UI), and
+that is all it buys: it leaves 47 mVppd less eye with both aggressors at
+their worst phase (27.5 against 74.2 mVppd) and 0.12 UI less timing margin
+(0.210 against 0.334 UI), because its larger S (5.18 against 4.12 at slow)
 leaves less cursor above the crosstalk. On the short channel both sets
 leave over 500 mVppd. Training keeps preset 0 in both modes at every
 corner. Two figures of the project's own stand in `signoff/pending`: the
-long transistor lane costs 635 to 694 CPU-s for 169 bits (3.76 to 4.10 a
-bit, over 4 at fast) with all 8 cores loaded, against the 4 a bit that the
-design review set, and the whole of CI takes 38.2 minutes against its
-30-minute aim (design notes, lane and sign-off time). The slice has 2584
-MOSFETs as the lane counts them, each drawn finger of an extracted block
-counting as one.
+long transistor lane costs 732 to 795 CPU-s for 169 bits (4.33 to 4.70 a
+bit) with all 8 cores loaded, against the 4 a bit that the design review
+set, and the whole of CI takes 38.5 minutes against its 30-minute aim
+(design notes, lane and sign-off time). A third stands there too: under
+device mismatch (64 fixed-seed samples at tt) tap_skew and pulse_width_error
+lie over 10 ps in 44 and 59 samples (worst 22.0 and 23.9 ps), because each
+side tap's pulse width varies by 5.7 to 6.7 ps rms against the nominal
+margins of 2.0 and 0.35 ps (design notes, tap timing under mismatch). The slice has 2662 MOSFETs as the lane
+counts them, each drawn finger of an extracted block counting as one.
 
 The trim that tx_logic finds at each corner (zcal bench, on the
 transistor figures of that corner):
@@ -117,14 +120,16 @@ The register values of both modes are solved once, at tt, on tap edges
 simulated with the drawn blocks as extracted and each mode's own set applied,
 and every corner loads them from tx_regs (`model/codes.json` and
 `rtl/tx_codes.svh`, made by `make codes`). The sets were solved again once
-tap_main was drawn, in four rounds over two runs of `make codes`, and again
+tap_main was drawn, in four rounds over two runs of `make codes`, again
 once tap_side, tap_post2 and clk_buf were drawn, where each mode gave back
-its stored set in the first round:
+its stored set in the first round, and again once tap_main and clk_buf were
+mended for the temperature crossings, where the long set moved in the first
+round and gave itself back in the second:
 
 | mode | pre2 | pre1 | main | post1 | post2 | tau2 (UI) | S (1/V) |
 |---|---|---|---|---|---|---|---|
-| long | -2 | -6 | 52 | -15 | -9 | -0.100 | 4.85 |
-| short | -1 | 0 | 72 | -6 | -5 | +0.088 | 1.32 |
+| long | -2 | -6 | 53 | -15 | -8 | -0.100 | 4.82 |
+| short | -1 | 0 | 72 | -6 | -5 | +0.088 | 1.30 |
 
 Short mode stores pre1 at 0, so its response is simulated with the 1-unit
 segment switched to it. The T/2 set needs a larger S than a T-spaced
@@ -215,7 +220,7 @@ without all four.
 | tap_main | 25.86 x 15.20 | 393.1 |
 | tap_side | 25.35 x 10.00 | 253.5 |
 | tap_post2 | 29.43 x 10.10 | 297.2 |
-| clk_buf | 36.04 x 12.13 | 437.3 |
+| clk_buf | 40.12 x 12.13 | 486.9 |
 
 Floorplans, sizes and figures are in `doc/layout.rst`.
 
