@@ -221,9 +221,9 @@ and tau2 is the relative offset of the sweep that chose the set.
    * - long (CTRL.mode 0)
      - -2
      - -6
-     - 52
+     - 53
      - -15
-     - -9
+     - -8
      - -0.100
    * - short (CTRL.mode 1)
      - -1
@@ -246,7 +246,7 @@ The data path keeps its bit order while a ck625 rise lies from 146 ps
 before to 374 ps after an I rise, with ck312 rising 730 ps after ck625. This
 window is common to every corner and to the four crossings of process,
 supply and temperature against the passives. The benches put ck625 110 ps
-and ck312 840 ps after an I rise, at least 255 ps inside the window at
+and ck312 840 ps after an I rise, at least 253 ps inside the window at
 every corner (clock_margin below). The benches feed every clock and data
 input through 50 Ohm with real edges.
 
@@ -420,7 +420,7 @@ Figures
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(38.2 minutes of wall time on 8 cores, SIGNOFF PASS for all five configurations), whose ``signoff run`` runs every
+(39.3 minutes of wall time on 8 cores, SIGNOFF PASS for all five configurations), whose ``signoff run`` runs every
 bench of the slice's configuration at tt, slow and fast, the trained lane at slow in a configuration of its own, and
 each drawn block alone in its own configuration at tt, slow, fast, slow_cold and fast_hot_low. The channel bench, the logic bench and the flow run once,
 and the mismatch rows run over 8 fixed-seed samples at tt. The long lane
@@ -506,7 +506,7 @@ specification's.
    * - channel_ladder_pulse
      - largest error of each ladder's simulated pulse response against the FFT of its S21, share of the peak (%)
      - at most 5
-     - 1.047
+     - 1.91 (long), 1.05 (short)
      - 
      - 
      - model
@@ -628,7 +628,7 @@ specification's.
      - at least 60
      - 130.4
      - 129.6
-     - 166.2
+     - 166.1
      - transistors, extracted blocks
      - lane
      - 128 of 169
@@ -676,9 +676,9 @@ specification's.
    * - timing_margin_model (stretch)
      - estimated timing margin at 1e-12, long channel with crosstalk, model (UI)
      - at least 0.300
-     - 0.220
+     - 0.208
      - 0.210
-     - 0.220
+     - 0.206
      - model
      - model
      - 
@@ -686,9 +686,9 @@ specification's.
    * - edge_jitter_model (stretch)
      - spread of far-end edge crossings, long channel, model (UI)
      - at most 0.150
-     - 0.246
+     - 0.252
      - 0.256
-     - 0.214
+     - 0.236
      - model
      - model
      - 
@@ -1046,7 +1046,7 @@ long channel at slow (model, peak distortion over every bit pattern). The
 T/2 set spreads the edges less, and the T-spaced set keeps more eye and
 timing margin, because its smaller S leaves more cursor above the
 crosstalk. On the short channel both sets leave over 500 mVppd with both
-aggressors (512 and 582 mVppd at slow).
+aggressors (512 and 581 mVppd at slow).
 
 .. list-table:: Long channel at slow, model
    :header-rows: 1
@@ -1055,47 +1055,54 @@ aggressors (512 and 582 mVppd at slow).
      - T/2 (stored)
      - T-spaced
    * - codes (pre2, pre1, main, post1, post2)
-     - -2, -6, 52, -15, -9
+     - -2, -6, 53, -15, -8
      - +2, -11, 53, -15, -3
    * - S (1/V)
-     - 5.22
+     - 5.18
      - 4.12
    * - cursor less ISI, no crosstalk (mVppd)
-     - 132.8
-     - 181.6
+     - 135.5
+     - 182.2
    * - eye with both aggressors at their worst phase (mVppd)
-     - 24.8
-     - 73.6
+     - 27.5
+     - 74.2
    * - edge spread (UI)
-     - 0.254
-     - 0.289
+     - 0.256
+     - 0.277
    * - timing margin at 1e-12 (UI)
-     - 0.232
-     - 0.333
+     - 0.210
+     - 0.334
 
 Power
 -----
 
 The lane's energy covers every supply of the slice, the clock buffers
-included, with the calibration off as it is after ready. At tt it takes 7.86 pJ a bit with the long-mode codes, 19.7 mW at
-2.5 Gb/s, and 7.03 pJ a bit with the short-mode codes. The six clock
-buffers take about 2.7 mW of that at tt. The replicas and the reference draw
+included, with the calibration off as it is after ready. At tt it takes 8.22 pJ a bit with the long-mode codes, 20.6 mW at
+2.5 Gb/s, and 7.41 pJ a bit with the short-mode codes. The six clock
+buffers take about 4.7 mW at tt (clock-buffer bench, each buffer into its
+loads). The replicas and the reference draw
 about 3.6 mW while cal_en is high, for the 110 word clocks of a calibration.
 
 Open items
 ----------
 
 Every row of the specification and every row of the project's own is met in
-the run above, and all five configurations end SIGNOFF PASS. Two figures of the
+the run above, and all five configurations end SIGNOFF PASS. Three figures of the
 project's own stand in the pending list, and the model's two stretch rows are
 missed:
 
-- The long lane costs 635 to 694 CPU seconds for 169 bits (3.76 to 4.10 a
-  bit) in the run above, with all 8 cores loaded, against the 720 (4 a bit
-  over 180) that the design review set. Only the fast corner is over
-  (design notes, lane).
-- The whole CI run takes 38.2 minutes against its 30-minute aim (design
+- The long lane costs 682 to 720 CPU seconds for 169 bits (4.03 to 4.26 a
+  bit) in the run above, with all 8 cores loaded, against the 4 a bit (720
+  over 180 bits) that the design review set. Every corner is over (design
+  notes, lane).
+- The whole CI run takes 39.3 minutes against its 30-minute aim (design
   notes, sign-off time, with the run's timeline).
+- Under device mismatch, 64 fixed-seed samples of the driver bench at tt
+  put tap_skew over 10 ps in 44 and pulse_width_error in 59 (means 11.69
+  and 14.58 ps, worst 22.05 and 23.94 ps), because each side tap's pulse
+  width varies by 5.7 to 6.7 ps rms against nominal margins of 2.0 and
+  0.35 ps. The rows are judged on nominal devices (design notes, tap timing
+  under mismatch).
 - Both stretch rows of the model.
 - In short mode train_fail cannot be set, because the failing count is the
   whole 4096-bit window (Training, above).

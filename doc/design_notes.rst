@@ -1786,6 +1786,63 @@ Whole CI with the drawn tap path (clean clone)
    30-minute aim stays unmet. What would reach it is still less CPU time in all (the lane, the
    flow and the clock benches).
 
+Whole CI with the drawn tap path at the temperature crossings (clean clone)
+   Symptom: on 8 cores about 1.5 times slower per CPU-second than this machine, a clean-clone
+   ``.ci/run`` failed after 69 minutes, because the clock bench at slow ran past its 15-minute
+   time-out while five sign-off runs, the tests and the model bench's tap runs shared the cores
+   at a load of 13 to 28. Cause: every run started at the same priority, and the time-outs had
+   been set near each bench's wall time on this machine. Fix: ``.ci/run`` starts the slice's and
+   the trained lane's sign-off at normal priority, so the seven lanes and the flow take a core
+   each, and runs the tests and the drawn blocks' configurations at nice 19. Within the slice's
+   sign-off the driver, model, zcal, clock and logic benches run at nice 19 as well. Every bench's time-out is at least three
+   times its wall time below (90 minutes for the lanes, driver, model and flow, 60 for the clock,
+   zcal and logic benches). These times are benchmark figures, printed at the end of each run,
+   and gate nothing.
+
+   One run of ``.ci/run`` on a clean clone (empty HOME, CI=true) exited 0 after 39.3 minutes on
+   8 cores, with nothing else on the machine. All five configurations ended SIGNOFF PASS. The
+   slice's spec check took 2055 s and its four faults 289 s, and ``make test`` (654 tests) ended
+   23.5 minutes in at nice 19. The drawn blocks' configurations (five corners each) ended 0.9
+   (clk_buf), 2.1 (tap_side) and 2.3 (tap_main) minutes after the sign-off started. The slice's
+   runs, in minutes from the start of ``.ci/run`` (the start is the run folder's first file, the
+   end its log), with the CPU seconds that each bench prints (a lane's figure is its transient
+   alone):
+
+   ======================  =====  =====  =====  ======
+   run                     start  end    wall   cpu_s
+   ======================  =====  =====  =====  ======
+   lane_trained slow       0.3    13.4   13.2   663
+   lane tt                 2.7    16.3   13.7   686
+   lane slow               2.7    17.0   14.3   682
+   lane fast               2.7    17.0   14.3   720
+   lane_short tt           2.7    14.0   11.4   549
+   lane_short slow         2.7    13.5   10.8   525
+   lane_short fast         2.7    14.5   11.8   577
+   flow                    2.6    16.5   13.9
+   driver tt               2.7    26.4   23.7   780
+   driver slow             13.5   27.0   13.5   772
+   driver fast             14.0   27.7   13.7   812
+   model tt                14.5   26.7   12.2   645
+   model slow              16.3   21.7   5.3    373
+   model fast              16.5   21.6   5.1    377
+   zcal, 3 corners         17.0   23.2   3.4
+   zcal, 8 samples at tt   20.4   26.2   2.9
+   clock tt                25.3   32.4   7.0    390
+   clock slow              25.7   34.5   8.7    500
+   clock fast              25.9   33.6   7.7    439
+   logic                   26.4   27.2   0.9    151
+   faults (four)           34.5   39.3   4.8
+   ======================  =====  =====  =====  ======
+
+   The zcal rows give the longest single run of each group. The longest wall time is the driver
+   at tt, 23.7 minutes against its 90, because it runs at nice 19 behind the lanes until they
+   end at 17 minutes. On an otherwise idle machine the slow long lane alone took
+   666.6 CPU-s for its 169 bits (3.94 a bit) and 12.2 minutes of wall time (``signoff sim
+   signoff/orcfirdriver.toml lane --corner slow -j 1``, same commit), against 682 in this run, so
+   a lane run elsewhere can be compared with both. The 30-minute aim stays unmet. The lanes and the flow end by 17 minutes, and the rest of
+   the spec check is the driver, model and clock benches, which start as cores free up, followed
+   by the faults.
+
 Out-of-reach records written as text
    Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
    Cause: out_of_reach names the files that record the three attempts, not the attempts themselves.

@@ -464,9 +464,9 @@ The side taps' pad pulses are set by the skew of the tap inputs' data devices in
 its own (4.5 %). Without them the drawn side taps gave pulses of 378 to 418 ps at slow. The
 margins are small (0.35 ps of pulse width at tt and 1.04 ps at slow), and the skews were set on
 the stored sets. The bench also prints main_extreme_slot_ps (main's edge furthest from its slot),
-which has no row. It is -9.21 ps at tt in the nominal run of ``make tap_timing_mismatch``,
-whose 64 mismatch samples put tap_skew over 10 ps in 44 and pulse_width_error in 59 (design
-notes, tap timing under mismatch).
+which has no row: -9.21, -16.20 and +5.12 ps at tt, slow and fast in the same run. The 64
+mismatch samples of ``make tap_timing_mismatch`` put tap_skew over 10 ps in 44 and
+pulse_width_error in 59 (design notes, tap timing under mismatch).
 
 Planted fault
 -------------

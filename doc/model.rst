@@ -164,17 +164,17 @@ same tx_logic run at the corner that gives the lane its long-mode pins. One func
 deck of both benches, so the two decks differ only in the title line, the ladder and the length
 of the run.
 
-Each channel's own delay sets the run-in: the first bit's select edge, 0.8 ns to the pad,
-the ladder's delay and 8 spare bits. This gives 31 bits on the short channel against 44 on the
-long one. Both compare 128 bits, so the short lane simulates 167 bits and the long one 180. The
+Each channel's own delay sets the run-in: the first bit's arrival at the far end and 3 spare
+bits. This gives 26 bits on the short channel against 39 on the long one. Both compare 128 bits
+and run 2 bits past them, so the short lane simulates 156 bits and the long one 169. The
 short lane prints errors, bits, eye height, eye width, energy and its CPU time. The comparison
 with the model is made on the long lane alone.
 
 Its rows are the project's own and apply at every corner: no errors, at least 127 bits compared,
 an eye height of at least 250 mVppd and an eye width of at least 0.45 UI.
 
-Each corner below is one run of ``signoff sim signoff/orcfirdriver.toml lane_short --corner C``
-with the extracted tap_main, 128 bits compared of 167 simulated. Energy covers every supply of
+Each corner below is from the clean-clone run of ``.ci/run``, with the four drawn blocks
+extracted, 128 bits compared of 156 simulated. Energy covers every supply of
 the slice with the short-mode codes and calibration off. CPU time is the transient alone, with
 other simulations sharing the machine.
 
@@ -189,28 +189,28 @@ other simulations sharing the machine.
      - energy (pJ/bit)
      - CPU-s (a bit)
    * - tt
-     - 25, 24
+     - 25, 23
      - 0
-     - 678.8
-     - 0.957
-     - 5.80
-     - 1320 (7.9)
+     - 689.4
+     - 0.947
+     - 7.41
+     - 549 (3.52)
    * - slow
      - 45, 44
      - 0
-     - 691.3
-     - 0.905
-     - 5.10
-     - 1218 (7.3)
+     - 662.2
+     - 0.906
+     - 6.50
+     - 525 (3.37)
    * - fast
-     - 9, 12
+     - 9, 11
      - 0
-     - 771.4
-     - 0.912
-     - 6.55
-     - 1548 (9.3)
+     - 714.7
+     - 0.908
+     - 8.38
+     - 577 (3.70)
 
-The lane's eye is larger than the model's ``short_eye_mvppd`` (535, 515 and 556 mVppd at tt,
+The lane's eye is larger than the model's ``short_eye_mvppd`` (519, 512 and 540 mVppd at tt,
 slow and fast), because the model takes every pattern and both aggressors at their worst phase,
 while the lane sees 128 bits of PRBS7 with the aggressors at the bench's phase.
 ``doc/plots/lane_short_eye_slow.png`` is drawn from the slow run by ``python3 -m model.plot_eye
@@ -342,7 +342,7 @@ its taps at its own spacing. The figures are printed only and have no row.
 The long channel's T/2 figures are the budget's ``long_cursor_less_isi_mvppd`` and
 ``long_eye_mvppd`` and the two stretch figures. The table below is from the model bench of the
 clean-clone run of ``.ci/run`` at each corner, with the stored sets solved on the drawn blocks as
-extracted (long -2, -6, 52, -15, -9 and short -1, 0, 72, -6, -5) and the trim tx_logic finds
+extracted (long -2, -6, 53, -15, -8 and short -1, 0, 72, -6, -5) and the trim tx_logic finds
 there. The tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted
 tap_main, tap_side, tap_post2 and clk_buf, and every figure after them is from the model, by peak
 distortion.
@@ -360,44 +360,44 @@ distortion.
      - codes (pre2, pre1, main, post1, post2)
    * - long, T/2
      - tt, slow, fast
-     - 136.8, 132.7, 143.8
-     - 23.1, 24.7, 24.5
-     - 0.246, 0.253, 0.214
-     - 0.220, 0.230, 0.220
-     - 4.86, 5.25, 4.50
-     - -2, -6, 52, -15, -9
+     - 142.3, 135.5, 149.4
+     - 28.6, 27.5, 30.1
+     - 0.252, 0.256, 0.236
+     - 0.208, 0.210, 0.206
+     - 4.82, 5.18, 4.49
+     - -2, -6, 53, -15, -8
    * - long, T-spaced
      - tt, slow, fast
-     - 191.3, 181.3, 202.1
-     - 77.6, 73.3, 82.8
-     - 0.280, 0.287, 0.254
-     - 0.334, 0.333, 0.343
-     - 3.93, 4.13, 3.70
+     - 193.3, 182.2, 202.7
+     - 79.6, 74.2, 83.4
+     - 0.269, 0.277, 0.251
+     - 0.337, 0.334, 0.347
+     - 3.91, 4.12, 3.69
      - +2, -11, 53, -15, -3 (tt and slow); +2, -10, 54, -15, -3 (fast)
    * - short, T/2
      - tt, slow, fast
-     - 657.1, 643.6, 684.9
-     - 518.7, 512.2, 539.6
-     - 0.068, 0.062, 0.060
-     - 0.798, 0.799, 0.801
-     - 1.31, 1.34, 1.25
+     - 657.3, 643.9, 684.9
+     - 519.0, 512.5, 539.6
+     - 0.065, 0.066, 0.058
+     - 0.799, 0.800, 0.802
+     - 1.30, 1.32, 1.25
      - -1, 0, 72, -6, -5
    * - short, T-spaced
      - tt, slow, fast
-     - 751.3, 712.6, 798.3
-     - 613.0, 581.2, 653.1
-     - 0.049, 0.051, 0.048
-     - 0.820, 0.817, 0.822
-     - 1.20, 1.27, 1.13
-     - +0, -1, 74, -6, -3 (tt); +0, -1, 73, -7, -3 (slow); +0, +0, 75, -6, -3 (fast)
+     - 759.7, 712.7, 798.9
+     - 621.3, 581.3, 653.6
+     - 0.048, 0.056, 0.047
+     - 0.822, 0.817, 0.822
+     - 1.19, 1.27, 1.13
+     - +0, +0, 75, -6, -3 (tt and fast); +0, -1, 73, -7, -3 (slow)
 
-At slow on the long channel the T/2 set buys 0.034 UI of edge spread (0.253 against 0.287 UI)
-and pays for it with S. Its S of 5.25 against 4.13 leaves 49 mVppd less eye without crosstalk
-(132.7 against 181.3 mVppd) and with both aggressors at their worst phase (24.7 against 73.3
-mVppd), and the narrower T/2 eye gives 0.230 UI of timing margin against 0.333 UI. The T-spaced
+At slow on the long channel the T/2 set buys 0.021 UI of edge spread (0.256 against 0.277 UI)
+and pays for it with S. Its S of 5.18 against 4.12 leaves 47 mVppd less eye without crosstalk
+(135.5 against 182.2 mVppd) and with both aggressors at their worst phase (27.5 against 74.2
+mVppd), and the narrower T/2 eye gives 0.210 UI of timing margin against 0.334 UI. The T-spaced
 set would meet the timing-margin stretch row at every corner and the T/2 set at none, while
-neither set meets the edge-spread row. The T/2 set's gain in spread is 0.034 UI at tt and
-0.040 UI at fast. On the short channel both sets leave eyes far above the specification's
+neither set meets the edge-spread row. The T/2 set's gain in spread is 0.017 UI at tt and
+0.015 UI at fast. On the short channel both sets leave eyes far above the specification's
 250 mVppd and spreads of 0.05 to 0.07 UI. Note that both long sets take post1 at the end of
 its 15-unit range.
 
@@ -423,9 +423,11 @@ the far-end edges, and stores the new sets. A new round starts from the sets jus
 a round gives back the sets it was simulated with, for three rounds at most. ``model/codes.json``
 records the number of rounds and whether the sets repeated.
 
-The stored sets were solved on the extracted tap_main in four rounds over two runs of ``make
-codes``. The long set went from +2, -12, 51, 0, -19 (solved before tap_main was drawn) to -1,
--9, 52, -15, -7 and then -2, -6, 52, -15, -9, which the third round gave back. The short set went
+The stored sets were first solved on the extracted tap_main in four rounds over two runs of
+``make codes``. The long set went from +2, -12, 51, 0, -19 (solved before tap_main was drawn) to
+-1, -9, 52, -15, -7 and then -2, -6, 52, -15, -9, which the third round gave back. Once tap_main
+and clk_buf were mended for the temperature crossings, the first round moved it to -2, -6, 53,
+-15, -8, which the second round gave back (``model/codes.json`` records two rounds). The short set went
 from 0, 0, 73, -1, -10 to 0, -2, 72, -3, -7, -1, +1, 72, -5, -5 and -1, 0, 72, -6, -5, which the
 first round of the second run gave back. The table below is an earlier run, on the circuits
 before the tap-timing repairs (with the tt hand trim, zpu 26 and zpd 24), which took all three
@@ -460,8 +462,8 @@ Results
 -------
 
 The budget below is from the model bench (``signoff run signoff/orcfirdriver.toml`` in one
-clean-clone run of ``.ci/run``) at each corner, with the codes tx_regs loads (long -2, -6, 52,
--15, -9 and short -1, 0, 72, -6, -5, solved by ``make codes`` on the drawn blocks as extracted)
+clean-clone run of ``.ci/run``) at each corner, with the codes tx_regs loads (long -2, -6, 53,
+-15, -8 and short -1, 0, 72, -6, -5, solved by ``make codes`` on the drawn blocks as extracted)
 and the trim tx_logic finds at the corner. The tap edges are transistor simulations of the
 schematic ``sst_driver`` with the extracted tap_main, tap_side, tap_post2 and clk_buf. Every
 figure after the pad edges is from the model. The stretch figures are estimates that assume 1 ps
@@ -475,55 +477,55 @@ rms TX and 1 ps rms clock random jitter and no other noise.
      - slow
      - fast
    * - ``long_cursor_less_isi_mvppd`` (mVppd)
-     - 136.8
-     - 132.7
-     - 143.8
+     - 142.3
+     - 135.5
+     - 149.4
    * - ``long_fext1_bench_mvppd``, ``long_fext2_bench_mvppd`` (mVppd)
-     - 46.1 each
-     - 45.3 each
-     - 30.4 each
+     - 45.0 each
+     - 41.5 each
+     - 33.2 each
    * - ``long_fext1_worst_mvppd``, ``long_fext2_worst_mvppd`` (mVppd)
      - 56.8 each
      - 54.0 each
      - 59.7 each
    * - ``long_eye_mvppd``, both aggressors at their worst phase (mVppd)
-     - 23.1
-     - 24.7
-     - 24.5
+     - 28.6
+     - 27.5
+     - 30.1
    * - ``long_duty_ps``, ``long_tap_timing_ps`` (ps)
-     - 5.1, 1.6
-     - 8.5, 2.3
-     - 2.3, 2.6
+     - 4.0, 1.5
+     - 7.9, 3.4
+     - 1.6, 1.4
    * - ``short_eye_mvppd``, both aggressors (mVppd, row short_eye_model)
-     - 518.7
-     - 512.2
+     - 519.0
+     - 512.5
      - 539.6
    * - ``short_duty_ps``, ``short_tap_timing_ps`` (ps)
-     - 8.1, 2.8
-     - 6.1, 3.0
-     - 4.8, 3.2
+     - 8.2, 2.0
+     - 6.0, 2.8
+     - 4.1, 1.6
    * - ``timing_margin_ui`` (estimate, stretch row, at least 0.3)
-     - 0.220
-     - 0.230
-     - 0.220
+     - 0.208
+     - 0.210
+     - 0.206
    * - ``edge_jitter_ui`` (stretch row, at most 0.15)
-     - 0.246
-     - 0.253
-     - 0.214
+     - 0.252
+     - 0.256
+     - 0.236
 
 The sets solved on the extracted tap_main leave less cursor than those solved before it was
-drawn: at slow, cursor less residual ISI is 133 mVppd against 157 and the worst-phase eye
-25 mVppd against 37. Crosstalk at its worst phase takes 108 mVppd, so both stretch rows are
+drawn: at slow, cursor less residual ISI is 136 mVppd against 157 and the worst-phase eye
+28 mVppd against 37. Crosstalk at its worst phase takes 108 mVppd, so both stretch rows are
 missed (printed, gating nothing). The smallest-S rule chose these sets, and the binding lane
 rows hold with them. Drawing the side taps and clk_buf left every figure within 1.5 mVppd and
-0.006 UI. Duty and tap timing of the pad edges, as the model reads them, are 8.5 ps and 2.3 ps in
+0.006 UI. Duty and tap timing of the pad edges, as the model reads them, are 7.9 ps and 3.4 ps in
 long mode at slow.
 
 ``doc/plots/bathtub_long_slow.png`` is from one run of ``make bathtub`` (``python3 -m
-model.plot_bathtub --corner slow``) with the stored sets, its tap edges simulated with the
-extracted tap_main (``SIGNOFF_NETLIST`` set to the netlist that ``make codes`` writes,
-``build/codes/cells.spice``). It gave the same cursor less ISI (132.8 mVppd), eye (24.8 mVppd)
-and timing margin (0.232 UI) as the model bench of the clean-clone run at slow.
+model.plot_bathtub --corner slow``) with ``PLOT_RUN`` set to the ``build/signoff/orcfirdriver``
+folder of the clean-clone run, so it takes the slow tap edges of that run's model bench, simulated
+with the stored sets. It gives the same cursor less ISI (135.5 mVppd), eye (27.5 mVppd) and timing
+margin (0.210 UI) as the model bench at slow.
 
 ``make plots`` (``python3 -m model.plot_sweep``) writes ``doc/plots/tau2_sweep.png`` (S against
 tau2 for both sets on both channels, with the chosen set marked) from tap edges simulated at tt
@@ -544,24 +546,24 @@ UI, that gives the smallest eye.
      - eye, no crosstalk (mVppd)
      - eye, both aggressors (mVppd)
    * - long
-     - 4.85 (4.45 at -0.450 UI does not fit the ranges)
+     - 4.82 (4.51 at -0.438 UI does not fit the ranges)
      - 3.68
      - -0.100
-     - -2, -6, 52, -15, -9
-     - 129.7
-     - 16.5
+     - -2, -6, 53, -15, -8
+     - 148.9
+     - 35.3
    * - short
-     - 1.32
-     - 1.20
+     - 1.30
+     - 1.19
      - +0.088
      - -1, 0, 72, -6, -5
-     - 622.3
-     - 504.8
+     - 622.8
+     - 503.7
 
-The figures are from one run of ``make plots`` with the tap edges simulated with the extracted
-tap_main (``SIGNOFF_NETLIST`` set to ``build/codes/cells.spice``), and the solve gives back the
-stored sets. The half-baud set needs a larger S than the T-spaced set on both channels because
-its target also holds the edge samples. Each driver tap stands in for the T-spaced tap of its
+The figures are from one run of ``make plots`` with ``PLOT_RUN`` set to the
+``build/signoff/orcfirdriver`` folder of the clean-clone run, so the tap edges are those of its
+model bench at tt, and the solve gives back the stored sets. The half-baud set needs a larger S
+than the T-spaced set on both channels because its target also holds the edge samples. Each driver tap stands in for the T-spaced tap of its
 place.
 
 Training presets

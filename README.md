@@ -52,7 +52,7 @@ section of the data path notes).
 `doc/datasheet.rst` holds every figure with its limit, its value at each
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
-below come from the same run, one `.ci/run` on a clean clone (38.5 minutes
+below come from the same run, one `.ci/run` on a clean clone (39.3 minutes
 on 8 cores, SIGNOFF PASS for all five configurations), whose `signoff run` runs
 every bench of the five configurations at its corners.
 Transistor figures of the slice use the extracted layouts of tap_main,
@@ -96,16 +96,21 @@ their worst phase (27.5 against 74.2 mVppd) and 0.12 UI less timing margin
 (0.210 against 0.334 UI), because its larger S (5.18 against 4.12 at slow)
 leaves less cursor above the crosstalk. On the short channel both sets
 leave over 500 mVppd. Training keeps preset 0 in both modes at every
-corner. Two figures of the project's own stand in `signoff/pending`: the
-long transistor lane costs 732 to 795 CPU-s for 169 bits (4.33 to 4.70 a
-bit) with all 8 cores loaded, against the 4 a bit that the design review
-set, and the whole of CI takes 38.5 minutes against its 30-minute aim
-(design notes, lane and sign-off time). A third stands there too: under
-device mismatch (64 fixed-seed samples at tt) tap_skew and pulse_width_error
-lie over 10 ps in 44 and 59 samples (worst 22.0 and 23.9 ps), because each
-side tap's pulse width varies by 5.7 to 6.7 ps rms against the nominal
-margins of 2.0 and 0.35 ps (design notes, tap timing under mismatch). The slice has 2662 MOSFETs as the lane
-counts them, each drawn finger of an extracted block counting as one.
+corner. Three figures of the project's own stand in `signoff/pending`:
+
+- The long transistor lane costs 682 to 720 CPU-s for 169 bits (4.03 to 4.26 a bit)
+  with all 8 cores loaded, against the 4 a bit that the design review set
+  (design notes, lane).
+- The whole of CI takes 39.3 minutes against its 30-minute aim (design
+  notes, sign-off time).
+- Under device mismatch (64 fixed-seed samples at tt) tap_skew and
+  pulse_width_error lie over 10 ps in 44 and 59 samples (worst 22.0 and
+  23.9 ps), because each side tap's pulse width varies by 5.7 to 6.7 ps rms
+  against nominal margins of 2.0 and 0.35 ps (design notes, tap timing
+  under mismatch).
+
+The slice has 2662 MOSFETs as the lane counts them, each drawn finger of an
+extracted block counting as one.
 
 The trim that tx_logic finds at each corner (zcal bench, on the
 transistor figures of that corner):
