@@ -326,8 +326,9 @@ def lane_bench(name="lane"):
     figure("cpu_s_per_bit", lane_cpu / (t_stop / UI))
     height = lane_figures(folder, sent, run_in)
 
-    # The agreement row is judged at slow alone, and its tap edges cost about three minutes.
-    if name == "lane" and spice.corner_name() == AGREEMENT_CORNER:
+    # The agreement rows are judged at slow alone, and their tap edges cost about three minutes.
+    # The trained lane's edges are simulated with the set that training left loaded.
+    if name in ("lane", "lane_trained") and spice.corner_name() == AGREEMENT_CORNER:
         model_agreement(folder, codes, trim, sent, aggressors, t_stop, run_in, height)
 
 
