@@ -25,7 +25,10 @@ CASES = (["setup"] + [f"corner_{name}" for name in CORNERS]
             "prbs"])
 TRAIN_CASES = (["train_setup"] + [f"train_{corner}_{mode}" for corner in CORNERS for mode in MODES]
                + ["late", "stale", "fail", "fail_edge", "silent", "too_late", "stops_answering", "tie",
-                  "mode_change", "restart", "before_ready"])
+                  "mode_change", "restart", "before_ready"]
+               + [f"{name}_{corner}" for corner in CORNERS
+                  for name in ("late_answer_restart", "mode_change_in_window", "other_tag")]
+               + ["eight_presets", "one_preset"])
 RESET_STARTS = ("x", "ones", "zeros", "alternate")
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.M)
@@ -198,6 +201,43 @@ def checked_run(folder, sources, top, arguments, cases, label):
         print(f"# case {name} did not run to its end")
     return failures + problems, figures
 
+def wanted_picks(tables, train_mode):
+    """{figure: preset} that the rule gives the cases trained on a corner's own table. The late
+    answer case trains the mode train_mode, and the mode change case the other one; a mode of one
+    preset gets a written second preset in the late answer case, so that case is left out."""
+    wanted = {}
+    for corner in CORNERS:
+        if corner not in tables:
+            continue
+        picks = {}
+        for mode in MODES:
+            fail_count, entries = tables[corner][mode]
+            picks[mode] = (expected_pick(fail_count, [count for _, count in entries])[0], len(entries))
+            wanted[f"train_{corner}_{mode}_preset"] = picks[mode][0]
+        trained, other = MODES[train_mode], MODES[1 - train_mode]
+        if picks[trained][1] > 1:
+            wanted[f"late_answer_restart_{corner}_preset"] = picks[trained][0]
+        wanted[f"mode_change_in_window_{corner}_preset"] = picks[other][0]
+    return wanted
+
+
+def check_picks(tables, figures):
+    """Failures of the testbench's picks against the rule computed here from the same tables."""
+    failures = 0
+    for corner in CORNERS:
+        if corner not in tables:
+            print(f"# no count table of {corner}")
+            failures += 1
+    if figures.get("train_mode") not in (0, 1):
+        print(f"# the training bench printed no train_mode ({figures.get('train_mode')})")
+        return failures + 1
+    for name, wanted in wanted_picks(tables, figures["train_mode"]).items():
+        if figures.get(name) != wanted:
+            print(f"# {name} = {figures.get(name)}, the rule gives {wanted}")
+            failures += 1
+    return failures
+
+
 def run(folder, files, tables=None, cases=CASES, train_cases=TRAIN_CASES):
     """Run the benches; returns failures and the figures to print.
 
@@ -232,19 +272,7 @@ def run(folder, files, tables=None, cases=CASES, train_cases=TRAIN_CASES):
     printed["train_checks"] = figures.get("checks", 0)
     printed.update({key: value for key, value in figures.items() if key.endswith("_preset")})
     if isinstance(tables, dict):
-        # The testbench's pick against the rule computed here from the same table
-        for corner in CORNERS:
-            for mode in MODES:
-                name = f"train_{corner}_{mode}_preset"
-                if corner not in tables:
-                    print(f"# no count table of {corner}")
-                    failures += 1
-                    continue
-                fail_count, entries = tables[corner][mode]
-                wanted, _ = expected_pick(fail_count, [count for _, count in entries])
-                if figures.get(name) != wanted:
-                    print(f"# {name} = {figures.get(name)}, the rule gives {wanted}")
-                    failures += 1
+        failures += check_picks(tables, figures)
 
     # RESET TEST
     arguments = [f"+figures={files['tt']}"] if "tt" in files else []

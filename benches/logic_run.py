@@ -237,8 +237,9 @@ def trained_codes(params, mode, counts, folder, presets=None):
     """tx_logic from reset to ready in mode, then training against a far end that answers each code
     set with its count from counts (one a preset of the mode, in preset order).
 
-    Returns slice_codes's result with the kept preset, train_done, train_timeout, train_fail and
-    the counts read back from the count registers."""
+    Returns slice_codes's result with the kept preset, train_done, train_timeout, train_fail,
+    train_stray (an answer with another tag met a request) and the counts read back from the count
+    registers."""
     if mode not in MODES:
         raise ValueError(f"mode must be 'long' or 'short', got {mode!r}")
     sets = mode_presets(mode, presets)
@@ -256,7 +257,7 @@ def trained_codes(params, mode, counts, folder, presets=None):
     table.write_text("\n".join(lines) + "\n")
 
     figures, pins = _run(params, folder, None, None, True, mode, [f"+train={table}"])
-    names = ["train_busy", "train_done", "train_timeout", "train_fail", "train_preset", "far_end_requests",
+    names = ["train_busy", "train_done", "train_timeout", "train_fail", "train_stray", "train_preset", "far_end_requests",
              "far_end_misses", "bc_req"] + [f"count_{k}" for k in range(TABLE_SIZE)]
     missing = [name for name in names if name not in figures]
     if missing:
@@ -273,5 +274,6 @@ def trained_codes(params, mode, counts, folder, presets=None):
     if found["codes"] != wanted:
         raise LogicError(f"the pins hold {found['codes']}, not preset {preset} {wanted}")
     found.update(preset=preset, train_done=figures["train_done"], train_timeout=figures["train_timeout"],
-                 train_fail=figures["train_fail"], counts=[figures[f"count_{k}"] for k in range(len(sets))])
+                 train_fail=figures["train_fail"], train_stray=figures["train_stray"],
+                 counts=[figures[f"count_{k}"] for k in range(len(sets))])
     return found

@@ -35,11 +35,12 @@ set on_word [at_mean_arrival word_clock]
 # Core side, on the word clock. The core's registers run on the word_clock output and get 1 ns
 # for their clock to output and wiring. The core word is taken on ck312 a period after it was
 # launched, the register port, the received word and the back channel on the next word clock.
-set word_inputs [get_ports {word[*] reg_addr[*] reg_wdata[*] reg_we check_word[*] bc_valid bc_count[*]}]
+set word_inputs [get_ports {word[*] reg_addr[*] reg_wdata[*] reg_we check_word[*] bc_valid bc_count[*]
+  bc_count_tag[*]}]
 set_input_delay {*}$on_word -max 1.0 $word_inputs
 set_input_delay {*}$on_word -min 0.2 $word_inputs
-set_output_delay {*}$on_word -max 2.0 [get_ports {reg_rdata[*] bc_req}]
-set_output_delay {*}$on_word -min 0.0 [get_ports {reg_rdata[*] bc_req}]
+set_output_delay {*}$on_word -max 2.0 [get_ports {reg_rdata[*] bc_req bc_tag[*]}]
+set_output_delay {*}$on_word -min 0.0 [get_ports {reg_rdata[*] bc_req bc_tag[*]}]
 
 # The comparator decides within 2 ns of the cal_ck rise at this port and holds its outputs until
 # the cal_ck fall, 1.6 ns after a rise. cal_out and cal_valid are sampled on the next rising word

@@ -41,6 +41,7 @@ module tx_regs (
     input  logic        train_done,
     input  logic        train_timeout,
     input  logic        train_fail,
+    input  logic        train_stray,
     input  logic [2:0]  train_preset,
     // STATUS
     input  logic        ready,
@@ -242,7 +243,7 @@ module tx_regs (
     assign r_trim         = {2'd0, zpd_reg, 2'd0, zpu_reg};
     assign r_status       = {11'd0, step_timeout, check_lock, cal_timeout, cal_fail, ready};
     assign r_zcal         = {2'd0, zpd_found, 2'd0, zpu_found};
-    assign r_train_status = {9'd0, train_preset, train_fail, train_timeout, train_done, train_busy};
+    assign r_train_status = {8'd0, train_stray, train_preset, train_fail, train_timeout, train_done, train_busy};
     assign r_presets      = {4'd0, short_presets, 4'd0, long_presets};
     assign r_index        = {7'd0, index_mode, 1'b0, index_preset, 1'b0, index_field};
 

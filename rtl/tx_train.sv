@@ -16,8 +16,10 @@ module tx_train #(
     input  logic [15:0] fail_count_short,
     // BACK CHANNEL
     output logic        bc_req,
+    output logic [3:0]  bc_tag,         // {mode, preset} of the request
     input  logic        bc_valid,
     input  logic [15:0] bc_count,
+    input  logic [3:0]  bc_count_tag,   // tag of the request that bc_count answers
     // TO TX_REGS
     output logic        load_long,      // table entry into the mode's active set
     output logic        load_short,
@@ -30,6 +32,7 @@ module tx_train #(
     output logic        done,
     output logic        timeout,
     output logic        fail,
+    output logic        stray,          // an answer with another tag met the open request
     output logic [2:0]  preset          // on trial while busy, then the one kept
 );
 
@@ -49,6 +52,7 @@ module tx_train #(
     logic        begin_run;
     logic        abort;
     logic        waited_out;
+    logic        matched;
     logic        answer;
     logic        last_preset;
     logic        better;
@@ -60,12 +64,19 @@ module tx_train #(
     assign begin_run    = start && ready;
     assign abort        = busy && (mode_next != trained_mode);
     assign waited_out   = count == 11'(TIMEOUT_CLOCKS - 1);
-    assign answer       = bc_req && bc_valid;
     assign preset_total = trained_mode ? presets_short : presets_long;
     assign fail_count   = trained_mode ? fail_count_short : fail_count_long;
     assign last_preset  = {1'b0, preset} + 4'd1 >= preset_total;
     assign better       = bc_count < best_count;
     assign too_high     = best_count > fail_count;
+
+    // TAG CHECK
+    // Only an answer that carries the open request's tag is taken. Any other stores no count and
+    // moves to no other preset, and the wait runs on to its own time-out, so a late answer to an
+    // earlier preset or to the other mode is never booked to the request now open.
+    assign bc_tag  = {trained_mode, preset};
+    assign matched = bc_count_tag == bc_tag;
+    assign answer  = bc_req && bc_valid && matched;
 
     // LOADS
     // A mode change loads preset 0 into both modes on the edge that changes the mode, so the pins
@@ -164,6 +175,16 @@ module tx_train #(
                 default: ;
             endcase
         end
+    end
+
+    // STRAY FLAG
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            stray <= 1'b0;
+        else if (begin_run)
+            stray <= 1'b0;
+        else if (bc_req && bc_valid && !matched)
+            stray <= 1'b1;
     end
 
 endmodule

@@ -1,57 +1,85 @@
-// Behavioural far end of the back channel: answers each request with the count of the code set on the pins.
+// Behavioural far end of the back channel: answers each request with the count of its code set and echoes its tag.
 // For benches only, never synthesised.
 `timescale 1ps/1ps
 
-// Level-style on the word clock. A request seen high starts the count; latency word clocks later
-// bc_valid rises with the count that the table gives the code set on the pins, and it stays high
-// until the request has been seen low for release_latency word clocks. Outside an answer bc_count
-// holds 16'hdead, so a count taken without bc_valid is wrong. The bench loads the table with
-// clear_table and add_entry, sets latency, release_latency and answers_left (negative: no limit,
-// 0: silent), and reads the records below.
+// Level-style on the word clock. A rising request starts a count of the code set on the pins;
+// latency word clocks later bc_valid rises with the count that the table gives that set and with
+// the request's tag on bc_count_tag. bc_valid stays high until the request has been seen low for
+// release_latency word clocks. Outside an answer bc_count holds 16'hdead and bc_count_tag is
+// unknown, so a count or tag taken without bc_valid is wrong.
+//
+// A request dropped before its answer is forgotten, except request number late_request (counted
+// from clear_records), which is answered late_latency word clocks after it rose whatever bc_req
+// does, and is then held release_latency word clocks. A request that rises meanwhile is counted
+// from its own rise and answered once bc_valid has been low for a word clock. Answer number
+// other_tag_answer carries its tag XOR other_tag.
 module bc_far_end (
     input  logic        clk,            // word clock
     input  logic        bc_req,
+    input  logic [3:0]  bc_tag,
     input  logic [20:0] taps,
     output logic        bc_valid,
-    output logic [15:0] bc_count
+    output logic [15:0] bc_count,
+    output logic [3:0]  bc_count_tag
 );
 
-    localparam int ENTRIES = 8;
+    localparam int ENTRIES = 16;        // both modes of a table
+    localparam int QUEUE   = 4;
     localparam int SETTLE  = 64;
 
     logic [20:0] table_set [0:ENTRIES-1];
     integer      table_count [0:ENTRIES-1];
     integer      entries = 0;
 
-    integer latency = 300;
-    integer release_latency = 80;
-    integer answers_left = -1;
-    integer answer_count = -1;          // 0 or more: answer every request with this count
+    // SETTINGS
+    integer     latency = 300;
+    integer     release_latency = 80;
+    integer     answers_left = -1;      // negative: no limit, 0: silent
+    integer     answer_count = -1;      // 0 or more: answer every request with this count
+    integer     late_request = -1;
+    integer     late_latency = 1200;
+    integer     other_tag_answer = -1;
+    logic [3:0] other_tag = 4'b1000;
 
     // RECORDS
-    integer requests = 0;
-    integer answers = 0;
-    integer misses = 0;                 // code set on the pins not in the table
-    integer window_breaks = 0;          // pins changed between a request and its answer
-    integer settle_breaks = 0;          // pins held fewer than SETTLE word clocks before a request
-    integer handshake_breaks = 0;       // a request raised while bc_valid was still high
-    integer withdrawn = 0;              // a request dropped before its answer
-    integer asked [0:63];               // table index of each request, -1 for a miss
-    integer asked_n = 0;
-    integer fewest_settle = 1 << 30;
+    integer     requests = 0;
+    integer     answers = 0;
+    integer     misses = 0;             // code set of a request not in the table
+    integer     window_breaks = 0;      // pins changed between a request and its answer
+    integer     settle_breaks = 0;      // pins held fewer than SETTLE word clocks before a request
+    integer     handshake_breaks = 0;   // a request raised while bc_valid was still high
+    integer     withdrawn = 0;          // a request dropped before its answer and forgotten
+    integer     late_answers = 0;       // answers to a dropped request
+    integer     crossed = 0;            // answers to a dropped request given while a newer one was raised
+    integer     asked [0:63];           // table index of each answer's code set, -1 for a miss
+    logic [3:0] asked_tag [0:63];       // tag of each answered request
+    integer     asked_n = 0;
+    integer     fewest_settle = 1 << 30;
 
-    typedef enum {IDLE, COUNTING, ANSWERED, RELEASING} phase_t;
-    phase_t      phase = IDLE;
+    // REQUESTS IN COUNT, OLDEST FIRST
+    logic [20:0] queue_set [0:QUEUE-1];
+    logic [3:0]  queue_tag [0:QUEUE-1];
+    integer      queue_rise [0:QUEUE-1];
+    integer      queue_latency [0:QUEUE-1];
+    integer      queue_number [0:QUEUE-1];
+    bit          queue_dropped [0:QUEUE-1];
+    integer      queued = 0;
+    bit          live = 1'b0;           // the newest request is on bc_req and unanswered
+
+    // ANSWER ON THE WIRES
+    bit          held_dropped = 1'b0;   // it answers a dropped request
+    bit          releasing = 1'b0;
+    integer      released = 0;
+
     integer      clocks = 0;
     integer      last_change = 0;
-    integer      waited = 0;
     logic [20:0] last_taps = '0;
-    logic [20:0] asked_set;
     logic        last_req = 1'b0;
 
     initial begin
-        bc_valid = 1'b0;
-        bc_count = 16'hdead;
+        bc_valid     = 1'b0;
+        bc_count     = 16'hdead;
+        bc_count_tag = 4'bxxxx;
     end
 
     task clear_table;
@@ -74,15 +102,29 @@ module bc_far_end (
         settle_breaks = 0;
         handshake_breaks = 0;
         withdrawn = 0;
+        late_answers = 0;
+        crossed = 0;
         asked_n = 0;
         fewest_settle = 1 << 30;
+    endtask
+
+    task pop_oldest;
+        for (int k = 0; k + 1 < QUEUE; k++) begin
+            queue_set[k]     = queue_set[k + 1];
+            queue_tag[k]     = queue_tag[k + 1];
+            queue_rise[k]    = queue_rise[k + 1];
+            queue_latency[k] = queue_latency[k + 1];
+            queue_number[k]  = queue_number[k + 1];
+            queue_dropped[k] = queue_dropped[k + 1];
+        end
+        queued = queued - 1;
     endtask
 
     task answer;
         integer index;
         index = -1;
         for (int k = 0; k < entries; k++)
-            if (index < 0 && table_set[k] === asked_set) index = k;
+            if (index < 0 && table_set[k] === queue_set[0]) index = k;
         if (answer_count >= 0) begin
             bc_count = 16'(answer_count);
         end else if (index < 0) begin
@@ -91,10 +133,20 @@ module bc_far_end (
         end else begin
             bc_count = 16'(table_count[index]);
         end
-        if (asked_n < 64) asked[asked_n] = index;
-        asked_n  = asked_n + 1;
-        answers  = answers + 1;
-        bc_valid = 1'b1;
+        bc_count_tag = (answers == other_tag_answer) ? queue_tag[0] ^ other_tag : queue_tag[0];
+        if (queue_dropped[0] && bc_req === 1'b1) crossed = crossed + 1;
+        if (asked_n < 64) begin
+            asked[asked_n]     = index;
+            asked_tag[asked_n] = queue_tag[0];
+        end
+        asked_n      = asked_n + 1;
+        answers      = answers + 1;
+        held_dropped = queue_dropped[0];
+        if (queue_dropped[0]) late_answers = late_answers + 1;
+        if (live && queued == 1) live = 1'b0;
+        releasing = 1'b0;
+        bc_valid  = 1'b1;
+        pop_oldest();
         if (answers_left > 0) answers_left = answers_left - 1;
     endtask
 
@@ -105,53 +157,53 @@ module bc_far_end (
             last_change = clocks;
             last_taps   = taps;
         end
-        if (bc_req === 1'b1 && last_req !== 1'b1 && bc_valid === 1'b1)
-            handshake_breaks = handshake_breaks + 1;
-        last_req = bc_req;
 
-        case (phase)
-            IDLE: begin
-                if (bc_req === 1'b1) begin
-                    requests = requests + 1;
-                    if (clocks - last_change < fewest_settle) fewest_settle = clocks - last_change;
-                    if (clocks - last_change < SETTLE) settle_breaks = settle_breaks + 1;
-                    asked_set = taps;
-                    waited    = 1;
-                    phase     = COUNTING;
-                end
+        // REQUEST EDGES
+        if (bc_req === 1'b1 && last_req !== 1'b1) begin
+            if (bc_valid === 1'b1) handshake_breaks = handshake_breaks + 1;
+            if (clocks - last_change < fewest_settle) fewest_settle = clocks - last_change;
+            if (clocks - last_change < SETTLE) settle_breaks = settle_breaks + 1;
+            if (queued < QUEUE) begin
+                queue_set[queued]     = taps;
+                queue_tag[queued]     = bc_tag;
+                queue_rise[queued]    = clocks;
+                queue_latency[queued] = (requests == late_request) ? late_latency : latency;
+                queue_number[queued]  = requests;
+                queue_dropped[queued] = 1'b0;
+                queued = queued + 1;
+                live   = 1'b1;
             end
-
-            COUNTING: begin
-                if (taps !== asked_set) window_breaks = window_breaks + 1;
-                if (bc_req !== 1'b1) begin
-                    withdrawn = withdrawn + 1;
-                    phase = IDLE;
-                end else begin
-                    waited = waited + 1;
-                end
+            requests = requests + 1;
+        end else if (bc_req !== 1'b1 && last_req === 1'b1 && live) begin
+            live = 1'b0;
+            if (queue_number[queued - 1] == late_request) begin
+                queue_dropped[queued - 1] = 1'b1;
+            end else begin
+                queued    = queued - 1;
+                withdrawn = withdrawn + 1;
             end
-
-            ANSWERED: begin
-                if (bc_req !== 1'b1) begin
-                    waited = 0;
-                    phase  = RELEASING;
-                end
-            end
-
-            RELEASING: begin
-                waited = waited + 1;
-            end
-        endcase
-
-        if (phase == COUNTING && waited >= latency && answers_left != 0) begin
-            answer();
-            phase = ANSWERED;
         end
-        if (phase == RELEASING && waited >= release_latency) begin
-            bc_valid = 1'b0;
-            bc_count = 16'hdead;
-            phase    = IDLE;
-            // A request already waiting is seen on the next word clock
+        last_req = bc_req;
+        if (live && taps !== queue_set[queued - 1]) window_breaks = window_breaks + 1;
+
+        // ANSWER
+        // An answer to a raised request waits for it to drop; one to a dropped request starts its
+        // release at once.
+        if (bc_valid === 1'b1) begin
+            if (releasing)
+                released = released + 1;
+            else if (bc_req !== 1'b1 || held_dropped) begin
+                releasing = 1'b1;
+                released  = 0;
+            end
+            if (releasing && released >= release_latency) begin
+                bc_valid     = 1'b0;
+                bc_count     = 16'hdead;
+                bc_count_tag = 4'bxxxx;
+                releasing    = 1'b0;
+            end
+        end else if (queued > 0 && answers_left != 0 && clocks - queue_rise[0] + 1 >= queue_latency[0]) begin
+            answer();
         end
     end
 

@@ -37,7 +37,8 @@ module tb_logic_bench;
         .d(d), .pre2_m(pre2_m), .pre2_s(pre2_s), .pre1_m(pre1_m), .pre1_s(pre1_s),
         .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
         .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
-        .cal_valid(cal_valid), .bc_req(), .bc_valid(1'b0), .bc_count(16'h0000)
+        .cal_valid(cal_valid), .bc_req(), .bc_tag(), .bc_valid(1'b0), .bc_count(16'h0000),
+        .bc_count_tag(4'h0)
     );
 
     zq_loop_model model (

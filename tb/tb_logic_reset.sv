@@ -24,7 +24,7 @@
     force top.train.state = value; force top.train.count = value; force top.train.trained_mode = value; \
     force top.train.best_count = value; force top.train.best_preset = value; force top.train.preset = value; \
     force top.train.bc_req = value; force top.train.done = value; force top.train.timeout = value; \
-    force top.train.fail = value; \
+    force top.train.fail = value; force top.train.stray = value; \
     force top.zcal.state = value; force top.zcal.trial_bit = value; force top.zcal.end_compare = value; \
     force top.zcal.count = value; force top.zcal.zpu = value; force top.zcal.zpd = value; \
     force top.zcal.cal_pu = value; force top.zcal.busy = value; force top.zcal.done = value; \
@@ -49,6 +49,7 @@
     release top.train.state; release top.train.count; release top.train.trained_mode; \
     release top.train.best_count; release top.train.best_preset; release top.train.preset; \
     release top.train.bc_req; release top.train.done; release top.train.timeout; release top.train.fail; \
+    release top.train.stray; \
     release top.zcal.state; release top.zcal.trial_bit; release top.zcal.end_compare; \
     release top.zcal.count; release top.zcal.zpu; release top.zcal.zpd; release top.zcal.cal_pu; \
     release top.zcal.busy; release top.zcal.done; release top.zcal.cal_fail; release top.zcal.cal_timeout; \
@@ -60,14 +61,14 @@
     release top.prbs.error_count; \
     release top.gearbox.divider; release top.gearbox.d; release top.gearbox.high_byte;
 
-// One copy of tx_logic with its model and far end, its outputs packed into one vector of 63 bits
+// One copy of tx_logic with its model and far end, its outputs packed into one vector of 67 bits
 module reset_copy (
     input  logic        ck312,
     input  logic        rst_n,
     input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
-    output logic [62:0] outputs,
+    output logic [66:0] outputs,
     output logic        ready,
     output logic        word_clock
 );
@@ -79,6 +80,7 @@ module reset_copy (
     logic [5:0]  zpu, zpd;
     logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
     logic        bc_req, bc_valid;
+    logic [3:0]  bc_tag, bc_count_tag;
     logic [15:0] bc_count;
     logic [20:0] taps;
 
@@ -88,14 +90,16 @@ module reset_copy (
         .d(d), .pre2_m(pre2_m), .pre2_s(pre2_s), .pre1_m(pre1_m), .pre1_s(pre1_s),
         .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
         .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
-        .cal_valid(cal_valid), .bc_req(bc_req), .bc_valid(bc_valid), .bc_count(bc_count)
+        .cal_valid(cal_valid), .bc_req(bc_req), .bc_tag(bc_tag), .bc_valid(bc_valid), .bc_count(bc_count),
+        .bc_count_tag(bc_count_tag)
     );
 
     // Every request answered with one count, 70 word clocks later
     assign taps = {post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m, pre2_s, pre2_m};
 
     bc_far_end far_end (
-        .clk(word_clock), .bc_req(bc_req), .taps(taps), .bc_valid(bc_valid), .bc_count(bc_count)
+        .clk(word_clock), .bc_req(bc_req), .bc_tag(bc_tag), .taps(taps), .bc_valid(bc_valid),
+        .bc_count(bc_count), .bc_count_tag(bc_count_tag)
     );
 
     initial begin
@@ -109,7 +113,7 @@ module reset_copy (
         .cal_out(cal_out), .cal_valid(cal_valid)
     );
 
-    assign outputs = {bc_req, word_clock, reg_rdata, d, post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m,
+    assign outputs = {bc_req, bc_tag, word_clock, reg_rdata, d, post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m,
                       pre2_s, pre2_m, zpu, zpd, oe, cal_en, cal_pu, cal_ck};
     assign ready = dut.ready;
 endmodule
@@ -125,10 +129,10 @@ module tb_logic_reset;
     logic        rst_x;                 // unknown until 10 ps, then low
     logic        rst_forced = 1'b1;     // high while the registers are forced, then low
     logic        release_n = 1'b0;
-    logic [62:0] outputs [0:COPIES-1];
+    logic [66:0] outputs [0:COPIES-1];
     logic        ready [0:COPIES-1];
     logic        word_clocks [0:COPIES-1];
-    logic [62:0] unknown [0:COPIES-1];
+    logic [66:0] unknown [0:COPIES-1];
     bit          watching = 1'b0;
     logic [4:0]  reg_addr = 5'h0A;
     logic [15:0] reg_wdata = 16'h0000;
@@ -166,7 +170,7 @@ module tb_logic_reset;
     always @(ck312) begin
         if (watching)
             for (int c = 0; c < COPIES; c++)
-                for (int b = 0; b < 63; b++)
+                for (int b = 0; b < 67; b++)
                     if (outputs[c][b] !== 1'b0 && outputs[c][b] !== 1'b1) unknown[c][b] = 1'b1;
     end
 
@@ -245,7 +249,7 @@ module tb_logic_reset;
         total = 0;
         for (int c = 0; c < COPIES; c++) begin
             count = 0;
-            for (int b = 0; b < 63; b++) count = count + unknown[c][b];
+            for (int b = 0; b < 67; b++) count = count + unknown[c][b];
             if (ready[c] !== 1'b1) not_ready = not_ready + 1;
             $display("reset_unknowns_%s = %0d", names[c], count);
             total = total + count;

@@ -28,6 +28,7 @@ module tb_logic_run;
     logic [5:0]  zpu, zpd;
     logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
     logic        bc_req, bc_valid;
+    logic [3:0]  bc_tag, bc_count_tag;
     logic [15:0] bc_count;
     logic [20:0] taps;
 
@@ -37,13 +38,15 @@ module tb_logic_run;
         .d(d), .pre2_m(pre2_m), .pre2_s(pre2_s), .pre1_m(pre1_m), .pre1_s(pre1_s),
         .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
         .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
-        .cal_valid(cal_valid), .bc_req(bc_req), .bc_valid(bc_valid), .bc_count(bc_count)
+        .cal_valid(cal_valid), .bc_req(bc_req), .bc_tag(bc_tag), .bc_valid(bc_valid), .bc_count(bc_count),
+        .bc_count_tag(bc_count_tag)
     );
 
     assign taps = {post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m, pre2_s, pre2_m};
 
     bc_far_end far_end (
-        .clk(word_clock), .bc_req(bc_req), .taps(taps), .bc_valid(bc_valid), .bc_count(bc_count)
+        .clk(word_clock), .bc_req(bc_req), .bc_tag(bc_tag), .taps(taps), .bc_valid(bc_valid),
+        .bc_count(bc_count), .bc_count_tag(bc_count_tag)
     );
 
     zq_loop_model model (
@@ -146,6 +149,7 @@ module tb_logic_run;
             $display("train_timeout = %b", reg_rdata[2]);
             $display("train_fail = %b", reg_rdata[3]);
             $display("train_preset = %0d", reg_rdata[6:4]);
+            $display("train_stray = %b", reg_rdata[7]);
             for (int k = 0; k < 8; k++) begin
                 write_reg(5'h12, 16'((k << 4) | 4));
                 read_reg(5'h13);

@@ -40,6 +40,7 @@ module tb_train_bench;
     logic [5:0]  zpu, zpd;
     logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
     logic        bc_req, bc_valid;
+    logic [3:0]  bc_tag, bc_count_tag;
     logic [15:0] bc_count;
     logic [20:0] taps;
 
@@ -49,7 +50,8 @@ module tb_train_bench;
         .d(d), .pre2_m(pre2_m), .pre2_s(pre2_s), .pre1_m(pre1_m), .pre1_s(pre1_s),
         .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
         .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
-        .cal_valid(cal_valid), .bc_req(bc_req), .bc_valid(bc_valid), .bc_count(bc_count)
+        .cal_valid(cal_valid), .bc_req(bc_req), .bc_tag(bc_tag), .bc_valid(bc_valid), .bc_count(bc_count),
+        .bc_count_tag(bc_count_tag)
     );
 
     zq_loop_model model (
@@ -60,7 +62,8 @@ module tb_train_bench;
     assign taps = {post2_s, post2_m, post1_s, post1_m, pre1_s, pre1_m, pre2_s, pre2_m};
 
     bc_far_end far_end (
-        .clk(word_clock), .bc_req(bc_req), .taps(taps), .bc_valid(bc_valid), .bc_count(bc_count)
+        .clk(word_clock), .bc_req(bc_req), .bc_tag(bc_tag), .taps(taps), .bc_valid(bc_valid),
+        .bc_count(bc_count), .bc_count_tag(bc_count_tag)
     );
 
     always #HALF_PERIOD ck312 = ~ck312;
@@ -159,6 +162,9 @@ module tb_train_bench;
         far_end.release_latency = 80;
         far_end.answers_left = -1;
         far_end.answer_count = -1;
+        far_end.late_request = -1;
+        far_end.late_latency = 1200;
+        far_end.other_tag_answer = -1;
         clear_monitors();
         #(HALF_PERIOD / 2) rst_n = 1'b1;
     endtask
@@ -222,8 +228,12 @@ module tb_train_bench;
         if (fd != 0) $fclose(fd);
     endtask
 
-    // Far end loaded with one mode's table of a corner, its counts replaced where the case says
-    integer case_counts [0:7];
+    // CASE TABLE
+    // The presets that a case trains and the far end's count of each, taken from a corner's table
+    // and changed where the case says. The far end looks counts up by code set.
+    logic [20:0] case_sets [0:7];
+    integer      case_counts [0:7];
+    integer      case_n;
 
     // The cases below the corner cases train the mode with more presets in the typical table
     integer train_mode = 0;
@@ -233,15 +243,32 @@ module tb_train_bench;
         repeat (3) @(negedge word_clock);
     endtask
 
-    task load_far_end(input integer corner, input integer mode);
-        far_end.clear_table();
-        for (int k = 0; k < table_n[corner][mode]; k++)
-            far_end.add_entry(table_set[corner][mode][k], case_counts[k]);
+    task take_counts(input integer corner, input integer mode);
+        case_n = table_n[corner][mode];
+        for (int k = 0; k < 8; k++) begin
+            case_sets[k]   = (k < case_n) ? table_set[corner][mode][k] : '0;
+            case_counts[k] = (k < case_n) ? table_count[corner][mode][k] : 0;
+        end
     endtask
 
-    task take_counts(input integer corner, input integer mode);
-        for (int k = 0; k < 8; k++)
-            case_counts[k] = (k < table_n[corner][mode]) ? table_count[corner][mode][k] : 0;
+    task load_far_end;
+        far_end.clear_table();
+        for (int k = 0; k < case_n; k++) far_end.add_entry(case_sets[k], case_counts[k]);
+    endtask
+
+    // The far end also answers the other mode's sets, after the case's own
+    task add_other_mode(input integer corner, input integer mode);
+        for (int k = 0; k < table_n[corner][mode]; k++)
+            far_end.add_entry(table_set[corner][mode][k], table_count[corner][mode][k]);
+    endtask
+
+    // Presets 1 to 7 of the long table for the cases that write their own
+    function automatic logic [20:0] written_set(input integer k);
+        written_set = {1'b1, 5'(8 + k), 1'b1, 4'(k), 1'b0, 4'(k + 1), 1'b0, 4'(k % 3)};
+    endfunction
+
+    task write_preset_count(input integer long_n, input integer short_n);
+        write_reg(A_PRESETS, 16'((short_n << 8) | long_n));
     endtask
 
     // EXPECTED OUTCOME
@@ -259,20 +286,22 @@ module tb_train_bench;
         exp_preset = exp_fail ? 0 : exp_best;
     endtask
 
-    // Checks after a training that ran to its end
+    // Checks after a training that ran to its end. The far end's answers before first_asked belong
+    // to an earlier run; want_stray says whether an answer with another tag met an open request.
     task check_trained(input integer corner, input integer mode, input integer n, input integer fail_count,
-                       input integer first_asked);
+                       input integer first_asked, input bit want_stray);
         bit ok;
         logic [20:0] want, other;
         expected_pick(n, fail_count);
-        want  = table_set[corner][mode][exp_preset];
+        want  = case_sets[exp_preset];
         other = table_set[corner][1 - mode][0];
         check("finished", dut.train_busy === 1'b0,
               $sformatf("still busy after %0d word clocks", train_words));
         read_reg(A_TRAIN_STATUS);
         kept_preset = read_value[6:4];
-        check("status", read_value === 16'({exp_preset[2:0], exp_fail, 1'b0, 1'b1, 1'b0}),
-              $sformatf("TRAIN_STATUS %h, preset %0d done fail %b wanted", read_value, exp_preset, exp_fail));
+        check("status", read_value === 16'({want_stray, exp_preset[2:0], exp_fail, 1'b0, 1'b1, 1'b0}),
+              $sformatf("TRAIN_STATUS %h, preset %0d done fail %b stray %b wanted", read_value, exp_preset,
+                        exp_fail, want_stray));
         check("pins", taps === want, $sformatf("tap pins %h, preset %0d %h", taps, exp_preset, want));
         read_active(mode[0]);
         check("active_set", active_value === want, $sformatf("active set %h, preset %0d %h", active_value,
@@ -280,10 +309,12 @@ module tb_train_bench;
         read_active(!mode[0]);
         check("other_mode", active_value === other, $sformatf("other mode's set %h, its preset 0 %h",
               active_value, other));
-        // Every preset in turn, each answered from the table by its own code set
+        // Every preset in turn, each answered from the table by its own code set and tag
         ok = far_end.asked_n == first_asked + n;
-        for (int k = 0; k < n && ok; k++) ok = far_end.asked[first_asked + k] == k;
-        check("order", ok, $sformatf("%0d requests, presets 0 to %0d wanted in turn", far_end.asked_n - first_asked, n - 1));
+        for (int k = 0; k < n && ok; k++)
+            ok = far_end.asked[first_asked + k] == k && far_end.asked_tag[first_asked + k] === {mode[0], 3'(k)};
+        check("order", ok, $sformatf("%0d answers, presets 0 to %0d of mode %0d wanted in turn with their tags",
+              far_end.asked_n - first_asked, n - 1, mode));
         check("lookups", far_end.misses == 0, $sformatf("%0d code sets not in the table", far_end.misses));
         check("settle", far_end.settle_breaks == 0,
               $sformatf("a request came %0d word clocks after the pins changed", far_end.fewest_settle));
@@ -316,10 +347,10 @@ module tb_train_bench;
             if (mode) write_reg(A_CTRL, 16'h0001);
             repeat (4) @(negedge word_clock);
             take_counts(corner, mode);
-            load_far_end(corner, mode);
+            load_far_end();
             clear_monitors();
             train();
-            check_trained(corner, mode, table_n[corner][mode], table_fail[corner][mode], 0);
+            check_trained(corner, mode, case_n, table_fail[corner][mode], 0, 1'b0);
             $display("%s_preset = %0d", name, kept_preset);
             $display("%s_word_clocks = %0d", name, train_words);
         end
@@ -347,12 +378,12 @@ module tb_train_bench;
                     if (case_counts[k] > 65535) case_counts[k] = 65535;
                 end
             end
-            load_far_end(0, train_mode);
+            load_far_end();
             clear_monitors();
             far_end.latency = latency;
             far_end.release_latency = release_latency;
             train();
-            check_trained(0, train_mode, n, table_fail[0][train_mode], 0);
+            check_trained(0, train_mode, n, table_fail[0][train_mode], 0, 1'b0);
             $display("%s_preset = %0d", name, kept_preset);
             $display("%s_word_clocks = %0d", name, train_words);
         end
@@ -360,13 +391,14 @@ module tb_train_bench;
     endtask
 
     // Checks after training that stopped with preset 0 loaded
-    task check_stopped(input string why, input bit want_timeout, input integer mode);
+    task check_stopped(input string why, input bit want_timeout, input integer mode, input bit want_stray);
         logic [20:0] want;
         want = table_set[0][mode][0];
         check("finished", dut.train_busy === 1'b0, {"still busy: ", why});
         read_reg(A_TRAIN_STATUS);
-        check("status", read_value === 16'({3'd0, 1'b0, want_timeout, 1'b0, 1'b0}),
-              $sformatf("TRAIN_STATUS %h, timeout %b alone wanted", read_value, want_timeout));
+        check("status", read_value === 16'({want_stray, 3'd0, 1'b0, want_timeout, 1'b0, 1'b0}),
+              $sformatf("TRAIN_STATUS %h, timeout %b and stray %b alone wanted", read_value, want_timeout,
+                        want_stray));
         check("pins", taps === want, $sformatf("tap pins %h, preset 0 %h", taps, want));
         read_active(mode[0]);
         check("active_set", active_value === want, $sformatf("active set %h, preset 0 %h", active_value, want));
@@ -385,13 +417,13 @@ module tb_train_bench;
             run_to_ready();
             select_mode();
             take_counts(0, train_mode);
-            load_far_end(0, train_mode);
+            load_far_end();
             clear_monitors();
             far_end.answers_left = answered;
             far_end.latency = latency;
             far_end.release_latency = 0;
             train();
-            check_stopped("no time-out", 1'b1, train_mode);
+            check_stopped("no time-out", 1'b1, train_mode, 1'b0);
             check("requests", far_end.requests == (answered > 0 ? answered : 0) + 1 && far_end.withdrawn == 1,
                   $sformatf("%0d requests, %0d withdrawn", far_end.requests, far_end.withdrawn));
             $display("%s_word_clocks = %0d", name, train_words);
@@ -402,48 +434,42 @@ module tb_train_bench;
     // CASE: TIE AND TABLE REGISTERS
     // Four sets written through the index and data registers, counts 9, 5, 7, 5: preset 1 wins.
     task tie_case;
-        logic [20:0] sets [0:3];
-        logic [20:0] kept [0:3];
         bit ok;
         case_begin("tie");
         reset_dut();
         run_to_ready();
-        sets[0] = table_set[0][0][0];
-        sets[1] = {1'b1, 5'd21, 1'b0, 4'd0, 1'b1, 4'd9, 1'b0, 4'd1};
-        sets[2] = {1'b1, 5'd16, 1'b1, 4'd4, 1'b1, 4'd11, 1'b1, 4'd3};
-        sets[3] = {1'b0, 5'd2, 1'b0, 4'd15, 1'b1, 4'd15, 1'b0, 4'd15};
-        for (int k = 1; k < 4; k++) write_preset(1'b0, k, sets[k]);
+        case_n = 4;
+        case_sets[0] = table_set[0][0][0];
+        case_sets[1] = {1'b1, 5'd21, 1'b0, 4'd0, 1'b1, 4'd9, 1'b0, 4'd1};
+        case_sets[2] = {1'b1, 5'd16, 1'b1, 4'd4, 1'b1, 4'd11, 1'b1, 4'd3};
+        case_sets[3] = {1'b0, 5'd2, 1'b0, 4'd15, 1'b1, 4'd15, 1'b0, 4'd15};
+        for (int k = 1; k < 4; k++) write_preset(1'b0, k, case_sets[k]);
         ok = 1'b1;
         for (int k = 0; k < 4; k++)
             for (int tap = 0; tap < 4; tap++) begin
                 write_reg(A_TABLE_INDEX, 16'((k << 4) | tap));
                 read_reg(A_TABLE_DATA);
-                if (read_value !== field_value(sets[k], tap)) ok = 1'b0;
+                if (read_value !== field_value(case_sets[k], tap)) ok = 1'b0;
             end
         check("table_read_back", ok, "a written preset reads back otherwise");
         // Preset counts are held to 1 to 8
         write_reg(A_PRESETS, 16'h0c00);
         read_reg(A_PRESETS);
         check("presets_clamped", read_value === 16'h0801, $sformatf("PRESETS %h after writing 0c00", read_value));
-        write_reg(A_PRESETS, 16'h0004 | 16'(table_n[0][1] << 8));
+        write_preset_count(4, table_n[0][1]);
         read_reg(A_PRESETS);
         check("presets", read_value === (16'h0004 | 16'(table_n[0][1] << 8)), $sformatf("PRESETS %h", read_value));
         write_reg(A_LONG_FAIL, 16'd1000);
         read_reg(A_LONG_FAIL);
         check("fail_count", read_value === 16'd1000, $sformatf("LONG_FAIL %h", read_value));
-        far_end.clear_table();
         case_counts[0] = 9;
         case_counts[1] = 5;
         case_counts[2] = 7;
         case_counts[3] = 5;
-        for (int k = 0; k < 4; k++) far_end.add_entry(sets[k], case_counts[k]);
-        // check_trained takes the wanted sets from the table
-        for (int k = 0; k < 4; k++) kept[k] = table_set[0][0][k];
-        for (int k = 0; k < 4; k++) table_set[0][0][k] = sets[k];
+        load_far_end();
         clear_monitors();
         train();
-        check_trained(0, 0, 4, 1000, 0);
-        for (int k = 0; k < 4; k++) table_set[0][0][k] = kept[k];
+        check_trained(0, 0, 4, 1000, 0, 1'b0);
         $display("tie_preset = %0d", kept_preset);
         case_end();
     endtask
@@ -467,7 +493,7 @@ module tb_train_bench;
             for (int tap = 0; tap < 4; tap++)
                 write_reg((other ? A_SHORT_PRE2 : A_LONG_PRE2) + 5'(tap), field_value(stale, tap));
             take_counts(0, train_mode);
-            load_far_end(0, train_mode);
+            load_far_end();
             clear_monitors();
             write_reg(A_TRAIN, 16'h0001);
             train_words = 0;
@@ -486,7 +512,7 @@ module tb_train_bench;
             repeat (4) @(negedge word_clock);
             check("one_change", tap_changes == 1 && tap_misaligned == 0,
                   $sformatf("%0d changes of the tap pins, %0d off a word-clock edge", tap_changes, tap_misaligned));
-            check_stopped("mode change", 1'b0, other);
+            check_stopped("mode change", 1'b0, other, 1'b0);
             read_active(train_mode[0]);
             check("trained_mode_preset0", active_value === table_set[0][train_mode][0],
                   $sformatf("trained mode's set %h, its preset 0 %h", active_value, table_set[0][train_mode][0]));
@@ -513,7 +539,7 @@ module tb_train_bench;
             n = table_n[0][train_mode];
             answered = (n > 2) ? 2 : n - 1;
             take_counts(0, train_mode);
-            load_far_end(0, train_mode);
+            load_far_end();
             clear_monitors();
             write_reg(A_TRAIN, 16'h0001);
             train_words = 0;
@@ -524,7 +550,7 @@ module tb_train_bench;
             repeat (10) @(negedge word_clock);
             check("busy", dut.train_busy === 1'b1, "training not running at the new start");
             train();
-            check_trained(0, train_mode, n, table_fail[0][train_mode], answered);
+            check_trained(0, train_mode, n, table_fail[0][train_mode], answered, 1'b0);
         end
         case_end();
     endtask
@@ -537,7 +563,7 @@ module tb_train_bench;
         if (table_ok[0]) begin
             take_counts(0, 0);
             reset_dut();
-            load_far_end(0, 0);
+            load_far_end();
             repeat (20) @(negedge word_clock);
             check("calibrating", cal_en === 1'b1 && dut.ready === 1'b0, "not in calibration");
             write_reg(A_TRAIN, 16'h0001);
@@ -551,7 +577,192 @@ module tb_train_bench;
             check("pins", taps === table_set[0][0][0], $sformatf("tap pins %h", taps));
             clear_monitors();
             train();
-            check_trained(0, 0, table_n[0][0], table_fail[0][0], 0);
+            check_trained(0, 0, case_n, table_fail[0][0], 0, 1'b0);
+        end
+        case_end();
+    endtask
+
+    // CASE: A LATE ANSWER AFTER A TIME-OUT MEETS A NEW RUN
+    // The far end answers preset 1 of the first run 1200 word clocks after its request, past the
+    // time-out, and a new run starts as soon as the first has stopped, so the late answer comes
+    // while the new run's preset 0 request is open. A mode of one preset gets a second one written.
+    task add_second_preset;
+        case_n = 2;
+        case_sets[1] = {1'b1, 5'd21, 1'b0, 4'd0, 1'b1, 4'd9, 1'b0, 4'd1};
+        case_counts[1] = case_counts[0] + 1;
+        write_preset(train_mode[0], 1, case_sets[1]);
+        if (train_mode) write_preset_count(table_n[0][0], 2);
+        else            write_preset_count(2, table_n[0][1]);
+    endtask
+
+    task late_restart_case(input integer corner);
+        string name;
+        integer waited;
+        name = {"late_answer_restart_", corner_names[corner]};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            reset_dut();
+            run_to_ready();
+            select_mode();
+            take_counts(corner, train_mode);
+            if (case_n < 2) add_second_preset();
+            load_far_end();
+            clear_monitors();
+            far_end.late_request = 1;
+            far_end.late_latency = 1200;
+            write_reg(A_TRAIN, 16'h0001);
+            @(negedge word_clock);
+            waited = 0;
+            while (dut.train_busy === 1'b1 && waited < TRAIN_WORDS) begin
+                @(negedge word_clock);
+                waited = waited + 1;
+            end
+            check("first_run_timeout", dut.train_busy === 1'b0 && dut.train_timeout === 1'b1,
+                  "the first run did not end on its time-out");
+            check("late_pending", far_end.answers == 1 && far_end.late_answers == 0,
+                  $sformatf("%0d answers when the first run stopped, 1 wanted", far_end.answers));
+            train();
+            check_trained(corner, train_mode, case_n, table_fail[corner][train_mode], 2, 1'b1);
+            check("late_met_new_run", far_end.late_answers == 1 && far_end.crossed == 1,
+                  $sformatf("%0d late answers, %0d of them during the new run's request", far_end.late_answers,
+                            far_end.crossed));
+            check("no_request_dropped", far_end.withdrawn == 0,
+                  $sformatf("%0d requests dropped before their answer", far_end.withdrawn));
+            $display("%s_preset = %0d", name, kept_preset);
+        end
+        case_end();
+    endtask
+
+    // CASE: MODE CHANGE IN THE MIDDLE OF A COUNT WINDOW
+    // The mode changes 150 word clocks into the window of the first request, and training of the
+    // new mode starts at once. The far end still answers the old mode's request at its latency,
+    // while the new mode's first request is open.
+    task window_mode_case(input integer corner);
+        string name;
+        integer other;
+        name = {"mode_change_in_window_", corner_names[corner]};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            other = 1 - train_mode;
+            reset_dut();
+            run_to_ready();
+            select_mode();
+            take_counts(corner, other);
+            load_far_end();
+            add_other_mode(corner, train_mode);
+            clear_monitors();
+            far_end.late_request = 0;
+            far_end.late_latency = far_end.latency;
+            write_reg(A_TRAIN, 16'h0001);
+            train_words = 0;
+            while (far_end.requests < 1 && train_words < TRAIN_WORDS) begin
+                @(negedge word_clock);
+                train_words = train_words + 1;
+            end
+            repeat (150) @(negedge word_clock);
+            check("in_window", dut.train_busy === 1'b1 && bc_req === 1'b1 && far_end.answers == 0,
+                  "no request open when the mode changed");
+            write_reg(A_CTRL, 16'(other));
+            @(negedge word_clock);
+            check("stopped", dut.train_busy === 1'b0 && bc_req === 1'b0 && dut.train_timeout === 1'b0,
+                  "training did not stop on the mode change");
+            train();
+            check_trained(corner, other, case_n, table_fail[corner][other], 1, 1'b1);
+            check("old_answer_met_new_run", far_end.late_answers == 1 && far_end.crossed == 1,
+                  $sformatf("%0d answers to the old mode, %0d of them during the new mode's request",
+                            far_end.late_answers, far_end.crossed));
+            check("no_request_dropped", far_end.withdrawn == 0,
+                  $sformatf("%0d requests dropped before their answer", far_end.withdrawn));
+            $display("%s_preset = %0d", name, kept_preset);
+        end
+        case_end();
+    endtask
+
+    // CASE: AN ANSWER WITH ANOTHER TAG
+    // The far end answers preset 1 (preset 0 in a mode of one) with the tag of the same preset of
+    // the other mode. Training ignores it and times out with preset 0 loaded.
+    task other_tag_case(input integer corner);
+        string name;
+        integer wrong;
+        bit ok;
+        name = {"other_tag_", corner_names[corner]};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            reset_dut();
+            run_to_ready();
+            select_mode();
+            take_counts(corner, train_mode);
+            load_far_end();
+            clear_monitors();
+            wrong = (case_n > 1) ? 1 : 0;
+            far_end.other_tag_answer = wrong;
+            far_end.other_tag = 4'b1000;
+            train();
+            check_stopped("an answer with another tag was taken", 1'b1, train_mode, 1'b1);
+            check("requests", far_end.requests == wrong + 1 && far_end.answers == wrong + 1 && far_end.withdrawn == 0,
+                  $sformatf("%0d requests, %0d answers, %0d withdrawn", far_end.requests, far_end.answers,
+                            far_end.withdrawn));
+            ok = 1'b1;
+            for (int k = 0; k < 8; k++) begin
+                read_count(k);
+                if (read_value !== 16'(k < wrong ? case_counts[k] : 0)) ok = 1'b0;
+            end
+            check("counts", ok, "a count register holds a count of an answer with another tag");
+            $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // CASE: EIGHT PRESETS WITH COUNTS OF THREE SAMPLING PHASES
+    // Eight long presets written through the table registers, counts up to 3 x 4096 and the
+    // smallest on the last preset.
+    task eight_case;
+        case_begin("eight_presets");
+        reset_dut();
+        run_to_ready();
+        case_n = 8;
+        case_sets[0] = table_set[0][0][0];
+        for (int k = 1; k < 8; k++) begin
+            case_sets[k] = written_set(k);
+            write_preset(1'b0, k, case_sets[k]);
+        end
+        write_preset_count(8, table_n[0][1]);
+        write_reg(A_LONG_FAIL, 16'd12288);
+        case_counts[0] = 12288;
+        case_counts[1] = 12000;
+        case_counts[2] = 9001;
+        case_counts[3] = 12287;
+        case_counts[4] = 6000;
+        case_counts[5] = 8191;
+        case_counts[6] = 12288;
+        case_counts[7] = 5999;
+        load_far_end();
+        clear_monitors();
+        train();
+        check_trained(0, 0, 8, 12288, 0, 1'b0);
+        $display("eight_presets_preset = %0d", kept_preset);
+        $display("eight_presets_word_clocks = %0d", train_words);
+        case_end();
+    endtask
+
+    // CASE: ONE PRESET
+    task one_case;
+        case_begin("one_preset");
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            reset_dut();
+            run_to_ready();
+            take_counts(0, 0);
+            case_n = 1;
+            write_preset_count(1, table_n[0][1]);
+            load_far_end();
+            clear_monitors();
+            train();
+            check_trained(0, 0, 1, table_fail[0][0], 0, 1'b0);
+            $display("one_preset_preset = %0d", kept_preset);
         end
         case_end();
     endtask
@@ -596,6 +807,13 @@ module tb_train_bench;
         mode_case();
         restart_case();
         early_case();
+        for (int k = 0; k < 3; k++) begin
+            late_restart_case(k);
+            window_mode_case(k);
+            other_tag_case(k);
+        end
+        eight_case();
+        one_case();
 
         $display("checks = %0d", checks);
         $display("bench_failures = %0d", failures);

@@ -176,7 +176,13 @@ def test_bench_passes_on_hand_figures(capsys):
     assert picks == {"train_tt_long_preset": 1, "train_slow_long_preset": 2, "train_fast_long_preset": 0,
                      "train_tt_short_preset": 0, "train_slow_short_preset": 1, "train_fast_short_preset": 2}
     assert printed["fail_preset"] == 0 and printed["fail_edge_preset"] == 1 and printed["tie_preset"] == 1
-    assert printed["train_checks"] > 200
+    # The stand-in's long mode holds more presets, so the late answer case trains it and the mode
+    # change case then trains the short mode
+    for corner in logic_bench.CORNERS:
+        assert printed[f"late_answer_restart_{corner}_preset"] == picks[f"train_{corner}_long_preset"]
+        assert printed[f"mode_change_in_window_{corner}_preset"] == picks[f"train_{corner}_short_preset"]
+    assert printed["eight_presets_preset"] == 7 and printed["one_preset_preset"] == 0
+    assert printed["train_checks"] > 400
 
 
 def test_bench_passes_on_the_committed_presets(monkeypatch):
@@ -198,6 +204,79 @@ def test_bench_passes_on_the_committed_presets(monkeypatch):
     assert failures == 0
     for mode in logic_bench.MODES:
         assert printed[f"train_slow_{mode}_preset"] == len(presets[f"{mode}_mode"]["presets"]) - 1
+
+
+def _extra_set(k):
+    codes = {"pre2": [k, False], "pre1": [2, True], "post1": [3 + k, True], "post2": [10, True],
+             "tau2_ui": 0.3 + 0.05 * k, "S": 5.0 + k, "slow_eye_mvppd": 80.0}
+    codes["main"] = 84 - sum(codes[tap][0] for tap in ("pre2", "pre1", "post1", "post2"))
+    return codes
+
+
+# Tables of other lengths with three-phase counts (up to 3 x 4096): long and short preset counts,
+# the long failing count, and each corner's long and short counts
+OTHER_TABLES = {
+    "eight_and_one": (8, 1, 12288, {"tt": ([12288, 9000, 12000, 7001, 12287, 7000, 8000, 12288], [300]),
+                                    "slow": ([5000, 12288, 4999, 6000, 12000, 7000, 8000, 4999], [12288]),
+                                    "fast": ([100, 200, 300, 400, 500, 600, 700, 99], [0])}),
+    "one_and_one": (1, 1, 12288, {"tt": ([12288], [301]), "slow": ([0], [0]), "fast": ([4096], [12288])}),
+}
+
+
+@pytest.mark.parametrize("name", OTHER_TABLES)
+def test_bench_passes_on_tables_of_other_lengths(monkeypatch, name):
+    """Stand-in tables of eight and one presets, or one in each mode, with counts up to 12288."""
+    long_n, short_n, long_fail, corners = OTHER_TABLES[name]
+    presets = json.loads(PRESETS.read_text())
+    extra = [_extra_set(k) for k in range(1, 4)]
+    presets["long_mode"]["presets"] = (presets["long_mode"]["presets"] + extra)[:long_n]
+    presets["short_mode"]["presets"] = presets["short_mode"]["presets"][:short_n]
+    presets["long_mode"]["fail_count"] = long_fail
+    counts = {"generated_by": "hand-made counts for a test", "window_bits": presets["window_bits"],
+              "corners": {corner: {"long": long, "short": short} for corner, (long, short) in corners.items()}}
+    folder = RUNS / f"other_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    presets_file = folder / "presets.json"
+    counts_file = folder / "counts.json"
+    presets_file.write_text(json.dumps(presets))
+    counts_file.write_text(json.dumps(counts))
+    (folder / "tx_presets.svh").write_text(codes_rtl.generate_presets(presets_file))
+    monkeypatch.setattr(logic_run, "INCLUDE_DIRS", [folder])
+    failures, printed = logic_bench.run(folder, hand_files(folder), logic_bench.read_tables(presets_file, counts_file))
+    assert failures == 0
+    if name == "eight_and_one":
+        assert [printed[f"train_{corner}_long_preset"] for corner in logic_bench.CORNERS] == [5, 2, 7]
+        assert [printed[f"late_answer_restart_{corner}_preset"] for corner in logic_bench.CORNERS] == [5, 2, 7]
+        assert [printed[f"mode_change_in_window_{corner}_preset"] for corner in logic_bench.CORNERS] == [0, 0, 0]
+    else:
+        # A mode of one preset gets a written second preset in the late answer case
+        assert [printed[f"late_answer_restart_{corner}_preset"] for corner in logic_bench.CORNERS] == [0, 0, 0]
+
+
+# PICKS OF THE CASES ON A CORNER'S OWN TABLE
+def test_wanted_picks_follow_the_trained_mode():
+    read = tables()
+    # stand-in smallest counts: long at 1, 2, 0 and short at 0, 1, 2 (tt, slow, fast)
+    long_first = logic_bench.wanted_picks(read, 0)
+    assert [long_first[f"late_answer_restart_{corner}_preset"] for corner in logic_bench.CORNERS] == [1, 2, 0]
+    assert [long_first[f"mode_change_in_window_{corner}_preset"] for corner in logic_bench.CORNERS] == [0, 1, 2]
+    short_first = logic_bench.wanted_picks(read, 1)
+    assert [short_first[f"late_answer_restart_{corner}_preset"] for corner in logic_bench.CORNERS] == [0, 1, 2]
+    assert [short_first[f"mode_change_in_window_{corner}_preset"] for corner in logic_bench.CORNERS] == [1, 2, 0]
+    assert long_first["train_slow_long_preset"] == 2 and long_first["train_fast_short_preset"] == 2
+
+
+def test_check_picks_counts_a_wrong_or_missing_pick():
+    read = tables()
+    figures = dict(logic_bench.wanted_picks(read, 0), train_mode=0)
+    assert logic_bench.check_picks(read, figures) == 0
+    assert logic_bench.check_picks(read, dict(figures, late_answer_restart_slow_preset=0)) == 1
+    missing = dict(figures)
+    del missing["mode_change_in_window_fast_preset"]
+    assert logic_bench.check_picks(read, missing) == 1
+    # the other mode's picks under train_mode 1 disagree at every corner
+    assert logic_bench.check_picks(read, dict(figures, train_mode=1)) == 6
+    assert logic_bench.check_picks(read, {k: v for k, v in figures.items() if k != "train_mode"}) == 1
 
 
 def test_bench_counts_a_missing_corner():
@@ -256,5 +335,6 @@ def test_planted_fault_is_caught(monkeypatch, patch):
     assert failures > 0
 
 
-def test_training_fault_patch_is_listed():
+def test_training_fault_patches_are_listed():
     assert (ROOT / "tests/faults/tx_train_largest_count.patch") in PATCHES
+    assert (ROOT / "tests/faults/tx_train_any_tag.patch") in PATCHES

@@ -193,7 +193,7 @@ def preset_codes(mode, index):
 def test_trained_codes_keep_the_smallest_count(mode, counts, preset, stand_in_rtl):
     found = logic_run.trained_codes(HAND["tt"], mode, counts, RUNS / f"train_{mode}_{preset}", presets=PRESETS)
     assert found["preset"] == preset
-    assert (found["train_done"], found["train_timeout"], found["train_fail"]) == (1, 0, 0)
+    assert (found["train_done"], found["train_timeout"], found["train_fail"], found["train_stray"]) == (1, 0, 0, 0)
     assert found["codes"] == preset_codes(mode, preset)
     assert found["counts"] == counts
     assert found["pins"]["oe"] == 1 and found["ready"] == 1
@@ -206,6 +206,14 @@ def test_trained_codes_fall_back_to_preset_0_above_the_failing_count(stand_in_rt
     found = logic_run.trained_codes(HAND["slow"], "long", counts, RUNS / "train_fail", presets=PRESETS)
     assert found["preset"] == 0 and found["train_done"] == 1 and found["train_fail"] == 1
     assert found["codes"] == preset_codes("long", 0)
+
+
+def test_trained_codes_read_back_three_phase_counts(stand_in_rtl):
+    """Counts of three sampling phases reach 3 x 4096; all above the failing count, so preset 0."""
+    counts = [12288, 9001, 12287, 4097, 12000]
+    found = logic_run.trained_codes(HAND["tt"], "long", counts, RUNS / "train_three_phase", presets=PRESETS)
+    assert found["counts"] == counts
+    assert found["preset"] == 0 and found["train_fail"] == 1 and found["train_done"] == 1
 
 
 def test_trained_codes_at_the_failing_count_keep_the_pick(stand_in_rtl):
