@@ -100,12 +100,14 @@ from tx_logic or from the clock source.
    * - reg_addr[4:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
      - in, in, in, out
      - register port on the word clock; reg_rdata shows the addressed register one word clock later
-   * - bc_req
+   * - bc_req, bc_tag[3:0]
      - out
-     - back-channel request for the count of the set now on the line, held until bc_valid
-   * - bc_valid, bc_count[15:0]
+     - back-channel request for the count of the set now on the line, held until its answer, and
+       its tag {mode, preset}
+   * - bc_valid, bc_count[15:0], bc_count_tag[3:0]
      - in
-     - the far end's answer on the word clock, held until it has seen bc_req low
+     - the far end's answer on the word clock, held until it has seen bc_req low, with the tag of
+       the request it answers. An answer whose tag is not the open request's is ignored
    * - check_word[15:0]
      - in
      - a received word for the PRBS checker, at any bit offset
@@ -173,7 +175,7 @@ bit 7 (1 for a negative tap).
      - TRAIN_STATUS
      - ro
      - [0] train_busy, [1] train_done, [2] train_timeout, [3] train_fail, [6:4] the preset on trial
-       while busy, then the preset loaded
+       while busy, then the preset loaded, [7] an answer with another tag was ignored in this run
      - 0
    * - 0xF
      - PRESETS
@@ -193,7 +195,8 @@ bit 7 (1 for a negative tap).
    * - 0x13
      - TABLE_DATA
      - rw, counts ro
-     - the indexed preset's tap field in the tap register format, or its last count
+     - the indexed preset's tap field in the tap register format, or its last count (16 bits, up to
+       12288 for three sampling phases)
      - preset table, counts 0
 
 A write of CTRL.mode or of a tap register of the live set reaches the tap

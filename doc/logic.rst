@@ -231,13 +231,18 @@ active low, and its release must be synchronous to ck312.
      - in
      - 1, 1
      - comparator decision (high: selected replica node above its reference) and its valid
-   * - bc_req, bc_valid, bc_count
-     - out, in, in
-     - 1, 1, 16
-     - back channel on the word clock: count request; the far end's answer and its count
+   * - bc_req, bc_tag
+     - out, out
+     - 1, 4
+     - back-channel count request on the word clock, and its tag {mode, preset}
+   * - bc_valid, bc_count, bc_count_tag
+     - in, in, in
+     - 1, 16, 4
+     - the far end's answer, its count (up to 12288 with three sampling phases) and the tag of the
+       request that it answers
 
 ``yosys`` (``read_verilog -sv -I rtl``, ``synth -flatten -top tx_logic``)
-gives 778 flip-flops, two of them (the cal_ck gate's) on the falling ck312
+gives 795 flip-flops, two of them (the cal_ck gate's) on the falling ck312
 edge, and no latch. The preset tables hold 336 of them, the counts 128,
 tx_prbs 54 and tx_gearbox 17.
 
@@ -469,7 +474,8 @@ short presets) so that they do not follow the model's table.
      - TRAIN_STATUS
      - ro
      - [0] train_busy, [1] train_done, [2] train_timeout, [3] train_fail, [6:4] preset on trial
-       while busy, then the preset loaded (0 after a time-out, a failure or a mode change)
+       while busy, then the preset loaded (0 after a time-out, a failure or a mode change), [7]
+       stray: an answer with another tag met an open request in this run
      - 0
    * - 0xF
      - PRESETS
@@ -490,7 +496,8 @@ short presets) so that they do not follow the model's table.
    * - 0x13
      - TABLE_DATA
      - rw, counts ro
-     - the indexed tap field in the tap register format, or the indexed preset's last count
+     - the indexed tap field in the tap register format, or the indexed preset's last count (16
+       bits, up to 12288 with three sampling phases)
      - tables from the preset file, counts 0
 
 A training run goes as follows. Every step is on the word clock.
@@ -501,11 +508,11 @@ A training run goes as follows. Every step is on the word clock.
    take it on the next word clock.
 #. 64 word clocks pass for the line to settle.
 #. bc_req is raised once bc_valid is low, so that the previous answer can
-   never be taken for this preset.
-#. On the first word clock with bc_valid high, bc_count is stored as the
-   preset's count and bc_req drops. A smaller count than the best so far
-   (the first preset's count in any case) becomes the best, so a tie keeps the
-   lower index.
+   never be taken for this preset. bc_tag carries {mode, preset}.
+#. On the first word clock with bc_valid high and bc_count_tag equal to
+   bc_tag, bc_count is stored as the preset's count and bc_req drops. A
+   smaller count than the best so far (the first preset's count in any case)
+   becomes the best, so a tie keeps the lower index.
 #. The next preset follows from step 2 until the mode's preset count is
    reached.
 #. The best preset is loaded, train_done is set and the preset number is
@@ -524,6 +531,36 @@ in the new mode earlier. The status bits then show neither train_done nor
 train_timeout. A new start during training begins again from preset 0. A
 start written before ready is dropped: no request follows, TRAIN_STATUS stays
 0, and software must write the start again once STATUS.ready is set.
+
+Tag check
+^^^^^^^^^
+
+The back channel has its own latency, so an answer can reach the
+transmitter after the request it answers has been dropped, on a time-out, a
+mode change or a new start. Each request therefore carries a 4-bit tag,
+bc_tag = {mode, preset}, which the far end returns on bc_count_tag with its
+count. tx_train compares the two while a request is open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bc_valid and tag while bc_req is high
+     - Action
+   * - high, bc_count_tag equal to bc_tag
+     - count stored, bc_req drops, next preset
+   * - high, another tag
+     - ignored: no count is stored and no step is taken, the wait runs on to its own
+       time-out, TRAIN_STATUS[7] is set
+   * - low
+     - the wait goes on
+
+A late answer to an earlier preset of the run, or to the other mode after a
+mode change, is thus never booked to the request now open. The tag does not
+tell two runs of one mode apart. A late answer to preset k of an earlier run
+carries the tag of preset k of a new run, and it is taken if it comes while
+that request is open. With the 1024-clock wait and about 70 word clocks from
+a start to the first request, this needs an answer to preset 0 more than
+about 1100 word clocks after its request, with the new run started at once.
 
 Loop model and benches
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -561,19 +598,39 @@ falls with cal_ck. A switch keeps cal_valid low.
        (reset_unknowns)
 
 ``tb/bc_far_end.sv`` answers on the word clock and in the level style. It
-sees a request, and after its latency (300 word clocks unless a case sets
-another, the 256 of the 4096-bit window and the back channel's own delay) it
-raises bc_valid with the count that its table gives the code set on the tap
-pins. The count is looked up by the code set and never by the preset number,
-so a preset that the logic loads wrongly, or a table in tx_regs that differs
-from the preset file, finds no entry and is counted as a miss. bc_valid stays
+sees a request rise, and after its latency (300 word clocks unless a case
+sets another, the 256 of the 4096-bit window and the back channel's own
+delay) it raises bc_valid with the count that its table gives the code set on
+the tap pins, and returns the request's tag on bc_count_tag. The count is
+looked up by the code set and never by the preset number, so a preset that
+the logic loads wrongly, or a table in tx_regs that differs from the preset
+file, finds no entry and is counted as a miss. bc_valid stays
 high until bc_req has been seen low for the release latency (80 word clocks
 unless a case sets another). That is longer than the 64 word clocks of
 settling, so every normal run also shows that no answer is taken twice.
-Outside an answer bc_count holds 0xdead. The far end also counts a request
-raised less than 64 word clocks after the pins changed, pins that change
-between a request and its answer, and a request raised while bc_valid was
-still high.
+Outside an answer bc_count holds 0xdead and bc_count_tag is unknown. The far
+end also counts a request raised less than 64 word clocks after the pins
+changed, pins that change between a request and its answer, a request raised
+while bc_valid was still high, and a request dropped before its answer.
+
+A case can also set the far end to answer out of step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Behaviour
+   * - late_request, late_latency
+     - the request of that number is answered late_latency word clocks after it rose, even after it
+       was dropped, and that answer is held for the release latency whatever bc_req does. A request
+       that rises meanwhile is counted from its own rise and answered once bc_valid has been low
+       for a word clock. Answers to dropped requests, and those among them given while a newer
+       request was raised, are counted
+   * - other_tag_answer, other_tag
+     - the answer of that number returns its tag XOR other_tag (1000, the same preset of the other
+       mode)
+   * - answers_left, answer_count
+     - the far end falls silent after that many answers; every answer carries one fixed count
 
 ``logic_run.trained_codes(params, mode, counts, folder, presets=None)`` runs
 tx_logic to ready against a corner's calibration figures, as slice_codes
@@ -593,8 +650,9 @@ codes found at each corner (zpd_code_slow and so on), the word clocks
 calibration took and the preset that training kept in each case
 (train_slow_long_preset and so on). The Verilog checks itself; Python counts
 FAIL lines, cases that did not close and a bench that did not finish, each as
-a failure, and compares each corner's pick with the rule computed from the
-same table. It exits non-zero when a transistor run failed or the count
+a failure, and compares the pick of every case on a corner's own table with
+the rule computed from the same table (a late answer case that had to write a
+second preset is left out). It exits non-zero when a transistor run failed or the count
 tables could not be read.
 
 The training bench reads ``model/presets.json`` and
@@ -635,8 +693,9 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
 The cases after the corner cases train the mode that holds more presets in
 the typical table (the short mode with the committed presets, which hold two
 long presets and three short ones), so that a stale answer, a restart and a
-mode change meet more than one preset wherever the table allows it. The tie
-case writes its own presets.
+mode change meet more than one preset wherever the table allows it. The
+cases of the tag check run around each corner's table, and the tie, eight
+and one preset cases write their own presets.
 
 .. list-table:: Cases of tb_train_bench (the far end at 300 and 80 word clocks unless stated)
    :header-rows: 1
@@ -649,8 +708,8 @@ case writes its own presets.
      - the corner's committed counts of the mode
      - the smallest count's preset (lower index on a tie) kept, or preset 0 with train_fail when
        that count is above the failing count; TRAIN_STATUS; pins and active set hold the kept
-       preset; the other mode's set untouched; presets 0 to n-1 asked in turn, each found in the
-       table, settled 64 word clocks, pins still during the window, no request while bc_valid
+       preset; the other mode's set untouched; presets 0 to n-1 asked in turn with their tags, each
+       found in the table, settled 64 word clocks, pins still during the window, no request while bc_valid
        is high; bc_req low at the end; oe high and no calibration throughout; tap changes at
        word-clock edges; the eight count registers
    * - late
@@ -688,35 +747,96 @@ case writes its own presets.
      - a start written during calibration
      - no request and TRAIN_STATUS 0 at ready and 600 word clocks on, preset 0 on the pins; a
        start after ready then trains as a corner case
+   * - late_answer_restart_tt, _slow, _fast
+     - the corner's counts; preset 1 answered 1200 word clocks after its request, past the
+       time-out, and a new run started as soon as the first stops (a mode of one preset gets a
+       second one written, one count above preset 0)
+     - the first run times out with one answer; the late answer comes while the new run's preset 0
+       request is open and is ignored (TRAIN_STATUS[7] set, no request dropped); then as a corner
+       case, the new run's counts in the count registers
+   * - mode_change_in_window_tt, _slow, _fast
+     - the corner's counts of both modes; CTRL.mode changed 150 word clocks into the first
+       request's window, the old request still answered at 300 word clocks, the new mode trained
+       at once
+     - training stops with no flag; the old mode's answer comes during the new mode's first request
+       and is ignored (TRAIN_STATUS[7] set); then as a corner case in the new mode
+   * - other_tag_tt, _slow, _fast
+     - the corner's counts; preset 1 (preset 0 in a mode of one) answered with the tag of the same
+       preset of the other mode
+     - train_timeout and TRAIN_STATUS[7], preset 0 loaded, only the counts of properly tagged
+       answers stored, no request dropped
+   * - eight_presets
+     - eight long presets written through the table registers, LONG_FAIL 12288, counts 12288,
+       12000, 9001, 12287, 6000, 8191, 12288 and 5999
+     - as a corner case, preset 7 kept
+   * - one_preset
+     - PRESETS holding one long preset, the typical long count
+     - as a corner case, preset 0 kept after one request
 
-The logic bench of the clean-clone run of ``.ci/run``, with the committed
-``model/presets.json`` and ``model/train_counts.json`` and the transistor
-calibration figures of zq_sweep at tt, slow and fast, gave failures 0, checks
-235 and train_checks 250. Training kept preset 0 in both modes at every
-corner, because preset 0 has the smallest count everywhere in that table (at
-fast the two long presets tie at 1 and the lower index is kept), and the tie
-case kept preset 1. The bench printed cpu_s 275.7, most of it in the three
-zq_sweep runs. An earlier run on the first tables (one long preset and four
-short ones) gave the same failures and checks.
+We ran the benches of ``logic_bench.run`` with the tag check on the
+committed ``model/presets.json`` and ``model/train_counts.json`` (two long
+presets, three short ones) and the transistor calibration figures of
+``zq_sweep.measure`` at tt, slow and fast, taken one corner after the other
+(139.8 CPU-s), and on copies of the RTL with each planted logic fault. This
+is what the command bench does, except that it takes the three figures side
+by side. The run through ``signoff`` itself was not repeated.
 
-``tests/faults/logic_pullup_polarity.patch`` is a planted logic fault: the
-pull-up search takes cal_out with the pull-down polarity. The logic bench
-counts failures on it. ``tests/faults/tx_train_largest_count.patch`` is the
-other: tx_train keeps the largest count in place of the smallest. With the
-stand-in tables it fails every case that ends in a pick (the six corner
-cases, late, stale, fail_edge, tie, restart and before_ready), 36 checks in
-all. With the committed presets and count table it fails the corner cases
-of the tt and slow long tables and of every short table, late, stale,
-fail_edge, tie and restart, 36 failures in all in the fault check of the
-clean-clone run (the fast long table ties, so its pick does not change). Both are [[fault]] entries with fails = "spec:logic_bench". ``tests/test_logic_run.py`` checks the parsing of the
+.. list-table:: Logic bench with the committed tables and zq_sweep figures
+   :header-rows: 1
+
+   * - RTL
+     - failures
+     - checks, train_checks
+     - Picks
+   * - as committed
+     - 0
+     - 235, 420
+     - preset 0 in both modes at every corner and in every case on a corner's table (preset 0
+       has the smallest count everywhere, and the fast long presets tie at 1); tie 1,
+       eight_presets 7; reset_unknowns 0
+   * - tx_train_any_tag.patch
+     - 34
+     - 235, 420
+     - 32 failed checks in the nine cases of the tag check, and the mode change picks at tt
+       and slow differ from the rule
+   * - tx_train_largest_count.patch
+     - 59
+     - 235, 420
+     - the picks follow the largest count (tie and eight_presets keep preset 0), in the corner
+       cases, the timing cases and the cases of the tag check
+   * - logic_pullup_polarity.patch
+     - 47
+     - 235, 420
+     - the corner, beyond, one-sided and inside calibration cases, and the mode change of the main
+       bench
+
+The training bench alone also passes on the stand-in tables, with 420
+checks. At fast the old mode's count and the new mode's preset 0 count are
+equal (1), so with the tag fault the counts and the pick of
+mode_change_in_window_fast come out right. The case still fails on the
+order of the answers and on the request that was dropped.
+
+Three planted logic faults are [[fault]] entries with fails =
+"spec:logic_bench". ``tests/faults/logic_pullup_polarity.patch`` makes the
+pull-up search take cal_out with the pull-down polarity.
+``tests/faults/tx_train_largest_count.patch`` makes tx_train keep the largest
+count in place of the smallest. ``tests/faults/tx_train_any_tag.patch``
+leaves the tag compare out of answer, so tx_train takes any answer whatever
+its tag. The largest count patch now applies with fuzz 1, 3 lines down,
+because the line after its hunk moved.
+
+``tests/test_logic_run.py`` checks the parsing of the
 run's output (garbled, unknown or missing lines raise), the parameter checks
 and the codes against a search computed in Python, and runs trained_codes on hand-made count
 lists over the stand-in presets (the smallest count in several orders, a tie, every count
-above and one equal to the failing count, bad counts, presets that tx_regs does not hold).
+above and one equal to the failing count, counts up to 12288, bad counts, presets that tx_regs
+does not hold).
 ``tests/test_logic_bench.py`` checks the reading of the count tables (a missing corner or
 mode, a list of the wrong length, a count that is not a 16-bit integer, garbled JSON and
-missing files raise), the rule of the pick in both orders, the bench on the hand-written
-figures and stand-in tables, and each planted logic fault on a copy.
+missing files raise), the rule of the pick in both orders, the picks wanted of the cases of
+the tag check for either trained mode, the bench on the hand-written figures and stand-in
+tables, the bench on tables of eight and one presets and of one in each mode with counts up to
+12288, and each planted logic fault on a copy.
 ``tests/test_logic_codes.py`` also rejects malformed preset files. ``tests/test_logic_synth.py``
 synthesises tx_logic in yosys and fails on a latch, an error, an undriven
 signal or a missing yosys.
@@ -814,11 +934,11 @@ of the sign-off tools), which is the bare clock edge until the tree is built.
      - Clock
      - Delay (ns)
      - Reason
-   * - word, reg_addr, reg_wdata, reg_we, check_word
+   * - word, reg_addr, reg_wdata, reg_we, check_word, bc_valid, bc_count, bc_count_tag
      - word_clock
      - 1.0 max, 0.2 min
      - the core's registers on the word_clock output, their clock to output and wiring
-   * - reg_rdata
+   * - reg_rdata, bc_req, bc_tag
      - word_clock
      - 2.0 max, 0.0 min
      - sampled by the core on the next word clock
@@ -867,7 +987,7 @@ without the 5 % derates make the bench exit non-zero with no figure printed.
 ``tests/test_flow_bench.py`` checks the parser on report excerpts typed in
 ``tests/cases/flow/``.
 
-.. list-table:: ``signoff sim signoff/orcfirdriver.toml flow`` (bench run at tt; the flow times slow and fast)
+.. list-table:: Flow bench figures (``make flow``, read by ``benches/flow_bench.py --read``; the flow times slow and fast)
    :header-rows: 1
 
    * - Figure
@@ -877,30 +997,63 @@ without the 5 % derates make the bench exit non-zero with no figure printed.
      - 0
      - 0 at most
    * - setup_slack_slow_ns
-     - 0.11
+     - 0.08
      - 0 at least
    * - hold_slack_slow_ns
-     - 0.31
+     - 0.32
      - 0 at least
    * - setup_slack_fast_ns
-     - 0.84
+     - 0.71
      - 0 at least
    * - hold_slack_fast_ns
-     - 0.10
+     - 0.11
      - 0 at least
 
-These are the figures of the logic with tx_train and the preset tables of the
-first ``model/presets.json`` (794 flip-flops, 775 of them on the word
-clock). With the committed tables the flow of the clean-clone run gave 0
-violations and slacks of 0.16 and 0.30 ns (setup and hold at slow) and 0.75
-and 0.09 ns (fast), and took 29.5 minutes of wall time beside the lanes. The worst setup path at slow runs from the divider to ``calck.armed``
-through the divider's own buffer, and at fast from cal_out to tx_zcal's zpu.
-The word clock reaches its registers about 2 ns after ck312 at slow through a
-tree of 171 buffers, so the line word is registered on the word clock ahead of
-the gearbox (design notes). The worst hold paths are the register read data to
-reg_rdata. The placed design holds 95,646 um2 of cells at 36 % of the core.
+These are the figures of ``make flow`` on the logic with the tag check and
+the committed preset tables (795 flip-flops, 776 of them on the word clock),
+read by ``python3 -m benches.flow_bench --read build/flow``. The run took 653
+s of wall time and 1183 CPU-s with two threads at the lowest priority, 467 s
+of it in detailed routing and 66 s in global routing with its repair. That
+is over the few minutes CI can spend on it. Earlier runs took 981 s for the
+logic before training (622 s in detailed routing) and 1022 s (1855 CPU-s)
+for the logic with training, beside other work, so the times compare only
+roughly. The placed design holds 95,813 um2 of cells at 36 % of the core.
 
-The run took 1022 s of wall time and 1855 CPU-s with two threads, 747 s of
-the wall time in detailed routing and 98 s in global routing with its repair.
-That is over the few minutes CI can spend on it. The logic before training
-took 18 minutes in the same flow (981 s, 622 s in detailed routing).
+.. list-table:: Worst paths of that run
+   :header-rows: 1
+
+   * - Check
+     - Path
+     - Slack (ns)
+   * - setup, slow
+     - cal_out to ``zcal.zpu[1]``
+     - 0.08
+   * - setup, slow, next groups
+     - divider to ``calck.armed``; rst_n to the gearbox's byte registers
+     - 0.18, 0.35
+   * - setup, fast
+     - cal_out to ``zcal.zpu[1]``
+     - 0.71
+   * - hold, slow
+     - ``regs.rdata`` to reg_rdata
+     - 0.32
+   * - hold, fast
+     - ``regs.rdata`` to reg_rdata
+     - 0.11
+   * - back channel, slow
+     - back-channel inputs to ``train.best_count`` (setup, hold); tx_train's registers to bc_tag
+       (setup, hold)
+     - 0.66, 0.52; 3.63, 0.35
+
+The setup slack at slow is held by the comparator's input delay. cal_ck
+leaves its port 0.72 ns after ck312 (the gate in ``tx_calck`` and the port
+buffer), the comparator takes its 2.0 ns, and tx_zcal's decision logic (14
+cells of drive 1 and 2, with one rebuffer) takes 1.96 ns more, so cal_out's
+last effect reaches ``zcal.zpu`` at 7.92 ns. The word clock that samples it
+reaches its registers 1.61 ns after ck312 through the divider, its buffer and
+a tree of 175 buffers, which gives 8.00 ns after the 0.10 ns of uncertainty
+and the 0.18 ns of setup. The tag compare is not on that path. The back
+channel paths were timed on the final database with the flow's SDC and
+parasitics in an OpenROAD session of their own. An earlier run of the logic
+with training (first preset tables) gave 0.11 ns at slow with its worst path
+from the divider to ``calck.armed``, and the clean-clone run 0.16 ns.
