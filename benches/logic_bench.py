@@ -28,7 +28,7 @@ TRAIN_CASES = (["train_setup"] + [f"train_{corner}_{mode}" for corner in CORNERS
                   "mode_change", "restart", "before_ready"]
                + [f"{name}_{corner}" for corner in CORNERS
                   for name in ("late_answer_restart", "mode_change_in_window", "other_tag")]
-               + ["eight_presets", "one_preset"])
+               + ["valid_stuck", "eight_presets", "one_preset"])
 RESET_STARTS = ("x", "ones", "zeros", "alternate")
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.M)

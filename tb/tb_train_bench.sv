@@ -634,6 +634,32 @@ module tb_train_bench;
         case_end();
     endtask
 
+    // CASE: bc_valid HELD HIGH AFTER THE FIRST ANSWER
+    // The wait for bc_valid to fall before the next request shares that request's time-out, so
+    // training must end with train_timeout and preset 0 and never raise a second request.
+    task valid_stuck_case;
+        case_begin("valid_stuck");
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            reset_dut();
+            run_to_ready();
+            select_mode();
+            take_counts(0, train_mode);
+            if (case_n < 2) add_second_preset();
+            load_far_end();
+            clear_monitors();
+            far_end.latency = 300;
+            far_end.release_latency = 1 << 30;
+            train();
+            check_stopped("no time-out", 1'b1, train_mode, 1'b0);
+            check("one_request", far_end.requests == 1 && far_end.handshake_breaks == 0,
+                  $sformatf("%0d requests, %0d raised while bc_valid was high", far_end.requests,
+                            far_end.handshake_breaks));
+            $display("valid_stuck_word_clocks = %0d", train_words);
+        end
+        case_end();
+    endtask
+
     // CASE: MODE CHANGE IN THE MIDDLE OF A COUNT WINDOW
     // The mode changes 150 word clocks into the window of the first request, and training of the
     // new mode starts at once. The far end still answers the old mode's request at its latency,
@@ -812,6 +838,7 @@ module tb_train_bench;
             window_mode_case(k);
             other_tag_case(k);
         end
+        valid_stuck_case();
         eight_case();
         one_case();
 
