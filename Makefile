@@ -63,20 +63,22 @@ codes: build
 rtl_codes:
 	$(PYTHON) -m model.codes_rtl
 
-# Training presets of both modes, admitted on the model's window eye at tt, slow and fast with the
-# drawn blocks as extracted
+# Training presets of both modes from the four preset families (a tt tau2 sweep each), admitted on
+# the model's window eye at tt, slow and fast with the drawn blocks as extracted, and the three-phase
+# count model. PRESETS_ARGS=--reuse reads back the pad edges of the last run in build/presets.
 presets: build
 	signoff extract $(CONFIG) $(DRAWN)
-	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted
+	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted $(PRESETS_ARGS)
 	@tail -1 build/presets.cpu | awk '{ printf "make presets: %.0f CPU-s\n", $$1 + $$2 }'
 	$(MAKE) rtl_codes
 
 # Back-channel count table from the model bench at every corner. The model runs fail while the
 # committed table has another number of presets, so signoff's verdict is ignored here. Each run
-# writes its counts before it reads the table, and make_counts fails if a corner left none.
+# writes its counts and preset figures before it reads the table, and make_counts fails if a corner
+# left none. The two modes' tap runs go one after the other (five at a time).
 COUNTS_OUT := build/counts
 counts: build
-	-/usr/bin/time -f "%U %S" -o build/counts.cpu signoff sim $(CONFIG) model --corner tt,slow,fast -j 1 --out $(COUNTS_OUT)
+	-MODEL_MODE_JOBS=1 /usr/bin/time -f "%U %S" -o build/counts.cpu signoff sim $(CONFIG) model --corner tt,slow,fast -j 1 --out $(COUNTS_OUT)
 	$(PYTHON) -m benches.make_counts $(COUNTS_OUT)
 	@tail -1 build/counts.cpu | awk '{ printf "make counts: %.0f CPU-s\n", $$1 + $$2 }'
 

@@ -79,6 +79,15 @@ def model_codes(folder, codes, trim):
     return responses, {name: fir.choose_codes(edges.pulses(far), UI) for name, (_, far) in responses.items()}
 
 
+def mode_jobs():
+    """Modes whose five tap runs go at once: both (ten runs) unless MODEL_MODE_JOBS says 1, which make
+    counts sets to keep its model runs to five cores."""
+    value = os.environ.get("MODEL_MODE_JOBS", str(len(MODES)))
+    if value not in ("1", "2"):
+        raise SystemExit(f"MODEL_MODE_JOBS is {value!r}, not 1 or 2")
+    return int(value)
+
+
 def usable_responses(folder, codes, trim):
     """far_end_pulses of each mode, both simulated at once: ({mode: (pad, far)} of the modes whose
     edges the model takes, {mode: error} of those it refuses). A simulation that fails still raises."""
@@ -90,7 +99,7 @@ def usable_responses(folder, codes, trim):
         except ValueError as error:
             return None, error
 
-    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+    with ThreadPoolExecutor(max_workers=mode_jobs()) as pool:
         found = dict(zip(MODES, pool.map(simulated, MODES)))
     return ({name: response for name, (response, _) in found.items() if response is not None},
             {name: error for name, (_, error) in found.items() if error is not None})
@@ -152,8 +161,10 @@ def model_bench():
     for name, chosen in solved.items():
         results += [(f"{name}_corner_sum_abs", chosen["S"]), (f"{name}_corner_tau2_ui", chosen["tau2_ui"])]
 
-    # PRESET COUNTS
-    # Every preset reuses the edges simulated with preset 0, each with its own weights.
+    # PRESETS
+    # Every preset's eye, edge spread, timing margin, S and three-phase count, the pick and its
+    # stretch figures. Every preset reuses the edges simulated with preset 0, each with its own
+    # weights, on the driver's T/2 taps.
     from model import counts
     if not refused:
         results += counts.corner_figures({name: far for name, (_, far) in responses.items()}, codes, vdd,

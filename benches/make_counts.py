@@ -6,14 +6,16 @@ from pathlib import Path
 from model import counts
 
 GENERATED_BY = ("make counts (benches/make_counts.py): model bench at tt, slow and fast (signoff sim "
-                "signoff/orcfirdriver.toml model --corner tt,slow,fast), the expected count of every preset "
-                "over the 4096-bit PRBS15 window with both aggressors at the bench phase")
+                "signoff/orcfirdriver.toml model --corner tt,slow,fast), the expected three-phase count of every "
+                "preset (best instant and 0.1 UI either side) over the 4096-bit PRBS15 window with both aggressors "
+                "at the bench phase")
 FIGURE = re.compile(r"^(long|short)_preset(\d+)_count = (\S+)$", re.M)
 
 
-def corner_counts(folder):
+def corner_counts(folder, figures=None):
     """{corner: {mode: [count, ...]}} from the counts.json that each model run wrote in its folder,
-    checked against the counts the run printed where it printed any."""
+    checked against the counts the run printed where it printed any. figures, a dict, gets the
+    preset figures that each run wrote beside its counts, by corner."""
     found = {}
     for path in sorted(Path(folder).rglob("counts.json")):
         try:
@@ -32,6 +34,8 @@ def corner_counts(folder):
         if printed and printed != values:
             raise ValueError(f"the counts printed at {corner} differ from {path}")
         found[corner] = values
+        if figures is not None:
+            figures[corner] = entry.get("figures", {})
     missing = [corner for corner in counts.CORNERS if corner not in found]
     if missing:
         raise ValueError(f"no model run in {folder} holds counts at {', '.join(missing)}")
@@ -56,7 +60,8 @@ def table_text(found):
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m benches.make_counts SIGNOFF_OUT_FOLDER")
-    found = corner_counts(argv[1])
+    figures = {}
+    found = corner_counts(argv[1], figures)
     stored = counts.read_presets()
     for corner, values in found.items():
         for mode in counts.MODES:
@@ -67,7 +72,30 @@ def main(argv):
     for corner in counts.CORNERS:
         print(f"{corner}: " + ", ".join(f"{mode} {found[corner][mode]} pick {counts.pick(found[corner][mode])}"
                                         for mode in counts.MODES))
+    for line in figure_lines(figures, stored):
+        print(line)
     print(f"wrote {counts.TABLE_FILE}")
+
+
+FIGURE_COLUMNS = (("cursor_less_isi_mvppd", "eye no xtalk", "{:.1f}"), ("eye_mvppd", "eye xtalk", "{:.1f}"),
+                  ("edge_spread_ui", "spread", "{:.3f}"), ("timing_margin_ui", "margin", "{:.3f}"),
+                  ("sum_abs", "S", "{:.3f}"), ("count", "count", "{:.0f}"))
+
+
+def figure_lines(figures, stored):
+    """Each preset's figures at each corner from the model runs, as text lines."""
+    lines = []
+    for corner in counts.CORNERS:
+        found = figures.get(corner, {})
+        for mode in counts.MODES:
+            lines.append(f"{corner} {mode}: " + ", ".join(label for _, label, _ in FIGURE_COLUMNS)
+                         + f"; pick {found.get(f'{mode}_train_preset', '?')}")
+            for index, code in enumerate(stored[f"{mode}_mode"]["presets"]):
+                values = [found.get(f"{mode}_preset{index}_{key}") for key, _, _ in FIGURE_COLUMNS]
+                text = ", ".join("-" if value is None else form.format(value)
+                                 for value, (_, _, form) in zip(values, FIGURE_COLUMNS))
+                lines.append(f"  {index} (family {code['family']}): {text}")
+    return lines
 
 
 if __name__ == "__main__":

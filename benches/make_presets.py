@@ -5,33 +5,48 @@ import sys
 import numpy as np
 
 from benches import lane_bench, make_codes, slice_setup, spice
-from model import counts, edges, fir, presets
+from model import compare, counts, edges, fir, presets
 
 FOLDER = spice.ROOT / "build" / "presets"
-GENERATED_BY = ("make presets (benches/make_presets.py): tt tau2 sweep on transistor tap edges with the drawn "
-                "blocks as extracted and the stored set of each mode applied, presets admitted on the model's 4096-bit "
-                "PRBS15 window eye with both aggressors at the bench phase at tt, slow and fast")
+GENERATED_BY = ("make presets (benches/make_presets.py): a tt tau2 sweep of each of the four preset families on "
+                "transistor tap edges with the drawn blocks as extracted and the stored set of each mode applied, "
+                "presets admitted on the model's 4096-bit PRBS15 window eye with both aggressors at the bench phase "
+                "(long: eye at slow, width at tt, slow and fast; short: both at all three), three-phase counts")
 
 
 # CORNER RESPONSES
 
-def corner_context(corner, stored):
+def corner_context(corner, stored, reuse=False):
     """Far-end edges of both modes at a corner, simulated with the stored sets and the corner's trim,
-    and the crosstalk pulses of both aggressors."""
+    and the crosstalk pulses of both aggressors.
+
+    The modes are simulated one after the other, five tap runs at a time. With reuse set, the pad
+    edges of an earlier run in the same folder are read back instead (compare.run_edges refuses
+    edges simulated with another code set)."""
     os.environ["SIGNOFF_CORNER"] = corner
     folder = FOLDER / corner
-    setup = slice_setup.calibrated(folder / "setup")
-    for mode in lane_bench.MODES:
-        if not presets.same_codes(setup["codes"][mode], stored[mode]):
-            raise SystemExit(f"tx_logic loads {presets.code_text(setup['codes'][mode])} in {mode} mode at {corner}, "
-                             f"not the stored {presets.code_text(stored[mode])}; run make rtl_codes")
-    responses = lane_bench.far_end_pulses(folder, stored, setup["trim"])
+    if reuse:
+        responses = {}
+        for mode in lane_bench.MODES:
+            pad = compare.run_edges(folder / f"edges_{mode}", stored[mode], corner)
+            responses[mode] = (pad, edges.far_end_edges(mode, pad))
+        print(f"{corner}: pad edges read back from {folder}")
+    else:
+        setup = slice_setup.calibrated(folder / "setup")
+        for mode in lane_bench.MODES:
+            if not presets.same_codes(setup["codes"][mode], stored[mode]):
+                raise SystemExit(f"tx_logic loads {presets.code_text(setup['codes'][mode])} in {mode} mode at "
+                                 f"{corner}, not the stored {presets.code_text(stored[mode])}; run make rtl_codes")
+        responses = {}
+        for mode in lane_bench.MODES:
+            responses.update(lane_bench.far_end_pulses(folder, stored, setup["trim"], channels=(mode,)))
+        print(f"{corner}: trim zpu {setup['trim']['zpu']}, zpd {setup['trim']['zpd']}, "
+              f"cpu_s {spice.cpu_seconds():.0f}")
     vdd = spice.corner()["vdd"]
     context = {}
     for mode, (_, far) in responses.items():
         time, pulses = counts.crosstalk_pulses(mode, far, vdd)
         context[mode] = {"far": far, "crosstalk_time": time, "crosstalk": pulses}
-    print(f"{corner}: trim zpu {setup['trim']['zpu']}, zpd {setup['trim']['zpd']}, cpu_s {spice.cpu_seconds():.0f}")
     return context
 
 
@@ -67,33 +82,36 @@ def eye_text(figures):
                      for corner in figures["eye_mvppd"])
 
 
+def set_text(code):
+    return (f"family {code['family']}, {presets.code_text(code)}, tau2 {code['tau2_ui']:+.4f} UI, "
+            f"S {code['S']:.4g}")
+
+
 def report(mode, admitted, refused):
     for index, code in enumerate(admitted):
-        print(f"{mode} preset {index}: {presets.code_text(code)}, tau2 {code['tau2_ui']:+.4f} UI, S {code['S']:.4g}, "
-              f"{eye_text(code)}")
+        print(f"{mode} preset {index}: {set_text(code)}, {eye_text(code)}")
     for code, reason, figures in refused:
         text = f", {eye_text(figures)}" if figures else ""
-        print(f"{mode} rejected ({reason}): {presets.code_text(code)}, tau2 {code['tau2_ui']:+.4f} UI, "
-              f"S {code['S']:.4g}{text}")
+        print(f"{mode} rejected ({reason}): {set_text(code)}{text}")
 
 
 # TABLE
 
 def mode_table(mode, admitted, judge):
-    """Threshold, failing count and presets of one mode."""
+    """Threshold, failing count and presets of one mode, with the three-phase count."""
     sigma = counts.NOISE_MV_RMS * 1e-3
     threshold_mv = counts.threshold_mv([judge.window(code, corner).margins for code in admitted
                                         for corner in judge.contexts], sigma)
     threshold = threshold_mv * 1e-3
-    found = {corner: [counts.expected_count(judge.window(code, corner).margins, threshold, sigma) for code in admitted]
+    found = {corner: [counts.window_count(judge.window(code, corner), threshold, sigma) for code in admitted]
              for corner in judge.contexts}
     failing = counts.fail_count(judge.window(admitted[0], "slow"), counts.LIMIT_EYE_MVPPD[mode] * 1e-3, threshold,
                                 sigma)
     for corner, values in found.items():
         print(f"{mode} counts at {corner}: {values}, pick {counts.pick(values)}")
     print(f"{mode} failing count {failing} (threshold {threshold_mv:g} mV, "
-          f"noise {counts.NOISE_MV_RMS} mV rms)")
-    if failing >= counts.WINDOW_BITS:
+          f"noise {counts.NOISE_MV_RMS} mV rms, three instants of {counts.WINDOW_BITS} bits)")
+    if failing >= len(counts.PHASE_OFFSETS_UI) * counts.WINDOW_BITS:
         print(f"{mode}: every bit of the limit eye's window counts, so train_fail cannot be set in this mode")
     return {"threshold_mv": threshold_mv, "fail_count": failing,
             "presets": [presets.stored_form(code) for code in admitted]}
@@ -104,13 +122,27 @@ def save_windows(judges):
     for mode, judge in judges.items():
         for (weights, corner), window in judge.windows.items():
             name = f"{mode}_{corner}_" + "_".join(str(value) for value in weights)
-            arrays[name] = np.append(window.margins, [window.height_v, window.width_ui])
+            arrays[name] = np.append(window.margins.ravel(), [window.height_v, window.width_ui])
     np.savez_compressed(FOLDER / "windows.npz", **arrays)
 
 
+def family_candidates(far):
+    """{family: candidates} of one mode's tt edges, each family by its own tau2 sweep."""
+    pulses = edges.pulses(far)
+    offered = {}
+    for family, entry in presets.FAMILIES.items():
+        offered[family] = presets.candidates(*presets.family_sweep(pulses, family), family=family)
+        smallest = min(offered[family], key=lambda code: code["S"], default=None)
+        text = set_text(smallest) if smallest else "no set fits the code ranges"
+        print(f"family {family} ({entry['about']}): {len(offered[family])} points fit the ranges; "
+              f"smallest S: {text}")
+    return offered
+
+
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m benches.make_presets EXTRACTED_FOLDER")
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--reuse"):
+        raise SystemExit("usage: python3 -m benches.make_presets EXTRACTED_FOLDER [--reuse]")
+    reuse = len(argv) == 3
     FOLDER.mkdir(parents=True, exist_ok=True)
     os.environ["SIGNOFF_NETLIST"] = str(make_codes.extracted_netlist(FOLDER, argv[1]))
     spice.require_extracted()
@@ -121,19 +153,20 @@ def main(argv):
         fir.weights(code)
 
     # TAP EDGES AT EVERY CORNER
-    contexts = {corner: corner_context(corner, stored) for corner in counts.CORNERS}
+    contexts = {corner: corner_context(corner, stored, reuse) for corner in counts.CORNERS}
     victim, aggressors = counts.window_patterns()
 
-    # ADMISSION ON THE TT SWEEP
+    # ADMISSION ON THE TT SWEEPS OF THE FOUR FAMILIES
     table = {"generated_by": GENERATED_BY, "drawn_sources_sha256": spice.drawn_digest(),
-             "window_bits": counts.WINDOW_BITS, "noise_mv_rms": counts.NOISE_MV_RMS}
+             "window_bits": counts.WINDOW_BITS, "noise_mv_rms": counts.NOISE_MV_RMS,
+             "count_phases_ui": list(counts.PHASE_OFFSETS_UI),
+             "families": {str(family): entry["about"] for family, entry in presets.FAMILIES.items()}}
     judges, admitted = {}, {}
     for mode in lane_bench.MODES:
-        far = contexts["tt"][mode]["far"]
-        sweep = fir.sweep(fir.half_baud_set(fir.full_scale(edges.pulses(far))), fir.UI, fir.UI / 2,
-                          fir.HALF_BAUD_WINDOW)
+        print(f"{mode} mode")
+        offered = family_candidates(contexts["tt"][mode]["far"])
         judges[mode] = Judge(mode, contexts, victim, aggressors)
-        admitted[mode], refused = presets.admit(stored[mode], presets.candidates(*sweep), judges[mode])
+        admitted[mode], refused = presets.admit(stored[mode], offered, judges[mode])
         report(mode, admitted[mode], refused)
         if not presets.meets(mode, admitted[mode][0]):
             print(f"{mode} preset 0 (the stored set) is below the admission eye: {eye_text(admitted[mode][0])}")

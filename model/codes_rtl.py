@@ -139,7 +139,9 @@ def presets_text(presets, stored, source="model/presets.json"):
             codes = sets[index] if index < len(sets) else sets[0]
             comma = "," if index else ""
             if index < len(sets):
-                note = (f"preset {index}: {signed_taps(codes)}, main {codes['main']}, tau2 {codes['tau2_ui']:+.3f} UI, "
+                family = f"family {codes['family']}, " if "family" in codes else ""
+                note = (f"preset {index}: {family}{signed_taps(codes)}, main {codes['main']}, "
+                        f"tau2 {codes['tau2_ui']:+.3f} UI, "
                         f"S {codes['S']:.3f}, slow eye {codes['slow_eye_mvppd']:.1f} mVppd")
             else:
                 note = f"preset {index}: unused, preset 0"

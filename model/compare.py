@@ -3,10 +3,13 @@ from pathlib import Path
 
 import numpy as np
 
-from model import budget, edges, fir
+from model import budget, edges, fir, presets
 
 UI = fir.UI
-SETS = {"half_baud": UI / 2, "baud": UI}     # tap spacing of each set
+# Tap spacing of each set. The three-tap set runs on the driver's own taps at their T/2 places, with
+# pre1 and post1 at 0, so its weighted taps are T apart.
+SETS = {"half_baud": UI / 2, "baud": UI, "three_tap": UI / 2}
+THREE_TAP_FAMILY = 3
 MODE_OF = {"long": "long_mode", "short": "short_mode"}
 
 
@@ -28,6 +31,12 @@ def baud_codes(far_edges, ui=UI, count=81, span=(-0.5, 0.5)):
     """Smallest-S T-spaced set that fits the code ranges, with its tau2 and S."""
     taps = fir.baud_set(full_scale_pulses(far_edges, ui), ui)
     return fir.choose(*fir.sweep(taps, ui, ui, fir.BAUD_WINDOW, count, span))
+
+
+def three_tap_codes(far_edges, ui=UI, count=81, span=(-0.5, 0.5)):
+    """Smallest-S set of preset family 3 that fits the code ranges, with its tau2 and S: the T target
+    on pre2, main and post2 at their T/2 places (T apart), pre1 and post1 at 0 units."""
+    return fir.choose(*presets.family_sweep(edges.pulses(far_edges, ui), THREE_TAP_FAMILY, ui, count, span))
 
 
 # FIGURES OF ONE SET
@@ -53,20 +62,24 @@ def set_figures(far_edges, weights, crosstalk, tap_spacing, ui=UI):
 
 
 def comparison(channel_name, far_edges, code, tau2_ui, vdd, ui=UI):
-    """The stored T/2 set (code, solved at tau2_ui) against the smallest-S T-spaced set of these
-    edges, as figures named with the set in front."""
+    """The stored T/2 set (code, solved at tau2_ui) against the smallest-S T-spaced five-tap set
+    (a stand-in: the driver has no taps 2T from main) and the smallest-S three-tap set that the
+    driver does drive (preset family 3), all on these edges, as figures named with the set in front.
+    Returns the figures and {set: code set} of the two solved sets."""
     crosstalk = worst_crosstalk(channel_name, far_edges, vdd, ui)
-    baud = baud_codes(far_edges, ui)
+    solved = {"baud": baud_codes(far_edges, ui), "three_tap": three_tap_codes(far_edges, ui)}
     figures = {}
     for name, chosen, total in (("half_baud", code, half_baud_sum(far_edges, tau2_ui, ui)),
-                                ("baud", baud, baud["S"])):
+                                ("baud", solved["baud"], solved["baud"]["S"]),
+                                ("three_tap", solved["three_tap"], solved["three_tap"]["S"])):
         found = set_figures(far_edges, fir.weights(chosen), crosstalk, SETS[name], ui)
         figures.update({f"{name}_{key}": value for key, value in found.items()})
         figures[f"{name}_sum_abs"] = total
-    figures["baud_tau2_ui"] = baud["tau2_ui"]
-    for tap, units in zip(fir.TAP_NAMES, fir.weights(baud)):
-        figures[f"baud_{tap}_units"] = float(units)
-    return figures, baud
+    for name in solved:
+        figures[f"{name}_tau2_ui"] = solved[name]["tau2_ui"]
+        for tap, units in zip(fir.TAP_NAMES, fir.weights(solved[name])):
+            figures[f"{name}_{tap}_units"] = float(units)
+    return figures, solved
 
 
 # EDGES OF A MODEL RUN

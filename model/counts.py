@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import ndtr
 
-from model import budget, edges, fir, measure
+from model import budget, edges, fir, measure, presets as preset_families
 
 UI = fir.UI
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,10 +44,17 @@ def crosstalk_pulses(channel_name, far_edges, vdd):
 
 
 # WINDOW SAMPLES
+# The far end counts at its best instant and 0.1 UI (40 ps) either side, the wander of its clock
+# recovery, and returns the sum, so a narrower eye counts more.
+
+PHASE_OFFSETS_UI = (-0.1, 0.0, 0.1)
+COUNT_LIMIT = 0xFFFF    # bc_count is 16 bits
+
 
 class Window:
-    """Noiseless far-end samples of the 4096 window bits of one code set, each bit taken at the
-    instant of the window's largest eye height."""
+    """Noiseless far-end margins of the 4096 window bits of one code set, one row for each of the far
+    end's three sampling instants (best less 0.1 UI, best, best plus 0.1 UI), the best being the
+    instant of the window's largest eye height. height_v and width_ui are the window's eye."""
 
     def __init__(self, margins, height_v, width_ui, phase_s):
         self.margins = np.asarray(margins, dtype=float)
@@ -56,25 +63,28 @@ class Window:
         self.phase_s = float(phase_s)
 
 
-def sample_window(time, volts, bits, first_peak, run_in=RUN_IN_BITS, count=WINDOW_BITS, phases=PHASES):
+def sample_window(time, volts, bits, first_peak, run_in=RUN_IN_BITS, count=WINDOW_BITS, phases=PHASES,
+                  offsets_ui=PHASE_OFFSETS_UI):
     """Window of a far-end waveform whose bit k peaks near first_peak + k UI.
 
     Each bit of the window is looked at over one UI centred on its peak, the eye height at each
-    instant is the lowest one less the highest zero, and every bit is sampled at the instant of the
-    largest height. A margin is the sample times +1 for a sent one and -1 for a zero.
+    instant is the lowest one less the highest zero, and the best instant is that of the largest
+    height. Every bit is sampled at the best instant and at each offset from it (in UI). A margin
+    is the sample times +1 for a sent one and -1 for a zero; row k of the margins is offset k.
     """
     bits = np.asarray(bits, dtype=int)
     if bits.ndim != 1 or bits.size < run_in + count:
         raise ValueError(f"{bits.size} bits given, {run_in + count} needed for the window")
     window = bits[run_in:run_in + count]
     t_first = first_peak + (run_in - 0.5) * UI
-    if t_first < time[0] or t_first + (count + 1) * UI > time[-1]:
+    reach = max(abs(offset) for offset in offsets_ui) * UI
+    if t_first - reach < time[0] or t_first + (count + 1) * UI + reach > time[-1]:
         raise ValueError("the waveform does not cover the window")
     offsets, heights = measure.eye_scan(time, volts, window, UI, t_first, phases)
     best = int(np.argmax(heights))
-    instants = t_first + offsets[best] + UI * np.arange(count)
     signs = 2 * window - 1
-    margins = signs * np.interp(instants, time, volts)
+    margins = [signs * np.interp(t_first + offsets[best] + offset * UI + UI * np.arange(count), time, volts)
+               for offset in offsets_ui]
 
     inside = (time >= t_first) & (time <= t_first + count * UI)
     width = measure.eye_width(time[inside], volts[inside], UI, t_first)
@@ -127,9 +137,10 @@ def expected_count(margins, threshold_v, sigma_v):
 
 def threshold_mv(margin_sets, sigma_v=NOISE_MV_RMS * 1e-3, largest_mv=MAX_THRESHOLD_MV):
     """Threshold of a mode: the smallest whole mV at which every window given (each preset at each
-    corner) counts at least one bit. It lies near the half eye of the best preset at its best corner,
-    so the counts of every other preset and corner grow from there as their eyes close."""
-    sets = [np.asarray(margins, dtype=float) for margins in margin_sets]
+    corner, the margins of all its sampling instants) counts at least one bit. It lies near the half
+    eye of the best preset at its best corner, so the counts of every other preset and corner grow
+    from there as their eyes close."""
+    sets = [np.asarray(margins, dtype=float).ravel() for margins in margin_sets]
     if not sets:
         raise ValueError("the threshold needs the windows of the presets")
     for millivolts in range(1, largest_mv + 1):
@@ -138,11 +149,28 @@ def threshold_mv(margin_sets, sigma_v=NOISE_MV_RMS * 1e-3, largest_mv=MAX_THRESH
     raise ValueError(f"no threshold up to {largest_mv} mV counts a bit in every window")
 
 
+def window_count(samples, threshold_v, sigma_v):
+    """Expected three-phase count of a window: the count of its bits over the far end's three
+    sampling instants, summed, rounded half up once. Raises on a window without exactly three rows
+    of margins of one length, or on a count past 16 bits."""
+    if not isinstance(samples, Window):
+        raise ValueError("a window count needs a Window")
+    margins = samples.margins
+    if margins.ndim != 2 or margins.shape[0] != len(PHASE_OFFSETS_UI) or margins.shape[1] == 0:
+        raise ValueError(f"a window holds {len(PHASE_OFFSETS_UI)} rows of margins, one a sampling instant, "
+                         f"not an array of shape {margins.shape}")
+    count = expected_count(margins.ravel(), threshold_v, sigma_v)
+    if count > COUNT_LIMIT:
+        raise ValueError(f"a count of {count} does not fit 16 bits")
+    return count
+
+
 def fail_count(samples, limit_v, threshold_v, sigma_v):
-    """Count of a window's samples scaled about zero until its eye is limit_v."""
+    """Three-phase count of a window's samples scaled about zero until its eye is limit_v."""
     if not samples.height_v > 0:
         raise ValueError("the window's eye is closed, so it cannot be scaled to the limit")
-    return expected_count(samples.margins * limit_v / samples.height_v, threshold_v, sigma_v)
+    scaled = Window(samples.margins * limit_v / samples.height_v, limit_v, samples.width_ui, samples.phase_s)
+    return window_count(scaled, threshold_v, sigma_v)
 
 
 def pick(counts):
@@ -171,6 +199,13 @@ def _mode(stored, mode, source):
             fir.weights(code)
         except ValueError as error:
             raise ValueError(f"{source}: {mode} preset {index}: {error}") from None
+        family = code.get("family")
+        if isinstance(family, bool) or family not in preset_families.FAMILIES:
+            raise ValueError(f"{source}: {mode} preset {index} names no preset family (1 to 4): {family!r}")
+        for key in ("tau2_ui", "S"):
+            value = code.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{source}: {mode} preset {index}: {key} is {value!r}")
     return entry
 
 
@@ -236,12 +271,23 @@ def table_diff(counts, table):
 
 # MODEL BENCH
 
+PRESET_FIGURES = ("cursor_less_isi_mvppd", "eye_mvppd", "edge_spread_ui", "timing_margin_ui")
+PICK_FIGURES = ("timing_margin_ui", "edge_spread_ui", "eye_mvppd")
+
+
 def corner_figures(far_by_mode, codes_by_mode, vdd, corner, folder, presets_file=PRESETS_FILE,
                    table_file=TABLE_FILE):
-    """Figures of the preset counts at one corner: every preset's count of both modes, the preset
-    that the smallest count picks, and the largest difference from the committed table (at slow
-    also from the failing counts of the preset table). The counts are written to folder/counts.json
-    before the table is read, so that a table of another shape can be generated again."""
+    """Figures of the presets at one corner, both modes: each preset's eye without crosstalk and with
+    both aggressors at their worst phase, edge spread and 1e-12 timing margin (peak distortion, on
+    the driver's T/2 taps), S from the table and its three-phase count; the preset that the smallest
+    count picks and the picked set's stretch figures; the largest difference from the committed
+    table (at slow also from the failing counts of the preset table).
+
+    Every preset reuses the far-end edges simulated with preset 0. The counts and figures are
+    written to folder/counts.json before the table is read, so that a table of another shape can
+    be generated again."""
+    from model import compare
+
     stored = read_presets(presets_file)
     sigma = stored["noise_mv_rms"] * 1e-3
     victim, aggressors = window_patterns()
@@ -256,16 +302,26 @@ def corner_figures(far_by_mode, codes_by_mode, vdd, corner, folder, presets_file
             raise ValueError(f"the {mode} edges were simulated with a set other than preset 0 of {presets_file}")
         time, pulses = crosstalk_pulses(mode, far, vdd)
         threshold = entry["threshold_mv"] * 1e-3
-        windows = [window(far, fir.weights(code), victim, time, pulses, aggressors) for code in entry["presets"]]
-        found[mode] = [expected_count(samples.margins, threshold, sigma) for samples in windows]
+        crosstalk = compare.worst_crosstalk(mode, far, vdd)
+        windows, sets = [], []
+        for index, code in enumerate(entry["presets"]):
+            weights = fir.weights(code)
+            windows.append(window(far, weights, victim, time, pulses, aggressors))
+            sets.append(compare.set_figures(far, weights, crosstalk, fir.UI / 2))
+            figures += [(f"{mode}_preset{index}_{key}", sets[-1][key]) for key in PRESET_FIGURES]
+            figures.append((f"{mode}_preset{index}_sum_abs", float(code["S"])))
+        found[mode] = [window_count(samples, threshold, sigma) for samples in windows]
         figures += [(f"{mode}_preset{index}_count", count) for index, count in enumerate(found[mode])]
-        figures.append((f"{mode}_train_preset", pick(found[mode])))
+        chosen = pick(found[mode])
+        figures.append((f"{mode}_train_preset", chosen))
+        figures += [(f"{mode}_pick_{key}", sets[chosen][key]) for key in PICK_FIGURES]
         if corner == "slow":
             failing[mode] = fail_count(windows[0], LIMIT_EYE_MVPPD[mode] * 1e-3, threshold, sigma)
             figures.append((f"{mode}_fail_count", failing[mode]))
 
     Path(folder).mkdir(parents=True, exist_ok=True)
-    (Path(folder) / "counts.json").write_text(json.dumps({"corner": corner, "counts": found}) + "\n")
+    (Path(folder) / "counts.json").write_text(json.dumps({"corner": corner, "counts": found,
+                                                          "figures": dict(figures)}) + "\n")
 
     table = read_table(table_file, corner, {mode: len(values) for mode, values in found.items()})
     difference = table_diff(found, table)

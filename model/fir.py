@@ -80,14 +80,35 @@ def target(ui, spacing, window):
     return offsets, values
 
 
-def solve(pulses, ui, spacing, tau2, window, main=MAIN):
-    """Coefficients that meet the target with the cursor held at exactly 1, and S = sum |c_n|."""
+def weighted(taps, count, main=MAIN):
+    """Boolean mask of the taps that carry weight, from None (every tap) or a sequence of tap
+    indices; main must be among them."""
+    mask = np.zeros(count, dtype=bool)
+    if taps is None:
+        mask[:] = True
+        return mask
+    indices = [int(index) for index in taps]
+    if not indices or any(not 0 <= index < count for index in indices) or len(set(indices)) != len(indices):
+        raise ValueError(f"taps {list(taps)} are not distinct taps of the {count} given")
+    if main not in indices:
+        raise ValueError("the main tap must carry weight")
+    mask[indices] = True
+    return mask
+
+
+def solve(pulses, ui, spacing, tau2, window, main=MAIN, taps=None):
+    """Coefficients that meet the target with the cursor held at exactly 1, and S = sum |c_n|.
+
+    taps names the taps that carry weight (every tap when None); the others are held at 0 and the
+    target is met with the rest.
+    """
     pulses = checked_pulses(pulses, main)
+    mask = weighted(taps, len(pulses), main)
     offsets, wanted = target(ui, spacing, window)
     cursor = peak_time(*pulses[main]) + tau2
     at = cursor + offsets * spacing
     matrix = np.column_stack([_sample(time, volts, at, index)
-                              for index, (time, volts) in enumerate(pulses)])
+                              for index, (time, volts) in enumerate(pulses) if mask[index]])
 
     # Constrained least squares
     # The cursor row is an equality. The rest is solved in its null space, so a channel
@@ -103,14 +124,17 @@ def solve(pulses, ui, spacing, tau2, window, main=MAIN):
     if null.shape[1] and others.any():
         residual = wanted[others] - matrix[others] @ particular
         weights, *_ = np.linalg.lstsq(matrix[others] @ null, residual, rcond=None)
-        coefficients = particular + null @ weights
+        solved = particular + null @ weights
     else:
-        coefficients = particular
+        solved = particular
+    coefficients = np.zeros(len(pulses))
+    coefficients[mask] = solved
     return coefficients, float(np.abs(coefficients).sum())
 
 
-def sweep(pulses, ui, spacing, window, count=81, span=(-0.5, 0.5), main=MAIN):
-    """S over a fixed tau2 grid; returns tau2 in UI, S and the coefficients of each point."""
+def sweep(pulses, ui, spacing, window, count=81, span=(-0.5, 0.5), main=MAIN, taps=None):
+    """S over a fixed tau2 grid; returns tau2 in UI, S and the coefficients of each point. taps
+    names the taps that carry weight, as in solve."""
     if count < 2:
         raise ValueError("a sweep needs at least 2 points")
     pulses = checked_pulses(pulses, main)
@@ -118,7 +142,7 @@ def sweep(pulses, ui, spacing, window, count=81, span=(-0.5, 0.5), main=MAIN):
     sums = np.empty(count)
     coefficients = np.empty((count, len(pulses)))
     for index, offset in enumerate(tau2_ui):
-        coefficients[index], sums[index] = solve(pulses, ui, spacing, offset * ui, window, main)
+        coefficients[index], sums[index] = solve(pulses, ui, spacing, offset * ui, window, main, taps)
     return tau2_ui, sums, coefficients
 
 

@@ -8,9 +8,9 @@ from model import budget, compare, fir
 
 UI = fir.UI
 ROOT = Path(__file__).resolve().parent.parent
-LABELS = {"half_baud": "T/2 set (stored)", "baud": "T-spaced set"}
-STYLES = {"half_baud": "-", "baud": "--"}
-COLOURS = {"half_baud": "tab:blue", "baud": "tab:orange"}
+LABELS = {"half_baud": "T/2 set (stored)", "baud": "T-spaced 5-tap stand-in", "three_tap": "3-tap set (family 3)"}
+STYLES = {"half_baud": "-", "baud": "--", "three_tap": "-."}
+COLOURS = {"half_baud": "tab:blue", "baud": "tab:orange", "three_tap": "tab:green"}
 
 
 def model_folder(run, corner):
@@ -30,10 +30,10 @@ def scans(run, corner):
     vdd = spice.corner(corner)["vdd"]
     found = {}
     for name, (code, tau2, _, far) in compare.run_far_edges(model_folder(run, corner), corner).items():
-        figures, baud = compare.comparison(name, far, code, tau2, vdd)
+        figures, solved = compare.comparison(name, far, code, tau2, vdd)
         crosstalk = compare.worst_crosstalk(name, far, vdd)
         sets = {}
-        for label, chosen in (("half_baud", code), ("baud", baud)):
+        for label, chosen in (("half_baud", code), ("baud", solved["baud"]), ("three_tap", solved["three_tap"])):
             instants, heights, _ = budget.eye_scan(far, fir.weights(chosen), UI, compare.SETS[label])
             sets[label] = (instants, heights, fir.weights(chosen))
         found[name] = (sets, crosstalk, figures)
@@ -45,7 +45,7 @@ def plot(found, run, corner, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, len(found), figsize=(7.5, 5.6), dpi=100)
+    figure, axes = plt.subplots(2, len(found), figsize=(8.0, 6.0), dpi=90)
     for column, (name, (sets, crosstalk, figures)) in enumerate(found.items()):
         upper, lower = axes[0, column], axes[1, column]
         reach = 0.6
@@ -77,7 +77,8 @@ def plot(found, run, corner, path):
             axis.tick_params(labelsize=7)
             axis.grid(alpha=0.3)
             axis.set_xlim(-reach, reach)
-    figure.suptitle(f"T/2 against T-spaced codes, {corner} corner, tap edges of the model bench run in\n"
+    figure.suptitle(f"T/2 against T-spaced codes on the same driver, {corner} corner, tap edges of the model bench "
+                    f"run in\n"
                     f"{run}\n"
                     "model: peak distortion over every bit pattern on transistor sst_driver edges, "
                     "aggressors at their worst phase;\nrate estimated with 1 ps rms TX and 1 ps rms "

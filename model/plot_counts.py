@@ -22,7 +22,7 @@ def plot(table, stored, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(counts.MODES), figsize=(7.5, 3.0), dpi=100)
+    figure, axes = plt.subplots(1, len(counts.MODES), figsize=(7.5, 3.3), dpi=100)
     for axis, mode in zip(axes, counts.MODES):
         for corner in counts.CORNERS:
             values = table[corner][mode]
@@ -33,16 +33,19 @@ def plot(table, stored, path):
         entry = stored[f"{mode}_mode"]
         axis.axhline(entry["fail_count"], color="grey", linestyle="--", linewidth=1, label="failing count")
         axis.set_title(f"{mode} mode, threshold {entry['threshold_mv']:g} mV", fontsize=9)
-        axis.set_xlabel("preset", fontsize=8)
-        axis.set_ylabel(f"count of {counts.WINDOW_BITS} bits", fontsize=8)
+        axis.set_xlabel("preset (family)", fontsize=8)
+        axis.set_ylabel(f"count, {len(counts.PHASE_OFFSETS_UI)} instants of {counts.WINDOW_BITS} bits", fontsize=8)
         axis.set_xticks(range(len(entry["presets"])))
+        axis.set_xticklabels([f"{index}\n({code['family']})" for index, code in enumerate(entry["presets"])])
         axis.set_yscale("symlog", linthresh=1)
-        axis.set_ylim(0, 2 * counts.WINDOW_BITS)
+        axis.set_ylim(0, 2 * len(counts.PHASE_OFFSETS_UI) * counts.WINDOW_BITS)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Back-channel count of each preset, star the chosen one (model, make counts, "
-                    f"{counts.WINDOW_BITS}-bit PRBS15 window, noise {stored['noise_mv_rms']:g} mV rms)", fontsize=8)
+    figure.suptitle(f"Back-channel count of each preset, star the chosen one (model, make counts): "
+                    f"{counts.WINDOW_BITS}-bit PRBS15 window counted at the best instant and 0.1 UI either side,\n"
+                    f"noise {stored['noise_mv_rms']:g} mV rms; families 1 T/2 target, 2 T target, 3 T target on "
+                    f"pre2, main, post2, 4 T/2 target on those", fontsize=7)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)

@@ -113,12 +113,29 @@ def test_half_baud_figures_are_the_budget_figures(quiet):
 
 
 def test_comparison_names_every_figure(quiet):
-    found, baud = compare.comparison("long", far_edges(), ALONE, 0.0, 1.2)
-    for name in ("half_baud", "baud"):
+    found, solved = compare.comparison("long", far_edges(), ALONE, 0.0, 1.2)
+    for name in ("half_baud", "baud", "three_tap"):
         for key in ("cursor_less_isi_mvppd", "eye_mvppd", "edge_spread_ui", "timing_margin_ui", "sum_abs"):
             assert np.isfinite(found[f"{name}_{key}"])
-    assert [found[f"baud_{tap}_units"] for tap in fir.TAP_NAMES] == [0, 0, 84, 0, 0]
-    assert found["baud_sum_abs"] == pytest.approx(baud["S"])
+    for name in ("baud", "three_tap"):
+        assert [found[f"{name}_{tap}_units"] for tap in fir.TAP_NAMES] == [0, 0, 84, 0, 0]
+        assert found[f"{name}_sum_abs"] == pytest.approx(solved[name]["S"])
+        assert found[f"{name}_tau2_ui"] == solved[name]["tau2_ui"]
+
+
+def test_three_tap_set_is_family_3_on_the_driver_taps(quiet):
+    # A post-cursor one UI later: the three-tap set holds pre1 and post1 at 0 and takes post2
+    # negative, and its figures are those of its codes on the taps T/2 apart, where they sit.
+    far = far_edges(post=0.25)
+    found, solved = compare.comparison("long", far, ALONE, 0.0, 1.2)
+    three = solved["three_tap"]
+    weights = fir.weights(three)
+    assert weights[1] == 0 and weights[3] == 0 and weights[4] < 0 < weights[2]
+    assert three == compare.three_tap_codes(far)
+    own = compare.set_figures(far, weights, 0.0, UI / 2)
+    for key, value in own.items():
+        assert found[f"three_tap_{key}"] == pytest.approx(value)
+    assert found["three_tap_cursor_less_isi_mvppd"] > found["half_baud_cursor_less_isi_mvppd"]
 
 
 @pytest.mark.parametrize("heights", [(0.02, 0.01), (0.01, 0.02)])
@@ -129,7 +146,7 @@ def test_both_aggressors_at_their_worst_each_order(monkeypatch, heights):
                         lambda name, aggressor, time, vdd: np.interp(time, np.arange(shapes[1].size) * STEP,
                                                                      shapes[aggressor]))
     found, _ = compare.comparison("long", far_edges(), ALONE, 0.0, 1.2)
-    for name in ("half_baud", "baud"):
+    for name in ("half_baud", "baud", "three_tap"):
         assert found[f"{name}_eye_mvppd"] == pytest.approx(840.0 - 30.0)
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import scipy.signal
 
-from model import channel, counts, edges, fir
+from model import channel, compare, counts, edges, fir
 from tests import signals
 
 UI = 400e-12
@@ -68,13 +68,73 @@ def test_threshold_refuses_no_windows_or_an_unreachable_eye():
         counts.threshold_mv([[]], 4 * MV)
 
 
-def test_failing_count_scales_the_window_to_the_limit():
-    # An eye of 120 mVppd scaled to 60 halves every margin, 50 to 25 mV and 90 to 45 mV.
-    samples = counts.Window([50 * MV] * 20 + [90 * MV] * 30, 120 * MV, 0.8, 0.0)
-    assert counts.fail_count(samples, 60 * MV, 29 * MV, 4 * MV) == 17
-    assert counts.fail_count(samples, 60 * MV, 49 * MV, 4 * MV) == 20 + 25
+def three(rows):
+    """A Window of the given margin rows (early, best, late)."""
+    return counts.Window(np.array(rows, dtype=float), 120 * MV, 0.8, 0.0)
+
+
+def test_failing_count_scales_every_instant_to_the_limit():
+    # An eye of 120 mVppd scaled to 60 halves every margin, 50 to 25 mV and 90 to 45 mV. At th 29 mV
+    # each 25 mV margin adds Phi(1) = 0.841 and a 45 mV one Phi(-4) = 3e-5; at th 49 mV a 25 mV
+    # margin adds 1 and a 45 mV one Phi(1). The early and late rows hold 20 bits at 50 mV, the best
+    # row none.
+    side = [50 * MV] * 20 + [90 * MV] * 30
+    samples = three([side, [90 * MV] * 50, side])
+    assert counts.fail_count(samples, 60 * MV, 29 * MV, 4 * MV) == 34       # 33.66
+    assert counts.fail_count(samples, 60 * MV, 49 * MV, 4 * MV) == 133      # 2 (20 + 25.24) + 42.07
     with pytest.raises(ValueError):
-        counts.fail_count(counts.Window([0.01], 0.0, 0.5, 0.0), 60 * MV, 29 * MV, 4 * MV)
+        counts.fail_count(counts.Window(np.full((3, 1), 0.01), 0.0, 0.5, 0.0), 60 * MV, 29 * MV, 4 * MV)
+
+
+# THREE-PHASE COUNT
+
+def test_window_count_sums_the_three_instants():
+    # Far below th counts 1, far above 0, at th a half: 10 + 0 + (4 + 0.5 * 2) = 15.
+    samples = three([[-20 * MV] * 10, [200 * MV] * 10, [-20 * MV] * 4 + [40 * MV] * 2 + [200 * MV] * 4])
+    assert counts.window_count(samples, 40 * MV, 0.1 * MV) == 15
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 0, 2)])
+def test_window_count_weighs_every_instant_whatever_its_place(order):
+    # Unequal instants, in either order: the count is their sum, never the best or worst row.
+    rows = [[-20 * MV] * 7 + [200 * MV] * 3, [200 * MV] * 10, [-20 * MV] * 2 + [200 * MV] * 8]
+    samples = three([rows[index] for index in order])
+    assert counts.window_count(samples, 40 * MV, 0.1 * MV) == 9
+
+
+def test_window_count_rounds_the_sum_once():
+    # Three halves make 1.5, rounded up once to 2; each rounded alone would give 3.
+    samples = three([[40 * MV]] * 3)
+    assert counts.window_count(samples, 40 * MV, 4 * MV) == 2
+
+
+def test_a_whole_window_counted_at_three_instants_fits_16_bits():
+    samples = three(np.full((3, counts.WINDOW_BITS), -0.1))
+    assert counts.window_count(samples, 40 * MV, 4 * MV) == 3 * 4096 <= 0xFFFF
+    with pytest.raises(ValueError):
+        counts.window_count(three(np.full((3, 22000), -0.1)), 40 * MV, 4 * MV)
+
+
+@pytest.mark.parametrize("margins", [
+    [0.1] * 10,                                   # one instant only
+    np.full((2, 10), 0.1), np.full((4, 10), 0.1),  # two or four instants
+    np.empty((3, 0)),                             # no bits
+    [[0.1, np.nan], [0.1, 0.1], [0.1, 0.1]],      # a value that is not finite
+    np.full((3, 2, 2), 0.1)])
+def test_window_count_refuses_a_garbled_window(margins):
+    with pytest.raises(ValueError):
+        counts.window_count(counts.Window(margins, 0.2, 0.8, 0.0), 40 * MV, 4 * MV)
+
+
+@pytest.mark.parametrize("threshold, sigma", [(0.0, 4 * MV), (40 * MV, -1 * MV), (np.nan, 4 * MV)])
+def test_window_count_refuses_a_bad_threshold_or_noise(threshold, sigma):
+    with pytest.raises(ValueError):
+        counts.window_count(three(np.full((3, 4), 0.1)), threshold, sigma)
+
+
+def test_window_count_needs_a_window():
+    with pytest.raises(ValueError):
+        counts.window_count(np.full((3, 4), 0.1), 40 * MV, 4 * MV)
 
 
 # PICK
@@ -92,23 +152,46 @@ def test_pick_refuses_no_counts():
 
 # WINDOW SAMPLES
 
-def test_window_samples_each_bit_at_the_best_instant():
+def triangle_window(bits, levels, first_peak=300e-12, run_in=3, count=30):
+    time, volts = signals.triangles(levels, first_peak + UI * np.arange(bits.size), width=UI,
+                                    length=first_peak + UI * (bits.size + 2))
+    return counts.sample_window(time, volts, bits, first_peak, run_in=run_in, count=count)
+
+
+def test_window_samples_each_bit_at_the_best_instant_and_0_1_ui_either_side():
     # Triangles one UI wide make the waveform the straight line between the bit centres, so each
-    # bit's sample at its centre is exactly its own level and the eye is widest there.
+    # bit's sample at its centre is exactly its own level, the eye is widest there, and 0.1 UI to
+    # either side the sample is 0.9 of its own level and 0.1 of its neighbour's.
     rng = np.random.default_rng(7)
     bits = rng.integers(0, 2, 40)
     bits[:4] = [0, 1, 0, 1]
     levels = np.where(bits == 1, 1.0, -1.0) * rng.uniform(0.2, 0.4, bits.size)
-    first_peak = 300e-12
-    time, volts = signals.triangles(levels, first_peak + UI * np.arange(bits.size), width=UI,
-                                    length=first_peak + UI * (bits.size + 2))
-    found = counts.sample_window(time, volts, bits, first_peak, run_in=3, count=30)
-    kept = slice(3, 33)
-    assert found.margins == pytest.approx(np.abs(levels[kept]), abs=1e-9)
+    found = triangle_window(bits, levels)
+    kept = np.arange(3, 33)
+    signs = np.where(bits[kept] == 1, 1.0, -1.0)
+    assert found.margins.shape == (3, 30)
+    assert found.margins[1] == pytest.approx(np.abs(levels[kept]), abs=1e-9)
+    assert found.margins[0] == pytest.approx(signs * (0.9 * levels[kept] + 0.1 * levels[kept - 1]), abs=2e-3)
+    assert found.margins[2] == pytest.approx(signs * (0.9 * levels[kept] + 0.1 * levels[kept + 1]), abs=2e-3)
     assert found.phase_s == pytest.approx(UI / 2, abs=1.1e-12)
     ones, zeros = bits[kept] == 1, bits[kept] == 0
     assert found.height_v == pytest.approx(np.abs(levels[kept][ones]).min() + np.abs(levels[kept][zeros]).min(),
                                            abs=1e-9)
+
+
+def test_three_phase_count_of_a_known_waveform():
+    # Every level 0.3 V: a bit's margin is 0.3 V at its centre, 0.3 V at a side whose neighbour has
+    # its sign and 0.24 V at a side whose neighbour has the other sign. With th 0.27 V and 1 mV
+    # of noise a side counts exactly when the bit changes there, and the centre never.
+    rng = np.random.default_rng(11)
+    bits = rng.integers(0, 2, 40)
+    bits[:4] = [0, 1, 0, 1]
+    found = triangle_window(bits, np.where(bits == 1, 0.3, -0.3))
+    kept = np.arange(3, 33)
+    changes = int(np.sum(bits[kept] != bits[kept - 1]) + np.sum(bits[kept] != bits[kept + 1]))
+    assert 10 < changes < 60
+    assert counts.window_count(found, 0.27, 1 * MV) == changes
+    assert counts.expected_count(found.margins[1], 0.27, 1 * MV) == 0
 
 
 def test_window_refuses_too_few_bits_or_a_short_waveform():
@@ -126,7 +209,7 @@ def presets_table(lengths=None, fail=(40, 30), threshold_mv=90.0):
     table = {"generated_by": "test", "window_bits": 4096, "noise_mv_rms": 4.0}
     for (mode, length), failing in zip(lengths.items(), fail):
         table[f"{mode}_mode"] = {"threshold_mv": threshold_mv, "fail_count": failing,
-                                 "presets": [dict(STAND_IN, tau2_ui=0.0, S=2.0, slow_eye_mvppd=100.0)] * length}
+                                 "presets": [dict(STAND_IN, family=1, tau2_ui=0.0, S=2.0, slow_eye_mvppd=100.0)] * length}
     return table
 
 
@@ -179,6 +262,11 @@ def test_table_difference_is_absolute_over_both_modes():
     lambda table: table["long_mode"].update(presets=table["long_mode"]["presets"] * 5),
     lambda table: table["long_mode"]["presets"][0].update(main=71),
     lambda table: table["short_mode"].update(fail_count=0),
+    lambda table: table["long_mode"]["presets"][0].pop("family"),
+    lambda table: table["long_mode"]["presets"][0].update(family=5),
+    lambda table: table["long_mode"]["presets"][0].update(family=True),
+    lambda table: table["long_mode"]["presets"][0].update(S=None),
+    lambda table: table["long_mode"]["presets"][0].pop("tau2_ui"),
     lambda table: table.update(noise_mv_rms=None),
     lambda table: table.update(window_bits=1024)])
 def test_a_garbled_preset_table_raises(tmp_path, change):
@@ -218,15 +306,15 @@ def stand_in(monkeypatch, tmp_path):
 def bench_tables(tmp_path, far, lengths, corner="tt"):
     """Preset table and the counts that the stand-in gives, whose eye is about 780 mVppd."""
     table = presets_table(lengths, threshold_mv=420.0)
-    other = dict(STAND_IN, pre1=[6, True], main=68, tau2_ui=0.1, S=2.5, slow_eye_mvppd=90.0)
+    other = dict(STAND_IN, pre1=[6, True], main=68, family=2, tau2_ui=0.1, S=2.5, slow_eye_mvppd=90.0)
     table["long_mode"]["presets"][1:] = [other] * (lengths["long"] - 1)
     presets_path = write(tmp_path / "presets.json", table)
     victim, aggressors = counts.window_patterns()
     found = {}
     for mode in counts.MODES:
         time, pulses = counts.crosstalk_pulses(mode, far[mode], 1.2)
-        found[mode] = [counts.expected_count(counts.window(far[mode], fir.weights(code), victim, time, pulses,
-                                                           aggressors).margins, 420e-3, 4e-3)
+        found[mode] = [counts.window_count(counts.window(far[mode], fir.weights(code), victim, time, pulses,
+                                                         aggressors), 420e-3, 4e-3)
                        for code in table[f"{mode}_mode"]["presets"]]
     return presets_path, found
 
@@ -240,8 +328,31 @@ def test_bench_figures_match_their_own_table(stand_in, tmp_path):
     assert [figures["long_preset0_count"], figures["long_preset1_count"]] == found["long"]
     assert figures["short_preset0_count"] == found["short"][0]
     assert figures["long_train_preset"] == counts.pick(found["long"])
-    assert 0 < found["long"][0] < found["long"][1] <= 4096
-    assert json.loads((tmp_path / "run" / "counts.json").read_text()) == {"corner": "tt", "counts": found}
+    assert 0 < found["long"][0] < found["long"][1] <= 3 * 4096
+    written = json.loads((tmp_path / "run" / "counts.json").read_text())
+    assert (written["corner"], written["counts"]) == ("tt", found)
+    assert written["figures"]["long_preset1_count"] == found["long"][1]
+
+
+def test_bench_prints_every_preset_figure_and_the_pick_beside_preset_0(stand_in, tmp_path):
+    far, codes = stand_in
+    presets_path, found = bench_tables(tmp_path, far, {"long": 2, "short": 1})
+    table_path = write(tmp_path / "table.json", count_table({corner: found for corner in counts.CORNERS}))
+    figures = dict(counts.corner_figures(far, codes, 1.2, "tt", tmp_path / "run", presets_path, table_path))
+    crosstalk = compare.worst_crosstalk("long", far["long"], 1.2)
+    stored = json.loads(presets_path.read_text())
+    for index, code in enumerate(stored["long_mode"]["presets"]):
+        wanted = compare.set_figures(far["long"], fir.weights(code), crosstalk, UI / 2)
+        for key, value in wanted.items():
+            assert figures[f"long_preset{index}_{key}"] == pytest.approx(value), (index, key)
+        assert figures[f"long_preset{index}_sum_abs"] == code["S"]
+    assert figures["long_preset0_eye_mvppd"] > figures["long_preset1_eye_mvppd"]
+    assert figures["long_preset0_eye_mvppd"] < figures["long_preset0_cursor_less_isi_mvppd"]
+    chosen = figures["long_train_preset"]
+    for key in ("timing_margin_ui", "edge_spread_ui", "eye_mvppd"):
+        assert figures[f"long_pick_{key}"] == figures[f"long_preset{chosen}_{key}"]
+    for key in ("eye_mvppd", "cursor_less_isi_mvppd", "edge_spread_ui", "timing_margin_ui", "sum_abs", "count"):
+        assert f"short_preset0_{key}" in figures and "short_preset1_" + key not in figures
 
 
 def test_bench_difference_counts_a_stale_entry(stand_in, tmp_path):

@@ -234,3 +234,53 @@ def test_far_end_taps_double_the_pad_voltage(monkeypatch):
 
     with pytest.raises(ValueError):
         fir.far_end_taps("long", [(time, volts + 0.005)] * 5)
+
+
+# TAPS THAT CARRY WEIGHT
+
+def test_three_taps_t_apart_cancel_an_rc_tail_exactly():
+    # Five taps T/2 apart on the RC pulse, with pre1 and post1 held at 0: pre2, main and post2 are
+    # T apart, and main c and post2 -a c zero every sample T apart after the cursor (the pulse
+    # peak, end of the bit), so the three-tap solve is exact: pre2 0, main 1/(1-a), post2 -a/(1-a).
+    time, volts, a = rc_channel()
+    taps = half_baud_set(time, volts)
+    coefficients, total = fir.solve(taps, UI, UI, 0.0, (1, 4), taps=(0, 2, 4))
+    assert coefficients == pytest.approx([0, 0, 1 / (1 - a), 0, -a / (1 - a)], abs=1e-9)
+    assert total == pytest.approx((1 + a) / (1 - a), rel=1e-9)
+    assert coefficients[1] == 0 and coefficients[3] == 0
+
+
+def test_masked_taps_hold_zero_where_the_full_set_would_not():
+    # The same channel sampled T/2 apart with the T/2 target: the five-tap solve uses post1, the
+    # three-tap solve holds pre1 and post1 at exactly 0 and still keeps the cursor at 1.
+    time, volts, _ = rc_channel()
+    taps = half_baud_set(time, volts)
+    full, _ = fir.solve(taps, UI, UI / 2, 0.0, fir.HALF_BAUD_WINDOW)
+    three, total = fir.solve(taps, UI, UI / 2, 0.0, fir.HALF_BAUD_WINDOW, taps=[4, 0, 2])
+    assert abs(full[3]) > 1e-3
+    assert three[1] == 0 and three[3] == 0
+    cursor = fir.peak_time(*taps[2])
+    at_cursor = sum(c * np.interp(cursor, t, v) for c, (t, v) in zip(three, taps))
+    assert at_cursor == pytest.approx(1.0, rel=1e-9)
+    assert total == pytest.approx(np.abs(three).sum())
+
+
+def test_main_alone_on_an_ideal_channel_with_the_i_taps_or_main_alone():
+    time, volts = trapezoid()
+    for taps in ((0, 2, 4), (2,)):
+        coefficients, total = fir.solve(half_baud_set(time, volts), UI, UI, 0.0, fir.BAUD_WINDOW, taps=taps)
+        assert coefficients == pytest.approx([0, 0, 1, 0, 0], abs=1e-9)
+        assert total == pytest.approx(1.0, rel=1e-9)
+
+
+def test_sweep_passes_the_mask_to_every_point():
+    time, volts, _ = rc_channel()
+    _, _, coefficients = fir.sweep(half_baud_set(time, volts), UI, UI, fir.BAUD_WINDOW, count=5, taps=(0, 2, 4))
+    assert not coefficients[:, [1, 3]].any()
+
+
+@pytest.mark.parametrize("taps", [(0, 4), (0, 2, 2), (0, 2, 5), (), (-1, 2)])
+def test_a_mask_without_main_or_with_unknown_taps_raises(taps):
+    time, volts = trapezoid()
+    with pytest.raises(ValueError):
+        fir.solve(half_baud_set(time, volts), UI, UI, 0.0, fir.BAUD_WINDOW, taps=taps)

@@ -63,15 +63,50 @@ def test_model_bench_prints_both_sets_on_both_channels(stand_in, capsys):
     lane_bench.model_bench()
     found = figures(capsys.readouterr().out)
     for channel_name in lane_bench.MODES:
-        for name in ("half_baud", "baud"):
+        for name in ("half_baud", "baud", "three_tap"):
             for key in ("cursor_less_isi_mvppd", "eye_mvppd", "edge_spread_ui", "timing_margin_ui", "sum_abs"):
                 assert np.isfinite(found[f"{channel_name}_{name}_{key}"]), (channel_name, name, key)
         units = [found[f"{channel_name}_baud_{tap}_units"] for tap in ("pre2", "pre1", "main", "post1", "post2")]
         assert sum(abs(value) for value in units) == 84
+        three = [found[f"{channel_name}_three_tap_{tap}_units"] for tap in ("pre2", "pre1", "main", "post1", "post2")]
+        assert sum(abs(value) for value in three) == 84 and three[1] == 0 and three[3] == 0
     assert found["long_half_baud_cursor_less_isi_mvppd"] == pytest.approx(found["long_cursor_less_isi_mvppd"])
     assert found["long_half_baud_eye_mvppd"] == pytest.approx(found["long_eye_mvppd"])
     assert found["long_half_baud_timing_margin_ui"] == pytest.approx(found["timing_margin_ui"])
     assert found["long_half_baud_edge_spread_ui"] == pytest.approx(found["edge_jitter_ui"])
+
+
+def test_model_bench_prints_every_preset_and_the_pick(stand_in, capsys):
+    from model import counts
+
+    lane_bench.model_bench()
+    found = figures(capsys.readouterr().out)
+    stored = counts.read_presets()
+    for mode in lane_bench.MODES:
+        table = stored[f"{mode}_mode"]["presets"]
+        for index, code in enumerate(table):
+            for key in ("eye_mvppd", "cursor_less_isi_mvppd", "edge_spread_ui", "timing_margin_ui", "count"):
+                assert np.isfinite(found[f"{mode}_preset{index}_{key}"]), (mode, index, key)
+            assert found[f"{mode}_preset{index}_sum_abs"] == pytest.approx(code["S"], rel=1e-5)
+        assert f"{mode}_preset{len(table)}_count" not in found
+        chosen = int(found[f"{mode}_train_preset"])
+        assert found[f"{mode}_pick_timing_margin_ui"] == found[f"{mode}_preset{chosen}_timing_margin_ui"]
+        assert found[f"{mode}_pick_edge_spread_ui"] == found[f"{mode}_preset{chosen}_edge_spread_ui"]
+    # Preset 0 is the stored set, so its figures are the budget's and stretch figures.
+    assert found["long_preset0_eye_mvppd"] == pytest.approx(found["long_eye_mvppd"], rel=1e-5)
+    assert found["long_preset0_timing_margin_ui"] == pytest.approx(found["timing_margin_ui"], rel=1e-5)
+    assert found["long_preset0_edge_spread_ui"] == pytest.approx(found["edge_jitter_ui"], rel=1e-5)
+    assert found["short_preset0_eye_mvppd"] == pytest.approx(found["short_eye_mvppd"], rel=1e-5)
+
+
+def test_model_mode_jobs_come_from_the_environment(monkeypatch):
+    monkeypatch.delenv("MODEL_MODE_JOBS", raising=False)
+    assert lane_bench.mode_jobs() == 2
+    monkeypatch.setenv("MODEL_MODE_JOBS", "1")
+    assert lane_bench.mode_jobs() == 1
+    monkeypatch.setenv("MODEL_MODE_JOBS", "3")
+    with pytest.raises(SystemExit):
+        lane_bench.mode_jobs()
 
 
 def test_model_bench_prints_nothing_when_a_simulation_fails(stand_in, capsys, monkeypatch):

@@ -10,9 +10,9 @@ STORED = {"pre2": [2, False], "pre1": [12, True], "post1": [0, False], "post2": 
           "tau2_ui": -0.05, "S": 4.4}
 
 
-def candidate(tau2, total, pre1=10, post2=18):
+def candidate(tau2, total, pre1=10, post2=18, family=1):
     return {"pre2": (2, False), "pre1": (pre1, True), "post1": (1, False), "post2": (post2, True),
-            "main": 84 - 2 - pre1 - 1 - post2, "tau2_ui": tau2, "S": total}
+            "main": 84 - 2 - pre1 - 1 - post2, "tau2_ui": tau2, "S": total, "family": family}
 
 
 def figures(eye, width=0.8):
@@ -24,6 +24,51 @@ def passing(code):
     return True, figures(100.0)
 
 
+# FAMILIES
+
+def rc_pulses(tau=200e-12, step=0.5e-12, length=6e-9):
+    """Per-unit pulse of every tap through a first-order channel, the cursor at the end of the bit."""
+    time = np.arange(0.0, length, step)
+    a = np.exp(-fir.UI / tau)
+    volts = np.where(time < fir.UI, 1 - np.exp(-time / tau), (1 - a) * np.exp(-(time - fir.UI) / tau)) / fir.UNITS
+    return {tap: (time, volts) for tap in range(5)}, a
+
+
+def test_family_three_cancels_a_first_order_tail_with_pre2_main_and_post2():
+    # pre2, main and post2 sit T apart at their T/2 places, so main c and post2 -a c zero every
+    # sample T apart after the cursor at tau2 0: S = (1 + a) / (1 - a) exactly.
+    pulses, a = rc_pulses()
+    tau2, sums, coefficients = presets.family_sweep(pulses, 3, count=5)
+    centre = int(np.flatnonzero(np.isclose(tau2, 0.0))[0])
+    assert coefficients[centre] == pytest.approx([0, 0, 1 / (1 - a), 0, -a / (1 - a)], abs=1e-9)
+    assert sums[centre] == pytest.approx((1 + a) / (1 - a), rel=1e-9)
+    assert not coefficients[:, [1, 3]].any()
+
+
+def test_family_four_holds_pre1_and_post1_and_family_one_does_not():
+    pulses, _ = rc_pulses()
+    _, _, four = presets.family_sweep(pulses, 4, count=5)
+    _, _, one = presets.family_sweep(pulses, 1, count=5)
+    assert not four[:, [1, 3]].any()
+    assert np.abs(one[:, [1, 3]]).max() > 1e-3
+
+
+def test_families_differ_by_target():
+    # Family 2 (T target) and family 1 (T/2 target) on the same taps give other sets.
+    pulses, _ = rc_pulses()
+    _, sums_one, _ = presets.family_sweep(pulses, 1, count=5)
+    _, sums_two, _ = presets.family_sweep(pulses, 2, count=5)
+    assert not np.allclose(sums_one, sums_two)
+
+
+def test_an_unknown_family_raises():
+    pulses, _ = rc_pulses()
+    with pytest.raises(ValueError):
+        presets.family_sweep(pulses, 5, count=5)
+    with pytest.raises(ValueError):
+        presets.candidates([0.0], [1.0], np.array([[0, 0, 1.0, 0, 0]]), family=0)
+
+
 # CANDIDATES
 
 def test_candidates_keep_the_sets_that_fit_the_ranges():
@@ -31,9 +76,9 @@ def test_candidates_keep_the_sets_that_fit_the_ranges():
                      [0.3, -0.1, 0.4, 0.0, -0.2],       # pre2 needs 25 units
                      [0.02, -0.14, -0.5, 0.0, -0.2]])   # main negative
     sums = np.abs(rows).sum(axis=1)
-    found = presets.candidates([-0.1, 0.0, 0.1], sums, rows)
+    found = presets.candidates([-0.1, 0.0, 0.1], sums, rows, family=2)
     assert len(found) == 1
-    assert found[0]["tau2_ui"] == -0.1 and found[0]["S"] == pytest.approx(sums[0])
+    assert found[0]["tau2_ui"] == -0.1 and found[0]["S"] == pytest.approx(sums[0]) and found[0]["family"] == 2
     assert fir.weights(found[0]).tolist() == [2, -14, 48, 0, -20]
 
 
@@ -44,54 +89,88 @@ def test_candidates_refuse_unlike_lengths():
 
 # ADMISSION
 
-def admitted_tau2(offered, judge=passing, **options):
+def admitted(offered, judge=passing, **options):
     found, refused = presets.admit(STORED, offered, judge, **options)
-    return [code["tau2_ui"] for code in found], [(code["tau2_ui"], reason) for code, reason, _ in refused]
+    return ([(code["family"], code["tau2_ui"]) for code in found],
+            [(code["family"], code["tau2_ui"], reason) for code, reason, _ in refused])
 
 
-def test_admission_takes_rising_s_in_either_order():
+def test_family_one_alone_takes_rising_s_in_either_order():
     offered = [candidate(0.2, 5.0, pre1=9), candidate(0.1, 4.6, pre1=8), candidate(0.3, 4.8, pre1=7)]
-    assert admitted_tau2(offered)[0] == [-0.05, 0.1, 0.3, 0.2]
-    assert admitted_tau2(offered[::-1])[0] == [-0.05, 0.1, 0.3, 0.2]
+    assert admitted({1: offered})[0] == [(1, -0.05), (1, 0.1), (1, 0.3), (1, 0.2)]
+    assert admitted({1: offered[::-1]})[0] == [(1, -0.05), (1, 0.1), (1, 0.3), (1, 0.2)]
 
 
-def test_admission_keeps_presets_0_05_ui_apart():
-    offered = [candidate(-0.0125, 4.5, pre1=8), candidate(0.0, 4.6, pre1=7), candidate(-0.1, 4.7, pre1=6),
-               candidate(0.0375, 4.8, pre1=5)]
-    taken, refused = admitted_tau2(offered)
-    assert taken == [-0.05, 0.0, -0.1]
-    assert [tau2 for tau2, _ in refused] == [-0.0125, 0.0375]
-    assert admitted_tau2(offered[::-1])[0] == taken
+def test_fill_order_leaders_first_then_one_of_each_family_in_turn():
+    # A table of 6: preset 0, the smallest-S set of families 2, 3 and 4, then one further point of
+    # family 1 and one of family 2 before the table is full; family 3's second point and family 1's
+    # third find no room. The table is ordered by family, each in the order taken.
+    offered = {1: [candidate(0.2, 4.9, pre1=1), candidate(0.3, 5.0, pre1=2)],
+               2: [candidate(0.1, 4.0, pre1=3, family=2), candidate(0.2, 4.1, pre1=4, family=2)],
+               3: [candidate(-0.2, 3.6, pre1=5, family=3), candidate(-0.3, 3.5, pre1=6, family=3)],
+               4: [candidate(0.4, 3.4, pre1=7, family=4)]}
+    taken, _ = admitted(offered, limit=6)
+    assert taken == [(1, -0.05), (1, 0.2), (2, 0.1), (2, 0.2), (3, -0.3), (4, 0.4)]
+    assert admitted({family: offered[family][::-1] for family in (4, 3, 2, 1)}, limit=6)[0] == taken
 
 
-def test_admission_skips_codes_already_taken():
-    same = dict(candidate(0.2, 4.5), **{name: STORED[name] for name in ("pre2", "pre1", "post1", "post2", "main")})
-    taken, refused = admitted_tau2([same, candidate(0.3, 4.6)])
-    assert taken == [-0.05, 0.3]
-    assert refused == [(0.2, "codes of a preset")]
+def test_each_family_gets_its_leader_before_any_further_point():
+    offered = {1: [candidate(0.1 * index, 4.9 + 0.01 * index, pre1=index) for index in range(1, 9)],
+               3: [candidate(0.0, 3.6, pre1=10, family=3)]}
+    taken, _ = admitted(offered, limit=3)
+    assert taken == [(1, -0.05), (1, 0.1), (3, 0.0)]
 
 
-def test_admission_rejects_a_small_eye_and_keeps_its_figures():
+def test_spacing_holds_within_a_family_only():
+    # Family 3's set lies at preset 0's tau2 and enters; family 1's candidate 0.0125 UI from preset 0
+    # is rejected, and one 0.05 UI from it is taken.
+    offered = {1: [candidate(-0.0375, 4.5, pre1=8), candidate(0.0, 4.6, pre1=7)],
+               3: [candidate(-0.05, 3.6, pre1=5, family=3), candidate(-0.0375, 3.7, pre1=4, family=3)]}
+    taken, refused = admitted(offered)
+    assert taken == [(1, -0.05), (1, 0.0), (3, -0.05)]
+    assert [(family, tau2) for family, tau2, _ in refused] == [(1, -0.0375), (3, -0.0375)]
+
+
+def test_admission_skips_codes_already_taken_in_any_family():
+    same = dict(candidate(0.2, 4.5, family=2), **{name: STORED[name] for name in presets.CODE_KEYS})
+    taken, refused = admitted({2: [same, candidate(0.3, 4.6, family=2)]})
+    assert taken == [(1, -0.05), (2, 0.3)]
+    assert refused == [(2, 0.2, "codes of a preset")]
+    again = candidate(0.4, 3.0, family=3)
+    taken, refused = admitted({2: [candidate(0.3, 4.6, family=2)], 3: [dict(again, **{
+        name: candidate(0.3, 4.6)[name] for name in presets.CODE_KEYS})]})
+    assert taken == [(1, -0.05), (2, 0.3)] and refused[0][2] == "codes of a preset"
+
+
+def test_a_family_leader_is_its_smallest_admitted_set():
     def judge(code):
         eye = 60.0 if code["tau2_ui"] == 0.1 else 90.0
         return presets.meets("long", figures(eye)), figures(eye)
 
-    found, refused = presets.admit(STORED, [candidate(0.1, 4.5), candidate(0.2, 4.6, pre1=8)], judge)
-    assert [code["tau2_ui"] for code in found] == [-0.05, 0.2]
+    found, refused = presets.admit(STORED, {2: [candidate(0.1, 4.5, family=2),
+                                                candidate(0.2, 4.6, pre1=8, family=2)]}, judge)
+    assert [(code["family"], code["tau2_ui"]) for code in found] == [(1, -0.05), (2, 0.2)]
     assert refused[0][1] == "eye" and refused[0][2]["eye_mvppd"]["slow"] == 60.0
     assert found[1]["eye_mvppd"]["tt"] == 90.0
 
 
-def test_the_stored_set_enters_whatever_its_eye():
-    found, _ = presets.admit(STORED, [], lambda code: (False, figures(10.0)))
-    assert len(found) == 1 and found[0]["eye_mvppd"]["slow"] == 10.0
+def test_the_stored_set_enters_whatever_its_eye_as_family_one():
+    found, _ = presets.admit(STORED, {}, lambda code: (False, figures(10.0)))
+    assert len(found) == 1 and found[0]["eye_mvppd"]["slow"] == 10.0 and found[0]["family"] == 1
 
 
 def test_admission_stops_at_eight_presets():
-    offered = [candidate(-0.5 + 0.1 * index, 4.5 + 0.01 * index, pre1=index) for index in range(12)]
-    taken, _ = admitted_tau2(offered)
+    offered = {1: [candidate(-0.5 + 0.1 * index, 4.5 + 0.01 * index, pre1=index) for index in range(12)]}
+    taken, _ = admitted(offered)
     assert len(taken) == 8
-    assert taken[1:] == pytest.approx([-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1], abs=1e-12)
+    assert [tau2 for _, tau2 in taken[1:]] == pytest.approx([-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1], abs=1e-12)
+
+
+def test_admission_refuses_an_unknown_family_or_a_stored_set_without_tau2():
+    with pytest.raises(ValueError):
+        presets.admit(STORED, {5: [candidate(0.1, 4.5)]}, passing)
+    with pytest.raises(ValueError):
+        presets.admit({key: value for key, value in STORED.items() if key != "tau2_ui"}, {}, passing)
 
 
 @pytest.mark.parametrize("mode, eye, width, expected", [
@@ -101,13 +180,20 @@ def test_admission_eye_and_width(mode, eye, width, expected):
     assert presets.meets(mode, figures(eye, width)) is expected
 
 
-def test_admission_fails_on_one_corner():
+def test_long_eye_is_judged_at_slow_and_widths_at_every_corner():
     found = figures(100.0)
     found["eye_mvppd"]["fast"] = 70.0
+    found["eye_mvppd"]["tt"] = 70.0
+    assert presets.meets("long", found)
+    assert not presets.meets("short", dict(found, eye_mvppd={corner: 300.0 if corner != "tt" else 249.0
+                                                              for corner in counts.CORNERS}))
+    found["eye_mvppd"]["slow"] = 74.0
     assert not presets.meets("long", found)
     found = figures(100.0)
     found["eye_width_ui"]["tt"] = 0.4
     assert not presets.meets("long", found)
+    with pytest.raises(ValueError):
+        presets.meets("long", {"eye_mvppd": {"tt": 100.0}, "eye_width_ui": {"tt": 0.8}})
 
 
 # GENERATOR
@@ -123,9 +209,10 @@ def test_generator_refuses_edges_without_the_stored_set(monkeypatch, tmp_path):
         make_presets.corner_context("tt", {"long": STORED, "short": STORED})
 
 
-def test_stored_form_keeps_the_admitted_eye():
-    entry = presets.stored_form({**candidate(0.1, 4.5), **figures(88.0)})
+def test_stored_form_keeps_the_admitted_eye_and_family():
+    entry = presets.stored_form({**candidate(0.1, 4.5, family=3), **figures(88.0)})
     assert entry["slow_eye_mvppd"] == 88.0 and entry["pre1"] == [10, True] and entry["main"] == 53
+    assert (entry["family"], entry["tau2_ui"], entry["S"]) == (3, 0.1, 4.5)
 
 
 # COMMITTED TABLES
@@ -136,8 +223,16 @@ def test_committed_presets_start_with_the_stored_sets():
     for mode in counts.MODES:
         first = stored[f"{mode}_mode"]["presets"][0]
         assert presets.same_codes(first, codes[f"{mode}_mode"]), mode
-        spacing = [code["tau2_ui"] for code in stored[f"{mode}_mode"]["presets"]]
-        assert all(abs(a - b) >= 0.05 - 1e-9 for index, a in enumerate(spacing) for b in spacing[:index])
+        table = stored[f"{mode}_mode"]["presets"]
+        assert first["family"] == 1
+        assert [code["family"] for code in table] == sorted(code["family"] for code in table)
+        for family in presets.FAMILIES:
+            spacing = [code["tau2_ui"] for code in table if code["family"] == family]
+            assert all(abs(a - b) >= 0.05 - 1e-9 for index, a in enumerate(spacing) for b in spacing[:index])
+        assert len({tuple(fir.weights(code)) for code in table}) == len(table)
+        for code in table:
+            if presets.FAMILIES[code["family"]]["taps"] is not None:
+                assert code["pre1"] == [0, False] and code["post1"] == [0, False]
 
 
 def test_committed_count_table_fits_the_presets():
@@ -164,6 +259,23 @@ def test_count_table_from_three_runs(tmp_path):
     found = make_counts.corner_counts(tmp_path)
     assert found == {corner: {"long": [3, 1], "short": [2]} for corner in counts.CORNERS}
     assert json.loads(make_counts.table_text(found))["corners"]["slow"] == {"long": [3, 1], "short": [2]}
+
+
+def test_count_runs_hand_over_their_preset_figures(tmp_path):
+    for corner in counts.CORNERS:
+        folder = tmp_path / corner
+        run(folder, corner, {"long": [3, 1], "short": [2]})
+        entry = json.loads((folder / "model" / "counts.json").read_text())
+        entry["figures"] = {"long_preset1_eye_mvppd": 81.25, "long_preset1_count": 1, "long_train_preset": 1}
+        (folder / "model" / "counts.json").write_text(json.dumps(entry))
+    figures = {}
+    make_counts.corner_counts(tmp_path, figures)
+    assert figures["slow"]["long_preset1_eye_mvppd"] == 81.25
+    table = {f"{mode}_mode": {"presets": [dict(STORED, family=1), dict(STORED, family=3)][:2 if mode == "long" else 1]}
+             for mode in counts.MODES}
+    lines = make_counts.figure_lines(figures, table)
+    assert "slow long: eye no xtalk, eye xtalk, spread, margin, S, count; pick 1" in lines
+    assert "  1 (family 3): -, 81.2, -, -, -, 1" in lines
 
 
 def test_count_table_refuses_a_missing_corner_or_a_printed_difference(tmp_path):
