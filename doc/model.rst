@@ -306,17 +306,25 @@ jitter.
 T/2 against T-spaced
 --------------------
 
-The model bench sets the stored T/2 set of each mode beside the smallest-S T-spaced set, on
-both channels and at every corner (``model/compare.py``). The T-spaced set is solved on the
-corner's own tap edges with its own target and window, the same code ranges, and the same
-scaling by 84/S and rounding (see Tap solution), so each set has its own smallest-S codes.
-Both sets are then judged as the budget and the stretch figures judge the stored set, each with
-its taps at its own spacing. The figures are printed only and have no row.
+The model bench sets the stored T/2 set of each mode beside two T-spaced sets, on both channels and
+at every corner (``model/compare.py``):
+
+- ``baud``, the smallest-S five-tap T-spaced set. It is a stand-in: the driver has no taps 2T from
+  main, so tap n of the T/2 line is placed n T from pre2 in its place.
+- ``three_tap``, the smallest-S set of preset family 3 (see Training presets), which the driver
+  does drive: the T target on pre2, main and post2 at their own T/2 places (T apart), pre1 and
+  post1 at 0 units (``compare.three_tap_codes``, ``fir.solve`` with ``taps=(0, 2, 4)``).
+
+Each T-spaced set is solved on the corner's own tap edges with its own target and window, the same
+code ranges, and the same scaling by 84/S and rounding (see Tap solution), so each set has its
+own smallest-S codes. All three sets are then judged as the budget and the stretch figures judge
+the stored set, each with its taps at its own spacing (T for the stand-in, the driver's T/2 for
+the other two). The figures are printed only and have no row.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (CH is long or short, SET is half_baud or baud)
+   * - figure (CH is long or short, SET is half_baud, baud or three_tap)
      - unit
      - how it is computed
    * - ``CH_SET_cursor_less_isi_mvppd``
@@ -334,16 +342,18 @@ its taps at its own spacing. The figures are printed only and have no row.
    * - ``CH_SET_sum_abs``
      - 1/V
      - S. For the T/2 set it is the S of the solve at the stored tau2 on the corner's edges,
-       for the T-spaced set the smallest S that fits the ranges
-   * - ``CH_baud_tau2_ui``, ``CH_baud_TAP_units``
+       for the two T-spaced sets the smallest S that fits the ranges
+   * - ``CH_baud_tau2_ui``, ``CH_baud_TAP_units``, ``CH_three_tap_tau2_ui``, ``CH_three_tap_TAP_units``
      - UI, units
-     - tau2 and the signed units of the T-spaced set
+     - tau2 and the signed units of each T-spaced set
 
 The long channel's T/2 figures are the budget's ``long_cursor_less_isi_mvppd`` and
-``long_eye_mvppd`` and the two stretch figures. The table below is from the model bench of the
-clean-clone run of ``.ci/run`` at each corner, with the stored sets solved on the drawn blocks as
-extracted (long -2, -6, 53, -15, -8 and short -1, 0, 72, -6, -5) and the trim tx_logic finds
-there. The tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted
+``long_eye_mvppd`` and the two stretch figures. The table below is from the tap edges of the model
+runs of one ``make counts`` (``build/counts``, tt, slow and fast), read back with
+``compare.run_far_edges`` and judged by ``compare.comparison``; at slow the model bench of ``make
+compare`` printed the same figures. The stored sets are long -2, -6, 53, -15, -8 and short -1, 0,
+72, -6, -5 (solved on the drawn blocks as extracted), with the trim tx_logic finds at the corner.
+The tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted
 tap_main, tap_side, tap_post2 and clk_buf, and every figure after them is from the model, by peak
 distortion.
 
@@ -366,7 +376,7 @@ distortion.
      - 0.208, 0.210, 0.206
      - 4.82, 5.18, 4.49
      - -2, -6, 53, -15, -8
-   * - long, T-spaced
+   * - long, T-spaced five-tap stand-in
      - tt, slow, fast
      - 193.3, 182.2, 202.7
      - 79.6, 74.2, 83.4
@@ -374,6 +384,14 @@ distortion.
      - 0.337, 0.334, 0.347
      - 3.91, 4.12, 3.69
      - +2, -11, 53, -15, -3 (tt and slow); +2, -10, 54, -15, -3 (fast)
+   * - long, three-tap (family 3)
+     - tt, slow, fast
+     - 194.9, 177.8, 196.5
+     - 81.3, 69.8, 77.1
+     - 0.280, 0.289, 0.269
+     - 0.348, 0.344, 0.332
+     - 3.57, 3.76, 3.41
+     - -7, 0, 56, 0, -21 (tt); -8, 0, 55, 0, -21 (slow); -8, 0, 56, 0, -20 (fast)
    * - short, T/2
      - tt, slow, fast
      - 657.3, 643.9, 684.9
@@ -382,7 +400,7 @@ distortion.
      - 0.799, 0.800, 0.802
      - 1.30, 1.32, 1.25
      - -1, 0, 72, -6, -5
-   * - short, T-spaced
+   * - short, T-spaced five-tap stand-in
      - tt, slow, fast
      - 759.7, 712.7, 798.9
      - 621.3, 581.3, 653.6
@@ -390,29 +408,39 @@ distortion.
      - 0.822, 0.817, 0.822
      - 1.19, 1.27, 1.13
      - +0, +0, 75, -6, -3 (tt and fast); +0, -1, 73, -7, -3 (slow)
+   * - short, three-tap (family 3)
+     - tt, slow, fast
+     - 738.3, 713.2, 794.9
+     - 600.0, 581.7, 649.6
+     - 0.066, 0.067, 0.062
+     - 0.805, 0.808, 0.810
+     - 1.16, 1.24, 1.10
+     - -1, 0, 76, 0, -7 (tt and slow); 0, 0, 78, 0, -6 (fast)
 
-At slow on the long channel the T/2 set buys 0.021 UI of edge spread (0.256 against 0.277 UI)
-and pays for it with S. Its S of 5.18 against 4.12 leaves 47 mVppd less eye without crosstalk
-(135.5 against 182.2 mVppd) and with both aggressors at their worst phase (27.5 against 74.2
-mVppd), and the narrower T/2 eye gives 0.210 UI of timing margin against 0.334 UI. The T-spaced
-set would meet the timing-margin stretch row at every corner and the T/2 set at none, while
-neither set meets the edge-spread row. The T/2 set's gain in spread is 0.017 UI at tt and
-0.015 UI at fast. On the short channel both sets leave eyes far above the specification's
-250 mVppd and spreads of 0.05 to 0.07 UI. Note that both long sets take post1 at the end of
-its 15-unit range.
+At slow on the long channel the T/2 set buys 0.033 UI of edge spread against the three-tap set
+(0.256 against 0.289 UI) and pays for it with S: 5.18 against 3.76 leaves 42 mVppd less eye
+without crosstalk (135.5 against 177.8 mVppd) and with both aggressors at their worst phase (27.5
+against 69.8 mVppd), and the narrower T/2 eye gives 0.210 UI of timing margin against 0.344 UI.
+The three-tap set gives the driver as much as the five-tap stand-in (whose two outer taps it does
+not have): within 4.4 mVppd of eye at slow, more at tt, 6 mVppd less at fast. It would meet the
+timing-margin stretch row (0.3 UI) at every corner and the T/2 set at none, while no set meets
+the edge-spread row (0.15 UI). On the short channel every set leaves an eye far above the
+specification's 250 mVppd and a spread of 0.05 to 0.07 UI.
 
-The T-spaced taps are the driver's own, placed T apart and simulated with the stored T/2 set
-applied (see Tap solution). A driver built with T-spaced taps would load and time them
-differently, which these figures do not include.
+Every set is judged on the tap edges simulated with the stored T/2 set applied (see Tap
+solution). The three-tap set moves every unit of pre1 and post1 to main, whose delay follows its
+load, and a driver built with T-spaced taps would load and time them differently; these figures
+include neither.
 
 ``make compare`` (``python3 -m model.plot_compare RUN --corner slow``) draws
 ``doc/plots/t2_against_t_slow.png`` from the tap edges of one model run, read back from the
 run folder's ``pad.txt`` files (``compare.run_far_edges``, which refuses edges simulated with
-another code set). It shows the worst-case eye height of both sets on both channels against the
-sampling instant, without crosstalk and with both aggressors at their worst phase, and the
+another code set). It shows the worst-case eye height of the three sets on both channels against
+the sampling instant, without crosstalk and with both aggressors at their worst phase, and the
 error rate estimated from the latter with the same random jitter. The plot in the folder is
-drawn from the slow model run of the same clean-clone run (``make compare COMPARE_RUN=`` its
-``build/signoff/orcfirdriver`` folder), and its figures are the table's.
+drawn by ``make compare`` from its own slow model run (``build/runs/model_slow``, run after ``make
+counts`` on the committed tables, ``train_table_diff`` 0), whose figures are the slow column
+above.
 
 Register values
 ---------------
@@ -570,30 +598,76 @@ Training presets
 ----------------
 
 tx_regs holds a table of up to eight code sets for each mode. Training loads each in turn, the
-far end answers with its count over a window of 4096 bits, and the preset with the smallest count
-is kept (the lower index on a tie). The preset table, ``model/presets.json``, is written by ``make
-presets`` (``benches/make_presets.py``), and the model's count of every preset at every corner,
+far end answers with its count (below), and the preset with the smallest count is kept (the lower
+index on a tie). The preset table, ``model/presets.json``, is written by ``make presets``
+(``benches/make_presets.py``), and the model's count of every preset at every corner,
 ``model/train_counts.json``, by ``make counts``. Both are generated and committed with their
-generator named in them.
+generator named in them; ``make presets`` also writes ``rtl/tx_presets.svh`` (``make rtl_codes``).
+
+The presets span the free choices that the paper names beside tau2 (section III): the target with
+its sampling interval, and the taps that carry weight. Every family keeps the driver's five taps at
+their real T/2 places, so every preset runs on the driver as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - target, sampled at
+     - taps that carry weight
+     - window (samples before, after)
+   * - 1
+     - 1 at the cursor, 0.5 at the two edge samples; T/2
+     - all five (preset 0, the stored set, and its neighbours)
+     - 4, 8
+   * - 2
+     - 1 at the cursor, 0 at the other data centres; T
+     - all five
+     - 2, 4
+   * - 3
+     - 1 at the cursor, 0 at the other data centres; T
+     - pre2, main and post2 (T apart); pre1 and post1 held at 0 units
+     - 2, 4
+   * - 4
+     - 1 at the cursor, 0.5 at the two edge samples; T/2
+     - pre2, main and post2; pre1 and post1 held at 0 units
+     - 4, 8
+
+Families 3 and 4 are solved by ``fir.solve`` with ``taps=(0, 2, 4)``: the constrained least
+squares runs on the columns of the weighted taps alone, and the others get exactly 0. A test
+checks it on a first-order channel, where main and post2 T apart cancel every sample after the
+cursor exactly (S = (1 + a)/(1 - a)).
 
 The table of a mode is built as follows:
 
-- Preset 0 is the stored set of the mode (``model/codes.json``), the set that the sequencer loads
-  and that the binding lanes prove at every corner. It enters whatever its window eye.
-- The other presets come from the tt sweep of tau2 (81 points from -0.5 to +0.5 UI) on tap
-  edges simulated at tt with preset 0 applied and tap_main as extracted. Every point whose set,
-  scaled by 84/S and rounded, fits the code ranges is a candidate.
-- Candidates are taken in order of rising S. A candidate whose tau2 lies less than 0.05 UI from a
-  preset already taken is rejected, and one whose codes equal a preset already taken is skipped.
-- A candidate then enters only if the model's window eye (below), with both aggressors at the
-  bench phase, is at least 75 mVppd and 0.5 UI at tt, slow and fast in long mode, or at least
-  250 mVppd and 0.5 UI at all three in short mode.
+- Each family is solved by its own tau2 sweep (81 points from -0.5 to +0.5 UI) on the tap edges
+  that ``make presets`` simulates at tt with preset 0 applied and the drawn blocks as extracted
+  (``presets.family_sweep``). Every point whose set, scaled by 84/S and rounded (``fir.codes``),
+  fits the code ranges is a candidate of its family, and each family's candidates are taken in
+  order of rising S.
+- A candidate is rejected when its tau2 lies less than 0.05 UI from a preset of its own family
+  already taken, skipped when its codes equal any preset already taken, and otherwise enters only
+  if its window eye (below), with both aggressors at the bench phase, passes admission: in long
+  mode at least 75 mVppd at slow (60 mVppd over 0.8, the agreement margin) and at least 0.5 UI at
+  tt, slow and fast; in short mode at least 250 mVppd and 0.5 UI at all three.
+- Fill order: preset 0 is the stored set of the mode (``model/codes.json``, family 1), whatever
+  its eye. Then the first admitted candidate of families 2, 3 and 4 (each family's smallest-S
+  admitted set). Then, while the table has room, one further admitted candidate of each family in
+  turn (1, 2, 3, 4, and again), so that every family gets its neighbours alike.
+- The table is then ordered by family, and within a family in the order taken. Preset 0 stays
+  the stored set, and a tie of counts, which keeps the lower index, keeps a T/2 set of family 1
+  over every other family, as the plan's table order has it.
 - A mode holds at most eight presets, and fewer if fewer candidates pass.
 
 ``make presets`` simulates the tap edges of both modes at tt, slow and fast with preset 0 applied
-and the trim that tx_logic finds at the corner, and refuses to run if tx_logic loads another set
-than ``model/codes.json``. Each preset in the file carries its codes, tau2, S and its window eye
-height and width at each corner (``slow_eye_mvppd`` is the slow one).
+and the trim that tx_logic finds at the corner, one mode after the other (five tap runs at a
+time), and refuses to run if tx_logic loads another set than ``model/codes.json``.
+``PRESETS_ARGS=--reuse`` reads back the pad edges of the last run in ``build/presets`` instead.
+Each preset in the file carries its codes, its family, tau2, S and its window eye height and width
+at each corner (``slow_eye_mvppd`` is the slow one); the file names the families and the count's
+sampling instants.
+
+Admission was changed with the families: the code before them asked for the long eye at all three
+corners, which the plan asks at slow alone.
 
 Count model
 -----------
@@ -603,22 +677,29 @@ after 96 bits of run-in from the same generator, which puts every counted bit be
 reach of the responses. Both aggressors run PRBS15 from the bench's two seeds at the bench phase.
 The victim is superposed from the corner's rising and falling far-end tap responses of the mode,
 simulated with preset 0 applied. Every other preset reuses those responses with its own weights.
-This is an approximation, because a tap's delay depends on the load that its code gives it, and
-the counts of presets other than 0 carry it.
+This is an approximation, because a tap's delay depends on the load that its code gives it (a
+family 3 or 4 set moves every unit of pre1 and post1 to main), and the counts of presets other
+than 0 carry it.
 
 Before the superposition each tap's rising and falling responses are scaled to the mean of their
 settled levels. The simulated pair settles 0.1 to 0.5 mV apart, and over the window this would
 otherwise move the level at every pair of transitions.
 
 The far end looks at each bit over one UI centred on the peak of the data pulse, in 400 instants
-1 ps apart. The window eye height at an instant is the lowest one less the highest zero, and every
-bit is sampled at the instant of the largest height. The window eye width is the UI less the
-peak-to-peak spread of the zero crossings over the window, as in the lane. With v_k the noiseless
-sample and s_k = +1 for a sent one and -1 for a zero, the margin of bit k is s_k v_k, and the count
-is the expected number of bits whose margin with Gaussian noise added lies below th:
+1 ps apart. The window eye height at an instant is the lowest one less the highest zero, and the
+best instant is that of the largest height. The far end counts at three instants, its best and
+0.1 UI (40 ps) either side, the wander of its clock recovery, and returns the sum, so a narrower
+eye counts more and the edge spread is weighed. The window eye width is the UI less the
+peak-to-peak spread of the zero crossings over the window, as in the lane. With v_k,j the
+noiseless sample of bit k at instant j and s_k = +1 for a sent one and -1 for a zero, the margin
+is s_k v_k,j, and the count is the expected number of bit-instants whose margin with Gaussian
+noise added lies below th:
 
-   N = sum over the 4096 bits of Phi((th - s_k v_k) / sigma), rounded half up.
+   N = sum over the three instants and the 4096 bits of Phi((th - s_k v_k,j) / sigma), rounded half up once.
 
+``counts.window_count(samples, threshold_v, sigma_v)`` gives N for a ``counts.Window`` (its
+``margins`` hold one row an instant; ``height_v`` and ``width_ui`` are its eye) and refuses a
+window without exactly three rows. N is at most 3 x 4096 = 12288, so bc_count's 16 bits hold it.
 The far end counts against the sent bit, which its PRBS checker knows, so a bit decided wrong
 counts as well, and the count never falls as the eye closes. No random draw is made.
 
@@ -626,34 +707,44 @@ counts as well, and the count never falls as the eye closes. No random draw is m
   noise, and it spreads each bit's share over about 12 mV either side of th, so that a change of
   the model well under a mV moves a count by a fraction of a bit.
 - th is set for each mode by ``make presets``, as the smallest whole mV at which every preset of
-  the mode counts at least one bit at every corner. This puts th near the half eye of the best
-  preset at its best corner (fast) and above the half eye of the others, so the count of every
+  the mode counts at least one bit-instant at every corner. This puts th near the half eye of the
+  best preset at its best corner and above the half eye of the others, so the count of every
   preset is non-zero and grows as its eye closes.
-- The failing count of a mode is the count of preset 0's slow window with its samples scaled
-  about zero until the window eye is the limit eye (60 mVppd long, 250 mVppd short), with the
-  same th and sigma. tx_train sets train_fail when the smallest count is above it.
+- The failing count of a mode is the three-phase count of preset 0's slow window with its samples
+  scaled about zero until the window eye is the limit eye (60 mVppd long, 250 mVppd short), with
+  the same th and sigma. tx_train sets train_fail when the smallest count is above it.
 
 The flag is an approximation. A count ranks presets, and the failing count catches a gross loss of
-eye, not every eye under the limit. In short mode the limit eye is far below the window eye of
-every short preset, so every margin of the scaled window lies below th, the failing count is 4096
-and train_fail cannot be set in short mode (design notes, training presets and counts).
+eye, not every eye under the limit. In both modes th lies above half the limit eye, so almost every
+bit-instant of the scaled window counts: 11560 of 12288 in long mode and all 12288 in short mode,
+where train_fail therefore cannot be set (design notes, training presets and counts).
 
-Model bench counts
-------------------
+Model bench presets
+-------------------
 
-The model bench prints, at every corner, the count of every preset of both modes from the same
+The model bench prints, at every corner, the figures of every preset of both modes from the same
 tap edges that its budget uses, with the codes that tx_logic loads. Those must equal preset 0 of
-each mode, or the bench stops.
+each mode, or the bench stops. Every preset runs on the driver's physical taps, so its peak
+distortion figures are taken with the T/2 tap spacing (``compare.set_figures``); preset 0's are
+the budget's and stretch figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - figure (CH is long or short, k the preset)
      - meaning
-   * - ``long_preset0_count`` ... , ``short_preset0_count`` ...
-     - count of each preset over the 4096-bit window
-   * - ``long_train_preset``, ``short_train_preset``
+   * - ``CH_presetk_cursor_less_isi_mvppd``, ``CH_presetk_eye_mvppd``
+     - worst-case eye without crosstalk and with both aggressors at their worst phase (mVppd)
+   * - ``CH_presetk_edge_spread_ui``, ``CH_presetk_timing_margin_ui``
+     - edge spread and 1e-12 timing margin, as the stretch figures (UI)
+   * - ``CH_presetk_sum_abs``
+     - S of the preset, from the table (1/V)
+   * - ``CH_presetk_count``
+     - three-phase count over the 4096-bit window
+   * - ``CH_train_preset``
      - index that the smallest count picks, the lower index on a tie
+   * - ``CH_pick_timing_margin_ui``, ``CH_pick_edge_spread_ui``, ``CH_pick_eye_mvppd``
+     - the picked preset's stretch figures and eye, beside preset 0's (``CH_preset0_...``)
    * - ``long_fail_count``, ``short_fail_count``
      - failing count from the bench's own slow window (slow only)
    * - ``train_table_diff``
@@ -665,24 +756,30 @@ The project's own row ``train_counts_current`` holds ``train_table_diff`` to at 
 every corner, so a table that was not generated again after a change of the circuits, the codes
 or the model fails sign-off. A table without the corner or a mode, or with another number of
 counts than the mode has presets, stops the bench. ``make counts`` runs ``signoff sim
-signoff/orcfirdriver.toml model --corner tt,slow,fast -j 1 --out build/counts``. Each model run
-writes its counts into its run folder before it reads the table, so a table of another length can
-be written again, and ``benches/make_counts.py`` checks them against the counts the run printed
-where it printed any.
+signoff/orcfirdriver.toml model --corner tt,slow,fast -j 1 --out build/counts`` with
+``MODEL_MODE_JOBS=1`` (the two modes' tap runs one after the other, five at a time). Each model
+run writes its counts and preset figures into its run folder before it reads the table, so a
+table of another length can be written again, and ``benches/make_counts.py`` checks them against
+the counts the run printed where it printed any, writes the table and prints every preset's
+figures.
 
 Training results
 ----------------
 
-The tables below are from one run of ``make presets`` and one of ``make counts`` on the stored sets
-solved at tt with the drawn blocks as extracted (long -2, -6, 53, -15, -8 and short -1, 0, 72, -6,
--5). The tap edges are transistor simulations of the schematic ``sst_driver`` with the extracted
-tap_main, tap_side, tap_post2 and clk_buf at each corner, and every figure after the pad edges is
-from the model, over the 4096-bit window.
+The tables below are from one run of ``make presets`` (958 CPU-s) and one of ``make counts``
+(1024 CPU-s, three model runs) on this machine, on the stored sets solved at tt with the drawn
+blocks as extracted (long -2, -6, 53, -15, -8 and short -1, 0, 72, -6, -5). The tap edges are
+transistor simulations of the schematic ``sst_driver`` with the extracted tap_main, tap_side,
+tap_post2 and clk_buf at each corner, and every figure after the pad edges is from the model: the
+window eyes and counts over the 4096-bit window with both aggressors at the bench phase, the other
+figures by peak distortion with both aggressors at their worst phase. ``make presets`` and ``make
+counts`` simulated the same edges and gave the same counts.
 
 .. list-table:: Presets (window eye height in mVppd and width in UI, both aggressors at the bench phase)
    :header-rows: 1
 
    * - mode, preset
+     - family
      - codes (pre2, pre1, main, post1, post2)
      - tau2 (UI)
      - S (1/V)
@@ -690,6 +787,7 @@ from the model, over the 4096-bit window.
      - slow
      - fast
    * - long 0
+     - 1
      - -2, -6, 53, -15, -8
      - -0.1000
      - 4.822
@@ -697,13 +795,63 @@ from the model, over the 4096-bit window.
      - 102.4, 0.602
      - 134.5, 0.541
    * - long 1
+     - 1
      - 0, -11, 53, -10, -10
      - -0.0500
      - 4.909
      - 86.1, 0.610
      - 105.4, 0.591
      - 132.0, 0.537
+   * - long 2
+     - 2
+     - 0, -10, 52, +1, -21
+     - -0.1625
+     - 4.491
+     - 115.5, 0.641
+     - 125.6, 0.593
+     - 159.4, 0.566
+   * - long 3
+     - 2
+     - 0, -9, 51, -9, -15
+     - -0.2125
+     - 5.119
+     - 98.3, 0.585
+     - 96.6, 0.568
+     - 125.6, 0.548
+   * - long 4
+     - 3
+     - -7, 0, 56, 0, -21
+     - -0.0625
+     - 3.567
+     - 155.8, 0.683
+     - 165.5, 0.620
+     - 201.6, 0.597
+   * - long 5
+     - 3
+     - -9, 0, 56, 0, -19
+     - -0.0125
+     - 3.590
+     - 148.6, 0.701
+     - 164.3, 0.610
+     - 192.2, 0.599
+   * - long 6
+     - 4
+     - -1, 0, 57, 0, -26
+     - -0.2000
+     - 3.493
+     - 171.6, 0.615
+     - 165.6, 0.625
+     - 189.4, 0.587
+   * - long 7
+     - 4
+     - -3, 0, 57, 0, -24
+     - -0.1500
+     - 3.506
+     - 168.4, 0.643
+     - 169.3, 0.637
+     - 200.0, 0.591
    * - short 0
+     - 1
      - -1, 0, 72, -6, -5
      - +0.0875
      - 1.296
@@ -711,6 +859,7 @@ from the model, over the 4096-bit window.
      - 659.7, 0.892
      - 704.3, 0.878
    * - short 1
+     - 1
      - -5, +13, 56, -7, -3
      - +0.0375
      - 1.433
@@ -718,47 +867,173 @@ from the model, over the 4096-bit window.
      - 580.7, 0.872
      - 636.6, 0.854
    * - short 2
+     - 1
      - +1, -6, 60, +7, -10
      - +0.1375
      - 1.521
      - 547.5, 0.946
      - 566.4, 0.876
      - 611.7, 0.864
+   * - short 3
+     - 2
+     - +9, -14, 40, +13, -8
+     - +0.2250
+     - 2.183
+     - 311.3, 0.853
+     - 399.1, 0.762
+     - 424.2, 0.764
+   * - short 4
+     - 3
+     - -1, 0, 76, 0, -7
+     - -0.0125
+     - 1.158
+     - 738.3, 0.956
+     - 732.0, 0.895
+     - 792.4, 0.881
+   * - short 5
+     - 3
+     - 0, 0, 77, 0, -7
+     - -0.0625
+     - 1.177
+     - 749.3, 0.957
+     - 738.4, 0.894
+     - 807.2, 0.882
+   * - short 6
+     - 4
+     - 0, 0, 75, 0, -9
+     - +0.0750
+     - 1.209
+     - 718.9, 0.955
+     - 706.3, 0.899
+     - 766.9, 0.881
+   * - short 7
+     - 4
+     - -3, 0, 74, 0, -7
+     - +0.1250
+     - 1.250
+     - 698.2, 0.951
+     - 695.2, 0.898
+     - 745.7, 0.881
 
-Long mode holds two presets and short mode three. Every other point of each sweep fell outside
-the code ranges, lay within 0.05 UI of a preset or missed the eye limits. The thresholds are
-62 mV (long) and 347 mV (short), and the failing counts 2692 (long) and 4096 (short, see above).
+Both tables are full. Family 1 has 9 long and 12 short points that fit the code ranges, family 2
+15 and 1, family 3 45 and 63, family 4 53 and 57; every other point lay within 0.05 UI of a preset
+of its family, repeated a preset's codes or found no room (no long candidate was refused for its
+eye). Family 4's smallest S on the long channel (3.49) is below family 3's (3.57). The lone short
+family 2 set passes admission (233 mVppd by peak distortion, 311 to 424 mVppd of window eye) and
+counts almost every bit-instant. The thresholds are 74 mV (long) and 327 mV (short), and the
+failing counts 11560 (long) and 12288 (short).
 
-.. list-table:: Counts over the 4096-bit window (model, make counts)
+The figures of every preset at each corner, from the model runs of ``make counts`` (eye without
+crosstalk, eye with both aggressors at their worst phase, both in mVppd; edge spread and 1e-12
+timing margin in UI; three-phase count):
+
+.. list-table:: Long mode
    :header-rows: 1
 
-   * - corner
-     - long presets 0, 1
-     - long pick
-     - short presets 0, 1, 2
-     - short pick
-   * - tt
-     - 94, 155
-     - 0
-     - 177, 1441, 3588
-     - 0
-   * - slow
-     - 24, 30
-     - 0
-     - 313, 3445, 4081
-     - 0
-   * - fast
-     - 1, 1
-     - 0 (tie)
-     - 1, 474, 2273
-     - 0
+   * - preset (family)
+     - tt
+     - slow
+     - fast
+   * - 0 (1)
+     - 142.3, 28.6, 0.252, 0.208; 1566
+     - 135.5, 27.5, 0.256, 0.210; 1018
+     - 149.4, 30.1, 0.236, 0.206; 275
+   * - 1 (1)
+     - 140.1, 26.4, 0.241, 0.206; 1887
+     - 132.9, 24.9, 0.246, 0.205; 1270
+     - 147.6, 28.3, 0.226, 0.205; 320
+   * - 2 (2)
+     - 166.4, 52.7, 0.232, 0.316; 764
+     - 157.5, 49.5, 0.243, 0.316; 319
+     - 175.7, 56.4, 0.221, 0.316; 134
+   * - 3 (2)
+     - 140.4, 26.7, 0.220, 0.255; 2417
+     - 133.5, 25.5, 0.231, 0.248; 2206
+     - 147.8, 28.4, 0.203, 0.258; 701
+   * - 4 (3)
+     - 194.9, 81.3, 0.280, 0.348; 82
+     - 187.5, 79.5, 0.288, 0.347; 73
+     - 204.0, 84.6, 0.264, 0.348; 2
+   * - 5 (3)
+     - 180.8, 67.1, 0.291, 0.316; 116
+     - 173.4, 65.5, 0.300, 0.318; 63
+     - 189.5, 70.1, 0.276, 0.315; 3
+   * - 6 (4)
+     - 194.0, 80.3, 0.269, 0.345; 41
+     - 182.9, 74.9, 0.279, 0.345; 90
+     - 204.5, 85.1, 0.257, 0.344; 1
+   * - 7 (4)
+     - 201.9, 88.2, 0.268, 0.362; 28
+     - 190.1, 82.1, 0.276, 0.362; 40
+     - 211.5, 92.1, 0.255, 0.362; 1
+   * - pick
+     - 7
+     - 7
+     - 6 (tie with 7)
 
-Training picks preset 0 in both modes at every corner, so the trained lane at slow runs the same
-long set as the binding lanes. Long preset 1 has the larger slow window eye (105.4 against 102.4
-mVppd) and still the larger count (30 against 24), because the count weighs the whole lower tail
-of the margins and not only the worst bit. At fast both long presets count one bit, and the tie
-goes to preset 0.
+.. list-table:: Short mode
+   :header-rows: 1
+
+   * - preset (family)
+     - tt
+     - slow
+     - fast
+   * - 0 (1)
+     - 657.3, 519.0, 0.065, 0.799; 1967
+     - 643.9, 512.5, 0.066, 0.800; 320
+     - 684.9, 539.6, 0.058, 0.802; 35
+   * - 1 (1)
+     - 536.3, 398.0, 0.218, 0.664; 2869
+     - 561.9, 430.4, 0.105, 0.717; 6304
+     - 555.0, 409.7, 0.222, 0.659; 616
+   * - 2 (1)
+     - 588.7, 450.4, 0.057, 0.797; 7243
+     - 565.3, 433.9, 0.065, 0.792; 9769
+     - 613.1, 467.8, 0.065, 0.798; 1999
+   * - 3 (2)
+     - 371.2, 232.9, 0.287, 0.556; 12281
+     - 391.7, 260.2, 0.173, 0.623; 12288
+     - 378.9, 233.6, 0.321, 0.542; 12286
+   * - 4 (3)
+     - 738.3, 600.0, 0.066, 0.805; 14
+     - 713.2, 581.7, 0.067, 0.808; 1
+     - 771.7, 626.5, 0.059, 0.807; 29
+   * - 5 (3)
+     - 746.8, 608.5, 0.061, 0.810; 4
+     - 717.1, 585.7, 0.065, 0.811; 2
+     - 779.9, 634.6, 0.057, 0.811; 11
+   * - 6 (4)
+     - 708.6, 570.3, 0.063, 0.808; 1469
+     - 691.4, 560.0, 0.060, 0.811; 8
+     - 739.3, 594.0, 0.058, 0.809; 7
+   * - 7 (4)
+     - 691.1, 552.8, 0.078, 0.796; 60
+     - 675.8, 544.3, 0.070, 0.801; 7
+     - 720.7, 575.4, 0.071, 0.797; 137
+   * - pick
+     - 5
+     - 4
+     - 6
+
+At slow in long mode training picks preset 7 (family 4, -3, 0, 57, 0, -24), the set with the
+largest timing margin there: 0.362 UI and 0.276 UI of edge spread (``long_pick_timing_margin_ui``,
+``long_pick_edge_spread_ui``) against preset 0's 0.210 and 0.256 UI, and 82.1 against 27.5 mVppd
+of eye with both aggressors at their worst phase. It picks preset 7 at tt as well, and preset 6 at
+fast, where presets 6 and 7 both count one bit-instant and the tie keeps the lower index (0.344
+and 0.257 UI against preset 0's 0.206 and 0.236 UI). Preset 0 buys 0.02 to 0.04 UI of edge spread
+against the three-tap sets (families 3 and 4) at slow and loses 38 to 55 mVppd of eye with both
+aggressors at their worst phase, and the three-phase count ranks that loss above the gain: at tt
+and slow its count is more than ten times that of every three-tap set.
+
+In short mode training picks a three-tap set at every corner (presets 5, 4 and 6 at tt, slow and
+fast), each within 0.003 UI of the largest timing margin of the mode. The short counts are
+uneven from corner to corner (preset 6 counts 1469 at tt and 8 at slow) because the short eye is
+flat over tens of ps, so a fraction of a mV of height moves the best instant by up to 25 ps, and
+the early instant 40 ps before it then falls on the rising edge of some bits: preset 6 at tt
+takes its best instant at 158 ps against 182 ps for preset 4, and its early instant alone counts
+1469. This is the count as the plan defines it (the far end's best instant and 0.1 UI either
+side), and it was not tuned.
 
 ``doc/plots/train_counts.png`` (``make counts_plot``, ``python3 -m model.plot_counts``) draws these
-counts from ``model/train_counts.json`` with the chosen preset of each corner marked and the
-failing count of each mode.
+counts from ``model/train_counts.json`` with the chosen preset of each corner marked, each preset
+labelled with its family, and the failing count of each mode.

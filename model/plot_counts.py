@@ -22,7 +22,7 @@ def plot(table, stored, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(counts.MODES), figsize=(7.5, 3.3), dpi=100)
+    figure, axes = plt.subplots(1, len(counts.MODES), figsize=(7.5, 3.5), dpi=100)
     for axis, mode in zip(axes, counts.MODES):
         for corner in counts.CORNERS:
             values = table[corner][mode]
@@ -42,10 +42,10 @@ def plot(table, stored, path):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Back-channel count of each preset, star the chosen one (model, make counts): "
-                    f"{counts.WINDOW_BITS}-bit PRBS15 window counted at the best instant and 0.1 UI either side,\n"
-                    f"noise {stored['noise_mv_rms']:g} mV rms; families 1 T/2 target, 2 T target, 3 T target on "
-                    f"pre2, main, post2, 4 T/2 target on those", fontsize=7)
+    figure.suptitle(f"Back-channel count of each preset, star the one kept (model, make counts): {counts.WINDOW_BITS}-bit "
+                    f"PRBS15 window\ncounted at the best instant and 0.1 UI either side, noise "
+                    f"{stored['noise_mv_rms']:g} mV rms. Families: 1 T/2 target, 2 T target,\n3 T target on pre2, "
+                    f"main and post2, 4 T/2 target on those", fontsize=7)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
