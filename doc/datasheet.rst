@@ -290,134 +290,370 @@ the slice is ready.
 Training
 --------
 
-A deployed lane cannot tell from its own side whether the stored set suits
-its board, so tx_regs holds a table of up to eight preset sets a mode and
-tx_train tries them against a count from the far end. Preset 0 is the
-stored set, the one the sequencer loads, and every binding figure of this
-datasheet is taken with it. After ready, a write of 1 to TRAIN[0] starts
-training in the selected mode. For each preset in turn the set is loaded
-at a word boundary, 64 word clocks pass for the line to settle, bc_req is
-raised once bc_valid is low, and bc_count is stored when bc_valid comes.
+A deployed lane cannot tell from its own side which set suits its board, so
+tx_regs holds a table of eight preset sets a mode and tx_train tries them
+against a count from the far end. Preset 0 is the stored set, the one the
+sequencer loads, and every binding figure of this datasheet is taken with
+it. After ready, a write of 1 to TRAIN[0] starts training in the selected
+mode. For each preset in turn the set is loaded at a word boundary, 64 word
+clocks pass for the line to settle, and bc_req is raised with bc_tag (the
+mode and the preset index) once bc_valid is low. bc_count is stored only
+when bc_valid comes with a bc_count_tag equal to bc_tag. An answer with
+another tag is ignored and sets TRAIN_STATUS.stray, and the wait goes on.
 The preset with the smallest count is kept (the lower index on a tie) and
 train_done is set. If that count is above the mode's failing count, preset
 0 is loaded and train_fail is set as well. A wait of more than 1024 word
-clocks ends training with train_timeout and preset 0, and a change of
-CTRL.mode stops it and loads preset 0 in both modes. oe stays high
-throughout and no calibration runs.
+clocks, for bc_valid to fall or for the answer, ends training with
+train_timeout and preset 0. A change of CTRL.mode stops it, drops bc_req
+and loads preset 0 in both modes. oe stays high throughout and no
+calibration runs.
 
-The far end counts, over 4096 bits of PRBS15 (256 word clocks), the bits
-whose sampled margin against the sent bit is less than a threshold, errors
-included. The presets and the expected counts come from the model
-(``make presets`` and ``make counts``, both generated files committed with
-their generators). A preset enters the table only if the model gives it a
-window eye of at least 75 mVppd (long mode) or 250 mVppd (short mode) and
-0.5 UI at tt, slow and fast, with both aggressors at the bench phase, and
-its tau2 lies at least 0.05 UI from every other preset.
+The far end counts over one window of 4096 bits of PRBS15 (256 word clocks).
+It samples every bit at its best instant and 0.1 UI either side (the wander
+of its clock recovery), counts at each of the three instants the bits whose
+margin against the sent bit is less than a threshold (errors included), and
+returns the sum, 0 to 12288. A narrower eye therefore counts more at the
+side instants, so the edge spread of a set is weighed as well as its
+height. The far end must drop an answer to a request that bc_req has
+already withdrawn within its release time, because a held answer blocks
+the next request until that request's own time-out.
 
-.. list-table:: Presets (model, 4096-bit window, eye at tt / slow / fast)
+The table of each mode is built by ``make presets`` from four families, each
+solved by its own tau2 sweep on the tt tap edges of the drawn blocks as
+extracted:
+
+.. list-table:: Preset families
+   :header-rows: 1
+
+   * - Family
+     - Target
+     - Taps that carry weight
+   * - 1
+     - T/2: 1 at the cursor, 0.5 at the two edge samples
+     - all five (preset 0 is the stored set)
+   * - 2
+     - T: 1 at the cursor, 0 at the other data centres
+     - all five
+   * - 3
+     - T
+     - pre2, main and post2 (T apart), pre1 and post1 at 0
+   * - 4
+     - T/2
+     - pre2, main and post2
+
+A set enters the table only if the model gives it a window eye of at least
+75 mVppd at slow (long mode) or 250 mVppd at every corner (short mode), and
+0.5 UI at tt, slow and fast, with both aggressors at the bench phase. The
+table takes preset 0, then the smallest-S admitted set of families 2, 3 and
+4, then one further set of each family in turn, at least 0.05 UI of tau2
+from the family's other presets, until eight are taken. Presets are stored
+in family order, so preset 0 wins every tie it is in.
+
+.. list-table:: Long-mode presets (model, 4096-bit window with both aggressors at the bench phase, tt / slow / fast)
    :header-rows: 1
 
    * - Preset
-     - pre2
-     - pre1
-     - main
-     - post1
-     - post2
+     - Family
+     - pre2, pre1, main, post1, post2
      - tau2 (UI)
      - S (1/V)
-     - eye (mVppd)
-     - width (UI)
-   * - long 0
-     - -2
-     - -6
-     - 53
-     - -15
-     - -8
+     - window eye (mVppd)
+     - window width (UI)
+   * - 0
+     - 1
+     - -2, -6, 53, -15, -8
      - -0.1000
-     - 4.82
+     - 4.822
      - 97.8 / 102.4 / 134.5
      - 0.590 / 0.602 / 0.541
-   * - long 1
-     - 0
-     - -11
-     - 53
-     - -10
-     - -10
+   * - 1
+     - 1
+     - 0, -11, 53, -10, -10
      - -0.0500
-     - 4.91
+     - 4.909
      - 86.1 / 105.4 / 132.0
      - 0.610 / 0.591 / 0.537
-   * - short 0
-     - -1
-     - 0
-     - 72
-     - -6
-     - -5
+   * - 2
+     - 2
+     - 0, -10, 52, +1, -21
+     - -0.1625
+     - 4.491
+     - 115.5 / 125.6 / 159.4
+     - 0.641 / 0.593 / 0.566
+   * - 3
+     - 2
+     - 0, -9, 51, -9, -15
+     - -0.2125
+     - 5.119
+     - 98.3 / 96.6 / 125.6
+     - 0.585 / 0.568 / 0.548
+   * - 4
+     - 3
+     - -7, 0, 56, 0, -21
+     - -0.0625
+     - 3.567
+     - 155.8 / 165.5 / 201.6
+     - 0.683 / 0.620 / 0.597
+   * - 5
+     - 3
+     - -9, 0, 56, 0, -19
+     - -0.0125
+     - 3.590
+     - 148.6 / 164.3 / 192.2
+     - 0.701 / 0.610 / 0.599
+   * - 6
+     - 4
+     - -1, 0, 57, 0, -26
+     - -0.2000
+     - 3.493
+     - 171.6 / 165.6 / 189.4
+     - 0.615 / 0.625 / 0.587
+   * - 7
+     - 4
+     - -3, 0, 57, 0, -24
+     - -0.1500
+     - 3.506
+     - 168.4 / 169.3 / 200.0
+     - 0.643 / 0.637 / 0.591
+
+.. list-table:: Short-mode presets (model, 4096-bit window with both aggressors at the bench phase, tt / slow / fast)
+   :header-rows: 1
+
+   * - Preset
+     - Family
+     - pre2, pre1, main, post1, post2
+     - tau2 (UI)
+     - S (1/V)
+     - window eye (mVppd)
+     - window width (UI)
+   * - 0
+     - 1
+     - -1, 0, 72, -6, -5
      - +0.0875
-     - 1.30
+     - 1.296
      - 662.5 / 659.7 / 704.3
      - 0.956 / 0.892 / 0.878
-   * - short 1
-     - -5
-     - +13
-     - 56
-     - -7
-     - -3
+   * - 1
+     - 1
+     - -5, +13, 56, -7, -3
      - +0.0375
-     - 1.43
+     - 1.433
      - 597.1 / 580.7 / 636.6
      - 0.914 / 0.872 / 0.854
-   * - short 2
-     - +1
-     - -6
-     - 60
-     - +7
-     - -10
+   * - 2
+     - 1
+     - +1, -6, 60, +7, -10
      - +0.1375
-     - 1.52
+     - 1.521
      - 547.5 / 566.4 / 611.7
      - 0.946 / 0.876 / 0.864
+   * - 3
+     - 2
+     - +9, -14, 40, +13, -8
+     - +0.2250
+     - 2.183
+     - 311.3 / 399.1 / 424.2
+     - 0.853 / 0.762 / 0.764
+   * - 4
+     - 3
+     - -1, 0, 76, 0, -7
+     - -0.0125
+     - 1.158
+     - 738.3 / 732.0 / 792.4
+     - 0.956 / 0.895 / 0.881
+   * - 5
+     - 3
+     - 0, 0, 77, 0, -7
+     - -0.0625
+     - 1.177
+     - 749.3 / 738.4 / 807.2
+     - 0.957 / 0.894 / 0.882
+   * - 6
+     - 4
+     - 0, 0, 75, 0, -9
+     - +0.0750
+     - 1.209
+     - 718.9 / 706.3 / 766.9
+     - 0.955 / 0.899 / 0.881
+   * - 7
+     - 4
+     - -3, 0, 74, 0, -7
+     - +0.1250
+     - 1.250
+     - 698.2 / 695.2 / 745.7
+     - 0.951 / 0.898 / 0.881
+
+.. list-table:: Long-mode figures by peak distortion and counts (model): eye without and with both aggressors at their worst phase (mVppd), edge spread and 1e-12 timing margin (UI), count
+   :header-rows: 1
+
+   * - Preset
+     - tt
+     - slow
+     - fast
+   * - 0
+     - 142.3, 28.6; 0.252, 0.208; 1566
+     - 135.5, 27.5; 0.256, 0.210; 1018
+     - 149.4, 30.1; 0.236, 0.206; 275
+   * - 1
+     - 140.1, 26.4; 0.241, 0.206; 1887
+     - 132.9, 24.9; 0.246, 0.205; 1270
+     - 147.6, 28.3; 0.226, 0.205; 320
+   * - 2
+     - 166.4, 52.7; 0.232, 0.316; 764
+     - 157.5, 49.5; 0.243, 0.316; 319
+     - 175.7, 56.4; 0.221, 0.316; 134
+   * - 3
+     - 140.4, 26.7; 0.220, 0.255; 2417
+     - 133.5, 25.5; 0.231, 0.248; 2206
+     - 147.8, 28.4; 0.203, 0.258; 701
+   * - 4
+     - 194.9, 81.3; 0.280, 0.348; 82
+     - 187.5, 79.5; 0.288, 0.347; 73
+     - 204.0, 84.6; 0.264, 0.348; 2
+   * - 5
+     - 180.8, 67.1; 0.291, 0.316; 116
+     - 173.4, 65.5; 0.300, 0.318; 63
+     - 189.5, 70.1; 0.276, 0.315; 3
+   * - 6
+     - 194.0, 80.3; 0.269, 0.345; 41
+     - 182.9, 74.9; 0.279, 0.345; 90
+     - 204.5, 85.1; 0.257, 0.344; 1 (kept)
+   * - 7
+     - 201.9, 88.2; 0.268, 0.362; 28 (kept)
+     - 190.1, 82.1; 0.276, 0.362; 40 (kept)
+     - 211.5, 92.1; 0.255, 0.362; 1
+
+.. list-table:: Short-mode figures by peak distortion and counts (model): eye without and with both aggressors at their worst phase (mVppd), edge spread and 1e-12 timing margin (UI), count
+   :header-rows: 1
+
+   * - Preset
+     - tt
+     - slow
+     - fast
+   * - 0
+     - 657.3, 519.0; 0.065, 0.799; 1967
+     - 643.9, 512.5; 0.066, 0.800; 320
+     - 684.9, 539.6; 0.058, 0.802; 35
+   * - 1
+     - 536.3, 398.0; 0.218, 0.664; 2869
+     - 561.9, 430.4; 0.105, 0.717; 6304
+     - 555.0, 409.7; 0.222, 0.659; 616
+   * - 2
+     - 588.7, 450.4; 0.057, 0.797; 7243
+     - 565.3, 433.9; 0.065, 0.792; 9769
+     - 613.1, 467.8; 0.065, 0.798; 1999
+   * - 3
+     - 371.2, 232.9; 0.287, 0.556; 12281
+     - 391.7, 260.2; 0.173, 0.623; 12288
+     - 378.9, 233.6; 0.321, 0.542; 12286
+   * - 4
+     - 738.3, 600.0; 0.066, 0.805; 14
+     - 713.2, 581.7; 0.067, 0.808; 1 (kept)
+     - 771.7, 626.5; 0.059, 0.807; 29
+   * - 5
+     - 746.8, 608.5; 0.061, 0.810; 4 (kept)
+     - 717.1, 585.7; 0.065, 0.811; 2
+     - 779.9, 634.6; 0.057, 0.811; 11
+   * - 6
+     - 708.6, 570.3; 0.063, 0.808; 1469
+     - 691.4, 560.0; 0.060, 0.811; 8
+     - 739.3, 594.0; 0.058, 0.809; 7 (kept)
+   * - 7
+     - 691.1, 552.8; 0.078, 0.796; 60
+     - 675.8, 544.3; 0.070, 0.801; 7
+     - 720.7, 575.4; 0.071, 0.797; 137
+
 
 The count model takes the corner's rising and falling tap responses
 simulated with preset 0 applied, and reuses them for the other presets with
-their own weights. Its threshold is 62 mV in long mode and
-347 mV in short mode, with 4 mV rms of Gaussian noise at the far
-end's input. The failing counts are 2692 (long) and 4096 (short), the counts
-of preset 0's slow window scaled to a 60 mVppd and a 250 mVppd eye. The
-short failing count is the whole window, so train_fail cannot be set in
-short mode: a threshold that gives every short preset a count puts every
-bit of a 250 mVppd eye under it.
+their own weights (``make preset_reuse`` measures what that costs; see the
+design notes, cost of reuse). Its threshold is 74 mV in long mode and 327 mV
+in short mode, with 4 mV rms of Gaussian noise at the far end's input. The
+failing counts are 11560 (long) and 12288 (short), the counts of preset 0's
+slow window scaled to a 60 mVppd and a 250 mVppd eye. The short failing
+count is the whole of the three windows, so train_fail cannot be set in
+short mode. The logic bench runs the fail path with counts moved to the
+failing count and above it.
 
-.. list-table:: Expected counts (model, 4096 bits) and the preset kept
+Training keeps the presets below. At fast the long presets 6 and 7 tie at a
+count of 1 and the lower index is kept.
+
+.. list-table:: Preset kept, and the stretch figures of the long set kept against preset 0 (model)
    :header-rows: 1
 
    * - Corner
-     - long counts
      - long kept
-     - short counts
      - short kept
+     - long timing margin at 1e-12, kept / preset 0 (UI)
+     - long edge spread, kept / preset 0 (UI)
    * - tt
-     - 94, 155
-     - 0
-     - 177, 1441, 3588
-     - 0
+     - 7 (family 4)
+     - 5 (family 3)
+     - 0.362 / 0.208
+     - 0.268 / 0.252
    * - slow
-     - 24, 30
-     - 0
-     - 313, 3445, 4081
-     - 0
+     - 7 (family 4)
+     - 4 (family 3)
+     - 0.362 / 0.210
+     - 0.276 / 0.256
    * - fast
-     - 1, 1
-     - 0
-     - 1, 474, 2273
-     - 0
+     - 6 (family 4)
+     - 6 (family 4)
+     - 0.344 / 0.206
+     - 0.257 / 0.236
 
-Training keeps preset 0 in both modes at every corner (at fast the two long
-presets tie and the lower index is kept). The logic bench closes training in
-Icarus around each corner's table, and one transistor lane at slow runs the
-set that training picks there (lane_trained, below). Since that set is
-preset 0, that lane repeats the binding lane's set with its own run.
-``doc/plots/train_counts.png`` plots the counts.
+The kept long set meets the specification's 0.3 UI timing-margin stretch row
+at every corner, which preset 0 misses. Neither meets the 0.15 UI edge-spread
+row.
+
+What the T/2 target buys and costs is read from the same tables at slow. On
+all five taps (preset 0 against the family 3 set, preset 4) the T/2 target
+buys 0.032 UI of edge spread (0.256 against 0.288 UI) and costs 52 mVppd of
+eye without crosstalk (135.5 against 187.5), 52 mVppd with both aggressors
+at their worst phase, and 0.137 UI of timing margin. On the three I taps
+(family 4, preset 7, against family 3, preset 4) it buys 0.012 UI of edge
+spread and costs nothing: 190.1 against 187.5 mVppd and 0.362 against
+0.347 UI. The three-phase count sees both, which is why training keeps a
+family 4 set. On the short channel every family 1, 3 and 4 set leaves an
+eye above 540 mVppd and an edge spread of 0.06 to 0.07 UI at slow, and the T/2
+target of preset 0 costs 69 mVppd of eye against the kept family 3 set
+(643.9 against 713.2 mVppd) and buys no edge spread there.
+
+The logic bench closes training in Icarus around each corner's table. One
+transistor lane at slow (lane_trained, in its own configuration) runs the
+set that training keeps there, long preset 7 (-3, 0, 57, 0, -24):
+
+.. list-table:: Trained long lane at slow (transistors, drawn blocks extracted, 128 bits compared)
+   :header-rows: 1
+
+   * - Figure
+     - Trained set
+     - Preset 0 (binding lane)
+     - Limit
+   * - errors
+     - 0
+     - 0
+     - 0
+   * - eye height (mVppd)
+     - 187.6
+     - 129.6
+     - at least 150
+   * - eye width (UI)
+     - 0.704
+     - 0.655
+     - at least 0.55
+   * - energy (pJ/bit)
+     - 6.77
+     - 7.15
+     -
+   * - model against transistors (%)
+     - 6.2
+     - 8.25
+     - at most 20
+
+``doc/plots/train_counts.png`` plots every preset's count at each corner and
+marks the one kept (model, ``make counts``, 4096-bit window at three
+instants).
 
 Figures
 -------
@@ -837,7 +1073,7 @@ specification's.
      - 4096 (window)
      - met
    * - lane_trained_prbs, lane_trained_bits (own)
-     - PRBS7 errors and bits compared over the long channel with both aggressors, the set that training picks at slow (preset 0), whole transistor lane
+     - PRBS7 errors and bits compared over the long channel with both aggressors, the set that training picks at slow (preset 7), whole transistor lane
      - at most 0, at least 127
      - 
      - 0, 128
@@ -847,10 +1083,20 @@ specification's.
      - 128 of 169
      - met
    * - lane_trained_eye_height, lane_trained_eye_width (own)
-     - far-end eye height (mVppd) and width (UI), long channel with both aggressors, the set that training picks at slow (preset 0), transistors
-     - at least 60, at least 0.450
+     - far-end eye height (mVppd) and width (UI), long channel with both aggressors, the set that training picks at slow (preset 7), transistors
+     - at least 150, at least 0.550
      - 
-     - 129.6, 0.655
+     - 187.6, 0.704
+     - 
+     - transistors, extracted blocks
+     - lane_trained
+     - 128 of 169
+     - met
+   * - lane_trained_model_agreement (own)
+     - model against transistor far-end eye height, long channel, the set that training picks at slow, same pattern (%)
+     - at most 20
+     - 
+     - 6.25
      - 
      - transistors, extracted blocks
      - lane_trained

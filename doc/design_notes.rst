@@ -2026,7 +2026,50 @@ Stored set and preset table waiting on each other
 
 Short-mode failing count
    Still open. The short limit eye (250 mVppd) is far below the window eye of every short
-   preset (546 to 702 mVppd), so a threshold that gives every short preset a count lies above
-   every margin of preset 0's slow window scaled to 250 mVppd. The failing count of short mode
-   is then 4096, every bit of the window, and train_fail can never be set in short mode. No
-   threshold and noise of a few mV rms can meet both rules.
+   preset (311 to 807 mVppd over the eight presets and three corners), so a threshold that gives
+   every short preset a count (327 mV) lies above every margin of preset 0's slow window scaled
+   to 250 mVppd. The failing count of short mode is then 12288, every bit at all three instants,
+   and train_fail can never be set in short mode. No threshold and noise of a few mV rms can
+   meet both rules. The long failing count is 11560 of 12288, above every count the model gives,
+   so around the model's tables train_fail is run only by the bench's moved counts (fail and
+   fail_edge).
+
+Ten simulations at once in make presets
+   Symptom: ``make presets`` with the four families started ten ngspice runs at a time, the five
+   taps of both modes, above the six cores it was given beside other runs. Cause: the tap edges
+   of both modes were simulated at once, as the model bench does. Fix: ``make presets``
+   simulates the modes one after the other, and ``make counts`` sets ``MODEL_MODE_JOBS=1`` for
+   its model runs. Sign-off keeps both modes at once, because the model bench runs at the
+   lowest priority there. ``make presets`` took 958 CPU-s and ``make counts`` 1024.
+
+Short count at a flat eye's side instant
+   Symptom: short preset 6 counts 1469 at tt but 8 at slow and 7 at fast, while its window eye
+   is 719, 706 and 767 mVppd. Cause: the short eye is flat over tens of ps, so a fraction of a
+   mV of height moves the best instant by up to 25 ps (158 against 182 ps), and the early
+   instant 0.1 UI before it then lands on the rising edges. That instant alone gives the 1469.
+   It follows from the count's definition and was left as it is. It does not change the kind of
+   set that short mode keeps (family 3 or 4 at every corner, each within 0.003 UI of the mode's
+   largest timing margin).
+
+Far end held against a late answer
+   Symptom: with the first bench far end, a late answer after a time-out could lock the
+   handshake of the new run. Cause: the bench far end held bc_valid until it saw bc_req low, but the new run's
+   request stayed high waiting for its own tag, so neither side moved. Fix: the bench far end
+   holds an answer to a request that was already withdrawn for its release time only, and
+   counts a request that rises meanwhile from its own rise. The datasheet states this as a duty
+   of the far end.
+
+Fault patch moved by the tag check
+   Symptom: ``tests/faults/tx_train_largest_count.patch`` applied with a fuzz of 1, three lines
+   away from its stored place. Cause: the tag check added lines to tx_train above the compare
+   and replaced the context line below it. Fix: the patch was made again on the tagged
+   tx_train, so it applies exactly.
+
+Trained set other than the budgeted one
+   The trained lane's rows (150 mVppd, 0.55 UI) were set from a transistor lane of the family 3
+   set (-8, 55, -21: 201 mVppd, 0.74 UI). The three-phase count keeps a family 4 set at slow
+   (preset 7, -3, 57, -24) because the T/2 target on the three I taps gives 0.012 UI less edge
+   spread than the family 3 set at no cost in height. Its lane at slow gave 0 errors in 128
+   bits, 187.6 mVppd, 0.704 UI and 6.77 pJ/bit, with the model 6.2 % from it, 589.6 CPU-s
+   (``signoff sim signoff/lane_trained.toml lane_trained --corner slow``), so the rows hold
+   for the set that training keeps.

@@ -25,6 +25,9 @@ the sign-off's own tap edges with other code sets of the same taps (V1 to V5).
 The plan's changed parts (preset families, the three-phase count, the tagged
 back channel, sign-off priorities, the drawn blocks' crossings and the drawn
 output stage) were read by one reader who had no part in them (W1 to W5).
+Training as built (the fill order of the preset table, the three-phase count,
+the tag and the handshake) was then read by one more reader with only the
+specification and that part of the plan (P1 to P5).
 
 Each finding below states the case that fails, how much it matters, what the
 design does about it, and the test or run that covers it. A cover marked
@@ -507,8 +510,10 @@ Findings
        I taps), each from its own tau2 sweep; the model prints every
        preset's figures and the pick at each corner; the trained lane gets
        rows of its own.
-     - pending: the preset families, their model figures and the trained
-       lane's own rows are the next part of training.
+     - ``make presets`` (eight presets a mode from the four families);
+       every preset's figures and the pick at each corner in the model
+       bench; training picks long preset 7 (family 4) at tt and slow;
+       lane_trained, lane_trained_eye_height and lane_trained_eye_width.
    * - V2
      - A clean clone on 8 cores about 1.5 times slower per CPU-second: five
        sign-off runs, the tests and the model bench's tap runs at once put
@@ -556,7 +561,8 @@ Findings
      - high
      - Rows of 150 mVppd and 0.55 UI, set from the measured lane of preset 0
        and the model's figures of the three-tap set, with a budget line.
-     - pending: the trained lane's own rows come with the preset families.
+     - lane_trained_eye_height, lane_trained_eye_width and
+       lane_trained_model_agreement (``signoff/lane_trained.toml``).
    * - W2
      - The three-tap family moves every unit of pre1 and post1 to main, whose
        delay follows its load, yet its count reuses preset 0's responses,
@@ -564,7 +570,9 @@ Findings
      - medium
      - A make run simulates every preset's own responses and tap timing at
        slow and records how far the reused counts and eyes are from them.
-     - pending: the make run comes with the preset families.
+     - ``make preset_reuse`` at slow, recorded in the design notes (cost
+       of reuse); lane_trained_model_agreement, whose model waveform is
+       built from the trained set's own tap responses.
    * - W3
      - The pad bus across the 18 segments and each tap's nets to its
        seg_selects lie in no leaf, so a drawn output stage without them
@@ -580,8 +588,9 @@ Findings
      - medium
      - Each request carries a tag (mode and preset) that the far end
        returns, and tx_train ignores an answer whose tag does not match.
-     - pending: logic bench cases of a late answer after a time-out and a
-       restart, and of a mode change mid-window.
+     - logic bench cases late_answer_restart, mode_change_in_window and
+       other_tag at tt, slow and fast; the planted fault
+       ``tests/faults/tx_train_any_tag.patch``.
    * - W5
      - A count at the best instant alone always ranks the three-tap family
        above the T/2 sets at slow, so training reduces to the largest eye
@@ -589,4 +598,64 @@ Findings
      - medium
      - The far end counts at its best instant and 0.1 UI either side and
        returns the sum.
-     - pending: the count model's tests and the counts at every corner.
+     - ``tests/test_counts.py`` (three-phase sums with known margins);
+       the counts of every preset at tt, slow and fast in the model bench
+       and ``model/train_counts.json``.
+   * - P1
+     - bc_valid held high after an answer, or a mode change while a
+       request is open, could leave training waiting with no time-out
+       and bc_req high, on a preset proven at no corner.
+     - high
+     - None needed as built. One 1024-clock count covers the wait for
+       bc_valid to fall and the wait for the answer, and a mode change
+       drops bc_req and loads preset 0.
+     - logic bench cases valid_stuck, mode_change and
+       mode_change_in_window at tt, slow and fast.
+   * - P2
+     - An answer with another tag holds the level handshake, so a late
+       answer that meets a new request could block that request until its
+       time-out. The 4-bit tag names the mode and preset but not the run,
+       so an answer more than about 1100 word clocks late to preset k of
+       an earlier run is taken by preset k of a new run.
+     - low
+     - The far end holds an answer to a request that was already dropped
+       for its release time only, then counts the open request from its
+       own rise. A far end that answers twice ends training with
+       train_timeout and preset 0. The run limit of the tag is stated in
+       the logic notes. A wider tag was not built.
+     - logic bench cases late_answer_restart and other_tag at tt, slow and
+       fast.
+   * - P3
+     - The failing count is set above every count that the model gives,
+       so train_fail is never set around the model's tables, and a fail
+       loads preset 0 even when the far end measured another set as
+       better.
+     - medium
+     - A fail keeps preset 0 because it is the one set proven on both
+       channels. The path is run with counts moved to and above the
+       failing count. In short mode the failing count is the whole window
+       and train_fail cannot be set (design notes, short-mode failing
+       count).
+     - logic bench cases fail and fail_edge.
+   * - P4
+     - The trained lane's rows were set from one expected pick (the
+       T-spaced three-tap set). If the count picked another set, the rows
+       could fail while training worked, and the agreement row would rest
+       on preset 0's responses.
+     - medium
+     - Training picks family 4 (-3, 57, -24) at slow. Its lane meets the
+       rows with 187.6 mVppd and 0.704 UI, and the agreement row simulates
+       the trained set's own tap responses.
+     - lane_trained rows; ``make preset_reuse`` (cost of reuse).
+   * - P5
+     - The table is ordered by family, so a tie between a family 3 and a
+       family 4 set keeps the T-target set. The fill rule does not say
+       when it ends once every family is spent, nor how equal S values
+       are ordered.
+     - low
+     - A tie keeps the lower family, and preset 0 (the stored T/2 set)
+       wins every tie it is in. The fill ends when every family's
+       candidates are spent. Equal S is ordered by the lower tau2, and S
+       is the sum of the real coefficients before scaling.
+     - ``tests/test_presets.py`` (fill order, leaders, spacing, a table
+       of one family).

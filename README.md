@@ -75,7 +75,8 @@ errors is a count and not a rate.
 | short lane eye height (mVppd) | 250 | 689 | 662 | 715 | transistors |
 | short lane eye width (UI) | 0.45 | 0.947 | 0.906 | 0.908 | transistors |
 | short-channel eye, short-mode codes (mVppd) | 250 | 519 | 512 | 540 | model |
-| trained long lane at slow (preset 0 kept): errors, eye (mVppd), width (UI) (own) | 0, 60, 0.45 | | 0, 130, 0.655 | | transistors |
+| trained long lane at slow (preset 7 kept, -3, 57, -24): errors, eye (mVppd), width (UI) (own) | 0, 150, 0.55 | | 0, 188, 0.704 | | transistors |
+| model against trained long lane eye height (%, own) | 20 at slow | | 6.2 | | model and transistors |
 | back-channel count difference from the committed table (own) | 2 | 0 | 0 | 0 | model |
 | energy, long-mode codes (pJ/bit) | 14 at tt | 8.22 | 7.15 | 9.35 | transistors |
 | pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.36, 50.71 | 50.17, 50.49 | 50.36, 50.62 | transistors, then logic |
@@ -181,15 +182,19 @@ cal_valid, so a calibration takes 110 word clocks.
 
 ## Training
 
-Each mode has a table of presets in tx_regs: preset 0 is the stored set,
-which the sequencer loads and every binding row is proven on, and the
-others are further sets of small S from the same tau2 sweep, at least
-0.05 UI of tau2 apart, each admitted only with a model eye of at least
-75 mVppd (250 mVppd in short mode) and 0.5 UI at tt, slow and fast. After
-ready, a write to TRAIN starts tx_train, which loads each preset in turn,
-lets the line settle for 64 word clocks, asks the far end over the back
-channel (bc_req, bc_valid, bc_count[15:0]) for its count of bits with too
-little margin over 4096 bits, and keeps the preset of the smallest count.
+Each mode has a table of eight presets in tx_regs. Preset 0 is the stored
+set, which the sequencer loads and every binding row is proven on. The
+others come from four families (the T/2 or the T target, on all five taps
+or on pre2, main and post2 alone), each from its own tau2 sweep, and are
+admitted only with a model eye of at least 75 mVppd at slow (250 mVppd at
+every corner in short mode) and 0.5 UI at tt, slow and fast. After ready, a
+write to TRAIN starts tx_train, which loads each preset in turn, lets the
+line settle for 64 word clocks, asks the far end over the back channel
+(bc_req and bc_tag out, bc_valid, bc_count[15:0] and bc_count_tag in) for
+its count of bits with too little margin over 4096 bits at three sampling
+instants, takes only an answer whose tag matches the request, and keeps the
+preset of the smallest count. At slow it keeps long preset 7 (-3, 57, -24),
+whose transistor lane gives 188 mVppd against preset 0's 130.
 train_done, train_timeout, train_fail, the kept preset and every preset's
 last count can be read back. The presets (`model/presets.json`,
 `make presets`) and the model's count of every preset at each corner
