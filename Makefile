@@ -3,7 +3,7 @@ CONFIG := signoff/orcfirdriver.toml
 DRAWN := tap_main tap_side tap_post2 clk_buf
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
-        clk_buf_mismatch cmp_offset_mismatch tap_timing_mismatch presets counts counts_plot
+        clk_buf_mismatch cmp_offset_mismatch tap_timing_mismatch presets counts counts_plot preset_reuse
 
 all: build
 
@@ -79,6 +79,15 @@ counts: build
 	-/usr/bin/time -f "%U %S" -o build/counts.cpu signoff sim $(CONFIG) model --corner tt,slow,fast -j 1 --out $(COUNTS_OUT)
 	$(PYTHON) -m benches.make_counts $(COUNTS_OUT)
 	@tail -1 build/counts.cpu | awk '{ printf "make counts: %.0f CPU-s\n", $$1 + $$2 }'
+
+# Every preset's own tap responses and tap timing at slow against preset 0's responses reused with its
+# weights, one run folder a preset under build/preset_reuse. REUSE_JOBS simulations run at once.
+REUSE_JOBS ?= 2
+preset_reuse: build
+	signoff extract $(CONFIG) $(DRAWN)
+	SIGNOFF_CORNER=slow /usr/bin/time -f "%U %S %e" -o build/preset_reuse.cpu $(PYTHON) -m benches.preset_reuse \
+	  build/extracted --jobs $(REUSE_JOBS)
+	@tail -1 build/preset_reuse.cpu | awk '{ printf "make preset_reuse: %.0f CPU-s, %.0f s wall\n", $$1 + $$2, $$3 }'
 
 # Training trace, drawn from model/train_counts.json
 counts_plot:

@@ -1,0 +1,243 @@
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import driver_pulse, lane_bench, make_codes, slice_setup, spice
+from model import compare, counts, edges, fir, presets
+
+UI = fir.UI
+FOLDER = spice.ROOT / "build" / "preset_reuse"
+TIMING_LIMIT_PS = 10.0
+FIGURES = ("count", "eye_mvppd", "eye_width_ui", "peak_eye_mvppd")
+GENERATED_BY = ("make preset_reuse (benches/preset_reuse.py): every preset's own tap responses and tap timing "
+                "against the reused responses of preset 0, drawn blocks as extracted")
+
+
+# TABLE
+
+def load_presets(path):
+    """The preset table of both modes; a missing or garbled table raises."""
+    return counts.read_presets(path)
+
+
+def check_preset0(table, stored):
+    """Preset 0 of each mode must be the set that tx_logic loads, since its responses are the ones reused."""
+    for mode in counts.MODES:
+        first = table[f"{mode}_mode"]["presets"][0]
+        if not presets.same_codes(first, stored[mode]):
+            raise SystemExit(f"tx_logic loads {presets.code_text(stored[mode])} in {mode} mode, not preset 0 "
+                             f"({presets.code_text(first)}); run make rtl_codes")
+
+
+# RUNS
+
+def preset_folder(folder, mode, index):
+    return Path(folder) / f"{mode}_preset{index}"
+
+
+def simulate(table, trim, jobs, folder=FOLDER):
+    """Own model edges and timing edges of every preset, at most jobs simulations at once.
+
+    Each tap is its own call of run_taps, because run_taps starts every tap it is given at once.
+    Returns {(mode, index): {tap: (responses, shaped, step)}} of the timing runs; the model edges
+    stay in each preset's folder.
+    """
+    plan = [(mode, index, driver_pulse.applied_codes(code))
+            for mode in counts.MODES for index, code in enumerate(table[f"{mode}_mode"]["presets"])]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        model_runs = [pool.submit(driver_pulse.run_taps, preset_folder(folder, mode, index) / "edges", applied,
+                                  trim, "model", (tap,))
+                      for mode, index, applied in plan for tap in driver_pulse.TAPS]
+        timing_runs = {(mode, index, tap): pool.submit(driver_pulse.run_taps,
+                                                       preset_folder(folder, mode, index) / "timing", applied,
+                                                       trim, "full", (tap,))
+                       for mode, index, applied in plan for tap in driver_pulse.TAPS}
+        for run in model_runs:
+            run.result()
+        found = {}
+        for (mode, index, tap), run in timing_runs.items():
+            found.setdefault((mode, index), {})[tap] = run.result()[tap]
+    return found
+
+
+def preset_edges(folder, code, corner):
+    """Pad edges of one preset read back from its run folder; a folder without them raises."""
+    return compare.run_edges(Path(folder) / "edges", code, corner)
+
+
+# TAP TIMING
+
+def timing(found):
+    """tap_skew and pulse_width_error of one code set (ps), with the edge and pulse that set them."""
+    _, _, errors, widths = driver_pulse.timing_figures(found)
+    edge = max(errors, key=lambda key: abs(errors[key]))
+    pulse = max(widths, key=lambda key: abs(widths[key] - driver_pulse.WIDTH_TARGET))
+    return {"tap_skew_ps": abs(errors[edge]) * 1e12,
+            "skew_edge": f"{driver_pulse.TAPS[edge[0]]} {edge[1]}", "skew_ps": errors[edge] * 1e12,
+            "pulse_width_error_ps": abs(widths[pulse] - driver_pulse.WIDTH_TARGET) * 1e12,
+            "width_pulse": f"{driver_pulse.TAPS[pulse[0]]} {pulse[1]}", "width_ps": widths[pulse] * 1e12}
+
+
+# COMPARISON
+
+def mode_context(mode, far, vdd, victim, aggressors, entry, sigma_v):
+    """What every set of one mode is judged against: the window's bits, the crosstalk pulses at the
+    bench phase, both aggressors' worst-phase cost, and the table's threshold and noise."""
+    time, pulses = counts.crosstalk_pulses(mode, far, vdd)
+    return {"victim": victim, "aggressors": aggressors, "crosstalk_time": time, "crosstalk": pulses,
+            "worst_crosstalk_v": compare.worst_crosstalk(mode, far, vdd),
+            "threshold_v": entry["threshold_mv"] * 1e-3, "sigma_v": sigma_v}
+
+
+def set_figures(far, weights, context):
+    """Count, window eye and width, and peak-distortion eye of one set of weights on far-end edges."""
+    samples = counts.window(far, weights, context["victim"], context["crosstalk_time"], context["crosstalk"],
+                            context["aggressors"])
+    peak = compare.set_figures(far, weights, context["worst_crosstalk_v"], UI / 2)
+    return {"count": counts.expected_count(samples.margins, context["threshold_v"], context["sigma_v"]),
+            "eye_mvppd": 1e3 * samples.height_v, "eye_width_ui": samples.width_ui,
+            "peak_eye_mvppd": peak["eye_mvppd"]}
+
+
+def reuse_error(reused, own):
+    """Each figure with the reused responses less that with the preset's own."""
+    return {key: reused[key] - own[key] for key in FIGURES}
+
+
+def largest_error(rows, key):
+    """The row whose error of reuse in key is largest in magnitude, and that error with its sign; the
+    first such row on a tie."""
+    if not rows:
+        raise ValueError("no presets to compare")
+    row = max(rows, key=lambda row: abs(row["error"][key]))
+    return row, row["error"][key]
+
+
+def picks(rows, mode):
+    """Preset that the smallest count picks in a mode, with the reused and with the own responses."""
+    chosen = [row for row in rows if row["mode"] == mode]
+    if not chosen or [row["preset"] for row in chosen] != list(range(len(chosen))):
+        raise ValueError(f"the {mode} presets are missing or out of order")
+    return {source: counts.pick([row[source]["count"] for row in chosen]) for source in ("reused", "own")}
+
+
+# REPORT
+
+def row_text(row):
+    own, reused, taps = row["own"], row["reused"], row["timing"]
+    return (f"{row['mode']} preset {row['preset']} ({row['codes']}): count {reused['count']} reused, {own['count']} own; "
+            f"window eye {reused['eye_mvppd']:.1f} / {own['eye_mvppd']:.1f} mVppd, "
+            f"{reused['eye_width_ui']:.3f} / {own['eye_width_ui']:.3f} UI; peak-distortion eye "
+            f"{reused['peak_eye_mvppd']:.1f} / {own['peak_eye_mvppd']:.1f} mVppd; tap_skew {taps['tap_skew_ps']:.2f} ps "
+            f"({taps['skew_edge']}), pulse_width_error {taps['pulse_width_error_ps']:.2f} ps ({taps['width_pulse']})")
+
+
+def summary(rows):
+    found = {"largest_error": {}, "picks": {}, "timing_over_limit": []}
+    for key in FIGURES:
+        row, error = largest_error(rows, key)
+        found["largest_error"][key] = {"mode": row["mode"], "preset": row["preset"], "error": error}
+    for mode in counts.MODES:
+        found["picks"][mode] = picks(rows, mode)
+    for row in rows:
+        for key in ("tap_skew_ps", "pulse_width_error_ps"):
+            if row["timing"][key] > TIMING_LIMIT_PS:
+                found["timing_over_limit"].append({"mode": row["mode"], "preset": row["preset"], "figure": key,
+                                                   "value": row["timing"][key]})
+    return found
+
+
+def print_summary(found):
+    units = {"count": "", "eye_mvppd": " mVppd", "eye_width_ui": " UI", "peak_eye_mvppd": " mVppd"}
+    for key, entry in found["largest_error"].items():
+        print(f"largest error of reuse in {key}: {entry['error']:+.4g}{units[key]} "
+              f"({entry['mode']} preset {entry['preset']})")
+    for mode, chosen in found["picks"].items():
+        change = "changes" if chosen["own"] != chosen["reused"] else "holds"
+        print(f"{mode} pick: preset {chosen['reused']} reused, preset {chosen['own']} own, so the pick {change}")
+    for entry in found["timing_over_limit"]:
+        print(f"{entry['mode']} preset {entry['preset']}: {entry['figure']} {entry['value']:.2f} over "
+              f"{TIMING_LIMIT_PS:g} ps")
+
+
+def committed_counts(table, corner, path=counts.TABLE_FILE):
+    """Counts of the committed table at this corner, which must hold every preset of the table."""
+    lengths = {mode: len(table[f"{mode}_mode"]["presets"]) for mode in counts.MODES}
+    return counts.read_table(path, corner, lengths)
+
+
+def table_diff(rows, committed):
+    """Largest difference between the reused counts and the committed ones."""
+    found = {mode: [row["reused"]["count"] for row in rows if row["mode"] == mode] for mode in counts.MODES}
+    return counts.table_diff(found, committed)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Error of reusing preset 0's tap responses for every preset.")
+    parser.add_argument("extracted", help="folder of the extracted drawn blocks")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise SystemExit("--jobs must be at least 1")
+    corner = spice.corner_name()
+    table = load_presets(counts.PRESETS_FILE)
+    committed = committed_counts(table, corner)
+
+    # NETLIST AND TRIM
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_NETLIST"] = str(make_codes.extracted_netlist(FOLDER, args.extracted))
+    spice.require_extracted()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        os.environ.pop(name, None)
+    setup = slice_setup.calibrated(FOLDER / "setup")
+    trim = setup["trim"]
+    check_preset0(table, setup["codes"])
+    print(f"{corner}: trim zpu {trim['zpu']}, zpd {trim['zpd']}, presets long "
+          f"{len(table['long_mode']['presets'])}, short {len(table['short_mode']['presets'])}")
+
+    # SIMULATIONS
+    found = simulate(table, trim, args.jobs)
+
+    # FIGURES
+    vdd = spice.corner()["vdd"]
+    victim, aggressors = counts.window_patterns()
+    sigma = table["noise_mv_rms"] * 1e-3
+    rows = []
+    for mode in counts.MODES:
+        entry = table[f"{mode}_mode"]
+        far = {index: edges.far_end_edges(mode, preset_edges(preset_folder(FOLDER, mode, index), code, corner))
+               for index, code in enumerate(entry["presets"])}
+        context = mode_context(mode, far[0], vdd, victim, aggressors, entry, sigma)
+        for index, code in enumerate(entry["presets"]):
+            weights = fir.weights(code)
+            row = {"mode": mode, "preset": index, "codes": presets.code_text(code),
+                   "reused": set_figures(far[0], weights, context), "own": set_figures(far[index], weights, context),
+                   "timing": timing(found[(mode, index)])}
+            row["error"] = reuse_error(row["reused"], row["own"])
+            rows.append(row)
+            print(row_text(row), flush=True)
+
+    # SUMMARY
+    found = summary(rows)
+    print_summary(found)
+    difference = table_diff(rows, committed)
+    print(f"reused counts against the committed count table at {corner}: largest difference {difference}")
+    cpu = spice.cpu_seconds()
+    result = {"generated_by": GENERATED_BY, "corner": corner, "presets_generated_by": table["generated_by"],
+              "drawn_sources_sha256": spice.drawn_digest(), "trim": trim, "jobs": args.jobs,
+              "threshold_mv": {mode: table[f"{mode}_mode"]["threshold_mv"] for mode in counts.MODES},
+              "noise_mv_rms": table["noise_mv_rms"], "rows": rows, **found, "table_diff": difference, "cpu_s": cpu}
+    path = FOLDER / "summary.json"
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"wrote {path}")
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
