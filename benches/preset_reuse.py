@@ -95,11 +95,12 @@ def mode_context(mode, far, vdd, victim, aggressors, entry, sigma_v):
 
 
 def set_figures(far, weights, context):
-    """Count, window eye and width, and peak-distortion eye of one set of weights on far-end edges."""
+    """Three-phase count, window eye and width, and peak-distortion eye of one set of weights on
+    far-end edges."""
     samples = counts.window(far, weights, context["victim"], context["crosstalk_time"], context["crosstalk"],
                             context["aggressors"])
     peak = compare.set_figures(far, weights, context["worst_crosstalk_v"], UI / 2)
-    return {"count": counts.expected_count(samples.margins, context["threshold_v"], context["sigma_v"]),
+    return {"count": counts.window_count(samples, context["threshold_v"], context["sigma_v"]),
             "eye_mvppd": 1e3 * samples.height_v, "eye_width_ui": samples.width_ui,
             "peak_eye_mvppd": peak["eye_mvppd"]}
 
@@ -130,11 +131,13 @@ def picks(rows, mode):
 
 def row_text(row):
     own, reused, taps = row["own"], row["reused"], row["timing"]
-    return (f"{row['mode']} preset {row['preset']} ({row['codes']}): count {reused['count']} reused, {own['count']} own; "
+    return (f"{row['mode']} preset {row['preset']} (family {row['family']}, {row['codes']}): "
+            f"count {reused['count']} reused, {own['count']} own; "
             f"window eye {reused['eye_mvppd']:.1f} / {own['eye_mvppd']:.1f} mVppd, "
-            f"{reused['eye_width_ui']:.3f} / {own['eye_width_ui']:.3f} UI; peak-distortion eye "
-            f"{reused['peak_eye_mvppd']:.1f} / {own['peak_eye_mvppd']:.1f} mVppd; tap_skew {taps['tap_skew_ps']:.2f} ps "
-            f"({taps['skew_edge']}), pulse_width_error {taps['pulse_width_error_ps']:.2f} ps ({taps['width_pulse']})")
+            f"{reused['eye_width_ui']:.3f} / {own['eye_width_ui']:.3f} UI; "
+            f"peak-distortion eye {reused['peak_eye_mvppd']:.1f} / {own['peak_eye_mvppd']:.1f} mVppd; "
+            f"tap_skew {taps['tap_skew_ps']:.2f} ps ({taps['skew_edge']}), "
+            f"pulse_width_error {taps['pulse_width_error_ps']:.2f} ps ({taps['width_pulse']})")
 
 
 def summary(rows):
@@ -215,7 +218,7 @@ def main(argv=None):
         context = mode_context(mode, far[0], vdd, victim, aggressors, entry, sigma)
         for index, code in enumerate(entry["presets"]):
             weights = fir.weights(code)
-            row = {"mode": mode, "preset": index, "codes": presets.code_text(code),
+            row = {"mode": mode, "preset": index, "family": code["family"], "codes": presets.code_text(code),
                    "reused": set_figures(far[0], weights, context), "own": set_figures(far[index], weights, context),
                    "timing": timing(found[(mode, index)])}
             row["error"] = reuse_error(row["reused"], row["own"])

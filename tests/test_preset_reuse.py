@@ -14,11 +14,11 @@ MAIN_ALONE = np.array([0.0, 0.0, 84.0, 0.0, 0.0])
 STORED = {"pre2": [2, True], "pre1": [6, True], "post1": [15, True], "post2": [8, True], "main": 53}
 
 
-def ramp_edges(amplitude=5 * MV, rise_at=100e-12, fall_at=100e-12, length=2e-9):
-    """Every tap alike: a 50 ps ramp of amplitude volts a unit up, and one down, each done within a UI."""
+def ramp_edges(amplitude=5 * MV, rise_at=100e-12, fall_at=100e-12, width=UI, length=2e-9):
+    """Every tap alike: a ramp of amplitude volts a unit up, and one down, each width long."""
     time = np.arange(0.0, length, STEP)
-    rise = amplitude * np.clip((time - rise_at) / 50e-12, 0, 1)
-    fall = -amplitude * np.clip((time - fall_at) / 50e-12, 0, 1)
+    rise = amplitude * np.clip((time - rise_at) / width, 0, 1)
+    fall = -amplitude * np.clip((time - fall_at) / width, 0, 1)
     return {tap: {"rise": (time, rise), "fall": (time, fall)} for tap in range(5)}
 
 
@@ -34,18 +34,27 @@ def context():
 
 
 def expected(margin_v, context):
-    return int(np.floor(counts.WINDOW_BITS * ndtr((context["threshold_v"] - margin_v) / context["sigma_v"]) + 0.5))
+    """Three-phase count of ramps one UI long: each bit reaches its level margin_v at the best
+    instant, and 0.1 UI to either side it keeps it unless the neighbour on that side differs, when
+    it has moved a fifth of the way (0.1 UI of a 2 margin_v swing) towards the other level."""
+    bits = context["victim"]
+    first, last = counts.RUN_IN_BITS, counts.RUN_IN_BITS + counts.WINDOW_BITS
+    window = bits[first:last]
+    sides = [np.where(bits[first + shift:last + shift] != window, 0.8, 1.0) for shift in (-1, 1)]
+    margins = margin_v * np.concatenate([np.ones(window.size), *sides])
+    return int(np.floor(ndtr((context["threshold_v"] - margins) / context["sigma_v"]).sum() + 0.5))
 
 
 # SET FIGURES
 
 def test_figures_of_an_eye_without_isi(context):
-    # 84 units of 5 mV make 420 mV between a one and a zero, so every margin is 210 mV.
+    # 84 units of 5 mV make 420 mV between a one and a zero, so every margin at the best instant is
+    # 210 mV and the bits beside a transition keep 168 mV 0.1 UI towards it.
     found = preset_reuse.set_figures(ramp_edges(), MAIN_ALONE, context)
     assert found["eye_mvppd"] == pytest.approx(420.0, abs=0.5)
     assert found["peak_eye_mvppd"] == pytest.approx(420.0, abs=0.5)
     assert found["eye_width_ui"] == pytest.approx(1.0, abs=0.005)
-    assert found["count"] == expected(210 * MV, context) == 3663
+    assert found["count"] == expected(210 * MV, context) == 11421
 
 
 def test_error_of_a_scaled_copy(context):
@@ -54,20 +63,20 @@ def test_error_of_a_scaled_copy(context):
     own = preset_reuse.set_figures(ramp_edges(amplitude=5.1 * MV), MAIN_ALONE, context)
     error = preset_reuse.reuse_error(reused, own)
     assert own["count"] == expected(214.2 * MV, context)
-    assert error["count"] == expected(210 * MV, context) - expected(214.2 * MV, context) == 1290
+    assert error["count"] == expected(210 * MV, context) - expected(214.2 * MV, context) == 2588
     assert error["eye_mvppd"] == pytest.approx(-8.4, abs=0.05)
     assert error["peak_eye_mvppd"] == pytest.approx(-8.4, abs=0.05)
     assert error["eye_width_ui"] == pytest.approx(0.0, abs=0.005)
 
 
 def test_error_of_late_rises(context):
-    # Rises 40 ps after the falls spread the crossings by 0.1 UI; the levels stay as they were.
-    reused = preset_reuse.set_figures(ramp_edges(), MAIN_ALONE, context)
-    own = preset_reuse.set_figures(ramp_edges(rise_at=140e-12), MAIN_ALONE, context)
+    # Short ramps: rises 40 ps after the falls spread the crossings by 0.1 UI and leave the levels.
+    reused = preset_reuse.set_figures(ramp_edges(width=50e-12), MAIN_ALONE, context)
+    own = preset_reuse.set_figures(ramp_edges(rise_at=140e-12, width=50e-12), MAIN_ALONE, context)
     error = preset_reuse.reuse_error(reused, own)
     assert error["eye_width_ui"] == pytest.approx(0.1, abs=0.005)
-    assert error["count"] == 0
     assert error["eye_mvppd"] == pytest.approx(0.0, abs=0.5)
+    assert error["peak_eye_mvppd"] == pytest.approx(0.0, abs=0.5)
 
 
 def test_error_of_a_whole_shift_is_nothing(context):
