@@ -5,9 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from benches import driver_pulse, lane_bench, make_codes, slice_setup, spice
+from benches import driver_pulse, make_codes, slice_setup, spice
 from model import compare, counts, edges, fir, presets
 
 UI = fir.UI
@@ -189,7 +187,6 @@ def main(argv=None):
         raise SystemExit("--jobs must be at least 1")
     corner = spice.corner_name()
     table = load_presets(counts.PRESETS_FILE)
-    committed = committed_counts(table, corner)
 
     # NETLIST AND TRIM
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -226,19 +223,22 @@ def main(argv=None):
             print(row_text(row), flush=True)
 
     # SUMMARY
-    found = summary(rows)
-    print_summary(found)
-    difference = table_diff(rows, committed)
-    print(f"reused counts against the committed count table at {corner}: largest difference {difference}")
-    cpu = spice.cpu_seconds()
+    totals = summary(rows)
+    print_summary(totals)
     result = {"generated_by": GENERATED_BY, "corner": corner, "presets_generated_by": table["generated_by"],
               "drawn_sources_sha256": spice.drawn_digest(), "trim": trim, "jobs": args.jobs,
               "threshold_mv": {mode: table[f"{mode}_mode"]["threshold_mv"] for mode in counts.MODES},
-              "noise_mv_rms": table["noise_mv_rms"], "rows": rows, **found, "table_diff": difference, "cpu_s": cpu}
+              "noise_mv_rms": table["noise_mv_rms"], "rows": rows, **totals, "cpu_s": spice.cpu_seconds()}
     path = FOLDER / "summary.json"
     path.write_text(json.dumps(result, indent=1) + "\n")
     print(f"wrote {path}")
-    print(f"cpu_s = {cpu:.0f}")
+
+    # COMMITTED COUNT TABLE
+    # Read once the summary is written, so that a stale table stops the run without losing it.
+    result["table_diff"] = table_diff(rows, committed_counts(table, corner))
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"reused counts against the committed count table at {corner}: largest difference {result['table_diff']}")
+    print(f"cpu_s = {result['cpu_s']:.0f}")
     return 0
 
 
