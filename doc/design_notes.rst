@@ -2030,3 +2030,71 @@ Short-mode failing count
    every margin of preset 0's slow window scaled to 250 mVppd. The failing count of short mode
    is then 4096, every bit of the window, and train_fail can never be set in short mode. No
    threshold and noise of a few mV rms can meet both rules.
+
+Cost of reuse
+   The count of a preset at a corner reuses the tap responses that were simulated with preset 0,
+   each preset with its own weights. ``make preset_reuse`` (``benches/preset_reuse.py``) measures
+   what that costs at slow. For every preset of both modes it simulates the preset's own rising and
+   falling tap responses with the preset applied (drawn blocks as extracted, tx_zcal's slow trim of
+   zpu 45 and zpd 44), takes them through the mode's channel, and computes the three-phase count,
+   the 4096-bit window eye and the peak-distortion eye with both aggressors at their worst phase,
+   once on its own responses and once on preset 0's. It also runs the driver bench's tap timing with
+   the preset applied. A side tap at zero is simulated on its 1-unit segment, one unit taken from
+   main, as for the stored sets, so in the presets of families 3 and 4 main drives two or three
+   units fewer than in the slice.
+
+   The run below is on the preset table of ``make presets`` with the four families and the
+   three-phase count (eight presets a mode, th 74 mV long and 327 mV short, 4 mV rms of noise).
+   Its reused counts equal the committed count table at slow for every preset. It took 5952 CPU-s
+   and 50 minutes with two simulations at once at the lowest priority. tt and fast were not run.
+
+   Each pair is reused / own. Units are given in the order pre2, pre1, main, post1, post2. PD eye
+   is the peak-distortion eye with both aggressors at their worst phase, and skew and width are
+   tap_skew and pulse_width_error in ps, against the specification's 10 ps.
+
+   =====  ======  ======  ==================  =============  =============  =============  ==============  =====  =====
+   mode   preset  family  units               count          eye (mVppd)    width (UI)     PD eye (mVppd)  skew   width
+   =====  ======  ======  ==================  =============  =============  =============  ==============  =====  =====
+   long   0       1       -2,-6,+53,-15,-8    1018 / 1018    102.4 / 102.4  0.602 / 0.602  27.5 / 27.5     8.07   8.96
+   long   1       1       +0,-11,+53,-10,-10  1270 / 1159    105.4 / 105.3  0.591 / 0.594  24.9 / 25.7     9.72   8.06
+   long   2       2       +0,-10,+52,+1,-21   319 / 237      125.6 / 127.3  0.593 / 0.608  49.5 / 54.2     9.32   8.41
+   long   3       2       +0,-9,+51,-9,-15    2206 / 2209    96.6 / 95.9    0.568 / 0.564  25.5 / 25.8     10.74  10.06
+   long   4       3       -7,+0,+56,+0,-21    73 / 33        165.5 / 166.8  0.620 / 0.627  79.5 / 77.4     7.75   6.74
+   long   5       3       -9,+0,+56,+0,-19    63 / 11        164.3 / 163.4  0.610 / 0.617  65.5 / 68.0     8.44   6.76
+   long   6       4       -1,+0,+57,+0,-26    90 / 61        165.6 / 162.7  0.625 / 0.628  74.9 / 75.2     8.27   6.29
+   long   7       4       -3,+0,+57,+0,-24    40 / 28        169.3 / 166.4  0.637 / 0.643  82.1 / 74.1     7.71   6.15
+   short  0       1       -1,+0,+72,-6,-5     320 / 320      659.7 / 659.7  0.892 / 0.892  512.5 / 512.5   8.75   8.96
+   short  1       1       -5,+13,+56,-7,-3    6304 / 4289    580.7 / 597.8  0.872 / 0.867  430.4 / 457.5   5.94   11.91
+   short  2       1       +1,-6,+60,+7,-10    9769 / 7929    566.4 / 571.5  0.876 / 0.877  433.9 / 444.4   6.87   9.38
+   short  3       2       +9,-14,+40,+13,-8   12288 / 12288  399.1 / 413.8  0.762 / 0.760  260.2 / 281.6   8.04   10.92
+   short  4       3       -1,+0,+76,+0,-7     1 / 6          732.0 / 728.1  0.895 / 0.887  581.7 / 576.4   10.95  11.55
+   short  5       3       +0,+0,+77,+0,-7     2 / 10         738.4 / 734.8  0.894 / 0.882  585.7 / 580.2   11.16  12.52
+   short  6       4       +0,+0,+75,+0,-9     8 / 12         706.3 / 709.7  0.899 / 0.892  560.0 / 563.5   9.87   11.47
+   short  7       4       -3,+0,+74,+0,-7     7 / 15         695.2 / 694.1  0.898 / 0.893  544.3 / 542.6   9.77   10.37
+   =====  ======  ======  ==================  =============  =============  =============  ==============  =====  =====
+
+   What the run shows:
+
+   - Reuse moves the long-mode pick at slow. The reused counts pick preset 7 (family 4) with 40
+     against 63 for preset 5, and the own counts pick preset 5 (family 3, -9, 0, 56, 0, -19) with
+     11 against 28 for preset 7. The committed count table, the logic bench and the trained lane
+     follow the reused counts, so the trained lane at slow runs preset 7. The short-mode pick
+     (preset 4) holds.
+   - In long mode the window eye moves by at most 2.9 mVppd and its width by at most 0.016 UI
+     (preset 2), yet the counts move by up to 111, and by 12 to 52 in the three-tap sets. Near th
+     a few mV of margin at the two side instants is worth tens of counts. The largest error of
+     the peak-distortion eye in long mode is preset 7's, 8.1 mVppd in favour of reuse.
+   - The largest errors are in short mode, preset 1 (-5, 13, 56, -7, -3): with reuse its window eye
+     is 17.1 mVppd smaller, its peak-distortion eye 27.1 mVppd smaller and its count 2015 higher
+     (6304 against 4289). The short family 1 and 2 presets (1 to 3), whose side taps differ most
+     from preset 0's in size and sign, carry eye errors of 5 to 27 mVppd, and the three-tap sets
+     6 mVppd or less. Preset 0's pre1 is at zero and its reused response comes from the 1-unit
+     segment, a possible cause for presets 1 and 3. This was not run further.
+   - The stored sets meet 10 ps (long 8.07 and 8.96 ps, short 8.75 and 8.96 ps), but ten figures
+     of seven other presets do not: long preset 3 (10.74 and 10.06 ps), and in short mode every
+     preset from 3 to 7 on pulse_width_error (10.37 to 12.52 ps) as well as preset 1 (11.91 ps),
+     and presets 4 and 5 on tap_skew (10.95 and 11.16 ps). In short mode the worst pulse of every
+     preset but 0 is main's through de, 387.5 to 390.6 ps, and in the three-tap sets the worst edge
+     is post2's rise through do, 9.8 to 11.2 ps early. The tap-timing rows run on the stored sets
+     alone and no row sees this. Training can load a set whose tap timing misses 10 ps at slow,
+     which stands as an open item.
