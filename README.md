@@ -96,8 +96,11 @@ that is all it buys: it leaves 47 mVppd less eye with both aggressors at
 their worst phase (27.5 against 74.2 mVppd) and 0.12 UI less timing margin
 (0.210 against 0.334 UI), because its larger S (5.18 against 4.12 at slow)
 leaves less cursor above the crosstalk. On the short channel both sets
-leave over 500 mVppd. Training keeps preset 0 in both modes at every
-corner. Three figures of the project's own stand in `signoff/pending`:
+leave over 500 mVppd. Training weighs that trade on the far end's count at
+three instants, and at slow keeps long preset 7, the T/2 target on pre2, main
+and post2 (-3, 57, -24). Its model timing margin is 0.362 UI against preset
+0's 0.210, which meets the stretch row, and its transistor lane at slow gives
+187.6 mVppd and 0.704 UI against 129.6 and 0.655. Three figures of the project's own stand in `signoff/pending`:
 
 - The long transistor lane costs 682 to 720 CPU-s for 169 bits (4.03 to 4.26 a bit)
   with all 8 cores loaded, against the 4 a bit that the design review set
