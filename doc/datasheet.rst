@@ -1336,7 +1336,7 @@ Open items
 ----------
 
 Every row of the specification and every row of the project's own is met in
-the run above, and all five configurations end SIGNOFF PASS. Three figures of the
+the run above, and all five configurations end SIGNOFF PASS. Four figures of the
 project's own stand in the pending list, and the model's two stretch rows are
 missed:
 
@@ -1352,6 +1352,11 @@ missed:
   width varies by 5.7 to 6.7 ps rms against nominal margins of 2.0 and
   0.35 ps. The rows are judged on nominal devices (design notes, tap timing
   under mismatch).
+- With their own codes applied at slow (``make preset_reuse``), ten
+  tap-timing figures of seven presets other than preset 0 lie over 10 ps
+  (10.06 to 12.52 ps), among them short preset 4, which training keeps at
+  slow. The kept long set, preset 7, gives 7.71 and 6.15 ps (design notes,
+  cost of reuse).
 - Both stretch rows of the model.
 - In short mode train_fail cannot be set, because the failing count is the
-  whole 4096-bit window (Training, above).
+  whole of its three 4096-bit windows (Training, above).

@@ -100,7 +100,8 @@ leave over 500 mVppd. Training weighs that trade on the far end's count at
 three instants, and at slow keeps long preset 7, the T/2 target on pre2, main
 and post2 (-3, 57, -24). Its model timing margin is 0.362 UI against preset
 0's 0.210, which meets the stretch row, and its transistor lane at slow gives
-187.6 mVppd and 0.704 UI against 129.6 and 0.655. Three figures of the project's own stand in `signoff/pending`:
+187.6 mVppd and 0.704 UI against 129.6 and 0.655. Four figures of the
+project's own stand in `signoff/pending`:
 
 - The long transistor lane costs 682 to 720 CPU-s for 169 bits (4.03 to 4.26 a bit)
   with all 8 cores loaded, against the 4 a bit that the design review set
@@ -112,6 +113,10 @@ and post2 (-3, 57, -24). Its model timing margin is 0.362 UI against preset
   23.9 ps), because each side tap's pulse width varies by 5.7 to 6.7 ps rms
   against nominal margins of 2.0 and 0.35 ps (design notes, tap timing
   under mismatch).
+- With their own codes applied at slow, ten tap-timing figures of seven
+  training presets other than preset 0 lie over 10 ps (10.06 to 12.52 ps),
+  among them the short set that training keeps at slow. The tap-timing
+  rows are judged on the stored sets (design notes, cost of reuse).
 
 The slice has 2662 MOSFETs as the lane counts them, each drawn finger of an
 extracted block counting as one.
