@@ -659,7 +659,7 @@ Figures
 -------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone
-(39.3 minutes of wall time on 8 cores, SIGNOFF PASS for all five configurations), whose ``signoff run`` runs every
+(54.7 minutes of wall time on 8 cores, SIGNOFF PASS for all five configurations), whose ``signoff run`` runs every
 bench of the slice's configuration at tt, slow and fast, the trained lane at slow in a configuration of its own, and
 each drawn block alone in its own configuration at tt, slow, fast, slow_cold and fast_hot_low. The channel bench, the logic bench and the flow run once,
 and the mismatch rows run over 8 fixed-seed samples at tt. The long lane
@@ -975,7 +975,7 @@ specification's.
    * - flow_setup_slow
      - worst setup slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.160
+     - 0.040
      - 
      - 
      - flow
@@ -985,7 +985,7 @@ specification's.
    * - flow_hold_slow
      - worst hold slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.310
+     - 0.320
      - 
      - 
      - flow
@@ -995,7 +995,7 @@ specification's.
    * - flow_setup_fast
      - worst setup slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.760
+     - 0.900
      - 
      - 
      - flow
@@ -1005,7 +1005,7 @@ specification's.
    * - flow_hold_fast
      - worst hold slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.100
+     - 0.110
      - 
      - 
      - flow
@@ -1340,11 +1340,11 @@ the run above, and all five configurations end SIGNOFF PASS. Four figures of the
 project's own stand in the pending list, and the model's two stretch rows are
 missed:
 
-- The long lane costs 682 to 720 CPU seconds for 169 bits (4.03 to 4.26 a
+- The long lane costs 901 to 982 CPU seconds for 169 bits (5.33 to 5.81 a
   bit) in the run above, with all 8 cores loaded, against the 4 a bit (720
   over 180 bits) that the design review set. Every corner is over (design
   notes, lane).
-- The whole CI run takes 39.3 minutes against its 30-minute aim (design
+- The whole CI run takes 54.7 minutes against its 30-minute aim (design
   notes, sign-off time, with the run's timeline).
 - Under device mismatch, 64 fixed-seed samples of the driver bench at tt
   put tap_skew over 10 ps in 44 and pulse_width_error in 59 (means 11.69

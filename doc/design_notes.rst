@@ -1843,6 +1843,44 @@ Whole CI with the drawn tap path at the temperature crossings (clean clone)
    the spec check is the driver, model and clock benches, which start as cores free up, followed
    by the faults.
 
+Whole CI with the preset families (clean clone)
+   One run of ``.ci/run`` on a clean clone (empty HOME, CI=true) exited 0 after 54.7 minutes on
+   8 cores, with nothing else on the machine. All five configurations ended SIGNOFF PASS with
+   every design figure as in the run above to the printed digits. The slice's spec check took
+   2823 s and its five faults 459 s, and ``make test`` (726 tests) ended 32.8 minutes in at nice
+   19. The runs that moved, in minutes from the start of ``.ci/run``:
+
+   ======================  =====  =====  =====  ======
+   run                     start  end    wall   cpu_s
+   ======================  =====  =====  =====  ======
+   lane_trained slow       0.3    19.1   18.9   866
+   lane tt                 2.7    21.8   19.1   919
+   lane slow               2.7    22.1   19.4   901
+   lane fast               2.7    22.8   20.1   982
+   lane_short tt           2.7    18.6   15.9   746
+   lane_short slow         2.7    17.9   15.2   710
+   lane_short fast         2.7    19.8   17.1   817
+   flow                    2.7    21.4   18.8
+   driver tt               2.7    36.1   33.4   1059
+   driver slow             17.9   37.0   19.1   1073
+   driver fast             18.6   38.0   19.4   1184
+   model tt                19.8   37.5   17.7   908
+   model slow              21.4   28.3   6.9    498
+   model fast              21.8   28.5   6.7    513
+   clock slow              34.7   47.3   12.6   719
+   logic                   35.8   37.2   1.4    256
+   faults (five)           47.3   54.7   7.4
+   ======================  =====  =====  =====  ======
+
+   The lanes did the same work as before (the same figures and time points) but took 26 to 36 %
+   more CPU-s, at a load of up to 25 while the tests, the driver and the model ran at nice 19
+   beside them. A process on a loaded machine is charged more CPU time for the same work, and we
+   did not measure how much of the rise that explains. The model bench at tt grew from 645 to
+   908 CPU-s, of which the eight presets' figures and three-phase counts of both modes are a
+   part. The driver at tt took 33.4 minutes of wall time against its 90-minute time-out, under
+   three times its wall time, so its time-out is now 120 minutes. Every other time-out is still
+   at least three times its wall time. The 30-minute aim stays unmet.
+
 Out-of-reach records written as text
    Symptom: the sign-off spec check reported each out_of_reach row as an error ("there is no file").
    Cause: out_of_reach names the files that record the three attempts, not the attempts themselves.

@@ -1057,3 +1057,17 @@ channel paths were timed on the final database with the flow's SDC and
 parasitics in an OpenROAD session of their own. An earlier run of the logic
 with training (first preset tables) gave 0.11 ns at slow with its worst path
 from the divider to ``calck.armed``, and the clean-clone run 0.16 ns.
+
+The clean-clone run of ``.ci/run`` with the eight-preset tables gave 0
+route violations and setup and hold slacks of 0.04 and 0.32 ns at slow and
+0.90 and 0.11 ns at fast. Its worst setup path at slow is the half-period
+path from the divider, on the rising edge of ck312, to ``calck.armed``, on
+its falling edge 1.6 ns later. The divider's clock-to-output (0.27 ns), its
+inverter of drive 1 with four loads and a 0.41 ns slew (0.32 ns), the
+word-phase buffer (0.25 ns), one more buffer (0.18 ns) and the enable
+multiplexer (0.29 ns) bring the data to 1.60 ns against 1.64 ns after the
+0.10 ns of uncertainty and the 0.19 ns of setup. Over the last four runs,
+on logic that changed only in its reset tables and the tag check, the
+worst setup slack at slow lay between 0.04 and 0.16 ns. Taking
+the word phase from a flop of its own, with no inverter and no other load,
+would remove most of the path, and was not built.

@@ -52,7 +52,7 @@ section of the data path notes).
 `doc/datasheet.rst` holds every figure with its limit, its value at each
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
-below come from the same run, one `.ci/run` on a clean clone (39.3 minutes
+below come from the same run, one `.ci/run` on a clean clone (54.7 minutes
 on 8 cores, SIGNOFF PASS for all five configurations), whose `signoff run` runs
 every bench of the five configurations at its corners.
 Transistor figures of the slice use the extracted layouts of tap_main,
@@ -85,7 +85,7 @@ errors is a count and not a rate.
 | clk_buf out to outb crossing, six buffers in the slice (ps, own) | 2 | 0.88 | 1.25 | 0.98 | transistors |
 | return loss to 1.25 GHz (dB) | -12 | -16.4 | -16.8 | -15.8 | transistors |
 | largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.19, 0.59 | 10.98, 0.63 | 11.35, 0.59 | transistors |
-| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.16, 0.31, 0.76, 0.10 | | | flow |
+| logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.04, 0.32, 0.90, 0.11 | | | flow |
 
 Every row of the specification and every row of the project's own is met.
 The model's two stretch rows are missed (timing margin 0.210 UI at slow
@@ -103,10 +103,10 @@ and post2 (-3, 57, -24). Its model timing margin is 0.362 UI against preset
 187.6 mVppd and 0.704 UI against 129.6 and 0.655. Four figures of the
 project's own stand in `signoff/pending`:
 
-- The long transistor lane costs 682 to 720 CPU-s for 169 bits (4.03 to 4.26 a bit)
+- The long transistor lane costs 901 to 982 CPU-s for 169 bits (5.33 to 5.81 a bit)
   with all 8 cores loaded, against the 4 a bit that the design review set
   (design notes, lane).
-- The whole of CI takes 39.3 minutes against its 30-minute aim (design
+- The whole of CI takes 54.7 minutes against its 30-minute aim (design
   notes, sign-off time).
 - Under device mismatch (64 fixed-seed samples at tt) tap_skew and
   pulse_width_error lie over 10 ps in 44 and 59 samples (worst 22.0 and
