@@ -178,14 +178,18 @@ module tb_train_bench;
         repeat (4) @(negedge word_clock);
     endtask
 
-    task train;
-        write_reg(A_TRAIN, 16'h0001);
+    task wait_idle;
         @(negedge word_clock);
         train_words = 0;
         while (dut.train_busy === 1'b1 && train_words < TRAIN_WORDS) begin
             @(negedge word_clock);
             train_words = train_words + 1;
         end
+    endtask
+
+    task train;
+        write_reg(A_TRAIN, 16'h0001);
+        wait_idle();
         repeat (2) @(negedge word_clock);
     endtask
 
@@ -413,12 +417,7 @@ module tb_train_bench;
         check("table", table_ok[0], "no readable count table of tt");
         if (table_ok[0]) begin
             if (answered >= table_n[0][train_mode]) answered = table_n[0][train_mode] - 1;
-            reset_dut();
-            run_to_ready();
-            select_mode();
-            take_counts(0, train_mode);
-            load_far_end();
-            clear_monitors();
+            start_case(0, 1'b0);
             far_end.answers_left = answered;
             far_end.latency = latency;
             far_end.release_latency = 0;
@@ -533,14 +532,9 @@ module tb_train_bench;
         case_begin("restart");
         check("table", table_ok[0], "no readable count table of tt");
         if (table_ok[0]) begin
-            reset_dut();
-            run_to_ready();
-            select_mode();
             n = table_n[0][train_mode];
             answered = (n > 2) ? 2 : n - 1;
-            take_counts(0, train_mode);
-            load_far_end();
-            clear_monitors();
+            start_case(0, 1'b0);
             write_reg(A_TRAIN, 16'h0001);
             train_words = 0;
             while ((far_end.answers < answered || far_end.requests <= answered) && train_words < TRAIN_WORDS) begin
@@ -595,29 +589,28 @@ module tb_train_bench;
         else            write_preset_count(2, table_n[0][1]);
     endtask
 
+    // Ready in the trained mode with the corner's table in the far end
+    task start_case(input integer corner, input bit two_presets);
+        reset_dut();
+        run_to_ready();
+        select_mode();
+        take_counts(corner, train_mode);
+        if (two_presets && case_n < 2) add_second_preset();
+        load_far_end();
+        clear_monitors();
+    endtask
+
     task late_restart_case(input integer corner);
         string name;
-        integer waited;
         name = {"late_answer_restart_", corner_names[corner]};
         case_begin(name);
         check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
         if (table_ok[corner]) begin
-            reset_dut();
-            run_to_ready();
-            select_mode();
-            take_counts(corner, train_mode);
-            if (case_n < 2) add_second_preset();
-            load_far_end();
-            clear_monitors();
+            start_case(corner, 1'b1);
             far_end.late_request = 1;
             far_end.late_latency = 1200;
             write_reg(A_TRAIN, 16'h0001);
-            @(negedge word_clock);
-            waited = 0;
-            while (dut.train_busy === 1'b1 && waited < TRAIN_WORDS) begin
-                @(negedge word_clock);
-                waited = waited + 1;
-            end
+            wait_idle();
             check("first_run_timeout", dut.train_busy === 1'b0 && dut.train_timeout === 1'b1,
                   "the first run did not end on its time-out");
             check("late_pending", far_end.answers == 1 && far_end.late_answers == 0,
@@ -641,13 +634,7 @@ module tb_train_bench;
         case_begin("valid_stuck");
         check("table", table_ok[0], "no readable count table of tt");
         if (table_ok[0]) begin
-            reset_dut();
-            run_to_ready();
-            select_mode();
-            take_counts(0, train_mode);
-            if (case_n < 2) add_second_preset();
-            load_far_end();
-            clear_monitors();
+            start_case(0, 1'b1);
             far_end.latency = 300;
             far_end.release_latency = 1 << 30;
             train();
@@ -717,12 +704,7 @@ module tb_train_bench;
         case_begin(name);
         check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
         if (table_ok[corner]) begin
-            reset_dut();
-            run_to_ready();
-            select_mode();
-            take_counts(corner, train_mode);
-            load_far_end();
-            clear_monitors();
+            start_case(corner, 1'b0);
             wrong = (case_n > 1) ? 1 : 0;
             far_end.other_tag_answer = wrong;
             far_end.other_tag = 4'b1000;
