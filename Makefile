@@ -43,8 +43,10 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
+# The lane at slow, where its eye rows and the model's agreement are judged, so every row of the
+# bench gets a value at the one corner run.
 lane: build
-	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner slow
 
 model: build
 	signoff sim $(CONFIG) model --corner tt
