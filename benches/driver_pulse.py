@@ -307,9 +307,12 @@ def run_taps(folder, applied, trim, kind, taps=tuple(TAPS)):
     from concurrent.futures import ThreadPoolExecutor
 
     # Every tap at once: the planted model fault reruns these runs after every other check, when
-    # most cores are free.
+    # most cores are free. TAP_JOBS caps the runs at once for a make target on a shared machine.
     folder = Path(folder).resolve() / spice.corner_name()
-    with ThreadPoolExecutor(max_workers=len(taps)) as pool:
+    jobs = os.environ.get("TAP_JOBS", str(len(taps)))
+    if not jobs.isdigit() or int(jobs) < 1:
+        raise SystemExit(f"TAP_JOBS is {jobs!r}, not a whole number of runs")
+    with ThreadPoolExecutor(max_workers=min(len(taps), int(jobs))) as pool:
         results = pool.map(lambda tap: simulate(folder / f"tap{tap}", tap, applied, trim, kind), taps)
         return dict(zip(taps, results))
 

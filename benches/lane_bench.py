@@ -308,7 +308,8 @@ def lane_bench(name="lane"):
     channel = LANES[name]
     folder = run_folder(name)
     if name == "lane_trained":
-        setup = slice_setup.trained(folder / "setup", trained_counts(channel))
+        counts, verify_counts = trained_counts(channel)
+        setup = slice_setup.trained(folder / "setup", counts, verify_counts=verify_counts)
     else:
         setup = slice_setup.calibrated(folder / "setup")
     codes, pins, trim = setup["codes"][channel], setup["pins"][channel], setup["trim"]
@@ -344,19 +345,25 @@ def lane_bench(name="lane"):
 
 
 def trained_counts(mode, path=COUNTS_FILE):
-    """The model's back-channel count of every preset of a mode at this corner, from `make counts`."""
+    """The model's back-channel count and verify count of every preset of a mode at this corner,
+    from `make counts`, as two lists."""
     if not Path(path).is_file():
         raise SystemExit(f"missing {path}; run make counts")
     table = json.loads(Path(path).read_text())
     corner = spice.corner_name()
-    try:
-        counts = table["corners"][corner][mode]
-    except (KeyError, TypeError):
-        raise SystemExit(f"{path} has no {mode} counts at {corner}")
-    if not isinstance(counts, list) or not counts or not all(isinstance(count, int) and not isinstance(count, bool)
-                                                             and count >= 0 for count in counts):
-        raise SystemExit(f"{path}: the {mode} counts at {corner} are not a list of counts")
-    return counts
+    found = []
+    for key in (mode, f"{mode}_verify"):
+        try:
+            counts = table["corners"][corner][key]
+        except (KeyError, TypeError):
+            raise SystemExit(f"{path} has no {key} counts at {corner}")
+        if not isinstance(counts, list) or not counts or not all(isinstance(count, int) and not isinstance(count, bool)
+                                                                 and count >= 0 for count in counts):
+            raise SystemExit(f"{path}: the {key} counts at {corner} are not a list of counts")
+        found.append(counts)
+    if len(found[0]) != len(found[1]):
+        raise SystemExit(f"{path}: {len(found[0])} {mode} counts and {len(found[1])} verify counts at {corner}")
+    return found[0], found[1]
 
 
 def lane_figures(folder, sent, run_in):

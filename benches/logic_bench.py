@@ -28,7 +28,11 @@ TRAIN_CASES = (["train_setup"] + [f"train_{corner}_{mode}" for corner in CORNERS
                   "mode_change", "restart", "before_ready"]
                + [f"{name}_{corner}" for corner in CORNERS
                   for name in ("late_answer_restart", "mode_change_in_window", "other_tag")]
-               + ["valid_stuck", "eight_presets", "one_preset"])
+               + [f"verify_fail_{corner}_{mode}_{kind}" for corner in CORNERS for mode in MODES
+                  for kind in ("first", "tie")]
+               + [f"verify_{name}_{corner}" for corner in CORNERS
+                  for name in ("other_bit_timeout", "other_bit_answer", "timeout")]
+               + ["verify_mode_change", "valid_stuck", "eight_presets", "one_preset"])
 RESET_STARTS = ("x", "ones", "zeros", "alternate")
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.M)
@@ -58,7 +62,11 @@ def corner_figures(folder, source):
         return logic_run.write_figures(params, folder / f"zq_figures_{name}.txt")
 
     # The three corners are simulated side by side, because a planted fault reruns this bench alone.
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+    # ZQ_JOBS caps the runs at once on a shared machine.
+    jobs = os.environ.get("ZQ_JOBS", str(len(CORNERS)))
+    if not jobs.isdigit() or int(jobs) < 1:
+        raise SystemExit(f"ZQ_JOBS is {jobs!r}, not a whole number of runs")
+    with ThreadPoolExecutor(max_workers=min(len(CORNERS), int(jobs))) as pool:
         pending = {name: pool.submit(figures, name) for name in CORNERS}
     files, errors = {}, {}
     for name, future in pending.items():
@@ -92,7 +100,8 @@ def _count(value, where):
 
 
 def read_tables(presets_file=PRESETS_FILE, counts_file=COUNTS_FILE, codes_file=CODES_FILE):
-    """{corner: {mode: (fail_count, [(code set, count), ...])}}; raises ValueError on a missing or garbled file."""
+    """{corner: {mode: (reference count, [(code set, count, verify count), ...])}}; raises ValueError on
+    a missing or garbled file."""
     from model import codes_rtl
 
     files = {}
@@ -121,11 +130,14 @@ def read_tables(presets_file=PRESETS_FILE, counts_file=COUNTS_FILE, codes_file=C
         tables[corner] = {}
         for mode in MODES:
             sets = presets[f"{mode}_mode"]["presets"]
-            values = corners[corner].get(mode)
-            if not isinstance(values, list) or len(values) != len(sets):
-                raise ValueError(f"{corner}.{mode}: {len(sets)} counts wanted, one a preset")
-            values = [_count(value, f"{corner}.{mode}[{index}]") for index, value in enumerate(values)]
-            tables[corner][mode] = (presets[f"{mode}_mode"]["fail_count"], list(zip(sets, values)))
+            found = {}
+            for key in (mode, f"{mode}_verify"):
+                values = corners[corner].get(key)
+                if not isinstance(values, list) or len(values) != len(sets):
+                    raise ValueError(f"{corner}.{key}: {len(sets)} counts wanted, one a preset")
+                found[key] = [_count(value, f"{corner}.{key}[{index}]") for index, value in enumerate(values)]
+            tables[corner][mode] = (presets[f"{mode}_mode"]["verify_reference_count"],
+                                    list(zip(sets, found[mode], found[f"{mode}_verify"])))
     return tables
 
 
@@ -133,19 +145,25 @@ def write_table(table, path):
     """The testbench's count table of one corner (see tb/tb_train_bench.sv)."""
     lines = []
     for mode in MODES:
-        fail_count, entries = table[mode]
-        lines.append(f"{len(entries)} {fail_count}")
-        for codes, count in entries:
+        reference, entries = table[mode]
+        lines.append(f"{len(entries)} {reference}")
+        for codes, count, verify in entries:
             fields = [f"{codes[tap][0]} {int(codes[tap][1])}" for tap in ("pre2", "pre1", "post1", "post2")]
-            lines.append(" ".join(fields + [str(count)]))
+            lines.append(" ".join(fields + [str(count), str(verify)]))
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 
 
-def expected_pick(fail_count, counts):
-    """Preset that training keeps: the smallest count (lower index on a tie), preset 0 above fail_count."""
+def expected_pick(reference, counts, verify_counts):
+    """(preset, train_fail) at the end of training. The smallest count is kept (the lower index on a
+    tie) and verified. A verify count above the reference sets train_fail, and preset 0 is then
+    loaded if its own verify count is smaller than the kept preset's."""
+    if len(counts) != len(verify_counts) or not counts:
+        raise ValueError("one count and one verify count a preset wanted")
     best = min(range(len(counts)), key=lambda index: (counts[index], index))
-    return (0, True) if counts[best] > fail_count else (best, False)
+    if verify_counts[best] <= reference:
+        return best, False
+    return (0 if verify_counts[0] < verify_counts[best] else best), True
 
 
 # COUNTING
@@ -211,9 +229,18 @@ def wanted_picks(tables, train_mode):
             continue
         picks = {}
         for mode in MODES:
-            fail_count, entries = tables[corner][mode]
-            picks[mode] = (expected_pick(fail_count, [count for _, count in entries])[0], len(entries))
+            reference, entries = tables[corner][mode]
+            picks[mode] = (expected_pick(reference, [count for _, count, _ in entries],
+                                         [verify for _, _, verify in entries])[0], len(entries))
             wanted[f"train_{corner}_{mode}_preset"] = picks[mode][0]
+            # The verify fail cases move the best preset's verify count over the reference and
+            # preset 0's below it or level with it. Where preset 0 has the smallest count, it is
+            # moved above the next smallest.
+            best = min(range(len(entries)), key=lambda index: (entries[index][1], index))
+            if best == 0 and len(entries) > 1:
+                best = min(range(1, len(entries)), key=lambda index: (entries[index][1], index))
+            wanted[f"verify_fail_{corner}_{mode}_first_preset"] = 0
+            wanted[f"verify_fail_{corner}_{mode}_tie_preset"] = best
         trained, other = MODES[train_mode], MODES[1 - train_mode]
         if picks[trained][1] > 1:
             wanted[f"late_answer_restart_{corner}_preset"] = picks[trained][0]

@@ -233,32 +233,37 @@ def mode_presets(mode, presets=None):
     return presets[f"{mode}_mode"]["presets"]
 
 
-def trained_codes(params, mode, counts, folder, presets=None):
+def trained_codes(params, mode, counts, folder, presets=None, verify_counts=None):
     """tx_logic from reset to ready in mode, then training against a far end that answers each code
-    set with its count from counts (one a preset of the mode, in preset order).
+    set with its count from counts (one a preset of the mode, in preset order), and each verify
+    request with its verify count from verify_counts (0 for every preset if none are given).
 
     Returns slice_codes's result with the kept preset, train_done, train_timeout, train_fail,
-    train_stray (an answer with another tag met a request) and the counts read back from the count
-    registers."""
+    train_stray (an answer with another tag met a request), the counts read back from the count
+    registers and the verify counts of the kept preset and of preset 0 (verify_kept, verify_first)."""
     if mode not in MODES:
         raise ValueError(f"mode must be 'long' or 'short', got {mode!r}")
     sets = mode_presets(mode, presets)
     if not isinstance(counts, (list, tuple)) or len(counts) != len(sets):
         raise ValueError(f"{len(sets)} counts wanted for the {mode} presets, got {counts!r}")
-    for count in counts:
+    if verify_counts is None:
+        verify_counts = [0] * len(sets)
+    if not isinstance(verify_counts, (list, tuple)) or len(verify_counts) != len(sets):
+        raise ValueError(f"{len(sets)} verify counts wanted for the {mode} presets, got {verify_counts!r}")
+    for count in list(counts) + list(verify_counts):
         if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= 0xFFFF:
             raise ValueError(f"count {count!r} is not a 16-bit count")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     lines = [str(len(sets))]
-    for codes, count in zip(sets, counts):
-        lines.append(" ".join([f"{codes[tap][0]} {int(codes[tap][1])}" for tap in TAPS] + [str(count)]))
+    for codes, count, verify in zip(sets, counts, verify_counts):
+        lines.append(" ".join([f"{codes[tap][0]} {int(codes[tap][1])}" for tap in TAPS] + [str(count), str(verify)]))
     table = folder / "far_end_table.txt"
     table.write_text("\n".join(lines) + "\n")
 
     figures, pins = _run(params, folder, None, None, True, mode, [f"+train={table}"])
     names = ["train_busy", "train_done", "train_timeout", "train_fail", "train_stray", "train_preset", "far_end_requests",
-             "far_end_misses", "bc_req"] + [f"count_{k}" for k in range(TABLE_SIZE)]
+             "far_end_misses", "bc_req", "verify_kept", "verify_first"] + [f"count_{k}" for k in range(TABLE_SIZE)]
     missing = [name for name in names if name not in figures]
     if missing:
         raise LogicError(f"the training run printed no {', '.join(missing)}")
@@ -275,5 +280,6 @@ def trained_codes(params, mode, counts, folder, presets=None):
         raise LogicError(f"the pins hold {found['codes']}, not preset {preset} {wanted}")
     found.update(preset=preset, train_done=figures["train_done"], train_timeout=figures["train_timeout"],
                  train_fail=figures["train_fail"], train_stray=figures["train_stray"],
-                 counts=[figures[f"count_{k}"] for k in range(len(sets))])
+                 counts=[figures[f"count_{k}"] for k in range(len(sets))], verify_kept=figures["verify_kept"],
+                 verify_first=figures["verify_first"])
     return found

@@ -8,12 +8,13 @@ from model import counts
 GENERATED_BY = ("make counts (benches/make_counts.py): model bench at tt, slow and fast (signoff sim "
                 "signoff/orcfirdriver.toml model --corner tt,slow,fast), the expected three-phase count of every "
                 "preset (best instant and 0.1 UI either side) over the 4096-bit PRBS15 window with both aggressors "
-                "at the bench phase")
-FIGURE = re.compile(r"^(long|short)_preset(\d+)_count = (\S+)$", re.M)
+                "at the bench phase, at the mode's ranking threshold and at its verify threshold ({mode}_verify)")
+FIGURE = re.compile(r"^(long|short)_preset(\d+)_(count|verify_count) = (\S+)$", re.M)
+KEYS = tuple(key for mode in counts.MODES for key in (mode, f"{mode}_verify"))
 
 
 def corner_counts(folder, figures=None):
-    """{corner: {mode: [count, ...]}} from the counts.json that each model run wrote in its folder,
+    """{corner: {mode: [count, ...], mode_verify: [count, ...]}} from the counts.json that each model run wrote in its folder,
     checked against the counts the run printed where it printed any. figures, a dict, gets the
     preset figures that each run wrote beside its counts, by corner."""
     found = {}
@@ -25,11 +26,15 @@ def corner_counts(folder, figures=None):
             raise ValueError(f"{path} is not a corner's counts: {error}") from None
         if corner in found:
             raise ValueError(f"two runs in {folder} hold counts at {corner}")
-        if set(values) != set(counts.MODES):
-            raise ValueError(f"{path} does not hold both modes")
+        if not isinstance(values, dict) or set(values) != set(KEYS):
+            raise ValueError(f"{path} does not hold the ranking and verify counts of both modes")
+        for key in KEYS:
+            if not values[key] or any(isinstance(count, bool) or not isinstance(count, int) for count in values[key]):
+                raise ValueError(f"{path}: {key} counts are not whole numbers")
         for mode in counts.MODES:
-            if not values[mode] or any(isinstance(count, bool) or not isinstance(count, int) for count in values[mode]):
-                raise ValueError(f"{path}: {mode} counts are not whole numbers")
+            if len(values[mode]) != len(values[f"{mode}_verify"]):
+                raise ValueError(f"{path} holds {len(values[mode])} {mode} counts and "
+                                 f"{len(values[mode + '_verify'])} verify counts")
         printed = printed_counts(path.parent.parent)
         if printed and printed != values:
             raise ValueError(f"the counts printed at {corner} differ from {path}")
@@ -43,11 +48,13 @@ def corner_counts(folder, figures=None):
 
 
 def printed_counts(folder):
-    """{mode: [count, ...]} that the run's own log printed, or {} if it printed none."""
+    """{mode: [count, ...], mode_verify: [count, ...]} that the run's own log printed, or {} if it
+    printed none."""
     found = {}
     for log in sorted(Path(folder).glob("*.log")):
-        for mode, index, value in FIGURE.findall(log.read_text(errors="replace")):
-            found.setdefault(mode, {})[int(index)] = int(float(value))
+        for mode, index, kind, value in FIGURE.findall(log.read_text(errors="replace")):
+            key = mode if kind == "count" else f"{mode}_verify"
+            found.setdefault(key, {})[int(index)] = int(float(value))
     return {mode: [values[index] for index in sorted(values)] for mode, values in found.items()}
 
 
@@ -70,8 +77,11 @@ def main(argv):
                                  f"{len(stored[f'{mode}_mode']['presets'])} presets; run make counts on this table")
     counts.TABLE_FILE.write_text(table_text(found))
     for corner in counts.CORNERS:
-        print(f"{corner}: " + ", ".join(f"{mode} {found[corner][mode]} pick {counts.pick(found[corner][mode])}"
-                                        for mode in counts.MODES))
+        for mode in counts.MODES:
+            chosen = counts.pick(found[corner][mode])
+            print(f"{corner} {mode}: counts {found[corner][mode]}, pick {chosen}, verify counts "
+                  f"{found[corner][mode + '_verify']}, the pick's {found[corner][mode + '_verify'][chosen]} against "
+                  f"the reference {stored[f'{mode}_mode']['verify_reference_count']}")
     for line in figure_lines(figures, stored):
         print(line)
     print(f"wrote {counts.TABLE_FILE}")
@@ -79,7 +89,8 @@ def main(argv):
 
 FIGURE_COLUMNS = (("cursor_less_isi_mvppd", "eye no xtalk", "{:.1f}"), ("eye_mvppd", "eye xtalk", "{:.1f}"),
                   ("edge_spread_ui", "spread", "{:.3f}"), ("timing_margin_ui", "margin", "{:.3f}"),
-                  ("sum_abs", "S", "{:.3f}"), ("count", "count", "{:.0f}"))
+                  ("sum_abs", "S", "{:.3f}"), ("count", "count", "{:.0f}"),
+                  ("verify_count", "verify", "{:.0f}"))
 
 
 def figure_lines(figures, stored):

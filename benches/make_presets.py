@@ -11,7 +11,9 @@ FOLDER = spice.ROOT / "build" / "presets"
 GENERATED_BY = ("make presets (benches/make_presets.py): a tt tau2 sweep of each of the four preset families on "
                 "transistor tap edges with the drawn blocks as extracted and the stored set of each mode applied, "
                 "presets admitted on the model's 4096-bit PRBS15 window eye with both aggressors at the bench phase "
-                "(long: eye at slow, width at tt, slow and fast; short: both at all three), three-phase counts")
+                "(long: eye at slow, width at tt, slow and fast; short: both at all three), three-phase counts, and each "
+                "mode's verify threshold (half its limit eye) with the reference count of preset 0's slow window "
+                "scaled to the limit eye")
 
 
 # CORNER RESPONSES
@@ -98,23 +100,25 @@ def report(mode, admitted, refused):
 # TABLE
 
 def mode_table(mode, admitted, judge):
-    """Threshold, failing count and presets of one mode, with the three-phase count."""
+    """Ranking threshold, verify threshold, reference count and presets of one mode, with the
+    three-phase count."""
     sigma = counts.NOISE_MV_RMS * 1e-3
     threshold_mv = counts.threshold_mv([judge.window(code, corner).margins for code in admitted
                                         for corner in judge.contexts], sigma)
     threshold = threshold_mv * 1e-3
     found = {corner: [counts.window_count(judge.window(code, corner), threshold, sigma) for code in admitted]
              for corner in judge.contexts}
-    failing = counts.fail_count(judge.window(admitted[0], "slow"), counts.LIMIT_EYE_MVPPD[mode] * 1e-3, threshold,
-                                sigma)
+    verified = {corner: [counts.verify_count(judge.window(code, corner), mode, sigma) for code in admitted]
+                for corner in judge.contexts}
+    reference = counts.reference_count(judge.window(admitted[0], "slow"), mode, sigma)
     for corner, values in found.items():
-        print(f"{mode} counts at {corner}: {values}, pick {counts.pick(values)}")
-    print(f"{mode} failing count {failing} (threshold {threshold_mv:g} mV, "
-          f"noise {counts.NOISE_MV_RMS} mV rms, three instants of {counts.WINDOW_BITS} bits)")
-    if failing >= len(counts.PHASE_OFFSETS_UI) * counts.WINDOW_BITS:
-        print(f"{mode}: every bit of the limit eye's window counts, so train_fail cannot be set in this mode")
-    return {"threshold_mv": threshold_mv, "fail_count": failing,
-            "presets": [presets.stored_form(code) for code in admitted]}
+        chosen = counts.pick(values)
+        print(f"{mode} counts at {corner}: {values}, pick {chosen}, verify counts {verified[corner]}")
+    print(f"{mode} ranking threshold {threshold_mv:g} mV, verify threshold {counts.VERIFY_THRESHOLD_MV[mode]:g} mV, "
+          f"reference count {reference} (noise {counts.NOISE_MV_RMS} mV rms, three instants of "
+          f"{counts.WINDOW_BITS} bits)")
+    return {"threshold_mv": threshold_mv, "verify_threshold_mv": counts.VERIFY_THRESHOLD_MV[mode],
+            "verify_reference_count": reference, "presets": [presets.stored_form(code) for code in admitted]}
 
 
 def save_windows(judges):

@@ -30,15 +30,16 @@ def calibrated(folder, corner=None):
     }
 
 
-def trained(folder, counts, mode="long", corner=None):
-    """As calibrated, for one mode, then tx_train run around the model's count of every preset at
-    the corner, with the far end answering by the code set on the slice's pins. The codes and pins
-    are those of the set that training leaves loaded."""
+def trained(folder, counts, mode="long", corner=None, verify_counts=None):
+    """As calibrated, for one mode, then tx_train run around the model's count and verify count of
+    every preset at the corner, with the far end answering by the code set on the slice's pins. The
+    codes and pins are those of the set that training leaves loaded."""
     from benches import logic_run, zq_sweep
 
     folder = Path(folder)
     params = zq_sweep.measure(folder / "zq", corner)
-    result = logic_run.trained_codes(params, mode, counts, folder / f"logic_{mode}_trained")
+    result = logic_run.trained_codes(params, mode, counts, folder / f"logic_{mode}_trained",
+                                     verify_counts=verify_counts)
     return {
         "trim": {"zpu": result["zpu"], "zpd": result["zpd"]},
         "codes": {mode: result["codes"]},

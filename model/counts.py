@@ -22,6 +22,7 @@ PHASES = 400            # sampling instants a UI, 1 ps apart
 NOISE_MV_RMS = 4.0
 MAX_THRESHOLD_MV = 2000
 LIMIT_EYE_MVPPD = {"long": 60.0, "short": 250.0}
+VERIFY_THRESHOLD_MV = {mode: eye / 2 for mode, eye in LIMIT_EYE_MVPPD.items()}
 
 
 # WINDOW PATTERNS
@@ -165,12 +166,26 @@ def window_count(samples, threshold_v, sigma_v):
     return count
 
 
-def fail_count(samples, limit_v, threshold_v, sigma_v):
-    """Three-phase count of a window's samples scaled about zero until its eye is limit_v."""
+def limit_window(samples, limit_v):
+    """A window's samples scaled about zero until its eye is limit_v."""
     if not samples.height_v > 0:
         raise ValueError("the window's eye is closed, so it cannot be scaled to the limit")
-    scaled = Window(samples.margins * limit_v / samples.height_v, limit_v, samples.width_ui, samples.phase_s)
-    return window_count(scaled, threshold_v, sigma_v)
+    return Window(samples.margins * limit_v / samples.height_v, limit_v, samples.width_ui, samples.phase_s)
+
+
+def verify_count(samples, mode, sigma_v):
+    """Three-phase count of a window at the mode's verify threshold, half its limit eye."""
+    if mode not in VERIFY_THRESHOLD_MV:
+        raise ValueError(f"no mode named {mode!r}")
+    return window_count(samples, VERIFY_THRESHOLD_MV[mode] * 1e-3, sigma_v)
+
+
+def reference_count(samples, mode, sigma_v):
+    """Verify count of a window scaled to the mode's limit eye. A kept preset whose verify count is
+    above it has less margin, in the far end's terms, than the limit eye."""
+    if mode not in LIMIT_EYE_MVPPD:
+        raise ValueError(f"no mode named {mode!r}")
+    return verify_count(limit_window(samples, LIMIT_EYE_MVPPD[mode] * 1e-3), mode, sigma_v)
 
 
 def pick(counts):
@@ -190,10 +205,16 @@ def _mode(stored, mode, source):
     presets = entry.get("presets")
     if not isinstance(presets, list) or not 1 <= len(presets) <= 8:
         raise ValueError(f"{source}: the {mode} mode needs 1 to 8 presets")
-    for key in ("threshold_mv", "fail_count"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{source}: {mode} {key} is {value!r}")
+    value = entry.get("threshold_mv")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{source}: {mode} threshold_mv is {value!r}")
+    value = entry.get("verify_threshold_mv")
+    if isinstance(value, bool) or value != VERIFY_THRESHOLD_MV[mode]:
+        raise ValueError(f"{source}: {mode} verify_threshold_mv is {value!r}, not half the limit eye "
+                         f"({VERIFY_THRESHOLD_MV[mode]:g} mV)")
+    value = entry.get("verify_reference_count")
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= COUNT_LIMIT:
+        raise ValueError(f"{source}: {mode} verify_reference_count is {value!r}, not a 16-bit count")
     for index, code in enumerate(presets):
         try:
             fir.weights(code)
@@ -234,9 +255,11 @@ def read_presets(path=PRESETS_FILE):
     return stored
 
 
-def read_table(path, corner, lengths):
+def read_table(path, corner, lengths, verify=False):
     """{mode: [count, ...]} of one corner from the committed count table, each list as long as
-    lengths[mode]; raises on a missing file, corner or mode or a list of another length."""
+    lengths[mode]: the ranking counts, or with verify set the verify counts ({mode}_verify). Both
+    lists are checked either way; raises on a missing file, corner or mode or a list of another
+    length."""
     path = Path(path)
     stored = _window_file(path, "make counts")
     corners = stored.get("corners")
@@ -244,14 +267,16 @@ def read_table(path, corner, lengths):
         raise ValueError(f"{path} has no counts at {corner}")
     found = {}
     for mode, length in lengths.items():
-        counts = corners[corner].get(mode)
-        if not isinstance(counts, list):
-            raise ValueError(f"{path} has no {mode} counts at {corner}")
-        if len(counts) != length:
-            raise ValueError(f"{path} holds {len(counts)} {mode} counts at {corner}, the table {length} presets")
-        if any(isinstance(count, bool) or not isinstance(count, int) or count < 0 for count in counts):
-            raise ValueError(f"{path}: {mode} counts at {corner} are not whole numbers")
-        found[mode] = counts
+        for key in (mode, f"{mode}_verify"):
+            counts = corners[corner].get(key)
+            if not isinstance(counts, list):
+                raise ValueError(f"{path} has no {key} counts at {corner}")
+            if len(counts) != length:
+                raise ValueError(f"{path} holds {len(counts)} {key} counts at {corner}, the table {length} presets")
+            if any(isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= COUNT_LIMIT
+                   for count in counts):
+                raise ValueError(f"{path}: {key} counts at {corner} are not 16-bit whole numbers")
+        found[mode] = corners[corner][f"{mode}_verify" if verify else mode]
     return found
 
 
@@ -279,9 +304,11 @@ def corner_figures(far_by_mode, codes_by_mode, vdd, corner, folder, presets_file
                    table_file=TABLE_FILE):
     """Figures of the presets at one corner, both modes: each preset's eye without crosstalk and with
     both aggressors at their worst phase, edge spread and 1e-12 timing margin (peak distortion, on
-    the driver's T/2 taps), S from the table and its three-phase count; the preset that the smallest
-    count picks and the picked set's stretch figures; the largest difference from the committed
-    table (at slow also from the failing counts of the preset table).
+    the driver's T/2 taps), S from the table, its three-phase count at the ranking threshold and its
+    verify count; the preset that the smallest count picks, its verify count beside the mode's
+    reference count, and the picked set's stretch figures; the largest difference from the committed
+    table, ranking and verify counts alike (at slow also from the reference counts of the preset
+    table).
 
     Every preset reuses the far-end edges simulated with preset 0. The counts and figures are
     written to folder/counts.json before the table is read, so that a table of another shape can
@@ -291,7 +318,7 @@ def corner_figures(far_by_mode, codes_by_mode, vdd, corner, folder, presets_file
     stored = read_presets(presets_file)
     sigma = stored["noise_mv_rms"] * 1e-3
     victim, aggressors = window_patterns()
-    found, failing, figures = {}, {}, []
+    found, reference, figures = {}, {}, []
     for mode in MODES:
         entry = stored[f"{mode}_mode"]
         if mode not in far_by_mode:
@@ -311,21 +338,28 @@ def corner_figures(far_by_mode, codes_by_mode, vdd, corner, folder, presets_file
             figures += [(f"{mode}_preset{index}_{key}", sets[-1][key]) for key in PRESET_FIGURES]
             figures.append((f"{mode}_preset{index}_sum_abs", float(code["S"])))
         found[mode] = [window_count(samples, threshold, sigma) for samples in windows]
+        found[f"{mode}_verify"] = [verify_count(samples, mode, sigma) for samples in windows]
         figures += [(f"{mode}_preset{index}_count", count) for index, count in enumerate(found[mode])]
+        figures += [(f"{mode}_preset{index}_verify_count", count)
+                    for index, count in enumerate(found[f"{mode}_verify"])]
         chosen = pick(found[mode])
         figures.append((f"{mode}_train_preset", chosen))
         figures += [(f"{mode}_pick_{key}", sets[chosen][key]) for key in PICK_FIGURES]
+        figures.append((f"{mode}_pick_verify_count", found[f"{mode}_verify"][chosen]))
         if corner == "slow":
-            failing[mode] = fail_count(windows[0], LIMIT_EYE_MVPPD[mode] * 1e-3, threshold, sigma)
-            figures.append((f"{mode}_fail_count", failing[mode]))
+            reference[mode] = reference_count(windows[0], mode, sigma)
+        figures.append((f"{mode}_verify_reference_count", reference.get(mode, entry["verify_reference_count"])))
 
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "counts.json").write_text(json.dumps({"corner": corner, "counts": found,
                                                           "figures": dict(figures)}) + "\n")
 
-    table = read_table(table_file, corner, {mode: len(values) for mode, values in found.items()})
-    difference = table_diff(found, table)
-    if failing:
-        difference = max(difference, max(abs(failing[mode] - stored[f"{mode}_mode"]["fail_count"]) for mode in MODES))
+    lengths = {mode: len(found[mode]) for mode in MODES}
+    difference = max(table_diff({mode: found[mode] for mode in MODES}, read_table(table_file, corner, lengths)),
+                     table_diff({mode: found[f"{mode}_verify"] for mode in MODES},
+                                read_table(table_file, corner, lengths, verify=True)))
+    if reference:
+        difference = max(difference, max(abs(reference[mode] - stored[f"{mode}_mode"]["verify_reference_count"])
+                                         for mode in MODES))
     figures.append(("train_table_diff", difference))
     return figures

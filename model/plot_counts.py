@@ -31,7 +31,6 @@ def plot(table, stored, path):
             axis.plot([chosen], [values[chosen]], marker="*", markersize=14, color=line.get_color(),
                       markeredgecolor="black", linestyle="none")
         entry = stored[f"{mode}_mode"]
-        axis.axhline(entry["fail_count"], color="grey", linestyle="--", linewidth=1, label="failing count")
         axis.set_title(f"{mode} mode, threshold {entry['threshold_mv']:g} mV", fontsize=9)
         axis.set_xlabel("preset (family)", fontsize=8)
         axis.set_ylabel(f"count, {len(counts.PHASE_OFFSETS_UI)} instants of {counts.WINDOW_BITS} bits", fontsize=8)

@@ -71,10 +71,10 @@ module tx_logic (
     input  logic        cal_valid,
     // BACK CHANNEL (word clock)
     output logic        bc_req,
-    output logic [3:0]  bc_tag,         // {mode, preset} of the request
+    output logic [4:0]  bc_tag,         // {verify, mode, preset} of the request
     input  logic        bc_valid,
     input  logic [15:0] bc_count,
-    input  logic [3:0]  bc_count_tag    // tag of the request that bc_count answers
+    input  logic [4:0]  bc_count_tag    // tag of the request that bc_count answers
 );
 
     localparam logic [14:0] PRBS_SEED = 15'h7fff;
@@ -96,10 +96,11 @@ module tx_logic (
     logic        word_phase;
     logic        mode_next, train_start;
     logic [3:0]  presets_long, presets_short;
-    logic [15:0] fail_count_long, fail_count_short;
+    logic [15:0] reference_long, reference_short;
     logic        load_long, load_short, load_first, count_clear, count_we;
     logic [2:0]  load_preset, train_preset;
-    logic        train_busy, train_done, train_timeout, train_fail, train_stray;
+    logic        train_busy, train_done, train_timeout, train_fail, train_stray, train_verifying;
+    logic [15:0] verify_kept, verify_first;
 
     tx_regs regs (
         .clk(word_clock), .rst_n(rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
@@ -110,23 +111,25 @@ module tx_logic (
         .check_lock(check_lock), .error_count(error_count), .zpu_found(zcal_zpu),
         .zpd_found(zcal_zpd), .mode_next(mode_next), .train_start(train_start),
         .presets_long(presets_long), .presets_short(presets_short),
-        .fail_count_long(fail_count_long), .fail_count_short(fail_count_short),
+        .reference_long(reference_long), .reference_short(reference_short),
         .load_long(load_long), .load_short(load_short), .load_first(load_first),
         .load_preset(load_preset), .count_clear(count_clear), .count_we(count_we), .count_index(train_preset),
         .count_value(bc_count), .train_busy(train_busy), .train_done(train_done),
         .train_timeout(train_timeout), .train_fail(train_fail), .train_stray(train_stray),
-        .train_preset(train_preset)
+        .train_verifying(train_verifying), .train_preset(train_preset), .verify_kept(verify_kept),
+        .verify_first(verify_first)
     );
 
     // TRAINING
     tx_train train (
         .clk(word_clock), .rst_n(rst_n), .start(train_start), .ready(ready), .mode_next(mode_next),
         .presets_long(presets_long), .presets_short(presets_short),
-        .fail_count_long(fail_count_long), .fail_count_short(fail_count_short), .bc_req(bc_req),
+        .reference_long(reference_long), .reference_short(reference_short), .bc_req(bc_req),
         .bc_tag(bc_tag), .bc_valid(bc_valid), .bc_count(bc_count), .bc_count_tag(bc_count_tag),
         .load_long(load_long), .load_short(load_short), .load_first(load_first), .load_preset(load_preset),
-        .count_clear(count_clear), .count_we(count_we), .busy(train_busy), .done(train_done),
-        .timeout(train_timeout), .fail(train_fail), .stray(train_stray), .preset(train_preset)
+        .count_clear(count_clear), .count_we(count_we), .verify_kept(verify_kept),
+        .verify_first(verify_first), .busy(train_busy), .done(train_done), .timeout(train_timeout),
+        .fail(train_fail), .stray(train_stray), .verifying(train_verifying), .preset(train_preset)
     );
 
     // CALIBRATION AND SEQUENCE

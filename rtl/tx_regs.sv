@@ -27,8 +27,8 @@ module tx_regs (
     output logic        train_start,    // one word clock after a write of 1 to TRAIN[0]
     output logic [3:0]  presets_long,
     output logic [3:0]  presets_short,
-    output logic [15:0] fail_count_long,
-    output logic [15:0] fail_count_short,
+    output logic [15:0] reference_long,
+    output logic [15:0] reference_short,
     input  logic        load_long,      // preset load_preset of the table into the active set
     input  logic        load_short,
     input  logic        load_first,     // preset 0, in place of load_preset
@@ -42,7 +42,10 @@ module tx_regs (
     input  logic        train_timeout,
     input  logic        train_fail,
     input  logic        train_stray,
+    input  logic        train_verifying,
     input  logic [2:0]  train_preset,
+    input  logic [15:0] verify_kept,
+    input  logic [15:0] verify_first,
     // STATUS
     input  logic        ready,
     input  logic        cal_fail,
@@ -74,10 +77,12 @@ module tx_regs (
     localparam logic [4:0] A_TRAIN        = 5'h0D;
     localparam logic [4:0] A_TRAIN_STATUS = 5'h0E;
     localparam logic [4:0] A_PRESETS      = 5'h0F;
-    localparam logic [4:0] A_LONG_FAIL    = 5'h10;
-    localparam logic [4:0] A_SHORT_FAIL   = 5'h11;
+    localparam logic [4:0] A_LONG_REF     = 5'h10;
+    localparam logic [4:0] A_SHORT_REF    = 5'h11;
     localparam logic [4:0] A_TABLE_INDEX  = 5'h12;
     localparam logic [4:0] A_TABLE_DATA   = 5'h13;
+    localparam logic [4:0] A_VERIFY_KEPT  = 5'h14;
+    localparam logic [4:0] A_VERIFY_FIRST = 5'h15;
 
     // TABLE FIELDS
     localparam logic [2:0] F_PRE2  = 3'd0;
@@ -95,7 +100,7 @@ module tx_regs (
     logic [167:0] long_table, short_table;      // preset k in bits [21 k +: 21]
     logic [127:0] counts;                       // count of preset k in bits [16 k +: 16]
     logic [3:0]   long_presets, short_presets;
-    logic [15:0]  long_fail, short_fail;
+    logic [15:0]  long_reference, short_reference;
     logic [6:0]   table_index;                  // {mode, preset[2:0], field[2:0]}
     logic         start_pending;
 
@@ -125,8 +130,8 @@ module tx_regs (
             short_table   <= SHORT_PRESET_TABLE;
             long_presets  <= LONG_PRESETS;
             short_presets <= SHORT_PRESETS;
-            long_fail     <= LONG_FAIL_COUNT;
-            short_fail    <= SHORT_FAIL_COUNT;
+            long_reference  <= LONG_VERIFY_REFERENCE;
+            short_reference <= SHORT_VERIFY_REFERENCE;
             table_index   <= '0;
             start_pending <= 1'b0;
         end else begin
@@ -150,8 +155,8 @@ module tx_regs (
                         long_presets  <= clamp_presets(wdata[3:0]);
                         short_presets <= clamp_presets(wdata[11:8]);
                     end
-                    A_LONG_FAIL:   long_fail   <= wdata;
-                    A_SHORT_FAIL:  short_fail  <= wdata;
+                    A_LONG_REF:    long_reference  <= wdata;
+                    A_SHORT_REF:   short_reference <= wdata;
                     A_TABLE_INDEX: table_index <= {wdata[8], wdata[6:4], wdata[2:0]};
                     A_TABLE_DATA: begin
                         for (int k = 0; k < 8; k++) begin
@@ -218,8 +223,8 @@ module tx_regs (
     assign train_start      = start_pending;
     assign presets_long     = long_presets;
     assign presets_short    = short_presets;
-    assign fail_count_long  = long_fail;
-    assign fail_count_short = short_fail;
+    assign reference_long   = long_reference;
+    assign reference_short  = short_reference;
 
     // READ PORT
     // Tap registers and table fields read back as written: magnitude in the low bits, sign in bit 7.
@@ -243,7 +248,8 @@ module tx_regs (
     assign r_trim         = {2'd0, zpd_reg, 2'd0, zpu_reg};
     assign r_status       = {11'd0, step_timeout, check_lock, cal_timeout, cal_fail, ready};
     assign r_zcal         = {2'd0, zpd_found, 2'd0, zpu_found};
-    assign r_train_status = {8'd0, train_stray, train_preset, train_fail, train_timeout, train_done, train_busy};
+    assign r_train_status = {7'd0, train_verifying, train_stray, train_preset, train_fail, train_timeout, train_done,
+                             train_busy};
     assign r_presets      = {4'd0, short_presets, 4'd0, long_presets};
     assign r_index        = {7'd0, index_mode, 1'b0, index_preset, 1'b0, index_field};
 
@@ -282,10 +288,12 @@ module tx_regs (
             A_ZCAL:         read_value = r_zcal;
             A_TRAIN_STATUS: read_value = r_train_status;
             A_PRESETS:      read_value = r_presets;
-            A_LONG_FAIL:    read_value = long_fail;
-            A_SHORT_FAIL:   read_value = short_fail;
+            A_LONG_REF:     read_value = long_reference;
+            A_SHORT_REF:    read_value = short_reference;
             A_TABLE_INDEX:  read_value = r_index;
             A_TABLE_DATA:   read_value = r_data;
+            A_VERIFY_KEPT:  read_value = verify_kept;
+            A_VERIFY_FIRST: read_value = verify_first;
             default:        read_value = 16'd0;
         endcase
     end

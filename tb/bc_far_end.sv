@@ -12,15 +12,19 @@
 // from clear_records), which is answered late_latency word clocks after it rose whatever bc_req
 // does, and is then held release_latency word clocks. A request that rises meanwhile is counted
 // from its own rise and answered once bc_valid has been low for a word clock. Answer number
-// other_tag_answer carries its tag XOR other_tag.
+// other_tag_answer carries its tag XOR other_tag. With other_tag_retry set, that answer is released
+// after release_latency word clocks whatever bc_req does, and the same request is answered again,
+// with its own tag, latency word clocks after the first answer.
+//
+// A request whose tag has the verify bit (bit 4) set is answered with the verify count of its set.
 module bc_far_end (
     input  logic        clk,            // word clock
     input  logic        bc_req,
-    input  logic [3:0]  bc_tag,
+    input  logic [4:0]  bc_tag,
     input  logic [20:0] taps,
     output logic        bc_valid,
     output logic [15:0] bc_count,
-    output logic [3:0]  bc_count_tag
+    output logic [4:0]  bc_count_tag
 );
 
     localparam int ENTRIES = 16;        // both modes of a table
@@ -29,6 +33,7 @@ module bc_far_end (
 
     logic [20:0] table_set [0:ENTRIES-1];
     integer      table_count [0:ENTRIES-1];
+    integer      table_verify [0:ENTRIES-1];
     integer      entries = 0;
 
     // SETTINGS
@@ -39,7 +44,8 @@ module bc_far_end (
     integer     late_request = -1;
     integer     late_latency = 1200;
     integer     other_tag_answer = -1;
-    logic [3:0] other_tag = 4'b1000;
+    logic [4:0] other_tag = 5'b01000;
+    bit         other_tag_retry = 1'b0;
 
     // RECORDS
     integer     requests = 0;
@@ -51,14 +57,16 @@ module bc_far_end (
     integer     withdrawn = 0;          // a request dropped before its answer and forgotten
     integer     late_answers = 0;       // answers to a dropped request
     integer     crossed = 0;            // answers to a dropped request given while a newer one was raised
+    integer     retried = 0;            // answers with another tag followed by a second answer
+    integer     verifies = 0;           // answers to a request with the verify bit
     integer     asked [0:63];           // table index of each answer's code set, -1 for a miss
-    logic [3:0] asked_tag [0:63];       // tag of each answered request
+    logic [4:0] asked_tag [0:63];       // tag of each answered request, a retried answer left out
     integer     asked_n = 0;
     integer     fewest_settle = 1 << 30;
 
     // REQUESTS IN COUNT, OLDEST FIRST
     logic [20:0] queue_set [0:QUEUE-1];
-    logic [3:0]  queue_tag [0:QUEUE-1];
+    logic [4:0]  queue_tag [0:QUEUE-1];
     integer      queue_rise [0:QUEUE-1];
     integer      queue_latency [0:QUEUE-1];
     integer      queue_number [0:QUEUE-1];
@@ -69,6 +77,7 @@ module bc_far_end (
     // ANSWER ON THE WIRES
     bit          held_dropped = 1'b0;   // it answers a dropped request
     bit          releasing = 1'b0;
+    bit          retrying = 1'b0;       // it is a retried answer, released with bc_req high
     integer      released = 0;
 
     integer      clocks = 0;
@@ -79,17 +88,18 @@ module bc_far_end (
     initial begin
         bc_valid     = 1'b0;
         bc_count     = 16'hdead;
-        bc_count_tag = 4'bxxxx;
+        bc_count_tag = 5'bxxxxx;
     end
 
     task clear_table;
         entries = 0;
     endtask
 
-    task add_entry(input logic [20:0] set, input integer count);
+    task add_entry(input logic [20:0] set, input integer count, input integer verify_count);
         if (entries < ENTRIES) begin
-            table_set[entries]   = set;
-            table_count[entries] = count;
+            table_set[entries]    = set;
+            table_count[entries]  = count;
+            table_verify[entries] = verify_count;
             entries = entries + 1;
         end
     endtask
@@ -104,6 +114,8 @@ module bc_far_end (
         withdrawn = 0;
         late_answers = 0;
         crossed = 0;
+        retried = 0;
+        verifies = 0;
         asked_n = 0;
         fewest_settle = 1 << 30;
     endtask
@@ -122,7 +134,9 @@ module bc_far_end (
 
     task answer;
         integer index;
+        bit     retry;
         index = -1;
+        retry = answers == other_tag_answer && other_tag_retry;
         for (int k = 0; k < entries; k++)
             if (index < 0 && table_set[k] === queue_set[0]) index = k;
         if (answer_count >= 0) begin
@@ -130,23 +144,35 @@ module bc_far_end (
         end else if (index < 0) begin
             misses = misses + 1;
             bc_count = 16'hffff;
+        end else if (queue_tag[0][4]) begin
+            bc_count = 16'(table_verify[index]);
         end else begin
             bc_count = 16'(table_count[index]);
         end
         bc_count_tag = (answers == other_tag_answer) ? queue_tag[0] ^ other_tag : queue_tag[0];
         if (queue_dropped[0] && bc_req === 1'b1) crossed = crossed + 1;
-        if (asked_n < 64) begin
-            asked[asked_n]     = index;
-            asked_tag[asked_n] = queue_tag[0];
+        if (retry) begin
+            retried = retried + 1;
+        end else begin
+            if (asked_n < 64) begin
+                asked[asked_n]     = index;
+                asked_tag[asked_n] = queue_tag[0];
+            end
+            asked_n = asked_n + 1;
+            if (queue_tag[0][4]) verifies = verifies + 1;
         end
-        asked_n      = asked_n + 1;
         answers      = answers + 1;
         held_dropped = queue_dropped[0];
         if (queue_dropped[0]) late_answers = late_answers + 1;
-        if (live && queued == 1) live = 1'b0;
         releasing = 1'b0;
+        retrying  = retry;
         bc_valid  = 1'b1;
-        pop_oldest();
+        if (retry) begin
+            queue_rise[0] = clocks;
+        end else begin
+            if (live && queued == 1) live = 1'b0;
+            pop_oldest();
+        end
         if (answers_left > 0) answers_left = answers_left - 1;
     endtask
 
@@ -192,15 +218,16 @@ module bc_far_end (
         if (bc_valid === 1'b1) begin
             if (releasing)
                 released = released + 1;
-            else if (bc_req !== 1'b1 || held_dropped) begin
+            else if (bc_req !== 1'b1 || held_dropped || retrying) begin
                 releasing = 1'b1;
                 released  = 0;
             end
             if (releasing && released >= release_latency) begin
                 bc_valid     = 1'b0;
                 bc_count     = 16'hdead;
-                bc_count_tag = 4'bxxxx;
+                bc_count_tag = 5'bxxxxx;
                 releasing    = 1'b0;
+                retrying     = 1'b0;
             end
         end else if (queued > 0 && answers_left != 0 && clocks - queue_rise[0] + 1 >= queue_latency[0]) begin
             answer();

@@ -38,7 +38,7 @@ module tb_logic_bench;
         .post1_m(post1_m), .post1_s(post1_s), .post2_m(post2_m), .post2_s(post2_s), .zpu(zpu),
         .zpd(zpd), .oe(oe), .cal_en(cal_en), .cal_pu(cal_pu), .cal_ck(cal_ck), .cal_out(cal_out),
         .cal_valid(cal_valid), .bc_req(), .bc_tag(), .bc_valid(1'b0), .bc_count(16'h0000),
-        .bc_count_tag(4'h0)
+        .bc_count_tag(5'h00)
     );
 
     zq_loop_model model (

@@ -19,12 +19,13 @@
     force top.regs.zpu_reg = value; force top.regs.zpd_reg = value; force top.regs.rdata = value; \
     force top.regs.long_table = value; force top.regs.short_table = value; force top.regs.counts = value; \
     force top.regs.long_presets = value; force top.regs.short_presets = value; \
-    force top.regs.long_fail = value; force top.regs.short_fail = value; \
+    force top.regs.long_reference = value; force top.regs.short_reference = value; \
     force top.regs.table_index = value; force top.regs.start_pending = value; \
     force top.train.state = value; force top.train.count = value; force top.train.trained_mode = value; \
     force top.train.best_count = value; force top.train.best_preset = value; force top.train.preset = value; \
     force top.train.bc_req = value; force top.train.done = value; force top.train.timeout = value; \
-    force top.train.fail = value; force top.train.stray = value; \
+    force top.train.fail = value; force top.train.stray = value; force top.train.verifying = value; \
+    force top.train.second = value; force top.train.verify_kept = value; force top.train.verify_first = value; \
     force top.zcal.state = value; force top.zcal.trial_bit = value; force top.zcal.end_compare = value; \
     force top.zcal.count = value; force top.zcal.zpu = value; force top.zcal.zpd = value; \
     force top.zcal.cal_pu = value; force top.zcal.busy = value; force top.zcal.done = value; \
@@ -44,12 +45,13 @@
     release top.regs.short_pre1; release top.regs.short_post1; release top.regs.short_post2; \
     release top.regs.zpu_reg; release top.regs.zpd_reg; release top.regs.rdata; \
     release top.regs.long_table; release top.regs.short_table; release top.regs.counts; \
-    release top.regs.long_presets; release top.regs.short_presets; release top.regs.long_fail; \
-    release top.regs.short_fail; release top.regs.table_index; release top.regs.start_pending; \
+    release top.regs.long_presets; release top.regs.short_presets; release top.regs.long_reference; \
+    release top.regs.short_reference; release top.regs.table_index; release top.regs.start_pending; \
     release top.train.state; release top.train.count; release top.train.trained_mode; \
     release top.train.best_count; release top.train.best_preset; release top.train.preset; \
     release top.train.bc_req; release top.train.done; release top.train.timeout; release top.train.fail; \
-    release top.train.stray; \
+    release top.train.stray; release top.train.verifying; release top.train.second; \
+    release top.train.verify_kept; release top.train.verify_first; \
     release top.zcal.state; release top.zcal.trial_bit; release top.zcal.end_compare; \
     release top.zcal.count; release top.zcal.zpu; release top.zcal.zpd; release top.zcal.cal_pu; \
     release top.zcal.busy; release top.zcal.done; release top.zcal.cal_fail; release top.zcal.cal_timeout; \
@@ -61,14 +63,14 @@
     release top.prbs.error_count; \
     release top.gearbox.divider; release top.gearbox.d; release top.gearbox.high_byte;
 
-// One copy of tx_logic with its model and far end, its outputs packed into one vector of 67 bits
+// One copy of tx_logic with its model and far end, its outputs packed into one vector of 68 bits
 module reset_copy (
     input  logic        ck312,
     input  logic        rst_n,
     input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
-    output logic [66:0] outputs,
+    output logic [67:0] outputs,
     output logic        ready,
     output logic        word_clock
 );
@@ -80,7 +82,7 @@ module reset_copy (
     logic [5:0]  zpu, zpd;
     logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
     logic        bc_req, bc_valid;
-    logic [3:0]  bc_tag, bc_count_tag;
+    logic [4:0]  bc_tag, bc_count_tag;
     logic [15:0] bc_count;
     logic [20:0] taps;
 
@@ -129,10 +131,10 @@ module tb_logic_reset;
     logic        rst_x;                 // unknown until 10 ps, then low
     logic        rst_forced = 1'b1;     // high while the registers are forced, then low
     logic        release_n = 1'b0;
-    logic [66:0] outputs [0:COPIES-1];
+    logic [67:0] outputs [0:COPIES-1];
     logic        ready [0:COPIES-1];
     logic        word_clocks [0:COPIES-1];
-    logic [66:0] unknown [0:COPIES-1];
+    logic [67:0] unknown [0:COPIES-1];
     bit          watching = 1'b0;
     logic [4:0]  reg_addr = 5'h0A;
     logic [15:0] reg_wdata = 16'h0000;
@@ -170,7 +172,7 @@ module tb_logic_reset;
     always @(ck312) begin
         if (watching)
             for (int c = 0; c < COPIES; c++)
-                for (int b = 0; b < 67; b++)
+                for (int b = 0; b < 68; b++)
                     if (outputs[c][b] !== 1'b0 && outputs[c][b] !== 1'b1) unknown[c][b] = 1'b1;
     end
 
@@ -249,7 +251,7 @@ module tb_logic_reset;
         total = 0;
         for (int c = 0; c < COPIES; c++) begin
             count = 0;
-            for (int b = 0; b < 67; b++) count = count + unknown[c][b];
+            for (int b = 0; b < 68; b++) count = count + unknown[c][b];
             if (ready[c] !== 1'b1) not_ready = not_ready + 1;
             $display("reset_unknowns_%s = %0d", names[c], count);
             total = total + count;

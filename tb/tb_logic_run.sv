@@ -5,7 +5,8 @@
 // Plusargs: +figures=PATH (the model's figures file), +r_pd=OHM +r_pu=OHM (board resistors),
 // +valid=0|1 (0: cal_valid never rises), +mode=0|1 (0 long, 1 short, written before the load),
 // +train=PATH (optional: train after ready against the far end's table of the mode, a line "presets"
-// and one line a preset "pre2_m pre2_s pre1_m pre1_s post1_m post1_s post2_m post2_s count").
+// and one line a preset "pre2_m pre2_s pre1_m pre1_s post1_m post1_s post2_m post2_s count
+// verify_count").
 // Prints "NAME = VALUE" lines, "pin NAME = 0|1|x" for every static pin, and "logic_run done" last.
 module tb_logic_run;
 
@@ -28,7 +29,7 @@ module tb_logic_run;
     logic [5:0]  zpu, zpd;
     logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
     logic        bc_req, bc_valid;
-    logic [3:0]  bc_tag, bc_count_tag;
+    logic [4:0]  bc_tag, bc_count_tag;
     logic [15:0] bc_count;
     logic [20:0] taps;
 
@@ -86,7 +87,7 @@ module tb_logic_run;
 
     // The far end's table of the trained mode
     task read_table(input string name);
-        integer fd, got, n, count;
+        integer fd, got, n, count, verify;
         integer m [0:3];
         integer s [0:3];
         fd = $fopen(name, "r");
@@ -95,9 +96,12 @@ module tb_logic_run;
         if (got != 1 || n < 1 || n > 8) $fatal(1, "FATAL bad preset count in %s", name);
         far_end.clear_table();
         for (int k = 0; k < n; k++) begin
-            got = $fscanf(fd, " %d %d %d %d %d %d %d %d %d", m[0], s[0], m[1], s[1], m[2], s[2], m[3], s[3], count);
-            if (got != 9 || count < 0 || count > 65535) $fatal(1, "FATAL bad line %0d in %s", k, name);
-            far_end.add_entry({s[3][0], m[3][4:0], s[2][0], m[2][3:0], s[1][0], m[1][3:0], s[0][0], m[0][3:0]}, count);
+            got = $fscanf(fd, " %d %d %d %d %d %d %d %d %d %d", m[0], s[0], m[1], s[1], m[2], s[2], m[3], s[3], count,
+                          verify);
+            if (got != 10 || count < 0 || count > 65535 || verify < 0 || verify > 65535)
+                $fatal(1, "FATAL bad line %0d in %s", k, name);
+            far_end.add_entry({s[3][0], m[3][4:0], s[2][0], m[2][3:0], s[1][0], m[1][3:0], s[0][0], m[0][3:0]}, count,
+                              verify);
         end
         $fclose(fd);
     endtask
@@ -150,6 +154,10 @@ module tb_logic_run;
             $display("train_fail = %b", reg_rdata[3]);
             $display("train_preset = %0d", reg_rdata[6:4]);
             $display("train_stray = %b", reg_rdata[7]);
+            read_reg(5'h14);
+            $display("verify_kept = %0d", reg_rdata);
+            read_reg(5'h15);
+            $display("verify_first = %0d", reg_rdata);
             for (int k = 0; k < 8; k++) begin
                 write_reg(5'h12, 16'((k << 4) | 4));
                 read_reg(5'h13);

@@ -4,8 +4,9 @@
 
 // Plusargs: +figures=PATH (the typical corner's calibration figures), +table_tt=PATH,
 // +table_slow=PATH, +table_fast=PATH (count tables; a missing or unreadable one fails its cases).
-// A table file holds, for the long mode and then the short mode, a line "presets fail_count" and
-// one line a preset: "pre2_m pre2_s pre1_m pre1_s post1_m post1_s post2_m post2_s count".
+// A table file holds, for the long mode and then the short mode, a line "presets reference_count"
+// and one line a preset: "pre2_m pre2_s pre1_m pre1_s post1_m post1_s post2_m post2_s count
+// verify_count".
 // Output as tb_logic_bench: "case NAME begin", "check NAME pass|FAIL: why", "case NAME end",
 // figures "NAME = N", and "bench done" last.
 module tb_train_bench;
@@ -20,10 +21,12 @@ module tb_train_bench;
     localparam logic [4:0] A_TRAIN        = 5'h0D;
     localparam logic [4:0] A_TRAIN_STATUS = 5'h0E;
     localparam logic [4:0] A_PRESETS      = 5'h0F;
-    localparam logic [4:0] A_LONG_FAIL    = 5'h10;
-    localparam logic [4:0] A_SHORT_FAIL   = 5'h11;
+    localparam logic [4:0] A_LONG_REF     = 5'h10;
+    localparam logic [4:0] A_SHORT_REF    = 5'h11;
     localparam logic [4:0] A_TABLE_INDEX  = 5'h12;
     localparam logic [4:0] A_TABLE_DATA   = 5'h13;
+    localparam logic [4:0] A_VERIFY_KEPT  = 5'h14;
+    localparam logic [4:0] A_VERIFY_FIRST = 5'h15;
 
     // DUT, CALIBRATION MODEL AND FAR END
     logic        ck312 = 1'b0;
@@ -40,7 +43,7 @@ module tb_train_bench;
     logic [5:0]  zpu, zpd;
     logic        oe, cal_en, cal_pu, cal_ck, cal_out, cal_valid;
     logic        bc_req, bc_valid;
-    logic [3:0]  bc_tag, bc_count_tag;
+    logic [4:0]  bc_tag, bc_count_tag;
     logic [15:0] bc_count;
     logic [20:0] taps;
 
@@ -165,6 +168,7 @@ module tb_train_bench;
         far_end.late_request = -1;
         far_end.late_latency = 1200;
         far_end.other_tag_answer = -1;
+        far_end.other_tag_retry = 1'b0;
         clear_monitors();
         #(HALF_PERIOD / 2) rst_n = 1'b1;
     endtask
@@ -194,39 +198,42 @@ module tb_train_bench;
     endtask
 
     // COUNT TABLES
-    // tables[corner][mode]: code sets, counts, preset count and failing count
+    // tables[corner][mode]: code sets, counts, verify counts, preset count and reference count
     string       corner_names [0:2];
     bit          table_ok [0:2];
     logic [20:0] table_set [0:2][0:1][0:7];
     integer      table_count [0:2][0:1][0:7];
+    integer      table_verify [0:2][0:1][0:7];
     integer      table_n [0:2][0:1];
-    integer      table_fail [0:2][0:1];
+    integer      table_reference [0:2][0:1];
 
     task read_table(input integer corner, input string path);
-        integer fd, got, n, fail_count, count;
+        integer fd, got, n, reference, count, verify;
         integer m [0:3];
         integer s [0:3];
         table_ok[corner] = 1'b0;
         fd = $fopen(path, "r");
         table_ok[corner] = fd != 0;
         for (int mode = 0; mode < 2 && fd != 0; mode++) begin
-            got = $fscanf(fd, " %d %d", n, fail_count);
-            if (got != 2 || n < 1 || n > 8 || fail_count < 0 || fail_count > 65535) begin
+            got = $fscanf(fd, " %d %d", n, reference);
+            if (got != 2 || n < 1 || n > 8 || reference < 0 || reference > 65535) begin
                 table_ok[corner] = 1'b0;
                 n = 0;
             end
-            table_n[corner][mode]    = n;
-            table_fail[corner][mode] = fail_count;
+            table_n[corner][mode]         = n;
+            table_reference[corner][mode] = reference;
             for (int k = 0; k < n; k++) begin
-                got = $fscanf(fd, " %d %d %d %d %d %d %d %d %d", m[0], s[0], m[1], s[1], m[2], s[2],
-                              m[3], s[3], count);
-                if (got != 9 || count < 0 || count > 65535) table_ok[corner] = 1'b0;
+                got = $fscanf(fd, " %d %d %d %d %d %d %d %d %d %d", m[0], s[0], m[1], s[1], m[2], s[2],
+                              m[3], s[3], count, verify);
+                if (got != 10 || count < 0 || count > 65535 || verify < 0 || verify > 65535)
+                    table_ok[corner] = 1'b0;
                 for (int tap = 0; tap < 4; tap++)
                     if (m[tap] < 0 || m[tap] > (tap == 3 ? 31 : 15) || s[tap] < 0 || s[tap] > 1)
                         table_ok[corner] = 1'b0;
                 table_set[corner][mode][k] = {s[3][0], m[3][4:0], s[2][0], m[2][3:0], s[1][0], m[1][3:0],
                                               s[0][0], m[0][3:0]};
-                table_count[corner][mode][k] = count;
+                table_count[corner][mode][k]  = count;
+                table_verify[corner][mode][k] = verify;
             end
         end
         if (fd != 0) $fclose(fd);
@@ -237,6 +244,7 @@ module tb_train_bench;
     // and changed where the case says. The far end looks counts up by code set.
     logic [20:0] case_sets [0:7];
     integer      case_counts [0:7];
+    integer      case_verify [0:7];
     integer      case_n;
 
     // The cases below the corner cases train the mode with more presets in the typical table
@@ -252,18 +260,20 @@ module tb_train_bench;
         for (int k = 0; k < 8; k++) begin
             case_sets[k]   = (k < case_n) ? table_set[corner][mode][k] : '0;
             case_counts[k] = (k < case_n) ? table_count[corner][mode][k] : 0;
+            case_verify[k] = (k < case_n) ? table_verify[corner][mode][k] : 0;
         end
     endtask
 
     task load_far_end;
         far_end.clear_table();
-        for (int k = 0; k < case_n; k++) far_end.add_entry(case_sets[k], case_counts[k]);
+        for (int k = 0; k < case_n; k++) far_end.add_entry(case_sets[k], case_counts[k], case_verify[k]);
     endtask
 
     // The far end also answers the other mode's sets, after the case's own
     task add_other_mode(input integer corner, input integer mode);
         for (int k = 0; k < table_n[corner][mode]; k++)
-            far_end.add_entry(table_set[corner][mode][k], table_count[corner][mode][k]);
+            far_end.add_entry(table_set[corner][mode][k], table_count[corner][mode][k],
+                              table_verify[corner][mode][k]);
     endtask
 
     // Presets 1 to 7 of the long table for the cases that write their own
@@ -276,27 +286,31 @@ module tb_train_bench;
     endtask
 
     // EXPECTED OUTCOME
-    // The preset of the smallest count, the lower index on a tie, and preset 0 with train_fail
-    // when that count is above the failing count.
+    // The preset of the smallest count, the lower index on a tie, is verified. A verify count above
+    // the reference sets train_fail and has preset 0 verified too, unless it is the best, and the
+    // smaller verify count of the two is loaded, the best preset on a tie.
     integer exp_best, exp_preset;
-    bit     exp_fail;
+    bit     exp_fail, exp_second;
     integer kept_preset;                // the preset in TRAIN_STATUS after the training
 
-    task expected_pick(input integer n, input integer fail_count);
+    task expected_pick(input integer n, input integer reference);
         exp_best = 0;
         for (int k = 1; k < n; k++)
             if (case_counts[k] < case_counts[exp_best]) exp_best = k;
-        exp_fail   = case_counts[exp_best] > fail_count;
-        exp_preset = exp_fail ? 0 : exp_best;
+        exp_fail   = case_verify[exp_best] > reference;
+        exp_second = exp_fail && exp_best != 0;
+        exp_preset = (exp_second && case_verify[0] < case_verify[exp_best]) ? 0 : exp_best;
     endtask
 
     // Checks after a training that ran to its end. The far end's answers before first_asked belong
     // to an earlier run; want_stray says whether an answer with another tag met an open request.
-    task check_trained(input integer corner, input integer mode, input integer n, input integer fail_count,
+    task check_trained(input integer corner, input integer mode, input integer n, input integer reference,
                        input integer first_asked, input bit want_stray);
         bit ok;
+        integer verified;
         logic [20:0] want, other;
-        expected_pick(n, fail_count);
+        expected_pick(n, reference);
+        verified = exp_second ? 2 : 1;
         want  = case_sets[exp_preset];
         other = table_set[corner][1 - mode][0];
         check("finished", dut.train_busy === 1'b0,
@@ -313,12 +327,27 @@ module tb_train_bench;
         read_active(!mode[0]);
         check("other_mode", active_value === other, $sformatf("other mode's set %h, its preset 0 %h",
               active_value, other));
-        // Every preset in turn, each answered from the table by its own code set and tag
-        ok = far_end.asked_n == first_asked + n;
+        // Every preset in turn, each answered from the table by its own code set and tag, then the
+        // verify of the best preset and, after a failed one, of preset 0
+        ok = far_end.asked_n == first_asked + n + verified;
         for (int k = 0; k < n && ok; k++)
-            ok = far_end.asked[first_asked + k] == k && far_end.asked_tag[first_asked + k] === {mode[0], 3'(k)};
+            ok = far_end.asked[first_asked + k] == k && far_end.asked_tag[first_asked + k] === {1'b0, mode[0], 3'(k)};
         check("order", ok, $sformatf("%0d answers, presets 0 to %0d of mode %0d wanted in turn with their tags",
               far_end.asked_n - first_asked, n - 1, mode));
+        ok = far_end.asked_n == first_asked + n + verified
+             && far_end.asked[first_asked + n] == exp_best
+             && far_end.asked_tag[first_asked + n] === {1'b1, mode[0], 3'(exp_best)}
+             && (!exp_second || (far_end.asked[first_asked + n + 1] == 0
+                                 && far_end.asked_tag[first_asked + n + 1] === {1'b1, mode[0], 3'd0}));
+        check("verify_order", ok, $sformatf("%0d answers after the ranking, %0d verifies wanted, the first of preset %0d",
+              far_end.asked_n - first_asked - n, verified, exp_best));
+        read_reg(A_VERIFY_KEPT);
+        check("verify_kept", read_value === 16'(case_verify[exp_best]),
+              $sformatf("VERIFY_KEPT %0d, preset %0d's verify count %0d", read_value, exp_best,
+                        case_verify[exp_best]));
+        read_reg(A_VERIFY_FIRST);
+        check("verify_first", read_value === 16'(exp_second ? case_verify[0] : 0),
+              $sformatf("VERIFY_FIRST %0d, %0d wanted", read_value, exp_second ? case_verify[0] : 0));
         check("lookups", far_end.misses == 0, $sformatf("%0d code sets not in the table", far_end.misses));
         check("settle", far_end.settle_breaks == 0,
               $sformatf("a request came %0d word clocks after the pins changed", far_end.fewest_settle));
@@ -354,7 +383,7 @@ module tb_train_bench;
             load_far_end();
             clear_monitors();
             train();
-            check_trained(corner, mode, case_n, table_fail[corner][mode], 0, 1'b0);
+            check_trained(corner, mode, case_n, table_reference[corner][mode], 0, 1'b0);
             $display("%s_preset = %0d", name, kept_preset);
             $display("%s_word_clocks = %0d", name, train_words);
         end
@@ -374,12 +403,13 @@ module tb_train_bench;
             n = table_n[0][train_mode];
             take_counts(0, train_mode);
             if (count_shift > -1000000) begin
-                // counts moved so the smallest sits count_shift above the failing count
-                lowest = case_counts[0];
-                for (int k = 1; k < n; k++) if (case_counts[k] < lowest) lowest = case_counts[k];
+                // verify counts moved so the best preset's sits count_shift above the reference
+                expected_pick(n, table_reference[0][train_mode]);
+                lowest = case_verify[exp_best];
                 for (int k = 0; k < n; k++) begin
-                    case_counts[k] = table_fail[0][train_mode] + count_shift + case_counts[k] - lowest;
-                    if (case_counts[k] > 65535) case_counts[k] = 65535;
+                    case_verify[k] = table_reference[0][train_mode] + count_shift + case_verify[k] - lowest;
+                    if (case_verify[k] > 65535) case_verify[k] = 65535;
+                    if (case_verify[k] < 0) case_verify[k] = 0;
                 end
             end
             load_far_end();
@@ -387,7 +417,7 @@ module tb_train_bench;
             far_end.latency = latency;
             far_end.release_latency = release_latency;
             train();
-            check_trained(0, train_mode, n, table_fail[0][train_mode], 0, 1'b0);
+            check_trained(0, train_mode, n, table_reference[0][train_mode], 0, 1'b0);
             $display("%s_preset = %0d", name, kept_preset);
             $display("%s_word_clocks = %0d", name, train_words);
         end
@@ -395,12 +425,13 @@ module tb_train_bench;
     endtask
 
     // Checks after training that stopped with preset 0 loaded
-    task check_stopped(input string why, input bit want_timeout, input integer mode, input bit want_stray);
+    task check_stopped(input string why, input bit want_timeout, input integer mode, input bit want_stray,
+                       input bit want_fail = 1'b0);
         logic [20:0] want;
         want = table_set[0][mode][0];
         check("finished", dut.train_busy === 1'b0, {"still busy: ", why});
         read_reg(A_TRAIN_STATUS);
-        check("status", read_value === 16'({want_stray, 3'd0, 1'b0, want_timeout, 1'b0, 1'b0}),
+        check("status", read_value === 16'({want_stray, 3'd0, want_fail, want_timeout, 1'b0, 1'b0}),
               $sformatf("TRAIN_STATUS %h, timeout %b and stray %b alone wanted", read_value, want_timeout,
                         want_stray));
         check("pins", taps === want, $sformatf("tap pins %h, preset 0 %h", taps, want));
@@ -458,13 +489,14 @@ module tb_train_bench;
         write_preset_count(4, table_n[0][1]);
         read_reg(A_PRESETS);
         check("presets", read_value === (16'h0004 | 16'(table_n[0][1] << 8)), $sformatf("PRESETS %h", read_value));
-        write_reg(A_LONG_FAIL, 16'd1000);
-        read_reg(A_LONG_FAIL);
-        check("fail_count", read_value === 16'd1000, $sformatf("LONG_FAIL %h", read_value));
+        write_reg(A_LONG_REF, 16'd1000);
+        read_reg(A_LONG_REF);
+        check("reference", read_value === 16'd1000, $sformatf("LONG_REF %h", read_value));
         case_counts[0] = 9;
         case_counts[1] = 5;
         case_counts[2] = 7;
         case_counts[3] = 5;
+        for (int k = 0; k < 4; k++) case_verify[k] = 990 + k;
         load_far_end();
         clear_monitors();
         train();
@@ -544,7 +576,7 @@ module tb_train_bench;
             repeat (10) @(negedge word_clock);
             check("busy", dut.train_busy === 1'b1, "training not running at the new start");
             train();
-            check_trained(0, train_mode, n, table_fail[0][train_mode], answered, 1'b0);
+            check_trained(0, train_mode, n, table_reference[0][train_mode], answered, 1'b0);
         end
         case_end();
     endtask
@@ -571,7 +603,7 @@ module tb_train_bench;
             check("pins", taps === table_set[0][0][0], $sformatf("tap pins %h", taps));
             clear_monitors();
             train();
-            check_trained(0, 0, case_n, table_fail[0][0], 0, 1'b0);
+            check_trained(0, 0, case_n, table_reference[0][0], 0, 1'b0);
         end
         case_end();
     endtask
@@ -584,6 +616,7 @@ module tb_train_bench;
         case_n = 2;
         case_sets[1] = {1'b1, 5'd21, 1'b0, 4'd0, 1'b1, 4'd9, 1'b0, 4'd1};
         case_counts[1] = case_counts[0] + 1;
+        case_verify[1] = case_verify[0] + 1;
         write_preset(train_mode[0], 1, case_sets[1]);
         if (train_mode) write_preset_count(table_n[0][0], 2);
         else            write_preset_count(2, table_n[0][1]);
@@ -616,7 +649,7 @@ module tb_train_bench;
             check("late_pending", far_end.answers == 1 && far_end.late_answers == 0,
                   $sformatf("%0d answers when the first run stopped, 1 wanted", far_end.answers));
             train();
-            check_trained(corner, train_mode, case_n, table_fail[corner][train_mode], 2, 1'b1);
+            check_trained(corner, train_mode, case_n, table_reference[corner][train_mode], 2, 1'b1);
             check("late_met_new_run", far_end.late_answers == 1 && far_end.crossed == 1,
                   $sformatf("%0d late answers, %0d of them during the new run's request", far_end.late_answers,
                             far_end.crossed));
@@ -682,7 +715,7 @@ module tb_train_bench;
             check("stopped", dut.train_busy === 1'b0 && bc_req === 1'b0 && dut.train_timeout === 1'b0,
                   "training did not stop on the mode change");
             train();
-            check_trained(corner, other, case_n, table_fail[corner][other], 1, 1'b1);
+            check_trained(corner, other, case_n, table_reference[corner][other], 1, 1'b1);
             check("old_answer_met_new_run", far_end.late_answers == 1 && far_end.crossed == 1,
                   $sformatf("%0d answers to the old mode, %0d of them during the new mode's request",
                             far_end.late_answers, far_end.crossed));
@@ -707,7 +740,7 @@ module tb_train_bench;
             start_case(corner, 1'b0);
             wrong = (case_n > 1) ? 1 : 0;
             far_end.other_tag_answer = wrong;
-            far_end.other_tag = 4'b1000;
+            far_end.other_tag = 5'b01000;
             train();
             check_stopped("an answer with another tag was taken", 1'b1, train_mode, 1'b1);
             check("requests", far_end.requests == wrong + 1 && far_end.answers == wrong + 1 && far_end.withdrawn == 0,
@@ -720,6 +753,140 @@ module tb_train_bench;
             end
             check("counts", ok, "a count register holds a count of an answer with another tag");
             $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // CASE: A FAILED VERIFY IN EITHER MODE
+    // The best preset's verify count is moved one above the reference, and preset 0's one below it
+    // (first) or equal to it (tie). train_fail is set with preset 0 or the best preset loaded. Where
+    // the table's smallest count is preset 0's, preset 0 is moved one count above the next smallest,
+    // so that preset 0 is verified second.
+    task verify_fail_case(input integer corner, input integer mode, input bit first);
+        string name, mode_name;
+        integer lowest;
+        mode_name = "long";
+        if (mode) mode_name = "short";
+        name = {"verify_fail_", corner_names[corner], "_", mode_name, first ? "_first" : "_tie"};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            reset_dut();
+            run_to_ready();
+            if (mode) write_reg(A_CTRL, 16'h0001);
+            repeat (4) @(negedge word_clock);
+            take_counts(corner, mode);
+            expected_pick(case_n, table_reference[corner][mode]);
+            if (exp_best == 0 && case_n > 1) begin
+                lowest = case_counts[1];
+                for (int k = 2; k < case_n; k++) if (case_counts[k] < lowest) lowest = case_counts[k];
+                case_counts[0] = lowest + 1;
+                expected_pick(case_n, table_reference[corner][mode]);
+            end
+            case_verify[exp_best] = table_reference[corner][mode] + 1;
+            if (exp_best != 0) case_verify[0] = first ? case_verify[exp_best] - 1 : case_verify[exp_best];
+            load_far_end();
+            clear_monitors();
+            train();
+            check_trained(corner, mode, case_n, table_reference[corner][mode], 0, 1'b0);
+            check("failed", exp_fail && dut.train_fail === 1'b1, "no train_fail after a verify above the reference");
+            check("second_verify", exp_second || case_n == 1, $sformatf("the ranking kept preset %0d, so preset 0 was not verified",
+                  exp_best));
+            $display("%s_preset = %0d", name, kept_preset);
+            $display("%s_best = %0d", name, exp_best);
+        end
+        case_end();
+    endtask
+
+    // CASE: A VERIFY ANSWER WITHOUT THE VERIFY BIT
+    // The far end answers the verify request with the verify bit cleared. Training ignores it and
+    // flags it, then times out with preset 0 loaded, or takes the far end's second answer with the
+    // proper tag (answer).
+    task verify_other_bit_case(input integer corner, input bit answer);
+        string name;
+        bit ok;
+        name = {"verify_other_bit_", answer ? "answer_" : "timeout_", corner_names[corner]};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            start_case(corner, 1'b0);
+            far_end.other_tag_answer = case_n;
+            far_end.other_tag = 5'b10000;
+            far_end.other_tag_retry = answer;
+            train();
+            if (answer) begin
+                check_trained(corner, train_mode, case_n, table_reference[corner][train_mode], 0, 1'b1);
+                check("second_answer", far_end.retried == 1 && far_end.withdrawn == 0,
+                      $sformatf("%0d answers with another tag, %0d requests withdrawn", far_end.retried,
+                                far_end.withdrawn));
+                $display("%s_preset = %0d", name, kept_preset);
+            end else begin
+                check_stopped("an answer without the verify bit was taken", 1'b1, train_mode, 1'b1);
+                check("requests", far_end.requests == case_n + 1 && far_end.answers == case_n + 1
+                      && far_end.withdrawn == 0, $sformatf("%0d requests, %0d answers, %0d withdrawn",
+                      far_end.requests, far_end.answers, far_end.withdrawn));
+                read_reg(A_VERIFY_KEPT);
+                ok = read_value === 16'd0;
+                read_reg(A_VERIFY_FIRST);
+                check("verify_counts", ok && read_value === 16'd0, "a verify count register holds the ignored answer");
+            end
+            $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // CASE: NO ANSWER TO THE VERIFY REQUEST
+    task verify_timeout_case(input integer corner);
+        string name;
+        bit ok;
+        name = {"verify_timeout_", corner_names[corner]};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            start_case(corner, 1'b0);
+            far_end.answers_left = case_n;
+            train();
+            check_stopped("no time-out", 1'b1, train_mode, 1'b0);
+            check("requests", far_end.requests == case_n + 1 && far_end.withdrawn == 1 && far_end.verifies == 0,
+                  $sformatf("%0d requests, %0d withdrawn, %0d verify answers", far_end.requests, far_end.withdrawn,
+                            far_end.verifies));
+            ok = 1'b1;
+            for (int k = 0; k < 8; k++) begin
+                read_count(k);
+                if (read_value !== 16'(k < case_n ? case_counts[k] : 0)) ok = 1'b0;
+            end
+            check("counts", ok, "a count register differs from the far end's ranking answer");
+            $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // CASE: MODE CHANGE DURING THE VERIFY
+    // The mode changes with the verify request open; training stops with no flag and the new
+    // mode's preset 0 on the pins.
+    task verify_mode_case;
+        integer other;
+        case_begin("verify_mode_change");
+        check("table", table_ok[0], "no readable count table of tt");
+        if (table_ok[0]) begin
+            other = 1 - train_mode;
+            start_case(0, 1'b0);
+            write_reg(A_TRAIN, 16'h0001);
+            train_words = 0;
+            while (!(dut.train_verifying === 1'b1 && bc_req === 1'b1) && train_words < TRAIN_WORDS) begin
+                @(negedge word_clock);
+                train_words = train_words + 1;
+            end
+            repeat (100) @(negedge word_clock);
+            read_reg(A_TRAIN_STATUS);
+            check("verifying", read_value[8] === 1'b1 && read_value[0] === 1'b1 && bc_req === 1'b1,
+                  $sformatf("TRAIN_STATUS %h with the verify request open", read_value));
+            write_reg(A_CTRL, 16'(other));
+            repeat (4) @(negedge word_clock);
+            check_stopped("mode change", 1'b0, other, 1'b0);
+            repeat (1200) @(negedge word_clock);
+            check("no_more_requests", far_end.requests == case_n + 1,
+                  $sformatf("%0d requests, %0d wanted", far_end.requests, case_n + 1));
         end
         case_end();
     endtask
@@ -738,7 +905,7 @@ module tb_train_bench;
             write_preset(1'b0, k, case_sets[k]);
         end
         write_preset_count(8, table_n[0][1]);
-        write_reg(A_LONG_FAIL, 16'd12288);
+        write_reg(A_LONG_REF, 16'd12288);
         case_counts[0] = 12288;
         case_counts[1] = 12000;
         case_counts[2] = 9001;
@@ -747,6 +914,7 @@ module tb_train_bench;
         case_counts[5] = 8191;
         case_counts[6] = 12288;
         case_counts[7] = 5999;
+        for (int k = 0; k < 8; k++) case_verify[k] = 12288 - 1000 * k;
         load_far_end();
         clear_monitors();
         train();
@@ -769,7 +937,7 @@ module tb_train_bench;
             load_far_end();
             clear_monitors();
             train();
-            check_trained(0, 0, 1, table_fail[0][0], 0, 1'b0);
+            check_trained(0, 0, 1, table_reference[0][0], 0, 1'b0);
             $display("one_preset_preset = %0d", kept_preset);
         end
         case_end();
@@ -820,6 +988,16 @@ module tb_train_bench;
             window_mode_case(k);
             other_tag_case(k);
         end
+        for (int k = 0; k < 3; k++) begin
+            for (int mode = 0; mode < 2; mode++) begin
+                verify_fail_case(k, mode, 1'b1);
+                verify_fail_case(k, mode, 1'b0);
+            end
+            verify_other_bit_case(k, 1'b0);
+            verify_other_bit_case(k, 1'b1);
+            verify_timeout_case(k);
+        end
+        verify_mode_case();
         valid_stuck_case();
         eight_case();
         one_case();

@@ -73,17 +73,44 @@ def three(rows):
     return counts.Window(np.array(rows, dtype=float), 120 * MV, 0.8, 0.0)
 
 
-def test_failing_count_scales_every_instant_to_the_limit():
-    # An eye of 120 mVppd scaled to 60 halves every margin, 50 to 25 mV and 90 to 45 mV. At th 29 mV
-    # each 25 mV margin adds Phi(1) = 0.841 and a 45 mV one Phi(-4) = 3e-5; at th 49 mV a 25 mV
-    # margin adds 1 and a 45 mV one Phi(1). The early and late rows hold 20 bits at 50 mV, the best
-    # row none.
+def test_verify_threshold_is_half_the_limit_eye():
+    assert counts.VERIFY_THRESHOLD_MV == {"long": 30.0, "short": 125.0}
+
+
+def test_reference_count_scales_every_instant_to_the_limit_eye():
+    # An eye of 120 mVppd scaled to the long limit of 60 halves every margin, 50 to 25 mV and 90 to
+    # 45 mV. At the verify threshold of 30 mV each 25 mV margin adds Phi(1.25) = 0.894 and a 45 mV one
+    # Phi(-3.75) = 9e-5. The early and late rows hold 20 bits at 50 mV, the best row none. Scaled to
+    # the short limit of 250, 50 mV becomes 104 mV, far below 125 mV, and 90 mV 188 mV, far above.
     side = [50 * MV] * 20 + [90 * MV] * 30
     samples = three([side, [90 * MV] * 50, side])
-    assert counts.fail_count(samples, 60 * MV, 29 * MV, 4 * MV) == 34       # 33.66
-    assert counts.fail_count(samples, 60 * MV, 49 * MV, 4 * MV) == 133      # 2 (20 + 25.24) + 42.07
+    assert counts.reference_count(samples, "long", 4 * MV) == 36        # 35.79
+    assert counts.reference_count(samples, "short", 4 * MV) == 40
     with pytest.raises(ValueError):
-        counts.fail_count(counts.Window(np.full((3, 1), 0.01), 0.0, 0.5, 0.0), 60 * MV, 29 * MV, 4 * MV)
+        counts.reference_count(counts.Window(np.full((3, 1), 0.01), 0.0, 0.5, 0.0), "long", 4 * MV)
+    with pytest.raises(ValueError):
+        counts.reference_count(samples, "medium", 4 * MV)
+
+
+def test_verify_count_grows_as_the_threshold_rises(monkeypatch):
+    # Thirty margins of 32 mV: Phi(-0.5) = 0.309 each at 30 mV, Phi(0.5) = 0.691 at 34 mV, and every
+    # one counts at the short mode's 125 mV.
+    samples = three([[32 * MV] * 10] * 3)
+    assert counts.verify_count(samples, "long", 4 * MV) == 9            # 9.26
+    assert counts.verify_count(samples, "short", 4 * MV) == 30
+    monkeypatch.setitem(counts.VERIFY_THRESHOLD_MV, "long", 34.0)
+    assert counts.verify_count(samples, "long", 4 * MV) == 21           # 20.74
+    with pytest.raises(ValueError):
+        counts.verify_count(samples, "medium", 4 * MV)
+
+
+def test_verify_count_is_not_scaled():
+    # The window itself is counted: a 120 mVppd eye whose margins lie at 50 and 90 mV counts nothing
+    # at 30 mV, while its window scaled to the limit eye counts 36.
+    side = [50 * MV] * 20 + [90 * MV] * 30
+    samples = three([side, [90 * MV] * 50, side])
+    assert counts.verify_count(samples, "long", 4 * MV) == 0
+    assert counts.reference_count(samples, "long", 4 * MV) == 36
 
 
 # THREE-PHASE COUNT
@@ -204,17 +231,19 @@ def test_window_refuses_too_few_bits_or_a_short_waveform():
 
 # FILES
 
-def presets_table(lengths=None, fail=(40, 30), threshold_mv=90.0):
+def presets_table(lengths=None, reference=(40, 30), threshold_mv=90.0):
     lengths = lengths or {"long": 2, "short": 1}
     table = {"generated_by": "test", "window_bits": 4096, "noise_mv_rms": 4.0}
-    for (mode, length), failing in zip(lengths.items(), fail):
-        table[f"{mode}_mode"] = {"threshold_mv": threshold_mv, "fail_count": failing,
+    for (mode, length), count in zip(lengths.items(), reference):
+        table[f"{mode}_mode"] = {"threshold_mv": threshold_mv, "verify_threshold_mv": counts.VERIFY_THRESHOLD_MV[mode],
+                                 "verify_reference_count": count,
                                  "presets": [dict(STAND_IN, family=1, tau2_ui=0.0, S=2.0, slow_eye_mvppd=100.0)] * length}
     return table
 
 
 def count_table(corners=None):
-    corners = corners or {corner: {"long": [3, 4], "short": [5]} for corner in counts.CORNERS}
+    corners = corners or {corner: {"long": [3, 4], "long_verify": [30, 40], "short": [5], "short_verify": [50]}
+                          for corner in counts.CORNERS}
     return {"generated_by": "test", "window_bits": 4096, "corners": corners}
 
 
@@ -226,18 +255,27 @@ def write(path, content):
 def test_table_reads_one_corner(tmp_path):
     path = write(tmp_path / "table.json", count_table())
     assert counts.read_table(path, "slow", {"long": 2, "short": 1}) == {"long": [3, 4], "short": [5]}
+    assert counts.read_table(path, "slow", {"long": 2, "short": 1}, verify=True) == {"long": [30, 40], "short": [50]}
+
+
+def _table(**change):
+    entry = {"long": [3, 4], "long_verify": [30, 40], "short": [5], "short_verify": [50]}
+    entry.update(change)
+    return count_table({corner: {key: value for key, value in entry.items() if value is not None}
+                        for corner in counts.CORNERS})
 
 
 @pytest.mark.parametrize("content", [
-    "{not json", count_table({"tt": {"long": [3, 4], "short": [5]}}),
-    count_table({corner: {"long": [3, 4]} for corner in counts.CORNERS}),
-    count_table({corner: {"long": [3], "short": [5]} for corner in counts.CORNERS}),
-    count_table({corner: {"long": [3, 4.5], "short": [5]} for corner in counts.CORNERS}),
+    "{not json", count_table({"tt": {"long": [3, 4], "long_verify": [3, 4], "short": [5], "short_verify": [5]}}),
+    _table(short=None), _table(long=[3]), _table(long=[3, 4.5]),
+    _table(long_verify=None), _table(short_verify=[50, 51]), _table(long_verify=[30, 65536]),
+    _table(short_verify=[True]), _table(long_verify="30 40"),
     {**count_table(), "window_bits": 2048}, []])
-def test_a_garbled_table_raises(tmp_path, content):
+@pytest.mark.parametrize("verify", [False, True])
+def test_a_garbled_table_raises(tmp_path, content, verify):
     path = write(tmp_path / "table.json", content)
     with pytest.raises(ValueError):
-        counts.read_table(path, "slow", {"long": 2, "short": 1})
+        counts.read_table(path, "slow", {"long": 2, "short": 1}, verify=verify)
 
 
 def test_a_missing_table_raises(tmp_path):
@@ -261,7 +299,14 @@ def test_table_difference_is_absolute_over_both_modes():
     lambda table: table["long_mode"].update(presets=[]),
     lambda table: table["long_mode"].update(presets=table["long_mode"]["presets"] * 5),
     lambda table: table["long_mode"]["presets"][0].update(main=71),
-    lambda table: table["short_mode"].update(fail_count=0),
+    lambda table: table["short_mode"].pop("verify_reference_count"),
+    lambda table: table["short_mode"].update(verify_reference_count=65536),
+    lambda table: table["short_mode"].update(verify_reference_count=12.5),
+    lambda table: table["long_mode"].update(verify_reference_count=True),
+    lambda table: table["long_mode"].pop("verify_threshold_mv"),
+    lambda table: table["long_mode"].update(verify_threshold_mv=60.0),         # the limit eye, not half
+    lambda table: table["short_mode"].update(verify_threshold_mv=30.0),        # the other mode's
+    lambda table: table["short_mode"].update(threshold_mv=0),
     lambda table: table["long_mode"]["presets"][0].pop("family"),
     lambda table: table["long_mode"]["presets"][0].update(family=5),
     lambda table: table["long_mode"]["presets"][0].update(family=True),
@@ -313,9 +358,10 @@ def bench_tables(tmp_path, far, lengths, corner="tt"):
     found = {}
     for mode in counts.MODES:
         time, pulses = counts.crosstalk_pulses(mode, far[mode], 1.2)
-        found[mode] = [counts.window_count(counts.window(far[mode], fir.weights(code), victim, time, pulses,
-                                                         aggressors), 420e-3, 4e-3)
-                       for code in table[f"{mode}_mode"]["presets"]]
+        windows = [counts.window(far[mode], fir.weights(code), victim, time, pulses, aggressors)
+                   for code in table[f"{mode}_mode"]["presets"]]
+        found[mode] = [counts.window_count(samples, 420e-3, 4e-3) for samples in windows]
+        found[f"{mode}_verify"] = [counts.verify_count(samples, mode, 4e-3) for samples in windows]
     return presets_path, found
 
 
@@ -358,21 +404,51 @@ def test_bench_prints_every_preset_figure_and_the_pick_beside_preset_0(stand_in,
 def test_bench_difference_counts_a_stale_entry(stand_in, tmp_path):
     far, codes = stand_in
     presets_path, found = bench_tables(tmp_path, far, {"long": 2, "short": 1})
-    stale = {"long": [found["long"][0], found["long"][1] + 7], "short": found["short"]}
+    stale = dict(found, long=[found["long"][0], found["long"][1] + 7])
     table_path = write(tmp_path / "table.json", count_table({corner: stale for corner in counts.CORNERS}))
     figures = dict(counts.corner_figures(far, codes, 1.2, "fast", tmp_path / "run", presets_path, table_path))
     assert figures["train_table_diff"] == 7
 
 
-def test_bench_compares_the_failing_counts_at_slow(stand_in, tmp_path):
+@pytest.mark.parametrize("mode, shift", [("short", 5), ("long", -3)])
+def test_bench_difference_counts_a_stale_verify_count(stand_in, tmp_path, mode, shift):
+    far, codes = stand_in
+    presets_path, found = bench_tables(tmp_path, far, {"long": 2, "short": 1})
+    stale = dict(found)
+    stale[f"{mode}_verify"] = [abs(count + shift) for count in found[f"{mode}_verify"]]
+    table_path = write(tmp_path / "table.json", count_table({corner: stale for corner in counts.CORNERS}))
+    figures = dict(counts.corner_figures(far, codes, 1.2, "tt", tmp_path / "run", presets_path, table_path))
+    assert figures["train_table_diff"] == max(abs(ours - theirs) for ours, theirs
+                                              in zip(found[f"{mode}_verify"], stale[f"{mode}_verify"]))
+    assert figures["train_table_diff"] > 0
+
+
+def test_bench_compares_the_reference_counts_at_slow(stand_in, tmp_path):
     far, codes = stand_in
     presets_path, found = bench_tables(tmp_path, far, {"long": 2, "short": 1})
     table_path = write(tmp_path / "table.json", count_table({corner: found for corner in counts.CORNERS}))
     figures = dict(counts.corner_figures(far, codes, 1.2, "slow", tmp_path / "run", presets_path, table_path))
     stored = json.loads(presets_path.read_text())
-    expected = max(abs(figures[f"{mode}_fail_count"] - stored[f"{mode}_mode"]["fail_count"]) for mode in counts.MODES)
+    expected = max(abs(figures[f"{mode}_verify_reference_count"] - stored[f"{mode}_mode"]["verify_reference_count"])
+                   for mode in counts.MODES)
     assert expected > 2
     assert figures["train_table_diff"] == expected
+    # Away from slow the stored reference is printed and not compared
+    figures = dict(counts.corner_figures(far, codes, 1.2, "tt", tmp_path / "run", presets_path, table_path))
+    assert figures["train_table_diff"] == 0
+    assert figures["long_verify_reference_count"] == stored["long_mode"]["verify_reference_count"]
+
+
+def test_bench_prints_the_pick_s_verify_count(stand_in, tmp_path):
+    far, codes = stand_in
+    presets_path, found = bench_tables(tmp_path, far, {"long": 2, "short": 1})
+    table_path = write(tmp_path / "table.json", count_table({corner: found for corner in counts.CORNERS}))
+    figures = dict(counts.corner_figures(far, codes, 1.2, "fast", tmp_path / "run", presets_path, table_path))
+    for mode in counts.MODES:
+        chosen = figures[f"{mode}_train_preset"]
+        assert figures[f"{mode}_pick_verify_count"] == found[f"{mode}_verify"][chosen]
+        for index, count in enumerate(found[f"{mode}_verify"]):
+            assert figures[f"{mode}_preset{index}_verify_count"] == count
 
 
 @pytest.mark.parametrize("corners", [

@@ -221,15 +221,22 @@ def counts_file(tmp_path, table):
 
 
 def test_trained_counts_are_the_corner_and_mode_of_the_table(slow, tmp_path):
-    table = {"corners": {"tt": {"long": [9, 8]}, "slow": {"long": [40, 12, 30], "short": [3]}}}
-    assert lane_bench.trained_counts("long", counts_file(tmp_path, table)) == [40, 12, 30]
-    assert lane_bench.trained_counts("short", counts_file(tmp_path, table)) == [3]
+    table = {"corners": {"tt": {"long": [9, 8], "long_verify": [1, 2]},
+                         "slow": {"long": [40, 12, 30], "long_verify": [70, 50, 60], "short": [3], "short_verify": [4]}}}
+    assert lane_bench.trained_counts("long", counts_file(tmp_path, table)) == ([40, 12, 30], [70, 50, 60])
+    assert lane_bench.trained_counts("short", counts_file(tmp_path, table)) == ([3], [4])
 
 
-@pytest.mark.parametrize("table", [{"corners": {"tt": {"long": [9]}}}, {"corners": {"slow": {"short": [1]}}},
-                                   {"corners": {"slow": {"long": []}}}, {"corners": {"slow": {"long": [4, -1]}}},
-                                   {"corners": {"slow": {"long": [4, 2.5]}}}, {"corners": {"slow": {"long": "12"}}},
-                                   {"slow": {"long": [4]}}])
+def _slow(**entry):
+    return {"corners": {"slow": dict({"long": [4, 2], "long_verify": [5, 6]}, **entry)}}
+
+
+@pytest.mark.parametrize("table", [{"corners": {"tt": {"long": [9], "long_verify": [9]}}},
+                                   {"corners": {"slow": {"short": [1], "short_verify": [1]}}},
+                                   _slow(long=[]), _slow(long=[4, -1]), _slow(long=[4, 2.5]), _slow(long="12"),
+                                   {"corners": {"slow": {"long": [4, 2]}}}, _slow(long_verify=[5]),
+                                   _slow(long_verify=[5, -6]), _slow(long_verify=[5, True]),
+                                   {"slow": {"long": [4], "long_verify": [4]}}])
 def test_trained_counts_refuse_a_table_without_the_corner_s_counts(slow, tmp_path, table):
     with pytest.raises(SystemExit):
         lane_bench.trained_counts("long", counts_file(tmp_path, table))

@@ -87,7 +87,8 @@ def test_preset_include_holds_every_preset():
     for mode, prefix in codes_rtl.MODES.items():
         sets = presets[mode]["presets"]
         assert f"localparam logic [3:0] {prefix}_PRESETS = 4'd{len(sets)};" in text
-        assert f"localparam logic [15:0] {prefix}_FAIL_COUNT = 16'd{presets[mode]['fail_count']};" in text
+        assert (f"localparam logic [15:0] {prefix}_VERIFY_REFERENCE = "
+                f"16'd{presets[mode]['verify_reference_count']};") in text
         for index, codes in enumerate(sets):
             assert f"{codes_rtl.set_fields(codes)}" in text
             assert f"// preset {index}: " in text
@@ -124,8 +125,11 @@ def _nine_presets(presets):
     _drop_presets,
     _nine_presets,
     lambda p: p["long_mode"]["presets"].append(dict(p["long_mode"]["presets"][1])),   # a repeated set
-    lambda p: p["short_mode"].update(fail_count=65536),
-    lambda p: p["short_mode"].update(fail_count=12.5),
+    lambda p: p["short_mode"].update(verify_reference_count=65536),
+    lambda p: p["short_mode"].update(verify_reference_count=12.5),
+    lambda p: p["long_mode"].pop("verify_reference_count"),
+    lambda p: p["long_mode"].pop("verify_threshold_mv"),
+    lambda p: p["short_mode"].update(verify_threshold_mv=0),
     lambda p: p.update(window_bits=2048),
     lambda p: p.pop("short_mode"),
     lambda p: p.pop("generated_by"),

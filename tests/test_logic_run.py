@@ -200,27 +200,42 @@ def test_trained_codes_keep_the_smallest_count(mode, counts, preset, stand_in_rt
     assert (found["zpd"], found["zpu"]) == expected(HAND["tt"])[:2]
 
 
-def test_trained_codes_fall_back_to_preset_0_above_the_failing_count(stand_in_rtl):
-    fail_count = STAND_IN["long_mode"]["fail_count"]
-    counts = [fail_count + 40, fail_count + 1, fail_count + 90, fail_count + 7, fail_count + 3]
-    found = logic_run.trained_codes(HAND["slow"], "long", counts, RUNS / "train_fail", presets=PRESETS)
+def test_trained_codes_fall_back_to_preset_0_on_a_failed_verify(stand_in_rtl):
+    reference = STAND_IN["long_mode"]["verify_reference_count"]
+    counts = [340, 301, 390, 307, 303]
+    verify = [reference - 20, reference + 1, 0, 0, 0]
+    found = logic_run.trained_codes(HAND["slow"], "long", counts, RUNS / "train_fail", presets=PRESETS,
+                                    verify_counts=verify)
     assert found["preset"] == 0 and found["train_done"] == 1 and found["train_fail"] == 1
+    assert (found["verify_kept"], found["verify_first"]) == (reference + 1, reference - 20)
     assert found["codes"] == preset_codes("long", 0)
 
 
+def test_trained_codes_keep_the_pick_on_a_failed_verify_and_a_tie(stand_in_rtl):
+    reference = STAND_IN["long_mode"]["verify_reference_count"]
+    verify = [reference + 1, reference + 1, 0, 0, 0]
+    found = logic_run.trained_codes(HAND["slow"], "long", [340, 301, 390, 307, 303], RUNS / "train_fail_tie",
+                                    presets=PRESETS, verify_counts=verify)
+    assert found["preset"] == 1 and found["train_done"] == 1 and found["train_fail"] == 1
+    assert found["codes"] == preset_codes("long", 1)
+
+
 def test_trained_codes_read_back_three_phase_counts(stand_in_rtl):
-    """Counts of three sampling phases reach 3 x 4096; all above the failing count, so preset 0."""
+    """Counts of three sampling phases reach 3 x 4096."""
     counts = [12288, 9001, 12287, 4097, 12000]
-    found = logic_run.trained_codes(HAND["tt"], "long", counts, RUNS / "train_three_phase", presets=PRESETS)
+    found = logic_run.trained_codes(HAND["tt"], "long", counts, RUNS / "train_three_phase", presets=PRESETS,
+                                    verify_counts=[5, 0, 0, 12288, 0])
     assert found["counts"] == counts
     assert found["preset"] == 0 and found["train_fail"] == 1 and found["train_done"] == 1
+    assert (found["verify_kept"], found["verify_first"]) == (12288, 5)
 
 
-def test_trained_codes_at_the_failing_count_keep_the_pick(stand_in_rtl):
-    fail_count = STAND_IN["short_mode"]["fail_count"]
-    found = logic_run.trained_codes(HAND["fast"], "short", [fail_count + 5, fail_count, fail_count + 2],
-                                    RUNS / "train_edge", presets=PRESETS)
+def test_trained_codes_at_the_reference_keep_the_pick(stand_in_rtl):
+    reference = STAND_IN["short_mode"]["verify_reference_count"]
+    found = logic_run.trained_codes(HAND["fast"], "short", [45, 40, 42], RUNS / "train_edge", presets=PRESETS,
+                                    verify_counts=[0, reference, 0])
     assert found["preset"] == 1 and found["train_fail"] == 0
+    assert (found["verify_kept"], found["verify_first"]) == (reference, 0)
 
 
 @pytest.mark.parametrize("counts", [
@@ -234,6 +249,13 @@ def test_trained_codes_at_the_failing_count_keep_the_pick(stand_in_rtl):
 def test_trained_codes_bad_counts_raise(counts):
     with pytest.raises(ValueError):
         logic_run.trained_codes(HAND["tt"], "long", counts, RUNS / "train_bad", presets=PRESETS)
+
+
+@pytest.mark.parametrize("verify", [[0, 0, 0, 0], [0, 0, 0, 0, 65536], [0, 0, 0, 0, -1], [0, 0, 0, 0, True], "0 0 0 0 0"])
+def test_trained_codes_bad_verify_counts_raise(verify):
+    with pytest.raises(ValueError):
+        logic_run.trained_codes(HAND["tt"], "long", [310, 280, 355, 402, 298], RUNS / "train_bad", presets=PRESETS,
+                                verify_counts=verify)
 
 
 def test_trained_codes_bad_mode_or_presets_raise(tmp_path):

@@ -85,13 +85,16 @@ def test_model_bench_prints_every_preset_and_the_pick(stand_in, capsys):
     for mode in lane_bench.MODES:
         table = stored[f"{mode}_mode"]["presets"]
         for index, code in enumerate(table):
-            for key in ("eye_mvppd", "cursor_less_isi_mvppd", "edge_spread_ui", "timing_margin_ui", "count"):
+            for key in ("eye_mvppd", "cursor_less_isi_mvppd", "edge_spread_ui", "timing_margin_ui", "count",
+                        "verify_count"):
                 assert np.isfinite(found[f"{mode}_preset{index}_{key}"]), (mode, index, key)
             assert found[f"{mode}_preset{index}_sum_abs"] == pytest.approx(code["S"], rel=1e-5)
         assert f"{mode}_preset{len(table)}_count" not in found
         chosen = int(found[f"{mode}_train_preset"])
         assert found[f"{mode}_pick_timing_margin_ui"] == found[f"{mode}_preset{chosen}_timing_margin_ui"]
         assert found[f"{mode}_pick_edge_spread_ui"] == found[f"{mode}_preset{chosen}_edge_spread_ui"]
+        assert found[f"{mode}_pick_verify_count"] == found[f"{mode}_preset{chosen}_verify_count"]
+        assert found[f"{mode}_verify_reference_count"] >= 0
     # Preset 0 is the stored set, so its figures are the budget's and stretch figures.
     assert found["long_preset0_eye_mvppd"] == pytest.approx(found["long_eye_mvppd"], rel=1e-5)
     assert found["long_preset0_timing_margin_ui"] == pytest.approx(found["timing_margin_ui"], rel=1e-5)

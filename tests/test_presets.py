@@ -240,6 +240,7 @@ def test_committed_count_table_fits_the_presets():
     lengths = {mode: len(stored[f"{mode}_mode"]["presets"]) for mode in counts.MODES}
     for corner in counts.CORNERS:
         counts.read_table(counts.TABLE_FILE, corner, lengths)
+        counts.read_table(counts.TABLE_FILE, corner, lengths, verify=True)
 
 
 # COUNT TABLE FROM THE MODEL RUNS
@@ -252,21 +253,47 @@ def run(folder, corner, values, log=None):
         (folder / "run.log").write_text(log)
 
 
+def values(long=(3, 1), short=(2,), long_verify=(30, 10), short_verify=(20,)):
+    return {"long": list(long), "long_verify": list(long_verify), "short": list(short),
+            "short_verify": list(short_verify)}
+
+
 def test_count_table_from_three_runs(tmp_path):
     for corner in counts.CORNERS:
-        run(tmp_path / corner, corner, {"long": [3, 1], "short": [2]},
-            "long_preset0_count = 3\nlong_preset1_count = 1\nshort_preset0_count = 2\n")
+        run(tmp_path / corner, corner, values(),
+            "long_preset0_count = 3\nlong_preset1_count = 1\nshort_preset0_count = 2\n"
+            "long_preset0_verify_count = 30\nlong_preset1_verify_count = 10\nshort_preset0_verify_count = 20\n")
     found = make_counts.corner_counts(tmp_path)
-    assert found == {corner: {"long": [3, 1], "short": [2]} for corner in counts.CORNERS}
-    assert json.loads(make_counts.table_text(found))["corners"]["slow"] == {"long": [3, 1], "short": [2]}
+    assert found == {corner: values() for corner in counts.CORNERS}
+    assert json.loads(make_counts.table_text(found))["corners"]["slow"] == values()
+
+
+def test_count_table_refuses_a_printed_verify_count_of_its_own(tmp_path):
+    for corner in counts.CORNERS:
+        run(tmp_path / corner, corner, values(), "long_preset1_verify_count = 11\n" if corner == "slow" else None)
+    with pytest.raises(ValueError):
+        make_counts.corner_counts(tmp_path)
+
+
+@pytest.mark.parametrize("entry", [
+    {"long": [3, 1], "short": [2]},                                     # no verify counts
+    values(long_verify=(30,)),                                          # one verify count short
+    dict(values(), short_verify=[2.5]),
+    dict(values(), extra=[1])])
+def test_count_table_refuses_runs_without_their_verify_counts(tmp_path, entry):
+    for corner in counts.CORNERS:
+        run(tmp_path / corner, corner, entry if corner == "fast" else values())
+    with pytest.raises(ValueError):
+        make_counts.corner_counts(tmp_path)
 
 
 def test_count_runs_hand_over_their_preset_figures(tmp_path):
     for corner in counts.CORNERS:
         folder = tmp_path / corner
-        run(folder, corner, {"long": [3, 1], "short": [2]})
+        run(folder, corner, values())
         entry = json.loads((folder / "model" / "counts.json").read_text())
-        entry["figures"] = {"long_preset1_eye_mvppd": 81.25, "long_preset1_count": 1, "long_train_preset": 1}
+        entry["figures"] = {"long_preset1_eye_mvppd": 81.25, "long_preset1_count": 1, "long_train_preset": 1,
+                            "long_preset1_verify_count": 10}
         (folder / "model" / "counts.json").write_text(json.dumps(entry))
     figures = {}
     make_counts.corner_counts(tmp_path, figures)
@@ -274,23 +301,24 @@ def test_count_runs_hand_over_their_preset_figures(tmp_path):
     table = {f"{mode}_mode": {"presets": [dict(STORED, family=1), dict(STORED, family=3)][:2 if mode == "long" else 1]}
              for mode in counts.MODES}
     lines = make_counts.figure_lines(figures, table)
-    assert "slow long: eye no xtalk, eye xtalk, spread, margin, S, count; pick 1" in lines
-    assert "  1 (family 3): -, 81.2, -, -, -, 1" in lines
+    assert "slow long: eye no xtalk, eye xtalk, spread, margin, S, count, verify; pick 1" in lines
+    assert "  1 (family 3): -, 81.2, -, -, -, 1, 10" in lines
 
 
 def test_count_table_refuses_a_missing_corner_or_a_printed_difference(tmp_path):
-    run(tmp_path / "tt", "tt", {"long": [3], "short": [2]})
-    run(tmp_path / "slow", "slow", {"long": [3], "short": [2]})
+    one = values(long=(3,), long_verify=(30,))
+    run(tmp_path / "tt", "tt", one)
+    run(tmp_path / "slow", "slow", one)
     with pytest.raises(ValueError):
         make_counts.corner_counts(tmp_path)
-    run(tmp_path / "fast", "fast", {"long": [3], "short": [2]}, "long_preset0_count = 4\nshort_preset0_count = 2\n")
+    run(tmp_path / "fast", "fast", one, "long_preset0_count = 4\nshort_preset0_count = 2\n")
     with pytest.raises(ValueError):
         make_counts.corner_counts(tmp_path)
 
 
 def test_count_table_refuses_a_garbled_run(tmp_path):
     for corner in counts.CORNERS:
-        run(tmp_path / corner, corner, {"long": [3], "short": [2]})
+        run(tmp_path / corner, corner, values())
     (tmp_path / "fast" / "model" / "counts.json").write_text("{")
     with pytest.raises(ValueError):
         make_counts.corner_counts(tmp_path)
