@@ -8,7 +8,7 @@ from model import counts
 GENERATED_BY = ("make counts (benches/make_counts.py): model bench at tt, slow and fast (signoff sim "
                 "signoff/orcfirdriver.toml model --corner tt,slow,fast), the expected three-phase count of every "
                 "preset (best instant and 0.1 UI either side) over the 4096-bit PRBS15 window with both aggressors "
-                "at the bench phase, at the mode's ranking threshold and at its verify threshold ({mode}_verify)")
+                "at the bench phase, at the mode's ranking threshold and at its verify threshold (long_verify, short_verify)")
 FIGURE = re.compile(r"^(long|short)_preset(\d+)_(count|verify_count) = (\S+)$", re.M)
 KEYS = tuple(key for mode in counts.MODES for key in (mode, f"{mode}_verify"))
 

@@ -100,11 +100,12 @@ from tx_logic or from the clock source.
    * - reg_addr[4:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
      - in, in, in, out
      - register port on the word clock; reg_rdata shows the addressed register one word clock later
-   * - bc_req, bc_tag[3:0]
+   * - bc_req, bc_tag[4:0]
      - out
      - back-channel request for the count of the set now on the line, held until its answer, and
-       its tag {mode, preset}
-   * - bc_valid, bc_count[15:0], bc_count_tag[3:0]
+       its tag {verify, mode, preset}. A request with the verify bit set asks for the count at the
+       mode's verify threshold
+   * - bc_valid, bc_count[15:0], bc_count_tag[4:0]
      - in
      - the far end's answer on the word clock, held until it has seen bc_req low, with the tag of
        the request it answers. An answer whose tag is not the open request's is ignored
@@ -175,7 +176,8 @@ bit 7 (1 for a negative tap).
      - TRAIN_STATUS
      - ro
      - [0] train_busy, [1] train_done, [2] train_timeout, [3] train_fail, [6:4] the preset on trial
-       while busy, then the preset loaded, [7] an answer with another tag was ignored in this run
+       while busy, then the preset loaded, [7] an answer with another tag was ignored in this run,
+       [8] the open or next request is a verify request
      - 0
    * - 0xF
      - PRESETS
@@ -183,10 +185,10 @@ bit 7 (1 for a negative tap).
      - [3:0] long and [11:8] short preset count, a written value held to 1 to 8
      - from the preset table
    * - 0x10, 0x11
-     - LONG_FAIL, SHORT_FAIL
+     - LONG_REF, SHORT_REF
      - rw
-     - [15:0] failing count of the mode
-     - from the preset table
+     - [15:0] verify reference count of the mode
+     - from the preset table (49, 650)
    * - 0x12
      - TABLE_INDEX
      - rw
@@ -198,6 +200,16 @@ bit 7 (1 for a negative tap).
      - the indexed preset's tap field in the tap register format, or its last count (16 bits, up to
        12288 for three sampling phases)
      - preset table, counts 0
+   * - 0x14
+     - VERIFY_KEPT
+     - ro
+     - [15:0] verify count of the preset that the ranking kept
+     - 0
+   * - 0x15
+     - VERIFY_FIRST
+     - ro
+     - [15:0] verify count of preset 0 after a failed verify, 0 otherwise
+     - 0
 
 A write of CTRL.mode or of a tap register of the live set reaches the tap
 pins at the next word-clock edge and starts no calibration.
@@ -297,15 +309,25 @@ sequencer loads, and every binding figure of this datasheet is taken with
 it. After ready, a write of 1 to TRAIN[0] starts training in the selected
 mode. For each preset in turn the set is loaded at a word boundary, 64 word
 clocks pass for the line to settle, and bc_req is raised with bc_tag (the
-mode and the preset index) once bc_valid is low. bc_count is stored only
-when bc_valid comes with a bc_count_tag equal to bc_tag. An answer with
-another tag is ignored and sets TRAIN_STATUS.stray, and the wait goes on.
-The preset with the smallest count is kept (the lower index on a tie) and
-train_done is set. If that count is above the mode's failing count, preset
-0 is loaded and train_fail is set as well. A wait of more than 1024 word
-clocks, for bc_valid to fall or for the answer, ends training with
-train_timeout and preset 0. A change of CTRL.mode stops it, drops bc_req
-and loads preset 0 in both modes. oe stays high throughout and no
+verify bit low, the mode and the preset index) once bc_valid is low.
+bc_count is stored only when bc_valid comes with a bc_count_tag equal to
+bc_tag. An answer with another tag is ignored and sets TRAIN_STATUS.stray,
+and the wait goes on. The preset with the smallest count ranks first (the
+lower index on a tie).
+
+That preset is then loaded, settles for 64 word clocks and is counted once
+more with the verify bit set, at the mode's verify threshold. Its verify
+count goes to VERIFY_KEPT. If it is at most the mode's reference count,
+train_done is set with that preset loaded. If it is above, train_fail is set
+and preset 0 is verified too (unless it ranked first), its count going to
+VERIFY_FIRST. Of the two, the one with the smaller verify count is loaded,
+the ranked preset on a tie, and train_done is set as well. train_done thus
+always means that training ran to its end with a chosen set loaded, and
+train_fail that the far end counted the ranked set below the limit eye's
+margin. A wait of more than 1024 word clocks, for bc_valid to fall or for
+an answer, ranking or verify, ends training with train_timeout alone and
+preset 0. A change of CTRL.mode, the verify step included, stops it, drops
+bc_req and loads preset 0 in both modes. oe stays high throughout and no
 calibration runs.
 
 The far end counts over one window of 4096 bits of PRBS15 (256 word clocks).
@@ -314,7 +336,8 @@ of its clock recovery), counts at each of the three instants the bits whose
 margin against the sent bit is less than a threshold (errors included), and
 returns the sum, 0 to 12288. A narrower eye therefore counts more at the
 side instants, so the edge spread of a set is weighed as well as its
-height. The far end must drop an answer to a request that bc_req has
+height. It counts a verify request the same way at the verify threshold,
+half the mode's limit eye (30 mV long, 125 mV short). The far end must drop an answer to a request that bc_req has
 already withdrawn within its release time, because a held answer blocks
 the next request until that request's own time-out.
 
@@ -569,11 +592,38 @@ simulated with preset 0 applied, and reuses them for the other presets with
 their own weights (``make preset_reuse`` measures what that costs; see the
 design notes, cost of reuse). Its threshold is 74 mV in long mode and 327 mV
 in short mode, with 4 mV rms of Gaussian noise at the far end's input. The
-failing counts are 11560 (long) and 12288 (short), the counts of preset 0's
-slow window scaled to a 60 mVppd and a 250 mVppd eye. The short failing
-count is the whole of the three windows, so train_fail cannot be set in
-short mode. The logic bench runs the fail path with counts moved to the
-failing count and above it.
+ranking threshold must give every preset a count, so it lies above every
+margin of a window at the short limit eye, and a ranking count alone could
+never fail in short mode. The verify threshold is 30 mV (long) and 125 mV
+(short). The reference counts are 49 (long) and 650 (short), the verify
+counts of preset 0's slow window scaled to a 60 mVppd and a 250 mVppd eye
+(``make presets``, model, three instants of a 4096-bit window).
+
+.. list-table:: Verify count of the preset that training keeps (model, make counts, three instants of a 4096-bit window)
+   :header-rows: 1
+
+   * - Corner
+     - long kept, verify count
+     - short kept, verify count
+   * - tt
+     - 7, 0
+     - 5, 0
+   * - slow
+     - 7, 0
+     - 4, 0
+   * - fast
+     - 6, 0
+     - 6, 0
+   * - reference count
+     - 49
+     - 650
+
+Every kept set verifies far below its reference, so training ends without
+train_fail around the model's tables at every corner. Of all sixteen presets
+only long presets 1 and 3 at tt count at all (2 and 1). The logic bench runs
+the failed verify in both modes at each corner with verify counts moved above
+the reference, once with preset 0 verifying smaller (preset 0 loaded) and
+once level with the kept preset (the kept preset stays).
 
 Training keeps the presets below. At fast the long presets 6 and 7 tie at a
 count of 1 and the lower index is kept.
@@ -1063,7 +1113,7 @@ specification's.
      - 
      - met
    * - train_counts_current (own)
-     - largest difference of the model's back-channel counts of every preset of both modes (and at slow the failing counts) from the committed tables, 4096-bit window, model (counts)
+     - largest difference of the model's back-channel counts and verify counts of every preset of both modes (and at slow the reference counts) from the committed tables, 4096-bit window, model (counts)
      - at most 2
      - 0
      - 0
@@ -1358,5 +1408,6 @@ missed:
   slow. The kept long set, preset 7, gives 7.71 and 6.15 ps (design notes,
   cost of reuse).
 - Both stretch rows of the model.
-- In short mode train_fail cannot be set, because the failing count is the
-  whole of its three 4096-bit windows (Training, above).
+- The model's verify counts of the kept sets (0 at every corner) lie far
+  below the reference counts, so a failed verify is shown only with the logic
+  bench's moved counts and not by the model or a transistor lane.

@@ -2063,14 +2063,18 @@ Stored set and preset table waiting on each other
    sets.
 
 Short-mode failing count
-   Still open. The short limit eye (250 mVppd) is far below the window eye of every short
-   preset (311 to 807 mVppd over the eight presets and three corners), so a threshold that gives
-   every short preset a count (327 mV) lies above every margin of preset 0's slow window scaled
-   to 250 mVppd. The failing count of short mode is then 12288, every bit at all three instants,
-   and train_fail can never be set in short mode. No threshold and noise of a few mV rms can
-   meet both rules. The long failing count is 11560 of 12288, above every count the model gives,
-   so around the model's tables train_fail is run only by the bench's moved counts (fail and
-   fail_edge).
+   Symptom: the failing count of short mode was 12288, every bit at all three instants, so
+   train_fail could never be set in short mode. Cause: the short limit eye (250 mVppd) is far
+   below the window eye of every short preset (311 to 807 mVppd over the eight presets and three
+   corners), so a ranking threshold that gives every short preset a count (327 mV) lies above
+   every margin of preset 0's slow window scaled to 250 mVppd. No threshold and noise of a few mV
+   rms can meet both rules. Fix: the ranking count only ranks, and training ends with a verify
+   request for the kept preset at half the limit eye (30 mV long, 125 mV short). Its count is
+   held against the count of the window scaled to the limit eye at the same threshold, 49
+   (long) and 650 (short) in the ``make presets`` run with the verify step (900 CPU-s, model,
+   4096-bit window at three instants). Every preset at every corner verifies at 0 to 2 counts
+   in that run, so around the model's tables train_fail is run by the bench's moved verify
+   counts in both modes (fail, fail_edge and the verify_fail cases).
 
 Ten simulations at once in make presets
    Symptom: ``make presets`` with the four families started ten ngspice runs at a time, the five
@@ -2102,6 +2106,25 @@ Fault patch moved by the tag check
    away from its stored place. Cause: the tag check added lines to tx_train above the compare
    and replaced the context line below it. Fix: the patch was made again on the tagged
    tx_train, so it applies exactly.
+
+Preset run stopped by an RTL change under it
+   Symptom: the first ``make presets`` with the verify fields stopped at slow, after the tt tap
+   runs (347 CPU-s), with iverilog errors in ``tb_logic_run``. Cause: each corner's set-up runs
+   tx_logic from the tree's own RTL, and the training logic and its preset include were changed
+   while the run went on. Fix: the run was made again from a copy of the tree at the last commit
+   with only the model's generators changed, and its ``model/presets.json`` was taken back.
+
+Verify case on a preset 0 that ranks first
+   Symptom: the first verify fail cases failed their second-verify check on the stand-in tables
+   at tt (short) and fast (long). Cause: preset 0 had the smallest count there, so a failed
+   verify of the kept preset is already preset 0's and no second verify follows. Fix: where
+   preset 0 ranks first, the case moves its count one above the next smallest, so that every
+   verify fail case verifies preset 0 second. Python's expected picks follow the same move.
+
+Fault patches made again on the verify step
+   Symptom: the two tx_train fault patches no longer applied, because the verify step changed
+   the lines around both hunks. Fix: both were made again on the new tx_train with the same slip
+   and header, and each applies with no fuzz.
 
 Trained set other than the budgeted one
    The trained lane's rows (150 mVppd, 0.55 UI) were set from a transistor lane of the family 3

@@ -444,10 +444,11 @@ Training
 Each mode has a table of up to eight preset code sets. Preset 0 is the
 mode's stored set, the one the sequencer loads, and the other presets are
 the model's further sets for that mode. After ready, a write of 1 to
-TRAIN[0] starts ``tx_train``, which tries the presets of the selected mode
-in turn against the far end's count and keeps the best one in the mode's
-active set (the tap registers at 0x1 to 0x8). The reset values of the
-tables, the preset counts and the failing counts are in ``rtl/tx_presets.svh``,
+TRAIN[0] starts ``tx_train``, which ranks the presets of the selected mode
+in turn on the far end's count, verifies the best one at a second threshold
+and leaves the result in the mode's active set (the tap registers at 0x1 to
+0x8). The reset values of the tables, the preset counts and the verify
+reference counts are in ``rtl/tx_presets.svh``,
 which ``python3 -m model.codes_rtl`` (``make rtl_codes``) generates from
 ``model/presets.json`` beside ``rtl/tx_codes.svh``. The generator checks that
 each mode holds 1 to 8 distinct sets that fit the code fields and that
@@ -474,8 +475,9 @@ short presets) so that they do not follow the model's table.
      - TRAIN_STATUS
      - ro
      - [0] train_busy, [1] train_done, [2] train_timeout, [3] train_fail, [6:4] preset on trial
-       while busy, then the preset loaded (0 after a time-out, a failure or a mode change), [7]
-       stray: an answer with another tag met an open request in this run
+       while busy, then the preset loaded (0 after a time-out or a mode change), [7] stray: an
+       answer with another tag met an open request in this run, [8] verifying: the open or next
+       request is a verify request
      - 0
    * - 0xF
      - PRESETS
@@ -483,9 +485,9 @@ short presets) so that they do not follow the model's table.
      - [3:0] long and [11:8] short preset count, a written value held to 1 to 8
      - from the preset file
    * - 0x10, 0x11
-     - LONG_FAIL, SHORT_FAIL
+     - LONG_REF, SHORT_REF
      - rw
-     - [15:0] failing count of the mode
+     - [15:0] verify reference count of the mode
      - from the preset file
    * - 0x12
      - TABLE_INDEX
@@ -499,33 +501,59 @@ short presets) so that they do not follow the model's table.
      - the indexed tap field in the tap register format, or the indexed preset's last count (16
        bits, up to 12288 with three sampling phases)
      - tables from the preset file, counts 0
+   * - 0x14
+     - VERIFY_KEPT
+     - ro
+     - [15:0] verify count of the preset that the ranking kept
+     - 0
+   * - 0x15
+     - VERIFY_FIRST
+     - ro
+     - [15:0] verify count of preset 0 after a failed verify, 0 otherwise
+     - 0
 
 A training run goes as follows. Every step is on the word clock.
 
-#. The start clears the eight counts and the status bits, and the mode is
-   taken as the trained mode.
+#. The start clears the eight counts, both verify counts and the status
+   bits, and the mode is taken as the trained mode.
 #. The preset is loaded into the trained mode's active set, and the tap pins
    take it on the next word clock.
 #. 64 word clocks pass for the line to settle.
 #. bc_req is raised once bc_valid is low, so that the previous answer can
-   never be taken for this preset. bc_tag carries {mode, preset}.
+   never be taken for this preset. bc_tag carries {verify, mode, preset},
+   with the verify bit low while ranking.
 #. On the first word clock with bc_valid high and bc_count_tag equal to
    bc_tag, bc_count is stored as the preset's count and bc_req drops. A
    smaller count than the best so far (the first preset's count in any case)
    becomes the best, so a tie keeps the lower index.
 #. The next preset follows from step 2 until the mode's preset count is
    reached.
-#. The best preset is loaded, train_done is set and the preset number is
-   shown in TRAIN_STATUS. If its count is above the mode's failing count,
-   preset 0 is loaded instead and train_fail is set as well.
+#. The best preset is loaded, and after 64 word clocks of settling a verify
+   request goes out for it with the verify bit set. Its answer is stored in
+   VERIFY_KEPT and is not written to the count registers.
+#. If the verify count is at most the mode's reference count, train_done is
+   set with the best preset loaded.
+#. Otherwise train_fail is set. Unless the best preset is preset 0, preset 0
+   is loaded, settles and is verified in the same way, its count going to
+   VERIFY_FIRST. Preset 0 stays loaded if its verify count is smaller than
+   the best preset's, and the best preset is loaded again otherwise (a tie
+   keeps it). train_done is then set as well.
+
+train_done means that training ran to its end and left a chosen preset in
+the active set, as before the verify step. train_fail on top of it means
+that the verify count of the set that the ranking kept was above the
+reference, and the preset shown is the one of the two verified sets with
+the smaller verify count. The ranking had rated preset 0 worse, so preset 0
+is loaded only when the far end's own verify count says it is better.
 
 Steps 4 and 5 share one time-out of 1024 word clocks, counted from the end
-of the settling. When it runs out, bc_req drops, preset 0 is loaded into the
-trained mode and train_timeout is set. oe stays high and no calibration
+of the settling, and so does each verify request. When it runs out, bc_req
+drops, preset 0 is loaded into the trained mode and train_timeout is set
+alone. oe stays high and no calibration
 runs in any of these steps.
 
-A change of CTRL.mode during training stops it. Preset 0 of both modes is
-loaded on the same word-clock edge that changes the mode, so the pins go
+A change of CTRL.mode during training, the verify step included, stops it.
+Preset 0 of both modes is loaded on the same word-clock edge that changes the mode, so the pins go
 straight to the new mode's preset 0 and never show a set that training left
 in the new mode earlier. The status bits then show neither train_done nor
 train_timeout. A new start during training begins again from preset 0. A
@@ -537,9 +565,11 @@ Tag check
 
 The back channel has its own latency, so an answer can reach the
 transmitter after the request it answers has been dropped, on a time-out, a
-mode change or a new start. Each request therefore carries a 4-bit tag,
-bc_tag = {mode, preset}, which the far end returns on bc_count_tag with its
-count. tx_train compares the two while a request is open.
+mode change or a new start. Each request therefore carries a 5-bit tag,
+bc_tag = {verify, mode, preset}, which the far end returns on bc_count_tag
+with its count. The far end counts a request with the verify bit set at the
+mode's verify threshold and any other at the ranking threshold. tx_train
+compares the two tags while a request is open.
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +577,7 @@ count. tx_train compares the two while a request is open.
    * - bc_valid and tag while bc_req is high
      - Action
    * - high, bc_count_tag equal to bc_tag
-     - count stored, bc_req drops, next preset
+     - count stored, bc_req drops, next preset or verify step
    * - high, another tag
      - ignored: no count is stored and no step is taken, the wait runs on to its own
        time-out, TRAIN_STATUS[7] is set
@@ -555,7 +585,9 @@ count. tx_train compares the two while a request is open.
      - the wait goes on
 
 A late answer to an earlier preset of the run, or to the other mode after a
-mode change, is thus never booked to the request now open. The tag does not
+mode change, is thus never booked to the request now open, and the verify
+bit keeps a late ranking answer of the best preset or of preset 0 from
+being taken as its verify count. The tag does not
 tell two runs of one mode apart. A late answer to preset k of an earlier run
 carries the tag of preset k of a new run, and it is taken if it comes while
 that request is open. With the 1024-clock wait and about 70 word clocks from
@@ -601,7 +633,8 @@ falls with cal_ck. A switch keeps cal_valid low.
 sees a request rise, and after its latency (300 word clocks unless a case
 sets another, the 256 of the 4096-bit window and the back channel's own
 delay) it raises bc_valid with the count that its table gives the code set on
-the tap pins, and returns the request's tag on bc_count_tag. The count is
+the tap pins (the verify count when the tag's verify bit is set), and returns
+the request's tag on bc_count_tag. The count is
 looked up by the code set and never by the preset number, so a preset that
 the logic loads wrongly, or a table in tx_regs that differs from the preset
 file, finds no entry and is counted as a miss. bc_valid stays
@@ -626,19 +659,23 @@ A case can also set the far end to answer out of step:
        that rises meanwhile is counted from its own rise and answered once bc_valid has been low
        for a word clock. Answers to dropped requests, and those among them given while a newer
        request was raised, are counted
-   * - other_tag_answer, other_tag
-     - the answer of that number returns its tag XOR other_tag (1000, the same preset of the other
-       mode)
+   * - other_tag_answer, other_tag, other_tag_retry
+     - the answer of that number returns its tag XOR other_tag (01000, the same preset of the other
+       mode; 10000, the verify bit turned). With other_tag_retry set, that answer is dropped after
+       the release latency while bc_req is still high, and the request is answered again with its
+       own tag
    * - answers_left, answer_count
      - the far end falls silent after that many answers; every answer carries one fixed count
 
-``logic_run.trained_codes(params, mode, counts, folder, presets=None)`` runs
-tx_logic to ready against a corner's calibration figures, as slice_codes
-does, and then trains it against a far end that answers each preset's code
-set with its entry of counts (one a preset, in the order of the preset file,
-``model/presets.json`` unless another is given). It returns slice_codes's
-result with the kept preset, train_done, train_timeout, train_fail and the
-counts read back from the count registers. It raises when the pins do not
+``logic_run.trained_codes(params, mode, counts, folder, presets=None,
+verify_counts=None)`` runs tx_logic to ready against a corner's calibration
+figures, as slice_codes does, and then trains it against a far end that
+answers each preset's code set with its entry of counts (one a preset, in
+the order of the preset file, ``model/presets.json`` unless another is
+given) and each verify request with its entry of verify_counts (0 for every
+preset if none are given). It returns slice_codes's result with the kept
+preset, train_done, train_timeout, train_fail, the counts read back from the
+count registers and both verify counts. It raises when the pins do not
 hold the kept preset's set, when the far end met a code set that is not in
 the mode's table, or on a missing or malformed preset file or count list.
 
@@ -691,11 +728,11 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
        checker locks on the looped-back line, counts a burst of flipped bits exactly, and clears
 
 The cases after the corner cases train the mode that holds more presets in
-the typical table (the short mode with the committed presets, which hold two
-long presets and three short ones), so that a stale answer, a restart and a
+the typical table (the long mode with the committed presets, which hold eight
+in each mode, the long mode on a tie), so that a stale answer, a restart and a
 mode change meet more than one preset wherever the table allows it. The
-cases of the tag check run around each corner's table, and the tie, eight
-and one preset cases write their own presets.
+cases of the tag check and of the verify step run around each corner's
+table, and the tie, eight and one preset cases write their own presets.
 
 .. list-table:: Cases of tb_train_bench (the far end at 300 and 80 word clocks unless stated)
    :header-rows: 1
@@ -706,12 +743,14 @@ and one preset cases write their own presets.
    * - train_tt_long, train_tt_short, train_slow_long, train_slow_short, train_fast_long,
        train_fast_short
      - the corner's committed counts of the mode
-     - the smallest count's preset (lower index on a tie) kept, or preset 0 with train_fail when
-       that count is above the failing count; TRAIN_STATUS; pins and active set hold the kept
-       preset; the other mode's set untouched; presets 0 to n-1 asked in turn with their tags, each
-       found in the table, settled 64 word clocks, pins still during the window, no request while bc_valid
-       is high; bc_req low at the end; oe high and no calibration throughout; tap changes at
-       word-clock edges; the eight count registers
+     - the smallest count's preset (lower index on a tie) verified, and kept unless its verify
+       count is above the reference, then train_fail and the smaller verify count of it and
+       preset 0; TRAIN_STATUS; pins and active set hold the preset loaded; the other mode's set
+       untouched; presets 0 to n-1 asked in turn with their tags, then the verify requests with
+       the verify bit, each found in the table, settled 64 word clocks, pins still during the
+       window, no request while bc_valid is high; bc_req low at the end; oe high and no
+       calibration throughout; tap changes at word-clock edges; the eight count registers,
+       VERIFY_KEPT and VERIFY_FIRST
    * - late
      - answer 1023 word clocks after each request, release at once
      - as a corner case: the last word clock of the 1024-clock wait still takes the answer
@@ -719,11 +758,12 @@ and one preset cases write their own presets.
      - release 600 word clocks after the request drops
      - as a corner case: every preset waits for bc_valid low, no answer is taken twice
    * - fail
-     - typical counts moved so the smallest is one above the failing count
-     - train_done and train_fail, preset 0 loaded, preset 0 in TRAIN_STATUS
+     - typical verify counts moved together so the best preset's is one above the reference
+     - as a corner case: train_done and train_fail, preset 0 verified too, the smaller verify
+       count loaded
    * - fail_edge
-     - the smallest count equal to the failing count
-     - the smallest count's preset kept, no train_fail
+     - the best preset's verify count moved to the reference
+     - the smallest count's preset kept, no train_fail, one verify request
    * - silent, too_late
      - no answer, or every answer 1024 word clocks late
      - train_timeout alone, preset 0 on the pins and in the active set, one request withdrawn,
@@ -733,7 +773,7 @@ and one preset cases write their own presets.
      - train_timeout with preset 0 loaded from the preset that got no answer
    * - tie
      - four long presets written through TABLE_INDEX and TABLE_DATA, counts 9, 5, 7, 5
-     - table read-back, PRESETS held to 1 to 8, LONG_FAIL read-back, preset 1 kept
+     - table read-back, PRESETS held to 1 to 8, LONG_REF read-back, preset 1 kept
    * - mode_change
      - typical counts, the other mode's set written to another set beforehand; CTRL.mode changed
        while the second preset settles (with the first request open in a mode of one preset)
@@ -765,56 +805,69 @@ and one preset cases write their own presets.
        preset of the other mode
      - train_timeout and TRAIN_STATUS[7], preset 0 loaded, only the counts of properly tagged
        answers stored, no request dropped
+   * - verify_fail_tt_long_first, _tie, verify_fail_tt_short_first, _tie, and the same at slow
+       and fast
+     - the corner's counts of the mode; the best preset's verify count one above the reference,
+       preset 0's one less (first) or equal (tie). Where preset 0 has the smallest count, it is
+       moved one above the next smallest, so that preset 0 is verified second
+     - as a corner case: train_fail and train_done, preset 0 loaded (first) or the best preset
+       kept (tie), VERIFY_KEPT and VERIFY_FIRST
+   * - verify_other_bit_timeout_tt, _slow, _fast
+     - the corner's counts; the verify request answered with the verify bit cleared
+     - train_timeout and TRAIN_STATUS[7], preset 0 loaded, both verify registers 0, no request
+       dropped
+   * - verify_other_bit_answer_tt, _slow, _fast
+     - as above, and the far end drops that answer after the release latency and answers the
+       same request again with its own tag
+     - as a corner case with TRAIN_STATUS[7] set
+   * - verify_timeout_tt, _slow, _fast
+     - the corner's counts; every ranking request answered, the verify request never
+     - train_timeout alone, preset 0 loaded, the ranking counts in the count registers, one
+       request withdrawn
+   * - verify_mode_change
+     - typical counts; CTRL.mode changed 100 word clocks after the verify request rose
+     - TRAIN_STATUS[8] set before the change; training stops with no flag and the other mode's
+       preset 0 on the pins, no further request
    * - eight_presets
-     - eight long presets written through the table registers, LONG_FAIL 12288, counts 12288,
-       12000, 9001, 12287, 6000, 8191, 12288 and 5999
+     - eight long presets written through the table registers, LONG_REF 12288, counts 12288,
+       12000, 9001, 12287, 6000, 8191, 12288 and 5999, verify counts 12288 less 1000 a preset
      - as a corner case, preset 7 kept
    * - one_preset
      - PRESETS holding one long preset, the typical long count
      - as a corner case, preset 0 kept after one request
 
-We ran the benches of ``logic_bench.run`` with the tag check on the
-committed ``model/presets.json`` and ``model/train_counts.json`` (two long
-presets, three short ones) and the transistor calibration figures of
-``zq_sweep.measure`` at tt, slow and fast, taken one corner after the other
-(139.8 CPU-s), and on copies of the RTL with each planted logic fault. This
-is what the command bench does, except that it takes the three figures side
-by side. The run through ``signoff`` itself was not repeated.
+We ran the logic bench with the verify step through signoff (``ZQ_JOBS=1
+signoff sim signoff/orcfirdriver.toml logic``) on the committed
+``model/presets.json`` and ``model/train_counts.json`` (eight presets in each
+mode) with the transistor calibration figures of ``zq_sweep.measure`` at tt,
+slow and fast, taken one corner after the other (139 CPU-s). ZQ_JOBS caps
+the corners simulated at once, three by default. We also ran the Icarus part
+(``--figures hand``) once on a copy of the tree with each training fault
+patch applied. The patches were not run through signoff's [[fault]] entries
+here.
 
-.. list-table:: Logic bench with the committed tables and zq_sweep figures
+.. list-table:: Logic bench with the committed tables
    :header-rows: 1
 
    * - RTL
      - failures
      - checks, train_checks
      - Picks
-   * - as committed
+   * - as committed, zq_sweep figures
      - 0
-     - 235, 420
-     - preset 0 in both modes at every corner and in every case on a corner's table (preset 0
-       has the smallest count everywhere, and the fast long presets tie at 1); tie 1,
-       eight_presets 7; reset_unknowns 0
-   * - tx_train_any_tag.patch
-     - 34
-     - 235, 420
-     - 32 failed checks in the nine cases of the tag check, and the mode change picks at tt
-       and slow differ from the rule
-   * - tx_train_largest_count.patch
-     - 59
-     - 235, 420
-     - the picks follow the largest count (tie and eight_presets keep preset 0), in the corner
-       cases, the timing cases and the cases of the tag check
-   * - logic_pullup_polarity.patch
-     - 47
-     - 235, 420
-     - the corner, beyond, one-sided and inside calibration cases, and the mode change of the main
-       bench
-
-The training bench alone also passes on the stand-in tables, with 420
-checks. At fast the old mode's count and the new mode's preset 0 count are
-equal (1), so with the tag fault the counts and the pick of
-mode_change_in_window_fast come out right. The case still fails on the
-order of the answers and on the request that was dropped.
+     - 235, 851
+     - the model's picks in every case on a corner's table (long 7, 7, 6 and short 5, 4, 6 at tt,
+       slow and fast), each verify 0 against the references 49 and 650; verify_fail first 0 and
+       tie the kept preset in both modes at every corner; tie 1, eight_presets 7; 16 and 52 cases
+       closed; reset_unknowns 0
+   * - tx_train_any_tag.patch, hand figures
+     - 57
+     - 235, 851
+     - failed checks in the cases of the tag check and of the verify answer without its verify bit
+   * - tx_train_largest_count.patch, hand figures
+     - 225
+     - 235, 851
+     - the picks follow the largest count in every case that ranks a corner's table
 
 Three planted logic faults are [[fault]] entries with fails =
 "spec:logic_bench". ``tests/faults/logic_pullup_polarity.patch`` makes the
@@ -822,21 +875,22 @@ pull-up search take cal_out with the pull-down polarity.
 ``tests/faults/tx_train_largest_count.patch`` makes tx_train keep the largest
 count in place of the smallest. ``tests/faults/tx_train_any_tag.patch``
 leaves the tag compare out of answer, so tx_train takes any answer whatever
-its tag. The largest count patch now applies with fuzz 1, 3 lines down,
-because the line after its hunk moved.
+its tag. Both training patches were made again on the tx_train with the
+verify step and apply with no fuzz.
 
 ``tests/test_logic_run.py`` checks the parsing of the
 run's output (garbled, unknown or missing lines raise), the parameter checks
 and the codes against a search computed in Python, and runs trained_codes on hand-made count
-lists over the stand-in presets (the smallest count in several orders, a tie, every count
-above and one equal to the failing count, counts up to 12288, bad counts, presets that tx_regs
-does not hold).
+lists over the stand-in presets (the smallest count in several orders, a tie, a failed verify
+with preset 0 smaller and with a tie, a verify count equal to the reference, counts up to 12288,
+bad counts and verify counts, presets that tx_regs does not hold).
 ``tests/test_logic_bench.py`` checks the reading of the count tables (a missing corner or
-mode, a list of the wrong length, a count that is not a 16-bit integer, garbled JSON and
-missing files raise), the rule of the pick in both orders, the picks wanted of the cases of
+mode, a list of ranking or verify counts of the wrong length, a count that is not a 16-bit
+integer, garbled JSON and missing files raise), the rule of the pick and of the verify in both
+orders, the picks wanted of the cases of
 the tag check for either trained mode, the bench on the hand-written figures and stand-in
 tables, the bench on tables of eight and one presets and of one in each mode with counts up to
-12288, and each planted logic fault on a copy.
+12288. The planted logic faults are checked by signoff's [[fault]] entries alone.
 ``tests/test_logic_codes.py`` also rejects malformed preset files. ``tests/test_logic_synth.py``
 synthesises tx_logic in yosys and fails on a latch, an error, an undriven
 signal or a missing yosys.

@@ -710,14 +710,19 @@ counts as well, and the count never falls as the eye closes. No random draw is m
   the mode counts at least one bit-instant at every corner. This puts th near the half eye of the
   best preset at its best corner and above the half eye of the others, so the count of every
   preset is non-zero and grows as its eye closes.
-- The failing count of a mode is the three-phase count of preset 0's slow window with its samples
-  scaled about zero until the window eye is the limit eye (60 mVppd long, 250 mVppd short), with
-  the same th and sigma. tx_train sets train_fail when the smallest count is above it.
+- The verify count of a window (``counts.verify_count``) is its three-phase count at the mode's
+  verify threshold, half the limit eye (30 mV long, 125 mV short), with the same sigma. The
+  reference count of a mode (``counts.reference_count``) is the verify count of preset 0's slow
+  window with its samples scaled about zero until the window eye is the limit eye (60 mVppd long,
+  250 mVppd short). tx_train verifies the preset that ranks first and sets train_fail when its
+  verify count is above the reference.
 
-The flag is an approximation. A count ranks presets, and the failing count catches a gross loss of
-eye, not every eye under the limit. In both modes th lies above half the limit eye, so almost every
-bit-instant of the scaled window counts: 11560 of 12288 in long mode and all 12288 in short mode,
-where train_fail therefore cannot be set (design notes, training presets and counts).
+The ranking threshold lies above half the limit eye in both modes, so at th almost every
+bit-instant of the scaled window counts (all 12288 in short mode), and a ranking count cannot tell
+a set at the limit from a worse one. At the verify threshold the scaled window's worst bits sit at
+the threshold at the best instant, so the reference counts are 49 (long) and 650 (short), and the
+flag is an approximation of an eye below the limit, not a bound on it (design notes, training
+presets and counts).
 
 Model bench presets
 -------------------
@@ -739,25 +744,28 @@ the budget's and stretch figures.
      - edge spread and 1e-12 timing margin, as the stretch figures (UI)
    * - ``CH_presetk_sum_abs``
      - S of the preset, from the table (1/V)
-   * - ``CH_presetk_count``
-     - three-phase count over the 4096-bit window
+   * - ``CH_presetk_count``, ``CH_presetk_verify_count``
+     - three-phase count over the 4096-bit window at the ranking threshold and at the verify
+       threshold
    * - ``CH_train_preset``
      - index that the smallest count picks, the lower index on a tie
    * - ``CH_pick_timing_margin_ui``, ``CH_pick_edge_spread_ui``, ``CH_pick_eye_mvppd``
      - the picked preset's stretch figures and eye, beside preset 0's (``CH_preset0_...``)
-   * - ``long_fail_count``, ``short_fail_count``
-     - failing count from the bench's own slow window (slow only)
+   * - ``CH_pick_verify_count``, ``CH_verify_reference_count``
+     - verify count of the picked preset, and the mode's reference count: from the bench's own
+       slow window at slow, from ``model/presets.json`` elsewhere
    * - ``train_table_diff``
-     - largest absolute difference between the bench's counts and ``model/train_counts.json`` at
-       its corner over both modes, and at slow also between its failing counts and those of
-       ``model/presets.json``
+     - largest absolute difference between the bench's counts and verify counts and
+       ``model/train_counts.json`` at its corner over both modes, and at slow also between its
+       reference counts and those of ``model/presets.json``
 
 The project's own row ``train_counts_current`` holds ``train_table_diff`` to at most 2 counts at
 every corner, so a table that was not generated again after a change of the circuits, the codes
 or the model fails sign-off. A table without the corner or a mode, or with another number of
 counts than the mode has presets, stops the bench. ``make counts`` runs ``signoff sim
 signoff/orcfirdriver.toml model --corner tt,slow,fast -j 1 --out build/counts`` with
-``MODEL_MODE_JOBS=1`` (the two modes' tap runs one after the other, five at a time). Each model
+``MODEL_MODE_JOBS=1`` (the two modes' tap runs one after the other, five at a time, or
+``TAP_JOBS`` at a time where that is set). Each model
 run writes its counts and preset figures into its run folder before it reads the table, so a
 table of another length can be written again, and ``benches/make_counts.py`` checks them against
 the counts the run printed where it printed any, writes the table and prints every preset's

@@ -235,3 +235,31 @@ def test_deemphasis_bad_levels_raise():
         driver_pulse.deemphasis_db(np.ones(3), np.ones(4))
     with pytest.raises(ValueError):
         driver_pulse.deemphasis_db(np.ones(3), np.array([1.0, -0.1, 1.0]))
+
+
+@pytest.mark.parametrize("jobs, wanted", [("1", 1), ("2", 2), ("9", 5), (None, 5)])
+def test_tap_runs_at_once_follow_tap_jobs(monkeypatch, tmp_path, jobs, wanted):
+    import concurrent.futures
+
+    seen = []
+
+    class Recorder(concurrent.futures.ThreadPoolExecutor):
+        def __init__(self, max_workers=None):
+            seen.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    monkeypatch.setattr(concurrent.futures, "ThreadPoolExecutor", Recorder)
+    monkeypatch.setattr(driver_pulse, "simulate", lambda folder, tap, applied, trim, kind: tap)
+    if jobs is None:
+        monkeypatch.delenv("TAP_JOBS", raising=False)
+    else:
+        monkeypatch.setenv("TAP_JOBS", jobs)
+    assert driver_pulse.run_taps(tmp_path, {}, {}, "model") == {tap: tap for tap in driver_pulse.TAPS}
+    assert seen == [wanted]
+
+
+@pytest.mark.parametrize("jobs", ["0", "two", "-1"])
+def test_tap_jobs_refuse_a_garbled_value(monkeypatch, tmp_path, jobs):
+    monkeypatch.setenv("TAP_JOBS", jobs)
+    with pytest.raises(SystemExit):
+        driver_pulse.run_taps(tmp_path, {}, {}, "model")

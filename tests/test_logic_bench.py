@@ -340,3 +340,18 @@ PATCHES = sorted((ROOT / "tests/faults").glob("logic_*.patch")) + sorted((ROOT /
 def test_training_fault_patches_are_listed():
     assert (ROOT / "tests/faults/tx_train_largest_count.patch") in PATCHES
     assert (ROOT / "tests/faults/tx_train_any_tag.patch") in PATCHES
+
+
+@pytest.mark.parametrize("jobs", ["0", "all"])
+def test_zq_jobs_refuse_a_garbled_value(monkeypatch, jobs):
+    monkeypatch.setenv("ZQ_JOBS", jobs)
+    with pytest.raises(SystemExit):
+        logic_bench.corner_figures(RUNS / "zq_jobs", "hand")
+
+
+def test_zq_jobs_of_one_still_give_every_corner(monkeypatch):
+    monkeypatch.setenv("ZQ_JOBS", "1")
+    folder = RUNS / "zq_jobs_one"
+    folder.mkdir(parents=True, exist_ok=True)
+    files, errors = logic_bench.corner_figures(folder, "hand")
+    assert set(files) == set(logic_bench.CORNERS) and not errors
