@@ -233,11 +233,11 @@ active low, and its release must be synchronous to ck312.
      - comparator decision (high: selected replica node above its reference) and its valid
    * - bc_req, bc_tag
      - out, out
-     - 1, 4
-     - back-channel count request on the word clock, and its tag {mode, preset}
+     - 1, 5
+     - back-channel count request on the word clock, and its tag {verify, mode, preset}
    * - bc_valid, bc_count, bc_count_tag
      - in, in, in
-     - 1, 16, 4
+     - 1, 16, 5
      - the far end's answer, its count (up to 12288 with three sampling phases) and the tag of the
        request that it answers
 

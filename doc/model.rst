@@ -928,8 +928,8 @@ Both tables are full. Family 1 has 9 long and 12 short points that fit the code 
 of its family, repeated a preset's codes or found no room (no long candidate was refused for its
 eye). Family 4's smallest S on the long channel (3.49) is below family 3's (3.57). The lone short
 family 2 set passes admission (233 mVppd by peak distortion, 311 to 424 mVppd of window eye) and
-counts almost every bit-instant. The thresholds are 74 mV (long) and 327 mV (short), and the
-failing counts 11560 (long) and 12288 (short).
+counts almost every bit-instant. The ranking thresholds are 74 mV (long) and 327 mV (short), and
+the reference counts at the verify thresholds of 30 and 125 mV are 49 (long) and 650 (short).
 
 The figures of every preset at each corner, from the model runs of ``make counts`` (eye without
 crosstalk, eye with both aggressors at their worst phase, both in mVppd; edge spread and 1e-12
@@ -1044,4 +1044,4 @@ side), and it was not tuned.
 
 ``doc/plots/train_counts.png`` (``make counts_plot``, ``python3 -m model.plot_counts``) draws these
 counts from ``model/train_counts.json`` with the chosen preset of each corner marked, each preset
-labelled with its family, and the failing count of each mode.
+labelled with its family.

@@ -201,10 +201,11 @@ line settle for 64 word clocks, asks the far end over the back channel
 (bc_req and bc_tag out, bc_valid, bc_count[15:0] and bc_count_tag in) for
 its count of bits with too little margin over 4096 bits at three sampling
 instants, takes only an answer whose tag matches the request, and keeps the
-preset of the smallest count. At slow it keeps long preset 7 (-3, 57, -24),
-whose transistor lane gives 188 mVppd against preset 0's 130.
-train_done, train_timeout, train_fail, the kept preset and every preset's
-last count can be read back. The presets (`model/presets.json`,
+preset of the smallest count once a verify request at half the mode's limit
+eye confirms it. At slow it keeps long preset 7 (-3, 57, -24), whose
+transistor lane gives 188 mVppd against preset 0's 130. train_done,
+train_timeout, train_fail, the kept preset, every preset's last count and
+the verify counts can be read back. The presets (`model/presets.json`,
 `make presets`) and the model's count of every preset at each corner
 (`model/train_counts.json`, `make counts`) are generated files, committed
 with their generators, and the model bench fails sign-off
