@@ -279,7 +279,12 @@ the followers of 48 um. Each of these runs also took the 8 mismatch samples at i
      - 43.1
      - 30.2
 
-Every search took 110 word clocks, and no corner set cal_fail or cal_timeout.
+Every search took 110 word clocks in those runs, and no corner set cal_fail or cal_timeout.
+tx_zcal now registers cal_out and cal_valid before it decides, so a calibration takes 122 word
+clocks. The zcal bench at tt was run again on that logic and gave the same codes (25, 23), the
+same impedances (50.36 and 50.71 Ohm) and 122 word clocks. The zcal bench was not run again at
+slow and fast, where the logic bench, on the transistor figures of its own zq_sweep runs, found
+the codes of the table (45, 44 and 9, 11) in 122 word clocks.
 
 Mismatch samples at tt (fixed seeds):
 

@@ -269,7 +269,7 @@ After rst_n is released, tx_seq brings the slice up on its own.
      - 8
    * - CALIBRATE
      - cal_en high; the pull-down search, then the pull-up search, six decisions each, MSB first
-     - 110 (9 more for each extra compare at an end code)
+     - 122 (10 more for each extra compare at an end code)
    * - LOAD
      - the tap pins take the selected mode's set
      - 2
@@ -975,40 +975,40 @@ specification's.
    * - flow_setup_slow
      - worst setup slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.040
+     - 0.260
      - 
      - 
-     - flow
+     - flow, ``make flow`` after the CI run
      - flow
      - 
      - met
    * - flow_hold_slow
      - worst hold slack at the slow corner with 5 % derate (ns)
      - at least 0
-     - 0.320
+     - 0.200
      - 
      - 
-     - flow
+     - flow, ``make flow`` after the CI run
      - flow
      - 
      - met
    * - flow_setup_fast
      - worst setup slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.900
+     - 1.060
      - 
      - 
-     - flow
+     - flow, ``make flow`` after the CI run
      - flow
      - 
      - met
    * - flow_hold_fast
      - worst hold slack at the fast corner with 5 % derate (ns)
      - at least 0
-     - 0.110
+     - 0.100
      - 
      - 
-     - flow
+     - flow, ``make flow`` after the CI run
      - flow
      - 
      - met
@@ -1330,7 +1330,7 @@ included, with the calibration off as it is after ready. At tt it takes 8.22 pJ 
 2.5 Gb/s, and 7.41 pJ a bit with the short-mode codes. The six clock
 buffers take about 4.7 mW at tt (clock-buffer bench, each buffer into its
 loads). The replicas and the reference draw
-about 3.6 mW while cal_en is high, for the 110 word clocks of a calibration.
+about 3.6 mW while cal_en is high, for the 122 word clocks of a calibration.
 
 Open items
 ----------

@@ -2018,6 +2018,20 @@ flow_setup_slow attempts on the logic with tx_train (at least 0 ns, met at the s
       1855 CPU-s with two threads; detailed routing took 747 s. A run of the second design with
       the stand-in tables was stopped in clock tree synthesis to run this one.
 
+Checker input the worst path once the comparator was registered
+   Symptom: the first ``make flow`` run with cal_out and cal_valid registered in tx_zcal and
+   word_phase from a flop of its own gave 0 route violations, hold 0.31 and 0.09 ns and setup
+   1.06 ns at fast, but setup -0.11 ns at slow, from check_word[0] to
+   ``prbs.error_count[7]``. The word_phase path to ``calck.armed`` had 0.61 ns and the comparator
+   registers 1.55 ns. Cause: the check_word inputs enter the checker with 1 ns of input delay
+   after the word clock's mean arrival, and the compare, popcount, bad-word test and saturating
+   add take about 5.1 ns at slow, so the path has almost no room in the 6.4 ns word clock. Earlier
+   runs had the comparator path below it, and this placement put it 0.11 ns late. Fix (the
+   checker only sees its words one word clock later): tx_logic registers check_word on the word
+   clock ahead of the checker. The next run gave setup 0.26 ns at slow (TABLE_INDEX to reg_rdata)
+   and the checker path 0.65 ns. Both runs took about 11 minutes of wall time and 1205 to 1250
+   CPU-s with two threads.
+
 Training presets and counts
 ---------------------------
 

@@ -90,7 +90,7 @@ asynchronous load of a variable value, which synthesis would map poorly.
    * - word_phase
      - out
      - 1
-     - the same level from its own buffer, ahead of the word-clock tree, for the byte select and tx_calck
+     - the same level from a flop of its own that toggles beside the divider, for tx_calck
    * - d
      - out
      - 8
@@ -117,7 +117,7 @@ bad, and four bad words in a row drop the lock and restart the hunt. An
 all-zero input never locks, because a zero state is refused.
 
 Synthesis with ``yosys -p "read_verilog -sv rtl/*.sv; synth -top tx_prbs"``
-gives 54 flip-flops and no latches. ``tx_gearbox`` gives 17 flip-flops.
+gives 54 flip-flops and no latches. ``tx_gearbox`` gives 18 flip-flops.
 
 Test benches
 ------------
@@ -210,7 +210,8 @@ active low, and its release must be synchronous to ck312.
    * - check_word
      - in
      - 16
-     - a received word for the PRBS checker, any bit offset
+     - a received word for the PRBS checker, any bit offset, registered on the word clock before
+       the checker
    * - d
      - out
      - 8
@@ -242,9 +243,9 @@ active low, and its release must be synchronous to ck312.
        request that it answers
 
 ``yosys`` (``read_verilog -sv -I rtl``, ``synth -flatten -top tx_logic``)
-gives 795 flip-flops, two of them (the cal_ck gate's) on the falling ck312
+gives 814 flip-flops, two of them (the cal_ck gate's) on the falling ck312
 edge, and no latch. The preset tables hold 336 of them, the counts 128,
-tx_prbs 54 and tx_gearbox 17.
+tx_prbs 54, tx_gearbox 18 and the received word ahead of the checker 16.
 
 Register map
 ~~~~~~~~~~~~
@@ -350,8 +351,8 @@ Sequencer
 
 cal_fail and cal_timeout never stop the sequence: the tap codes are loaded
 and the output is enabled, and both stay readable in STATUS. A normal
-calibration takes 110 word clocks of cal_en (1 to start, 12 decisions of 9,
-1 for the sequencer), and 9 more for each extra compare at an end code.
+calibration takes 122 word clocks of cal_en (1 to start, 12 decisions of 10,
+1 for the sequencer), and 10 more for each extra compare at an end code.
 
 Calibration search
 ~~~~~~~~~~~~~~~~~~
@@ -387,19 +388,21 @@ resistance.
    * - start
      - code = 32 (trial bit 5); zpu and zpd rest at 32 from reset
    * - each trial
-     - the trial code is applied, 8 word clocks pass, and the decision is taken on the first
-       word clock after that on which cal_valid is high; the trial bit is kept or cleared and the
-       next lower bit set; six decisions, MSB first
+     - the trial code is applied and 8 word clocks pass. cal_out and cal_valid are registered on
+       every word clock, and the decision is taken one word clock after the first word clock after
+       that on which cal_valid is high, from the registered pair. The trial bit is kept or cleared
+       and the next lower bit set; six decisions, MSB first
    * - end
      - the search keeps the code it ends on
    * - end code 0 or 63
-     - one more compare at that code (8 word clocks and a decision). cal_fail is set if it
+     - one more compare at that code (8 word clocks, the register and a decision). cal_fail is set if it
        still shows the reference beyond the end: at 63 a decision to add fingers, at 0 one to
        remove them. The code stays at the end, never at mid scale. (A search reaches 63 only if
        its last trial was kept, so 63 always ends with cal_fail; 0 ends with it only when the
        replica at code 0 is already below 200 Ohm.)
    * - no cal_valid
-     - a wait of 1024 word clocks after the settling ends the calibration with cal_timeout set
+     - a wait of 1024 word clocks after the settling and the register's word clock ends the
+       calibration with cal_timeout set
        and the codes as they are (a pending trial included; a search not begun keeps 32)
 
 Comparator clock
@@ -412,9 +415,10 @@ since the word clock rose. cal_en leaves a word-clock register, behind the
 divider and the word-clock tree, and would reach that edge too late at the
 slow corner. ``tx_seq`` therefore also gives cal_en's next value, which
 ``tx_calck`` takes one ck312 period earlier, on the falling edge while the
-word clock is low, and passes on. The gate and both registers read the
-divider (word_phase from ``tx_gearbox``) rather than the word clock. While
-cal_en is high:
+word clock is low, and passes on. The gate and both registers read
+word_phase rather than the word clock. It is a flop in ``tx_gearbox`` on
+ck312 that toggles beside the divider, so the half-period path to the
+falling edge starts at a flop with few loads. While cal_en is high:
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +428,7 @@ cal_en is high:
      - Use
    * - 0
      - word clock rises
-     - tx_zcal samples cal_out and cal_valid; trial codes change
+     - tx_zcal registers cal_out and cal_valid; trial codes change on the pair registered a word clock earlier
    * - 1.6
      - ck312 falls, cal_ck falls
      - comparator precharges (cal_valid falls), 1.6 ns of hold after the sample
@@ -671,7 +675,7 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
      - Checks
    * - corner_tt, corner_slow, corner_fast
      - codes equal to the search rule on the corner's table, the codes applied equal to the
-       successive approximation's trials, each held 8 word clocks and a decision, no cal_fail or
+       successive approximation's trials, each held 8 word clocks, the register and a decision, no cal_fail or
        cal_timeout, duration, cal_ck edges in their slots and only with cal_en, long set loaded,
        oe high, STATUS and ZCAL registers, quiet after ready
    * - beyond_below, beyond_above (counted in cal_fail_flagged)
@@ -909,9 +913,9 @@ Clocks
      - generated, -combinational from ck312
 
 A generated clock on the divider register's own output stops the tree builder,
-so it sits on the kit buffer that drives the word clock. The byte select and
-``tx_calck`` read the divider through buffers of their own, so the word
-clock's path to its tree is short. A kit inverter in that place is cloned by
+so it sits on the kit buffer that drives the word clock. The byte select
+reads the divider through a buffer of its own and ``tx_calck`` reads the
+word_phase flop, so the word clock's path to its tree is short. A kit inverter in that place is cloned by
 the flow's repair of clock inverters, which takes the generated clock's pin
 away and stops the tree builder. cal_ck is ck312
 through the gate in ``tx_calck``; as a -combinational clock its latency is
@@ -945,7 +949,7 @@ of the sign-off tools), which is the bare clock edge until the tree is built.
    * - cal_out, cal_valid
      - cal_ck, from the cal_ck port
      - 2.0 max, 1.6 min
-     - the comparator decides within 2 ns and holds until cal_ck falls 1.6 ns after a rise; sampled on the next word clock without a synchroniser
+     - the comparator decides within 2 ns and holds until cal_ck falls 1.6 ns after a rise; registered in tx_zcal on the next word clock without a synchroniser, with no logic ahead of the register
    * - rst_n
      - ck312
      - 0.5 max, 0.1 min
@@ -997,27 +1001,26 @@ without the 5 % derates make the bench exit non-zero with no figure printed.
      - 0
      - 0 at most
    * - setup_slack_slow_ns
-     - 0.08
+     - 0.26
      - 0 at least
    * - hold_slack_slow_ns
-     - 0.32
+     - 0.20
      - 0 at least
    * - setup_slack_fast_ns
-     - 0.71
+     - 1.06
      - 0 at least
    * - hold_slack_fast_ns
-     - 0.11
+     - 0.10
      - 0 at least
 
-These are the figures of ``make flow`` on the logic with the tag check and
-the committed preset tables (795 flip-flops, 776 of them on the word clock),
-read by ``python3 -m benches.flow_bench --read build/flow``. The run took 653
-s of wall time and 1183 CPU-s with two threads at the lowest priority, 467 s
-of it in detailed routing and 66 s in global routing with its repair. That
-is over the few minutes CI can spend on it. Earlier runs took 981 s for the
-logic before training (622 s in detailed routing) and 1022 s (1855 CPU-s)
-for the logic with training, beside other work, so the times compare only
-roughly. The placed design holds 95,813 um2 of cells at 36 % of the core.
+These are the figures of ``make flow`` on the logic with the comparator
+registers in tx_zcal, the word_phase flop and the received word registered
+ahead of the checker (814 flip-flops, 794 of them on the word clock), read
+by ``python3 -m benches.flow_bench --read build/flow``. The run took 659 s
+of wall time and 1205 CPU-s with two threads at the lowest priority, 509 s
+of it in detailed routing and 52 s in global routing with its repair. That
+is over the few minutes CI can spend on it. The placed design holds 97,352
+um2 of cells at 36 % of the core.
 
 .. list-table:: Worst paths of that run
    :header-rows: 1
@@ -1026,48 +1029,47 @@ roughly. The placed design holds 95,813 um2 of cells at 36 % of the core.
      - Path
      - Slack (ns)
    * - setup, slow
-     - cal_out to ``zcal.zpu[1]``
-     - 0.08
-   * - setup, slow, next groups
-     - divider to ``calck.armed``; rst_n to the gearbox's byte registers
-     - 0.18, 0.35
+     - ``regs.table_index[3]`` to ``regs.rdata[4]``; reg_addr to the tap registers
+     - 0.26, 0.27
+   * - setup, slow, other paths
+     - checker to ``prbs.error_count``; word_phase to ``calck.armed``; cal_valid and cal_out to
+       their registers in tx_zcal; tx_zcal's decision from those registers
+     - 0.65; 0.61; 0.92, 1.53; 2.13
    * - setup, fast
-     - cal_out to ``zcal.zpu[1]``
-     - 0.71
+     - gearbox bytes to d; cal_valid to its register
+     - 1.06
    * - hold, slow
-     - ``regs.rdata`` to reg_rdata
-     - 0.32
+     - check_word to ``received_word``
+     - 0.20
    * - hold, fast
      - ``regs.rdata`` to reg_rdata
-     - 0.11
+     - 0.10
    * - back channel, slow
-     - back-channel inputs to ``train.best_count`` (setup, hold); tx_train's registers to bc_tag
-       (setup, hold)
-     - 0.66, 0.52; 3.63, 0.35
+     - back-channel inputs to ``train.best_count`` (setup), to ``regs.counts`` (hold); tx_train's
+       registers to bc_tag (setup, hold)
+     - 0.53, 0.49; 3.64, 0.35
 
-The setup slack at slow is held by the comparator's input delay. cal_ck
-leaves its port 0.72 ns after ck312 (the gate in ``tx_calck`` and the port
-buffer), the comparator takes its 2.0 ns, and tx_zcal's decision logic (14
-cells of drive 1 and 2, with one rebuffer) takes 1.96 ns more, so cal_out's
-last effect reaches ``zcal.zpu`` at 7.92 ns. The word clock that samples it
-reaches its registers 1.61 ns after ck312 through the divider, its buffer and
-a tree of 175 buffers, which gives 8.00 ns after the 0.10 ns of uncertainty
-and the 0.18 ns of setup. The tag compare is not on that path. The back
-channel paths were timed on the final database with the flow's SDC and
-parasitics in an OpenROAD session of their own. An earlier run of the logic
-with training (first preset tables) gave 0.11 ns at slow with its worst path
-from the divider to ``calck.armed``, and the clean-clone run 0.16 ns.
+The setup slack at slow is now held by the read of the training tables.
+TABLE_INDEX reaches the read multiplexer of reg_rdata through a chain of
+seven fanout buffers of drive 1 to 4 (3.4 ns, with slews up to 0.54 ns).
+The other paths in the table were timed on the final database with the
+flow's SDC, the slow Liberty and the extracted parasitics in an OpenROAD
+session of their own.
 
-The clean-clone run of ``.ci/run`` with the eight-preset tables gave 0
-route violations and setup and hold slacks of 0.04 and 0.32 ns at slow and
-0.90 and 0.11 ns at fast. Its worst setup path at slow is the half-period
-path from the divider, on the rising edge of ck312, to ``calck.armed``, on
-its falling edge 1.6 ns later. The divider's clock-to-output (0.27 ns), its
-inverter of drive 1 with four loads and a 0.41 ns slew (0.32 ns), the
-word-phase buffer (0.25 ns), one more buffer (0.18 ns) and the enable
-multiplexer (0.29 ns) bring the data to 1.60 ns against 1.64 ns after the
-0.10 ns of uncertainty and the 0.19 ns of setup. Over the last four runs,
-on logic that changed only in its reset tables and the tag check, the
-worst setup slack at slow lay between 0.04 and 0.16 ns. Taking
-the word phase from a flop of its own, with no inverter and no other load,
-would remove most of the path, and was not built.
+The comparator no longer lies on a one-cycle path with logic behind it.
+cal_out and cal_valid go from their port buffers straight into two
+registers of tx_zcal, which decides from them a word clock later. At slow
+the port and the two hold-repair delay cells on cal_valid (1.28 ns) leave
+0.92 ns. The decision logic has a whole word clock, and its worst endpoint
+in tx_zcal keeps 2.13 ns. The half-period path to ``calck.armed`` now starts at the word_phase
+flop, whose clock-to-output (0.27 ns), one buffer of drive 1 with four loads
+(0.18 ns) and the enable multiplexer (0.29 ns) leave 0.61 ns.
+
+Before these changes, the clean-clone run of ``.ci/run`` with the
+eight-preset tables gave 0 route violations and setup and hold slacks of
+0.04 and 0.32 ns at slow and 0.90 and 0.11 ns at fast. Its worst setup path
+at slow was the half-period path from the divider to ``calck.armed``, in
+which the divider's inverter of drive 1 with four loads and the word-phase
+buffer took 0.57 ns, and the next was cal_out to ``zcal.zpu`` (0.08 ns in
+the ``make flow`` run before it). The first run with the comparator
+registers and the word_phase flop is a design note.

@@ -43,9 +43,10 @@ set_output_delay {*}$on_word -max 2.0 [get_ports {reg_rdata[*] bc_req bc_tag[*]}
 set_output_delay {*}$on_word -min 0.0 [get_ports {reg_rdata[*] bc_req bc_tag[*]}]
 
 # The comparator decides within 2 ns of the cal_ck rise at this port and holds its outputs until
-# the cal_ck fall, 1.6 ns after a rise. cal_out and cal_valid are sampled on the next rising word
-# clock without a synchroniser. cal_ck has the waveform of ck312, so its rises between word-clock
-# edges are real and those on them are not; the hold bound covers the latter.
+# the cal_ck fall, 1.6 ns after a rise. tx_zcal registers cal_out and cal_valid on the next rising
+# word clock without a synchroniser and decides a word clock later, so no logic lies behind the
+# 2 ns. cal_ck has the waveform of ck312, so its rises between word-clock edges are real and those
+# on them are not; the hold bound covers the latter.
 set comparator [get_ports {cal_out cal_valid}]
 set_input_delay -clock cal_ck -reference_pin [get_ports cal_ck] -max 2.0 $comparator
 set_input_delay -clock cal_ck -reference_pin [get_ports cal_ck] -min 1.6 $comparator

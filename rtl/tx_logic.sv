@@ -9,7 +9,8 @@
 // the gate never cuts a pulse. The enable takes cal_en as it stands after the word clock rose.
 // cal_en itself comes from behind the word clock tree, too late for a falling edge 1.6 ns after
 // the rise, so its next value is taken one ck312 period earlier, while the word clock is low, and
-// passed on. The divider's own output stands for the word clock here for the same reason.
+// passed on. word_phase, a copy of the divider on ck312, stands for the word clock here for the
+// same reason.
 module tx_calck (
     input  logic ck312,
     input  logic rst_n,
@@ -171,9 +172,20 @@ module tx_logic (
 
     assign prbs_rst_n = rst_n & prbs_on;
 
+    // The received word is registered before the checker, because the checker's error count
+    // takes most of a word clock and the port adds 1 ns ahead of it.
+    logic [15:0] received_word;
+
+    always_ff @(posedge word_clock or negedge rst_n) begin
+        if (!rst_n)
+            received_word <= '0;
+        else
+            received_word <= check_word;
+    end
+
     tx_prbs prbs (
         .clk(word_clock), .rst_n(prbs_rst_n), .pattern(prbs_pattern), .seed(PRBS_SEED),
-        .word(prbs_word), .check_word(check_word), .check_clear(check_clear),
+        .word(prbs_word), .check_word(received_word), .check_clear(check_clear),
         .check_lock(check_lock), .error_count(error_count)
     );
 

@@ -4,8 +4,10 @@
 // cal_out is high when the selected replica node is above its reference, in both searches.
 // Pull-down search (cal_pu low): a high cal_out keeps the trial bit of zpd (adds fingers).
 // Pull-up search (cal_pu high): a high cal_out clears the trial bit of zpu (removes fingers).
-// Each trial code is applied, SETTLE_CLOCKS word clocks pass, and the decision is taken on the
-// first word clock after that on which cal_valid is high. A search that ends at code 0 or 63 makes
+// cal_out and cal_valid are registered on the word clock before any decision, so the comparator's
+// 2 ns after the cal_ck rise reach a register alone. Each trial code is applied, SETTLE_CLOCKS word
+// clocks pass, and the decision is taken one word clock after the first word clock after that on
+// which cal_valid is high, from the registered pair. A search that ends at code 0 or 63 makes
 // one more compare at that code; if it still shows the reference beyond the end, cal_fail is set and
 // the code stays at the end. A wait of TIMEOUT_CLOCKS word clocks for cal_valid ends the
 // calibration with cal_timeout set and the codes as they are.
@@ -36,6 +38,20 @@ module tx_zcal #(
     logic        end_compare;           // the extra compare at an end code
     logic [10:0] count;
 
+    // COMPARATOR REGISTERS
+    logic        sampled_out;
+    logic        sampled_valid;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sampled_out   <= 1'b0;
+            sampled_valid <= 1'b0;
+        end else begin
+            sampled_out   <= cal_out;
+            sampled_valid <= cal_valid;
+        end
+    end
+
     // DECISION
     // add: the selected replica wants more fingers on its side.
     logic       add;
@@ -45,12 +61,9 @@ module tx_zcal #(
     logic [5:0] next_trial;
     logic       end_code;
     logic       beyond;
-
-    // Each outcome is prepared from the registers for both values of add, which only selects at
-    // the end, because cal_out arrives up to 2 ns after the cal_ck rise, late in the word clock.
     logic [5:0] kept;                   // code with the trial bit cleared
 
-    assign add        = cal_pu ? ~cal_out : cal_out;
+    assign add        = cal_pu ? ~sampled_out : sampled_out;
     assign code       = cal_pu ? zpu : zpd;
     assign mask       = 6'd1 << trial_bit;
     assign kept       = code & ~mask;
@@ -75,8 +88,10 @@ module tx_zcal #(
         end else begin
             done <= 1'b0;
             case (state)
+                // The settle holds one clock more than SETTLE_CLOCKS, because the comparator's
+                // decision on the settled code reaches tx_zcal through its register.
                 S_SETTLE: begin
-                    if (count == 11'(SETTLE_CLOCKS - 1)) begin
+                    if (count == 11'(SETTLE_CLOCKS)) begin
                         state <= S_WAIT;
                         count <= '0;
                     end else begin
@@ -85,7 +100,7 @@ module tx_zcal #(
                 end
 
                 S_WAIT: begin
-                    if (cal_valid) begin
+                    if (sampled_valid) begin
                         count <= '0;
                         state <= S_SETTLE;
                         if (!end_compare && trial_bit != 3'd0) begin

@@ -256,11 +256,12 @@ module tb_logic_bench;
         for (int k = 0; k < exp_n && ok; k++) ok = (pd_seq[k] === exp_seq[k]);
         why = $sformatf("zpd took %0d codes, the search gives %0d", pd_n, exp_n);
         check("zpd_trials", ok, why);
-        // Every code followed by another was held 8 word clocks and one decision; the first
-        // pull-down trial one clock more, as tx_zcal starts a clock after cal_en rises.
+        // Every code followed by another was held 8 word clocks, one for the comparator's register
+        // and one for the decision; the first pull-down trial one clock more, as tx_zcal starts a
+        // clock after cal_en rises.
         ok = (pd_n >= 6);
-        for (int k = 0; k < pd_n - 1; k++) ok = ok && (pd_hold[k] == ((k == 0) ? 10 : 9));
-        check("zpd_trial_time", ok, "a trial code was not held for 8 word clocks and one decision");
+        for (int k = 0; k < pd_n - 1; k++) ok = ok && (pd_hold[k] == ((k == 0) ? 11 : 10));
+        check("zpd_trial_time", ok, "a trial code was not held for 8 word clocks, the register and one decision");
         // Pull-up search
         expected_search(1'b1);
         ok = (pu_n == exp_n);
@@ -268,8 +269,8 @@ module tb_logic_bench;
         why = $sformatf("zpu took %0d codes, the search gives %0d", pu_n, exp_n);
         check("zpu_trials", ok, why);
         ok = (pu_n >= 6);
-        for (int k = 0; k < pu_n - 1; k++) ok = ok && (pu_hold[k] == 9);
-        check("zpu_trial_time", ok, "a trial code was not held for 8 word clocks and one decision");
+        for (int k = 0; k < pu_n - 1; k++) ok = ok && (pu_hold[k] == 10);
+        check("zpu_trial_time", ok, "a trial code was not held for 8 word clocks, the register and one decision");
     endtask
 
     // Codes and cal_fail against the rule, and the sequence after calibration
@@ -291,11 +292,12 @@ module tb_logic_bench;
         if (want_fail_known)
             check("cal_fail", dut.cal_fail === want_fail, $sformatf("cal_fail %b, %b wanted", dut.cal_fail, want_fail));
         check("cal_timeout", dut.cal_timeout === 1'b0, "cal_timeout set");
-        // One clock to start, 9 a decision (8 to settle and the decision), one for the sequencer
+        // One clock to start, 10 a decision (8 to settle, the register, the decision), one for the
+        // sequencer
         decisions = 12 + (code_pd == 6'd0 || code_pd == 6'd63) + (code_pu == 6'd0 || code_pu == 6'd63);
-        check("duration", cal_clocks_last == 1 + 9 * decisions + 1,
+        check("duration", cal_clocks_last == 1 + 10 * decisions + 1,
               $sformatf("calibration took %0d word clocks, %0d decisions take %0d", cal_clocks_last,
-                        decisions, 1 + 9 * decisions + 1));
+                        decisions, 1 + 10 * decisions + 1));
         check("output_enabled", oe === 1'b1 && cal_en === 1'b0 && cal_pu === 1'b0 && cal_ck === 1'b0,
               $sformatf("oe %b cal_en %b cal_pu %b cal_ck %b after ready", oe, cal_en, cal_pu, cal_ck));
     endtask
@@ -449,14 +451,15 @@ module tb_logic_bench;
                 expected_search(1'b0);
                 check("zpd_found", zpd === exp_code, $sformatf("zpd %0d, search gives %0d", zpd, exp_code));
                 check("zpu_trial", zpu === 6'd32, $sformatf("zpu %0d, the first trial 32 wanted", zpu));
-                // start, the pull-down decisions, the pull-up trial's settle, the wait, the sequencer
-                check("wait", cal_clocks_last == 1 + 9 * (6 + (exp_code == 6'd0 || exp_code == 6'd63)) + 8 + 1024 + 1,
+                // start, the pull-down decisions, the pull-up trial's settle and register, the wait,
+                // the sequencer
+                check("wait", cal_clocks_last == 1 + 10 * (6 + (exp_code == 6'd0 || exp_code == 6'd63)) + 9 + 1024 + 1,
                       $sformatf("calibration lasted %0d word clocks", cal_clocks_last));
             end else begin
                 check("codes_at_start", zpd === 6'd32 && zpu === 6'd32,
                       $sformatf("zpd %0d zpu %0d, 32 and 32 wanted", zpd, zpu));
-                // start, the first trial's settle, the wait of 1024, the sequencer
-                check("wait", cal_clocks_last == 1 + 8 + 1024 + 1,
+                // start, the first trial's settle and register, the wait of 1024, the sequencer
+                check("wait", cal_clocks_last == 1 + 9 + 1024 + 1,
                       $sformatf("calibration lasted %0d word clocks", cal_clocks_last));
             end
             read_reg(5'h0A);

@@ -44,7 +44,7 @@ def expected(params, r_pd=None, r_pu=None):
 
 
 def good_output(**changes):
-    figures = dict(zpd=29, zpu=33, cal_fail=0, cal_timeout=0, ready=1, word_clocks=110, decisions=200)
+    figures = dict(zpd=29, zpu=33, cal_fail=0, cal_timeout=0, ready=1, word_clocks=122, decisions=200)
     figures.update(changes)
     lines = [f"{name} = {value}" for name, value in figures.items()]
     lines += [f"pin {pin} = {int(pin in ('oe', 'zpd0', 'pre2_m0'))}" for pin in logic_run.PINS]
@@ -54,7 +54,7 @@ def good_output(**changes):
 # PARSING
 def test_parse_good_output():
     figures, pins = logic_run.parse_run(good_output())
-    assert figures["zpd"] == 29 and figures["word_clocks"] == 110
+    assert figures["zpd"] == 29 and figures["word_clocks"] == 122
     assert set(pins) == set(logic_run.PINS) and pins["oe"] == 1 and pins["cal_en"] == 0
 
 
@@ -66,7 +66,7 @@ def test_parse_good_output():
     good_output().replace("zpd = 29", "zpd = 64"),                      # not a 6-bit code
     good_output().replace("cal_fail = 0", "cal_fail = 2"),
     good_output().replace("pin cal_ck = 0\n", ""),                      # missing pin
-    good_output().replace("word_clocks = 110\n", ""),                   # missing figure
+    good_output().replace("word_clocks = 122\n", ""),                   # missing figure
     good_output().replace("zpu = 33", "zpu = 33\nzpu = 34"),            # printed twice
     good_output().replace("pin oe = 1", "pin oe = 1\npin oe_b = 0"),    # unknown pin name
     "garbage\n" * 20 + logic_run.DONE + "\n",

@@ -173,7 +173,8 @@ tx_seq resets the slice, calibrates, loads the tap codes of the selected
 mode from tx_regs, enables the output and raises ready. Each step is timed
 out at 1024 word clocks. tx_zcal searches zpd and then zpu, MSB first, six
 decisions each taken 8 word clocks after the trial code and only on
-cal_valid, so a calibration takes 110 word clocks.
+cal_valid. cal_out and cal_valid are registered on the word clock first,
+so each decision takes 10 word clocks and a calibration 122.
 
 - The pull-down replica pulls zqd against 600 Ohm to vdd and is compared
   with vdd/4. The pull-up replica pulls zqu against 600 Ohm to vss and is
