@@ -1020,7 +1020,9 @@ by ``python3 -m benches.flow_bench --read build/flow``. The run took 659 s
 of wall time and 1205 CPU-s with two threads at the lowest priority, 509 s
 of it in detailed routing and 52 s in global routing with its repair. That
 is over the few minutes CI can spend on it. The placed design holds 97,352
-um2 of cells at 36 % of the core.
+um2 of cells at 36 % of the core. A second run on the same logic by
+``signoff sim signoff/orcfirdriver.toml flow`` gave the same five figures in
+677 s of wall time and 1242 CPU-s.
 
 .. list-table:: Worst paths of that run
    :header-rows: 1
