@@ -3,7 +3,8 @@ CONFIG := signoff/orcfirdriver.toml
 DRAWN := tap_main tap_side tap_post2 clk_buf
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
-        clk_buf_mismatch cmp_offset_mismatch tap_timing_mismatch presets counts counts_plot preset_reuse
+        clk_buf_mismatch cmp_offset_mismatch tap_timing_mismatch presets counts counts_plot preset_reuse \
+        eye_mismatch spread_bound
 
 all: build
 
@@ -123,7 +124,8 @@ clk_buf_mismatch: build
 # tt. Each sample is a whole driver run of about 700 CPU-s whose steps run one to five
 # simulations at once, so four runs at a time keep 8 cores busy (two left the load near 5).
 # signoff's verdict is ignored, because a sample over a row is a result to record here, and the
-# spread step fails on its own if a run is missing.
+# spread step fails on its own if a run is missing. It also writes the sigma of every tap edge
+# that the model takes, which make eye_mismatch reads with MISMATCH_SIGMAS set to that file.
 TIMING_JOBS ?= 4
 TIMING_SAMPLES ?= 64
 TIMING_RUNS := build/runs/tap_timing_mismatch
@@ -131,7 +133,8 @@ tap_timing_mismatch: build
 	-/usr/bin/time -f "%U %S" -o build/tap_timing_mismatch.cpu signoff sim $(CONFIG) driver --corner tt --samples $(TIMING_SAMPLES) \
 	  -j $(TIMING_JOBS) --out $(TIMING_RUNS)
 	$(PYTHON) -m benches.sample_spread $(TIMING_RUNS)/spec/driver --samples $(TIMING_SAMPLES) --log command.log --limit 10 \
-	  --cpu build/tap_timing_mismatch.cpu --figure tap_skew_ps --figure pulse_width_error_ps --figure main_extreme_slot_ps
+	  --cpu build/tap_timing_mismatch.cpu --figure tap_skew_ps --figure pulse_width_error_ps --figure main_extreme_slot_ps \
+	  --edge-sigmas $(TIMING_RUNS)/edge_sigmas.json
 
 # PLOT_RUN names a signoff run folder whose model bench edges the sweep and the bathtub take
 # (tt and slow), in place of simulating their own.
@@ -151,6 +154,27 @@ COMPARE_RUN ?= build/runs/model_slow
 compare: build
 	-test -d $(COMPARE_RUN)/spec/model/slow/model || signoff sim $(CONFIG) model --corner slow --out $(COMPARE_RUN)
 	$(PYTHON) -m model.plot_compare $(COMPARE_RUN) --corner slow
+
+# Stored and kept sets of both modes with every tap edge moved by fixed-seed Gaussian mismatch
+# offsets, 64 draws, on the slow tap edges of one model run (made first when its folder is missing,
+# as for compare). Without MISMATCH_SIGMAS the edge sigmas are the recorded ones.
+MISMATCH_RUN ?= build/runs/model_slow
+MISMATCH_SIGMAS ?=
+eye_mismatch: build
+	-test -d $(MISMATCH_RUN)/spec/model/slow/model || signoff sim $(CONFIG) model --corner slow --out $(MISMATCH_RUN)
+	/usr/bin/time -f "%U %S" -o build/eye_mismatch.cpu $(PYTHON) -m model.eye_mismatch $(MISMATCH_RUN) --corner slow \
+	  $(if $(MISMATCH_SIGMAS),--sigmas $(MISMATCH_SIGMAS))
+	@tail -1 build/eye_mismatch.cpu | awk '{ printf "make eye_mismatch: %.0f CPU-s\n", $$1 + $$2 }'
+
+# Least long-channel edge spread of the five T/2 taps over continuous weights, at each floor on the
+# eye without crosstalk, by differential evolution on the slow tap edges of one model run
+SPREAD_RUN ?= build/runs/model_slow
+SPREAD_FLOORS ?= 60 100 110
+spread_bound: build
+	-test -d $(SPREAD_RUN)/spec/model/slow/model || signoff sim $(CONFIG) model --corner slow --out $(SPREAD_RUN)
+	/usr/bin/time -f "%U %S" -o build/spread_bound.cpu $(PYTHON) -m model.spread_bound $(SPREAD_RUN) --corner slow \
+	  $(foreach floor,$(SPREAD_FLOORS),--floor $(floor))
+	@tail -1 build/spread_bound.cpu | awk '{ printf "make spread_bound: %.0f CPU-s\n", $$1 + $$2 }'
 
 # The logic through the kit's OpenROAD flow, into build/flow
 flow:

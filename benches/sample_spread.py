@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import re
 import statistics
@@ -6,6 +7,9 @@ import sys
 from pathlib import Path
 
 SAMPLE = re.compile(r"_sample_(\d+)$")
+EDGE_MODES = ("long", "short")
+EDGE_TAPS = ("pre2", "pre1", "main", "post1", "post2")
+EDGE_KINDS = {"rise": "rise_de", "fall": "fall_do"}     # the driver bench's edges that the model takes
 ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|failed!|simulation\(s\) aborted")
 
 
@@ -68,6 +72,32 @@ def spread(samples, names, limit=None):
     return figures
 
 
+def edge_names():
+    """Slot errors that the driver bench prints for the edges that the model takes."""
+    return [f"{mode}_{tap}_{edge}_ps" for mode in EDGE_MODES for tap in EDGE_TAPS for edge in EDGE_KINDS.values()]
+
+
+def edge_sigmas(samples):
+    """{mode: {tap: {"rise": ps, "fall": ps}}}, the sigma of each edge's slot error over the samples."""
+    if len(samples) < 2:
+        raise ValueError("a sigma needs two samples or more")
+    return {mode: {tap: {kind: statistics.stdev(run[f"{mode}_{tap}_{edge}_ps"] for run in samples.values())
+                         for kind, edge in EDGE_KINDS.items()}
+                   for tap in EDGE_TAPS}
+            for mode in EDGE_MODES}
+
+
+def write_edge_sigmas(path, samples, folder):
+    """The edge sigmas as the JSON file that model.eye_mismatch reads."""
+    stored = {"generated_by": f"make tap_timing_mismatch (benches/sample_spread.py --edge-sigmas): sigma of the "
+                              f"slot error of every tap's rise_de and fall_do edge at the pad over the "
+                              f"{len(samples)} mismatch samples of the driver bench in {folder}",
+              "samples": len(samples),
+              "sigma_ps": edge_sigmas(samples)}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(stored, indent=1) + "\n")
+
+
 def read_cpu(path):
     """User plus system seconds from a file written by /usr/bin/time -f '%U %S'."""
     path = Path(path)
@@ -92,12 +122,20 @@ def main(argv=None):
     parser.add_argument("--log", default="run.log", help="log of each run (command.log for a command bench)")
     parser.add_argument("--limit", type=float, help="count the samples whose magnitude lies beyond this")
     parser.add_argument("--cpu", help="output of /usr/bin/time -f '%%U %%S' for the runs")
+    parser.add_argument("--edge-sigmas", help="write the sigma of each tap edge of the driver bench to this JSON file")
     args = parser.parse_args(argv)
-    figures = spread(read_samples(args.folder, args.samples, args.figure, args.log), args.figure, args.limit)
+    names = list(args.figure)
+    if args.edge_sigmas:
+        names += [name for name in edge_names() if name not in names]
+    samples = read_samples(args.folder, args.samples, names, args.log)
+    figures = spread(samples, args.figure, args.limit)
     if args.cpu:
         figures["cpu_s"] = read_cpu(args.cpu)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if args.edge_sigmas:
+        write_edge_sigmas(args.edge_sigmas, samples, args.folder)
+        print(f"wrote {args.edge_sigmas}")
     return 0
 
 

@@ -821,6 +821,20 @@ Tap timing under mismatch
    figure stands in the list of open items. An earlier trial of two samples, on the former tap_main
    and clk_buf and the former long set, gave pulse_width_error over 10 ps in both (mean 18.3 ps).
 
+What mismatch costs the eye
+   ``make eye_mismatch`` moves every tap's rising and falling far-end response by its own
+   Gaussian offset, 4.75 ps rms for a side tap's edge and 2.5 ps rms for main's (the edge sigmas
+   of the run above), over 64 fixed-seed draws, and judges each mode's stored set and the preset
+   kept at slow on the slow tap edges of ``build/runs/model_slow`` (``signoff sim
+   signoff/orcfirdriver.toml model --corner slow``). The figures are from the model, by peak
+   distortion. In long mode the kept preset 7 keeps 184.5 to 192.9 mVppd of eye without
+   crosstalk (190.1 nominal) and 0.361 to 0.363 UI of timing margin (0.362), and the stored set
+   131.5 to 137.9 mVppd (135.5) and 0.194 to 0.222 UI (0.210). The edge spread moves most, 0.232
+   to 0.290 UI for the stored set (0.256) and 0.255 to 0.313 UI for preset 7 (0.276). In short
+   mode neither set loses more than 1.3 mVppd. So the tap timing that misses the 10 ps rows on
+   most dies takes at most 6 mVppd and 0.016 UI from the long eye at slow. The sigmas were
+   measured at tt and are applied at slow.
+
 Clock buffer
 ------------
 

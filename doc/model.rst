@@ -303,6 +303,151 @@ against the sampling instant without crosstalk, with both aggressors at the benc
 their worst phase, and the error rate estimated from the last of these with the same random
 jitter.
 
+Edge-spread bound
+-----------------
+
+The edge-spread stretch row (``edge_jitter_model``, at most 0.15 UI) is out of reach for the
+driver's five T/2 taps on the long channel. ``make spread_bound`` (``python3 -m model.spread_bound RUN --corner
+slow``) searches continuous weights of the five taps on the slow tap edges of one model run for
+the least ``edge_jitter_ui``, taken at the best instant of each set's eye as the stretch figure
+takes it, under a floor on the eye without crosstalk. It uses scipy's differential evolution with
+a fixed seed (``spread_bound.SEED``), 150 generations of 12 members a searched weight and no
+polishing, and the stored long set and every long preset are among the first members. Two
+weight spaces are searched:
+
+- ``free``, any five weights whose magnitudes sum to 84 units with main positive, so another tap
+  can carry the cursor;
+- ``ranges``, every side tap within its code range and main the rest, which is never under 8
+  units.
+
+The floors are 60 and 100 mVppd and 110 mVppd, just above the 108 mVppd that both aggressors take
+at their worst phase at slow, so that a set meeting the last keeps its eye open with crosstalk. A
+floor that no set meets is printed as such and bounds nothing. The result is the least spread
+that the search found, not a proof that no set does better. Every set is judged on the tap edges
+simulated with the stored long set applied, so the load of its own codes is not modelled.
+
+The table is from ``make spread_bound`` on ``build/runs/model_slow`` (``signoff sim
+signoff/orcfirdriver.toml model --corner slow``, schematic sst_driver with the extracted
+tap_main, tap_side, tap_post2 and clk_buf), 48924 sets judged in 813 CPU-s. Every figure is from
+the model, by peak distortion, with 1 ps rms TX and 1 ps rms clock random jitter in the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - weights, floor (mVppd)
+     - least set found (pre2, pre1, main, post1, post2)
+     - edge spread (UI)
+     - eye, no crosstalk (mVppd)
+     - eye, both aggressors (mVppd)
+     - timing margin (UI)
+   * - free, 60
+     - +5.5, -24.6, +41.1, -0.1, -12.6
+     - 0.159
+     - 60.0
+     - -48.0
+     - -0.050
+   * - free, 100
+     - +3.7, -19.6, +45.6, +0.0, -15.1
+     - 0.194
+     - 100.0
+     - -8.0
+     - -0.050
+   * - free, 110
+     - +3.4, -18.7, +46.7, -0.0, -15.2
+     - 0.202
+     - 110.0
+     - 2.0
+     - 0.065
+   * - ranges, 60
+     - +2.3, -15.0, +44.6, -15.0, -7.1
+     - 0.177
+     - 72.6
+     - -35.4
+     - -0.050
+   * - ranges, 100
+     - +2.4, -15.0, +46.4, -6.2, -14.0
+     - 0.200
+     - 100.0
+     - -8.0
+     - -0.050
+   * - ranges, 110
+     - +2.4, -15.0, +47.0, -3.0, -16.5
+     - 0.206
+     - 110.0
+     - 2.0
+     - 0.091
+
+Within the code ranges no set found spreads the edges by less than 0.177 UI, and none whose eye
+stays open with both aggressors by less than 0.206 UI. Free weights do little better at 100 and
+110 mVppd, and at 60 mVppd the figure depends on the search. A run with 15 members a weight
+(``python3 -m model.spread_bound build/runs/model_slow --space free --floor 60 --iterations 150
+--population 15``, 189 CPU-s) found the set +3.8, -10.0, +0.0, +42.7, -27.5 with 0.139 UI at
+60.1 mVppd. That set puts the cursor on post1 with main below 0.05 units, needs 43 units of post1
+against its range of 15, and leaves the eye closed with both aggressors at their worst phase
+(-47.9 mVppd). The least free set found that
+keeps the eye open with crosstalk spreads the edges by 0.202 UI.
+
+Against the row's 0.15 UI, the best kept set at slow is the stored long set at 0.256 UI (the
+kept preset 7 gives 0.276 UI), and the project's recorded attempts on the solver reached
+0.216 UI at best (design notes, section Stretch rows). The row therefore stays printed as missed.
+
+Tap mismatch on the eye
+-----------------------
+
+``make eye_mismatch`` (``python3 -m model.eye_mismatch RUN --corner slow``) judges each mode's
+stored set and the preset that training keeps at slow, the pick of the slow counts in
+``model/train_counts.json``, with every tap's rising and falling far-end response moved in time by
+its own Gaussian offset. Each of 64 draws from a fixed seed (``eye_mismatch.SEED``) takes ten
+independent offsets, and both sets of a mode see the same draws. A response is moved by linear
+interpolation on its 1 ps grid. Each set is judged as ``compare.set_figures`` judges it: eye
+without crosstalk and with both aggressors at their worst phase, 1e-12 timing margin and edge
+spread, printed as nominal, min, mean and max over the draws. The kept preset is judged on the tap
+edges simulated with the stored set applied, as the model bench judges every preset.
+
+The sigmas come from the 64 mismatch samples of ``make tap_timing_mismatch`` at tt. That target
+writes the sigma of every tap's rise_de and fall_do slot error, both modes, to
+``build/runs/tap_timing_mismatch/edge_sigmas.json``, and ``make eye_mismatch
+MISMATCH_SIGMAS=FILE`` reads it. Without the file the figures recorded from that run apply: 4.75
+ps rms for each edge of a side tap (the middle of the 4.5 to 5.0 ps recorded) and 2.5 ps rms for
+each edge of main. The sigmas are measured at tt and applied at slow.
+
+The table is from ``make eye_mismatch`` on ``build/runs/model_slow`` (the run of the edge-spread
+bound above) with the recorded sigmas, 16 CPU-s. Every figure is from the model, by peak
+distortion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode, set
+     - eye, no crosstalk (mVppd)
+     - eye, both aggressors (mVppd)
+     - timing margin (UI)
+     - edge spread (UI)
+   * - long, stored (-2, -6, 53, -15, -8)
+     - 135.5; 131.5, 135.7, 137.9
+     - 27.5; 23.5, 27.7, 29.9
+     - 0.210; 0.194, 0.210, 0.222
+     - 0.256; 0.232, 0.252, 0.290
+   * - long, preset 7 (-3, 0, 57, 0, -24)
+     - 190.1; 184.5, 190.1, 192.9
+     - 82.1; 76.5, 82.1, 84.9
+     - 0.362; 0.361, 0.362, 0.363
+     - 0.276; 0.255, 0.274, 0.313
+   * - short, stored (-1, 0, 72, -6, -5)
+     - 643.9; 643.0, 643.8, 644.1
+     - 512.5; 511.6, 512.3, 512.7
+     - 0.800; 0.798, 0.799, 0.801
+     - 0.066; 0.057, 0.070, 0.093
+   * - short, preset 4 (-1, 0, 76, 0, -7)
+     - 713.2; 711.9, 713.0, 713.8
+     - 581.7; 580.5, 581.6, 582.4
+     - 0.808; 0.806, 0.808, 0.809
+     - 0.067; 0.057, 0.071, 0.093
+
+Each cell gives the nominal figure, then the min, mean and max over the 64 draws. Mismatch takes
+at most 6 mVppd from either long set's eye and 0.016 UI from its margin, and moves the edge spread
+by -0.024 to +0.037 UI. On the short channel no eye moves by more than 2 mVppd.
+
 T/2 against T-spaced
 --------------------
 

@@ -1,3 +1,4 @@
+import json
 import statistics
 
 import pytest
@@ -104,6 +105,57 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "crossing_ps_worst = 3\n" in printed
     assert "crossing_ps_worst_sample = 2\n" in printed
     assert "cpu_s = 10.5\n" in printed
+
+
+# EDGE SIGMAS
+def write_edge_runs(folder, count):
+    """Driver runs whose edge slot errors are the sample number times a factor of each edge."""
+    for sample in range(1, count + 1):
+        place = folder / f"tt_sample_{sample}"
+        place.mkdir(parents=True)
+        lines = ["tap_skew_ps = 8.000", "pulse_width_error_ps = 9.000"]
+        for mode_index, mode in enumerate(sample_spread.EDGE_MODES):
+            for tap_index, tap in enumerate(sample_spread.EDGE_TAPS):
+                for edge, factor in (("rise_de", 1.0), ("fall_do", 2.0), ("rise_do", 50.0), ("fall_de", 70.0)):
+                    value = sample * factor * (1 + tap_index + 10 * mode_index)
+                    lines.append(f"{mode}_{tap}_{edge}_ps = {value:.3f}")
+        (place / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_edge_sigmas_keep_modes_taps_and_edges_apart(tmp_path):
+    write_edge_runs(tmp_path, 3)
+    arguments = [str(tmp_path), "--samples", "3", "--log", "command.log", "--figure", "tap_skew_ps",
+                 "--edge-sigmas", str(tmp_path / "sigmas.json")]
+    assert sample_spread.main(arguments) == 0
+    stored = json.loads((tmp_path / "sigmas.json").read_text())
+    assert stored["samples"] == 3
+    table = stored["sigma_ps"]
+    unit = statistics.stdev([1.0, 2.0, 3.0])
+    assert table["long"]["pre2"]["rise"] == pytest.approx(unit)
+    assert table["long"]["pre2"]["fall"] == pytest.approx(2 * unit)
+    assert table["long"]["post2"]["rise"] == pytest.approx(5 * unit)
+    assert table["short"]["main"]["fall"] == pytest.approx(2 * 13 * unit)
+
+
+def test_edge_sigmas_are_read_by_the_model(tmp_path):
+    from model import eye_mismatch
+
+    write_edge_runs(tmp_path, 2)
+    samples = sample_spread.read_samples(tmp_path, 2, sample_spread.edge_names(), "command.log")
+    sample_spread.write_edge_sigmas(tmp_path / "sigmas.json", samples, tmp_path)
+    found = eye_mismatch.read_sigmas(tmp_path / "sigmas.json")
+    assert found["short"][0] == pytest.approx([11e-12 * 2 ** -0.5, 22e-12 * 2 ** -0.5])
+
+
+def test_edge_sigmas_need_every_edge(tmp_path):
+    write_edge_runs(tmp_path, 2)
+    log = tmp_path / "tt_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("short_post1_fall_do_ps", "short_post1_fall_dx_ps"))
+    arguments = [str(tmp_path), "--samples", "2", "--log", "command.log", "--figure", "tap_skew_ps",
+                 "--edge-sigmas", str(tmp_path / "sigmas.json")]
+    with pytest.raises(ValueError, match="short_post1_fall_do_ps"):
+        sample_spread.main(arguments)
+    assert not (tmp_path / "sigmas.json").exists()
 
 
 # BROKEN INPUT
