@@ -509,18 +509,18 @@ Static inversions in every segment
 
    CPU seconds (user and system), tt unless stated:
 
-   =============================================================  ======  =====
-   run                                                            before  after
-   =============================================================  ======  =====
-   one tap-edge run (main, long mode, full schedule), alone        53.0
-   the same, before and after side by side (load average 7)        75.0    64.2
-   driver bench, ``signoff sim ... driver``                        775     764
-   zcal bench at slow, before and after side by side              78.8    102.0
-   zcal, driver impedance sweep at slow, side by side             32.1    28.8
-   zcal, replica sweep at slow, side by side                      2.0     4.2
-   zcal, one comparator trial at slow, side by side               2.1     3.2
+   =============================================================  ==========  ===========
+   run                                                            before      after
+   =============================================================  ==========  ===========
+   one tap-edge run (main, long mode, full schedule), alone       53.0
+   the same, before and after side by side (load average 7)       75.0        64.2
+   driver bench, ``signoff sim ... driver``                       775         764
+   zcal bench at slow, before and after side by side              78.8        102.0
+   zcal, driver impedance sweep at slow, side by side             32.1        28.8
+   zcal, replica sweep at slow, side by side                      2.0         4.2
+   zcal, one comparator trial at slow, side by side               2.1         3.2
    zcal bench, tt, slow and fast, one run each                    67, 67, 65  75, 106, 99
-   =============================================================  ======  =====
+   =============================================================  ==========  ===========
 
    The driver's own decks got 10 to 14 % faster. The zcal bench got slower, because the replica
    now holds three unit cells (see below) and every comparator trial simulates it. The tt, slow and
