@@ -31,7 +31,8 @@ TRAIN_CASES = (["train_setup"] + [f"train_{corner}_{mode}" for corner in CORNERS
                + [f"verify_fail_{corner}_{mode}_{kind}" for corner in CORNERS for mode in MODES
                   for kind in ("first", "tie")]
                + [f"verify_{name}_{corner}" for corner in CORNERS
-                  for name in ("other_bit_timeout", "other_bit_answer", "timeout")]
+                  for name in ("other_bit_timeout", "other_bit_answer", "timeout", "second_timeout",
+                               "mode_change_second", "fail_preset0")]
                + ["verify_mode_change", "valid_stuck", "eight_presets", "one_preset"])
 RESET_STARTS = ("x", "ones", "zeros", "alternate")
 
@@ -241,6 +242,8 @@ def wanted_picks(tables, train_mode):
                 best = min(range(1, len(entries)), key=lambda index: (entries[index][1], index))
             wanted[f"verify_fail_{corner}_{mode}_first_preset"] = 0
             wanted[f"verify_fail_{corner}_{mode}_tie_preset"] = best
+        # preset 0 moved to the smallest count, its verify failed
+        wanted[f"verify_fail_preset0_{corner}_preset"] = 0
         trained, other = MODES[train_mode], MODES[1 - train_mode]
         if picks[trained][1] > 1:
             wanted[f"late_answer_restart_{corner}_preset"] = picks[trained][0]

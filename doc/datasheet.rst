@@ -208,7 +208,9 @@ bit 7 (1 for a negative tap).
    * - 0x15
      - VERIFY_FIRST
      - ro
-     - [15:0] verify count of preset 0 after a failed verify, 0 otherwise
+     - [15:0] preset 0's count in the second verify, the one that follows a failed verify of
+       another preset; 0 when no second verify was answered (preset 0 ranked first, the first
+       verify passed, or a time-out or mode change came first)
      - 0
 
 A write of CTRL.mode or of a tap register of the live set reaches the tap
@@ -325,10 +327,14 @@ the ranked preset on a tie, and train_done is set as well. train_done thus
 always means that training ran to its end with a chosen set loaded, and
 train_fail that the far end counted the ranked set below the limit eye's
 margin. A wait of more than 1024 word clocks, for bc_valid to fall or for
-an answer, ranking or verify, ends training with train_timeout alone and
-preset 0. A change of CTRL.mode, the verify step included, stops it, drops
-bc_req and loads preset 0 in both modes. oe stays high throughout and no
-calibration runs.
+an answer, ranking or verify, ends training with train_timeout and with
+preset 0 loaded. train_fail is set with it only when the wait was for
+preset 0's second verify. That state means that the ranked set failed its
+verify and preset 0 was loaded unverified, with the failed count in
+VERIFY_KEPT and 0 in VERIFY_FIRST. A change of CTRL.mode, the verify step
+included, stops training, drops bc_req, clears train_fail and loads preset
+0 in both modes, so none of train_done, train_timeout and train_fail is
+set afterwards. oe stays high throughout and no calibration runs.
 
 The far end counts over one window of 4096 bits of PRBS15 (256 word clocks).
 It samples every bit at its best instant and 0.1 UI either side (the wander

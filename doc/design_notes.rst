@@ -2140,6 +2140,18 @@ Fault patches made again on the verify step
    the lines around both hunks. Fix: both were made again on the new tx_train with the same slip
    and header, and each applies with no fuzz.
 
+Flags left by a stopped second verify
+   Symptom: a mode change with preset 0's second verify open left TRAIN_STATUS at train_fail
+   alone, without busy, done or timeout. A time-out of that verify ended with train_timeout and
+   train_fail, where the training notes gave train_timeout alone. After a failed verify of a
+   preset 0 that ranked first, VERIFY_FIRST read 0, which the register text gave as preset 0's
+   verify count. Cause: train_fail is set at the first failed verify and only a start cleared it,
+   and no bench case reached these three branches. Fix: a mode change clears train_fail. The
+   time-out keeps it, because the ranked set did fail its verify, and the training notes and
+   the datasheet now describe train_timeout with train_fail. VERIFY_FIRST is described as preset
+   0's count in the second verify, 0 when none was answered. The cases verify_second_timeout,
+   verify_mode_change_second and verify_fail_preset0 run each branch at tt, slow and fast.
+
 Trained set other than the budgeted one
    The trained lane's rows (150 mVppd, 0.55 UI) were set from a transistor lane of the family 3
    set (-8, 55, -21: 201 mVppd, 0.74 UI). The three-phase count keeps a family 4 set at slow

@@ -513,7 +513,9 @@ short presets) so that they do not follow the model's table.
    * - 0x15
      - VERIFY_FIRST
      - ro
-     - [15:0] verify count of preset 0 after a failed verify, 0 otherwise
+     - [15:0] preset 0's count in the second verify, the one that follows a failed verify of
+       another preset; 0 when no second verify was answered (preset 0 ranked first, the first
+       verify passed, or a time-out or mode change came first)
      - 0
 
 A training run goes as follows. Every step is on the word clock.
@@ -552,17 +554,21 @@ is loaded only when the far end's own verify count says it is better.
 
 Steps 4 and 5 share one time-out of 1024 word clocks, counted from the end
 of the settling, and so does each verify request. When it runs out, bc_req
-drops, preset 0 is loaded into the trained mode and train_timeout is set
-alone. oe stays high and no calibration
-runs in any of these steps.
+drops, preset 0 is loaded into the trained mode and train_timeout is set.
+train_fail is left as it was, so it is set with train_timeout only when
+preset 0's second verify got no answer. That state means that the ranked
+set failed its verify and that preset 0 was loaded unverified. VERIFY_KEPT
+then holds the failed count and VERIFY_FIRST reads 0. oe stays high and no
+calibration runs in any of these steps.
 
 A change of CTRL.mode during training, the verify step included, stops it.
 Preset 0 of both modes is loaded on the same word-clock edge that changes the mode, so the pins go
 straight to the new mode's preset 0 and never show a set that training left
-in the new mode earlier. The status bits then show neither train_done nor
-train_timeout. A new start during training begins again from preset 0. A
-start written before ready is dropped: no request follows, TRAIN_STATUS stays
-0, and software must write the start again once STATUS.ready is set.
+in the new mode earlier. train_fail is cleared as well, so the status bits
+show none of train_done, train_timeout and train_fail. A new start during
+training begins again from preset 0. A start written before ready is
+dropped: no request follows, TRAIN_STATUS stays 0, and software must write
+the start again once STATUS.ready is set.
 
 Tag check
 ^^^^^^^^^
@@ -828,10 +834,28 @@ table, and the tie, eight and one preset cases write their own presets.
      - the corner's counts; every ranking request answered, the verify request never
      - train_timeout alone, preset 0 loaded, the ranking counts in the count registers, one
        request withdrawn
+   * - verify_second_timeout_tt, _slow, _fast
+     - the corner's counts (a second preset written in a mode of one), preset 0's count moved one
+       above the smallest where it ranks first, the best preset's verify count one above the
+       reference; the ranking and the first verify answered, preset 0's verify never
+     - train_timeout and train_fail, preset 0 on the pins and in the active set, VERIFY_KEPT the
+       failed count, VERIFY_FIRST 0, the ranking counts in the count registers, the last request
+       preset 0's verify and withdrawn
    * - verify_mode_change
      - typical counts; CTRL.mode changed 100 word clocks after the verify request rose
-     - TRAIN_STATUS[8] set before the change; training stops with no flag and the other mode's
-       preset 0 on the pins, no further request
+     - TRAIN_STATUS[8] set and the best preset's verify tag before the change; training stops with
+       no flag, the other mode's preset 0 on the pins and the trained mode's set at its preset 0,
+       no further request
+   * - verify_mode_change_second_tt, _slow, _fast
+     - counts as in verify_second_timeout; CTRL.mode changed 100 word clocks after preset 0's
+       verify request rose
+     - TRAIN_STATUS[8] and train_fail set and preset 0's verify tag before the change; then as
+       verify_mode_change, train_fail cleared
+   * - verify_fail_preset0_tt, _slow, _fast
+     - the corner's counts, preset 0's count moved to 0 and its verify count one above the
+       reference
+     - as a corner case: train_done and train_fail, preset 0 loaded, exactly one verify request,
+       VERIFY_FIRST 0
    * - eight_presets
      - eight long presets written through the table registers, LONG_REF 12288, counts 12288,
        12000, 9001, 12287, 6000, 8191, 12288 and 5999, verify counts 12288 less 1000 a preset
@@ -844,7 +868,7 @@ We ran the logic bench with the verify step through signoff (``ZQ_JOBS=1
 signoff sim signoff/orcfirdriver.toml logic``) on the committed
 ``model/presets.json`` and ``model/train_counts.json`` (eight presets in each
 mode) with the transistor calibration figures of ``zq_sweep.measure`` at tt,
-slow and fast, taken one corner after the other (139 CPU-s). ZQ_JOBS caps
+slow and fast, taken one corner after the other (137.6 CPU-s). ZQ_JOBS caps
 the corners simulated at once, three by default. We also ran the Icarus part
 (``--figures hand``) once on a copy of the tree with each training fault
 patch applied. The patches were not run through signoff's [[fault]] entries
@@ -859,18 +883,18 @@ here.
      - Picks
    * - as committed, zq_sweep figures
      - 0
-     - 235, 851
+     - 235, 975
      - the model's picks in every case on a corner's table (long 7, 7, 6 and short 5, 4, 6 at tt,
        slow and fast), each verify 0 against the references 49 and 650; verify_fail first 0 and
-       tie the kept preset in both modes at every corner; tie 1, eight_presets 7; 16 and 52 cases
-       closed; reset_unknowns 0
+       tie the kept preset in both modes at every corner; verify_fail_preset0 0 at every corner;
+       tie 1, eight_presets 7; 16 and 61 cases closed; reset_unknowns 0
    * - tx_train_any_tag.patch, hand figures
      - 57
-     - 235, 851
+     - 235, 975
      - failed checks in the cases of the tag check and of the verify answer without its verify bit
    * - tx_train_largest_count.patch, hand figures
-     - 225
-     - 235, 851
+     - 274
+     - 235, 975
      - the picks follow the largest count in every case that ranks a corner's table
 
 Three planted logic faults are [[fault]] entries with fails =

@@ -28,7 +28,7 @@ module tx_train #(
     output logic        count_clear,
     output logic        count_we,       // stores bc_count as the count of preset
     output logic [15:0] verify_kept,    // verify count of the ranking's best preset
-    output logic [15:0] verify_first,   // verify count of preset 0 after a failed verify
+    output logic [15:0] verify_first,   // preset 0's count in the second verify, 0 without one
     // STATUS
     output logic        busy,
     output logic        done,
@@ -136,10 +136,12 @@ module tx_train #(
             timeout      <= 1'b0;
             fail         <= 1'b0;
         end else if (abort) begin
+            // train_fail goes too, so a stopped run shows none of done, timeout and fail
             state     <= S_IDLE;
             preset    <= '0;
             verifying <= 1'b0;
             bc_req    <= 1'b0;
+            fail      <= 1'b0;
         end else begin
             case (state)
                 S_LOAD: begin

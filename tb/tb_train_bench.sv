@@ -90,6 +90,11 @@ module tb_train_bench;
         end
     end
 
+    // Tag of the request open last, answered or not
+    logic [4:0] open_tag = '0;
+
+    always @(negedge word_clock) if (bc_req === 1'b1) open_tag = bc_tag;
+
     always @(negedge oe) if (rst_n === 1'b1) oe_drops = oe_drops + 1;
     always @(posedge cal_en) cal_en_rises = cal_en_rises + 1;
 
@@ -432,8 +437,8 @@ module tb_train_bench;
         check("finished", dut.train_busy === 1'b0, {"still busy: ", why});
         read_reg(A_TRAIN_STATUS);
         check("status", read_value === 16'({want_stray, 3'd0, want_fail, want_timeout, 1'b0, 1'b0}),
-              $sformatf("TRAIN_STATUS %h, timeout %b and stray %b alone wanted", read_value, want_timeout,
-                        want_stray));
+              $sformatf("TRAIN_STATUS %h, timeout %b, fail %b and stray %b alone wanted", read_value,
+                        want_timeout, want_fail, want_stray));
         check("pins", taps === want, $sformatf("tap pins %h, preset 0 %h", taps, want));
         read_active(mode[0]);
         check("active_set", active_value === want, $sformatf("active set %h, preset 0 %h", active_value, want));
@@ -861,32 +866,125 @@ module tb_train_bench;
         case_end();
     endtask
 
+    // A failed verify of a preset other than 0: the corner's counts of the trained mode (a second
+    // preset written in a mode of one), preset 0's count moved one above the smallest where it ranks
+    // first, and the best preset's verify count one above the reference
+    task fail_first_verify(input integer corner);
+        integer lowest;
+        start_case(corner, 1'b1);
+        expected_pick(case_n, table_reference[corner][train_mode]);
+        if (exp_best == 0) begin
+            lowest = case_counts[1];
+            for (int k = 2; k < case_n; k++) if (case_counts[k] < lowest) lowest = case_counts[k];
+            case_counts[0] = lowest + 1;
+            expected_pick(case_n, table_reference[corner][train_mode]);
+        end
+        case_verify[exp_best] = table_reference[corner][train_mode] + 1;
+        load_far_end();
+    endtask
+
     // CASE: MODE CHANGE DURING THE VERIFY
-    // The mode changes with the verify request open; training stops with no flag and the new
-    // mode's preset 0 on the pins.
-    task verify_mode_case;
-        integer other;
-        case_begin("verify_mode_change");
-        check("table", table_ok[0], "no readable count table of tt");
-        if (table_ok[0]) begin
+    // The mode changes with a verify request open, the best preset's (first) or, after a failed
+    // verify, preset 0's (second). Training stops with no flag and the new mode's preset 0 on the
+    // pins.
+    task verify_mode_case(input integer corner, input bit second);
+        string name;
+        integer other, verified;
+        name = "verify_mode_change";
+        if (second) name = {"verify_mode_change_second_", corner_names[corner]};
+        verified = second ? 1 : 0;
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
             other = 1 - train_mode;
-            start_case(0, 1'b0);
+            if (second) begin
+                fail_first_verify(corner);
+            end else begin
+                start_case(corner, 1'b0);
+                expected_pick(case_n, table_reference[corner][train_mode]);
+            end
             write_reg(A_TRAIN, 16'h0001);
             train_words = 0;
-            while (!(dut.train_verifying === 1'b1 && bc_req === 1'b1) && train_words < TRAIN_WORDS) begin
+            // The wait also ends when training stops, so a run that never reaches this verify is not held
+            // for TRAIN_WORDS.
+            while (!(dut.train_verifying === 1'b1 && bc_req === 1'b1 && far_end.requests == case_n + 1 + verified)
+                   && (dut.train_busy === 1'b1 || train_words < 4) && train_words < TRAIN_WORDS) begin
                 @(negedge word_clock);
                 train_words = train_words + 1;
             end
             repeat (100) @(negedge word_clock);
             read_reg(A_TRAIN_STATUS);
-            check("verifying", read_value[8] === 1'b1 && read_value[0] === 1'b1 && bc_req === 1'b1,
-                  $sformatf("TRAIN_STATUS %h with the verify request open", read_value));
+            check("verifying", read_value[8] === 1'b1 && read_value[0] === 1'b1 && read_value[3] === second
+                  && bc_req === 1'b1 && open_tag === {1'b1, train_mode[0], second ? 3'd0 : 3'(exp_best)},
+                  $sformatf("TRAIN_STATUS %h and tag %b with the verify request open", read_value, open_tag));
             write_reg(A_CTRL, 16'(other));
             repeat (4) @(negedge word_clock);
             check_stopped("mode change", 1'b0, other, 1'b0);
+            read_active(train_mode[0]);
+            check("trained_mode_preset0", active_value === table_set[corner][train_mode][0],
+                  $sformatf("trained mode's set %h, its preset 0 %h", active_value, table_set[corner][train_mode][0]));
             repeat (1200) @(negedge word_clock);
-            check("no_more_requests", far_end.requests == case_n + 1,
-                  $sformatf("%0d requests, %0d wanted", far_end.requests, case_n + 1));
+            check("no_more_requests", far_end.requests == case_n + 1 + verified,
+                  $sformatf("%0d requests, %0d wanted", far_end.requests, case_n + 1 + verified));
+        end
+        case_end();
+    endtask
+
+    // CASE: NO ANSWER TO PRESET 0'S VERIFY AFTER A FAILED VERIFY
+    // Training ends on the time-out with train_fail still set, because the ranked set did fail its
+    // verify, and preset 0 loaded.
+    task verify_second_timeout_case(input integer corner);
+        string name;
+        bit ok;
+        name = {"verify_second_timeout_", corner_names[corner]};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            fail_first_verify(corner);
+            far_end.answers_left = case_n + 1;
+            train();
+            check_stopped("no time-out", 1'b1, train_mode, 1'b0, 1'b1);
+            check("requests", far_end.requests == case_n + 2 && far_end.withdrawn == 1 && far_end.verifies == 1
+                  && open_tag === {1'b1, train_mode[0], 3'd0},
+                  $sformatf("%0d requests, %0d withdrawn, %0d verify answers, last tag %b", far_end.requests,
+                            far_end.withdrawn, far_end.verifies, open_tag));
+            read_reg(A_VERIFY_KEPT);
+            check("verify_kept", read_value === 16'(case_verify[exp_best]),
+                  $sformatf("VERIFY_KEPT %0d, preset %0d's verify count %0d", read_value, exp_best,
+                            case_verify[exp_best]));
+            read_reg(A_VERIFY_FIRST);
+            check("verify_first", read_value === 16'd0, $sformatf("VERIFY_FIRST %0d after no answer", read_value));
+            ok = 1'b1;
+            for (int k = 0; k < 8; k++) begin
+                read_count(k);
+                if (read_value !== 16'(k < case_n ? case_counts[k] : 0)) ok = 1'b0;
+            end
+            check("counts", ok, "a count register differs from the far end's ranking answer");
+            $display("%s_word_clocks = %0d", name, train_words);
+        end
+        case_end();
+    endtask
+
+    // CASE: A FAILED VERIFY OF PRESET 0 RANKED FIRST
+    // Preset 0's count is moved to 0 and its verify count one above the reference. Training ends
+    // with train_done and train_fail after one verify request, and VERIFY_FIRST stays 0.
+    task verify_fail_preset0_case(input integer corner);
+        string name;
+        name = {"verify_fail_preset0_", corner_names[corner]};
+        case_begin(name);
+        check("table", table_ok[corner], {"no readable count table of ", corner_names[corner]});
+        if (table_ok[corner]) begin
+            start_case(corner, 1'b0);
+            case_counts[0] = 0;
+            case_verify[0] = table_reference[corner][train_mode] + 1;
+            load_far_end();
+            train();
+            check_trained(corner, train_mode, case_n, table_reference[corner][train_mode], 0, 1'b0);
+            check("failed", exp_best == 0 && exp_fail && !exp_second && dut.train_fail === 1'b1
+                  && dut.train_done === 1'b1, "no train_done and train_fail after preset 0's verify");
+            check("one_verify", far_end.verifies == 1 && far_end.requests == case_n + 1,
+                  $sformatf("%0d verify answers, %0d requests", far_end.verifies, far_end.requests));
+            $display("%s_preset = %0d", name, kept_preset);
         end
         case_end();
     endtask
@@ -996,8 +1094,11 @@ module tb_train_bench;
             verify_other_bit_case(k, 1'b0);
             verify_other_bit_case(k, 1'b1);
             verify_timeout_case(k);
+            verify_second_timeout_case(k);
+            verify_mode_case(k, 1'b1);
+            verify_fail_preset0_case(k);
         end
-        verify_mode_case();
+        verify_mode_case(0, 1'b0);
         valid_stuck_case();
         eight_case();
         one_case();

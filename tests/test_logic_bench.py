@@ -199,6 +199,7 @@ def test_bench_passes_on_hand_figures(capsys):
         assert printed[f"verify_fail_{corner}_short_first_preset"] == 0
         assert printed[f"verify_fail_{corner}_short_tie_preset"] == short_best
         assert printed[f"verify_other_bit_answer_{corner}_preset"] == picks[f"train_{corner}_long_preset"]
+        assert printed[f"verify_fail_preset0_{corner}_preset"] == 0
     # The stand-in's long mode holds more presets, so the late answer case trains it and the mode
     # change case then trains the short mode
     for corner in logic_bench.CORNERS:
