@@ -65,7 +65,9 @@ rtl_codes:
 
 # Training presets of both modes from the four preset families (a tt tau2 sweep each), admitted on
 # the model's window eye at tt, slow and fast with the drawn blocks as extracted, and the three-phase
-# count model. PRESETS_ARGS=--reuse reads back the pad edges of the last run in build/presets.
+# count model. A candidate also needs its tap timing at slow within 10 ps in the last make preset_reuse,
+# which must be on this table's sources. PRESETS_ARGS=--reuse reads back the pad edges of the last run
+# in build/presets, and --no-timing, for the first pass of a regeneration, leaves tap timing unjudged.
 presets: build
 	signoff extract $(CONFIG) $(DRAWN)
 	/usr/bin/time -f "%U %S" -o build/presets.cpu $(PYTHON) -m benches.make_presets build/extracted $(PRESETS_ARGS)
@@ -83,12 +85,14 @@ counts: build
 	@tail -1 build/counts.cpu | awk '{ printf "make counts: %.0f CPU-s\n", $$1 + $$2 }'
 
 # Every preset's own tap responses and tap timing at slow against preset 0's responses reused with its
-# weights, one run folder a preset under build/preset_reuse. REUSE_JOBS simulations run at once.
+# weights, one run folder a preset under build/preset_reuse. REUSE_JOBS simulations run at once, and
+# REUSE_ARGS=--timing-only runs the tap timing alone.
 REUSE_JOBS ?= 2
+REUSE_ARGS ?=
 preset_reuse: build
 	signoff extract $(CONFIG) $(DRAWN)
 	SIGNOFF_CORNER=slow /usr/bin/time -f "%U %S %e" -o build/preset_reuse.cpu $(PYTHON) -m benches.preset_reuse \
-	  build/extracted --jobs $(REUSE_JOBS)
+	  build/extracted --jobs $(REUSE_JOBS) $(REUSE_ARGS)
 	@tail -1 build/preset_reuse.cpu | awk '{ printf "make preset_reuse: %.0f CPU-s, %.0f s wall\n", $$1 + $$2, $$3 }'
 
 # Training trace, drawn from model/train_counts.json

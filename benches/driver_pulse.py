@@ -48,6 +48,32 @@ def applied_codes(codes):
     return applied
 
 
+def loaded_codes(codes):
+    """Magnitude, sign and units of every tap exactly as training loads the set: a side tap at zero
+    drives no unit and main drives every unit that no side tap takes."""
+    from model import fir
+
+    fir.weights(codes)
+    loaded = {}
+    for tap, name in TAPS.items():
+        if tap == MAIN:
+            continue
+        magnitude, negative = int(codes[name][0]), bool(codes[name][1])
+        if not 0 <= magnitude <= fir.MAGNITUDE_LIMIT[name]:
+            raise ValueError(f"{name} magnitude {magnitude} is out of range")
+        loaded[name] = (magnitude, negative and magnitude > 0)
+    main = UNITS - sum(magnitude for magnitude, _ in loaded.values())
+    if main < MAIN_FIXED:
+        raise ValueError(f"main keeps only {main} units")
+    loaded["main"] = (main, False)
+    return loaded
+
+
+def driven_taps(applied):
+    """Taps that drive at least one unit, in tap order."""
+    return tuple(tap for tap, name in TAPS.items() if applied[name][0] > 0)
+
+
 def magnitude_levels(applied):
     """Magnitude pins of the driver for an applied code set, {pin: True for a set bit}."""
     levels = {}

@@ -1,13 +1,15 @@
 import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from benches import lane_bench, make_codes, slice_setup, spice
+from benches import lane_bench, make_codes, preset_reuse, slice_setup, spice
 from model import compare, counts, edges, fir, presets
 
 FOLDER = spice.ROOT / "build" / "presets"
+TIMING_FILE = preset_reuse.FOLDER / "summary.json"
 GENERATED_BY = ("make presets (benches/make_presets.py): a tt tau2 sweep of each of the four preset families on "
                 "transistor tap edges with the drawn blocks as extracted and the stored set of each mode applied, "
                 "presets admitted on the model's 4096-bit PRBS15 window eye with both aggressors at the bench phase "
@@ -75,6 +77,37 @@ class Judge:
         return presets.meets(self.mode, figures), figures
 
 
+# TAP TIMING
+
+def read_timing(path=TIMING_FILE):
+    """The preset reuse summary that admission reads, which must come from slow and from the drawn
+    blocks and output stage as they stand; a missing, stale or garbled summary raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"missing {path}; run make preset_reuse, or PRESETS_ARGS=--no-timing for the first pass")
+    try:
+        summary = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"garbled reuse summary {path}: {error}") from None
+    if not isinstance(summary, dict):
+        raise ValueError(f"garbled reuse summary {path}")
+    if summary.get("corner") != "slow":
+        raise ValueError(f"the reuse summary {path} is from {summary.get('corner')!r}, not slow")
+    for key, digest in (("drawn_sources_sha256", spice.drawn_digest()),
+                        ("output_stage_sha256", preset_reuse.output_stage_digest())):
+        if summary.get(key) != digest:
+            raise SystemExit(f"the reuse summary {path} was made on other sources ({key}); run make preset_reuse")
+    for mode in lane_bench.MODES:
+        presets.timing_rows(summary, mode)
+    return summary
+
+
+def timing_judge(summary, mode):
+    """The reason a candidate of one mode is refused on its tap timing, or None."""
+    rows = presets.timing_rows(summary, mode)
+    return lambda code: presets.timing_reason(code, rows)
+
+
 # REPORT
 
 def eye_text(figures):
@@ -140,9 +173,15 @@ def family_candidates(far):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--reuse"):
-        raise SystemExit("usage: python3 -m benches.make_presets EXTRACTED_FOLDER [--reuse]")
-    reuse = len(argv) == 3
+    options = argv[2:]
+    if len(argv) < 2 or len(set(options)) != len(options) or not set(options) <= {"--reuse", "--no-timing"}:
+        raise SystemExit("usage: python3 -m benches.make_presets EXTRACTED_FOLDER [--reuse] [--no-timing]")
+    reuse = "--reuse" in options
+    # The first pass of a regeneration has no reuse run of its own table yet. Its presets are
+    # judged on their eyes alone and the table says so.
+    summary = None if "--no-timing" in options else read_timing()
+    if summary is None:
+        print("tap timing not judged (--no-timing): run make preset_reuse and make presets again")
     FOLDER.mkdir(parents=True, exist_ok=True)
     os.environ["SIGNOFF_NETLIST"] = str(make_codes.extracted_netlist(FOLDER, argv[1]))
     spice.require_extracted()
@@ -160,13 +199,17 @@ def main(argv):
     table = {"generated_by": GENERATED_BY, "drawn_sources_sha256": spice.drawn_digest(),
              "window_bits": counts.WINDOW_BITS, "noise_mv_rms": counts.NOISE_MV_RMS,
              "count_phases_ui": list(counts.PHASE_OFFSETS_UI),
-             "families": {str(family): entry["about"] for family, entry in presets.FAMILIES.items()}}
+             "families": {str(family): entry["about"] for family, entry in presets.FAMILIES.items()},
+             "tap_timing": ("not judged" if summary is None else
+                            f"tap_skew and pulse_width_error at most {presets.TIMING_LIMIT_PS:g} ps at slow "
+                            f"in make preset_reuse")}
     judges, admitted = {}, {}
     for mode in lane_bench.MODES:
         print(f"{mode} mode")
         offered = family_candidates(contexts["tt"][mode]["far"])
         judges[mode] = Judge(mode, contexts, victim, aggressors)
-        admitted[mode], refused = presets.admit(stored[mode], offered, judges[mode])
+        timing = timing_judge(summary, mode) if summary else None
+        admitted[mode], refused = presets.admit(stored[mode], offered, judges[mode], timing=timing)
         report(mode, admitted[mode], refused)
         if not presets.meets(mode, admitted[mode][0]):
             print(f"{mode} preset 0 (the stored set) is below the admission eye: {eye_text(admitted[mode][0])}")

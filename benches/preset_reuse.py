@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import os
 import sys
@@ -14,6 +15,19 @@ TIMING_LIMIT_PS = 10.0
 FIGURES = ("count", "eye_mvppd", "eye_width_ui", "peak_eye_mvppd")
 GENERATED_BY = ("make preset_reuse (benches/preset_reuse.py): every preset's own tap responses and tap timing "
                 "against the reused responses of preset 0, drawn blocks as extracted")
+OUTPUT_STAGE = ("circuits/seg_select.spice", "circuits/code_bus.spice", "circuits/levels/sst_driver.spice",
+                *(f"circuits/sst_unit{weight}.spice" for weight in (1, 2, 4, 8, 16)))
+
+
+def output_stage_digest(root=spice.ROOT):
+    """SHA-256 of the output stage's leaves, which set every tap's pad timing."""
+    digest = hashlib.sha256()
+    for name in OUTPUT_STAGE:
+        path = Path(root) / name
+        if not path.is_file():
+            raise spice.SimulationError(f"missing output stage source {path}")
+        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
 
 
 # TABLE
@@ -38,23 +52,27 @@ def preset_folder(folder, mode, index):
     return Path(folder) / f"{mode}_preset{index}"
 
 
-def simulate(table, trim, jobs, folder=FOLDER):
+def simulate(table, trim, jobs, folder=FOLDER, model=True):
     """Own model edges and timing edges of every preset, at most jobs simulations at once.
 
+    The model edges keep the zero-tap rule of applied_codes, so a tap at zero still has a response.
+    The timing runs load each preset exactly as training does and simulate only the taps it drives.
     Each tap is its own call of run_taps, because run_taps starts every tap it is given at once.
     Returns {(mode, index): {tap: (responses, shaped, step)}} of the timing runs; the model edges
     stay in each preset's folder.
     """
-    plan = [(mode, index, driver_pulse.applied_codes(code))
-            for mode in counts.MODES for index, code in enumerate(table[f"{mode}_mode"]["presets"])]
+    codes = [(mode, index, code) for mode in counts.MODES for index, code in enumerate(table[f"{mode}_mode"]["presets"])]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        model_runs = [pool.submit(driver_pulse.run_taps, preset_folder(folder, mode, index) / "edges", applied,
-                                  trim, "model", (tap,))
-                      for mode, index, applied in plan for tap in driver_pulse.TAPS]
-        timing_runs = {(mode, index, tap): pool.submit(driver_pulse.run_taps,
-                                                       preset_folder(folder, mode, index) / "timing", applied,
-                                                       trim, "full", (tap,))
-                       for mode, index, applied in plan for tap in driver_pulse.TAPS}
+        model_runs = [pool.submit(driver_pulse.run_taps, preset_folder(folder, mode, index) / "edges",
+                                  driver_pulse.applied_codes(code), trim, "model", (tap,))
+                      for mode, index, code in codes if model for tap in driver_pulse.TAPS]
+        timing_runs = {}
+        for mode, index, code in codes:
+            loaded = driver_pulse.loaded_codes(code)
+            for tap in driver_pulse.driven_taps(loaded):
+                timing_runs[(mode, index, tap)] = pool.submit(driver_pulse.run_taps,
+                                                              preset_folder(folder, mode, index) / "timing", loaded,
+                                                              trim, "full", (tap,))
         for run in model_runs:
             run.result()
         found = {}
@@ -71,11 +89,15 @@ def preset_edges(folder, code, corner):
 # TAP TIMING
 
 def timing(found):
-    """tap_skew and pulse_width_error of one code set (ps), with the edge and pulse that set them."""
+    """tap_skew and pulse_width_error of one code set (ps) over the taps it drives, with the edge and
+    pulse that set them and the taps that drive no unit."""
+    if driver_pulse.MAIN not in found:
+        raise ValueError("a timing run without main")
     _, _, errors, widths = driver_pulse.timing_figures(found)
     edge = max(errors, key=lambda key: abs(errors[key]))
     pulse = max(widths, key=lambda key: abs(widths[key] - driver_pulse.WIDTH_TARGET))
-    return {"tap_skew_ps": abs(errors[edge]) * 1e12,
+    return {"not_driven": [name for tap, name in driver_pulse.TAPS.items() if tap not in found],
+            "tap_skew_ps": abs(errors[edge]) * 1e12,
             "skew_edge": f"{driver_pulse.TAPS[edge[0]]} {edge[1]}", "skew_ps": errors[edge] * 1e12,
             "pulse_width_error_ps": abs(widths[pulse] - driver_pulse.WIDTH_TARGET) * 1e12,
             "width_pulse": f"{driver_pulse.TAPS[pulse[0]]} {pulse[1]}", "width_ps": widths[pulse] * 1e12}
@@ -127,24 +149,33 @@ def picks(rows, mode):
 
 # REPORT
 
+def timing_text(taps):
+    idle = f"; {', '.join(taps['not_driven'])} not driven" if taps["not_driven"] else ""
+    return (f"tap_skew {taps['tap_skew_ps']:.2f} ps ({taps['skew_edge']}), "
+            f"pulse_width_error {taps['pulse_width_error_ps']:.2f} ps ({taps['width_pulse']}){idle}")
+
+
 def row_text(row):
-    own, reused, taps = row["own"], row["reused"], row["timing"]
-    return (f"{row['mode']} preset {row['preset']} (family {row['family']}, {row['codes']}): "
-            f"count {reused['count']} reused, {own['count']} own; "
+    head = f"{row['mode']} preset {row['preset']} (family {row['family']}, {row['codes']}): "
+    if "own" not in row:
+        return head + timing_text(row["timing"])
+    own, reused = row["own"], row["reused"]
+    return (head + f"count {reused['count']} reused, {own['count']} own; "
             f"window eye {reused['eye_mvppd']:.1f} / {own['eye_mvppd']:.1f} mVppd, "
             f"{reused['eye_width_ui']:.3f} / {own['eye_width_ui']:.3f} UI; "
             f"peak-distortion eye {reused['peak_eye_mvppd']:.1f} / {own['peak_eye_mvppd']:.1f} mVppd; "
-            f"tap_skew {taps['tap_skew_ps']:.2f} ps ({taps['skew_edge']}), "
-            f"pulse_width_error {taps['pulse_width_error_ps']:.2f} ps ({taps['width_pulse']})")
+            + timing_text(row["timing"]))
 
 
-def summary(rows):
-    found = {"largest_error": {}, "picks": {}, "timing_over_limit": []}
-    for key in FIGURES:
-        row, error = largest_error(rows, key)
-        found["largest_error"][key] = {"mode": row["mode"], "preset": row["preset"], "error": error}
-    for mode in counts.MODES:
-        found["picks"][mode] = picks(rows, mode)
+def summary(rows, timing_only=False):
+    found = {"timing_over_limit": []}
+    if not timing_only:
+        found["largest_error"], found["picks"] = {}, {}
+        for key in FIGURES:
+            row, error = largest_error(rows, key)
+            found["largest_error"][key] = {"mode": row["mode"], "preset": row["preset"], "error": error}
+        for mode in counts.MODES:
+            found["picks"][mode] = picks(rows, mode)
     for row in rows:
         for key in ("tap_skew_ps", "pulse_width_error_ps"):
             if row["timing"][key] > TIMING_LIMIT_PS:
@@ -155,10 +186,10 @@ def summary(rows):
 
 def print_summary(found):
     units = {"count": "", "eye_mvppd": " mVppd", "eye_width_ui": " UI", "peak_eye_mvppd": " mVppd"}
-    for key, entry in found["largest_error"].items():
+    for key, entry in found.get("largest_error", {}).items():
         print(f"largest error of reuse in {key}: {entry['error']:+.4g}{units[key]} "
               f"({entry['mode']} preset {entry['preset']})")
-    for mode, chosen in found["picks"].items():
+    for mode, chosen in found.get("picks", {}).items():
         change = "changes" if chosen["own"] != chosen["reused"] else "holds"
         print(f"{mode} pick: preset {chosen['reused']} reused, preset {chosen['own']} own, so the pick {change}")
     for entry in found["timing_over_limit"]:
@@ -182,6 +213,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Error of reusing preset 0's tap responses for every preset.")
     parser.add_argument("extracted", help="folder of the extracted drawn blocks")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    parser.add_argument("--timing-only", action="store_true",
+                        help="tap timing alone, without the model edges and the reuse figures")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         raise SystemExit("--jobs must be at least 1")
@@ -201,7 +234,7 @@ def main(argv=None):
           f"{len(table['long_mode']['presets'])}, short {len(table['short_mode']['presets'])}")
 
     # SIMULATIONS
-    found = simulate(table, trim, args.jobs)
+    found = simulate(table, trim, args.jobs, model=not args.timing_only)
 
     # FIGURES
     vdd = spice.corner()["vdd"]
@@ -210,28 +243,35 @@ def main(argv=None):
     rows = []
     for mode in counts.MODES:
         entry = table[f"{mode}_mode"]
-        far = {index: edges.far_end_edges(mode, preset_edges(preset_folder(FOLDER, mode, index), code, corner))
-               for index, code in enumerate(entry["presets"])}
-        context = mode_context(mode, far[0], vdd, victim, aggressors, entry, sigma)
+        if not args.timing_only:
+            far = {index: edges.far_end_edges(mode, preset_edges(preset_folder(FOLDER, mode, index), code, corner))
+                   for index, code in enumerate(entry["presets"])}
+            context = mode_context(mode, far[0], vdd, victim, aggressors, entry, sigma)
         for index, code in enumerate(entry["presets"]):
-            weights = fir.weights(code)
             row = {"mode": mode, "preset": index, "family": code["family"], "codes": presets.code_text(code),
-                   "reused": set_figures(far[0], weights, context), "own": set_figures(far[index], weights, context),
-                   "timing": timing(found[(mode, index)])}
-            row["error"] = reuse_error(row["reused"], row["own"])
+                   "code": presets.code_entry(code), "timing": timing(found[(mode, index)])}
+            if not args.timing_only:
+                weights = fir.weights(code)
+                row["reused"] = set_figures(far[0], weights, context)
+                row["own"] = set_figures(far[index], weights, context)
+                row["error"] = reuse_error(row["reused"], row["own"])
             rows.append(row)
             print(row_text(row), flush=True)
 
     # SUMMARY
-    totals = summary(rows)
+    totals = summary(rows, args.timing_only)
     print_summary(totals)
     result = {"generated_by": GENERATED_BY, "corner": corner, "presets_generated_by": table["generated_by"],
-              "drawn_sources_sha256": spice.drawn_digest(), "trim": trim, "jobs": args.jobs,
+              "timing_only": args.timing_only, "drawn_sources_sha256": spice.drawn_digest(),
+              "output_stage_sha256": output_stage_digest(), "trim": trim, "jobs": args.jobs,
               "threshold_mv": {mode: table[f"{mode}_mode"]["threshold_mv"] for mode in counts.MODES},
               "noise_mv_rms": table["noise_mv_rms"], "rows": rows, **totals, "cpu_s": spice.cpu_seconds()}
     path = FOLDER / "summary.json"
     path.write_text(json.dumps(result, indent=1) + "\n")
     print(f"wrote {path}")
+    if args.timing_only:
+        print(f"cpu_s = {result['cpu_s']:.0f}")
+        return 0
 
     # COMMITTED COUNT TABLE
     # Read once the summary is written, so that a stale table stops the run without losing it.

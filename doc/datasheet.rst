@@ -343,7 +343,9 @@ extracted:
 
 A set enters the table only if the model gives it a window eye of at least
 75 mVppd at slow (long mode) or 250 mVppd at every corner (short mode), and
-0.5 UI at tt, slow and fast, with both aggressors at the bench phase. The
+0.5 UI at tt, slow and fast, with both aggressors at the bench phase, and
+only if its tap_skew and pulse_width_error at slow, simulated with its own
+codes on the taps it drives (``make preset_reuse``), are at most 10 ps. The
 table takes preset 0, then the smallest-S admitted set of families 2, 3 and
 4, then one further set of each family in turn, at least 0.05 UI of tau2
 from the family's other presets, until eight are taken. Presets are stored
@@ -1352,11 +1354,12 @@ missed:
   width varies by 5.7 to 6.7 ps rms against nominal margins of 2.0 and
   0.35 ps. The rows are judged on nominal devices (design notes, tap timing
   under mismatch).
-- With their own codes applied at slow (``make preset_reuse``), ten
-  tap-timing figures of seven presets other than preset 0 lie over 10 ps
-  (10.06 to 12.52 ps), among them short preset 4, which training keeps at
-  slow. The kept long set, preset 7, gives 7.71 and 6.15 ps (design notes,
-  cost of reuse).
+- With their own codes applied at slow (``make preset_reuse``) and only
+  the taps they drive judged, eight tap-timing figures of six presets other
+  than preset 0 lie over 10 ps (10.06 to 11.91 ps), among them short preset
+  4, which training keeps at slow. The kept long set, preset 7, gives 7.06
+  and 5.52 ps. ``make presets`` refuses such sets, but the table has not
+  been generated again (design notes, tap timing on the driven taps).
 - Both stretch rows of the model.
 - In short mode train_fail cannot be set, because the failing count is the
   whole of its three 4096-bit windows (Training, above).

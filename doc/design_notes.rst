@@ -790,6 +790,86 @@ Late select edges through ckb, and the long-mode pulses
    The worst width at slow is now long-mode post1 through de (408.9 ps), and the worst edge the
    short-mode post2 rise through do.
 
+Tap timing that follows the code, still open
+   Symptom: with each training preset's own codes applied at slow, ten tap-timing figures of seven
+   presets lay over 10 ps (Cost of reuse, below). In short mode main's pulse through de came 387.5
+   to 390.6 ps wide when main drove 74 to 77 units, and in the three-tap sets post2's rise through
+   do came 9.8 to 11.2 ps early.
+
+   Mechanism, measured at slow (extracted drawn blocks, trim zpu 45 and zpd 44, main pulsed by
+   ``driver_pulse.run_taps(..., "full", (2,))`` with pre2, pre1 and post1 on 1 unit each and post2
+   negative on the rest, from a script that is not kept). The rise of main's pad edge moves with
+   main's share of the leg and its fall does not:
+
+   ==========  ============  ============  ==============  ==============
+   main units  rise_de (ps)  fall_do (ps)  width_do (ps)   width_de (ps)
+   ==========  ============  ============  ==============  ==============
+   53          760.2         762.2         402.9           399.1
+   64          765.1         761.2         397.0           393.1
+   72          768.4         760.3         392.6           388.5
+   77          770.9         760.1         389.9           385.7
+   ==========  ============  ============  ==============  ==============
+
+   Node waveforms of the main segment at 53 and 77 units show where it happens. The gate gp crosses
+   at 750.7 ps in both, with a 61 ps 20-80 % edge (its tristate node xp has 118 ps), and the drain
+   node pb between the data switch and the rppd crosses 10.7 ps later at 77 units on the rise
+   (765.1 against 775.8 ps) and 1.4 ps earlier on the fall. On the rise the pad starts from the
+   level at which the rest of the leg holds it, low when main is most of the leg, and the turning-on
+   switch sees the larger drain voltage and stays saturated for more of its slow gate edge. The
+   fall starts from the same level in every case (81 units high), so it does not move. A tap's
+   timing therefore follows its share of the leg through the gate edge rate, and the skews of
+   seg_select, set on the stored sets' shares, cannot hold at other shares.
+
+   Attempts (same script, main at 53 and 77 units, the rise's move and width_de at 53 and 77, about
+   100 CPU-s each):
+
+   - Attempt 1, gate inverter twice as wide: rise moved 14.8 ps, width_de 390.1 and 373.9 ps. The
+     wider inverter loaded xp and its edge got slower.
+   - Attempt 2, gate inverter and tristate both twice as wide: 15.2 ps, 399.8 and 388.1 ps. The
+     predriver (tap_main, drawn) slowed under the load.
+   - Attempt 3, three inverters after the tristate (the former gate inverter, then 1.6 and 2.5
+     times it): 8.8 ps, width_de 390.5 and 384.0 ps. Then 1, 2 and 4 times (fanout 2, 2 and 0.6
+     into the switches): 8.3 ps on the rise and 5.5 ps on the fall, width_de 392.8 and 389.6 ps, so
+     the width moved 3.2 ps in place of 13.4 ps. 1, 3 and 6 times left 0.4 ps but added 140 ps of
+     delay and split width_do from width_de by 10 ps.
+   - Attempt 4, the 1, 2, 4 chain with main's skew at 2.0 % and the driver bench as it stands
+     (``signoff sim signoff/orcfirdriver.toml driver --corner slow``): tap skew 6.02, pulse width
+     error 15.70 ps (686 CPU-s). The worst pulse was the short set's zero pre1 on its 1-unit segment
+     through de, 415.7 ps (398.0 ps without the chain), see Edge records and the pad's delay.
+   - Attempt 5, the bench's edge records lengthened to 1.6 ns and the skews set again on the stored
+     sets and main alone (tap skew 0.0475, 0.034 and 0.0385 by weight, main's skew 0): driver bench
+     at slow 8.16 and 8.18 ps (907 CPU-s), return loss -16.88 dB and de-emphasis 10.98 dB, step
+     0.63 dB, unchanged. ``REUSE_JOBS=4 REUSE_ARGS=--timing-only make preset_reuse`` on the same
+     design (4078 CPU-s, 1073 s wall) met every short preset's tap skew (4.81 to 8.66 ps), but short
+     presets 1 and 2 gave pulse width errors of 10.22 and 10.91 ps and long presets 2 and 4 to 7
+     tap skews of 14.54 to 20.69 ps, post2's fall through de late and main early. Each of those
+     long presets puts post2 on the 16-unit segment.
+   - Attempt 6, every chain inverter drawn in fingers of 2 um or less (the kit's model makes a
+     single wide finger slow at slow, as in Clock buffer), 1.6 ns records, the same script on the
+     sets as training loads them (990 CPU-s): long preset 5 came to 8.13 and 9.30 ps, but the
+     stored sets went to 11.84 and 9.58 ps (long) and 13.53 and 13.46 ps (short), main early and
+     short. post2 pulsed alone on one segment of each weight (419 CPU-s) then crossed at 847.6,
+     842.2, 836.3, 834.3 and 830.9 ps for weights 1, 2, 4, 8 and 16 (mean of the four edges).
+
+   With the faster gate edges, each weight's pad delay is set by its unit (the small units' long
+   trim resistors) more than by its drive, and the weights part by 17 ps. In the single-finger
+   chain of attempt 5 the widest devices were slow instead and the 16-unit segment came late. A
+   fix needs the chain and a delay trim for each weight that leaves the gate edge fast (for example
+   a smaller first inverter in the larger weights), set by the weight sweep above and then the
+   skews set on the stored sets, and then the bench records of attempt 5. It was not carried out,
+   so seg_select stays as it was and the short presets still miss (Cost of reuse).
+
+Edge records and the pad's delay
+   Symptom: with the chain of attempt 4 above, a 1-unit tap's pulse through de came 17.7 ps longer
+   than without it. Cause: the "full" schedule of ``driver_pulse`` gives every edge a record of 1 ns
+   from its select edge, and the pad answers 760 ps (870 ps with the chain) after it at slow, so the
+   settled level of a step is read 140 to 240 ps (30 to 130 ps) after the pad edge and the level
+   before it in the previous edge's tail. Every pulse width is judged against half that step. Fix
+   tried: a 1.6 ns record, the span of the model edges. On the present seg_select it moved widths
+   by up to 5.4 ps (long preset 0, pre2 through de 391.3 to 385.9 ps, main 402.1 to 399.7 ps), so
+   the skews would have to be set again with it. It was not kept, and the rows still use the 1 ns
+   record. Attempts 5 and 6 above used 1.6 ns.
+
 Tap timing under mismatch
    ``make tap_timing_mismatch`` runs the driver bench at tt over 64 fixed-seed mismatch samples
    (``signoff sim --samples 64``), both modes' stored sets, and prints the mean, sigma and worst of
@@ -2120,9 +2200,11 @@ Cost of reuse
    zpu 45 and zpd 44), takes them through the mode's channel, and computes the three-phase count,
    the 4096-bit window eye and the peak-distortion eye with both aggressors at their worst phase,
    once on its own responses and once on preset 0's. It also runs the driver bench's tap timing with
-   the preset applied. A side tap at zero is simulated on its 1-unit segment, one unit taken from
-   main, as for the stored sets, so in the presets of families 3 and 4 main drives two or three
-   units fewer than in the slice.
+   the preset applied. In the run below a side tap at zero was simulated on its 1-unit segment, one
+   unit taken from main, as for the stored sets, so in the presets of families 3 and 4 main drove
+   two or three units fewer than in the slice. The model edges still do that, so that every tap
+   has a response, but the timing runs now load each preset exactly as training does (Tap timing
+   on the driven taps, below).
 
    The run below is on the preset table of ``make presets`` with the four families and the
    three-phase count (eight presets a mode, th 74 mV long and 327 mV short, 4 mV rms of noise).
@@ -2179,3 +2261,52 @@ Cost of reuse
      is post2's rise through do, 9.8 to 11.2 ps early. The tap-timing rows run on the stored sets
      alone and no row sees this. Training can load a set whose tap timing misses 10 ps at slow,
      which stands as an open item.
+
+Tap timing on the driven taps
+   Since the run above, the timing runs of ``make preset_reuse`` load each preset exactly as
+   training does (``driver_pulse.loaded_codes``): a side tap at zero drives no unit and has no pad
+   edge, so it is printed as not driven and left out of the preset's tap_skew and
+   pulse_width_error, slot included, and main drives every unit that no side tap takes. The driver
+   bench's rows on the stored sets keep the zero-tap rule. ``REUSE_JOBS=4 REUSE_ARGS=--timing-only
+   make preset_reuse`` on the design as committed (schematic seg_select and units, extracted drawn
+   blocks, slow, trim zpu 45 and zpd 44) took 2855 CPU-s and 751 s of wall time. The chain column
+   is attempt 5 of Tap timing that follows the code (4078 CPU-s), which is not in the design.
+   Figures are tap_skew / pulse_width_error in ps with the edge and pulse that set them.
+
+   =====  ======  ==================  ==============  =========================================  ========================================
+   mode   preset  units               recorded above  driven taps only                           three-inverter chain (attempt 5)
+   =====  ======  ==================  ==============  =========================================  ========================================
+   long   0       -2,-6,+53,-15,-8    8.07 / 8.96     8.07 main rise_do / 8.96 post2 width_de    6.33 main fall_de / 8.12 post2 width_de
+   long   1       +0,-11,+53,-10,-10  9.72 / 8.06     9.17 main rise_do / 7.81 post2 width_de    4.79 main fall_de / 7.53 post2 width_de
+   long   2       +0,-10,+52,+1,-21   9.32 / 8.41     8.85 main rise_do / 8.41 post1 width_de    17.70 post2 fall_de / 6.78 pre1 width_de
+   long   3       +0,-9,+51,-9,-15    10.74 / 10.06   10.21 main rise_do / 10.06 pre1 width_de   4.82 main rise_do / 8.36 pre1 width_de
+   long   4       -7,+0,+56,+0,-21    7.75 / 6.74     6.13 main rise_do / 6.10 pre2 width_de     18.81 post2 fall_de / 7.22 pre2 width_de
+   long   5       -9,+0,+56,+0,-19    8.44 / 6.76     7.01 main rise_do / 6.59 pre2 width_de     20.69 post2 fall_de / 7.06 pre2 width_de
+   long   6       -1,+0,+57,+0,-26    8.27 / 6.29     7.25 main rise_do / 6.29 post2 width_do    14.54 post2 fall_de / 9.47 pre2 width_de
+   long   7       -3,+0,+57,+0,-24    7.71 / 6.15     7.06 post2 fall_de / 5.52 pre2 width_de    16.61 post2 fall_de / 7.00 pre2 width_de
+   short  0       -1,+0,+72,-6,-5     8.75 / 8.96     8.38 pre2 fall_de / 8.47 main width_de     7.33 post2 rise_do / 6.91 pre2 width_de
+   short  1       -5,+13,+56,-7,-3    5.94 / 11.91    5.94 pre2 rise_do / 11.91 main width_de    4.81 post2 rise_do / 10.22 pre1 width_de
+   short  2       +1,-6,+60,+7,-10    6.87 / 9.38     6.87 pre2 rise_de / 9.38 main width_de     6.54 pre1 rise_do / 10.91 post1 width_de
+   short  3       +9,-14,+40,+13,-8   8.04 / 10.92    8.04 main fall_do / 10.92 main width_de    5.08 post2 rise_do / 8.46 post1 width_de
+   short  4       -1,+0,+76,+0,-7     10.95 / 11.55   10.26 post2 rise_do / 10.79 main width_de  8.66 post2 rise_do / 7.61 main width_de
+   short  5       +0,+0,+77,+0,-7     11.16 / 12.52   9.73 post2 rise_do / 11.37 main width_de   7.36 post2 rise_do / 7.87 main width_de
+   short  6       +0,+0,+75,+0,-9     9.87 / 11.47    8.81 post2 rise_do / 10.52 post2 width_do  6.21 post2 rise_do / 7.27 main width_de
+   short  7       -3,+0,+74,+0,-7     9.77 / 10.37    8.68 post2 rise_do / 9.61 main width_de    7.19 post2 rise_do / 7.00 main width_de
+   =====  ======  ==================  ==============  =========================================  ========================================
+
+   On the design as committed, eight figures of six presets still lie over 10 ps: long preset 3
+   (10.21 and 10.06 ps), short preset 4 (10.26 and 10.79 ps), and the pulse width errors of short
+   presets 1, 3, 5 and 6 (10.52 to 11.91 ps). The short set that training keeps at slow (preset
+   4) is among them, and the kept long set (preset 7) gives 7.06 and 5.52 ps. Preset 0's rows
+   here differ from the driver bench's where its zero tap drives no unit (short mode).
+
+Tap timing at admission
+   ``make presets`` rejects a candidate whose tap_skew or pulse_width_error at slow in the last
+   ``make preset_reuse`` (``build/preset_reuse/summary.json``) is over 10 ps, and one that the run
+   did not simulate, with the reason printed; preset 0 is judged by the driver bench. The summary
+   must come from slow and from the drawn blocks and output stage as they stand, or the run stops.
+   Because the reuse run needs a table, a regeneration runs ``make presets PRESETS_ARGS=--no-timing``
+   first, then ``make preset_reuse`` and ``make presets`` again. The second pass rejects the presets
+   over 10 ps, and the candidates that would take their places were not simulated by the reuse run,
+   so they are rejected as well and the table comes out shorter. With the summary above the six
+   presets over 10 ps would be refused. The preset table was not generated again here.

@@ -649,6 +649,14 @@ The table of a mode is built as follows:
   if its window eye (below), with both aggressors at the bench phase, passes admission: in long
   mode at least 75 mVppd at slow (60 mVppd over 0.8, the agreement margin) and at least 0.5 UI at
   tt, slow and fast; in short mode at least 250 mVppd and 0.5 UI at all three.
+- Before its eye is judged, a candidate other than preset 0 must have tap timing at slow in the
+  last ``make preset_reuse`` (``build/preset_reuse/summary.json``), with tap_skew and
+  pulse_width_error each at most 10 ps over the taps it drives. A set over 10 ps is rejected with
+  its figures, and a set that the run did not simulate is rejected too. A summary that is missing,
+  garbled, from another corner, or made on other drawn blocks or another output stage (seg_select,
+  the units, code_bus, sst_driver) stops the run. Preset 0 is judged by the driver bench's rows.
+  A regeneration therefore runs ``make presets PRESETS_ARGS=--no-timing`` first (the table then
+  says that tap timing was not judged), then ``make preset_reuse`` and ``make presets`` again.
 - Fill order: preset 0 is the stored set of the mode (``model/codes.json``, family 1), whatever
   its eye. Then the first admitted candidate of families 2, 3 and 4 (each family's smallest-S
   admitted set). Then, while the table has room, one further admitted candidate of each family in

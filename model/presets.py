@@ -9,12 +9,22 @@ TAU2_SPACING_UI = 0.05
 ADMIT = {"long": {"eye_mvppd": 75.0, "eye_corners": ("slow",), "width_ui": 0.5},
          "short": {"eye_mvppd": 250.0, "eye_corners": None, "width_ui": 0.5}}
 CODE_KEYS = ("pre2", "pre1", "post1", "post2", "main")
+# Tap timing of a set at slow, as the preset reuse run measures it with the set loaded
+TIMING_LIMIT_PS = 10.0
+TIMING_FIGURES = ("tap_skew_ps", "pulse_width_error_ps")
 
 
 def same_codes(first, second):
     """True when two code sets select the same units with the same signs."""
     return all(first[name] == second[name] if name == "main" else list(first[name]) == list(second[name])
                for name in fir.TAP_NAMES)
+
+
+def code_entry(code):
+    """Magnitudes, signs and main's units of a set, as the tables store them."""
+    entry = {name: [int(code[name][0]), bool(code[name][1])] for name in ("pre2", "pre1", "post1", "post2")}
+    entry["main"] = int(code["main"])
+    return entry
 
 
 def code_text(code):
@@ -73,15 +83,51 @@ def candidates(tau2_ui, sums, coefficients, family=STORED_FAMILY):
     return found
 
 
+# TAP TIMING
+
+def timing_rows(summary, mode):
+    """[(code, timing)] of one mode's rows of a preset reuse summary; a garbled summary raises ValueError."""
+    rows = summary.get("rows") if isinstance(summary, dict) else None
+    if not isinstance(rows, list) or not rows:
+        raise ValueError("the reuse summary holds no rows")
+    found = []
+    for row in rows:
+        try:
+            row_mode, code, taps = row["mode"], row["code"], row["timing"]
+            fir.weights(code)
+            values = [float(taps[key]) for key in TIMING_FIGURES]
+        except (KeyError, TypeError, ValueError, IndexError, fir.CodeRangeError) as error:
+            raise ValueError(f"garbled row in the reuse summary: {error!r}") from None
+        if row_mode not in ADMIT:
+            raise ValueError(f"a reuse row of unknown mode {row_mode!r}")
+        if not all(np.isfinite(value) and value >= 0 for value in values):
+            raise ValueError(f"a reuse row of {code_text(code)} holds a figure that is not a finite delay")
+        if row_mode == mode:
+            found.append((code, dict(zip(TIMING_FIGURES, values))))
+    return found
+
+
+def timing_reason(code, rows, limit_ps=TIMING_LIMIT_PS):
+    """None when the set's tap timing at slow lies within limit_ps, else the reason it is refused."""
+    matches = [taps for other, taps in rows if same_codes(code, other)]
+    if not matches:
+        return "no tap timing at slow in the reuse run"
+    over = [f"{key[:-3]} {value:.2f} ps" for taps in matches for key, value in taps.items() if value > limit_ps]
+    if over:
+        return f"tap timing at slow: {', '.join(over)} over {limit_ps:g} ps"
+    return None
+
+
 # ADMISSION
 
-def admit(first, offered, judge, spacing=TAU2_SPACING_UI, limit=MAX_PRESETS):
+def admit(first, offered, judge, spacing=TAU2_SPACING_UI, limit=MAX_PRESETS, timing=None):
     """Preset table of one mode from the stored set and each family's candidates.
 
     offered is {family: [candidate, ...]}. Each family's candidates are taken in order of rising S.
     A candidate is rejected when its tau2 lies closer than spacing to a preset of its own family
-    already taken or when judge(code) returns False, and skipped when its codes equal any preset
-    already taken. judge returns (passed, figures).
+    already taken, when timing(code) gives a reason (tap timing, judged before the eye), or when
+    judge(code) returns False, and skipped when its codes equal any preset already taken. judge
+    returns (passed, figures). The stored set is judged by neither.
 
     Fill order: the stored set (family 1, whatever its figures), then the first admitted candidate
     (the smallest-S admitted set) of families 2, 3 and 4, then one further admitted candidate of
@@ -113,6 +159,10 @@ def admit(first, offered, judge, spacing=TAU2_SPACING_UI, limit=MAX_PRESETS):
                 continue
             if any(same_codes(code, taken_code) for taken_code in taken):
                 refused.append((code, "codes of a preset", {}))
+                continue
+            reason = timing(code) if timing else None
+            if reason:
+                refused.append((code, reason, {}))
                 continue
             passed, figures = judge(code)
             if not passed:

@@ -24,6 +24,29 @@ def test_zero_tap_drops_its_sign():
     assert driver_pulse.applied_codes(codes)["post1"] == (1, False)
 
 
+def test_loaded_set_leaves_a_zero_tap_undriven():
+    loaded = driver_pulse.loaded_codes(dict(LONG, post1=[0, True]))
+    assert loaded["post1"] == (0, False)
+    assert loaded["main"] == (49, False)
+    assert loaded["post2"] == (21, True)
+    assert sum(units for units, _ in loaded.values()) == 84
+    assert driver_pulse.driven_taps(loaded) == (0, 1, 2, 4)
+    assert not any(driver_pulse.magnitude_levels(loaded)[f"post1_m{bit}"] for bit in range(4))
+
+
+def test_three_tap_set_drives_three_taps():
+    codes = {"pre2": [0, False], "pre1": [0, False], "post1": [0, False], "post2": [7, True], "main": 77}
+    assert driver_pulse.loaded_codes(codes)["main"] == (77, False)
+    assert driver_pulse.driven_taps(driver_pulse.loaded_codes(codes)) == (2, 4)
+    assert driver_pulse.applied_codes(codes)["main"] == (74, False)
+
+
+@pytest.mark.parametrize("codes", [dict(LONG, main=50), dict(LONG, pre2=[16, False], main=36)])
+def test_garbled_loaded_sets_raise(codes):
+    with pytest.raises(ValueError):
+        driver_pulse.loaded_codes(codes)
+
+
 def test_magnitude_pins_follow_the_code():
     levels = driver_pulse.magnitude_levels(driver_pulse.applied_codes(LONG))
     assert [levels[f"pre1_m{bit}"] for bit in range(4)] == [True, True, False, True]

@@ -173,6 +173,35 @@ def test_pulse_width_error_is_the_pulse_furthest_from_a_ui(short, long, pulse, e
     assert found["pulse_width_error_ps"] == pytest.approx(error, abs=0.01)
 
 
+def test_a_tap_not_driven_is_left_out_of_both_figures():
+    # post1 alone is 30 ps late and 25 ps long; without it every edge and pulse is on time.
+    found = timing_set({(3, "rise_de"): 230e-12}, {(3, "width_do"): 425e-12})
+    assert preset_reuse.timing(found)["pulse_width_error_ps"] == pytest.approx(25.0, abs=0.01)
+    del found[3]
+    taps = preset_reuse.timing(found)
+    assert taps["not_driven"] == ["post1"]
+    assert taps["tap_skew_ps"] == pytest.approx(0.0, abs=0.01)
+    assert taps["pulse_width_error_ps"] == pytest.approx(0.0, abs=0.01)
+    assert "post1 not driven" in preset_reuse.timing_text(taps)
+
+
+def test_slot_is_the_mean_of_the_driven_taps():
+    # main and post2 alone: one edge 8 ps late lies 7 ps from the mean of the eight, whichever tap.
+    for late in (2, 4):
+        found = {tap: value for tap, value in timing_set({(late, "rise_do"): 208e-12}).items() if tap in (2, 4)}
+        taps = preset_reuse.timing(found)
+        assert taps["not_driven"] == ["pre2", "pre1", "post1"]
+        assert taps["skew_edge"] == f"{driver_pulse.TAPS[late]} rise_do"
+        assert taps["skew_ps"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_a_timing_run_without_main_raises():
+    found = timing_set()
+    del found[2]
+    with pytest.raises(ValueError):
+        preset_reuse.timing(found)
+
+
 def test_timing_of_a_run_without_an_edge_raises():
     found = timing_set()
     del found[3][0]["fall_de"]

@@ -1,9 +1,10 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import lane_bench, make_counts, make_presets, slice_setup
+from benches import lane_bench, make_counts, make_presets, preset_reuse, slice_setup, spice
 from model import counts, fir, presets
 
 STORED = {"pre2": [2, False], "pre1": [12, True], "post1": [0, False], "post2": [19, True], "main": 51,
@@ -157,6 +158,98 @@ def test_a_family_leader_is_its_smallest_admitted_set():
 def test_the_stored_set_enters_whatever_its_eye_as_family_one():
     found, _ = presets.admit(STORED, {}, lambda code: (False, figures(10.0)))
     assert len(found) == 1 and found[0]["eye_mvppd"]["slow"] == 10.0 and found[0]["family"] == 1
+
+
+# TAP TIMING AT ADMISSION
+
+CASES = Path(__file__).parent / "cases"
+
+
+def timing_summary():
+    return json.loads((CASES / "preset_timing_summary.json").read_text())
+
+
+def timed(offered, summary=None, mode="long"):
+    rows = presets.timing_rows(summary or timing_summary(), mode)
+    found, refused = presets.admit(STORED, offered, passing, timing=lambda code: presets.timing_reason(code, rows))
+    return [code["tau2_ui"] for code in found], [(code["tau2_ui"], reason) for code, reason, _ in refused]
+
+
+def test_a_set_over_ten_ps_is_refused_and_one_under_is_admitted():
+    # Candidates pre1 10 (tap_skew 10.1 ps), 9 (both 9.9 ps) and 8 (pulse_width_error 10.1 ps).
+    offered = {1: [candidate(0.1, 4.5, pre1=10), candidate(0.2, 4.6, pre1=9), candidate(0.3, 4.7, pre1=8)]}
+    for order in (offered[1], offered[1][::-1]):
+        taken, refused = timed({1: order})
+        assert taken == [-0.05, 0.2]
+        assert sorted(refused) == [(0.1, "tap timing at slow: tap_skew 10.10 ps over 10 ps"),
+                                   (0.3, "tap timing at slow: pulse_width_error 10.10 ps over 10 ps")]
+
+
+def test_a_set_without_figures_is_refused():
+    taken, refused = timed({2: [candidate(0.1, 4.5, pre1=7, family=2)]})
+    assert taken == [-0.05]
+    assert refused == [(0.1, "no tap timing at slow in the reuse run")]
+
+
+def test_figures_of_the_other_mode_do_not_admit():
+    taken, refused = timed({1: [candidate(0.2, 4.6, pre1=9)]}, mode="short")
+    assert taken == [-0.05] and refused[0][1] == "tap timing at slow: tap_skew 11.00 ps, pulse_width_error 11.00 ps over 10 ps"
+
+
+def test_the_stored_set_is_not_judged_on_the_reuse_run():
+    # Preset 0's own row is over 10 ps; the driver bench judges it.
+    taken, _ = timed({})
+    assert taken == [-0.05]
+
+
+@pytest.mark.parametrize("garble", ["no rows", "no code", "no figure", "text figure", "negative", "mode"])
+def test_garbled_timing_summary_raises(garble):
+    summary = timing_summary()
+    row = summary["rows"][1]
+    if garble == "no rows":
+        summary["rows"] = []
+    elif garble == "no code":
+        del row["code"]
+    elif garble == "no figure":
+        del row["timing"]["pulse_width_error_ps"]
+    elif garble == "text figure":
+        row["timing"]["tap_skew_ps"] = "fast"
+    elif garble == "negative":
+        row["timing"]["tap_skew_ps"] = float("nan")
+    else:
+        row["mode"] = "medium"
+    with pytest.raises(ValueError):
+        presets.timing_rows(summary, "long")
+
+
+def test_make_presets_reads_only_a_current_slow_summary(tmp_path):
+    path = tmp_path / "summary.json"
+    with pytest.raises(SystemExit):
+        make_presets.read_timing(path)
+    path.write_text("{\"corner\": \"slow\", ")
+    with pytest.raises(ValueError):
+        make_presets.read_timing(path)
+    summary = dict(timing_summary(), drawn_sources_sha256=spice.drawn_digest(),
+                   output_stage_sha256=preset_reuse.output_stage_digest())
+    path.write_text(json.dumps(summary))
+    assert len(make_presets.read_timing(path)["rows"]) == 5
+    path.write_text(json.dumps(dict(summary, corner="tt")))
+    with pytest.raises(ValueError):
+        make_presets.read_timing(path)
+    path.write_text(json.dumps(dict(summary, output_stage_sha256="0" * 64)))
+    with pytest.raises(SystemExit):
+        make_presets.read_timing(path)
+    del summary["rows"][2]["code"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(ValueError):
+        make_presets.read_timing(path)
+
+
+def test_make_presets_refuses_unknown_options():
+    with pytest.raises(SystemExit):
+        make_presets.main(["make_presets", "build/extracted", "--timing"])
+    with pytest.raises(SystemExit):
+        make_presets.main(["make_presets", "build/extracted", "--reuse", "--reuse"])
 
 
 def test_admission_stops_at_eight_presets():

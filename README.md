@@ -113,10 +113,15 @@ project's own stand in `signoff/pending`:
   23.9 ps), because each side tap's pulse width varies by 5.7 to 6.7 ps rms
   against nominal margins of 2.0 and 0.35 ps (design notes, tap timing
   under mismatch).
-- With their own codes applied at slow, ten tap-timing figures of seven
-  training presets other than preset 0 lie over 10 ps (10.06 to 12.52 ps),
-  among them the short set that training keeps at slow. The tap-timing
-  rows are judged on the stored sets (design notes, cost of reuse).
+- With their own codes applied at slow and only the taps they drive judged,
+  eight tap-timing figures of six training presets other than preset 0 lie
+  over 10 ps (10.06 to 11.91 ps), among them the short set that training
+  keeps at slow. `make presets` now refuses such a set, but the preset table
+  has not been generated again. A tap's pad timing follows its share of the
+  leg through the slow gate edges of seg_select. A three-inverter gate
+  drive removed most of that but parted the segment weights by up to 17 ps,
+  and it is not in the design (design notes, tap timing that follows the
+  code, and tap timing on the driven taps).
 
 The slice has 2662 MOSFETs as the lane counts them, each drawn finger of an
 extracted block counting as one.
