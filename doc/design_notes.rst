@@ -851,13 +851,22 @@ Tap timing that follows the code, still open
      short. post2 pulsed alone on one segment of each weight (419 CPU-s) then crossed at 847.6,
      842.2, 836.3, 834.3 and 830.9 ps for weights 1, 2, 4, 8 and 16 (mean of the four edges).
 
+   - Attempt 7, attempt 6 with the first chain inverter of each weight scaled for delay alone (1,
+     0.65, 0.55, 0.55 and 0.5 for weights 1 to 16, after a first try at 1, 0.75, 0.55, 0.5 and 0.45
+     gave 847.6 to 850.4 ps): the weights crossed at 847.6, 847.8, 847.7, 845.8 and 845.1 ps (441
+     CPU-s). Main at 53 and 77 units then moved 4.8 ps on the rise and -1.2 ps on the fall, and its
+     width through de went from 391.9 to 386.1 ps (153 CPU-s, 1.6 ns records). The skews were not
+     set again for it and neither the driver bench nor the presets were run on it.
+
    With the faster gate edges, each weight's pad delay is set by its unit (the small units' long
    trim resistors) more than by its drive, and the weights part by 17 ps. In the single-finger
-   chain of attempt 5 the widest devices were slow instead and the 16-unit segment came late. A
-   fix needs the chain and a delay trim for each weight that leaves the gate edge fast (for example
-   a smaller first inverter in the larger weights), set by the weight sweep above and then the
-   skews set on the stored sets, and then the bench records of attempt 5. It was not carried out,
-   so seg_select stays as it was and the short presets still miss (Cost of reuse).
+   chain of attempt 5 the widest devices were slow instead and the 16-unit segment came late.
+   Attempt 7 aligns the weights but gives back part of the gain on main, whose segments are mostly
+   the large weights with the slower first inverters. What remains is to set the skews on the
+   stored sets and main alone for attempt 7 (or a variant that trims delay without slowing the
+   larger weights' first stage), with the 1.6 ns records, and then run the driver bench at the
+   three corners and the presets' timing. It was not carried out, so seg_select stays as it was
+   and the presets listed in Tap timing on the driven taps still miss.
 
 Edge records and the pad's delay
    Symptom: with the chain of attempt 4 above, a 1-unit tap's pulse through de came 17.7 ps longer
