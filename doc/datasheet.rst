@@ -1393,10 +1393,9 @@ about 3.6 mW while cal_en is high, for the 122 word clocks of a calibration.
 Open items
 ----------
 
-Every row of the specification and every row of the project's own is met in
-the run above, and all five configurations end SIGNOFF PASS. Four figures of the
-project's own stand in the pending list, and the model's two stretch rows are
-missed:
+Every row of the specification is met in the run above, and all five
+configurations end SIGNOFF PASS. Four figures of the project's own are open
+and stand in the pending list, and the model's two stretch rows are missed:
 
 - The long lane costs 901 to 982 CPU seconds for 169 bits (5.33 to 5.81 a
   bit) in the run above, with all 8 cores loaded, against the 4 a bit (720

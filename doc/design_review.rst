@@ -27,7 +27,13 @@ back channel, sign-off priorities, the drawn blocks' crossings and the drawn
 output stage) were read by one reader who had no part in them (W1 to W5).
 Training as built (the fill order of the preset table, the three-phase count,
 the tag and the handshake) was then read by one more reader with only the
-specification and that part of the plan (P1 to P5).
+specification and that part of the plan (P1 to P5). The slice with the
+preset families and the tagged count was read again from a clean-clone run
+and with the model on the sign-off's own edges (X1 to X8), the plan's changed
+parts (second line rate, verify request, tap timing at every preset and under
+mismatch, the edge-spread bound) by one reader who had no part in them (Y1 to
+Y5), and the verify request as built by one more reader with only the
+specification and that part of the plan (Z1 to Z4).
 
 Each finding below states the case that fails, how much it matters, what the
 design does about it, and the test or run that covers it. A cover marked
@@ -659,3 +665,166 @@ Findings
        is the sum of the real coefficients before scaling.
      - ``tests/test_presets.py`` (fill order, leaders, spacing, a table
        of one family).
+   * - X1
+     - ``make preset_reuse`` at slow: short preset 4, which training keeps
+       at slow, gives tap_skew 10.95 ps and pulse_width_error 11.55 ps
+       with its own codes, and ten figures of seven presets lie at 10.06
+       to 12.52 ps. Main's pulse through de is 387.5 to 390.6 ps when main
+       drives 74 to 77 units, because the seg_select skews were tuned on
+       the stored sets.
+     - high
+     - A tap's timing must stop following the code. The mechanism was
+       found (design notes, tap timing that follows the code) and seven
+       circuit attempts were recorded, none of which held both modes, so
+       the circuit is unchanged. A preset's rows judge the taps it drives,
+       and ``make presets`` admits a set only with tap_skew and
+       pulse_width_error within 10 ps at slow in the reuse run. Long preset
+       3 and short presets 1, 3, 4, 5 and 6 were dropped.
+     - ``make preset_reuse --timing-only`` at slow (2855 CPU-s): every
+       admitted preset within 10 ps; ``tests/test_presets.py``
+       (admission). The circuit fix stays open in ``signoff/pending``.
+   * - X2
+     - The ranking threshold of short mode (327 mV) must give every short
+       preset a count, so the window scaled to the 250 mVppd limit counts
+       all 12288 bits and train_fail can never be set in short mode.
+     - medium
+     - Training ends with a verify request: the kept preset is counted
+       again at half the mode's limit eye (30 mV long, 125 mV short) with
+       a verify bit in the tag, against the mode's reference count (preset
+       0's slow window scaled to the limit eye, at the same threshold:
+       49 long, 650 short).
+     - logic bench cases verify_fail (long and short, preset 0 loaded and
+       the tie kept), verify_other_bit_timeout, verify_other_bit_answer
+       and verify_timeout at tt, slow and fast, and verify_mode_change;
+       verify and reference
+       counts in the model bench and ``model/train_counts.json``;
+       ``tests/test_counts.py``.
+   * - X3
+     - Tap timing under mismatch was weighed only against its own 10 ps
+       rows (tap_skew over 10 ps in 44 of 64 samples, pulse_width_error
+       in 59), not against the eye that those rows protect.
+     - medium
+     - ``make eye_mismatch`` moves every tap's rising and falling far-end
+       response by independent Gaussian offsets (4.75 ps a side-tap edge,
+       2.5 ps a main edge) over 64 fixed-seed draws and prints the eye,
+       margin and spread of each mode's stored and kept sets at slow. No
+       per-tap timing trim is built.
+     - ``make eye_mismatch``, recorded in the design notes (what mismatch
+       costs the eye) and the datasheet; tap_timing_mismatch stays in
+       ``signoff/pending``.
+   * - X4
+     - The edge-spread stretch row (0.15 UI) is out of reach for five taps
+       at T/2 on the long channel, yet the documents gave no bound.
+     - medium
+     - ``make spread_bound`` searches continuous weights of the five taps
+       (differential evolution, fixed seed and counts) for the least
+       spread under a floor on the eye. The row stays printed as missed.
+     - ``make spread_bound``, recorded in the model notes (edge-spread
+       bound); edge_jitter_model (stretch, printed).
+   * - X5
+     - The README and the datasheet said that every row of the project's
+       own is met, then listed four of the project's own figures as unmet.
+     - low
+     - Both documents name the open figures of the project's own.
+     - README (results); datasheet (open items).
+   * - X6
+     - The logic's setup slack at slow was 0.04 ns, held by the
+       half-period path from the divider to calck.armed, with cal_out to
+       zcal.zpu through the comparator's 2 ns next.
+     - medium
+     - cal_out and cal_valid are registered on the word clock before
+       tx_zcal decides (calibration 122 word clocks, 12 more), the word
+       phase that enables calck comes from a flop of its own, and the
+       received word is registered ahead of the PRBS checker.
+     - flow rows: setup and hold slack 0.26 and 0.20 ns at slow, 1.06 and
+       0.10 ns at fast, 0 route violations (``make flow``); logic bench.
+   * - X7
+     - A test applied each logic fault patch to a copy and asserted that
+       the bench failed, which repeats signoff's own fault check.
+     - low
+     - The test is removed. The faults are checked by signoff alone.
+     - the [[fault]] entries of ``signoff/orcfirdriver.toml``.
+   * - X8
+     - On a clean clone, ``make lane`` ran the lane at tt, where the
+       model_agreement row (judged at slow only) gets no value, so it
+       ended with an error after a lane of 0 errors.
+     - medium
+     - ``make lane`` runs the lane at slow, where every row of its bench
+       gets a value.
+     - ``make lane`` on a clean clone with an empty HOME after
+       ``pip install -r requirements.txt`` and ``make build``: exit 0 in
+       704 s, all seven rows of the lane bench met at slow (0 errors in
+       128 bits, 129.6 mVppd, 0.655 UI, 7.15 pJ/bit, model 8.2 % from the
+       lane).
+   * - Y1
+     - From (3.125 GBd, short) to (2.5 GBd, long) with reach written
+       first, the refused pair (3.125, long) is met on the way, and either
+       the long trace runs on short codes or training loads a table that
+       does not exist.
+     - high
+     - Rate and reach are two fields of one register written together; a
+       refused pair changes no field, code or training run.
+     - pending: the second line rate is not built yet.
+   * - Y2
+     - Long reach at slow: the kept set verifies above the limit count
+       and preset 0, 44 mVppd lower at every aggressor phase, is loaded
+       where the kept set was still open.
+     - medium
+     - Preset 0 is verified too, and the set of the smaller verify count
+       is loaded (the kept preset on a tie), with train_fail set.
+     - logic bench cases verify_fail at tt, slow and fast (preset 0
+       loaded, and the tie that keeps the kept preset).
+   * - Y3
+     - A faster word clock takes 1.28 ns from every path, and the gearbox
+       at ck390 lies outside a constraint stated only on the word clock.
+     - medium
+     - ck390 constrained at 2.56 ns and the word clock generated from it.
+     - pending: the second line rate is not built yet. Today's flow gives
+       0.26 ns of setup slack at slow at 156.25 MHz.
+   * - Y4
+     - Ten lanes at once on eight cores give each lane 8/11 of a core.
+     - medium
+     - The 3.125 GBd configuration runs at the lowest priority.
+     - pending: the second line rate is not built yet.
+   * - Y5
+     - A preset that drives no unit on a tap has no pad edge there, so a
+       measurement on that tap fails; at 3.125 GBd a 320 ps pulse would be
+       read against 400 ps.
+     - medium
+     - A preset's rows judge the taps it drives and print a tap at zero as
+       not driven. The rows taking the mode's UI come with the second
+       line rate.
+     - ``make preset_reuse`` (taps at zero printed as not driven);
+       ``tests/test_preset_reuse.py``. The 3.125 GBd rows are pending.
+   * - Z1
+     - A failed verify of the kept preset, then no answer to preset 0's
+       verify: the time-out loads preset 0 and sets train_timeout, and
+       train_fail stays set, a state that no document described and no
+       case reached.
+     - medium
+     - The state is kept, because the kept set did fail its verify, and
+       the register map and training text describe it.
+     - logic bench cases verify_second_timeout at tt, slow and fast.
+   * - Z2
+     - The same, with a mode change while preset 0's verify is open:
+       train_fail stayed set with none of done, timeout or busy.
+     - low
+     - A mode change that stops training clears train_fail.
+     - logic bench cases verify_mode_change_second at tt, slow and fast.
+   * - Z3
+     - The ranking keeps preset 0 and its verify fails: no second verify
+       runs, which is right, but VERIFY_FIRST reads 0, which the register
+       map described as preset 0's verify count, and no case reached the
+       branch.
+     - low
+     - VERIFY_FIRST is described as the count of the second verify, 0
+       when none ran.
+     - logic bench cases verify_fail_preset0 at tt, slow and fast.
+   * - Z4
+     - The kept preset and preset 0 both answer a verify of 0xFFFF, more
+       than a three-phase window can count (12288): the tie keeps the
+       kept preset, which failed its verify.
+     - low
+     - None. The tie rule of the plan stands, and a count above 12288
+       can only come from a far end out of its duty.
+     - none

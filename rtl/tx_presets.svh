@@ -2,29 +2,29 @@
 // Reset values of tx_regs's preset tables, preset counts and verify reference counts. A table holds
 // preset k in bits [21 k +: 21], packed as the code pins; entries past the count repeat preset 0.
 // Source: make presets (benches/make_presets.py): a tt tau2 sweep of each of the four preset families on transistor tap edges with the drawn blocks as extracted and the stored set of each mode applied, presets admitted on the model's 4096-bit PRBS15 window eye with both aggressors at the bench phase (long: eye at slow, width at tt, slow and fast; short: both at all three), three-phase counts, and each mode's verify threshold (half its limit eye) with the reference count of preset 0's slow window scaled to the limit eye
-// long_mode: 8 presets, threshold 74 mV, verify threshold 30 mV, reference count 49
-localparam logic [3:0] LONG_PRESETS = 4'd8;
+// long_mode: 7 presets, threshold 74 mV, verify threshold 30 mV, reference count 49
+localparam logic [3:0] LONG_PRESETS = 4'd7;
 localparam logic [15:0] LONG_VERIFY_REFERENCE = 16'd49;
 localparam logic [167:0] LONG_PRESET_TABLE = {
-    {1'b1, 5'd24, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd3},    // preset 7: family 4, -3 +0 +0 -24, main 57, tau2 -0.150 UI, S 3.506, slow eye 169.3 mVppd
-    {1'b1, 5'd26, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 6: family 4, -1 +0 +0 -26, main 57, tau2 -0.200 UI, S 3.493, slow eye 165.6 mVppd
-    {1'b1, 5'd19, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd9},    // preset 5: family 3, -9 +0 +0 -19, main 56, tau2 -0.012 UI, S 3.590, slow eye 164.3 mVppd
-    {1'b1, 5'd21, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd7},    // preset 4: family 3, -7 +0 +0 -21, main 56, tau2 -0.062 UI, S 3.567, slow eye 165.5 mVppd
-    {1'b1, 5'd15, 1'b1, 4'd9, 1'b1, 4'd9, 1'b0, 4'd0},    // preset 3: family 2, +0 -9 -9 -15, main 51, tau2 -0.212 UI, S 5.119, slow eye 96.6 mVppd
+    {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2},    // preset 7: unused, preset 0
+    {1'b1, 5'd24, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd3},    // preset 6: family 4, -3 +0 +0 -24, main 57, tau2 -0.150 UI, S 3.506, slow eye 169.3 mVppd
+    {1'b1, 5'd26, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 5: family 4, -1 +0 +0 -26, main 57, tau2 -0.200 UI, S 3.493, slow eye 165.6 mVppd
+    {1'b1, 5'd19, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd9},    // preset 4: family 3, -9 +0 +0 -19, main 56, tau2 -0.012 UI, S 3.590, slow eye 164.3 mVppd
+    {1'b1, 5'd21, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd7},    // preset 3: family 3, -7 +0 +0 -21, main 56, tau2 -0.062 UI, S 3.567, slow eye 165.5 mVppd
     {1'b1, 5'd21, 1'b0, 4'd1, 1'b1, 4'd10, 1'b0, 4'd0},    // preset 2: family 2, +0 -10 +1 -21, main 52, tau2 -0.162 UI, S 4.491, slow eye 125.6 mVppd
     {1'b1, 5'd10, 1'b1, 4'd10, 1'b1, 4'd11, 1'b0, 4'd0},    // preset 1: family 1, +0 -11 -10 -10, main 53, tau2 -0.050 UI, S 4.909, slow eye 105.4 mVppd
     {1'b1, 5'd8, 1'b1, 4'd15, 1'b1, 4'd6, 1'b1, 4'd2}    // preset 0: family 1, -2 -6 -15 -8, main 53, tau2 -0.100 UI, S 4.822, slow eye 102.4 mVppd
 };
-// short_mode: 8 presets, threshold 327 mV, verify threshold 125 mV, reference count 650
-localparam logic [3:0] SHORT_PRESETS = 4'd8;
+// short_mode: 3 presets, threshold 322 mV, verify threshold 125 mV, reference count 650
+localparam logic [3:0] SHORT_PRESETS = 4'd3;
 localparam logic [15:0] SHORT_VERIFY_REFERENCE = 16'd650;
 localparam logic [167:0] SHORT_PRESET_TABLE = {
-    {1'b1, 5'd7, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd3},    // preset 7: family 4, -3 +0 +0 -7, main 74, tau2 +0.125 UI, S 1.250, slow eye 695.2 mVppd
-    {1'b1, 5'd9, 1'b0, 4'd0, 1'b0, 4'd0, 1'b0, 4'd0},    // preset 6: family 4, +0 +0 +0 -9, main 75, tau2 +0.075 UI, S 1.209, slow eye 706.3 mVppd
-    {1'b1, 5'd7, 1'b0, 4'd0, 1'b0, 4'd0, 1'b0, 4'd0},    // preset 5: family 3, +0 +0 +0 -7, main 77, tau2 -0.062 UI, S 1.177, slow eye 738.4 mVppd
-    {1'b1, 5'd7, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 4: family 3, -1 +0 +0 -7, main 76, tau2 -0.012 UI, S 1.158, slow eye 732.0 mVppd
-    {1'b1, 5'd8, 1'b0, 4'd13, 1'b1, 4'd14, 1'b0, 4'd9},    // preset 3: family 2, +9 -14 +13 -8, main 40, tau2 +0.225 UI, S 2.183, slow eye 399.1 mVppd
-    {1'b1, 5'd10, 1'b0, 4'd7, 1'b1, 4'd6, 1'b0, 4'd1},    // preset 2: family 1, +1 -6 +7 -10, main 60, tau2 +0.138 UI, S 1.521, slow eye 566.4 mVppd
-    {1'b1, 5'd3, 1'b1, 4'd7, 1'b0, 4'd13, 1'b1, 4'd5},    // preset 1: family 1, -5 +13 -7 -3, main 56, tau2 +0.037 UI, S 1.433, slow eye 580.7 mVppd
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 7: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 6: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 5: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 4: unused, preset 0
+    {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1},    // preset 3: unused, preset 0
+    {1'b1, 5'd7, 1'b0, 4'd0, 1'b0, 4'd0, 1'b1, 4'd3},    // preset 2: family 4, -3 +0 +0 -7, main 74, tau2 +0.125 UI, S 1.250, slow eye 695.2 mVppd
+    {1'b1, 5'd10, 1'b0, 4'd7, 1'b1, 4'd6, 1'b0, 4'd1},    // preset 1: family 1, +1 -6 +7 -10, main 60, tau2 +0.138 UI, S 1.521, slow eye 566.4 mVppd
     {1'b1, 5'd5, 1'b1, 4'd6, 1'b0, 4'd0, 1'b1, 4'd1}    // preset 0: family 1, -1 +0 -6 -5, main 72, tau2 +0.088 UI, S 1.296, slow eye 659.7 mVppd
 };

@@ -87,7 +87,7 @@ errors is a count and not a rate.
 | largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.19, 0.59 | 10.98, 0.63 | 11.35, 0.59 | transistors |
 | logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.04, 0.32, 0.90, 0.11 | | | flow |
 
-Every row of the specification and every row of the project's own is met.
+Every row of the specification is met. Four figures of the project's own are open and stand in `signoff/pending` (below).
 The model's two stretch rows are missed (timing margin 0.210 UI at slow
 against 0.3, edge spread 0.256 UI against 0.15). Beside the smallest-S
 T-spaced five-tap set at slow (model, peak distortion), the stored T/2 set
