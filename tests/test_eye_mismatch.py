@@ -184,6 +184,7 @@ def test_kept_set_is_the_pick_of_the_slow_counts(tmp_path, picked):
         length = len(presets[f"{mode}_mode"]["presets"])
         slow[mode] = [40 + 3 * position for position in range(length)]
         slow[mode][index], slow[mode][-1] = 7, 9
+        slow[f"{mode}_verify"] = [0] * length
     table = tmp_path / "table.json"
     table.write_text(json.dumps({"window_bits": 4096, "corners": {"slow": slow}}))
     for mode, index in zip(("long", "short"), picked):
