@@ -25,48 +25,37 @@ MAIN_FIXED = 8
 WIDTH_TARGET = UI
 
 # CODE SET
-def applied_codes(codes):
-    """Magnitude, sign and units of every tap once the zero-tap rule is applied.
-
-    A side tap stored at zero gets its 1-unit segment, taken from main, so it still has a response.
-    """
+def tap_units(codes, zero_units):
+    """Magnitude, sign and units of every tap, a side tap at zero driving zero_units units taken
+    from main."""
     from model import fir
 
     fir.weights(codes)
-    applied = {}
+    found = {}
     for tap, name in TAPS.items():
         if tap == MAIN:
             continue
         magnitude, negative = int(codes[name][0]), bool(codes[name][1])
         if not 0 <= magnitude <= fir.MAGNITUDE_LIMIT[name]:
             raise ValueError(f"{name} magnitude {magnitude} is out of range")
-        applied[name] = (max(magnitude, 1), negative and magnitude > 0)
-    main = UNITS - sum(magnitude for magnitude, _ in applied.values())
+        found[name] = (max(magnitude, zero_units), negative and magnitude > 0)
+    main = UNITS - sum(magnitude for magnitude, _ in found.values())
     if main < MAIN_FIXED:
         raise ValueError(f"main keeps only {main} units")
-    applied["main"] = (main, False)
-    return applied
+    found["main"] = (main, False)
+    return found
+
+
+def applied_codes(codes):
+    """Every tap once the zero-tap rule is applied: a side tap stored at zero gets its 1-unit
+    segment, taken from main, so it still has a response."""
+    return tap_units(codes, 1)
 
 
 def loaded_codes(codes):
-    """Magnitude, sign and units of every tap exactly as training loads the set: a side tap at zero
-    drives no unit and main drives every unit that no side tap takes."""
-    from model import fir
-
-    fir.weights(codes)
-    loaded = {}
-    for tap, name in TAPS.items():
-        if tap == MAIN:
-            continue
-        magnitude, negative = int(codes[name][0]), bool(codes[name][1])
-        if not 0 <= magnitude <= fir.MAGNITUDE_LIMIT[name]:
-            raise ValueError(f"{name} magnitude {magnitude} is out of range")
-        loaded[name] = (magnitude, negative and magnitude > 0)
-    main = UNITS - sum(magnitude for magnitude, _ in loaded.values())
-    if main < MAIN_FIXED:
-        raise ValueError(f"main keeps only {main} units")
-    loaded["main"] = (main, False)
-    return loaded
+    """Every tap exactly as training loads the set: a side tap at zero drives no unit and main
+    drives every unit that no side tap takes."""
+    return tap_units(codes, 0)
 
 
 def driven_taps(applied):
