@@ -1,6 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
-DRAWN := tap_main tap_side tap_post2 clk_buf
+OUTPUT_STAGE := sst_unit1 sst_unit2 sst_unit4 sst_unit8 sst_unit16 seg_select1 seg_select2 seg_select4 seg_select8 \
+                seg_select16
+DRAWN := tap_main tap_side tap_post2 clk_buf $(OUTPUT_STAGE)
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
         clk_buf_mismatch cmp_offset_mismatch tap_timing_mismatch presets counts counts_plot preset_reuse \
@@ -13,7 +15,7 @@ all: build
 # sign-off reads them.
 CHANNELS := build/channel/long.spice build/channel/short.spice
 TAPS := tap_main tap_side tap_post2
-GDS := $(TAPS:%=build/gds/%.gds) build/gds/clk_buf.gds
+GDS := $(TAPS:%=build/gds/%.gds) build/gds/clk_buf.gds $(OUTPUT_STAGE:%=build/gds/%.gds)
 
 build: $(CHANNELS) $(GDS)
 
@@ -23,12 +25,17 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	for cell in $(TAPS); do KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$$cell -r layout/tap.py || exit 1; done
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/clk_buf.py
+	for cell in $(OUTPUT_STAGE); do \
+	  KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$$cell -r layout/output_stage.py || exit 1; done
 
 $(TAPS:%=build/gds/%.gds): build/gds/%.gds: layout/tap.py layout/draw.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$* -r layout/tap.py
 
 build/gds/clk_buf.gds: layout/clk_buf.py layout/draw.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/clk_buf.py
+
+$(OUTPUT_STAGE:%=build/gds/%.gds): build/gds/%.gds: layout/output_stage.py layout/draw.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$* -r layout/output_stage.py
 
 layout_plot: layout
 	for cell in $(DRAWN); do $(PYTHON) -m layout.plot_layout $$cell || exit 1; done

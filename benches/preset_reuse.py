@@ -15,7 +15,8 @@ TIMING_LIMIT_PS = 10.0
 FIGURES = ("count", "eye_mvppd", "eye_width_ui", "peak_eye_mvppd")
 GENERATED_BY = ("make preset_reuse (benches/preset_reuse.py): every preset's own tap responses and tap timing "
                 "against the reused responses of preset 0, drawn blocks as extracted")
-OUTPUT_STAGE = ("circuits/seg_select.spice", "circuits/code_bus.spice", "circuits/levels/sst_driver.spice",
+OUTPUT_STAGE = ("circuits/code_bus.spice", "circuits/levels/sst_driver.spice",
+                *(f"circuits/seg_select{weight}.spice" for weight in (1, 2, 4, 8, 16)),
                 *(f"circuits/sst_unit{weight}.spice" for weight in (1, 2, 4, 8, 16)))
 
 

@@ -27,7 +27,7 @@ CROSSINGS = {
 }
 
 LEAVES = ["clk_buf", "ser_mux2", "rt_latch", "sign_swap", "tap_side", "tap_post2", "tap_main",
-          "code_bus", "seg_select", "sst_unit1", "sst_unit2", "sst_unit4", "sst_unit8", "sst_unit16", "pad_esd",
+          "code_bus", "seg_select1", "seg_select2", "seg_select4", "seg_select8", "seg_select16", "sst_unit1", "sst_unit2", "sst_unit4", "sst_unit8", "sst_unit16", "pad_esd",
           "zq_replica", "zq_vref", "zq_sel", "zq_cmp"]
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"

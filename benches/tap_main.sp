@@ -24,32 +24,33 @@ xwire_n outn 0 cparasitic c=40f
 
 * DRIVER SELECTS AT THE LONG-MODE CODES
 * seg_select is read from its own schematic, because it is the load here and not a cell of this block.
-.include "$ROOT/circuits/seg_select.spice"
+.include "$ROOT/circuits/seg_select1.spice"
+.include "$ROOT/circuits/seg_select2.spice"
+.include "$ROOT/circuits/seg_select4.spice"
+.include "$ROOT/circuits/seg_select8.spice"
+.include "$ROOT/circuits/seg_select16.spice"
 * pre2 +2, pre1 -12, main 51, post1 0, post2 -19, each select with its complement as the code bus
 * makes it.
 * The other taps' inputs are held static, because only the main inputs load this block.
-.subckt load_segment tap main tapn mainn sel selb vdd vss weight=1
-xselect tap main tapn mainn sel selb gp gn vdd vss seg_select weight={weight}
-.ends
-xpre2_0 0 outp vdd outn 0 vdd vdd 0 load_segment weight=1
-xpre2_1 0 outp vdd outn vdd 0 vdd 0 load_segment weight=2
-xpre2_2 0 outp vdd outn 0 vdd vdd 0 load_segment weight=4
-xpre2_3 0 outp vdd outn 0 vdd vdd 0 load_segment weight=8
-xpre1_0 0 outp vdd outn 0 vdd vdd 0 load_segment weight=1
-xpre1_1 0 outp vdd outn 0 vdd vdd 0 load_segment weight=2
-xpre1_2 0 outp vdd outn vdd 0 vdd 0 load_segment weight=4
-xpre1_3 0 outp vdd outn vdd 0 vdd 0 load_segment weight=8
-xpost1_0 0 outp vdd outn 0 vdd vdd 0 load_segment weight=1
-xpost1_1 0 outp vdd outn 0 vdd vdd 0 load_segment weight=2
-xpost1_2 0 outp vdd outn 0 vdd vdd 0 load_segment weight=4
-xpost1_3 0 outp vdd outn 0 vdd vdd 0 load_segment weight=8
-xpost2_0 0 outp vdd outn vdd 0 vdd 0 load_segment weight=1
-xpost2_1 0 outp vdd outn vdd 0 vdd 0 load_segment weight=2
-xpost2_2 0 outp vdd outn 0 vdd vdd 0 load_segment weight=4
-xpost2_3 0 outp vdd outn 0 vdd vdd 0 load_segment weight=8
-xpost2_4 0 outp vdd outn vdd 0 vdd 0 load_segment weight=16
+xpre2_0 0 outp vdd outn 0 vdd pre2_0_gp pre2_0_gn vdd 0 seg_select1
+xpre2_1 0 outp vdd outn vdd 0 pre2_1_gp pre2_1_gn vdd 0 seg_select2
+xpre2_2 0 outp vdd outn 0 vdd pre2_2_gp pre2_2_gn vdd 0 seg_select4
+xpre2_3 0 outp vdd outn 0 vdd pre2_3_gp pre2_3_gn vdd 0 seg_select8
+xpre1_0 0 outp vdd outn 0 vdd pre1_0_gp pre1_0_gn vdd 0 seg_select1
+xpre1_1 0 outp vdd outn 0 vdd pre1_1_gp pre1_1_gn vdd 0 seg_select2
+xpre1_2 0 outp vdd outn vdd 0 pre1_2_gp pre1_2_gn vdd 0 seg_select4
+xpre1_3 0 outp vdd outn vdd 0 pre1_3_gp pre1_3_gn vdd 0 seg_select8
+xpost1_0 0 outp vdd outn 0 vdd post1_0_gp post1_0_gn vdd 0 seg_select1
+xpost1_1 0 outp vdd outn 0 vdd post1_1_gp post1_1_gn vdd 0 seg_select2
+xpost1_2 0 outp vdd outn 0 vdd post1_2_gp post1_2_gn vdd 0 seg_select4
+xpost1_3 0 outp vdd outn 0 vdd post1_3_gp post1_3_gn vdd 0 seg_select8
+xpost2_0 0 outp vdd outn vdd 0 post2_0_gp post2_0_gn vdd 0 seg_select1
+xpost2_1 0 outp vdd outn vdd 0 post2_1_gp post2_1_gn vdd 0 seg_select2
+xpost2_2 0 outp vdd outn 0 vdd post2_2_gp post2_2_gn vdd 0 seg_select4
+xpost2_3 0 outp vdd outn 0 vdd post2_3_gp post2_3_gn vdd 0 seg_select8
+xpost2_4 0 outp vdd outn vdd 0 post2_4_gp post2_4_gn vdd 0 seg_select16
 * The main segment takes outp and outn on both of its inputs and is always selected, as in sst_driver.
-xmain outp outp outn outn vdd 0 vdd 0 load_segment weight=8
+xmain outp outp outn outn vdd 0 main_gp main_gn vdd 0 seg_select8
 
 .tran 1p 10n
 

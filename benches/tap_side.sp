@@ -39,19 +39,20 @@ xwire_nt outn_t 0 cparasitic c=20f
 * Every segment of the tap is selected (15 units for tap_side, 31 for tap_post2), each select with
 * its complement as the code bus makes it. The main inputs are held static, because only the tap
 * inputs load these blocks.
-.include "$ROOT/circuits/seg_select.spice"
-.subckt load_segment tap main tapn mainn sel selb vdd vss weight=1
-xselect tap main tapn mainn sel selb gp gn vdd vss seg_select weight={weight}
-.ends
-xside_0 outp_s 0 outn_s vdd vdd 0 vdd 0 load_segment weight=1
-xside_1 outp_s 0 outn_s vdd vdd 0 vdd 0 load_segment weight=2
-xside_2 outp_s 0 outn_s vdd vdd 0 vdd 0 load_segment weight=4
-xside_3 outp_s 0 outn_s vdd vdd 0 vdd 0 load_segment weight=8
-xpost2_0 outp_t 0 outn_t vdd vdd 0 vdd 0 load_segment weight=1
-xpost2_1 outp_t 0 outn_t vdd vdd 0 vdd 0 load_segment weight=2
-xpost2_2 outp_t 0 outn_t vdd vdd 0 vdd 0 load_segment weight=4
-xpost2_3 outp_t 0 outn_t vdd vdd 0 vdd 0 load_segment weight=8
-xpost2_4 outp_t 0 outn_t vdd vdd 0 vdd 0 load_segment weight=16
+.include "$ROOT/circuits/seg_select1.spice"
+.include "$ROOT/circuits/seg_select2.spice"
+.include "$ROOT/circuits/seg_select4.spice"
+.include "$ROOT/circuits/seg_select8.spice"
+.include "$ROOT/circuits/seg_select16.spice"
+xside_0 outp_s 0 outn_s vdd vdd 0 side_0_gp side_0_gn vdd 0 seg_select1
+xside_1 outp_s 0 outn_s vdd vdd 0 side_1_gp side_1_gn vdd 0 seg_select2
+xside_2 outp_s 0 outn_s vdd vdd 0 side_2_gp side_2_gn vdd 0 seg_select4
+xside_3 outp_s 0 outn_s vdd vdd 0 side_3_gp side_3_gn vdd 0 seg_select8
+xpost2_0 outp_t 0 outn_t vdd vdd 0 post2_0_gp post2_0_gn vdd 0 seg_select1
+xpost2_1 outp_t 0 outn_t vdd vdd 0 post2_1_gp post2_1_gn vdd 0 seg_select2
+xpost2_2 outp_t 0 outn_t vdd vdd 0 post2_2_gp post2_2_gn vdd 0 seg_select4
+xpost2_3 outp_t 0 outn_t vdd vdd 0 post2_3_gp post2_3_gn vdd 0 seg_select8
+xpost2_4 outp_t 0 outn_t vdd vdd 0 post2_4_gp post2_4_gn vdd 0 seg_select16
 
 .tran 1p 10n
 

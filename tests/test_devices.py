@@ -80,7 +80,9 @@ def test_driver_is_the_sum_of_its_blocks(tmp_path):
     deck.write_text("* driver\n" + spice.netlist() + spice.level("sst_driver") + ".end\n")
     bodies = devices.subcircuits(devices.logical_lines(deck))
     units = {weight: devices.count_mosfets(bodies, f"sst_unit{weight}") for weight in (1, 2, 4, 8, 16)}
-    expected = (devices.count_mosfets(bodies, "code_bus") + 18 * devices.count_mosfets(bodies, "seg_select")
-                + 4 * (units[1] + units[2] + units[4] + units[8]) + units[8] + units[16])
+    selects = {weight: devices.count_mosfets(bodies, f"seg_select{weight}") for weight in (1, 2, 4, 8, 16)}
+    segments = {weight: units[weight] + selects[weight] for weight in units}
+    expected = (devices.count_mosfets(bodies, "code_bus")
+                + 4 * (segments[1] + segments[2] + segments[4] + segments[8]) + segments[8] + segments[16])
     assert devices.count_mosfets(bodies, "sst_driver") == expected
     assert units[1] == units[16] == 42

@@ -1,56 +1,0 @@
-.subckt seg_select tap main tapn mainn sel selb gp gn vdd vss weight=1
-
-* One select serves the txp and txn halves of a segment (tap and main for txp, tapn and mainn for
-* txn). gp and gn drive both the pull-up and the pull-down data switches of their half, so the pad
-* follows the selected input. selb comes from the driver's code bus.
-
-* DRIVE
-* The small segments carry more gate than their weight, because the trim switches of a unit keep
-* their minimum widths, and a small unit reaches the pad later through its long trim resistors. The
-* drive of each weight is set so that all five weights cross at the pad within 3 ps at every corner.
-.param drive={weight<1.5 ? 3.5 : weight<3 ? 4.2 : weight<6 ? 5.8 : weight<12 ? 8 : 14}
-
-* PULSE WIDTH
-* The data devices of each input are skewed, the pmos wider and the nmos narrower in one half and
-* the other way in the other, to set the pad pulse of that input's taps against 400 ps. main's
-* skew makes its pulse shorter (4.5 %, about 9 ps at slow). The drawn side taps left a positive
-* tap's pulse up to 22 ps short at slow and a negative tap's up to 18 ps long, and the tap skew lengthens
-* the positive pulse by about 2.2 ps a percent. The weight-1 segment, which alone carries a tap
-* stored at 0, gets the most, and weights 2 and 4 the least, which holds every pulse of both
-* stored sets within 10 ps at tt, slow and fast.
-.param tapskew={weight<1.5 ? 0.0755 : weight<6 ? 0.062 : 0.0665}
-.param mainskew=0.045
-
-* TXP HALF
-* A tristate inverter on each input, then the gate driver. The inputs see the same gate whatever the
-* select, so a predriver's load does not change with the code. gp must be the complement of tap,
-* so this half takes tapn and mainn. The data device sits at the supply and the static select at
-* the output, so the idle input does not couple into xp.
-xtpd tph tapn vdd vdd sg13_lv_pmos w={0.54u*(1+tapskew)*drive} l=0.13u $ fanout of about 3.5 into the gate driver
-xtps xp selb tph vdd sg13_lv_pmos w={1.08u*drive} l=0.13u $ twice the data device, static
-xtnd tnl tapn vss vss sg13_lv_nmos w={0.27u*(1-tapskew)*drive} l=0.13u
-xtns xp sel tnl vss sg13_lv_nmos w={0.54u*drive} l=0.13u
-xmpd mph mainn vdd vdd sg13_lv_pmos w={0.54u*(1-mainskew)*drive} l=0.13u
-xmps xp sel mph vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
-xmnd mnl mainn vss vss sg13_lv_nmos w={0.27u*(1+mainskew)*drive} l=0.13u
-xmns xp selb mnl vss sg13_lv_nmos w={0.54u*drive} l=0.13u
-xgpp gp xp vdd vdd sg13_lv_pmos w={1.07u*drive} l=0.13u $ fanout of 2.5 into the data switches, for fast gate edges
-xgpn gp xp vss vss sg13_lv_nmos w={0.53u*drive} l=0.13u
-xwx xp vss cparasitic c=0.2f $ 1 um
-xwp gp vss cparasitic c={0.4f+0.8f*weight} $ 2 um and 4 um a unit
-
-* TXN HALF
-xtpdn tnh tap vdd vdd sg13_lv_pmos w={0.54u*(1-tapskew)*drive} l=0.13u $ as the txp half, from tap and main
-xtpsn xn selb tnh vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
-xtndn tnln tap vss vss sg13_lv_nmos w={0.27u*(1+tapskew)*drive} l=0.13u
-xtnsn xn sel tnln vss sg13_lv_nmos w={0.54u*drive} l=0.13u
-xmpdn mnh main vdd vdd sg13_lv_pmos w={0.54u*(1+mainskew)*drive} l=0.13u
-xmpsn xn sel mnh vdd sg13_lv_pmos w={1.08u*drive} l=0.13u
-xmndn mnln main vss vss sg13_lv_nmos w={0.27u*(1-mainskew)*drive} l=0.13u
-xmnsn xn selb mnln vss sg13_lv_nmos w={0.54u*drive} l=0.13u
-xgnp gn xn vdd vdd sg13_lv_pmos w={1.07u*drive} l=0.13u
-xgnn gn xn vss vss sg13_lv_nmos w={0.53u*drive} l=0.13u
-xwxn xn vss cparasitic c=0.2f
-xwn gn vss cparasitic c={0.4f+0.8f*weight}
-
-.ends
