@@ -545,6 +545,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     from benches import slice_setup
 
+    # The driver's rows are judged on the drawn blocks as extracted, so a netlist without them is refused.
+    if args.job == "rows":
+        spice.require_extracted()
+
     setup = slice_setup.calibrated(Path(args.folder) / "setup")
     trim, code_sets = setup["trim"], setup["codes"]
     if args.job == "rows":
