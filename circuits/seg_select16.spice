@@ -3,6 +3,8 @@
 * One select serves the txp and txn halves of a segment (tap and main for txp, tapn and mainn for
 * txn). gp and gn drive both the pull-up and the pull-down data switches of their half, so the pad
 * follows the selected input. selb comes from the driver's code bus.
+* The gp and gn wires to the unit cell's gates are loaded in the level above, and xp and xn
+* carry only their drawn wiring.
 
 * DRIVE
 * The small segments carry more gate than their weight, because the trim switches of a unit keep
@@ -23,31 +25,27 @@
 * select, so a predriver's load does not change with the code. gp must be the complement of tap,
 * so this half takes tapn and mainn. The data device sits at the supply and the static select at
 * the output, so the idle input does not couple into xp.
-xtpd tph tapn vdd vdd sg13_lv_pmos w=8.065u l=0.13u $ fanout of about 3.5 into the gate driver
-xtps xp selb tph vdd sg13_lv_pmos w=15.120u l=0.13u $ twice the data device, static
-xtnd tnl tapn vss vss sg13_lv_nmos w=3.530u l=0.13u
-xtns xp sel tnl vss sg13_lv_nmos w=7.560u l=0.13u
-xmpd mph mainn vdd vdd sg13_lv_pmos w=7.220u l=0.13u
-xmps xp sel mph vdd sg13_lv_pmos w=15.120u l=0.13u
-xmnd mnl mainn vss vss sg13_lv_nmos w=3.950u l=0.13u
-xmns xp selb mnl vss sg13_lv_nmos w=7.560u l=0.13u
-xgpp gp xp vdd vdd sg13_lv_pmos w=14.980u l=0.13u $ fanout of 2.5 into the data switches, for fast gate edges
-xgpn gp xp vss vss sg13_lv_nmos w=7.420u l=0.13u
-xwx xp vss cparasitic c=0.2f $ 1 um
-xwp gp vss cparasitic c=13.2f $ 2 um and 4 um a unit
+xtpd tph tapn vdd vdd sg13_lv_pmos w=8.060u l=0.13u ng=4 $ fanout of about 3.5 into the gate driver
+xtps xp selb tph vdd sg13_lv_pmos w=15.120u l=0.13u ng=7 $ twice the data device, static
+xtnd tnl tapn vss vss sg13_lv_nmos w=3.520u l=0.13u ng=4
+xtns xp sel tnl vss sg13_lv_nmos w=7.560u l=0.13u ng=7
+xmpd mph mainn vdd vdd sg13_lv_pmos w=7.220u l=0.13u ng=4
+xmps xp sel mph vdd sg13_lv_pmos w=15.120u l=0.13u ng=7
+xmnd mnl mainn vss vss sg13_lv_nmos w=3.960u l=0.13u ng=4
+xmns xp selb mnl vss sg13_lv_nmos w=7.560u l=0.13u ng=7
+xgpp gp xp vdd vdd sg13_lv_pmos w=14.970u l=0.13u ng=6 $ fanout of 2.5 into the data switches, for fast gate edges
+xgpn gp xp vss vss sg13_lv_nmos w=7.410u l=0.13u ng=6
 
 * TXN HALF
-xtpdn tnh tap vdd vdd sg13_lv_pmos w=7.055u l=0.13u $ as the txp half, from tap and main
-xtpsn xn selb tnh vdd sg13_lv_pmos w=15.120u l=0.13u
-xtndn tnln tap vss vss sg13_lv_nmos w=4.030u l=0.13u
-xtnsn xn sel tnln vss sg13_lv_nmos w=7.560u l=0.13u
-xmpdn mnh main vdd vdd sg13_lv_pmos w=7.900u l=0.13u
-xmpsn xn sel mnh vdd sg13_lv_pmos w=15.120u l=0.13u
-xmndn mnln main vss vss sg13_lv_nmos w=3.610u l=0.13u
-xmnsn xn selb mnln vss sg13_lv_nmos w=7.560u l=0.13u
-xgnp gn xn vdd vdd sg13_lv_pmos w=14.980u l=0.13u
-xgnn gn xn vss vss sg13_lv_nmos w=7.420u l=0.13u
-xwxn xn vss cparasitic c=0.2f
-xwn gn vss cparasitic c=13.2f
+xtpdn tnh tap vdd vdd sg13_lv_pmos w=7.060u l=0.13u ng=4 $ as the txp half, from tap and main
+xtpsn xn selb tnh vdd sg13_lv_pmos w=15.120u l=0.13u ng=7
+xtndn tnln tap vss vss sg13_lv_nmos w=4.040u l=0.13u ng=4
+xtnsn xn sel tnln vss sg13_lv_nmos w=7.560u l=0.13u ng=7
+xmpdn mnh main vdd vdd sg13_lv_pmos w=7.900u l=0.13u ng=4
+xmpsn xn sel mnh vdd sg13_lv_pmos w=15.120u l=0.13u ng=7
+xmndn mnln main vss vss sg13_lv_nmos w=3.600u l=0.13u ng=4
+xmnsn xn selb mnln vss sg13_lv_nmos w=7.560u l=0.13u ng=7
+xgnp gn xn vdd vdd sg13_lv_pmos w=14.970u l=0.13u ng=6
+xgnn gn xn vss vss sg13_lv_nmos w=7.410u l=0.13u ng=6
 
 .ends

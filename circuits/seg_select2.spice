@@ -3,6 +3,8 @@
 * One select serves the txp and txn halves of a segment (tap and main for txp, tapn and mainn for
 * txn). gp and gn drive both the pull-up and the pull-down data switches of their half, so the pad
 * follows the selected input. selb comes from the driver's code bus.
+* The gp and gn wires to the unit cell's gates are loaded in the level above, and xp and xn
+* carry only their drawn wiring.
 
 * DRIVE
 * The small segments carry more gate than their weight, because the trim switches of a unit keep
@@ -23,31 +25,27 @@
 * select, so a predriver's load does not change with the code. gp must be the complement of tap,
 * so this half takes tapn and mainn. The data device sits at the supply and the static select at
 * the output, so the idle input does not couple into xp.
-xtpd tph tapn vdd vdd sg13_lv_pmos w=2.410u l=0.13u $ fanout of about 3.5 into the gate driver
-xtps xp selb tph vdd sg13_lv_pmos w=4.535u l=0.13u $ twice the data device, static
-xtnd tnl tapn vss vss sg13_lv_nmos w=1.065u l=0.13u
-xtns xp sel tnl vss sg13_lv_nmos w=2.270u l=0.13u
-xmpd mph mainn vdd vdd sg13_lv_pmos w=2.165u l=0.13u
-xmps xp sel mph vdd sg13_lv_pmos w=4.535u l=0.13u
-xmnd mnl mainn vss vss sg13_lv_nmos w=1.185u l=0.13u
-xmns xp selb mnl vss sg13_lv_nmos w=2.270u l=0.13u
-xgpp gp xp vdd vdd sg13_lv_pmos w=4.495u l=0.13u $ fanout of 2.5 into the data switches, for fast gate edges
-xgpn gp xp vss vss sg13_lv_nmos w=2.225u l=0.13u
-xwx xp vss cparasitic c=0.2f $ 1 um
-xwp gp vss cparasitic c=2f $ 2 um and 4 um a unit
+xtpd tph tapn vdd vdd sg13_lv_pmos w=2.410u l=0.13u ng=1 $ fanout of about 3.5 into the gate driver
+xtps xp selb tph vdd sg13_lv_pmos w=4.540u l=0.13u ng=2 $ twice the data device, static
+xtnd tnl tapn vss vss sg13_lv_nmos w=1.065u l=0.13u ng=1
+xtns xp sel tnl vss sg13_lv_nmos w=2.270u l=0.13u ng=2
+xmpd mph mainn vdd vdd sg13_lv_pmos w=2.165u l=0.13u ng=1
+xmps xp sel mph vdd sg13_lv_pmos w=4.540u l=0.13u ng=2
+xmnd mnl mainn vss vss sg13_lv_nmos w=1.185u l=0.13u ng=1
+xmns xp selb mnl vss sg13_lv_nmos w=2.270u l=0.13u ng=2
+xgpp gp xp vdd vdd sg13_lv_pmos w=4.500u l=0.13u ng=2 $ fanout of 2.5 into the data switches, for fast gate edges
+xgpn gp xp vss vss sg13_lv_nmos w=2.220u l=0.13u ng=2
 
 * TXN HALF
-xtpdn tnh tap vdd vdd sg13_lv_pmos w=2.125u l=0.13u $ as the txp half, from tap and main
-xtpsn xn selb tnh vdd sg13_lv_pmos w=4.535u l=0.13u
-xtndn tnln tap vss vss sg13_lv_nmos w=1.205u l=0.13u
-xtnsn xn sel tnln vss sg13_lv_nmos w=2.270u l=0.13u
-xmpdn mnh main vdd vdd sg13_lv_pmos w=2.370u l=0.13u
-xmpsn xn sel mnh vdd sg13_lv_pmos w=4.535u l=0.13u
-xmndn mnln main vss vss sg13_lv_nmos w=1.085u l=0.13u
-xmnsn xn selb mnln vss sg13_lv_nmos w=2.270u l=0.13u
-xgnp gn xn vdd vdd sg13_lv_pmos w=4.495u l=0.13u
-xgnn gn xn vss vss sg13_lv_nmos w=2.225u l=0.13u
-xwxn xn vss cparasitic c=0.2f
-xwn gn vss cparasitic c=2f
+xtpdn tnh tap vdd vdd sg13_lv_pmos w=2.125u l=0.13u ng=1 $ as the txp half, from tap and main
+xtpsn xn selb tnh vdd sg13_lv_pmos w=4.540u l=0.13u ng=2
+xtndn tnln tap vss vss sg13_lv_nmos w=1.205u l=0.13u ng=1
+xtnsn xn sel tnln vss sg13_lv_nmos w=2.270u l=0.13u ng=2
+xmpdn mnh main vdd vdd sg13_lv_pmos w=2.370u l=0.13u ng=1
+xmpsn xn sel mnh vdd sg13_lv_pmos w=4.540u l=0.13u ng=2
+xmndn mnln main vss vss sg13_lv_nmos w=1.085u l=0.13u ng=1
+xmnsn xn selb mnln vss sg13_lv_nmos w=2.270u l=0.13u ng=2
+xgnp gn xn vdd vdd sg13_lv_pmos w=4.500u l=0.13u ng=2
+xgnn gn xn vss vss sg13_lv_nmos w=2.220u l=0.13u ng=2
 
 .ends
