@@ -1713,6 +1713,30 @@ and 0.978 ps (1.251, 1.12 and 1.11 before). tap_side keeps the clocked-inverter 
 5 ps of its 7.84 ps duty error at slow comes from the same kick that tap_main had. Changing it
 would move every side tap in the slice, so it was left as it is.
 
+Drawn selects
+-------------
+
+The five selects are drawn as two mirrored halves about a shared vdd rail, txn below and txp
+above, so that xp and xn see the same wiring. Figures here are from the extracted layout
+(``signoff run`` on a copy of the output stage's configuration narrowed to the selects, with
+``--only drc,lvs,pex``). No bench was run on them.
+
+Stack nodes shorted to vdd and vss
+   Symptom: the first LVS of seg_select1 found 12 nets against 20, with tph, tnl, mph and mnl
+   missing and six extra source/drain terminals on each supply. Cause: every device had its even
+   strips run into its rail, and in the select devices those strips are the stack nodes. Fix:
+   only the data devices and the gate driver reach the rails.
+
+Metal2 minimum area at the xp gate contact
+   Symptom: DRC M2.d at the contact that takes xp down to the gate driver's poly. Cause: the via
+   stack there has only its own 0.29 um square of Metal2. Fix: a 0.29 by 0.52 um Metal2 pad.
+
+xp and xn load of the drawn wiring
+   The schematics carried 0.2 fF on xp and xn. Extracted, the wiring on each is 5.26, 5.48, 7.39,
+   8.97 and 14.64 fF for weights 1, 2, 4, 8 and 16 (couplings included, the largest to vss and to
+   mph and mnl), and gp and gn carry 1.24 to 3.51 fF inside the cell. The txp and txn figures
+   agree to 0.01 fF. The driver's tap timing has not been run on the drawn selects.
+
 Sign-off time
 -------------
 
