@@ -1732,10 +1732,19 @@ Metal2 minimum area at the xp gate contact
    stack there has only its own 0.29 um square of Metal2. Fix: a 0.29 by 0.52 um Metal2 pad.
 
 xp and xn load of the drawn wiring
-   The schematics carried 0.2 fF on xp and xn. Extracted, the wiring on each is 5.26, 5.48, 7.39,
-   8.97 and 14.64 fF for weights 1, 2, 4, 8 and 16 (couplings included, the largest to vss and to
-   mph and mnl), and gp and gn carry 1.24 to 3.51 fF inside the cell. The txp and txn figures
-   agree to 0.01 fF. The driver's tap timing has not been run on the drawn selects.
+   The schematics carried 0.2 fF on xp and xn. As first drawn, with the xp straps at 0.71 um into
+   the select diffusions and running on over main's data devices to a Metal3 column before the
+   gate driver, the extracted wiring on each was 5.26, 5.48, 7.39, 8.97 and 14.64 fF for weights
+   1, 2, 4, 8 and 16 (couplings included). At weight 16, 8.7 fF of it was coupling to the stack
+   nodes (tph, mph, tnl, mnl). Attempts:
+
+   - The Metal3 column moved between the two select devices, and xp taken to the gate driver on a
+     channel track: 4.87, 5.12, 7.34, 8.76 and 14.56 fF.
+   - Then the xp straps moved to 0.2 um from the far edge of the select diffusions, away from the
+     stack node straps: 4.67, 4.84, 6.90, 7.99 and 12.97 fF. Kept.
+
+   gp and gn carry 1.20 to 3.51 fF inside the cell, and the txp and txn figures agree to 0.01 fF.
+   The driver's tap timing has not been run on the drawn selects.
 
 Sign-off time
 -------------

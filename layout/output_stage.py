@@ -65,8 +65,7 @@ SELECT_PMOS = 3500  # bottom of the pmos diffusions, the nmos tops are at 0
 SELECT_CONTACT_N = 450
 SELECT_CONTACT_P = SELECT_PMOS - 450
 SELECT_SEL, SELECT_TAP, SELECT_MAIN, SELECT_SELB = 1000, 1500, 2000, 2500  # channel tracks
-SELECT_INNER = 200  # strap depth into a diffusion from its channel edge
-SELECT_OUTER = 710
+SELECT_INNER = 200  # strap depth into a diffusion from its channel edge, and from its far edge for xp
 SELECT_GAP = 700  # diffusion to diffusion
 SELECT_FIRST = 1900  # left edge of the first column
 SELECT_BARS = {"vss": 300, "sel": 850, "selb": 1400}  # Metal3 columns at the left edge
@@ -141,7 +140,7 @@ def select_half(name, weight, half):
     """One half as its own cell. Returns the cell, the rails' places and the pin places."""
     sizes = SELECTS[weight]
     cell = draw.layout.create_cell(name)
-    outer, draw.top = draw.top, cell
+    parent, draw.top = draw.top, cell
 
     # DEVICES
     pmos, nmos = {}, {}
@@ -152,7 +151,8 @@ def select_half(name, weight, half):
         nmos[column] = SelectDevice("nmos", fingers, sizes[column][2 + 2 * half], x)
         x = pmos[column].right + SELECT_GAP
     tap_data, tap_select, main_select, main_data, driver = (pmos[column] for column in COLUMNS)
-    xp_x = main_data.right + SELECT_GAP // 2
+    xp_x = tap_select.right + SELECT_GAP // 2
+    driver_x = main_data.right + SELECT_GAP // 2
     gp_x = driver.right + 350
     right = gp_x + 550
 
@@ -161,7 +161,7 @@ def select_half(name, weight, half):
     select_gates(tap_data, 0, SELECT_PMOS, tap_contact, SELECT_TAP)
     main_contact = main_data.gate(0)
     select_gates(main_data, 0, SELECT_PMOS, main_contact, SELECT_MAIN)
-    select_gates(driver, 0, SELECT_PMOS, xp_x, SELECT_TAP)
+    select_gates(driver, 0, SELECT_PMOS, driver_x, SELECT_TAP)
     select_gates(tap_select, SELECT_CONTACT_P, SELECT_PMOS, tap_select.gate(0), SELECT_CONTACT_P)
     select_gates(main_select, SELECT_CONTACT_P, SELECT_PMOS, main_select.gate(0), SELECT_CONTACT_P)
     n_tap_select, n_main_select = nmos["tap_select"], nmos["main_select"]
@@ -184,28 +184,34 @@ def select_half(name, weight, half):
     draw.via(2, SELECT_BARS["selb"], SELECT_SELB)
 
     # STRAPS
-    # Inner straps carry the stack nodes and gp, outer straps carry xp.
+    # Inner straps carry the stack nodes and gp. The xp straps lie at the far edge of the select
+    # devices, away from the stack node straps, which took most of xp's extracted load.
+    outer = {}
     for row in (pmos, nmos):
+        depth = min(row["tap_select"].finger, row["main_select"].finger) - SELECT_INNER
+        if depth < SELECT_INNER + 500:
+            fail(f"{name}: select fingers too short for two straps")
         inner = row["tap_data"].depth(SELECT_INNER)
-        outer_y = row["tap_data"].depth(SELECT_OUTER)
+        outer[row["driver"].kind] = row["tap_data"].depth(depth)
         row["tap_data"].vias(1, SELECT_INNER)
         row["tap_select"].vias(0, SELECT_INNER)
         select_strap(inner, row["tap_data"].strip(1), row["tap_select"].strip(row["tap_select"].strips(0)[-1]))
         row["main_select"].vias(0, SELECT_INNER)
         row["main_data"].vias(1, SELECT_INNER)
         select_strap(inner, row["main_select"].strip(0), row["main_data"].strip(row["main_data"].strips(1)[-1]))
-        row["tap_select"].vias(1, SELECT_OUTER)
-        row["main_select"].vias(1, SELECT_OUTER)
-        select_strap(outer_y, row["tap_select"].strip(1), xp_x)
-        draw.via(2, xp_x, outer_y)
+        row["tap_select"].vias(1, depth)
+        row["main_select"].vias(1, depth)
+        select_strap(outer[row["driver"].kind], row["tap_select"].strip(1),
+                     row["main_select"].strip(row["main_select"].strips(1)[-1]))
+        draw.via(2, xp_x, outer[row["driver"].kind])
         row["driver"].vias(1, SELECT_INNER)
         select_strap(inner, row["driver"].strip(1), gp_x)
         draw.via(2, gp_x, inner)
-    p_outer, n_outer = tap_data.depth(SELECT_OUTER), nmos["tap_data"].depth(SELECT_OUTER)
+    p_outer, n_outer = outer["pmos"], outer["nmos"]
     draw.box(draw.METAL[3], xp_x - 145, n_outer - 145, xp_x + 145, p_outer + 145)
-    draw.via(1, xp_x, SELECT_TAP)
     draw.via(2, xp_x, SELECT_TAP)
-    draw.box(draw.METAL[2], xp_x - 145, SELECT_TAP - 260, xp_x + 145, SELECT_TAP + 260)  # Metal2 minimum area
+    draw.via(1, driver_x, SELECT_TAP)
+    select_track(SELECT_TAP, xp_x, driver_x)
     p_inner, n_inner = tap_data.depth(SELECT_INNER), nmos["tap_data"].depth(SELECT_INNER)
     draw.box(draw.METAL[3], gp_x - 145, n_inner - 145, gp_x + 145, p_inner + 145)
 
@@ -219,7 +225,7 @@ def select_half(name, weight, half):
         nmos[column].to_rail(vss_y)
     draw.box(draw.NWELL, 0, SELECT_PMOS - 310, right, vdd_y + draw.RAIL // 2)
 
-    draw.top = outer
+    draw.top = parent
     pins = {"data": (100, SELECT_TAP), "main": (100, SELECT_MAIN), "sel": (100, SELECT_SEL), "selb": (100, SELECT_SELB),
             "out": (gp_x, (n_inner + p_inner) // 2)}
     return cell, right, vdd_y, vss_y, pins
