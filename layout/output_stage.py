@@ -266,7 +266,7 @@ def draw_select(weight):
         draw.box(draw.METAL[3], x - 145, y - 145, x + 145, -y + 145)
 
     # PINS
-    for half, mirrored, data, main, out in ((txp, True, "tapn", "mainn", "gp"), (txn, False, "tap", "main", "gn")):
+    for mirrored, data, main, out in ((True, "tapn", "mainn", "gp"), (False, "tap", "main", "gn")):
         draw.label(2, *at(pins["data"], mirrored), data)
         draw.label(2, *at(pins["main"], mirrored), main)
         draw.label(3, *at(pins["out"], mirrored), out)
