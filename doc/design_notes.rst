@@ -1713,6 +1713,39 @@ and 0.978 ps (1.251, 1.12 and 1.11 before). tap_side keeps the clocked-inverter 
 5 ps of its 7.84 ps duty error at slow comes from the same kick that tap_main had. Changing it
 would move every side tap in the slice, so it was left as it is.
 
+Drawn selects
+-------------
+
+The five selects are drawn as two mirrored halves about a shared vdd rail, txn below and txp
+above, so that xp and xn see the same wiring. Figures here are from the extracted layout
+(``signoff run`` on a copy of the output stage's configuration narrowed to the selects, with
+``--only drc,lvs,pex``). No bench was run on them.
+
+Stack nodes shorted to vdd and vss
+   Symptom: the first LVS of seg_select1 found 12 nets against 20, with tph, tnl, mph and mnl
+   missing and six extra source/drain terminals on each supply. Cause: every device had its even
+   strips run into its rail, and in the select devices those strips are the stack nodes. Fix:
+   only the data devices and the gate driver reach the rails.
+
+Metal2 minimum area at the xp gate contact
+   Symptom: DRC M2.d at the contact that takes xp down to the gate driver's poly. Cause: the via
+   stack there has only its own 0.29 um square of Metal2. Fix: a 0.29 by 0.52 um Metal2 pad.
+
+xp and xn load of the drawn wiring
+   The schematics carried 0.2 fF on xp and xn. As first drawn, with the xp straps at 0.71 um into
+   the select diffusions and running on over main's data devices to a Metal3 column before the
+   gate driver, the extracted wiring on each was 5.26, 5.48, 7.39, 8.97 and 14.64 fF for weights
+   1, 2, 4, 8 and 16 (couplings included). At weight 16, 8.7 fF of it was coupling to the stack
+   nodes (tph, mph, tnl, mnl). Attempts:
+
+   - The Metal3 column moved between the two select devices, and xp taken to the gate driver on a
+     channel track: 4.87, 5.12, 7.34, 8.76 and 14.56 fF.
+   - Then the xp straps moved to 0.2 um from the far edge of the select diffusions, away from the
+     stack node straps: 4.67, 4.84, 6.90, 7.99 and 12.97 fF. Kept.
+
+   gp and gn carry 1.20 to 3.51 fF inside the cell, and the txp and txn figures agree to 0.01 fF.
+   The driver's tap timing has not been run on the drawn selects.
+
 Sign-off time
 -------------
 
