@@ -2382,3 +2382,44 @@ Tap timing at admission
    over 10 ps, and the candidates that would take their places were not simulated by the reuse run,
    so they are rejected as well and the table comes out shorter. With the summary above the six
    presets over 10 ps would be refused. The preset table was not generated again here.
+
+Output stage leaves
+-------------------
+
+The output_stage bench (``signoff sim signoff/output_stage.toml output_stage --corner C --schematic``)
+holds the five unit cells side by side with their pads held by sources. It was run on the
+schematics only, because the layouts of the ten leaves are not drawn yet.
+
+Figure names with a dot
+   Symptom: the first run printed every figure and signoff reported that no line 'name = number'
+   was printed. Cause: a printed name such as ``sst_unit2.leg_error_pct`` is not read as a name.
+   Fix: the figures are printed as ``sst_unit2_leg_error_pct`` and so on.
+
+Pad capacitance of the small units
+   Symptom: the capacitance at the pad per unit of weight misses its 4.0 fF at every corner for
+   sst_unit1, 2 and 4, and for sst_unit8 and 16 at some corners (schematic, code 32).
+
+   ============  =====  =====  =====  =====  ======  ==========================
+   corner        1      2      4      8      16      84 units a side (weighted)
+   ============  =====  =====  =====  =====  ======  ==========================
+   tt            26.05  12.83  7.25   4.96   4.07    586 fF
+   slow          25.15  12.28  6.88   4.69   3.86    558 fF
+   fast          27.25  13.44  7.55   5.12   4.17    609 fF
+   slow_cold     25.36  12.05  6.34   3.98   3.06    507 fF
+   fast_hot_low  27.46  13.53  7.69   5.26   4.32    621 fF
+   ============  =====  =====  =====  =====  ======  ==========================
+
+   Figures are fF a unit of weight. The last column weights them by the driver's count of each
+   cell (four each of sst_unit1, 2 and 4, five of sst_unit8, one of sst_unit16) against the 340 fF
+   that the return-loss budget leaves for the units, so the pad would carry about 850 fF a side
+   with the ESD and the pad bus, against 600 fF. Cause: the six trim branches of a unit are drawn
+   at minimum width, up to 60 um of rppd each (3 fF by the cell's own note), and their area does
+   not shrink with the weight. That estimate from the cell's notes was not split out by a run.
+   Fix: none yet. The rows stand as pending.
+
+Leg match of sst_unit16 at fast
+   Symptom: 16 R16 / R1 differs from 1 by 3.09 % at fast (limit 3 %), at code 63 on the padn
+   pull-down. Every other weight and corner is within 2.91 %. Cause: not isolated. Code 63 turns
+   every trim branch on, and sst_unit1's branches are mostly long-channel switches where
+   sst_unit16's are mostly rppd, so the two are expected to track the process and temperature
+   differently. Fix: none yet. The row stands as pending.
