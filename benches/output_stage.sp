@@ -82,6 +82,7 @@ foreach code 0 32 63
         let error$weight = 100 * error_n
       end
     end
+    * ngspice reads a dot or underscore after $weight as part of the name, so names go out in two parts.
     if $code = 32
       foreach weight 1 2 4 8 16
         let r_p = r_p$weight
@@ -95,8 +96,10 @@ foreach code 0 32 63
   end
 end
 
+* WORST LEG ERROR
+* worst starts below zero, so a leg that gives no number (an open leg reads nan) is never a pass.
 foreach weight 2 4 8 16
-  set worst = 0
+  set worst = -1
   foreach plot $ops
     setplot $plot
     let error = error$weight

@@ -70,6 +70,11 @@ def test_larger_pad_capacitance(tmp_path, error, expected):
     assert figures["sst_unit2_pad_cap_per_unit_ff"] == pytest.approx(3.5, rel=1e-3)
 
 
+@pytest.mark.parametrize("values", ["up_error=-1", "down_error=-1"])
+def test_open_leg_is_far_out(tmp_path, values):
+    assert bench_with_ideal_units(tmp_path, errors={16: values})["sst_unit16_leg_error_pct"] > 100
+
+
 # BROKEN CELLS
 def test_missing_cell_fails(tmp_path):
     cells = tmp_path / "cells.spice"
