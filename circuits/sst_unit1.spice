@@ -79,8 +79,4 @@ xpn5 n5 gn up5 vdd sg13_lv_pmos w=0.625u l=0.13u
 xnn5 n5 gn dn5 vss sg13_lv_nmos w=0.3u l=0.13u
 xrn5 n5 padn vss rppd w=0.5u l=14.065u
 
-* OUTPUT STRAPS
-xwp padp vss cparasitic c=0.8f $ 4 um a unit
-xwn padn vss cparasitic c=0.8f
-
 .ends

@@ -79,8 +79,4 @@ xpn5 n5 gn up5 vdd sg13_lv_pmos w=10.01u l=0.13u ng=11
 xnn5 n5 gn dn5 vss sg13_lv_nmos w=4.2u l=0.13u ng=7
 xrn5 n5 padn vss rppd w=3.84u l=6.75u
 
-* OUTPUT STRAPS
-xwp padp vss cparasitic c=12.8f $ 4 um a unit
-xwn padn vss cparasitic c=12.8f
-
 .ends

@@ -80,8 +80,4 @@ xpn5 n5 gn up5 vdd sg13_lv_pmos w=1.25u l=0.13u ng=2
 xnn5 n5 gn dn5 vss sg13_lv_nmos w=0.525u l=0.13u
 xrn5 n5 padn vss rppd w=0.5u l=7.03u
 
-* OUTPUT STRAPS
-xwp padp vss cparasitic c=1.6f $ 4 um a unit
-xwn padn vss cparasitic c=1.6f
-
 .ends

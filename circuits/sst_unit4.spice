@@ -80,8 +80,4 @@ xpn5 n5 gn up5 vdd sg13_lv_pmos w=2.505u l=0.13u ng=3
 xnn5 n5 gn dn5 vss sg13_lv_nmos w=1.05u l=0.13u ng=2
 xrn5 n5 padn vss rppd w=0.96u l=6.75u
 
-* OUTPUT STRAPS
-xwp padp vss cparasitic c=3.2f $ 4 um a unit
-xwn padn vss cparasitic c=3.2f
-
 .ends

@@ -80,8 +80,4 @@ xpn5 n5 gn up5 vdd sg13_lv_pmos w=5.01u l=0.13u ng=6
 xnn5 n5 gn dn5 vss sg13_lv_nmos w=2.1u l=0.13u ng=4
 xrn5 n5 padn vss rppd w=1.92u l=6.75u
 
-* OUTPUT STRAPS
-xwp padp vss cparasitic c=6.4f $ 4 um a unit
-xwn padn vss cparasitic c=6.4f
-
 .ends
