@@ -66,8 +66,7 @@ for k in range(6):
              (f"xpn{k}", "gn", f"n{k}", f"up{k}")]
     NMOS += [(f"xnp{k}", "gp", f"p{k}", f"dn{k}"), (f"xnn{k}", "gn", f"n{k}", f"dn{k}"),
              (f"xnc{k}", f"zpd{k}", "vn", f"dn{k}")]
-RESISTORS = [("xrpb", "pb", "padp"), ("xrnb", "nb", "padn")]
-RESISTORS += [(f"xr{side}{k}", f"{side}{k}", f"pad{side}") for k in range(6) for side in "pn"]
+RESISTORS = [(f"xr{side}{branch}", f"{side}{branch}", f"pad{side}") for side in "pn" for branch in "b012345"]
 
 CODES = {"oe", "oeb"} | {f"cpu{k}" for k in range(6)} | {f"zpd{k}" for k in range(6)}
 SHARED = ["gp", "gn", "pb", "nb"] + [f"{side}{k}" for k in range(6) for side in "pn"]
