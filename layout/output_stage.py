@@ -56,33 +56,35 @@ UNITS = {weight: unit_sizes(weight) for weight in OWN}
 
 # DEVICES
 # (name, gate, inner net, outer net). Inner strips face the channel between the rows, outer
-# strips face the rail. Every branch keeps its static switch next to its gp and gn devices.
-PMOS = [("xpoe", "oeb", "vp", "vdd")]
-NMOS = [("xnoe", "oe", "vn", "vss")]
-PMOS += [("xppb", "gp", "pb", "vp"), ("xpnb", "gn", "nb", "vp")]
-NMOS += [("xnpb", "gp", "pb", "vn"), ("xnnb", "gn", "nb", "vn")]
-for k in range(6):
-    PMOS += [(f"xpc{k}", f"cpu{k}", "vp", f"up{k}"), (f"xpp{k}", "gp", f"p{k}", f"up{k}"),
-             (f"xpn{k}", "gn", f"n{k}", f"up{k}")]
-    NMOS += [(f"xnp{k}", "gp", f"p{k}", f"dn{k}"), (f"xnn{k}", "gn", f"n{k}", f"dn{k}"),
-             (f"xnc{k}", f"zpd{k}", "vn", f"dn{k}")]
-RESISTORS = [(f"xr{side}{branch}", f"{side}{branch}", f"pad{side}") for side in "pn" for branch in "b012345"]
-
-CODES = {"oe", "oeb"} | {f"cpu{k}" for k in range(6)} | {f"zpd{k}" for k in range(6)}
-SHARED = ["gp", "gn", "pb", "nb"] + [f"{side}{k}" for k in range(6) for side in "pn"]
+# strips face the rail. The gp and gn devices of a branch are placed over its two resistors,
+# and the static switches and enable switches follow all the branches, so that gp, gn and the
+# branch nodes stay short.
+BRANCHES = "b012345"
+SLOTS = {branch: ([(f"xpp{branch}", "gp", f"p{branch}", f"up{branch}"),
+                   (f"xpn{branch}", "gn", f"n{branch}", f"up{branch}")],
+                  [(f"xnp{branch}", "gp", f"p{branch}", f"dn{branch}"),
+                   (f"xnn{branch}", "gn", f"n{branch}", f"dn{branch}")])
+         for branch in BRANCHES[1:]}
+SLOTS["b"] = ([("xppb", "gp", "pb", "vp"), ("xpnb", "gn", "nb", "vp")],
+              [("xnpb", "gp", "pb", "vn"), ("xnnb", "gn", "nb", "vn")])
+PMOS_SWITCHES = [(f"xpc{k}", f"cpu{k}", "vp", f"up{k}") for k in range(6)] + [("xpoe", "oeb", "vp", "vdd")]
+NMOS_SWITCHES = [(f"xnc{k}", f"zpd{k}", "vn", f"dn{k}") for k in range(6)] + [("xnoe", "oe", "vn", "vss")]
+CODES = [name for _, name, _, _ in PMOS_SWITCHES + NMOS_SWITCHES]
 
 # FLOORPLAN
 # From the top: vdd rail, outer pmos channel, pmos row, inner channel (a pmos half and an nmos
-# half), nmos row, outer nmos channel, vss rail, resistors. The nets shared by the two halves,
-# and vp and vn between their two channels, change level on Metal3 columns in a zone at the left
-# edge, which also carries the gate-side nets down to the resistors.
+# half), nmos row, outer nmos channel, vss rail, the code lines to the right edge, and the
+# resistors standing under their branches with their pad ends on two buses along the bottom.
 TRACK = 500
 GAP = 700  # contact to the next diffusion
 CONTACT = 450  # gate bar from the diffusion edge
-ZONE = ["gp", "gn", "vp", "vn"] + SHARED[2:]
-ZONE_X = {net: 600 + 600 * index for index, net in enumerate(ZONE)}
-INNER = {"pmos": ["vp"] + SHARED, "nmos": ["vn"] + SHARED}
+ZONE_X = {"gp": 600, "gn": 1200, "vp": 1800, "vn": 2400}
+INNER = {"pmos": ["vp", "gp", "gn", "p", "n"], "nmos": ["vn", "gp", "gn", "p", "n"]}
 OUTER = {"pmos": ["vp"] + [f"up{k}" for k in range(6)], "nmos": ["vn"] + [f"dn{k}" for k in range(6)]}
+
+
+def role(net):
+    return net[0] if net[0] in "pn" and net[1:] in BRANCHES else net
 
 
 class Mos:
@@ -128,6 +130,13 @@ def column(x, y1, y2):
     draw.box(draw.METAL[3], x - 145, min(y1, y2) - 145, x + 145, max(y1, y2) + 145)
 
 
+def head_vias(x, y, width):
+    count = max(1, (width - 100) // 500)
+    for index in range(count):
+        draw.via(1, x + (2 * index - count + 1) * 250, y)
+    draw.box(draw.METAL[2], x - width // 2 + 20, y - 165, x + width // 2 - 20, y + 165)  # Metal2 minimum area
+
+
 def draw_unit(weight):
     sizes = UNITS[weight]
     taps = {}  # (channel, net) to the x of every via onto its track
@@ -138,24 +147,38 @@ def draw_unit(weight):
     # ROWS
     # nmos inner edges at y = 0, pmos inner edges above the inner channel
     inner_height = (len(INNER["pmos"]) + len(INNER["nmos"]) - 1) * TRACK + 2 * 1100
-    rows = {}
+    edges = {"pmos": inner_height, "nmos": 0}
+    rows = {"pmos": [], "nmos": []}
+    resistor_x = {}
+    x = ZONE_X["vn"] + 600
+    for branch in BRANCHES:
+        width = sizes[f"xrp{branch}"][0]
+        resistor_x[f"p{branch}"] = x + width // 2 + 300
+        resistor_x[f"n{branch}"] = resistor_x[f"p{branch}"] + width + 900
+        start = resistor_x[f"n{branch}"] + 700
+        end = resistor_x[f"n{branch}"] + width // 2 + 800
+        for kind, devices in zip(("pmos", "nmos"), SLOTS[branch]):
+            cursor = start
+            for name, gate, inner, outer in devices:
+                device = Mos(kind, name, sizes[name], cursor, edges[kind])
+                rows[kind].append((device, gate, inner, outer))
+                cursor = device.contact_x + GAP
+            end = max(end, cursor)
+        x = end
     code_columns = []
-    for kind, devices, edge in (("pmos", PMOS, inner_height), ("nmos", NMOS, 0)):
-        x = ZONE_X[ZONE[-1]] + 1200
-        rows[kind] = []
+    for kind, devices in (("pmos", PMOS_SWITCHES), ("nmos", NMOS_SWITCHES)):
+        cursor = x
         for name, gate, inner, outer in devices:
             size = sizes[name]
-            contact_x = x + (size[2] + 380) * size[1] + 300 + 420
-            while gate in CODES and any(abs(contact_x - other) < 800 for other in code_columns):
-                x += 100
+            contact_x = cursor + (size[2] + 380) * size[1] + 300 + 420
+            while any(abs(contact_x - other) < 800 for other in code_columns):
+                cursor += 100
                 contact_x += 100
-            device = Mos(kind, name, size, x, edge)
+            device = Mos(kind, name, size, cursor, edges[kind])
             rows[kind].append((device, gate, inner, outer))
-            if gate in CODES:
-                code_columns.append(device.contact_x)
-            x = device.contact_x + GAP
-
-    row_end = max(device.contact_x for row in rows.values() for device, *_ in row) + 600
+            code_columns.append(device.contact_x)
+            cursor = device.contact_x + GAP
+    right = max(device.contact_x for row in rows.values() for device, *_ in row) + 1200
     p_top = max(device.top for device, *_ in rows["pmos"])
     n_bottom = min(device.bottom for device, *_ in rows["nmos"])
 
@@ -171,16 +194,17 @@ def draw_unit(weight):
         track_y["n_outer", net] = n_bottom - 600 - TRACK * index
     vdd_y = track_y["p_outer", OUTER["pmos"][-1]] + 600
     vss_y = track_y["n_outer", OUTER["nmos"][-1]] - 600 - draw.RAIL
+    top = vdd_y + draw.RAIL + 400
 
     # STRIPS AND GATES
     code_pins = {}
     for kind, row in rows.items():
-        side = "p" if kind == "pmos" else "n"
+        side = kind[0]
         rail_y = vdd_y + 200 if kind == "pmos" else vss_y + draw.RAIL - 200
         for device, gate, inner, outer in row:
             for index in device.strips(True):
                 x = device.strip(index)
-                y = track_y[f"{side}_inner", inner]
+                y = track_y[f"{side}_inner", role(inner)]
                 stub(x, device.inner_edge, y)
                 draw.via(1, x, y)
                 tap(f"{side}_inner", inner, x)
@@ -205,64 +229,64 @@ def draw_unit(weight):
                 draw.via(1, device.contact_x, y)
                 tap(f"{side}_inner", gate, device.contact_x)
 
-    # RESISTORS
-    # Laid along x with their pad heads at the right, next to the pad columns.
-    pad_x = {"padp": row_end + 1230, "padn": row_end + 1930}
-    head_x = row_end  # right end of every resistor body
-    resistor_y = {}
-    y = vss_y - 1200
-    for name, inner, pad in RESISTORS:
-        width, length = sizes[name]
-        y -= width
-        cell = draw.layout.create_cell("rppd", "SG13_dev", {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u"})
-        draw.top.insert(draw.db.CellInstArray(cell.cell_index(), draw.db.Trans(1, False, head_x, y)))
-        middle = y + width // 2 // 5 * 5
-        for head, target in ((head_x + 280, pad_x[pad]), (head_x - length - 280, ZONE_X[inner])):
-            count = max(1, (width - 100) // 500)
-            for index in range(count):
-                draw.via(1, head, middle + (2 * index - count + 1) * 250)
-            draw.box(draw.METAL[2], head - 145, y + 20, head + 145, y + width - 20)
-            draw.box(draw.METAL[2], min(head, target) - 145, middle - 145, max(head, target) + 145, middle + 145)
-            draw.via(2, target, middle)
-        resistor_y[inner] = middle
-        y -= 900
-    bottom = y - 600
+    # CODE LINES
+    # Each code gate drops on Metal3 below the vss rail and leaves on its own Metal2 line.
+    for index, gate in enumerate(CODES):
+        x, y = code_pins[gate]
+        line_y = vss_y - 1200 - 700 * index
+        column(x, line_y, y)
+        draw.via(2, x, line_y)
+        draw.box(draw.METAL[2], x - 145, line_y - 100, right, line_y + 100)
+        draw.label(2, right - 200, line_y, gate)
+    code_bottom = vss_y - 1200 - 700 * len(CODES)
 
-    # PAD COLUMNS
-    for pad, x in pad_x.items():
-        ys = [resistor_y[inner] for name, inner, other in RESISTORS if other == pad]
-        column(x, min(ys), max(ys))
-        draw.label(3, x, max(ys), pad)
+    # RESISTORS
+    # The pad ends sit on the padp and padn buses and the other ends under the vss rail, where
+    # a Metal3 column from the inner channel lands on them.
+    longest = max(sizes[f"xr{net}"][1] for net in resistor_x)
+    bus_y = {"p": vss_y - 800 - 430 - longest - 280, "n": vss_y - 800 - 430 - longest - 280 - 1000}
+    for net, x in resistor_x.items():
+        width, length = sizes[f"xr{net}"]
+        body_y = bus_y[net[0]] + 280
+        cell = draw.layout.create_cell("rppd", "SG13_dev", {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u"})
+        draw.place(cell, x - width // 2, body_y)
+        head_y = body_y + length + 280
+        head_vias(x, bus_y[net[0]], width)
+        head_vias(x, head_y, width)
+        draw.via(2, x, head_y)
+        ys = [track_y[channel, role(net)] for channel, other in taps if other == net]
+        column(x, head_y, max(ys))
+        for y in ys:
+            draw.via(2, x, y)
+        taps["p_inner", net].append(x)
+        taps["n_inner", net].append(x)
+    for side, y in bus_y.items():
+        xs = [x for net, x in resistor_x.items() if net[0] == side]
+        half = max(sizes[f"xr{net}"][0] for net in resistor_x) // 2
+        draw.box(draw.METAL[2], min(xs) - half, y - 150, max(xs) + half, y + 150)
+        draw.label(2, (min(xs) + max(xs)) // 2, y, f"pad{side}")
+    bottom = min(bus_y["n"] - 1000, code_bottom)
 
     # TRACKS
     for (channel, net), xs in taps.items():
-        y = track_y[channel, net]
+        y = track_y[channel, role(net)]
         if net in ZONE_X:
             xs = xs + [ZONE_X[net]]
             draw.via(2, ZONE_X[net], y)
-        if net in ("gp", "gn"):
-            xs = xs + [0]
         draw.box(draw.METAL[2], min(xs) - 145, y - 100, max(xs) + 145, y + 100)
 
     # ZONE COLUMNS
     for net, x in ZONE_X.items():
         ys = [track_y[channel, net] for channel, other in taps if other == net]
-        if net in resistor_y:
-            ys.append(resistor_y[net])
+        if net in ("gp", "gn"):
+            ys.append(top - 145)
+            draw.label(3, x, top - 300, net)
         column(x, min(ys), max(ys))
-    for net in ("gp", "gn"):
-        draw.label(2, 150, track_y["p_inner", net], net)
-
-    # CODE PINS
-    for gate, (x, y) in code_pins.items():
-        column(x, bottom, y)
-        draw.label(3, x, bottom + 200, gate)
 
     # SUPPLY RAILS
-    right = pad_x["padn"] + 600
     draw.rail(0, right, vdd_y, "vdd", False, 300)
     draw.rail(0, right, vss_y, "vss", True, 300)
-    draw.box(draw.NWELL, 0, inner_height - 310, right, vdd_y + draw.RAIL + 400)
+    draw.box(draw.NWELL, 0, inner_height - 310, right, top)
     draw.top.transform(draw.db.Trans(draw.db.Vector(0, -bottom)))
 
 
