@@ -2382,3 +2382,23 @@ Tap timing at admission
    over 10 ps, and the candidates that would take their places were not simulated by the reuse run,
    so they are rejected as well and the table comes out shorter. With the summary above the six
    presets over 10 ps would be refused. The preset table was not generated again here.
+
+Drawn unit cells
+----------------
+
+Long branch nodes and gate nets in the first floorplan
+   Symptom: the first LVS-clean sst_unit1 had 91 fF of extracted wiring on p5, 86 fF on gp and
+   65 fF on gn (signoff extraction, ``signoff run build/units.toml --only drc,lvs,pex``), against
+   a few fF of devices on each. In sst_unit16 gp had 214 fF and p5 225 fF. Cause: every device sat
+   in one pmos and one nmos row with the enable switch first, the resistors lay along x at the pad
+   edge, and each branch node ran on Metal2 from a shared column at the gp edge across the whole
+   row and back to its resistor. Fix: the gp and gn devices of a branch are placed together over
+   the branch's two resistors, which stand upright with their pad ends on two buses at the
+   bottom, and the static and enable switches follow all the branches. The branch nodes fell to
+   3.8 to 12.6 fF and gp to 38 to 74 fF over the five weights.
+
+Resistor pairs too close
+   Symptom: the first DRC of the upright resistors failed Sal.b (SalBlock space 0.42 um) and M2.d
+   (Metal2 area 0.144 um2) in every weight. Cause: the two resistors of a branch were 0.8 um apart,
+   which leaves 0.4 um between their salicide blocks, and the Metal2 pad over a 0.5 um resistor
+   head was 0.46 by 0.29 um. Fix: 0.9 um between the resistor bodies and a 0.33 um high pad.
