@@ -79,7 +79,7 @@ TRACK = 500
 GAP = 700  # contact to the next diffusion
 CONTACT = 450  # gate bar from the diffusion edge
 ZONE_X = {"gp": 600, "gn": 1200, "vp": 1800, "vn": 2400}
-INNER = {"pmos": ["vp", "gp", "gn", "p", "n"], "nmos": ["vn", "gp", "gn", "p", "n"]}
+INNER = {"pmos": ["gp", "vp", "gn", "p", "n"], "nmos": ["gp", "vn", "gn", "p", "n"]}  # vp and vn shield gp from gn
 OUTER = {"pmos": ["vp"] + [f"up{k}" for k in range(6)], "nmos": ["vn"] + [f"dn{k}" for k in range(6)]}
 
 
@@ -244,7 +244,7 @@ def draw_unit(weight):
     # The pad ends sit on the padp and padn buses and the other ends under the vss rail, where
     # a Metal3 column from the inner channel lands on them.
     longest = max(sizes[f"xr{net}"][1] for net in resistor_x)
-    bus_y = {"p": vss_y - 800 - 430 - longest - 280, "n": vss_y - 800 - 430 - longest - 280 - 1000}
+    bus_y = {"p": vss_y - 800 - 430 - longest - 280, "n": vss_y - 800 - 430 - longest - 280 - 2500}
     for net, x in resistor_x.items():
         width, length = sizes[f"xr{net}"]
         body_y = bus_y[net[0]] + 280
@@ -263,7 +263,7 @@ def draw_unit(weight):
     for side, y in bus_y.items():
         xs = [x for net, x in resistor_x.items() if net[0] == side]
         half = max(sizes[f"xr{net}"][0] for net in resistor_x) // 2
-        draw.box(draw.METAL[2], min(xs) - half, y - 150, max(xs) + half, y + 150)
+        draw.box(draw.METAL[2], min(xs) - half, y - 100, max(xs) + half, y + 100)
         draw.label(2, (min(xs) + max(xs)) // 2, y, f"pad{side}")
     bottom = min(bus_y["n"] - 1000, code_bottom)
 
