@@ -692,3 +692,143 @@ Planted fault
 T4, so b2 and a2 are shorted across the axis and the right latch gate is left open. The sign-off
 run plants it in a copy, remakes the GDS with ``make layout`` and expects LVS to fail, which it
 does.
+
+Drawn unit cells
+================
+
+Design
+------
+
+The five unit cells sst_unit1, 2, 4, 8 and 16 are drawn by one function, ``draw_unit`` in
+``layout/output_stage.py``, from the size table ``UNITS`` in the same file. The trim branches of
+every weight take their sizes from one ladder of ten steps (branch k of sst_unitW is step
+k + log2 W), and each weight adds its own enable switches and base branch. Every device of the
+schematic is one kit PCell with the schematic's fingers, and the rppd are the kit's PCell in its
+own upright orientation. ``make build/gds/sst_unitW.gds`` writes a cell.
+
+Floorplan
+---------
+
+The cell has one pmos row under the vdd rail and one nmos row over the vss rail, with the gates
+contacted inside an inner channel between the rows. The inner strips of a device run on Metal1
+into that channel and its outer strips into a channel of its own next to its rail, so a track is
+a net and no strap sits on a diffusion. Each channel track is Metal2 at 0.5 um pitch.
+
+- The gp and gn devices of each branch stand over the branch's two resistors, base branch first
+  and branch 5 last. Their nodes p and n reach the top head of their resistor on a Metal3 column
+  from the inner channel.
+- The static switches and the enable switches follow the branches in both rows. The nets up0 to
+  up5, dn0 to dn5, vp and vn run in the outer channels and the inner channel to them.
+- The resistors have their pad ends on two Metal2 buses along the bottom edge, padp above padn.
+- gp and gn rise on Metal3 columns at the left end to the top edge, and each code gate drops on
+  Metal3 below the vss rail and leaves on its own Metal2 line to the right edge.
+- The vp and vn tracks of the inner channel lie between the gp and gn tracks.
+
+Pins and sizes
+--------------
+
+Positions are from the lower left corner of the cell, in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width x height
+     - gp, gn (top edge, x)
+     - padp, padn buses (bottom edge, y)
+     - code lines (right edge, y)
+   * - sst_unit1
+     - 166.2 x 84.4
+     - 0.6, 1.2
+     - 2.8, 0.3
+     - 54.0 to 63.1
+   * - sst_unit2
+     - 125.4 x 84.4
+     - 0.6, 1.2
+     - 2.8, 0.3
+     - 54.0 to 63.1
+   * - sst_unit4
+     - 143.6 x 84.4
+     - 0.6, 1.2
+     - 2.8, 0.3
+     - 54.0 to 63.1
+   * - sst_unit8
+     - 227.1 x 80.7
+     - 0.6, 1.2
+     - 2.8, 0.3
+     - 50.3 to 59.4
+   * - sst_unit16
+     - 399.4 x 52.6
+     - 0.6, 1.2
+     - 2.8, 0.3
+     - 22.2 to 31.3
+
+The code lines are, from the top, cpu0 to cpu5, oeb, zpd0 to zpd5 and oe, at 0.7 um pitch. The
+pad buses span the branches only, from x = 3.3 um to 44 um in sst_unit1 and to 90 um in
+sst_unit16, and the pins are labelled at their middles. The width of sst_unit8 and
+sst_unit16 is set by the enable switches (251 and 502 pmos fingers in one PCell), and that of
+sst_unit1 by the long static nmos switches of its branches 0 to 2.
+
+Results
+-------
+
+DRC, LVS and extraction are signoff's, run on all five cells with
+``signoff run build/units.toml --only drc,lvs,pex`` (a copy of the output stage configuration with
+the unit cells alone). Every cell passes DRC and LVS (56 devices and 20 ports). The capacitances
+below come from the extracted layout and sum every capacitor on the net in signoff's netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - wiring (fF)
+     - padp (fF)
+     - padn (fF)
+     - gp (fF)
+     - gn (fF)
+     - largest branch node (fF)
+   * - sst_unit1
+     - 467.9
+     - 3.92
+     - 3.87
+     - 26.1
+     - 34.8
+     - 7.1
+   * - sst_unit2
+     - 393.2
+     - 4.15
+     - 4.07
+     - 27.1
+     - 36.0
+     - 7.6
+   * - sst_unit4
+     - 437.3
+     - 4.79
+     - 4.66
+     - 30.1
+     - 40.0
+     - 8.0
+   * - sst_unit8
+     - 619.7
+     - 6.19
+     - 5.98
+     - 36.7
+     - 48.9
+     - 9.4
+   * - sst_unit16
+     - 994.8
+     - 9.22
+     - 8.82
+     - 50.8
+     - 68.0
+     - 12.6
+
+The schematics no longer carry estimated loads on padp and padn, since the extraction gives
+them. No bench was run on the extracted cells.
+
+Planted fault
+-------------
+
+``tests/faults/output_stage_unit_resistor_pitch.patch`` places the n resistor of each branch
+without the width of its p resistor. Applied to a copy and drawn again, it fails DRC in all five
+cells (pSD.b, EXTB.b and EXTB.c) and LVS in sst_unit2 to 16, where the two bodies overlap.
