@@ -2395,7 +2395,8 @@ Long branch nodes and gate nets in the first floorplan
    row and back to its resistor. Fix: the gp and gn devices of a branch are placed together over
    the branch's two resistors, which stand upright with their pad ends on two buses at the
    bottom, and the static and enable switches follow all the branches. The branch nodes fell to
-   3.8 to 12.6 fF and gp to 38 to 74 fF over the five weights.
+   3.8 to 12.6 fF and gp to 38 to 74 fF over the five weights, and gp to 26 to 51 fF once the vp
+   and vn tracks were placed between the gp and gn tracks.
 
 Resistor pairs too close
    Symptom: the first DRC of the upright resistors failed Sal.b (SalBlock space 0.42 um) and M2.d
