@@ -154,7 +154,9 @@ def read_wrdata(path, columns):
 # DRAWN BLOCKS
 # signoff writes an extracted cell under a comment line "* NAME, extracted by ...", and a cell's
 # schematic never carries one.
-DRAWN = ["tap_main", "tap_side", "tap_post2", "clk_buf"]
+DRAWN = ["tap_main", "tap_side", "tap_post2", "clk_buf",
+         "seg_select1", "seg_select2", "seg_select4", "seg_select8", "seg_select16",
+         "sst_unit1", "sst_unit2", "sst_unit4", "sst_unit8", "sst_unit16"]
 EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by [^\n]*\n(?:(?:\*|\.global)[^\n]*\n|\s*\n)*\.subckt\s+(\S+)", re.M | re.I)
 
 

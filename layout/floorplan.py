@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -6,18 +7,22 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# SEGMENT COLUMN
-# The 18 segments of the driver are stacked in one column, each a row of its select beside its
-# unit cell, with the taps' cells above the column and the two pads below it. Rows are in the
-# order of sst_driver, from the top.
-SEGMENTS = [("pre2", 1), ("pre2", 2), ("pre2", 4), ("pre2", 8),
+# SEGMENT COLUMNS
+# The 18 segments of the driver stand in two columns, pre2, pre1 and main on the left and post1 and
+# post2 on the right, in the order of sst_driver from the top. Each row is a select and its unit,
+# the select inward, and the left column is mirrored, so both columns' selects and pad pins face
+# the channel between them. The pad bus runs down that channel to the two pads below, and the taps'
+# data pairs come down it from the tap cells above.
+COLUMNS = [[("pre2", 1), ("pre2", 2), ("pre2", 4), ("pre2", 8),
             ("pre1", 1), ("pre1", 2), ("pre1", 4), ("pre1", 8),
-            ("main", 8),
-            ("post1", 1), ("post1", 2), ("post1", 4), ("post1", 8),
-            ("post2", 1), ("post2", 2), ("post2", 4), ("post2", 8), ("post2", 16)]
+            ("main", 8)],
+           [("post1", 1), ("post1", 2), ("post1", 4), ("post1", 8),
+            ("post2", 1), ("post2", 2), ("post2", 4), ("post2", 8), ("post2", 16)]]
+SEGMENTS = COLUMNS[0] + COLUMNS[1]
 ROW_GAP = 2.0  # um between rows, for the rails of neighbouring cells
 SELECT_GAP = 2.0  # um from a select's gp and gn pins to its unit's
-PAD_RUN = 20.0  # um from the column's foot to the pads
+CHANNEL = 10.0  # um of channel between the two columns' selects, for the pad bus and the tap pairs
+PAD_RUN = 20.0  # um from the columns' foot to the pads
 WIRE_FF_PER_UM = 0.2  # the slice's estimate for every wire above the leaves
 
 
@@ -37,29 +42,38 @@ def cell_size(cell, folder=ROOT / "build" / "gds"):
     return box.width(), box.height()
 
 
-def column(sizes):
-    """Row tops, row heights and the column's width and height, from {cell: (width, height)}."""
+def column(sizes, segments):
+    """Rows (tap, weight, top, height, select width) of one column, its width and its height."""
     rows = []
     top = 0.0
     width = 0.0
-    for tap, weight in SEGMENTS:
+    for tap, weight in segments:
         select, unit = sizes[f"seg_select{weight}"], sizes[f"sst_unit{weight}"]
         height = max(select[1], unit[1])
-        rows.append((tap, weight, top, height))
+        rows.append((tap, weight, top, height, select[0]))
         top += height + ROW_GAP
         width = max(width, select[0] + SELECT_GAP + unit[0])
     return rows, width, top - ROW_GAP
 
 
+def columns(sizes):
+    """Rows of both columns, and the width and height of the pair."""
+    left, right = (column(sizes, segments) for segments in COLUMNS)
+    return left[0] + right[0], left[1] + CHANNEL + right[1], max(left[2], right[2])
+
+
 def wire_lengths(sizes):
     """Length in um of each net between leaves that carries a signal: the two pad nets, each tap's
     data pair and the gate pair of each segment. Static code nets are left out."""
-    rows, _, height = column(sizes)
-    lengths = {"pad": height + PAD_RUN}
-    for tap in ("pre2", "pre1", "main", "post1", "post2"):
-        # main's pair is the main input of every select, so it runs the whole column
-        last = rows[-1] if tap == "main" else [row for row in rows if row[0] == tap][-1]
+    rows, _, height = columns(sizes)
+    # the pad bus is the channel's spine and a stub past each select to its unit
+    lengths = {"pad": height + PAD_RUN + sum(row[4] + SELECT_GAP for row in rows)}
+    for tap in ("pre2", "pre1", "post1", "post2"):
+        last = [row for row in rows if row[0] == tap][-1]
         lengths[tap] = last[2] + last[3] / 2
+    # main's pair is the main input of every select, so it runs down both columns
+    lengths["main"] = sum(max(row[2] + row[3] / 2 for row in rows if (row[0], row[1]) in segments)
+                          for segments in COLUMNS) + CHANNEL
     lengths["gate"] = SELECT_GAP
     return lengths
 
@@ -67,6 +81,64 @@ def wire_lengths(sizes):
 def wire_loads(sizes):
     """Estimated capacitance in fF of each net in wire_lengths, a side."""
     return {name: length * WIRE_FF_PER_UM for name, length in wire_lengths(sizes).items()}
+
+
+# WIRES IN THE LEVELS ABOVE
+# The sections of sst_driver (pad bus, gate pairs) and tap_retimer (the taps' pairs to the
+# segments) that carry these loads are written here, never by hand.
+DRIVER = ROOT / "circuits" / "levels" / "sst_driver.spice"
+RETIMER = ROOT / "circuits" / "levels" / "tap_retimer.spice"
+TAP_PAIRS = {"pre2": ("p0", "n0"), "pre1": ("p1", "n1"), "main": ("p2", "n2"), "post1": ("p3", "n3"),
+             "post2": ("p4", "n4")}
+HEADING = "* WIRES BETWEEN LEAVES"
+
+
+def with_section(text, lines, path):
+    """text with its section of wires between leaves replaced by lines, ahead of its .ends."""
+    text = re.sub(r"\n\* WIRES BETWEEN LEAVES\n.*?(?=\n\n\.ends)", "", text, flags=re.S)
+    if text.count("\n\n.ends") != 1:
+        raise ValueError(f"{path} does not end its subcircuit after a blank line")
+    return text.replace("\n\n.ends", "\n".join(["", HEADING, *lines]) + "\n\n.ends")
+
+
+def driver_section(text, sizes):
+    """sst_driver's text with the pad bus and each select's gate pair from the floorplan."""
+    lengths, loads = wire_lengths(sizes), wire_loads(sizes)
+    lines = ["* Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at",
+             f"* {WIRE_FF_PER_UM} fF/um: the pad bus down the channel between the two columns with a stub",
+             "* past each select, and each select's gate pair to its unit.",
+             f"xwpad_p txp vss cparasitic c={loads['pad']:.1f}f $ {lengths['pad']:.0f} um",
+             f"xwpad_n txn vss cparasitic c={loads['pad']:.1f}f"]
+    selects = re.findall(r"^xs(\w+)(?: \S+){6} (\S+) (\S+) vdd vss seg_select\d+$", text, re.M)
+    if len(selects) != len(SEGMENTS):
+        raise ValueError(f"{DRIVER} has {len(selects)} selects, not {len(SEGMENTS)}")
+    for name, gate_p, gate_n in selects:
+        lines.append(f"xwgate_{name}_p {gate_p} vss cparasitic c={loads['gate']:.1f}f")
+        lines.append(f"xwgate_{name}_n {gate_n} vss cparasitic c={loads['gate']:.1f}f")
+    return with_section(text, lines, DRIVER)
+
+
+def retimer_section(text, sizes):
+    """tap_retimer's text with each tap's pair to its selects from the floorplan."""
+    lengths, loads = wire_lengths(sizes), wire_loads(sizes)
+    lines = ["* Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at",
+             f"* {WIRE_FF_PER_UM} fF/um: each tap's pair from the tap cells above the columns to its last select."]
+    for tap, (positive, negative) in TAP_PAIRS.items():
+        lines.append(f"xw{tap}_p {positive} vss cparasitic c={loads[tap]:.1f}f $ {lengths[tap]:.0f} um")
+        lines.append(f"xw{tap}_n {negative} vss cparasitic c={loads[tap]:.1f}f")
+    return with_section(text, lines, RETIMER)
+
+
+def written_loads(path):
+    """{name: [fF, ...]} of the section of wires between leaves in a level's file."""
+    text = Path(path).read_text()
+    if HEADING not in text:
+        raise ValueError(f"{path} has no section of wires between leaves")
+    found = {}
+    for name, value in re.findall(r"^xw(pad|pre2|pre1|main|post1|post2|gate)_\w+ \S+ vss cparasitic c=([\d.]+)f",
+                                  text, re.M):
+        found.setdefault(name, []).append(float(value))
+    return found
 
 
 def leaf_sizes(folder=ROOT / "build" / "gds"):
@@ -77,12 +149,16 @@ def leaf_sizes(folder=ROOT / "build" / "gds"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wire loads between the output stage's leaves")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--write", action="store_true", help="write the loads into sst_driver and tap_retimer")
     args = parser.parse_args(argv)
     sizes = leaf_sizes(args.gds)
-    rows, width, height = column(sizes)
+    if args.write:
+        DRIVER.write_text(driver_section(DRIVER.read_text(), sizes))
+        RETIMER.write_text(retimer_section(RETIMER.read_text(), sizes))
+    rows, width, height = columns(sizes)
     for cell, (cell_width, cell_height) in sizes.items():
         print(f"{cell}: {cell_width:.2f} x {cell_height:.2f} um")
-    print(f"column: {width:.2f} x {height:.2f} um, {len(rows)} rows")
+    print(f"columns: {width:.2f} x {height:.2f} um, {len(rows)} rows")
     loads = wire_loads(sizes)
     for name, length in wire_lengths(sizes).items():
         print(f"{name}: {length:.1f} um, {loads[name]:.1f} fF")
