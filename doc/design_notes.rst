@@ -2456,3 +2456,113 @@ Leg match of sst_unit16 at fast
    every trim branch on, and sst_unit1's branches are mostly long-channel switches where
    sst_unit16's are mostly rppd, so the two are expected to track the process and temperature
    differently. Fix: none yet. The row stands as pending.
+
+Pad capacitance of the unit cells, attempts
+-------------------------------------------
+
+The rows unit1_pad_cap to unit16_pad_cap allow 4.0 fF at the pad per unit of weight (code 32, pad
+at vdd/2, 1.25 GHz). Every figure here comes from the schematics in ngspice. No layout was drawn or
+extracted. Each attempt is a copy of the five unit cells in build/, written by a short script
+(``python3 build/gen/make_attempts.py attN``) together with a copy of signoff/output_stage.toml
+whose schematic pattern points at the copy, so circuits/ is unchanged. The scripts, copies and
+decks stay in build/ and are not committed.
+
+We checked each copy in two ways:
+
+- the output_stage bench through the copied configuration (``signoff sim
+  build/attN/output_stage.toml output_stage --corner C --schematic --out build/attN_C``, about
+  5 CPU s a run), which gives the leg match rows and the pad capacitance at code 32
+- a private deck (``python3 build/sweep/run_sweep.py attN C``, about 64 CPU s a run) with the
+  bench's sources, which takes the 64 codes on sst_unit1 and sst_unit16 (pull-up with the pad at
+  3 vdd/4, pull-down at vdd/4, both pads) and gives the largest trim step as a share of the lower
+  code's impedance (limit 2 %). It also gives the pad capacitance at codes 0, 32 and 63. At code 32
+  it gives the bench's figures to the printed digits.
+
+Pad capacitance of the unit cells
+   Symptom: every weight misses 4.0 fF at tt (figures in fF a unit of weight at code 32, the last
+   column weighted by the driver's four each of sst_unit1, 2 and 4, five of sst_unit8 and one of
+   sst_unit16, against the 340 fF that the return-loss budget leaves for the units):
+
+   ============  =====  =====  =====  =====  =====  ========
+   run (tt)      1      2      4      8      16     84 units
+   ============  =====  =====  =====  =====  =====  ========
+   as drawn      26.05  12.83  7.25   4.96   4.07   586 fF
+   attempt 1     12.34  7.11   4.91   4.00   3.64   403 fF
+   attempt 2     12.77  8.02   6.09   5.23   4.90   500 fF
+   attempt 3     8.49   6.13   4.88   4.00   3.64   379 fF
+   ============  =====  =====  =====  =====  =====  ========
+
+   Cause: the trim branches' resistors. An AC deck on sst_unit1 alone at tt (padp at vdd/2, code
+   32, ``ngspice -b diag2.sp`` in build/diag) gives 25.8 fF for the cell as drawn, 1.6 fF for the
+   base branch and the strap alone, and 25.0 fF with every trim switch taken out and the
+   resistors left in. The 278 um of minimum-width rppd in the six trim branches of one pad thus
+   carry about 23 fF. At 0.5 um width the resistor's edge capacitance is as large as its area
+   capacitance (25 aF/um a side and 90 aF/um2 in the kit's model), so it does not shrink with the
+   weight, and the switches behind 30 kOhm add under 1 fF.
+
+   On its own, sst_unit1 as drawn already exceeds the 2 % step that the driver leg is held to (tt
+   2.04 % from code 7 to 8, slow 3.43 % from 31 to 32, and at fast the pull-down resistance rises
+   from 31 to 32 on both pads). sst_unit16 stays within 1.57 %. Code 32 is not the worst code for the pad. At code 0 the weighted figure
+   is 750 fF at tt against 586 fF at code 32.
+
+   Attempt 1, rhigh in place of rppd in every trim branch of the five cells, the base branches
+   left in rppd. Each rhigh has the rppd's resistance at tt. The minimum-width ones keep 0.5 um
+   and shrink from 60 um to 9.35 um, and the wide short ones are 1 um long with the width set for
+   the resistance. At tt the leg match is unchanged (worst 1.84 %, sst_unit16) and the trim step too
+   (sst_unit1 2.04 %, sst_unit16 1.52 %). At the other corners (leg match is the worst of the four
+   weights):
+
+   ======  =====  =====  =====  =====  =====  ========  =========  =================
+   corner  1      2      4      8      16     84 units  leg match  trim step 1 / 16
+   ======  =====  =====  =====  =====  =====  ========  =========  =================
+   slow    11.51  6.65   4.61   3.78   3.47   380 fF    1.86 %     3.73 % / 1.58 %
+   fast    13.60  7.70   5.21   4.16   3.75   426 fF    3.56 %     2.21 % / 1.63 %
+   ======  =====  =====  =====  =====  =====  ========  =========  =================
+
+   At fast the leg match of sst_unit16 grows from 3.09 % to 3.56 % and that of sst_unit8 from
+   2.91 % to 3.31 %. The likely cause is that rhigh (about -2300 ppm/K, 25 % corner spread) now
+   sets most of sst_unit16's trim, while sst_unit1's trim is set mostly by its long switches.
+   Dropped. It cuts the weighted figure by a third but leaves sst_unit1, 2 and 4 well above
+   4.0 fF and breaks the leg match at fast. A variant that lengthens the rhigh of the three
+   smallest branch sizes to take 80 % of the long trim switches' resistance (up to 60 um) gave
+   13.42, 7.17, 4.84, 4.00 and 3.64 fF at tt and sst_unit16's leg match 2.12 %, worse for
+   sst_unit1. The longer resistor's own capacitance likely outweighs what it screens off.
+
+   Attempt 2, the resistor moved behind the data switches. Each branch has one rppd in its pull-up
+   path and one in its pull-down path (sizes unchanged), between the trim switch (vp or vn for the
+   base) and the data switch sources, and the two halves share them as they share the trim
+   switches. At tt the pad capacitance is in the table above. The leg resistance rises by 13 %
+   (sst_unit1 pull-up at code 32, 4396 Ohm against 3885 Ohm) because the resistor's drop comes
+   off the data switch's gate drive. The leg match is 3.41 % (sst_unit16) and 3.36 % (sst_unit8),
+   and sst_unit1's resistance rises from code 31 to 32 on all four legs. With rhigh in place of
+   rppd the same layout gave 14.15, 8.44, 6.15, 5.16 and 4.80 fF. Dropped. It is worse than
+   attempt 1 at every weight, likely because every data switch drain now sits on the pad, and
+   every switch would need to be sized again.
+
+   Attempt 3, attempt 1 with the three smallest branch sizes merged. These are the branches with
+   60 um rppd and long trim switches (branches 0 to 2 of sst_unit1, 0 and 1 of sst_unit2, 0 of
+   sst_unit4). They lose their resistor and share one pair of data switches per half at the pad,
+   with their trim switches in parallel behind it. Each trim switch is lengthened by the 30.6 kOhm
+   of the resistor it lost (sst_unit1 branch 0 from 13.855 um to 15.12 um PMOS and from 55.93 um
+   to 61.0 um NMOS). sst_unit8 and 16 are as in attempt 1.
+
+   ======  =====  =====  =====  =====  =====  ========  =========  =================
+   corner  1      2      4      8      16     84 units  leg match  trim step 1 / 16
+   ======  =====  =====  =====  =====  =====  ========  =========  =================
+   tt      8.49   6.13   4.88   4.00   3.64   379 fF    1.84 %     3.04 % / 1.52 %
+   slow    7.73   5.67   4.57   3.78   3.47   356 fF    2.51 %     4.60 % / 1.58 %
+   fast    9.17   6.53   5.14   4.16   3.75   398 fF    3.24 %     2.98 % / 1.63 %
+   ======  =====  =====  =====  =====  =====  ========  =========  =================
+
+   At code 0 and tt the weighted figure is 537 fF. Dropped. sst_unit1's trim step grows at every
+   corner (tt from code 7 to 8, slow from 31 to 32, fast from 15 to 16), and the capacitance still
+   misses for sst_unit1, 2 and 4. The merged branches are likely weaker than their sum because
+   they share a data switch and have no resistor left. Their lengths could be set again, but that
+   would not bring the capacitance within the limit.
+
+   Fix: none. None of the three attempts meets 4.0 fF for sst_unit1, 2 or 4 at any corner run, and
+   none brings the weighted figure under 340 fF at tt. With rhigh trim resistors (attempt 1) the
+   sst_unit1 deck gives 1.6 fF for the base branch and strap, 6.3 fF with the resistors and no
+   trim switches, and 12.3 fF for the whole cell, so the six trim branches take 10.8 fF, 1.8 fF
+   each on average. A limit of 4.0 fF per unit leaves 2.4 fF for all six. The rows stand as
+   pending.
