@@ -193,7 +193,8 @@ def lane_deck(pins, byte_values, aggressors, t_stop, channel="long"):
 
     lines = [f"* orcfirdriver lane, {channel} channel, corner {spice.corner_name()}",
              spice.header(), spice.netlist(),
-             spice.level("ser_8to2"), spice.level("tap_retimer"), spice.level("sst_driver"), spice.level("tx_slice"),
+             spice.level("ser_8to2"), spice.level("tap_retimer"), spice.level("sst_driver"), spice.level("zq_replica"),
+             spice.level("tx_slice"),
              f'.include "{spice.ROOT / "build" / "channel" / (channel + ".spice")}"']
 
     # SUPPLIES

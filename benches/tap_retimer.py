@@ -279,7 +279,7 @@ def slice_deck(byte_values, t_stop, pins):
                  + [f"zpu{bit}" for bit in range(6)] + [f"zpd{bit}" for bit in range(6)] + ["oe"])
     lines = [f"* tx_slice, main only, corner {spice.corner_name()}", spice.header(), leaf_netlist(),
              spice.level("ser_8to2"), spice.level("tap_retimer"), spice.level("sst_driver"),
-             spice.level("tx_slice"), f"vdd vdd 0 {vdd}",
+             spice.level("zq_replica"), spice.level("tx_slice"), f"vdd vdd 0 {vdd}",
              *sources.clock_sources(vdd), *sources.data_sources(byte_values, vdd)]
     lines += [f"v{pin} {pin} 0 {vdd if codes[pin] else 0}" for pin in code_pins + ["cal_en", "cal_pu", "cal_ck"]]
     lines += ["rcal_out cal_out 0 1meg", "rcal_valid cal_valid 0 1meg", "rzqd zqd vdd 600", "rzqu zqu 0 600",

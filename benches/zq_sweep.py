@@ -10,7 +10,7 @@ from benches import spice
 
 BOARD_OHM = 600.0
 CODES = 64
-LEAVES = ["zq_replica", "zq_vref", "zq_sel", "zq_cmp"]
+LEAVES = ["zq_drive", "zq_vref", "zq_sel", "zq_cmp"]
 
 # COMPARATOR CLOCK
 # cal_ck as tx_logic makes it: one rise a word clock, high for 4.8 ns, and the logic samples
@@ -38,7 +38,7 @@ def netlist():
     text = spice.netlist()
     if not os.environ.get("SIGNOFF_NETLIST"):
         text += "".join(f'.include "{spice.ROOT / "circuits" / (leaf + ".spice")}"\n' for leaf in LEAVES)
-    return text
+    return text + spice.level("zq_replica")
 
 
 def code_ports():
