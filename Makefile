@@ -1,7 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
-OUTPUT_STAGE := sst_unit1 sst_unit2 sst_unit4 sst_unit8 sst_unit16 seg_select1 seg_select2 seg_select4 seg_select8 \
-                seg_select16
+OUTPUT_STAGE := sst_unit1 sst_unit2 sst_unit4 sst_unit8 sst_unit16 seg_select1 seg_select2 seg_select4 seg_select8 seg_select16
 DRAWN := tap_main tap_side tap_post2 clk_buf $(OUTPUT_STAGE)
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
