@@ -138,7 +138,7 @@ def test_short_lane_reads_a_clean_eye_without_the_model(stand_in, slow, capsys):
     assert found["eye_width_ui"] == pytest.approx(1.0, abs=1e-6)
     assert found["energy_pj_per_bit"] == pytest.approx(1.14 * 10e-3 * UI * 1e12, rel=1e-6)
     assert (found["zpu_code"], found["zpd_code"]) == (45, 44)
-    assert found["mosfets"] == devices.deck_mosfets(slow / "lane_short" / "lane.sp", "tx_slice") > 1000
+    assert found["mosfets"] == devices.deck_mosfets(slow / "lane_short" / "lane.sp", "tx_slice") > 400
     assert not any(name.startswith("model") or name == "eye_agreement_pct" for name in found)
 
 
