@@ -80,6 +80,10 @@ GAP = 700  # contact to the next diffusion
 CONTACT = 450  # gate bar from the diffusion edge
 ZONE_X = {"gp": 600, "gn": 1200, "vp": 1800, "vn": 2400}
 INNER = {"pmos": ["gp", "vp", "gn", "p", "n"], "nmos": ["gp", "vn", "gn", "p", "n"]}  # vp and vn shield gp from gn
+CODE_PITCH = 500
+PAD_X = {"p": 600, "n": 1200}  # pad bars at the left edge
+RESISTOR_LEFT = 2800  # body start of a flat resistor
+ROW_GAP = 900  # body to body between resistor rows
 OUTER = {"pmos": ["vp"] + [f"up{k}" for k in range(6)], "nmos": ["vn"] + [f"dn{k}" for k in range(6)]}
 
 
@@ -137,12 +141,47 @@ def head_vias(x, y, width):
     draw.box(draw.METAL[2], x - width // 2 + 20, y - 165, x + width // 2 - 20, y + 165)  # Metal2 minimum area
 
 
+def standing_resistors(sizes):
+    """Nets of the short resistors that stand, chosen for the lower cell."""
+    nets = [f"{side}{branch}" for branch in BRANCHES for side in "pn"]
+    short = sorted((net for net in nets if sizes[f"xr{net}"][1] <= 7500), key=lambda net: -sizes[f"xr{net}"][0])
+    best = None
+    for count in range(0, len(short) + 1, 2):
+        chosen = short[:count]
+        height = sum(sizes[f"xr{net}"][0] + ROW_GAP for net in nets if net not in chosen)
+        if chosen:
+            height += max(sizes[f"xr{net}"][1] for net in chosen) + 5500
+        if best is None or height < best[0]:
+            best = (height, chosen)
+    return set(best[1])
+
+
+def stacked_via(x, y):
+    draw.via(1, x, y)
+    draw.via(2, x, y)
+    draw.box(draw.METAL[2], x - 145, y - 300, x + 145, y + 300)  # Metal2 minimum area
+
+
+def place_resistor(width, length, x, y, flat):
+    cell = draw.layout.create_cell("rppd", "SG13_dev", {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u"})
+    rotation = draw.db.Trans.R90 if flat else draw.db.Trans.R0
+    draw.top.insert(draw.db.CellInstArray(cell.cell_index(), draw.db.Trans(rotation, draw.db.Vector(x, y))))
+
+
 def draw_unit(weight):
     sizes = UNITS[weight]
     taps = {}  # (channel, net) to the x of every via onto its track
 
     def tap(channel, net, x):
         taps.setdefault((channel, net), []).append(x)
+
+    def inner_column(x, y, net):
+        ys = [track_y[channel, role(net)] for channel, other in taps if other == net]
+        column(x, y, max(ys))
+        for track in ys:
+            draw.via(2, x, track)
+        taps["p_inner", net].append(x)
+        taps["n_inner", net].append(x)
 
     # ROWS
     # nmos inner edges at y = 0, pmos inner edges above the inner channel
@@ -151,8 +190,9 @@ def draw_unit(weight):
     rows = {"pmos": [], "nmos": []}
     resistor_x = {}
     x = ZONE_X["vn"] + 600
+    standing = standing_resistors(sizes)
     for branch in BRANCHES:
-        width = sizes[f"xrp{branch}"][0]
+        width = sizes[f"xrp{branch}"][0] if f"p{branch}" in standing else 0
         resistor_x[f"p{branch}"] = x + width // 2 + 300
         resistor_x[f"n{branch}"] = resistor_x[f"p{branch}"] + width + 900
         start = resistor_x[f"n{branch}"] + 700
@@ -233,39 +273,65 @@ def draw_unit(weight):
     # Each code gate drops on Metal3 below the vss rail and leaves on its own Metal2 line.
     for index, gate in enumerate(CODES):
         x, y = code_pins[gate]
-        line_y = vss_y - 1200 - 700 * index
+        line_y = vss_y - 1200 - CODE_PITCH * index
         column(x, line_y, y)
         draw.via(2, x, line_y)
         draw.box(draw.METAL[2], x - 145, line_y - 100, right, line_y + 100)
         draw.label(2, right - 200, line_y, gate)
-    code_bottom = vss_y - 1200 - 700 * len(CODES)
+    code_bottom = vss_y - 1200 - CODE_PITCH * len(CODES)
 
-    # RESISTORS
-    # The pad ends sit on the padp and padn buses and the other ends under the vss rail, where
-    # a Metal3 column from the inner channel lands on them.
-    longest = max(sizes[f"xr{net}"][1] for net in resistor_x)
-    bus_y = {"p": vss_y - 800 - 430 - longest - 280, "n": vss_y - 800 - 430 - longest - 280 - 2500}
-    for net, x in resistor_x.items():
+    # STANDING RESISTORS
+    # Short wide resistors stand under their branches with the pad ends on two Metal2 buses and
+    # the other ends under the vss rail.
+    pad_points = {"p": [], "n": []}
+    low = vss_y - 1000
+    if standing:
+        longest = max(sizes[f"xr{net}"][1] for net in standing)
+        bus_y = {"p": vss_y - 800 - 430 - longest - 280, "n": vss_y - 800 - 430 - longest - 280 - 2500}
+        for net in standing:
+            x = resistor_x[net]
+            width, length = sizes[f"xr{net}"]
+            body_y = bus_y[net[0]] + 280
+            place_resistor(width, length, x - width // 2, body_y, False)
+            head_y = body_y + length + 280
+            head_vias(x, bus_y[net[0]], width)
+            head_vias(x, head_y, width)
+            draw.via(2, x, head_y)
+            inner_column(x, head_y, net)
+        for side, y in bus_y.items():
+            xs = [resistor_x[net] for net in standing if net[0] == side]
+            half = max(sizes[f"xr{net}"][0] for net in standing) // 2
+            draw.box(draw.METAL[2], PAD_X[side] - 145, y - 100, max(xs) + half, y + 100)
+            draw.via(2, PAD_X[side], y)
+            pad_points[side].append(y)
+        low = bus_y["n"] - 1500
+
+    # FLAT RESISTORS
+    # The long resistors lie in rows with the pad end at the left edge. A Metal1 lane over the
+    # body joins the inner head to the branch column, because Metal2 is taken by the code lines.
+    for net in resistor_x:
+        if net in standing:
+            continue
         width, length = sizes[f"xr{net}"]
-        body_y = bus_y[net[0]] + 280
-        cell = draw.layout.create_cell("rppd", "SG13_dev", {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u"})
-        draw.place(cell, x - width // 2, body_y)
-        head_y = body_y + length + 280
-        head_vias(x, bus_y[net[0]], width)
-        head_vias(x, head_y, width)
-        draw.via(2, x, head_y)
-        ys = [track_y[channel, role(net)] for channel, other in taps if other == net]
-        column(x, head_y, max(ys))
-        for y in ys:
-            draw.via(2, x, y)
-        taps["p_inner", net].append(x)
-        taps["n_inner", net].append(x)
-    for side, y in bus_y.items():
-        xs = [x for net, x in resistor_x.items() if net[0] == side]
-        half = max(sizes[f"xr{net}"][0] for net in resistor_x) // 2
-        draw.box(draw.METAL[2], min(xs) - half, y - 100, max(xs) + half, y + 100)
-        draw.label(2, (min(xs) + max(xs)) // 2, y, f"pad{side}")
-    bottom = min(bus_y["n"] - 1000, code_bottom)
+        body_y = low - width
+        place_resistor(width, length, RESISTOR_LEFT + length, body_y, True)
+        y = body_y + width // 2
+        inner_x = RESISTOR_LEFT + length + 280
+        draw.box(draw.METAL[1], min(inner_x, resistor_x[net]) - 145, y - 100, max(inner_x, resistor_x[net]) + 145,
+                 y + 100)
+        stacked_via(resistor_x[net], y)
+        inner_column(resistor_x[net], y, net)
+        side = net[0]
+        draw.box(draw.METAL[1], PAD_X[side] - 145, y - 100, RESISTOR_LEFT - 280, y + 100)
+        stacked_via(PAD_X[side], y)
+        pad_points[side].append(y)
+        low = body_y - ROW_GAP
+
+    # PAD BARS
+    for side, ys in pad_points.items():
+        column(PAD_X[side], min(ys), max(ys))
+        draw.label(3, PAD_X[side], (min(ys) + max(ys)) // 2, f"pad{side}")
+    bottom = min(low - 600, code_bottom - 1000)
 
     # TRACKS
     for (channel, net), xs in taps.items():
