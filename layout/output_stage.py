@@ -79,11 +79,11 @@ TRACK = 500
 GAP = 700  # contact to the next diffusion
 CONTACT = 450  # gate bar from the diffusion edge
 ZONE_X = {"gp": 600, "gn": 1200, "vp": 1800, "vn": 2400}
-INNER = {"pmos": ["gp", "vp", "gn", "p", "n"], "nmos": ["gp", "vn", "gn", "p", "n"]}  # vp and vn shield gp from gn
+INNER = {"pmos": ["gp", None, "vp", None, "gn", None, "p", "n"], "nmos": ["gp", None, "vn", None, "gn", None, "p", "n"]}  # vp and vn shield gp from gn, a free track either side
 CODE_PITCH = 500
 PAD_X = {"p": 600, "n": 1200}  # pad bars at the left edge
 RESISTOR_LEFT = 2800  # body start of a flat resistor
-ROW_GAP = 900  # body to body between resistor rows
+ROW_GAP = 830  # body to body between resistor rows
 OUTER = {"pmos": ["vp"] + [f"up{k}" for k in range(6)], "nmos": ["vn"] + [f"dn{k}" for k in range(6)]}
 
 
@@ -334,19 +334,20 @@ def draw_unit(weight):
     bottom = min(low - 600, code_bottom - 1000)
 
     # TRACKS
+    # gp and gn enter on their pmos channel tracks at the left edge, next to the select.
     for (channel, net), xs in taps.items():
         y = track_y[channel, role(net)]
         if net in ZONE_X:
             xs = xs + [ZONE_X[net]]
             draw.via(2, ZONE_X[net], y)
+        if channel == "p_inner" and net in ("gp", "gn"):
+            xs = xs + [145]
+            draw.label(2, 100, y, net)
         draw.box(draw.METAL[2], min(xs) - 145, y - 100, max(xs) + 145, y + 100)
 
     # ZONE COLUMNS
     for net, x in ZONE_X.items():
         ys = [track_y[channel, net] for channel, other in taps if other == net]
-        if net in ("gp", "gn"):
-            ys.append(top - 145)
-            draw.label(3, x, top - 300, net)
         column(x, min(ys), max(ys))
 
     # SUPPLY RAILS
