@@ -73,8 +73,9 @@ CODES = [name for _, name, _, _ in PMOS_SWITCHES + NMOS_SWITCHES]
 
 # FLOORPLAN
 # From the top: vdd rail, outer pmos channel, pmos row, inner channel (a pmos half and an nmos
-# half), nmos row, outer nmos channel, vss rail, the code lines to the right edge, and the
-# resistors standing under their branches with their pad ends on two buses along the bottom.
+# half), nmos row, outer nmos channel and vss rail. Below the rail the code lines run to the
+# right edge, and the resistors lie in rows on the left, under a row of short wide ones that
+# stand under their branches where that gives the lower cell.
 TRACK = 500
 GAP = 700  # contact to the next diffusion
 CONTACT = 450  # gate bar from the diffusion edge
@@ -150,7 +151,7 @@ def standing_resistors(sizes):
         chosen = short[:count]
         height = sum(sizes[f"xr{net}"][0] + ROW_GAP for net in nets if net not in chosen)
         if chosen:
-            height += max(sizes[f"xr{net}"][1] for net in chosen) + 5500
+            height += max(sizes[f"xr{net}"][1] for net in chosen) + 4200
         if best is None or height < best[0]:
             best = (height, chosen)
     return set(best[1])
@@ -287,7 +288,7 @@ def draw_unit(weight):
     low = vss_y - 1000
     if standing:
         longest = max(sizes[f"xr{net}"][1] for net in standing)
-        bus_y = {"p": vss_y - 800 - 430 - longest - 280, "n": vss_y - 800 - 430 - longest - 280 - 2500}
+        bus_y = {"p": vss_y - 800 - 430 - longest - 280, "n": vss_y - 800 - 430 - longest - 280 - 1200}
         for net in standing:
             x = resistor_x[net]
             width, length = sizes[f"xr{net}"]
