@@ -2477,3 +2477,54 @@ Resistor pairs too close
    (Metal2 area 0.144 um2) in every weight. Cause: the two resistors of a branch were 0.8 um apart,
    which leaves 0.4 um between their salicide blocks, and the Metal2 pad over a 0.5 um resistor
    head was 0.46 by 0.29 um. Fix: 0.9 um between the resistor bodies and a 0.33 um high pad.
+
+Cells too tall for the segment column
+   Symptom: sst_unit1 was 166 x 84 um and sst_unit16 399 x 53 um, which makes the column of 18
+   segments 1.5 mm long, with about 305 fF of pad bus a side at 0.2 fF/um. Cause: the resistors
+   stood upright under their branches, so the 60 um rppd of the small weights set the height.
+   Fix: resistors longer than 7.5 um lie flat, one to a row, with the pad end on Metal3 bars at
+   the left edge, in the space beside the code lines. The short wide ones of sst_unit4, 8 and 16
+   still stand where that gives the lower cell. Heights are now 39.0 to 44.3 um
+   (``signoff run build/units.toml --only drc,lvs,pex``, all five cells DRC and LVS clean).
+
+Metal2 area at the stacked vias of the flat resistors
+   Symptom: the first DRC of the flat resistors failed M2.d (Metal2 area 0.144 um2) in every
+   weight, at the pad bars and at the foot of each branch column. Cause: a Via1 and Via2 stacked
+   at one point leave only their own 0.29 um Metal2 square. Fix: a 0.29 x 0.6 um Metal2 pad at
+   every such stack.
+
+Resistor rows too close
+   Symptom: with 0.7 um between flat resistor bodies DRC failed EXTB.b (0.31 um) and Sal.b
+   (0.42 um) in every weight. Cause: SalBlock and EXTBlock extend 0.2 um beyond the body on both
+   sides. Fix: 0.83 um between bodies.
+
+gp and gn wiring above the targets
+   The targets were 12 fF of wiring on gp and gn in sst_unit1 and 30 fF in sst_unit16. Every
+   attempt below was run with ``signoff run build/units.toml --only drc,lvs,pex`` and sums every
+   capacitor on the net in the extracted netlist.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - sst_unit1 gp, gn (fF)
+        - sst_unit16 gp, gn (fF)
+      * - before the rework (upright resistors)
+        - 26.1, 34.8
+        - 50.8, 68.0
+      * - resistors flat, branch slots no wider than the columns
+        - 24.0, 32.0
+        - 50.2, 67.2
+      * - gp and gn enter at the left edge, no Metal3 column over the vdd rail
+        - 22.5, 30.0
+        - 48.7, 65.2
+      * - a free track on both sides of the vp and vn shields
+        - 15.2, 24.1
+        - 31.9, 48.9
+      * - a free track also between gn and the branch node tracks
+        - 15.4, 20.4
+        - 32.1, 39.3
+
+   In sst_unit1 about 6 fF of gp is coupling to vp and vn and 4 fF is to the substrate under the
+   gate bars. Shorter gp and gn now need a shorter branch part of the rows, for example the gp and
+   gn devices of two branches sharing one gate bar, which was not tried.

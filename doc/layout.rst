@@ -703,79 +703,123 @@ The five unit cells sst_unit1, 2, 4, 8 and 16 are drawn by one function, ``draw_
 ``layout/output_stage.py``, from the size table ``UNITS`` in the same file. The trim branches of
 every weight take their sizes from one ladder of ten steps (branch k of sst_unitW is step
 k + log2 W), and each weight adds its own enable switches and base branch. Every device of the
-schematic is one kit PCell with the schematic's fingers, and the rppd are the kit's PCell in its
-own upright orientation. ``make build/gds/sst_unitW.gds`` writes a cell.
+schematic is one kit PCell with the schematic's fingers, so the schematics are unchanged.
+``make build/gds/sst_unitW.gds`` writes a cell.
+
+The cells are built for a low height, because 84 of them a side are stacked in the segment
+column and the column length sets the pad bus and the tap data nets.
 
 Floorplan
 ---------
 
-The cell has one pmos row under the vdd rail and one nmos row over the vss rail, with the gates
-contacted inside an inner channel between the rows. The inner strips of a device run on Metal1
-into that channel and its outer strips into a channel of its own next to its rail, so a track is
-a net and no strap sits on a diffusion. Each channel track is Metal2 at 0.5 um pitch.
+The top half of the cell has one pmos row under the vdd rail and one nmos row over the vss rail,
+with the gates contacted inside an inner channel between the rows. The inner strips of a device
+run on Metal1 into that channel and its outer strips into a channel of its own next to its rail,
+so a track is a net and no strap sits on a diffusion. Each channel track is Metal2 at 0.5 um
+pitch.
 
-- The gp and gn devices of each branch stand over the branch's two resistors, base branch first
-  and branch 5 last. Their nodes p and n reach the top head of their resistor on a Metal3 column
-  from the inner channel.
-- The static switches and the enable switches follow the branches in both rows. The nets up0 to
-  up5, dn0 to dn5, vp and vn run in the outer channels and the inner channel to them.
-- The resistors have their pad ends on two Metal2 buses along the bottom edge, padp above padn.
-- gp and gn rise on Metal3 columns at the left end to the top edge, and each code gate drops on
-  Metal3 below the vss rail and leaves on its own Metal2 line to the right edge.
-- The vp and vn tracks of the inner channel lie between the gp and gn tracks.
+- The gp and gn devices of each branch are placed together, base branch first and branch 5
+  last, and the static and enable switches follow the branches in both rows.
+- gp and gn enter at the left edge on their Metal2 tracks in the pmos half of the inner channel.
+  A Metal3 column at x = 0.6 um (gp) and 1.2 um (gn) joins them to their nmos half tracks.
+- In each half of the inner channel the vp or vn track lies between the gp and gn tracks, with a
+  free track on either side of it and another between gn and the branch node tracks. The free
+  tracks cost 3 um of height and took gp of sst_unit1 from 22.5 fF to 15.4 fF.
+- Each code gate drops on Metal3 below the vss rail and leaves on its own Metal2 line to the
+  right edge, at 0.5 um pitch.
+
+The bottom half holds the resistors on the left, beside the code lines.
+
+- Resistors longer than 7.5 um lie flat, one to a row, with the pad end at x = 2.5 um. A Metal1
+  lane over the body joins the other end to a Metal3 column that rises to the branch node tracks
+  under the branch's own devices. Metal1 is used for the lane because Metal2 carries the code
+  lines in the same rows. The bodies are 0.83 um apart (SalBlock space).
+- The short wide resistors of sst_unit4, 8 and 16 stand under their branches, with their pad
+  ends on two Metal2 buses 1.2 um apart that run left to the pad bars. ``standing_resistors``
+  picks, for each weight, the set that gives the lower cell.
+- padp and padn leave on two Metal3 bars at the left edge (x = 0.6 um and 1.2 um), which span
+  the resistor rows only. The gp and gn columns sit at the same x higher up, so the pad bus of the
+  column must run to the left of the cell and land on the bars.
+
+.. list-table:: Resistors of each cell
+   :header-rows: 1
+
+   * - cell
+     - flat
+     - standing
+   * - sst_unit1
+     - 14
+     - 0
+   * - sst_unit2
+     - 14
+     - 0
+   * - sst_unit4
+     - 8
+     - 6
+   * - sst_unit8
+     - 6
+     - 8
+   * - sst_unit16
+     - 4
+     - 10
 
 Pins and sizes
 --------------
 
-Positions are from the lower left corner of the cell, in um.
+Positions are from the lower left corner of the cell, in um. gp and gn are labelled at the left
+end of their tracks (x = 0.1 um). The pad bars start at y = 1.64 um (padp) and 0.3 um (padn).
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - width x height
-     - gp, gn (top edge, x)
-     - padp, padn buses (bottom edge, y)
+     - area (um2)
+     - gp, gn (left edge, y)
+     - padp, padn bars (left edge, top y)
      - code lines (right edge, y)
    * - sst_unit1
-     - 166.2 x 84.4
-     - 0.6, 1.2
-     - 2.8, 0.3
-     - 54.0 to 63.1
+     - 160.9 x 42.1
+     - 6769
+     - 33.9, 31.9
+     - 17.9, 16.6
+     - 11.3 to 17.8
    * - sst_unit2
-     - 125.4 x 84.4
-     - 0.6, 1.2
-     - 2.8, 0.3
-     - 54.0 to 63.1
+     - 119.4 x 43.1
+     - 5144
+     - 34.9, 32.9
+     - 18.6, 16.8
+     - 12.3 to 18.8
    * - sst_unit4
-     - 143.6 x 84.4
-     - 0.6, 1.2
-     - 2.8, 0.3
-     - 54.0 to 63.1
+     - 140.6 x 44.3
+     - 6234
+     - 36.2, 34.2
+     - 12.9, 11.7
+     - 13.6 to 20.1
    * - sst_unit8
-     - 227.1 x 80.7
-     - 0.6, 1.2
-     - 2.8, 0.3
-     - 50.3 to 59.4
+     - 224.8 x 41.7
+     - 9374
+     - 33.5, 31.5
+     - 10.2, 9.0
+     - 10.9 to 17.4
    * - sst_unit16
-     - 399.4 x 52.6
-     - 0.6, 1.2
-     - 2.8, 0.3
-     - 22.2 to 31.3
+     - 397.9 x 39.0
+     - 15530
+     - 30.8, 28.8
+     - 7.5, 6.3
+     - 8.2 to 14.7
 
-The code lines are, from the top, cpu0 to cpu5, oeb, zpd0 to zpd5 and oe, at 0.7 um pitch. The
-pad buses span the branches only, from x = 3.3 um to 44 um in sst_unit1 and to 90 um in
-sst_unit16, and the pins are labelled at their middles. The width of sst_unit8 and
-sst_unit16 is set by the enable switches (251 and 502 pmos fingers in one PCell), and that of
-sst_unit1 by the long static nmos switches of its branches 0 to 2.
+The code lines are, from the top, cpu0 to cpu5, oeb, zpd0 to zpd5 and oe. The width of sst_unit8
+and sst_unit16 is set by the enable switches (251 and 502 pmos fingers in one PCell), and that of
+sst_unit1 by the long static nmos switches of its branches 0 to 2. These were not split.
 
 Results
 -------
 
 DRC, LVS and extraction are signoff's, run on all five cells with
 ``signoff run build/units.toml --only drc,lvs,pex`` (a copy of the output stage configuration with
-the unit cells alone). Every cell passes DRC and LVS (56 devices and 20 ports). The capacitances
-below come from the extracted layout and sum every capacitor on the net in signoff's netlist.
+the unit cells alone). Every cell passes DRC and LVS. The capacitances below come from the
+extracted layout and sum every capacitor on the net in signoff's netlist.
 
 .. list-table::
    :header-rows: 1
@@ -786,49 +830,45 @@ below come from the extracted layout and sum every capacitor on the net in signo
      - padn (fF)
      - gp (fF)
      - gn (fF)
-     - largest branch node (fF)
    * - sst_unit1
-     - 467.9
-     - 3.92
-     - 3.87
-     - 26.1
-     - 34.8
-     - 7.1
+     - 515.0
+     - 5.39
+     - 5.06
+     - 15.4
+     - 20.4
    * - sst_unit2
-     - 393.2
-     - 4.15
-     - 4.07
-     - 27.1
-     - 36.0
-     - 7.6
+     - 421.6
+     - 5.54
+     - 5.18
+     - 15.9
+     - 20.7
    * - sst_unit4
-     - 437.3
-     - 4.79
-     - 4.66
-     - 30.1
-     - 40.0
-     - 8.0
+     - 467.3
+     - 8.59
+     - 8.51
+     - 18.4
+     - 23.6
    * - sst_unit8
-     - 619.7
-     - 6.19
-     - 5.98
-     - 36.7
-     - 48.9
-     - 9.4
+     - 680.7
+     - 9.50
+     - 9.54
+     - 22.8
+     - 28.5
    * - sst_unit16
-     - 994.8
-     - 9.22
-     - 8.82
-     - 50.8
-     - 68.0
-     - 12.6
+     - 1147.2
+     - 12.26
+     - 12.41
+     - 32.1
+     - 39.3
 
-The schematics no longer carry estimated loads on padp and padn, since the extraction gives
-them. No bench was run on the extracted cells.
+gp and gn are above 12 fF in sst_unit1 and above 30 fF in sst_unit16. Most of what is left is
+coupling to the vp and vn shields and to the substrate under the gate bars, along the branch
+part of the rows. No bench was run on the extracted cells.
 
 Planted fault
 -------------
 
-``tests/faults/output_stage_unit_resistor_pitch.patch`` places the n resistor of each branch
-without the width of its p resistor. Applied to a copy and drawn again, it fails DRC in all five
-cells (pSD.b, EXTB.b and EXTB.c) and LVS in sst_unit2 to 16, where the two bodies overlap.
+``tests/faults/output_stage_unit_resistor_pitch.patch`` places each flat resistor row 0.83 um
+below the top of the row above, without the row's own width. Applied to a copy and drawn again,
+it fails DRC in all five cells (Sal.d in every cell, with M1.a and CntB.b in some) and LVS in
+sst_unit2 and sst_unit4, where overlapping bodies short padp to padn.
