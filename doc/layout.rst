@@ -870,5 +870,5 @@ Planted fault
 
 ``tests/faults/output_stage_unit_resistor_pitch.patch`` places each flat resistor row 0.83 um
 below the top of the row above, without the row's own width. Applied to a copy and drawn again,
-it fails DRC in all five cells (Sal.d in every cell, with M1.a and CntB.b in some) and LVS in
-sst_unit2 and sst_unit4, where overlapping bodies short padp to padn.
+it fails DRC in all five cells (Sal.d in every cell, and M1.a in sst_unit2) and LVS in
+sst_unit2, where the overlapping base branch bodies short padp to padn.
