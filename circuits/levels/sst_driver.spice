@@ -58,8 +58,8 @@ xupost2_4 gpost2_4p gpost2_4n cpu0 cpu1 cpu2 cpu3 cpu4 cpu5 zpd0 zpd1 zpd2 zpd3 
 * Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at
 * 0.2 fF/um: the pad bus down the channel between the two columns with a stub
 * past each select, and each select's gate pair to its unit.
-xwpad_p txp vss cparasitic c=212.5f $ 1063 um
-xwpad_n txn vss cparasitic c=212.5f
+xwpad_p txp vss cparasitic c=139.6f $ 698 um
+xwpad_n txn vss cparasitic c=139.6f
 xwgate_pre2_0_p gpre2_0p vss cparasitic c=0.4f
 xwgate_pre2_0_n gpre2_0n vss cparasitic c=0.4f
 xwgate_pre2_1_p gpre2_1p vss cparasitic c=0.4f

@@ -75,15 +75,15 @@ xwt4o t4o vss cparasitic c=2f
 * WIRES BETWEEN LEAVES
 * Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at
 * 0.2 fF/um: each tap's pair from the tap cells above the columns to its last select.
-xwpre2_p p0 vss cparasitic c=59.9f $ 300 um
-xwpre2_n n0 vss cparasitic c=59.9f
-xwpre1_p p1 vss cparasitic c=128.3f $ 642 um
-xwpre1_n n1 vss cparasitic c=128.3f
-xwmain_p p2 vss cparasitic c=288.9f $ 1444 um
-xwmain_n n2 vss cparasitic c=288.9f
-xwpost1_p p3 vss cparasitic c=59.9f $ 300 um
-xwpost1_n n3 vss cparasitic c=59.9f
-xwpost2_p p4 vss cparasitic c=142.0f $ 710 um
-xwpost2_n n4 vss cparasitic c=142.0f
+xwpre2_p p0 vss cparasitic c=31.3f $ 156 um
+xwpre2_n n0 vss cparasitic c=31.3f
+xwpre1_p p1 vss cparasitic c=67.1f $ 336 um
+xwpre1_n n1 vss cparasitic c=67.1f
+xwmain_p p2 vss cparasitic c=153.4f $ 767 um
+xwmain_n n2 vss cparasitic c=153.4f
+xwpost1_p p3 vss cparasitic c=31.3f $ 156 um
+xwpost1_n n3 vss cparasitic c=31.3f
+xwpost2_p p4 vss cparasitic c=75.6f $ 378 um
+xwpost2_n n4 vss cparasitic c=75.6f
 
 .ends
