@@ -10,10 +10,10 @@ xnoe vn oe vss vss sg13_lv_nmos w=210u l=0.13u ng=350
 * BASE BRANCH
 xppb pb gp vp vdd sg13_lv_pmos w=15.68u l=0.13u ng=16 $ 2.0 kOhm a unit, 36 % of the base branch
 xnpb pb gp vn vss sg13_lv_nmos w=6.545u l=0.13u ng=11
-xrpb pb padp vss rppd w=8u l=6.75u $ 3.57 kOhm a unit
+xrpb pb padp vss rppd w=8u l=6.465u $ 4.2 % shorter than sst_unit1 for the leg match over the corners
 xpnb nb gn vp vdd sg13_lv_pmos w=15.68u l=0.13u ng=16
 xnnb nb gn vn vss sg13_lv_nmos w=6.545u l=0.13u ng=11
-xrnb nb padn vss rppd w=8u l=6.75u
+xrnb nb padn vss rppd w=8u l=6.465u
 
 * TRIM BRANCHES
 * Branch k has 2^k a of the base conductance (a = 1.5 %). The five weights share one ladder of

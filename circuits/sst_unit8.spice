@@ -10,10 +10,10 @@ xnoe vn oe vss vss sg13_lv_nmos w=105u l=0.13u ng=175
 * BASE BRANCH
 xppb pb gp vp vdd sg13_lv_pmos w=7.84u l=0.13u ng=8 $ 2.0 kOhm a unit, 36 % of the base branch
 xnpb pb gp vn vss sg13_lv_nmos w=3.27u l=0.13u ng=6
-xrpb pb padp vss rppd w=4u l=6.75u $ 3.57 kOhm a unit
+xrpb pb padp vss rppd w=4u l=6.53u $ 3.3 % shorter than sst_unit1 for the leg match over the corners
 xpnb nb gn vp vdd sg13_lv_pmos w=7.84u l=0.13u ng=8
 xnnb nb gn vn vss sg13_lv_nmos w=3.27u l=0.13u ng=6
-xrnb nb padn vss rppd w=4u l=6.75u
+xrnb nb padn vss rppd w=4u l=6.53u
 
 * TRIM BRANCHES
 * Branch k has 2^k a of the base conductance (a = 1.5 %). The five weights share one ladder of
