@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/orcfirdriver.toml
 OUTPUT_STAGE := sst_unit1 sst_unit2 sst_unit4 sst_unit8 sst_unit16 seg_select1 seg_select2 seg_select4 seg_select8 seg_select16
-DRAWN := tap_main tap_side tap_post2 clk_buf $(OUTPUT_STAGE)
+DRAWN := tap_main tap_side tap_post2 clk_buf
 
 .PHONY: all build channels layout layout_plot test lane model codes signoff plots crossings bathtub compare flow clean \
         clk_buf_mismatch cmp_offset_mismatch tap_timing_mismatch presets counts counts_plot preset_reuse \
@@ -37,7 +37,7 @@ $(OUTPUT_STAGE:%=build/gds/%.gds): build/gds/%.gds: layout/output_stage.py layou
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$* -r layout/output_stage.py
 
 layout_plot: layout
-	for cell in $(DRAWN); do $(PYTHON) -m layout.plot_layout $$cell || exit 1; done
+	for cell in $(DRAWN) $(OUTPUT_STAGE); do $(PYTHON) -m layout.plot_layout $$cell || exit 1; done
 
 channels:
 	$(PYTHON) -m channel.ladder

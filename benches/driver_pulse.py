@@ -7,7 +7,6 @@ import numpy as np
 
 from benches import devices, spice
 from benches.impedance import DATA, MAGNITUDES, driver_ports
-from layout import floorplan
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
@@ -192,9 +191,7 @@ def deck(tap, applied, trim, kind, folder):
         lines += [pwl(points, name), f"r{name} s{name} {name} {SOURCE_OHM}", f"xw{name} {name} vss cparasitic c=2f"]
 
     # FINAL MUXES AND PREDRIVERS
-    # Idle taps hold data 0, which is a high mux output for a tap whose sign is set. Each pair
-    # carries its wire to the selects as tap_retimer does in the slice.
-    tap_wires = {name: values[0] for name, values in floorplan.written_loads(floorplan.RETIMER).items()}
+    # Idle taps hold data 0, which is a high mux output for a tap whose sign is set.
     for other in TAPS:
         phase = TAP_CLOCK[other]
         clocks = f"c{phase} c{phase}_n"
@@ -207,7 +204,7 @@ def deck(tap, applied, trim, kind, folder):
         else:
             cell = "tap_post2" if other == 4 else "tap_side"
             lines.append(f"xmux{other} {data} {clocks} p{other} n{other} vdd vss {cell}")
-        wire = tap_wires[TAPS[other]]
+        wire = 40 if other == MAIN else 20  # as in tap_retimer
         lines += [f"xwp{other} p{other} vss cparasitic c={wire}f", f"xwn{other} n{other} vss cparasitic c={wire}f"]
 
     # CODES

@@ -154,9 +154,7 @@ def read_wrdata(path, columns):
 # DRAWN BLOCKS
 # signoff writes an extracted cell under a comment line "* NAME, extracted by ...", and a cell's
 # schematic never carries one.
-DRAWN = ["tap_main", "tap_side", "tap_post2", "clk_buf",
-         "seg_select1", "seg_select2", "seg_select4", "seg_select8", "seg_select16",
-         "sst_unit1", "sst_unit2", "sst_unit4", "sst_unit8", "sst_unit16"]
+DRAWN = ["tap_main", "tap_side", "tap_post2", "clk_buf"]
 EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by [^\n]*\n(?:(?:\*|\.global)[^\n]*\n|\s*\n)*\.subckt\s+(\S+)", re.M | re.I)
 
 
@@ -164,8 +162,10 @@ def drawn_sources(root=None):
     """Files that make the drawn blocks: their schematics and the drawing scripts."""
     root = Path(root) if root else ROOT
     files = [root / "circuits" / f"{cell}.spice" for cell in DRAWN]
+    # The output stage is drawn, but the slice still simulates its schematics, so its scripts are
+    # not among the sources of the blocks the slice takes as extracted.
     files += sorted(path for path in (root / "layout").glob("*.py")
-                    if path.name not in ("__init__.py", "plot_layout.py"))
+                    if path.name not in ("__init__.py", "plot_layout.py", "output_stage.py", "floorplan.py"))
     return files
 
 

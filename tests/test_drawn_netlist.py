@@ -77,8 +77,7 @@ def test_drawn_blocks_agree_across_makefile_and_slice_configurations():
     import tomllib
 
     makefile = (spice.ROOT / "Makefile").read_text()
-    stage = re.search(r"(?m)^OUTPUT_STAGE := (.+)$", makefile).group(1)
-    listed = re.search(r"(?m)^DRAWN := (.+)$", makefile).group(1).replace("$(OUTPUT_STAGE)", stage).split()
+    listed = re.search(r"(?m)^DRAWN := (.+)$", makefile).group(1).split()
     assert sorted(listed) == sorted(spice.DRAWN)
     for name in ("orcfirdriver", "lane_trained"):
         config = tomllib.loads((spice.ROOT / "signoff" / f"{name}.toml").read_text())

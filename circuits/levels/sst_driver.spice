@@ -54,47 +54,47 @@ xspost2_3 p4 p2 n4 n2 post2_m3 post2_m3b gpost2_3p gpost2_3n vdd vss seg_select8
 xupost2_3 gpost2_3p gpost2_3n cpu0 cpu1 cpu2 cpu3 cpu4 cpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 oe oeb txp txn vdd vss sst_unit8
 xspost2_4 p4 p2 n4 n2 post2_m4 post2_m4b gpost2_4p gpost2_4n vdd vss seg_select16
 xupost2_4 gpost2_4p gpost2_4n cpu0 cpu1 cpu2 cpu3 cpu4 cpu5 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 oe oeb txp txn vdd vss sst_unit16
-* WIRES BETWEEN LEAVES
-* Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at
-* 0.2 fF/um: the pad bus down the channel between the two columns with a stub
-* past each select, and each select's gate pair to its unit.
-xwpad_p txp vss cparasitic c=139.6f $ 698 um
-xwpad_n txn vss cparasitic c=139.6f
-xwgate_pre2_0_p gpre2_0p vss cparasitic c=0.4f
-xwgate_pre2_0_n gpre2_0n vss cparasitic c=0.4f
-xwgate_pre2_1_p gpre2_1p vss cparasitic c=0.4f
-xwgate_pre2_1_n gpre2_1n vss cparasitic c=0.4f
-xwgate_pre2_2_p gpre2_2p vss cparasitic c=0.4f
-xwgate_pre2_2_n gpre2_2n vss cparasitic c=0.4f
-xwgate_pre2_3_p gpre2_3p vss cparasitic c=0.4f
-xwgate_pre2_3_n gpre2_3n vss cparasitic c=0.4f
-xwgate_pre1_0_p gpre1_0p vss cparasitic c=0.4f
-xwgate_pre1_0_n gpre1_0n vss cparasitic c=0.4f
-xwgate_pre1_1_p gpre1_1p vss cparasitic c=0.4f
-xwgate_pre1_1_n gpre1_1n vss cparasitic c=0.4f
-xwgate_pre1_2_p gpre1_2p vss cparasitic c=0.4f
-xwgate_pre1_2_n gpre1_2n vss cparasitic c=0.4f
-xwgate_pre1_3_p gpre1_3p vss cparasitic c=0.4f
-xwgate_pre1_3_n gpre1_3n vss cparasitic c=0.4f
-xwgate_main_p gmainp vss cparasitic c=0.4f
-xwgate_main_n gmainn vss cparasitic c=0.4f
-xwgate_post1_0_p gpost1_0p vss cparasitic c=0.4f
-xwgate_post1_0_n gpost1_0n vss cparasitic c=0.4f
-xwgate_post1_1_p gpost1_1p vss cparasitic c=0.4f
-xwgate_post1_1_n gpost1_1n vss cparasitic c=0.4f
-xwgate_post1_2_p gpost1_2p vss cparasitic c=0.4f
-xwgate_post1_2_n gpost1_2n vss cparasitic c=0.4f
-xwgate_post1_3_p gpost1_3p vss cparasitic c=0.4f
-xwgate_post1_3_n gpost1_3n vss cparasitic c=0.4f
-xwgate_post2_0_p gpost2_0p vss cparasitic c=0.4f
-xwgate_post2_0_n gpost2_0n vss cparasitic c=0.4f
-xwgate_post2_1_p gpost2_1p vss cparasitic c=0.4f
-xwgate_post2_1_n gpost2_1n vss cparasitic c=0.4f
-xwgate_post2_2_p gpost2_2p vss cparasitic c=0.4f
-xwgate_post2_2_n gpost2_2n vss cparasitic c=0.4f
-xwgate_post2_3_p gpost2_3p vss cparasitic c=0.4f
-xwgate_post2_3_n gpost2_3n vss cparasitic c=0.4f
-xwgate_post2_4_p gpost2_4p vss cparasitic c=0.4f
-xwgate_post2_4_n gpost2_4n vss cparasitic c=0.4f
+* ESTIMATED WIRES
+* The leaves are simulated here as schematics, with the wire estimates they carried before they
+* were drawn: 4 um of pad strap a unit and each select's gate pair across its unit. The drawn
+* floorplan gives far more (see the layout notes), which the slice does not carry yet.
+xwpad_p txp vss cparasitic c=67.2f $ 84 units at 0.8 fF
+xwpad_n txn vss cparasitic c=67.2f
+xwgate_pre2_0_p gpre2_0p vss cparasitic c=1.2f $ 2 um and 4 um a unit
+xwgate_pre2_0_n gpre2_0n vss cparasitic c=1.2f
+xwgate_pre2_1_p gpre2_1p vss cparasitic c=2f
+xwgate_pre2_1_n gpre2_1n vss cparasitic c=2f
+xwgate_pre2_2_p gpre2_2p vss cparasitic c=3.6f
+xwgate_pre2_2_n gpre2_2n vss cparasitic c=3.6f
+xwgate_pre2_3_p gpre2_3p vss cparasitic c=6.8f
+xwgate_pre2_3_n gpre2_3n vss cparasitic c=6.8f
+xwgate_pre1_0_p gpre1_0p vss cparasitic c=1.2f
+xwgate_pre1_0_n gpre1_0n vss cparasitic c=1.2f
+xwgate_pre1_1_p gpre1_1p vss cparasitic c=2f
+xwgate_pre1_1_n gpre1_1n vss cparasitic c=2f
+xwgate_pre1_2_p gpre1_2p vss cparasitic c=3.6f
+xwgate_pre1_2_n gpre1_2n vss cparasitic c=3.6f
+xwgate_pre1_3_p gpre1_3p vss cparasitic c=6.8f
+xwgate_pre1_3_n gpre1_3n vss cparasitic c=6.8f
+xwgate_main_p gmainp vss cparasitic c=6.8f
+xwgate_main_n gmainn vss cparasitic c=6.8f
+xwgate_post1_0_p gpost1_0p vss cparasitic c=1.2f
+xwgate_post1_0_n gpost1_0n vss cparasitic c=1.2f
+xwgate_post1_1_p gpost1_1p vss cparasitic c=2f
+xwgate_post1_1_n gpost1_1n vss cparasitic c=2f
+xwgate_post1_2_p gpost1_2p vss cparasitic c=3.6f
+xwgate_post1_2_n gpost1_2n vss cparasitic c=3.6f
+xwgate_post1_3_p gpost1_3p vss cparasitic c=6.8f
+xwgate_post1_3_n gpost1_3n vss cparasitic c=6.8f
+xwgate_post2_0_p gpost2_0p vss cparasitic c=1.2f
+xwgate_post2_0_n gpost2_0n vss cparasitic c=1.2f
+xwgate_post2_1_p gpost2_1p vss cparasitic c=2f
+xwgate_post2_1_n gpost2_1n vss cparasitic c=2f
+xwgate_post2_2_p gpost2_2p vss cparasitic c=3.6f
+xwgate_post2_2_n gpost2_2n vss cparasitic c=3.6f
+xwgate_post2_3_p gpost2_3p vss cparasitic c=6.8f
+xwgate_post2_3_n gpost2_3n vss cparasitic c=6.8f
+xwgate_post2_4_p gpost2_4p vss cparasitic c=13.2f
+xwgate_post2_4_n gpost2_4n vss cparasitic c=13.2f
 
 .ends

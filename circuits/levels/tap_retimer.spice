@@ -72,18 +72,16 @@ xwt3o t3o vss cparasitic c=2f
 xwt4e t4e vss cparasitic c=2f
 xwt4o t4o vss cparasitic c=2f
 
-* WIRES BETWEEN LEAVES
-* Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at
-* 0.2 fF/um: each tap's pair from the tap cells above the columns to its last select.
-xwpre2_p p0 vss cparasitic c=31.3f $ 156 um
-xwpre2_n n0 vss cparasitic c=31.3f
-xwpre1_p p1 vss cparasitic c=67.1f $ 336 um
-xwpre1_n n1 vss cparasitic c=67.1f
-xwmain_p p2 vss cparasitic c=153.4f $ 767 um
-xwmain_n n2 vss cparasitic c=153.4f
-xwpost1_p p3 vss cparasitic c=31.3f $ 156 um
-xwpost1_n n3 vss cparasitic c=31.3f
-xwpost2_p p4 vss cparasitic c=75.6f $ 378 um
-xwpost2_n n4 vss cparasitic c=75.6f
+* WIRE, TO THE DRIVER
+xwp0 p0 vss cparasitic c=20f $ 100 um to the segments of one tap
+xwn0 n0 vss cparasitic c=20f
+xwp1 p1 vss cparasitic c=20f
+xwn1 n1 vss cparasitic c=20f
+xwp2 p2 vss cparasitic c=40f $ 200 um along all 18 segments of a leg
+xwn2 n2 vss cparasitic c=40f
+xwp3 p3 vss cparasitic c=20f
+xwn3 n3 vss cparasitic c=20f
+xwp4 p4 vss cparasitic c=20f
+xwn4 n4 vss cparasitic c=20f
 
 .ends
