@@ -2638,3 +2638,44 @@ gp and gn wiring above the targets
    In sst_unit1 about 6 fF of gp is coupling to vp and vn and 4 fF is to the substrate under the
    gate bars. Shorter gp and gn now need a shorter branch part of the rows, for example the gp and
    gn devices of two branches sharing one gate bar, which was not tried.
+
+Output stage in the slice
+-------------------------
+
+Symptom
+   With the ten leaves of the output stage extracted and the loads between leaves taken from the
+   drawn floorplan (two columns of nine segments, 0.2 fF/um), the driver bench
+   (``signoff sim signoff/orcfirdriver.toml driver --corner slow,tt,fast``, extracted leaves) gave
+   a return loss of -12.2, -13.2 and -11.4 dB at tt, slow and fast against -12 dB, a tap_skew of
+   23.2 to 41.9 ps and a pulse_width_error of 16.2 to 47.6 ps against 10 ps. De-emphasis held
+   (10.98 to 11.35 dB, step 0.59 to 0.63 dB). ``make codes`` on the same netlist did not settle
+   in three rounds: long -1 -10 50 -15 -8, short -2 2 65 -11 -4 (stored: -2 -6 53 -15 -8 and
+   -1 0 72 -6 -5).
+
+Cause
+   The drawn cells are far larger than the 4 um a unit the schematic estimates assumed, so every
+   net between leaves is longer. The floorplan gives 698 um of pad bus (139.6 fF a side, against
+   67.2 fF of straps before), 767 um on main's pair (153.4 fF against 40 fF, so main's predriver
+   is much slower than the side taps'), 156 to 378 um on a side tap's pair (31 to 76 fF against
+   20 fF), and 15 to 39 fF of gp and gn wiring inside each unit cell (1.2 to 13.2 fF before). The
+   units' own pad capacitance is 825 fF a side as extracted (586 fF on the schematics), most of
+   it the trim branches' minimum-width rppd.
+
+Fix
+   None yet. The slice keeps the schematics of the ten leaves with the wire estimates they
+   carried before they were drawn (now in sst_driver), so its figures are those of the undrawn
+   stage. With that state the driver bench meets every row at tt, slow and fast (tap_skew 6.36,
+   9.73 and 3.26 ps, pulse_width_error 8.09, 8.93 and 3.74 ps, return loss -16.1, -16.8 and
+   -15.6 dB), and the calibration holds at slow (50.73 and 50.66 Ohm, trim step 1.72 %). The
+   model's count tables move by 354 counts at slow, because the selects' schematics now carry
+   their drawn fingers, and were not made again. The output stage needs smaller unit cells (the
+   trim ladder in high-resistance poly or fewer small branches), a main predriver and select
+   drive sized for the drawn loads, and then the stored sets, presets and counts solved again.
+
+Lane CPU time before the change
+   On this machine, idle, with the four drawn blocks extracted and the output stage as
+   schematics (``signoff sim signoff/orcfirdriver.toml lane lane_short --corner tt,slow,fast``
+   and ``signoff sim signoff/lane_trained.toml lane_trained --corner slow``): long lane 698.1,
+   675.0 and 741.8 CPU-s for 169 bits at tt, slow and fast, short lane 560.3, 530.8 and
+   600.3 CPU-s for 156 bits, trained lane 664.0 CPU-s at slow, with 2662 MOSFETs. The lanes were
+   not run with the output stage extracted.

@@ -693,6 +693,103 @@ T4, so b2 and a2 are shorted across the axis and the right latch gate is left op
 run plants it in a copy, remakes the GDS with ``make layout`` and expects LVS to fail, which it
 does.
 
+Drawn output stage
+==================
+
+The output stage's ten leaves are drawn by ``layout/output_stage.py`` from two size tables: the
+unit cells sst_unit1, 2, 4, 8 and 16 (below) and seg_select at each of its five weights,
+seg_select1 to seg_select16, because the select's widths follow its weight. ``make layout``
+writes the GDS. The configuration ``signoff/output_stage.toml`` (kind analog) holds the ten leaves
+at tt, slow, fast, slow_cold and fast_hot_low, with rows of our own on the leaves alone. Its bench,
+``benches/output_stage.sp``, simulates the extracted netlists.
+
+The slice does not yet simulate these layouts. With them, and with the loads the floorplan below
+gives the nets between leaves, the return loss and the tap timing miss their limits (see the
+design notes, output stage in the slice), so the slice keeps the leaves' schematics with their
+former wire estimates.
+
+Floorplan
+---------
+
+The 18 segments stand in two columns of nine, pre2, pre1 and main on the left and post1 and post2
+on the right. Each row is a select beside its unit, the select inward, and the left column is
+mirrored, so the selects and the units' pad bars face a 10 um channel between the columns. The
+pad bus runs down that channel to the pads, and the taps' data pairs come down it from the tap
+cells above. ``python3 -m layout.floorplan`` reads the cell sizes from the GDS and prints the
+lengths. At the slice's 0.2 fF/um they give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net (a side)
+     - length (um)
+     - estimate (fF)
+     - schematic estimate (fF)
+   * - pad bus, with a stub past each select
+     - 698
+     - 139.6
+     - 67.2 (units' straps)
+   * - main's pair, both columns
+     - 767
+     - 153.4
+     - 40
+   * - pre2 and post1 pairs
+     - 156
+     - 31.3
+     - 20
+   * - pre1 pair
+     - 336
+     - 67.1
+     - 20
+   * - post2 pair
+     - 378
+     - 75.6
+     - 20
+   * - select to unit gate pair
+     - 2
+     - 0.4
+     - 1.2 to 13.2 (with the gp wiring now inside the unit)
+
+The two columns are 673 x 400 um. The leaves' areas are 224 to 457 um2 for the selects and
+5144 to 15530 um2 for the unit cells, 148,000 um2 for the 18 segments a side.
+
+Results
+-------
+
+``signoff run signoff/output_stage.toml`` (extracted layout, five corners) gives zero DRC errors,
+LVS matches for all ten leaves, and the planted fault is caught. The leg rows hold. The worst
+leg match is 1.70 % for sst_unit2 (slow_cold), 2.36 % for sst_unit4 (fast), 2.00 % for sst_unit8
+(slow) and 2.51 % for sst_unit16 (slow_cold), after sst_unit8's and sst_unit16's base resistors
+were made 3.3 % and 4.2 % shorter (sst_unit16 was at 3.09 % at fast before). The leg resistances
+come from DC and agree between schematic and extraction. The pad capacitance per unit misses its
+3.1 fF at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pad capacitance per unit, lowest to highest over the corners (fF)
+   * - sst_unit1
+     - 30.5 to 33.7
+   * - sst_unit2
+     - 17.1 to 18.7
+   * - sst_unit4
+     - 10.2 to 11.3
+   * - sst_unit8
+     - 6.6 to 7.6
+   * - sst_unit16
+     - 4.8 to 6.0
+
+The plots ``doc/plots/sst_unit1_layout.png`` and ``doc/plots/seg_select8_layout.png`` are drawn
+from the built GDS by ``python3 -m layout.plot_layout CELL``.
+
+Planted fault
+-------------
+
+``tests/faults/output_stage_unit_resistor_pitch.patch`` places each flat resistor row of the unit
+cells without its own width in the row pitch. The configuration's fault entry applies it to a
+copy, remakes the GDS with ``make layout`` and expects DRC to fail, which it does (54 s).
+
 Drawn unit cells
 ================
 

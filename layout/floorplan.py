@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -83,64 +82,6 @@ def wire_loads(sizes):
     return {name: length * WIRE_FF_PER_UM for name, length in wire_lengths(sizes).items()}
 
 
-# WIRES IN THE LEVELS ABOVE
-# The sections of sst_driver (pad bus, gate pairs) and tap_retimer (the taps' pairs to the
-# segments) that carry these loads are written here, never by hand.
-DRIVER = ROOT / "circuits" / "levels" / "sst_driver.spice"
-RETIMER = ROOT / "circuits" / "levels" / "tap_retimer.spice"
-TAP_PAIRS = {"pre2": ("p0", "n0"), "pre1": ("p1", "n1"), "main": ("p2", "n2"), "post1": ("p3", "n3"),
-             "post2": ("p4", "n4")}
-HEADING = "* WIRES BETWEEN LEAVES"
-
-
-def with_section(text, lines, path):
-    """text with its section of wires between leaves replaced by lines, ahead of its .ends."""
-    text = re.sub(r"\n\* WIRES BETWEEN LEAVES\n.*?(?=\n\n\.ends)", "", text, flags=re.S)
-    if text.count("\n\n.ends") != 1:
-        raise ValueError(f"{path} does not end its subcircuit after a blank line")
-    return text.replace("\n\n.ends", "\n".join(["", HEADING, *lines]) + "\n\n.ends")
-
-
-def driver_section(text, sizes):
-    """sst_driver's text with the pad bus and each select's gate pair from the floorplan."""
-    lengths, loads = wire_lengths(sizes), wire_loads(sizes)
-    lines = ["* Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at",
-             f"* {WIRE_FF_PER_UM} fF/um: the pad bus down the channel between the two columns with a stub",
-             "* past each select, and each select's gate pair to its unit.",
-             f"xwpad_p txp vss cparasitic c={loads['pad']:.1f}f $ {lengths['pad']:.0f} um",
-             f"xwpad_n txn vss cparasitic c={loads['pad']:.1f}f"]
-    selects = re.findall(r"^xs(\w+)(?: \S+){6} (\S+) (\S+) vdd vss seg_select\d+$", text, re.M)
-    if len(selects) != len(SEGMENTS):
-        raise ValueError(f"{DRIVER} has {len(selects)} selects, not {len(SEGMENTS)}")
-    for name, gate_p, gate_n in selects:
-        lines.append(f"xwgate_{name}_p {gate_p} vss cparasitic c={loads['gate']:.1f}f")
-        lines.append(f"xwgate_{name}_n {gate_n} vss cparasitic c={loads['gate']:.1f}f")
-    return with_section(text, lines, DRIVER)
-
-
-def retimer_section(text, sizes):
-    """tap_retimer's text with each tap's pair to its selects from the floorplan."""
-    lengths, loads = wire_lengths(sizes), wire_loads(sizes)
-    lines = ["* Written by python3 -m layout.floorplan --write from the floorplan of the drawn leaves at",
-             f"* {WIRE_FF_PER_UM} fF/um: each tap's pair from the tap cells above the columns to its last select."]
-    for tap, (positive, negative) in TAP_PAIRS.items():
-        lines.append(f"xw{tap}_p {positive} vss cparasitic c={loads[tap]:.1f}f $ {lengths[tap]:.0f} um")
-        lines.append(f"xw{tap}_n {negative} vss cparasitic c={loads[tap]:.1f}f")
-    return with_section(text, lines, RETIMER)
-
-
-def written_loads(path):
-    """{name: [fF, ...]} of the section of wires between leaves in a level's file."""
-    text = Path(path).read_text()
-    if HEADING not in text:
-        raise ValueError(f"{path} has no section of wires between leaves")
-    found = {}
-    for name, value in re.findall(r"^xw(pad|pre2|pre1|main|post1|post2|gate)_\w+ \S+ vss cparasitic c=([\d.]+)f",
-                                  text, re.M):
-        found.setdefault(name, []).append(float(value))
-    return found
-
-
 def leaf_sizes(folder=ROOT / "build" / "gds"):
     cells = sorted({f"seg_select{weight}" for _, weight in SEGMENTS} | {f"sst_unit{weight}" for _, weight in SEGMENTS})
     return {cell: cell_size(cell, folder) for cell in cells}
@@ -149,12 +90,8 @@ def leaf_sizes(folder=ROOT / "build" / "gds"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wire loads between the output stage's leaves")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
-    parser.add_argument("--write", action="store_true", help="write the loads into sst_driver and tap_retimer")
     args = parser.parse_args(argv)
     sizes = leaf_sizes(args.gds)
-    if args.write:
-        DRIVER.write_text(driver_section(DRIVER.read_text(), sizes))
-        RETIMER.write_text(retimer_section(RETIMER.read_text(), sizes))
     rows, width, height = columns(sizes)
     for cell, (cell_width, cell_height) in sizes.items():
         print(f"{cell}: {cell_width:.2f} x {cell_height:.2f} um")
