@@ -751,7 +751,7 @@ lengths. At the slice's 0.2 fF/um they give:
      - 1.2 to 13.2 (with the gp wiring now inside the unit)
 
 The two columns are 673 x 400 um. The leaves' areas are 224 to 457 um2 for the selects and
-5144 to 15530 um2 for the unit cells, 148,000 um2 for the 18 segments a side.
+5144 to 15530 um2 for the unit cells, about 140,000 um2 for the 18 segments.
 
 Results
 -------

@@ -53,13 +53,19 @@ section of the data path notes).
 corner, its source (transistors, extracted layout, model, logic or flow),
 its bench and, for the lanes, the bits simulated. The headline figures
 below come from the same run, one `.ci/run` on a clean clone (54.7 minutes
-on 8 cores, SIGNOFF PASS for all five configurations), whose `signoff run` runs
-every bench of the five configurations at its corners.
+on 8 cores, SIGNOFF PASS for the five configurations it had then), whose
+`signoff run` runs every bench of each configuration at its corners. CI now
+also runs the output stage's configuration, which ends SIGNOFF OPEN on its
+pad-capacitance rows.
 Transistor figures of the slice use the extracted layouts of tap_main,
 tap_side, tap_post2 and clk_buf and the schematics of the other leaves
 (signoff's own table calls such a run schematic, because those leaves have
-no layout). The calibration, comparator and zq_vref benches hold no drawn
-block. Both lanes compare 128 bits of PRBS7 after
+no layout in the slice). The output stage (seg_select at its five weights
+and sst_unit1 to 16) is drawn too, and its leg-resistance and pad-capacitance
+figures come from its own extracted layout (`signoff/output_stage.toml`), but
+the slice still simulates its schematics, because the drawn floorplan's loads
+break the return loss and the tap timing (signoff/pending, output_stage_in_slice).
+The calibration, comparator and zq_vref benches hold no drawn block. Both lanes compare 128 bits of PRBS7 after
 their run-in, with both aggressors switching, out of 169 simulated bits on
 the long channel and 156 on the short one. A short run proves no low error
 rate, and ngspice's devices are silent in transient, so a count of zero
