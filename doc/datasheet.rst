@@ -11,11 +11,15 @@ off-chip 600 Ohm resistors. One port serves a short trace (4 dB at
 
 The slice is made of transistors throughout. Its control logic (register
 block, calibration, sequencer, PRBS generator and checker, gearbox) is
-synthesisable SystemVerilog. Four blocks are drawn: the final mux and
-predriver of every tap (tap_main, tap_side and tap_post2) and the clock
-buffer (clk_buf). Every other block is a schematic with estimated wire loads. No
-compliance with a standard is claimed, and the channels are the project's
-own models.
+synthesisable SystemVerilog. Four blocks are drawn and simulated as
+extracted in the slice: the final mux and predriver of every tap (tap_main,
+tap_side and tap_post2) and the clock buffer (clk_buf). The output stage
+(seg_select at its five weights and sst_unit1 to 16) is drawn as well and
+signed off alone, but the slice still simulates its schematics with
+estimated wire loads, because with the drawn stage the return loss misses
+-12 dB at fast (open items). Every other block is a schematic with
+estimated wire loads. No compliance with a standard is claimed, and the
+channels are the project's own models.
 
 Operating conditions
 --------------------
@@ -298,6 +302,10 @@ Each step is timed out at 1024 word clocks, and so is every wait for
 cal_valid. cal_fail (a reference beyond the trim range) and cal_timeout are
 flags in STATUS and never stop the sequence, so the output is always
 enabled with the codes that were reached. A new calibration needs a reset.
+The codes set the impedance at the temperature and supply of the
+calibration and are not updated afterwards. Calibrated at -20 °C and run at
+105 °C, the impedance lies outside 50 Ohm ±10 %, so the slice must be reset
+to calibrate again once temperature or supply has moved.
 The trim override in CTRL and TRIM lets the core set the codes by hand once
 the slice is ready.
 
@@ -305,14 +313,14 @@ Training
 --------
 
 A deployed lane cannot tell from its own side which set suits its board, so
-tx_regs holds a table of eight preset sets a mode and tx_train tries them
-against a count from the far end. Preset 0 is the stored set, the one the
-sequencer loads, and every binding figure of this datasheet is taken with
-it. After ready, a write of 1 to TRAIN[0] starts training in the selected
-mode. For each preset in turn the set is loaded at a word boundary, 64 word
-clocks pass for the line to settle, and bc_req is raised with bc_tag (the
-verify bit low, the mode and the preset index) once bc_valid is low.
-bc_count is stored only when bc_valid comes with a bc_count_tag equal to
+tx_regs holds up to eight presets a mode; the table holds seven long and
+three short. tx_train tries them against a count from the far end. Preset 0
+is the stored set, the one the sequencer loads, and every binding figure of
+this datasheet is taken with it. After ready, a write of 1 to TRAIN[0]
+starts training in the selected mode. For each preset in turn the set is
+loaded at a word boundary, 64 word clocks pass for the line to settle, and
+bc_req is raised with bc_tag (the verify bit low, the mode and the preset
+index) once bc_valid is low. bc_count is stored only when bc_valid comes with a bc_count_tag equal to
 bc_tag. An answer with another tag is ignored and sets TRAIN_STATUS.stray,
 and the wait goes on. The preset with the smallest count ranks first (the
 lower index on a tie).
@@ -377,8 +385,11 @@ only if its tap_skew and pulse_width_error at slow, simulated with its own
 codes on the taps it drives (``make preset_reuse``), are at most 10 ps. The
 table takes preset 0, then the smallest-S admitted set of families 2, 3 and
 4, then one further set of each family in turn, at least 0.05 UI of tau2
-from the family's other presets, until eight are taken. Presets are stored
-in family order, so preset 0 wins every tie it is in.
+from the family's other presets, until eight are taken or no admitted set
+is left, which leaves seven long and three short. Presets are stored in
+family order, so preset 0 wins every tie it is in. The tables below hold the
+sets and figures that ``rtl/tx_presets.svh`` was generated with
+(``model/presets.json``); PRESETS reads 7 and 3 after reset.
 
 .. list-table:: Long-mode presets (model, 4096-bit window with both aggressors at the bench phase, tt / slow / fast)
    :header-rows: 1
@@ -412,34 +423,27 @@ in family order, so preset 0 wins every tie it is in.
      - 115.5 / 125.6 / 159.4
      - 0.641 / 0.593 / 0.566
    * - 3
-     - 2
-     - 0, -9, 51, -9, -15
-     - -0.2125
-     - 5.119
-     - 98.3 / 96.6 / 125.6
-     - 0.585 / 0.568 / 0.548
-   * - 4
      - 3
      - -7, 0, 56, 0, -21
      - -0.0625
      - 3.567
      - 155.8 / 165.5 / 201.6
      - 0.683 / 0.620 / 0.597
-   * - 5
+   * - 4
      - 3
      - -9, 0, 56, 0, -19
      - -0.0125
      - 3.590
      - 148.6 / 164.3 / 192.2
      - 0.701 / 0.610 / 0.599
-   * - 6
+   * - 5
      - 4
      - -1, 0, 57, 0, -26
      - -0.2000
      - 3.493
      - 171.6 / 165.6 / 189.4
      - 0.615 / 0.625 / 0.587
-   * - 7
+   * - 6
      - 4
      - -3, 0, 57, 0, -24
      - -0.1500
@@ -466,47 +470,12 @@ in family order, so preset 0 wins every tie it is in.
      - 0.956 / 0.892 / 0.878
    * - 1
      - 1
-     - -5, +13, 56, -7, -3
-     - +0.0375
-     - 1.433
-     - 597.1 / 580.7 / 636.6
-     - 0.914 / 0.872 / 0.854
-   * - 2
-     - 1
      - +1, -6, 60, +7, -10
      - +0.1375
      - 1.521
      - 547.5 / 566.4 / 611.7
      - 0.946 / 0.876 / 0.864
-   * - 3
-     - 2
-     - +9, -14, 40, +13, -8
-     - +0.2250
-     - 2.183
-     - 311.3 / 399.1 / 424.2
-     - 0.853 / 0.762 / 0.764
-   * - 4
-     - 3
-     - -1, 0, 76, 0, -7
-     - -0.0125
-     - 1.158
-     - 738.3 / 732.0 / 792.4
-     - 0.956 / 0.895 / 0.881
-   * - 5
-     - 3
-     - 0, 0, 77, 0, -7
-     - -0.0625
-     - 1.177
-     - 749.3 / 738.4 / 807.2
-     - 0.957 / 0.894 / 0.882
-   * - 6
-     - 4
-     - 0, 0, 75, 0, -9
-     - +0.0750
-     - 1.209
-     - 718.9 / 706.3 / 766.9
-     - 0.955 / 0.899 / 0.881
-   * - 7
+   * - 2
      - 4
      - -3, 0, 74, 0, -7
      - +0.1250
@@ -514,7 +483,14 @@ in family order, so preset 0 wins every tie it is in.
      - 698.2 / 695.2 / 745.7
      - 0.951 / 0.898 / 0.881
 
-.. list-table:: Long-mode figures by peak distortion and counts (model): eye without and with both aggressors at their worst phase (mVppd), edge spread and 1e-12 timing margin (UI), count
+The peak-distortion figures below come from a run of the model bench at tt,
+slow and fast on an earlier table of eight presets a mode. A set's figures
+are computed from preset 0's tap edges and its own weights alone, so they
+do not depend on the rest of the table, and the rows are those of the sets
+that the logic holds, numbered as in it. That run's counts are not given
+(see the count model below).
+
+.. list-table:: Long-mode figures by peak distortion (model): eye without and with both aggressors at their worst phase (mVppd), edge spread and 1e-12 timing margin (UI)
    :header-rows: 1
 
    * - Preset
@@ -522,39 +498,35 @@ in family order, so preset 0 wins every tie it is in.
      - slow
      - fast
    * - 0
-     - 142.3, 28.6; 0.252, 0.208; 1566
-     - 135.5, 27.5; 0.256, 0.210; 1018
-     - 149.4, 30.1; 0.236, 0.206; 275
+     - 142.3, 28.6; 0.252, 0.208
+     - 135.5, 27.5; 0.256, 0.210
+     - 149.4, 30.1; 0.236, 0.206
    * - 1
-     - 140.1, 26.4; 0.241, 0.206; 1887
-     - 132.9, 24.9; 0.246, 0.205; 1270
-     - 147.6, 28.3; 0.226, 0.205; 320
+     - 140.1, 26.4; 0.241, 0.206
+     - 132.9, 24.9; 0.246, 0.205
+     - 147.6, 28.3; 0.226, 0.205
    * - 2
-     - 166.4, 52.7; 0.232, 0.316; 764
-     - 157.5, 49.5; 0.243, 0.316; 319
-     - 175.7, 56.4; 0.221, 0.316; 134
+     - 166.4, 52.7; 0.232, 0.316
+     - 157.5, 49.5; 0.243, 0.316
+     - 175.7, 56.4; 0.221, 0.316
    * - 3
-     - 140.4, 26.7; 0.220, 0.255; 2417
-     - 133.5, 25.5; 0.231, 0.248; 2206
-     - 147.8, 28.4; 0.203, 0.258; 701
+     - 194.9, 81.3; 0.280, 0.348
+     - 187.5, 79.5; 0.288, 0.347
+     - 204.0, 84.6; 0.264, 0.348
    * - 4
-     - 194.9, 81.3; 0.280, 0.348; 82
-     - 187.5, 79.5; 0.288, 0.347; 73
-     - 204.0, 84.6; 0.264, 0.348; 2
+     - 180.8, 67.1; 0.291, 0.316
+     - 173.4, 65.5; 0.300, 0.318
+     - 189.5, 70.1; 0.276, 0.315
    * - 5
-     - 180.8, 67.1; 0.291, 0.316; 116
-     - 173.4, 65.5; 0.300, 0.318; 63
-     - 189.5, 70.1; 0.276, 0.315; 3
+     - 194.0, 80.3; 0.269, 0.345
+     - 182.9, 74.9; 0.279, 0.345
+     - 204.5, 85.1; 0.257, 0.344
    * - 6
-     - 194.0, 80.3; 0.269, 0.345; 41
-     - 182.9, 74.9; 0.279, 0.345; 90
-     - 204.5, 85.1; 0.257, 0.344; 1 (kept)
-   * - 7
-     - 201.9, 88.2; 0.268, 0.362; 28 (kept)
-     - 190.1, 82.1; 0.276, 0.362; 40 (kept)
-     - 211.5, 92.1; 0.255, 0.362; 1
+     - 201.9, 88.2; 0.268, 0.362
+     - 190.1, 82.1; 0.276, 0.362
+     - 211.5, 92.1; 0.255, 0.362
 
-.. list-table:: Short-mode figures by peak distortion and counts (model): eye without and with both aggressors at their worst phase (mVppd), edge spread and 1e-12 timing margin (UI), count
+.. list-table:: Short-mode figures by peak distortion (model): eye without and with both aggressors at their worst phase (mVppd), edge spread and 1e-12 timing margin (UI)
    :header-rows: 1
 
    * - Preset
@@ -562,43 +534,22 @@ in family order, so preset 0 wins every tie it is in.
      - slow
      - fast
    * - 0
-     - 657.3, 519.0; 0.065, 0.799; 1967
-     - 643.9, 512.5; 0.066, 0.800; 320
-     - 684.9, 539.6; 0.058, 0.802; 35
+     - 657.3, 519.0; 0.065, 0.799
+     - 643.9, 512.5; 0.066, 0.800
+     - 684.9, 539.6; 0.058, 0.802
    * - 1
-     - 536.3, 398.0; 0.218, 0.664; 2869
-     - 561.9, 430.4; 0.105, 0.717; 6304
-     - 555.0, 409.7; 0.222, 0.659; 616
+     - 588.7, 450.4; 0.057, 0.797
+     - 565.3, 433.9; 0.065, 0.792
+     - 613.1, 467.8; 0.065, 0.798
    * - 2
-     - 588.7, 450.4; 0.057, 0.797; 7243
-     - 565.3, 433.9; 0.065, 0.792; 9769
-     - 613.1, 467.8; 0.065, 0.798; 1999
-   * - 3
-     - 371.2, 232.9; 0.287, 0.556; 12281
-     - 391.7, 260.2; 0.173, 0.623; 12288
-     - 378.9, 233.6; 0.321, 0.542; 12286
-   * - 4
-     - 738.3, 600.0; 0.066, 0.805; 14
-     - 713.2, 581.7; 0.067, 0.808; 1 (kept)
-     - 771.7, 626.5; 0.059, 0.807; 29
-   * - 5
-     - 746.8, 608.5; 0.061, 0.810; 4 (kept)
-     - 717.1, 585.7; 0.065, 0.811; 2
-     - 779.9, 634.6; 0.057, 0.811; 11
-   * - 6
-     - 708.6, 570.3; 0.063, 0.808; 1469
-     - 691.4, 560.0; 0.060, 0.811; 8
-     - 739.3, 594.0; 0.058, 0.809; 7 (kept)
-   * - 7
-     - 691.1, 552.8; 0.078, 0.796; 60
-     - 675.8, 544.3; 0.070, 0.801; 7
-     - 720.7, 575.4; 0.071, 0.797; 137
-
+     - 691.1, 552.8; 0.078, 0.796
+     - 675.8, 544.3; 0.070, 0.801
+     - 720.7, 575.4; 0.071, 0.797
 
 The count model takes the corner's rising and falling tap responses
 simulated with preset 0 applied, and reuses them for the other presets with
 their own weights (``make preset_reuse`` measures what that costs; see the
-design notes, cost of reuse). Its threshold is 74 mV in long mode and 327 mV
+design notes, cost of reuse). Its threshold is 74 mV in long mode and 322 mV
 in short mode, with 4 mV rms of Gaussian noise at the far end's input. The
 ranking threshold must give every preset a count, so it lies above every
 margin of a window at the short limit eye, and a ranking count alone could
@@ -607,79 +558,40 @@ never fail in short mode. The verify threshold is 30 mV (long) and 125 mV
 counts of preset 0's slow window scaled to a 60 mVppd and a 250 mVppd eye
 (``make presets``, model, three instants of a 4096-bit window).
 
-.. list-table:: Verify count of the preset that training keeps (model, make counts, three instants of a 4096-bit window)
-   :header-rows: 1
+No table of counts, kept presets or verify counts is given here. The
+committed count table (``model/train_counts.json``, ``make counts``) was
+made on this preset table, but the schematics of seg_select1 to 16 and the
+base resistors of sst_unit8 and sst_unit16 have changed since and the count
+table has not been made again, so the model's counts now differ from it by
+354 to 614 over the corners (train_counts_current, pending). Around the
+committed table, training keeps long preset 6 (-3, 0, 57, 0, -24) at slow,
+the set of the trained lane below. The logic bench runs the failed verify
+in both modes at each corner with verify counts moved above the reference,
+once with preset 0 verifying smaller (preset 0 loaded) and once level with
+the kept preset (the kept preset stays).
 
-   * - Corner
-     - long kept, verify count
-     - short kept, verify count
-   * - tt
-     - 7, 0
-     - 5, 0
-   * - slow
-     - 7, 0
-     - 4, 0
-   * - fast
-     - 6, 0
-     - 6, 0
-   * - reference count
-     - 49
-     - 650
-
-Every kept set verifies far below its reference, so training ends without
-train_fail around the model's tables at every corner. Of all sixteen presets
-only long presets 1 and 3 at tt count at all (2 and 1). The logic bench runs
-the failed verify in both modes at each corner with verify counts moved above
-the reference, once with preset 0 verifying smaller (preset 0 loaded) and
-once level with the kept preset (the kept preset stays).
-
-Training keeps the presets below. At fast the long presets 6 and 7 tie at a
-count of 1 and the lower index is kept.
-
-.. list-table:: Preset kept, and the stretch figures of the long set kept against preset 0 (model)
-   :header-rows: 1
-
-   * - Corner
-     - long kept
-     - short kept
-     - long timing margin at 1e-12, kept / preset 0 (UI)
-     - long edge spread, kept / preset 0 (UI)
-   * - tt
-     - 7 (family 4)
-     - 5 (family 3)
-     - 0.362 / 0.208
-     - 0.268 / 0.252
-   * - slow
-     - 7 (family 4)
-     - 4 (family 3)
-     - 0.362 / 0.210
-     - 0.276 / 0.256
-   * - fast
-     - 6 (family 4)
-     - 6 (family 4)
-     - 0.344 / 0.206
-     - 0.257 / 0.236
-
-The kept long set meets the specification's 0.3 UI timing-margin stretch row
-at every corner, which preset 0 misses. Neither meets the 0.15 UI edge-spread
-row.
+By the peak-distortion tables above (model), long preset 6 gives 0.362 UI
+of timing margin at 1e-12 at tt, slow and fast against preset 0's 0.208, 0.210 and 0.206 UI, so it meets the
+specification's 0.3 UI timing-margin stretch row, which preset 0 misses.
+Neither meets the 0.15 UI edge-spread row (0.268, 0.276 and 0.255 UI
+against 0.252, 0.256 and 0.236 UI).
 
 What the T/2 target buys and costs is read from the same tables at slow. On
-all five taps (preset 0 against the family 3 set, preset 4) the T/2 target
+all five taps (preset 0 against the family 3 set, preset 3) the T/2 target
 buys 0.032 UI of edge spread (0.256 against 0.288 UI) and costs 52 mVppd of
 eye without crosstalk (135.5 against 187.5), 52 mVppd with both aggressors
 at their worst phase, and 0.137 UI of timing margin. On the three I taps
-(family 4, preset 7, against family 3, preset 4) it buys 0.012 UI of edge
+(family 4, preset 6, against family 3, preset 3) it buys 0.012 UI of edge
 spread and costs nothing: 190.1 against 187.5 mVppd and 0.362 against
-0.347 UI. The three-phase count sees both, which is why training keeps a
-family 4 set. On the short channel every family 1, 3 and 4 set leaves an
-eye above 540 mVppd and an edge spread of 0.06 to 0.07 UI at slow, and the T/2
-target of preset 0 costs 69 mVppd of eye against the kept family 3 set
-(643.9 against 713.2 mVppd) and buys no edge spread there.
+0.347 UI. The three-phase count sees both, which is why training around the
+committed count table keeps a family 4 set at slow. On the short channel
+the three sets of the table leave 565 to 676 mVppd of eye without
+crosstalk, 434 to 544 mVppd with both aggressors at their worst phase, and
+an edge spread of 0.065 to 0.070 UI at slow.
 
 The logic bench closes training in Icarus around each corner's table. One
 transistor lane at slow (lane_trained, in its own configuration) runs the
-set that training keeps there, long preset 7 (-3, 0, 57, 0, -24):
+set that training keeps there, long preset 6 (-3, 0, 57, 0, -24):
 
 .. list-table:: Trained long lane at slow (transistors, drawn blocks extracted, 128 bits compared)
    :header-rows: 1
@@ -709,9 +621,10 @@ set that training keeps there, long preset 7 (-3, 0, 57, 0, -24):
      - 8.25
      - at most 20
 
-``doc/plots/train_counts.png`` plots every preset's count at each corner and
-marks the one kept (model, ``make counts``, 4096-bit window at three
-instants).
+``doc/plots/train_counts.png`` (model, ``make counts``, 4096-bit window at
+three instants) plots every preset's count at each corner and marks the one
+kept on an earlier table of eight presets a mode, numbered as in that
+table, not as the logic holds them.
 
 Figures
 -------
@@ -739,6 +652,12 @@ The source column says where a figure comes from:
 - logic: Icarus simulation of the RTL, with the calibration loop closed
   around a model that carries the corner's transistor figures;
 - flow: the kit's stock OpenROAD flow on tx_logic, each corner timed alone.
+
+Every transistor figure of the slice is taken with the output stage
+(seg_select1 to 16 and sst_unit1 to 16) as schematics with estimated wire
+loads, so every row of the specification is met with the schematic output
+stage. With the drawn output stage the return loss misses -12 dB at fast
+(-11.4 dB, pending; open items).
 
 The two lanes compare 128 bits of PRBS7 after their run-in, out of 169
 simulated bits on the long channel and 156 on the short one, with both
@@ -811,7 +730,7 @@ specification's.
      - 
      - met
    * - zcal_pullup
-     - pull-up output impedance of each leg after calibration, transistors (Ohm)
+     - pull-up output impedance of each leg after calibration at the same corner, transistors (Ohm)
      - 45 to 55
      - 50.36
      - 50.17
@@ -821,7 +740,7 @@ specification's.
      - 
      - met
    * - zcal_pulldown
-     - pull-down output impedance of each leg after calibration, transistors (Ohm)
+     - pull-down output impedance of each leg after calibration at the same corner, transistors (Ohm)
      - 45 to 55
      - 50.71
      - 50.49
@@ -856,10 +775,11 @@ specification's.
      - -16.42
      - -16.84
      - -15.80
-     - transistors, extracted blocks
+     - transistors, schematic output stage with estimated wire loads (tap leaves and clk_buf
+       extracted); drawn output stage: -11.4 at fast, missed, pending
      - driver
      - 
-     - met
+     - met with the schematic output stage; missed with the drawn one (pending)
    * - deemphasis_max
      - largest post-tap de-emphasis, transistors (dB)
      - at least 9
@@ -1129,9 +1049,9 @@ specification's.
      - model
      - model
      - 4096 (window)
-     - met
+     - met in that run; unmet since, pending (open items)
    * - lane_trained_prbs, lane_trained_bits (own)
-     - PRBS7 errors and bits compared over the long channel with both aggressors, the set that training picks at slow (preset 7), whole transistor lane
+     - PRBS7 errors and bits compared over the long channel with both aggressors, the set that training picks at slow (long preset 6), whole transistor lane
      - at most 0, at least 127
      - 
      - 0, 128
@@ -1141,7 +1061,7 @@ specification's.
      - 128 of 169
      - met
    * - lane_trained_eye_height, lane_trained_eye_width (own)
-     - far-end eye height (mVppd) and width (UI), long channel with both aggressors, the set that training picks at slow (preset 7), transistors
+     - far-end eye height (mVppd) and width (UI), long channel with both aggressors, the set that training picks at slow (long preset 6), transistors
      - at least 150, at least 0.550
      - 
      - 187.6, 0.704
@@ -1393,10 +1313,20 @@ about 3.6 mW while cal_en is high, for the 122 word clocks of a calibration.
 Open items
 ----------
 
-Every row of the specification is met in the run above, and all five
-configurations end SIGNOFF PASS. Four figures of the project's own are open
-and stand in the pending list, and the model's two stretch rows are missed:
+Every row of the specification is met in the run above with the schematic
+output stage, and all five configurations of that run ended SIGNOFF PASS.
+With the drawn output stage the return loss misses -12 dB at fast. The
+items below stand in the pending list, beside the model's two missed
+stretch rows:
 
+- With the output stage's ten leaves extracted and the drawn floorplan's
+  loads, the driver bench gives a return loss of -12.2, -13.2 and -11.4 dB
+  at tt, slow and fast against -12 dB, tap_skew of 23.2 to 41.9 ps and
+  pulse_width_error of 16.2 to 47.6 ps against 10 ps, so the slice still
+  simulates the stage's schematics. The drawn unit cells load the pad with
+  4.8 to 33.7 fF a unit of weight against 3.1 fF after three recorded
+  attempts (design notes, output stage in the slice, and pad capacitance of
+  the unit cells, attempts).
 - The long lane costs 901 to 982 CPU seconds for 169 bits (5.33 to 5.81 a
   bit) in the run above, with all 8 cores loaded, against the 4 a bit (720
   over 180 bits) that the design review set. Every corner is over (design
@@ -1409,13 +1339,19 @@ and stand in the pending list, and the model's two stretch rows are missed:
   width varies by 5.7 to 6.7 ps rms against nominal margins of 2.0 and
   0.35 ps. The rows are judged on nominal devices (design notes, tap timing
   under mismatch).
-- With their own codes applied at slow (``make preset_reuse``) and only
-  the taps they drive judged, eight tap-timing figures of six presets other
-  than preset 0 lie over 10 ps (10.06 to 11.91 ps), among them short preset
-  4, which training keeps at slow. The kept long set, preset 7, gives 7.06
-  and 5.52 ps. ``make presets`` refuses such sets, but the table has not
-  been generated again (design notes, tap timing on the driven taps).
+- A tap's pad timing still follows its share of the leg. With their own
+  codes applied at slow (``make preset_reuse``) and only the taps they
+  drive judged, six sets of an earlier table of eight presets a mode gave
+  eight tap-timing figures over 10 ps (10.06 to 11.91 ps). ``make presets``
+  has dropped those sets, and every preset of the table that the logic
+  holds met 10 ps in the same run; long preset 6, the trained lane's set,
+  gave 7.06 and 5.52 ps (design notes, tap timing on the driven taps).
+- The count table has not been made again since the schematics of
+  seg_select1 to 16 and the base resistors of sst_unit8 and sst_unit16
+  changed, and the model's counts differ from it by 354 to 614 over the
+  corners against 2 (train_counts_current).
 - Both stretch rows of the model.
-- The model's verify counts of the kept sets (0 at every corner) lie far
-  below the reference counts, so a failed verify is shown only with the logic
-  bench's moved counts and not by the model or a transistor lane.
+- In the committed count table the verify counts of the kept sets (0 at
+  every corner) lie far below the reference counts, so a failed verify is
+  shown only with the logic bench's moved counts and not by the model or a
+  transistor lane.

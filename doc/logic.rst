@@ -276,12 +276,12 @@ the committed include differs from what the generator makes.
      - LONG_PRE2, LONG_PRE1, LONG_POST1, LONG_POST2
      - rw
      - [3:0] magnitude ([4:0] for post2), [7] sign
-     - long set of model/codes.json: +2, -12, 0, -19
+     - long set of model/codes.json: -2, -6, -15, -8
    * - 0x5 to 0x8
      - SHORT_PRE2, SHORT_PRE1, SHORT_POST1, SHORT_POST2
      - rw
      - as the long set
-     - short set of model/codes.json: 0, 0, -1, -10
+     - short set of model/codes.json: -1, 0, -6, -5
    * - 0x9
      - TRIM
      - rw
@@ -738,8 +738,8 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
        checker locks on the looped-back line, counts a burst of flipped bits exactly, and clears
 
 The cases after the corner cases train the mode that holds more presets in
-the typical table (the long mode with the committed presets, which hold eight
-in each mode, the long mode on a tie), so that a stale answer, a restart and a
+the typical table (the long mode with the committed presets, which hold seven
+long and three short, the long mode on a tie), so that a stale answer, a restart and a
 mode change meet more than one preset wherever the table allows it. The
 cases of the tag check and of the verify step run around each corner's
 table, and the tie, eight and one preset cases write their own presets.

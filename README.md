@@ -81,19 +81,23 @@ errors is a count and not a rate.
 | short lane eye height (mVppd) | 250 | 689 | 662 | 715 | transistors |
 | short lane eye width (UI) | 0.45 | 0.947 | 0.906 | 0.908 | transistors |
 | short-channel eye, short-mode codes (mVppd) | 250 | 519 | 512 | 540 | model |
-| trained long lane at slow (preset 7 kept, -3, 57, -24): errors, eye (mVppd), width (UI) (own) | 0, 150, 0.55 | | 0, 188, 0.704 | | transistors |
+| trained long lane at slow (long preset 6 kept, -3, 57, -24): errors, eye (mVppd), width (UI) (own) | 0, 150, 0.55 | | 0, 188, 0.704 | | transistors |
 | model against trained long lane eye height (%, own) | 20 at slow | | 6.2 | | model and transistors |
-| back-channel count difference from the committed table (own) | 2 | 0 | 0 | 0 | model |
+| back-channel count difference from the committed table (own; 354 to 614 since, pending) | 2 | 0 | 0 | 0 | model |
 | energy, long-mode codes (pJ/bit) | 14 at tt | 8.22 | 7.15 | 9.35 | transistors |
-| pull-up, pull-down impedance after calibration (Ohm) | 45 to 55 | 50.36, 50.71 | 50.17, 50.49 | 50.36, 50.62 | transistors, then logic |
+| pull-up, pull-down impedance after calibration at the same corner (Ohm) | 45 to 55 | 50.36, 50.71 | 50.17, 50.49 | 50.36, 50.62 | transistors, then logic |
 | comparator offset, 3-sigma band over 8 samples (mV) | ±5 | -3.93 to +3.63 | | | transistors |
 | tap skew, pulse width error (ps) | 10, 10 | 8.02, 9.65 | 8.75, 8.96 | 4.61, 4.60 | transistors |
 | clk_buf out to outb crossing, six buffers in the slice (ps, own) | 2 | 0.88 | 1.25 | 0.98 | transistors |
-| return loss to 1.25 GHz (dB) | -12 | -16.4 | -16.8 | -15.8 | transistors |
+| return loss to 1.25 GHz (dB) | -12 | -16.4 | -16.8 | -15.8 | transistors, schematic output stage with estimated wire loads; drawn output stage: -11.4 at fast, missed, pending |
 | largest post-tap de-emphasis, largest step (dB) | 9, 1 | 11.19, 0.59 | 10.98, 0.63 | 11.35, 0.59 | transistors |
 | logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.04, 0.32, 0.90, 0.11 | | | flow |
 
-Every row of the specification is met. Four figures of the project's own are open and stand in `signoff/pending` (below).
+Every row of the specification is met with the schematic output stage. With
+the drawn output stage the return loss misses -12 dB at fast (-11.4 dB,
+against -12.2 and -13.2 dB at tt and slow), and that stands in
+`signoff/pending` (output_stage_in_slice) with the drawn unit cells' pad
+capacitance and the count table (below).
 The model's two stretch rows are missed (timing margin 0.210 UI at slow
 against 0.3, edge spread 0.256 UI against 0.15). Beside the smallest-S
 T-spaced five-tap set at slow (model, peak distortion), the stored T/2 set
@@ -103,11 +107,11 @@ their worst phase (27.5 against 74.2 mVppd) and 0.12 UI less timing margin
 (0.210 against 0.334 UI), because its larger S (5.18 against 4.12 at slow)
 leaves less cursor above the crosstalk. On the short channel both sets
 leave over 500 mVppd. Training weighs that trade on the far end's count at
-three instants, and at slow keeps long preset 7, the T/2 target on pre2, main
+three instants, and at slow keeps long preset 6, the T/2 target on pre2, main
 and post2 (-3, 57, -24). Its model timing margin is 0.362 UI against preset
 0's 0.210, which meets the stretch row, and its transistor lane at slow gives
-187.6 mVppd and 0.704 UI against 129.6 and 0.655. Four figures of the
-project's own stand in `signoff/pending`:
+187.6 mVppd and 0.704 UI against 129.6 and 0.655. These figures of the
+project's own stand in `signoff/pending` as well:
 
 - The long transistor lane costs 901 to 982 CPU-s for 169 bits (5.33 to 5.81 a bit)
   with all 8 cores loaded, against the 4 a bit that the design review set
@@ -120,14 +124,17 @@ project's own stand in `signoff/pending`:
   against nominal margins of 2.0 and 0.35 ps (design notes, tap timing
   under mismatch).
 - With their own codes applied at slow and only the taps they drive judged,
-  eight tap-timing figures of six training presets other than preset 0 lie
-  over 10 ps (10.06 to 11.91 ps), among them the short set that training
-  keeps at slow. `make presets` now refuses such a set, but the preset table
-  has not been generated again. A tap's pad timing follows its share of the
+  six sets of an earlier table of eight presets a mode gave eight tap-timing
+  figures over 10 ps (10.06 to 11.91 ps). `make presets` has dropped those
+  sets, and the seven long and three short presets that the table holds met
+  10 ps in the same run. A tap's pad timing follows its share of the
   leg through the slow gate edges of seg_select. A three-inverter gate
   drive removed most of that but parted the segment weights by up to 17 ps,
   and it is not in the design (design notes, tap timing that follows the
   code, and tap timing on the driven taps).
+- The count table has not been made again since the selects' schematics
+  and two unit cells' base resistors changed, and the model's counts differ
+  from it by 354 to 614 over the corners against 2 (train_counts_current).
 
 The slice has 2662 MOSFETs as the lane counts them, each drawn finger of an
 extracted block counting as one.
@@ -168,8 +175,9 @@ bit pattern on transistor tap edges at slow, made by `make bathtub`),
 `t2_against_t_slow.png` (model, peak distortion, the T/2 and T-spaced sets
 on both channels from the tap edges of the clean-clone run's model bench at
 slow, made by `make compare`), `train_counts.png` (model, each preset's
-expected count over the 4096-bit window at each corner, from
-`model/train_counts.json`, made by `make counts_plot`),
+expected count over the 4096-bit window at each corner, made by
+`make counts_plot` on an earlier table of eight presets a mode and numbered
+as in that table),
 `lane_eye_tt.png` and `lane_eye_slow.png` (long-channel transistor lane
 with the four drawn blocks extracted, 128 bits compared of 169 simulated) and
 `lane_short_eye_slow.png` (short-channel lane, 128 of 156), made by
@@ -202,19 +210,20 @@ so each decision takes 10 word clocks and a calibration 122.
 
 ## Training
 
-Each mode has a table of eight presets in tx_regs. Preset 0 is the stored
-set, which the sequencer loads and every binding row is proven on. The
-others come from four families (the T/2 or the T target, on all five taps
-or on pre2, main and post2 alone), each from its own tau2 sweep, and are
-admitted only with a model eye of at least 75 mVppd at slow (250 mVppd at
-every corner in short mode) and 0.5 UI at tt, slow and fast. After ready, a
-write to TRAIN starts tx_train, which loads each preset in turn, lets the
-line settle for 64 word clocks, asks the far end over the back channel
+tx_regs holds up to eight presets a mode; the table holds seven long and
+three short. Preset 0 is the stored set, which the sequencer loads and
+every binding row is proven on. The others come from four families (the
+T/2 or the T target, on all five taps or on pre2, main and post2 alone),
+each from its own tau2 sweep, and are admitted only with a model eye of at
+least 75 mVppd at slow (250 mVppd at every corner in short mode) and 0.5 UI
+at tt, slow and fast. After ready, a write to TRAIN starts tx_train, which
+loads each preset in turn, lets the line settle for 64 word clocks, asks
+the far end over the back channel
 (bc_req and bc_tag out, bc_valid, bc_count[15:0] and bc_count_tag in) for
 its count of bits with too little margin over 4096 bits at three sampling
 instants, takes only an answer whose tag matches the request, and keeps the
 preset of the smallest count once a verify request at half the mode's limit
-eye confirms it. At slow it keeps long preset 7 (-3, 57, -24), whose
+eye confirms it. At slow it keeps long preset 6 (-3, 57, -24), whose
 transistor lane gives 188 mVppd against preset 0's 130. train_done,
 train_timeout, train_fail, the kept preset, every preset's last count and
 the verify counts can be read back. The presets (`model/presets.json`,
