@@ -1315,9 +1315,9 @@ Open items
 
 Every row of the specification is met in the run above with the schematic
 output stage, and all five configurations of that run ended SIGNOFF PASS.
-With the drawn output stage the return loss misses -12 dB at fast. The
-items below stand in the pending list, beside the model's two missed
-stretch rows:
+The items below stand in the pending list, beside the model's two missed
+stretch rows; the first is the drawn output stage, with which the return
+loss misses -12 dB at fast:
 
 - With the output stage's ten leaves extracted and the drawn floorplan's
   loads, the driver bench gives a return loss of -12.2, -13.2 and -11.4 dB

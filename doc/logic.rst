@@ -738,9 +738,9 @@ the hand-written test input ``tests/cases/zq_params_hand.json``.
        checker locks on the looped-back line, counts a burst of flipped bits exactly, and clears
 
 The cases after the corner cases train the mode that holds more presets in
-the typical table (the long mode with the committed presets, which hold seven
-long and three short, the long mode on a tie), so that a stale answer, a restart and a
-mode change meet more than one preset wherever the table allows it. The
+the typical table (the long mode with the committed presets, which hold
+seven long and three short, the long mode on a tie), so that a stale
+answer, a restart and a mode change meet more than one preset wherever the table allows it. The
 cases of the tag check and of the verify step run around each corner's
 table, and the tie, eight and one preset cases write their own presets.
 

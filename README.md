@@ -94,10 +94,9 @@ errors is a count and not a rate.
 | logic flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0 | 0; 0.04, 0.32, 0.90, 0.11 | | | flow |
 
 Every row of the specification is met with the schematic output stage. With
-the drawn output stage the return loss misses -12 dB at fast (-11.4 dB,
-against -12.2 and -13.2 dB at tt and slow), and that stands in
-`signoff/pending` (output_stage_in_slice) with the drawn unit cells' pad
-capacitance and the count table (below).
+the drawn output stage the return loss misses -12 dB at fast (-12.2, -13.2
+and -11.4 dB at tt, slow and fast), which stands in `signoff/pending` as
+output_stage_in_slice beside the drawn unit cells' pad-capacitance rows.
 The model's two stretch rows are missed (timing margin 0.210 UI at slow
 against 0.3, edge spread 0.256 UI against 0.15). Beside the smallest-S
 T-spaced five-tap set at slow (model, peak distortion), the stored T/2 set
