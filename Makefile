@@ -20,21 +20,27 @@ build: $(CHANNELS) $(GDS)
 
 # Drawn tap leaves and clk_buf, with the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes each preprocessed PCell module to one fixed name in the temporary
+# folder and deletes it after loading, so two KLayout starts at once can lose each other's file.
+# Every start here gets a temporary folder of its own, removed when it ends.
+KLAYOUT = klayout_run() { dir=$$(mktemp -d) || return 1; \
+	  TMPDIR=$$dir KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 "$$@"; status=$$?; rm -rf "$$dir"; return $$status; }; \
+	  klayout_run
 
 layout:
-	for cell in $(TAPS); do KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$$cell -r layout/tap.py || exit 1; done
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/clk_buf.py
+	for cell in $(TAPS); do $(KLAYOUT) -rd cell=$$cell -r layout/tap.py || exit 1; done
+	$(KLAYOUT) -r layout/clk_buf.py
 	for cell in $(OUTPUT_STAGE); do \
-	  KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$$cell -r layout/output_stage.py || exit 1; done
+	  $(KLAYOUT) -rd cell=$$cell -r layout/output_stage.py || exit 1; done
 
 $(TAPS:%=build/gds/%.gds): build/gds/%.gds: layout/tap.py layout/draw.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$* -r layout/tap.py
+	$(KLAYOUT) -rd cell=$* -r layout/tap.py
 
 build/gds/clk_buf.gds: layout/clk_buf.py layout/draw.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/clk_buf.py
+	$(KLAYOUT) -r layout/clk_buf.py
 
 $(OUTPUT_STAGE:%=build/gds/%.gds): build/gds/%.gds: layout/output_stage.py layout/draw.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -rd cell=$* -r layout/output_stage.py
+	$(KLAYOUT) -rd cell=$* -r layout/output_stage.py
 
 layout_plot: layout
 	for cell in $(DRAWN) $(OUTPUT_STAGE); do $(PYTHON) -m layout.plot_layout $$cell || exit 1; done

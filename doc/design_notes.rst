@@ -2679,3 +2679,26 @@ Lane CPU time before the change
    675.0 and 741.8 CPU-s for 169 bits at tt, slow and fast, short lane 560.3, 530.8 and
    600.3 CPU-s for 156 bits, trained lane 664.0 CPU-s at slow, with 2662 MOSFETs. The lanes were
    not run with the output stage extracted.
+
+Temporary files of the kit's PCell library
+------------------------------------------
+
+Symptom
+   A clean-clone ``.ci/run`` ended with tap_side's planted fault unjudged: the fault's build
+   (``make layout`` in signoff's copy) stopped in sg13g2_pycell_lib with "No such file or
+   directory: '/tmp/bondpad_code_pre.py'", and the drawing script then found no PCell. The run
+   before, whose sources differed only in documents, had passed.
+
+Cause
+   At every KLayout start with the sg13g2 technology the kit's PCell library writes each
+   preprocessed PCell module to ``<temporary folder>/<module>_pre.py``, loads it and deletes it.
+   The name is fixed, so two starts at once can delete each other's file. CI runs six
+   configurations and the tests side by side, each of which starts KLayout. Eight output-stage
+   cells drawn at once with the Makefile's former command failed twice in three rounds (3 of 24
+   starts).
+
+Fix
+   Every KLayout start in the Makefile runs with a temporary folder of its own, removed when it
+   ends, and ``.ci/run`` gives each of its runs (the tests and each configuration, whose
+   KLayout starts the project does not make) a temporary folder of its own. The same eight cells
+   drawn at once by ``make -B -j8`` passed in both of two rounds. The kit is not changed.
